@@ -1,0 +1,54 @@
+# TORIL: the lane, its benches and its tests. Needs ngspice (with OSDI), the ASAP7 kit under $(PDK_ROOT) and the
+# sign-off command `signoff` on PATH; Python packages go into a venv here (.venv).
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+VENV := .venv
+PY := $(VENV)/bin/python
+# Benches and signoff call python3: the venv's comes first on PATH.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+CORNER ?= tt
+
+.PHONY: all venv lane test pytest signoff channel tables benches o2 o4 o5 clean
+
+all: lane
+
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(PY) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
+	touch $@
+
+venv: $(VENV)/.done
+
+# The lane at one corner (the typical by default), transistors, PRBS7 through the channel; prints its figures.
+lane: venv
+	signoff sim signoff/toril.toml lane --corner $(CORNER)
+
+# The project's tests, then the whole sign-off (every bench at every corner, and the planted faults).
+test: pytest signoff
+
+pytest: venv
+	$(PY) -m pytest -q tests
+
+signoff: venv
+	signoff run signoff/toril.toml
+
+# The channel model: writes model/channel.sp and doc/plots/channel_loss.png, prints loss_6g4_db.
+channel: venv
+	$(PY) -m toril.channel --report
+
+# gm/ID and delay tables of the kit (doc/tables/).
+tables: venv
+	for c in tt ss_cold ff_hot; do $(PY) bench/gmid.py --corner $$c || exit 1; done
+	for c in tt ss_cold ss_hot ff_hot; do $(PY) bench/delay.py --corner $$c || exit 1; done
+
+# The design review's lane findings, each on its short bench at $(CORNER).
+benches: o2 o4 o5
+o2: venv
+	$(PY) -m toril.spicerun bench/o2_driver.sp --corner $(CORNER)
+o4: venv
+	$(PY) bench/o4_check.py
+o5: venv
+	$(PY) bench/o5_ser_enc.py --corner $(CORNER)
+
+clean:
+	rm -rf build

@@ -1,0 +1,236 @@
+"""The TORIL lane bench: the whole transistor lane carrying PRBS7 through the channel, at one corner.
+
+Run by signoff as the command bench `lane` (signoff/toril.toml): it reads $SIGNOFF_HEADER (models, .temp, vdd,
+rfac, cfac, wscale) and $SIGNOFF_NETLIST (the cells), adds spice/tx.sp, spice/rx.sp, spice/lane.sp, the channel
+model/channel.sp and the bench sources, runs ngspice once with one thread in $SIGNOFF_DIR, checks that the run
+reached its stop time, and prints `name = number` lines:
+  bit_errors            wrong or missing bits of a 381-bit window (three PRBS7 periods) after word alignment
+  eye_height_mv         architecture.md's eye height at the comparator inputs (ra rb rc)
+  rclk_width_min_ps, rclk_width_max_ps   narrowest and widest recovered-clock (rck) pulse of the run
+  energy_pj_per_bit     integral of vdd * i(vdd) over whole 1.6 GHz cycles after start-up, over the bits sent
+  sample_delay_min_ps, sample_delay_max_ps   the sampling edge (each edge of ck6g4r) after rdat settles (O1)
+By hand (no signoff): python3 bench/lane.py --corner tt [--behavioural all|enc,drv,...] [--out DIR]; the
+stand-ins of model/behavioural/ replace the named cells (the loop's first closure only; never a signed figure).
+"""
+import argparse
+import math
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from toril import measure, prbs, spicerun  # noqa: E402
+
+CELLS = ["txck", "ser", "enc", "drv", "bias_tx", "term", "cmp", "bias_rx", "wta", "tdd", "sdly", "div", "des"]
+
+UI = 78.125e-12             # 12.8 Gb/s
+T1G6 = 8 * UI               # 1.6 GHz word clock period, 625 ps
+T0 = 200e-12                # the bench clocks' first rising edge at their sources (all three aligned)
+EDGE = 12e-12               # bench clock rise and fall time
+DATA_LAUNCH = 100e-12       # d0..d7 change this long after each ck1g6i source rising edge
+DATA_EDGE = 10e-12
+TX_RST_END = 1.0e-9         # tx_rst released (the encoder starts from state A)
+RX_RST_END = 2.5e-9         # rx_rst released (div and des start)
+WINDOW = 381                # check window: three PRBS7 periods (design review B5)
+NWORDS = 56                 # 448 bits sent: the window, the start-up and the alignment search
+TSTEP = 0.5e-12
+# Bench bias currents, drawn from the measured supply into the bias cells' iin (values the bias cells state).
+I_BIAS_TX = 50e-6
+I_BIAS_RX = 50e-6
+ENERGY_START = 4 * T1G6 + T0 + 5e-9   # after start-up, on a 1.6 GHz cycle boundary
+
+
+def netlist_text(behavioural):
+    """The cells: signoff's netlist (or spice/CELL.sp by hand), with the named blocks replaced by stand-ins."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    else:
+        text = "\n".join((ROOT / "spice" / f"{c}.sp").read_text() for c in CELLS if c not in behavioural)
+    for cell in behavioural:
+        text = re.sub(rf"(?ims)^\.subckt\s+{cell}\b.*?^\.ends\b[^\n]*\n?", "", text)
+    if behavioural:
+        text += "\n" + (ROOT / "model/behavioural/lib.sp").read_text()
+        text += "\n".join((ROOT / "model/behavioural" / f"{c}.sp").read_text() for c in behavioural)
+    return text
+
+
+def data_sources(bits):
+    """PWL sources for d0..d7: word k is d[j] = bits[8k + j], launched DATA_LAUNCH after ck1g6i's rising edge k-1."""
+    words = bits.reshape(-1, 8)
+    lines = []
+    for j in range(8):
+        pts = [(0.0, words[0, j])]
+        for k in range(1, len(words)):
+            t = T0 + (k - 1) * T1G6 + DATA_LAUNCH
+            if words[k, j] != pts[-1][1]:
+                pts.append((t, pts[-1][1]))
+                pts.append((t + DATA_EDGE, words[k, j]))
+        pwl = " ".join(f"{t*1e12:.3f}p {{{int(v)}*vdd}}" for t, v in pts)
+        lines.append(f"Vd{j} d{j} 0 pwl({pwl})")
+    return lines
+
+
+def deck(bits, tstop, channel="model/channel.sp"):
+    q = " ".join(f"q{i}" for i in range(8))
+    d = " ".join(f"d{i}" for i in range(8))
+    lines = [
+        "* TORIL lane bench (written by bench/lane.py)",
+        ".include header.spice",
+        ".include cells.spice",
+        ".include spice/tx.sp",
+        ".include spice/rx.sp",
+        ".include spice/lane.sp",
+        f".include {channel}",
+        ".options method=gear maxord=2 reltol=1e-3 abstol=1e-12 vntol=1e-6",
+        "Vdd vdd 0 {vdd}",
+    ]
+    for name, period in (("ck1g6i", T1G6), ("ck3g2i", T1G6 / 2), ("ck6g4i", T1G6 / 4)):
+        td = T0 - EDGE / 2
+        lines.append(f"Vs{name} s{name} 0 pulse(0 {{vdd}} {td*1e12:.3f}p {EDGE*1e12:.1f}p {EDGE*1e12:.1f}p "
+                     f"{(period/2 - EDGE)*1e12:.4f}p {period*1e12:.4f}p)")
+        lines.append(f"Rs{name} s{name} {name} 50")
+    lines += data_sources(bits)
+    lines += [
+        f"Vtxrst tx_rst 0 pwl(0 {{vdd}} {TX_RST_END*1e12:.1f}p {{vdd}} {TX_RST_END*1e12+10:.1f}p 0)",
+        f"Vrxrst rx_rst 0 pwl(0 {{vdd}} {RX_RST_END*1e12:.1f}p {{vdd}} {RX_RST_END*1e12+10:.1f}p 0)",
+        "Vhold rx_hold 0 0",
+        "Vcal cal 0 0",
+        f"Iitx vdd iin_tx {I_BIAS_TX}",
+        f"Iirx vdd iin_rx {I_BIAS_RX}",
+        f"xlane vdd 0 {d} ck1g6i ck3g2i ck6g4i tx_rst iin_tx rx_hold rx_rst cal iin_rx {q} rck1g6 lane",
+        ".control",
+        "set num_threads=1",
+        f"tran {TSTEP*1e12:.2f}p {tstop*1e12:.1f}p 0 {TSTEP*1e12:.2f}p",
+        "linearize",
+        "wrdata lane_waves.txt v(xlane.xtx.sa) v(xlane.xtx.sb) v(xlane.xtx.sc) v(xlane.ra) v(xlane.rb) "
+        "v(xlane.rc) v(xlane.xrx.rck) v(xlane.xrx.rdat) v(xlane.xrx.ck6g4r) v(rck1g6) "
+        + " ".join(f"v(q{i})" for i in range(8)) + " i(vdd) v(vdd)",
+        "echo lane_run_done = 1",
+        "quit 0",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+COLS = ["sa", "sb", "sc", "ra", "rb", "rc", "rck", "rdat", "ck6g4r", "rck1g6"] + [f"q{i}" for i in range(8)] + ["ivdd", "vdd"]
+
+
+def read_waves(path):
+    data = np.loadtxt(path)
+    t = data[:, 0]
+    waves = {name: data[:, 2 * k + 1] for k, name in enumerate(COLS)}
+    return t, waves
+
+
+def analyse(t, w, bits, vdd, tstop):
+    out = {}
+    half = vdd / 2
+    if t[-1] < tstop * 0.999:
+        raise RuntimeError(f"the run stopped at {t[-1]*1e9:.3f} ns of {tstop*1e9:.3f} ns")
+    # the received word at each rising edge of rck1g6 (q changes on its falling edge)
+    edges = measure.crossings(t, w["rck1g6"], half, "rise")
+    edges = edges[edges > RX_RST_END + 2 * T1G6]
+    words = measure.sample_bus(t, [w[f"q{i}"] for i in range(8)], edges, half)
+    rx_bits = prbs.words_to_bits(words)
+    # PRBS7 repeats every 127 bits, so lags a period apart compare the same bits: search 127 lags around the
+    # lag that the timing gives (bits sent since the encoder left reset, before the first received word).
+    est = int((edges[0] - TX_RST_END) / UI)
+    k0 = max(0, est)
+    res = prbs.align_and_count(rx_bits, bits[k0:], window=WINDOW, max_lag=63)
+    out["bit_lag"] = k0 + res["lag"]
+    out["bit_errors"] = res["errors"]
+    out["bits_compared"] = res["compared"]
+    out["bits_missing"] = res["missing"]
+    # eye height at the comparator inputs, on the TX's own symbol times
+    start = TX_RST_END + 2e-9
+    sym_t, sym_s = measure.symbol_states(t, w["sa"], w["sb"], w["sc"], half)
+    keep = sym_t > start
+    eye = measure.eye_height(t, w["ra"], w["rb"], w["rc"], sym_t[keep], sym_s[keep], UI)
+    out["eye_height_mv"] = eye["eye"] * 1e3
+    out["eye_phase_ps"] = eye["phase"] * 1e12
+    # recovered-clock pulses after the TX left reset
+    m = t > start
+    widths = measure.pulse_widths(t[m], w["rck"][m], half)
+    out["rclk_width_min_ps"] = float(np.min(widths)) * 1e12
+    out["rclk_width_max_ps"] = float(np.max(widths)) * 1e12
+    out["rclk_pulses"] = len(widths)
+    # energy over whole 1.6 GHz cycles after start-up
+    ncyc = int((tstop - ENERGY_START) / T1G6)
+    if ncyc < 8:
+        raise RuntimeError("too few 1.6 GHz cycles after start-up for the energy")
+    p = measure.supply_power(w["vdd"], w["ivdd"])
+    e = measure.energy_per_bit(t, p, ENERGY_START, ENERGY_START + ncyc * T1G6, 8 * ncyc)
+    out["energy_pj_per_bit"] = e * 1e12
+    out["power_mw"] = e * 12.8e9 * 1e3
+    # the sampling edge (both edges of ck6g4r) after rdat settles, where rdat moved within the last UI
+    m = t > RX_RST_END + T1G6
+    sd = measure.settle_delay(t[m], w["ck6g4r"][m], half, w["rdat"][m], half, max_lookback=UI,
+                              ref_direction="both", sig_direction="both")
+    out["sample_delay_min_ps"] = sd["min"] * 1e12
+    out["sample_delay_max_ps"] = sd["max"] * 1e12
+    return out
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="TORIL lane bench")
+    ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    ap.add_argument("--behavioural", default=os.environ.get("TORIL_BEHAVIOURAL", ""),
+                    help="comma list of blocks replaced by their stand-ins, or 'all'")
+    ap.add_argument("--out", help="run folder (by hand; default build/run/lane-CORNER)")
+    ap.add_argument("--words", type=int, default=NWORDS)
+    ap.add_argument("--analyse-only", action="store_true", help="by hand: measure the waveforms of the last run")
+    ap.add_argument("--channel", default="model/channel.sp", help="the channel model (path from the root)")
+    args = ap.parse_args(argv)
+    behavioural = CELLS if args.behavioural == "all" else [b for b in args.behavioural.split(",") if b]
+    unknown = set(behavioural) - set(CELLS)
+    if unknown:
+        ap.error(f"no such block: {', '.join(sorted(unknown))}")
+    if os.environ.get("SIGNOFF_DIR"):
+        folder = Path(os.environ["SIGNOFF_DIR"]) / "lane_run"
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    else:
+        folder = Path(args.out) if args.out else ROOT / "build" / "run" / f"lane-{args.corner}"
+        header = spicerun.header(args.corner)
+        vdd = float(spicerun.corners()[args.corner]["vdd"])
+    bits = prbs.prbs7(8 * args.words)
+    tstop = T0 + args.words * T1G6 + 3e-9
+    text = deck(bits, tstop, args.channel)
+    cells = netlist_text(behavioural)
+    t0 = os.times()
+    if args.analyse_only and not os.environ.get("SIGNOFF_DIR"):
+        log = (folder / "run.log").read_text()
+    else:
+        try:
+            log = spicerun.run_deck(text, folder, header_text=header, extra_files={"cells.spice": cells})
+        except RuntimeError as err:
+            print(f"lane: {err}", file=sys.stderr)
+            return 1
+    t1 = os.times()
+    cpu = (t1.children_user + t1.children_system) - (t0.children_user + t0.children_system)
+    if "lane_run_done = 1" not in log:
+        print("lane: ngspice did not reach the end of its control block", file=sys.stderr)
+        return 1
+    t, w = read_waves(folder / "lane_waves.txt")
+    try:
+        res = analyse(t, w, bits, vdd, tstop)
+    except (RuntimeError, ValueError) as err:
+        print(f"lane: measurement failed: {err}", file=sys.stderr)
+        return 1
+    res["sim_cpu_s"] = cpu
+    res["bits_simulated"] = len(bits)
+    if behavioural:
+        res["behavioural_blocks"] = len(behavioural)
+    for k, v in res.items():
+        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

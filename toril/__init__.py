@@ -1,0 +1,1 @@
+"""TORIL: a 12.8 Gb/s three-wire, three-phase self-synchronous die-to-die lane on ASAP7 (tools and model)."""
