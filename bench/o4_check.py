@@ -1,0 +1,46 @@
+"""Design review O4: check that tdd puts clockwise steps on cw and counter-clockwise steps on ccw.
+
+python3 bench/o4_check.py   runs bench/o4_tdd.sp at tt through toril.spicerun, in the copy of the project that
+holds this file (paths relative to it), in build/run/o4_check-tt/ of that copy.
+
+Prints 'o4 ok' and exits 0 when o4_errors == 0 and the counts are as expected (6 cw pulses in the clockwise phase,
+6 ccw pulses in the counter-clockwise phase, none on the wrong output, 12 rck pulses, rdat right after every
+step). Prints 'cw and ccw swapped' and exits 1 when the pulses of each phase came on the other output; otherwise
+prints what it saw and exits 1. A run that fails, or a figure that is missing, is a failure too (exit 1).
+"""
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from toril import spicerun  # noqa: E402  (this copy's runner: its ROOT, hence its spice/, is this copy)
+
+EXPECTED = {"o4_cw_pulses": 6, "o4_ccw_pulses": 6, "o4_cw_in_ccw_phase": 0, "o4_ccw_in_cw_phase": 0,
+            "o4_rck_pulses": 12, "o4_rdat_errors": 0, "o4_errors": 0}
+
+
+def main():
+    deck = ROOT / "bench" / "o4_tdd.sp"
+    try:
+        log = spicerun.run_deck(deck.read_text(), ROOT / "build" / "run" / "o4_check-tt", "tt")
+    except (RuntimeError, OSError) as err:
+        print(f"o4 check could not run: {err}")
+        return 1
+    val = spicerun.values(log)
+    missing = [k for k in EXPECTED if k not in val]
+    if missing:
+        print(f"o4 check failed: figures missing from the run: {', '.join(missing)}")
+        return 1
+    seen = ", ".join(f"{k} = {val[k]:g}" for k in EXPECTED)
+    if all(val[k] == v for k, v in EXPECTED.items()):
+        print(f"o4 ok ({seen})")
+        return 0
+    if val["o4_cw_in_ccw_phase"] >= 6 and val["o4_ccw_in_cw_phase"] >= 6:
+        print(f"cw and ccw swapped ({seen})")
+    else:
+        print(f"o4 check failed ({seen})")
+    return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,116 @@
+"""O5 check: de/do windows at enc's inputs and the symbol edges' spread, over the PRBS7 run.
+
+python3 bench/o5_ser_enc.py [--corner tt]
+Runs bench/o5_ser_enc.sp through toril.spicerun.run_deck (run folder build/run/o5_ser_enc-CORNER) and prints, in ps,
+worst over the run after tx_rst falls (crossings at vdd/2, clocks as buffered by txck, at enc's inputs):
+  de_setup_ps, de_hold_ps   last de change before / first after each ck6g4 fall (latch A closes)
+  do_setup_ps, do_hold_ps   the same for do at each ck6g4 rise (latch B closes)
+  enc_out_skew_ps           spread (max - min) of the symbol edges on sa sb sc against the ideal 78.125 ps grid of
+                            the ck6g4i source (duty-cycle effect and pattern-dependent delay)
+  enc_out_dcd_ps            mean edge offset after ck6g4 falls minus after rises (the duty-cycle part of it)
+  ser_e_setup_ps, ser_e_hold_ps   inside ser: e0/o0 around the ck3g2 rises, e1/o1 around the falls that close the
+                            4:2 latches (their windows, not the latches' own needs)
+  ser_d_setup_ps, ser_d_hold_ps   d0..d7 around the ck1g6 fall (d0, d1) and rise (d2..d7) that take a word
+Exits 1 when the run fails, a figure can't be computed, or a de/do window is under 30 ps.
+"""
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from toril import spicerun  # noqa: E402
+import tx_digital_check as txc  # noqa: E402
+
+UI = 78.125e-12
+LIMIT_PS = 30.0
+
+
+def windows(tdata, tclk):
+    """Setup (clock - last data change before) and hold (next data change - clock), each per clock edge that has
+    a data change on that side; returns (min setup, min hold) in s."""
+    su, ho = [], []
+    for c in tclk:
+        before = tdata[tdata <= c]
+        after = tdata[tdata > c]
+        if len(before):
+            su.append(c - before[-1])
+        if len(after):
+            ho.append(after[0] - c)
+    if not su or not ho:
+        raise RuntimeError("no data change around the clock edges")
+    return min(su), min(ho)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--reuse", action="store_true", help="analyse the last run's waveforms without running")
+    args = ap.parse_args(argv)
+    root = spicerun.ROOT
+    folder = root / "build" / "run" / f"o5_ser_enc-{args.corner}"
+    if not args.reuse:
+        try:
+            log = spicerun.run_deck((root / "bench" / "o5_ser_enc.sp").read_text(), folder, args.corner)
+        except RuntimeError as err:
+            print(err, file=sys.stderr)
+            return 1
+    else:
+        log = (folder / "run.log").read_text()
+    vals = spicerun.values(log)
+    vdd = float(spicerun.corners()[args.corner]["vdd"])
+    w = txc.load(folder / "o5_wave.txt")
+    t = w["time"]
+    if "tstop_ps" not in vals or t[-1] < vals["tstop_ps"] * 1e-12 * 0.999:
+        print("run did not reach its stop time", file=sys.stderr)
+        return 1
+    p = txc.deck_params((root / "bench" / "tx_digital_fixture.sp").read_text())
+    t0 = float(p["t0"].rstrip("p")) * 1e-12
+    tstart = float(p["trst"].rstrip("p")) * 1e-12 + 100e-12
+    h = vdd / 2
+
+    def cross(name, direction=0):
+        tc, sg = txc.crossings(t, w[name], h, direction)
+        return tc[tc > tstart]
+
+    rises, falls = cross("ck6g4", 1), cross("ck6g4", -1)
+    de_su, de_ho = windows(cross("de"), falls)
+    do_su, do_ho = windows(cross("do"), rises)
+    # symbol edges against the source grid
+    ck, sg = txc.crossings(t, w["ck6g4"], h)
+    keep = ck > tstart
+    ck, sg = ck[keep], sg[keep]
+    sym = txc.symbol_edges(w, vdd, ck)
+    ok = ~np.isnan(sym)
+    if ok.sum() < 64:
+        print(f"only {ok.sum()} clean symbol edges", file=sys.stderr)
+        return 1
+    grid = t0 + 6e-12 + np.round((ck - t0 - 6e-12) / UI) * UI
+    res = (sym - grid)[ok]
+    skew = res.max() - res.min()
+    dcd = res[sg[ok] < 0].mean() - res[sg[ok] > 0].mean()
+    # inside ser
+    r3, f3 = cross("ck3g2", 1), cross("ck3g2", -1)
+    s0 = [windows(cross(n), r3) for n in ("xser.e0", "xser.o0")]
+    s1 = [windows(cross(n), f3) for n in ("xser.e1", "xser.o1")]
+    e_su = min(x[0] for x in s0 + s1)
+    e_ho = min(x[1] for x in s0 + s1)
+    # data: every word changes at tlaunch + n*625 ps (the d0 source is representative: all eight change together,
+    # so use the launch times, not d0's own crossings, which skip words where d0 repeats)
+    r1, f1 = cross("ck1g6", 1), cross("ck1g6", -1)
+    tl = t0 + float(p["ph1"].rstrip("p")) * 1e-12 + 100e-12 + 5e-12
+    launches = tl + 625e-12 * np.arange(0, 40)
+    d_su = min(windows(launches, f1)[0], windows(launches, r1)[0])
+    d_ho = min(windows(launches, f1)[1], windows(launches, r1)[1])
+    figs = dict(de_setup_ps=de_su, de_hold_ps=de_ho, do_setup_ps=do_su, do_hold_ps=do_ho, enc_out_skew_ps=skew,
+                enc_out_dcd_ps=dcd, ser_e_setup_ps=e_su, ser_e_hold_ps=e_ho, ser_d_setup_ps=d_su, ser_d_hold_ps=d_ho)
+    for k, v in figs.items():
+        print(f"{k} = {v * 1e12:.2f}")
+    worst = min(de_su, de_ho, do_su, do_ho) * 1e12
+    return 0 if worst >= LIMIT_PS else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

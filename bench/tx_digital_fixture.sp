@@ -1,0 +1,37 @@
+* tx_digital_fixture: the transmitter's digital cells (txck + ser + enc) with the lane bench's sources and a drv
+* input stand-in; included by bench/tx_digital.sp and bench/o5_ser_enc.sp after header.spice.
+* Source phases as in ser.sp's header comment (the contract with the lane bench): ck6g4i ramps from t0 + k*156.25 ps
+* (the reference), ck3g2i from t0 + ph3 + m*312.5 ps, ck1g6i from t0 + ph1 + n*625 ps; data words change
+* 100 ps after each ck1g6i ramp start.
+.include spice/txck.sp
+.include spice/ser.sp
+.include spice/enc.sp
+.param ph3=27p ph1=87p
+.param t0=200p tlaunch={t0+ph1+100p}
+.param trst=1500p
+* supplies: the three cells on vdut (measured); the drv stand-in apart
+vdut vdut 0 {vdd}
+vld vld 0 {vdd}
+* bench clocks: pulses 0..vdd, 12 ps edges, 50 % duty, through 50 ohm (bench side) into txck
+vc6 c6s 0 pulse(0 {vdd} {t0} 12p 12p {156.25p/2-12p} 156.25p)
+vc3 c3s 0 pulse(0 {vdd} {t0+ph3} 12p 12p {312.5p/2-12p} 312.5p)
+vc1 c1s 0 pulse(0 {vdd} {t0+ph1} 12p 12p {625p/2-12p} 625p)
+rc6 c6s ck6g4i 50
+rc3 c3s ck3g2i 50
+rc1 c1s ck1g6i 50
+* tx_rst: high until trst (forces state A), 10 ps edge
+vrst rst 0 pwl(0 {vdd} {trst} {vdd} {trst+10p} 0)
+.include bench/tx_digital_prbs.sp
+Xck vdut 0 ck1g6i ck3g2i ck6g4i ck1g6 ck1g6b ck3g2 ck3g2b ck6g4 ck6g4b txck
+Xser vdut 0 d0 d1 d2 d3 d4 d5 d6 d7 ck1g6 ck1g6b ck3g2 ck3g2b de do ser
+Xenc vdut 0 de do ck6g4 ck6g4b rst sa sb sc enc
+* drv's input stand-in on each wire: 4-fin lvt inverter + wire, on its own supply (not counted)
+Nlap la sa vld vld pmos_lvt nfin=4
+Nlan la sa 0 0 nmos_lvt nfin=4
+Nlbp lb sb vld vld pmos_lvt nfin=4
+Nlbn lb sb 0 0 nmos_lvt nfin=4
+Nlcp lc sc vld vld pmos_lvt nfin=4
+Nlcn lc sc 0 0 nmos_lvt nfin=4
+Cwla la 0 {0.15f*wscale*cfac}
+Cwlb lb 0 {0.15f*wscale*cfac}
+Cwlc lc 0 {0.15f*wscale*cfac}

@@ -1,0 +1,201 @@
+* drv: TORIL current-steering line driver, +2/-1/-1 mA on the three wires (design review O2).
+* sa sb sc: one-hot CMOS from enc (12.8 GBd; two may overlap or none be high during a switch).
+* nbias, pbias: gate voltages from bias_tx. pa pb pc: the TX pads.
+* A PMOS source of 2.0 mA (tail ts) is steered into the high wire X; sink 1 (tail t1, 1 mA) is steered onto
+* the wire after X (A->B->C->A), sink 2 (tail t2, 1 mA) onto the wire before X. Each tail always delivers its
+* current to some wire, so ia+ib+ic = 0 at every instant whatever the skew between the three groups, and every
+* wire sees a switch over a current source: high impedance on every wire (no wire is ever tied to a rail).
+* Decode: a three-way latch per wire, eX = sX + eX.(no other input high); a new state sets in two gates, the
+* old one clears in three (after the new input is seen), so each group makes before it breaks. A gap (no input
+* high) holds the last state; sA has priority when all three are high, so the decode never drives three wires.
+* CM loop: an OTA compares the pads' average (3 x 20 k) with vref = 0.32 vdd and integrates onto the gate of
+* the loop part (25 %) of both sinks. The line network has no DC path but the sinks, so the loop sets the level:
+* rs = vref + ~5 mV (the OTA's systematic offset) = 0.229 V at tt; V_L = rs - 50 mV, V_H = rs + 100 mV at the
+* receiver (bench/drv_dc.sp). vref is a ratio of vdd so that the sinks keep their headroom at low supply:
+* low TX pad = rs - 50 mV*rfac - 1 mA x 20 ohm (the channel's DC resistance) = 0.16 V at tt, 0.16 V at
+* ss_hot (0.665 V); high TX pad = rs + 100 mV*rfac + 2 mA x 20 ohm ~ 0.37 V, leaving ~0.33 V over source + switch.
+.subckt drv vdd vss sa sb sc nbias pbias pa pb pc
+
+*** decode: NOR2 hold enables (no other input high), NAND2 priority terms; lvt, 2-3 fins, ~5 ps a gate
+* nbc = not(sb or sc) holds A; nca holds B; nab holds C
+Nnbc1 nbc sb vss vss nmos_lvt nfin=2
+Nnbc2 nbc sc vss vss nmos_lvt nfin=2
+Npbc1 xbc sb vdd vdd pmos_lvt nfin=4
+Npbc2 nbc sc xbc vdd pmos_lvt nfin=4
+Nnca1 nca sc vss vss nmos_lvt nfin=2
+Nnca2 nca sa vss vss nmos_lvt nfin=2
+Npca1 xca sc vdd vdd pmos_lvt nfin=4
+Npca2 nca sa xca vdd pmos_lvt nfin=4
+Nnab1 nab sa vss vss nmos_lvt nfin=2
+Nnab2 nab sb vss vss nmos_lvt nfin=2
+Npab1 xab sa vdd vdd pmos_lvt nfin=4
+Npab2 nab sb xab vdd pmos_lvt nfin=4
+* kac = not(sa and sc) lets B set unless A and C are both high; kab the same for C (A has priority)
+Nkac1 kac sa ykac vss nmos_lvt nfin=3
+Nkac2 ykac sc vss vss nmos_lvt nfin=3
+Nmkac1 kac sa vdd vdd pmos_lvt nfin=2
+Nmkac2 kac sc vdd vdd pmos_lvt nfin=2
+Nkab1 kab sa ykab vss nmos_lvt nfin=3
+Nkab2 ykab sb vss vss nmos_lvt nfin=3
+Nmkab1 kab sa vdd vdd pmos_lvt nfin=2
+Nmkab2 kab sb vdd vdd pmos_lvt nfin=2
+
+*** latch: eXb = not(sX.kX + eX.nX) (AOI22; A's second set input tied high for the same stack), eX = not(eXb)
+* AOI22 nmos 3 fins a stack device, pmos 4 fins (two in series), latch inverter 2+2 fins
+Na1  eab sa   za1 vss nmos_lvt nfin=3
+Na2  za1 vdd  vss vss nmos_lvt nfin=3
+Na3  eab ea   za3 vss nmos_lvt nfin=3
+Na4  za3 nbc  vss vss nmos_lvt nfin=3
+Nma1  wa1 sa   vdd vdd pmos_lvt nfin=4
+Nma2  wa1 vdd  vdd vdd pmos_lvt nfin=4
+Nma3  eab ea   wa1 vdd pmos_lvt nfin=4
+Nma4  eab nbc  wa1 vdd pmos_lvt nfin=4
+Nia  ea  eab  vss vss nmos_lvt nfin=2
+Nmia  ea  eab  vdd vdd pmos_lvt nfin=2
+Nb1  ebb sb   zb1 vss nmos_lvt nfin=3
+Nb2  zb1 kac  vss vss nmos_lvt nfin=3
+Nb3  ebb eb   zb3 vss nmos_lvt nfin=3
+Nb4  zb3 nca  vss vss nmos_lvt nfin=3
+Nmb1  wb1 sb   vdd vdd pmos_lvt nfin=4
+Nmb2  wb1 kac  vdd vdd pmos_lvt nfin=4
+Nmb3  ebb eb   wb1 vdd pmos_lvt nfin=4
+Nmb4  ebb nca  wb1 vdd pmos_lvt nfin=4
+Nib  eb  ebb  vss vss nmos_lvt nfin=2
+Nmib  eb  ebb  vdd vdd pmos_lvt nfin=2
+Nc1  ecb sc   zc1 vss nmos_lvt nfin=3
+Nc2  zc1 kab  vss vss nmos_lvt nfin=3
+Nc3  ecb ec   zc3 vss nmos_lvt nfin=3
+Nc4  zc3 nab  vss vss nmos_lvt nfin=3
+Nmc1  wc1 sc   vdd vdd pmos_lvt nfin=4
+Nmc2  wc1 kab  vdd vdd pmos_lvt nfin=4
+Nmc3  ecb ec   wc1 vdd pmos_lvt nfin=4
+Nmc4  ecb nab  wc1 vdd pmos_lvt nfin=4
+Nic  ec  ecb  vss vss nmos_lvt nfin=2
+Nmic  ec  ecb  vdd vdd pmos_lvt nfin=2
+
+*** pre-drive of the source switches: eXb -> inverter -> gpX (low = on), FO ~8 a stage into 12.4 fF.
+* final stage balanced (10 n / 12 p fins): the new switch's gate falls while the old one's rises, so their
+* gate-drain kicks into the two pads cancel in ia+ib+ic; make-before-break comes from the latch (one gate).
+Nqa1 qa  eab vss vss nmos_lvt nfin=3
+Nmqa1 qa  eab vdd vdd pmos_lvt nfin=3
+Nqa2 gpa qa  vss vss nmos_lvt nfin=10
+Nmqa2 gpa qa  vdd vdd pmos_lvt nfin=12
+Nqb1 qb  ebb vss vss nmos_lvt nfin=3
+Nmqb1 qb  ebb vdd vdd pmos_lvt nfin=3
+Nqb2 gpb qb  vss vss nmos_lvt nfin=10
+Nmqb2 gpb qb  vdd vdd pmos_lvt nfin=12
+Nqc1 qc  ecb vss vss nmos_lvt nfin=3
+Nmqc1 qc  ecb vdd vdd pmos_lvt nfin=3
+Nqc2 gpc qc  vss vss nmos_lvt nfin=10
+Nmqc2 gpc qc  vdd vdd pmos_lvt nfin=12
+
+*** pre-drive of the sink switches: eX -> inverter -> gnX (high = on), into 2 x 6.5 fF; balanced as above.
+Nra1 ra1 ea vss vss nmos_lvt nfin=3
+Nmra1 ra1 ea vdd vdd pmos_lvt nfin=3
+Nra2 gna ra1 vss vss nmos_lvt nfin=10
+Nmra2 gna ra1 vdd vdd pmos_lvt nfin=12
+Nrb1 rb1 eb vss vss nmos_lvt nfin=3
+Nmrb1 rb1 eb vdd vdd pmos_lvt nfin=3
+Nrb2 gnb rb1 vss vss nmos_lvt nfin=10
+Nmrb2 gnb rb1 vdd vdd pmos_lvt nfin=12
+Nrc1 rc1 ec vss vss nmos_lvt nfin=3
+Nmrc1 rc1 ec vdd vdd pmos_lvt nfin=3
+Nrc2 gnc rc1 vss vss nmos_lvt nfin=10
+Nmrc2 gnc rc1 vdd vdd pmos_lvt nfin=12
+
+*** 2 mA source: pmos_slvt 216 fins at ~9.3 uA a fin (|Vgs| 0.40 V, gm/ID ~8, |Vds| >= 0.15 V at ss),
+* 54 copies of bias_tx's 4-fin diode (54 not 47.6: the source sits at |Vds| 0.22 V, the diode at 0.42 V,
+* 1.98 mA at tt in bench/drv_dc.sp); its switches (200 fins slvt each, 10 uA a fin at |Vgs| 0.47 V,
+* |Vds| 0.12 V) act as cascodes while on.
+Nsrc ts  pbias vdd vdd pmos_slvt nfin=4 m=54
+Nswa pa  gpa   ts  vdd pmos_slvt nfin=4 m=50
+Nswb pb  gpb   ts  vdd pmos_slvt nfin=4 m=50
+Nswc pc  gpc   ts  vdd pmos_slvt nfin=4 m=50
+
+*** two 1 mA sinks at |Vds| ~0.09 V: fixed part 0.75 mA from nbias (nmos_lvt, ~5 uA a fin there, 152 fins),
+* loop part 0.25 mA from the CM loop's output vl (48 fins). Switches nmos_slvt 96 fins (~10.7 uA a fin at
+* Vgs 0.6, Vds 0.06): sink 1 onto the wire after the high one, sink 2 onto the wire before it.
+Nk1f t1  nbias vss vss nmos_lvt nfin=4 m=38
+Nk1l t1  vl    vss vss nmos_lvt nfin=4 m=12
+Nk2f t2  nbias vss vss nmos_lvt nfin=4 m=38
+Nk2l t2  vl    vss vss nmos_lvt nfin=4 m=12
+Nw1b pb  gna   t1  vss nmos_slvt nfin=4 m=24
+Nw1c pc  gnb   t1  vss nmos_slvt nfin=4 m=24
+Nw1a pa  gnc   t1  vss nmos_slvt nfin=4 m=24
+Nw2c pc  gna   t2  vss nmos_slvt nfin=4 m=24
+Nw2a pa  gnb   t2  vss nmos_slvt nfin=4 m=24
+Nw2b pb  gnc   t2  vss nmos_slvt nfin=4 m=24
+
+*** CM loop: the pads' average (20 k each: 0.25 % of the 2 mA swing lost in them) against vref = 0.32 vdd
+* (ratio of two resistors, 7 uA). Five-transistor OTA: PMOS pair slvt 4 fins each at ~9 uA (gm/ID ~20,
+* |Vgs| ~0.27 V, so the tail keeps 0.2 V at an input level of 0.23 V), tail 2 fins slvt from pbias (~18 uA),
+* NMOS mirror load 2 fins lvt (its diode sits near the sinks' gate level). Its output vl integrates on
+* Cc = 1 pF through Rz = 10 k (zero at 16 MHz): no static error whatever share the loop part must carry.
+* Loop: vcm up -> Noi1 less, Nol2 less -> vl up -> more sink current -> vcm down. Above the zero the gain is
+* gm (0.18 mS) x Rz x gm of the loop sinks (~4 mS) on ~11.6 pF (term's 10 pF, pads, lines): unity gain
+* ~100 MHz, ~80 deg of phase; the vl pole (10 k on ~5.5 fF of sink gates) is at ~3 GHz.
+Rsa  pa  vcm {20k*rfac}
+Rsb  pb  vcm {20k*rfac}
+Rsc  pc  vcm {20k*rfac}
+Rr1  vdd vref {68k*rfac}
+Rr2  vref vss {32k*rfac}
+Cref vref vss {50f*cfac}
+Not  ot  pbias vdd vdd pmos_slvt nfin=2
+Noi1 od1 vcm  ot  vdd pmos_slvt nfin=4
+Noi2 vl  vref ot  vdd pmos_slvt nfin=4
+Nol1 od1 od1  vss vss nmos_lvt nfin=2
+Nol2 vl  od1  vss vss nmos_lvt nfin=2
+Rz   vl  vz   {10k*rfac}
+Cc   vz  vss  {1p*cfac}
+
+*** wire loads of every driven net
+Cw_nbc nbc 0 {0.15f*wscale*cfac}
+Cw_nca nca 0 {0.15f*wscale*cfac}
+Cw_nab nab 0 {0.15f*wscale*cfac}
+Cw_xbc xbc 0 {0.15f*wscale*cfac}
+Cw_xca xca 0 {0.15f*wscale*cfac}
+Cw_xab xab 0 {0.15f*wscale*cfac}
+Cw_kac kac 0 {0.15f*wscale*cfac}
+Cw_kab kab 0 {0.15f*wscale*cfac}
+Cw_ykac ykac 0 {0.15f*wscale*cfac}
+Cw_ykab ykab 0 {0.15f*wscale*cfac}
+Cw_eab eab 0 {0.15f*wscale*cfac}
+Cw_ebb ebb 0 {0.15f*wscale*cfac}
+Cw_ecb ecb 0 {0.15f*wscale*cfac}
+Cw_ea ea 0 {0.15f*wscale*cfac}
+Cw_eb eb 0 {0.15f*wscale*cfac}
+Cw_ec ec 0 {0.15f*wscale*cfac}
+Cw_za1 za1 0 {0.15f*wscale*cfac}
+Cw_za3 za3 0 {0.15f*wscale*cfac}
+Cw_zb1 zb1 0 {0.15f*wscale*cfac}
+Cw_zb3 zb3 0 {0.15f*wscale*cfac}
+Cw_zc1 zc1 0 {0.15f*wscale*cfac}
+Cw_zc3 zc3 0 {0.15f*wscale*cfac}
+Cw_wa1 wa1 0 {0.15f*wscale*cfac}
+Cw_wb1 wb1 0 {0.15f*wscale*cfac}
+Cw_wc1 wc1 0 {0.15f*wscale*cfac}
+Cw_qa qa 0 {0.15f*wscale*cfac}
+Cw_qb qb 0 {0.15f*wscale*cfac}
+Cw_qc qc 0 {0.15f*wscale*cfac}
+Cw_gpa gpa 0 {0.15f*wscale*cfac}
+Cw_gpb gpb 0 {0.15f*wscale*cfac}
+Cw_gpc gpc 0 {0.15f*wscale*cfac}
+Cw_ra1 ra1 0 {0.15f*wscale*cfac}
+Cw_rb1 rb1 0 {0.15f*wscale*cfac}
+Cw_rc1 rc1 0 {0.15f*wscale*cfac}
+Cw_gna gna 0 {0.15f*wscale*cfac}
+Cw_gnb gnb 0 {0.15f*wscale*cfac}
+Cw_gnc gnc 0 {0.15f*wscale*cfac}
+Cw_ts ts 0 {0.15f*wscale*cfac}
+Cw_t1 t1 0 {0.15f*wscale*cfac}
+Cw_t2 t2 0 {0.15f*wscale*cfac}
+Cw_vcm vcm 0 {0.15f*wscale*cfac}
+Cw_vref vref 0 {0.15f*wscale*cfac}
+Cw_ot ot 0 {0.15f*wscale*cfac}
+Cw_od1 od1 0 {0.15f*wscale*cfac}
+Cw_vl vl 0 {0.15f*wscale*cfac}
+Cw_vz vz 0 {0.15f*wscale*cfac}
+Cw_pa pa 0 {0.15f*wscale*cfac}
+Cw_pb pb 0 {0.15f*wscale*cfac}
+Cw_pc pc 0 {0.15f*wscale*cfac}
+.ends drv

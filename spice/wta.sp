@@ -1,0 +1,118 @@
+* wta: TORIL receive winner-take-all latch (static), after the three CT comparators.
+* ports: vdd vss cab cbc cca hold wa wb wc
+*   cab = A above B, cbc = B above C, cca = C above A (CMOS levels from cmp; the comparator of the two low wires
+*   sits at ~0 V input and may be at either level or chatter).
+*   Set conditions (mutually exclusive by logic): sA = cab.!cca, sB = cbc.!cab, sC = cca.!cbc (sX = cX.!pX).
+*   wX = 1 while sX; the codes 000 and 111 (no set) hold the last winner; hold = 1 freezes the state.
+* Structure: the outputs wa wb wc are the state nodes themselves, each held by a weak keeper. Per comparator c:
+*   c_h = NOR2(c, hold) (= not c, forced 0 by hold) and c_d = not c_h (= c, forced 1 by hold). Per condition sX:
+*     set   X:    a pmos 2-stack from vdd to wX, gates cX_h and pX_d (on when cX = 1, pX = 0, hold = 0);
+*     reset Y, Z: an nmos 2-stack from wY and one from wZ to vss, gates cX and pX_h (same condition).
+*   The reset stacks see each comparator one gate earlier than the set stack does (cX against cX_h, pX_h
+*   against pX_d), so whichever comparator decides, and whichever way it switches, the old winner is pulled
+*   low one gate delay before the new winner is pulled high: break before make, never two winners; a brief
+*   none is the only intermediate state. Where the old winner's own set stack is still on while it is reset
+*   (its condition ended on the pX edge, one gate of overlap), the nmos reset stack (slvt 4 fins) is stronger
+*   than the pmos set stack (slvt 4 fins), so that output falls below vdd/2.
+*   hold = 1 turns every set stack off (pX_d = 1) and every reset stack off (pX_h = 0): the keepers hold the
+*   outputs and no pulse goes downstream during calibration or reset.
+* Sizes from doc/tables/delay_tt.md (slvt 2 fins FO2 ~3.9 ps) and gmid_tt.md (~24 uA a fin at 0.7 V): each
+*   output carries ~0.8 fF (tdd's 4-fin input buffer, 12 fins of stack drains, keeper, wire), moved by a 2-stack
+*   of 4 fins slvt in ~6 ps; the keepers are 2-stacks of 1-fin rvt (~10 uA) so every stack overwrites them.
+*   Each comparator output sees 17 slvt gate fins (NOR 6 p + 3 n, two reset stacks 4 + 4).
+* Figures at tt (python3 -m toril.spicerun bench/tdd_pulse.sp --corner tt, comparator edges of 10 ps, the two
+*   deciding ones 5 ps apart): set 10.9-14.5 ps from the later deciding comparator (budget 10 ps: open, see
+*   doc/notes/040-wta-set-time.md), none between winners 3-5 ps, two winners 0 ps, no pulse during hold.
+.subckt wta vdd vss cab cbc cca hold wa wb wc
+* --- comparator copies: c_h = NOR2(c, hold) drives two reset gates and one set gate (4 fins each) and the
+*     c_d inverter: pmos 2-stack slvt 6 fins (hold next to vdd), nmos slvt 3 fins; c_d = not c_h, slvt 3 fins
+Nhcab_p1 cab_hp hold vdd vdd pmos_slvt nfin=6
+Nhcab_p2 cab_h cab cab_hp vdd pmos_slvt nfin=6
+Nhcab_n1 cab_h cab vss vss nmos_slvt nfin=3
+Nhcab_n2 cab_h hold vss vss nmos_slvt nfin=1
+Ndcab_p cab_d cab_h vdd vdd pmos_slvt nfin=3
+Ndcab_n cab_d cab_h vss vss nmos_slvt nfin=3
+Cw_cab_hp cab_hp 0 {0.15f*wscale*cfac}
+Cw_cab_h cab_h 0 {0.15f*wscale*cfac}
+Cw_cab_d cab_d 0 {0.15f*wscale*cfac}
+Nhcbc_p1 cbc_hp hold vdd vdd pmos_slvt nfin=6
+Nhcbc_p2 cbc_h cbc cbc_hp vdd pmos_slvt nfin=6
+Nhcbc_n1 cbc_h cbc vss vss nmos_slvt nfin=3
+Nhcbc_n2 cbc_h hold vss vss nmos_slvt nfin=1
+Ndcbc_p cbc_d cbc_h vdd vdd pmos_slvt nfin=3
+Ndcbc_n cbc_d cbc_h vss vss nmos_slvt nfin=3
+Cw_cbc_hp cbc_hp 0 {0.15f*wscale*cfac}
+Cw_cbc_h cbc_h 0 {0.15f*wscale*cfac}
+Cw_cbc_d cbc_d 0 {0.15f*wscale*cfac}
+Nhcca_p1 cca_hp hold vdd vdd pmos_slvt nfin=6
+Nhcca_p2 cca_h cca cca_hp vdd pmos_slvt nfin=6
+Nhcca_n1 cca_h cca vss vss nmos_slvt nfin=3
+Nhcca_n2 cca_h hold vss vss nmos_slvt nfin=1
+Ndcca_p cca_d cca_h vdd vdd pmos_slvt nfin=3
+Ndcca_n cca_d cca_h vss vss nmos_slvt nfin=3
+Cw_cca_hp cca_hp 0 {0.15f*wscale*cfac}
+Cw_cca_h cca_h 0 {0.15f*wscale*cfac}
+Cw_cca_d cca_d 0 {0.15f*wscale*cfac}
+* --- sA = cab.!cca: set wa (pmos, cab_h next to the output), reset wb and wc (nmos, cab next to the output)
+NsA1 wa cab_h sa1 vdd pmos_slvt nfin=4
+NsA2 sa1 cca_d vdd vdd pmos_slvt nfin=4
+Cw_sa1 sa1 0 {0.15f*wscale*cfac}
+NrAB1 wb cab rab vss nmos_slvt nfin=4
+NrAB2 rab cca_h vss vss nmos_slvt nfin=4
+Cw_rab rab 0 {0.15f*wscale*cfac}
+NrAC1 wc cab rac vss nmos_slvt nfin=4
+NrAC2 rac cca_h vss vss nmos_slvt nfin=4
+Cw_rac rac 0 {0.15f*wscale*cfac}
+* --- sB = cbc.!cab: set wb (pmos, cbc_h next to the output), reset wa and wc (nmos, cbc next to the output)
+NsB1 wb cbc_h sb1 vdd pmos_slvt nfin=4
+NsB2 sb1 cab_d vdd vdd pmos_slvt nfin=4
+Cw_sb1 sb1 0 {0.15f*wscale*cfac}
+NrBA1 wa cbc rba vss nmos_slvt nfin=4
+NrBA2 rba cab_h vss vss nmos_slvt nfin=4
+Cw_rba rba 0 {0.15f*wscale*cfac}
+NrBC1 wc cbc rbc vss nmos_slvt nfin=4
+NrBC2 rbc cab_h vss vss nmos_slvt nfin=4
+Cw_rbc rbc 0 {0.15f*wscale*cfac}
+* --- sC = cca.!cbc: set wc (pmos, cca_h next to the output), reset wa and wb (nmos, cca next to the output)
+NsC1 wc cca_h sc1 vdd pmos_slvt nfin=4
+NsC2 sc1 cbc_d vdd vdd pmos_slvt nfin=4
+Cw_sc1 sc1 0 {0.15f*wscale*cfac}
+NrCA1 wa cca rca vss nmos_slvt nfin=4
+NrCA2 rca cbc_h vss vss nmos_slvt nfin=4
+Cw_rca rca 0 {0.15f*wscale*cfac}
+NrCB1 wb cca rcb vss nmos_slvt nfin=4
+NrCB2 rcb cbc_h vss vss nmos_slvt nfin=4
+Cw_rcb rcb 0 {0.15f*wscale*cfac}
+* --- keepers: k = not w (rvt 1 fin); w <- not k through 2-stacks of rvt 1 fin (~10 uA), so each set or
+*     reset stack (~60 uA) overwrites them at once
+Nka1p ka wa vdd vdd pmos_rvt nfin=1
+Nka1n ka wa vss vss nmos_rvt nfin=1
+Nka2p wa ka kpa vdd pmos_rvt nfin=1
+Nka3p kpa ka vdd vdd pmos_rvt nfin=1
+Nka2n wa ka kna vss nmos_rvt nfin=1
+Nka3n kna ka vss vss nmos_rvt nfin=1
+Cw_ka ka 0 {0.15f*wscale*cfac}
+Cw_kpa kpa 0 {0.15f*wscale*cfac}
+Cw_kna kna 0 {0.15f*wscale*cfac}
+Nkb1p kb wb vdd vdd pmos_rvt nfin=1
+Nkb1n kb wb vss vss nmos_rvt nfin=1
+Nkb2p wb kb kpb vdd pmos_rvt nfin=1
+Nkb3p kpb kb vdd vdd pmos_rvt nfin=1
+Nkb2n wb kb knb vss nmos_rvt nfin=1
+Nkb3n knb kb vss vss nmos_rvt nfin=1
+Cw_kb kb 0 {0.15f*wscale*cfac}
+Cw_kpb kpb 0 {0.15f*wscale*cfac}
+Cw_knb knb 0 {0.15f*wscale*cfac}
+Nkc1p kc wc vdd vdd pmos_rvt nfin=1
+Nkc1n kc wc vss vss nmos_rvt nfin=1
+Nkc2p wc kc kpc vdd pmos_rvt nfin=1
+Nkc3p kpc kc vdd vdd pmos_rvt nfin=1
+Nkc2n wc kc knc vss nmos_rvt nfin=1
+Nkc3n knc kc vss vss nmos_rvt nfin=1
+Cw_kc kc 0 {0.15f*wscale*cfac}
+Cw_kpc kpc 0 {0.15f*wscale*cfac}
+Cw_knc knc 0 {0.15f*wscale*cfac}
+Cw_wa wa 0 {0.15f*wscale*cfac}
+Cw_wb wb 0 {0.15f*wscale*cfac}
+Cw_wc wc 0 {0.15f*wscale*cfac}
+.ends wta

@@ -1,0 +1,473 @@
+"""TORIL's channel: 2 mm of three coupled interposer lines beside a ground line, [G A B C].
+
+One model gives both the scikit-rf 6-port (near A B C, far A B C, 50 ohm) and the generated SPICE RLGC ladder
+model/channel.sp, so the statistical model and the transistor lane see the same wires.
+
+Cross-section (one routing layer of the interposer's BEOL, lines buried in oxide over a ground plane):
+
+        <-W_G-> <-S-> <-W-> <-S-> <-W-> <-S-> <-W->
+        [  G  ]       [ A ]       [ B ]       [ C ]        T thick, bottom at H above the plane
+    ------------------------------------------------------------ ground plane (shields the silicon)
+
+* C and L: a 2-D method-of-moments electrostatic solve (uniform charge on panels around each conductor's
+  perimeter, image in the ground plane; not a closed form). The lines sit in one dielectric (oxide above and
+  below), so the wave is TEM: C = eps_r*C0 and L = mu0*eps0*C0^-1, 4x4 over [G A B C] with the plane as reference.
+  Checked once by hand: a lone thin strip, W/H = 1, gives 125.6 ohm in air against Hammerstad's 126.5 ohm; doubling
+  the panels moves C by 0.014 %.
+* Reduction to 3x3: G is tied to the plane at both ends (and stitched along the run), so V_G = 0 and G only carries
+  return current: C3 = C[ABC, ABC] (sub-block), L3 = L_ss - L_sg L_gg^-1 L_gs (Schur complement; equals
+  mu0*eps0*C0_ss^-1). The plane and G are ideal returns; the plane's skin loss is folded into each line's R_s.
+* Z(f) = R_dc + (1+j)*R_s*sqrt(f) + j*omega*L: the skin surface impedance is (1+j)*R_s*sqrt(f), its real part is the
+  R = R_dc + R_s*sqrt(f) of the plan and its imaginary part is the internal inductance the RL rungs carry anyway.
+  The sum overstates R where the skin depth is not small against T (0.84 um at 6.4 GHz against T = 1 um), so the
+  stated R is on the lossy side; the geometry is tuned with R as the plan states it.
+* Y(f) = G + j*omega*C with G = omega*C*tan(delta).
+* 6-port: the multiconductor telegrapher solution, Z*Y = T diag(gamma^2) T^-1, Y11 = Z^-1 T diag(gamma coth(gamma l))
+  T^-1, Y12 = -Z^-1 T diag(gamma csch(gamma l)) T^-1, then S from Y at 50 ohm (skrf.network.y2s).
+* Ladder: N_SECTIONS pi-sections; series R_dc, L (K for the mutual terms) and N_SKIN R||L rungs fitted to
+  (1+j)*R_s*sqrt(f) over 0.5-30 GHz; shunt line-to-ground and line-to-line capacitors, each with N_DIEL series R-C
+  branches fitted to omega*C*tan(delta) over 0.5-30 GHz. Pads 120 fF*cfac at each end (subckt chan only).
+
+Usage: python3 -m toril.channel --report   (writes model/channel.sp and doc/plots/channel_loss.png, runs ngspice)
+       python3 -m toril.channel --write    (writes model/channel.sp only)
+       python3 -m toril.channel --tune     (solves the signal width W for 2.5 dB at 6.4 GHz, mean of A B C)
+"""
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+import scipy.optimize
+
+ROOT = Path(__file__).resolve().parent.parent
+LADDER = ROOT / "model" / "channel.sp"
+PLOT = ROOT / "doc" / "plots" / "channel_loss.png"
+
+# --- cross-section (SI units) ---
+LENGTH = 2.0e-3     # m, die-to-die run on the interposer (specification)
+W = 1.78e-6         # m, signal line width; tuned for 2.5 dB at 6.4 GHz (python3 -m toril.channel --tune)
+W_G = 4.0e-6        # m, ground line width, twice a signal line so it stays a good return beside A
+S = 2.0e-6          # m, edge-to-edge spacing of all four lines (interposer RDL pitch of about 4 um)
+T = 1.0e-6          # m, copper thickness of the routing layer
+H = 1.5e-6          # m, oxide between the plane and the bottom of the lines
+EPS_R = 3.9         # PECVD oxide around the lines (one dielectric above and below: TEM)
+TAN_D = 0.005       # loss tangent of that oxide at GHz (thermal oxide is ~0.001; 0.005 is the safe side)
+RHO = 1.8e-8        # ohm*m, damascene copper of 1 um (bulk 1.72e-8 plus grain and barrier scattering)
+
+# --- ports, pads, frequencies ---
+Z_PORT = 50.0       # ohm, port and termination reference
+C_PAD = 120e-15     # F, microbump + ESD at each end of each line (scaled by cfac in SPICE)
+F_EVAL = 6.4e9      # Hz, Nyquist of 12.8 Gb/s
+LOSS_TARGET = 2.5   # dB at F_EVAL, each line, pads excluded (architecture.md, Channel)
+F_MAX = 40e9        # Hz, top of the scikit-rf network
+DF = 50e6           # Hz, grid step (20 ns period for the FFT, far beyond the response)
+LINES = "abc"
+
+# --- ladder ---
+N_SECTIONS = 20     # pi-sections: 0.66 ps each, section cutoff far above 40 GHz
+N_SKIN = 3          # R||L rungs per section per line for the skin impedance (doc/notes/060)
+N_DIEL = 3          # series R-C branches per capacitor for the dielectric loss (doc/notes/060)
+F_FIT = (0.5e9, 30e9)
+
+MU0 = 4e-7 * np.pi
+EPS0 = 8.8541878128e-12
+C_LIGHT = 1 / np.sqrt(MU0 * EPS0)
+
+
+def conductors(w=W):
+    """Rectangles (x_left, width) of G, A, B, C; all T thick, bottom at H."""
+    x, out = 0.0, []
+    for width in (W_G, w, w, w):
+        out.append((x, width))
+        x += width + S
+    return out
+
+
+def _panels(x0, width, n_w=24, n_t=10):
+    """Perimeter panels of one rectangle, refined toward the corners (cosine spacing), as start and end points."""
+    def edge(a, b, n):
+        u = 0.5 - 0.5 * np.cos(np.linspace(0, np.pi, n + 1))
+        return a[None, :] + u[:, None] * (b - a)[None, :]
+    c = [np.array(p) for p in ((x0, H), (x0 + width, H), (x0 + width, H + T), (x0, H + T))]
+    pts = [edge(c[0], c[1], n_w), edge(c[1], c[2], n_t), edge(c[2], c[3], n_w), edge(c[3], c[0], n_t)]
+    starts = np.vstack([p[:-1] for p in pts])
+    ends = np.vstack([p[1:] for p in pts])
+    return starts, ends
+
+
+def _log_integral(p, a, b):
+    """Integral of ln|p - r'| ds' over the straight segments a->b, for every point p (rows) and segment (cols)."""
+    d_vec = b - a
+    length = np.hypot(d_vec[:, 0], d_vec[:, 1])
+    u = d_vec / length[:, None]
+    rel = p[:, None, :] - a[None, :, :]
+    x0 = rel[..., 0] * u[None, :, 0] + rel[..., 1] * u[None, :, 1]
+    d = np.abs(rel[..., 0] * u[None, :, 1] - rel[..., 1] * u[None, :, 0])
+
+    def prim(x):  # d/dx prim = ln sqrt(x^2 + d^2)
+        r2 = x * x + d * d
+        xlog = np.where(r2 > 0, 0.5 * x * np.log(np.where(r2 > 0, r2, 1.0)), 0.0)
+        return xlog - x + d * np.arctan2(x, d)
+    return prim(length[None, :] - x0) - prim(-x0)
+
+
+def capacitance_vacuum(w=W):
+    """4x4 Maxwell capacitance matrix C0 (F/m) of [G A B C] over the plane, in vacuum (method of moments)."""
+    starts, ends, owner = [], [], []
+    for k, (x0, width) in enumerate(conductors(w)):
+        s, e = _panels(x0, width)
+        starts.append(s), ends.append(e), owner.append(np.full(len(s), k))
+    a, b, owner = np.vstack(starts), np.vstack(ends), np.concatenate(owner)
+    mid = 0.5 * (a + b)
+    mirror = np.array([1.0, -1.0])
+    # potential at panel i of a unit surface charge on panel j and its image: (ln r_image - ln r) / (2 pi eps0)
+    p = (_log_integral(mid, a * mirror, b * mirror) - _log_integral(mid, a, b)) / (2 * np.pi * EPS0)
+    v = (owner[:, None] == np.arange(4)[None, :]).astype(float)
+    q = np.linalg.solve(p, v) * np.hypot(*(b - a).T)[:, None]
+    return np.array([[q[owner == m, k].sum() for k in range(4)] for m in range(4)])
+
+
+def matrices(w=W):
+    """Per-unit-length matrices: C4, L4 over [G A B C], and the reduced C3, L3 over [A B C] (G grounded)."""
+    c0 = capacitance_vacuum(w)
+    c4 = EPS_R * c0
+    l4 = MU0 * EPS0 * np.linalg.inv(c0)
+    s, g = slice(1, 4), slice(0, 1)
+    c3 = c4[s, s]
+    l3 = l4[s, s] - l4[s, g] @ np.linalg.inv(l4[g, g]) @ l4[g, s]
+    return c4, l4, c3, l3
+
+
+def r_dc(w=W):
+    """DC resistance per metre of one signal line (ohm/m)."""
+    return RHO / (w * T)
+
+
+def r_skin(w=W):
+    """R_s (ohm/m/sqrt(Hz)): surface resistance sqrt(pi*mu0*rho*f) over the strip perimeter 2(W+T), plus the
+    plane under it, whose return current (density ~ 1/(1+(x/H)^2)) dissipates as a strip W + 2*pi*H wide."""
+    return np.sqrt(np.pi * MU0 * RHO) * (1 / (2 * (w + T)) + 1 / (w + 2 * np.pi * H))
+
+
+def frequencies():
+    return np.arange(0.0, F_MAX + DF / 2, DF)
+
+
+def y_matrix(f, w=W):
+    """6x6 admittance matrix of the 2 mm line (ports near a b c, far a b c) at each frequency (nf x 6 x 6)."""
+    _, _, c3, l3 = matrices(w)
+    rdc, rs = r_dc(w), r_skin(w)
+    out = np.empty((len(f), 6, 6), complex)
+    for i, fi in enumerate(f):
+        if fi == 0:  # the DC limit: three series resistors
+            y11 = np.eye(3) / (rdc * LENGTH)
+            y12 = -y11
+        else:
+            om = 2 * np.pi * fi
+            z = (rdc + (1 + 1j) * rs * np.sqrt(fi)) * np.eye(3) + 1j * om * l3
+            y = om * TAN_D * c3 + 1j * om * c3
+            lam, tm = np.linalg.eig(z @ y)
+            gam = np.sqrt(lam)
+            gam = np.where(gam.real < 0, -gam, gam)
+            zi_t, t_inv = np.linalg.solve(z, tm), np.linalg.inv(tm)
+            gl = gam * LENGTH
+            y11 = zi_t @ np.diag(gam / np.tanh(gl)) @ t_inv
+            y12 = -zi_t @ np.diag(gam / np.sinh(gl)) @ t_inv
+        out[i] = np.block([[y11, y12], [y12, y11]])
+    return out
+
+
+def network(f=None, w=W, pads=False):
+    """scikit-rf 6-port (near A B C = ports 0 1 2, far A B C = 3 4 5, 50 ohm); pads adds C_PAD at every port."""
+    import skrf
+    f = frequencies() if f is None else np.asarray(f, float)
+    y = y_matrix(f, w)
+    if pads:
+        y = y + (2j * np.pi * f * C_PAD)[:, None, None] * np.eye(6)[None]
+    ntw = skrf.Network(frequency=skrf.Frequency.from_f(f, unit="Hz"), s=skrf.network.y2s(y, Z_PORT), z0=Z_PORT,
+                       name="toril_channel" + ("_pads" if pads else ""))
+    return ntw
+
+
+def loss_db(ntw, f=F_EVAL):
+    """Insertion loss (dB) of lines a, b, c at frequency f: -20 log10 |S(far x, near x)|."""
+    i = int(np.argmin(np.abs(ntw.f - f)))
+    return {x: float(-20 * np.log10(abs(ntw.s[i, 3 + k, k]))) for k, x in enumerate(LINES)}
+
+
+def tune():
+    """The signal width W that puts the mean loss of A, B, C at LOSS_TARGET (pads excluded)."""
+    f = np.array([F_EVAL])
+
+    def err(w):
+        return np.mean(list(loss_db(network(f, w)).values())) - LOSS_TARGET
+    return scipy.optimize.brentq(err, 1.0e-6, 6.0e-6, xtol=1e-9)
+
+
+# --- ladder fits ---
+def _fit_grid():
+    return 2 * np.pi * np.logspace(np.log10(F_FIT[0]), np.log10(F_FIT[1]), 60)
+
+
+def skin_rungs(w=W):
+    """R_k (ohm/m) and tau_k = L_k/R_k of N_SKIN R||L rungs whose series impedance sum_k R_k jw tau_k/(1+jw tau_k)
+    fits (1+j)*R_s*sqrt(f) over F_FIT (relative error, real and imaginary parts, non-negative least squares)."""
+    om = _fit_grid()
+    tau = 1 / (2 * np.pi * np.logspace(np.log10(F_FIT[0] / 2), np.log10(F_FIT[1] * 2.5), N_SKIN))
+    target = (1 + 1j) * r_skin(w) * np.sqrt(om / (2 * np.pi))
+    basis = (1j * om[:, None] * tau[None, :]) / (1 + 1j * om[:, None] * tau[None, :])
+    a = np.vstack([basis.real / np.abs(target.real)[:, None], basis.imag / np.abs(target.imag)[:, None]])
+    rhs = np.concatenate([np.ones(len(om)), np.ones(len(om))])
+    r, _ = scipy.optimize.nnls(a, rhs)
+    return r, tau
+
+
+def diel_branches():
+    """Per farad of line capacitance: c_main and N_DIEL series R-C branches (c_i, tau_i = R_i C_i) whose admittance
+    jw c_main + sum_i c_i jw/(1+jw tau_i) fits jw(1 - j tan(delta)) over F_FIT (non-negative least squares)."""
+    om = _fit_grid()
+    tau = 1 / (2 * np.pi * np.logspace(np.log10(F_FIT[0] / 3), np.log10(F_FIT[1] * 3), N_DIEL))
+    debye = 1 / (1 + 1j * om[:, None] * tau[None, :])           # branch admittance / (jw c_i)
+    basis = np.hstack([np.ones((len(om), 1)), debye])             # columns: c_main, c_1..c_n
+    # Y/(jw) = c_main + sum c_i debye_i should equal 1 - j tan(delta)
+    a = np.vstack([basis.real, basis.imag / TAN_D])
+    rhs = np.concatenate([np.ones(len(om)), -np.ones(len(om))])
+    c, _ = scipy.optimize.nnls(a, rhs)
+    return c[0], c[1:], tau
+
+
+def ladder_text(w=W):
+    """The SPICE RLGC ladder: subckts chan_nopad (lines only) and chan (lines + 120 fF*cfac pads)."""
+    _, _, c3, l3 = matrices(w)
+    dz = LENGTH / N_SECTIONS
+    rr, tr = skin_rungs(w)
+    c_main, c_br, t_br = diel_branches()
+    g_caps = c3.sum(axis=1)                     # line to ground (plane and G)
+    pairs = [(0, 1), (1, 2), (0, 2)]
+    m_caps = {p: -c3[p] for p in pairs}         # line to line
+    k = {p: l3[p] / np.sqrt(l3[p[0], p[0]] * l3[p[1], p[1]]) for p in pairs}
+    f6 = f"{F_EVAL / 1e9:g}"
+    out = [
+        "* Generated by toril/channel.py (python3 -m toril.channel --write); do not edit",
+        f"* TORIL channel: {LENGTH * 1e3:g} mm of [G A B C] interposer lines, W={w * 1e6:.2f} um, W_G={W_G * 1e6:g} um, "
+        f"S={S * 1e6:g} um, T={T * 1e6:g} um, H={H * 1e6:g} um, eps_r={EPS_R}, tan_d={TAN_D}, rho={RHO:g} ohm*m",
+        f"* {N_SECTIONS} pi-sections; series R_dc + L (K mutual) + {N_SKIN} R||L skin rungs; shunt C matrix with "
+        f"{N_DIEL} R-C dielectric branches per capacitor. Ground (node 0) is the return (G and the plane).",
+        f"* per metre: R_dc = {r_dc(w):.5g} ohm, R_s = {r_skin(w):.5g} ohm/sqrt(Hz), "
+        "L3 (H) = " + " ".join(f"{v:.5g}" for v in l3[np.triu_indices(3)]) +
+        ", C3 (F) = " + " ".join(f"{v:.5g}" for v in c3[np.triu_indices(3)]) + " (upper triangle, a b c)",
+        f"* loss at {f6} GHz, pads excluded, 50 ohm: python3 -m toril.channel --report",
+        "* The line elements are fixed (a bench fixture); only the pads scale with cfac.",
+        "",
+        ".subckt chan pa pb pc ra rb rc",
+    ]
+    for x in LINES:
+        out.append(f"Cpad_p{x} p{x} 0 {{{C_PAD * 1e15:g}f*cfac}}")
+        out.append(f"Cpad_r{x} r{x} 0 {{{C_PAD * 1e15:g}f*cfac}}")
+    out += ["Xline pa pb pc ra rb rc chan_nopad", ".ends chan", "", ".subckt chan_nopad pa pb pc ra rb rc"]
+
+    def node(x, n):
+        return f"p{x}" if n == 0 else f"r{x}" if n == N_SECTIONS else f"{x}{n}"
+
+    def shunt(name, a, b, cval):
+        """A capacitor cval (F) with its dielectric-loss R-C branches, between nodes a and b."""
+        lines = [f"C{name} {a} {b} {c_main * cval:.6g}"]
+        for i, (ci, ti) in enumerate(zip(c_br, t_br)):
+            if ci <= 0:
+                continue
+            lines.append(f"R{name}_d{i} {a} {name}_d{i} {ti / (ci * cval):.6g}")
+            lines.append(f"C{name}_d{i} {name}_d{i} {b} {ci * cval:.6g}")
+        return lines
+
+    for n in range(N_SECTIONS + 1):
+        share = 0.5 if n in (0, N_SECTIONS) else 1.0
+        out.append(f"* node {n}: shunt, {share:g} of a section")
+        for j, x in enumerate(LINES):
+            out += shunt(f"g{x}{n}", node(x, n), "0", g_caps[j] * dz * share)
+        for p in pairs:
+            x, y = LINES[p[0]], LINES[p[1]]
+            out += shunt(f"m{x}{y}{n}", node(x, n), node(y, n), m_caps[p] * dz * share)
+        if n == N_SECTIONS:
+            break
+        out.append(f"* section {n + 1}: series")
+        for j, x in enumerate(LINES):
+            a, b = node(x, n), node(x, n + 1)
+            out.append(f"R{x}{n} {a} {x}{n}_r {r_dc(w) * dz:.6g}")
+            out.append(f"L{x}{n} {x}{n}_r {x}{n}_s0 {l3[j, j] * dz:.6g}")
+            live = [(ri, ti) for ri, ti in zip(rr, tr) if ri > 0]
+            for i, (ri, ti) in enumerate(live):
+                end = b if i == len(live) - 1 else f"{x}{n}_s{i + 1}"
+                out.append(f"Rs{x}{n}_{i} {x}{n}_s{i} {end} {ri * dz:.6g}")
+                out.append(f"Ls{x}{n}_{i} {x}{n}_s{i} {end} {ri * ti * dz:.6g}")
+        for p in pairs:
+            x, y = LINES[p[0]], LINES[p[1]]
+            out.append(f"K{x}{y}{n} L{x}{n} L{y}{n} {k[p]:.6f}")
+    out += [".ends chan_nopad", ""]
+    return "\n".join(out)
+
+
+def write_ladder(path=LADDER):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(ladder_text())
+    return path
+
+
+# --- ngspice runs of the ladder ---
+def ladder_ac(folder, n_points=400):
+    """ngspice .ac of chan_nopad, one instance per driven line, 50 ohm at all six ends; returns f and S21 (3 x nf).
+    S21 = 2 V(far) for a 1 V source behind 50 ohm."""
+    from toril.spicerun import run_deck
+    deck = ["TORIL channel ladder: S21 of each line, pads excluded", ".include header.spice",
+            ".include model/channel.sp"]
+    for k, x in enumerate(LINES):
+        ports = [f"x{k}p{y}" for y in LINES] + [f"x{k}r{y}" for y in LINES]
+        deck.append(f"X{k} {' '.join(ports)} chan_nopad")
+        deck.append(f"V{k} s{k} 0 dc 0 ac 1")
+        deck.append(f"Rsrc{k} s{k} x{k}p{x} {Z_PORT:g}")
+        deck += [f"Rt{k}_{p} {p} 0 {Z_PORT:g}" for p in ports if p != f"x{k}p{x}"]
+    deck += [".control", f"ac lin {n_points} 0.1G 40G",
+             "wrdata ac.txt " + " ".join(f"v(x{k}r{x})" for k, x in enumerate(LINES)), ".endc", ".end", ""]
+    run_deck("\n".join(deck), folder)
+    data = np.loadtxt(Path(folder) / "ac.txt", ndmin=2)
+    if data.shape != (n_points, 9):
+        raise RuntimeError(f"ladder .ac wrote {data.shape} values, expected ({n_points}, 9)")
+    f = data[:, 0]
+    s21 = np.array([2 * (data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2]) for k in range(3)])
+    return f, s21
+
+
+# pulse used by the test: a 2 mA current pulse into pa, 78.125 ps wide at half height, 20 ps edges
+PULSE_I = 2e-3
+PULSE_EDGE = 20e-12
+PULSE_WIDTH = 78.125e-12   # at half height
+PULSE_DELAY = 50e-12
+PULSE_STOP = 2e-9
+
+
+def ladder_pulse(folder, subckt="chan", step=0.5e-12):
+    """ngspice transient: PULSE_I into pa of `subckt`, 50 ohm at all six ends; returns t and v(ra), v(rb), v(rc)."""
+    from toril.spicerun import run_deck
+    ports = [f"p{x}" for x in LINES] + [f"r{x}" for x in LINES]
+    flat = PULSE_WIDTH - PULSE_EDGE
+    deck = ["TORIL channel ladder: pulse response", ".include header.spice", ".include model/channel.sp",
+            f"X1 {' '.join(ports)} {subckt}",
+            f"I1 0 pa PULSE(0 {PULSE_I:g} {PULSE_DELAY:g} {PULSE_EDGE:g} {PULSE_EDGE:g} {flat:g} 1)"]
+    deck += [f"Rt_{p} {p} 0 {Z_PORT:g}" for p in ports]
+    deck += [".options method=trap", ".control", f"tran {step:g} {PULSE_STOP:g} 0 {step:g}",
+             "linearize v(ra) v(rb) v(rc)", "wrdata tran.txt v(ra) v(rb) v(rc)", ".endc", ".end", ""]
+    log = run_deck("\n".join(deck), folder)
+    data = np.loadtxt(Path(folder) / "tran.txt", ndmin=2)
+    if data.shape[1] != 6 or abs(data[-1, 0] - PULSE_STOP) > 2 * step:
+        raise RuntimeError(f"ladder transient stopped early or wrote {data.shape}: {log[-300:]}")
+    return data[:, 0], data[:, [1, 3, 5]].T
+
+
+def model_pulse(t, pads=True, w=W):
+    """Far-end voltages at times t of the scikit-rf model for the same pulse and terminations, by FFT of S.
+    A current I into a port with Z_PORT to ground is a source Z_PORT*I behind Z_PORT, so
+    V(far x) = Z_PORT*I(f)/2 * S(far x, near a); the S grid of frequencies() is zero-padded to 1 THz (0.5 ps)."""
+    ntw = network(w=w, pads=pads)
+    f = ntw.f
+    # spectrum of the trapezoid: rect(width) convolved with rect(edge), delayed to its centre
+    centre = PULSE_DELAY + PULSE_EDGE / 2 + PULSE_WIDTH / 2
+    spec = PULSE_I * PULSE_WIDTH * np.sinc(f * PULSE_WIDTH) * np.sinc(f * PULSE_EDGE) \
+        * np.exp(-2j * np.pi * f * centre)
+    n_half = int(round(1e12 / DF))          # up to 1 THz: dt = 0.5 ps
+    out = []
+    for k in range(3):
+        spec_v = np.zeros(n_half + 1, complex)
+        spec_v[:len(f)] = Z_PORT / 2 * spec * ntw.s[:, 3 + k, 0]
+        m = 2 * n_half
+        v = np.fft.irfft(spec_v, m) * m * DF
+        tt = np.arange(m) / (m * DF)
+        out.append(np.interp(t, tt, v))
+    return np.array(out)
+
+
+def group_delay_ps(ntw, line=0, f=F_EVAL):
+    """Group delay of S(far x, near x) of line index `line` at f (ps)."""
+    i = int(np.argmin(np.abs(ntw.f - f)))
+    ph = np.unwrap(np.angle(ntw.s[:, 3 + line, line]))
+    return float(-(ph[i + 1] - ph[i - 1]) / (2 * np.pi * (ntw.f[i + 1] - ntw.f[i - 1])) * 1e12)
+
+
+def plot(ntw, f_lad, s21_lad, path=PLOT):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(6, 3.6), dpi=100)
+    colours = ("C0", "C1", "C2")
+    for k, x in enumerate(LINES):
+        ax.plot(ntw.f[1:] / 1e9, 20 * np.log10(np.abs(ntw.s[1:, 3 + k, k])), colours[k],
+                label=f"{x.upper()} scikit-rf")
+        ax.plot(f_lad / 1e9, 20 * np.log10(np.abs(s21_lad[k])), colours[k], ls="--", lw=1,
+                label=f"{x.upper()} SPICE ladder")
+    ax.axvline(F_EVAL / 1e9, color="k", lw=0.8, ls=":")
+    ax.axhline(-LOSS_TARGET, color="k", lw=0.8, ls=":")
+    ax.annotate(f"{F_EVAL / 1e9:g} GHz, -{LOSS_TARGET:g} dB", (F_EVAL / 1e9, -LOSS_TARGET), (1.5, -4.6),
+                fontsize=8, arrowprops=dict(arrowstyle="->", lw=0.6))
+    ax.set_xlabel("frequency (GHz)")
+    ax.set_ylabel("|S21| (dB)")
+    ax.set_title("TORIL channel, 2 mm [G A B C], pads excluded, 50 ohm (python3 -m toril.channel --report)",
+                 fontsize=8)
+    ax.set_xlim(0, F_MAX / 1e9)
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=7, ncol=2)
+    fig.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path)
+    plt.close(fig)
+    return path
+
+
+def report():
+    c4, l4, c3, l3 = matrices()
+    ntw = network()
+    loss = loss_db(ntw)
+    write_ladder()
+    f_lad, s21_lad = ladder_ac(ROOT / "build" / "run" / "channel-ac")
+    i6 = int(np.argmin(np.abs(f_lad - F_EVAL)))
+    plot(ntw, f_lad, s21_lad)
+    print(f"geometry: W = {W * 1e6:.2f} um, W_G = {W_G * 1e6:g} um, S = {S * 1e6:g} um, T = {T * 1e6:g} um, "
+          f"H = {H * 1e6:g} um, eps_r = {EPS_R}, tan_d = {TAN_D}, rho = {RHO:g} ohm*m, length = {LENGTH * 1e3:g} mm")
+    np.set_printoptions(precision=4, suppress=False, linewidth=120)
+    print("C4 [G A B C] (pF/m):\n", c4 * 1e12)
+    print("L4 [G A B C] (nH/m):\n", l4 * 1e9)
+    print("C3 [A B C] (pF/m):\n", c3 * 1e12)
+    print("L3 [A B C] (nH/m):\n", l3 * 1e9)
+    z0 = np.sqrt(np.diag(l3) / np.diag(c3))
+    for k, x in enumerate(LINES):
+        print(f"z0_diag_{x}_ohm = {z0[k]:.2f}")
+    print(f"rdc_line_ohm = {r_dc() * LENGTH:.3f}")
+    print(f"rskin_6g4_line_ohm = {r_skin() * np.sqrt(F_EVAL) * LENGTH:.3f}")
+    print(f"delay_tem_ps = {LENGTH * np.sqrt(EPS_R) / C_LIGHT * 1e12:.2f}")
+    for k, x in enumerate(LINES):
+        print(f"group_delay_6g4_{x}_ps = {group_delay_ps(ntw, k):.2f}")
+    for x in LINES:
+        print(f"loss_6g4_{x}_db = {loss[x]:.3f}")
+    print(f"loss_6g4_db = {max(loss.values()):.3f}")
+    for k, x in enumerate(LINES):
+        print(f"loss_6g4_ladder_{x}_db = {-20 * np.log10(abs(s21_lad[k, i6])):.3f}")
+    print(f"wrote {LADDER.relative_to(ROOT)} and {PLOT.relative_to(ROOT)}")
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    g = ap.add_mutually_exclusive_group(required=True)
+    g.add_argument("--report", action="store_true")
+    g.add_argument("--write", action="store_true")
+    g.add_argument("--tune", action="store_true")
+    args = ap.parse_args(argv)
+    if args.write:
+        print(f"wrote {write_ladder().relative_to(ROOT)}")
+    elif args.tune:
+        w = tune()
+        print(f"w_tuned_um = {w * 1e6:.4f}")
+        print(" ".join(f"loss_6g4_{x}_db = {v:.3f}" for x, v in loss_db(network([F_EVAL], w)).items()))
+    else:
+        report()
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
