@@ -9,6 +9,7 @@ reached its stop time, and prints `name = number` lines:
   rclk_width_min_ps, rclk_width_max_ps   narrowest and widest recovered-clock (rck) pulse of the run
   energy_pj_per_bit     integral of vdd * i(vdd) over whole 1.6 GHz cycles after start-up, over the bits sent
   sample_delay_min_ps, sample_delay_max_ps   the sampling edge (each edge of ck6g4r) after rdat settles (O1)
+  q_delay_min_ps, q_delay_max_ps   q0..q7 changes after the falling edge of rck1g6 (taken at its rising edge)
 By hand (no signoff): python3 bench/lane.py --corner tt [--behavioural all|enc,drv,...] [--out DIR]; the
 stand-ins of model/behavioural/ replace the named cells (the loop's first closure only; never a signed figure).
 """
@@ -30,18 +31,22 @@ CELLS = ["txck", "ser", "enc", "drv", "bias_tx", "term", "cmp", "bias_rx", "wta"
 
 UI = 78.125e-12             # 12.8 Gb/s
 T1G6 = 8 * UI               # 1.6 GHz word clock period, 625 ps
-T0 = 200e-12                # the bench clocks' first rising edge at their sources (all three aligned)
+T0 = 200e-12                # ck6g4i's first rising ramp starts here at its source
+# Source phases that ser needs (spice/ser.sp's header): ck3g2i and ck1g6i ramps start this much after ck6g4i's.
+PH3 = 27e-12
+PH1 = 87e-12
 EDGE = 12e-12               # bench clock rise and fall time
-DATA_LAUNCH = 100e-12       # d0..d7 change this long after each ck1g6i source rising edge
+DATA_LAUNCH = 100e-12       # d0..d7 change this long after the start of each ck1g6i source rising ramp
 DATA_EDGE = 10e-12
 TX_RST_END = 1.0e-9         # tx_rst released (the encoder starts from state A)
 RX_RST_END = 2.5e-9         # rx_rst released (div and des start)
 WINDOW = 381                # check window: three PRBS7 periods (design review B5)
 NWORDS = 56                 # 448 bits sent: the window, the start-up and the alignment search
-TSTEP = 0.5e-12
+TSTEP = 0.5e-12             # output grid (linearize)
+TMAX = 1.0e-12              # largest simulator step (ASAP7 edges are 5-10 ps)
 # Bench bias currents, drawn from the measured supply into the bias cells' iin (values the bias cells state).
-I_BIAS_TX = 50e-6
-I_BIAS_RX = 50e-6
+I_BIAS_TX = 25e-6
+I_BIAS_RX = 20e-6
 ENERGY_START = 4 * T1G6 + T0 + 5e-9   # after start-up, on a 1.6 GHz cycle boundary
 
 
@@ -66,7 +71,7 @@ def data_sources(bits):
     for j in range(8):
         pts = [(0.0, words[0, j])]
         for k in range(1, len(words)):
-            t = T0 + (k - 1) * T1G6 + DATA_LAUNCH
+            t = T0 + PH1 + (k - 1) * T1G6 + DATA_LAUNCH
             if words[k, j] != pts[-1][1]:
                 pts.append((t, pts[-1][1]))
                 pts.append((t + DATA_EDGE, words[k, j]))
@@ -75,7 +80,60 @@ def data_sources(bits):
     return lines
 
 
-def deck(bits, tstop, channel="model/channel.sp"):
+def prerun_deck(channel="model/channel.sp"):
+    """The DC operating point of the lane's linear part and its driver, with the same instance names as the lane:
+    drv and bias_tx in state A (as while tx_rst holds the encoder), the channel and term. Its node voltages
+    become the lane run's initial conditions, so the TX common-mode loop starts settled (from all nodes at 0 it
+    takes ~30 ns, doc/notes/070)."""
+    return "\n".join([
+        "* TORIL lane bench, operating point of the driver, channel and termination (written by bench/lane.py)",
+        ".include header.spice",
+        ".include cells.spice",
+        f".include {channel}",
+        ".options rshunt=1e9",
+        ".subckt tx_dc vdd vss iin pa pb pc",
+        "Vsa sa vss {vdd}",
+        "Vsb sb vss 0",
+        "Vsc sc vss 0",
+        "xdrv  vdd vss sa sb sc nbias pbias pa pb pc drv",
+        "xbias vdd vss iin nbias pbias bias_tx",
+        ".ends tx_dc",
+        ".subckt rx_dc vdd vss ra rb rc",
+        "xterm vdd vss ra rb rc rs term",
+        ".ends rx_dc",
+        ".subckt lane_dc vdd vss iin_tx",
+        "xtx vdd vss iin_tx pa pb pc tx_dc",
+        "xch pa pb pc ra rb rc chan",
+        "xrx vdd vss ra rb rc rx_dc",
+        ".ends lane_dc",
+        "Vdd vdd 0 {vdd}",
+        f"Iitx vdd iin_tx {I_BIAS_TX}",
+        "xlane vdd 0 iin_tx lane_dc",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "print all",
+        "echo lane_op_done = 1",
+        "quit 0",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def initial_conditions(log):
+    """.ic lines from the pre-run's `print all`: every node under xlane (not the ideal sources' own nodes)."""
+    lines = []
+    for m in re.finditer(r"^\s*(xlane\.[\w.#]+)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M):
+        name, value = m.group(1), float(m.group(2))
+        if "#" in name:
+            continue
+        lines.append(f".ic v({name})={value:.6g}")
+    if not lines:
+        raise RuntimeError("the operating-point pre-run printed no node of the lane")
+    return lines
+
+
+def deck(bits, tstop, channel="model/channel.sp", ic=()):
     q = " ".join(f"q{i}" for i in range(8))
     d = " ".join(f"d{i}" for i in range(8))
     lines = [
@@ -86,11 +144,13 @@ def deck(bits, tstop, channel="model/channel.sp"):
         ".include spice/rx.sp",
         ".include spice/lane.sp",
         f".include {channel}",
-        ".options method=gear maxord=2 reltol=1e-3 abstol=1e-12 vntol=1e-6",
+        ".options method=gear maxord=2 reltol=1e-3 abstol=1e-12 vntol=1e-6 rshunt=1e9",
+        # the run starts from the initial conditions (uic): the driver, channel and termination at their
+        # operating point in state A, every other node at 0; the latches find their state before T0
         "Vdd vdd 0 {vdd}",
     ]
-    for name, period in (("ck1g6i", T1G6), ("ck3g2i", T1G6 / 2), ("ck6g4i", T1G6 / 4)):
-        td = T0 - EDGE / 2
+    for name, period, phase in (("ck1g6i", T1G6, PH1), ("ck3g2i", T1G6 / 2, PH3), ("ck6g4i", T1G6 / 4, 0.0)):
+        td = T0 + phase
         lines.append(f"Vs{name} s{name} 0 pulse(0 {{vdd}} {td*1e12:.3f}p {EDGE*1e12:.1f}p {EDGE*1e12:.1f}p "
                      f"{(period/2 - EDGE)*1e12:.4f}p {period*1e12:.4f}p)")
         lines.append(f"Rs{name} s{name} {name} 50")
@@ -102,14 +162,15 @@ def deck(bits, tstop, channel="model/channel.sp"):
         "Vcal cal 0 0",
         f"Iitx vdd iin_tx {I_BIAS_TX}",
         f"Iirx vdd iin_rx {I_BIAS_RX}",
+        *ic,
         f"xlane vdd 0 {d} ck1g6i ck3g2i ck6g4i tx_rst iin_tx rx_hold rx_rst cal iin_rx {q} rck1g6 lane",
         ".control",
         "set num_threads=1",
-        f"tran {TSTEP*1e12:.2f}p {tstop*1e12:.1f}p 0 {TSTEP*1e12:.2f}p",
+        # keep only the vectors that the bench measures (all nodes of the lane would take gigabytes)
+        "save " + " ".join(PROBES),
+        f"tran {TSTEP*1e12:.2f}p {tstop*1e12:.1f}p 0 {TMAX*1e12:.2f}p uic",
         "linearize",
-        "wrdata lane_waves.txt v(xlane.xtx.sa) v(xlane.xtx.sb) v(xlane.xtx.sc) v(xlane.ra) v(xlane.rb) "
-        "v(xlane.rc) v(xlane.xrx.rck) v(xlane.xrx.rdat) v(xlane.xrx.ck6g4r) v(rck1g6) "
-        + " ".join(f"v(q{i})" for i in range(8)) + " i(vdd) v(vdd)",
+        "wrdata lane_waves.txt " + " ".join(PROBES),
         "echo lane_run_done = 1",
         "quit 0",
         ".endc",
@@ -118,6 +179,9 @@ def deck(bits, tstop, channel="model/channel.sp"):
     return "\n".join(lines) + "\n"
 
 
+PROBES = (["v(xlane.xtx.sa)", "v(xlane.xtx.sb)", "v(xlane.xtx.sc)", "v(xlane.ra)", "v(xlane.rb)", "v(xlane.rc)",
+           "v(xlane.xrx.rck)", "v(xlane.xrx.rdat)", "v(xlane.xrx.ck6g4r)", "v(rck1g6)"]
+          + [f"v(q{i})" for i in range(8)] + ["i(vdd)", "v(vdd)"])
 COLS = ["sa", "sb", "sc", "ra", "rb", "rc", "rck", "rdat", "ck6g4r", "rck1g6"] + [f"q{i}" for i in range(8)] + ["ivdd", "vdd"]
 
 
@@ -149,7 +213,8 @@ def analyse(t, w, bits, vdd, tstop):
     out["bits_missing"] = res["missing"]
     # eye height at the comparator inputs, on the TX's own symbol times
     start = TX_RST_END + 2e-9
-    sym_t, sym_s = measure.symbol_states(t, w["sa"], w["sb"], w["sc"], half)
+    s = t > TX_RST_END / 2      # after power-up, with the encoder held in state A by tx_rst
+    sym_t, sym_s = measure.symbol_states(t[s], w["sa"][s], w["sb"][s], w["sc"][s], half)
     keep = sym_t > start
     eye = measure.eye_height(t, w["ra"], w["rb"], w["rc"], sym_t[keep], sym_s[keep], UI)
     out["eye_height_mv"] = eye["eye"] * 1e3
@@ -172,6 +237,20 @@ def analyse(t, w, bits, vdd, tstop):
     m = t > RX_RST_END + T1G6
     sd = measure.settle_delay(t[m], w["ck6g4r"][m], half, w["rdat"][m], half, max_lookback=UI,
                               ref_direction="both", sig_direction="both")
+    # q0..q7 change after the falling edge of rck1g6 and are taken at its rising edge (second review, case 5):
+    # each q crossing's delay after the latest falling edge before it
+    falls = measure.crossings(t, w["rck1g6"], half, "fall")
+    falls = falls[falls > RX_RST_END + 2 * T1G6]
+    qd = []
+    for i in range(8):
+        for tq in measure.crossings(t, w[f"q{i}"], half, "both"):
+            k = np.searchsorted(falls, tq) - 1
+            if k >= 0:
+                qd.append(tq - falls[k])
+    if not qd:
+        raise ValueError("q0..q7 never changed after rx_rst")
+    out["q_delay_min_ps"] = min(qd) * 1e12
+    out["q_delay_max_ps"] = max(qd) * 1e12
     out["sample_delay_min_ps"] = sd["min"] * 1e12
     out["sample_delay_max_ps"] = sd["max"] * 1e12
     return out
@@ -204,6 +283,15 @@ def main(argv=None):
     text = deck(bits, tstop, args.channel)
     cells = netlist_text(behavioural)
     t0 = os.times()
+    if not args.analyse_only or os.environ.get("SIGNOFF_DIR"):
+        try:
+            oplog = spicerun.run_deck(prerun_deck(args.channel), folder.parent / (folder.name + "_op"),
+                                      header_text=header, extra_files={"cells.spice": cells})
+            ic = initial_conditions(oplog)
+        except RuntimeError as err:
+            print(f"lane: operating-point pre-run: {err}", file=sys.stderr)
+            return 1
+        text = deck(bits, tstop, args.channel, ic)
     if args.analyse_only and not os.environ.get("SIGNOFF_DIR"):
         log = (folder / "run.log").read_text()
     else:

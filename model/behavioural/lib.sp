@@ -27,21 +27,37 @@ Rn n q 1k
 Cq q 0 3f
 .ends bh_inv
 
-* bh_delay: a delay of td: four buffered R-C lags (each tau = td/3.67; the 50 % point of four equal lags
-* falls at 3.67 tau), squared up at the end. (A lossless T line here keeps a growing history in ngspice and slows
-* long runs to a crawl.)
+* bh_delay: a delay of td: four stages, each two buffered R-C lags (tau = td/6.72; the 50 % point of two
+* equal lags falls at 1.68 tau) squared up at its end, so pulses of 15 ps pass whole. (A lossless T line here
+* keeps a growing history in ngspice and slows long runs to a crawl.)
 .subckt bh_delay a q td=20p
-E1 n1i 0 a 0 1
-R1 n1i n1 1k
-C1 n1 0 {td/3.67/1k}
-E2 n2i 0 n1 0 1
-R2 n2i n2 1k
-C2 n2 0 {td/3.67/1k}
-E3 n3i 0 n2 0 1
-R3 n3i n3 1k
-C3 n3 0 {td/3.67/1k}
-E4 n4i 0 n3 0 1
-R4 n4i n4 1k
-C4 n4 0 {td/3.67/1k}
-Bo q 0 V = vdd*lv(v(n4))
+E1a n1ai 0 a 0 1
+R1a n1ai n1a 1k
+C1a n1a 0 {td/6.72/1k}
+E1b n1bi 0 n1a 0 1
+R1b n1bi n1b 1k
+C1b n1b 0 {td/6.72/1k}
+B1 s1 0 V = vdd*lv(v(n1b))
+E2a n2ai 0 s1 0 1
+R2a n2ai n2a 1k
+C2a n2a 0 {td/6.72/1k}
+E2b n2bi 0 n2a 0 1
+R2b n2bi n2b 1k
+C2b n2b 0 {td/6.72/1k}
+B2 s2 0 V = vdd*lv(v(n2b))
+E3a n3ai 0 s2 0 1
+R3a n3ai n3a 1k
+C3a n3a 0 {td/6.72/1k}
+E3b n3bi 0 n3a 0 1
+R3b n3bi n3b 1k
+C3b n3b 0 {td/6.72/1k}
+B3 s3 0 V = vdd*lv(v(n3b))
+E4a n4ai 0 s3 0 1
+R4a n4ai n4a 1k
+C4a n4a 0 {td/6.72/1k}
+E4b n4bi 0 n4a 0 1
+R4b n4bi n4b 1k
+C4b n4b 0 {td/6.72/1k}
+B4 s4 0 V = vdd*lv(v(n4b))
+E0 q 0 s4 0 1
 .ends bh_delay
