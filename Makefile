@@ -20,8 +20,10 @@ $(VENV)/.done: requirements.txt
 venv: $(VENV)/.done
 
 # The lane at one corner (the typical by default), transistors, PRBS7 through the channel; prints its figures.
+# This is signoff's lane bench run by hand (run folder build/run/lane-$(CORNER)); `signoff sim signoff/toril.toml
+# lane --corner tt` runs the same bench and judges its rows, and exits 1 while the model's rows are not built.
 lane: venv
-	signoff sim signoff/toril.toml lane --corner $(CORNER)
+	$(PY) bench/lane.py --corner $(CORNER)
 
 # The project's tests, then the whole sign-off (every bench at every corner, and the planted faults).
 test: pytest signoff

@@ -38,16 +38,17 @@ PH1 = 87e-12
 EDGE = 12e-12               # bench clock rise and fall time
 DATA_LAUNCH = 100e-12       # d0..d7 change this long after the start of each ck1g6i source rising ramp
 DATA_EDGE = 10e-12
-TX_RST_END = 1.0e-9         # tx_rst released (the encoder starts from state A)
-RX_RST_END = 2.5e-9         # rx_rst released (div and des start)
+TX_RST_END = 0.6e-9         # tx_rst released (the encoder starts from state A)
+RX_RST_END = 1.2e-9         # rx_rst released (div and des start), once rck runs
+MEAS_START = 3.0e-9         # eye and pulse widths are measured after this (digital start-up, the first words)
 WINDOW = 381                # check window: three PRBS7 periods (design review B5)
-NWORDS = 56                 # 448 bits sent: the window, the start-up and the alignment search
+NWORDS = 53                 # 424 bits sent: the window, the start-up (~25 bits) and the alignment search
 TSTEP = 0.5e-12             # output grid (linearize)
-TMAX = 1.0e-12              # largest simulator step (ASAP7 edges are 5-10 ps)
+TMAX = 2e-12                 # largest simulator step: against 1 ps, the eye moved 0.5 mV and the edges 0.3 ps (doc/notes/072)
 # Bench bias currents, drawn from the measured supply into the bias cells' iin (values the bias cells state).
 I_BIAS_TX = 25e-6
 I_BIAS_RX = 20e-6
-ENERGY_START = 4 * T1G6 + T0 + 5e-9   # after start-up, on a 1.6 GHz cycle boundary
+ENERGY_START = T0 + PH1 + 8 * T1G6   # after start-up, on a 1.6 GHz cycle boundary
 
 
 def netlist_text(behavioural):
@@ -80,35 +81,39 @@ def data_sources(bits):
     return lines
 
 
-def prerun_deck(channel="model/channel.sp"):
-    """The DC operating point of the lane's linear part and its driver, with the same instance names as the lane:
-    drv and bias_tx in state A (as while tx_rst holds the encoder), the channel and term. Its node voltages
-    become the lane run's initial conditions, so the TX common-mode loop starts settled (from all nodes at 0 it
-    takes ~30 ns, doc/notes/070)."""
+def prerun_deck(bits, channel="model/channel.sp"):
+    """The DC operating point of the lane with the transmitter held in reset, with the same instance names as
+    the lane: the whole tx (clocks low, d0..d7 at the first word, tx_rst high: the encoder in state A), the
+    channel, term, the three comparators (cal 0, trim code 0) and bias_rx. Its node voltages become the lane
+    run's initial conditions, so the TX common-mode loop starts settled (from all nodes at 0 it takes ~30 ns,
+    doc/notes/070) and no start-up glitch of the encoder moves it."""
+    d = " ".join(f"d{i}" for i in range(8))
     return "\n".join([
-        "* TORIL lane bench, operating point of the driver, channel and termination (written by bench/lane.py)",
+        "* TORIL lane bench, operating point with the transmitter in reset (written by bench/lane.py)",
         ".include header.spice",
         ".include cells.spice",
+        ".include spice/tx.sp",
         f".include {channel}",
         ".options rshunt=1e9",
-        ".subckt tx_dc vdd vss iin pa pb pc",
-        "Vsa sa vss {vdd}",
-        "Vsb sb vss 0",
-        "Vsc sc vss 0",
-        "xdrv  vdd vss sa sb sc nbias pbias pa pb pc drv",
-        "xbias vdd vss iin nbias pbias bias_tx",
-        ".ends tx_dc",
-        ".subckt rx_dc vdd vss ra rb rc",
+        ".subckt rx_dc vdd vss ra rb rc iin",
         "xterm vdd vss ra rb rc rs term",
+        "xcab  vdd vss ra rb vss vcal vss vss vss vss vss vss vss cbias cab cmp",
+        "xcbc  vdd vss rb rc vss vcal vss vss vss vss vss vss vss cbias cbc cmp",
+        "xcca  vdd vss rc ra vss vcal vss vss vss vss vss vss vss cbias cca cmp",
+        "xbias vdd vss iin cbias dbias vcal bias_rx",
         ".ends rx_dc",
-        ".subckt lane_dc vdd vss iin_tx",
-        "xtx vdd vss iin_tx pa pb pc tx_dc",
+        f".subckt lane_dc vdd vss {d} ck1g6i ck3g2i ck6g4i tx_rst iin_tx iin_rx",
+        f"xtx vdd vss {d} ck1g6i ck3g2i ck6g4i tx_rst iin_tx pa pb pc tx",
         "xch pa pb pc ra rb rc chan",
-        "xrx vdd vss ra rb rc rx_dc",
+        "xrx vdd vss ra rb rc iin_rx rx_dc",
         ".ends lane_dc",
         "Vdd vdd 0 {vdd}",
+        *[f"Vd{i} d{i} 0 {{{int(bits[i])}*vdd}}" for i in range(8)],
+        *[f"Rs{n} {n} 0 50" for n in ("ck1g6i", "ck3g2i", "ck6g4i")],
+        "Vtxrst tx_rst 0 {vdd}",
         f"Iitx vdd iin_tx {I_BIAS_TX}",
-        "xlane vdd 0 iin_tx lane_dc",
+        f"Iirx vdd iin_rx {I_BIAS_RX}",
+        f"xlane vdd 0 {d} ck1g6i ck3g2i ck6g4i tx_rst iin_tx iin_rx lane_dc",
         ".control",
         "set num_threads=1",
         "op",
@@ -121,16 +126,14 @@ def prerun_deck(channel="model/channel.sp"):
 
 
 def initial_conditions(log):
-    """.ic lines from the pre-run's `print all`: every node under xlane (not the ideal sources' own nodes)."""
-    lines = []
-    for m in re.finditer(r"^\s*(xlane\.[\w.#]+)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M):
-        name, value = m.group(1), float(m.group(2))
-        if "#" in name:
-            continue
-        lines.append(f".ic v({name})={value:.6g}")
-    if not lines:
+    """From the pre-run's `print all`: one .ic line for every node under xlane and for the bias inputs. Without
+    `uic`, ngspice holds these nodes at their values while it solves the lane's operating point (the receiver's
+    logic and every transistor's internal nodes), then lets them go at t = 0 (doc/notes/070)."""
+    nodes = [f".ic v({m.group(1)})={float(m.group(2)):.6g}"
+             for m in re.finditer(r"^\s*((?:xlane\.[\w.]+)|iin_tx|iin_rx)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)]
+    if not nodes:
         raise RuntimeError("the operating-point pre-run printed no node of the lane")
-    return lines
+    return nodes
 
 
 def deck(bits, tstop, channel="model/channel.sp", ic=()):
@@ -145,8 +148,8 @@ def deck(bits, tstop, channel="model/channel.sp", ic=()):
         ".include spice/lane.sp",
         f".include {channel}",
         ".options method=gear maxord=2 reltol=1e-3 abstol=1e-12 vntol=1e-6 rshunt=1e9",
-        # the run starts from the initial conditions (uic): the driver, channel and termination at their
-        # operating point in state A, every other node at 0; the latches find their state before T0
+        # the run starts from the lane's operating point, solved with the pre-run's nodes (tx in reset, the
+        # channel, term, cmp, bias_rx) held by .ic; the receiver's logic is solved around them
         "Vdd vdd 0 {vdd}",
     ]
     for name, period, phase in (("ck1g6i", T1G6, PH1), ("ck3g2i", T1G6 / 2, PH3), ("ck6g4i", T1G6 / 4, 0.0)):
@@ -168,7 +171,7 @@ def deck(bits, tstop, channel="model/channel.sp", ic=()):
         "set num_threads=1",
         # keep only the vectors that the bench measures (all nodes of the lane would take gigabytes)
         "save " + " ".join(PROBES),
-        f"tran {TSTEP*1e12:.2f}p {tstop*1e12:.1f}p 0 {TMAX*1e12:.2f}p uic",
+        f"tran {TSTEP*1e12:.2f}p {tstop*1e12:.1f}p 0 {TMAX*1e12:.2f}p",
         "linearize",
         "wrdata lane_waves.txt " + " ".join(PROBES),
         "echo lane_run_done = 1",
@@ -192,53 +195,58 @@ def read_waves(path):
     return t, waves
 
 
-def analyse(t, w, bits, vdd, tstop):
-    out = {}
-    half = vdd / 2
-    if t[-1] < tstop * 0.999:
-        raise RuntimeError(f"the run stopped at {t[-1]*1e9:.3f} ns of {tstop*1e9:.3f} ns")
-    # the received word at each rising edge of rck1g6 (q changes on its falling edge)
+def _bits(t, w, bits, half):
+    """Bit errors: q0..q7 at each rising edge of rck1g6 (q changes on its falling edge), aligned to the sent bits."""
     edges = measure.crossings(t, w["rck1g6"], half, "rise")
     edges = edges[edges > RX_RST_END + 2 * T1G6]
+    if len(edges) == 0:       # no word came out: every bit of the window is missing
+        return {"bit_errors": WINDOW, "bits_compared": 0, "bits_missing": WINDOW}
     words = measure.sample_bus(t, [w[f"q{i}"] for i in range(8)], edges, half)
     rx_bits = prbs.words_to_bits(words)
     # PRBS7 repeats every 127 bits, so lags a period apart compare the same bits: search 127 lags around the
     # lag that the timing gives (bits sent since the encoder left reset, before the first received word).
-    est = int((edges[0] - TX_RST_END) / UI)
-    k0 = max(0, est)
+    k0 = max(0, int((edges[0] - TX_RST_END) / UI))
     res = prbs.align_and_count(rx_bits, bits[k0:], window=WINDOW, max_lag=63)
-    out["bit_lag"] = k0 + res["lag"]
-    out["bit_errors"] = res["errors"]
-    out["bits_compared"] = res["compared"]
-    out["bits_missing"] = res["missing"]
-    # eye height at the comparator inputs, on the TX's own symbol times
-    start = TX_RST_END + 2e-9
-    s = t > TX_RST_END / 2      # after power-up, with the encoder held in state A by tx_rst
-    sym_t, sym_s = measure.symbol_states(t[s], w["sa"][s], w["sb"][s], w["sc"][s], half)
-    keep = sym_t > start
-    eye = measure.eye_height(t, w["ra"], w["rb"], w["rc"], sym_t[keep], sym_s[keep], UI)
-    out["eye_height_mv"] = eye["eye"] * 1e3
-    out["eye_phase_ps"] = eye["phase"] * 1e12
-    # recovered-clock pulses after the TX left reset
-    m = t > start
+    return {"bit_lag": k0 + res["lag"], "bit_errors": res["errors"], "bits_compared": res["compared"],
+            "bits_missing": res["missing"]}
+
+
+def _eye(t, w, vdd):
+    """Eye height at the comparator inputs on the TX's own symbol times (architecture.md's definition)."""
+    sym_t, sym_s = _states_after(t, w, vdd)
+    eye = measure.eye_height(t, w["ra"], w["rb"], w["rc"], sym_t, sym_s, UI)
+    return {"eye_height_mv": eye["eye"] * 1e3, "eye_phase_ps": eye["phase"] * 1e12}
+
+
+def _pulses(t, w, half):
+    """Recovered-clock pulses after the start-up."""
+    m = t > MEAS_START
     widths = measure.pulse_widths(t[m], w["rck"][m], half)
-    out["rclk_width_min_ps"] = float(np.min(widths)) * 1e12
-    out["rclk_width_max_ps"] = float(np.max(widths)) * 1e12
-    out["rclk_pulses"] = len(widths)
-    # energy over whole 1.6 GHz cycles after start-up
+    return {"rclk_width_min_ps": float(np.min(widths)) * 1e12, "rclk_width_max_ps": float(np.max(widths)) * 1e12,
+            "rclk_pulses": len(widths)}
+
+
+def _energy(t, w, tstop):
+    """Energy over whole 1.6 GHz cycles after start-up, over the bits sent in them."""
     ncyc = int((tstop - ENERGY_START) / T1G6)
     if ncyc < 8:
-        raise RuntimeError("too few 1.6 GHz cycles after start-up for the energy")
+        raise ValueError("too few 1.6 GHz cycles after start-up for the energy")
     p = measure.supply_power(w["vdd"], w["ivdd"])
     e = measure.energy_per_bit(t, p, ENERGY_START, ENERGY_START + ncyc * T1G6, 8 * ncyc)
-    out["energy_pj_per_bit"] = e * 1e12
-    out["power_mw"] = e * 12.8e9 * 1e3
-    # the sampling edge (both edges of ck6g4r) after rdat settles, where rdat moved within the last UI
+    return {"energy_pj_per_bit": e * 1e12, "power_mw": e * 12.8e9 * 1e3}
+
+
+def _sampling(t, w, half):
+    """The sampling edge (both edges of ck6g4r) after rdat settles, where rdat moved within the last UI (O1)."""
     m = t > RX_RST_END + T1G6
     sd = measure.settle_delay(t[m], w["ck6g4r"][m], half, w["rdat"][m], half, max_lookback=UI,
                               ref_direction="both", sig_direction="both")
-    # q0..q7 change after the falling edge of rck1g6 and are taken at its rising edge (second review, case 5):
-    # each q crossing's delay after the latest falling edge before it
+    return {"sample_delay_min_ps": sd["min"] * 1e12, "sample_delay_max_ps": sd["max"] * 1e12}
+
+
+def _q_delay(t, w, half):
+    """q0..q7 change after the falling edge of rck1g6 and are taken at its rising edge (second review, case 5):
+    each q crossing's delay after the latest falling edge before it."""
     falls = measure.crossings(t, w["rck1g6"], half, "fall")
     falls = falls[falls > RX_RST_END + 2 * T1G6]
     qd = []
@@ -249,11 +257,53 @@ def analyse(t, w, bits, vdd, tstop):
                 qd.append(tq - falls[k])
     if not qd:
         raise ValueError("q0..q7 never changed after rx_rst")
-    out["q_delay_min_ps"] = min(qd) * 1e12
-    out["q_delay_max_ps"] = max(qd) * 1e12
-    out["sample_delay_min_ps"] = sd["min"] * 1e12
-    out["sample_delay_max_ps"] = sd["max"] * 1e12
-    return out
+    return {"q_delay_min_ps": min(qd) * 1e12, "q_delay_max_ps": max(qd) * 1e12}
+
+
+def analyse(t, w, bits, vdd, tstop):
+    """Every figure of the run. A figure that can't be decided is left out (its row then fails as unmeasured)
+    and named in the returned list of problems; the run itself must have reached its stop time."""
+    if t[-1] < tstop * 0.999:
+        raise RuntimeError(f"the run stopped at {t[-1]*1e9:.3f} ns of {tstop*1e9:.3f} ns")
+    half = vdd / 2
+    out, problems = {}, []
+    for name, part in (("bit errors", lambda: _bits(t, w, bits, half)), ("eye height", lambda: _eye(t, w, vdd)),
+                       ("pulse widths", lambda: _pulses(t, w, half)), ("energy", lambda: _energy(t, w, tstop)),
+                       ("sampling edge", lambda: _sampling(t, w, half)), ("q delay", lambda: _q_delay(t, w, half))):
+        try:
+            out.update(part())
+        except ValueError as err:
+            problems.append(f"{name}: {err}")
+    return out, problems
+
+
+def plot_eye(t, w, vdd, path):
+    """A small PNG: the three wires at the comparator inputs folded on two UI around the run's sampling phase
+    (the phase that the eye height measurement chose)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    sym_t, sym_s = _states_after(t, w, vdd)
+    eye = measure.eye_height(t, w["ra"], w["rb"], w["rc"], sym_t, sym_s, UI)
+    fig, ax = plt.subplots(figsize=(5, 3.2), dpi=100)
+    grid = np.arange(-UI, UI, 0.5e-12)
+    for k in sym_t[1:-2]:
+        for name, colour in (("ra", "tab:blue"), ("rb", "tab:orange"), ("rc", "tab:green")):
+            ax.plot(grid * 1e12, np.interp(k + eye["phase"] + grid, t, w[name]) * 1e3, color=colour, lw=0.3,
+                    alpha=0.3)
+    ax.axvline(0, color="k", lw=0.8)
+    ax.set_xlabel("time from the sampling phase (ps)")
+    ax.set_ylabel("comparator inputs (mV)")
+    ax.set_title(f"TORIL lane: ra (blue), rb (orange), rc (green); eye {eye['eye']*1e3:.1f} mV", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(path)
+
+
+def _states_after(t, w, vdd):
+    s = t > TX_RST_END / 2
+    sym_t, sym_s = measure.symbol_states(t[s], w["sa"][s], w["sb"][s], w["sc"][s], vdd / 2)
+    keep = sym_t > MEAS_START
+    return sym_t[keep], sym_s[keep]
 
 
 def main(argv=None):
@@ -264,6 +314,7 @@ def main(argv=None):
     ap.add_argument("--out", help="run folder (by hand; default build/run/lane-CORNER)")
     ap.add_argument("--words", type=int, default=NWORDS)
     ap.add_argument("--analyse-only", action="store_true", help="by hand: measure the waveforms of the last run")
+    ap.add_argument("--plot", help="by hand: write an eye plot (PNG) of the run to this path")
     ap.add_argument("--channel", default="model/channel.sp", help="the channel model (path from the root)")
     args = ap.parse_args(argv)
     behavioural = CELLS if args.behavioural == "all" else [b for b in args.behavioural.split(",") if b]
@@ -279,13 +330,13 @@ def main(argv=None):
         header = spicerun.header(args.corner)
         vdd = float(spicerun.corners()[args.corner]["vdd"])
     bits = prbs.prbs7(8 * args.words)
-    tstop = T0 + args.words * T1G6 + 3e-9
+    tstop = T0 + args.words * T1G6 + 0.8e-9
     text = deck(bits, tstop, args.channel)
     cells = netlist_text(behavioural)
     t0 = os.times()
     if not args.analyse_only or os.environ.get("SIGNOFF_DIR"):
         try:
-            oplog = spicerun.run_deck(prerun_deck(args.channel), folder.parent / (folder.name + "_op"),
+            oplog = spicerun.run_deck(prerun_deck(bits, args.channel), folder.parent / (folder.name + "_op"),
                                       header_text=header, extra_files={"cells.spice": cells})
             ic = initial_conditions(oplog)
         except RuntimeError as err:
@@ -307,10 +358,14 @@ def main(argv=None):
         return 1
     t, w = read_waves(folder / "lane_waves.txt")
     try:
-        res = analyse(t, w, bits, vdd, tstop)
-    except (RuntimeError, ValueError) as err:
-        print(f"lane: measurement failed: {err}", file=sys.stderr)
+        res, problems = analyse(t, w, bits, vdd, tstop)
+    except RuntimeError as err:
+        print(f"lane: {err}", file=sys.stderr)
         return 1
+    for problem in problems:
+        print(f"lane: not measured: {problem}", file=sys.stderr)
+    if args.plot:
+        plot_eye(t, w, vdd, args.plot)
     res["sim_cpu_s"] = cpu
     res["bits_simulated"] = len(bits)
     if behavioural:
