@@ -53,7 +53,7 @@ the others name their bench. Limits are the specification's (signoff/toril.limit
 
 At the other four corners (`signoff run signoff/toril.toml`, run on 2026-12-20) ff_hot and ff_cold carry the
 PRBS with no error (eye 149 and 152 mV, pulses 16.8 to 19.4 ps, 0.25 pJ/bit); at ss_cold the transmitter's
-encoder misses its setup and 73 of 381 bits are wrong (doc/notes/015), and ss_hot SS_HOT_TEXT. These misses stand
+encoder misses its setup and 73 of 381 bits are wrong (doc/notes/015), and at ss_hot 177 (`signoff sim signoff/toril.toml lane --corner ss_hot`; the sign-off run's ss_hot timed out at 50 minutes, so the bench now has 75), with recovered-clock pulses of 11.5 to 65 ps. These misses stand
 in signoff/pending for the corners issue. The eye at tt, from the same run (`python3 bench/lane.py --analyse-only
 --out build/signoff/toril.sim.lane/spec/lane/tt/lane_run --plot doc/plots/eye_tt.png`):
 
