@@ -42,7 +42,7 @@ the others name their bench. Limits are the specification's (signoff/toril.limit
 | energy per bit (whole lane, bench clocks excluded) | 0.210 pJ/bit (2.68 mW) | ≤ 0.7 (stretch ≤ 0.45) | same |
 | sampling edge after rdat settles, min / max (design review O1) | 24.7 / 28.3 ps | own rows ≥ 17.9 / ≤ 37 ps | same |
 | q0..q7 after the falling edge of rck1g6, min / max | 20.7 / 36.3 ps | own row ≤ 250 ps | same |
-| simulator time of the lane deck | 2285 CPU s for 424 bits (5.4 s a bit, 280 s of it the operating point) | — | same; the first whole deck took 2080 CPU s for 448 bits, 4.6 s a bit (doc/notes/072) |
+| simulator time of the lane deck | 2285 CPU s for 424 bits (5.4 s a bit, about 280 s of it the operating point); 2016 CPU s in the sign-off run | — | same, and `signoff run signoff/toril.toml`; the first whole deck took 2080 CPU s for 448 bits, 4.6 s a bit (doc/notes/072) |
 | channel loss at 6.4 GHz, per line | 2.47 to 2.54 dB | 2.5 ± 0.1 dB | `make channel` |
 | sum of the three pad currents through an edge (O2) | 362 µA | — | `make o2` |
 | rising/falling skew at the comparator outputs (O2) | 13 to 17.5 ps, rising wire first | — | `make o2` |
@@ -51,10 +51,13 @@ the others name their bench. Limits are the specification's (signoff/toril.limit
 | comparator delay, trim step, trim range (code 0 held in the lane) | 16.4 ps; 1.08 mV; +63.5 / −74.3 mV | — | `python3 -m toril.spicerun bench/cmp_delay.sp --corner tt`, the same with bench/cmp_trim.sp |
 | divider clock-to-q; low time it needs | 14.6 ps; 4.5 ps | — | `python3 -m toril.spicerun bench/div_char.sp --corner tt` |
 
-At the other four corners (`signoff run signoff/toril.toml`, run on 2026-12-20) ff_hot and ff_cold carry the
+At the other four corners (`signoff run signoff/toril.toml`, run by `.ci/run` on a clean clone on 2026-12-20;
+every corner's figures in doc/datasheet.md; its tt figures are the same as above) ff_hot and ff_cold carry the
 PRBS with no error (eye 149 and 152 mV, pulses 16.8 to 19.4 ps, 0.25 pJ/bit); at ss_cold the transmitter's
-encoder misses its setup and 73 of 381 bits are wrong (doc/notes/015), and at ss_hot 177 (`signoff sim signoff/toril.toml lane --corner ss_hot`; the sign-off run's ss_hot timed out at 50 minutes, so the bench now has 75), with recovered-clock pulses of 11.5 to 65 ps. These misses stand
-in signoff/pending for the corners issue. The eye at tt, from the same run (`python3 bench/lane.py --analyse-only
+encoder misses its setup and 73 of 381 bits are wrong (doc/notes/015), and at ss_hot 177, with recovered-clock
+pulses of 11.5 to 65 ps. These misses stand in signoff/pending for the corners issue.
+
+The eye at tt, from the `signoff sim` run of the table (`python3 bench/lane.py --analyse-only
 --out build/signoff/toril.sim.lane/spec/lane/tt/lane_run --plot doc/plots/eye_tt.png`):
 
 ![eye at tt](doc/plots/eye_tt.png)
@@ -82,4 +85,4 @@ benches O2, O4, O5), `make tables` (gm/ID and delay tables). CI is `.ci/run`, wh
 | toril/ | Python: measurement code, PRBS, the channel model, the deck runner |
 | tests/ | pytest; tests/cases/ (inputs the project wrote), tests/faults/ (planted bugs) |
 | signoff/ | toril.toml (the configuration), toril.limits.toml (locked copy), pending (open items) |
-| doc/ | review table (review.md), second review (design_review.rst), design-failure notes (notes/), tables, plots |
+| doc/ | datasheet (datasheet.md), review table (review.md), second review (design_review.rst), design-failure notes (notes/), tables, plots |
