@@ -331,26 +331,20 @@ def main(argv=None):
         vdd = float(spicerun.corners()[args.corner]["vdd"])
     bits = prbs.prbs7(8 * args.words)
     tstop = T0 + args.words * T1G6 + 0.8e-9
-    text = deck(bits, tstop, args.channel)
     cells = netlist_text(behavioural)
+    simulate = not args.analyse_only or bool(os.environ.get("SIGNOFF_DIR"))
     t0 = os.times()
-    if not args.analyse_only or os.environ.get("SIGNOFF_DIR"):
+    if simulate:
         try:
             oplog = spicerun.run_deck(prerun_deck(bits, args.channel), folder.parent / (folder.name + "_op"),
                                       header_text=header, extra_files={"cells.spice": cells})
-            ic = initial_conditions(oplog)
-        except RuntimeError as err:
-            print(f"lane: operating-point pre-run: {err}", file=sys.stderr)
-            return 1
-        text = deck(bits, tstop, args.channel, ic)
-    if args.analyse_only and not os.environ.get("SIGNOFF_DIR"):
-        log = (folder / "run.log").read_text()
-    else:
-        try:
+            text = deck(bits, tstop, args.channel, initial_conditions(oplog))
             log = spicerun.run_deck(text, folder, header_text=header, extra_files={"cells.spice": cells})
         except RuntimeError as err:
             print(f"lane: {err}", file=sys.stderr)
             return 1
+    else:
+        log = (folder / "run.log").read_text()
     t1 = os.times()
     cpu = (t1.children_user + t1.children_system) - (t0.children_user + t0.children_system)
     if "lane_run_done = 1" not in log:
