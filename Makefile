@@ -8,7 +8,8 @@ PY := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CORNER ?= tt
 
-.PHONY: all venv lane test pytest signoff channel tables benches o2 o4 o5 clean
+.PHONY: all venv lane lane-supplies lane-tt-tx735-rx665 lane-tt-tx665-rx735 test pytest signoff channel tables
+.PHONY: benches o2 o4 o5 clean
 
 all: lane
 
@@ -24,6 +25,18 @@ venv: $(VENV)/.done
 # lane --corner tt` runs the same bench and judges its rows, and exits 1 while the model's rows are not built.
 lane: venv
 	$(PY) bench/lane.py --corner $(CORNER)
+
+# The lane at tt with the two dies on different supplies (design review R4), each end at the other's extreme:
+# TX 0.735 V with RX 0.665 V, and TX 0.665 V with RX 0.735 V; prints each run's figures (make -j2: side by side).
+lane-supplies: lane-tt-tx735-rx665 lane-tt-tx665-rx735
+lane-tt-tx735-rx665: venv
+	mkdir -p build/run
+	$(PY) bench/lane.py --corner tt --vdd-tx 0.735 --vdd-rx 0.665 --out build/run/$@ > build/run/$@.txt; \
+		s=$$?; echo "== $@"; cat build/run/$@.txt; exit $$s
+lane-tt-tx665-rx735: venv
+	mkdir -p build/run
+	$(PY) bench/lane.py --corner tt --vdd-tx 0.665 --vdd-rx 0.735 --out build/run/$@ > build/run/$@.txt; \
+		s=$$?; echo "== $@"; cat build/run/$@.txt; exit $$s
 
 # The project's tests, then the whole sign-off (every bench at every corner, and the planted faults).
 test: pytest signoff

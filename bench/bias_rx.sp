@@ -14,13 +14,13 @@ itest vcal 0 0
 * reference: ideal 10 uA into a diode nmos_lvt nfin=2
 vref vref 0 {vdd}
 iref vref dref 10u
-Nref dref dref 0 0 nmos_lvt nfin=2
+Nref dref dref 0 0 nmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 * one DAC base cell replica at cbias, into 0.28 V
 vbase bd 0 0.28
-Nba vref cbias ba vref pmos_lvt nfin=1
-Nbb ba cbias bb vref pmos_lvt nfin=1
-Nbc bb cbias bc vref pmos_lvt nfin=1
-Nbd bc cbias bd vref pmos_lvt nfin=1
+Nba vref cbias ba vref pmos_lvt nfin=1 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
+Nbb ba cbias bb vref pmos_lvt nfin=1 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
+Nbc bb cbias bc vref pmos_lvt nfin=1 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
+Nbd bc cbias bd vref pmos_lvt nfin=1 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
 .control
 op
 let pw = -v(vdd)*i(vdd)*1e3

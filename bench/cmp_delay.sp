@@ -30,8 +30,8 @@ vn ns 0 pwl(0 {na} 150p {na} 170p {nb} 228.125p {nb} 248.125p {nc})
 rp ps p 25
 rn ns n 25
 xc vdd vss p n vss vc vss vss vss vss vss vss vss cb o cmp
-Nla z o vss vss nmos_rvt nfin=2 m=2
-Nlb z o vdd vdd pmos_rvt nfin=2 m=2
+Nla z o vss vss nmos_rvt nfin=2 m=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
+Nlb z o vdd vdd pmos_rvt nfin=2 m=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 .ends case
 
 * crossing CM 0.15 V: full swing between 0.075 and 0.225 V; half transitions from both wires at 0.15 V
@@ -74,8 +74,8 @@ vpn pns 0 pulse(0.30 0.15 150p 20p 20p 58.125p 156.25p)
 rpp pps pp 25
 rpn pns pn 25
 xpw vdp 0 pp pn 0 vcal 0 0 0 0 0 0 0 cbias opw cmp
-Npla zp opw 0 0 nmos_rvt nfin=2 m=2
-Nplb zp opw vdp vdp pmos_rvt nfin=2 m=2
+Npla zp opw 0 0 nmos_rvt nfin=2 m=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
+Nplb zp opw vdp vdp pmos_rvt nfin=2 m=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 
 .control
 set noaskquit

@@ -39,8 +39,8 @@ vt5 t5 0 0
 vsg sg 0 0
 xc vdd 0 inp inn calc vcal t0 t1 t2 t3 t4 t5 sg cbias out cmp
 * out drives the wta's gate load: two 2-fin rvt inverter inputs
-Nla z1 out 0 0 nmos_rvt nfin=2 m=2
-Nlb z1 out vdd vdd pmos_rvt nfin=2 m=2
+Nla z1 out 0 0 nmos_rvt nfin=2 m=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
+Nlb z1 out vdd vdd pmos_rvt nfin=2 m=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 .control
 set noaskquit
 op

@@ -1,10 +1,13 @@
 * des_latch: setup and hold of des's 1:2 sampling latches at the ck6g4r pin, rising and falling edge
 * run: python3 -m toril.spicerun bench/des_latch.sp --corner tt
-* ck6g4r is a div's q (the real driver, loaded like div1 with the next div's ck pin, 15 fins), the div clocked by
-* 20 ps rck pulses every UI (5 ps ramps) after a reset released at 10 ps: ck6g4r rises at the rck rise of 40 ps
-* plus the div's clock-to-q and falls one UI later; ck3g2r, ck1g6r, rst of des = 0. The first run measures the
-* two ck6g4r edges (vdd/2) used below. Eight des copies, one per case, each on its own div; rdat (6 ps ramp)
-* of each moves at a time set by its parameter:
+* ck6g4r is a div's q (the real driver, loaded like div1 with the next div's ck pin, 15 fins), the div clocked as
+* in the receiver: an ideal rck of one-shot pulses every UI (18 ps at vdd/2, 5 ps ramps, first rise at 50 ps)
+* through sdly (spice/sdly.sp), so the div's ck is rckd, low for the pulse and rising at the fall of rck. The
+* reset is released at 10 ps, ~70 ps before the first rckd rise (a release closer to the edge may lose it:
+* doc/notes/055). ck6g4r rises one sdly and one div delay after the first rck fall and falls one UI later;
+* ck3g2r, ck1g6r, rst of des = 0. The first run measures the two ck6g4r edges (vdd/2) used below: the first
+* rise, then the first fall after it. Eight des copies, one per case, each on its own div and sdly; rdat (6 ps
+* ramp) of each moves at a time set by its parameter:
 *   setup cases 1-4: rdat goes old -> new at edge - s; pass when the latch holds new 30 ps after the edge
 *   hold cases 5-8 : rdat goes new -> old at edge + h; pass when the latch holds new 30 ps after the edge
 *   (rising edge: latch a1, open on ck low; falling edge: latch b1, open on ck high; new = 1 or 0).
@@ -15,64 +18,73 @@
 .include header.spice
 .include spice/div.sp
 .include spice/des.sp
+.include spice/sdly.sp
 .options method=gear maxord=2
 * 100 G shunts: des's many bistable latches stall the DC operating point without them (doc/notes/052)
 .options rshunt=1e10
 .csparam vddc={vdd}
 .param s1=0 s2=0 s3=0 s4=0 h5=0 h6=0 h7=0 h8=0
-.param tre=54p tfe=132p
+.param tre=100p tfe=178p
 
 vdd vdd 0 {vdd}
 vrst rst 0 pwl(0 {vdd} 7.5p {vdd} 12.5p 0)
-vrck rck 0 pulse(0 {vdd} 37.5p 5p 5p 15p 78.125p)
+vrck rck 0 pulse(0 {vdd} 47.5p 5p 5p 13p 78.125p)
 
-xv1 vdd 0 rck rst ck1 ckb1 div
-Nlp1 ckl1 ck1 vdd vdd pmos_slvt nfin=7
-Nln1 ckl1 ck1 0 0 nmos_slvt nfin=8
+xs1 vdd 0 rck 0 rckd1 sdly
+xv1 vdd 0 rckd1 rst ck1 ckb1 div
+Nlp1 ckl1 ck1 vdd vdd pmos_slvt nfin=7 asej=1.547e-15 adej=1.547e-15 psej=5.215e-07 pdej=5.215e-07
+Nln1 ckl1 ck1 0 0 nmos_slvt nfin=8 asej=1.768e-15 adej=1.768e-15 psej=5.96e-07 pdej=5.96e-07
 vd1 rd1 0 pwl(0 0 {tre - s1 - 3p} 0 {tre - s1 + 3p} {vdd})
 xd1 vdd 0 rd1 ck1 0 0 0 q0_1 q1_1 q2_1 q3_1 q4_1 q5_1 q6_1 q7_1 rck_1 des
-xv2 vdd 0 rck rst ck2 ckb2 div
-Nlp2 ckl2 ck2 vdd vdd pmos_slvt nfin=7
-Nln2 ckl2 ck2 0 0 nmos_slvt nfin=8
+xs2 vdd 0 rck 0 rckd2 sdly
+xv2 vdd 0 rckd2 rst ck2 ckb2 div
+Nlp2 ckl2 ck2 vdd vdd pmos_slvt nfin=7 asej=1.547e-15 adej=1.547e-15 psej=5.215e-07 pdej=5.215e-07
+Nln2 ckl2 ck2 0 0 nmos_slvt nfin=8 asej=1.768e-15 adej=1.768e-15 psej=5.96e-07 pdej=5.96e-07
 vd2 rd2 0 pwl(0 {vdd} {tre - s2 - 3p} {vdd} {tre - s2 + 3p} 0)
 xd2 vdd 0 rd2 ck2 0 0 0 q0_2 q1_2 q2_2 q3_2 q4_2 q5_2 q6_2 q7_2 rck_2 des
-xv3 vdd 0 rck rst ck3 ckb3 div
-Nlp3 ckl3 ck3 vdd vdd pmos_slvt nfin=7
-Nln3 ckl3 ck3 0 0 nmos_slvt nfin=8
+xs3 vdd 0 rck 0 rckd3 sdly
+xv3 vdd 0 rckd3 rst ck3 ckb3 div
+Nlp3 ckl3 ck3 vdd vdd pmos_slvt nfin=7 asej=1.547e-15 adej=1.547e-15 psej=5.215e-07 pdej=5.215e-07
+Nln3 ckl3 ck3 0 0 nmos_slvt nfin=8 asej=1.768e-15 adej=1.768e-15 psej=5.96e-07 pdej=5.96e-07
 vd3 rd3 0 pwl(0 0 {tfe - s3 - 3p} 0 {tfe - s3 + 3p} {vdd})
 xd3 vdd 0 rd3 ck3 0 0 0 q0_3 q1_3 q2_3 q3_3 q4_3 q5_3 q6_3 q7_3 rck_3 des
-xv4 vdd 0 rck rst ck4 ckb4 div
-Nlp4 ckl4 ck4 vdd vdd pmos_slvt nfin=7
-Nln4 ckl4 ck4 0 0 nmos_slvt nfin=8
+xs4 vdd 0 rck 0 rckd4 sdly
+xv4 vdd 0 rckd4 rst ck4 ckb4 div
+Nlp4 ckl4 ck4 vdd vdd pmos_slvt nfin=7 asej=1.547e-15 adej=1.547e-15 psej=5.215e-07 pdej=5.215e-07
+Nln4 ckl4 ck4 0 0 nmos_slvt nfin=8 asej=1.768e-15 adej=1.768e-15 psej=5.96e-07 pdej=5.96e-07
 vd4 rd4 0 pwl(0 {vdd} {tfe - s4 - 3p} {vdd} {tfe - s4 + 3p} 0)
 xd4 vdd 0 rd4 ck4 0 0 0 q0_4 q1_4 q2_4 q3_4 q4_4 q5_4 q6_4 q7_4 rck_4 des
-xv5 vdd 0 rck rst ck5 ckb5 div
-Nlp5 ckl5 ck5 vdd vdd pmos_slvt nfin=7
-Nln5 ckl5 ck5 0 0 nmos_slvt nfin=8
+xs5 vdd 0 rck 0 rckd5 sdly
+xv5 vdd 0 rckd5 rst ck5 ckb5 div
+Nlp5 ckl5 ck5 vdd vdd pmos_slvt nfin=7 asej=1.547e-15 adej=1.547e-15 psej=5.215e-07 pdej=5.215e-07
+Nln5 ckl5 ck5 0 0 nmos_slvt nfin=8 asej=1.768e-15 adej=1.768e-15 psej=5.96e-07 pdej=5.96e-07
 vd5 rd5 0 pwl(0 {vdd} {tre + h5 - 3p} {vdd} {tre + h5 + 3p} 0)
 xd5 vdd 0 rd5 ck5 0 0 0 q0_5 q1_5 q2_5 q3_5 q4_5 q5_5 q6_5 q7_5 rck_5 des
-xv6 vdd 0 rck rst ck6 ckb6 div
-Nlp6 ckl6 ck6 vdd vdd pmos_slvt nfin=7
-Nln6 ckl6 ck6 0 0 nmos_slvt nfin=8
+xs6 vdd 0 rck 0 rckd6 sdly
+xv6 vdd 0 rckd6 rst ck6 ckb6 div
+Nlp6 ckl6 ck6 vdd vdd pmos_slvt nfin=7 asej=1.547e-15 adej=1.547e-15 psej=5.215e-07 pdej=5.215e-07
+Nln6 ckl6 ck6 0 0 nmos_slvt nfin=8 asej=1.768e-15 adej=1.768e-15 psej=5.96e-07 pdej=5.96e-07
 vd6 rd6 0 pwl(0 0 {tre + h6 - 3p} 0 {tre + h6 + 3p} {vdd})
 xd6 vdd 0 rd6 ck6 0 0 0 q0_6 q1_6 q2_6 q3_6 q4_6 q5_6 q6_6 q7_6 rck_6 des
-xv7 vdd 0 rck rst ck7 ckb7 div
-Nlp7 ckl7 ck7 vdd vdd pmos_slvt nfin=7
-Nln7 ckl7 ck7 0 0 nmos_slvt nfin=8
+xs7 vdd 0 rck 0 rckd7 sdly
+xv7 vdd 0 rckd7 rst ck7 ckb7 div
+Nlp7 ckl7 ck7 vdd vdd pmos_slvt nfin=7 asej=1.547e-15 adej=1.547e-15 psej=5.215e-07 pdej=5.215e-07
+Nln7 ckl7 ck7 0 0 nmos_slvt nfin=8 asej=1.768e-15 adej=1.768e-15 psej=5.96e-07 pdej=5.96e-07
 vd7 rd7 0 pwl(0 {vdd} {tfe + h7 - 3p} {vdd} {tfe + h7 + 3p} 0)
 xd7 vdd 0 rd7 ck7 0 0 0 q0_7 q1_7 q2_7 q3_7 q4_7 q5_7 q6_7 q7_7 rck_7 des
-xv8 vdd 0 rck rst ck8 ckb8 div
-Nlp8 ckl8 ck8 vdd vdd pmos_slvt nfin=7
-Nln8 ckl8 ck8 0 0 nmos_slvt nfin=8
+xs8 vdd 0 rck 0 rckd8 sdly
+xv8 vdd 0 rckd8 rst ck8 ckb8 div
+Nlp8 ckl8 ck8 vdd vdd pmos_slvt nfin=7 asej=1.547e-15 adej=1.547e-15 psej=5.215e-07 pdej=5.215e-07
+Nln8 ckl8 ck8 0 0 nmos_slvt nfin=8 asej=1.768e-15 adej=1.768e-15 psej=5.96e-07 pdej=5.96e-07
 vd8 rd8 0 pwl(0 0 {tfe + h8 - 3p} 0 {tfe + h8 + 3p} {vdd})
 xd8 vdd 0 rd8 ck8 0 0 0 q0_8 q1_8 q2_8 q3_8 q4_8 q5_8 q6_8 q7_8 rck_8 des
 
 .control
 * the ck6g4r edges (all eight divs are alike): first rise and first fall after the reset
-tran 0.2p 170p 0 0.2p
+tran 0.2p 240p 0 0.2p
 let th = vddc/2
 meas tran r_edge when v(ck1)=$&th rise=1
-meas tran r_fall when v(ck1)=$&th fall=1
+meas tran r_fall when v(ck1)=$&th fall=1 td=$&r_edge
 let r_at_r = r_edge + 30e-12
 let r_at_f = r_fall + 30e-12
 let des_ck6g4r_rise_ps = r_edge*1e12
@@ -85,7 +97,8 @@ set atr = "$&r_at_r"
 set atf = "$&r_at_f"
 alterparam tre = $ter
 alterparam tfe = $tef
-if (r_edge lt 40e-12) or (r_edge gt 80e-12) or (r_fall lt 118e-12) or (r_fall gt 158e-12)
+* the first rise within one UI of the first rck fall (68 ps), the fall one UI (+-8 ps) after it
+if (r_edge lt 68e-12) or (r_edge gt 146e-12) or (abs(r_fall - r_edge - 78.125e-12) gt 8e-12)
   echo error: des_latch ck6g4r edges not where the cases expect them
 end
 setplot const
@@ -119,7 +132,7 @@ repeat 7
     end
   end
   reset
-  tran 0.2p 170p 0 0.2p
+  tran 0.2p 240p 0 0.2p
   meas tran lv1 find v(xd1.a1) at=$atr
   let pass1 = lv1 gt th
   meas tran lv2 find v(xd2.a1) at=$atr

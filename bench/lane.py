@@ -2,16 +2,18 @@
 
 Run by signoff as the command bench `lane` (signoff/toril.toml): it reads $SIGNOFF_HEADER (models, .temp, vdd,
 rfac, cfac, wscale) and $SIGNOFF_NETLIST (the cells), adds spice/tx.sp, spice/rx.sp, spice/lane.sp, the channel
-model/channel.sp and the bench sources, runs ngspice once with one thread in $SIGNOFF_DIR, checks that the run
-reached its stop time, and prints `name = number` lines:
+model/channel.sp and the bench sources, runs ngspice with one thread in $SIGNOFF_DIR (two operating-point
+pre-runs, then the lane), checks that the run reached its stop time, and prints `name = number` lines:
   bit_errors            wrong or missing bits of a 381-bit window (three PRBS7 periods) after word alignment
-  eye_height_mv         architecture.md's eye height at the comparator inputs (ra rb rc)
+  eye_height_mv         the plan of record's eye height at the comparator inputs (ra rb rc)
   rclk_width_min_ps, rclk_width_max_ps   narrowest and widest recovered-clock (rck) pulse of the run
-  energy_pj_per_bit     integral of vdd * i(vdd) over whole 1.6 GHz cycles after start-up, over the bits sent
+  energy_pj_per_bit     both supplies' energy (vdd_tx, vdd_rx) over whole 1.6 GHz cycles after start-up, over the
+                        bits sent
   sample_delay_min_ps, sample_delay_max_ps   the sampling edge (each edge of ck6g4r) after rdat settles (O1)
   q_delay_min_ps, q_delay_max_ps   q0..q7 changes after the falling edge of rck1g6 (taken at its rising edge)
-By hand (no signoff): python3 bench/lane.py --corner tt [--behavioural all|enc,drv,...] [--out DIR]; the
-stand-ins of model/behavioural/ replace the named cells (the loop's first closure only; never a signed figure).
+By hand (no signoff): python3 bench/lane.py --corner tt [--vdd-tx V --vdd-rx V] [--behavioural all|enc,drv,...]
+[--out DIR]; the stand-ins of model/behavioural/ replace the named cells (the loop's first closure only; never a
+signed figure). Under signoff both dies take the corner's vdd.
 """
 import argparse
 import math
@@ -33,30 +35,37 @@ UI = 78.125e-12             # 12.8 Gb/s
 T1G6 = 8 * UI               # 1.6 GHz word clock period, 625 ps
 T0 = 200e-12                # ck6g4i's first rising ramp starts here at its source
 # Source phases that ser needs (spice/ser.sp's header): ck3g2i and ck1g6i ramps start this much after ck6g4i's.
-PH3 = 27e-12
-PH1 = 87e-12
+PH3 = 125e-12
+PH1 = 185e-12
 EDGE = 12e-12               # bench clock rise and fall time
 DATA_LAUNCH = 100e-12       # d0..d7 change this long after the start of each ck1g6i source rising ramp
+# d0..d7 as the 16:8 stage's flops drive them: a ramp behind the output resistance of the kit's DFFHQNx1 at tt
+# (its output inverter, M11/M23, 3 fins rvt: 4.1 ps/fF rising, 3.4 ps/fF falling, 5.9 and 5.0 kohm) into ser's
+# input and the route's wire load. The ramp and that R give the inverter's own 20-80 % edge at 1 fF (6.4-7.9 ps).
 DATA_EDGE = 10e-12
+R_DATA = 5.4e3              # their mean; a bench fact, fixed over corners like the clocks' 50 ohm
 TX_RST_END = 0.6e-9         # tx_rst released (the encoder starts from state A)
 RX_RST_END = 1.2e-9         # rx_rst released (div and des start), once rck runs
 MEAS_START = 3.0e-9         # eye and pulse widths are measured after this (digital start-up, the first words)
 WINDOW = 381                # check window: three PRBS7 periods (design review B5)
 NWORDS = 53                 # 424 bits sent: the window, the start-up (~25 bits) and the alignment search
 TSTEP = 0.5e-12             # output grid (linearize)
-TMAX = 2e-12                 # largest simulator step: against 1 ps, the eye moved 0.5 mV and the edges 0.3 ps (doc/notes/072)
+# Largest simulator step: against 1 ps the eye moved 0.5 mV and the edges 0.3 ps (doc/notes/072). With the
+# B-sources nearly every step is TMAX; 4 and 5 ps stop on "timestep too small" (doc/notes/073).
+TMAX = 2e-12
+TAIL = 5 * TMAX             # the transient runs this far past the figures' last time (run_lane)
 # Bench bias currents, drawn from the measured supply into the bias cells' iin (values the bias cells state).
 I_BIAS_TX = 25e-6
 I_BIAS_RX = 20e-6
 ENERGY_START = T0 + PH1 + 8 * T1G6   # after start-up, on a 1.6 GHz cycle boundary
 
 
-def netlist_text(behavioural):
-    """The cells: signoff's netlist (or spice/CELL.sp by hand), with the named blocks replaced by stand-ins."""
+def netlist_text(behavioural, source=ROOT):
+    """The cells: signoff's netlist (or source/spice/CELL.sp by hand), with the named blocks replaced by stand-ins."""
     if os.environ.get("SIGNOFF_NETLIST"):
         text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     else:
-        text = "\n".join((ROOT / "spice" / f"{c}.sp").read_text() for c in CELLS if c not in behavioural)
+        text = "\n".join((source / "spice" / f"{c}.sp").read_text() for c in CELLS if c not in behavioural)
     for cell in behavioural:
         text = re.sub(rf"(?ims)^\.subckt\s+{cell}\b.*?^\.ends\b[^\n]*\n?", "", text)
     if behavioural:
@@ -65,23 +74,53 @@ def netlist_text(behavioural):
     return text
 
 
-def data_sources(bits):
-    """PWL sources for d0..d7: word k is d[j] = bits[8k + j], launched DATA_LAUNCH after ck1g6i's rising edge k-1."""
+# The bench's clocks and data are B-sources: the same trapezoids as pulse and pwl sources, but their corners are
+# no breakpoints. At each breakpoint ngspice cuts its step to a tenth and its order to 1; the ~280 corners of a
+# 6 ns run cost a third of its time points (doc/notes/073).
+def _ramp(t, edge):
+    """0 before t, 1 after t + edge, linear between."""
+    return f"min(1, max(0, (time-{t*1e12:.3f}p)/{edge*1e12:.3f}p))"
+
+
+def clock_source(name, period, delay):
+    """A 0..vdd_tx square wave of EDGE ramps, rising from delay on, behind 50 ohm (pulse() without breakpoints)."""
+    x = f"(time-{delay*1e12:.3f}p)"
+    phase = f"({x}-{period*1e12:.4f}p*floor({x}/{period*1e12:.4f}p))"
+    fall = (period / 2 + EDGE) * 1e12
+    return [f"Bs{name} s{name} 0 V = time < {delay*1e12:.3f}p ? 0 : {{vdd_tx}}*max(0, min(1, "
+            f"min({phase}/{EDGE*1e12:.1f}p, ({fall:.4f}p-{phase})/{EDGE*1e12:.1f}p)))",
+            f"Rs{name} s{name} {name} 50"]
+
+
+def data_sources(bits, dc=False):
+    """d0..d7: word k is d[j] = bits[8k + j], launched DATA_LAUNCH after ck1g6i's rising edge k-1 with DATA_EDGE
+    ramps, each behind R_DATA with the wire load of its route (dc: the first word only, for the operating point)."""
     words = bits.reshape(-1, 8)
     lines = []
     for j in range(8):
-        pts = [(0.0, words[0, j])]
-        for k in range(1, len(words)):
-            t = T0 + PH1 + (k - 1) * T1G6 + DATA_LAUNCH
-            if words[k, j] != pts[-1][1]:
-                pts.append((t, pts[-1][1]))
-                pts.append((t + DATA_EDGE, words[k, j]))
-        pwl = " ".join(f"{t*1e12:.3f}p {{{int(v)}*vdd}}" for t, v in pts)
-        lines.append(f"Vd{j} d{j} 0 pwl({pwl})")
+        if dc:
+            lines.append(f"Vd{j} sd{j} 0 {{{int(words[0, j])}*vdd_tx}}")
+        else:
+            wave = str(int(words[0, j]))
+            for k in range(1, len(words)):
+                step = int(words[k, j]) - int(words[k - 1, j])
+                if step:
+                    wave += f"{'+' if step > 0 else '-'}{_ramp(T0 + PH1 + (k - 1) * T1G6 + DATA_LAUNCH, DATA_EDGE)}"
+            lines.append(f"Bd{j} sd{j} 0 V = {{vdd_tx}}*({wave})")
+        lines.append(f"Rd{j} sd{j} d{j} {R_DATA:g}")
+        lines.append(f"Cw_d{j} d{j} 0 {{0.15f*wscale*cfac}}")
     return lines
 
 
-def prerun_deck(bits, channel="model/channel.sp"):
+def supplies(vdd_tx=None, vdd_rx=None):
+    """The two dies' supplies: the corner's vdd unless given."""
+    return [f".param vdd_tx={vdd_tx if vdd_tx is not None else '{vdd}'}",
+            f".param vdd_rx={vdd_rx if vdd_rx is not None else '{vdd}'}",
+            "Vdd_tx vdd_tx 0 {vdd_tx}",
+            "Vdd_rx vdd_rx 0 {vdd_rx}"]
+
+
+def prerun_deck(bits, source=ROOT, channel="model/channel.sp", vdd_tx=None, vdd_rx=None):
     """The DC operating point of the lane with the transmitter held in reset, with the same instance names as
     the lane: the whole tx (clocks low, d0..d7 at the first word, tx_rst high: the encoder in state A), the
     channel, term, the three comparators (cal 0, trim code 0) and bias_rx. Its node voltages become the lane
@@ -92,8 +131,8 @@ def prerun_deck(bits, channel="model/channel.sp"):
         "* TORIL lane bench, operating point with the transmitter in reset (written by bench/lane.py)",
         ".include header.spice",
         ".include cells.spice",
-        ".include spice/tx.sp",
-        f".include {channel}",
+        f".include {source}/spice/tx.sp",
+        f".include {source}/{channel}",
         ".options rshunt=1e9",
         ".subckt rx_dc vdd vss ra rb rc iin",
         "xterm vdd vss ra rb rc rs term",
@@ -102,18 +141,18 @@ def prerun_deck(bits, channel="model/channel.sp"):
         "xcca  vdd vss rc ra vss vcal vss vss vss vss vss vss vss cbias cca cmp",
         "xbias vdd vss iin cbias dbias vcal bias_rx",
         ".ends rx_dc",
-        f".subckt lane_dc vdd vss {d} ck1g6i ck3g2i ck6g4i tx_rst iin_tx iin_rx",
-        f"xtx vdd vss {d} ck1g6i ck3g2i ck6g4i tx_rst iin_tx pa pb pc tx",
+        f".subckt lane_dc vdd_tx vdd_rx vss {d} ck1g6i ck3g2i ck6g4i tx_rst iin_tx iin_rx",
+        f"xtx vdd_tx vss {d} ck1g6i ck3g2i ck6g4i tx_rst iin_tx pa pb pc tx",
         "xch pa pb pc ra rb rc chan",
-        "xrx vdd vss ra rb rc iin_rx rx_dc",
+        "xrx vdd_rx vss ra rb rc iin_rx rx_dc",
         ".ends lane_dc",
-        "Vdd vdd 0 {vdd}",
-        *[f"Vd{i} d{i} 0 {{{int(bits[i])}*vdd}}" for i in range(8)],
+        *supplies(vdd_tx, vdd_rx),
+        *data_sources(bits, dc=True),
         *[f"Rs{n} {n} 0 50" for n in ("ck1g6i", "ck3g2i", "ck6g4i")],
-        "Vtxrst tx_rst 0 {vdd}",
-        f"Iitx vdd iin_tx {I_BIAS_TX}",
-        f"Iirx vdd iin_rx {I_BIAS_RX}",
-        f"xlane vdd 0 {d} ck1g6i ck3g2i ck6g4i tx_rst iin_tx iin_rx lane_dc",
+        "Vtxrst tx_rst 0 {vdd_tx}",
+        f"Iitx vdd_tx iin_tx {I_BIAS_TX}",
+        f"Iirx vdd_rx iin_rx {I_BIAS_RX}",
+        f"xlane vdd_tx vdd_rx 0 {d} ck1g6i ck3g2i ck6g4i tx_rst iin_tx iin_rx lane_dc",
         ".control",
         "set num_threads=1",
         "op",
@@ -125,48 +164,97 @@ def prerun_deck(bits, channel="model/channel.sp"):
     ]) + "\n"
 
 
-def initial_conditions(log):
-    """From the pre-run's `print all`: one .ic line for every node under xlane and for the bias inputs. Without
-    `uic`, ngspice holds these nodes at their values while it solves the lane's operating point (the receiver's
-    logic and every transistor's internal nodes), then lets them go at t = 0 (doc/notes/070)."""
-    nodes = [f".ic v({m.group(1)})={float(m.group(2)):.6g}"
-             for m in re.finditer(r"^\s*((?:xlane\.[\w.]+)|iin_tx|iin_rx)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)]
-    if not nodes:
-        raise RuntimeError("the operating-point pre-run printed no node of the lane")
-    return nodes
+# the receiver's instances that the first pre-run solves, and the nets by which they drive the rest
+RX_ANALOG = ("xterm", "xcab", "xcbc", "xcca", "xbias")
+RX_HANDOVER = ("cab", "cbc", "cca", "dbias")
 
 
-def deck(bits, tstop, channel="model/channel.sp", ic=()):
+def rx_logic(source=ROOT):
+    """The rest of the receiver, as rx.sp wires it: wta, tdd, sdly, the dividers and des."""
+    text = re.sub(r"\n\+", " ", (source / "spice" / "rx.sp").read_text())
+    body = re.search(r"(?ims)^\.subckt\s+rx\b.*?\n(.*?)^\.ends", text).group(1)
+    lines = [line.strip() for line in body.splitlines() if line.strip() and not line.lstrip().startswith("*")]
+    keep = [line for line in lines if line.split()[0].lower() not in RX_ANALOG]
+    if len(keep) == len(lines):
+        raise RuntimeError("rx.sp: the receiver's analog instances were not found")
+    return keep
+
+
+def prerun_logic_deck(op, source=ROOT, vdd_rx=None):
+    """The receiver's logic alone (rx_rst high, rx_hold low), its inputs held at the first pre-run's comparator
+    outputs and dbias, with the lane's instance names: the states its latches settle in are the lane's
+    operating point, so the lane's own solve starts with every node given (4 Newton iterations where it took
+    568 with gmin stepping, about 90 CPU s at tt; doc/notes/073)."""
+    q = " ".join(f"q{i}" for i in range(8))
+    held = [f"V{n} {n} 0 {op[f'xlane.xrx.{n}']:.9g}" for n in RX_HANDOVER]
+    return "\n".join([
+        "* TORIL lane bench, operating point of the receiver's logic (written by bench/lane.py)",
+        ".include header.spice",
+        ".include cells.spice",
+        ".options rshunt=1e9",
+        f".subckt rx_logic vdd vss hold rst {q} rck1g6",
+        *held,
+        *rx_logic(source),
+        ".ends rx_logic",
+        f".subckt lane_logic vdd_rx vss rx_hold rx_rst {q} rck1g6",
+        f"xrx vdd_rx vss rx_hold rx_rst {q} rck1g6 rx_logic",
+        ".ends lane_logic",
+        *supplies(None, vdd_rx)[1::2],
+        "Vrxrst rx_rst 0 {vdd_rx}",
+        "Vhold rx_hold 0 0",
+        f"xlane vdd_rx 0 rx_hold rx_rst {q} rck1g6 lane_logic",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "print all",
+        "echo lane_op_done = 1",
+        "quit 0",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def node_values(log):
+    """The pre-runs' `print all`: every node under xlane, the bias inputs and the received word."""
+    return {m.group(1): float(m.group(2)) for m in
+            re.finditer(r"^\s*((?:xlane\.[\w.]+)|iin_tx|iin_rx|q[0-7]|rck1g6)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)}
+
+
+def initial_conditions(values):
+    """One .ic line for every node that the pre-runs solved. Without `uic`, ngspice holds these nodes at their
+    values while it solves the lane's operating point (the transistors' internal nodes, the channel's currents),
+    then lets them go at t = 0 (doc/notes/070)."""
+    if not any(name.startswith("xlane.") for name in values):
+        raise RuntimeError("the operating-point pre-runs printed no node of the lane")
+    return [f".ic v({name})={v:.6g}" for name, v in values.items()]
+
+
+def deck(bits, tstop, source=ROOT, channel="model/channel.sp", ic=(), vdd_tx=None, vdd_rx=None):
     q = " ".join(f"q{i}" for i in range(8))
     d = " ".join(f"d{i}" for i in range(8))
     lines = [
         "* TORIL lane bench (written by bench/lane.py)",
         ".include header.spice",
         ".include cells.spice",
-        ".include spice/tx.sp",
-        ".include spice/rx.sp",
-        ".include spice/lane.sp",
-        f".include {channel}",
-        ".options method=gear maxord=2 reltol=1e-3 abstol=1e-12 vntol=1e-6 rshunt=1e9",
-        # the run starts from the lane's operating point, solved with the pre-run's nodes (tx in reset, the
-        # channel, term, cmp, bias_rx) held by .ic; the receiver's logic is solved around them
-        "Vdd vdd 0 {vdd}",
+        *[f".include {source}/{f}" for f in ("spice/tx.sp", "spice/rx.sp", "spice/lane.sp", channel)],
+        # KLU: the same answer as Sparse 1.3 to 1e-8, in two thirds of the time (doc/notes/073)
+        ".options klu method=gear maxord=2 reltol=1e-3 abstol=1e-12 vntol=1e-6 rshunt=1e9",
+        # the run starts from the lane's operating point: every node held by .ic at the pre-runs' values (tx in
+        # reset, the channel, term, cmp, bias_rx; then the receiver's logic), the internal nodes solved around them
+        *supplies(vdd_tx, vdd_rx),
     ]
     for name, period, phase in (("ck1g6i", T1G6, PH1), ("ck3g2i", T1G6 / 2, PH3), ("ck6g4i", T1G6 / 4, 0.0)):
-        td = T0 + phase
-        lines.append(f"Vs{name} s{name} 0 pulse(0 {{vdd}} {td*1e12:.3f}p {EDGE*1e12:.1f}p {EDGE*1e12:.1f}p "
-                     f"{(period/2 - EDGE)*1e12:.4f}p {period*1e12:.4f}p)")
-        lines.append(f"Rs{name} s{name} {name} 50")
+        lines += clock_source(name, period, T0 + phase)
     lines += data_sources(bits)
     lines += [
-        f"Vtxrst tx_rst 0 pwl(0 {{vdd}} {TX_RST_END*1e12:.1f}p {{vdd}} {TX_RST_END*1e12+10:.1f}p 0)",
-        f"Vrxrst rx_rst 0 pwl(0 {{vdd}} {RX_RST_END*1e12:.1f}p {{vdd}} {RX_RST_END*1e12+10:.1f}p 0)",
+        f"Vtxrst tx_rst 0 pwl(0 {{vdd_tx}} {TX_RST_END*1e12:.1f}p {{vdd_tx}} {TX_RST_END*1e12+10:.1f}p 0)",
+        f"Vrxrst rx_rst 0 pwl(0 {{vdd_rx}} {RX_RST_END*1e12:.1f}p {{vdd_rx}} {RX_RST_END*1e12+10:.1f}p 0)",
         "Vhold rx_hold 0 0",
         "Vcal cal 0 0",
-        f"Iitx vdd iin_tx {I_BIAS_TX}",
-        f"Iirx vdd iin_rx {I_BIAS_RX}",
+        f"Iitx vdd_tx iin_tx {I_BIAS_TX}",
+        f"Iirx vdd_rx iin_rx {I_BIAS_RX}",
         *ic,
-        f"xlane vdd 0 {d} ck1g6i ck3g2i ck6g4i tx_rst iin_tx rx_hold rx_rst cal iin_rx {q} rck1g6 lane",
+        f"xlane vdd_tx vdd_rx 0 {d} ck1g6i ck3g2i ck6g4i tx_rst iin_tx rx_hold rx_rst cal iin_rx {q} rck1g6 lane",
         ".control",
         "set num_threads=1",
         # keep only the vectors that the bench measures (all nodes of the lane would take gigabytes)
@@ -184,8 +272,9 @@ def deck(bits, tstop, channel="model/channel.sp", ic=()):
 
 PROBES = (["v(xlane.xtx.sa)", "v(xlane.xtx.sb)", "v(xlane.xtx.sc)", "v(xlane.ra)", "v(xlane.rb)", "v(xlane.rc)",
            "v(xlane.xrx.rck)", "v(xlane.xrx.rdat)", "v(xlane.xrx.ck6g4r)", "v(rck1g6)"]
-          + [f"v(q{i})" for i in range(8)] + ["i(vdd)", "v(vdd)"])
-COLS = ["sa", "sb", "sc", "ra", "rb", "rc", "rck", "rdat", "ck6g4r", "rck1g6"] + [f"q{i}" for i in range(8)] + ["ivdd", "vdd"]
+          + [f"v(q{i})" for i in range(8)] + ["i(vdd_tx)", "v(vdd_tx)", "i(vdd_rx)", "v(vdd_rx)"])
+COLS = (["sa", "sb", "sc", "ra", "rb", "rc", "rck", "rdat", "ck6g4r", "rck1g6"] + [f"q{i}" for i in range(8)]
+        + ["ivdd_tx", "vdd_tx", "ivdd_rx", "vdd_rx"])
 
 
 def read_waves(path):
@@ -212,7 +301,7 @@ def _bits(t, w, bits, half):
 
 
 def _eye(t, w, vdd):
-    """Eye height at the comparator inputs on the TX's own symbol times (architecture.md's definition)."""
+    """Eye height at the comparator inputs on the TX's own symbol times (the plan of record's definition)."""
     sym_t, sym_s = _states_after(t, w, vdd)
     eye = measure.eye_height(t, w["ra"], w["rb"], w["rc"], sym_t, sym_s, UI)
     return {"eye_height_mv": eye["eye"] * 1e3, "eye_phase_ps": eye["phase"] * 1e12}
@@ -231,7 +320,7 @@ def _energy(t, w, tstop):
     ncyc = int((tstop - ENERGY_START) / T1G6)
     if ncyc < 8:
         raise ValueError("too few 1.6 GHz cycles after start-up for the energy")
-    p = measure.supply_power(w["vdd"], w["ivdd"])
+    p = measure.supply_power(w["vdd_tx"], w["ivdd_tx"]) + measure.supply_power(w["vdd_rx"], w["ivdd_rx"])
     e = measure.energy_per_bit(t, p, ENERGY_START, ENERGY_START + ncyc * T1G6, 8 * ncyc)
     return {"energy_pj_per_bit": e * 1e12, "power_mw": e * 12.8e9 * 1e3}
 
@@ -260,14 +349,14 @@ def _q_delay(t, w, half):
     return {"q_delay_min_ps": min(qd) * 1e12, "q_delay_max_ps": max(qd) * 1e12}
 
 
-def analyse(t, w, bits, vdd, tstop):
+def analyse(t, w, bits, vdd_tx, vdd_rx, tstop):
     """Every figure of the run. A figure that can't be decided is left out (its row then fails as unmeasured)
     and named in the returned list of problems; the run itself must have reached its stop time."""
     if t[-1] < tstop * 0.999:
         raise RuntimeError(f"the run stopped at {t[-1]*1e9:.3f} ns of {tstop*1e9:.3f} ns")
-    half = vdd / 2
+    half = vdd_rx / 2
     out, problems = {}, []
-    for name, part in (("bit errors", lambda: _bits(t, w, bits, half)), ("eye height", lambda: _eye(t, w, vdd)),
+    for name, part in (("bit errors", lambda: _bits(t, w, bits, half)), ("eye height", lambda: _eye(t, w, vdd_tx)),
                        ("pulse widths", lambda: _pulses(t, w, half)), ("energy", lambda: _energy(t, w, tstop)),
                        ("sampling edge", lambda: _sampling(t, w, half)), ("q delay", lambda: _q_delay(t, w, half))):
         try:
@@ -306,6 +395,24 @@ def _states_after(t, w, vdd):
     return sym_t[keep], sym_s[keep]
 
 
+def run_lane(text, folder, header, cells, tstop):
+    """The lane's transient. ngspice may end a run on "timestep too small" at a step of round-off size as it
+    lands on its stop time (doc/notes/075); the transient runs TAIL past the last time the figures use, and such
+    an abort is taken as the end only there, past tstop, with nothing else wrong in the log."""
+    try:
+        return spicerun.run_deck(text, folder, header_text=header, extra_files={"cells.spice": cells})
+    except RuntimeError:
+        log = (folder / "run.log").read_text()
+        stops = [float(x) for x in re.findall(r"Timestep too small; time = ([-+0-9.eE]+)", log)]
+        others = [m.group(0) for m in spicerun.ERROR.finditer(log)
+                  if not re.match(r"(Timestep too small|simulation\(s\) aborted)", m.group(0).strip())]
+        if len(stops) == 1 and stops[0] >= tstop and not others and not spicerun.FAILED.search(log):
+            print(f"lane: ngspice stopped on a time step too small at {stops[0]*1e9:.4f} ns, past the "
+                  f"figures' last time {tstop*1e9:.4f} ns", file=sys.stderr)
+            return log
+        raise
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description="TORIL lane bench")
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -316,12 +423,20 @@ def main(argv=None):
     ap.add_argument("--analyse-only", action="store_true", help="by hand: measure the waveforms of the last run")
     ap.add_argument("--plot", help="by hand: write an eye plot (PNG) of the run to this path")
     ap.add_argument("--channel", default="model/channel.sp", help="the channel model (path from the root)")
+    ap.add_argument("--vdd-tx", type=float, help="by hand: the transmitter's supply, V (default the corner's vdd)")
+    ap.add_argument("--vdd-rx", type=float, help="by hand: the receiver's supply, V (default the corner's vdd)")
+    ap.add_argument("--source", type=Path, default=ROOT,
+                    help="by hand: read spice/ and the channel from this copy of the project (default its root)")
     args = ap.parse_args(argv)
     behavioural = CELLS if args.behavioural == "all" else [b for b in args.behavioural.split(",") if b]
     unknown = set(behavioural) - set(CELLS)
     if unknown:
         ap.error(f"no such block: {', '.join(sorted(unknown))}")
+    if behavioural and (args.vdd_tx is not None or args.vdd_rx is not None):
+        ap.error("the stand-ins run on the header's one vdd: no --vdd-tx, --vdd-rx with --behavioural")
     if os.environ.get("SIGNOFF_DIR"):
+        if args.vdd_tx is not None or args.vdd_rx is not None or args.source != ROOT:
+            ap.error("--vdd-tx, --vdd-rx and --source are for runs by hand")
         folder = Path(os.environ["SIGNOFF_DIR"]) / "lane_run"
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
         vdd = float(os.environ["SIGNOFF_VDD"])
@@ -331,15 +446,22 @@ def main(argv=None):
         vdd = float(spicerun.corners()[args.corner]["vdd"])
     bits = prbs.prbs7(8 * args.words)
     tstop = T0 + args.words * T1G6 + 0.8e-9
-    cells = netlist_text(behavioural)
+    source = args.source.resolve()
+    cells = netlist_text(behavioural, source)
+    vdd_tx = args.vdd_tx if args.vdd_tx is not None else vdd
+    vdd_rx = args.vdd_rx if args.vdd_rx is not None else vdd
     simulate = not args.analyse_only or bool(os.environ.get("SIGNOFF_DIR"))
     t0 = os.times()
     if simulate:
         try:
-            oplog = spicerun.run_deck(prerun_deck(bits, args.channel), folder.parent / (folder.name + "_op"),
-                                      header_text=header, extra_files={"cells.spice": cells})
-            text = deck(bits, tstop, args.channel, initial_conditions(oplog))
-            log = spicerun.run_deck(text, folder, header_text=header, extra_files={"cells.spice": cells})
+            op = node_values(spicerun.run_deck(prerun_deck(bits, source, args.channel, args.vdd_tx, args.vdd_rx),
+                                               folder.parent / (folder.name + "_op"), header_text=header,
+                                               extra_files={"cells.spice": cells}))
+            op.update(node_values(spicerun.run_deck(prerun_logic_deck(op, source, args.vdd_rx),
+                                                    folder.parent / (folder.name + "_oplogic"), header_text=header,
+                                                    extra_files={"cells.spice": cells})))
+            text = deck(bits, tstop + TAIL, source, args.channel, initial_conditions(op), args.vdd_tx, args.vdd_rx)
+            log = run_lane(text, folder, header, cells, tstop)
         except RuntimeError as err:
             print(f"lane: {err}", file=sys.stderr)
             return 1
@@ -352,14 +474,14 @@ def main(argv=None):
         return 1
     t, w = read_waves(folder / "lane_waves.txt")
     try:
-        res, problems = analyse(t, w, bits, vdd, tstop)
+        res, problems = analyse(t, w, bits, vdd_tx, vdd_rx, tstop)
     except RuntimeError as err:
         print(f"lane: {err}", file=sys.stderr)
         return 1
     for problem in problems:
         print(f"lane: not measured: {problem}", file=sys.stderr)
     if args.plot:
-        plot_eye(t, w, vdd, args.plot)
+        plot_eye(t, w, vdd_tx, args.plot)
     res["sim_cpu_s"] = cpu
     res["bits_simulated"] = len(bits)
     if behavioural:

@@ -9,7 +9,7 @@
 * against the direction of its transition, 0), and o4_errors: the sum of every wrong or missing count and rdat
 * error (0 when every pulse came on the right output and rdat followed).
 * Bias: an ideal 10 uA into a diode nmos_lvt nfin=2 (dbias). Loads: rdat a 2-fin lvt inverter, rck sdly's input
-* stand-in (pmos 1 + nmos 2 fins lvt).
+* stand-in (pmos 2 + nmos 2 fins slvt).
 .title o4_tdd
 .include header.spice
 .include spice/tdd.sp
@@ -23,7 +23,7 @@ vdds vdds 0 {vdd}
 vddc vddc 0 {vdd}
 vth vth 0 {vdd/2}
 ibias vdds dbias 10u
-Nbd dbias dbias 0 0 nmos_lvt nfin=2
+Nbd dbias dbias 0 0 nmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 
 * winners: A high in UIs 0, 3, 6, 9, 12; B in 1, 4, 8, 11; C in 2, 5, 7, 10 (falls at T, rises at T+gp)
 va wa 0 pwl(0 {vdd} {T1} {vdd} {T1+tr} 0 {T3+gp} 0 {T3+gp+tr} {vdd} {T4} {vdd} {T4+tr} 0
@@ -36,11 +36,11 @@ vc wc 0 pwl(0 0 {T2+gp} 0 {T2+gp+tr} {vdd} {T3} {vdd} {T3+tr} 0 {T5+gp} 0 {T5+gp
 
 xtdd vddc 0 wa wb wc dbias cw ccw rck rdat tdd
 
-Nldp ld rdat vdds vdds pmos_lvt nfin=2
-Nldn ld rdat 0 0 nmos_lvt nfin=2
+Nldp ld rdat vdds vdds pmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
+Nldn ld rdat 0 0 nmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Cld ld 0 {0.15f*wscale*cfac}
-Nlkp lk rck vdds vdds pmos_lvt nfin=1
-Nlkn lk rck 0 0 nmos_lvt nfin=2
+Nlkp lk rck vdds vdds pmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
+Nlkn lk rck 0 0 nmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Clk lk 0 {0.15f*wscale*cfac}
 
 * rdat starts at 0, so the first cw pulse must set it

@@ -4,14 +4,17 @@ python3 bench/o5_ser_enc.py [--corner tt]
 Runs bench/o5_ser_enc.sp through toril.spicerun.run_deck (run folder build/run/o5_ser_enc-CORNER) and prints, in ps,
 worst over the run after tx_rst falls (crossings at vdd/2, clocks as buffered by txck, at enc's inputs):
   de_setup_ps, de_hold_ps   last de change before / first after each ck6g4 fall (latch A closes)
-  do_setup_ps, do_hold_ps   the same for do at each ck6g4 rise (latch B closes)
+  do_setup_ps, do_hold_ps   the same for do at each ck6g4 fall (enc's do retiming latch closes)
+  dor_setup_ps, dor_hold_ps the same for the retimed do (enc's internal dor) at each ck6g4 rise (latch B closes)
   enc_out_skew_ps           spread (max - min) of the symbol edges on sa sb sc against the ideal 78.125 ps grid of
                             the ck6g4i source (duty-cycle effect and pattern-dependent delay)
   enc_out_dcd_ps            mean edge offset after ck6g4 falls minus after rises (the duty-cycle part of it)
   ser_e_setup_ps, ser_e_hold_ps   inside ser: e0/o0 around the ck3g2 rises, e1/o1 around the falls that close the
                             4:2 latches (their windows, not the latches' own needs)
   ser_d_setup_ps, ser_d_hold_ps   d0..d7 around the ck1g6 fall (d0, d1) and rise (d2..d7) that take a word
-Exits 1 when the run fails, a figure can't be computed, or a de/do window is under 30 ps.
+and, from the same run, tx_bit_errors, tx_bits_compared, d0_at_fall, latency_ps, clk_to_out_ps and power_mw as
+bench/tx_digital_check.py prints them.
+Exits 1 when the run fails, a figure can't be computed, a bit is wrong or a de/do/dor window is under 30 ps.
 """
 import argparse
 import sys
@@ -77,7 +80,8 @@ def main(argv=None):
 
     rises, falls = cross("ck6g4", 1), cross("ck6g4", -1)
     de_su, de_ho = windows(cross("de"), falls)
-    do_su, do_ho = windows(cross("do"), rises)
+    do_su, do_ho = windows(cross("do"), falls)
+    dor_su, dor_ho = windows(cross("xenc.dor"), rises)
     # symbol edges against the source grid
     ck, sg = txc.crossings(t, w["ck6g4"], h)
     keep = ck > tstart
@@ -100,16 +104,30 @@ def main(argv=None):
     # data: every word changes at tlaunch + n*625 ps (the d0 source is representative: all eight change together,
     # so use the launch times, not d0's own crossings, which skip words where d0 repeats)
     r1, f1 = cross("ck1g6", 1), cross("ck1g6", -1)
-    tl = t0 + float(p["ph1"].rstrip("p")) * 1e-12 + 100e-12 + 5e-12
+    tl = t0 + float(p["ph1"].rstrip("p")) * 1e-12 + 100e-12 + 7.5e-12
     launches = tl + 625e-12 * np.arange(0, 40)
     d_su = min(windows(launches, f1)[0], windows(launches, r1)[0])
     d_ho = min(windows(launches, f1)[1], windows(launches, r1)[1])
-    figs = dict(de_setup_ps=de_su, de_hold_ps=de_ho, do_setup_ps=do_su, do_hold_ps=do_ho, enc_out_skew_ps=skew,
+    figs = dict(de_setup_ps=de_su, de_hold_ps=de_ho, do_setup_ps=do_su, do_hold_ps=do_ho, dor_setup_ps=dor_su,
+                dor_hold_ps=dor_ho, enc_out_skew_ps=skew,
                 enc_out_dcd_ps=dcd, ser_e_setup_ps=e_su, ser_e_hold_ps=e_ho, ser_d_setup_ps=d_su, ser_d_hold_ps=d_ho)
     for k, v in figs.items():
         print(f"{k} = {v * 1e12:.2f}")
-    worst = min(de_su, de_ho, do_su, do_ho) * 1e12
-    return 0 if worst >= LIMIT_PS else 1
+    worst = min(de_su, de_ho, do_su, do_ho, dor_su, dor_ho) * 1e12
+
+    # bit check
+    r = txc.analyse(w, vdd, {"tlaunch_s": tl - 7.5e-12}, tstart + 100e-12)
+    print(f"tx_bit_errors = {r['tx_bit_errors']}")
+    print(f"tx_bits_compared = {r['tx_bits_compared']}")
+    print(f"d0_at_fall = {r['d0_at_fall']}")
+    print(f"latency_ps = {r['latency_ps']:.2f}")
+    print(f"clk_to_out_ps = {r['clk_to_out_ps']:.2f}")
+    print(f"clk_to_out_min_ps = {r['clk_to_out_min_ps']:.2f}")
+    if "power_mw" not in vals:
+        print("power_mw missing from the run log", file=sys.stderr)
+        return 1
+    print(f"power_mw = {vals['power_mw']:.4f}")
+    return 0 if worst >= LIMIT_PS and r["tx_bit_errors"] == 0 and r["tx_bits_compared"] >= 64 else 1
 
 
 if __name__ == "__main__":

@@ -1,14 +1,22 @@
 * rx_back: the RX back end, div x3 + des, on an ideal recovered clock and a PRBS7 rdat
 * run and judge: python3 bench/rx_back_check.py --corner tt   (the deck alone: python3 -m toril.spicerun bench/rx_back.sp)
-* rck: 20 ps pulses (50 % width) every UI = 78.125 ps, first rise at 50 ps (5 ps ramps). rckd = rck 30 ps later
-* (ideal delay, standing in for sdly). rdat: PRBS7 (x^7 + x^6 + 1, seed 1111111), bit k from 10 ps after rise k,
-* 208 bits. rst (rx_rst) is high until 400 ps, with the clock already running.
+* rck: ideal one-shot pulses every UI = 78.125 ps, 18 ps wide at vdd/2 (13 ps flat, 5 ps ramps), first rise at
+* 50 ps: tdd's rck is 15.3-21.7 ps wide over the corners. rckd comes from sdly itself (spice/sdly.sp, three
+* inverters), so it is rck inverted and late, low for about the pulse width, with sdly's real edges and drive,
+* and div1 toggles on its rise (the fall of rck). rdat: PRBS7 (x^7 + x^6 + 1, seed 1111111), bit k from 10 ps
+* after rise k, 208 bits. rst (rx_rst) is high until 400 ps, with the clock already running.
 * Wiring as in rx.sp: rckd -> div1.ck; div1.q = ck6g4r -> div2.ck, des.ck6g4r; div2.q = ck3g2r -> div3.ck,
 * des.ck3g2r; div3.q = ck1g6r -> des.ck1g6r; the qb outputs are unused. Loads: 1 fF on each q, 2 fF on rck1g6.
-* power_mw: div x3 + des on their own supply, 16 word periods (16 x 625 ps) from 3.4 ns.
+* power_mw: div x3 + des on their own supply, 16 word periods (16 x 625 ps) from 3.4 ns (sdly not included).
+* Figures (schematic, transistors; python3 bench/rx_back_check.py --corner CORNER), ps and mW:
+*   corner    bit errors   rckd low   rck fall to rckd rise   q after rck1g6 falls   power
+*   tt        0 of 184     18.4       12.6                    32.9-50.5              0.080
+*   ss_hot    0 of 184     18.4       16.2                    47.2-73.2              0.070
+*   ss_cold   0 of 184     18.4       14.9                    43.6-66.4              0.068
 .include header.spice
 .include spice/div.sp
 .include spice/des.sp
+.include spice/sdly.sp
 .options method=gear maxord=2
 * 100 G shunts: des's many bistable latches stall the DC operating point without them (doc/notes/052)
 .options rshunt=1e10
@@ -17,8 +25,9 @@
 vdd vdd 0 {vdd}
 vdut dvdd 0 {vdd}
 vrst rst 0 pwl(0 {vdd} 397.5p {vdd} 402.5p 0)
-vrck rck 0 pulse(0 {vdd} 47.5p 5p 5p 15p 78.125p)
-vrckd rckd 0 pulse(0 {vdd} 77.5p 5p 5p 15p 78.125p)
+vrck rck 0 pulse(0 {vdd} 47.5p 5p 5p 13p 78.125p)
+* sdly on the bench supply (its bias pin is unused)
+xsdly vdd 0 rck 0 rckd sdly
 * rdat: lines printed by python3 bench/rx_back_check.py --pwl
 vrdat rdat 0 pwl(0.0000p {vdd} 604.3750p {vdd} 609.3750p 0 1073.1250p 0 1078.1250p {vdd} 1151.2500p {vdd}
 + 1156.2500p 0 1541.8750p 0 1546.8750p {vdd} 1698.1250p {vdd} 1703.1250p 0 2010.6250p 0 2015.6250p {vdd}
@@ -68,6 +77,13 @@ Crck rck1g6 0 2f
 .control
 tran 0.5p 16.6n 0 0.5p
 meas tran idut avg i(vdut) from=3.4n to=13.4n
+* rckd at div1's pin, one UI late in the run (vdd/2): low width, rck fall to rckd rise
+let th = vddc/2
+meas tran tlo trig v(rckd) val=$&th fall=100 targ v(rckd) val=$&th rise=100
+meas tran tsd trig v(rck) val=$&th fall=100 targ v(rckd) val=$&th rise=100
+let rckd_low_ps = tlo*1e12
+let rck_fall_to_rckd_rise_ps = tsd*1e12
+print rckd_low_ps rck_fall_to_rckd_rise_ps
 let power_mw = -idut*vddc*1e3
 let trst_release = 400e-12
 print power_mw trst_release

@@ -9,8 +9,8 @@ read at every rising edge of rck1g6 after the reset and the pipeline have cleare
 rx_back_bits (bits compared), rx_back_bit_errors, rx_back_word_offset, rx_back_q_delay_min_ps /
 rx_back_q_delay_max_ps (every q transition, measured from the falling edge of rck1g6 before it, both at vdd/2),
 rx_back_q_changes_at_release (within 100 ps of the reset release, when the output NORs open: not judged),
-rx_back_q_changes_off_fall (any other q transition not within 150 ps after a falling edge: must be 0), power_mw
-(div x3 + des, from the deck).
+rx_back_q_changes_off_fall (any other q transition not within 150 ps after a falling edge: must be 0), and from
+the deck rckd_low_ps, rck_fall_to_rckd_rise_ps (sdly's output at div1's pin) and power_mw (div x3 + des).
 """
 import argparse
 import sys
@@ -131,6 +131,9 @@ def main():
     if delays:
         print(f"rx_back_q_delay_min_ps = {min(delays) * 1e12:.2f}")
         print(f"rx_back_q_delay_max_ps = {max(delays) * 1e12:.2f}")
+    for name in ("rckd_low_ps", "rck_fall_to_rckd_rise_ps"):
+        if name in val:
+            print(f"{name} = {val[name]:.2f}")
     print(f"power_mw = {val['power_mw']:.4f}")
     ok = len(bits) >= 120 and best[0] == 0 and off_fall == 0 and delays
     return 0 if ok else 1

@@ -39,27 +39,27 @@ Xhs1 vdd 0 hs1 en enb qhs1 ser_lat
 Xhs0 vdd 0 hs0 en enb qhs0 ser_lat
 Xsdq vdd 0 ddq en enb qsdq ser_lat
 Xsck vdd 0 dck en2 enb2 qsck ser_lat
-Nl1p l1 qss1 vdd vdd pmos_lvt nfin=1
-Nl1n l1 qss1 0 0 nmos_lvt nfin=1
-Nl2p l2 qss0 vdd vdd pmos_lvt nfin=1
-Nl2n l2 qss0 0 0 nmos_lvt nfin=1
-Nl3p l3 qhs1 vdd vdd pmos_lvt nfin=1
-Nl3n l3 qhs1 0 0 nmos_lvt nfin=1
-Nl4p l4 qhs0 vdd vdd pmos_lvt nfin=1
-Nl4n l4 qhs0 0 0 nmos_lvt nfin=1
-Nl5p l5 qsdq vdd vdd pmos_lvt nfin=1
-Nl5n l5 qsdq 0 0 nmos_lvt nfin=1
-Nl6p l6 qsck vdd vdd pmos_lvt nfin=1
-Nl6n l6 qsck 0 0 nmos_lvt nfin=1
+Nl1p l1 qss1 vdd vdd pmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nl1n l1 qss1 0 0 nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nl2p l2 qss0 vdd vdd pmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nl2n l2 qss0 0 0 nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nl3p l3 qhs1 vdd vdd pmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nl3n l3 qhs1 0 0 nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nl4p l4 qhs0 vdd vdd pmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nl4n l4 qhs0 0 0 nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nl5p l5 qsdq vdd vdd pmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nl5n l5 qsdq 0 0 nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nl6p l6 qsck vdd vdd pmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nl6n l6 qsck 0 0 nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 * muxes: a = vdd, b = 0, select = en, so y follows en
 Xm1 vdd 0 vdd 0 en enb ym ser_mux
 Xm2 vdd 0 vdd 0 en enb ymo ser_muxo
 * ser_mux's load: a 4:2 latch input (1-fin clocked inverter pair) ~ a 1-fin inverter
-Nm1p lm1 ym vdd vdd pmos_lvt nfin=1
-Nm1n lm1 ym 0 0 nmos_lvt nfin=1
+Nm1p lm1 ym vdd vdd pmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nm1n lm1 ym 0 0 nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 * ser_muxo's load: enc's de input (db inverter 2 fins, three AOI22 d inputs 2 fins) ~ an 8-fin inverter
-Nm2p lm2 ymo vdd vdd pmos_lvt nfin=8
-Nm2n lm2 ymo 0 0 nmos_lvt nfin=8
+Nm2p lm2 ymo vdd vdd pmos_lvt nfin=8 asej=1.768e-15 adej=1.768e-15 psej=5.96e-07 pdej=5.96e-07
+Nm2n lm2 ymo 0 0 nmos_lvt nfin=8 asej=1.768e-15 adej=1.768e-15 psej=5.96e-07 pdej=5.96e-07
 * enc data path with state A on the decode inputs (s = A, rst low): nx_b = !de, so the latch's q = de
 vsa sa 0 {vdd}
 vsz sz 0 0
@@ -79,14 +79,14 @@ Xce1 vdd 0 nce1 en enb qce1 xce1 enc_lat
 Xce0 vdd 0 nce0 en enb qce0 xce0 enc_lat
 Xch1 vdd 0 nch1 en enb qch1 xch1 enc_lat
 Xch0 vdd 0 nch0 en enb qch0 xch0 enc_lat
-Nc1p c1 qce1 vdd vdd pmos_lvt nfin=3
-Nc1n c1 qce1 0 0 nmos_lvt nfin=3
-Nc2p c2 qce0 vdd vdd pmos_lvt nfin=3
-Nc2n c2 qce0 0 0 nmos_lvt nfin=3
-Nc3p c3 qch1 vdd vdd pmos_lvt nfin=3
-Nc3n c3 qch1 0 0 nmos_lvt nfin=3
-Nc4p c4 qch0 vdd vdd pmos_lvt nfin=3
-Nc4n c4 qch0 0 0 nmos_lvt nfin=3
+Nc1p c1 qce1 vdd vdd pmos_lvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
+Nc1n c1 qce1 0 0 nmos_lvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
+Nc2p c2 qce0 vdd vdd pmos_lvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
+Nc2n c2 qce0 0 0 nmos_lvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
+Nc3p c3 qch1 vdd vdd pmos_lvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
+Nc3n c3 qch1 0 0 nmos_lvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
+Nc4p c4 qch0 vdd vdd pmos_lvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
+Nc4n c4 qch0 0 0 nmos_lvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
 Xse1 vdd 0 nse1 en enb qse1 xse1 enc_lat
 Xse0 vdd 0 nse0 en enb qse0 xse0 enc_lat
 Xhe1 vdd 0 nhe1 en enb qhe1 xhe1 enc_lat
@@ -94,18 +94,18 @@ Xhe0 vdd 0 nhe0 en enb qhe0 xhe0 enc_lat
 Xedq vdd 0 nedq en enb qedq xedq enc_lat
 Xeck vdd 0 neck en2 enb2 qeck xeck enc_lat
 * enc_lat's q load: omux clocked inverter (2 fins) + a nand3 input ~ a 3-fin inverter
-Ne1p e1 qse1 vdd vdd pmos_lvt nfin=3
-Ne1n e1 qse1 0 0 nmos_lvt nfin=3
-Ne2p e2 qse0 vdd vdd pmos_lvt nfin=3
-Ne2n e2 qse0 0 0 nmos_lvt nfin=3
-Ne3p e3 qhe1 vdd vdd pmos_lvt nfin=3
-Ne3n e3 qhe1 0 0 nmos_lvt nfin=3
-Ne4p e4 qhe0 vdd vdd pmos_lvt nfin=3
-Ne4n e4 qhe0 0 0 nmos_lvt nfin=3
-Ne5p e5 qedq vdd vdd pmos_lvt nfin=3
-Ne5n e5 qedq 0 0 nmos_lvt nfin=3
-Ne6p e6 qeck vdd vdd pmos_lvt nfin=3
-Ne6n e6 qeck 0 0 nmos_lvt nfin=3
+Ne1p e1 qse1 vdd vdd pmos_lvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
+Ne1n e1 qse1 0 0 nmos_lvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
+Ne2p e2 qse0 vdd vdd pmos_lvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
+Ne2n e2 qse0 0 0 nmos_lvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
+Ne3p e3 qhe1 vdd vdd pmos_lvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
+Ne3n e3 qhe1 0 0 nmos_lvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
+Ne4p e4 qhe0 vdd vdd pmos_lvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
+Ne4n e4 qhe0 0 0 nmos_lvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
+Ne5p e5 qedq vdd vdd pmos_lvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
+Ne5n e5 qedq 0 0 nmos_lvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
+Ne6p e6 qeck vdd vdd pmos_lvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
+Ne6n e6 qeck 0 0 nmos_lvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
 .tran 0.25p 360p 0 0.25p
 .control
 * ---- run 1: delays (the sweep cases sit at 40 ps, where they must pass) ----

@@ -7,21 +7,26 @@
 *   to   B    C    A    C    B    A    B    A    C    A    B    |          | C
 *   dir  cw   cw   cw   ccw  ccw  ccw  cw   ccw  ccw  cw   cw   |          | none expected
 * Transition 9 passes the code 111 and transition 11 the code 000 (both hold the last winner); 1 passes 000.
-* Loads: rckd drives a stand-in of the divider's clock input (pmos_slvt 7 + nmos_slvt 8 fins), rdat a 2-fin
-* lvt inverter (the deserialiser's first latch). Bias: an ideal 10 uA into a diode nmos_lvt nfin=2 (dbias).
+* Loads: rckd drives a div (the first divider, spice/div.sp, on the bench supply) whose q carries a stand-in of
+* the next divider's and des's clock inputs; rdat a 2-fin lvt inverter (the deserialiser's first latch).
+* Bias: an ideal 10 uA into a diode nmos_lvt nfin=2 (dbias).
 * Prints: rck_width_min_ps, rck_width_max_ps, rdat_settle_ps (rdat crossing vdd/2 after the rck rise, worst of
 * the five rdat changes), wta_set_ps (later deciding comparator at vdd/2 to the new winner at vdd/2, worst of
-* eleven), wta_overlap_ps (time with two winners above vdd/2), sdly_delay_ps (rck rise to rckd rise, mean;
-* min and max too), rckd_width_min_ps, sample_after_rdat_ps (sdly delay + 12 ps assumed div clock-to-output -
-* rdat_settle_ps), tdd_d_fall_ps / tdd_d_rise_ps (tdd's delay cell on wa), pulse counts (cw, ccw, rck before hold,
-* rck during hold), rdat_errors (rdat 105 ps after each transition against its direction), and the three
-* cells' supply power over ten UI of transitions (p_cells_uw; the 10 uA bias branch is bias_rx's, not counted).
+* eleven), wta_overlap_ps (time with two winners above vdd/2), tdd_d_ps (rck rise to the delay element's
+* capacitor node at vdd/2, first pulse), tdd_hold_ps (wa falling to its hold copy wwa falling),
+* sdly_delay_ps (rck fall to rckd rise, mean; min and max too), rckd_low_min_ps, sample_min_ps and
+* sample_max_ps (the divider's q edge after the rdat change of the same transition, five changes),
+* div_toggles (q crossings, one per rck pulse expected), pulse counts (cw, ccw, rck before hold, rck during
+* hold), rdat_errors (rdat 105 ps after each transition against its direction), and the three cells' supply
+* power over ten UI of transitions (p_cells_uw; the 10 uA bias branch is bias_rx's, not counted).
 .title tdd_pulse
 .include header.spice
 .include spice/wta.sp
 .include spice/tdd.sp
 .include spice/sdly.sp
-.options method=gear maxord=2
+.include spice/div.sp
+* rshunt: the ss_cold operating point fails without it (doc/notes/045)
+.options method=gear maxord=2 rshunt=1e10
 
 .param ui=78.125p t0=100p tr=10p sk=5p
 .param T1={t0+1*ui} T2={t0+2*ui} T3={t0+3*ui} T4={t0+4*ui} T5={t0+5*ui} T6={t0+6*ui}
@@ -35,7 +40,7 @@ vth vth 0 {vdd/2}
 
 * bias: ideal 10 uA into the diode (bias_rx's dbias)
 ibias vdds dbias 10u
-Nbd dbias dbias 0 0 nmos_lvt nfin=2
+Nbd dbias dbias 0 0 nmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 
 * comparator outputs
 vcab cab 0 pwl(0 {vdd} {T1} {vdd} {T1+tr} 0 {T3} 0 {T3+tr} {vdd} {T5} {vdd} {T5+tr} 0
@@ -55,12 +60,15 @@ xwta  vddc 0 cab cbc cca hold wa wb wc wta
 xtdd  vddc 0 wa wb wc dbias cw ccw rck rdat tdd
 xsdly vddc 0 rck dbias rckd sdly
 
-* loads: divider clock input stand-in, deserialiser latch input stand-in
-Nlkp lk rckd vdds vdds pmos_slvt nfin=7
-Nlkn lk rckd 0 0 nmos_slvt nfin=8
+* loads: the first divider on rckd (reset released 30 ps and more before its first edge, doc/notes/055), its
+* q loaded by a stand-in of the next divider's clock input and des's clock buffer; rdat a 2-fin inverter
+vrst rst 0 pwl(0 {vdd} 100p {vdd} 110p 0)
+xdiv vdds 0 rckd rst q qb div
+Nlkp lk q vdds vdds pmos_slvt nfin=7 asej=1.547e-15 adej=1.547e-15 psej=5.215e-07 pdej=5.215e-07
+Nlkn lk q 0 0 nmos_slvt nfin=8 asej=1.768e-15 adej=1.768e-15 psej=5.96e-07 pdej=5.96e-07
 Clk lk 0 {0.15f*wscale*cfac}
-Nldp ld rdat vdds vdds pmos_lvt nfin=2
-Nldn ld rdat 0 0 nmos_lvt nfin=2
+Nldp ld rdat vdds vdds pmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
+Nldn ld rdat 0 0 nmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Cld ld 0 {0.15f*wscale*cfac}
 
 .ic v(rdat)=0 v(xtdd.rdatb)={vdd}
@@ -123,27 +131,40 @@ Cld ld 0 {0.15f*wscale*cfac}
 .meas tran wta_set_ps param='1e12*max(max(max(max(e1-T1-sk,e2-T2-sk),max(e3-T3-sk,e4-T4-sk)),max(max(e5-T5-sk,e6-T6-sk),max(e7-T7,e8-T8))),max(max(e9-T9-sk,e10-T10),e11-T11-sk))-1e12*tr/2'
 .meas tran wta_set_min_ps param='1e12*min(min(min(min(e1-T1-sk,e2-T2-sk),min(e3-T3-sk,e4-T4-sk)),min(min(e5-T5-sk,e6-T6-sk),min(e7-T7,e8-T8))),min(min(e9-T9-sk,e10-T10),e11-T11-sk))-1e12*tr/2'
 
-* --- tdd's delay cell D: wa's buffered copy falling to wwa falling (the edge that ends a pulse) ---
-.meas tran dcf trig v(xtdd.wai) val={th} fall=1 targ v(xtdd.wwa) val={th} fall=1
-.meas tran dcr trig v(xtdd.wai) val={th} rise=1 targ v(xtdd.wwa) val={th} rise=1
-.meas tran tdd_d_fall_ps param='1e12*dcf'
-.meas tran tdd_d_rise_ps param='1e12*dcr'
+* --- tdd's delay element D: rck rise to its capacitor node at vdd/2; the hold copy of wa ---
+.meas tran dcm trig v(rck) val={th} rise=1 targ v(xtdd.m) val={th} fall=1
+.meas tran dch trig v(wa) val={th} fall=1 targ v(xtdd.wwa) val={th} fall=1
+.meas tran tdd_d_ps param='1e12*dcm'
+.meas tran tdd_hold_ps param='1e12*dch'
 
-* --- sdly: rck rise to rckd rise, rckd width ---
-.meas tran q1 trig v(rck) val={th} rise=1 targ v(rckd) val={th} rise=1
-.meas tran q4 trig v(rck) val={th} rise=4 targ v(rckd) val={th} rise=4
-.meas tran q7 trig v(rck) val={th} rise=7 targ v(rckd) val={th} rise=7
-.meas tran q10 trig v(rck) val={th} rise=10 targ v(rckd) val={th} rise=10
+* --- sdly: rck fall to rckd rise; rckd low time ---
+.meas tran q1 trig v(rck) val={th} fall=1 targ v(rckd) val={th} rise=1
+.meas tran q4 trig v(rck) val={th} fall=4 targ v(rckd) val={th} rise=4
+.meas tran q7 trig v(rck) val={th} fall=7 targ v(rckd) val={th} rise=7
+.meas tran q10 trig v(rck) val={th} fall=10 targ v(rckd) val={th} rise=10
 .meas tran sdly_delay_ps param='1e12*(q1+q4+q7+q10)/4'
 .meas tran sdly_delay_min_ps param='1e12*min(min(q1,q4),min(q7,q10))'
 .meas tran sdly_delay_max_ps param='1e12*max(max(q1,q4),max(q7,q10))'
-.meas tran k1 trig v(rckd) val={th} rise=1 targ v(rckd) val={th} fall=1
-.meas tran k4 trig v(rckd) val={th} rise=4 targ v(rckd) val={th} fall=4
-.meas tran k7 trig v(rckd) val={th} rise=7 targ v(rckd) val={th} fall=7
-.meas tran k10 trig v(rckd) val={th} rise=10 targ v(rckd) val={th} fall=10
-.meas tran rckd_width_min_ps param='1e12*min(min(k1,k4),min(k7,k10))'
-* sampling edge after rdat settles, with the divider's clock-to-output assumed 12 ps (see spice/sdly.sp)
-.meas tran sample_after_rdat_ps param='sdly_delay_ps + 12 - rdat_settle_ps'
+.meas tran k1 trig v(rckd) val={th} fall=1 targ v(rckd) val={th} rise=1
+.meas tran k4 trig v(rckd) val={th} fall=4 targ v(rckd) val={th} rise=4
+.meas tran k7 trig v(rckd) val={th} fall=7 targ v(rckd) val={th} rise=7
+.meas tran k10 trig v(rckd) val={th} fall=10 targ v(rckd) val={th} rise=10
+.meas tran rckd_low_min_ps param='1e12*min(min(k1,k4),min(k7,k10))'
+
+* --- sampling edge: the divider's q edge of a pulse after the rdat change of that pulse (q toggles once a
+*     pulse, so its k-th crossing belongs to pulse k; rdat changes at pulses 1, 4, 7, 8, 10) ---
+.meas tran g1 when v(q)={th} cross=1
+.meas tran g4 when v(q)={th} cross=4
+.meas tran g7 when v(q)={th} cross=7
+.meas tran g8 when v(q)={th} cross=8
+.meas tran g10 when v(q)={th} cross=10
+.meas tran c1 when v(rdat)={th} cross=1
+.meas tran c4 when v(rdat)={th} cross=2
+.meas tran c7 when v(rdat)={th} cross=3
+.meas tran c8 when v(rdat)={th} cross=4
+.meas tran c10 when v(rdat)={th} cross=5
+.meas tran sample_min_ps param='1e12*min(min(min(g1-c1,g4-c4),min(g7-c7,g8-c8)),g10-c10)'
+.meas tran sample_max_ps param='1e12*max(max(max(g1-c1,g4-c4),max(g7-c7,g8-c8)),g10-c10)'
 
 * --- power of wta + tdd + sdly over ten UI of transitions (T1..T11) ---
 .meas tran icell avg i(vddc) from={T1} to={T11}
@@ -158,12 +179,18 @@ let n = length(time)
 let m = n - 1
 let k = m - 1
 let tt = time[1,$&m]
-let hold_on = tt gt 1025p
-let act = tt lt 1025p
+* pulses of transitions 1..11 start before 1040 ps (transition 11's up to 85 ps after T11 at ss_hot); one from
+* the held transition 12 (T12 = 1037.5 ps) could not start before ~1080 ps
+let hold_on = tt gt 1040p
+let act = tt lt 1040p
 let r = v(rck) gt th
 let e = (r[1,$&m] - r[0,$&k]) gt 0.5
 let rck_pulses = mean(e*act)*length(e)
 let rck_pulses_in_hold = mean(e*hold_on)*length(e)
+let r = v(q) gt th
+let e = (r[1,$&m] - r[0,$&k]) gt 0.5
+let f = (r[0,$&k] - r[1,$&m]) gt 0.5
+let div_toggles = mean(e + f)*length(e)
 let r = v(cw) gt th
 let e = (r[1,$&m] - r[0,$&k]) gt 0.5
 let cw_pulses = mean(e)*length(e)
@@ -178,6 +205,7 @@ let none = ((v(wa) gt th) + (v(wb) gt th) + (v(wc) gt th)) lt 0.5
 let nn = mean(none[0,$&k]*dt)*length(dt)*1e12/11
 echo "rck_pulses = $&rck_pulses"
 echo "rck_pulses_in_hold = $&rck_pulses_in_hold"
+echo "div_toggles = $&div_toggles"
 echo "cw_pulses = $&cw_pulses"
 echo "ccw_pulses = $&ccw_pulses"
 echo "wta_overlap_ps = $&ov"

@@ -87,17 +87,18 @@ def states(w, vdd, times):
     return st
 
 
-def analyse(w, vdd, par, t_start):
-    """Decode and compare. Returns a dict of figures."""
+def analyse(w, vdd, par, t_start, min_bits=64):
+    """Decode and compare, over at least min_bits symbols. Returns a dict of figures."""
     t = w["time"]
     sent = tx_digital_prbs.bits()
     ck, sg = crossings(t, w["ck6g4"], vdd / 2)
-    keep = ck > t_start
+    # the last edges' symbols would be sampled past the end of the run
+    keep = (ck > t_start) & (ck < t[-1] - 120e-12)
     ck, sg = ck[keep], sg[keep]
     sym = symbol_edges(w, vdd, ck)
     lat = sym - ck
     ok = ~np.isnan(lat)
-    if ok.sum() < 64:
+    if ok.sum() < min_bits:
         raise RuntimeError(f"only {ok.sum()} clean symbol edges after {t_start * 1e12:.0f} ps")
     dly = np.nanmedian(lat)
     st = states(w, vdd, ck + dly + UI / 2)
@@ -113,7 +114,7 @@ def analyse(w, vdd, par, t_start):
         k = np.arange(len(rx))
         j = k + shift
         m = (j >= 0) & (j < nsent)
-        if m.sum() < 64:
+        if m.sum() < min_bits:
             continue
         err = int(np.sum((rx[m] != np.array(sent)[j[m]]) | bad[m]))
         if best is None or err < best[0] or (err == best[0] and m.sum() > best[1]):

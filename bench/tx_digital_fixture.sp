@@ -2,13 +2,16 @@
 * input stand-in; included by bench/tx_digital.sp and bench/o5_ser_enc.sp after header.spice.
 * Source phases as in ser.sp's header comment (the contract with the lane bench): ck6g4i ramps from t0 + k*156.25 ps
 * (the reference), ck3g2i from t0 + ph3 + m*312.5 ps, ck1g6i from t0 + ph1 + n*625 ps; data words change
-* 100 ps after each ck1g6i ramp start.
+* 100 ps after each ck1g6i ramp start, 15 ps edges through 2 kohm (bench/tx_digital_prbs.py).
 .include spice/txck.sp
 .include spice/ser.sp
 .include spice/enc.sp
-.param ph3=27p ph1=87p
+.param ph3=125p ph1=185p
 .param t0=200p tlaunch={t0+ph1+100p}
 .param trst=1500p
+* 1 Gohm from every node to ground: without it the operating point fails at ff_cold (stack nodes held only by
+* off devices); 0.7 nA a node
+.options rshunt=1e9
 * supplies: the three cells on vdut (measured); the drv stand-in apart
 vdut vdut 0 {vdd}
 vld vld 0 {vdd}
@@ -26,12 +29,12 @@ Xck vdut 0 ck1g6i ck3g2i ck6g4i ck1g6 ck1g6b ck3g2 ck3g2b ck6g4 ck6g4b txck
 Xser vdut 0 d0 d1 d2 d3 d4 d5 d6 d7 ck1g6 ck1g6b ck3g2 ck3g2b de do ser
 Xenc vdut 0 de do ck6g4 ck6g4b rst sa sb sc enc
 * drv's input stand-in on each wire: 4-fin lvt inverter + wire, on its own supply (not counted)
-Nlap la sa vld vld pmos_lvt nfin=4
-Nlan la sa 0 0 nmos_lvt nfin=4
-Nlbp lb sb vld vld pmos_lvt nfin=4
-Nlbn lb sb 0 0 nmos_lvt nfin=4
-Nlcp lc sc vld vld pmos_lvt nfin=4
-Nlcn lc sc 0 0 nmos_lvt nfin=4
+Nlap la sa vld vld pmos_lvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
+Nlan la sa 0 0 nmos_lvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
+Nlbp lb sb vld vld pmos_lvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
+Nlbn lb sb 0 0 nmos_lvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
+Nlcp lc sc vld vld pmos_lvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
+Nlcn lc sc 0 0 nmos_lvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
 Cwla la 0 {0.15f*wscale*cfac}
 Cwlb lb 0 {0.15f*wscale*cfac}
 Cwlc lc 0 {0.15f*wscale*cfac}

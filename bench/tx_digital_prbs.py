@@ -4,13 +4,15 @@ python3 bench/tx_digital_prbs.py   writes bench/tx_digital_prbs.sp (a generated 
 PRBS7 is x^7 + x^6 + 1 from the all-ones seed; bit n of the stream goes to d(n % 8) of word n // 8, so d0 is the
 first bit of each word on the wires. The PWL times are relative to the word clock: each source has
 td = {tlaunch}, the time word 0 starts to change (the deck sets tlaunch, 100 ps after a ck1g6i source rise).
-Words change every 625 ps with 10 ps edges, as the RTL 16:8 stage launches them.
+Words change every 625 ps with 15 ps edges, as the RTL 16:8 stage launches them, each source through 2 kohm
+(the RTL flop's output resistance and wire), with the wire load on each d net.
 """
 from pathlib import Path
 
 WORDS = 16          # 128 bits: one whole PRBS7 period (127) and one bit
 TWORD = 625e-12
-TEDGE = 10e-12
+TEDGE = 15e-12
+RSOURCE = "2k"
 OUT = Path(__file__).resolve().parent / "tx_digital_prbs.sp"
 
 
@@ -43,7 +45,9 @@ def deck_text():
                 t0 = w * TWORD
                 pts.append(f"{t0 * 1e12:.3f}p {{{prev}*vdd}} {(t0 + TEDGE) * 1e12:.3f}p {{{v}*vdd}}")
                 prev = v
-        lines.append(f"vd{i} d{i} 0 pwl({' '.join(pts)}) td={{tlaunch}}")
+        lines.append(f"vd{i} sd{i} 0 pwl({' '.join(pts)}) td={{tlaunch}}")
+        lines.append(f"rd{i} sd{i} d{i} {RSOURCE}")
+        lines.append(f"Cwd{i} d{i} 0 {{0.15f*wscale*cfac}}")
     bitstr = "".join(str(x) for x in b)
     lines += [f"* bits: {bitstr[k:k + 64]}" for k in range(0, len(bitstr), 64)]
     return "\n".join(lines) + "\n"

@@ -1,67 +1,275 @@
-Second review of the plan: cases that held
-==========================================
+TORIL design review
+===================
 
-A second reading of the plan (architecture.md) and the specification found five cases; nothing was simulated by
-that reading. Each case below held for the plan as written. For each: the case in brief, what the project does
-about it, and where it is checked. Figures name the command that made them.
+The plan was reviewed before any circuit by readers who had no part in it and were given only the requirements
+and the plan. A second reading of the plan followed, then a review of the first-cut lane once it carried PRBS7 at
+tt, and a review of the blocks whose architecture changed in the corners work (tdd, sdly, enc), by a reader given
+only the specification, the plan and those three cells. Each finding below has its failing case, its severity
+(high: data errors or a stuck lane at a corner the specification allows; medium: a margin below a budget of the
+plan; low: a cost or a documentation fault), the fix or the reason for none, the test or run that covers it, and
+its last result. Figures are schematic (transistors) unless marked model, and name the command that made them.
 
-1. Latch setup and hold charged to the wrong sides
---------------------------------------------------
-The sampling edge captures the rdat value that has just settled, so the time from settling to the edge must
-cover the deserialiser latch's *setup*, and the time from the edge to the next change its *hold*. The plan's
-timing table does the reverse and, with it, lets a failing margin pass (edge 20 ps after settling, setup 10 ps:
-the plan's 0.26 UI is really 0.13 UI). Its lower sdly window of 16 ps leaves under a picosecond for setup.
+1. Review of the plan
+---------------------
 
-Handling: sdly is sized on the corrected sides (spice/sdly.sp's header: edge = 25 ps after rdat settles, room for
-a latch setup of up to 9 ps above 15.6 ps), and the lane bench prints the edge's delay after rdat settles
-(``sample_delay_min_ps``, ``sample_delay_max_ps``). The project's own configuration bounds
-``sample_delay_min_ps`` from below by 15.6 ps plus the des latch's setup measured by bench/des_latch.sp (the
-project's row ``sample_after_rdat_min`` in signoff/toril.toml). At tt the edge comes 24.7 to 28.3 ps after rdat
-settles (``signoff sim signoff/toril.toml lane --corner tt``). The statistical model, which must subtract setup on the edge side and hold on
-the next-change side, is not built yet (signoff/pending: bench_model).
+O: ordinary operation, M: limits, errors and mode changes, B: against the budgets.
 
-2. Slip detection in LINK_UP relies on PRBS lock
-------------------------------------------------
-Once the link carries user data the PRBS checker loses lock at once; if the sequencer takes that as a slip the
-link never stays up, and if it ignores it a real slip (an inserted or deleted bit) shifts every later word
-unseen. A logic bench that sends PRBS in LINK_UP passes either way.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 7 22 18 22
 
-Handling: not built yet. The rule goes into the logic's description (signoff/pending: rtl_rx_gear,
-rtl_train_seq): a slip check that works on user data (a periodic alignment marker whose position rx_gear
-checks), PRBS lock only in test mode, and the far TX resending its training pattern while its peer is in ALIGN.
+   * - ID
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+     - last result
+   * - O1
+     - Nothing placed the sampling edge: the first divider edge came 10-25 ps after rck while rdat moves 5-15 ps
+       after it, so the 1:2 latches closed on a changing rdat.
+     - high
+     - A sampling delay between rck and the first divider. Since the one-shot tdd (D1-D5) sdly is three inverters
+       after rck's fall, so tdd's own capacitor-timed pulse places the edge.
+     - lane bench ``sample_delay_min_ps``/``_max_ps``; bench/tdd_pulse.sp; own rows sample_after_rdat_min/max
+     - @O1@
+   * - O2
+     - A switch on the falling wire made the falling step larger than the rising one, current left the bundle on
+       every edge and a common-mode dip rang at the open star.
+     - high
+     - drv is current-mode on all three wires (+2/-1/-1 mA) with a common-mode loop; term's series R-C at rs.
+     - bench/o2_driver.sp (``make o2``)
+     - @O2@
+   * - O3
+     - The model's superposition assumed one fixed network while the termination switched every symbol.
+     - medium
+     - Current-mode TX, so one fixed network; crossing-time agreement row added.
+     - rows eye_model_agreement, crossing_model_agreement
+     - pending: the statistical model is not built (signoff/pending).
+   * - O4
+     - The tdd equations, written as a sum of W_next times WW_prev, read as counter-clockwise: every bit inverted.
+     - high
+     - The six terms written out in tdd.
+     - bench/o4_tdd.sp through bench/o4_check.py (``make o4``, tests/test_o4.py); signoff's fault swap_cw_ccw
+     - @O4@
+   * - O5
+     - de and do cannot both be stable 100 ps around the encoder's edges; at most 39 ps each side.
+     - high
+     - Setup and hold per signal at its closing edge, 30 ps each side. With the junction areas that window was too
+       small (doc/notes/016): do is retimed in enc at the ck6g4 fall, together with de (D-row review, enc).
+     - bench/o5_ser_enc.py at each corner (``make o5``)
+     - @O5@
+   * - M1
+     - During calibration the comparators chatter at their trip points, tdd fires runt pulses and the recovered
+       domain takes false edges.
+     - medium
+     - wta hold; div and des reset; rx_rst holds the recovered domain; FIFO re-centred at ALIGN.
+     - bench/tdd_pulse.sp (no rck pulse while hold); logic bench
+     - tt to ff_cold, ``python3 -m toril.spicerun bench/tdd_pulse.sp --corner C``: 0 rck pulses during hold at
+       each of the five corners. The logic bench is pending.
+   * - M2
+     - One wrong winner or one missed transition slips the framing for every later word, with no way back.
+     - high
+     - A slip in LINK_UP returns to ALIGN and counts.
+     - logic bench case
+     - pending: the logic is not built.
+   * - M3
+     - The trim's input-referred size drifts with temperature while the threshold offset stays.
+     - medium
+     - DAC unit current from the input pair's bias; stretch row residual_offset_drift.
+     - offset bench ``residual_drift_mv``
+     - @M3@
+   * - M4
+     - Calibration tied the inputs to rs, which only the far die's driver sets.
+     - high
+     - cal ties inp and inn to vcal, a local level made by bias_rx.
+     - offset bench, trim found with the far transmitter off against on
+     - @M4@
+   * - M5
+     - The first read after cal rises is stale, so half the comparators step the wrong way.
+     - high
+     - Wait 8 cycles, direction from three settled reads, stop on a toggle seen twice.
+     - logic bench case; the offset bench replays the algorithm on the transistor comparator's reads
+     - pending for the logic; the offset bench uses the algorithm (toril/offset.py).
+   * - B1
+     - Sampling 0.5 UI after rdat leaves about 14 ps on the setup side at the shortest UI at 1e-12.
+     - high
+     - Sampling 25 ps after rdat settles (16-37 ps at every corner); the model takes the setup side from two
+       crossings.
+     - row timing_margin (model); lane ``sample_delay_*``
+     - lane part as O1; the timing-margin row is pending (model).
+   * - B2
+     - Superposition with a switched TX end gives a falling wire the rising shape: eye 25-35 % off.
+     - medium
+     - As O2 and O3.
+     - rows eye_model_agreement, crossing_model_agreement
+     - pending with O3.
+   * - B3
+     - With D up to 50 ps, the rck low time at the shortest UI is about 6 ps at ss_cold and a TSPC stage needs
+       about 10 ps.
+     - high
+     - Pulse designed for 15-22 ps at every corner (own row rclk_width_divider); divider low-time need measured.
+     - rows rclk_width_min/max, rclk_width_divider; bench/div_char.sp
+     - @B3@
+   * - B4
+     - A near-weak-inversion unit source has about 34 % current spread, so binary major-carry steps reach 5-9 mV.
+     - medium
+     - LSB 1.0 mV, 6 bits + sign, top 3 bits thermometer, unit spread at most 5 %.
+     - offset bench ``dac_step_error_mv``
+     - @B4@
+   * - B5
+     - A 254-bit window shows each 7-bit history on two of the three wires only.
+     - medium
+     - Check window of three PRBS7 periods, 381 bits.
+     - row bit_errors over 381 bits
+     - @B5@
 
-3. The allowed pulse width leaves the divider 3 ps of margin
-------------------------------------------------------------
-The timing margin includes the divider's low time less its need. At the shortest UI (about 56 ps at 1e-12), a
-35 ps pulse and an 18 ps need leave 3 ps against the 15.6 ps required: each block meets its own budget and the
-assembled receiver fails.
+2. Second reading of the plan
+-----------------------------
 
-Handling: tdd's pulse is designed for about 20 ps (15-22 ps budget at every corner) and div is designed for a
-small low-time need, measured by bench/div_char.sp. The lane bench prints the widest pulse
-(``rclk_width_max_ps``); the project's row ``rclk_width_divider`` bounds it by 22 ps. At tt the divider needs 4.5 ps of low time
-(``python3 -m toril.spicerun bench/div_char.sp --corner tt``) and the lane's pulses are 19.6 to 21.5 ps
-(``signoff sim signoff/toril.toml lane --corner tt``); at ss_cold they reach 27.8 ps, a listed miss. Over corners the pulse is
-not yet held inside 15-22 ps (doc/notes/041), which is the corners issue's work.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 7 22 18 22
 
-4. No bench or model term shows the false-winner slip
------------------------------------------------------
-On A to B with A early, B late and residual offsets present, A can fall to within cca's offset of C before cbc
-rises; C then wins and a bit is inserted. The plan guards this only with an 8 ps skew budget; the lane run has
-no mismatch and the model always assumes the right winner.
+   * - ID
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+     - last result
+   * - C1
+     - The plan charged the latch's setup and hold to the wrong sides of the sampling edge, so a failing margin
+       passed (0.26 UI was really 0.13 UI).
+     - high
+     - Sampling edge placed on the corrected sides; own row sample_after_rdat_min = 15.6 ps plus the des latch's
+       setup (2.3 ps at tt, bench/des_latch.sp).
+     - lane ``sample_delay_min_ps``; model (pending)
+     - as O1.
+   * - C2
+     - Slip detection in LINK_UP relied on PRBS lock, which user data breaks at once.
+     - high
+     - A slip check on user data by an alignment marker; PRBS lock in test mode only; the far TX resends training
+       while its peer is in ALIGN.
+     - logic bench
+     - pending: rtl_rx_gear, rtl_train_seq (signoff/pending).
+   * - C3
+     - A 35 ps pulse and an 18 ps divider need leave 3 ps at the shortest UI.
+     - high
+     - Pulse 15-22 ps at every corner, capacitor-timed one-shot (D1); own row rclk_width_divider.
+     - rows rclk_width_min/max, rclk_width_divider
+     - as B3.
+   * - C4
+     - No bench or model term shows the false-winner slip (A falls to within cca's offset of C before B rises).
+     - medium
+     - A race term in the timing margin and one skewed, mismatched transistor run.
+     - model; one lane run with skew and mismatch
+     - pending: review2_case4_false_winner.
+   * - C5
+     - No timing agreed where des hands q to the logic.
+     - medium
+     - des changes q on rck1g6's falling edge; the flow's input constraints take the measured delays.
+     - lane ``q_delay_*``; own row q_after_rck1g6_fall
+     - @C5@
 
-Handling: not built yet (signoff/pending: review2_case4_false_winner): the timing margin gets the race term
-(false-winner comparator switching time less the correct one's, with trimmed offsets, jitter and a stated wire
-skew) and one skewed, mismatched transistor run confirms it. Measured so far: bench/o2_driver.sp at tt prints
-the time between the two deciding comparators (``rise_fall_skew_ps``); the rising wire's comparator decides
-first, which is the safe order.
+3. Review of the first-cut lane
+-------------------------------
 
-5. No timing agreed where des hands data to the logic
------------------------------------------------------
-If q changes on the same rck1g6 edge that the synthesised logic uses, a clock tree delay lets some flops take the
-new byte and others the old. The lane bench stops at q, RTL simulation has no delays, and the flow checks hold
-only against an assumed input delay.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 7 22 18 22
 
-Handling: des changes q on the falling edge of rck1g6, for capture on its rising edge (spice/des.sp). The lane
-bench samples q at the rising edges and prints the q delay after the falling edge (``q_delay_min_ps``,
-``q_delay_max_ps``; 20.7 to 36.3 ps at tt, bounded by the project's row ``q_after_rck1g6_fall``). Putting those delays at every corner into the flow's input constraints waits for the flow
-(signoff/pending: review2_case5_des_timing).
+   * - ID
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+     - last result
+   * - R1
+     - No device carried junction areas, so no drain had junction capacitance and every delay was optimistic.
+     - high
+     - Per-fin areas from the kit's geometry on every device of every cell and bench (doc/junction.md).
+     - tests/test_junction.py; every cell's figures re-measured
+     - @R1@
+   * - R2
+     - d0..d7 came from ideal voltage sources.
+     - low
+     - Each data input behind 5.4 kohm (the kit's DFFHQNx1 output inverter at tt) with a 10 ps ramp and its wire
+       load; the TX benches behind 2 kohm with 15 ps edges.
+     - the lane bench's deck (bench/lane.py)
+     - tt, the first-cut cells: every figure within 0.05 ps and 0.03 mV of the ideal sources (doc/notes/073).
+   * - R3
+     - ser works only in a window of bench-clock phases; the sources stay put over corners while the buffers slow.
+     - high
+     - bench/tx_phase.py prints the window at each corner; the lane's phases (ck3g2i +125 ps, ck1g6i +185 ps) sit
+       inside it.
+     - ``python3 bench/tx_phase.py --corner C``
+     - @R3@
+   * - R4
+     - The TX and RX are separate dies with separate supplies; vcal follows the RX supply while the crossing level
+       follows the TX's.
+     - medium
+     - Lane runs with the two supplies at opposite ends (``make lane-supplies``); the offset bench calibrates
+       against the crossing levels the driver sets.
+     - ``make lane-supplies``; offset bench
+     - @R4@
+   * - R5
+     - A test applied the planted swap_cw_ccw patch and ran its check, which is signoff's own fault check.
+     - low
+     - The test was removed; signoff run makes the check.
+     - signoff run's fault item swap_cw_ccw
+     - tests/test_o4.py keeps only the bench passing on the project.
+
+4. Review of the blocks changed for the corners
+-----------------------------------------------
+
+tdd's recovered clock became a one-shot timed by a capacitor that a mirror of the bench-derived bias discharges;
+sdly became three inverters after rck's fall; enc retimes do at the ck6g4 fall. The reader was given only the
+specification, the plan and the three cells, ran nothing, and found no fault in enc.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 7 22 18 22
+
+   * - ID
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+     - last result
+   * - D1
+     - The rck width has little room: 15.3 ps at ff_cold against the 15 ps floor and 21.7 ps at ss_hot against the
+       22 ps own row; a bias mismatch of the single dbias diode moves D by about 1.2 ps per sigma.
+     - high
+     - None yet: the corners already carry the capacitor spread (cfac 0.9 at ff, 1.1 at ss), and a larger
+       capacitor moves ss_hot over 22 ps. About half the width is still logic (doc/notes/046, three attempts).
+     - bench/tdd_pulse.sp at five corners; lane rows rclk_width_min/max, rclk_width_divider
+     - @D1@
+   * - D2
+     - In a run of one direction at the shortest interval (56 ps), the WW hold (63.6 ps at ss_hot) may still be
+       high when the wire after next wins, so the opposite term fires with the right one and rdat settles late.
+     - medium
+     - Not made: the hold's window (40 to 62 ps at ss_hot) is to be centred with the model's shortest interval;
+       listed with the model's timing margin.
+     - model (pending); a same-direction run at the 56 ps interval in bench/tdd_pulse.sp (not built)
+     - open.
+   * - D3
+     - The sampling edge sits 63 ps after the rck rise at ss_hot; with the next rdat change no sooner than 56 ps
+       plus its settling, the setup side holds 15.6 ps only if the des latch's setup is at most 5 ps there.
+     - medium
+     - Not made: the des latch's setup at ss_hot and the setup side come with the model's timing margin.
+     - bench/des_latch.sp at five corners; model (pending)
+     - @D3@
+   * - D4
+     - tdd's 60 fF decoupling capacitor on dbias went to node 0, not to vss, so vss bounce on the RX die moved the
+       mirror currents.
+     - low
+     - Capacitor moved to vss.
+     - spice/tdd.sp
+     - fixed (in the benches and the lane vss is node 0, so no figure moves).
+   * - D5
+     - The plan of record still describes rck = cw + ccw, sdly as a replica delay cell and enc's do taken at the
+       rise.
+     - low
+     - The cells' headers, the datasheet and this table describe the built blocks; the plan of record is not the
+       project's file.
+     - reading
+     - the datasheet describes the one-shot, sdly and the retiming.

@@ -2,39 +2,43 @@
 * cbias: PMOS gate line of the three comparators (tail and trim DAC units), 10 uA in a 10-cell replica of the
 *        comparator's DAC base cell, so each base cell carries 1.0 uA.
 * dbias: gate voltage of a diode-connected nmos_lvt nfin=2 carrying 10 uA (RX delay cells' bias).
-* vcal:  crossing common mode (V_H + V_L) / 2 ~ 0.225 V, from a resistor divider of vdd (ratio, no rfac).
+* vcal:  from a resistor divider of vdd (ratio, no rfac) midway between the two crossing levels of the far
+*        driver: half transitions cross at V_L = rs - 50 mV, full ones at (V_H + V_L) / 2 = rs + 25 mV
+*        (rs = 0.32 vdd + 5 mV; swings x rfac), so vcal = rs - 12.5 mV = 0.3094 vdd; 0.2165 V at tt (schematic,
+*        python3 -m toril.spicerun bench/bias_rx.sp --corner tt). Calibrating at rs left 8.09 mV at V_L at
+*        ss_hot (doc/notes/039-offset-ss-hot-half-crossing.md).
 * Figures: python3 -m toril.spicerun bench/bias_rx.sp --corner tt
 .subckt bias_rx vdd vss iin cbias dbias vcal
 
 * input diode: 2-stack of nmos_lvt 2 fins, m=2 -> 10 uA per unit; every NMOS mirror below is the same 2-stack
 * (output resistance: a single ASAP7 device moves ~10 %/0.1 V of Vds, a 2-stack a few %)
-Nin1 iin iin inx vss nmos_lvt nfin=2 m=2
-Nin2 inx iin vss vss nmos_lvt nfin=2 m=2
+Nin1 iin iin inx vss nmos_lvt nfin=2 m=2 asej=2.21e-16 adej=4.42e-16 psej=6.8e-08 pdej=1.49e-07
+Nin2 inx iin vss vss nmos_lvt nfin=2 m=2 asej=4.42e-16 adej=2.21e-16 psej=1.49e-07 pdej=6.8e-08
 
 * --- cbias: 10 uA sink into ten 4-stacks of pmos_lvt 1 fin (the comparator's DAC base cell, m=10) ---------
-Nkc1 cbias iin kc vss nmos_lvt nfin=2
-Nkc2 kc iin vss vss nmos_lvt nfin=2
-Nca vdd cbias ca vdd pmos_lvt nfin=1 m=10
-Ncb ca cbias cb vdd pmos_lvt nfin=1 m=10
-Ncc cb cbias cc vdd pmos_lvt nfin=1 m=10
-Ncd cc cbias cbias vdd pmos_lvt nfin=1 m=10
+Nkc1 cbias iin kc vss nmos_lvt nfin=2 asej=2.21e-16 adej=4.42e-16 psej=6.8e-08 pdej=1.49e-07
+Nkc2 kc iin vss vss nmos_lvt nfin=2 asej=4.42e-16 adej=2.21e-16 psej=1.49e-07 pdej=6.8e-08
+Nca vdd cbias ca vdd pmos_lvt nfin=1 m=10 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
+Ncb ca cbias cb vdd pmos_lvt nfin=1 m=10 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
+Ncc cb cbias cc vdd pmos_lvt nfin=1 m=10 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
+Ncd cc cbias cbias vdd pmos_lvt nfin=1 m=10 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
 * hold-up for the line shared by three tails and DACs (kick from the tails' drains): 100 fF
 Ccb cbias vdd {100f*cfac}
 
 * --- dbias: 10 uA sink -> PMOS 1:1 mirror -> diode nmos_lvt nfin=2 (the defined bias) ------------------------
 * PMOS 2-stacks of pmos_slvt 3 fins: |Vgs| ~0.34 V puts pd near dbias, so the sink and the mirror see about the
 * Vds of their references (lvt 2 fins gave 9.5 uA, slvt 2 fins 9.8 uA, slvt 3 fins 10.0 uA at tt)
-Nkd1 pd iin kd vss nmos_lvt nfin=2
-Nkd2 kd iin vss vss nmos_lvt nfin=2
-Npd1 pdx pd vdd vdd pmos_slvt nfin=3
-Npd2 pd pd pdx vdd pmos_slvt nfin=3
-Npm1 pmx pd vdd vdd pmos_slvt nfin=3
-Npm2 dbias pd pmx vdd pmos_slvt nfin=3
-Ndb dbias dbias vss vss nmos_lvt nfin=2
+Nkd1 pd iin kd vss nmos_lvt nfin=2 asej=2.21e-16 adej=4.42e-16 psej=6.8e-08 pdej=1.49e-07
+Nkd2 kd iin vss vss nmos_lvt nfin=2 asej=4.42e-16 adej=2.21e-16 psej=1.49e-07 pdej=6.8e-08
+Npd1 pdx pd vdd vdd pmos_slvt nfin=3 asej=6.63e-16 adej=3.315e-16 psej=2.235e-07 pdej=1.02e-07
+Npd2 pd pd pdx vdd pmos_slvt nfin=3 asej=3.315e-16 adej=6.63e-16 psej=1.02e-07 pdej=2.235e-07
+Npm1 pmx pd vdd vdd pmos_slvt nfin=3 asej=6.63e-16 adej=3.315e-16 psej=2.235e-07 pdej=1.02e-07
+Npm2 dbias pd pmx vdd pmos_slvt nfin=3 asej=3.315e-16 adej=6.63e-16 psej=1.02e-07 pdej=2.235e-07
+Ndb dbias dbias vss vss nmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 
-* --- vcal: divider 0.7 V * 22.4k / (47k + 22.4k) = 0.226 V, 10 uA; 100 fF hold-up for the cal switches ----
-R1 vdd vcal {47k*rfac}
-R2 vcal vss {22.4k*rfac}
+* --- vcal: divider 21.5k / (48k + 21.5k) = 0.3094 vdd, 10 uA; 100 fF hold-up for the cal switches -----------
+R1 vdd vcal {48k*rfac}
+R2 vcal vss {21.5k*rfac}
 Ccal vcal vss {100f*cfac}
 
 * --- wire load on every net the cell drives -----------------------------------------------------------------

@@ -12,154 +12,154 @@
 
 * --- cal switches: cal = 0 passes the pads, cal = 1 ties both internal inputs to vcal -------------------
 * pass: nmos_slvt 4 fins, Vgs 0.35-0.6 V at CM 0.1-0.35 V: ~1.6-2.2 kOhm against ~1.1 fF at ip/in (~2 ps)
-Ncali calb cal vss vss nmos_rvt nfin=1
-Ncalp calb cal vdd vdd pmos_rvt nfin=1
-Nspp ip calb inp vss nmos_slvt nfin=4
-Nspn in calb inn vss nmos_slvt nfin=4
+Ncali calb cal vss vss nmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Ncalp calb cal vdd vdd pmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nspp ip calb inp vss nmos_slvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
+Nspn in calb inn vss nmos_slvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
 * tie: 1 fin lvt, ~8 kOhm against 1 fF; settles in ps, cal is held for ns
-Nscp ip cal vcal vss nmos_lvt nfin=1
-Nscn in cal vcal vss nmos_lvt nfin=1
+Nscp ip cal vcal vss nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nscn in cal vcal vss nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 
 * --- preamp: PMOS slvt pair, NMOS slvt diode loads ---------------------------------------------------
 * tail: pmos_slvt 30 fins at the bias line (|Vgs| ~0.36 V), ~195 uA, Vsd >= 0.1 V left above the pair; its size
 * against the DAC base cell sets the LSB (26 fins gave 1.13 mV)
-Ntail s bias vdd vdd pmos_slvt nfin=30
+Ntail s bias vdd vdd pmos_slvt nfin=30 asej=6.63e-15 adej=6.63e-15 psej=2.235e-06 pdej=2.235e-06
 * pair: 16 fins a side (>= 8 for mismatch: 12 mV * sqrt(2/16) = 4.2 mV per device), ~97 uA a side,
 * ~6 uA/fin -> gm/ID ~10 (table: slvt 6.3 uA/fin at gm/ID 10, fT 218 GHz), gm ~0.95 mS; |Vgs| ~0.32 V so the
 * source stays <= 0.62 V at CM 0.30 V
-N1 d1 ip s vdd pmos_slvt nfin=16
-N2 d2 in s vdd pmos_slvt nfin=16
+N1 d1 ip s vdd pmos_slvt nfin=16 asej=3.536e-15 adej=3.536e-15 psej=1.192e-06 pdej=1.192e-06
+N2 d2 in s vdd pmos_slvt nfin=16 asej=3.536e-15 adej=3.536e-15 psej=1.192e-06 pdej=1.192e-06
 * loads: nmos_slvt 12 fins, ~8 uA/fin (gm/ID ~10), Vgs ~0.31 V: keeps the pair's Vsd >= 0.08 V at CM 0.1 V
-Nl1 d1 d1 vss vss nmos_slvt nfin=12
-Nl2 d2 d2 vss vss nmos_slvt nfin=12
+Nl1 d1 d1 vss vss nmos_slvt nfin=12 asej=2.652e-15 adej=2.652e-15 psej=8.94e-07 pdej=8.94e-07
+Nl2 d2 d2 vss vss nmos_slvt nfin=12 asej=2.652e-15 adej=2.652e-15 psej=8.94e-07 pdej=8.94e-07
 
 * --- decision stage: mirror both load currents onto x (1:1), x swings rail to rail ---------------------
 * N3/N4 1:1 with the loads (~97 uA each); Np3/Np4 pmos_slvt 11 fins (~9 uA/fin, gm/ID ~9). The p node is the
 * one extra pole of the d1 path: a common-mode step of the inputs (a half transition) turns into a false
 * differential kick at x whose sign follows that pole; 12 fins slowed half rises, 10 fins half falls: 11 fins
 * gives the least delay spread at tt (3.4 ps against 4.3 and 4.7; doc/notes/033-cmp-half-transition-kick.md)
-N3 p d1 vss vss nmos_slvt nfin=12
-Np3 p p vdd vdd pmos_slvt nfin=11
-Np4 x p vdd vdd pmos_slvt nfin=11
-N4 x d2 vss vss nmos_slvt nfin=12
+N3 p d1 vss vss nmos_slvt nfin=12 asej=2.652e-15 adej=2.652e-15 psej=8.94e-07 pdej=8.94e-07
+Np3 p p vdd vdd pmos_slvt nfin=11 asej=2.431e-15 adej=2.431e-15 psej=8.195e-07 pdej=8.195e-07
+Np4 x p vdd vdd pmos_slvt nfin=11 asej=2.431e-15 adej=2.431e-15 psej=8.195e-07 pdej=8.195e-07
+N4 x d2 vss vss nmos_slvt nfin=12 asej=2.652e-15 adej=2.652e-15 psej=8.94e-07 pdej=8.94e-07
 * output inverter: lvt 4 fins drives the wta's gate load (~2 x 2-fin gate + wire); x low when inp > inn
-Nion out x vss vss nmos_lvt nfin=4
-Niop out x vdd vdd pmos_lvt nfin=4
+Nion out x vss vss nmos_lvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
+Niop out x vdd vdd pmos_lvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
 
 * --- trim DAC: PMOS unit sources from the bias line, switched onto ts, ts steered to d1 or d2 -----------
 * base cell: 4 pmos_lvt 1-fin in series (a long device): ~1.0 uA at |Vgs| ~0.35 V, gm/ID ~13,
 * sigma(Vt) ~ 17 mV / sqrt(4) = 8.5 mV -> sigma(I)/I ~11 % a base cell; an 8-LSB unit is m = 8: ~3.9 %.
 * LSB = I_base / gm(pair) ~ 1.0 uA / 0.93 mS = 1.08 mV at tt (bench/cmp_trim.sp).
 * binary bits: trim0 (1 base), trim1 (m=2), trim2 (m=4); enable switch pmos_slvt 1 fin, gate = not bit
-Nb0a vdd bias b0a vdd pmos_lvt nfin=1
-Nb0b b0a bias b0b vdd pmos_lvt nfin=1
-Nb0c b0b bias b0c vdd pmos_lvt nfin=1
-Nb0d b0c bias b0d vdd pmos_lvt nfin=1
-Nb0s ts e0b b0d vdd pmos_slvt nfin=1
-Nb1a vdd bias b1a vdd pmos_lvt nfin=1 m=2
-Nb1b b1a bias b1b vdd pmos_lvt nfin=1 m=2
-Nb1c b1b bias b1c vdd pmos_lvt nfin=1 m=2
-Nb1d b1c bias b1d vdd pmos_lvt nfin=1 m=2
-Nb1s ts e1b b1d vdd pmos_slvt nfin=1
-Nb2a vdd bias b2a vdd pmos_lvt nfin=1 m=4
-Nb2b b2a bias b2b vdd pmos_lvt nfin=1 m=4
-Nb2c b2b bias b2c vdd pmos_lvt nfin=1 m=4
-Nb2d b2c bias b2d vdd pmos_lvt nfin=1 m=4
-Nb2s ts e2b b2d vdd pmos_slvt nfin=1
+Nb0a vdd bias b0a vdd pmos_lvt nfin=1 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
+Nb0b b0a bias b0b vdd pmos_lvt nfin=1 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
+Nb0c b0b bias b0c vdd pmos_lvt nfin=1 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
+Nb0d b0c bias b0d vdd pmos_lvt nfin=1 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
+Nb0s ts e0b b0d vdd pmos_slvt nfin=1 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
+Nb1a vdd bias b1a vdd pmos_lvt nfin=1 m=2 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
+Nb1b b1a bias b1b vdd pmos_lvt nfin=1 m=2 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
+Nb1c b1b bias b1c vdd pmos_lvt nfin=1 m=2 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
+Nb1d b1c bias b1d vdd pmos_lvt nfin=1 m=2 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
+Nb1s ts e1b b1d vdd pmos_slvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nb2a vdd bias b2a vdd pmos_lvt nfin=1 m=4 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
+Nb2b b2a bias b2b vdd pmos_lvt nfin=1 m=4 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
+Nb2c b2b bias b2c vdd pmos_lvt nfin=1 m=4 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
+Nb2d b2c bias b2d vdd pmos_lvt nfin=1 m=4 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
+Nb2s ts e2b b2d vdd pmos_slvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 * thermometer units t1..t7: 8 base cells each (m=8); switch pmos_slvt 1 fin (8 uA, ~20 mV drop)
-Nu1a vdd bias u1a vdd pmos_lvt nfin=1 m=8
-Nu1b u1a bias u1b vdd pmos_lvt nfin=1 m=8
-Nu1c u1b bias u1c vdd pmos_lvt nfin=1 m=8
-Nu1d u1c bias u1d vdd pmos_lvt nfin=1 m=8
-Nu1s ts t1b u1d vdd pmos_slvt nfin=1
-Nu2a vdd bias u2a vdd pmos_lvt nfin=1 m=8
-Nu2b u2a bias u2b vdd pmos_lvt nfin=1 m=8
-Nu2c u2b bias u2c vdd pmos_lvt nfin=1 m=8
-Nu2d u2c bias u2d vdd pmos_lvt nfin=1 m=8
-Nu2s ts t2b u2d vdd pmos_slvt nfin=1
-Nu3a vdd bias u3a vdd pmos_lvt nfin=1 m=8
-Nu3b u3a bias u3b vdd pmos_lvt nfin=1 m=8
-Nu3c u3b bias u3c vdd pmos_lvt nfin=1 m=8
-Nu3d u3c bias u3d vdd pmos_lvt nfin=1 m=8
-Nu3s ts t3b u3d vdd pmos_slvt nfin=1
-Nu4a vdd bias u4a vdd pmos_lvt nfin=1 m=8
-Nu4b u4a bias u4b vdd pmos_lvt nfin=1 m=8
-Nu4c u4b bias u4c vdd pmos_lvt nfin=1 m=8
-Nu4d u4c bias u4d vdd pmos_lvt nfin=1 m=8
-Nu4s ts t4b u4d vdd pmos_slvt nfin=1
-Nu5a vdd bias u5a vdd pmos_lvt nfin=1 m=8
-Nu5b u5a bias u5b vdd pmos_lvt nfin=1 m=8
-Nu5c u5b bias u5c vdd pmos_lvt nfin=1 m=8
-Nu5d u5c bias u5d vdd pmos_lvt nfin=1 m=8
-Nu5s ts t5b u5d vdd pmos_slvt nfin=1
-Nu6a vdd bias u6a vdd pmos_lvt nfin=1 m=8
-Nu6b u6a bias u6b vdd pmos_lvt nfin=1 m=8
-Nu6c u6b bias u6c vdd pmos_lvt nfin=1 m=8
-Nu6d u6c bias u6d vdd pmos_lvt nfin=1 m=8
-Nu6s ts t6b u6d vdd pmos_slvt nfin=1
-Nu7a vdd bias u7a vdd pmos_lvt nfin=1 m=8
-Nu7b u7a bias u7b vdd pmos_lvt nfin=1 m=8
-Nu7c u7b bias u7c vdd pmos_lvt nfin=1 m=8
-Nu7d u7c bias u7d vdd pmos_lvt nfin=1 m=8
-Nu7s ts t7b u7d vdd pmos_slvt nfin=1
+Nu1a vdd bias u1a vdd pmos_lvt nfin=1 m=8 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
+Nu1b u1a bias u1b vdd pmos_lvt nfin=1 m=8 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
+Nu1c u1b bias u1c vdd pmos_lvt nfin=1 m=8 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
+Nu1d u1c bias u1d vdd pmos_lvt nfin=1 m=8 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
+Nu1s ts t1b u1d vdd pmos_slvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nu2a vdd bias u2a vdd pmos_lvt nfin=1 m=8 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
+Nu2b u2a bias u2b vdd pmos_lvt nfin=1 m=8 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
+Nu2c u2b bias u2c vdd pmos_lvt nfin=1 m=8 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
+Nu2d u2c bias u2d vdd pmos_lvt nfin=1 m=8 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
+Nu2s ts t2b u2d vdd pmos_slvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nu3a vdd bias u3a vdd pmos_lvt nfin=1 m=8 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
+Nu3b u3a bias u3b vdd pmos_lvt nfin=1 m=8 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
+Nu3c u3b bias u3c vdd pmos_lvt nfin=1 m=8 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
+Nu3d u3c bias u3d vdd pmos_lvt nfin=1 m=8 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
+Nu3s ts t3b u3d vdd pmos_slvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nu4a vdd bias u4a vdd pmos_lvt nfin=1 m=8 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
+Nu4b u4a bias u4b vdd pmos_lvt nfin=1 m=8 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
+Nu4c u4b bias u4c vdd pmos_lvt nfin=1 m=8 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
+Nu4d u4c bias u4d vdd pmos_lvt nfin=1 m=8 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
+Nu4s ts t4b u4d vdd pmos_slvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nu5a vdd bias u5a vdd pmos_lvt nfin=1 m=8 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
+Nu5b u5a bias u5b vdd pmos_lvt nfin=1 m=8 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
+Nu5c u5b bias u5c vdd pmos_lvt nfin=1 m=8 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
+Nu5d u5c bias u5d vdd pmos_lvt nfin=1 m=8 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
+Nu5s ts t5b u5d vdd pmos_slvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nu6a vdd bias u6a vdd pmos_lvt nfin=1 m=8 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
+Nu6b u6a bias u6b vdd pmos_lvt nfin=1 m=8 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
+Nu6c u6b bias u6c vdd pmos_lvt nfin=1 m=8 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
+Nu6d u6c bias u6d vdd pmos_lvt nfin=1 m=8 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
+Nu6s ts t6b u6d vdd pmos_slvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nu7a vdd bias u7a vdd pmos_lvt nfin=1 m=8 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
+Nu7b u7a bias u7b vdd pmos_lvt nfin=1 m=8 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
+Nu7c u7b bias u7c vdd pmos_lvt nfin=1 m=8 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
+Nu7d u7c bias u7d vdd pmos_lvt nfin=1 m=8 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
+Nu7s ts t7b u7d vdd pmos_slvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 * sign steering: pmos_slvt 16 fins, in triode at up to 63 uA (~50 mV drop: Vsg is only ts ~0.4 V), so the
 * 4-stacks keep Vsd >= 0.3 V (lvt 4 fins dropped 0.19 V at code 63 and squeezed the stacks out of saturation)
 * sgn = 0 -> d1 (trip at +code), sgn = 1 -> d2
-Nsg1 d1 sgn ts vdd pmos_slvt nfin=16
-Nsg2 d2 sgnn ts vdd pmos_slvt nfin=16
+Nsg1 d1 sgn ts vdd pmos_slvt nfin=16 asej=3.536e-15 adej=3.536e-15 psej=1.192e-06 pdej=1.192e-06
+Nsg2 d2 sgnn ts vdd pmos_slvt nfin=16 asej=3.536e-15 adej=3.536e-15 psej=1.192e-06 pdej=1.192e-06
 
 * --- decoder, static CMOS, rvt 1 fin (DC control lines from the logic) --------------------------------
 * inverters: e0b..e2b = not trim0..2, sgnn = not sgn
-Ne0n e0b trim0 vss vss nmos_rvt nfin=1
-Ne0p e0b trim0 vdd vdd pmos_rvt nfin=1
-Ne1n e1b trim1 vss vss nmos_rvt nfin=1
-Ne1p e1b trim1 vdd vdd pmos_rvt nfin=1
-Ne2n e2b trim2 vss vss nmos_rvt nfin=1
-Ne2p e2b trim2 vdd vdd pmos_rvt nfin=1
-Nsgn sgnn sgn vss vss nmos_rvt nfin=1
-Nsgp sgnn sgn vdd vdd pmos_rvt nfin=1
+Ne0n e0b trim0 vss vss nmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Ne0p e0b trim0 vdd vdd pmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Ne1n e1b trim1 vss vss nmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Ne1p e1b trim1 vdd vdd pmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Ne2n e2b trim2 vss vss nmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Ne2p e2b trim2 vdd vdd pmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nsgn sgnn sgn vss vss nmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nsgp sgnn sgn vdd vdd pmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 * top bits b = trim3 + 2 trim4 + 4 trim5 -> tKb = not (b >= K), active-low unit enables
 * t1b = nor3(trim3, trim4, trim5)
-Nt1n1 t1b trim3 vss vss nmos_rvt nfin=1
-Nt1n2 t1b trim4 vss vss nmos_rvt nfin=1
-Nt1n3 t1b trim5 vss vss nmos_rvt nfin=1
-Nt1p1 t1x1 trim5 vdd vdd pmos_rvt nfin=1
-Nt1p2 t1x2 trim4 t1x1 vdd pmos_rvt nfin=1
-Nt1p3 t1b trim3 t1x2 vdd pmos_rvt nfin=1
+Nt1n1 t1b trim3 vss vss nmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nt1n2 t1b trim4 vss vss nmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nt1n3 t1b trim5 vss vss nmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nt1p1 t1x1 trim5 vdd vdd pmos_rvt nfin=1 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
+Nt1p2 t1x2 trim4 t1x1 vdd pmos_rvt nfin=1 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
+Nt1p3 t1b trim3 t1x2 vdd pmos_rvt nfin=1 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
 * t2b = nor2(trim4, trim5)
-Nt2n1 t2b trim4 vss vss nmos_rvt nfin=1
-Nt2n2 t2b trim5 vss vss nmos_rvt nfin=1
-Nt2p1 t2x1 trim5 vdd vdd pmos_rvt nfin=1
-Nt2p2 t2b trim4 t2x1 vdd pmos_rvt nfin=1
+Nt2n1 t2b trim4 vss vss nmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nt2n2 t2b trim5 vss vss nmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nt2p1 t2x1 trim5 vdd vdd pmos_rvt nfin=1 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
+Nt2p2 t2b trim4 t2x1 vdd pmos_rvt nfin=1 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
 * t3b = not(trim5 + trim4 trim3)   (aoi21)
-Nt3n1 t3b trim5 vss vss nmos_rvt nfin=1
-Nt3n2 t3b trim4 t3x1 vss nmos_rvt nfin=1
-Nt3n3 t3x1 trim3 vss vss nmos_rvt nfin=1
-Nt3p1 t3x2 trim5 vdd vdd pmos_rvt nfin=1
-Nt3p2 t3b trim4 t3x2 vdd pmos_rvt nfin=1
-Nt3p3 t3b trim3 t3x2 vdd pmos_rvt nfin=1
+Nt3n1 t3b trim5 vss vss nmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nt3n2 t3b trim4 t3x1 vss nmos_rvt nfin=1 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
+Nt3n3 t3x1 trim3 vss vss nmos_rvt nfin=1 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
+Nt3p1 t3x2 trim5 vdd vdd pmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nt3p2 t3b trim4 t3x2 vdd pmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nt3p3 t3b trim3 t3x2 vdd pmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 * t4b = not trim5
-Nt4n t4b trim5 vss vss nmos_rvt nfin=1
-Nt4p t4b trim5 vdd vdd pmos_rvt nfin=1
+Nt4n t4b trim5 vss vss nmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nt4p t4b trim5 vdd vdd pmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 * t5b = not(trim5 (trim4 + trim3))   (oai21)
-Nt5n1 t5b trim5 t5x1 vss nmos_rvt nfin=1
-Nt5n2 t5x1 trim4 vss vss nmos_rvt nfin=1
-Nt5n3 t5x1 trim3 vss vss nmos_rvt nfin=1
-Nt5p1 t5b trim5 vdd vdd pmos_rvt nfin=1
-Nt5p2 t5x2 trim4 vdd vdd pmos_rvt nfin=1
-Nt5p3 t5b trim3 t5x2 vdd pmos_rvt nfin=1
+Nt5n1 t5b trim5 t5x1 vss nmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nt5n2 t5x1 trim4 vss vss nmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nt5n3 t5x1 trim3 vss vss nmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nt5p1 t5b trim5 vdd vdd pmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nt5p2 t5x2 trim4 vdd vdd pmos_rvt nfin=1 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
+Nt5p3 t5b trim3 t5x2 vdd pmos_rvt nfin=1 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
 * t6b = nand2(trim5, trim4)
-Nt6n1 t6b trim5 t6x1 vss nmos_rvt nfin=1
-Nt6n2 t6x1 trim4 vss vss nmos_rvt nfin=1
-Nt6p1 t6b trim5 vdd vdd pmos_rvt nfin=1
-Nt6p2 t6b trim4 vdd vdd pmos_rvt nfin=1
+Nt6n1 t6b trim5 t6x1 vss nmos_rvt nfin=1 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
+Nt6n2 t6x1 trim4 vss vss nmos_rvt nfin=1 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
+Nt6p1 t6b trim5 vdd vdd pmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nt6p2 t6b trim4 vdd vdd pmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 * t7b = nand3(trim5, trim4, trim3)
-Nt7n1 t7b trim5 t7x1 vss nmos_rvt nfin=1
-Nt7n2 t7x1 trim4 t7x2 vss nmos_rvt nfin=1
-Nt7n3 t7x2 trim3 vss vss nmos_rvt nfin=1
-Nt7p1 t7b trim5 vdd vdd pmos_rvt nfin=1
-Nt7p2 t7b trim4 vdd vdd pmos_rvt nfin=1
-Nt7p3 t7b trim3 vdd vdd pmos_rvt nfin=1
+Nt7n1 t7b trim5 t7x1 vss nmos_rvt nfin=1 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
+Nt7n2 t7x1 trim4 t7x2 vss nmos_rvt nfin=1 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
+Nt7n3 t7x2 trim3 vss vss nmos_rvt nfin=1 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
+Nt7p1 t7b trim5 vdd vdd pmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nt7p2 t7b trim4 vdd vdd pmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nt7p3 t7b trim3 vdd vdd pmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 
 * --- wire load on every net the cell drives -----------------------------------------------------------
 Cw_out out 0 {0.15f*wscale*cfac}

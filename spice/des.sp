@@ -29,18 +29,18 @@
 * input clocked inverter: data device at the rail, clock device at x; 2 lvt fins so x (wire + inverter +
 * feedback drains, ~0.4 fF) follows d in ~5 ps; the p side 3 fins (p-rvt 25 uA/fin against n-rvt 31, and two in
 * series) so a falling rdat reaches x as soon as a rising one (2 p fins: 2-5 ps later, doc/notes/054)
-Nip1 mp d vdd vdd pmos_lvt nfin=3
-Nip2 x enb mp vdd pmos_lvt nfin=3
-Nin2 x en mn vss nmos_lvt nfin=2
-Nin1 mn d vss vss nmos_lvt nfin=2
+Nip1 mp d vdd vdd pmos_lvt nfin=3 asej=6.63e-16 adej=3.315e-16 psej=2.235e-07 pdej=1.02e-07
+Nip2 x enb mp vdd pmos_lvt nfin=3 asej=3.315e-16 adej=6.63e-16 psej=1.02e-07 pdej=2.235e-07
+Nin2 x en mn vss nmos_lvt nfin=2 asej=2.21e-16 adej=4.42e-16 psej=6.8e-08 pdej=1.49e-07
+Nin1 mn d vss vss nmos_lvt nfin=2 asej=4.42e-16 adej=2.21e-16 psej=1.49e-07 pdej=6.8e-08
 * output inverter: drives the next latch's 3p/2n input pair and the feedback (1 fin each side)
-Nop q x vdd vdd pmos_lvt nfin=2
-Non q x vss vss nmos_lvt nfin=2
+Nop q x vdd vdd pmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
+Non q x vss vss nmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 * feedback clocked inverter, 1 rvt fin: holds x while closed, off while open (no fight)
-Nfp1 fp q vdd vdd pmos_rvt nfin=1
-Nfp2 x en fp vdd pmos_rvt nfin=1
-Nfn2 x enb fn vss nmos_rvt nfin=1
-Nfn1 fn q vss vss nmos_rvt nfin=1
+Nfp1 fp q vdd vdd pmos_rvt nfin=1 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
+Nfp2 x en fp vdd pmos_rvt nfin=1 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
+Nfn2 x enb fn vss nmos_rvt nfin=1 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
+Nfn1 fn q vss vss nmos_rvt nfin=1 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
 Cw_x x 0 {0.15f*wscale*cfac}
 Cw_q q 0 {0.15f*wscale*cfac}
 Cw_mp mp 0 {0.15f*wscale*cfac}
@@ -51,16 +51,16 @@ Cw_fn fn 0 {0.15f*wscale*cfac}
 
 * slow latch (stages 2 and 3): the same, 1-fin rvt throughout (156 / 312 ps per phase)
 .subckt des_lats vdd vss d en enb q x
-Nip1 mp d vdd vdd pmos_rvt nfin=1
-Nip2 x enb mp vdd pmos_rvt nfin=1
-Nin2 x en mn vss nmos_rvt nfin=1
-Nin1 mn d vss vss nmos_rvt nfin=1
-Nop q x vdd vdd pmos_rvt nfin=1
-Non q x vss vss nmos_rvt nfin=1
-Nfp1 fp q vdd vdd pmos_rvt nfin=1
-Nfp2 x en fp vdd pmos_rvt nfin=1
-Nfn2 x enb fn vss nmos_rvt nfin=1
-Nfn1 fn q vss vss nmos_rvt nfin=1
+Nip1 mp d vdd vdd pmos_rvt nfin=1 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
+Nip2 x enb mp vdd pmos_rvt nfin=1 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
+Nin2 x en mn vss nmos_rvt nfin=1 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
+Nin1 mn d vss vss nmos_rvt nfin=1 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
+Nop q x vdd vdd pmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Non q x vss vss nmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nfp1 fp q vdd vdd pmos_rvt nfin=1 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
+Nfp2 x en fp vdd pmos_rvt nfin=1 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
+Nfn2 x enb fn vss nmos_rvt nfin=1 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
+Nfn1 fn q vss vss nmos_rvt nfin=1 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
 Cw_x x 0 {0.15f*wscale*cfac}
 Cw_q q 0 {0.15f*wscale*cfac}
 Cw_mp mp 0 {0.15f*wscale*cfac}
@@ -77,28 +77,28 @@ Cw_fn fn 0 {0.15f*wscale*cfac}
 * where each latch closes its p side (rdat falling) and its n side (rdat rising) at the same moment, found on
 * bench/des_latch.sp's four setups with ck6g4r from a div: c6b's pmos rvt (c6b rises later: the p side of the
 * falling-edge latch closes later), c6m's pmos lvt (c6 falls sooner). Window ~3.5 ps at tt.
-Nc6bp c6b ck6g4r vdd vdd pmos_rvt nfin=1
-Nc6bn c6b ck6g4r vss vss nmos_lvt nfin=1
-Nc6mp c6m ck6g4r vdd vdd pmos_lvt nfin=2
-Nc6mn c6m ck6g4r vss vss nmos_lvt nfin=2
-Nc6p c6 c6m vdd vdd pmos_lvt nfin=4
-Nc6n c6 c6m vss vss nmos_lvt nfin=3
+Nc6bp c6b ck6g4r vdd vdd pmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nc6bn c6b ck6g4r vss vss nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nc6mp c6m ck6g4r vdd vdd pmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
+Nc6mn c6m ck6g4r vss vss nmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
+Nc6p c6 c6m vdd vdd pmos_lvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
+Nc6n c6 c6m vss vss nmos_lvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
 Cw_c6b c6b 0 {0.15f*wscale*cfac}
 Cw_c6m c6m 0 {0.15f*wscale*cfac}
 Cw_c6 c6 0 {0.15f*wscale*cfac}
 * stages 2 and 3: cN = not cNb, one stage later; their data has half a period of margin each side.
 * stage 2: 10 latches x 2 fins a phase
-Nc3bp c3b ck3g2r vdd vdd pmos_rvt nfin=2
-Nc3bn c3b ck3g2r vss vss nmos_rvt nfin=2
-Nc3p c3 c3b vdd vdd pmos_rvt nfin=3
-Nc3n c3 c3b vss vss nmos_rvt nfin=3
+Nc3bp c3b ck3g2r vdd vdd pmos_rvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
+Nc3bn c3b ck3g2r vss vss nmos_rvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
+Nc3p c3 c3b vdd vdd pmos_rvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
+Nc3n c3 c3b vss vss nmos_rvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
 Cw_c3b c3b 0 {0.15f*wscale*cfac}
 Cw_c3 c3 0 {0.15f*wscale*cfac}
 * stage 3: 20 latches x 2 fins a phase
-Nc1bp c1b ck1g6r vdd vdd pmos_rvt nfin=3
-Nc1bn c1b ck1g6r vss vss nmos_rvt nfin=3
-Nc1p c1 c1b vdd vdd pmos_rvt nfin=4
-Nc1n c1 c1b vss vss nmos_rvt nfin=4
+Nc1bp c1b ck1g6r vdd vdd pmos_rvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
+Nc1bn c1b ck1g6r vss vss nmos_rvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
+Nc1p c1 c1b vdd vdd pmos_rvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
+Nc1n c1 c1b vss vss nmos_rvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
 Cw_c1b c1b 0 {0.15f*wscale*cfac}
 Cw_c1 c1 0 {0.15f*wscale*cfac}
 
@@ -150,38 +150,38 @@ xq7l2 vdd vss p7a c1b c1 d7 d7x des_lats
 
 * ---- outputs: qN = nor(dNx, rst). 2 series pmos lvt fins, 1 nmos fin each input: drives the logic's flop
 * input and its wire (~1 fF) in ~10 ps, well inside the 312 ps half period.
-Nq0pa q0m rst vdd vdd pmos_lvt nfin=2
-Nq0pb q0 d0x q0m vdd pmos_lvt nfin=2
-Nq0na q0 d0x vss vss nmos_lvt nfin=1
-Nq0nb q0 rst vss vss nmos_lvt nfin=1
-Nq1pa q1m rst vdd vdd pmos_lvt nfin=2
-Nq1pb q1 d1x q1m vdd pmos_lvt nfin=2
-Nq1na q1 d1x vss vss nmos_lvt nfin=1
-Nq1nb q1 rst vss vss nmos_lvt nfin=1
-Nq2pa q2m rst vdd vdd pmos_lvt nfin=2
-Nq2pb q2 d2x q2m vdd pmos_lvt nfin=2
-Nq2na q2 d2x vss vss nmos_lvt nfin=1
-Nq2nb q2 rst vss vss nmos_lvt nfin=1
-Nq3pa q3m rst vdd vdd pmos_lvt nfin=2
-Nq3pb q3 d3x q3m vdd pmos_lvt nfin=2
-Nq3na q3 d3x vss vss nmos_lvt nfin=1
-Nq3nb q3 rst vss vss nmos_lvt nfin=1
-Nq4pa q4m rst vdd vdd pmos_lvt nfin=2
-Nq4pb q4 d4x q4m vdd pmos_lvt nfin=2
-Nq4na q4 d4x vss vss nmos_lvt nfin=1
-Nq4nb q4 rst vss vss nmos_lvt nfin=1
-Nq5pa q5m rst vdd vdd pmos_lvt nfin=2
-Nq5pb q5 d5x q5m vdd pmos_lvt nfin=2
-Nq5na q5 d5x vss vss nmos_lvt nfin=1
-Nq5nb q5 rst vss vss nmos_lvt nfin=1
-Nq6pa q6m rst vdd vdd pmos_lvt nfin=2
-Nq6pb q6 d6x q6m vdd pmos_lvt nfin=2
-Nq6na q6 d6x vss vss nmos_lvt nfin=1
-Nq6nb q6 rst vss vss nmos_lvt nfin=1
-Nq7pa q7m rst vdd vdd pmos_lvt nfin=2
-Nq7pb q7 d7x q7m vdd pmos_lvt nfin=2
-Nq7na q7 d7x vss vss nmos_lvt nfin=1
-Nq7nb q7 rst vss vss nmos_lvt nfin=1
+Nq0pa q0m rst vdd vdd pmos_lvt nfin=2 asej=4.42e-16 adej=2.21e-16 psej=1.49e-07 pdej=6.8e-08
+Nq0pb q0 d0x q0m vdd pmos_lvt nfin=2 asej=2.21e-16 adej=4.42e-16 psej=6.8e-08 pdej=1.49e-07
+Nq0na q0 d0x vss vss nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nq0nb q0 rst vss vss nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nq1pa q1m rst vdd vdd pmos_lvt nfin=2 asej=4.42e-16 adej=2.21e-16 psej=1.49e-07 pdej=6.8e-08
+Nq1pb q1 d1x q1m vdd pmos_lvt nfin=2 asej=2.21e-16 adej=4.42e-16 psej=6.8e-08 pdej=1.49e-07
+Nq1na q1 d1x vss vss nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nq1nb q1 rst vss vss nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nq2pa q2m rst vdd vdd pmos_lvt nfin=2 asej=4.42e-16 adej=2.21e-16 psej=1.49e-07 pdej=6.8e-08
+Nq2pb q2 d2x q2m vdd pmos_lvt nfin=2 asej=2.21e-16 adej=4.42e-16 psej=6.8e-08 pdej=1.49e-07
+Nq2na q2 d2x vss vss nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nq2nb q2 rst vss vss nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nq3pa q3m rst vdd vdd pmos_lvt nfin=2 asej=4.42e-16 adej=2.21e-16 psej=1.49e-07 pdej=6.8e-08
+Nq3pb q3 d3x q3m vdd pmos_lvt nfin=2 asej=2.21e-16 adej=4.42e-16 psej=6.8e-08 pdej=1.49e-07
+Nq3na q3 d3x vss vss nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nq3nb q3 rst vss vss nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nq4pa q4m rst vdd vdd pmos_lvt nfin=2 asej=4.42e-16 adej=2.21e-16 psej=1.49e-07 pdej=6.8e-08
+Nq4pb q4 d4x q4m vdd pmos_lvt nfin=2 asej=2.21e-16 adej=4.42e-16 psej=6.8e-08 pdej=1.49e-07
+Nq4na q4 d4x vss vss nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nq4nb q4 rst vss vss nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nq5pa q5m rst vdd vdd pmos_lvt nfin=2 asej=4.42e-16 adej=2.21e-16 psej=1.49e-07 pdej=6.8e-08
+Nq5pb q5 d5x q5m vdd pmos_lvt nfin=2 asej=2.21e-16 adej=4.42e-16 psej=6.8e-08 pdej=1.49e-07
+Nq5na q5 d5x vss vss nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nq5nb q5 rst vss vss nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nq6pa q6m rst vdd vdd pmos_lvt nfin=2 asej=4.42e-16 adej=2.21e-16 psej=1.49e-07 pdej=6.8e-08
+Nq6pb q6 d6x q6m vdd pmos_lvt nfin=2 asej=2.21e-16 adej=4.42e-16 psej=6.8e-08 pdej=1.49e-07
+Nq6na q6 d6x vss vss nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nq6nb q6 rst vss vss nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nq7pa q7m rst vdd vdd pmos_lvt nfin=2 asej=4.42e-16 adej=2.21e-16 psej=1.49e-07 pdej=6.8e-08
+Nq7pb q7 d7x q7m vdd pmos_lvt nfin=2 asej=2.21e-16 adej=4.42e-16 psej=6.8e-08 pdej=1.49e-07
+Nq7na q7 d7x vss vss nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nq7nb q7 rst vss vss nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Cw_q0m q0m 0 {0.15f*wscale*cfac}
 Cw_q1m q1m 0 {0.15f*wscale*cfac}
 Cw_q2m q2m 0 {0.15f*wscale*cfac}
@@ -200,10 +200,10 @@ Cw_q6 q6 0 {0.15f*wscale*cfac}
 Cw_q7 q7 0 {0.15f*wscale*cfac}
 
 * ---- exported word clock: rck1g6 = ck1g6r through two inverters (1 -> 4 fins) for the logic's clock input
-Nr1p r1 ck1g6r vdd vdd pmos_lvt nfin=1
-Nr1n r1 ck1g6r vss vss nmos_lvt nfin=1
-Nr2p rck1g6 r1 vdd vdd pmos_lvt nfin=4
-Nr2n rck1g6 r1 vss vss nmos_lvt nfin=4
+Nr1p r1 ck1g6r vdd vdd pmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nr1n r1 ck1g6r vss vss nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nr2p rck1g6 r1 vdd vdd pmos_lvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
+Nr2n rck1g6 r1 vss vss nmos_lvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
 Cw_r1 r1 0 {0.15f*wscale*cfac}
 Cw_rck1g6 rck1g6 0 {0.15f*wscale*cfac}
 .ends des

@@ -20,45 +20,45 @@
 * that edge, 30 ps before did not (doc/notes/055; not yet a measured figure).
 .subckt div vdd vss ck rst q qb
 * reset inverter (static, slow path): minimal size
-Nrp rstb rst vdd vdd pmos_rvt nfin=1
-Nrn rstb rst vss vss nmos_rvt nfin=1
+Nrp rstb rst vdd vdd pmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nrn rstb rst vss vss nmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Cw_rstb rstb 0 {0.15f*wscale*cfac}
 * stage a: the low-time path. p(s) 4 fins next to vdd, p(ck) 4 fins next to a: two series slvt devices charge
 * a (0.15 fF wire + 4 fins of b's pull-down + drains) in ~3 ps once ck falls.
-Np1 ma s vdd vdd pmos_slvt nfin=4
-Np2 a ck ma vdd pmos_slvt nfin=4
+Np1 ma s vdd vdd pmos_slvt nfin=4 asej=8.84e-16 adej=4.42e-16 psej=2.98e-07 pdej=1.36e-07
+Np2 a ck ma vdd pmos_slvt nfin=4 asej=4.42e-16 adej=8.84e-16 psej=1.36e-07 pdej=2.98e-07
 Cw_ma ma 0 {0.15f*wscale*cfac}
 * a falls during ck high (after s rises); it has a whole period, so 2 series 1-fin devices (reset in series)
-Nn1 a s na vss nmos_lvt nfin=1
-Nn2 na rstb vss vss nmos_lvt nfin=1
+Nn1 a s na vss nmos_lvt nfin=1 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
+Nn2 na rstb vss vss nmos_lvt nfin=1 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
 Cw_na na 0 {0.15f*wscale*cfac}
 * reset pull-up of a (1 fin: static hold only)
-Np3 a rstb vdd vdd pmos_rvt nfin=1
+Np3 a rstb vdd vdd pmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Cw_a a 0 {0.15f*wscale*cfac}
 * stage b: precharge 3 fins (the other low-time path, a single device); pull-down n(a) on top, n(ck) at the
 * bottom so that b never shares charge with the stack node when a is low; 4 fins each so b falls in ~3 ps
-Np4 b ck vdd vdd pmos_slvt nfin=3
-Nn3 b a nb vss nmos_slvt nfin=4
-Nn4 nb ck vss vss nmos_slvt nfin=4
+Np4 b ck vdd vdd pmos_slvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
+Nn3 b a nb vss nmos_slvt nfin=4 asej=4.42e-16 adej=8.84e-16 psej=1.36e-07 pdej=2.98e-07
+Nn4 nb ck vss vss nmos_slvt nfin=4 asej=8.84e-16 adej=4.42e-16 psej=2.98e-07 pdej=1.36e-07
 Cw_b b 0 {0.15f*wscale*cfac}
 Cw_nb nb 0 {0.15f*wscale*cfac}
 * stage s: p(b) 3 fins pulls s up after b falls; n(ck) on top keeps s isolated from the stack node during ck low
 * (no charge-sharing droop while s floats), n(b) below; 4 fins each to discharge s plus the output inverter
-Np5 s b vdd vdd pmos_slvt nfin=3
-Nn5 s ck ns vss nmos_slvt nfin=4
-Nn6 ns b vss vss nmos_slvt nfin=4
+Np5 s b vdd vdd pmos_slvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
+Nn5 s ck ns vss nmos_slvt nfin=4 asej=4.42e-16 adej=8.84e-16 psej=1.36e-07 pdej=2.98e-07
+Nn6 ns b vss vss nmos_slvt nfin=4 asej=8.84e-16 adej=4.42e-16 psej=2.98e-07 pdej=1.36e-07
 Cw_ns ns 0 {0.15f*wscale*cfac}
 * reset pull-up of s (1 fin: static hold only)
-Np6 s rstb vdd vdd pmos_rvt nfin=1
+Np6 s rstb vdd vdd pmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Cw_s s 0 {0.15f*wscale*cfac}
 * output q = not s drives the next divider's ck (15 fins) and des's clock buffer (3 fins). s rises one stage
 * (b's fall) later than it falls, so the n side (q falling) is the stronger: 2p/4n equalises the two
 * clock-to-q delays to 0.5 ps (3p/3n gave 11.2 / 15.8 ps, an alternating 4.6 ps shift of the sampling edge).
-Nop q s vdd vdd pmos_lvt nfin=2
-Non q s vss vss nmos_lvt nfin=4
+Nop q s vdd vdd pmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
+Non q s vss vss nmos_lvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
 Cw_q q 0 {0.15f*wscale*cfac}
 * qb = not q, for a local load only
-Nobp qb q vdd vdd pmos_lvt nfin=1
-Nobn qb q vss vss nmos_lvt nfin=1
+Nobp qb q vdd vdd pmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nobn qb q vss vss nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Cw_qb qb 0 {0.15f*wscale*cfac}
 .ends div

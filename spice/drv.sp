@@ -18,113 +18,113 @@
 
 *** decode: NOR2 hold enables (no other input high), NAND2 priority terms; lvt, 2-3 fins, ~5 ps a gate
 * nbc = not(sb or sc) holds A; nca holds B; nab holds C
-Nnbc1 nbc sb vss vss nmos_lvt nfin=2
-Nnbc2 nbc sc vss vss nmos_lvt nfin=2
-Npbc1 xbc sb vdd vdd pmos_lvt nfin=4
-Npbc2 nbc sc xbc vdd pmos_lvt nfin=4
-Nnca1 nca sc vss vss nmos_lvt nfin=2
-Nnca2 nca sa vss vss nmos_lvt nfin=2
-Npca1 xca sc vdd vdd pmos_lvt nfin=4
-Npca2 nca sa xca vdd pmos_lvt nfin=4
-Nnab1 nab sa vss vss nmos_lvt nfin=2
-Nnab2 nab sb vss vss nmos_lvt nfin=2
-Npab1 xab sa vdd vdd pmos_lvt nfin=4
-Npab2 nab sb xab vdd pmos_lvt nfin=4
+Nnbc1 nbc sb vss vss nmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
+Nnbc2 nbc sc vss vss nmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
+Npbc1 xbc sb vdd vdd pmos_lvt nfin=4 asej=8.84e-16 adej=4.42e-16 psej=2.98e-07 pdej=1.36e-07
+Npbc2 nbc sc xbc vdd pmos_lvt nfin=4 asej=4.42e-16 adej=8.84e-16 psej=1.36e-07 pdej=2.98e-07
+Nnca1 nca sc vss vss nmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
+Nnca2 nca sa vss vss nmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
+Npca1 xca sc vdd vdd pmos_lvt nfin=4 asej=8.84e-16 adej=4.42e-16 psej=2.98e-07 pdej=1.36e-07
+Npca2 nca sa xca vdd pmos_lvt nfin=4 asej=4.42e-16 adej=8.84e-16 psej=1.36e-07 pdej=2.98e-07
+Nnab1 nab sa vss vss nmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
+Nnab2 nab sb vss vss nmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
+Npab1 xab sa vdd vdd pmos_lvt nfin=4 asej=8.84e-16 adej=4.42e-16 psej=2.98e-07 pdej=1.36e-07
+Npab2 nab sb xab vdd pmos_lvt nfin=4 asej=4.42e-16 adej=8.84e-16 psej=1.36e-07 pdej=2.98e-07
 * kac = not(sa and sc) lets B set unless A and C are both high; kab the same for C (A has priority)
-Nkac1 kac sa ykac vss nmos_lvt nfin=3
-Nkac2 ykac sc vss vss nmos_lvt nfin=3
-Nmkac1 kac sa vdd vdd pmos_lvt nfin=2
-Nmkac2 kac sc vdd vdd pmos_lvt nfin=2
-Nkab1 kab sa ykab vss nmos_lvt nfin=3
-Nkab2 ykab sb vss vss nmos_lvt nfin=3
-Nmkab1 kab sa vdd vdd pmos_lvt nfin=2
-Nmkab2 kab sb vdd vdd pmos_lvt nfin=2
+Nkac1 kac sa ykac vss nmos_lvt nfin=3 asej=3.315e-16 adej=6.63e-16 psej=1.02e-07 pdej=2.235e-07
+Nkac2 ykac sc vss vss nmos_lvt nfin=3 asej=6.63e-16 adej=3.315e-16 psej=2.235e-07 pdej=1.02e-07
+Nmkac1 kac sa vdd vdd pmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
+Nmkac2 kac sc vdd vdd pmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
+Nkab1 kab sa ykab vss nmos_lvt nfin=3 asej=3.315e-16 adej=6.63e-16 psej=1.02e-07 pdej=2.235e-07
+Nkab2 ykab sb vss vss nmos_lvt nfin=3 asej=6.63e-16 adej=3.315e-16 psej=2.235e-07 pdej=1.02e-07
+Nmkab1 kab sa vdd vdd pmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
+Nmkab2 kab sb vdd vdd pmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 
 *** latch: eXb = not(sX.kX + eX.nX) (AOI22; A's second set input tied high for the same stack), eX = not(eXb)
 * AOI22 nmos 3 fins a stack device, pmos 4 fins (two in series), latch inverter 2+2 fins
-Na1  eab sa   za1 vss nmos_lvt nfin=3
-Na2  za1 vdd  vss vss nmos_lvt nfin=3
-Na3  eab ea   za3 vss nmos_lvt nfin=3
-Na4  za3 nbc  vss vss nmos_lvt nfin=3
-Nma1  wa1 sa   vdd vdd pmos_lvt nfin=4
-Nma2  wa1 vdd  vdd vdd pmos_lvt nfin=4
-Nma3  eab ea   wa1 vdd pmos_lvt nfin=4
-Nma4  eab nbc  wa1 vdd pmos_lvt nfin=4
-Nia  ea  eab  vss vss nmos_lvt nfin=2
-Nmia  ea  eab  vdd vdd pmos_lvt nfin=2
-Nb1  ebb sb   zb1 vss nmos_lvt nfin=3
-Nb2  zb1 kac  vss vss nmos_lvt nfin=3
-Nb3  ebb eb   zb3 vss nmos_lvt nfin=3
-Nb4  zb3 nca  vss vss nmos_lvt nfin=3
-Nmb1  wb1 sb   vdd vdd pmos_lvt nfin=4
-Nmb2  wb1 kac  vdd vdd pmos_lvt nfin=4
-Nmb3  ebb eb   wb1 vdd pmos_lvt nfin=4
-Nmb4  ebb nca  wb1 vdd pmos_lvt nfin=4
-Nib  eb  ebb  vss vss nmos_lvt nfin=2
-Nmib  eb  ebb  vdd vdd pmos_lvt nfin=2
-Nc1  ecb sc   zc1 vss nmos_lvt nfin=3
-Nc2  zc1 kab  vss vss nmos_lvt nfin=3
-Nc3  ecb ec   zc3 vss nmos_lvt nfin=3
-Nc4  zc3 nab  vss vss nmos_lvt nfin=3
-Nmc1  wc1 sc   vdd vdd pmos_lvt nfin=4
-Nmc2  wc1 kab  vdd vdd pmos_lvt nfin=4
-Nmc3  ecb ec   wc1 vdd pmos_lvt nfin=4
-Nmc4  ecb nab  wc1 vdd pmos_lvt nfin=4
-Nic  ec  ecb  vss vss nmos_lvt nfin=2
-Nmic  ec  ecb  vdd vdd pmos_lvt nfin=2
+Na1  eab sa   za1 vss nmos_lvt nfin=3 asej=3.315e-16 adej=6.63e-16 psej=1.02e-07 pdej=2.235e-07
+Na2  za1 vdd  vss vss nmos_lvt nfin=3 asej=6.63e-16 adej=3.315e-16 psej=2.235e-07 pdej=1.02e-07
+Na3  eab ea   za3 vss nmos_lvt nfin=3 asej=3.315e-16 adej=6.63e-16 psej=1.02e-07 pdej=2.235e-07
+Na4  za3 nbc  vss vss nmos_lvt nfin=3 asej=6.63e-16 adej=3.315e-16 psej=2.235e-07 pdej=1.02e-07
+Nma1  wa1 sa   vdd vdd pmos_lvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
+Nma2  wa1 vdd  vdd vdd pmos_lvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
+Nma3  eab ea   wa1 vdd pmos_lvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
+Nma4  eab nbc  wa1 vdd pmos_lvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
+Nia  ea  eab  vss vss nmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
+Nmia  ea  eab  vdd vdd pmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
+Nb1  ebb sb   zb1 vss nmos_lvt nfin=3 asej=3.315e-16 adej=6.63e-16 psej=1.02e-07 pdej=2.235e-07
+Nb2  zb1 kac  vss vss nmos_lvt nfin=3 asej=6.63e-16 adej=3.315e-16 psej=2.235e-07 pdej=1.02e-07
+Nb3  ebb eb   zb3 vss nmos_lvt nfin=3 asej=3.315e-16 adej=6.63e-16 psej=1.02e-07 pdej=2.235e-07
+Nb4  zb3 nca  vss vss nmos_lvt nfin=3 asej=6.63e-16 adej=3.315e-16 psej=2.235e-07 pdej=1.02e-07
+Nmb1  wb1 sb   vdd vdd pmos_lvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
+Nmb2  wb1 kac  vdd vdd pmos_lvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
+Nmb3  ebb eb   wb1 vdd pmos_lvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
+Nmb4  ebb nca  wb1 vdd pmos_lvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
+Nib  eb  ebb  vss vss nmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
+Nmib  eb  ebb  vdd vdd pmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
+Nc1  ecb sc   zc1 vss nmos_lvt nfin=3 asej=3.315e-16 adej=6.63e-16 psej=1.02e-07 pdej=2.235e-07
+Nc2  zc1 kab  vss vss nmos_lvt nfin=3 asej=6.63e-16 adej=3.315e-16 psej=2.235e-07 pdej=1.02e-07
+Nc3  ecb ec   zc3 vss nmos_lvt nfin=3 asej=3.315e-16 adej=6.63e-16 psej=1.02e-07 pdej=2.235e-07
+Nc4  zc3 nab  vss vss nmos_lvt nfin=3 asej=6.63e-16 adej=3.315e-16 psej=2.235e-07 pdej=1.02e-07
+Nmc1  wc1 sc   vdd vdd pmos_lvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
+Nmc2  wc1 kab  vdd vdd pmos_lvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
+Nmc3  ecb ec   wc1 vdd pmos_lvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
+Nmc4  ecb nab  wc1 vdd pmos_lvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
+Nic  ec  ecb  vss vss nmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
+Nmic  ec  ecb  vdd vdd pmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 
 *** pre-drive of the source switches: eXb -> inverter -> gpX (low = on), FO ~8 a stage into 12.4 fF.
 * final stage balanced (10 n / 12 p fins): the new switch's gate falls while the old one's rises, so their
 * gate-drain kicks into the two pads cancel in ia+ib+ic; make-before-break comes from the latch (one gate).
-Nqa1 qa  eab vss vss nmos_lvt nfin=3
-Nmqa1 qa  eab vdd vdd pmos_lvt nfin=3
-Nqa2 gpa qa  vss vss nmos_lvt nfin=10
-Nmqa2 gpa qa  vdd vdd pmos_lvt nfin=12
-Nqb1 qb  ebb vss vss nmos_lvt nfin=3
-Nmqb1 qb  ebb vdd vdd pmos_lvt nfin=3
-Nqb2 gpb qb  vss vss nmos_lvt nfin=10
-Nmqb2 gpb qb  vdd vdd pmos_lvt nfin=12
-Nqc1 qc  ecb vss vss nmos_lvt nfin=3
-Nmqc1 qc  ecb vdd vdd pmos_lvt nfin=3
-Nqc2 gpc qc  vss vss nmos_lvt nfin=10
-Nmqc2 gpc qc  vdd vdd pmos_lvt nfin=12
+Nqa1 qa  eab vss vss nmos_lvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
+Nmqa1 qa  eab vdd vdd pmos_lvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
+Nqa2 gpa qa  vss vss nmos_lvt nfin=10 asej=2.21e-15 adej=2.21e-15 psej=7.45e-07 pdej=7.45e-07
+Nmqa2 gpa qa  vdd vdd pmos_lvt nfin=12 asej=2.652e-15 adej=2.652e-15 psej=8.94e-07 pdej=8.94e-07
+Nqb1 qb  ebb vss vss nmos_lvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
+Nmqb1 qb  ebb vdd vdd pmos_lvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
+Nqb2 gpb qb  vss vss nmos_lvt nfin=10 asej=2.21e-15 adej=2.21e-15 psej=7.45e-07 pdej=7.45e-07
+Nmqb2 gpb qb  vdd vdd pmos_lvt nfin=12 asej=2.652e-15 adej=2.652e-15 psej=8.94e-07 pdej=8.94e-07
+Nqc1 qc  ecb vss vss nmos_lvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
+Nmqc1 qc  ecb vdd vdd pmos_lvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
+Nqc2 gpc qc  vss vss nmos_lvt nfin=10 asej=2.21e-15 adej=2.21e-15 psej=7.45e-07 pdej=7.45e-07
+Nmqc2 gpc qc  vdd vdd pmos_lvt nfin=12 asej=2.652e-15 adej=2.652e-15 psej=8.94e-07 pdej=8.94e-07
 
 *** pre-drive of the sink switches: eX -> inverter -> gnX (high = on), into 2 x 6.5 fF; balanced as above.
-Nra1 ra1 ea vss vss nmos_lvt nfin=3
-Nmra1 ra1 ea vdd vdd pmos_lvt nfin=3
-Nra2 gna ra1 vss vss nmos_lvt nfin=10
-Nmra2 gna ra1 vdd vdd pmos_lvt nfin=12
-Nrb1 rb1 eb vss vss nmos_lvt nfin=3
-Nmrb1 rb1 eb vdd vdd pmos_lvt nfin=3
-Nrb2 gnb rb1 vss vss nmos_lvt nfin=10
-Nmrb2 gnb rb1 vdd vdd pmos_lvt nfin=12
-Nrc1 rc1 ec vss vss nmos_lvt nfin=3
-Nmrc1 rc1 ec vdd vdd pmos_lvt nfin=3
-Nrc2 gnc rc1 vss vss nmos_lvt nfin=10
-Nmrc2 gnc rc1 vdd vdd pmos_lvt nfin=12
+Nra1 ra1 ea vss vss nmos_lvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
+Nmra1 ra1 ea vdd vdd pmos_lvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
+Nra2 gna ra1 vss vss nmos_lvt nfin=10 asej=2.21e-15 adej=2.21e-15 psej=7.45e-07 pdej=7.45e-07
+Nmra2 gna ra1 vdd vdd pmos_lvt nfin=12 asej=2.652e-15 adej=2.652e-15 psej=8.94e-07 pdej=8.94e-07
+Nrb1 rb1 eb vss vss nmos_lvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
+Nmrb1 rb1 eb vdd vdd pmos_lvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
+Nrb2 gnb rb1 vss vss nmos_lvt nfin=10 asej=2.21e-15 adej=2.21e-15 psej=7.45e-07 pdej=7.45e-07
+Nmrb2 gnb rb1 vdd vdd pmos_lvt nfin=12 asej=2.652e-15 adej=2.652e-15 psej=8.94e-07 pdej=8.94e-07
+Nrc1 rc1 ec vss vss nmos_lvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
+Nmrc1 rc1 ec vdd vdd pmos_lvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
+Nrc2 gnc rc1 vss vss nmos_lvt nfin=10 asej=2.21e-15 adej=2.21e-15 psej=7.45e-07 pdej=7.45e-07
+Nmrc2 gnc rc1 vdd vdd pmos_lvt nfin=12 asej=2.652e-15 adej=2.652e-15 psej=8.94e-07 pdej=8.94e-07
 
 *** 2 mA source: pmos_slvt 216 fins at ~9.3 uA a fin (|Vgs| 0.40 V, gm/ID ~8, |Vds| >= 0.15 V at ss),
 * 54 copies of bias_tx's 4-fin diode (54 not 47.6: the source sits at |Vds| 0.22 V, the diode at 0.42 V,
 * 1.98 mA at tt in bench/drv_dc.sp); its switches (200 fins slvt each, 10 uA a fin at |Vgs| 0.47 V,
 * |Vds| 0.12 V) act as cascodes while on.
-Nsrc ts  pbias vdd vdd pmos_slvt nfin=4 m=54
-Nswa pa  gpa   ts  vdd pmos_slvt nfin=4 m=50
-Nswb pb  gpb   ts  vdd pmos_slvt nfin=4 m=50
-Nswc pc  gpc   ts  vdd pmos_slvt nfin=4 m=50
+Nsrc ts  pbias vdd vdd pmos_slvt nfin=4 m=54 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
+Nswa pa  gpa   ts  vdd pmos_slvt nfin=4 m=50 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
+Nswb pb  gpb   ts  vdd pmos_slvt nfin=4 m=50 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
+Nswc pc  gpc   ts  vdd pmos_slvt nfin=4 m=50 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
 
 *** two 1 mA sinks at |Vds| ~0.09 V: fixed part 0.75 mA from nbias (nmos_lvt, ~5 uA a fin there, 152 fins),
 * loop part 0.25 mA from the CM loop's output vl (48 fins). Switches nmos_slvt 96 fins (~10.7 uA a fin at
 * Vgs 0.6, Vds 0.06): sink 1 onto the wire after the high one, sink 2 onto the wire before it.
-Nk1f t1  nbias vss vss nmos_lvt nfin=4 m=38
-Nk1l t1  vl    vss vss nmos_lvt nfin=4 m=12
-Nk2f t2  nbias vss vss nmos_lvt nfin=4 m=38
-Nk2l t2  vl    vss vss nmos_lvt nfin=4 m=12
-Nw1b pb  gna   t1  vss nmos_slvt nfin=4 m=24
-Nw1c pc  gnb   t1  vss nmos_slvt nfin=4 m=24
-Nw1a pa  gnc   t1  vss nmos_slvt nfin=4 m=24
-Nw2c pc  gna   t2  vss nmos_slvt nfin=4 m=24
-Nw2a pa  gnb   t2  vss nmos_slvt nfin=4 m=24
-Nw2b pb  gnc   t2  vss nmos_slvt nfin=4 m=24
+Nk1f t1  nbias vss vss nmos_lvt nfin=4 m=38 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
+Nk1l t1  vl    vss vss nmos_lvt nfin=4 m=12 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
+Nk2f t2  nbias vss vss nmos_lvt nfin=4 m=38 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
+Nk2l t2  vl    vss vss nmos_lvt nfin=4 m=12 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
+Nw1b pb  gna   t1  vss nmos_slvt nfin=4 m=24 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
+Nw1c pc  gnb   t1  vss nmos_slvt nfin=4 m=24 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
+Nw1a pa  gnc   t1  vss nmos_slvt nfin=4 m=24 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
+Nw2c pc  gna   t2  vss nmos_slvt nfin=4 m=24 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
+Nw2a pa  gnb   t2  vss nmos_slvt nfin=4 m=24 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
+Nw2b pb  gnc   t2  vss nmos_slvt nfin=4 m=24 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
 
 *** CM loop: the pads' average (20 k each: 0.25 % of the 2 mA swing lost in them) against vref = 0.32 vdd
 * (ratio of two resistors, 7 uA). Five-transistor OTA: PMOS pair slvt 4 fins each at ~9 uA (gm/ID ~20,
@@ -140,11 +140,11 @@ Rsc  pc  vcm {20k*rfac}
 Rr1  vdd vref {68k*rfac}
 Rr2  vref vss {32k*rfac}
 Cref vref vss {50f*cfac}
-Not  ot  pbias vdd vdd pmos_slvt nfin=2
-Noi1 od1 vcm  ot  vdd pmos_slvt nfin=4
-Noi2 vl  vref ot  vdd pmos_slvt nfin=4
-Nol1 od1 od1  vss vss nmos_lvt nfin=2
-Nol2 vl  od1  vss vss nmos_lvt nfin=2
+Not  ot  pbias vdd vdd pmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
+Noi1 od1 vcm  ot  vdd pmos_slvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
+Noi2 vl  vref ot  vdd pmos_slvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
+Nol1 od1 od1  vss vss nmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
+Nol2 vl  od1  vss vss nmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Rz   vl  vz   {10k*rfac}
 Cc   vz  vss  {1p*cfac}
 

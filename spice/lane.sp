@@ -1,10 +1,11 @@
 * TORIL lane: transmitter, the channel (a bench fixture from model/channel.sp: subckt chan), receiver.
-* One supply for both ends here (the lane's energy is the sum of both); trim held at code 0 (sign 0).
-.subckt lane vdd vss d0 d1 d2 d3 d4 d5 d6 d7 ck1g6i ck3g2i ck6g4i tx_rst iin_tx rx_hold rx_rst cal iin_rx
-+ q0 q1 q2 q3 q4 q5 q6 q7 rck1g6
-xtx vdd vss d0 d1 d2 d3 d4 d5 d6 d7 ck1g6i ck3g2i ck6g4i tx_rst iin_tx pa pb pc tx
+* Two dies, two supplies: vdd_tx feeds the transmitter, vdd_rx the receiver; one ground. Trim held at code 0
+* (sign 0).
+.subckt lane vdd_tx vdd_rx vss d0 d1 d2 d3 d4 d5 d6 d7 ck1g6i ck3g2i ck6g4i tx_rst iin_tx rx_hold rx_rst cal
++ iin_rx q0 q1 q2 q3 q4 q5 q6 q7 rck1g6
+xtx vdd_tx vss d0 d1 d2 d3 d4 d5 d6 d7 ck1g6i ck3g2i ck6g4i tx_rst iin_tx pa pb pc tx
 xch pa pb pc ra rb rc chan
-xrx vdd vss ra rb rc rx_hold rx_rst cal iin_rx
+xrx vdd_rx vss ra rb rc rx_hold rx_rst cal iin_rx
 + vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 + q0 q1 q2 q3 q4 q5 q6 q7 rck1g6 rx
 .ends lane

@@ -1,44 +1,29 @@
-* sdly: TORIL sampling delay, rck -> rckd, a replica of tdd's delay cell on the same bias (dbias).
+* sdly: TORIL sampling delay, rck -> rckd (three inverters; rckd rises on the falling edge of rck).
 * ports: vdd vss rck bias rckd
-* rckd clocks the first TSPC divider (div, ck input: 7 pmos_slvt + 8 nmos_slvt gate fins); the divider's output
-* edge is the deserialiser's sampling edge.
-* Placement arithmetic (tt; figures from python3 -m toril.spicerun bench/tdd_pulse.sp --corner tt; the divider's
-* clock-to-output delay t_div is assumed 12 ps until its helper measures it):
-*   target: sampling edge (div output edge) = rdat settled + 25 ps (window 16-37 ps at every corner)
-*   rdat settles r after the rck rise (vdd/2 to vdd/2, latest of a run): rdat_settle_ps = 8.4 ps (set and reset
-*   land within 2.4 ps of each other: rdat_settle_min_ps = 5.9 ps)
-*   sampling edge = rck rise + d_sdly + t_div, so d_sdly = 25 + r - t_div = 25 + 8.4 - 12 = 21.4 ps
-*   built: sdly_delay_ps = 21.2 ps (mirror 8 fins; 10 fins gave 20.5 ps, 12 fins 20.1 ps: the restoring stages
-*   set the floor) -> sampling edge 21.2 + 12 - 8.4 = 24.9 ps after rdat settles (bench: sample_after_rdat_ps),
-*   and 27.3 ps after the earliest rdat change: both inside 16-37 ps.
-*   Hold side (sampling edge - rdat settling - latch setup >= 15.6 ps): 24.9 - setup >= 15.6 holds for a
-*   deserialiser latch setup <= 9.3 ps.
-*   Setup side (next rdat change - sampling edge - latch hold >= 15.6 ps): the next rdat change comes one shortest
-*   UI at 1e-12 (~56 ps) after the rck rise, plus the earliest settling 5.9 ps; the sampling edge is 21.2 + 12 =
-*   33.2 ps after the rck rise; 56 + 5.9 - 33.2 = 28.7 ps, so hold <= 13.1 ps.
-* Cell: tdd's delay cell (two nmos-starved inverters, so both edges of rck are delayed alike and the pulse keeps
-*   most of its width: rck 18.1 ps min -> rckd 16.5 ps min; then two restoring inverters), on the same dbias with
-*   an 8-fin mirror (40 uA while switching) where tdd has 5; the last inverter drives the divider's 15 gate fins.
-* Figures: python3 -m toril.spicerun bench/tdd_pulse.sp --corner tt (sdly_delay_ps, rckd_width_min_ps,
-*   sample_after_rdat_ps)
+*   bias: not used since the one-shot tdd; kept so that rx.sp's wiring stands.
+* The sampling edge is placed by tdd's delay element D: rck falls D (plus one gate) after it rises, rckd rises
+*   three gates later, and the first divider toggles on that edge. rdat settles one term gate, one NAND3 and
+*   the SR latch after the new winner, so both ends of the window are set by the same kind of logic and the
+*   capacitor-timed D sits between them.
+* rckd is low for the rck pulse width (15-22 ps) and high for the rest of the UI, so the divider's low-time
+*   need (~6.5 ps at tt, doc/notes/050) and high-pulse need are met with margin at the shortest UI.
+* Figures (schematic, transistors; python3 -m toril.spicerun bench/tdd_pulse.sp --corner CORNER):
+*   corner    rck fall to rckd rise   divider q edge after rdat settles (same transition)
+*   tt        13.3                    24.5-28.1
+*   ss_hot    18.1                    28.1-34.9
+*   ss_cold   16.4                    28.0-32.5
+*   ff_hot    11.8                    22.8-25.9
+*   ff_cold   10.7                    21.5-24.4
+*   (ps; the own rows ask 17.9-37 ps)
 .subckt sdly vdd vss rck bias rckd
-* stage 1: starved on rck rising (s1 falls through the mirror of dbias, 8 fins = 40 uA)
-Ns1p s1 rck  vdd vdd pmos_lvt nfin=1
-Ns1n s1 rck  t1  vss nmos_lvt nfin=2
-Ns1c t1 bias vss vss nmos_lvt nfin=8
-* stage 2: starved on rck falling
-Ns2p s2 s1   vdd vdd pmos_lvt nfin=1
-Ns2n s2 s1   t2  vss nmos_lvt nfin=2
-Ns2c t2 bias vss vss nmos_lvt nfin=8
-* restore: 2 fins (FO4 into the driver), then the divider driver, 4 fins slvt a side (15 gate fins + wire)
-Ns3p s3 s2 vdd vdd pmos_lvt nfin=2
-Ns3n s3 s2 vss vss nmos_lvt nfin=2
-Ns4p rckd s3 vdd vdd pmos_slvt nfin=4
-Ns4n rckd s3 vss vss nmos_slvt nfin=4
+* --- two slvt stages, then the divider driver (15 gate fins of div's clock input plus wire)
+Ns1p  s1    rck   vdd  vdd  pmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
+Ns1n  s1    rck   vss  vss  nmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
+Ns2p  s2    s1    vdd  vdd  pmos_slvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
+Ns2n  s2    s1    vss  vss  nmos_slvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
+Ns3p  rckd  s2    vdd  vdd  pmos_slvt nfin=5 asej=1.105e-15 adej=1.105e-15 psej=3.725e-07 pdej=3.725e-07
+Ns3n  rckd  s2    vss  vss  nmos_slvt nfin=5 asej=1.105e-15 adej=1.105e-15 psej=3.725e-07 pdej=3.725e-07
 Cw_s1 s1 0 {0.15f*wscale*cfac}
-Cw_t1 t1 0 {0.15f*wscale*cfac}
 Cw_s2 s2 0 {0.15f*wscale*cfac}
-Cw_t2 t2 0 {0.15f*wscale*cfac}
-Cw_s3 s3 0 {0.15f*wscale*cfac}
 Cw_rckd rckd 0 {0.15f*wscale*cfac}
 .ends sdly

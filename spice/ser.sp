@@ -12,25 +12,26 @@
 *   pre-latches at the ck1g6 rise (so one word is taken within half a ck1g6 period); d6,d7 pass a second
 *   latch that holds them through the next low phase.
 *
-* TIMING CONTRACT with the lane bench (all times are PULSE/PWL ramp starts at the bench source, 12 ps clock ramps,
-* 10 ps data ramps; ck6g4i is the reference):
-*   ck6g4i rises at 200 + k*156.25 ps                 (as the lead gave it)
-*   ck3g2i rises at 200 + 27 + m*312.5 ps             (ph3 = +27 ps, NOT aligned with ck6g4i)
-*   ck1g6i rises at 200 + 87 + n*625 ps               (ph1 = +87 ps, NOT aligned with ck6g4i)
-*   d0..d7 change 100 ps after each ck1g6i ramp start (as given): word w starts at 387 + w*625 ps
-* Why: ser has no 6.4 GHz clock, so de and do both change on the ck3g2 grid, together. enc closes latch A (de) at
-* the ck6g4 fall and latch B (do) at the rise, 78 ps apart, so the widest common window is +-39 ps (O5): de/do
-* must change midway, a quarter ck6g4 period (39 ps) after each ck6g4 rise at enc's inputs. Then de has 39 ps
-* before the fall and 117 ps after it, do 39 ps after the rise and 117 ps before the next. ph3 = 39 ps - (ser's
-* ck3g2 -> de/do delay, ~14 ps) + (txck's ck6g4 delay - its ck3g2 delay, ~+2 ps). The ck1g6 edges sit 78 ps after
-* the ck3g2 rises minus the 8:4 mux delay (~15 ps), so e0..o1 change midway between the ck3g2 edges that close
-* the 4:2 latches: ph1 = ph3 + 60 ps. The data launch at +100 ps leaves the 8:4 latches 238 ps before / 75 ps
-* after the ck1g6 edges that take a word.
-* Figures at tt (python3 bench/o5_ser_enc.py --corner tt): de 37.3 ps before / 114.9 after the fall, do 37.0 ps
-* after / 115.3 before the rise; 4:2 latch inputs 78.2 / 72.6 ps; data 237.6 / 75.0 ps. Latch needs from
+* TIMING CONTRACT with the lane bench (all times are PULSE/PWL ramp starts at the bench source, 12 ps clock ramps
+* through 50 ohm, 15 ps data ramps through 2 kohm; ck6g4i is the reference):
+*   ck6g4i rises at 200 + k*156.25 ps
+*   ck3g2i rises at 200 + 125 + m*312.5 ps            (ph3 = +125 ps)
+*   ck1g6i rises at 200 + 185 + n*625 ps              (ph1 = ph3 + 60 ps)
+*   d0..d7 change 100 ps after each ck1g6i ramp start: word w starts at 485 + w*625 ps
+* Why: ser has no 6.4 GHz clock, so de and do change together on the ck3g2 grid. enc takes both at the ck6g4
+* fall (de into latch A, do into its retiming latch), so ph3 places the change about 60 ps after a fall at enc's
+* inputs and leaves about 90 ps before the next one. The ck1g6 edges sit 78 ps after the ck3g2 rises minus the
+* 8:4 mux delay, so e0..o1 change midway between the ck3g2 edges that close the 4:2 latches: ph1 = ph3 + 60 ps.
+* The data launch at +100 ps leaves the 8:4 latches about 240 ps before / 71 ps after the ck1g6 edges that take a
+* word.
+* Figures at tt (schematic, python3 bench/o5_ser_enc.py --corner tt): de 90.2 ps before / 60.4 after the fall,
+* do 93.1 / 57.2 at the fall; 4:2 latch inputs 72.9 / 76.5 ps; data 241.7 / 71.2 ps. Latch needs:
 * python3 -m toril.spicerun bench/ser_char.sp --corner tt (ser_setup_need, ser_hold_need).
-* Word framing: d0 of word w leaves enc at the ck6g4 fall 559 ps after its launch (latency_ps at tt,
-* python3 bench/tx_digital_check.py --corner tt); d1 at the next rise, and so on.
+* Phase window (schematic, python3 bench/tx_phase.py --corner C; ph3 in steps of 26 ps over one period with
+* ph1 - ph3 held, and ph1 - ph3 = 15 and 105 ps): every point passes at tt; ss_hot fails at ph3 = 177 ps and at
+* ph1 - ph3 = 105 ps, and so does ss_cold; ff_cold and ff_hot fail at ph3 = 203 ps (47 ps a period earlier).
+* Word framing: d0 of word w leaves enc at the ck6g4 fall 627 ps after its launch (latency_ps at tt, same
+* command); d1 at the next rise, and so on.
 *
 .subckt ser vdd vss d0 d1 d2 d3 d4 d5 d6 d7 ck1g6 ck1g6b ck3g2 ck3g2b de do
 * ---- 8:4 input latches (1.6 GHz: every device 1 fin, the slowest path has ~150 ps of slack) ----
@@ -64,20 +65,21 @@ Xmo1 vdd vss o0q o1q ck3g2 ck3g2b do ser_muxo
 
 * static C2MOS latch (private to ser): q follows d while en high (enb low), holds while en low
 .subckt ser_lat vdd vss d en enb q
-* input clocked inverter, 1 fin stacks: d->q 19.1 ps, en->q 16.1 ps, setup need 21.4 ps, hold need -15.2 ps at tt
-* (bench/ser_char.sp); its windows in ser are >= 72 ps (bench/o5_ser_enc.py), so 1 fin is enough
-Nip1 pi d vdd vdd pmos_lvt nfin=1
-Nip2 xb enb pi vdd pmos_lvt nfin=1
-Nin2 xb en ni vss nmos_lvt nfin=1
-Nin1 ni d vss vss nmos_lvt nfin=1
+* input clocked inverter, 1 fin stacks: d->q 23.7 ps, en->q 20.3 ps, setup need 26.3 ps, hold need -18.5 ps at tt;
+* setup need 39.2 ps at ss_hot (schematic, python3 -m toril.spicerun bench/ser_char.sp --corner tt / ss_hot; the
+* ss_hot run exits 1 because enc's lvt case of the time needed over 40 ps)
+Nip1 pi d vdd vdd pmos_lvt nfin=1 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
+Nip2 xb enb pi vdd pmos_lvt nfin=1 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
+Nin2 xb en ni vss nmos_lvt nfin=1 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
+Nin1 ni d vss vss nmos_lvt nfin=1 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
 * output inverter, 1 fin: drives one 1-fin clocked inverter and the keeper
-Nop q xb vdd vdd pmos_lvt nfin=1
-Non q xb vss vss nmos_lvt nfin=1
+Nop q xb vdd vdd pmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Non q xb vss vss nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 * keeper: clocked inverter q -> xb, on while en low; rvt 1 fin, weaker than the input stage it hands over to
-Nfp1 pf q vdd vdd pmos_rvt nfin=1
-Nfp2 xb en pf vdd pmos_rvt nfin=1
-Nfn2 xb enb nf vss nmos_rvt nfin=1
-Nfn1 nf q vss vss nmos_rvt nfin=1
+Nfp1 pf q vdd vdd pmos_rvt nfin=1 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
+Nfp2 xb en pf vdd pmos_rvt nfin=1 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
+Nfn2 xb enb nf vss nmos_rvt nfin=1 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
+Nfn1 nf q vss vss nmos_rvt nfin=1 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
 Cw_pi pi 0 {0.15f*wscale*cfac}
 Cw_ni ni 0 {0.15f*wscale*cfac}
 Cw_xb xb 0 {0.15f*wscale*cfac}
@@ -87,19 +89,19 @@ Cw_nf nf 0 {0.15f*wscale*cfac}
 .ends ser_lat
 
 * 2:1 mux (private to ser): y = s ? a : b; two clocked inverters onto m, inverter to y; 1 fin (1.6 GHz stage):
-* select -> y 14.6 ps at tt (bench/ser_char.sp, mux_sq), the ~15 ps that ph1 takes off the 78 ps offset
+* select -> y 18.8 ps at tt (schematic, bench/ser_char.sp, mux_sq)
 .subckt ser_mux vdd vss a b s sb y
-Nap1 pa a vdd vdd pmos_lvt nfin=1
-Nap2 m sb pa vdd pmos_lvt nfin=1
-Nan2 m s na vss nmos_lvt nfin=1
-Nan1 na a vss vss nmos_lvt nfin=1
-Nbp1 pb b vdd vdd pmos_lvt nfin=1
-Nbp2 m s pb vdd pmos_lvt nfin=1
-Nbn2 m sb nb vss nmos_lvt nfin=1
-Nbn1 nb b vss vss nmos_lvt nfin=1
+Nap1 pa a vdd vdd pmos_lvt nfin=1 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
+Nap2 m sb pa vdd pmos_lvt nfin=1 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
+Nan2 m s na vss nmos_lvt nfin=1 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
+Nan1 na a vss vss nmos_lvt nfin=1 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
+Nbp1 pb b vdd vdd pmos_lvt nfin=1 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
+Nbp2 m s pb vdd pmos_lvt nfin=1 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
+Nbn2 m sb nb vss nmos_lvt nfin=1 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
+Nbn1 nb b vss vss nmos_lvt nfin=1 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
 * output inverter 1 fin: drives one 4:2 latch input (2 gates) and wire
-Nyp y m vdd vdd pmos_lvt nfin=1
-Nyn y m vss vss nmos_lvt nfin=1
+Nyp y m vdd vdd pmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nyn y m vss vss nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Cw_pa pa 0 {0.15f*wscale*cfac}
 Cw_na na 0 {0.15f*wscale*cfac}
 Cw_pb pb 0 {0.15f*wscale*cfac}
@@ -108,20 +110,21 @@ Cw_m m 0 {0.15f*wscale*cfac}
 Cw_y y 0 {0.15f*wscale*cfac}
 .ends ser_mux
 
-* 2:1 output mux (private to ser): as ser_mux, 2-fin clocked inverters, 3-fin output inverter for de/do, which
-* drive enc's d inputs (an inverter and three AOI22 inputs, 2 fins each): select -> de 14.2 ps rise / 12.7 ps fall
-* at tt (bench/ser_char.sp, muxo_sq_r/f), the ~14 ps that ph3 takes off the quarter period
+* 2:1 output mux (private to ser): as ser_mux, 2-fin clocked inverters, 3-fin output inverter for de, which drives
+* enc's side-A inputs (an inverter and three AOI22 inputs, 2 fins each; do drives enc's 1-fin retiming latch only):
+* select -> de 18.3 ps rise / 16.5 ps fall
+* at tt (schematic, bench/ser_char.sp, muxo_sq_r/f)
 .subckt ser_muxo vdd vss a b s sb y
-Nap1 pa a vdd vdd pmos_lvt nfin=2
-Nap2 m sb pa vdd pmos_lvt nfin=2
-Nan2 m s na vss nmos_lvt nfin=2
-Nan1 na a vss vss nmos_lvt nfin=2
-Nbp1 pb b vdd vdd pmos_lvt nfin=2
-Nbp2 m s pb vdd pmos_lvt nfin=2
-Nbn2 m sb nb vss nmos_lvt nfin=2
-Nbn1 nb b vss vss nmos_lvt nfin=2
-Nyp y m vdd vdd pmos_lvt nfin=3
-Nyn y m vss vss nmos_lvt nfin=3
+Nap1 pa a vdd vdd pmos_lvt nfin=2 asej=4.42e-16 adej=2.21e-16 psej=1.49e-07 pdej=6.8e-08
+Nap2 m sb pa vdd pmos_lvt nfin=2 asej=2.21e-16 adej=4.42e-16 psej=6.8e-08 pdej=1.49e-07
+Nan2 m s na vss nmos_lvt nfin=2 asej=2.21e-16 adej=4.42e-16 psej=6.8e-08 pdej=1.49e-07
+Nan1 na a vss vss nmos_lvt nfin=2 asej=4.42e-16 adej=2.21e-16 psej=1.49e-07 pdej=6.8e-08
+Nbp1 pb b vdd vdd pmos_lvt nfin=2 asej=4.42e-16 adej=2.21e-16 psej=1.49e-07 pdej=6.8e-08
+Nbp2 m s pb vdd pmos_lvt nfin=2 asej=2.21e-16 adej=4.42e-16 psej=6.8e-08 pdej=1.49e-07
+Nbn2 m sb nb vss nmos_lvt nfin=2 asej=2.21e-16 adej=4.42e-16 psej=6.8e-08 pdej=1.49e-07
+Nbn1 nb b vss vss nmos_lvt nfin=2 asej=4.42e-16 adej=2.21e-16 psej=1.49e-07 pdej=6.8e-08
+Nyp y m vdd vdd pmos_lvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
+Nyn y m vss vss nmos_lvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
 Cw_pa pa 0 {0.15f*wscale*cfac}
 Cw_na na 0 {0.15f*wscale*cfac}
 Cw_pb pb 0 {0.15f*wscale*cfac}

@@ -19,34 +19,34 @@ Xb1 vdd vss ck1g6i ck1g6 ck1g6b txck_buf
 * one clock buffer (private to txck)
 .subckt txck_buf vdd vss in ck ckb
 * i1: input inverter, 2 fins lvt: small pad load on the 50 ohm source, FO ~3 into i2 + TG
-Ni1p x1 in vdd vdd pmos_lvt nfin=2
-Ni1n x1 in vss vss nmos_lvt nfin=2
+Ni1p x1 in vdd vdd pmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
+Ni1n x1 in vss vss nmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 * true branch
-Ni2p x2 x1 vdd vdd pmos_lvt nfin=2
-Ni2n x2 x1 vss vss nmos_lvt nfin=2
+Ni2p x2 x1 vdd vdd pmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
+Ni2n x2 x1 vss vss nmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 * comp branch: always-on TG, 2 fins each: R_on ~ i2's pull resistance, so x2c lags x1 about as x2 does
-Ntgn x1 vdd x2c vss nmos_lvt nfin=2
-Ntgp x1 vss x2c vdd pmos_lvt nfin=2
+Ntgn x1 vdd x2c vss nmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
+Ntgp x1 vss x2c vdd pmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 * third stage, 2 fins each branch (FO 2 into the 4-fin outputs)
-Ni3tp x3t x2 vdd vdd pmos_lvt nfin=2
-Ni3tn x3t x2 vss vss nmos_lvt nfin=2
-Ni3cp x3c x2c vdd vdd pmos_lvt nfin=2
-Ni3cn x3c x2c vss vss nmos_lvt nfin=2
+Ni3tp x3t x2 vdd vdd pmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
+Ni3tn x3t x2 vss vss nmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
+Ni3cp x3c x2c vdd vdd pmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
+Ni3cn x3c x2c vss vss nmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 * aligners: 1 fin cross-coupled pairs, a quarter of the drive they couple, pull late edges onto early ones
-Nk3ap x3c x3t vdd vdd pmos_lvt nfin=1
-Nk3an x3c x3t vss vss nmos_lvt nfin=1
-Nk3bp x3t x3c vdd vdd pmos_lvt nfin=1
-Nk3bn x3t x3c vss vss nmos_lvt nfin=1
+Nk3ap x3c x3t vdd vdd pmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nk3an x3c x3t vss vss nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nk3bp x3t x3c vdd vdd pmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nk3bn x3t x3c vss vss nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 * output stage, 4 fins: drives the clock net of enc/ser (~1.5-2 fF). The comp branch's p has 5 fins: with 4 the
 * TG branch's high time was 1.5 ps short (dcd_ck6g4b -1.54 ps, bench/txck_char.sp at tt); 5 gives -0.48 ps
-Ni4tp ck x3t vdd vdd pmos_lvt nfin=4
-Ni4tn ck x3t vss vss nmos_lvt nfin=4
-Ni4cp ckb x3c vdd vdd pmos_lvt nfin=5
-Ni4cn ckb x3c vss vss nmos_lvt nfin=4
-Nk4ap ckb ck vdd vdd pmos_lvt nfin=1
-Nk4an ckb ck vss vss nmos_lvt nfin=1
-Nk4bp ck ckb vdd vdd pmos_lvt nfin=1
-Nk4bn ck ckb vss vss nmos_lvt nfin=1
+Ni4tp ck x3t vdd vdd pmos_lvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
+Ni4tn ck x3t vss vss nmos_lvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
+Ni4cp ckb x3c vdd vdd pmos_lvt nfin=5 asej=1.105e-15 adej=1.105e-15 psej=3.725e-07 pdej=3.725e-07
+Ni4cn ckb x3c vss vss nmos_lvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
+Nk4ap ckb ck vdd vdd pmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nk4an ckb ck vss vss nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nk4bp ck ckb vdd vdd pmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nk4bn ck ckb vss vss nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Cw_x1 x1 0 {0.15f*wscale*cfac}
 Cw_x2 x2 0 {0.15f*wscale*cfac}
 Cw_x2c x2c 0 {0.15f*wscale*cfac}

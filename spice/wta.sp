@@ -26,89 +26,89 @@
 .subckt wta vdd vss cab cbc cca hold wa wb wc
 * --- comparator copies: c_h = NOR2(c, hold) drives two reset gates and one set gate (4 fins each) and the
 *     c_d inverter: pmos 2-stack slvt 6 fins (hold next to vdd), nmos slvt 3 fins; c_d = not c_h, slvt 3 fins
-Nhcab_p1 cab_hp hold vdd vdd pmos_slvt nfin=6
-Nhcab_p2 cab_h cab cab_hp vdd pmos_slvt nfin=6
-Nhcab_n1 cab_h cab vss vss nmos_slvt nfin=3
-Nhcab_n2 cab_h hold vss vss nmos_slvt nfin=1
-Ndcab_p cab_d cab_h vdd vdd pmos_slvt nfin=3
-Ndcab_n cab_d cab_h vss vss nmos_slvt nfin=3
+Nhcab_p1 cab_hp hold vdd vdd pmos_slvt nfin=6 asej=1.326e-15 adej=6.63e-16 psej=4.47e-07 pdej=2.04e-07
+Nhcab_p2 cab_h cab cab_hp vdd pmos_slvt nfin=6 asej=6.63e-16 adej=1.326e-15 psej=2.04e-07 pdej=4.47e-07
+Nhcab_n1 cab_h cab vss vss nmos_slvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
+Nhcab_n2 cab_h hold vss vss nmos_slvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Ndcab_p cab_d cab_h vdd vdd pmos_slvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
+Ndcab_n cab_d cab_h vss vss nmos_slvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
 Cw_cab_hp cab_hp 0 {0.15f*wscale*cfac}
 Cw_cab_h cab_h 0 {0.15f*wscale*cfac}
 Cw_cab_d cab_d 0 {0.15f*wscale*cfac}
-Nhcbc_p1 cbc_hp hold vdd vdd pmos_slvt nfin=6
-Nhcbc_p2 cbc_h cbc cbc_hp vdd pmos_slvt nfin=6
-Nhcbc_n1 cbc_h cbc vss vss nmos_slvt nfin=3
-Nhcbc_n2 cbc_h hold vss vss nmos_slvt nfin=1
-Ndcbc_p cbc_d cbc_h vdd vdd pmos_slvt nfin=3
-Ndcbc_n cbc_d cbc_h vss vss nmos_slvt nfin=3
+Nhcbc_p1 cbc_hp hold vdd vdd pmos_slvt nfin=6 asej=1.326e-15 adej=6.63e-16 psej=4.47e-07 pdej=2.04e-07
+Nhcbc_p2 cbc_h cbc cbc_hp vdd pmos_slvt nfin=6 asej=6.63e-16 adej=1.326e-15 psej=2.04e-07 pdej=4.47e-07
+Nhcbc_n1 cbc_h cbc vss vss nmos_slvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
+Nhcbc_n2 cbc_h hold vss vss nmos_slvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Ndcbc_p cbc_d cbc_h vdd vdd pmos_slvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
+Ndcbc_n cbc_d cbc_h vss vss nmos_slvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
 Cw_cbc_hp cbc_hp 0 {0.15f*wscale*cfac}
 Cw_cbc_h cbc_h 0 {0.15f*wscale*cfac}
 Cw_cbc_d cbc_d 0 {0.15f*wscale*cfac}
-Nhcca_p1 cca_hp hold vdd vdd pmos_slvt nfin=6
-Nhcca_p2 cca_h cca cca_hp vdd pmos_slvt nfin=6
-Nhcca_n1 cca_h cca vss vss nmos_slvt nfin=3
-Nhcca_n2 cca_h hold vss vss nmos_slvt nfin=1
-Ndcca_p cca_d cca_h vdd vdd pmos_slvt nfin=3
-Ndcca_n cca_d cca_h vss vss nmos_slvt nfin=3
+Nhcca_p1 cca_hp hold vdd vdd pmos_slvt nfin=6 asej=1.326e-15 adej=6.63e-16 psej=4.47e-07 pdej=2.04e-07
+Nhcca_p2 cca_h cca cca_hp vdd pmos_slvt nfin=6 asej=6.63e-16 adej=1.326e-15 psej=2.04e-07 pdej=4.47e-07
+Nhcca_n1 cca_h cca vss vss nmos_slvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
+Nhcca_n2 cca_h hold vss vss nmos_slvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Ndcca_p cca_d cca_h vdd vdd pmos_slvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
+Ndcca_n cca_d cca_h vss vss nmos_slvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
 Cw_cca_hp cca_hp 0 {0.15f*wscale*cfac}
 Cw_cca_h cca_h 0 {0.15f*wscale*cfac}
 Cw_cca_d cca_d 0 {0.15f*wscale*cfac}
 * --- sA = cab.!cca: set wa (pmos, cab_h next to the output), reset wb and wc (nmos, cab next to the output)
-NsA1 wa cab_h sa1 vdd pmos_slvt nfin=4
-NsA2 sa1 cca_d vdd vdd pmos_slvt nfin=4
+NsA1 wa cab_h sa1 vdd pmos_slvt nfin=4 asej=4.42e-16 adej=8.84e-16 psej=1.36e-07 pdej=2.98e-07
+NsA2 sa1 cca_d vdd vdd pmos_slvt nfin=4 asej=8.84e-16 adej=4.42e-16 psej=2.98e-07 pdej=1.36e-07
 Cw_sa1 sa1 0 {0.15f*wscale*cfac}
-NrAB1 wb cab rab vss nmos_slvt nfin=4
-NrAB2 rab cca_h vss vss nmos_slvt nfin=4
+NrAB1 wb cab rab vss nmos_slvt nfin=4 asej=4.42e-16 adej=8.84e-16 psej=1.36e-07 pdej=2.98e-07
+NrAB2 rab cca_h vss vss nmos_slvt nfin=4 asej=8.84e-16 adej=4.42e-16 psej=2.98e-07 pdej=1.36e-07
 Cw_rab rab 0 {0.15f*wscale*cfac}
-NrAC1 wc cab rac vss nmos_slvt nfin=4
-NrAC2 rac cca_h vss vss nmos_slvt nfin=4
+NrAC1 wc cab rac vss nmos_slvt nfin=4 asej=4.42e-16 adej=8.84e-16 psej=1.36e-07 pdej=2.98e-07
+NrAC2 rac cca_h vss vss nmos_slvt nfin=4 asej=8.84e-16 adej=4.42e-16 psej=2.98e-07 pdej=1.36e-07
 Cw_rac rac 0 {0.15f*wscale*cfac}
 * --- sB = cbc.!cab: set wb (pmos, cbc_h next to the output), reset wa and wc (nmos, cbc next to the output)
-NsB1 wb cbc_h sb1 vdd pmos_slvt nfin=4
-NsB2 sb1 cab_d vdd vdd pmos_slvt nfin=4
+NsB1 wb cbc_h sb1 vdd pmos_slvt nfin=4 asej=4.42e-16 adej=8.84e-16 psej=1.36e-07 pdej=2.98e-07
+NsB2 sb1 cab_d vdd vdd pmos_slvt nfin=4 asej=8.84e-16 adej=4.42e-16 psej=2.98e-07 pdej=1.36e-07
 Cw_sb1 sb1 0 {0.15f*wscale*cfac}
-NrBA1 wa cbc rba vss nmos_slvt nfin=4
-NrBA2 rba cab_h vss vss nmos_slvt nfin=4
+NrBA1 wa cbc rba vss nmos_slvt nfin=4 asej=4.42e-16 adej=8.84e-16 psej=1.36e-07 pdej=2.98e-07
+NrBA2 rba cab_h vss vss nmos_slvt nfin=4 asej=8.84e-16 adej=4.42e-16 psej=2.98e-07 pdej=1.36e-07
 Cw_rba rba 0 {0.15f*wscale*cfac}
-NrBC1 wc cbc rbc vss nmos_slvt nfin=4
-NrBC2 rbc cab_h vss vss nmos_slvt nfin=4
+NrBC1 wc cbc rbc vss nmos_slvt nfin=4 asej=4.42e-16 adej=8.84e-16 psej=1.36e-07 pdej=2.98e-07
+NrBC2 rbc cab_h vss vss nmos_slvt nfin=4 asej=8.84e-16 adej=4.42e-16 psej=2.98e-07 pdej=1.36e-07
 Cw_rbc rbc 0 {0.15f*wscale*cfac}
 * --- sC = cca.!cbc: set wc (pmos, cca_h next to the output), reset wa and wb (nmos, cca next to the output)
-NsC1 wc cca_h sc1 vdd pmos_slvt nfin=4
-NsC2 sc1 cbc_d vdd vdd pmos_slvt nfin=4
+NsC1 wc cca_h sc1 vdd pmos_slvt nfin=4 asej=4.42e-16 adej=8.84e-16 psej=1.36e-07 pdej=2.98e-07
+NsC2 sc1 cbc_d vdd vdd pmos_slvt nfin=4 asej=8.84e-16 adej=4.42e-16 psej=2.98e-07 pdej=1.36e-07
 Cw_sc1 sc1 0 {0.15f*wscale*cfac}
-NrCA1 wa cca rca vss nmos_slvt nfin=4
-NrCA2 rca cbc_h vss vss nmos_slvt nfin=4
+NrCA1 wa cca rca vss nmos_slvt nfin=4 asej=4.42e-16 adej=8.84e-16 psej=1.36e-07 pdej=2.98e-07
+NrCA2 rca cbc_h vss vss nmos_slvt nfin=4 asej=8.84e-16 adej=4.42e-16 psej=2.98e-07 pdej=1.36e-07
 Cw_rca rca 0 {0.15f*wscale*cfac}
-NrCB1 wb cca rcb vss nmos_slvt nfin=4
-NrCB2 rcb cbc_h vss vss nmos_slvt nfin=4
+NrCB1 wb cca rcb vss nmos_slvt nfin=4 asej=4.42e-16 adej=8.84e-16 psej=1.36e-07 pdej=2.98e-07
+NrCB2 rcb cbc_h vss vss nmos_slvt nfin=4 asej=8.84e-16 adej=4.42e-16 psej=2.98e-07 pdej=1.36e-07
 Cw_rcb rcb 0 {0.15f*wscale*cfac}
 * --- keepers: k = not w (rvt 1 fin); w <- not k through 2-stacks of rvt 1 fin (~10 uA), so each set or
 *     reset stack (~60 uA) overwrites them at once
-Nka1p ka wa vdd vdd pmos_rvt nfin=1
-Nka1n ka wa vss vss nmos_rvt nfin=1
-Nka2p wa ka kpa vdd pmos_rvt nfin=1
-Nka3p kpa ka vdd vdd pmos_rvt nfin=1
-Nka2n wa ka kna vss nmos_rvt nfin=1
-Nka3n kna ka vss vss nmos_rvt nfin=1
+Nka1p ka wa vdd vdd pmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nka1n ka wa vss vss nmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nka2p wa ka kpa vdd pmos_rvt nfin=1 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
+Nka3p kpa ka vdd vdd pmos_rvt nfin=1 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
+Nka2n wa ka kna vss nmos_rvt nfin=1 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
+Nka3n kna ka vss vss nmos_rvt nfin=1 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
 Cw_ka ka 0 {0.15f*wscale*cfac}
 Cw_kpa kpa 0 {0.15f*wscale*cfac}
 Cw_kna kna 0 {0.15f*wscale*cfac}
-Nkb1p kb wb vdd vdd pmos_rvt nfin=1
-Nkb1n kb wb vss vss nmos_rvt nfin=1
-Nkb2p wb kb kpb vdd pmos_rvt nfin=1
-Nkb3p kpb kb vdd vdd pmos_rvt nfin=1
-Nkb2n wb kb knb vss nmos_rvt nfin=1
-Nkb3n knb kb vss vss nmos_rvt nfin=1
+Nkb1p kb wb vdd vdd pmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nkb1n kb wb vss vss nmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nkb2p wb kb kpb vdd pmos_rvt nfin=1 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
+Nkb3p kpb kb vdd vdd pmos_rvt nfin=1 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
+Nkb2n wb kb knb vss nmos_rvt nfin=1 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
+Nkb3n knb kb vss vss nmos_rvt nfin=1 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
 Cw_kb kb 0 {0.15f*wscale*cfac}
 Cw_kpb kpb 0 {0.15f*wscale*cfac}
 Cw_knb knb 0 {0.15f*wscale*cfac}
-Nkc1p kc wc vdd vdd pmos_rvt nfin=1
-Nkc1n kc wc vss vss nmos_rvt nfin=1
-Nkc2p wc kc kpc vdd pmos_rvt nfin=1
-Nkc3p kpc kc vdd vdd pmos_rvt nfin=1
-Nkc2n wc kc knc vss nmos_rvt nfin=1
-Nkc3n knc kc vss vss nmos_rvt nfin=1
+Nkc1p kc wc vdd vdd pmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nkc1n kc wc vss vss nmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nkc2p wc kc kpc vdd pmos_rvt nfin=1 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
+Nkc3p kpc kc vdd vdd pmos_rvt nfin=1 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
+Nkc2n wc kc knc vss nmos_rvt nfin=1 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
+Nkc3n knc kc vss vss nmos_rvt nfin=1 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
 Cw_kc kc 0 {0.15f*wscale*cfac}
 Cw_kpc kpc 0 {0.15f*wscale*cfac}
 Cw_knc knc 0 {0.15f*wscale*cfac}

@@ -27,9 +27,10 @@ def pdk_root():
 
 
 def corners():
-    """The corners of the locked limits file, by name."""
+    """The corners of the locked limits file, and the crossings run by hand (toril/crossings.py), by name."""
+    from toril.crossings import CROSSINGS
     data = tomllib.loads(LIMITS.read_text())
-    return {c["name"]: c for c in data["corner"]}
+    return {c["name"]: c for c in data["corner"] + CROSSINGS}
 
 
 def header(corner, overrides=None, seed=1):

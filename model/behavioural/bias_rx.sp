@@ -3,5 +3,5 @@
 Rin iin 0 10k
 Vc cbias 0 0.35
 Vd dbias 0 0.35
-Vv vcal 0 0.225
+Vv vcal 0 {0.3094*vdd}
 .ends bias_rx

@@ -1,4 +1,5 @@
-* Behavioural stand-in of sdly (same ports as spice/sdly.sp): rck delayed 25 ps.
+* Behavioural stand-in of sdly (same ports as spice/sdly.sp): rck inverted and about 13 ps late.
 .subckt sdly vdd vss rck bias rckd
-xd rck rckd bh_delay td=25p
+xd rck n bh_delay td=10p
+xi n rckd bh_inv
 .ends sdly

@@ -1,0 +1,196 @@
+# ======================================================================================================
+# test_offset.py: comparator offset measurement code
+# ======================================================================================================
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from toril import offset
+
+CASES = Path(__file__).resolve().parent / "cases"
+HALF = 0.35
+LOCK = 0.05
+
+
+def trips():
+    data = np.loadtxt(CASES / "offset_trips.txt")
+    return data[:, 0].astype(int), data[:, 1:]
+
+
+def reader(codes, column):
+    table = dict(zip(codes, column))
+    return lambda code: table[code] < 0
+
+
+# ---- mismatch ----
+
+def test_sigma_rule():
+    assert offset.sigma_vt(2) == pytest.approx(12e-3)
+    assert offset.sigma_vt(8) == pytest.approx(6e-3)
+    assert offset.sigma_vt(1) == pytest.approx(12e-3 * math.sqrt(2))
+    with pytest.raises(ValueError):
+        offset.sigma_vt(0)
+
+
+CELL = """.subckt unit a b c vdd vss
+N1 a b vss vss nmos_lvt nfin=2
+N2 c b vdd vdd pmos_slvt nfin=2 m=4 asej=1e-16
+R1 a c 1k
+N3 b b vss vss nmos_rvt nfin=1 nf=3
+.ends unit
+"""
+
+
+def test_draw_is_seeded_and_scaled():
+    _, body = offset.subckt(CELL, "unit")
+    shift = offset.draw(body, 7)
+    z = np.random.default_rng(7).standard_normal(3)
+    assert list(shift) == ["N1", "N2", "N3"]
+    assert shift["N1"] == pytest.approx(12e-3 * z[0])
+    assert shift["N2"] == pytest.approx(6e-3 * z[1])
+    assert shift["N3"] == pytest.approx(12e-3 * math.sqrt(2 / 3) * z[2])
+    assert offset.draw(body, 7) == shift
+    assert offset.draw(body, 8) != shift
+
+
+def test_mismatched_copy():
+    text = offset.mismatched(CELL, "unit", "unit_s1", 1)
+    assert text.startswith(".subckt unit_s1 a b c vdd vss")
+    assert text.count("delvtrand=") == 3
+    assert "R1 a c 1k\n" in text
+    with pytest.raises(ValueError):
+        offset.mismatched(text, "unit_s1", "again", 1)
+    with pytest.raises(ValueError):
+        offset.subckt(CELL, "other")
+    with pytest.raises(ValueError):
+        offset.subckt(CELL.replace(".ends unit\n", ""), "unit")
+
+
+def test_code_lines():
+    assert offset.code_lines(0) == (0, 0, 0, 0, 0, 0, 0)
+    assert offset.code_lines(-5) == (1, 0, 1, 0, 0, 0, 1)
+    assert offset.code_lines(40) == (0, 0, 0, 1, 0, 1, 0)
+    assert offset.code_lines(63) == (1, 1, 1, 1, 1, 1, 0)
+    for bad in (64, -64, 2.5):
+        with pytest.raises(ValueError):
+            offset.code_lines(bad)
+
+
+# ---- calibration search ----
+
+def test_calibrate_known_codes():
+    codes, t = trips()
+    assert offset.calibrate(reader(codes, t[:, 0])) == (-6, False)
+    assert offset.calibrate(reader(codes, t[:, 1])) == (8, False)
+
+
+def test_calibrate_flags_end_of_range():
+    codes, t = trips()
+    assert offset.calibrate(reader(codes, t[:, 0] + 75)) == (-63, True)
+    assert offset.calibrate(reader(codes, t[:, 1] - 80)) == (63, True)
+
+
+def test_calibrate_needs_toggle_twice():
+    calls = []
+
+    def read(code):
+        calls.append(code)
+        if code == 3:
+            return calls.count(3) != 1
+        return code < 6
+
+    assert offset.calibrate(read) == (6, False)
+    assert calls.count(3) == 2
+
+
+def test_calibrate_direction_by_majority():
+    first = iter([True, False, True])
+
+    def read(code):
+        if code == 0:
+            return next(first)
+        return code < 2
+
+    assert offset.calibrate(read) == (2, False)
+
+
+# ---- figures ----
+
+def test_trim_range_and_lsb():
+    codes, t = trips()
+    raw, top, bottom = t[63], t[-1], t[0]
+    assert list(offset.trim_range(raw, top, bottom)) == pytest.approx([63.0, 75.6])
+    assert list(offset.trim_range(raw[::-1], top[::-1], bottom[::-1])) == pytest.approx([75.6, 63.0])
+    assert list(offset.lsb(top, bottom)) == pytest.approx([1.0, 151.8 / 126])
+    assert offset.trim_range([0.0], [-10.0], [-40.0])[0] == pytest.approx(-10.0)
+    with pytest.raises(ValueError):
+        offset.lsb([-60.0], [60.0])
+    with pytest.raises(ValueError):
+        offset.trim_range([0.0, np.nan], [60.0, 60.0], [-60.0, -60.0])
+
+
+def test_last_step():
+    step = offset.last_step([-6, 8, 0], [-1.0, 1.2, 0.3], [0.0, -0.6, 0.3])
+    assert step[0] == pytest.approx(1.0)
+    assert step[1] == pytest.approx(1.8)
+    assert np.isnan(step[2])
+
+
+def test_worst_abs_either_order():
+    assert offset.worst_abs([2.0, -3.0, 1.0]) == (-3.0, 1)
+    assert offset.worst_abs([-3.0, 2.0, 1.0]) == (-3.0, 0)
+    assert offset.worst_abs([1.0, 4.0, -3.0]) == (4.0, 1)
+    with pytest.raises(ValueError):
+        offset.worst_abs([])
+    with pytest.raises(ValueError):
+        offset.worst_abs([1.0, float("nan")])
+
+
+# ---- bench log ----
+
+def test_parse_log_and_replay():
+    log = (CASES / "offset_log.txt").read_text()
+    reads, t, codes = offset.parse_log(log, 2, ["raw_full", "res_full"], HALF, LOCK)
+    assert list(t["raw_full"]) == [1.5, -2.6]
+    assert list(t["res_full"]) == [-0.4, 0.7]
+    assert list(codes["res_full"]) == [-2, 3]
+    found, flags = offset.replay(reads, 2, "on")
+    assert list(found) == [-2, 3]
+    assert not flags.any()
+    assert reads[(2, "off")] == {0: True, 2: True, 3: True}
+
+
+@pytest.mark.parametrize("case", ["offset_log_garbled.txt", "offset_log_missing.txt", "offset_log_unlocked.txt"])
+def test_parse_log_rejects(case):
+    log = (CASES / case).read_text()
+    with pytest.raises(ValueError):
+        offset.parse_log(log, 2, ["raw_full", "res_full"], HALF, LOCK)
+
+
+def test_replay_needs_every_read():
+    log = (CASES / "offset_log.txt").read_text().replace("read 2 on 2 1\n", "")
+    reads, _, _ = offset.parse_log(log, 2, ["raw_full"], HALF, LOCK)
+    with pytest.raises(ValueError):
+        offset.replay(reads, 2, "on")
+    with pytest.raises(ValueError):
+        offset.replay(reads, 3, "on")
+
+
+def test_far_end_off():
+    log = (CASES / "offset_log.txt").read_text()
+    reads, _, _ = offset.parse_log(log, 2, ["raw_full"], HALF, LOCK)
+    found, _ = offset.replay(reads, 2, "on")
+    off_found, differ = offset.far_end_off(reads, 2, found)
+    assert list(off_found) == [-2, 4]
+    assert differ == 1
+    assert list(off_found - found) == [0, 1]
+    with pytest.raises(ValueError):
+        offset.far_end_off(reads, 2, found[::-1][:1])
+    bare = offset.parse_log(log.replace("read 2 rerun 3 1\n", ""), 2, ["raw_full"], HALF, LOCK)[0]
+    with pytest.raises(ValueError):
+        offset.far_end_off(bare, 2, found)
+    unrun = {key: value for key, value in reads.items() if key[1] != "rerun"}
+    with pytest.raises(ValueError):
+        offset.far_end_off(unrun, 2, found)

@@ -1,0 +1,246 @@
+# ======================================================================================================
+# offset.py: comparator mismatch, calibration search and offset figures
+# ======================================================================================================
+"""Measurement code of the comparator offset bench (bench/offset.py).
+
+Mismatch is a threshold shift delvtrand on every transistor of a cell, drawn from numpy's default_rng(seed) in
+the cell's device order: sigma = 12 mV * sqrt(2 / fins), fins = nfin * nf * m.
+
+Trip points are input-referred (inp - inn in mV where out crosses vdd / 2); a code c is +N at sgn = 0 and -N at
+sgn = 1 and moves the trip point by about +c LSB. Every function raises ValueError on an input that does not
+allow a decision; none returns a default.
+"""
+import math
+import re
+
+import numpy as np
+
+SIGMA_2FIN = 12e-3
+MAX_CODE = 63
+TIMEOUT_STEPS = 80
+SETTLED_READS = 3
+
+DEVICE = re.compile(r"^\s*([Nn]\S*)\s+\S+\s+\S+\s+\S+\s+\S+\s+([np]mos_\w+)\b(.*)$")
+PARAM = re.compile(r"(\w+)\s*=\s*([^\s]+)")
+
+
+# ---- mismatch ---------------------------------------------------------------------------------------
+
+def sigma_vt(fins):
+    """Threshold sigma (V) of a device of this many fins."""
+    if not fins > 0:
+        raise ValueError(f"fins must be positive, got {fins}")
+    return SIGMA_2FIN * math.sqrt(2.0 / fins)
+
+
+def subckt(text, name):
+    """(.subckt line, body lines) of one subcircuit of a netlist, continuation lines joined."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    start = None
+    for i, line in enumerate(joined):
+        words = line.split()
+        if start is None and len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
+            start = i
+        elif start is not None and words and words[0].lower() == ".ends":
+            return joined[start], joined[start + 1:i]
+    raise ValueError(f"no complete subcircuit {name} in the netlist")
+
+
+def devices(body):
+    """(line index, name, fins) of every transistor of a subcircuit body, in order."""
+    found = []
+    for i, line in enumerate(body):
+        m = DEVICE.match(line)
+        if not m:
+            continue
+        params = {k.lower(): v for k, v in PARAM.findall(m.group(3))}
+        if "delvtrand" in params:
+            raise ValueError(f"{m.group(1)} already carries delvtrand")
+        try:
+            fins = float(params.get("nfin", "1")) * float(params.get("nf", "1")) * float(params.get("m", "1"))
+        except ValueError as err:
+            raise ValueError(f"{m.group(1)}: nfin, nf and m must be numbers") from err
+        found.append((i, m.group(1), fins))
+    if not found:
+        raise ValueError("the subcircuit has no transistor")
+    return found
+
+
+def draw(body, seed):
+    """{device name: delvtrand (V)} of one sample."""
+    devs = devices(body)
+    z = np.random.default_rng(seed).standard_normal(len(devs))
+    return {name: float(sigma_vt(fins) * zk) for (_, name, fins), zk in zip(devs, z)}
+
+
+def mismatched(text, name, new_name, seed):
+    """The subcircuit `name` of a netlist renamed `new_name`, with a seed's delvtrand on every transistor."""
+    head, body = subckt(text, name)
+    shift = draw(body, seed)
+    lines = list(body)
+    for i, dev, _ in devices(body):
+        lines[i] = f"{lines[i].rstrip()} delvtrand={shift[dev]:.6e}"
+    words = head.split()
+    words[1] = new_name
+    return "\n".join([" ".join(words)] + lines + [f".ends {new_name}"]) + "\n"
+
+
+# ---- trim code --------------------------------------------------------------------------------------
+
+def code_lines(code):
+    """(trim0..trim5, sgn) logic levels (0/1) of a signed code."""
+    if int(code) != code or abs(code) > MAX_CODE:
+        raise ValueError(f"code must be an integer within +-{MAX_CODE}, got {code}")
+    n = abs(int(code))
+    return tuple((n >> k) & 1 for k in range(6)) + (1 if code < 0 else 0,)
+
+
+# ---- calibration ------------------------------------------------------------------------------------
+
+def calibrate(read, start=0):
+    """The calibration search on one comparator; read(code) is its output (True = high) with cal asserted.
+
+    Direction from three settled reads at the start code (majority), then one code a step toward the other
+    side; a read that differs from the start's level is read again and the search stops at the first toggle
+    seen twice. Returns (code, flagged): flagged when the end of the range (or the step limit) comes first,
+    the code then held at that end.
+    """
+    reads = [bool(read(start)) for _ in range(SETTLED_READS)]
+    level = sum(reads) * 2 > SETTLED_READS
+    step = 1 if level else -1
+    code = start
+    for _ in range(TIMEOUT_STEPS):
+        if abs(code + step) > MAX_CODE:
+            return code, True
+        code += step
+        if bool(read(code)) != level and bool(read(code)) != level:
+            return code, False
+    return code, True
+
+
+# ---- figures ----------------------------------------------------------------------------------------
+
+def finite(values, name="values"):
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise ValueError(f"{name} is empty")
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{name} holds a missing or non-finite value")
+    return values
+
+
+def worst_abs(values):
+    """(signed value of the largest magnitude, its index)."""
+    values = finite(values).ravel()
+    k = int(np.argmax(np.abs(values)))
+    return float(values[k]), k
+
+
+def trim_range(raw, top, bottom):
+    """Per sample, the smaller signed end of the trim (mV): min(top - raw, raw - bottom), with top and bottom
+    the trip points at +63 and -63; an end that moves the wrong way counts negative."""
+    raw, top, bottom = (finite(x, n) for x, n in ((raw, "raw"), (top, "top"), (bottom, "bottom")))
+    if not raw.shape == top.shape == bottom.shape:
+        raise ValueError("raw, top and bottom must have one shape")
+    return np.minimum(top - raw, raw - bottom)
+
+
+def lsb(top, bottom):
+    """Per sample, the end-point LSB (mV): (trip(+63) - trip(-63)) / 126."""
+    top, bottom = finite(top, "top"), finite(bottom, "bottom")
+    step = (top - bottom) / (2 * MAX_CODE)
+    if not np.all(step > 0):
+        raise ValueError("a sample's trim does not move its trip point upward")
+    return step
+
+
+def last_step(found, at_found, before):
+    """Per sample, the size (mV) of the step into the code found, from the code before it on the search path
+    (one code nearer zero); nan where the search stopped at code 0."""
+    found = np.asarray(found)
+    at_found, before = finite(at_found, "at_found"), finite(before, "before")
+    if not found.shape == at_found.shape == before.shape:
+        raise ValueError("found, at_found and before must have one shape")
+    step = np.where(found > 0, at_found - before, before - at_found)
+    return np.where(found == 0, np.nan, step)
+
+
+# ---- ngspice output ---------------------------------------------------------------------------------
+
+READ = re.compile(r"^read (\d+) (on|off|rerun) (\S+) (\S+)\s*$", re.M)
+TRIP = re.compile(r"^trip (\d+) (\w+) (\S+) (\S+) (\S+)\s*$", re.M)
+
+
+def parse_log(log, samples, tags, half, lock):
+    """The bench's lines of an ngspice log: `read k state code level` and `trip k tag mv out code`.
+
+    Returns reads {(k, state): {code: level}} and, per tag, trip points and codes (arrays over samples 1..n).
+    Raises where a tag lacks a sample, a value is garbled, or out sits more than lock (V) from half."""
+    reads = {}
+    try:
+        for k, state, code, level in READ.findall(log):
+            reads.setdefault((int(k), state), {})[int(round(float(code)))] = bool(int(round(float(level))))
+        trips = {tag: np.full(samples, np.nan) for tag in tags}
+        codes = {tag: np.full(samples, np.nan) for tag in tags}
+        for k, tag, mv, out, code in TRIP.findall(log):
+            if tag not in trips:
+                continue
+            if not 1 <= int(k) <= samples:
+                raise ValueError(f"sample {k} outside 1..{samples}")
+            if abs(float(out) - half) > lock:
+                raise ValueError(f"sample {k} {tag}: out = {float(out):.4f} V, the servo is not locked")
+            trips[tag][int(k) - 1] = float(mv)
+            codes[tag][int(k) - 1] = float(code)
+    except ValueError as err:
+        raise ValueError(f"garbled bench line: {err}") from err
+    for tag in tags:
+        finite(trips[tag], f"trip {tag}")
+    return reads, trips, codes
+
+
+def replay(reads, samples, state):
+    """Codes and flags of calibrate() on each sample's recorded reads; a code the deck did not read raises."""
+    found, flags = np.zeros(samples, dtype=int), np.zeros(samples, dtype=bool)
+    for k in range(1, samples + 1):
+        table = reads.get((k, state))
+        if not table:
+            raise ValueError(f"sample {k}: no calibration reads ({state})")
+
+        def read(code, table=table, k=k):
+            if code not in table:
+                raise ValueError(f"sample {k}: the search needs code {code}, which the deck did not read")
+            return table[code]
+        found[k - 1], flags[k - 1] = calibrate(read)
+    return found, flags
+
+
+def far_end_off(reads, samples, found):
+    """(codes found with the far transmitter off, samples whose reads at 0 V differ from those with it on).
+
+    Reads with the pads at 0 V (state `off`) at the start code and either side of the toggle: where they agree
+    with the search's (state `on`), the search at 0 V takes the same path, the trim moving the trip point
+    monotonically, and finds the same code; elsewhere the bench reran the search (state `rerun`)."""
+    off_found, differ = np.array(found, dtype=int), 0
+    if off_found.shape != (samples,):
+        raise ValueError("found must hold one code a sample")
+    for k in range(1, samples + 1):
+        on, off = reads.get((k, "on")), reads.get((k, "off"))
+        if not on or not off or not 2 <= len(off) <= 3:
+            raise ValueError(f"sample {k}: calibration reads missing")
+        if any(on.get(code) != level for code, level in off.items()):
+            differ += 1
+            table = reads.get((k, "rerun"))
+            if not table:
+                raise ValueError(f"sample {k}: the reads at 0 V differ and the search was not rerun")
+
+            def read(code, table=table, k=k):
+                if code not in table:
+                    raise ValueError(f"sample {k}: the search at 0 V needs code {code}, which was not read")
+                return table[code]
+            off_found[k - 1], _ = calibrate(read)
+    return off_found, differ
