@@ -9,7 +9,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CORNER ?= tt
 
 .PHONY: all venv lane lane-supplies lane-tt-tx735-rx665 lane-tt-tx665-rx735 test pytest signoff channel tables
-.PHONY: benches o2 o4 o5 clean
+.PHONY: benches o2 o4 o5 crossings clean
 
 all: lane
 
@@ -37,6 +37,10 @@ lane-tt-tx665-rx735: venv
 	mkdir -p build/run
 	$(PY) bench/lane.py --corner tt --vdd-tx 0.665 --vdd-rx 0.735 --out build/run/$@ > build/run/$@.txt; \
 		s=$$?; echo "== $@"; cat build/run/$@.txt; exit $$s
+
+# Each block's short bench at the crossed corners (toril/crossings.py); writes doc/crossings.md.
+crossings: venv
+	$(PY) bench/crossings.py --jobs 4
 
 # The project's tests, then the whole sign-off (every bench at every corner, and the planted faults).
 test: pytest signoff

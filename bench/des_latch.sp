@@ -11,6 +11,11 @@
 *   setup cases 1-4: rdat goes old -> new at edge - s; pass when the latch holds new 30 ps after the edge
 *   hold cases 5-8 : rdat goes new -> old at edge + h; pass when the latch holds new 30 ps after the edge
 *   (rising edge: latch a1, open on ck low; falling edge: latch b1, open on ck high; new = 1 or 0).
+* Figures (schematic, transistors; the run line above at the corner), ps:
+*   corner    ck6g4r rise / fall   setup (worst of 4)   hold (worst of 4)   window
+*   ss_hot    107.1 / 186.9        6.6                  0.6                 7.3
+*   (setup rise d1 6.6, d0 -0.5, fall d1 3.4, d0 5.0; hold rise d1 0.6, d0 -5.9, fall d1 -4.3, d0 -3.2)
+*   the other corners are not yet run with this deck.
 * Each s or h is found by bisection (7 runs, 70 ps range, 0.55 ps resolution); the figure is the smallest s or h
 * that passes. des_setup_ps / des_hold_ps are the worst of the four cases; a positive setup means data must
 * settle that long before the ck6g4r edge, a positive hold that long after it (negative: the data may change

@@ -11,10 +11,12 @@
 * The lane's cases (rckd low 15 / 22 ps, UI 56 / 78.125 ps) must all pass: div_lane_cases_failed = 0.
 * The nominal case (a square clock of one UI) gives div_clk_q_*_ps and the power of the div alone.
 * Figures (schematic, transistors; the run line above at the corner), ps and uW:
-*   corner    clk-q rise/fall   min pulse   min low (20 high)   min low (35 high)   lane cases   power
-*   ss_hot    22.1 / 24.7       17.0        13.8                8.1                 4 of 4       16.0
-*   tt: the lane cases pass (low 14.3-22.3 ps at the pin), clk-q 16.8 / 18.5, 18.2 uW (the nominal and lane cases
-*   alone, python3 bench/crossings.py's cut of this deck); see the report for the other corners.
+*   corner    clk-q rise/fall   min pulse   min low (20 high)   min low (35 high)   lane cases (low at pin)   power
+*   ss_hot    22.1 / 24.7       17.0        13.8                8.1                 4 of 4 (13.4-21.9)        16.0
+*   ss_cold   19.9 / 22.5       14.7        9.3                 8.0                 4 of 4 (13.8-22.0)        15.4
+*   From the nominal and lane cases alone (bench/crossings.py's cut of this deck, run with --corner CORNER):
+*   tt 16.8 / 18.5, 4 of 4 (14.3-22.3), 18.2 uW; ff_hot 15.4 / 16.4, 4 of 4 (14.4-22.4); ff_cold 13.9 / 14.9,
+*   4 of 4 (14.4-22.5). The sweep's figures at tt, ff_hot and ff_cold are not yet run with this grid.
 .include header.spice
 .include spice/div.sp
 .options method=gear maxord=2

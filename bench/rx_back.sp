@@ -13,6 +13,8 @@
 *   tt        0 of 184     18.4       12.6                    32.9-50.5              0.080
 *   ss_hot    0 of 184     18.4       16.2                    47.2-73.2              0.070
 *   ss_cold   0 of 184     18.4       14.9                    43.6-66.4              0.068
+*   ff_hot    0 of 184     18.3       11.2                    26.7-41.6              0.099
+*   (ff_cold not yet run with this deck)
 .include header.spice
 .include spice/div.sp
 .include spice/des.sp

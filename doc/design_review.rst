@@ -31,14 +31,14 @@ O: ordinary operation, M: limits, errors and mode changes, B: against the budget
      - A sampling delay between rck and the first divider. Since the one-shot tdd (D1-D5) sdly is three inverters
        after rck's fall, so tdd's own capacitor-timed pulse places the edge.
      - lane bench ``sample_delay_min_ps``/``_max_ps``; bench/tdd_pulse.sp; own rows sample_after_rdat_min/max
-     - @O1@
+     - Lane at the five corners (``python3 bench/lane.py --corner C``): the edge comes 18.0 ps (ff_cold) to 35.1 ps (ss_hot) after rdat settles, own rows 17.9 and 37 ps met; 0 of 381 bits wrong at each corner.
    * - O2
      - A switch on the falling wire made the falling step larger than the rising one, current left the bundle on
        every edge and a common-mode dip rang at the open star.
      - high
      - drv is current-mode on all three wires (+2/-1/-1 mA) with a common-mode loop; term's series R-C at rs.
      - bench/o2_driver.sp (``make o2``)
-     - @O2@
+     - ss_cold and ss_hot, ``python3 -m toril.spicerun bench/o2_driver.sp --corner C``: smallest difference between the high and a low wire 98.2 and 91.7 mV, sum of the pad currents through an edge 723 and 358 µA, drive delay 50.6-57.5 ps (over its 20 ps budget, a latency; doc/notes/025).
    * - O3
      - The model's superposition assumed one fixed network while the termination switched every symbol.
      - medium
@@ -50,14 +50,14 @@ O: ordinary operation, M: limits, errors and mode changes, B: against the budget
      - high
      - The six terms written out in tdd.
      - bench/o4_tdd.sp through bench/o4_check.py (``make o4``, tests/test_o4.py); signoff's fault swap_cw_ccw
-     - @O4@
+     - tt, ``python3 bench/o4_check.py``: o4 ok (6 cw pulses on cw, 6 ccw on ccw, none on the wrong output). The planted swap is signoff's fault item.
    * - O5
      - de and do cannot both be stable 100 ps around the encoder's edges; at most 39 ps each side.
      - high
      - Setup and hold per signal at its closing edge, 30 ps each side. With the junction areas that window was too
        small (doc/notes/016): do is retimed in enc at the ck6g4 fall, together with de (D-row review, enc).
      - bench/o5_ser_enc.py at each corner (``make o5``)
-     - @O5@
+     - ``python3 bench/o5_ser_enc.py --corner C`` at the five corners: 0 of 119 bits wrong; smallest window 36.3 ps (dor hold at the rise, ff_cold), every other at least 39.7 ps.
    * - M1
      - During calibration the comparators chatter at their trip points, tdd fires runt pulses and the recovered
        domain takes false edges.
@@ -77,13 +77,13 @@ O: ordinary operation, M: limits, errors and mode changes, B: against the budget
      - medium
      - DAC unit current from the input pair's bias; stretch row residual_offset_drift.
      - offset bench ``residual_drift_mv``
-     - @M3@
+     - Not measured on the whole run: the offset bench does not finish (signoff/pending). Partial: 10.44 mV on 20 samples at tt (vcal at rs), 4.71 mV on 10 samples at ss_hot; the stretch row asks 8 mV.
    * - M4
      - Calibration tied the inputs to rs, which only the far die's driver sets.
      - high
      - cal ties inp and inn to vcal, a local level made by bias_rx.
      - offset bench, trim found with the far transmitter off against on
-     - @M4@
+     - Partial (10 samples, ss_hot): up to 2 codes apart, against 1 LSB; listed (signoff/pending: offset_far_tx_off; doc/notes/082).
    * - M5
      - The first read after cal rises is stale, so half the comparators step the wrong way.
      - high
@@ -109,19 +109,19 @@ O: ordinary operation, M: limits, errors and mode changes, B: against the budget
      - high
      - Pulse designed for 15-22 ps at every corner (own row rclk_width_divider); divider low-time need measured.
      - rows rclk_width_min/max, rclk_width_divider; bench/div_char.sp
-     - @B3@
+     - Lane (``python3 bench/lane.py --corner C``): pulses 15.11 to 21.89 ps over the five corners; rows met with about 0.1 ps to spare at each end (doc/notes/048). Divider needs in doc/crossings.md and bench/div_char.sp's header.
    * - B4
      - A near-weak-inversion unit source has about 34 % current spread, so binary major-carry steps reach 5-9 mV.
      - medium
      - LSB 1.0 mV, 6 bits + sign, top 3 bits thermometer, unit spread at most 5 %.
      - offset bench ``dac_step_error_mv``
-     - @B4@
+     - Partial: 0.058 mV largest step error on 3 samples at tt (only the step into each found code); the whole run is pending with the offset bench.
    * - B5
      - A 254-bit window shows each 7-bit history on two of the three wires only.
      - medium
      - Check window of three PRBS7 periods, 381 bits.
      - row bit_errors over 381 bits
-     - @B5@
+     - 0 of 381 bits wrong at the five corners (``python3 bench/lane.py --corner C``).
 
 2. Second reading of the plan
 -----------------------------
@@ -168,7 +168,7 @@ O: ordinary operation, M: limits, errors and mode changes, B: against the budget
      - medium
      - des changes q on rck1g6's falling edge; the flow's input constraints take the measured delays.
      - lane ``q_delay_*``; own row q_after_rck1g6_fall
-     - @C5@
+     - q 19.7 to 63.9 ps after rck1g6's fall over the five corners (``python3 bench/lane.py --corner C``), own row 250 ps met; the flow's constraints are pending.
 
 3. Review of the first-cut lane
 -------------------------------
@@ -188,7 +188,7 @@ O: ordinary operation, M: limits, errors and mode changes, B: against the budget
      - high
      - Per-fin areas from the kit's geometry on every device of every cell and bench (doc/junction.md).
      - tests/test_junction.py; every cell's figures re-measured
-     - @R1@
+     - Applied to every transistor of spice/ and bench/ (``python3 -m toril.junction --check``); with them the first-cut TX lost bits at tt (doc/notes/016, 074) and tdd's pulse grew (doc/notes/046); both blocks were changed and the lane closes at the five corners.
    * - R2
      - d0..d7 came from ideal voltage sources.
      - low
@@ -202,7 +202,7 @@ O: ordinary operation, M: limits, errors and mode changes, B: against the budget
      - bench/tx_phase.py prints the window at each corner; the lane's phases (ck3g2i +125 ps, ck1g6i +185 ps) sit
        inside it.
      - ``python3 bench/tx_phase.py --corner C``
-     - @R3@
+     - ``python3 bench/tx_phase.py --corner C`` at the five corners: every point passes at tt; the lane's phases have at least 52 ps to the nearest failing point at tt and ff and 26 ps at ss.
    * - R4
      - The TX and RX are separate dies with separate supplies; vcal follows the RX supply while the crossing level
        follows the TX's.
@@ -210,7 +210,7 @@ O: ordinary operation, M: limits, errors and mode changes, B: against the budget
      - Lane runs with the two supplies at opposite ends (``make lane-supplies``); the offset bench calibrates
        against the crossing levels the driver sets.
      - ``make lane-supplies``; offset bench
-     - @R4@
+     - tt, ``make -j2 lane-supplies``: see the datasheet, section 5. The offset bench's residual is at both crossing levels (partial runs only).
    * - R5
      - A test applied the planted swap_cw_ccw patch and ran its check, which is signoff's own fault check.
      - low
@@ -242,7 +242,7 @@ specification, the plan and the three cells, ran nothing, and found no fault in 
      - None yet: the corners already carry the capacitor spread (cfac 0.9 at ff, 1.1 at ss), and a larger
        capacitor moves ss_hot over 22 ps. About half the width is still logic (doc/notes/046, three attempts).
      - bench/tdd_pulse.sp at five corners; lane rows rclk_width_min/max, rclk_width_divider
-     - @D1@
+     - bench/tdd_pulse.sp: 15.2-15.3 ps at ff_cold, 21.4-21.5 ps at ss_hot; lane (``python3 bench/lane.py --corner C``) 15.11 and 21.89 ps.
    * - D2
      - In a run of one direction at the shortest interval (56 ps), the WW hold (63.6 ps at ss_hot) may still be
        high when the wire after next wins, so the opposite term fires with the right one and rdat settles late.
@@ -257,7 +257,7 @@ specification, the plan and the three cells, ran nothing, and found no fault in 
      - medium
      - Not made: the des latch's setup at ss_hot and the setup side come with the model's timing margin.
      - bench/des_latch.sp at five corners; model (pending)
-     - @D3@
+     - des latch at ss_hot (``python3 -m toril.spicerun bench/des_latch.sp --corner ss_hot``): setup 6.6 ps, hold 0.6 ps; the lane's edge comes 24.9 ps or more after rdat there, so 18.3 ps stays above the setup. The setup side needs the model (pending).
    * - D4
      - tdd's 60 fF decoupling capacitor on dbias went to node 0, not to vss, so vss bounce on the RX die moved the
        mirror currents.

@@ -30,35 +30,29 @@ The bracketed RTL blocks and the statistical model are not built yet (signoff/pe
 
 ## Results
 
-Figures at the typical corner (tt: 0.7 V, 25 °C), transistor cells on the ASAP7 models, before layout. The lane
-figures come from one run of `signoff sim signoff/toril.toml lane --corner tt` (the same bench as `make lane`);
-the others name their bench. Limits are the specification's (signoff/toril.limits.toml).
+Figures of the schematic (transistor cells on the ASAP7 models with junction areas and wire loads, before
+layout). The lane figures come from one run of the lane bench at each corner (`python3 bench/lane.py --corner C
+--out build/run/lane-int2-C`, the bench that `signoff run signoff/toril.toml` and `make lane` run); the others
+name their bench. Limits are the specification's (signoff/toril.limits.toml); the project's own rows are in
+signoff/toril.toml. Every corner's figures are in doc/datasheet.md.
 
-| figure | tt | limit | command |
-|---|---|---|---|
-| bit errors in the 381-bit window (PRBS7, after word alignment) | 0 of 381 | 0 | `signoff sim signoff/toril.toml lane --corner tt` |
-| eye height at the comparator inputs | 124.8 mV | ≥ 75 mV | same |
-| recovered-clock pulse width, min / max | 19.6 / 21.5 ps | ≥ 15 / ≤ 50 ps (own row ≤ 22 ps) | same |
-| energy per bit (whole lane, bench clocks excluded) | 0.210 pJ/bit (2.68 mW) | ≤ 0.7 (stretch ≤ 0.45) | same |
-| sampling edge after rdat settles, min / max (design review O1) | 24.7 / 28.3 ps | own rows ≥ 17.9 / ≤ 37 ps | same |
-| q0..q7 after the falling edge of rck1g6, min / max | 20.7 / 36.3 ps | own row ≤ 250 ps | same |
-| simulator time of the lane deck | 2285 CPU s for 424 bits (5.4 s a bit, about 280 s of it the operating point); 2016 CPU s in the sign-off run | — | same, and `signoff run signoff/toril.toml`; the first whole deck took 2080 CPU s for 448 bits, 4.6 s a bit (doc/notes/072) |
-| channel loss at 6.4 GHz, per line | 2.47 to 2.54 dB | 2.5 ± 0.1 dB | `make channel` |
-| sum of the three pad currents through an edge (O2) | 362 µA | — | `make o2` |
-| rising/falling skew at the comparator outputs (O2) | 13 to 17.5 ps, rising wire first | — | `make o2` |
-| de setup / hold at the ck6g4 fall; do at the rise (O5) | 37.3 / 114.9 ps; 115.3 / 37.0 ps | ≥ 30 ps | `make o5` |
-| tdd on known cw and ccw sequences (O4) | o4 ok | — | `make o4` |
-| comparator delay, trim step, trim range (code 0 held in the lane) | 16.4 ps; 1.08 mV; +63.5 / −74.3 mV | — | `python3 -m toril.spicerun bench/cmp_delay.sp --corner tt`, the same with bench/cmp_trim.sp |
-| divider clock-to-q; low time it needs | 14.6 ps; 4.5 ps | — | `python3 -m toril.spicerun bench/div_char.sp --corner tt` |
+| figure | tt | worst of the five corners | limit | command |
+|---|---|---|---|---|
+| bit errors in the 381-bit window (PRBS7, after word alignment) | 0 of 381 | 0 of 381 | 0 | lane bench |
+| eye height at the comparator inputs | 120.3 mV | 88.7 mV (ss_hot) | ≥ 75 mV | lane bench |
+| recovered-clock pulse width, min / max | 17.60 / 17.63 ps | 15.11 (ff_cold) / 21.89 ps (ss_hot) | ≥ 15 / ≤ 50 ps (own row ≤ 22) | lane bench |
+| energy per bit (whole lane, bench clocks excluded) | 0.221 pJ/bit (2.84 mW) | — | ≤ 0.7 at tt (stretch ≤ 0.45) | lane bench |
+| sampling edge after rdat settles, min / max | 20.6 / 28.1 ps | 18.0 (ff_cold) / 35.1 ps (ss_hot) | own rows ≥ 17.9 / ≤ 37 ps | lane bench |
+| q0..q7 after the falling edge of rck1g6, max | 44.1 ps | 63.9 ps (ss_hot) | own row ≤ 250 ps | lane bench |
+| simulator time of the lane deck | 1467 CPU s for 424 bits (3.5 s a bit, 8 loaded cores) | — | — | lane bench; doc/notes/073 |
+| transmitter digital cells on PRBS7, errors; smallest O5 window | 0 of 119; 47.5 ps | 0 of 119; 36.3 ps (ff_cold) | ≥ 30 ps | `python3 bench/o5_ser_enc.py --corner C` |
+| channel loss at 6.4 GHz, per line | 2.47 to 2.54 dB | — | 2.5 ± 0.1 dB | `make channel` |
+| comparator offset bench | not finished within its time (signoff/pending) | — | residual ≤ 8 mV, trim ≥ ±40 mV, 100 samples | `python3 bench/offset.py --corner C` |
 
-At the other four corners (`signoff run signoff/toril.toml`, run by `.ci/run` on a clean clone on 2026-12-20;
-every corner's figures in doc/datasheet.md; its tt figures are the same as above) ff_hot and ff_cold carry the
-PRBS with no error (eye 149 and 152 mV, pulses 16.8 to 19.4 ps, 0.25 pJ/bit); at ss_cold the transmitter's
-encoder misses its setup and 73 of 381 bits are wrong (doc/notes/015), and at ss_hot 177, with recovered-clock
-pulses of 11.5 to 65 ps. These misses stand in signoff/pending for the corners issue.
+The lane at tt with the two dies at opposite supply extremes is in the datasheet, section 5 (`make -j2
+lane-supplies`). The blocks' short benches at the crossed corners are in doc/crossings.md (`make crossings`).
 
-The eye at tt, from the `signoff sim` run of the table (`python3 bench/lane.py --analyse-only
---out build/signoff/toril.sim.lane/spec/lane/tt/lane_run --plot doc/plots/eye_tt.png`):
+The eye at tt (`python3 bench/lane.py --analyse-only --out build/run/lane-int2-tt --plot doc/plots/eye_tt.png`):
 
 ![eye at tt](doc/plots/eye_tt.png)
 
@@ -73,7 +67,8 @@ signoff/pending with its reason.
     make test    # pytest, then signoff run signoff/toril.toml (every bench at every corner, and the planted fault)
 
 Other targets: `make channel` (the channel model, its loss and plot), `make benches` (the design review's short
-benches O2, O4, O5), `make tables` (gm/ID and delay tables). CI is `.ci/run`, which installs and calls `make test`.
+benches O2, O4, O5), `make tables` (gm/ID and delay tables), `make lane-supplies` (the lane with the two dies at
+opposite supply extremes), `make crossings` (the blocks' short benches at the crossed corners). CI is `.ci/run`, which installs and calls `make test`.
 
 ## Layout of the project
 
@@ -85,4 +80,4 @@ benches O2, O4, O5), `make tables` (gm/ID and delay tables). CI is `.ci/run`, wh
 | toril/ | Python: measurement code, PRBS, the channel model, the deck runner |
 | tests/ | pytest; tests/cases/ (inputs the project wrote), tests/faults/ (planted bugs) |
 | signoff/ | toril.toml (the configuration), toril.limits.toml (locked copy), pending (open items) |
-| doc/ | datasheet (datasheet.md), review table (review.md), second review (design_review.rst), design-failure notes (notes/), tables, plots |
+| doc/ | datasheet (datasheet.md), design review table (design_review.rst), junction-area rule (junction.md), crossed corners (crossings.md), design-failure notes (notes/), tables, plots |

@@ -1,60 +1,155 @@
-# TORIL datasheet (first cut, pre-layout)
+# TORIL datasheet (pre-layout)
+
+## 1. Description
 
 TORIL is one 12.8 Gb/s die-to-die lane on three wires of a 2 mm silicon interposer, with the three-wire,
 three-phase self-synchronous code: transmitter from the 16:8 boundary (8 bits at 1.6 GHz) to the wires, receiver
-from the wires to the 1:8 outputs (8 bits and their word clock rck1g6). Transistor cells on the ASAP7 FinFET
-models, no layout yet. The logic (gearboxes, FIFO, PRBS, calibration, training, registers) and the statistical
-model are not built yet (signoff/pending).
+from the wires to the 1:8 outputs (8 bits and their word clock rck1g6). The cells are transistors on the ASAP7
+FinFET models, with junction areas on every device (doc/junction.md) and 0.15 fF of wire load on every net; there
+is no layout yet. Every figure here is the schematic's (transistors) and names the command that made it. The
+logic (gearboxes, FIFO, PRBS, calibration, training, registers) and the statistical model are not built yet
+(signoff/pending).
 
-## Operating conditions (the specification's corners)
+## 2. Operating conditions
 
-| corner | process | supply | temperature |
-|---|---|---|---|
-| tt | typical | 0.70 V | 25 °C |
-| ss_hot, ss_cold | slow | 0.665 V | 105 °C, 0 °C |
-| ff_hot, ff_cold | fast | 0.735 V | 105 °C, 0 °C |
+The specification's corners, as the sign-off configuration runs them, are listed below. Resistors take rfac and
+capacitors cfac.
 
-## Lane figures at each corner
+| corner | process | supply | temperature | rfac | cfac |
+|---|---|---|---|---|---|
+| tt | typical | 0.70 V | 25 °C | 1.00 | 1.00 |
+| ss_hot, ss_cold | slow | 0.665 V | 105 °C, 0 °C | 0.85 | 1.10 |
+| ff_hot, ff_cold | fast | 0.735 V | 105 °C, 0 °C | 1.15 | 0.90 |
 
-All figures from one run of `signoff run signoff/toril.toml` (the lane bench, bench/lane.py, at each corner:
-PRBS7 through the channel model, 424 bits sent, a 381-bit window checked after word alignment; run by `.ci/run` on
-a clean clone, 2026-12-20). Bias currents from the bench: 25 µA into bias_tx, 20 µA into bias_rx; the comparator
-trims held at code 0.
+The bench feeds the lane with three clocks (1.6, 3.2 and 6.4 GHz) through 50 Ω with 12 ps edges, ck3g2i and
+ck1g6i starting 125 ps and 185 ps after ck6g4i, and with d0..d7 through 5.4 kΩ (the kit's DFFHQNx1 output
+inverter at tt) with 10 ps ramps. Bias currents are 25 µA into bias_tx and 20 µA into bias_rx. The comparator
+trims are held at code 0.
 
-| figure | tt | ff_hot | ff_cold | ss_cold | ss_hot | limit |
+## 3. Blocks
+
+The lane is built from the leaf cells below, one a file in spice/.
+
+| cell | function |
+|---|---|
+| txck | buffers of the three bench clocks, true and complement |
+| ser | 8:4 and 4:2 latch-mux stages; de and do change together on the 3.2 GHz grid |
+| enc | look-ahead latch pair at 6.4 GHz holding the three-phase state; do is retimed at the ck6g4 fall together with de |
+| drv | +2 / −1 / −1 mA current steering into the three wires, common-mode loop |
+| bias_tx, bias_rx | mirrors from the bench current; bias_rx makes cbias, dbias and vcal (0.3094 vdd) |
+| term | three 50 Ω to a star, series R-C to ground for the common-mode wave |
+| cmp | continuous-time comparator with cal switches and a 6-bit + sign current trim |
+| wta | static winner-take-all latch with hold |
+| tdd | direction terms and rdat latch; the recovered clock rck is a one-shot whose width is set by a capacitor that a mirror of dbias discharges |
+| sdly | three inverters: rckd rises at rck's fall, so the first divider's edge follows tdd's timed pulse |
+| div | TSPC ÷2 with reset (three in series) |
+| des | 1:2, 2:4 and 4:8 latch stages; q changes on rck1g6's falling edge |
+
+## 4. Lane figures at each corner
+
+Each column is one run of the lane bench, PRBS7 through the channel model, 424 bits sent and a 381-bit window
+checked after word alignment (`python3 bench/lane.py --corner C --out build/run/lane-int2-C`, the command that
+`signoff run signoff/toril.toml` runs as bench lane).
+
+| figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | limit |
 |---|---|---|---|---|---|---|
-| bits wrong of 381 | 0 | 0 | 0 | 73 | 177 | 0 |
-| eye height at the comparator inputs (mV) | 124.8 | 149.5 | 151.6 | not measured | not measured | ≥ 75 |
-| recovered-clock pulse, min (ps) | 19.6 | 17.8 | 16.8 | 23.6 | 11.5 | ≥ 15 |
-| recovered-clock pulse, max (ps) | 21.5 | 19.4 | 18.8 | 27.8 | 65.0 | ≤ 50 (own row ≤ 22) |
-| energy (pJ/bit) | 0.210 | 0.249 | 0.252 | 0.173 | 0.168 | ≤ 0.7 at tt (stretch ≤ 0.45) |
-| lane power (mW) | 2.68 | 3.19 | 3.23 | 2.21 | 2.15 | — |
-| sampling edge after rdat settles, min / max (ps) | 24.7 / 28.3 | 22.5 / 25.6 | 20.4 / 23.7 | 28.8 / 33.9 | 31.5 / 72.2 | own rows ≥ 17.9 / ≤ 37 |
-| q0..q7 after rck1g6's falling edge, min / max (ps) | 20.7 / 36.3 | 17.2 / 30.4 | 15.7 / 27.5 | 27.3 / 47.0 | 29.4 / 51.9 | own row ≤ 250 |
+| bits wrong of 381 | 0 | 0 | 0 | 0 | 0 | 0 |
+| eye height at the comparator inputs (mV) | 120.3 | 88.7 | 95.8 | 144.1 | 146.2 | ≥ 75 |
+| recovered-clock pulse, min (ps) | 17.60 | 21.86 | 20.86 | 15.80 | 15.11 | ≥ 15 |
+| recovered-clock pulse, max (ps) | 17.63 | 21.89 | 20.89 | 15.82 | 15.21 | ≤ 50 (own row ≤ 22) |
+| energy (pJ/bit) | 0.221 | 0.179 | 0.183 | 0.263 | 0.265 | ≤ 0.7 at tt (stretch ≤ 0.45) |
+| lane power (mW) | 2.84 | 2.29 | 2.34 | 3.37 | 3.40 | — |
+| sampling edge after rdat settles, min / max (ps) | 20.6 / 28.1 | 24.9 / 35.1 | 23.7 / 32.8 | 18.9 / 25.4 | 18.0 / 24.1 | own rows ≥ 17.9 / ≤ 37 |
+| q0..q7 after rck1g6's fall, min / max (ps) | 26.2 / 44.1 | 37.1 / 63.9 | 34.9 / 57.9 | 21.3 / 36.6 | 19.7 / 32.8 | own row ≤ 250 |
+| simulator CPU time (s) | 1467 | 1430 | 1447 | 1486 | 1566 | — |
 
-At ss_cold and ss_hot the transmitter's encoder misses its setup (doc/notes/015), so the wires carry wrong
-symbols and no eye is measured; the misses stand in signoff/pending for the corners issue. At tt the eye is in
-doc/plots/eye_tt.png.
+The recovered-clock pulse holds 15-22 ps with about 0.1 ps to spare at ff_cold and ss_hot (doc/notes/048). The
+eye at tt is in doc/plots/eye_tt.png.
 
-## Channel
+## 5. The two dies on different supplies
 
-Three coupled lines beside a ground line, 2 mm, RLGC ladder with skin and dielectric branches, 120 fF of pad at
-each end (`make channel`: 2.47 to 2.54 dB at 6.4 GHz per line; doc/plots/channel_loss.png).
+The transmitter and the receiver are separate dies. The lane was run at tt with each die at the other's supply
+extreme (`make -j2 lane-supplies`, run folders build/run/lane-tt-tx735-rx665 and lane-tt-tx665-rx735).
 
-## Margins with doubled wire loads
+| figure | TX 0.735 V, RX 0.665 V | TX 0.665 V, RX 0.735 V |
+|---|---|---|
+@SUPPLIES@
 
-Not stated yet: the timing margin comes from the statistical model, which is not built (signoff/pending:
+## 6. Block figures at each corner
+
+The recovered-clock path alone, on comparator-like edges (`python3 -m toril.spicerun bench/tdd_pulse.sp
+--corner C`), gives these figures in ps.
+
+| corner | rck width | D | WW hold | rck fall to rckd rise | divider edge after rdat settles | wta + tdd + sdly power (µW) |
+|---|---|---|---|---|---|---|
+| tt | 17.4-17.5 | 7.5 | 48.8 | 13.3 | 24.3-27.9 | 184 |
+| ss_hot | 21.4-21.5 | 8.9 | 63.6 | 18.2 | 27.9-34.8 | 158 |
+| ss_cold | 20.2-20.4 | 8.5 | 60.3 | 16.4 | 27.9-32.3 | 153 |
+| ff_hot | 16.0-16.1 | 7.3 | 42.0 | 11.8 | 22.6-25.8 | 229 |
+| ff_cold | 15.2-15.3 | 7.0 | 40.4 | 10.7 | 21.4-24.2 | 217 |
+
+The transmitter's digital cells alone (txck, ser, enc on PRBS7, 119 bits; `python3 bench/o5_ser_enc.py --corner
+C`) send every bit right at the five corners. Their windows at enc's inputs and the clock-to-symbol delay are
+given below in ps.
+
+| corner | de setup / hold at the fall | do setup / hold at the fall | dor setup / hold at the rise | clock to symbol, max | power (mW) |
+|---|---|---|---|---|---|
+| tt | 90.2 / 60.4 | 93.1 / 57.2 | 106.8 / 47.5 | 17.2 | 0.109 |
+| ss_hot | 81.9 / 63.9 | 86.0 / 59.6 | 83.6 / 66.4 | 23.5 | 0.098 |
+| ss_cold | 84.5 / 63.6 | 88.0 / 60.0 | 91.4 / 61.1 | 21.8 | 0.090 |
+| ff_hot | 93.2 / 58.6 | 96.1 / 55.5 | 115.2 / 39.7 | 14.8 | 0.140 |
+| ff_cold | 94.8 / 58.0 | 97.3 / 55.2 | 118.9 / 36.3 | 13.5 | 0.129 |
+
+The clock-to-symbol delay is over the plan's 20 ps budget at ss_hot and ss_cold; it is a latency and costs no
+margin. The bench-clock phase window (`python3 bench/tx_phase.py --corner C`, ck3g2i swept over one period in
+26 ps steps with ck1g6i 60 ps after it, and ck1g6i at 15 and 105 ps after ck3g2i) passes at every point at tt;
+the lane's phases have at least 52 ps to the nearest failing point at tt and ff, and 26 ps at ss.
+
+The driver's DC levels at the receiver (`python3 -m toril.spicerun bench/drv_dc.sp --corner C`) are V_H − V_L =
+148.6 mV at tt, 107.4 mV at ss_hot and 114.6 mV at ss_cold, with the source current 1.98, 1.69 and 1.80 mA.
+
+## 7. Comparator offset and trim
+
+The offset bench (`python3 bench/offset.py --corner C`, bench offset of the sign-off) runs 100 comparators with
+delvtrand on every device from seeds 1 to 100 (σ = 12 mV·√(2/fins)), calibrates each through its cal switches
+with the plan's algorithm and measures the residual at the two crossing levels. It does not finish 100 samples
+within its 30 minutes yet (signoff/pending). Partial runs give the following figures.
+
+| run | samples | residual, worst (mV) | raw offset, worst (mV) | trim range (mV) | drift (mV) |
+|---|---|---|---|---|---|
+| tt, vcal at rs | 20 | 2.98 | 31.6 | 59.35 | 10.44 |
+| ss_hot, vcal midway between the crossing levels | 10 | 4.29 | — | 90.1 | 4.71 |
+
+The trim found with the far transmitter's pads at 0 V differs by up to 2 codes from the trim found with them at
+the crossing level at ss_hot (design review M4 asks 1 LSB; doc/notes/082).
+
+## 8. Crossed corners
+
+Each block's short bench was also run at four crossings beyond the locked corners: slow and cold at 0.735 V,
+fast and hot at 0.665 V, and the slow and fast devices against the opposite passive spread (`python3
+bench/crossings.py`, results in doc/crossings.md). drv_dc, bias_rx, tdd_pulse and the divider's lane cases pass at all four (rck 16.2-20.2 ps, V_H − V_L 125.8-167.8 mV). txck_char's operating point does not converge at ss_cold_hv and ff_cold_rc, and the transmitter, comparator and deserialiser benches were not run at the crossings yet (signoff/pending: crossed_corners).
+
+## 9. Channel
+
+Three coupled lines beside a ground line, 2 mm, RLGC ladder with skin and dielectric branches and 120 fF of pad at
+each end, lose 2.47 to 2.54 dB at 6.4 GHz per line (`make channel`; doc/plots/channel_loss.png).
+
+## 10. Margins with doubled wire loads
+
+Not stated yet. The timing margin comes from the statistical model, which is not built (signoff/pending:
 bench_model).
 
-## Departures from the original design
+## 11. Departures from the original design
 
 The original is the 2007 three-wire self-synchronous interface of the thesis "Experimental Evaluation of
 Electromagnetic Interference in a Three-Wire Self-Synchronous Transmission Scheme" (University of Tokyo).
-As built so far:
-- full-swing CMOS wires became a current-mode low-swing link: +2/−1/−1 mA into the three wires, a 50 Ω star
-  termination and three continuous-time comparators (cells drv, term, cmp);
-- the encoder's winner-take-all feedback became a look-ahead latch pair at half rate (cells ser, enc);
-- the receiver's delay element is bias-controlled (tdd), and a replica of it on the same bias places the
-  sampling edge (sdly);
-- the rate is 12.8 Gb/s instead of 5.4 Gb/s.
-Slip detection and realignment, the PRBS and the FIFO belong to the logic, which is not built yet.
+Full-swing CMOS wires became a current-mode low-swing link (+2/−1/−1 mA, a 50 Ω star and three continuous-time
+comparators). The encoder's winner-take-all feedback became a look-ahead latch pair at half rate. The receiver's
+delay element became a capacitor-timed one-shot on a bench-derived current, which sets both the recovered-clock
+pulse and the sampling edge. The rate is 12.8 Gb/s instead of 5.4 Gb/s. Slip detection and realignment, the
+PRBS and the FIFO belong to the logic, which is not built yet.
+
+## 12. Simulation cost
+
+The lane deck solves with KLU from a two-step operating point and takes 3.2 to 3.7 CPU s a simulated bit on a
+loaded machine (section 4); the deck before this revision took 5.3 s (doc/notes/073).

@@ -14,4 +14,5 @@ the first-cut sdly; since the one-shot tdd the div runs on rckd, low for the pul
 (one sdly per div), so the div toggles at the rise of rckd, ~70 ps after the reset release. The first
 measure takes the first rise of ck6g4r and the first fall after it, the run is 240 ps long, and the sanity
 check is relative (rise within one UI of the first rck fall, fall one UI +-8 ps after the rise). No cell
-changed. Figures at the corners: the header of bench/des_latch.sp.
+changed. At ss_hot the bench now runs: ck6g4r rises at 107.1 ps and falls at 186.9 ps, setup 6.6 ps, hold
+0.6 ps, window 7.3 ps (python3 -m toril.spicerun bench/des_latch.sp --corner ss_hot).

@@ -16,5 +16,5 @@ The first such run at tt failed the 56 ps / 15 ps case on a runt of q at the sec
 release (rise 26 ps after the release, doc/notes/055): the count window now starts at 300 ps, after the
 release's first edges. At ss_hot the sweep now finds div_min_pulse_ps 17.0, div_min_low_ps 13.8 (20 ps high),
 div_min_low_h35_ps 8.1 and passes the four lane cases (low 13.4-21.9 ps at the pin), clock-to-q 22.1 / 24.7 ps
-(python3 -m toril.spicerun bench/div_char.sp --corner ss_hot). No cell changed: the lane's rckd (low 15-22 ps,
+(python3 -m toril.spicerun bench/div_char.sp --corner ss_hot); at ss_cold 14.7, 9.3, 8.0, 4 of 4, 19.9 / 22.5 ps. No cell changed: the lane's rckd (low 15-22 ps,
 high >= 34 ps) is above every need found.
