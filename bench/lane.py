@@ -153,16 +153,12 @@ def prerun_deck(bits, source=ROOT, channel="model/channel.sp", vdd_tx=None, vdd_
         f"Iitx vdd_tx iin_tx {I_BIAS_TX}",
         f"Iirx vdd_rx iin_rx {I_BIAS_RX}",
         f"xlane vdd_tx vdd_rx 0 {d} ck1g6i ck3g2i ck6g4i tx_rst iin_tx iin_rx lane_dc",
-        ".control",
-        "set num_threads=1",
-        "op",
-        "print all",
-        "echo lane_op_done = 1",
-        "quit 0",
-        ".endc",
-        ".end",
+        *OP_CONTROL,
     ]) + "\n"
 
+
+# an operating point that prints every node (the pre-runs)
+OP_CONTROL = [".control", "set num_threads=1", "op", "print all", "echo lane_op_done = 1", "quit 0", ".endc", ".end"]
 
 # the receiver's instances that the first pre-run solves, and the nets by which they drive the rest
 RX_ANALOG = ("xterm", "xcab", "xcbc", "xcca", "xbias")
@@ -203,14 +199,7 @@ def prerun_logic_deck(op, source=ROOT, vdd_rx=None):
         "Vrxrst rx_rst 0 {vdd_rx}",
         "Vhold rx_hold 0 0",
         f"xlane vdd_rx 0 rx_hold rx_rst {q} rck1g6 lane_logic",
-        ".control",
-        "set num_threads=1",
-        "op",
-        "print all",
-        "echo lane_op_done = 1",
-        "quit 0",
-        ".endc",
-        ".end",
+        *OP_CONTROL,
     ]) + "\n"
 
 

@@ -3,10 +3,12 @@
 * -N at sgn = 1, N = trim5..trim0). Inputs sit at 0.15 / 0.30 V (CM 0.1-0.35 V): PMOS slvt input pair.
 * bias is the PMOS gate line of bias_rx (cbias): it sets the tail and every DAC unit, so the trim LSB follows
 * the tail current. Sizes from doc/tables/gmid_tt.md and the tt runs of bench/cmp_delay.sp, bench/cmp_trim.sp.
-* tt (python3 -m toril.spicerun bench/cmp_delay.sp --corner tt, and bench/cmp_trim.sp): delay 16.4 ps worst over
-* 28 cases (75/150 mV, rise/fall, full and half transitions, CM 0.15-0.30 V), spread 3.4 ps, 0.245 mW toggling
-* every UI at code 0; LSB 1.08 mV (1.00 mV on the + side, 1.18 mV on the - side), range +63.5 / -74.3 mV,
-* worst step error 0.20 LSB. First cut: tt only. Decks with several comparators need .options rshunt=1e9
+* tt (schematic, junction areas; python3 -m toril.spicerun bench/cmp_delay.sp --corner tt): delay 25.9 ps worst
+* over 28 cases (75/150 mV, rise/fall, full and half transitions, CM 0.15-0.30 V), 17.8 ps best, spread 8.1 ps,
+* 0.249 mW toggling every UI at code 0 (doc/notes/083: over the plan's 20 ps and 4 ps). Before the junction
+* areas: 16.4 ps, spread 3.4 ps; LSB 1.08 mV, range +63.5 / -74.3 mV, worst step error 0.20 LSB (bench/cmp_trim.sp;
+* bench/offset.py gives 1.08 mV and 59.35 mV, the smaller end, on 20 mismatched samples). Decks with several
+* comparators need .options rshunt=1e9
 * for their operating point (doc/notes/031-cmp-op-convergence.md).
 .subckt cmp vdd vss inp inn cal vcal trim0 trim1 trim2 trim3 trim4 trim5 sgn bias out
 

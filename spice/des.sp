@@ -18,10 +18,10 @@
 * Sizes: delay_tt.md (lvt 2-fin inverter ~4.5 ps at FO2); stage 1 has 78 ps per phase, stages 2 and 3 have
 * 156 and 312 ps, so they use 1-fin rvt devices (leakage and clock load over speed).
 * Pin loads: rdat 10 lvt fins (two latch inputs), ck6g4r 6 fins, ck3g2r 4, ck1g6r 8, rst 24 (the NORs).
-* Figures at tt: sampling latches at the ck6g4r pin (ck6g4r from a div), setup 2.3 ps, hold 1.2 ps, window
-* 3.4 ps, worst of both edges and both data directions (python3 -m toril.spicerun bench/des_latch.sp --corner tt);
-* div x3 + des on a 12.8 Gb/s PRBS7: 0 errors in 184 bits, q0..q7 change 27-42 ps after rck1g6 falls, 0.064 mW
-* (python3 bench/rx_back_check.py --corner tt).
+* Figures (schematic, junction areas): sampling latches at the ck6g4r pin (ck6g4r from a div behind sdly), setup
+* 6.6 ps, hold 0.6 ps at ss_hot (python3 -m toril.spicerun bench/des_latch.sp --corner ss_hot; 2.3 / 1.2 ps at tt
+* before the junction areas); div x3 + des on a 12.8 Gb/s PRBS7: 0 errors in 184 bits, q0..q7 change 32.9-50.5 ps
+* after rck1g6 falls at tt and 47.2-73.2 ps at ss_hot, 0.080 mW at tt (python3 bench/rx_back_check.py --corner C).
 * A deck with des needs `.options rshunt=1e10` (or a supply ramp) for its DC operating point: doc/notes/052.
 
 * fast latch (stage 1): transparent while en = 1 (enb = 0); x = not d inside, q = d

@@ -13,11 +13,12 @@
 * carries 0.15 fF of wire, so 2-4 fin devices set the node time constants near 2-3 ps. The clocked and
 * low-time paths are slvt (fastest flavour; the dynamic nodes hold for one UI only, leakage is no concern at tt).
 * Loads: ck pin 15 fins (slvt: 4 + 3 p, 4 + 4 n); rst pin 2 fins.
-* Figures at tt (python3 -m toril.spicerun bench/div_char.sp --corner tt, q loaded by the next div's ck and
-* des's clock input): clock-to-q 14.1 ps (q rising) / 14.6 ps (q falling); toggles on high pulses down to 9.0 ps
-* and low times down to 4.5 ps (20 ps high) / 4.6 ps (35 ps high), measured at the ck pin with a 2 ps clock-to-q
-* push-out limit (doc/notes/050); 14 uW at 12.8 GHz. Reset recovery: a release 7.5 ps before a ck rise lost
-* that edge, 30 ps before did not (doc/notes/055; not yet a measured figure).
+* Figures (schematic, junction areas; python3 -m toril.spicerun bench/div_char.sp --corner C, q loaded by the
+* next div's ck and des's clock input): clock-to-q 16.8 / 18.5 ps (q rising / falling) at tt, 22.1 / 24.7 ps at
+* ss_hot, 13.9 / 14.9 ps at ff_cold; the least low time with a 20 ps high pulse 13.8 ps at ss_hot and 9.3 ps at
+* ss_cold, the narrowest high pulse 17.0 and 14.7 ps; the lane's clock (low 15-22 ps, UI 56 or 78 ps) toggles it
+* at every corner; 16-18 uW at 12.8 GHz. Reset recovery: a release 7.5 ps before a ck rise lost that edge, 30 ps
+* before did not (doc/notes/055, first-cut cell).
 .subckt div vdd vss ck rst q qb
 * reset inverter (static, slow path): minimal size
 Nrp rstb rst vdd vdd pmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08

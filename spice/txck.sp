@@ -5,11 +5,12 @@
 *        -> true branch:  i2 -> i3t -> i4t -> ck      (four inversions)
 *        -> comp branch:  always-on transmission gate (stands in for i2's delay) -> i3c -> i4c -> ckb
 *   weak cross-coupled inverters at the i3 and i4 nodes pull the two branches onto one crossing time.
-* ASAP7 n and p of equal fins have equal delays (doc/tables/delay_tt.md, lvt 2 fins: tphl 3.53, tplh 3.72 ps),
+* ASAP7 n and p of equal fins have equal delays (doc/tables/delay_tt.md, lvt 2 fins: tphl 4.54, tplh 4.75 ps),
 * so equal n/p fins keep the duty cycle; an even number of inversions from the pad cancels the rest.
 * Loads: ck6g4/ck6g4b drive enc (18 clock gates a phase), ck3g2 and ck1g6 drive ser (12 and 28 a phase).
-* Figures at tt (python3 -m toril.spicerun bench/txck_char.sp --corner tt): source 50 % -> output 50 % 24.0 /
-* 22.7 / 24.1 ps (6.4 / 3.2 / 1.6 GHz); high time - T/2: ck6g4 +0.27, ck6g4b -0.48 ps; pair skew <= 0.33 ps.
+* Figures at tt (schematic, junction areas; python3 -m toril.spicerun bench/txck_char.sp --corner tt): source 50 %
+* -> output 50 % 30.6-31.0 / 29.0-29.5 / 30.4 ps (6.4 / 3.2 / 1.6 GHz); high time - T/2: ck6g4 +0.40, ck6g4b
+* -0.69 ps; pair skew <= 0.86 ps.
 .subckt txck vdd vss ck1g6i ck3g2i ck6g4i ck1g6 ck1g6b ck3g2 ck3g2b ck6g4 ck6g4b
 Xb6 vdd vss ck6g4i ck6g4 ck6g4b txck_buf
 Xb3 vdd vss ck3g2i ck3g2 ck3g2b txck_buf

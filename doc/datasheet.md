@@ -73,7 +73,15 @@ extreme (`make -j2 lane-supplies`, run folders build/run/lane-tt-tx735-rx665 and
 
 | figure | TX 0.735 V, RX 0.665 V | TX 0.665 V, RX 0.735 V |
 |---|---|---|
-@SUPPLIES@
+| bits wrong of 381 | 0 | 0 |
+| eye height (mV) | 125.4 | 114.5 |
+| recovered-clock pulse, min / max (ps) | 18.09 / 18.13 | 17.24 / 17.27 |
+| sampling edge after rdat settles, min / max (ps) | 21.1 / 28.9 | 20.3 / 27.4 |
+| q0..q7 after rck1g6's fall, max (ps) | 48.2 | 40.9 |
+| energy, both supplies (pJ/bit) | 0.222 | 0.221 |
+
+The eye follows the transmitter's supply, which sets the common mode of the wires; the receiver's vcal follows
+its own supply and is judged by the offset bench against the crossing levels the driver sets.
 
 ## 6. Block figures at each corner
 
