@@ -117,12 +117,7 @@ def main(argv=None):
 
     # bit check
     r = txc.analyse(w, vdd, {"tlaunch_s": tl - 7.5e-12}, tstart + 100e-12)
-    print(f"tx_bit_errors = {r['tx_bit_errors']}")
-    print(f"tx_bits_compared = {r['tx_bits_compared']}")
-    print(f"d0_at_fall = {r['d0_at_fall']}")
-    print(f"latency_ps = {r['latency_ps']:.2f}")
-    print(f"clk_to_out_ps = {r['clk_to_out_ps']:.2f}")
-    print(f"clk_to_out_min_ps = {r['clk_to_out_min_ps']:.2f}")
+    txc.print_bit_check(r)
     if "power_mw" not in vals:
         print("power_mw missing from the run log", file=sys.stderr)
         return 1

@@ -134,6 +134,15 @@ def analyse(w, vdd, par, t_start, min_bits=64):
                 d0_at_fall=int(all(d0_at_fall)), symbol_edges=sym, ck_edges=ck, ck_signs=sg)
 
 
+def print_bit_check(r):
+    """The bit check's figures, as this bench and bench/o5_ser_enc.py print them."""
+    print(f"tx_bit_errors = {r['tx_bit_errors']}")
+    print(f"tx_bits_compared = {r['tx_bits_compared']}")
+    print(f"d0_at_fall = {r['d0_at_fall']}")
+    print(f"latency_ps = {r['latency_ps']:.2f}")
+    print(f"clk_to_out_ps = {r['clk_to_out_ps']:.2f}")
+    print(f"clk_to_out_min_ps = {r['clk_to_out_min_ps']:.2f}")
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--corner", default="tt")
@@ -165,12 +174,7 @@ def main(argv=None):
     # source ck6g4i edges (50 % of the pulse at c6s): t0 + 6 ps + k*78.125 ps
     src = t0 + 6e-12 + np.round((r["ck_edges"] - t0 - 6e-12) / UI) * UI
     c2s = np.nanmax(r["symbol_edges"] - src) * 1e12
-    print(f"tx_bit_errors = {r['tx_bit_errors']}")
-    print(f"tx_bits_compared = {r['tx_bits_compared']}")
-    print(f"d0_at_fall = {r['d0_at_fall']}")
-    print(f"latency_ps = {r['latency_ps']:.2f}")
-    print(f"clk_to_out_ps = {r['clk_to_out_ps']:.2f}")
-    print(f"clk_to_out_min_ps = {r['clk_to_out_min_ps']:.2f}")
+    print_bit_check(r)
     print(f"clk_to_out_src_ps = {c2s:.2f}")
     if "power_mw" in vals:
         print(f"power_mw = {vals['power_mw']:.4f}")
