@@ -70,6 +70,12 @@ BENCHES = [
      ["rx_back_bits", "rx_back_q_delay_min_ps", "rckd_low_ps", "power_mw"]),
 ]
 
+# figures a bench is known to misread at some corners: name, test, remark shown beside the figure
+REMARKS = [("enc_out_skew_ps", lambda v: v > 78.125 / 2, "wrapped by one UI, doc/notes/093")]
+
+# notes on a block's known misses, shown beside a failed row
+MISS_NOTES = {"cmp": "the cell's delay and spread, doc/notes/083 and 091"}
+
 
 # cuts of bench/div_char.sp that leave the nominal and the lane's cases: (first line kept out, first line kept again)
 DIV_CUTS = [("* high-pulse cases", "* the lane's cases: rckd"),
@@ -123,6 +129,10 @@ def judge(code, figures, bounds):
         elif (low is not None and figures[name] < low) or (high is not None and figures[name] > high):
             misses.append(f"{name} = {figures[name]:.4g}")
     return misses
+
+
+def remark(name, value):
+    return "".join(f" ({text})" for n, test, text in REMARKS if n == name and test(value))
 
 
 def bound_text(low, high):
@@ -186,8 +196,9 @@ def main(argv=None):
         misses = judge(code, figures, bounds)
         failed += bool(misses)
         names = list(bounds) + [n for n in shown if n not in bounds]
-        text = ", ".join(f"{k} {figures[k]:.4g}" for k in names if k in figures)
-        lines.append(f"| {corner} | {block} | {'; '.join(misses) or 'pass'} | {text} |")
+        text = ", ".join(f"{k} {figures[k]:.4g}" + remark(k, figures[k]) for k in names if k in figures)
+        result_text = "; ".join(misses) + (f" ({MISS_NOTES[block]})" if misses and block in MISS_NOTES else "")
+        lines.append(f"| {corner} | {block} | {result_text or 'pass'} | {text} |")
         print(f"{corner:12s} {block:22s} {'; '.join(misses) or 'pass'}")
         if misses:
             print("    " + tail.strip().replace("\n", "\n    "))

@@ -50,10 +50,18 @@ MEAS_START = 3.0e-9         # eye and pulse widths are measured after this (digi
 WINDOW = 381                # check window: three PRBS7 periods (design review B5)
 NWORDS = 53                 # 424 bits sent: the window, the start-up (~25 bits) and the alignment search
 TSTEP = 0.5e-12             # output grid (linearize)
-# Largest simulator step: against 1 ps the eye moved 0.5 mV and the edges 0.3 ps (doc/notes/072). With the
-# B-sources nearly every step is TMAX; 4 and 5 ps stop on "timestep too small" (doc/notes/073).
-TMAX = 2e-12
-TAIL = 5 * TMAX             # the transient runs this far past the figures' last time (run_lane)
+# Largest simulator step. With the B-sources nearly every step is TMAX, so it sets the run's cost: 2.25 against
+# 2 ps moved the figures by 0.03 ps and 0.3 mV, 2.5 ps the eye by 0.8 mV; 4 and 5 ps stop on "timestep too
+# small" (doc/notes/072, 073).
+TMAX = 2.25e-12
+TAIL = 10e-12               # the transient runs this far past the figures' last time (run_lane)
+# Newton's tolerances: 3.1 iterations a time point where reltol 1e-3, abstol 1 pA, vntol 1 uV took 4.0, the
+# figures within 0.06 ps and 0.04 mV (doc/notes/076). KLU: the same answer as Sparse 1.3 to 1e-8, in two thirds
+# of the time (doc/notes/073).
+OPTIONS = "klu method=gear maxord=2 reltol=3e-2 abstol=1e-6 vntol=1e-3 rshunt=1e9"
+# the stand-ins of model/behavioural/ keep the deck before: their figures moved by up to 2.9 ps with the above
+OPTIONS_STAND_INS = "klu method=gear maxord=2 reltol=1e-3 abstol=1e-12 vntol=1e-6 rshunt=1e9"
+TMAX_STAND_INS = 2e-12
 # Bench bias currents, drawn from the measured supply into the bias cells' iin (values the bias cells state).
 I_BIAS_TX = 25e-6
 I_BIAS_RX = 20e-6
@@ -218,7 +226,7 @@ def initial_conditions(values):
     return [f".ic v({name})={v:.6g}" for name, v in values.items()]
 
 
-def deck(bits, tstop, source=ROOT, channel="model/channel.sp", ic=(), vdd_tx=None, vdd_rx=None):
+def deck(bits, tstop, source=ROOT, channel="model/channel.sp", ic=(), vdd_tx=None, vdd_rx=None, stand_ins=False):
     q = " ".join(f"q{i}" for i in range(8))
     d = " ".join(f"d{i}" for i in range(8))
     lines = [
@@ -226,8 +234,7 @@ def deck(bits, tstop, source=ROOT, channel="model/channel.sp", ic=(), vdd_tx=Non
         ".include header.spice",
         ".include cells.spice",
         *[f".include {source}/{f}" for f in ("spice/tx.sp", "spice/rx.sp", "spice/lane.sp", channel)],
-        # KLU: the same answer as Sparse 1.3 to 1e-8, in two thirds of the time (doc/notes/073)
-        ".options klu method=gear maxord=2 reltol=1e-3 abstol=1e-12 vntol=1e-6 rshunt=1e9",
+        f".options {OPTIONS_STAND_INS if stand_ins else OPTIONS}",
         # the run starts from the lane's operating point: every node held by .ic at the pre-runs' values (tx in
         # reset, the channel, term, cmp, bias_rx; then the receiver's logic), the internal nodes solved around them
         *supplies(vdd_tx, vdd_rx),
@@ -248,7 +255,7 @@ def deck(bits, tstop, source=ROOT, channel="model/channel.sp", ic=(), vdd_tx=Non
         "set num_threads=1",
         # keep only the vectors that the bench measures (all nodes of the lane would take gigabytes)
         "save " + " ".join(PROBES),
-        f"tran {TSTEP*1e12:.2f}p {tstop*1e12:.1f}p 0 {TMAX*1e12:.2f}p",
+        f"tran {TSTEP*1e12:.2f}p {tstop*1e12:.1f}p 0 {(TMAX_STAND_INS if stand_ins else TMAX)*1e12:.2f}p",
         "linearize",
         "wrdata lane_waves.txt " + " ".join(PROBES),
         "echo lane_run_done = 1",
@@ -449,7 +456,8 @@ def main(argv=None):
             op.update(node_values(spicerun.run_deck(prerun_logic_deck(op, source, args.vdd_rx),
                                                     folder.parent / (folder.name + "_oplogic"), header_text=header,
                                                     extra_files={"cells.spice": cells})))
-            text = deck(bits, tstop + TAIL, source, args.channel, initial_conditions(op), args.vdd_tx, args.vdd_rx)
+            text = deck(bits, tstop + TAIL, source, args.channel, initial_conditions(op), args.vdd_tx, args.vdd_rx,
+                        stand_ins=bool(behavioural))
             log = run_lane(text, folder, header, cells, tstop)
         except RuntimeError as err:
             print(f"lane: {err}", file=sys.stderr)

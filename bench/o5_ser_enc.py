@@ -91,8 +91,11 @@ def main(argv=None):
     if ok.sum() < 64:
         print(f"only {ok.sum()} clean symbol edges", file=sys.stderr)
         return 1
-    grid = t0 + 6e-12 + np.round((ck - t0 - 6e-12) / UI) * UI
-    res = (sym - grid)[ok]
+    # offsets from the source grid modulo one UI, about their median (txck's delay can sit near UI / 2, where
+    # rounding each clock edge to the grid split the edges by a whole UI: doc/notes/093)
+    off = np.mod(sym[ok] - t0 - 6e-12, UI)
+    mid = np.median(off)
+    res = mid + np.mod(off - mid + UI / 2, UI) - UI / 2
     skew = res.max() - res.min()
     dcd = res[sg[ok] < 0].mean() - res[sg[ok] > 0].mean()
     # inside ser

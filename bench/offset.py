@@ -4,28 +4,26 @@
 """Comparator offset bench (signoff command bench `offset`; by hand: python3 bench/offset.py --corner tt).
 
 One comparator on its own bias_rx (iin = 20 uA), out loaded by the wta's gates (two 2-fin rvt inverters).
-Sample k sets delvtrand on every transistor of cmp from numpy's default_rng(k); bias_rx stays nominal. Every
-figure comes from DC operating points, one ngspice run for the corner's temperature and one for the other end
-of 0..105 C, each stepping through the samples with alter.
+Sample k sets delvtrand on every transistor of cmp from numpy's default_rng(k); bias_rx stays nominal.
+Crossing common modes from the driver's levels (spice/drv.sp): rs = 0.32 vdd + 5 mV, V_H = rs + 100 mV * rfac,
+V_L = rs - 50 mV * rfac; a full transition crosses at (V_H + V_L) / 2, a half transition at V_L.
 
-Crossing common modes come from the driver's levels (spice/drv.sp): rs = 0.32 vdd + 5 mV, V_H = rs + 100 mV *
-rfac, V_L = rs - 50 mV * rfac. A full transition crosses at (V_H + V_L) / 2, a half transition at V_L.
-
-Trip points are read through the pads with cal = 0: a servo sets inp - inn = 10 (vdd / 2 - out), so at the
-operating point inp - inn is the trip point within (out - vdd / 2) / gain. The trip points at +63 and -63 come
-from one dc sweep of ph that starts at code 0 and moves the trim lines straight to the end codes (an operating
-point from scratch there takes up to a minute or fails), with dif swept in 2 mV steps through each crossing of out
-through vdd / 2 (interpolated; 0.14 mV from a 1 mV sweep on three samples at tt). The calibration search runs in
-the deck with cal = 1 (inputs on vcal) and the pads at the full crossing level (far transmitter on); toril.offset
-replays it on the reads printed. With the pads at 0 V (far transmitter unpowered; floating pads settle there too,
-through rshunt and the switches' leakage) the deck reads the start code and the two codes either side of the
-toggle found; where any of them differs from the read with the far transmitter on, the search runs again with the
-pads at 0 V. cal_far_tx_off_reads_differ counts those samples, cal_far_tx_off_code_diff is the largest difference
-of the codes found (LSB).
+Runs, each sample's from .nodeset of the nominal comparator in its start state (doc/notes/084):
+nominal  node voltages of the comparator without mismatch; its trip points at codes +63 and -63
+raw      servo operating points at code 0 (inp - inn = 10 (vdd / 2 - out)) at both crossings
+search   a transient: cal rises with both pads at the full crossing level, then one code a 0.5 ns slot toward
+         the toggle the raw trip point predicts; toril.offset replays the plan's search on the reads
+trips    a transient at the code found: dif ramped up and down through the trip point (mean of the two
+         crossings) at both crossings, at the code before it and at +-63; then reads with both pads at 0 V
+         (far transmitter unpowered), and where one differs, the search again at 0 V
+drift    the two residual ramps at the other end of 0-105 C
+A sample whose transient stops runs again with a smaller step (FALLBACKS); a ramp that did not cross runs again
+with wider windows. Both are counted in the output.
 """
 import argparse
 import os
 import re
+import shutil
 import sys
 from pathlib import Path
 
@@ -35,6 +33,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from toril import junction, offset, spicerun  # noqa: E402
 
+# ---- bench constants ------------------------------------------------------------------------------------
 CELLS = ["cmp", "bias_rx"]
 SAMPLES = 100
 IIN = 20e-6
@@ -44,6 +43,40 @@ OPTIONS = ".options rshunt=1e9"
 RS_RATIO, RS_OFFSET = 0.32, 5e-3
 SWING_HIGH, SWING_LOW = 0.100, 0.050
 TEMP_ENDS = (0.0, 105.0)
+
+# ---- transient timing -----------------------------------------------------------------------------------
+EDGE = 20e-12                 # every control's edge (100 ps: more transients stopped)
+FIRST = 1.0e-9                # cal to first read
+SLOT = 0.5e-9                 # code step to read, near the predicted toggle
+SLOT_FAR = 0.2e-9             # code step to read, out saturated
+SETTLE = 0.3e-9               # dif or cm step to ramp
+SETTLE_JUMP = 2e-9            # a jump of the code: the bias line recovers (0.9 mV at 0.3 ns, 0.13 at 2.3 ns)
+RATE = 80e6                   # dif ramp, V/s (0.05 mV from 40 V/us)
+TURN = 0.1e-9                 # ramp ends held
+TMAX = "20p"                  # 50p: 45 of 100 trip runs stopped at ff_cold
+# a sample whose transient stopped ("timestep too small", 9 of 20 trip runs at ff_cold) runs again with each of
+# these in turn (options, TMAX); 10p and 5p moved its trip points by 0.005 mV, the looser tolerances by 0.03 mV
+# (sample 1 at ff_cold)
+FALLBACKS = (("", "10p"), ("", "5p"), ("abstol=1e-10 vntol=1e-5", "10p"))
+START_DIF = -0.1              # start state: out low for any sample
+RES_WINDOW = 12e-3            # ramp half-width about a predicted trip
+END_WINDOW = 20e-3
+DRIFT_WINDOW = 20e-3          # about the trip at the corner's temperature
+WIDE = 3                      # windows of a sample run again, where a ramp did not cross
+NOMINAL_END = (5e-3, 250e-3)  # nominal ramp at +-63
+NOMINAL_RATE = 100e6          # its trip points place the samples' windows only
+SEARCH_MARGIN = 4             # codes past the predicted toggle
+SEARCH_SPREAD = 1.15          # the trim's step differs from the nominal comparator's (17 of 100 ran again at tt)
+SEARCH_WIDER = 12             # second pass, past the prediction
+NEAR = 4                      # codes before the predicted toggle read in full slots
+
+
+LINES = ["t0", "t1", "t2", "t3", "t4", "t5", "sg"]
+
+
+def code_values(code, vdd):
+    """Voltages of the seven code lines."""
+    return {name: vdd * bit for name, bit in zip(LINES, offset.code_lines(code))}
 
 
 def crossing_levels(vdd, rfac):
@@ -58,25 +91,18 @@ def cells_text():
 
 
 def fixture():
-    """Bias, code bus, servo and the comparator; every control is a source the control block alters."""
+    """Bias, code lines, servo and the comparator; cal, cm, dif and the seven code lines are pwl sources (value
+    at t = 0 for an operating point) that each sample alters; each line moves once at a change of code."""
     lines = [OPTIONS,
              "vdd vdd 0 {vdd}",
              "vhalf half 0 {vdd/2}",
              "vgain gain 0 0",
-             "vcm cm 0 0",
-             "vcalc calc 0 0",
-             "vcode code 0 0",
+             "vcm cm 0 pwl(0 0 1 0)",
+             "vdif dif 0 pwl(0 0 1 0)",
+             "vcalc calc 0 pwl(0 0 1 0)",
              f"iin vdd iin {IIN:g}",
              "xb vdd 0 iin cbias dbias vcal bias_rx"]
-    lines += ["vph ph 0 0",
-              f"Bwt wt 0 V = pwl(v(ph),{path_table(1)})",
-              f"Bwb wb 0 V = pwl(v(ph),{path_table(2)})",
-              f"Bdif dif 0 V = pwl(v(ph),{path_table(0)})"]
-    top, bottom = offset.code_lines(offset.MAX_CODE), offset.code_lines(-offset.MAX_CODE)
-    for j, name in enumerate(["t0", "t1", "t2", "t3", "t4", "t5", "sg"]):
-        table = ",".join(f"{c},{offset.code_lines(c)[j]}" for c in range(-offset.MAX_CODE, offset.MAX_CODE + 1))
-        lines.append(f"B{name} {name} 0 V = {{vdd}}*(pwl(v(code),{table})*(1 - v(wt) - v(wb))"
-                     f" + {top[j]}*v(wt) + {bottom[j]}*v(wb))")
+    lines += [f"v{name} {name} 0 pwl(0 0 1 0)" for name in LINES]
     lines += ["Bp pp 0 V = v(cm) + 0.5*v(gain)*(v(half) - v(out)) + 0.5*v(dif)",
               "Bn pn 0 V = v(cm) - 0.5*v(gain)*(v(half) - v(out)) - 0.5*v(dif)",
               "xc vdd 0 pp pn calc vcal t0 t1 t2 t3 t4 t5 sg cbias out cmp",
@@ -85,34 +111,9 @@ def fixture():
     return junction.annotate("\n".join(lines)) + "\n"
 
 
-# End-code path (one dc sweep of ph, from a converged point at code 0): the lines move straight to the +63
-# levels (weight wt), dif sweeps up, the lines move to the -63 levels (wb), dif sweeps down. Operating points
-# from scratch at large positive codes take 13-54 s or fail (doc/notes/081-offset-end-code-path.md).
-RAMP = 8
-END_STEP = 2e-3
-END_LOW, END_HIGH = -0.06, 0.25
-TOP_SWEEP = (RAMP, RAMP + round((END_HIGH - END_LOW) / END_STEP))
-BOTTOM_SWEEP = (TOP_SWEEP[1] + RAMP, TOP_SWEEP[1] + RAMP + round((END_HIGH - END_LOW) / END_STEP))
-
-
-def path_table(column):
-    """pwl table over ph of dif (0), wt (1) or wb (2)."""
-    knots = [(0, END_LOW, 0, 0), (TOP_SWEEP[0], END_LOW, 1, 0), (TOP_SWEEP[1], END_HIGH, 1, 0),
-             (BOTTOM_SWEEP[0], -END_LOW, 0, 1), (BOTTOM_SWEEP[1], -END_HIGH, 0, 1)]
-    return ",".join(f"{k[0]},{k[column + 1]:g}" for k in knots)
-
-
-def end_sweep(k, cm):
-    """Trip points at +63 and -63 from the end-code path, printed as trip lines (out = vdd / 2 at a crossing)."""
-    lines = ["alter vcalc dc = 0", "alter vgain dc = 0", f"alter vcm dc = {cm:.6f}", "alter vcode dc = 0",
-             f"dc vph 0 {BOTTOM_SWEEP[1]} 1"]
-    for tag, (a, b), start, step in (("top", TOP_SWEEP, END_LOW, END_STEP),
-                                     ("bottom", BOTTOM_SWEEP, -END_LOW, -END_STEP)):
-        code = offset.MAX_CODE if tag == "top" else -offset.MAX_CODE
-        lines += [f"meas dc ph_{tag} when v(out)=v(half) from={a} to={b}",
-                  f"let tv = ({start} + (ph_{tag} - {a})*({step}))*1e3", "let ov = v(half)[0]",
-                  f"echo \"trip {k} {tag} $&tv $&ov {code}\""]
-    return lines + ["destroy all"]
+def hold_at(values, vdd):
+    """alter lines that hold each control at a constant (an operating point's state)."""
+    return [f"alter @v{name}[pwl] = [ 0 {value:.6g} 1 {value:.6g} ]" for name, value in expand(values, vdd).items()]
 
 
 def sample_alters(body, seed):
@@ -120,81 +121,321 @@ def sample_alters(body, seed):
             for name, value in offset.draw(body, seed).items()]
 
 
-def trip_op(k, tag, cm, code):
-    """Servo operating point: prints `trip k tag trip_mv out_v code`."""
-    return [f"alter vcalc dc = 0", f"alter vgain dc = {SERVO_GAIN}", f"alter vcm dc = {cm:.6f}",
-            f"alter vcode dc = {code}", "op",
-            "let tv = (v(pp) - v(pn))*1e3", "let ov = v(out)",
-            f"echo \"trip {k} {tag} $&tv $&ov {code}\"", "destroy all"]
+# ---- one transient a sample -----------------------------------------------------------------------------
+class Timeline:
+    """Piecewise-linear controls of one transient and the measurements made on it."""
+
+    def __init__(self, k, start, vdd):
+        self.k, self.t, self.vdd = k, 0.0, vdd
+        self.code, self.jumped = start.get("code", 0), False
+        self.now = expand(start, vdd)
+        self.points = {name: [(0.0, value)] for name, value in self.now.items()}
+        self.lines, self.n = [], 0
+
+    def set(self, **values):
+        if "code" in values:
+            self.jumped = self.jumped or abs(values["code"] - self.code) > 1
+            self.code = values["code"]
+        for name, value in expand(values, self.vdd).items():
+            if self.points[name][-1][0] < self.t:
+                self.points[name].append((self.t, self.now[name]))
+            self.points[name].append((self.t + EDGE, value))
+            self.now[name] = value
+        self.t += EDGE
+
+    def wait(self, least):
+        self.t += max(least, SETTLE_JUMP if self.jumped else 0.0)
+        self.jumped = False
+
+    def read(self, state, code, half, wait):
+        self.wait(wait)
+        self.n += 1
+        self.lines += [f"meas tran r{self.n} find v(out) at={self.t:.6e}", f"let lv{self.n} = r{self.n} gt {half:.6g}",
+                       f"echo \"read {self.k} {state} {code} $&lv{self.n}\""]
+
+    def ramp(self, tag, code, centre, width, half, rate=RATE):
+        lo, hi = centre - width, centre + width
+        self.set(dif=lo)
+        self.wait(SETTLE)
+        span = (hi - lo) / rate
+        up, turn, down = self.t, self.t + span + TURN, self.t + 2 * span + TURN
+        self.points["dif"] += [(up, lo), (up + span, hi), (turn, hi), (down, lo)]
+        self.t = down + TURN
+        self.now["dif"] = lo
+        self.n += 1
+        u, d = f"u{self.n}", f"d{self.n}"
+        self.lines += [f"meas tran {u} when v(out)={half:.6g} rise=1 from={up:.6e} to={turn:.6e}",
+                       f"meas tran {d} when v(out)={half:.6g} fall=1 from={turn:.6e} to={self.t:.6e}",
+                       f"let mu{self.n} = ({lo:.6g} + ({u} - {up:.6e})*{rate:g})*1e3",
+                       f"let md{self.n} = ({hi:.6g} - ({d} - {turn:.6e})*{rate:g})*1e3",
+                       f"echo \"ramp {self.k} {tag} $&mu{self.n} $&md{self.n} {code}\""]
+
+    def control(self):
+        pwl = []
+        for name, pts in self.points.items():
+            pts = pts + [(self.t + 1e-9, self.now[name])]
+            pwl.append(f"alter @v{name}[pwl] = [ " + " ".join(f"{t:.6e} {v:.6g}" for t, v in pts) + " ]")
+        stop = self.t + 0.1e-9
+        return pwl + [f"tran 1p {stop:.6e} 0 $tmax", "let tend = time[length(time) - 1]",
+                      f"let ok = tend ge {stop * (1 - 1e-9):.9e}"] + self.lines + [
+            f"echo \"sample_end {self.k} $&ok\"", "destroy all"]
 
 
-def search(k, state, pads, vdd):
-    """The calibration search with cal = 1, every read printed as `read k state code level`; leaves $code."""
-    half = vdd / 2
-    return [f"alter vgain dc = 0", f"alter vcalc dc = {vdd}", f"alter vcm dc = {pads:.6f}",
-            "alter vcode dc = 0", "op", "let rv = v(out)", "set rv = \"$&rv\"", "destroy all",
-            "set start = 0", f"if $rv > {half}", "  set start = 1", "end",
-            f"echo \"read {k} {state} 0 $start\"",
-            "set step = -1", "if $start = 1", "  set step = 1", "end",
-            "set code = 0", "set done = 0",
-            "while $done = 0",
-            "  let nc = $code + ($step)", "  set code = \"$&nc\"",
-            "  alter vcode dc = $code", "  op",
-            "  let rv = v(out)", "  set rv = \"$&rv\"", "  destroy all",
-            "  set rd = 0", f"  if $rv > {half}", "    set rd = 1", "  end",
-            f"  echo \"read {k} {state} $code $rd\"",
-            "  if $rd <> $start", "    set done = 1", "  end",
-            f"  if abs($code) >= {offset.MAX_CODE}", "    set done = 1", "  end",
-            "end"]
+def expand(values, vdd):
+    """Controls by source name, a code given as its seven line voltages."""
+    out = {name: value for name, value in values.items() if name != "code"}
+    if "code" in values:
+        out.update(code_values(values["code"], vdd))
+    return out
 
 
-def off_check(k, vdd):
-    """Reads with the pads at 0 V at the start code and the codes either side of the toggle found; where one
-    differs from the read with the far transmitter on, the whole search is run again with the pads at 0 V."""
-    half = vdd / 2
-    lines = ["set rfon = $rd", f"alter vgain dc = 0", f"alter vcalc dc = {vdd}", "alter vcm dc = 0",
-             "let bc = $found - ($back)", "set before = \"$&bc\"", "set differ = 0"]
-    for code, expect in (("0", "$start"), ("$before", "$start"), ("$found", "$rfon")):
-        lines += [f"alter vcode dc = {code}", "op", "let rv = v(out)", "set rv = \"$&rv\"", "destroy all",
-                  "set rd = 0", f"if $rv > {half}", "  set rd = 1", "end", f"echo \"read {k} off {code} $rd\"",
-                  f"if $rd <> {expect}", "  set differ = 1", "end"]
-    return lines + ["if $differ = 1"] + ["  " + line for line in search(k, "rerun", 0.0, vdd)] + ["end"]
+def start_state(levels):
+    return {"calc": 0.0, "cm": levels["full"], "dif": START_DIF, "code": 0}
 
 
-def search_control(body, samples, levels, vdd):
+def search(k, state, pads, direction, count, levels, vdd, near=None):
+    """Reads at code 0, then one code a slot for `count` codes in `direction`, cal asserted, pads at `pads`;
+    slots are short more than NEAR codes before the code `near` where the toggle is expected."""
+    line = Timeline(k, start_state(levels), vdd)
+    line.set(calc=vdd, cm=pads, dif=0.0)
+    line.read(state, 0, vdd / 2, FIRST)
+    for step in range(1, count + 1):
+        line.set(code=direction * step)
+        far = near is not None and abs(near) - step > NEAR
+        line.read(state, direction * step, vdd / 2, SLOT_FAR if far else SLOT)
+    return line.control()
+
+
+def trips(k, found, back, raw, ends, levels, vdd, wide=1):
+    """Trip ramps at the code found (both crossings), the code before it and the end codes; then reads with
+    the pads at 0 V at the start code and either side of the toggle. The search left the trip point within an
+    LSB of 0 at vcal; the ends lie near the nominal comparator's, from the raw trip point."""
+    lsb = (ends[0] - ends[1]) / (2 * offset.MAX_CODE)
+    before = found - back
+    line = Timeline(k, start_state(levels), vdd)
+    for tag, code, cm, centre, width in (
+            ("res_full", found, "full", 0.0, RES_WINDOW),
+            ("res_half", found, "half", raw["half"] - raw["full"], RES_WINDOW),
+            ("before", before, "full", -back * lsb, RES_WINDOW),
+            ("top", offset.MAX_CODE, "full", raw["full"] + ends[0], END_WINDOW),
+            ("bottom", -offset.MAX_CODE, "full", raw["full"] + ends[1], END_WINDOW)):
+        line.set(code=code, cm=levels[cm])
+        line.ramp(tag, code, centre, width * wide, vdd / 2)
+    line.set(calc=vdd, cm=0.0, dif=0.0, code=0)
+    line.read("off", 0, vdd / 2, FIRST)
+    for code in (found - 1, found):
+        if code != 0:
+            line.set(code=code)
+            line.read("off", code, vdd / 2, SLOT)
+    return line.control()
+
+
+def drift(k, found, residual, levels, vdd, wide=1):
+    line = Timeline(k, start_state(levels), vdd)
+    for tag, cm in (("drift_full", "full"), ("drift_half", "half")):
+        line.set(code=found, cm=levels[cm])
+        line.ramp(tag, found, residual[cm], DRIFT_WINDOW * wide, vdd / 2)
+    return line.control()
+
+
+def servo(k, levels, vdd):
     lines = []
-    for k in range(1, samples + 1):
-        lines += [f"* sample {k}"] + sample_alters(body, k)
-        lines += search(k, "on", levels["full"], vdd) + ["set found = $code", "set back = $step"]
-        lines += off_check(k, vdd)
-        lines += trip_op(k, "raw_full", levels["full"], "0")
-        lines += trip_op(k, "raw_half", levels["half"], "0")
-        lines += end_sweep(k, levels["full"])
-        lines += trip_op(k, "res_full", levels["full"], "$found")
-        lines += trip_op(k, "res_half", levels["half"], "$found")
-        lines += ["let bc = $found - ($back)", "set before = \"$&bc\""]
-        lines += trip_op(k, "before", levels["full"], "$before")
+    for tag, cm in (("raw_full", "full"), ("raw_half", "half")):
+        lines += hold_at({"cm": levels[cm]}, vdd) + ["op", "let tv = (v(pp) - v(pn))*1e3", "let ov = v(out)",
+                                                f"echo \"trip {k} {tag} $&tv $&ov 0\"", "destroy all"]
     return lines
 
 
-def drift_control(body, found, levels, vdd):
-    lines = []
-    for k, code in found.items():
-        lines += [f"* sample {k}"] + sample_alters(body, k)
-        lines += trip_op(k, "drift_full", levels["full"], str(code))
-        lines += trip_op(k, "drift_half", levels["half"], str(code))
-    return lines
+# ---- decks ----------------------------------------------------------------------------------------------
+NODE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 
 
-def deck(control):
-    return ("* comparator offset bench\n.include header.spice\n.include cells.spice\n" + fixture()
-            + ".control\nset noaskquit\nop\nlet vc = v(vcal)\necho \"vcal_v = $&vc\"\ndestroy all\n"
+def deck(control, nodeset="", options="", tmax=TMAX):
+    return ("* comparator offset bench\n.include header.spice\n.include cells.spice\n" + fixture() + nodeset
+            + (f".options {options}\n" if options else "") + f".control\nset noaskquit\nset tmax = {tmax}\n"
             + "\n".join(control) + "\necho \"offset_run_done = 1\"\nquit\n.endc\n.end\n")
 
 
 def done(log):
     if "offset_run_done = 1" not in log:
         raise RuntimeError("ngspice did not reach the end of its control block")
+
+
+def nominal_control(levels, vdd, ends=True):
+    """Node voltages of the nominal comparator in the start state and the servo state; its end trip points."""
+    start = start_state(levels)
+    servo_state = dict(start, dif=0.0)
+    lines = hold_at(start, vdd) + ["op", "print all > start_nodes.txt", "let vc = v(vcal)", "echo \"vcal_v = $&vc\"",
+                              "destroy all"]
+    lines += hold_at(servo_state, vdd) + [f"alter vgain dc = {SERVO_GAIN}", "op", "print all > servo_nodes.txt",
+                                     "destroy all", "alter vgain dc = 0"]
+    if not ends:
+        return lines + ["echo \"sample_end 0 1\""]
+    line = Timeline(0, start, vdd)
+    for tag, code, sign in (("top", offset.MAX_CODE, 1), ("bottom", -offset.MAX_CODE, -1)):
+        line.set(code=code)
+        lo, hi = NOMINAL_END
+        line.ramp(tag, code, sign * (lo + hi) / 2, (hi - lo) / 2, vdd / 2, NOMINAL_RATE)
+    return lines + line.control()
+
+
+def nodeset(path):
+    found = [f"v({name})={value}" for name, value in NODE.findall(path.read_text()) if "#" not in name]
+    if len(found) < 50:
+        raise RuntimeError(f"{path.name}: {len(found)} node voltages, the nominal operating point is incomplete")
+    return ".nodeset " + " ".join(found) + "\n"
+
+
+SAMPLE_END = re.compile(r"^sample_end (\d+) (\S+)\s*$", re.M)
+
+
+def blocks_of(log):
+    """{k: the log's lines of sample k} for every sample whose transients ran to their end."""
+    out, k, lines = {}, None, []
+    for line in log.splitlines():
+        m = re.match(r"^sample_begin (\d+)\s*$", line)
+        if m:
+            k, lines = int(m.group(1)), []
+            continue
+        m = SAMPLE_END.match(line)
+        if m and k is not None and int(m.group(1)) == k:
+            if float(m.group(2)) == 1:
+                out.setdefault(k, []).extend(lines)
+            k = None
+            continue
+        if k is not None:
+            lines.append(line)
+    return out
+
+
+class Runner:
+    """Runs each sample's control block in one ngspice run; a sample whose transient stopped before its end
+    runs again with the fallback settings; the log returned holds complete samples only."""
+
+    def __init__(self, folder, header, cells, analyse_only):
+        self.folder, self.header, self.cells, self.analyse_only = folder, header, cells, analyse_only
+        self.fallbacks = []
+
+    def one(self, name, control, ns, header, options="", tmax=TMAX):
+        where = self.folder / name
+        if not self.analyse_only:
+            try:
+                spicerun.run_deck(deck(control, ns, options, tmax), where, header_text=header or self.header,
+                                  extra_files={"cells.spice": self.cells})
+            except RuntimeError:
+                pass
+        log = (where / "run.log").read_text()
+        done(log)
+        return log
+
+    def __call__(self, name, blocks, ns="", header=None):
+        def control(keys):
+            lines = []
+            for k in keys:
+                lines += [f"echo \"sample_begin {k}\""] + blocks[k]
+            return lines
+        log = self.one(name, control(blocks), ns, header)
+        good = blocks_of(log)
+        failed = [k for k in blocks if k not in good]
+        self.fallbacks += [(name, k) for k in failed]
+        for i, (options, tmax) in enumerate(FALLBACKS, 1):
+            if not failed:
+                break
+            log2 = self.one(f"{name}_fallback{i}", control(failed), ns, header, options, tmax)
+            good.update({k: v for k, v in blocks_of(log2).items() if k in failed})
+            failed = [k for k in failed if k not in good]
+        if failed:
+            raise RuntimeError(f"{name}: samples {failed} stopped in every run")
+        return "\n".join("\n".join(good[k]) for k in sorted(good)) + "\n" + "\n".join(
+            line for line in log.splitlines() if line.startswith("vcal_v"))
+
+
+# ---- the bench ------------------------------------------------------------------------------------------
+def measure(run, body, n, levels, vdd, other, header):
+    log0 = run("nominal", {0: nominal_control(levels, vdd)})
+    _, nominal_ends, _ = offset.parse_log(log0, 1, [], vdd / 2, LOCK_MV * 1e-3, ramps=["top", "bottom"], first=0)
+    ends = (nominal_ends["top"][0] * 1e-3, nominal_ends["bottom"][0] * 1e-3)
+    lsb = (ends[0] - ends[1]) / (2 * offset.MAX_CODE)
+    ns_start = nodeset(run.folder / "nominal" / "start_nodes.txt")
+    ns_servo = nodeset(run.folder / "nominal" / "servo_nodes.txt")
+
+    def sample(k, lines):
+        return sample_alters(body, k) + lines
+
+    state = [f"alter vgain dc = {SERVO_GAIN}"] + hold_at({"calc": 0.0, "dif": 0.0, "code": 0}, vdd)
+    log1 = run("raw", {k: sample(k, state + servo(k, levels, vdd) + [f"echo \"sample_end {k} 1\""])
+                       for k in range(1, n + 1)}, ns_servo)
+    _, raw, _ = offset.parse_log(log1, n, ["raw_full", "raw_half"], vdd / 2, LOCK_MV * 1e-3)
+    guess = -raw["raw_full"] * 1e-3 / lsb
+
+    # search toward the predicted toggle (the trip point at vcal moved to 0 by code ~ -raw / lsb)
+    blocks = {k: sample(k, search(k, "on", levels["full"], 1 if guess[k - 1] >= 0 else -1,
+                                  min(offset.MAX_CODE, int(abs(guess[k - 1]) * SEARCH_SPREAD) + SEARCH_MARGIN),
+                                  levels, vdd, guess[k - 1]))
+              for k in range(1, n + 1)}
+    reads = offset.parse_log(run("search", blocks, ns_start), n, [], vdd / 2, LOCK_MV * 1e-3)[0]
+    again = [k for k in range(1, n + 1) if not offset.decided(reads.get((k, "on"), {}))]
+    searched_again = len(again)
+    for count in (SEARCH_WIDER, offset.MAX_CODE):
+        if not again:
+            break
+        blocks = {k: sample(k, search(k, "on", levels["full"], offset.search_step(reads[(k, "on")]),
+                                      min(offset.MAX_CODE, int(abs(guess[k - 1])) + count), levels, vdd))
+                  for k in again}
+        reads.update(offset.parse_log(run(f"search_{count}", blocks, ns_start), n, [], vdd / 2,
+                                      LOCK_MV * 1e-3)[0])
+        again = [k for k in again if not offset.decided(reads[(k, "on")])]
+    found, flags = offset.replay(reads, n, "on")
+    back = np.array([offset.search_step(reads[(k, "on")]) for k in range(1, n + 1)])
+
+    raw_v = {"full": raw["raw_full"] * 1e-3, "half": raw["raw_half"] * 1e-3}
+    tags = ["res_full", "res_half", "before", "top", "bottom"]
+
+    def trip_blocks(keys, wide):
+        return {k: sample(k, trips(k, int(found[k - 1]), int(back[k - 1]), {c: raw_v[c][k - 1] for c in raw_v},
+                                   ends, levels, vdd, wide)) for k in keys}
+    log3 = run("trips", trip_blocks(range(1, n + 1), 1), ns_start)
+    missed = offset.missing(log3, n, tags)
+    if missed:
+        log3 = "\n".join(line for line in log3.splitlines() if not offset.of_samples(line, missed))
+        log3 += "\n" + run("trips_wide", trip_blocks(missed, WIDE), ns_start)
+    reads3, ramps, codes = offset.parse_log(log3, n, [], vdd / 2, LOCK_MV * 1e-3, ramps=tags)
+    reads.update(reads3)
+    if not np.array_equal(codes["res_full"], found):
+        raise RuntimeError("the trip run did not use the codes found")
+    rerun = [k for k in range(1, n + 1)
+             if any(reads[(k, "on")].get(c) != v for c, v in reads[(k, "off")].items())]
+    for count in (SEARCH_WIDER, offset.MAX_CODE):
+        if not rerun:
+            break
+        start = {k: reads.get((k, "rerun"), reads[(k, "off")]) for k in rerun}
+        blocks = {k: sample(k, search(k, "rerun", 0.0, offset.search_step(start[k]),
+                                      min(offset.MAX_CODE, abs(int(found[k - 1])) + count), levels, vdd))
+                  for k in rerun}
+        reads.update(offset.parse_log(run(f"search_off_{count}", blocks, ns_start), n, [], vdd / 2,
+                                      LOCK_MV * 1e-3)[0])
+        rerun = [k for k in rerun if not offset.decided(reads[(k, "rerun")])]
+    off_found, off_differs = offset.far_end_off(reads, n, found)
+
+    drift_header = re.sub(r"^\.temp\s.*$", f".temp {other:g}", header, flags=re.M)
+    run("nominal_drift", {0: nominal_control(levels, vdd, ends=False)}, header=drift_header)
+    ns_drift = nodeset(run.folder / "nominal_drift" / "start_nodes.txt")
+    def drift_blocks(keys, wide):
+        return {k: sample(k, drift(k, int(found[k - 1]), {c: ramps[f"res_{c}"][k - 1] * 1e-3 for c in ("full", "half")},
+                                   levels, vdd, wide)) for k in keys}
+    tags = ["drift_full", "drift_half"]
+    log4 = run("drift", drift_blocks(range(1, n + 1), 1), ns_drift, header=drift_header)
+    missed_drift = offset.missing(log4, n, tags)
+    if missed_drift:
+        log4 = "\n".join(line for line in log4.splitlines() if not offset.of_samples(line, missed_drift))
+        log4 += "\n" + run("drift_wide", drift_blocks(missed_drift, WIDE), ns_drift, header=drift_header)
+    _, drifted, drift_codes = offset.parse_log(log4, n, [], vdd / 2, LOCK_MV * 1e-3, ramps=tags)
+    if not np.array_equal(drift_codes["drift_full"], found):
+        raise RuntimeError("the drift run did not use the codes found")
+    vcal = spicerun.values(log0).get("vcal_v", float("nan"))
+    return {"raw": raw, "ramps": ramps, "found": found, "flags": flags, "off_found": off_found,
+            "off_differs": off_differs, "drift": drifted, "vcal": vcal, "again": searched_again,
+            "fallbacks": len(run.fallbacks), "wide": len(missed) + len(missed_drift)}
 
 
 def main(argv=None):
@@ -224,45 +465,25 @@ def main(argv=None):
     cells = cells_text()
     _, body = offset.subckt(cells, "cmp")
     n = args.samples
+    if not args.analyse_only and folder.exists():
+        shutil.rmtree(folder)
     t0 = os.times()
     try:
-        if args.analyse_only:
-            log = (folder / "search" / "run.log").read_text()
-        else:
-            log = spicerun.run_deck(deck(search_control(body, n, levels, vdd)), folder / "search",
-                                    header_text=header, extra_files={"cells.spice": cells})
-        done(log)
-        reads, trips, _ = offset.parse_log(log, n, ["raw_full", "raw_half", "top", "bottom", "res_full",
-                                                    "res_half", "before"], vdd / 2, LOCK_MV * 1e-3)
-        found, flags = offset.replay(reads, n, "on")
-        off_found, off_differs = offset.far_end_off(reads, n, found)
-        drift_header = re.sub(r"^\.temp\s.*$", f".temp {other:g}", header, flags=re.M)
-        if args.analyse_only:
-            log2 = (folder / "drift" / "run.log").read_text()
-        else:
-            log2 = spicerun.run_deck(deck(drift_control(body, {k + 1: int(c) for k, c in enumerate(found)},
-                                                        levels, vdd)),
-                                     folder / "drift", header_text=drift_header, extra_files={"cells.spice": cells})
-        done(log2)
-        _, drift, drift_codes = offset.parse_log(log2, n, ["drift_full", "drift_half"], vdd / 2, LOCK_MV * 1e-3)
-    except (RuntimeError, ValueError) as err:
+        m = measure(Runner(folder, header, cells, args.analyse_only), body, n, levels, vdd, other, header)
+    except (RuntimeError, ValueError, OSError) as err:
         print(f"offset: {err}", file=sys.stderr)
         return 1
     t1 = os.times()
     cpu = (t1.children_user + t1.children_system) - (t0.children_user + t0.children_system)
-    if not np.array_equal(drift_codes["drift_full"], found):
-        print("offset: the drift run did not use the codes found", file=sys.stderr)
-        return 1
 
-    raw = np.concatenate([trips["raw_full"], trips["raw_half"]])
-    residual = np.concatenate([trips["res_full"], trips["res_half"]])
-    drifted = np.concatenate([drift["drift_full"], drift["drift_half"]])
-    ends = offset.trim_range(trips["raw_full"], trips["top"], trips["bottom"])
-    lsb = offset.lsb(trips["top"], trips["bottom"])
-    step = offset.last_step(found, trips["res_full"], trips["before"])
+    raw, ramps, found = m["raw"], m["ramps"], m["found"]
+    raw_all = np.concatenate([raw["raw_full"], raw["raw_half"]])
+    residual = np.concatenate([ramps["res_full"], ramps["res_half"]])
+    drifted = np.concatenate([m["drift"]["drift_full"], m["drift"]["drift_half"]])
+    ends = offset.trim_range(raw["raw_full"], ramps["top"], ramps["bottom"])
+    lsb = offset.lsb(ramps["top"], ramps["bottom"])
+    step = offset.last_step(found, ramps["res_full"], ramps["before"])
     step_error = np.abs(step - lsb)
-    vcal = spicerun.values(log).get("vcal_v", float("nan"))
-
     res = {
         "samples": n,
         "seed_first": 1,
@@ -270,20 +491,24 @@ def main(argv=None):
         "mismatch_sigma_2fin_mv": offset.SIGMA_2FIN * 1e3,
         "cm_full_crossing_v": levels["full"],
         "cm_half_crossing_v": levels["half"],
-        "vcal_v": vcal,
-        "raw_offset_mv": abs(offset.worst_abs(raw)[0]),
-        "raw_offset_sigma_mv": float(np.std(trips["raw_full"])),
+        "vcal_v": m["vcal"],
+        "raw_offset_mv": abs(offset.worst_abs(raw_all)[0]),
+        "raw_offset_mean_mv": float(np.mean(raw["raw_full"])),
+        "raw_offset_sigma_mv": float(np.std(raw["raw_full"])),
         "residual_offset_mv": abs(offset.worst_abs(residual)[0]),
-        "residual_full_mv": abs(offset.worst_abs(trips["res_full"])[0]),
-        "residual_half_mv": abs(offset.worst_abs(trips["res_half"])[0]),
+        "residual_full_mv": abs(offset.worst_abs(ramps["res_full"])[0]),
+        "residual_half_mv": abs(offset.worst_abs(ramps["res_half"])[0]),
         "trim_range_mv": float(np.min(ends)),
         "trim_lsb_mean_mv": float(np.mean(lsb)),
         "dac_step_error_mv": float(np.nanmax(step_error)) if np.any(np.isfinite(step_error)) else 0.0,
         "dac_step_max_mv": float(np.nanmax(np.abs(step))) if np.any(np.isfinite(step)) else 0.0,
-        "cal_flagged": int(np.sum(flags)),
+        "cal_flagged": int(np.sum(m["flags"])),
         "cal_code_max": int(np.max(np.abs(found))),
-        "cal_far_tx_off_code_diff": int(np.max(np.abs(off_found - found))),
-        "cal_far_tx_off_reads_differ": off_differs,
+        "cal_searches_rerun": m["again"],
+        "transients_rerun": m["fallbacks"],
+        "ramps_rerun_wide": m["wide"],
+        "cal_far_tx_off_code_diff": int(np.max(np.abs(m["off_found"] - found))),
+        "cal_far_tx_off_reads_differ": m["off_differs"],
         "drift_temp_c": other,
         "residual_drift_mv": abs(offset.worst_abs(drifted)[0]),
         "sim_cpu_s": cpu,

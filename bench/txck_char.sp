@@ -7,6 +7,8 @@
 .include spice/txck.sp
 .include spice/ser.sp
 .include spice/enc.sp
+* 10 G from every node to ground: the operating point at 0 C (doc/notes/090)
+.options rshunt=1e10
 .param t0=200p
 vdut vdut 0 {vdd}
 vc6 c6s 0 pulse(0 {vdd} {t0} 12p 12p {156.25p/2-12p} 156.25p)

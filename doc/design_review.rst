@@ -31,7 +31,7 @@ O: ordinary operation, M: limits, errors and mode changes, B: against the budget
      - A sampling delay between rck and the first divider. Since the one-shot tdd (D1-D5) sdly is three inverters
        after rck's fall, so tdd's own capacitor-timed pulse places the edge.
      - lane bench ``sample_delay_min_ps``/``_max_ps``; bench/tdd_pulse.sp; own rows sample_after_rdat_min/max
-     - Lane at the five corners (``python3 bench/lane.py --corner C``): the edge comes 18.0 ps (ff_cold) to 35.1 ps (ss_hot) after rdat settles, own rows 17.9 and 37 ps met; 0 of 381 bits wrong at each corner.
+     - Lane at the five corners (``python3 bench/lane.py --corner C``): the edge comes 17.97 ps (ff_cold) to 35.16 ps (ss_hot) after rdat settles, own rows 17.9 and 37 ps met; 0 of 381 bits wrong at each corner.
    * - O2
      - A switch on the falling wire made the falling step larger than the rising one, current left the bundle on
        every edge and a common-mode dip rang at the open star.
@@ -77,13 +77,13 @@ O: ordinary operation, M: limits, errors and mode changes, B: against the budget
      - medium
      - DAC unit current from the input pair's bias; stretch row residual_offset_drift.
      - offset bench ``residual_drift_mv``
-     - Not measured on the whole run: the offset bench does not finish (signoff/pending). Partial: 10.44 mV on 20 samples at tt (vcal at rs), 4.71 mV on 10 samples at ss_hot; the stretch row asks 8 mV.
+     - ``python3 bench/offset.py --corner C``, 100 samples: 14.2 mV tt, 12.5 ss_hot, 16.5 ss_cold, 13.9 ff_hot, 18.1 ff_cold, against the stretch row's 8 mV: missed, listed (signoff/pending: residual_offset_drift_stretch).
    * - M4
      - Calibration tied the inputs to rs, which only the far die's driver sets.
      - high
      - cal ties inp and inn to vcal, a local level made by bias_rx.
      - offset bench, trim found with the far transmitter off against on
-     - Partial (10 samples, ss_hot): up to 2 codes apart, against 1 LSB; listed (signoff/pending: offset_far_tx_off; doc/notes/082).
+     - ``python3 bench/offset.py --corner C``, 100 samples: the code found with the pads at 0 V is the same or one code away on every sample at the five corners (``cal_far_tx_off_code_diff`` 0 or 1). The earlier 2-code finding came from the bench, which held the pads 30 mV apart (doc/notes/082); with the code kept on the low side of the toggle, a sample at balance no longer ends one code either side.
    * - M5
      - The first read after cal rises is stale, so half the comparators step the wrong way.
      - high
@@ -109,13 +109,13 @@ O: ordinary operation, M: limits, errors and mode changes, B: against the budget
      - high
      - Pulse designed for 15-22 ps at every corner (own row rclk_width_divider); divider low-time need measured.
      - rows rclk_width_min/max, rclk_width_divider; bench/div_char.sp
-     - Lane (``python3 bench/lane.py --corner C``): pulses 15.11 to 21.89 ps over the five corners; rows met with about 0.1 ps to spare at each end (doc/notes/048). Divider needs in doc/crossings.md and bench/div_char.sp's header.
+     - Lane (``python3 bench/lane.py --corner C``): pulses 15.07 to 21.92 ps over the five corners; rows met with 0.07 and 0.08 ps to spare (doc/notes/048). Divider needs in doc/crossings.md and bench/div_char.sp's header.
    * - B4
      - A near-weak-inversion unit source has about 34 % current spread, so binary major-carry steps reach 5-9 mV.
      - medium
      - LSB 1.0 mV, 6 bits + sign, top 3 bits thermometer, unit spread at most 5 %.
      - offset bench ``dac_step_error_mv``
-     - Partial: 0.058 mV largest step error on 3 samples at tt (only the step into each found code); the whole run is pending with the offset bench.
+     - ``python3 bench/offset.py --corner C``, 100 samples, the step into each code found: largest error 0.97 mV tt, 1.38 ss_hot, 0.99 ss_cold, 0.71 ff_hot, 0.72 ff_cold (LSB 0.79-1.67 mV); residual 2.6-7.0 mV within 8.
    * - B5
      - A 254-bit window shows each 7-bit history on two of the three wires only.
      - medium
@@ -210,7 +210,7 @@ O: ordinary operation, M: limits, errors and mode changes, B: against the budget
      - Lane runs with the two supplies at opposite ends (``make lane-supplies``); the offset bench calibrates
        against the crossing levels the driver sets.
      - ``make lane-supplies``; offset bench
-     - tt, ``make -j2 lane-supplies``: see the datasheet, section 5. The offset bench's residual is at both crossing levels (partial runs only).
+     - tt, ``make -j2 lane-supplies``: see the datasheet, section 5. The offset bench's residual is at both crossing levels: 2.6-7.0 mV over the five corners (datasheet, section 7).
    * - R5
      - A test applied the planted swap_cw_ccw patch and ran its check, which is signoff's own fault check.
      - low
@@ -242,7 +242,7 @@ specification, the plan and the three cells, ran nothing, and found no fault in 
      - None yet: the corners already carry the capacitor spread (cfac 0.9 at ff, 1.1 at ss), and a larger
        capacitor moves ss_hot over 22 ps. About half the width is still logic (doc/notes/046, three attempts).
      - bench/tdd_pulse.sp at five corners; lane rows rclk_width_min/max, rclk_width_divider
-     - bench/tdd_pulse.sp: 15.2-15.3 ps at ff_cold, 21.4-21.5 ps at ss_hot; lane (``python3 bench/lane.py --corner C``) 15.11 and 21.89 ps.
+     - bench/tdd_pulse.sp: 15.2-15.3 ps at ff_cold, 21.4-21.5 ps at ss_hot; lane (``python3 bench/lane.py --corner C``) 15.07 and 21.92 ps.
    * - D2
      - In a run of one direction at the shortest interval (56 ps), the WW hold (63.6 ps at ss_hot) may still be
        high when the wire after next wins, so the opposite term fires with the right one and rdat settles late.

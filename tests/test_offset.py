@@ -82,7 +82,7 @@ def test_code_lines():
 
 def test_calibrate_known_codes():
     codes, t = trips()
-    assert offset.calibrate(reader(codes, t[:, 0])) == (-6, False)
+    assert offset.calibrate(reader(codes, t[:, 0])) == (-5, False)
     assert offset.calibrate(reader(codes, t[:, 1])) == (8, False)
 
 
@@ -155,9 +155,9 @@ def test_parse_log_and_replay():
     reads, t, codes = offset.parse_log(log, 2, ["raw_full", "res_full"], HALF, LOCK)
     assert list(t["raw_full"]) == [1.5, -2.6]
     assert list(t["res_full"]) == [-0.4, 0.7]
-    assert list(codes["res_full"]) == [-2, 3]
+    assert list(codes["res_full"]) == [-1, 3]
     found, flags = offset.replay(reads, 2, "on")
-    assert list(found) == [-2, 3]
+    assert list(found) == [-1, 3]
     assert not flags.any()
     assert reads[(2, "off")] == {0: True, 2: True, 3: True}
 
@@ -183,7 +183,7 @@ def test_far_end_off():
     reads, _, _ = offset.parse_log(log, 2, ["raw_full"], HALF, LOCK)
     found, _ = offset.replay(reads, 2, "on")
     off_found, differ = offset.far_end_off(reads, 2, found)
-    assert list(off_found) == [-2, 4]
+    assert list(off_found) == [-1, 4]
     assert differ == 1
     assert list(off_found - found) == [0, 1]
     with pytest.raises(ValueError):
@@ -194,3 +194,47 @@ def test_far_end_off():
     unrun = {key: value for key, value in reads.items() if key[1] != "rerun"}
     with pytest.raises(ValueError):
         offset.far_end_off(unrun, 2, found)
+
+
+def test_parse_log_ramps():
+    log = (CASES / "offset_log_ramp.txt").read_text()
+    _, t, codes = offset.parse_log(log, 2, ["raw_full"], HALF, LOCK, ramps=["res_full", "top"])
+    assert list(t["res_full"]) == [0.5, 0.6]
+    assert list(t["top"]) == [67.0, 63.5]
+    assert list(t["raw_full"]) == [1.5, -2.6]
+    assert list(codes["res_full"]) == [-8, 3]
+    _, t, _ = offset.parse_log(log, 1, [], HALF, LOCK, ramps=["drift_full"])
+    assert list(t["drift_full"]) == [6.0]
+    with pytest.raises(ValueError):
+        offset.parse_log(log, 2, [], HALF, LOCK, ramps=["drift_full"])
+
+
+@pytest.mark.parametrize("case", ["offset_log_ramp_crossed.txt", "offset_log_ramp_spread.txt"])
+def test_parse_log_rejects_ramps(case):
+    log = (CASES / case).read_text()
+    with pytest.raises(ValueError):
+        offset.parse_log(log, 2, [], HALF, LOCK, ramps=["res_full", "top"])
+
+
+def test_decided_and_direction():
+    assert offset.decided({0: False, -1: False, -2: True})
+    assert not offset.decided({0: False, -1: False, -2: False})
+    assert not offset.decided({0: True, -1: True})
+    assert offset.decided({0: True, **{c: True for c in range(1, 64)}})
+    assert offset.search_step({0: True, 1: False}) == 1
+    assert offset.search_step({0: False, -1: True}) == -1
+    with pytest.raises(ValueError):
+        offset.search_step({1: True})
+
+
+def test_missing_ramps_and_their_lines():
+    log = (CASES / "offset_log_ramp.txt").read_text()
+    assert offset.missing(log, 2, ["res_full", "top"]) == []
+    assert offset.missing(log, 2, ["res_full", "drift_full"]) == [2]
+    cut = log.replace("ramp 1 top 70.0 64.0 63", "ramp 1 top 70.0  63")
+    assert offset.missing(cut, 2, ["res_full", "top"]) == [1]
+    assert offset.missing(log.replace("64.0", "nan"), 2, ["top"]) == [1]
+    assert offset.of_samples("ramp 2 top 66.0 61.0 63", [2])
+    assert not offset.of_samples("ramp 2 top 66.0 61.0 63", [1])
+    assert offset.of_samples("read 1 on 0 1", [1])
+    assert not offset.of_samples("vcal_v = 0.2", [1])

@@ -107,8 +107,10 @@ def calibrate(read, start=0):
 
     Direction from three settled reads at the start code (majority), then one code a step toward the other
     side; a read that differs from the start's level is read again and the search stops at the first toggle
-    seen twice. Returns (code, flagged): flagged when the end of the range (or the step limit) comes first,
-    the code then held at that end.
+    seen twice. The code kept is the low side of the toggle in either direction (the first low read going up,
+    the last low read going down), so a shift of the trip point by less than an LSB moves it by at most one
+    code. Returns (code, flagged): flagged when the end of the range (or the step limit) comes first, the code
+    then held at that end.
     """
     reads = [bool(read(start)) for _ in range(SETTLED_READS)]
     level = sum(reads) * 2 > SETTLED_READS
@@ -119,7 +121,7 @@ def calibrate(read, start=0):
             return code, True
         code += step
         if bool(read(code)) != level and bool(read(code)) != level:
-            return code, False
+            return (code if level else code - step), False
     return code, True
 
 
@@ -161,7 +163,7 @@ def lsb(top, bottom):
 
 def last_step(found, at_found, before):
     """Per sample, the size (mV) of the step into the code found, from the code before it on the search path
-    (one code nearer zero); nan where the search stopped at code 0."""
+    (one code nearer zero); nan where the code found is 0."""
     found = np.asarray(found)
     at_found, before = finite(at_found, "at_found"), finite(before, "before")
     if not found.shape == at_found.shape == before.shape:
@@ -174,33 +176,83 @@ def last_step(found, at_found, before):
 
 READ = re.compile(r"^read (\d+) (on|off|rerun) (\S+) (\S+)\s*$", re.M)
 TRIP = re.compile(r"^trip (\d+) (\w+) (\S+) (\S+) (\S+)\s*$", re.M)
+RAMP = re.compile(r"^ramp (\d+) (\w+) (\S+) (\S+) (\S+)\s*$", re.M)
+RAMP_SPREAD_MV = 20.0
 
 
-def parse_log(log, samples, tags, half, lock):
-    """The bench's lines of an ngspice log: `read k state code level` and `trip k tag mv out code`.
+def parse_log(log, samples, tags, half, lock, ramps=(), first=1):
+    """The bench's lines of an ngspice log: `read k state code level`, `trip k tag mv out code` (a servo
+    operating point) and `ramp k tag up_mv down_mv code` (dif ramped up and down through the trip point).
 
-    Returns reads {(k, state): {code: level}} and, per tag, trip points and codes (arrays over samples 1..n).
-    Raises where a tag lacks a sample, a value is garbled, or out sits more than lock (V) from half."""
+    Returns reads {(k, state): {code: level}} and, per tag of tags and ramps, trip points and codes (arrays over
+    samples first..first + samples - 1). A ramp's trip point is the mean of its two crossings. Raises where a tag
+    lacks a sample, a value is garbled, out sits more than lock (V) from half, or a ramp's down crossing comes
+    before its up crossing or more than RAMP_SPREAD_MV below it."""
     reads = {}
+    trips = {tag: np.full(samples, np.nan) for tag in list(tags) + list(ramps)}
+    codes = {tag: np.full(samples, np.nan) for tag in trips}
+
+    def index(k):
+        if not first <= int(k) < first + samples:
+            raise ValueError(f"sample {k} outside {first}..{first + samples - 1}")
+        return int(k) - first
     try:
         for k, state, code, level in READ.findall(log):
             reads.setdefault((int(k), state), {})[int(round(float(code)))] = bool(int(round(float(level))))
-        trips = {tag: np.full(samples, np.nan) for tag in tags}
-        codes = {tag: np.full(samples, np.nan) for tag in tags}
         for k, tag, mv, out, code in TRIP.findall(log):
-            if tag not in trips:
+            if tag not in tags:
                 continue
-            if not 1 <= int(k) <= samples:
-                raise ValueError(f"sample {k} outside 1..{samples}")
             if abs(float(out) - half) > lock:
                 raise ValueError(f"sample {k} {tag}: out = {float(out):.4f} V, the servo is not locked")
-            trips[tag][int(k) - 1] = float(mv)
-            codes[tag][int(k) - 1] = float(code)
+            trips[tag][index(k)], codes[tag][index(k)] = float(mv), float(code)
+        for k, tag, up, down, code in RAMP.findall(log):
+            if tag not in ramps:
+                continue
+            spread = float(up) - float(down)
+            if not 0 <= spread <= RAMP_SPREAD_MV:
+                raise ValueError(f"sample {k} {tag}: up {float(up):.3f} mV, down {float(down):.3f} mV")
+            trips[tag][index(k)], codes[tag][index(k)] = (float(up) + float(down)) / 2, float(code)
     except ValueError as err:
         raise ValueError(f"garbled bench line: {err}") from err
-    for tag in tags:
+    for tag in trips:
         finite(trips[tag], f"trip {tag}")
     return reads, trips, codes
+
+
+def missing(log, samples, ramps, first=1):
+    """Samples (first..) that lack a ramp line of a tag, or whose line holds a value that is not a number (a
+    ramp whose window did not hold both crossings prints an empty field)."""
+    seen = set()
+    for k, tag, up, down, _ in RAMP.findall(log):
+        try:
+            values = float(up), float(down)
+        except ValueError:
+            continue
+        if tag in ramps and all(math.isfinite(v) for v in values):
+            seen.add((int(k), tag))
+    return [k for k in range(first, first + samples) if any((k, tag) not in seen for tag in ramps)]
+
+
+def of_samples(line, keys):
+    """True where a log line is a read, trip or ramp line of one of these samples."""
+    words = line.split()
+    return len(words) > 1 and words[0] in ("read", "trip", "ramp") and words[1].isdigit() and int(words[1]) in keys
+
+
+def decided(table):
+    """True where the search can finish (a toggle or the end of the range) on these reads alone."""
+    try:
+        calibrate(lambda code: table[code])
+    except KeyError:
+        return False
+    return True
+
+
+def search_step(table):
+    """The search's direction (+1 or -1) from its reads at the start code."""
+    if 0 not in table:
+        raise ValueError("no read at the start code")
+    return 1 if table[0] else -1
 
 
 def replay(reads, samples, state):
@@ -222,7 +274,8 @@ def replay(reads, samples, state):
 def far_end_off(reads, samples, found):
     """(codes found with the far transmitter off, samples whose reads at 0 V differ from those with it on).
 
-    Reads with the pads at 0 V (state `off`) at the start code and either side of the toggle: where they agree
+    Reads with the pads at 0 V (state `off`) at the start code and either side of the toggle (the code found
+    and the one below it): where they agree
     with the search's (state `on`), the search at 0 V takes the same path, the trim moving the trip point
     monotonically, and finds the same code; elsewhere the bench reran the search (state `rerun`)."""
     off_found, differ = np.array(found, dtype=int), 0

@@ -32,27 +32,30 @@ The bracketed RTL blocks and the statistical model are not built yet (signoff/pe
 
 Figures of the schematic (transistor cells on the ASAP7 models with junction areas and wire loads, before
 layout). The lane figures come from one run of the lane bench at each corner (`python3 bench/lane.py --corner C
---out build/run/lane-int2-C`, the bench that `signoff run signoff/toril.toml` and `make lane` run); the others
+--out build/run/lane-t225-C`, the bench that `signoff run signoff/toril.toml` and `make lane` run; tt and ss_hot
+ran on a copy of the same netlists, doc/datasheet.md section 4); the others
 name their bench. Limits are the specification's (signoff/toril.limits.toml); the project's own rows are in
 signoff/toril.toml. Every corner's figures are in doc/datasheet.md.
 
 | figure | tt | worst of the five corners | limit | command |
 |---|---|---|---|---|
 | bit errors in the 381-bit window (PRBS7, after word alignment) | 0 of 381 | 0 of 381 | 0 | lane bench |
-| eye height at the comparator inputs | 120.3 mV | 88.7 mV (ss_hot) | ≥ 75 mV | lane bench |
-| recovered-clock pulse width, min / max | 17.60 / 17.63 ps | 15.11 (ff_cold) / 21.89 ps (ss_hot) | ≥ 15 / ≤ 50 ps (own row ≤ 22) | lane bench |
-| energy per bit (whole lane, bench clocks excluded) | 0.221 pJ/bit (2.84 mW) | — | ≤ 0.7 at tt (stretch ≤ 0.45) | lane bench |
-| sampling edge after rdat settles, min / max | 20.6 / 28.1 ps | 18.0 (ff_cold) / 35.1 ps (ss_hot) | own rows ≥ 17.9 / ≤ 37 ps | lane bench |
+| eye height at the comparator inputs | 120.0 mV | 88.5 mV (ss_hot) | ≥ 75 mV | lane bench |
+| recovered-clock pulse width, min / max | 17.60 / 17.64 ps | 15.07 (ff_cold) / 21.92 ps (ss_hot) | ≥ 15 / ≤ 50 ps (own row ≤ 22) | lane bench |
+| energy per bit (whole lane, bench clocks excluded) | 0.222 pJ/bit (2.84 mW) | — | ≤ 0.7 at tt (stretch ≤ 0.45) | lane bench |
+| sampling edge after rdat settles, min / max | 20.60 / 28.09 ps | 17.97 (ff_cold) / 35.16 ps (ss_hot) | own rows ≥ 17.9 / ≤ 37 ps | lane bench |
 | q0..q7 after the falling edge of rck1g6, max | 44.1 ps | 63.9 ps (ss_hot) | own row ≤ 250 ps | lane bench |
-| simulator time of the lane deck | 1467 CPU s for 424 bits (3.5 s a bit, 8 loaded cores) | — | — | lane bench; doc/notes/073 |
+| simulator time of the lane deck | 990 CPU s for 424 bits (2.33 s a bit, 8 loaded cores) | 2.49 s a bit (ff_cold) | — | lane bench; doc/notes/073, 076 |
 | transmitter digital cells on PRBS7, errors; smallest O5 window | 0 of 119; 47.5 ps | 0 of 119; 36.3 ps (ff_cold) | ≥ 30 ps | `python3 bench/o5_ser_enc.py --corner C` |
 | channel loss at 6.4 GHz, per line | 2.47 to 2.54 dB | — | 2.5 ± 0.1 dB | `make channel` |
-| comparator offset bench | not finished within its time (signoff/pending) | — | residual ≤ 8 mV, trim ≥ ±40 mV, 100 samples | `python3 bench/offset.py --corner C` |
+| comparator residual offset after calibration, worst of 100 | 4.04 mV | 6.96 mV (ss_hot) | ≤ 8 mV | `python3 bench/offset.py --corner C` |
+| comparator trim range, smaller signed end, worst of 100 | 58.8 mV | 44.1 mV (ff_cold) | ≥ 40 mV | offset bench |
+| residual with the trim used at the other end of 0-105 °C | 14.2 mV | 18.1 mV (ff_cold) | stretch ≤ 8 mV, missed | offset bench |
 
 The lane at tt with the two dies at opposite supply extremes is in the datasheet, section 5 (`make -j2
 lane-supplies`). The blocks' short benches at the crossed corners are in doc/crossings.md (`make crossings`).
 
-The eye at tt (`python3 bench/lane.py --analyse-only --out build/run/lane-int2-tt --plot doc/plots/eye_tt.png`):
+The eye at tt (`python3 bench/lane.py --analyse-only --out build/run/lanetime-kept-tt --plot doc/plots/eye_tt.png`):
 
 ![eye at tt](doc/plots/eye_tt.png)
 

@@ -32,41 +32,41 @@ A bench passes when it exits 0 (its own checks) and every bounded figure is insi
 
 | crossing | block | result | figures |
 |---|---|---|---|
-| ss_cold_hv | txck | exit 1; dcd_ck6g4_ps missing; dcd_ck6g4b_ps missing |  |
-| ss_cold_hv | txck, ser, enc | not run | |
+| ss_cold_hv | txck | pass | dcd_ck6g4_ps 0.5257, dcd_ck6g4b_ps -0.7119, d6r_ps 33.96, d6f_ps 34.49, skew6_r_ps 0.4188, skew6_f_ps 0.2327 |
+| ss_cold_hv | txck, ser, enc | pass | tx_bit_errors 0, de_setup_ps 87.93, de_hold_ps 61.65, do_setup_ps 91.03, do_hold_ps 58.35, dor_setup_ps 99.76, dor_hold_ps 53.94, enc_out_skew_ps 2.96, power_mw 0.1141 |
 | ss_cold_hv | drv, bias_tx, term | pass | v_hl_mv_a 125.8, v_hl_mv_b 125.8, v_hl_mv_c 125.8, v_rs_mv_a 239.1, headroom_src_mv_a 372.2, headroom_snk_mv_a 177.2, p_static_uw_a 1524 |
-| ss_cold_hv | cmp | not run | |
+| ss_cold_hv | cmp | cmp_delay_ps = 28.01; cmp_delay_spread_ps = 9.444 (the cell's delay and spread, doc/notes/083 and 091) | cmp_delay_ps 28.01, cmp_delay_spread_ps 9.444, cmp_bad_cases 0, cmp_power_mw 0.254, cmp_delay_min_ps 18.57 |
 | ss_cold_hv | bias_rx | pass | dbias_v 0.3656, dbias_err_mv -0.6668, cbias_v 0.3529, cbias_ua_cell 0.9958, vcal_v 0.2274, bias_rx_power_mw 0.04566 |
 | ss_cold_hv | wta, tdd, sdly | pass | rck_width_min_ps 19.23, rck_width_max_ps 19.38, rdat_errors 0, rck_pulses 11, rck_pulses_in_hold 0, div_toggles 11, cw_pulses 6, ccw_pulses 5, wta_overlap_ps 0, sample_min_ps 26.58, sample_max_ps 30.69, rdat_settle_ps 27.62, wta_set_ps 21.23, tdd_d_ps 8.209, sdly_delay_ps 14.99, rckd_low_min_ps 19.02 |
 | ss_cold_hv | div | pass | div_lane_cases_failed 0, div_clk_q_rise_ps 18.21, div_clk_q_fall_ps 20.5, div_power_uw 19.13 |
-| ss_cold_hv | des | not run | |
-| ss_cold_hv | div, des (PRBS) | not run | |
-| ff_hot_lv | txck | pass | dcd_ck6g4_ps 0.379, dcd_ck6g4b_ps -0.6099, d6r_ps 28.88, d6f_ps 29.26, skew6_r_ps 0.2976, skew6_f_ps 0.06677 |
-| ff_hot_lv | txck, ser, enc | not run | |
+| ss_cold_hv | des | pass | des_setup_ps 5, des_hold_ps 0.625, des_window_ps 5.625 |
+| ss_cold_hv | div, des (PRBS) | pass | rx_back_bit_errors 0, rx_back_q_changes_off_fall 0, rx_back_q_delay_max_ps 55.89, rx_back_bits 184, rx_back_q_delay_min_ps 36.41, rckd_low_ps 18.37, power_mw 0.0853 |
+| ff_hot_lv | txck | pass | dcd_ck6g4_ps 0.3791, dcd_ck6g4b_ps -0.61, d6r_ps 28.88, d6f_ps 29.26, skew6_r_ps 0.2976, skew6_f_ps 0.06676 |
+| ff_hot_lv | txck, ser, enc | pass | tx_bit_errors 0, de_setup_ps 91.16, de_hold_ps 59.73, do_setup_ps 94.36, do_hold_ps 56.31, dor_setup_ps 110.6, dor_hold_ps 43.95, enc_out_skew_ps 1.96, power_mw 0.1103 |
 | ff_hot_lv | drv, bias_tx, term | pass | v_hl_mv_a 167.8, v_hl_mv_b 167.8, v_hl_mv_c 167.8, v_rs_mv_a 225, headroom_src_mv_a 288.8, headroom_snk_mv_a 149.4, p_static_uw_a 1361 |
-| ff_hot_lv | cmp | not run | |
+| ff_hot_lv | cmp | cmp_delay_ps = 25.8; cmp_delay_spread_ps = 10.38 (the cell's delay and spread, doc/notes/083 and 091) | cmp_delay_ps 25.8, cmp_delay_spread_ps 10.38, cmp_bad_cases 0, cmp_power_mw 0.2428, cmp_delay_min_ps 15.42 |
 | ff_hot_lv | bias_rx | pass | dbias_v 0.3045, dbias_err_mv 1.93, cbias_v 0.3564, cbias_ua_cell 1.012, vcal_v 0.2057, bias_rx_power_mw 0.03897 |
 | ff_hot_lv | wta, tdd, sdly | pass | rck_width_min_ps 16.29, rck_width_max_ps 16.32, rdat_errors 0, rck_pulses 11, rck_pulses_in_hold 0, div_toggles 11, cw_pulses 6, ccw_pulses 5, wta_overlap_ps 0, sample_min_ps 23.12, sample_max_ps 26.56, rdat_settle_ps 22.97, wta_set_ps 18.75, tdd_d_ps 7.08, sdly_delay_ps 12.64, rckd_low_min_ps 15.94 |
 | ff_hot_lv | div | pass | div_lane_cases_failed 0, div_clk_q_rise_ps 16.55, div_clk_q_fall_ps 17.71, div_power_uw 18 |
-| ff_hot_lv | des | not run | |
-| ff_hot_lv | div, des (PRBS) | not run | |
-| ss_hot_rc | txck | pass | dcd_ck6g4_ps 1.396, dcd_ck6g4b_ps -1.612, d6r_ps 39.19, d6f_ps 40.59, skew6_r_ps 0.4152, skew6_f_ps 0.1997 |
-| ss_hot_rc | txck, ser, enc | not run | |
+| ff_hot_lv | des | pass | des_setup_ps 3.906, des_hold_ps 1.172, des_window_ps 5.078 |
+| ff_hot_lv | div, des (PRBS) | pass | rx_back_bit_errors 0, rx_back_q_changes_off_fall 0, rx_back_q_delay_max_ps 47.84, rx_back_bits 184, rx_back_q_delay_min_ps 30.8, rckd_low_ps 18.38, power_mw 0.0784 |
+| ss_hot_rc | txck | pass | dcd_ck6g4_ps 1.396, dcd_ck6g4b_ps -1.612, d6r_ps 39.19, d6f_ps 40.59, skew6_r_ps 0.4153, skew6_f_ps 0.1996 |
+| ss_hot_rc | txck, ser, enc | pass | tx_bit_errors 0, de_setup_ps 83.14, de_hold_ps 63.45, do_setup_ps 87.14, do_hold_ps 59.27, dor_setup_ps 89.25, dor_hold_ps 62.23, enc_out_skew_ps 80.65 (wrapped by one UI, doc/notes/093), power_mw 0.0937 |
 | ss_hot_rc | drv, bias_tx, term | pass | v_hl_mv_a 141.1, v_hl_mv_b 141.1, v_hl_mv_c 141.1, v_rs_mv_a 221.6, headroom_src_mv_a 316.3, headroom_snk_mv_a 158, p_static_uw_a 1150 |
-| ss_hot_rc | cmp | not run | |
+| ss_hot_rc | cmp | cmp_delay_ps = 35.22; cmp_delay_spread_ps = 15.59 (the cell's delay and spread, doc/notes/083 and 091) | cmp_delay_ps 35.22, cmp_delay_spread_ps 15.59, cmp_bad_cases 0, cmp_power_mw 0.182, cmp_delay_min_ps 19.63 |
 | ss_hot_rc | bias_rx | pass | dbias_v 0.3467, dbias_err_mv -2.955, cbias_v 0.3136, cbias_ua_cell 0.9818, vcal_v 0.2057, bias_rx_power_mw 0.03827 |
 | ss_hot_rc | wta, tdd, sdly | pass | rck_width_min_ps 20.15, rck_width_max_ps 20.18, rdat_errors 0, rck_pulses 11, rck_pulses_in_hold 0, div_toggles 11, cw_pulses 6, ccw_pulses 5, wta_overlap_ps 0, sample_min_ps 28.51, sample_max_ps 33.47, rdat_settle_ps 32.03, wta_set_ps 26.79, tdd_d_ps 8.217, sdly_delay_ps 17.39, rckd_low_min_ps 19.73 |
 | ss_hot_rc | div | pass | div_lane_cases_failed 0, div_clk_q_rise_ps 21.64, div_clk_q_fall_ps 23.92, div_power_uw 15.34 |
-| ss_hot_rc | des | not run | |
-| ss_hot_rc | div, des (PRBS) | not run | |
-| ff_cold_rc | txck | exit 1; dcd_ck6g4_ps missing; dcd_ck6g4b_ps missing |  |
-| ff_cold_rc | txck, ser, enc | not run | |
+| ss_hot_rc | des | pass | des_setup_ps 5.547, des_hold_ps 1.172, des_window_ps 6.719 |
+| ss_hot_rc | div, des (PRBS) | pass | rx_back_bit_errors 0, rx_back_q_changes_off_fall 0, rx_back_q_delay_max_ps 70.36, rx_back_bits 184, rx_back_q_delay_min_ps 45.46, rckd_low_ps 18.41, power_mw 0.0665 |
+| ff_cold_rc | txck | pass | dcd_ck6g4_ps 0.007748, dcd_ck6g4b_ps -0.2722, d6r_ps 25.29, d6f_ps 25.29, skew6_r_ps 0.3305, skew6_f_ps 0.06607 |
+| ff_cold_rc | txck, ser, enc | pass | tx_bit_errors 0, de_setup_ps 94.21, de_hold_ps 58.27, do_setup_ps 96.69, do_hold_ps 55.47, dor_setup_ps 116.7, dor_hold_ps 38.41, enc_out_skew_ps 1.69, power_mw 0.1336 |
 | ff_cold_rc | drv, bias_tx, term | pass | v_hl_mv_a 141, v_hl_mv_b 141, v_hl_mv_c 141, v_rs_mv_a 238.4, headroom_src_mv_a 357.8, headroom_snk_mv_a 169, p_static_uw_a 1704 |
-| ff_cold_rc | cmp | not run | |
+| ff_cold_rc | cmp | cmp_delay_ps = 20.52; cmp_delay_spread_ps = 6.021 (the cell's delay and spread, doc/notes/083 and 091) | cmp_delay_ps 20.52, cmp_delay_spread_ps 6.021, cmp_bad_cases 0, cmp_power_mw 0.3272, cmp_delay_min_ps 14.5 |
 | ff_cold_rc | bias_rx | pass | dbias_v 0.3262, dbias_err_mv 1.936, cbias_v 0.3875, cbias_ua_cell 1.021, vcal_v 0.2274, bias_rx_power_mw 0.0462 |
 | ff_cold_rc | wta, tdd, sdly | pass | rck_width_min_ps 16.23, rck_width_max_ps 16.34, rdat_errors 0, rck_pulses 11, rck_pulses_in_hold 0, div_toggles 11, cw_pulses 6, ccw_pulses 5, wta_overlap_ps 0, sample_min_ps 22.23, sample_max_ps 25.21, rdat_settle_ps 20.04, wta_set_ps 16.12, tdd_d_ps 7.674, sdly_delay_ps 10.98, rckd_low_min_ps 15.98 |
 | ff_cold_rc | div | pass | div_lane_cases_failed 0, div_clk_q_rise_ps 14.19, div_clk_q_fall_ps 15.37, div_power_uw 22.47 |
-| ff_cold_rc | des | not run | |
-| ff_cold_rc | div, des (PRBS) | not run | |
+| ff_cold_rc | des | pass | des_setup_ps 3.906, des_hold_ps 0.07812, des_window_ps 3.984 |
+| ff_cold_rc | div, des (PRBS) | pass | rx_back_bit_errors 0, rx_back_q_changes_off_fall 0, rx_back_q_delay_max_ps 38.72, rx_back_bits 184, rx_back_q_delay_min_ps 25.32, rckd_low_ps 18.29, power_mw 0.0983 |
 
-18 of 36 runs miss a criterion (or were not run).
+4 of 36 runs miss a criterion (or were not run).

@@ -48,23 +48,27 @@ The lane is built from the leaf cells below, one a file in spice/.
 ## 4. Lane figures at each corner
 
 Each column is one run of the lane bench, PRBS7 through the channel model, 424 bits sent and a 381-bit window
-checked after word alignment (`python3 bench/lane.py --corner C --out build/run/lane-int2-C`, the command that
-`signoff run signoff/toril.toml` runs as bench lane).
+checked after word alignment (`python3 bench/lane.py --corner C --out build/run/lane-t225-C`, the command that
+`signoff run signoff/toril.toml` runs as bench lane; tt and ss_hot were run with `--source` on a copy of the same
+netlists, folders build/run/lanetime-kept-tt and lanetime-g225-ss_hot). The deck has the Newton tolerances and
+largest step of doc/notes/076; against the deck before it every figure moved by at most 0.12 ps and 0.3 mV at tt
+and ss_hot (doc/notes/073).
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | limit |
 |---|---|---|---|---|---|---|
 | bits wrong of 381 | 0 | 0 | 0 | 0 | 0 | 0 |
-| eye height at the comparator inputs (mV) | 120.3 | 88.7 | 95.8 | 144.1 | 146.2 | ≥ 75 |
-| recovered-clock pulse, min (ps) | 17.60 | 21.86 | 20.86 | 15.80 | 15.11 | ≥ 15 |
-| recovered-clock pulse, max (ps) | 17.63 | 21.89 | 20.89 | 15.82 | 15.21 | ≤ 50 (own row ≤ 22) |
-| energy (pJ/bit) | 0.221 | 0.179 | 0.183 | 0.263 | 0.265 | ≤ 0.7 at tt (stretch ≤ 0.45) |
+| eye height at the comparator inputs (mV) | 120.0 | 88.5 | 95.5 | 143.7 | 145.6 | ≥ 75 |
+| recovered-clock pulse, min (ps) | 17.60 | 21.90 | 20.88 | 15.77 | 15.07 | ≥ 15 |
+| recovered-clock pulse, max (ps) | 17.64 | 21.92 | 20.93 | 15.86 | 15.18 | ≤ 50 (own row ≤ 22) |
+| energy (pJ/bit) | 0.222 | 0.179 | 0.183 | 0.263 | 0.266 | ≤ 0.7 at tt (stretch ≤ 0.45) |
 | lane power (mW) | 2.84 | 2.29 | 2.34 | 3.37 | 3.40 | — |
-| sampling edge after rdat settles, min / max (ps) | 20.6 / 28.1 | 24.9 / 35.1 | 23.7 / 32.8 | 18.9 / 25.4 | 18.0 / 24.1 | own rows ≥ 17.9 / ≤ 37 |
-| q0..q7 after rck1g6's fall, min / max (ps) | 26.2 / 44.1 | 37.1 / 63.9 | 34.9 / 57.9 | 21.3 / 36.6 | 19.7 / 32.8 | own row ≤ 250 |
-| simulator CPU time (s) | 1467 | 1430 | 1447 | 1486 | 1566 | — |
+| sampling edge after rdat settles, min / max (ps) | 20.60 / 28.09 | 24.99 / 35.16 | 23.77 / 32.87 | 18.93 / 25.46 | 17.97 / 24.06 | own rows ≥ 17.9 / ≤ 37 |
+| q0..q7 after rck1g6's fall, min / max (ps) | 26.2 / 44.1 | 37.1 / 63.9 | 34.9 / 58.0 | 21.4 / 36.6 | 19.7 / 32.9 | own row ≤ 250 |
+| simulator CPU time (s) | 1052 | 936 | 960 | 980 | 1057 | — |
 
-The recovered-clock pulse holds 15-22 ps with about 0.1 ps to spare at ff_cold and ss_hot (doc/notes/048). The
-eye at tt is in doc/plots/eye_tt.png.
+The recovered-clock pulse holds 15-22 ps with 0.07 ps to spare at ff_cold and 0.08 ps at ss_hot, and the
+sampling edge keeps 0.07 ps over its own row at ff_cold (doc/notes/048). The eye at tt is in
+doc/plots/eye_tt.png.
 
 ## 5. The two dies on different supplies
 
@@ -74,9 +78,9 @@ extreme (`make -j2 lane-supplies`, run folders build/run/lane-tt-tx735-rx665 and
 | figure | TX 0.735 V, RX 0.665 V | TX 0.665 V, RX 0.735 V |
 |---|---|---|
 | bits wrong of 381 | 0 | 0 |
-| eye height (mV) | 125.4 | 114.5 |
-| recovered-clock pulse, min / max (ps) | 18.09 / 18.13 | 17.24 / 17.27 |
-| sampling edge after rdat settles, min / max (ps) | 21.1 / 28.9 | 20.3 / 27.4 |
+| eye height (mV) | 125.0 | 114.2 |
+| recovered-clock pulse, min / max (ps) | 18.10 / 18.15 | 17.21 / 17.29 |
+| sampling edge after rdat settles, min / max (ps) | 21.1 / 28.9 | 20.2 / 27.5 |
 | q0..q7 after rck1g6's fall, max (ps) | 48.2 | 40.9 |
 | energy, both supplies (pJ/bit) | 0.222 | 0.221 |
 
@@ -113,29 +117,60 @@ margin. The bench-clock phase window (`python3 bench/tx_phase.py --corner C`, ck
 26 ps steps with ck1g6i 60 ps after it, and ck1g6i at 15 and 105 ps after ck3g2i) passes at every point at tt;
 the lane's phases have at least 52 ps to the nearest failing point at tt and ff, and 26 ps at ss.
 
+The comparator alone (`python3 -m toril.spicerun bench/cmp_delay.sp --corner C`, 28 cases of overdrive, common
+mode and transition at code 0; doc/notes/083, 091) is slower and spreads more than the plan's 20 ps and 4 ps at
+every corner; the lane nevertheless carries PRBS7 with no error at all five (section 4). Its figures are these.
+
+| corner | worst delay (ps) | best delay (ps) | spread (ps) | power (mW) | cases that did not decide |
+|---|---|---|---|---|---|
+| tt | 25.9 | 17.8 | 8.1 | 0.249 | 0 |
+| ss_hot | 35.9 | 20.0 | 15.9 | 0.182 | 0 |
+| ss_cold | 33.0 | 17.0 | 16.0 | 0.185 | 0 |
+| ff_hot | 24.2 | 9.3 | 14.8 | 0.309 | 2, started on the wrong side of the comparator's own offset (doc/notes/092) |
+| ff_cold | 20.2 | 14.3 | 5.9 | 0.327 | 0 |
+
 The driver's DC levels at the receiver (`python3 -m toril.spicerun bench/drv_dc.sp --corner C`) are V_H − V_L =
 148.6 mV at tt, 107.4 mV at ss_hot and 114.6 mV at ss_cold, with the source current 1.98, 1.69 and 1.80 mA.
 
 ## 7. Comparator offset and trim
 
 The offset bench (`python3 bench/offset.py --corner C`, bench offset of the sign-off) runs 100 comparators with
-delvtrand on every device from seeds 1 to 100 (σ = 12 mV·√(2/fins)), calibrates each through its cal switches
-with the plan's algorithm and measures the residual at the two crossing levels. It does not finish 100 samples
-within its 30 minutes yet (signoff/pending). Partial runs give the following figures.
+delvtrand on every device from seeds 1 to 100 (σ = 12 mV·√(2/fins)), each on its own bias_rx. It reads the raw
+trip point at both crossing levels, calibrates each comparator through its own cal switches to vcal with the
+plan's algorithm (direction from three settled reads, one code a step, stop at the first toggle seen twice,
+flag at the end of the range; the code kept is the low side of the toggle in either direction), and measures
+the residual at both crossing levels with the code found, the trip points at ±63, the step into the code found,
+the search again with the far transmitter's pads at 0 V, and the residual at the other end of 0-105 °C with the
+code found. The search and the trip points are transients from the nominal comparator's operating point
+(doc/notes/084). The figures of the five runs (schematic) are in mV.
 
-| run | samples | residual, worst (mV) | raw offset, worst (mV) | trim range (mV) | drift (mV) |
-|---|---|---|---|---|---|
-| tt, vcal at rs | 20 | 2.98 | 31.6 | 59.35 | 10.44 |
-| ss_hot, vcal midway between the crossing levels | 10 | 4.29 | — | 90.1 | 4.71 |
+| corner | raw, worst | raw, mean / σ | residual, worst | trim range | LSB, mean | DAC step error, largest | drift, worst | CPU s |
+|---|---|---|---|---|---|---|---|---|
+| tt | 45.6 | 0.85 / 15.0 | 4.04 | 58.8 | 1.09 | 0.97 | 14.2 | 676 |
+| ss_hot | 54.9 | 0.03 / 16.7 | 6.96 | 82.9 | 1.67 | 1.38 | 12.5 | 658 |
+| ss_cold | 49.9 | −1.90 / 15.1 | 5.68 | 65.8 | 1.26 | 0.99 | 16.5 | 711 |
+| ff_hot | 55.1 | 6.98 / 15.4 | 2.97 | 60.5 | 1.10 | 0.71 | 13.9 | 680 |
+| ff_cold | 44.6 | 2.56 / 14.3 | 2.59 | 44.1 | 0.79 | 0.72 | 18.1 | 752 |
 
-The trim found with the far transmitter's pads at 0 V differs by up to 2 codes from the trim found with them at
-the crossing level at ss_hot (design review M4 asks 1 LSB; doc/notes/082).
+Every run meets the rows residual_offset (≤ 8 mV), trim_range (≥ 40 mV) and offset_samples (100); no comparator
+ran to the end of its range. With the far transmitter's pads at 0 V the code found is the same or one code away
+on every sample at every corner (design review M4; 0 to 8 samples read differently at the start code or beside
+the toggle and were searched again). The residual with the code found at the other end of 0-105 °C is 12.5 to
+18.1 mV, over the stretch row residual_offset_drift's 8 mV (design review M3; signoff/pending). At ff_hot the
+comparator has a systematic offset of +7.0 mV that the trim takes up.
 
 ## 8. Crossed corners
 
-Each block's short bench was also run at four crossings beyond the locked corners: slow and cold at 0.735 V,
-fast and hot at 0.665 V, and the slow and fast devices against the opposite passive spread (`python3
-bench/crossings.py`, results in doc/crossings.md). drv_dc, bias_rx, tdd_pulse and the divider's lane cases pass at all four (rck 16.2-20.2 ps, V_H − V_L 125.8-167.8 mV). txck_char's operating point does not converge at ss_cold_hv and ff_cold_rc, and the transmitter, comparator and deserialiser benches were not run at the crossings yet (signoff/pending: crossed_corners).
+Each block's short bench was also run once at four crossings beyond the locked corners: slow and cold at
+0.735 V, fast and hot at 0.665 V, and the slow and fast devices against the opposite passive spread (`python3
+bench/crossings.py`, every figure in doc/crossings.md). Every block works at all four. txck's duty-cycle error
+stays within ±1.61 ps; the transmitter's digital cells send all 119 bits right with at least 38.4 ps in every
+window (ff_cold_rc); the deserialiser's latch needs at most 5.55 ps of setup; the divider and deserialiser
+carry PRBS7 with no error, q settling at most 70.4 ps after rck1g6 falls (ss_hot_rc); the recovered-clock pulse
+is 16.3 to 20.2 ps. The comparator misses the plan's delay and spread there as at every locked corner (worst
+35.2 / 15.6 ps at ss_hot_rc; section 6; signoff/pending: cmp_delay_budget). txck's bench needed `.options
+rshunt=1e10` for its operating point at 0 °C, which moves no figure at the other corners by more than 0.0003 ps
+(doc/notes/090).
 
 ## 9. Channel
 
@@ -159,5 +194,9 @@ PRBS and the FIFO belong to the logic, which is not built yet.
 
 ## 12. Simulation cost
 
-The lane deck solves with KLU from a two-step operating point and takes 3.2 to 3.7 CPU s a simulated bit on a
-loaded machine (section 4); the deck before this revision took 5.3 s (doc/notes/073).
+The offset bench takes 658 to 752 CPU s a corner for 100 comparators (section 7); before its transient search
+it took 23.6 CPU s a comparator (doc/notes/084).
+
+The lane deck solves with KLU from a two-step operating point and takes 2.2 to 2.5 CPU s a simulated bit on a
+loaded machine (section 4; 2.33 s at tt beside a run of the deck before at 3.32 s, doc/notes/073 and 076); the
+first deck took 5.3 s. The 2 s a bit aimed at is not reached (signoff/pending: lane_deck_time).

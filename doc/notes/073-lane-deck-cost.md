@@ -49,3 +49,75 @@ Still 3.2 s a bit, above the goal. Attempts on 8 words (HEAD's cells, KLU, both 
   every edge within 1.1 ps. Not taken here: the sampling edge moved more than note 072's 0.3 ps.
 The 4.2 Newton iterations a point did not come down with looser tolerances; why, was not found. What is left is
 the step count (TMAX, or the trapezoidal rule above) and the device count.
+
+## Later attempts: Newton's tolerances and the step (second pass)
+
+Reference: the deck above on the cells with junction areas, `python3 bench/lane.py --corner tt --out
+build/run/lane-int2-tt` (and `--corner ss_hot`): 0 of 381 wrong, eye 120.32 mV, 1467 CPU s (3.46 s a bit) at tt;
+eye 88.72 mV, 1430 s (3.37) at ss_hot. Every run below used one copy of spice/ and the channel (`--source COPY`,
+the same netlist as those runs but for comments), with the options line or TMAX of bench/lane.py changed and
+`rusage all` after `tran`; the machine ran 5 to 10 simulations on 8 cores, so CPU seconds spread by about 10 %
+for the same work and the iteration count is the measure to compare.
+
+8-word runs at tt (`--words 8`; 6.01 ns), each against the unchanged deck's 8-word run (eye 120.81 mV, rck
+17.61 / 17.63 ps, sampling edge 22.21 / 28.06 ps, q 26.51 / 43.72 ps). Options: reltol, abstol, vntol; gear 2
+unless named. Edge: the largest shift of any vdd/2 crossing of sa..sc, rck, rdat, ck6g4r, rck1g6, q0..q7.
+
+| change | points | iterations | a point | CPU s | eye (mV) | rck, sampling, q (ps) | edge (ps) |
+|---|---|---|---|---|---|---|---|
+| none (1e-3, 1 pA, 1 uV; TMAX 2 ps) | 3032 | 12166 | 4.01 | 274 | | | |
+| trapezoidal rule, TMAX 2 ps | 3029 | 11984 | 3.96 | 258 | +1.16 | -0.08, -0.38, -0.07 | 1.97 |
+| reltol 3e-3 | 3028 | 11848 | 3.91 | 297 | +0.001 | < 0.001 | 0.02 |
+| abstol 1 nA, vntol 0.1 mV | 3032 | 11595 | 3.82 | 269 | +0.005 | < 0.003 | 0.01 |
+| 1e-2, 1 nA, 0.1 mV | 3027 | 10548 | 3.48 | 274 | +0.02 | -0.01, -0.04, +0.01 | 0.08 |
+| 3e-2, 1 uA, 1 mV | 3027 | 9398 | 3.10 | 207 | +0.04 | -0.01, -0.06, +0.02 | 0.54 * |
+| TMAX 2.5 ps | 2436 | 10125 | 4.16 | 249 | -0.87 | +0.05, +0.23, +0.07 | 1.28 |
+| 1e-2, 1 nA, 0.1 mV; TMAX 2.25 ps | 2692 | 9806 | 3.64 | 224 | -0.48 | +0.02, +0.06, +0.02 | 0.67 |
+| 3e-2, 1 uA, 1 mV; TMAX 2.25 ps | 2692 | 8492 | 3.15 | 195 | -0.44 | +0.01, -0.05, +0.03 | 0.57 |
+| 3e-2, 1 uA, 1 mV; TMAX 2.5 ps | 2426 | 7848 | 3.24 | 181 | -0.74 | +0.03, +0.23, +0.05 | 1.08 |
+
+(*: the first clock edges at 0.26 ns, the transmitter in reset; 0.22 ps at most after 0.8 ns.) Why the
+iterations stay near 4 and where their floor is: note 076. `.options bypass=1` changed nothing (note 076). With
+the kept options, `itl4=3` and `itl4=4` gave the same 8492 iterations and the same waveforms to the last digit as
+without: the limit did not act, though the points average 3.15 iterations.
+
+Whole runs, 424 bits, both looser-tolerance candidates (reltol 3e-2, abstol 1 uA, vntol 1 mV) against the deck
+above; edge shifts are over the whole run (at ss_hot the largest of sa..sc are at the first clock edges, 0.28 ns,
+the transmitter in reset; a row gives those after 1.2 ns):
+
+| tt | deck above | TMAX 2.25 ps (kept) | TMAX 2.5 ps |
+|---|---|---|---|
+| bits wrong of 381 | 0 | 0 | 0 |
+| eye height (mV) | 120.32 | 120.02 | 119.51 |
+| rck pulse min / max (ps) | 17.605 / 17.627 | 17.600 / 17.640 | 17.597 / 17.678 |
+| sampling edge min / max (ps) | 20.599 / 28.063 | 20.600 / 28.085 | 20.690 / 28.105 |
+| q after rck1g6 fall min / max (ps) | 26.245 / 44.107 | 26.223 / 44.136 | 26.253 / 44.202 |
+| energy (pJ/bit) | 0.22150 | 0.22160 | 0.22170 |
+| edges sa..sc / rck, rdat, ck6g4r / rck1g6, q (ps) | | 0.28 / 0.57 / 0.56 | 0.37 / 1.04 / 1.18 |
+| ra..rc at the eye's sampling phase (mV) | | 0.41 | 0.71 |
+| iterations / points | 70246 / 17097 | 49041 / 15192 | 45368 / 13676 |
+| CPU s (a bit) | 1467 (3.46) | 1052 (2.48) | 966 (2.28) |
+| CPU s (a bit), run again side by side | 1409 (3.32) | 990 (2.33) | |
+
+| ss_hot | deck above | TMAX 2.25 ps (kept) | TMAX 2.5 ps |
+|---|---|---|---|
+| bits wrong of 381 | 0 | 0 | 0 |
+| eye height (mV) | 88.72 | 88.45 | 88.18 |
+| rck pulse min / max (ps) | 21.863 / 21.887 | 21.899 / 21.917 | 21.931 / 21.949 |
+| sampling edge min / max (ps) | 24.868 / 35.080 | 24.986 / 35.162 | 25.085 / 35.249 |
+| q after rck1g6 fall min / max (ps) | 37.090 / 63.878 | 37.083 / 63.899 | 37.113 / 63.894 |
+| energy (pJ/bit) | 0.17858 | 0.17863 | 0.17869 |
+| edges sa..sc / rck, rdat, ck6g4r / rck1g6, q (ps) | | 0.70 / 0.56 / 0.57 | 0.82 / 1.04 / 1.12 |
+| edges after 1.2 ns: sa..sc / rck (ps) | | 0.17 / 0.40 | 0.27 / (one rck edge past the end) |
+| ra..rc at the eye's sampling phase (mV) | | 0.22 | 0.34 |
+| iterations / points | | 46665 / 15192 | 42787 / 13676 |
+| CPU s (a bit) | 1430 (3.37) | 936 (2.21) | 866 (2.04) |
+
+Kept in bench/lane.py: reltol 3e-2, abstol 1 uA, vntol 1 mV and TMAX 2.25 ps; every figure within 0.12 ps and
+0.3 mV of the deck above at tt and ss_hot, the edges within 0.7 ps (the deck above moved them 1.0 ps from the one
+before it). TMAX 2.5 ps is cheaper but moved the eye by 0.81 mV (tt) and the sampling edge by 0.22 ps (ss_hot),
+too close to the 1 mV / 0.3 ps bounds to keep. Still above 2 s a bit: note 076.
+The second pair at tt ran side by side from 15:23: the deck above (the same waveforms as lane-int2-tt to the last
+digit) and the kept bench, `python3 bench/lane.py --corner tt --source COPY --out build/run/lanetime-kept-tt`
+(the same waveforms as lanetime-g225-tt). The other runs are build/run/lanetime-g225-CORNER, lanetime-g25-CORNER
+and lanetime-w8-NAME (8 words).
