@@ -352,6 +352,31 @@ class Runner:
 
 # ---- the bench ------------------------------------------------------------------------------------------
 def measure(run, body, n, levels, vdd, other, header):
+    def parse(log, tags=(), ramps=()):
+        return offset.parse_log(log, n, list(tags), vdd / 2, LOCK_MV * 1e-3, ramps=list(ramps))
+
+    def sample(k, lines):
+        return sample_alters(body, k) + lines
+
+    def search_again(name, state, pads, keys, start, reach):
+        """Searches of the samples whose reads did not decide, each pass reaching further."""
+        for count in (SEARCH_WIDER, offset.MAX_CODE):
+            if not keys:
+                break
+            blocks = {k: sample(k, search(k, state, pads, offset.search_step(start(k)),
+                                          min(offset.MAX_CODE, reach(k) + count), levels, vdd)) for k in keys}
+            reads.update(parse(run(f"{name}_{count}", blocks, ns_start))[0])
+            keys = [k for k in keys if not offset.decided(reads[(k, state)])]
+
+    def ramp_run(name, blocks, tags, ns, header=None):
+        """The log of one ramp run, with the samples whose ramps did not cross run again in wider windows."""
+        log = run(name, blocks(range(1, n + 1), 1), ns, header=header)
+        missed = offset.missing(log, n, tags)
+        if missed:
+            log = "\n".join(line for line in log.splitlines() if not offset.of_samples(line, missed))
+            log += "\n" + run(f"{name}_wide", blocks(missed, WIDE), ns, header=header)
+        return log, len(missed)
+
     log0 = run("nominal", {0: nominal_control(levels, vdd)})
     _, nominal_ends, _ = offset.parse_log(log0, 1, [], vdd / 2, LOCK_MV * 1e-3, ramps=["top", "bottom"], first=0)
     ends = (nominal_ends["top"][0] * 1e-3, nominal_ends["bottom"][0] * 1e-3)
@@ -359,13 +384,9 @@ def measure(run, body, n, levels, vdd, other, header):
     ns_start = nodeset(run.folder / "nominal" / "start_nodes.txt")
     ns_servo = nodeset(run.folder / "nominal" / "servo_nodes.txt")
 
-    def sample(k, lines):
-        return sample_alters(body, k) + lines
-
     state = [f"alter vgain dc = {SERVO_GAIN}"] + hold_at({"calc": 0.0, "dif": 0.0, "code": 0}, vdd)
-    log1 = run("raw", {k: sample(k, state + servo(k, levels, vdd) + [f"echo \"sample_end {k} 1\""])
-                       for k in range(1, n + 1)}, ns_servo)
-    _, raw, _ = offset.parse_log(log1, n, ["raw_full", "raw_half"], vdd / 2, LOCK_MV * 1e-3)
+    _, raw, _ = parse(run("raw", {k: sample(k, state + servo(k, levels, vdd) + [f"echo \"sample_end {k} 1\""])
+                                  for k in range(1, n + 1)}, ns_servo), tags=["raw_full", "raw_half"])
     guess = -raw["raw_full"] * 1e-3 / lsb
 
     # search toward the predicted toggle (the trip point at vcal moved to 0 by code ~ -raw / lsb)
@@ -373,69 +394,42 @@ def measure(run, body, n, levels, vdd, other, header):
                                   min(offset.MAX_CODE, int(abs(guess[k - 1]) * SEARCH_SPREAD) + SEARCH_MARGIN),
                                   levels, vdd, guess[k - 1]))
               for k in range(1, n + 1)}
-    reads = offset.parse_log(run("search", blocks, ns_start), n, [], vdd / 2, LOCK_MV * 1e-3)[0]
+    reads = parse(run("search", blocks, ns_start))[0]
     again = [k for k in range(1, n + 1) if not offset.decided(reads.get((k, "on"), {}))]
-    searched_again = len(again)
-    for count in (SEARCH_WIDER, offset.MAX_CODE):
-        if not again:
-            break
-        blocks = {k: sample(k, search(k, "on", levels["full"], offset.search_step(reads[(k, "on")]),
-                                      min(offset.MAX_CODE, int(abs(guess[k - 1])) + count), levels, vdd))
-                  for k in again}
-        reads.update(offset.parse_log(run(f"search_{count}", blocks, ns_start), n, [], vdd / 2,
-                                      LOCK_MV * 1e-3)[0])
-        again = [k for k in again if not offset.decided(reads[(k, "on")])]
+    search_again("search", "on", levels["full"], again, lambda k: reads[(k, "on")],
+                 lambda k: int(abs(guess[k - 1])))
     found, flags = offset.replay(reads, n, "on")
     back = np.array([offset.search_step(reads[(k, "on")]) for k in range(1, n + 1)])
 
     raw_v = {"full": raw["raw_full"] * 1e-3, "half": raw["raw_half"] * 1e-3}
     tags = ["res_full", "res_half", "before", "top", "bottom"]
-
-    def trip_blocks(keys, wide):
-        return {k: sample(k, trips(k, int(found[k - 1]), int(back[k - 1]), {c: raw_v[c][k - 1] for c in raw_v},
-                                   ends, levels, vdd, wide)) for k in keys}
-    log3 = run("trips", trip_blocks(range(1, n + 1), 1), ns_start)
-    missed = offset.missing(log3, n, tags)
-    if missed:
-        log3 = "\n".join(line for line in log3.splitlines() if not offset.of_samples(line, missed))
-        log3 += "\n" + run("trips_wide", trip_blocks(missed, WIDE), ns_start)
-    reads3, ramps, codes = offset.parse_log(log3, n, [], vdd / 2, LOCK_MV * 1e-3, ramps=tags)
+    log3, missed = ramp_run("trips", lambda keys, wide: {
+        k: sample(k, trips(k, int(found[k - 1]), int(back[k - 1]), {c: raw_v[c][k - 1] for c in raw_v}, ends,
+                           levels, vdd, wide)) for k in keys}, tags, ns_start)
+    reads3, ramps, codes = parse(log3, ramps=tags)
     reads.update(reads3)
     if not np.array_equal(codes["res_full"], found):
         raise RuntimeError("the trip run did not use the codes found")
     rerun = [k for k in range(1, n + 1)
              if any(reads[(k, "on")].get(c) != v for c, v in reads[(k, "off")].items())]
-    for count in (SEARCH_WIDER, offset.MAX_CODE):
-        if not rerun:
-            break
-        start = {k: reads.get((k, "rerun"), reads[(k, "off")]) for k in rerun}
-        blocks = {k: sample(k, search(k, "rerun", 0.0, offset.search_step(start[k]),
-                                      min(offset.MAX_CODE, abs(int(found[k - 1])) + count), levels, vdd))
-                  for k in rerun}
-        reads.update(offset.parse_log(run(f"search_off_{count}", blocks, ns_start), n, [], vdd / 2,
-                                      LOCK_MV * 1e-3)[0])
-        rerun = [k for k in rerun if not offset.decided(reads[(k, "rerun")])]
+    search_again("search_off", "rerun", 0.0, rerun, lambda k: reads.get((k, "rerun"), reads[(k, "off")]),
+                 lambda k: abs(int(found[k - 1])))
     off_found, off_differs = offset.far_end_off(reads, n, found)
 
     drift_header = re.sub(r"^\.temp\s.*$", f".temp {other:g}", header, flags=re.M)
     run("nominal_drift", {0: nominal_control(levels, vdd, ends=False)}, header=drift_header)
     ns_drift = nodeset(run.folder / "nominal_drift" / "start_nodes.txt")
-    def drift_blocks(keys, wide):
-        return {k: sample(k, drift(k, int(found[k - 1]), {c: ramps[f"res_{c}"][k - 1] * 1e-3 for c in ("full", "half")},
-                                   levels, vdd, wide)) for k in keys}
     tags = ["drift_full", "drift_half"]
-    log4 = run("drift", drift_blocks(range(1, n + 1), 1), ns_drift, header=drift_header)
-    missed_drift = offset.missing(log4, n, tags)
-    if missed_drift:
-        log4 = "\n".join(line for line in log4.splitlines() if not offset.of_samples(line, missed_drift))
-        log4 += "\n" + run("drift_wide", drift_blocks(missed_drift, WIDE), ns_drift, header=drift_header)
-    _, drifted, drift_codes = offset.parse_log(log4, n, [], vdd / 2, LOCK_MV * 1e-3, ramps=tags)
+    log4, missed_drift = ramp_run("drift", lambda keys, wide: {
+        k: sample(k, drift(k, int(found[k - 1]), {c: ramps[f"res_{c}"][k - 1] * 1e-3 for c in ("full", "half")},
+                           levels, vdd, wide)) for k in keys}, tags, ns_drift, drift_header)
+    _, drifted, drift_codes = parse(log4, ramps=tags)
     if not np.array_equal(drift_codes["drift_full"], found):
         raise RuntimeError("the drift run did not use the codes found")
     vcal = spicerun.values(log0).get("vcal_v", float("nan"))
     return {"raw": raw, "ramps": ramps, "found": found, "flags": flags, "off_found": off_found,
-            "off_differs": off_differs, "drift": drifted, "vcal": vcal, "again": searched_again,
-            "fallbacks": len(run.fallbacks), "wide": len(missed) + len(missed_drift)}
+            "off_differs": off_differs, "drift": drifted, "vcal": vcal, "again": len(again),
+            "fallbacks": len(run.fallbacks), "wide": missed + missed_drift}
 
 
 def main(argv=None):
