@@ -9,7 +9,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CORNER ?= tt
 
 .PHONY: all venv lane lane-supplies lane-tt-tx735-rx665 lane-tt-tx665-rx735 test pytest signoff channel tables
-.PHONY: benches o2 o4 o5 crossings clean
+.PHONY: benches o2 o4 o5 crossings clean model logic lane-race
 
 all: lane
 
@@ -37,6 +37,21 @@ lane-tt-tx665-rx735: venv
 	mkdir -p build/run
 	$(PY) bench/lane.py --corner tt --vdd-tx 0.665 --vdd-rx 0.735 --out build/run/$@ > build/run/$@.txt; \
 		s=$$?; echo "== $@"; cat build/run/$@.txt; exit $$s
+
+# The statistical model at one corner: the blocks measured on transistors, then the model's figures.
+model: venv
+	$(PY) bench/model.py --corner $(CORNER)
+
+# The logic bench: cocotb on Icarus, every case, `failures = N`.
+logic: venv
+	$(PY) bench/logic.py
+
+# Second review, case 4: one lane at tt with wire A 8 ps late at the receiver and the seeded comparator mismatch
+# (the race of the false winner on transistors; not in CI). Prints the lane's figures.
+lane-race: venv
+	mkdir -p build/run
+	$(PY) bench/lane.py --corner tt --skew-ps 8 --out build/run/lane-race-tt > build/run/lane-race-tt.txt; \
+		s=$$?; cat build/run/lane-race-tt.txt; exit $$s
 
 # Each block's short bench at the crossed corners (toril/crossings.py); writes doc/crossings.md.
 crossings: venv

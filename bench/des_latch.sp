@@ -11,11 +11,15 @@
 *   setup cases 1-4: rdat goes old -> new at edge - s; pass when the latch holds new 30 ps after the edge
 *   hold cases 5-8 : rdat goes new -> old at edge + h; pass when the latch holds new 30 ps after the edge
 *   (rising edge: latch a1, open on ck low; falling edge: latch b1, open on ck high; new = 1 or 0).
-* Figures (schematic, transistors; the run line above at the corner), ps:
+* Figures (schematic, transistors; the run line above at the corner), ps, des after doc/notes/130:
 *   corner    ck6g4r rise / fall   setup (worst of 4)   hold (worst of 4)   window
-*   ss_hot    107.1 / 186.9        6.6                  0.6                 7.3
-*   (setup rise d1 6.6, d0 -0.5, fall d1 3.4, d0 5.0; hold rise d1 0.6, d0 -5.9, fall d1 -4.3, d0 -3.2)
-*   the other corners are not yet run with this deck.
+*   tt        98.0 / 177.6         2.3                  1.2                 3.4
+*   ss_hot    107.2 / 187.0        2.8                  0.1                 2.9
+*   ss_cold   103.5 / 183.7        2.3                  1.2                 3.4
+*   ff_hot    95.2 / 174.3         1.7                  0.1                 1.8
+*   ff_cold   92.7 / 171.9         1.7                  0.6                 2.3
+*   (ss_hot: setup rise d1 0.6, d0 1.7, fall d1 2.8, d0 1.7; hold rise d1 -1.0, d0 0.1, fall d1 -1.0, d0 -2.1;
+*   the des before: setup 6.6, hold 0.6, window 7.3 at ss_hot)
 * Each s or h is found by bisection (7 runs, 70 ps range, 0.55 ps resolution); the figure is the smallest s or h
 * that passes. des_setup_ps / des_hold_ps are the worst of the four cases; a positive setup means data must
 * settle that long before the ck6g4r edge, a positive hold that long after it (negative: the data may change
@@ -25,6 +29,9 @@
 .include spice/des.sp
 .include spice/sdly.sp
 .options method=gear maxord=2
+* KLU at the same tolerances: ~18 min at tt against 28 CPU min with Sparse 1.3 (doc/notes/103); not yet
+* compared against Sparse figure by figure
+.options klu
 * 100 G shunts: des's many bistable latches stall the DC operating point without them (doc/notes/052)
 .options rshunt=1e10
 .csparam vddc={vdd}

@@ -1,9 +1,13 @@
 """The TORIL lane bench: the whole transistor lane carrying PRBS7 through the channel, at one corner.
 
 Run by signoff as the command bench `lane` (signoff/toril.toml): it reads $SIGNOFF_HEADER (models, .temp, vdd,
-rfac, cfac, wscale) and $SIGNOFF_NETLIST (the cells), adds spice/tx.sp, spice/rx.sp, spice/lane.sp, the channel
-model/channel.sp and the bench sources, runs ngspice with one thread in $SIGNOFF_DIR (two operating-point
-pre-runs, then the lane), checks that the run reached its stop time, and prints `name = number` lines:
+rfac, cfac, wscale) and $SIGNOFF_NETLIST (the cells). First the model part: the blocks measured at the corner
+(bench/blocks.py), the statistical model on them (toril/model.py; its figures printed as model_*), and the three
+comparators' seeded mismatch (MISMATCH_SEEDS) calibrated by offset_cal (the RTL, in Icarus, toril/rtlcal.py) on
+the model of those comparators. Then the lane: spice/tx.sp, rx.sp (its comparators the seeded copies), lane.sp,
+the channel model/channel.sp and the bench sources, the trim codes found, ngspice with one thread in
+$SIGNOFF_DIR (two operating-point pre-runs, then the lane), checked to have reached its stop time. Last, the
+model on the lane's own symbols against the transistors. Prints `name = number` lines:
   bit_errors            wrong or missing bits of a 381-bit window (three PRBS7 periods) after word alignment
   eye_height_mv         the plan of record's eye height at the comparator inputs (ra rb rc)
   rclk_width_min_ps, rclk_width_max_ps   narrowest and widest recovered-clock (rck) pulse of the run
@@ -11,11 +15,15 @@ pre-runs, then the lane), checks that the run reached its stop time, and prints 
                         bits sent
   sample_delay_min_ps, sample_delay_max_ps   the sampling edge (each edge of ck6g4r) after rdat settles (O1)
   q_delay_min_ps, q_delay_max_ps   q0..q7 changes after the falling edge of rck1g6 (taken at its rising edge)
+  code_X, flag_X, residual_X_mv    comparator X's code found, its flag, its residual offset (the model's)
+  eye_model_error_pct   the model's eye height on the lane's symbols against the transistors'
+  crossing_model_error_ps   rms of model - transistor decision times (the later deciding comparator's output)
 By hand (no signoff): python3 bench/lane.py --corner tt [--vdd-tx V --vdd-rx V] [--behavioural all|enc,drv,...]
 [--out DIR]; the stand-ins of model/behavioural/ replace the named cells (the loop's first closure only; never a
 signed figure). Under signoff both dies take the corner's vdd.
 """
 import argparse
+import json
 import math
 import os
 import re
@@ -23,11 +31,16 @@ import sys
 import time
 from pathlib import Path
 
-import numpy as np
+for _var in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(_var, "1")                 # signoff gives a command one core
+import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from toril import measure, prbs, spicerun  # noqa: E402
+sys.path.insert(0, str(ROOT / "bench"))
+from toril import agreement, measure, model, offset, prbs, rtlcal, spicerun  # noqa: E402
+import blocks as blocks_bench  # noqa: E402
+import model as model_bench  # noqa: E402
 
 CELLS = ["txck", "ser", "enc", "drv", "bias_tx", "term", "cmp", "bias_rx", "wta", "tdd", "sdly", "div", "des"]
 
@@ -62,6 +75,10 @@ OPTIONS = "klu method=gear maxord=2 reltol=3e-2 abstol=1e-6 vntol=1e-3 rshunt=1e
 # the stand-ins of model/behavioural/ keep the deck before: their figures moved by up to 2.9 ps with the above
 OPTIONS_STAND_INS = "klu method=gear maxord=2 reltol=1e-3 abstol=1e-12 vntol=1e-6 rshunt=1e9"
 TMAX_STAND_INS = 2e-12
+# Seeded mismatch of the three comparators (toril.offset.draw: delvtrand on every transistor of cmp); the offset
+# bench and the model's mismatch run use seeds 1..100, so these are their own.
+MISMATCH_SEEDS = {"cab": 1001, "cbc": 1002, "cca": 1003}
+TRIM_PREFIX = {"cab": ("tab", "sab"), "cbc": ("tbc", "sbc"), "cca": ("tca", "sca")}
 # Bench bias currents, drawn from the measured supply into the bias cells' iin (values the bias cells state).
 I_BIAS_TX = 25e-6
 I_BIAS_RX = 20e-6
@@ -80,6 +97,92 @@ def netlist_text(behavioural, source=ROOT):
         text += "\n" + (ROOT / "model/behavioural/lib.sp").read_text()
         text += "\n".join((ROOT / "model/behavioural" / f"{c}.sp").read_text() for c in behavioural)
     return text
+
+
+def mismatched_cells(cells, source=ROOT):
+    """The cells with three seeded copies of cmp (cmp_cab, cmp_cbc, cmp_cca) and the receiver rx wired to them
+    (spice/rx.sp with each comparator instance's cell renamed); the deck then includes no spice/rx.sp."""
+    text = cells
+    for name, seed in MISMATCH_SEEDS.items():
+        text += "\n" + offset.mismatched(cells, "cmp", f"cmp_{name}", seed)
+    rx = (source / "spice" / "rx.sp").read_text()
+    for name in MISMATCH_SEEDS:
+        rx, n = re.subn(rf"(?m)^(x{name}\s.*\s)cmp\s*$", rf"\g<1>cmp_{name}", rx)
+        if n != 1:
+            raise RuntimeError(f"rx.sp: no single instance x{name} of cmp")
+    return text + "\n" + rx
+
+
+# ---- the model part: blocks, the model's figures, the codes the logic finds ---------------------------------
+MODEL_FIGURES = ("eye_height_mv", "hold_ps", "setup_ps", "divider_ps", "race_ps", "timing_margin_ps",
+                 "timing_margin_ui", "residual_offset_max_mv", "cal_time_us")
+
+
+def model_part(folder, header, cells, corner):
+    """The blocks measured at the corner, the model's figures on them, and the three seeded comparators
+    calibrated by offset_cal (the RTL, in Icarus) on the model of those comparators: (blocks, model figures,
+    {name: (code, flag, model residual)})."""
+    blocks = blocks_bench.measure(folder / "blocks", header, cells, corner)
+    (folder / "blocks.json").write_text(json.dumps(blocks))
+    _, body = offset.subckt(cells, "cmp")
+    result = model.run(blocks, body, seeds=model_bench.SEEDS, rtlcal=rtlcal.run, folder=folder / "cal_model")
+    figures = dict(model_bench.figures(result))
+    raw = model.mismatch(blocks, body, list(MISMATCH_SEEDS.values()))
+    outputs = model.comparator_outputs(blocks, raw)
+    stale = [1 - row[offset.MAX_CODE] for row in outputs]
+    cal = rtlcal.run(outputs, stale, folder / "cal_lane")
+    residual = model.residuals(blocks, raw, cal["codes"])
+    lane_cal = {name: (int(code), bool(flag), float(r))
+                for name, code, flag, r in zip(MISMATCH_SEEDS, cal["codes"], cal["flags"], residual)}
+    return blocks, figures, lane_cal
+
+
+def agreement_figures(blocks, t, w, vdd_tx, vdd_rx, trips):
+    """The model on the lane's own symbols against the transistors: eye height error (%) and the rms error of
+    the decision times (ps), each transition's window placed by the model's own decision."""
+    sym_t, sym_s = _states_after(t, w, vdd_tx)
+    ra, rb, rc, decided = model_bench.model_for_lane(blocks, sym_s, sym_t, t, trips)
+    eye_model = measure.eye_height(t, ra, rb, rc, sym_t, sym_s, UI)["eye"]
+    eye_lane = measure.eye_height(t, w["ra"], w["rb"], w["rc"], sym_t, sym_s, UI)["eye"]
+    lead = float(np.nanmedian(decided - sym_t)) - UI / 2
+    k, lane_times = agreement.decision_times(t, [w["cab"], w["cbc"], w["cca"]], sym_t, sym_s, vdd_rx / 2,
+                                             lead, UI)
+    rms, mean, pairs = agreement.rms_error(decided[k], lane_times)
+    return {"model_eye_height_mv": eye_model * 1e3, "eye_model_error_pct": agreement.eye_error_pct(eye_model, eye_lane),
+            "crossing_model_error_ps": rms * 1e12, "crossing_model_mean_ps": mean * 1e12,
+            "crossings_compared": pairs}
+
+
+def skewed_channel(text, skew):
+    """The channel with wire A's far end delayed by skew (s): a lossless 50 ohm line between the line's far end
+    and the A pad (second review, case 4: A rises late, so in B -> A and C -> A all three wires are low for a
+    while). A bench fixture for one run by hand, never the signed lane."""
+    head = ".subckt chan pa pb pc ra rb rc"
+    start, stop = text.find(head), text.find(".ends chan\n")
+    if start < 0 or stop < 0:
+        raise RuntimeError("channel: no subckt chan")
+    body = text[start:stop].replace("Xline pa pb pc ra rb rc chan_nopad",
+                                    f"Xline pa pb pc ra_line rb rc chan_nopad\nTskew ra_line 0 ra 0 z0=50 "
+                                    f"td={skew*1e12:.3f}p")
+    if "Tskew" not in body:
+        raise RuntimeError("channel: the line instance of chan was not found")
+    return text[:start] + body + text[stop:]
+
+
+def trim_sources(codes, supply="vdd_rx"):
+    """DC levels of the three trim codes (the logic's register outputs), each net with its wire load."""
+    lines = []
+    for name, code in codes.items():
+        prefix, sign = TRIM_PREFIX[name]
+        nets = [f"{prefix}{k}" for k in range(6)] + [sign]
+        for net, bit in zip(nets, offset.code_lines(code)):
+            lines += [f"V{net} {net} 0 {{{bit}*{supply}}}", f"Cw_{net} {net} 0 {{0.15f*wscale*cfac}}"]
+    return lines
+
+
+def trim_nets():
+    return " ".join(" ".join([f"{TRIM_PREFIX[n][0]}{k}" for k in range(6)] + [TRIM_PREFIX[n][1]])
+                    for n in MISMATCH_SEEDS)
 
 
 # The bench's clocks and data are B-sources: the same trapezoids as pulse and pwl sources, but their corners are
@@ -128,39 +231,48 @@ def supplies(vdd_tx=None, vdd_rx=None):
             "Vdd_rx vdd_rx 0 {vdd_rx}"]
 
 
-def prerun_deck(bits, source=ROOT, channel="model/channel.sp", vdd_tx=None, vdd_rx=None):
+def prerun_deck(bits, codes, source=ROOT, channel="model/channel.sp", vdd_tx=None, vdd_rx=None, mismatch=True):
     """The DC operating point of the lane with the transmitter held in reset, with the same instance names as
     the lane: the whole tx (clocks low, d0..d7 at the first word, tx_rst high: the encoder in state A), the
     channel, term, the three comparators (cal 0, trim code 0) and bias_rx. Its node voltages become the lane
     run's initial conditions, so the TX common-mode loop starts settled (from all nodes at 0 it takes ~30 ns,
     doc/notes/070) and no start-up glitch of the encoder moves it."""
     d = " ".join(f"d{i}" for i in range(8))
+    trim = trim_nets()
+
+    def trim_of(name):
+        prefix, sign = TRIM_PREFIX[name]
+        return " ".join([f"{prefix}{k}" for k in range(6)] + [sign])
+
+    def cell(name):
+        return f"cmp_{name}" if mismatch else "cmp"
+
     return "\n".join([
         "* TORIL lane bench, operating point with the transmitter in reset (written by bench/lane.py)",
         ".include header.spice",
         ".include cells.spice",
         f".include {source}/spice/tx.sp",
-        f".include {source}/{channel}",
+        f".include {Path(source) / channel}",
         ".options rshunt=1e9",
-        ".subckt rx_dc vdd vss ra rb rc iin",
+        f".subckt rx_dc vdd vss ra rb rc iin {trim}",
         "xterm vdd vss ra rb rc rs term",
-        "xcab  vdd vss ra rb vss vcal vss vss vss vss vss vss vss cbias cab cmp",
-        "xcbc  vdd vss rb rc vss vcal vss vss vss vss vss vss vss cbias cbc cmp",
-        "xcca  vdd vss rc ra vss vcal vss vss vss vss vss vss vss cbias cca cmp",
+        *[f"x{name} vdd vss {a} {b} vss vcal {trim_of(name)} cbias {name} {cell(name)}"
+          for name, a, b in (("cab", "ra", "rb"), ("cbc", "rb", "rc"), ("cca", "rc", "ra"))],
         "xbias vdd vss iin cbias dbias vcal bias_rx",
         ".ends rx_dc",
-        f".subckt lane_dc vdd_tx vdd_rx vss {d} ck1g6i ck3g2i ck6g4i tx_rst iin_tx iin_rx",
+        f".subckt lane_dc vdd_tx vdd_rx vss {d} ck1g6i ck3g2i ck6g4i tx_rst iin_tx iin_rx {trim}",
         f"xtx vdd_tx vss {d} ck1g6i ck3g2i ck6g4i tx_rst iin_tx pa pb pc tx",
         "xch pa pb pc ra rb rc chan",
-        "xrx vdd_rx vss ra rb rc iin_rx rx_dc",
+        f"xrx vdd_rx vss ra rb rc iin_rx {trim} rx_dc",
         ".ends lane_dc",
         *supplies(vdd_tx, vdd_rx),
+        *trim_sources(codes),
         *data_sources(bits, dc=True),
         *[f"Rs{n} {n} 0 50" for n in ("ck1g6i", "ck3g2i", "ck6g4i")],
         "Vtxrst tx_rst 0 {vdd_tx}",
         f"Iitx vdd_tx iin_tx {I_BIAS_TX}",
         f"Iirx vdd_rx iin_rx {I_BIAS_RX}",
-        f"xlane vdd_tx vdd_rx 0 {d} ck1g6i ck3g2i ck6g4i tx_rst iin_tx iin_rx lane_dc",
+        f"xlane vdd_tx vdd_rx 0 {d} ck1g6i ck3g2i ck6g4i tx_rst iin_tx iin_rx {trim} lane_dc",
         *OP_CONTROL,
     ]) + "\n"
 
@@ -226,14 +338,17 @@ def initial_conditions(values):
     return [f".ic v({name})={v:.6g}" for name, v in values.items()]
 
 
-def deck(bits, tstop, source=ROOT, channel="model/channel.sp", ic=(), vdd_tx=None, vdd_rx=None, stand_ins=False):
+def deck(bits, tstop, codes, source=ROOT, channel="model/channel.sp", ic=(), vdd_tx=None, vdd_rx=None,
+         stand_ins=False, mismatch=True):
     q = " ".join(f"q{i}" for i in range(8))
     d = " ".join(f"d{i}" for i in range(8))
     lines = [
         "* TORIL lane bench (written by bench/lane.py)",
         ".include header.spice",
         ".include cells.spice",
-        *[f".include {source}/{f}" for f in ("spice/tx.sp", "spice/rx.sp", "spice/lane.sp", channel)],
+        # with the seeded comparators, rx comes with the cells (mismatched_cells)
+        *[f".include {Path(source) / f}" for f in ("spice/tx.sp", *(() if mismatch else ("spice/rx.sp",)),
+                                             "spice/lane.sp", channel)],
         f".options {OPTIONS_STAND_INS if stand_ins else OPTIONS}",
         # the run starts from the lane's operating point: every node held by .ic at the pre-runs' values (tx in
         # reset, the channel, term, cmp, bias_rx; then the receiver's logic), the internal nodes solved around them
@@ -249,8 +364,10 @@ def deck(bits, tstop, source=ROOT, channel="model/channel.sp", ic=(), vdd_tx=Non
         "Vcal cal 0 0",
         f"Iitx vdd_tx iin_tx {I_BIAS_TX}",
         f"Iirx vdd_rx iin_rx {I_BIAS_RX}",
+        *trim_sources(codes),
         *ic,
-        f"xlane vdd_tx vdd_rx 0 {d} ck1g6i ck3g2i ck6g4i tx_rst iin_tx rx_hold rx_rst cal iin_rx {q} rck1g6 lane",
+        f"xlane vdd_tx vdd_rx 0 {d} ck1g6i ck3g2i ck6g4i tx_rst iin_tx rx_hold rx_rst cal iin_rx {trim_nets()} {q} "
+        "rck1g6 lane",
         ".control",
         "set num_threads=1",
         # keep only the vectors that the bench measures (all nodes of the lane would take gigabytes)
@@ -268,9 +385,10 @@ def deck(bits, tstop, source=ROOT, channel="model/channel.sp", ic=(), vdd_tx=Non
 
 PROBES = (["v(xlane.xtx.sa)", "v(xlane.xtx.sb)", "v(xlane.xtx.sc)", "v(xlane.ra)", "v(xlane.rb)", "v(xlane.rc)",
            "v(xlane.xrx.rck)", "v(xlane.xrx.rdat)", "v(xlane.xrx.ck6g4r)", "v(rck1g6)"]
-          + [f"v(q{i})" for i in range(8)] + ["i(vdd_tx)", "v(vdd_tx)", "i(vdd_rx)", "v(vdd_rx)"])
+          + [f"v(q{i})" for i in range(8)] + ["i(vdd_tx)", "v(vdd_tx)", "i(vdd_rx)", "v(vdd_rx)"]
+          + ["v(xlane.xrx.cab)", "v(xlane.xrx.cbc)", "v(xlane.xrx.cca)"])
 COLS = (["sa", "sb", "sc", "ra", "rb", "rc", "rck", "rdat", "ck6g4r", "rck1g6"] + [f"q{i}" for i in range(8)]
-        + ["ivdd_tx", "vdd_tx", "ivdd_rx", "vdd_rx"])
+        + ["ivdd_tx", "vdd_tx", "ivdd_rx", "vdd_rx", "cab", "cbc", "cca"])
 
 
 def read_waves(path):
@@ -421,6 +539,9 @@ def main(argv=None):
     ap.add_argument("--channel", default="model/channel.sp", help="the channel model (path from the root)")
     ap.add_argument("--vdd-tx", type=float, help="by hand: the transmitter's supply, V (default the corner's vdd)")
     ap.add_argument("--vdd-rx", type=float, help="by hand: the receiver's supply, V (default the corner's vdd)")
+    ap.add_argument("--skew-ps", type=float, default=0.0,
+                    help="by hand: delay wire A's far end by this much (second review, case 4)")
+    ap.add_argument("--codes", help="by hand: the three trim codes cab,cbc,cca instead of the logic's search")
     ap.add_argument("--source", type=Path, default=ROOT,
                     help="by hand: read spice/ and the channel from this copy of the project (default its root)")
     args = ap.parse_args(argv)
@@ -431,8 +552,8 @@ def main(argv=None):
     if behavioural and (args.vdd_tx is not None or args.vdd_rx is not None):
         ap.error("the stand-ins run on the header's one vdd: no --vdd-tx, --vdd-rx with --behavioural")
     if os.environ.get("SIGNOFF_DIR"):
-        if args.vdd_tx is not None or args.vdd_rx is not None or args.source != ROOT:
-            ap.error("--vdd-tx, --vdd-rx and --source are for runs by hand")
+        if args.vdd_tx is not None or args.vdd_rx is not None or args.source != ROOT or args.skew_ps or args.codes:
+            ap.error("--vdd-tx, --vdd-rx, --source, --skew-ps and --codes are for runs by hand")
         folder = Path(os.environ["SIGNOFF_DIR"]) / "lane_run"
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
         vdd = float(os.environ["SIGNOFF_VDD"])
@@ -444,26 +565,46 @@ def main(argv=None):
     tstop = T0 + args.words * T1G6 + 0.8e-9
     source = args.source.resolve()
     cells = netlist_text(behavioural, source)
+    channel = args.channel
+    if args.skew_ps:
+        channel = folder.parent / (folder.name + "_channel.sp")
+        channel.parent.mkdir(parents=True, exist_ok=True)
+        channel.write_text(skewed_channel((source / args.channel).read_text(), args.skew_ps * 1e-12))
+    mismatch = not behavioural
+    run_cells = mismatched_cells(cells, source) if mismatch else cells
     vdd_tx = args.vdd_tx if args.vdd_tx is not None else vdd
     vdd_rx = args.vdd_rx if args.vdd_rx is not None else vdd
     simulate = not args.analyse_only or bool(os.environ.get("SIGNOFF_DIR"))
+    model_folder = folder.parent / (folder.name + "_model")
+    blocks, model_figures, lane_cal = None, {}, {}
     t0 = os.times()
     if simulate:
         try:
-            op = node_values(spicerun.run_deck(prerun_deck(bits, source, args.channel, args.vdd_tx, args.vdd_rx),
+            # the model part: the stand-ins keep code 0 and have no model of their own
+            if mismatch:
+                blocks, model_figures, lane_cal = model_part(model_folder, header, cells,
+                                                             model_bench.corner_of(args.corner))
+            codes = {name: lane_cal[name][0] if lane_cal else 0 for name in MISMATCH_SEEDS}
+            if args.codes:
+                codes = dict(zip(MISMATCH_SEEDS, (int(c) for c in args.codes.split(","))))
+            t0 = os.times()                    # the lane decks' own time from here
+            op = node_values(spicerun.run_deck(prerun_deck(bits, codes, source, channel, args.vdd_tx,
+                                                           args.vdd_rx, mismatch),
                                                folder.parent / (folder.name + "_op"), header_text=header,
-                                               extra_files={"cells.spice": cells}))
+                                               extra_files={"cells.spice": run_cells}))
             op.update(node_values(spicerun.run_deck(prerun_logic_deck(op, source, args.vdd_rx),
                                                     folder.parent / (folder.name + "_oplogic"), header_text=header,
                                                     extra_files={"cells.spice": cells})))
-            text = deck(bits, tstop + TAIL, source, args.channel, initial_conditions(op), args.vdd_tx, args.vdd_rx,
-                        stand_ins=bool(behavioural))
-            log = run_lane(text, folder, header, cells, tstop)
-        except RuntimeError as err:
-            print(f"lane: {err}", file=sys.stderr)
+            text = deck(bits, tstop + TAIL, codes, source, channel, initial_conditions(op), args.vdd_tx,
+                        args.vdd_rx, stand_ins=bool(behavioural), mismatch=mismatch)
+            log = run_lane(text, folder, header, run_cells, tstop)
+        except (RuntimeError, ValueError, KeyError, OSError) as err:
+            print(f"lane: {type(err).__name__}: {err}", file=sys.stderr)
             return 1
     else:
         log = (folder / "run.log").read_text()
+        if mismatch and (model_folder / "blocks.json").exists():
+            blocks = json.loads((model_folder / "blocks.json").read_text())
     t1 = os.times()
     cpu = (t1.children_user + t1.children_system) - (t0.children_user + t0.children_system)
     if "lane_run_done = 1" not in log:
@@ -475,10 +616,28 @@ def main(argv=None):
     except RuntimeError as err:
         print(f"lane: {err}", file=sys.stderr)
         return 1
+    if blocks is not None:
+        trips = [lane_cal[name][2] if lane_cal else 0.0 for name in MISMATCH_SEEDS]
+        if args.codes or not lane_cal:
+            print("lane: the model's decision times take trip points 0 (codes given by hand or not re-found)",
+                  file=sys.stderr)
+            trips = [0.0, 0.0, 0.0]
+        try:
+            res.update(agreement_figures(blocks, t, w, vdd_tx, vdd_rx, trips))
+        except ValueError as err:
+            problems.append(f"model agreement: {err}")
     for problem in problems:
         print(f"lane: not measured: {problem}", file=sys.stderr)
     if args.plot:
         plot_eye(t, w, vdd_tx, args.plot)
+    for name in MODEL_FIGURES:
+        if name in model_figures:
+            res[f"model_{name}"] = model_figures[name]
+    for name, (code, flag, residual) in lane_cal.items():
+        res[f"seed_{name}"] = MISMATCH_SEEDS[name]
+        res[f"code_{name}"] = code
+        res[f"flag_{name}"] = int(flag)
+        res[f"residual_{name}_mv"] = residual * 1e3
     res["sim_cpu_s"] = cpu
     res["bits_simulated"] = len(bits)
     if behavioural:

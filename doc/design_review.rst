@@ -63,15 +63,17 @@ O: ordinary operation, M: limits, errors and mode changes, B: against the budget
        domain takes false edges.
      - medium
      - wta hold; div and des reset; rx_rst holds the recovered domain; FIFO re-centred at ALIGN.
-     - bench/tdd_pulse.sp (no rck pulse while hold); logic bench
+     - bench/tdd_pulse.sp (no rck pulse while hold); logic bench case ``fifo_fill_every_phase``
      - tt to ff_cold, ``python3 -m toril.spicerun bench/tdd_pulse.sp --corner C``: 0 rck pulses during hold at
-       each of the five corners. The logic bench is pending.
+       each of the five corners. ``python3 bench/logic.py``: FIFO fill 4 words after ALIGN at each of 16 start
+       phases of rck1g6, no flag; rx_rst and the recovered side's reset held until rck1g6 is seen running.
    * - M2
      - One wrong winner or one missed transition slips the framing for every later word, with no way back.
      - high
      - A slip in LINK_UP returns to ALIGN and counts.
-     - logic bench case
-     - pending: the logic is not built.
+     - logic bench case ``bit_slip_in_link_up``
+     - ``python3 bench/logic.py``: a bit inserted and a bit deleted in LINK_UP, slip found after 21 words,
+       relock within 188 words (bound 400), slip counter +1 on those lanes only.
    * - M3
      - The trim's input-referred size drifts with temperature while the threshold offset stays.
      - medium
@@ -88,8 +90,11 @@ O: ordinary operation, M: limits, errors and mode changes, B: against the budget
      - The first read after cal rises is stale, so half the comparators step the wrong way.
      - high
      - Wait 8 cycles, direction from three settled reads, stop on a toggle seen twice.
-     - logic bench case; the offset bench replays the algorithm on the transistor comparator's reads
-     - pending for the logic; the offset bench uses the algorithm (toril/offset.py).
+     - logic bench case ``stale_first_read``; the offset bench replays the algorithm on the transistor
+       comparator's reads; planted fault cal_first_read
+     - ``python3 bench/logic.py``: with every comparator's last data decision opposing its offset, all 24 codes
+       equal toril.offset.calibrate()'s and lie within one code of the ideal. The planted first-read slip fails
+       this case and the eight lanes' training.
    * - B1
      - Sampling 0.5 UI after rdat leaves about 14 ps on the setup side at the shortest UI at 1e-12.
      - high
@@ -149,8 +154,9 @@ O: ordinary operation, M: limits, errors and mode changes, B: against the budget
      - high
      - A slip check on user data by an alignment marker; PRBS lock in test mode only; the far TX resends training
        while its peer is in ALIGN.
-     - logic bench
-     - pending: rtl_rx_gear, rtl_train_seq (signoff/pending).
+     - logic bench cases ``bit_slip_in_link_up``, ``user_data_no_false_slip``, ``two_ended_links``
+     - ``python3 bench/logic.py``: marker 16'hE549 in one word of 32, slips found on user data; 10,172 words of
+       user data a lane on eight lanes with no false slip; the far end sends training while its peer is in ALIGN.
    * - C3
      - A 35 ps pulse and an 18 ps divider need leave 3 ps at the shortest UI.
      - high

@@ -17,11 +17,17 @@
 * rst = 1 holds q0..q7 at 0 (output NOR gates); the latches are static, the dividers' reset stops the clocks.
 * Sizes: delay_tt.md (lvt 2-fin inverter ~4.5 ps at FO2); stage 1 has 78 ps per phase, stages 2 and 3 have
 * 156 and 312 ps, so they use 1-fin rvt devices (leakage and clock load over speed).
-* Pin loads: rdat 10 lvt fins (two latch inputs), ck6g4r 6 fins, ck3g2r 4, ck1g6r 8, rst 24 (the NORs).
-* Figures (schematic, junction areas): sampling latches at the ck6g4r pin (ck6g4r from a div behind sdly), setup
-* 6.6 ps, hold 0.6 ps at ss_hot (python3 -m toril.spicerun bench/des_latch.sp --corner ss_hot; 2.3 / 1.2 ps at tt
-* before the junction areas); div x3 + des on a 12.8 Gb/s PRBS7: 0 errors in 184 bits, q0..q7 change 32.9-50.5 ps
-* after rck1g6 falls at tt and 47.2-73.2 ps at ss_hot, 0.080 mW at tt (python3 bench/rx_back_check.py --corner C).
+* Pin loads: rdat 10 lvt fins (two latch inputs), ck6g4r 7 fins, ck3g2r 4, ck1g6r 8, rst 24 (the NORs).
+* Figures (schematic, junction areas): sampling latches at the ck6g4r pin (ck6g4r from a div behind sdly),
+* python3 -m toril.spicerun bench/des_latch.sp --corner C: setup / hold 2.3 / 1.2 ps at tt and ss_cold,
+* 2.8 / 0.1 at ss_hot (6.6 / 0.6 before doc/notes/130), 1.7 / 0.1 at ff_hot, 1.7 / 0.6 at ff_cold; the blocks
+* bench's window (python3 bench/blocks.py --corner C --parts rx, 0.5 ps steps): 3.0 / 1.0 ps at tt, 2.0 / 1.0
+* at ss_hot, 3.0 / 0.5 at ff_cold and ff_hot.
+* div x3 + des on a 12.8 Gb/s PRBS7 (python3 bench/rx_back_check.py --corner C): 0 errors in 184 bits, q0..q7
+* change 32.9-50.5 ps after rck1g6 falls at tt and 47.2-73.2 ps at ss_hot, 0.080 mW at tt, 0.069 mW at ss_hot
+* (q0..q7 delays and the tt power as before doc/notes/130).
+* In the lane (python3 bench/lane.py --corner C): 0 bit errors at tt, ss_hot, ff_hot, ff_cold; q0..q7
+* 26.3-44.2 ps after rck1g6 falls at tt, 37.1-63.9 ps at ss_hot (ss_cold not run: doc/notes/133).
 * A deck with des needs `.options rshunt=1e10` (or a supply ramp) for its DC operating point: doc/notes/052.
 
 * fast latch (stage 1): transparent while en = 1 (enb = 0); x = not d inside, q = d
@@ -71,18 +77,20 @@ Cw_fn fn 0 {0.15f*wscale*cfac}
 
 .subckt des vdd vss rdat ck6g4r ck3g2r ck1g6r rst q0 q1 q2 q3 q4 q5 q6 q7 rck1g6
 
-* ---- local clocks. Stage 1 (the sampling latches): c6b = not ck6g4r through one slow inverter (1 fin into
-* 5 latches x 4 fins), c6 = ck6g4r through two fast ones (c6m, then 4p/3n fins), so that both phases arrive
-* together (c6 = not c6b, one stage later, cost a 10.6 ps latch window: doc/notes/054). The balance point is
-* where each latch closes its p side (rdat falling) and its n side (rdat rising) at the same moment, found on
-* bench/des_latch.sp's four setups with ck6g4r from a div: c6b's pmos rvt (c6b rises later: the p side of the
-* falling-edge latch closes later), c6m's pmos lvt (c6 falls sooner). Window ~3.5 ps at tt.
-Nc6bp c6b ck6g4r vdd vdd pmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
-Nc6bn c6b ck6g4r vss vss nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+* ---- local clocks. Stage 1 (the sampling latches): c6b = not ck6g4r through one slow inverter (sram
+* flavour, 1 p fin, 2 n fins, into 5 latches x 4 fins), c6 = ck6g4r through two fast ones (c6m, then 4p/2n
+* lvt fins); c6 = not c6b, one stage later, cost a 10.6 ps window (doc/notes/054). A latch closes its n side
+* (rdat rising at a rise of ck6g4r, a1; falling at a fall, b1) on one phase and its p side on the other:
+* a1 n on c6b falling, p on c6 rising; b1 n on c6 falling, p on c6b rising. All four must close together.
+* With the junction areas the lvt/rvt c6b fell 7 ps before c6 rose (a1's n side sampled 7 ps early: setup
+* 7.5 ps at ss_hot, doc/notes/130). The sram c6b falls later, c6's 2-fin pull-down falls later:
+* the four closings within 2 ps of each other at ss_hot.
+Nc6bp c6b ck6g4r vdd vdd pmos_sram nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nc6bn c6b ck6g4r vss vss nmos_sram nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nc6mp c6m ck6g4r vdd vdd pmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nc6mn c6m ck6g4r vss vss nmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nc6p c6 c6m vdd vdd pmos_lvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
-Nc6n c6 c6m vss vss nmos_lvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
+Nc6n c6 c6m vss vss nmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Cw_c6b c6b 0 {0.15f*wscale*cfac}
 Cw_c6m c6m 0 {0.15f*wscale*cfac}
 Cw_c6 c6 0 {0.15f*wscale*cfac}

@@ -1,0 +1,1210 @@
+# ======================================================================================================
+# blocks.py: the model's block measurements at one corner
+# ======================================================================================================
+"""Block measurements of the statistical model (the plan of record, "Model"), at the corner of the header.
+
+measure(folder, header, cells, corner) runs each deck in its own sub-folder of folder, one after another, on
+the transistor cells of `cells` (signoff's $SIGNOFF_NETLIST, or spice/CELL.sp by hand) and returns the blocks
+dict (SI units). By hand:  python3 bench/blocks.py --corner tt [--out build/run/blocks-tt]
+writes blocks.json there and prints one line a figure.
+
+Decks (CPU seconds of each in the dict's cpu_s):
+cmp_trip_nominal, cmp_trip, cmp_transfer   one comparator on its own bias_rx, servo operating points
+           (inp - inn = 10 (vdd/2 - out)): the trip at both crossing levels, with +5 mV delvtrand on each device
+           in turn, and at every code
+cmp_start, cmp_cases   18 comparators, each on its own bias_rx, from their start states' operating points,
+           inputs driven by linear ramps from the crossing levels (the away kind: the comparator that is not
+           deciding), out loaded by the wta's gates; four more for the input capacitance (AC)
+drv_ac     drv in state A into the channel and term (Norton currents, pad levels), and with its pads held at
+           those levels (output capacitance, AC)
+drv        txck + ser + enc + drv + bias_tx on the lane's bench clocks, PRBS7, the pads held at their common level
+cmp_walk   three comparators on one bias_rx, wta, tdd and sdly as rx.sp wires them, ra rb rc carrying the model's
+           own pad waves (drv, term and c_in above) over a de Bruijn walk: the full and half cases
+rx_back    wta + tdd + sdly + div x3 + des as rx.sp wires them, on comparator-like edges
+div_low    the first divider behind sdly, on rck pulses of shrinking width
+des_edges, des_win, des_fine   des's 1:2 latches on their div: setup and hold at ck6g4r from a grid of rdat
+           times, then between the grid points about each edge of the window
+"""
+import argparse
+import json
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from toril import junction, measure as wm, model, offset, prbs, spicerun  # noqa: E402
+
+CELLS = ["txck", "ser", "enc", "drv", "bias_tx", "term", "cmp", "bias_rx", "wta", "tdd", "sdly", "div", "des"]
+UI = 78.125e-12
+WIRE = "{0.15f*wscale*cfac}"
+
+# ---- crossing levels (the driver's loop, spice/drv.sp; as bench/offset.py) ---------------------------
+RS_RATIO, RS_OFFSET = 0.32, 5e-3
+SWING_HIGH, SWING_LOW = 0.100, 0.050
+
+# ---- comparator -----------------------------------------------------------------------------------------
+IIN_RX = 20e-6
+SERVO_GAIN = 10
+DVT = 5e-3                    # sensitivity step
+RAMPS = (8e-12, 30e-12)       # away cases; 16 ps lies within 0.7 ps of their log-slope line at tt
+AWAY_R = (2e-3, 4e-3, 8e-3)   # overdrive of the comparator that is not deciding
+CASE_START = 60e-12           # ramps start here; the operating point holds the start state before
+CASE_STOP = 300e-12           # the 2 mV away case decides by ~240 ps at ss_hot; later is null
+CASE_TMAX = 1e-12             # largest step (doc/notes/100)
+CIN_FREQ = 3.2e9
+CIN_DIF = 20e-3
+
+
+def levels(vdd, rfac):
+    """Receiver-side levels: star rs, V_H, V_L and the two crossing common modes."""
+    rs = RS_RATIO * vdd + RS_OFFSET
+    vh, vl = rs + SWING_HIGH * rfac, rs - SWING_LOW * rfac
+    return {"rs": rs, "vh": vh, "vl": vl, "full": (vh + vl) / 2, "half": vl}
+
+
+def corner_of(name):
+    c = spicerun.corners()[name]
+    p = c.get("params", {})
+    return {"name": name, "vdd": float(c["vdd"]), "temp": float(c["temp"]), "rfac": float(p.get("rfac", 1)),
+            "cfac": float(p.get("cfac", 1)), "wscale": float(p.get("wscale", 1))}
+
+
+def cells_text():
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    return "\n".join((ROOT / "spice" / f"{c}.sp").read_text() for c in CELLS)
+
+
+# ---- running ----------------------------------------------------------------------------------------
+DONE = "blocks_deck_done = 1"
+
+
+class Runner:
+    """Runs each deck in folder/NAME, checks that its control block reached its end, records CPU seconds."""
+
+    def __init__(self, folder, header, cells):
+        self.folder, self.header, self.cells = Path(folder), header, cells
+        self.cpu = {}
+
+    def __call__(self, name, text, extra=None):
+        t0 = os.times()
+        files = {"cells.spice": self.cells}
+        files.update(extra or {})
+        try:
+            log = spicerun.run_deck(text, self.folder / name, header_text=self.header, extra_files=files)
+        finally:
+            t1 = os.times()
+            self.cpu[name] = self.cpu.get(name, 0.0) + (t1.children_user + t1.children_system) - (
+                t0.children_user + t0.children_system)
+        if DONE not in log:
+            raise RuntimeError(f"{name}: ngspice did not reach the end of its control block")
+        return log
+
+
+def deck(title, body, control, options="method=gear maxord=2 rshunt=1e9"):
+    return "\n".join([f"* blocks: {title} (written by bench/blocks.py)", ".include header.spice",
+                      ".include cells.spice", f".options {options}", junction.annotate("\n".join(body)),
+                      ".control", "set noaskquit", *control, "rusage all", f"echo \"{DONE}\"", "quit", ".endc",
+                      ".end"]) + "\n"
+
+
+def read_waves(path, names):
+    """wrdata with wr_singlescale: a time column, then one column a vector."""
+    data = np.loadtxt(path, ndmin=2, skiprows=1)
+    if data.shape[1] != len(names) + 1:
+        raise RuntimeError(f"{path}: {data.shape[1]} columns, expected {len(names) + 1}")
+    return data[:, 0], {n: data[:, k + 1] for k, n in enumerate(names)}
+
+
+def on_grid(stop, step=0.25e-12):
+    """A stop time on the output grid (linearize keeps whole steps only)."""
+    return float(np.ceil(stop / step - 1e-6) * step)
+
+
+def ran_to(t, stop, name):
+    if t[-1] < stop - 0.05e-12:         # the tran line rounds the stop to 0.01 ps
+        raise RuntimeError(f"{name}: the run stopped at {t[-1]*1e12:.2f} ps of {stop*1e12:.2f} ps")
+
+
+WRITE = ["set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
+
+
+# ---- comparator: servo operating points ----------------------------------------------------------------
+LINES = ["t0", "t1", "t2", "t3", "t4", "t5", "sg"]
+
+
+def load(k, o):
+    """The wta's gates on a comparator output: two 2-fin rvt inverters (as bench/cmp_delay.sp)."""
+    return [f"Nla{k} z{k} {o} 0 0 nmos_rvt nfin=2 m=2", f"Nlb{k} z{k} {o} vdd vdd pmos_rvt nfin=2 m=2",
+            f"Cwz{k} z{k} 0 {WIRE}"]
+
+
+def code_alters(code, vdd):
+    """alter lines that set the seven code lines (bench inputs, DC sources) to a signed code."""
+    return [f"alter v{n} dc = {vdd * b:.6g}" for n, b in zip(LINES, offset.code_lines(code))]
+
+
+def trip_body(cm):
+    """One comparator: servo inp - inn = gain (vdd/2 - out) + dif."""
+    return ["vdd vdd 0 {vdd}", "vhalf half 0 {vdd/2}", f"vgain gain 0 {SERVO_GAIN}", f"vcm cm 0 {cm:.6g}",
+            "vdif dif 0 0", "vcalc calc 0 0", f"iin vdd iin {IIN_RX:g}", "Cwi iin 0 " + WIRE,
+            "xb vdd 0 iin cbias dbias vcal bias_rx", *[f"v{n} {n} 0 0" for n in LINES],
+            f"Bp pp 0 V = v(cm) + 0.5*(v(gain)*(v(half) - v(out)) + v(dif))",
+            f"Bn pn 0 V = v(cm) - 0.5*(v(gain)*(v(half) - v(out)) + v(dif))",
+            "Cwp pp 0 " + WIRE, "Cwn pn 0 " + WIRE,
+            "xc vdd 0 pp pn calc vcal t0 t1 t2 t3 t4 t5 sg cbias out cmp"] + load("", "out")
+
+
+def trip_echo(tag):
+    return ["op", "let tv = v(pp) - v(pn)", "let ov = v(out)", f"echo \"trip {tag} $&tv $&ov\"", "destroy all"]
+
+
+TRIP = re.compile(r"^trip (\S+) ([-+0-9.eE]+) ([-+0-9.eE]+)\s*$", re.M)
+NODE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+
+
+def parse_trips(log, vdd, expected, lock=0.05):
+    """{tag: trip (V)} from `trip TAG dif out` lines; every expected tag once, out within lock of vdd/2 (a
+    servo that did not lock leaves out at a rail)."""
+    found = {}
+    for m in TRIP.finditer(log):
+        tag, dif, out = m.group(1), float(m.group(2)), float(m.group(3))
+        if tag in found:
+            raise RuntimeError(f"trip {tag} printed twice")
+        if not (np.isfinite(dif) and abs(out - vdd / 2) <= lock):
+            raise RuntimeError(f"trip {tag}: the servo did not lock (out {out:.4f} V)")
+        found[tag] = dif
+    missing = [t for t in expected if t not in found]
+    if missing:
+        raise RuntimeError(f"trip points missing: {', '.join(missing[:5])}{' ...' if len(missing) > 5 else ''}")
+    return found
+
+
+def nodeset_of(text, least=50):
+    found = [f"v({n})={v}" for n, v in NODE.findall(text) if "#" not in n and not n.startswith("i(")]
+    if len(found) < least:
+        raise RuntimeError(f"{len(found)} node voltages: the nominal operating point is incomplete")
+    return ".nodeset " + " ".join(found)
+
+
+def cmp_trip(run, cells, lv, vdd):
+    """Servo operating points: the trip at both crossings (code 0), with +DVT on each device (sensitivity), and at
+    every code (transfer)."""
+    _, body = offset.subckt(cells, "cmp")
+    devices = [name for _, name, _ in offset.devices(body)]
+    ctl = ["op", "print all > nodes.txt", "destroy all"]
+    run("cmp_trip_nominal", deck("comparator trip, nominal op", trip_body(lv["full"]), ctl))
+    ns = nodeset_of((run.folder / "cmp_trip_nominal" / "nodes.txt").read_text())
+    ctl = trip_echo("full") + [f"alter vcm dc = {lv['half']:.6g}"] + trip_echo("half") + [
+        f"alter vcm dc = {lv['full']:.6g}"]
+    tags = ["full", "half"]
+    for name in devices:
+        ctl += [f"alter @n.xc.{name.lower()}[delvtrand] = {DVT:g}"] + trip_echo(f"dev_{name}") + [
+            f"alter @n.xc.{name.lower()}[delvtrand] = 0"]
+        tags.append(f"dev_{name}")
+    log = run("cmp_trip", deck("comparator trip and sensitivity", trip_body(lv["full"]) + [ns], ctl))
+    trips = parse_trips(log, vdd, tags)
+    # transfer: servo operating points at every code (each from the code-0 nodeset: most need gmin stepping)
+    m = offset.MAX_CODE
+    ctl = []
+    for code in range(-m, m + 1):
+        ctl += code_alters(code, vdd) + trip_echo(f"code{code}")
+    log = run("cmp_transfer", deck("comparator transfer", trip_body(lv["full"]) + [ns], ctl))
+    codes = parse_trips(log, vdd, [f"code{c}" for c in range(-m, m + 1)])
+    trips_code = [codes[f"code{c}"] for c in range(-m, m + 1)]
+    t0 = trips_code[m]
+    return {"trip": trips["full"], "trip_half": trips["half"], "trip_code0_transfer_run": t0,
+            "transfer": [x - t0 for x in trips_code], "devices": devices,
+            "sensitivity": [(trips[f"dev_{n}"] - trips["full"]) / DVT for n in devices]}
+
+
+# ---- comparator: delay against the input ramps ---------------------------------------------------------
+def cmp_cases_list(lv, trip_full, trip_half):
+    """The away cases (the deciding ones come from the walk, cmp_walk): kind, out, p0, p1, n0, n1, t_ramp,
+    v_trip (the differential threshold)."""
+    vh, vl = lv["vh"], lv["vl"]
+    cases = []
+    for tr in RAMPS:
+        # the comparator that is not deciding: one wire falls to V_L, ending r past the trip
+        for r in AWAY_R:
+            cases.append(dict(kind="away", out="fall", p0=vh, p1=vl + trip_half - r, n0=vl, n1=vl, t_ramp=tr,
+                              v_trip=trip_half, r=r))
+            cases.append(dict(kind="away", out="rise", p0=vl, p1=vl, n0=vh, n1=vl - trip_half - r, t_ramp=tr,
+                              v_trip=trip_half, r=r))
+    return cases
+
+
+def comparator(j, p, n):
+    """One case's comparator on its own bias_rx and the wta's gates; p, n: its input sources' values."""
+    return [f"vp{j} p{j} 0 {p}", f"vn{j} n{j} 0 {n}", f"Cwp{j} p{j} 0 {WIRE}", f"Cwn{j} n{j} 0 {WIRE}",
+            f"i{j} vdd ib{j} {IIN_RX:g}", f"Cwi{j} ib{j} 0 {WIRE}",
+            f"xb{j} vdd 0 ib{j} cb{j} db{j} vc{j} bias_rx",
+            f"xc{j} vdd 0 p{j} n{j} 0 vc{j} 0 0 0 0 0 0 0 cb{j} o{j} cmp"] + load(j, f"o{j}")
+
+
+def cin_inputs(lv):
+    """Input capacitance: AC on one pin at the full crossing's common mode, the differential CIN_DIF either side
+    (settled; at the trip itself the decision stage's gain makes it depend on where out sits)."""
+    cm, d = lv["full"], CIN_DIF / 2
+    return [("p", cm + d, cm - d), ("p", cm - d, cm + d), ("n", cm + d, cm - d), ("n", cm - d, cm + d)]
+
+
+def start_states(cases):
+    """The distinct (inp, inn) start levels of the cases; the state index of each case."""
+    keys = [(round(c["p0"], 7), round(c["n0"], 7)) for c in cases]
+    distinct = sorted(set(keys))
+    return distinct, [distinct.index(k) for k in keys]
+
+
+def cmp_start_body(distinct, lv):
+    """One comparator in each start state, and the input capacitance's four."""
+    lines = ["vdd vdd 0 {vdd}"]
+    for i, (a, b) in enumerate(distinct):
+        lines += comparator(f"s{i}", f"{a:.7g}", f"{b:.7g}")
+    for k, (pin, a, b) in enumerate(cin_inputs(lv)):
+        lines += comparator(f"a{k}", f"dc {a:.7g}" + (" ac 1" if pin == "p" else ""),
+                            f"dc {b:.7g}" + (" ac 1" if pin == "n" else ""))
+    return lines
+
+
+CIN_SOURCES = ("vpa0", "vpa1", "vna2", "vna3")
+# one operating point for both: keepopinfo keeps the AC analysis's (plot op1), whose nodes become the nodesets
+CIN_OPTIONS = "method=gear maxord=2 rshunt=1e9 keepopinfo"
+
+
+def nodesets(nodes_text, index, names):
+    """.nodeset lines: instance `name` takes the start-state instance s{index}'s node voltages."""
+    vals = [(n, v) for n, v in NODE.findall(nodes_text) if "#" not in n]
+    out = []
+    for name, i in zip(names, index):
+        pat = re.compile(rf"^(xc|xb)s{i}\.(.+)$|^(o|z|ib|cb|db|vc)s{i}$")
+        items = []
+        for n, v in vals:
+            m = pat.match(n)
+            if m:
+                items.append(f"v({m.group(1)}{name}.{m.group(2)})={v}" if m.group(1) else f"v({m.group(3)}{name})={v}")
+        if len(items) < 50:
+            raise RuntimeError(f"start state s{i}: {len(items)} node voltages, the operating point is incomplete")
+        out.append(".nodeset " + " ".join(items))
+    return out
+
+
+def cmp_cases_body(cases, lv):
+    lines = ["vdd vdd 0 {vdd}"]
+    for k, c in enumerate(cases):
+        end = CASE_START + c["t_ramp"]
+        lines += comparator(k, f"pwl(0 {c['p0']:.7g} {CASE_START:.6e} {c['p0']:.7g} {end:.6e} {c['p1']:.7g})",
+                            f"pwl(0 {c['n0']:.7g} {CASE_START:.6e} {c['n0']:.7g} {end:.6e} {c['n1']:.7g})")
+    return lines
+
+
+CIN_TAGS = ("inp_high", "inp_low", "inn_high", "inn_low")     # pin, out level
+
+
+def cmp_cases_control(n):
+    vecs = [f"v(p{k}) v(n{k}) v(o{k})" for k in range(n)]
+    return ["save " + " ".join(vecs),
+            f"tran 0.25p {CASE_STOP*1e12:.1f}p 0 {CASE_TMAX*1e12:g}p", *WRITE, "linearize",
+            "wrdata cases.txt " + " ".join(vecs)]
+
+
+CIN = re.compile(r"^cin (\S+) ([-+0-9.eE]+)\s*$", re.M)
+
+
+def parse_cin(log):
+    found = {m.group(1): float(m.group(2)) for m in CIN.finditer(log)}
+    missing = [t for t in CIN_TAGS if t not in found]
+    if missing:
+        raise RuntimeError(f"input capacitance missing: {missing}")
+    if any(not (0 < found[t] < 1e-12) for t in CIN_TAGS):
+        raise RuntimeError(f"input capacitance out of range: {found}")
+    return found
+
+
+def case_delay(t, out, half, case, start, stop):
+    """Delay of one case: out's last crossing of half (in the case's direction) after the start, minus the time
+    the linear differential crosses v_trip. None when out does not end on the new side (allowed for "away"
+    only: the caller decides). Raises when out did not start on the old side."""
+    rising = case["out"] == "rise"
+    i0 = np.searchsorted(t, start)
+    if (out[i0] > half) == rising:
+        raise RuntimeError(f"case {case['kind']} {case['out']}: out starts on the wrong side ({out[i0]:.3f} V)")
+    if (out[-1] > half) != rising:
+        return None
+    d0, d1 = case["p0"] - case["n0"], case["p1"] - case["n1"]
+    if not min(d0, d1) < case["v_trip"] < max(d0, d1):
+        raise ValueError(f"the differential {d0:.4f} -> {d1:.4f} V does not cross {case['v_trip']:.4f} V")
+    tx = start + case["t_ramp"] * (case["v_trip"] - d0) / (d1 - d0)
+    m = t >= start
+    tc = wm.crossings(t[m], out[m], half, "rise" if rising else "fall")
+    if tc.size == 0:
+        return None
+    if tc[-1] > stop:
+        raise ValueError("crossing after the stop")
+    return float(tc[-1] - tx)
+
+
+def cmp_cases(run, lv, vdd, trip_full, trip_half):
+    cases = cmp_cases_list(lv, trip_full, trip_half)
+    # each case starts from the operating point of one comparator in its start state (doc/notes/100)
+    distinct, index = start_states(cases)
+    cin_lines = [f"let c = -imag({src}#branch)/(2*pi*{CIN_FREQ:g})\necho \"cin {tag} $&c\""
+                 for src, tag in zip(CIN_SOURCES, CIN_TAGS)]
+    log = run("cmp_start", deck("comparator start states, input capacitance", cmp_start_body(distinct, lv),
+                                [f"ac lin 1 {CIN_FREQ:g} {CIN_FREQ:g}", *cin_lines, "setplot op1",
+                                 "print all > nodes.txt"], options=CIN_OPTIONS))
+    cin = parse_cin(log)
+    ns = nodesets((run.folder / "cmp_start" / "nodes.txt").read_text(), index, [str(k) for k in range(len(cases))])
+    run("cmp_cases", deck("comparator delay against input ramps", cmp_cases_body(cases, lv) + ns,
+                                cmp_cases_control(len(cases))))
+    names = [x for k in range(len(cases)) for x in (f"p{k}", f"n{k}", f"o{k}")]
+    t, w = read_waves(run.folder / "cmp_cases" / "cases.txt", names)
+    ran_to(t, CASE_STOP, "cmp_cases")
+    out = []
+    for k, c in enumerate(cases):
+        d = case_delay(t, w[f"o{k}"], vdd / 2, c, CASE_START, CASE_STOP)
+        if d is None and c["kind"] != "away":
+            raise RuntimeError(f"cmp case {k} ({c['kind']} {c['out']} {c['t_ramp']*1e12:g} ps) did not decide")
+        c = dict(c)
+        c["slope"] = ((c["p1"] - c["n1"]) - (c["p0"] - c["n0"])) / c["t_ramp"]
+        c["delay"] = d
+        out.append(c)
+    return out, cin
+
+
+# ---- comparator: delay in the receiver, on the model's own pad waves --------------------------------------
+# Three comparators on one bias_rx, the wta, tdd and sdly as rx.sp wires them; ra, rb, rc ideal sources that
+# carry toril.model's pad waves (on the drv and term measured before) over a de Bruijn walk: each deciding
+# comparator edge is a case (kind, out, slope at its trip crossing, delay), as the model's decisions use it.
+WALK_ORDER = 5                # 32 bits: every 5-bit history, every transition kind
+WALK_WARM = 4                 # bits of the walk's own end before it
+WALK_T0 = 120e-12             # first symbol; the inputs hold the start state before
+WALK_STEP = 1e-12             # input wave grid
+WALK_TOL = 0.2e-3             # input corners kept where a straight line misses the wave by more
+# the lane deck's options and step (bench/lane.py): the decision times the model is held against ran so
+WALK_OPTIONS = "klu method=gear maxord=2 reltol=3e-2 abstol=1e-6 vntol=1e-3 rshunt=1e9"
+WALK_TMAX = 2.25e-12
+
+
+def corners_of(t, v, tol):
+    """Indices of a PWL through (t, v) within tol of every sample (greedy, doubling then bisecting)."""
+    keep, i, n = [0], 0, len(t)
+    while i < n - 1:
+        def fits(j):
+            seg = v[i:j + 1]
+            line = v[i] + (v[j] - v[i]) * (t[i:j + 1] - t[i]) / (t[j] - t[i])
+            return np.max(np.abs(seg - line)) <= tol
+        step = 1
+        while i + 2 * step < n and fits(i + 2 * step):
+            step *= 2
+        lo, hi = i + step, min(i + 2 * step, n - 1)     # lo fits; find the last fitting index up to hi
+        while hi - lo > 1:
+            mid = (lo + hi) // 2
+            if fits(mid):
+                lo = mid
+            else:
+                hi = mid
+        if hi == n - 1 and fits(hi):
+            lo = hi
+        keep.append(lo)
+        i = lo
+    return np.array(keep)
+
+
+def walk_stimulus(blocks, order=WALK_ORDER, warm=WALK_WARM, t0=WALK_T0):
+    """The walk's states, symbol times, time grid and the model's ra, rb, rc on it."""
+    seq = model.de_bruijn(order)
+    bits = seq[-warm:] + seq
+    states = model.walk(bits, 0)
+    times = model.symbol_times(len(states), blocks["tx"]["duty_error"], t0=t0)
+    stop = on_grid(times[-1] + 2 * UI)
+    t = np.arange(0.0, stop + WALK_STEP / 2, WALK_STEP)
+    ra, rb, rc = model.waves(blocks, states, times, t, initial=0)
+    return np.asarray(states), times, t, (ra, rb, rc), stop
+
+
+def walk_body(t, waves, tol=WALK_TOL):
+    lines = ["vdd vdd 0 {vdd}", f"iin vdd iin {IIN_RX:g}", "Cwi iin 0 " + WIRE,
+             "xbias vdd 0 iin cbias dbias vcal bias_rx", "vhold hold 0 0", "Cwhold hold 0 " + WIRE,
+             *[f"v{n} {n} 0 0" for n in LINES]]
+    for name, v in zip(("ra", "rb", "rc"), waves):
+        k = corners_of(t, v, tol)
+        # a B source's pwl sets no breakpoints (a PWL source's corners cut the step to a tenth of their spacing)
+        lines.append(f"B{name} {name} 0 V = pwl(time, " + ", ".join(f"{t[i]:.5e}, {v[i]:.6f}" for i in k) + ")")
+    code = " ".join(LINES)
+    lines += [f"xcab vdd 0 ra rb 0 vcal {code} cbias cab cmp", f"xcbc vdd 0 rb rc 0 vcal {code} cbias cbc cmp",
+              f"xcca vdd 0 rc ra 0 vcal {code} cbias cca cmp",
+              "xwta vdd 0 cab cbc cca hold wa wb wc wta",
+              "xtdd vdd 0 wa wb wc dbias cw ccw rck rdat tdd",
+              "xsdly vdd 0 rck dbias rckd sdly",
+              # rckd's and rdat's pins: the first divider's and des's clock and data inverters
+              "Nlrp lr rckd vdd vdd pmos_lvt nfin=10", "Nlrn lr rckd 0 0 nmos_lvt nfin=10", "Cwlr lr 0 " + WIRE,
+              "Nldp ld rdat vdd vdd pmos_lvt nfin=4", "Nldn ld rdat 0 0 nmos_lvt nfin=4", "Cwld ld 0 " + WIRE]
+    return lines
+
+
+WALK_VECS = ["ra", "rb", "rc", "cab", "cbc", "cca"]
+
+
+def walk_cases(t, w, states, times, half, trips, lat):
+    """Cases from the walk's waves: per transition, its full and (where it switches) half comparator:
+    dict(kind, out, slope, delay, v_trip, k, source='walk'). The input crossing: the last crossing of the
+    comparator's trip in its output's direction within the model's decision window; the output: its first
+    crossing of half after that. Raises where a full comparator does not switch or an output does not follow."""
+    v = np.stack([w["ra"], w["rb"], w["rc"]])
+    diff = v - v[[1, 2, 0]]
+    outs = [w["cab"], w["cbc"], w["cca"]]
+    cases = []
+    for k in range(1, len(states)):
+        p, q = int(states[k - 1]), int(states[k])
+        w0, w1 = times[k] + lat - UI / 2, times[k] + lat + UI / 2
+        for kind, (j, sense) in zip(("full", "half"), model.roles(p, q)[:2]):
+            trip = trips[kind]
+            tc, dirn, slope = model._crossings(t, diff[j], trip, w0, w1)
+            idx = np.nonzero(dirn == sense)[0]
+            if idx.size == 0:
+                if kind == "full":
+                    raise RuntimeError(f"walk transition {k}: the full comparator's input does not cross its trip")
+                continue
+            i = idx[-1]
+            oc = wm.crossings(t, outs[j], half, "rise" if sense > 0 else "fall")
+            oc = oc[(oc > tc[i] - 5e-12) & (oc < tc[i] + UI)]
+            if oc.size == 0:
+                # a half comparator whose input sat within a fraction of a mV of its trip may never have left
+                # its new level: no edge to time, as in the model's decision
+                already = (np.interp(tc[i], t, outs[j]) > half) == (sense > 0)
+                if kind == "half" and already:
+                    continue
+                raise RuntimeError(f"walk transition {k}: {COMPARATORS[j]} does not follow its input")
+            cases.append(dict(kind=kind, out="rise" if sense > 0 else "fall", slope=float(slope[i]),
+                              delay=float(oc[0] - tc[i]), v_trip=float(trip), k=k, source="walk"))
+    return cases
+
+
+def cmp_walk(run, blocks, vdd, trips):
+    states, times, t, waves, stop = walk_stimulus(blocks)
+    ctl = ["save " + " ".join(f"v({v})" for v in WALK_VECS), f"tran 0.25p {stop*1e12:.2f}p 0 {WALK_TMAX*1e12:g}p",
+           *WRITE, "linearize", "wrdata walk.txt " + " ".join(f"v({v})" for v in WALK_VECS)]
+    run("cmp_walk", deck("comparators in the receiver on the model's pad waves", walk_body(t, waves), ctl,
+                         options=WALK_OPTIONS))
+    tw, w = read_waves(run.folder / "cmp_walk" / "walk.txt", WALK_VECS)
+    ran_to(tw, stop, "cmp_walk")
+    lat = model.latency(blocks)
+    return walk_cases(tw, w, states, times, vdd / 2, trips, lat)
+
+
+# ---- driver: Norton currents and output capacitance (drv_ac), pulse shapes through the real TX (drv) ------
+IIN_TX = 25e-6
+# C of the pads' admittance at the symbol rate's fundamental: the low wire's is not a capacitance below a few
+# GHz (the CM loop's sinks answer the pad's voltage, late: negative below ~0.3-2 GHz), hence the table y_out
+COUT_FREQ = 6.4e9
+YOUT_FROM, YOUT_TO, YOUT_POINTS = 1e8, 2e10, 4
+
+
+def drv_ac_body():
+    """State A. xd1 drives the channel and term (the pads' operating levels and currents); xd2 and xd3 have their
+    pads held at those levels (set by alter after the first op), AC on the high pad (xd2) or a low pad (xd3)."""
+    lines = ["vdd vdd 0 {vdd}", "vsa sa 0 {vdd}", "vsb sb 0 0", "vsc sc 0 0",
+             "Cwsa sa 0 " + WIRE, "Cwsb sb 0 " + WIRE, "Cwsc sc 0 " + WIRE]
+    for k, pads in ((1, "ta tb tc"), (2, "ha hb hc"), (3, "la lb lc")):
+        lines += [f"i{k} vdd iin{k} {IIN_TX:g}", f"Cwi{k} iin{k} 0 {WIRE}",
+                  f"xb{k} vdd 0 iin{k} nb{k} pb{k} bias_tx", f"xd{k} vdd 0 sa sb sc nb{k} pb{k} {pads} drv"]
+    lines += ["vma ta pa 0", "vmb tb pb 0", "vmc tc pc 0", "xch pa pb pc ra rb rc chan",
+              "xterm vdd 0 ra rb rc rs term",
+              "vha ha 0 dc 0 ac 1", "vhb hb 0 dc 0", "vhc hc 0 dc 0",
+              "vla la 0 dc 0", "vlb lb 0 dc 0 ac 1", "vlc lc 0 dc 0"]
+    return lines
+
+
+def drv_ac(run):
+    ctl = ["op", "let va = v(pa)", "let vb = v(pb)", "let vc = v(pc)", "let ia = i(vma)", "let ib = i(vmb)",
+           "let ic = i(vmc)", "echo \"pads $&va $&vb $&vc $&ia $&ib $&ic\"",
+           "alter vha dc = $&va", "alter vhb dc = $&vb", "alter vhc dc = $&vc",
+           "alter vla dc = $&va", "alter vlb dc = $&vb", "alter vlc dc = $&vc", "destroy all",
+           f"ac dec {YOUT_POINTS} {YOUT_FROM:g} {YOUT_TO:g}", "let f = real(frequency)",
+           # admittance into the pad (the source's current is counted from + through it)
+           "let gh = -real(i(vha))", "let ch = -imag(i(vha))/(2*pi*f)",
+           "let gl = -real(i(vlb))", "let cl = -imag(i(vlb))/(2*pi*f)", *WRITE, "wrdata yout.txt gh ch gl cl"]
+    log = run("drv_ac", deck("driver Norton currents and output admittance", drv_ac_body(), ctl).replace(
+        ".include cells.spice", f".include cells.spice\n.include {ROOT}/model/channel.sp"))
+    m = re.search(r"^pads ([-+0-9.eE]+) ([-+0-9.eE]+) ([-+0-9.eE]+) ([-+0-9.eE]+) ([-+0-9.eE]+) ([-+0-9.eE]+)\s*$",
+                  log, re.M)
+    if not m:
+        raise RuntimeError("drv_ac: the pad levels were not printed")
+    va, vb, vc, ia, ib, ic = (float(x) for x in m.groups())
+    f, y = read_waves(run.folder / "drv_ac" / "yout.txt", ["gh", "ch", "gl", "cl"])
+    return drv_ac_figures(va, vb, vc, ia, ib, ic, f, y)
+
+
+def drv_ac_figures(va, vb, vc, ia, ib, ic, f, y):
+    """Norton currents and pad levels of state A; output admittance of the high and a low wire (G, C = Im/w)
+    over frequency, and C at COUT_FREQ (log-interpolated)."""
+    if f.size < 2 * YOUT_POINTS or not np.all(np.diff(f) > 0) or not f[0] < COUT_FREQ < f[-1]:
+        raise RuntimeError(f"drv_ac: {f.size} frequencies in the admittance table")
+    ch = float(np.interp(np.log(COUT_FREQ), np.log(f), y["ch"]))
+    cl = float(np.interp(np.log(COUT_FREQ), np.log(f), y["cl"]))
+    if not (1e-3 < ia < 4e-3 and -2e-3 < ib < 0 and -2e-3 < ic < 0 and 0 < ch < 1e-12 and 0 < cl < 1e-12):
+        raise RuntimeError(f"drv_ac: figures out of range: {ia, ib, ic} A, {ch, cl} F")
+    return {"i_high": ia, "i_low": (ib + ic) / 2, "i_low_b": ib, "i_low_c": ic, "v_pad_high": va,
+            "v_pad_low": (vb + vc) / 2, "c_out": (ch + cl) / 2, "c_out_high": ch, "c_out_low": cl,
+            "y_out": {"f": list(f), "g_high": list(y["gh"]), "c_high": list(y["ch"]), "g_low": list(y["gl"]),
+                      "c_low": list(y["cl"])}}
+
+
+# bench clocks and data as bench/lane.py makes them (the contract of spice/ser.sp's header)
+T1G6 = 8 * UI
+TX_T0 = 200e-12
+PH3, PH1 = 125e-12, 185e-12
+CK_EDGE = 12e-12
+DATA_LAUNCH, DATA_EDGE, R_DATA = 100e-12, 10e-12, 5.4e3
+TX_RST_END = 0.6e-9
+TX_WORDS = 5                  # 40 bits of PRBS7
+# the lane deck's options and step (bench/lane.py, doc/notes/076): against default tolerances and 1 ps, the
+# delay moved by 0.4 ps, the duty error by 0.15 ps, at half the cost (doc/notes/102)
+DRV_OPTIONS = "klu method=gear maxord=2 reltol=3e-2 abstol=1e-6 vntol=1e-3 rshunt=1e9"
+DRV_TMAX = 2.25e-12
+SHAPE_PRE = 20e-12            # the shapes' time axis: from this before the enc output's crossing
+SHAPE_STEP = 0.5e-12
+SHAPE_POST = 20e-12           # past a UI: the same wire moves again a UI and a delay (>= 35 ps) later
+
+
+def _ramp(t, edge):
+    return f"min(1, max(0, (time-{t*1e12:.3f}p)/{edge*1e12:.3f}p))"
+
+
+def clock_source(name, period, delay):
+    x = f"(time-{delay*1e12:.3f}p)"
+    phase = f"({x}-{period*1e12:.4f}p*floor({x}/{period*1e12:.4f}p))"
+    fall = (period / 2 + CK_EDGE) * 1e12
+    return [f"Bs{name} s{name} 0 V = time < {delay*1e12:.3f}p ? 0 : {{vdd}}*max(0, min(1, "
+            f"min({phase}/{CK_EDGE*1e12:.1f}p, ({fall:.4f}p-{phase})/{CK_EDGE*1e12:.1f}p)))",
+            f"Rs{name} s{name} {name} 50", f"Cw{name} {name} 0 {WIRE}"]
+
+
+def data_sources(bits):
+    words = np.asarray(bits).reshape(-1, 8)
+    lines = []
+    for j in range(8):
+        wave = str(int(words[0, j]))
+        for k in range(1, len(words)):
+            step = int(words[k, j]) - int(words[k - 1, j])
+            if step:
+                wave += f"{'+' if step > 0 else '-'}{_ramp(TX_T0 + PH1 + (k - 1) * T1G6 + DATA_LAUNCH, DATA_EDGE)}"
+        lines += [f"Bd{j} sd{j} 0 V = {{vdd}}*({wave})", f"Rd{j} sd{j} d{j} {R_DATA:g}", f"Cwd{j} d{j} 0 {WIRE}"]
+    return lines
+
+
+def drv_tx_body(bits, vpad):
+    d = " ".join(f"d{i}" for i in range(8))
+    lines = ["vdd vdd 0 {vdd}"]
+    for name, period, phase in (("ck1g6i", T1G6, PH1), ("ck3g2i", T1G6 / 2, PH3), ("ck6g4i", T1G6 / 4, 0.0)):
+        lines += clock_source(name, period, TX_T0 + phase)
+    lines += data_sources(bits)
+    lines += [f"vrst rst 0 pwl(0 {{vdd}} {TX_RST_END*1e12:.1f}p {{vdd}} {TX_RST_END*1e12+10:.1f}p 0)",
+              "Cwrst rst 0 " + WIRE, f"iin vdd iin {IIN_TX:g}", "Cwi iin 0 " + WIRE,
+              f"xtx vdd 0 {d} ck1g6i ck3g2i ck6g4i rst iin pa pb pc tx"]
+    # pads held at the common level of the loaded network (the TX loop's own operating point)
+    lines += [f"vpa pa 0 {vpad:.6g}", f"vpb pb 0 {vpad:.6g}", f"vpc pc 0 {vpad:.6g}"]
+    return lines
+
+
+TX_VECS = ["xtx.sa", "xtx.sb", "xtx.sc", "xtx.ck6g4"]
+TX_CURRENTS = ["vpa", "vpb", "vpc"]
+
+
+def tx_events(t, s, half):
+    """Encoder output crossings: [(time, wire, +1 rise / -1 fall)] in time order."""
+    ev = []
+    for j, v in enumerate(s):
+        ev += [(x, j, 1) for x in wm.crossings(t, v, half, "rise")]
+        ev += [(x, j, -1) for x in wm.crossings(t, v, half, "fall")]
+    return sorted(ev)
+
+
+def symbols(events, ui):
+    """Pair each rising crossing with the falling one of the same symbol (within ui/2): [(t_rise, wire_rise,
+    t_fall, wire_fall)]. Raises on an unpaired crossing or a wire that rises and falls in one symbol."""
+    rises = [e for e in events if e[2] > 0]
+    falls = [e for e in events if e[2] < 0]
+    if len(rises) != len(falls):
+        raise ValueError(f"{len(rises)} rising and {len(falls)} falling encoder outputs")
+    out = []
+    for r, f in zip(rises, falls):
+        if abs(r[0] - f[0]) > ui / 2 or r[1] == f[1]:
+            raise ValueError(f"encoder crossings at {r[0]*1e12:.1f} and {f[0]*1e12:.1f} ps are not one symbol")
+        out.append((r[0], r[1], f[0], f[1]))
+    return out
+
+
+def shapes(t, cur, syms, levels, grid, ui):
+    """Mean normalised pad current after each rising (0 -> 1) and falling (1 -> 0) encoder output, on grid (s,
+    from the crossing); the 50 % delays; the 50 % crossing times of the rising and the falling wire a symbol."""
+    rise, fall, d_r, d_f, t50 = [], [], [], [], []
+    for tr, wr, tf, wf in syms:
+        lo, hi = levels[wr]
+        nr = (np.interp(tr + grid, t, cur[wr]) - lo) / (hi - lo)
+        lo, hi = levels[wf]
+        nf = (np.interp(tf + grid, t, cur[wf]) - lo) / (hi - lo)
+        after = grid >= 0
+        xr = wm.crossings(grid[after], nr[after], 0.5, "rise")
+        xf = wm.crossings(grid[after], nf[after], 0.5, "fall")
+        if len(xr) < 1 or len(xf) < 1:
+            raise ValueError(f"the pad currents of the symbol at {tr*1e12:.1f} ps do not cross 50 %")
+        rise.append(nr)
+        fall.append(nf)
+        d_r.append(xr[0])
+        d_f.append(xf[0])
+        t50.append(((tr + xr[0]) + (tf + xf[0])) / 2)
+    # before the encoder's crossing the driver has not moved: what the waveform shows there is the end of the
+    # wire's previous move (a UI earlier; 0.26 of the swing 20 ps before at ss_hot), which the model adds as that
+    # move's own step, so the steps start settled
+    rise, fall = np.mean(rise, axis=0), np.mean(fall, axis=0)
+    rise[grid < 0], fall[grid < 0] = 0.0, 1.0
+    return rise, fall, np.array(d_r), np.array(d_f), np.array(t50)
+
+
+def duty_and_jitter(times, even, ui):
+    """Symbol times of consecutive symbols; even[k]: symbol k leaves on the clock's rising edge. Returns the
+    mean interval from an even symbol minus that from an odd one, and the peak-peak of the times about the
+    UI grid after each class's own mean phase is removed."""
+    times, even = np.asarray(times, dtype=float), np.asarray(even, dtype=bool)
+    if times.size < 4 or not np.all(np.diff(times) > 0):
+        raise ValueError("need at least four increasing symbol times")
+    if np.any(even[1:] == even[:-1]):
+        raise ValueError("symbols must alternate between the two clock edges")
+    iv = np.diff(times)
+    duty = float(np.mean(iv[even[:-1]]) - np.mean(iv[~even[:-1]]))
+    ph = times - ui * np.arange(times.size)
+    res = ph.copy()
+    res[even] -= np.mean(ph[even])
+    res[~even] -= np.mean(ph[~even])
+    return duty, float(np.max(res) - np.min(res))
+
+
+def drv_tx(run, vdd, vpad):
+    bits = prbs.prbs7(8 * TX_WORDS)
+    stop = on_grid(TX_T0 + PH1 + (TX_WORDS + 1.5) * T1G6)
+    vecs = [f"v({v})" for v in TX_VECS] + [f"i({c})" for c in TX_CURRENTS]
+    ctl = ["save " + " ".join(vecs), f"tran 0.25p {stop*1e12:.2f}p 0 {DRV_TMAX*1e12:g}p", *WRITE, "linearize",
+           "wrdata tx.txt " + " ".join(vecs)]
+    text = deck("driver pulse shapes through the transmitter", drv_tx_body(bits, vpad), ctl,
+                options=DRV_OPTIONS).replace(
+        ".include cells.spice", f".include cells.spice\n.include {ROOT}/spice/tx.sp")
+    run("drv", text)
+    t, w = read_waves(run.folder / "drv" / "tx.txt", TX_VECS + TX_CURRENTS)
+    ran_to(t, stop, "drv")
+    return tx_figures(t, w, vdd, vpad)
+
+
+def two_levels(i):
+    """A wire's steady low and high current: the medians of its samples below and above the middle of its range
+    (the wire dwells at one of the two between its edges)."""
+    i = np.asarray(i, dtype=float)
+    mid = (np.max(i) + np.min(i)) / 2
+    lo, hi = i[i < mid], i[i > mid]
+    if lo.size < i.size / 10 or hi.size < i.size / 10:
+        raise ValueError("the wire's current does not dwell at two levels")
+    return float(np.median(lo)), float(np.median(hi))
+
+
+def tx_figures(t, w, vdd, vpad):
+    """Shapes, delays, duty error and symbol jitter of the transmitter run."""
+    half = vdd / 2
+    m = t > TX_RST_END + 0.1e-9
+    ev = tx_events(t[m], [w["xtx.sa"][m], w["xtx.sb"][m], w["xtx.sc"][m]], half)
+    syms = symbols(ev, UI)
+    if len(syms) < 30:
+        raise RuntimeError(f"drv: only {len(syms)} symbols")
+    cur = [w[c] for c in TX_CURRENTS]
+    levels = [two_levels(c[m]) for c in cur]
+    # the shapes' window: a UI after the encoder's crossing (the same wire moves again one UI and a delay later)
+    grid = np.arange(-SHAPE_PRE, UI + SHAPE_POST, SHAPE_STEP)
+    rise, fall, d_r, d_f, t50 = shapes(t, cur, syms[1:-1], levels, grid, UI)
+    ck = wm.crossings(t, w["xtx.ck6g4"], half, "both")
+    ck_up = set(wm.crossings(t, w["xtx.ck6g4"], half, "rise"))
+    even = []
+    for tr, wr, tf, wf in syms[1:-1]:
+        ts = (tr + tf) / 2
+        before = ck[ck < ts]
+        if not len(before) or ts - before[-1] > UI:
+            raise RuntimeError(f"drv: no ck6g4 edge within a UI before the symbol at {ts*1e12:.1f} ps")
+        even.append(before[-1] in ck_up)
+    duty, pp = duty_and_jitter(t50, even, UI)
+    enc_t = np.array([(tr + tf) / 2 for tr, wr, tf, wf in syms[1:-1]])
+    duty_enc, pp_enc = duty_and_jitter(enc_t, even, UI)
+    return {"t": list(grid), "rise": list(rise), "fall": list(fall),
+            "delay": float(np.mean(np.concatenate([d_r, d_f]))), "delay_rise": float(np.mean(d_r)),
+            "delay_fall": float(np.mean(d_f)), "delay_spread": float(np.ptp(np.concatenate([d_r, d_f]))),
+            "levels_held": levels, "v_pad_held": vpad, "symbols": len(t50)}, {
+        "duty_error": duty, "symbol_jitter_pp": pp, "duty_error_enc": duty_enc, "symbol_jitter_pp_enc": pp_enc,
+        "symbols": len(t50)}
+
+
+# ---- receiver back end: wta + tdd + sdly + div x3 + des on comparator-like edges ------------------------
+RX_T0 = 150e-12               # first transition
+RX_EDGE = 10e-12              # comparator output ramps (cmp's output inverter into the wta's gates)
+RX_SKEW = 5e-12               # the two deciding comparators apart, either one late
+RX_TMAX = 1e-12               # 0.5 ps: within 0.15 ps, 1.7 times the cost
+RX_RST_END = 80e-12           # rx_rst released before the first rckd edge (doc/notes/055)
+# 14 transitions (cw = +1), the later comparator alternating: each of the six kinds with either comparator
+# late, rdat changing six times (the shortest walk with all twelve)
+RX_MOVES = (1, 1, 1, -1, -1, -1, -1, 1, -1, -1, 1, -1, -1, 1)
+COMPARATORS = ("cab", "cbc", "cca")     # X above next(X), X = A, B, C
+
+
+def rx_stimulus(moves, t0, ui, edge, skew):
+    """Comparator outputs (0/1 PWL corners) for a walk of states from A, and each transition's time of the
+    later deciding comparator at half swing. In state W: c(W above next) = 1, c(prev above W) = 0, the third
+    (the two low wires) keeps its level."""
+    level = {"cab": 1, "cbc": 0, "cca": 0}
+    points = {c: [(0.0, level[c])] for c in COMPARATORS}
+    state, decide, states = 0, [], []
+    for k, mv in enumerate(moves):
+        new = (state + mv) % 3
+        want = {COMPARATORS[new]: 1, COMPARATORS[(new - 1) % 3]: 0}
+        changes = [c for c, v in want.items() if level[c] != v]
+        if not changes:
+            raise ValueError(f"transition {k} changes no comparator")
+        changes.sort(key=lambda c: c == COMPARATORS[new])        # the falling one first
+        if k % 2:
+            changes.reverse()
+        tk = t0 + k * ui
+        for j, c in enumerate(changes):
+            ts = tk + j * skew
+            points[c] += [(ts, level[c]), (ts + edge, want[c])]
+            level[c] = want[c]
+        decide.append(tk + (len(changes) - 1) * skew + edge / 2)
+        states.append(new)
+        state = new
+    return points, np.array(decide), states
+
+
+def rx_back_body(points):
+    lines = ["vdd vdd 0 {vdd}", f"iin vdd iin {IIN_RX:g}", "Cwi iin 0 " + WIRE,
+             "xbias vdd 0 iin cbias dbias vcal bias_rx", "vhold hold 0 0", "Cwhold hold 0 " + WIRE,
+             f"vrst rst 0 pwl(0 {{vdd}} {RX_RST_END*1e12:.3f}p {{vdd}} {RX_RST_END*1e12+5:.3f}p 0)",
+             "Cwrst rst 0 " + WIRE]
+    for c, pts in points.items():
+        lines.append(f"v{c} {c} 0 pwl(" + " ".join(f"{t*1e12:.4f}p {{{v}*vdd}}" for t, v in pts) + ")")
+        lines.append(f"Cw{c} {c} 0 {WIRE}")
+    lines += ["xwta  vdd 0 cab cbc cca hold wa wb wc wta",
+              "xtdd  vdd 0 wa wb wc dbias cw ccw rck rdat tdd",
+              "xsdly vdd 0 rck dbias rckd sdly",
+              "xdiv1 vdd 0 rckd rst ck6g4r ck6g4rb div",
+              "xdiv2 vdd 0 ck6g4r rst ck3g2r ck3g2rb div",
+              "xdiv3 vdd 0 ck3g2r rst ck1g6r ck1g6rb div",
+              "xdes  vdd 0 rdat ck6g4r ck3g2r ck1g6r rst q0 q1 q2 q3 q4 q5 q6 q7 rck1g6 des"]
+    # the word's loads: the RTL's flops
+    lines += [f"Cq{i} q{i} 0 {{1f*cfac}}" for i in range(8)] + ["Crk rck1g6 0 {2f*cfac}"]
+    return lines
+
+
+RX_VECS = ["cab", "cbc", "cca", "wa", "wb", "wc", "rck", "cw", "ccw", "rdat", "rckd", "ck6g4r"]
+
+
+def rx_back_figures(t, w, half, decide, states, moves, ui):
+    """Per transition k (the later deciding comparator at half swing at decide[k]): the new winner's rise,
+    rck's pulse, rdat's change, the next ck6g4r edge. Raises on a missing or extra pulse, two winners, a
+    wrong rdat."""
+    winners = ["wa", "wb", "wc"]
+    up = {n: wm.crossings(t, w[n], half, "rise") for n in winners + ["rck"]}
+    rck_fall = wm.crossings(t, w["rck"], half, "fall")
+    rdat_x = wm.crossings(t, w["rdat"], half, "both")
+    ck = wm.crossings(t, w["ck6g4r"], half, "both")
+    wta, rck_d, width, settle, sample = [], [], [], [], []
+    rdat = None
+    for k, td in enumerate(decide):
+        win = up[winners[states[k]]]
+        win = win[(win > td - ui / 4) & (win < td + ui / 2)]
+        r = up["rck"][(up["rck"] > td) & (up["rck"] < td + ui)]
+        if len(win) != 1 or len(r) != 1:
+            raise RuntimeError(f"rx_back transition {k}: {len(win)} winner rises, {len(r)} rck pulses")
+        f = rck_fall[rck_fall > r[0]]
+        if not len(f) or f[0] > r[0] + ui:
+            raise RuntimeError(f"rx_back transition {k}: rck does not fall within a UI")
+        wta.append(win[0] - td)
+        rck_d.append(r[0] - td)
+        width.append(f[0] - r[0])
+        new = 1 if moves[k] > 0 else 0
+        level = wm.sample(t, w["rdat"], [min(r[0] + ui * 0.9, t[-1])])[0] > half
+        if level != bool(new):
+            raise RuntimeError(f"rx_back transition {k}: rdat {int(level)} after a {'cw' if new else 'ccw'} pulse")
+        if rdat is not None and new != rdat:
+            x = rdat_x[(rdat_x > r[0] - ui / 4) & (rdat_x < r[0] + ui)]
+            if len(x) != 1:
+                raise RuntimeError(f"rx_back transition {k}: rdat crosses {len(x)} times")
+            settle.append(x[0] - r[0])
+        rdat = new
+        e = ck[ck > r[0]]
+        if not len(e) or e[0] > r[0] + ui:
+            raise RuntimeError(f"rx_back transition {k}: no ck6g4r edge within a UI of rck")
+        sample.append(e[0] - r[0])
+    two = ((w["wa"] > half).astype(int) + (w["wb"] > half) + (w["wc"] > half)) > 1
+    if np.any(two[t > decide[0] - ui / 2]):
+        raise RuntimeError("rx_back: two winners at once")
+    if not settle:
+        raise RuntimeError("rx_back: rdat never changed")
+    # the sampling edge after rdat of the same transition, as the lane bench takes it (bench/lane.py _sampling)
+    m = t > decide[0] - ui / 4
+    after = wm.settle_delay(t[m], w["ck6g4r"][m], half, w["rdat"][m], half, max_lookback=ui, ref_direction="both",
+                            sig_direction="both")
+    return {"sample_after_rdat_min": after["min"], "sample_after_rdat_max": after["max"],
+            "wta_set": max(wta), "wta_set_min": min(wta),
+            "rck_delay": float(np.mean(rck_d)), "rck_delay_min": min(rck_d), "rck_delay_max": max(rck_d),
+            "rck_width": float(np.mean(width)), "rck_width_min": min(width), "rck_width_max": max(width),
+            "rdat_settle": max(settle), "rdat_settle_min": min(settle),
+            "sample_after_rck_min": min(sample), "sample_after_rck_max": max(sample)}
+
+
+def rx_back(run, vdd):
+    points, decide, states = rx_stimulus(RX_MOVES, RX_T0, UI, RX_EDGE, RX_SKEW)
+    stop = on_grid(decide[-1] + 2 * UI)
+    ctl = ["save " + " ".join(f"v({v})" for v in RX_VECS), f"tran 0.25p {stop*1e12:.2f}p 0 {RX_TMAX*1e12:g}p", *WRITE,
+           "linearize", "wrdata rx.txt " + " ".join(f"v({v})" for v in RX_VECS)]
+    run("rx_back", deck("receiver back end on comparator-like edges", rx_back_body(points), ctl,
+                        options="method=gear maxord=2 rshunt=1e10"))
+    t, w = read_waves(run.folder / "rx_back" / "rx.txt", RX_VECS)
+    ran_to(t, stop, "rx_back")
+    return rx_back_figures(t, w, vdd / 2, decide, states, RX_MOVES, UI)
+
+
+# ---- the first divider's low-time need (rck pulses of shrinking width through sdly) ---------------------
+# rck pulse at half swing, 5 ps ramps; 21 ps the nominal (rck 15.7-21.7 ps wide, the need 6.1-10.2 ps over
+# tt, ss_hot, ss_cold, ff_hot): a need above 16 ps reads as 21 ps
+DIV_WIDTHS = tuple(w * 1e-12 for w in (*range(6, 17), 21))
+DIV_T0 = 100e-12
+DIV_RST_END = 60e-12
+DIV_PERIODS = 9
+DIV_CHECK_FROM = 3            # pulses before the count window
+DIV_CLKQ_TOL = 2e-12          # a clock-to-q this far from the widest case's: half-charged dynamic nodes
+
+
+def div_low_body():
+    lines = ["vdd vdd 0 {vdd}", f"vrst rst 0 pwl(0 {{vdd}} {DIV_RST_END*1e12:.1f}p {{vdd}} "
+                                f"{DIV_RST_END*1e12+5:.1f}p 0)", "Cwrst rst 0 " + WIRE]
+    for k, wd in enumerate(DIV_WIDTHS):
+        flat = wd - 5e-12
+        lines += [f"vr{k} r{k} 0 pulse(0 {{vdd}} {DIV_T0*1e12:.3f}p 5p 5p {flat*1e12:.3f}p {UI*1e12:.4f}p)",
+                  f"Cwr{k} r{k} 0 {WIRE}",
+                  f"xs{k} vdd 0 r{k} 0 ck{k} sdly",
+                  f"xd{k} vdd 0 ck{k} rst q{k} qb{k} div",
+                  # the next divider's clock pin and des's clock buffer (as bench/div_char.sp)
+                  f"Nlp{k} ql{k} q{k} vdd vdd pmos_lvt nfin=10", f"Nln{k} ql{k} q{k} 0 0 nmos_lvt nfin=10",
+                  f"Cwl{k} ql{k} 0 {WIRE}"]
+    return lines
+
+
+def div_case(t, ck, q, vdd, t_from):
+    """(rckd low time at the pin, clock-to-q rise, clock-to-q fall, toggles on every edge and full swing)."""
+    half = vdd / 2
+    m = t >= t_from
+    rises = wm.crossings(t[m], ck[m], half, "rise")
+    falls = wm.crossings(t[m], ck[m], half, "fall")
+    if len(rises) < 3 or len(falls) < 3:      # the pulse did not get through sdly
+        return (float("nan"), float("nan"), float("nan"), False)
+    lows = [r - falls[falls < r][-1] for r in rises if np.any(falls < r)]
+    qx = wm.crossings(t[m], q[m], half, "both")
+    ok = len(qx) == len(rises)
+    qr, qf = [], []
+    for r in rises[:-1]:
+        nxt = qx[(qx > r) & (qx < r + UI)]
+        if len(nxt) != 1:
+            ok = False
+            continue
+        (qr if wm.sample(t, q, [nxt[0] + 1e-12])[0] > half else qf).append(nxt[0] - r)
+    ok = ok and np.min(q[m]) < 0.1 * vdd and np.max(q[m]) > 0.9 * vdd and len(qr) > 0 and len(qf) > 0
+    return (float(np.mean(lows)), float(np.mean(qr)) if qr else np.nan, float(np.mean(qf)) if qf else np.nan,
+            bool(ok))
+
+
+def low_need(cases, tol):
+    """cases: (low time, clk-q rise, clk-q fall, clean) from narrow to wide; the widest is the nominal. The
+    least low time from which every wider case is clean with both clock-to-q within tol of the nominal's."""
+    if not cases or not cases[-1][3]:
+        raise ValueError("the widest case does not toggle cleanly")
+    nom = cases[-1]
+    good = [c[3] and abs(c[1] - nom[1]) <= tol and abs(c[2] - nom[2]) <= tol for c in cases]
+    k = len(cases) - 1
+    while k > 0 and good[k - 1]:
+        k -= 1
+    if k == 0:
+        raise ValueError("the narrowest case passes: the need lies below the cases")
+    return cases[k][0]
+
+
+def div_low(run, vdd):
+    stop = on_grid(DIV_T0 + DIV_PERIODS * UI)
+    n = len(DIV_WIDTHS)
+    vecs = [f"v(ck{k}) v(q{k})" for k in range(n)]
+    ctl = ["save " + " ".join(vecs), f"tran 0.25p {stop*1e12:.2f}p 0 1p", *WRITE, "linearize",
+           "wrdata div.txt " + " ".join(vecs)]
+    run("div_low", deck("first divider on shrinking rckd low times", div_low_body(), ctl))
+    t, w = read_waves(run.folder / "div_low" / "div.txt", [x for k in range(n) for x in (f"ck{k}", f"q{k}")])
+    ran_to(t, stop, "div_low")
+    cases = [div_case(t, w[f"ck{k}"], w[f"q{k}"], vdd, DIV_T0 + DIV_CHECK_FROM * UI) for k in range(n)]
+    return low_need(cases, DIV_CLKQ_TOL), cases
+
+
+# ---- des's 1:2 latches: setup and hold at ck6g4r ----------------------------------------------------------
+# One des on its div and sdly, clocked as in the receiver (ideal rck pulses, 18 ps at half swing, every UI). Each
+# ck6g4r period holds two trials: rdat moves once near the rising edge (latch a1, open on ck low) and once near
+# the falling edge (latch b1, open on ck high), and once more between them (so both directions alternate from
+# one period to the next); each latch is read 30 ps after its edge.
+DES_RCK_START = 47.5e-12
+DES_RST_END = 10e-12
+# data move - edge; the window's edges lay within -7.5..-6 and 1.5..3 ps at tt, ss_hot, ss_cold
+DES_X = tuple(x * 1e-12 for x in np.arange(-9.0, 4.6, 1.5))
+DES_READ = 30e-12
+DES_DUMMY = 39e-12            # the extra move, a1 opaque, b1 open
+DES_EDGE = 6e-12              # rdat ramp
+DES_FINE = 0.5e-12            # the second run's step between the first's points about each edge of the window
+# the lane deck's tolerances: 44 against 54 CPU s at ss_hot, the same figures (one trial inside the window
+# read the other way)
+DES_OPTIONS = "klu method=gear maxord=2 reltol=3e-2 abstol=1e-6 vntol=1e-3 rshunt=1e10"
+
+
+def des_body(moves):
+    pts = [(0.0, 0)]
+    level = 0
+    for tm in moves:
+        pts += [(tm - DES_EDGE / 2, level), (tm + DES_EDGE / 2, 1 - level)]
+        level = 1 - level
+    wave = " ".join(f"{t*1e12:.4f}p {{{v}*vdd}}" for t, v in pts)
+    return ["vdd vdd 0 {vdd}",
+            f"vrst rst 0 pwl(0 {{vdd}} {DES_RST_END*1e12-2.5:.2f}p {{vdd}} {DES_RST_END*1e12+2.5:.2f}p 0)",
+            "Cwrst rst 0 " + WIRE,
+            f"vrck rck 0 pulse(0 {{vdd}} {DES_RCK_START*1e12:.2f}p 5p 5p 13p {UI*1e12:.4f}p)", "Cwrck rck 0 " + WIRE,
+            "xs vdd 0 rck 0 rckd sdly", "xv vdd 0 rckd rst ck ckb div",
+            # the next divider's clock pin (as bench/des_latch.sp)
+            "Nlp ckl ck vdd vdd pmos_slvt nfin=7", "Nln ckl ck 0 0 nmos_slvt nfin=8", "Cwckl ckl 0 " + WIRE,
+            f"vd rd 0 pwl({wave})", "Cwrd rd 0 " + WIRE,
+            "xd vdd 0 rd ck 0 0 0 q0 q1 q2 q3 q4 q5 q6 q7 rk des"]
+
+
+def des_plan(t_rise, t_fall, period, xs=DES_X):
+    """rdat moves and trials: [(edge 'rise'|'fall', edge time, x, direction +1/-1, move time)] and every move."""
+    n = 2 * len(xs)
+    moves, trials, level = [], [], 0
+    for j in range(n):
+        x = xs[j // 2]
+        te, tf = t_rise + j * period, t_fall + j * period
+        for edge, t_edge, tm in (("rise", te, te + x), (None, te, te + DES_DUMMY), ("fall", tf, tf + x)):
+            if edge:
+                trials.append((edge, t_edge, x, 1 if level == 0 else -1, tm))
+            moves.append(tm)
+            level = 1 - level
+    return moves, trials
+
+
+def des_window(trials, captured):
+    """captured[k]: latch value read after trial k's edge (0/1). A trial passes setup when it holds the value
+    after the move, hold when it holds the one before. Setup = - the largest x up to which every trial (both
+    edges, both directions) takes the new value; hold = the smallest x from which every trial keeps the old."""
+    xs = sorted(set(tr[2] for tr in trials))
+    new = {x: all(captured[k] == (1 if tr[3] > 0 else 0) for k, tr in enumerate(trials) if tr[2] == x) for x in xs}
+    old = {x: all(captured[k] == (0 if tr[3] > 0 else 1) for k, tr in enumerate(trials) if tr[2] == x) for x in xs}
+    if not new[xs[0]] or not old[xs[-1]]:
+        raise ValueError("the grid does not reach both sides of the window")
+    k = 0
+    while k + 1 < len(xs) and new[xs[k + 1]]:
+        k += 1
+    j = len(xs) - 1
+    while j > 0 and old[xs[j - 1]]:
+        j -= 1
+    return -xs[k], xs[j]
+
+
+def des_fine(trials, captured, step=DES_FINE):
+    """The x between the grid points on either side of each edge of the window (des_window's rule), `step`
+    apart: where the second run looks."""
+    xs = sorted(set(tr[2] for tr in trials))
+    setup, hold = des_window(trials, captured)
+    out = []
+    for a, sign in ((-setup, 1), (hold, -1)):
+        i = xs.index(a)
+        b = xs[i + sign] if 0 <= i + sign < len(xs) else None
+        if b is None:
+            continue
+        n = int(round(abs(b - a) / step))
+        out += [a + sign * m * step for m in range(1, n)]
+    return sorted(set(round(x, 15) for x in out))
+
+
+def des_win(run, vdd):
+    half = vdd / 2
+    # the ck6g4r edges with des attached and rdat still
+    # its operating point (rdat low, as the grid run starts) is the grid run's nodeset: KLU alone failed it at
+    # ss_cold
+    run("des_edges", deck("des: ck6g4r edges", des_body([]), ["op", "print all > nodes.txt", "destroy all",
+                                                              "save v(ck)", "tran 0.25p 380p 0 1p", *WRITE,
+                                                              "linearize", "wrdata ck.txt v(ck)"],
+                          options="method=gear maxord=2 rshunt=1e10"))
+    ns = nodeset_of((run.folder / "des_edges" / "nodes.txt").read_text())
+    t, w = read_waves(run.folder / "des_edges" / "ck.txt", ["ck"])
+    r = wm.crossings(t, w["ck"], half, "rise")
+    f = wm.crossings(t, w["ck"], half, "fall")
+    if len(r) < 2 or len(f) < 2 or abs(r[1] - r[0] - 2 * UI) > 1e-12:
+        raise RuntimeError(f"des_edges: ck6g4r is not periodic at 2 UI (rises {r*1e12} ps)")
+    t_rise = r[1]
+    t_fall = f[f > t_rise][0]
+    trials, captured = des_trials(run, "des_win", ns, t_rise, t_fall, half, DES_X)
+    fine = des_fine(trials, captured)
+    if fine:
+        more, got = des_trials(run, "des_fine", ns, t_rise, t_fall, half, fine)
+        trials, captured = trials + more, captured + got
+    setup, hold = des_window(trials, captured)
+    return {"des_setup": setup, "des_hold": hold, "des_step": DES_FINE if fine else DES_X[1] - DES_X[0]}
+
+
+def des_trials(run, name, ns, t_rise, t_fall, half, xs):
+    """One run of trials at the data times xs: (trials, captured)."""
+    moves, trials = des_plan(t_rise, t_fall, 2 * UI, xs)
+    stop = on_grid(trials[-1][1] + DES_READ + 10e-12)
+    ctl = ["save v(ck) v(xd.a1) v(xd.b1)", f"tran 0.25p {stop*1e12:.2f}p 0 1p", *WRITE, "linearize",
+           "wrdata des.txt v(ck) v(xd.a1) v(xd.b1)"]
+    run(name, deck("des: setup and hold of the 1:2 latches", des_body(moves) + [ns], ctl, options=DES_OPTIONS))
+    t, w = read_waves(run.folder / name / "des.txt", ["ck", "a1", "b1"])
+    ran_to(t, stop, name)
+    rr = wm.crossings(t, w["ck"], half, "rise")
+    if np.max(np.abs(rr[1:1 + 2 * len(xs)] - (t_rise + 2 * UI * np.arange(2 * len(xs))))) > 0.5e-12:
+        raise RuntimeError(f"{name}: ck6g4r edges moved against the edge run")
+    captured = [int(wm.sample(t, w["a1" if tr[0] == "rise" else "b1"], [tr[1] + DES_READ])[0] > half)
+                for tr in trials]
+    return trials, captured
+
+
+# ---- termination (spice/term.sp, the netlist's own values at the corner) ------------------------------
+def term_values(cells, rfac, cfac):
+    _, body = offset.subckt(cells, "term")
+    vals = {}
+    for line in body:
+        w = line.split()
+        if len(w) < 4 or w[0][0] not in "RrCc" or w[0].lower().startswith("cw"):
+            continue
+        m = re.fullmatch(r"\{([0-9.]+)([a-z]?)\*(rfac|cfac)\}", w[3].lower())
+        if not m:
+            raise RuntimeError(f"term: unexpected value {w[3]}")
+        v = float(m.group(1)) * {"": 1, "p": 1e-12, "f": 1e-15, "k": 1e3, "n": 1e-9}[m.group(2)]
+        vals[w[0].lower()] = v * (rfac if m.group(3) == "rfac" else cfac)
+    r = {vals.get("rta"), vals.get("rtb"), vals.get("rtc")}
+    if len(r) != 1 or None in r or "rtcm" not in vals or "ctcm" not in vals:
+        raise RuntimeError(f"term: the star and common-mode values were not found ({vals})")
+    return {"r": r.pop(), "rt": vals["rtcm"], "ct": vals["ctcm"]}
+
+
+# ---- the bench -----------------------------------------------------------------------------------------
+def measure(folder, header, cells, corner, parts=None, save=None):
+    """The blocks dict at the corner. parts: the names of the parts to run (default all); save(dict) is
+    called after each part with the figures so far. Any failure (a run, a figure) raises RuntimeError."""
+    try:
+        return _measure(folder, header, cells, corner, parts, save)
+    except ValueError as err:
+        raise RuntimeError(str(err)) from err
+
+
+def _measure(folder, header, cells, corner, parts, save):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    run = Runner(folder, header, cells)
+    vdd, rfac, cfac = corner["vdd"], corner["rfac"], corner["cfac"]
+    lv = levels(vdd, rfac)
+    res = {k: corner[k] for k in ("vdd", "temp", "rfac", "cfac", "wscale")}
+    res = {"corner": corner["name"], **res, "levels": lv}
+    res["term"] = term_values(cells, rfac, cfac)
+    res["cpu_s"] = run.cpu
+
+    def done():
+        if save:
+            save(res)
+
+    want = set(parts or PARTS)
+    if want - set(PARTS):
+        raise RuntimeError(f"unknown parts {sorted(want - set(PARTS))}; the parts are {', '.join(PARTS)}")
+    if "cmp" in want and "drv" not in want:
+        raise RuntimeError("the comparator's walk (part cmp) takes the driver's pad waves: run part drv with it")
+    if "cmp" in want:
+        trip = cmp_trip(run, cells, lv, vdd)
+        res["cmp"] = dict(trip)
+        done()
+        cases, cin = cmp_cases(run, lv, vdd, trip["trip"], trip["trip_half"])
+        res["cmp"].update({"c_in": float(np.mean(list(cin.values()))), "c_in_pins": cin, "cases": cases})
+        done()
+    if "drv" in want:
+        dc = drv_ac(run)
+        shape, tx = drv_tx(run, vdd, (dc["v_pad_high"] + 2 * dc["v_pad_low"]) / 3)
+        res["drv"] = {**dc, **shape}
+        res["tx"] = tx
+        done()
+    if "cmp" in want:
+        res["cmp"]["cases"] += cmp_walk(run, res, vdd, {"full": res["cmp"]["trip"], "half": res["cmp"]["trip_half"]})
+        done()
+    if "rx" in want:
+        res["rx"] = rx_back(run, vdd)
+        done()
+        need, cases = div_low(run, vdd)
+        res["rx"]["div_low_need"] = need
+        # (low time, clock-to-q rise, fall, clean); null where the pulse did not get through sdly
+        res["rx"]["div_cases"] = [[None if x != x else x for x in c] for c in cases]
+        done()
+        res["rx"].update(des_win(run, vdd))
+        done()
+    return res
+
+
+PARTS = ("cmp", "drv", "rx")
+
+
+def summary(res):
+    lines = []
+
+    def walk(prefix, v):
+        if isinstance(v, dict):
+            for k, x in v.items():
+                walk(f"{prefix}.{k}" if prefix else k, x)
+        elif isinstance(v, list):
+            if v and isinstance(v[0], dict):
+                lines.append(f"{prefix}: {len(v)} entries")
+            elif v and isinstance(v[0], (int, float)):
+                a = np.array([np.nan if x is None else x for x in v], dtype=float)
+                lines.append(f"{prefix}: {len(v)} values, {np.nanmin(a):.4g} .. {np.nanmax(a):.4g}")
+            else:
+                lines.append(f"{prefix}: {len(v)} items")
+        else:
+            lines.append(f"{prefix} = {v:.6g}" if isinstance(v, float) else f"{prefix} = {v}")
+    walk("", res)
+    return lines
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="the model's block measurements at one corner")
+    ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    ap.add_argument("--out", help="run folder (default build/run/blocks-CORNER)")
+    ap.add_argument("--parts", help="comma list of " + ",".join(PARTS))
+    args = ap.parse_args(argv)
+    folder = Path(args.out) if args.out else ROOT / "build" / "run" / f"blocks-{args.corner}"
+    corner = corner_of(args.corner)
+    out = folder / "blocks.json"
+
+    def save(res):
+        folder.mkdir(parents=True, exist_ok=True)
+        out.write_text(json.dumps(res, indent=1) + "\n")
+
+    try:
+        res = measure(folder, spicerun.header(args.corner), cells_text(), corner,
+                      parts=args.parts.split(",") if args.parts else None, save=save)
+    except (RuntimeError, ValueError, OSError) as err:
+        print(f"blocks: {err}", file=sys.stderr)
+        return 1
+    save(res)
+    for line in summary(res):
+        print(line)
+    print(f"cpu_s.total = {sum(res['cpu_s'].values()):.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,151 @@
+# ======================================================================================================
+# model.py: the signoff bench `model`, the statistical model at one corner
+# ======================================================================================================
+"""Measures the transistor blocks at the corner (bench/blocks.py, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST)
+and runs the statistical model on them (toril/model.py). Every figure is the model's, never a measured rate.
+
+Prints `name = number`:
+  eye_height_mv                 the plan's eye height on the model's waves, every history on A, B, C
+  hold_ps, hold_ui              sampling edge - rdat settled (one crossing) - the latch's setup
+  setup_ps, setup_ui            next rdat change - sampling edge at the shortest interval at 1e-12 - the latch's hold
+  divider_ps, divider_ui        rck low time at the shortest interval - the divider's low-time need
+  race_ps, race_ui, race_skew_ps   the false winner (second review, case 4): away comparator's output time less
+                                the half comparator's, rising edges race_skew_ps late, trips at the largest
+                                residual; reported, not in the margin (race_switched = 0: the away comparator
+                                never switched, the figure is a bound); race_at_limit_ps the same at the
+                                residual offset's limit (race_limit_offset_mv)
+  timing_margin_ps, timing_margin_ui   min(hold, setup, divider)
+  raw_offset_sigma_mv, residual_offset_max_mv   the model's own mismatch run (samples seeds 1..N)
+  cal_time_us, cal_cycles, cal_flagged          offset_cal, 24 comparators at once, slowest group
+  isi_span_ui, q_used, rj_ps, samples
+By hand: python3 bench/model.py --corner tt [--out DIR] [--plots] [--blocks blocks.json (development only;
+never under signoff)].
+"""
+import argparse
+import json
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+for _var in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(_var, "1")                 # signoff gives a command one core
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "bench"))
+from toril import model, offset, rtlcal, spicerun  # noqa: E402
+
+SEEDS = range(1, 241)       # ten groups of 24 comparators
+PLOTS = ROOT / "doc" / "plots"
+
+
+def corner_of(name):
+    """{name, vdd, temp, rfac, cfac, wscale} from signoff's environment, or by hand from the locked corners."""
+    if os.environ.get("SIGNOFF_DIR"):
+        env = os.environ
+        temp = env.get("SIGNOFF_TEMP") or re.search(r"^\.temp\s+(\S+)", Path(env["SIGNOFF_HEADER"]).read_text(),
+                                                       re.M).group(1)
+        return {"name": env["SIGNOFF_CORNER"], "vdd": float(env["SIGNOFF_VDD"]), "temp": float(temp),
+                "rfac": float(env.get("SIGNOFF_RFAC", "1")), "cfac": float(env.get("SIGNOFF_CFAC", "1")),
+                "wscale": float(env.get("SIGNOFF_WSCALE", "1"))}
+    c = spicerun.corners()[name]
+    p = c.get("params", {})
+    return {"name": name, "vdd": float(c["vdd"]), "temp": float(c["temp"]), "rfac": float(p.get("rfac", 1)),
+            "cfac": float(p.get("cfac", 1)), "wscale": float(p.get("wscale", 1))}
+
+
+def inputs(args):
+    """(folder, header text, cells text, corner)."""
+    if os.environ.get("SIGNOFF_DIR"):
+        return (Path(os.environ["SIGNOFF_DIR"]) / "model_run", Path(os.environ["SIGNOFF_HEADER"]).read_text(),
+                Path(os.environ["SIGNOFF_NETLIST"]).read_text(), corner_of(None))
+    import blocks as blocks_bench
+    over = {"wscale": args.wscale} if args.wscale else {}
+    tag = f"-wscale{args.wscale:g}" if args.wscale else ""
+    folder = Path(args.out) if args.out else ROOT / "build" / "run" / f"model-{args.corner}{tag}"
+    corner = corner_of(args.corner)
+    corner.update(over)
+    return folder, spicerun.header(args.corner, over), blocks_bench.cells_text(), corner
+
+
+def model_for_lane(blocks, states, symbol_times, t, trips):
+    """The model on the lane's own symbols (states 0/1/2 from symbol_times on, the state before the first held):
+    (ra, rb, rc at t, decision time of each symbol, nan for the first and where its window leaves t)."""
+    resp = model.responses(model.check(blocks))
+    lat, onset = model.latency(blocks, resp), model.latency(blocks, resp, level=0.02)
+    ra, rb, rc = model.waves(blocks, states, symbol_times, t, resp=resp)
+    dec = model.decisions(blocks, ra, rb, rc, t, states, symbol_times, trips, lat=lat, onset=onset, skip=True)
+    out = np.full(len(states), np.nan)
+    out[dec["k"].astype(int)] = dec["decision"]
+    return ra, rb, rc, out
+
+
+def figures(r):
+    ui = model.UI
+    return [
+        ("eye_height_mv", r["eye_height"] * 1e3),
+        ("hold_ps", r["hold"] * 1e12), ("hold_ui", r["hold"] / ui),
+        ("setup_ps", r["setup"] * 1e12), ("setup_ui", r["setup"] / ui),
+        ("divider_ps", r["divider"] * 1e12), ("divider_ui", r["divider"] / ui),
+        ("race_ps", r["race"] * 1e12), ("race_ui", r["race"] / ui), ("race_skew_ps", r["race_skew"] * 1e12),
+        ("race_switched", r["race_switched"]),
+        ("race_at_limit_ps", r["race_limit"] * 1e12), ("race_limit_offset_mv", r["race_limit_r"] * 1e3),
+        ("timing_margin_ps", r["timing_margin"] * 1e12), ("timing_margin_ui", r["timing_margin"] / ui),
+        ("shortest_decision_ps", r["t_det_min"] * 1e12), ("shortest_interval_ps", r["t_short"] * 1e12),
+        ("raw_offset_sigma_mv", r["raw_offset_sigma"] * 1e3),
+        ("residual_offset_max_mv", r["residual_offset_max"] * 1e3),
+        ("cal_time_us", r["cal_time"] * 1e6), ("cal_cycles", r["cal_cycles"]), ("cal_flagged", r["cal_flagged"]),
+        ("isi_span_ui", r["isi_span"]), ("latency_ps", r["latency"] * 1e12),
+        ("q_used", model.Q_BER), ("rj_ps", model.RJ * 1e12), ("samples", r["samples"]),
+    ]
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="TORIL statistical model bench")
+    ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    ap.add_argument("--out", help="run folder (by hand; default build/run/model-CORNER)")
+    ap.add_argument("--wscale", type=float, help="by hand: the wire-load multiple instead of the corner's")
+    ap.add_argument("--blocks", help="by hand, development only: a blocks.json instead of the measurement")
+    ap.add_argument("--plots", action="store_true", help="by hand: write doc/plots/model_eye_CORNER.png and "
+                                                         "bathtub_CORNER.png")
+    args = ap.parse_args(argv)
+    if args.blocks and os.environ.get("SIGNOFF_DIR"):
+        print("model: --blocks is for development only, never under signoff", file=sys.stderr)
+        return 1
+    t0 = time.process_time()
+    try:
+        folder, header, cells, corner = inputs(args)
+        if args.blocks:
+            blocks = json.loads(Path(args.blocks).read_text())
+        else:
+            import blocks as blocks_bench
+            blocks = blocks_bench.measure(folder / "blocks", header, cells, corner)
+            (folder / "blocks.json").write_text(json.dumps(blocks, indent=1) + "\n")
+        t1 = time.process_time()
+        _, body = offset.subckt(cells, "cmp")
+        r = model.run(blocks, body, rtlcal.run, seeds=SEEDS, folder=folder / "rtlcal")
+        if args.plots:
+            model.plot_eye(r, PLOTS / f"model_eye_{corner['name']}.png", corner["name"])
+            model.plot_bathtub(r, PLOTS / f"bathtub_{corner['name']}.png", corner["name"])
+    except (RuntimeError, ValueError, KeyError, OSError) as err:
+        print(f"model: {type(err).__name__}: {err}", file=sys.stderr)
+        return 1
+    t2 = time.process_time()
+    for name, value in figures(r):
+        if not np.isfinite(value):
+            print(f"model: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    spice_cpu = sum(blocks.get("cpu_s", {}).values()) if isinstance(blocks.get("cpu_s"), dict) else 0.0
+    print(f"blocks_source = {0 if args.blocks else 1}")
+    print(f"blocks_spice_cpu_s = {spice_cpu:.1f}")
+    print(f"model_cpu_s = {t2 - t1:.1f}")
+    print(f"python_cpu_s = {t2 - t0:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,490 @@
+# ======================================================================================================
+# test_blocks.py: the model's block measurement code (bench/blocks.py)
+# ======================================================================================================
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+import blocks  # noqa: E402
+
+UI = blocks.UI
+VDD = 0.7
+HALF = VDD / 2
+
+
+def ramp_wave(t, t0, dt, a, b):
+    return a + (b - a) * np.clip((t - t0) / dt, 0, 1)
+
+
+# ---- levels, termination ----
+
+def test_levels_tt_and_ss_hot():
+    lv = blocks.levels(0.7, 1.0)
+    assert lv["rs"] == pytest.approx(0.229)
+    assert lv["vh"] - lv["vl"] == pytest.approx(0.150)
+    assert lv["full"] == pytest.approx(0.254)
+    lv = blocks.levels(0.665, 0.85)
+    assert lv["vh"] - lv["vl"] == pytest.approx(0.1275)
+    assert lv["half"] == pytest.approx(0.32 * 0.665 + 0.005 - 0.0425)
+
+
+TERM = """.subckt term vdd vss ra rb rc rs
+Rta ra rs {50*rfac}
+Rtb rb rs {50*rfac}
+Rtc rc rs {50*rfac}
+Rtcm rs  rcm {4*rfac}
+Ctcm rcm vss {10p*cfac}
+Cw_rs  rs  0 {0.15f*wscale*cfac}
+.ends term
+"""
+
+
+def test_term_values_scale_with_the_corner():
+    v = blocks.term_values(TERM, 0.85, 1.1)
+    assert v["r"] == pytest.approx(42.5)
+    assert v["rt"] == pytest.approx(3.4)
+    assert v["ct"] == pytest.approx(11e-12)
+
+
+def test_term_values_unequal_star_raises():
+    with pytest.raises(RuntimeError):
+        blocks.term_values(TERM.replace("Rtb rb rs {50*rfac}", "Rtb rb rs {40*rfac}"), 1, 1)
+    with pytest.raises(RuntimeError):
+        blocks.term_values(TERM.replace("Ctcm rcm vss {10p*cfac}\n", ""), 1, 1)
+
+
+# ---- comparator trips ----
+
+def test_parse_trips_reads_each_tag():
+    log = "trip full 0.00113 0.3499\nother\ntrip code-63 -0.0718 0.3571\n"
+    got = blocks.parse_trips(log, VDD, ["full", "code-63"])
+    assert got == {"full": pytest.approx(0.00113), "code-63": pytest.approx(-0.0718)}
+
+
+def test_parse_trips_unlocked_missing_or_twice_raises():
+    with pytest.raises(RuntimeError, match="did not lock"):
+        blocks.parse_trips("trip full 0.001 0.69\n", VDD, ["full"])
+    with pytest.raises(RuntimeError, match="missing"):
+        blocks.parse_trips("trip full 0.001 0.35\n", VDD, ["full", "half"])
+    with pytest.raises(RuntimeError, match="twice"):
+        blocks.parse_trips("trip full 0.001 0.35\ntrip full 0.002 0.35\n", VDD, ["full"])
+
+
+def test_nodeset_needs_a_whole_operating_point():
+    text = "\n".join(f"n{k} = {k * 0.01}" for k in range(60)) + "\nn.x#t = 1\n"
+    ns = blocks.nodeset_of(text)
+    assert ns.startswith(".nodeset v(n0)=0.0") and "#" not in ns
+    with pytest.raises(RuntimeError):
+        blocks.nodeset_of("a = 1\nb = 2\n")
+
+
+def test_parse_cin():
+    log = "cin inp_high 1.2e-15\ncin inp_low 1.3e-15\ncin inn_high 0.9e-15\ncin inn_low 1.0e-15\n"
+    assert blocks.parse_cin(log)["inp_low"] == pytest.approx(1.3e-15)
+    with pytest.raises(RuntimeError):
+        blocks.parse_cin(log.replace("cin inn_low 1.0e-15\n", ""))
+    with pytest.raises(RuntimeError):
+        blocks.parse_cin(log.replace("0.9e-15", "-0.9e-15"))
+
+
+# ---- comparator cases ----
+
+def test_cases_are_the_away_kind_and_cross_their_threshold():
+    lv = blocks.levels(0.7, 1.0)
+    cases = blocks.cmp_cases_list(lv, 0.001, -0.0008)
+    kinds = [(c["kind"], c["out"]) for c in cases]
+    assert len(cases) == len(blocks.RAMPS) * 6
+    assert set(kinds) == {("away", "rise"), ("away", "fall")}
+    for c in cases:
+        d0, d1 = c["p0"] - c["n0"], c["p1"] - c["n1"]
+        assert (d1 > d0) == (c["out"] == "rise")
+        assert min(d0, d1) < c["v_trip"] < max(d0, d1)
+        assert abs(d1 - c["v_trip"]) == pytest.approx(c["r"])
+        still = "p" if c["p0"] == c["p1"] else "n"
+        assert c[still + "0"] == pytest.approx(lv["vl"])
+        moving = "n" if still == "p" else "p"
+        assert c[moving + "0"] == pytest.approx(lv["vh"])
+
+
+# ---- the comparators in the receiver, on the model's pad waves ----
+
+def test_corners_of_keeps_a_pwl_within_tolerance():
+    t = np.arange(0, 200e-12, 1e-12)
+    v = 0.3 + 0.1 * np.tanh((t - 100e-12) / 10e-12)
+    k = blocks.corners_of(t, v, 0.2e-3)
+    assert k[0] == 0 and k[-1] == len(t) - 1 and np.all(np.diff(k) > 0)
+    assert np.max(np.abs(np.interp(t, t[k], v[k]) - v)) <= 0.2e-3 + 1e-12
+    assert len(k) < len(t) / 4
+    # a straight line needs its two ends only
+    assert list(blocks.corners_of(t, 2 * t, 1e-6)) == [0, len(t) - 1]
+
+
+def walk_waves(states, times, lat=30e-12, edge=20e-12, swing=0.1, delay=(25e-12, 22e-12)):
+    """Pad waves that swap the high wire with a linear edge at times + lat - edge / 2 (so each differential
+    crosses 0 at times + lat), and ideal comparators that follow their input `delay` later (full, half)."""
+    t = np.arange(0, times[-1] + 3 * UI, 0.25e-12)
+    v = np.zeros((3, len(t)))
+    v[states[0]] = swing
+    outs = np.zeros((3, len(t)))
+    prev = states[0]
+    for tk, q in zip(times[1:], states[1:]):
+        r = ramp_wave(t, tk + lat - edge / 2, edge, 0, swing)
+        v[q] += r
+        v[prev] -= r
+        prev = q
+    w = {"ra": v[0], "rb": v[1], "rc": v[2]}
+    diff = v - v[[1, 2, 0]]
+    for j, name in enumerate(("cab", "cbc", "cca")):
+        # comparator j: high while its differential is above 0, after the full case's delay
+        w[name] = VDD * (np.interp(t - delay[0], t, diff[j]) > 0)
+    return t, w
+
+
+def test_walk_cases_known_answer_both_directions():
+    from toril import model
+    states = np.array(model.walk([1, 1, 0, 0, 1, 0, 1, 1, 0], 0))
+    states = np.concatenate(([0], states))
+    times = 100e-12 + UI * np.arange(len(states))
+    t, w = walk_waves(states, times)
+    cases = blocks.walk_cases(t, w, states, times, HALF, {"full": 0.0, "half": 0.0}, 30e-12)
+    full = [c for c in cases if c["kind"] == "full"]
+    assert len(full) == len(states) - 1
+    assert {c["out"] for c in full} == {"rise", "fall"}
+    for c in full:
+        assert c["delay"] == pytest.approx(25e-12, abs=0.3e-12)
+        assert abs(c["slope"]) == pytest.approx(0.2 / 20e-12, rel=1e-3)
+        assert c["source"] == "walk"
+    # the half comparator's input crosses its trip at the same time here: the same delay
+    for c in cases:
+        if c["kind"] == "half":
+            assert c["delay"] == pytest.approx(25e-12, abs=0.3e-12)
+
+
+def test_walk_cases_garbled_raise():
+    from toril import model
+    states = np.concatenate(([0], model.walk([1, 0, 0, 1, 1], 0)))
+    times = 100e-12 + UI * np.arange(len(states))
+    t, w = walk_waves(states, times)
+    bad = dict(w)
+    bad["cab"] = np.zeros_like(t)
+    with pytest.raises(RuntimeError, match="does not follow"):
+        blocks.walk_cases(t, bad, states, times, HALF, {"full": 0.0, "half": 0.0}, 30e-12)
+    # states that the waves do not carry: an input that never crosses
+    with pytest.raises(RuntimeError, match="does not cross"):
+        blocks.walk_cases(t, w, states[::-1].copy(), times, HALF, {"full": 0.0, "half": 0.0}, 30e-12)
+
+
+def test_walk_cases_half_already_at_its_level():
+    from toril import model
+    states = np.concatenate(([0], model.walk([1, 0, 0, 1, 1], 0)))
+    times = 100e-12 + UI * np.arange(len(states))
+    t, w = walk_waves(states, times)
+    full = {(c["k"], c["kind"]) for c in blocks.walk_cases(t, w, states, times, HALF,
+                                                            {"full": 0.0, "half": 0.0}, 30e-12)}
+    # transition 1 (A -> B): the half comparator is cbc, rising. Held high from the start it has no edge to
+    # time, and the transition keeps its full case only
+    k = 1
+    assert (k, "half") in full
+    held = dict(w)
+    held["cbc"] = np.where(t < times[k] + 80e-12, VDD, w["cbc"])
+    cases = blocks.walk_cases(t, held, states, times, HALF, {"full": 0.0, "half": 0.0}, 30e-12)
+    assert (k, "half") not in {(c["k"], c["kind"]) for c in cases}
+    assert (k, "full") in {(c["k"], c["kind"]) for c in cases}
+    # held low instead, past a UI after its input's crossing (the old level, never following): a missed decision
+    stuck = dict(w)
+    stuck["cbc"] = np.where(t < times[k] + 30e-12 + UI + 1e-12, 0.0, w["cbc"])
+    with pytest.raises(RuntimeError, match="transition 1: cbc does not follow"):
+        blocks.walk_cases(t, stuck, states, times, HALF, {"full": 0.0, "half": 0.0}, 30e-12)
+
+
+def case(out="rise", t_ramp=16e-12, v_trip=0.0):
+    if out == "rise":
+        return dict(kind="full", out=out, p0=0.15, p1=0.30, n0=0.30, n1=0.15, t_ramp=t_ramp, v_trip=v_trip)
+    return dict(kind="full", out=out, p0=0.30, p1=0.15, n0=0.15, n1=0.30, t_ramp=t_ramp, v_trip=v_trip)
+
+
+def test_case_delay_known_answer_both_directions():
+    t = np.arange(0, 300e-12, 0.25e-12)
+    start = 60e-12
+    # differential crosses 0 at start + 8 ps; out crosses half at start + 8 + 20 ps
+    out = ramp_wave(t, start + 23e-12, 10e-12, 0, VDD)
+    assert blocks.case_delay(t, out, HALF, case("rise"), start, 300e-12) == pytest.approx(20e-12, abs=0.05e-12)
+    out = ramp_wave(t, start + 31e-12, 10e-12, VDD, 0)
+    assert blocks.case_delay(t, out, HALF, case("fall"), start, 300e-12) == pytest.approx(28e-12, abs=0.05e-12)
+    # the threshold moves the differential's crossing: v_trip = +75 mV is crossed at 3/4 of the ramp
+    out = ramp_wave(t, start + 23e-12, 10e-12, 0, VDD)
+    got = blocks.case_delay(t, out, HALF, case("rise", v_trip=0.075), start, 300e-12)
+    assert got == pytest.approx(16e-12, abs=0.05e-12)
+
+
+def test_case_delay_takes_the_last_crossing_after_a_glitch():
+    t = np.arange(0, 300e-12, 0.25e-12)
+    start = 60e-12
+    out = ramp_wave(t, start + 5e-12, 4e-12, 0, VDD) - ramp_wave(t, start + 12e-12, 4e-12, 0, VDD)
+    out = out + ramp_wave(t, start + 40e-12, 10e-12, 0, VDD)
+    assert blocks.case_delay(t, out, HALF, case("rise"), start, 300e-12) == pytest.approx(37e-12, abs=0.05e-12)
+
+
+def test_case_delay_no_decision_or_wrong_start():
+    t = np.arange(0, 300e-12, 0.25e-12)
+    assert blocks.case_delay(t, np.zeros_like(t), HALF, case("rise"), 60e-12, 300e-12) is None
+    with pytest.raises(RuntimeError, match="wrong side"):
+        blocks.case_delay(t, np.full_like(t, VDD), HALF, case("rise"), 60e-12, 300e-12)
+
+
+# ---- receiver back end ----
+
+def test_rx_stimulus_changes_the_two_deciding_comparators():
+    points, decide, states = blocks.rx_stimulus(blocks.RX_MOVES, 100e-12, UI, 10e-12, 5e-12)
+    assert len(decide) == len(blocks.RX_MOVES)
+    assert states[:3] == [1, 2, 0] and states[3] == 2
+    # every transition kind at least twice
+    kinds = {(a, b) for a, b in zip([0] + states[:-1], states)}
+    assert len(kinds) == 6
+    # each kind with either deciding comparator late
+    assert len({(a, b, k % 2) for k, (a, b) in enumerate(zip([0] + states[:-1], states))}) == 12
+    # the later comparator of transition 0 is 5 ps after the first, crossing half at + 5 ps of its 10 ps ramp
+    assert decide[0] == pytest.approx(100e-12 + 5e-12 + 5e-12)
+
+
+def synth_rx(decide, states, moves, wta=15e-12, rck=40e-12, width=17e-12, settle=22e-12, sample=48e-12):
+    t = np.arange(0, decide[-1] + 2 * UI, 0.25e-12)
+    w = {n: np.zeros_like(t) for n in blocks.RX_VECS}
+    w["wa"] = np.full_like(t, VDD)
+    prev = 0
+    rdat = 0
+    ck = 0
+    for k, td in enumerate(decide):
+        if isinstance(wta, (list, tuple)):
+            d = wta[k]
+        else:
+            d = wta
+        new = ["wa", "wb", "wc"][states[k]]
+        old = ["wa", "wb", "wc"][prev]
+        w[new] = w[new] + ramp_wave(t, td + d - 2e-12, 4e-12, 0, VDD)
+        w[old] = w[old] - ramp_wave(t, td + d - 7e-12, 4e-12, 0, VDD)
+        w["rck"] += ramp_wave(t, td + rck - 2e-12, 4e-12, 0, VDD) - ramp_wave(t, td + rck + width - 2e-12, 4e-12, 0,
+                                                                              VDD)
+        nd = 1 if moves[k] > 0 else 0
+        if nd != rdat:
+            w["rdat"] += (nd - rdat) * ramp_wave(t, td + rck + settle - 2e-12, 4e-12, 0, VDD)
+            rdat = nd
+        w["ck6g4r"] += (1 - 2 * ck) * ramp_wave(t, td + rck + sample - 2e-12, 4e-12, 0, VDD)
+        ck = 1 - ck
+        prev = states[k]
+    return t, w
+
+
+def test_rx_back_figures_known_answer():
+    moves = blocks.RX_MOVES
+    _, decide, states = blocks.rx_stimulus(moves, 150e-12, UI, 10e-12, 5e-12)
+    wta = [15e-12 + (k % 3) * 1e-12 for k in range(len(moves))]
+    t, w = synth_rx(decide, states, moves, wta=wta)
+    got = blocks.rx_back_figures(t, w, HALF, decide, states, moves, UI)
+    assert got["wta_set"] == pytest.approx(17e-12, abs=0.05e-12)
+    assert got["wta_set_min"] == pytest.approx(15e-12, abs=0.05e-12)
+    assert got["rck_delay"] == pytest.approx(40e-12, abs=0.05e-12)
+    assert got["rck_width"] == pytest.approx(17e-12, abs=0.05e-12)
+    assert got["rdat_settle"] == pytest.approx(22e-12, abs=0.05e-12)
+    assert got["sample_after_rck_max"] == pytest.approx(48e-12, abs=0.05e-12)
+    # the sampling edge after rdat of the same transition: 48 - 22 ps
+    assert got["sample_after_rdat_min"] == pytest.approx(26e-12, abs=0.05e-12)
+    assert got["sample_after_rdat_max"] == pytest.approx(26e-12, abs=0.05e-12)
+
+
+def test_rx_back_figures_wrong_rdat_or_missing_pulse_raises():
+    moves = blocks.RX_MOVES
+    _, decide, states = blocks.rx_stimulus(moves, 150e-12, UI, 10e-12, 5e-12)
+    t, w = synth_rx(decide, states, moves)
+    bad = dict(w)
+    bad["rdat"] = VDD - w["rdat"]
+    with pytest.raises(RuntimeError, match="rdat"):
+        blocks.rx_back_figures(t, bad, HALF, decide, states, moves, UI)
+    bad = dict(w)
+    cut = t > decide[5] - 1e-12
+    bad["rck"] = np.where(cut & (t < decide[5] + UI - 1e-12), 0.0, w["rck"])
+    with pytest.raises(RuntimeError, match="rck"):
+        blocks.rx_back_figures(t, bad, HALF, decide, states, moves, UI)
+
+
+# ---- driver ----
+
+def test_symbols_pair_rise_and_fall():
+    ev = [(100e-12, 1, 1), (101e-12, 0, -1), (178e-12, 2, 1), (179e-12, 1, -1)]
+    assert blocks.symbols(ev, UI) == [(100e-12, 1, 101e-12, 0), (178e-12, 2, 179e-12, 1)]
+    with pytest.raises(ValueError):
+        blocks.symbols(ev[:-1], UI)
+    with pytest.raises(ValueError):
+        blocks.symbols([(100e-12, 1, 1), (160e-12, 0, -1)], UI)
+
+
+def test_shapes_normalise_and_delay():
+    t = np.arange(0, 600e-12, 0.25e-12)
+    # wire 0 rises at enc 100 ps (current 20 ps later), wire 1 falls at enc 100 ps (current 25 ps later)
+    cur = [ramp_wave(t, 115e-12, 10e-12, -1e-3, 2e-3), ramp_wave(t, 120e-12, 10e-12, 2e-3, -1e-3),
+           np.full_like(t, -1e-3)]
+    levels = [(-1e-3, 2e-3)] * 3
+    grid = np.arange(-20e-12, 80e-12, 0.5e-12)
+    rise, fall, d_r, d_f, t50 = blocks.shapes(t, cur, [(100e-12, 0, 100e-12, 1)], levels, grid, UI)
+    assert d_r[0] == pytest.approx(20e-12, abs=0.05e-12)
+    assert d_f[0] == pytest.approx(25e-12, abs=0.05e-12)
+    assert t50[0] == pytest.approx(122.5e-12, abs=0.05e-12)
+    assert rise[0] == pytest.approx(0) and rise[-1] == pytest.approx(1)
+    assert fall[0] == pytest.approx(1) and fall[-1] == pytest.approx(0)
+
+
+def test_duty_and_jitter_known_answer():
+    k = np.arange(40)
+    even = k % 2 == 0
+    # even symbols 1 ps late: intervals from even 76.125 ps, from odd 80.125 ps -> duty error -2 ps... and back
+    times = 100e-12 + k * UI + np.where(even, 1e-12, -1e-12)
+    duty, pp = blocks.duty_and_jitter(times, even, UI)
+    assert duty == pytest.approx(-4e-12, abs=1e-16)
+    assert pp == pytest.approx(0, abs=1e-16)
+    jit = times + np.where(k == 7, 0.5e-12, 0) + np.where(k == 20, -0.3e-12, 0)
+    duty, pp = blocks.duty_and_jitter(jit, even, UI)
+    assert pp == pytest.approx(0.8e-12, rel=0.05)
+    duty, _ = blocks.duty_and_jitter(times, ~even, UI)
+    assert duty == pytest.approx(4e-12, abs=1e-16)
+    with pytest.raises(ValueError):
+        blocks.duty_and_jitter(times, np.ones(40, dtype=bool), UI)
+
+
+# ---- divider low time ----
+
+def test_div_case_and_need():
+    t = np.arange(0, 1000e-12, 0.25e-12)
+    ck = np.full_like(t, VDD)
+    q = np.zeros_like(t)
+    level = 0
+    for n in range(12):
+        te = 100e-12 + n * UI
+        ck = ck - ramp_wave(t, te - 14e-12 - 2e-12, 4e-12, 0, VDD) + ramp_wave(t, te - 2e-12, 4e-12, 0, VDD)
+        q = q + (1 - 2 * level) * ramp_wave(t, te + 17e-12 - 2e-12, 4e-12, 0, VDD)
+        level = 1 - level
+    low, qr, qf, ok = blocks.div_case(t, ck, q, VDD, 150e-12)
+    assert low == pytest.approx(14e-12, abs=0.05e-12)
+    assert qr == pytest.approx(17e-12, abs=0.05e-12) and qf == pytest.approx(17e-12, abs=0.05e-12)
+    assert ok
+    # a divider that misses an edge
+    q2 = np.where(t > 600e-12, q[np.searchsorted(t, 600e-12)], q)
+    assert not blocks.div_case(t, ck, q2, VDD, 150e-12)[3]
+    cases = [(6e-12, 17e-12, 17e-12, False), (8e-12, 20e-12, 17e-12, True), (10e-12, 17.5e-12, 17e-12, True),
+             (12e-12, 17e-12, 17e-12, True)]
+    assert blocks.low_need(cases, 2e-12) == pytest.approx(10e-12)
+    with pytest.raises(ValueError):
+        blocks.low_need([(6e-12, 17e-12, 17e-12, True), (8e-12, 17e-12, 17e-12, True)], 2e-12)
+    with pytest.raises(ValueError):
+        blocks.low_need([(6e-12, 17e-12, 17e-12, True), (8e-12, 17e-12, 17e-12, False)], 2e-12)
+
+
+# ---- des window ----
+
+def test_des_plan_alternates_directions():
+    moves, trials = blocks.des_plan(200e-12, 278e-12, 2 * UI)
+    assert len(trials) == 4 * len(blocks.DES_X) and len(moves) == 6 * len(blocks.DES_X)
+    assert np.all(np.diff(moves) > 0)
+    for edge in ("rise", "fall"):
+        mine = [tr for tr in trials if tr[0] == edge]
+        for x in blocks.DES_X:
+            dirs = sorted(tr[3] for tr in mine if tr[2] == x)
+            assert dirs == [-1, 1]
+
+
+def test_des_window_known_answer():
+    moves, trials = blocks.des_plan(200e-12, 278e-12, 2 * UI)
+    setup, hold = 4.5e-12, 1.5e-12
+
+    def take(tr):
+        new = 1 if tr[3] > 0 else 0
+        if tr[2] <= -setup:
+            return new
+        if tr[2] >= hold:
+            return 1 - new
+        return 1 - new if tr[0] == "rise" else new
+    captured = [take(tr) for tr in trials]
+    s, h = blocks.des_window(trials, captured)
+    assert s == pytest.approx(4.5e-12)
+    assert h == pytest.approx(1.5e-12)
+    with pytest.raises(ValueError):
+        blocks.des_window(trials, [1 - (1 if tr[3] > 0 else 0) for tr in trials])
+
+
+def latch(setup, hold):
+    """A latch whose window is (-setup, hold): new before it, old after it, inside it the rising edge old."""
+    def take(tr):
+        new = 1 if tr[3] > 0 else 0
+        if tr[2] <= -setup + 1e-15:
+            return new
+        if tr[2] >= hold - 1e-15:
+            return 1 - new
+        return 1 - new if tr[0] == "rise" else new
+    return take
+
+
+def test_des_fine_looks_between_the_grid_points_both_edges():
+    _, trials = blocks.des_plan(200e-12, 278e-12, 2 * UI)
+    take = latch(5.2e-12, 0.2e-12)
+    fine = blocks.des_fine(trials, [take(tr) for tr in trials])
+    # the grid gives setup 6 ps (x = -6) and hold 1.5 ps: the second run looks at -5.5, -5 and 0.5, 1 ps
+    assert fine == pytest.approx([-5.5e-12, -5e-12, 0.5e-12, 1e-12], abs=1e-16)
+    _, more = blocks.des_plan(200e-12, 278e-12, 2 * UI, fine)
+    trials2 = trials + more
+    s, h = blocks.des_window(trials2, [take(tr) for tr in trials2])
+    assert s == pytest.approx(5.5e-12) and h == pytest.approx(0.5e-12)
+    # in either order of the runs
+    trials3 = more + trials
+    assert blocks.des_window(trials3, [take(tr) for tr in trials3]) == pytest.approx((5.5e-12, 0.5e-12))
+    # a garbled read (new everywhere) has no hold edge on the grid
+    with pytest.raises(ValueError):
+        blocks.des_fine(trials, [1 if tr[3] > 0 else 0 for tr in trials])
+
+
+def test_read_waves_column_count(tmp_path):
+    p = tmp_path / "w.txt"
+    p.write_text("time a b\n0 1 2\n1e-12 3 4\n")
+    t, w = blocks.read_waves(p, ["a", "b"])
+    assert list(w["b"]) == [2, 4]
+    with pytest.raises(RuntimeError):
+        blocks.read_waves(p, ["a"])
+
+
+def test_on_grid_rounds_up_to_whole_steps():
+    assert blocks.on_grid(803.125e-12) == pytest.approx(803.25e-12)
+    assert blocks.on_grid(803.0e-12) == pytest.approx(803.0e-12)
+    t = np.arange(0, 803.0e-12, 0.25e-12)
+    with pytest.raises(RuntimeError):
+        blocks.ran_to(t, 803.25e-12, "x")
+
+
+def test_two_levels_of_a_wire():
+    t = np.arange(0, 2000e-12, 0.25e-12)
+    i = -1e-3 + 3e-3 * ((t // UI) % 3 == 0) + 0.05e-3 * np.sin(t * 1e11)
+    lo, hi = blocks.two_levels(i)
+    assert lo == pytest.approx(-1e-3, abs=0.02e-3)
+    assert hi == pytest.approx(2e-3, abs=0.02e-3)
+    with pytest.raises(ValueError):
+        blocks.two_levels(np.r_[np.full(1000, -1e-3), [2e-3]])
+
+
+def test_measure_rejects_an_unknown_part(tmp_path):
+    corner = {"name": "tt", "vdd": 0.7, "temp": 25, "rfac": 1.0, "cfac": 1.0, "wscale": 1}
+    with pytest.raises(RuntimeError, match="unknown parts"):
+        blocks.measure(tmp_path, "* header\n", TERM, corner, parts=["nothing"])
+
+
+def test_drv_ac_figures_interpolate_at_the_fundamental():
+    f = np.logspace(8, np.log10(2e10), 10)
+    y = {"gh": np.full(10, 1e-3), "ch": np.where(f < 6.4e9, 50e-15, 40e-15), "gl": np.full(10, 2e-3),
+         "cl": 10e-15 * np.log10(f / 1e8)}
+    got = blocks.drv_ac_figures(0.37, 0.16, 0.16, 2e-3, -1e-3, -1e-3, f, y)
+    assert got["c_out_low"] == pytest.approx(10e-15 * np.log10(64), rel=1e-6)
+    assert 40e-15 <= got["c_out_high"] <= 50e-15
+    assert got["i_low"] == pytest.approx(-1e-3) and got["y_out"]["g_low"][0] == pytest.approx(2e-3)
+    with pytest.raises(RuntimeError):
+        blocks.drv_ac_figures(0.37, 0.16, 0.16, 2e-3, -1e-3, -1e-3, f, dict(y, cl=-y["cl"]))
+    with pytest.raises(RuntimeError):
+        blocks.drv_ac_figures(0.37, 0.16, 0.16, 2e-3, -1e-3, -1e-3, f[:3], {k: v[:3] for k, v in y.items()})

@@ -1,0 +1,693 @@
+# ======================================================================================================
+# model.py: TORIL's statistical model, built on the transistor blocks' responses at one corner
+# ======================================================================================================
+"""The plan of record's model ("Model"; "Receive decoding and timing"): the TX's pad currents through one
+fixed linear network, then the receiver's transistor blocks as measured at the corner (the `blocks` dict of
+bench/blocks.py). SI units throughout (s, V, A, F, ohm). Every figure here is the model's, never a measured rate.
+
+Network: the channel's 6-port (toril.channel, pads included, scaled by cfac as in SPICE), the driver's output
+capacitance at each TX pad (a current source: no resistor there), the star termination and two comparator inputs
+at each RX pad. Z(f) is the 3x3 transimpedance from TX pad currents to RX pad voltages. The network has no DC
+path for the common mode (the TX loop sets it), so the model drives it with the currents' differential part,
+P i with P = I - 11'/3 (every state carries the same sum, i_high + 2 i_low), and adds the DC level of rs.
+
+Decision: comparator j (0 cab, 1 cbc, 2 cca) sees d_j = v_j - v_(j+1) and switches where d_j crosses its trip
+point, one delay later (blocks cmp cases, by kind, output direction and slope); a transition p -> q is decided
+by the later of the comparators of {p, q} (full swing) and {q, o} (from the two-low-wires state, half); the
+comparator of {o, p} (away) ends at 0 and switches only where its trip is crossed: the false-winner race.
+"""
+import math
+
+import numpy as np
+import scipy.signal
+import scipy.special
+
+from toril import channel, measure, offset
+
+UI = 78.125e-12             # 12.8 Gb/s
+Q_BER = 7.03                # Q at 1e-12
+RJ = 1e-12                  # random jitter on each crossing, rms
+DT = 0.5e-12                # time grid of the responses
+F_NET = 200e9               # network solved up to here, zero above (|H| about 1 % of DC there)
+F_GRID = 1.0 / (2 * DT)     # 1 THz: the FFT's top frequency for a 0.5 ps grid
+SETTLE_TOL = 0.005          # ISI span: the step response within 0.5 % of its final value
+ISI_SPAN_MIN = 6            # UI
+ISI_SPAN_MAX = 10           # UI (de Bruijn of order 11: 2048 bits a wire assignment)
+WIRE_SKEW = 8e-12           # race term: the new high wire this much late (the plan's skew budget)
+RACE_LIMIT_R = 8e-3         # race term again at the residual offset's limit (offset.residual_offset_mv)
+CAL_CLOCK = 800e6           # offset_cal's local clock
+COMPARATORS = ("cab", "cbc", "cca")
+
+REQUIRED = {
+    "": ("corner", "vdd", "rfac", "cfac", "wscale", "drv", "tx", "term", "cmp", "rx"),
+    "drv": ("i_high", "i_low", "c_out", "t", "rise", "fall", "delay"),
+    "tx": ("duty_error", "symbol_jitter_pp"),
+    "term": ("r", "rt", "ct"),
+    "cmp": ("c_in", "trip", "transfer", "sensitivity", "cases"),
+    "rx": ("rck_delay", "rck_delay_min", "rck_delay_max", "rck_width", "rck_width_min", "rck_width_max",
+           "rdat_settle", "sample_after_rck_min", "sample_after_rck_max", "div_low_need", "des_setup",
+           "des_hold"),
+}
+CASE_KEYS = ("kind", "out", "p0", "p1", "n0", "n1", "t_ramp", "v_trip", "slope", "delay")
+WALK_CASE_KEYS = ("kind", "out", "v_trip", "slope", "delay")      # source "walk": edges in the receiver
+
+
+# ---- blocks -----------------------------------------------------------------------------------------
+
+def _finite(x, name):
+    a = np.asarray(x, dtype=float)
+    if a.size == 0 or not np.all(np.isfinite(a)):
+        raise ValueError(f"blocks {name}: missing, empty or not finite")
+    return a
+
+
+def check(blocks):
+    """Raise KeyError on a missing key, ValueError on a NaN or a shape that does not fit; returns blocks."""
+    for group, keys in REQUIRED.items():
+        where = blocks if not group else blocks[group]
+        for key in keys:
+            if key not in where:
+                raise KeyError(f"blocks{'.' + group if group else ''} lacks {key}")
+            if key in ("corner", "drv", "tx", "term", "cmp", "rx", "cases"):
+                continue
+            _finite(where[key], f"{group}.{key}")
+    drv = blocks["drv"]
+    n = len(drv["t"])
+    if not (len(drv["rise"]) == len(drv["fall"]) == n >= 2) or not np.all(np.diff(drv["t"]) > 0):
+        raise ValueError("blocks drv: t, rise, fall must be one length, t increasing")
+    if len(blocks["cmp"]["transfer"]) != 2 * offset.MAX_CODE + 1:
+        raise ValueError("blocks cmp transfer: one value a code, -63..+63")
+    if not blocks["drv"]["i_high"] > blocks["drv"]["i_low"]:
+        raise ValueError("blocks drv: i_high must exceed i_low")
+    for case in blocks["cmp"]["cases"]:
+        for key in (WALK_CASE_KEYS if case.get("source") == "walk" else CASE_KEYS):
+            if key not in case:
+                raise KeyError(f"blocks cmp case lacks {key}")
+        if case["delay"] is not None:
+            _finite([case["slope"], case["delay"], case["v_trip"]], "cmp case")
+    return blocks
+
+
+def rs_level(blocks):
+    """DC level of the star rs: the blocks' figure (levels.rs or term.v_rs), else the plan's crossing-level
+    rule rs = 0.32 vdd + 5 mV (bench/offset.py)."""
+    v = blocks.get("levels", {}).get("rs", blocks["term"].get("v_rs"))
+    return float(v) if v is not None else 0.32 * blocks["vdd"] + 5e-3
+
+
+# ---- network ----------------------------------------------------------------------------------------
+
+def frequencies():
+    return np.arange(0.0, F_NET + channel.DF / 2, channel.DF)
+
+
+def termination(blocks, f):
+    """3x3 admittance of the star at the RX pads, rs eliminated: (1/r) I - (1/r^2) 11' / (3/r + y_cm),
+    y_cm = 1 / (rt + 1/(jw ct))."""
+    r, rt, ct = (blocks["term"][k] for k in ("r", "rt", "ct"))
+    jw = 2j * np.pi * np.asarray(f, float)
+    y_cm = jw * ct / (1 + jw * ct * rt)
+    ones = np.ones((3, 3))
+    return np.eye(3)[None] / r - (1 / r ** 2) / (3 / r + y_cm)[:, None, None] * ones[None]
+
+
+def admittance(blocks, f):
+    """6x6 nodal admittance of channel + pads + driver c_out + termination + comparator inputs."""
+    f = np.asarray(f, float)
+    jw = 2j * np.pi * f
+    y = channel.network(f, pads=True).y.copy()
+    pad = (blocks["cfac"] - 1) * channel.C_PAD          # the pads scale with cfac, as in model/channel.sp
+    y += (jw * pad)[:, None, None] * np.eye(6)[None]
+    y[:, :3, :3] += (jw * blocks["drv"]["c_out"])[:, None, None] * np.eye(3)[None]
+    y[:, 3:, 3:] += termination(blocks, f) + (jw * 2 * blocks["cmp"]["c_in"])[:, None, None] * np.eye(3)[None]
+    return y
+
+
+def projector():
+    return np.eye(3) - np.ones((3, 3)) / 3
+
+
+def transimpedance(blocks, f=None):
+    """H(f) = Z_rx,tx(f) P (nf x 3 x 3): RX pad voltages per TX pad current, differential part. At f = 0 the
+    direct DC solution: a current-source TX sees no line resistance, so v_rx - rs = r P i."""
+    f = frequencies() if f is None else np.asarray(f, float)
+    h = np.empty((len(f), 3, 3), complex)
+    ac = f > 0
+    z = np.linalg.inv(admittance(blocks, f[ac]))
+    h[ac] = z[:, 3:, :3] @ projector()
+    h[~ac] = dc_solution(blocks)
+    return f, h
+
+
+def dc_solution(blocks):
+    return blocks["term"]["r"] * projector()
+
+
+def impulse_step(f, hf, df=channel.DF, t_keep=4e-9):
+    """(t, h, s) on the DT grid from a spectrum hf (nf x ...) on f = 0, df, 2 df, ... (zero from its top to
+    F_GRID): impulse h by inverse FFT (period 1/df), step s = running integral of h; kept to t_keep."""
+    if not np.allclose(f, df * np.arange(len(f))):
+        raise ValueError("the spectrum must be on f = 0, df, 2 df, ...")
+    n_half = int(round(F_GRID / df))
+    m = 2 * n_half
+    spec = np.zeros((n_half + 1,) + hf.shape[1:], complex)
+    spec[:len(f)] = hf
+    h = np.fft.irfft(spec, m, axis=0) * m * df
+    t = np.arange(m) * DT
+    keep = t < t_keep
+    h = h[keep]
+    return t[keep], h, (np.cumsum(h, axis=0) - h / 2) * DT          # trapezoids
+
+
+_RESPONSES = {}
+
+
+def responses(blocks):
+    """(t, h, s): impulse (ohm/s) and step (ohm) responses on the DT grid, 3x3 each (rx, tx), from H(f) by
+    inverse FFT (H zero from F_NET to F_GRID). The step's end is checked against the DC solution. Kept for
+    the blocks' network values (one run solves the network once)."""
+    key = (blocks["cfac"], blocks["drv"]["c_out"], blocks["cmp"]["c_in"],
+           *(blocks["term"][k] for k in ("r", "rt", "ct")))
+    if key not in _RESPONSES:
+        _RESPONSES.clear()
+        _RESPONSES[key] = _responses(blocks)
+    return _RESPONSES[key]
+
+
+def _responses(blocks):
+    f, hf = transimpedance(blocks)
+    t, h, s = impulse_step(f, hf)
+    final, dc = s[-1], dc_solution(blocks)
+    if np.max(np.abs(final - dc)) > 0.01 * np.max(np.abs(dc)):
+        raise ValueError(f"step response ends at {final.ravel()} ohm, the DC solution is {dc.ravel()} ohm")
+    return t, h, s
+
+
+def isi_span(t, s):
+    """(settling time, span in UI): last time any step response is off its final value by SETTLE_TOL of the
+    largest final value; span = that time in UI, rounded up, at least ISI_SPAN_MIN."""
+    final = s[-1]
+    off = np.max(np.abs(s - final[None]), axis=(1, 2)) > SETTLE_TOL * np.max(np.abs(final))
+    t_settle = float(t[np.nonzero(off)[0][-1] + 1]) if np.any(off) else 0.0
+    span = max(ISI_SPAN_MIN, int(math.ceil(t_settle / UI)))
+    if span > ISI_SPAN_MAX:
+        raise ValueError(f"the network settles in {t_settle * 1e12:.0f} ps, beyond {ISI_SPAN_MAX} UI")
+    return t_settle, span
+
+
+# ---- waves ------------------------------------------------------------------------------------------
+
+def _one_edge(x):
+    """A rising record cut to its own edge: before the lowest point ahead of its last upward 50 % crossing
+    (where a slow corner's record still holds the previous symbol's edge) it is held at that point, then
+    scaled 0 -> 1 between that point and its end."""
+    below = np.nonzero(x < 0.5)[0]
+    if below.size == 0 or below[-1] == len(x) - 1:
+        raise ValueError("blocks drv: a shape does not cross 50 % to its end")
+    i0 = int(np.argmin(x[:below[-1] + 1]))
+    x = np.where(np.arange(len(x)) < i0, x[i0], x)
+    if not x[-1] - x[i0] > 0.5:
+        raise ValueError("blocks drv: rise must go 0 -> 1 and fall 1 -> 0")
+    return (x - x[i0]) / (x[-1] - x[i0])
+
+
+def shapes(drv):
+    """The driver's rise (0 -> 1) and fall (1 -> 0) on their time axis, each cut to its own edge."""
+    st, rise, fall = (np.asarray(drv[k], float) for k in ("t", "rise", "fall"))
+    return st, _one_edge(rise), 1.0 - _one_edge(1.0 - fall)
+
+
+def highness(blocks, states, symbol_times, grid, initial=None, rise_lag=0.0):
+    """g (3 x len(grid)): each wire's share of the high current, 0..1, from the driver's measured shapes; state
+    k takes effect at symbol_times[k] (shape time 0 = the encoder output crossing), from `initial` (default
+    states[0], held before). rise_lag delays every rising edge (the race term's skew)."""
+    st, rise, fall = shapes(blocks["drv"])
+    states = np.asarray(states, int)
+    prev = int(states[0] if initial is None else initial)
+    g = np.zeros((3, len(grid)))
+    g[prev] = 1.0
+    for k, (q, tk) in enumerate(zip(states, symbol_times)):
+        if q == prev:
+            if k == 0:
+                continue
+            raise ValueError(f"symbol {k}: state {q} repeats (every symbol is a transition)")
+        lo = np.searchsorted(grid, tk + st[0])
+        g[q, lo:] += np.interp(grid[lo:] - tk - rise_lag, st, rise, left=0.0, right=1.0)
+        g[prev, lo:] += np.interp(grid[lo:] - tk, st, fall, left=1.0, right=0.0) - 1.0
+        prev = q
+    return g
+
+
+def waves(blocks, states, symbol_times, t, initial=None, rise_lag=0.0, resp=None):
+    """ra, rb, rc (V) at times t for a state sequence (module docstring), rs's DC level added."""
+    t = np.asarray(t, float)
+    tr, h, s = responses(blocks) if resp is None else resp
+    start = min(t[0], float(np.min(symbol_times)) + blocks["drv"]["t"][0]) - tr[-1]
+    grid = start + DT * np.arange(int(np.ceil((t[-1] - start) / DT)) + 2)
+    g = highness(blocks, states, symbol_times, grid, initial, rise_lag)
+    prev = int(states[0] if initial is None else initial)
+    g0 = np.zeros(3)
+    g0[prev] = 1.0
+    di = blocks["drv"]["i_high"] - blocks["drv"]["i_low"]
+    v = np.empty((3, len(grid)))
+    for r in range(3):
+        acc = np.full(len(grid), s[-1][r] @ g0)
+        for x in range(3):
+            acc += scipy.signal.fftconvolve(g[x] - g0[x], h[:, r, x])[:len(grid)] * DT
+        v[r] = rs_level(blocks) + di * acc
+    return tuple(np.interp(t, grid, v[r]) for r in range(3))
+
+
+# ---- comparators and decisions ----------------------------------------------------------------------
+
+def comparator(a, b):
+    """Index j of the comparator of wires a and b (j compares wire j with wire j + 1)."""
+    if (a + 1) % 3 == b:
+        return a
+    if (b + 1) % 3 == a:
+        return b
+    raise ValueError(f"wires {a} and {b} are not a pair")
+
+
+def roles(p, q):
+    """(full, half, away) comparators of the transition p -> q, each as (index, output direction +1/-1 or,
+    for away, the side it would switch to: +1 where it ends rising through a negative trip)."""
+    o = 3 - p - q
+    full = comparator(p, q)
+    half = comparator(q, o)
+    away = comparator(o, p)
+    return ((full, 1 if full == q else -1), (half, 1 if half == q else -1), (away, 1 if away == o else -1))
+
+
+def cmp_delay(blocks, kind, out, slope, overdrive=None):
+    """Comparator delay (s) from blocks cmp cases of that kind and output direction ('rise'/'fall'). Where the
+    blocks hold cases of the comparators in the receiver (source "walk"), the straight line of delay against
+    log(slope) fitted to them, held at the ends of their slopes; else the ramp cases, interpolated linearly in
+    log(slope) (ends held); away cases first by overdrive (log), then by slope. None where no case of that kind
+    switched."""
+    cases = [c for c in blocks["cmp"]["cases"] if c["kind"] == kind and c["out"] == out and c["delay"] is not None]
+    walk = [c for c in cases if c.get("source") == "walk"]
+    if walk and kind != "away":
+        return walk_fit(walk, slope)
+    cases = [c for c in cases if c.get("source") != "walk"]
+    if not cases:
+        return None
+
+    def by_slope(group):
+        group = sorted(group, key=lambda c: abs(c["slope"]))
+        x = np.log([abs(c["slope"]) for c in group])
+        return float(np.interp(math.log(abs(slope)), x, [c["delay"] for c in group]))
+    if kind != "away" or overdrive is None:
+        return by_slope(cases)
+    od = {}
+    for c in cases:
+        od.setdefault(round(abs(c["p1"] - c["n1"] - c["v_trip"]), 6), []).append(c)
+    keys = sorted(od)
+    values = [by_slope(od[k]) for k in keys]
+    return float(np.interp(math.log(max(abs(overdrive), 1e-6)), np.log(keys), values))
+
+
+def walk_fit(cases, slope):
+    """Least-squares line of delay against log|slope| over the cases, at log|slope| held within theirs; the
+    mean where their slopes do not spread."""
+    x = np.log([abs(c["slope"]) for c in cases])
+    d = np.array([c["delay"] for c in cases], float)
+    if len(cases) < 3 or np.ptp(x) < 1e-6:
+        return float(np.mean(d))
+    b, a = np.polyfit(x, d, 1)
+    return float(a + b * np.clip(math.log(abs(slope)), x.min(), x.max()))
+
+
+def _crossings(t, d, level, start, stop):
+    """(time, direction +1/-1, slope) of every crossing of level by d within [start, stop)."""
+    i0, i1 = np.searchsorted(t, start), np.searchsorted(t, stop)
+    tt, dd = t[max(i0 - 1, 0):i1 + 1], d[max(i0 - 1, 0):i1 + 1]
+    hi = dd > level
+    k = np.nonzero(hi[1:] != hi[:-1])[0]
+    tc = tt[k] + (level - dd[k]) / (dd[k + 1] - dd[k]) * (tt[k + 1] - tt[k])
+    slope = (dd[k + 1] - dd[k]) / (tt[k + 1] - tt[k])
+    inside = (tc >= start) & (tc < stop)
+    return tc[inside], np.where(hi[k + 1], 1, -1)[inside], slope[inside]
+
+
+def latency(blocks, resp=None, level=0.5):
+    """Symbol time to the point where the differential step at the RX reaches `level` of its final value
+    (driver shape + network)."""
+    tr, h, s = responses(blocks) if resp is None else resp
+    st, rise, _ = shapes(blocks["drv"])
+    step = s[:, 0, 0] - s[:, 1, 0]                    # d_ab for a current into A
+    grid = np.arange(st[0], st[-1] + tr[-1], DT)
+    wave = np.convolve(np.diff(np.interp(grid, st, rise, left=0.0, right=1.0), prepend=0.0),
+                       step / step[-1])[:len(grid)]
+    return float(grid[np.nonzero(wave >= level)[0][0]])
+
+
+def decisions(blocks, ra, rb, rc, t, states, symbol_times, trips, initial=None, lat=None, skip=False,
+              onset=None):
+    """Per transition k (from states[k-1], or `initial`, to states[k]): the deciding comparators' output times
+    (s): full, half (-inf where the half comparator already sat on its final side), the decision (the later),
+    which comparator decided, and the away comparator's output time (nan where it did not switch; its search
+    runs until the next transition reaches the RX, `onset` after its symbol time; away_end that time).
+    Windows: from half a symbol before to half a symbol after each symbol time plus the latency; a window
+    outside the waves raises, or with skip the transition is left out."""
+    t = np.asarray(t, float)
+    v = np.stack([np.asarray(x, float) for x in (ra, rb, rc)])
+    diff = v - v[[1, 2, 0]]
+    trips = np.asarray(trips, float)
+    st = np.asarray(symbol_times, float)
+    lat = latency(blocks) if lat is None else lat
+    onset = latency(blocks, level=0.02) if onset is None else onset
+    ks = range(len(states)) if initial is not None else range(1, len(states))
+    out = {k: [] for k in ("k", "full", "half", "decision", "decided", "away", "away_end")}
+    for k in ks:
+        p = int(initial if (k == 0) else states[k - 1])
+        q = int(states[k])
+        before = st[k] - st[k - 1] if k > 0 else UI
+        after = st[k + 1] - st[k] if k + 1 < len(st) else UI
+        w0, w1 = st[k] + lat - before / 2, st[k] + lat + after / 2
+        w_away = st[k] + after + onset
+        if w0 < t[0] or max(w1, w_away) > t[-1]:
+            if skip:
+                continue
+            raise ValueError(f"transition {k}: window {w0:.4g}..{w1:.4g} s outside the waves")
+        times = {}
+        for role, (j, sense) in zip(("full", "half"), roles(p, q)[:2]):
+            tc, dirn, slope = _crossings(t, diff[j], trips[j], w0, w1)
+            end_ok = (np.interp(w1, t, diff[j]) - trips[j]) * sense > 0
+            if not end_ok:
+                raise ValueError(f"transition {k} ({'ABC'[p]}->{'ABC'[q]}): {COMPARATORS[j]} does not end on "
+                                 f"its new side: the eye is closed")
+            last = np.nonzero(dirn == sense)[0]
+            if last.size == 0:
+                if role == "full":
+                    raise ValueError(f"transition {k}: {COMPARATORS[j]} does not switch")
+                times[role] = -np.inf
+                continue
+            i = last[-1]
+            d = cmp_delay(blocks, role, "rise" if sense > 0 else "fall", slope[i])
+            if d is None:
+                raise ValueError(f"blocks cmp: no {role} case for output {'rise' if sense > 0 else 'fall'}")
+            times[role] = tc[i] + d
+        j, sense = roles(p, q)[2]
+        tc, dirn, slope = _crossings(t, diff[j], trips[j], w0, w_away)
+        first = np.nonzero(dirn == sense)[0]
+        t_away = np.nan
+        if first.size:
+            i = first[0]
+            over = abs(np.interp(w_away, t, diff[j]) - trips[j])
+            d = cmp_delay(blocks, "away", "rise" if sense > 0 else "fall", slope[i], over)
+            if d is not None:
+                t_away = tc[i] + d
+        out["k"].append(k)
+        out["full"].append(times["full"])
+        out["half"].append(times["half"])
+        later = "full" if times["full"] >= times["half"] else "half"
+        out["decision"].append(times[later])
+        out["decided"].append(roles(p, q)[0 if later == "full" else 1][0])
+        out["away"].append(t_away)
+        out["away_end"].append(w_away)
+    return {k: np.asarray(x) for k, x in out.items()}
+
+
+# ---- state walk over the ISI span -------------------------------------------------------------------
+
+def de_bruijn(order):
+    """Binary de Bruijn sequence of this order (every order-bit window once, cyclically), as a 0/1 list
+    (the recursive construction over Lyndon words)."""
+    a, seq = [0] * (2 * order + 1), []
+
+    def db(t, p):
+        if t > order:
+            if order % p == 0:
+                seq.extend(a[1:p + 1])
+            return
+        a[t] = a[t - p]
+        db(t + 1, p)
+        if a[t - p] == 0:
+            a[t] = 1
+            db(t + 1, t)
+    db(1, 1)
+    return seq
+
+
+def walk(bits, start):
+    """States after each bit (1 clockwise A->B->C, 0 counter-clockwise), from state `start`."""
+    out, s = [], start
+    for b in bits:
+        s = (s + (1 if b else -1)) % 3
+        out.append(s)
+    return out
+
+
+def symbol_times(n, duty_error, t0=0.0):
+    """Times of n symbols: intervals UI + duty_error/2 and UI - duty_error/2 alternately (even minus odd)."""
+    iv = np.where(np.arange(n) % 2 == 0, UI + duty_error / 2, UI - duty_error / 2)
+    return t0 + np.concatenate(([0.0], np.cumsum(iv[:-1])))
+
+
+def enumerate_walks(blocks, span, resp, lat):
+    """The state walk over every (span + 1)-bit history, on all three wire assignments: per start state a
+    de Bruijn sequence of order span + 1 after a warm-up of its own last span + 1 bits. Returns a list of
+    dicts (states, times, t, ra, rb, rc, first = index of the first judged symbol)."""
+    order = span + 1
+    seq = de_bruijn(order)
+    bits = seq[-order:] + seq + seq[:2]
+    out = []
+    for start in range(3):
+        states = walk(bits, start)
+        times = symbol_times(len(states), blocks["tx"]["duty_error"])
+        t = np.arange(times[0] - 2 * UI, times[-1] + 3 * UI, DT)
+        ra, rb, rc = waves(blocks, states, times, t, initial=start, resp=resp)
+        out.append(dict(initial=start, states=np.asarray(states), times=times, t=t, ra=ra, rb=rb, rc=rc,
+                        first=order, last=order + len(seq)))
+    return out
+
+
+# ---- mismatch run and calibration -------------------------------------------------------------------
+
+def mismatch(blocks, cmp_body, seeds):
+    """Raw trip points (V) of seeded comparators: nominal trip + sensitivity . delvtrand(seed)."""
+    devs = [name for _, name, _ in offset.devices(cmp_body)]
+    sens = np.asarray(blocks["cmp"]["sensitivity"], float)
+    if len(sens) != len(devs):
+        raise ValueError(f"blocks cmp sensitivity has {len(sens)} values, the cell {len(devs)} devices")
+    if "devices" in blocks["cmp"] and list(blocks["cmp"]["devices"]) != devs:
+        raise ValueError("blocks cmp devices differ from the cell's device order")
+    raw = []
+    for seed in seeds:
+        shift = offset.draw(cmp_body, seed)
+        raw.append(blocks["cmp"]["trip"] + float(sens @ np.array([shift[d] for d in devs])))
+    return np.array(raw)
+
+
+def comparator_outputs(blocks, raw):
+    """outputs[i][c + 63]: comparator i's output (0/1) with its inputs shorted at code c: high where its trip
+    point trip(c) = raw + transfer(c) lies below 0."""
+    transfer = np.asarray(blocks["cmp"]["transfer"], float)
+    return [[int(r + transfer[c] < 0) for c in range(len(transfer))] for r in raw]
+
+
+def residuals(blocks, raw, codes):
+    transfer = np.asarray(blocks["cmp"]["transfer"], float)
+    return np.array([r + transfer[c + offset.MAX_CODE] for r, c in zip(raw, codes)])
+
+
+# ---- timing margin ----------------------------------------------------------------------------------
+
+def trip_sets(r):
+    """The eight sign patterns of a residual r on the three comparators."""
+    return [np.array([sa, sb, sc]) * r for sa in (-1, 1) for sb in (-1, 1) for sc in (-1, 1)]
+
+
+def intervals(dec, times, first, last):
+    """Decision-to-decision intervals of the judged symbols, and the symbol intervals they come from."""
+    k = dec["k"]
+    sel = (k >= first) & (k < last)
+    d = dec["decision"][sel]
+    return np.diff(d), np.diff(times[k[sel]])
+
+
+def margin_terms(rx, t_short, rck_low_short):
+    """The plan's three sides (s), from the receiver's blocks and the shortest decision interval at 1e-12:
+    hold = sampling edge - rdat settled (one crossing; per transition where the blocks give
+    sample_after_rdat_min, else the earliest edge less the latest rdat) - the latch's setup (the second
+    reading's case 1);
+    setup = next rdat change - sampling edge at the shortest interval - the latch's hold;
+    divider = rck low time at the shortest interval - div_low_need."""
+    rdat_change = rx.get("rdat_settle_min", rx["rdat_settle"])
+    edge_after_rdat = rx.get("sample_after_rdat_min", rx["sample_after_rck_min"] - rx["rdat_settle"])
+    hold = edge_after_rdat - rx["des_setup"]
+    setup = t_short + rx["rck_delay_min"] - rx["rck_delay_max"] + rdat_change - rx["sample_after_rck_max"] \
+        - rx["des_hold"]
+    divider = rck_low_short - rx["div_low_need"]
+    return hold, setup, divider
+
+
+def shortest(t_det, jitter_pp, q=Q_BER, rj=RJ):
+    """Shortest interval at the BER of q: the deterministic shortest, less the TX's peak-peak symbol jitter,
+    less q times the rms of two independent crossings."""
+    return t_det - jitter_pp - q * math.sqrt(2) * rj
+
+
+def bathtub(slack, x, rj=RJ):
+    """Estimated error rate of a sampling position x (s) against the setup-side slacks (s, one a history):
+    mean over histories of P(slack + noise < x), noise of two crossings (sigma sqrt(2) rj)."""
+    s = np.asarray(slack, float)[None, :]
+    z = (np.asarray(x, float)[:, None] - s) / (math.sqrt(2) * rj)
+    return np.mean(0.5 * scipy.special.erfc(-z / math.sqrt(2)), axis=1)
+
+
+def calibration(blocks, raw, rtlcal, folder=None, lanes=24):
+    """offset_cal on the mismatch run's comparators, `lanes` at once (eight lanes of three): the cycles of
+    the slowest group, every code and flag. rtlcal(outputs, stale, folder) is the logic's runner
+    (toril.rtlcal.run: rtl/offset_cal.sv in Icarus). Each comparator's stale output opposes its offset (design
+    review M5)."""
+    outputs = comparator_outputs(blocks, raw)
+    stale = [1 - row[offset.MAX_CODE] for row in outputs]
+    cycles, codes, flags = 0, [], []
+    for g in range(0, len(raw) - lanes + 1, lanes):
+        cal = rtlcal(outputs[g:g + lanes], stale[g:g + lanes], folder)
+        if len(cal["codes"]) != lanes or len(cal["flags"]) != lanes:
+            raise ValueError("the calibration returned a code and a flag for other than every comparator")
+        cycles = max(cycles, int(cal["cycles"]))
+        codes += list(cal["codes"])
+        flags += list(cal["flags"])
+    if not codes:
+        raise ValueError(f"the mismatch run needs at least {lanes} comparators")
+    return {"cycles": cycles, "codes": codes, "flags": flags}
+
+
+def eye(walks):
+    """The plan's eye height on the model's waves (toril.measure.eye_height), the smallest of the walks."""
+    return min(measure.eye_height(w["t"], w["ra"], w["rb"], w["rc"], w["times"][w["first"]:w["last"]],
+                                  w["states"][w["first"]:w["last"]], UI, latency_span=(0.0, 3 * UI))["eye"]
+               for w in walks)
+
+
+def shortest_decision(blocks, walks, r, lat, onset):
+    """Decision-to-decision intervals of every judged history at each sign pattern of trip points +-r:
+    (deterministic shortest, every interval)."""
+    ivs = []
+    for w in walks:
+        for trips in trip_sets(r):
+            dec = decisions(blocks, w["ra"], w["rb"], w["rc"], w["t"], w["states"], w["times"], trips,
+                            lat=lat, onset=onset)
+            ivs.append(intervals(dec, w["times"], w["first"], w["last"])[0])
+    ivs = np.concatenate(ivs)
+    return float(np.min(ivs)), ivs
+
+
+def race_term(blocks, walks, r, skew, resp, lat, onset):
+    """Second review, case 4: every rising edge `skew` late, trip points +-r in every sign pattern; per
+    transition the away comparator's output time less the half comparator's (where the half one switches).
+    Returns (smallest, transitions where the away comparator switched); where none switched, a lower bound:
+    the smallest time from the half comparator's output to the end of the away comparator's search, plus the
+    shortest away delay of the cases."""
+    race, bound, switched = np.inf, np.inf, 0
+    away_floor = min(c["delay"] for c in blocks["cmp"]["cases"] if c["kind"] == "away" and c["delay"] is not None)
+    for w in walks:
+        ra, rb, rc = waves(blocks, w["states"], w["times"], w["t"], initial=w["initial"], rise_lag=skew,
+                           resp=resp)
+        for trips in trip_sets(r):
+            dec = decisions(blocks, ra, rb, rc, w["t"], w["states"], w["times"], trips, lat=lat + skew / 2,
+                            onset=onset)
+            sel = (dec["k"] >= w["first"]) & (dec["k"] < w["last"]) & np.isfinite(dec["half"])
+            hit = sel & np.isfinite(dec["away"])
+            switched += int(np.sum(hit))
+            if np.any(hit):
+                race = min(race, float(np.min(dec["away"][hit] - dec["half"][hit])))
+            if np.any(sel & ~hit):
+                bound = min(bound, float(np.min(dec["away_end"][sel & ~hit] - dec["half"][sel & ~hit]))
+                            + away_floor)
+    return (race if switched else bound), switched
+
+
+def run(blocks, cmp_body, rtlcal, seeds=range(1, 241), folder=None, wire_skew=WIRE_SKEW):
+    """The model at the blocks' corner; returns the figures (SI units) and what the plots need."""
+    check(blocks)
+    rx, tx = blocks["rx"], blocks["tx"]
+    resp = responses(blocks)
+    t_settle, span = isi_span(resp[0], resp[2])
+    lat, onset = latency(blocks, resp), latency(blocks, resp, level=0.02)
+
+    seeds = list(seeds)
+    raw = mismatch(blocks, cmp_body, seeds)
+    cal = calibration(blocks, raw, rtlcal, folder)
+    res = residuals(blocks, raw[:len(cal["codes"])], cal["codes"])
+    r_max = float(np.max(np.abs(res)))
+
+    walks = enumerate_walks(blocks, span, resp, lat)
+    t_det, ivs = shortest_decision(blocks, walks, r_max, lat, onset)
+    race, race_switched = race_term(blocks, walks, r_max, wire_skew, resp, lat, onset)
+    race_limit, _ = race_term(blocks, walks, RACE_LIMIT_R, wire_skew, resp, lat, onset)
+
+    t_short = shortest(t_det, tx["symbol_jitter_pp"])
+    rck_low_short = t_short + rx["rck_delay_min"] - rx["rck_delay_max"] - rx["rck_width_max"]
+    hold, setup, divider = margin_terms(rx, t_short, rck_low_short)
+    slack = ivs - tx["symbol_jitter_pp"] + rx["rck_delay_min"] - rx["rck_delay_max"] \
+        + rx.get("rdat_settle_min", rx["rdat_settle"]) - rx["des_hold"]
+    return dict(
+        eye_height=eye(walks), hold=hold, setup=setup, divider=divider, race=race, race_skew=wire_skew,
+        race_switched=race_switched, race_limit=race_limit, race_limit_r=RACE_LIMIT_R,
+        timing_margin=min(hold, setup, divider), t_det_min=t_det, t_short=t_short,
+        raw_offset_sigma=float(np.std(raw)), raw_offset_mean=float(np.mean(raw)),
+        residual_offset_max=r_max, cal_cycles=cal["cycles"], cal_time=cal["cycles"] / CAL_CLOCK,
+        cal_flagged=int(sum(bool(f) for f in cal["flags"])), isi_span=span,
+        t_settle=t_settle, latency=lat, samples=len(seeds), walks=walks, slack=slack, rx=rx)
+
+
+# ---- plots ------------------------------------------------------------------------------------------
+
+def plot_eye(result, path, corner):
+    """Statistical eye: density of the three RX pads over every enumerated history, folded on two UI about the
+    sampling phase that the eye height chose."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    offsets = np.arange(-UI, UI, DT)
+    xs, ys = [], []
+    for w in result["walks"]:
+        phase = measure.eye_height(w["t"], w["ra"], w["rb"], w["rc"], w["times"][w["first"]:w["last"]],
+                                   w["states"][w["first"]:w["last"]], UI, latency_span=(0.0, 3 * UI))["phase"]
+        for tk in w["times"][w["first"]:w["last"]]:
+            for x in (w["ra"], w["rb"], w["rc"]):
+                xs.append(offsets)
+                ys.append(np.interp(tk + phase + offsets, w["t"], x))
+    fig, ax = plt.subplots(figsize=(5.6, 3.4), dpi=100)
+    ax.hist2d(np.concatenate(xs) * 1e12, np.concatenate(ys) * 1e3, bins=(len(offsets) // 2, 150), cmap="Blues",
+              cmin=1)
+    ax.axvline(0, color="k", lw=0.6)
+    ax.set_xlabel("time from the sampling phase (ps)")
+    ax.set_ylabel("comparator inputs (mV)")
+    ax.set_title(f"TORIL model at {corner}: every {result['isi_span'] + 1}-bit history on A, B, C; "
+                 f"eye {result['eye_height'] * 1e3:.1f} mV", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
+def plot_bathtub(result, path, corner):
+    """Bathtub of the sampling edge's place after this crossing's rck rise: left, the latch's setup after rdat
+    settles (one crossing: a wall); right, the next rdat change less the latch's hold (two crossings)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    rx = result["rx"]
+    x = np.arange(0.0, 130e-12, 0.25e-12)
+    ber = bathtub(result["slack"], x)
+    wall = rx["rdat_settle"] + rx["des_setup"]
+    fig, ax = plt.subplots(figsize=(5.6, 3.4), dpi=100)
+    ax.semilogy(x * 1e12, np.where(x < wall, 1.0, np.maximum(ber, 1e-30)), "C0",
+                label="estimated error rate (model)")
+    ax.axvspan(rx["sample_after_rck_min"] * 1e12, rx["sample_after_rck_max"] * 1e12, color="C2", alpha=0.3,
+               label="sampling edges (blocks)")
+    ax.axhline(1e-12, color="k", lw=0.6, ls=":")
+    ax.set_ylim(1e-20, 2)
+    ax.set_xlabel("sampling edge after rck rises (ps)")
+    ax.set_ylabel("error rate (model)")
+    ax.set_title(f"TORIL model bathtub at {corner}: timing margin {result['timing_margin'] * 1e12:.1f} ps "
+                 f"({result['timing_margin'] / UI:.3f} UI)", fontsize=8)
+    ax.legend(fontsize=7, loc="lower left")
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)

@@ -177,12 +177,210 @@ rshunt=1e10` for its operating point at 0 °C, which moves no figure at the othe
 Three coupled lines beside a ground line, 2 mm, RLGC ladder with skin and dielectric branches and 120 fF of pad at
 each end, lose 2.47 to 2.54 dB at 6.4 GHz per line (`make channel`; doc/plots/channel_loss.png).
 
-## 10. Margins with doubled wire loads
+## 10. Logic
+
+The logic is synthesisable SystemVerilog in rtl/, one module a file, for eight lanes. It runs on the local
+800 MHz clock clk, on the transmitter's 1.6 GHz ck1g6 (clk is ck1g6 halved at its source) and on each lane's
+recovered rck1g6, whose words are taken every second cycle, so no clock is made inside the logic. Every
+crossing between these domains goes through two flops, a toggle and two flops, or the FIFO; the comparator
+outputs enter offset_cal through two flops.
+
+| module | clock | function |
+|---|---|---|
+| tx_gear | ck1g6 | 16-bit word into two bytes d[7:0] for ser, word[7:0] first, d[0] first on the wire |
+| rx_gear | rck1g6 | q[7:0] into 16-bit words; bit-slip alignment on the marker, lock after 4 markers at one offset, lost after 32 words without one |
+| afifo | rck1g6 into clk | 8 words of {marker, word}, Gray write pointer through two flops, flushed and re-centred to 4 words at each entry to ALIGN, sticky over- and underflow flags |
+| prbs_gen, prbs_chk | clk | PRBS7 and PRBS15, 16 bits a word, the polynomials of toril/prbs.py; the checker seeds itself, locks after 4 good words and loses lock after 4 bad ones |
+| offset_cal | clk | the three comparators of a lane at once: wait 8 cycles after cal, direction from three settled reads, one code every 4 cycles, stop at a toggle seen twice, keep the low side, flag at ±63, time-out at 80 steps |
+| train_seq | clk | RESET, CAL, TX_PATTERN, ALIGN, CHECK, LINK_UP and FAIL, with a time-out and a cause code in every state (section 10.7) |
+| lane_logic | all | one lane: the pattern multiplexer, the blocks above, the marker check and the sideband |
+| regs, toril_logic | clk | the register block (sections 10.4 to 10.8) and the eight-lane top |
+
+### 10.1 Framing and training
+
+The marker is 16'hE549, whose 16 rotations all differ from it in at least 8 bits. During training every word
+is the marker. With the link up one word in 32 is the marker and the others carry user data (or PRBS in test
+mode). The receiver keeps lock while a marker comes at its offset at least once every 32 words, so a bit
+inserted or deleted (a wrong winner or a missed transition, design review M2) is found on user data within
+about 32 words; the lane then returns to ALIGN, counts the slip, and its far transmitter sends the training
+pattern again while the sideband reports ALIGN. A single wrong bit in a marker also counts as a slip. Each lane
+exchanges two sideband bits with its far end, {rx_ready, tx_on}.
+
+During CAL the wta is held, cal is asserted and rx_rst holds div and des. rx_rst falls once the far transmitter
+reports that it sends; the recovered side of the logic leaves its own reset after four rck1g6 edges have been
+seen (design review M1). The FIFO is flushed at each entry to ALIGN and starts to read once it holds 4 words.
+
+### 10.2 Logic bench
+
+The bench (`python3 bench/logic.py`, the sign-off's bench logic) runs every cocotb module of bench/logic/ on
+Icarus Verilog 13 and lints every module of rtl/ with `verilator --lint-only -Wall`. The analog lane is a
+Python model of the serial path (bench/logic/lane_model.py: latency, a recovered clock of any phase that stops
+while the wta is held, inserted, deleted and flipped bits); the comparators are models with a raw offset, a trim
+of 1 mV a code and a settle time (bench/logic/comparator.py). Its cases, each self-checking, are listed below
+with their results from one run (41 cases, 0 failures, 109 s).
+
+| case | result |
+|---|---|
+| eight lanes from reset to LINK_UP | all eight up after 301 cycles; every code within one of the ideal |
+| a comparator offset of 90 mV, beyond the trim range | the lane stops in FAIL with cause CAL_RANGE read back over the bus, code −63; the other lanes train |
+| the stale first read (design review M5): each comparator's last data decision opposes its offset | all 24 codes equal toril.offset.calibrate()'s, within one code of the ideal |
+| a bit inserted and a bit deleted in LINK_UP (design review M2, second review case 2) | slip found after 21 words, relock within 188 words (bound 400), slip counter +1 on those lanes only |
+| 10,000 words of user data in LINK_UP | 10,172 words a lane on eight lanes, in order, no slip |
+| FIFO fill after ALIGN at 16 start phases of rck1g6 (design review M1) | 4 words at every phase, no flag |
+| every state's time-out, each forced | the cause codes of section 10.8 |
+| four slips within the window | FAIL with SLIP_LIMIT |
+| PRBS7 and PRBS15 in test mode | no error over 1000 cycles; one flipped bit counts one error and no slip |
+| registers, two ends linked, restart of one end | pass |
+| reset test: every output of toril_logic after reset | no x or z on any of the 81 outputs |
+| data path: PRBS against toril/prbs.py, checker counts, byte order, alignment at all 16 offsets, 10,000 data words, slips, FIFO at every phase and its flags | 12 cases, all pass |
+| lint of every module | 10 modules clean |
+
+A planted slip in offset_cal (tests/faults/cal_first_read.patch: the direction from the first read after cal)
+fails the cases of the stale first read and of the eight lanes' training. The training trace of one run is in
+doc/plots/training_trace.png.
+
+### 10.3 Calibration time
+
+The calibration of the 24 comparators of eight lanes is offset_cal itself in Icarus (toril/rtlcal.py with
+bench/logic/cal_tb.sv) on the model's comparators at the corner (section 11): their raw offsets from the model's
+mismatch run, their trim from the DAC transfer measured at the corner. The longest possible search, run to the
+end of the range, holds cal for 265 cycles (331 ns).
+
+### 10.4 Register bus
+
+The registers sit in the clk domain (800 MHz) of toril_logic on a plain bus of an 8-bit address, 32-bit write
+data, a write enable and 32-bit read data. A write takes effect at the rising edge of clk where `we` is high. Read
+data is registered, so `rdata` holds the register at `addr` one clk cycle after the address is applied. Every
+register resets to the value below on `rst_n`. Bits not listed read 0 and ignore writes.
+
+### 10.5 Address map
+
+The lane registers repeat at eight consecutive addresses, lane n at the base address plus n.
+
+| address | name | access | content |
+|---|---|---|---|
+| 0x00 | ID | RO | 0x544F5231 |
+| 0x01 | CONTROL | RW | lane enables, test mode, PRBS length, flag handling |
+| 0x02 | RESTART | WO | restart of lanes, one bit a lane |
+| 0x03 | TRIM_FORCE | RW | trim override enables, one bit a comparator |
+| 0x04 | SUMMARY | RO | link up, FAIL and calibration done, one bit a lane each |
+| 0x10 + n | STATUS | RO | sequencer state and cause, locks, FIFO of lane n |
+| 0x20 + n | TRIM | RO | trim codes on the comparators' trim lines |
+| 0x28 + n | CAL | RO | codes and flags found by the last calibration |
+| 0x30 + n | TRIM_VALUE | RW | codes applied where TRIM_FORCE is set |
+| 0x38 + n | CAL_CYCLES | RO | clk cycles of the last calibration |
+| 0x40 + n | ERRORS | RO | PRBS bit errors (test mode) |
+| 0x48 + n | SLIPS | RO, write clears | slips in LINK_UP |
+
+### 10.6 Register fields
+
+Trim codes are 7-bit fields {sgn, t5..t0} as the comparator's trim lines take them: sgn = 1 for a negative code,
+t5..t0 the magnitude (-63..+63). Comparator k of a lane (k = 0, 1, 2) takes the bits below.
+
+| register | bits | field | reset |
+|---|---|---|---|
+| CONTROL | 7:0 | enable, one bit a lane; a lane with enable low waits in RESET | 0xFF |
+| CONTROL | 8 | test: PRBS in place of user data; CHECK waits for PRBS lock, and its loss is a slip | 0 |
+| CONTROL | 9 | prbs15: PRBS15 in test mode (PRBS7 when 0) | 0 |
+| CONTROL | 10 | flag_ignore: a flagged comparator does not stop the lane in CAL | 0 |
+| RESTART | 7:0 | a 1 sends the lane to RESET and clears its cause (one-cycle pulse) | 0 |
+| TRIM_FORCE | 3n + k | TRIM_VALUE replaces the calibration code of comparator k of lane n | 0 |
+| SUMMARY | 7:0 | lane in LINK_UP | 0 |
+| SUMMARY | 15:8 | lane in FAIL | 0 |
+| SUMMARY | 23:16 | calibration done | 0 |
+| STATUS | 2:0 | state (section 10.7) | 0 |
+| STATUS | 7:4 | cause of the last FAIL (section 10.8) | 0 |
+| STATUS | 8 | calibration done | 0 |
+| STATUS | 9 | rx_gear locked (synchronised) | 0 |
+| STATUS | 10 | marker slot found | 0 |
+| STATUS | 11 | PRBS checker locked | 0 |
+| STATUS | 15:12 | rx_gear bit offset | 0 |
+| STATUS | 19:16 | FIFO fill, words | 0 |
+| STATUS | 20 | FIFO overflow (sticky until the next ALIGN) | 0 |
+| STATUS | 21 | FIFO underflow (sticky until the next ALIGN) | 0 |
+| STATUS | 23:22 | far end's sideband {rx_ready, tx_on} | 0 |
+| TRIM, CAL, TRIM_VALUE | 8k+6 : 8k | code of comparator k | 0 |
+| CAL | 26:24 | flag: the range end or the step limit came first | 0 |
+| CAL | 29:27 | step limit (80 steps) reached | 0 |
+| CAL_CYCLES | 9:0 | cycles with cal high (1.25 ns each) | 0 |
+| ERRORS | 15:0 | wrong bits while the PRBS checker was locked, saturating, cleared by rst_n | 0 |
+| SLIPS | 15:0 | slips counted, saturating; any write clears it | 0 |
+
+### 10.7 Sequencer states
+
+The sequencer of each lane starts in RESET after `rst_n` and after a restart.
+
+| code | state | outputs | leaves when |
+|---|---|---|---|
+| 0 | RESET | hold, tx_rst, rx_rst | 16 cycles passed, enabled and ck1g6 seen running |
+| 1 | CAL | hold, tx_rst, rx_rst, cal | offset_cal is done (FAIL if a comparator is flagged) |
+| 2 | TX_PATTERN | TX on, rx_rst until the far TX reports on | four rck1g6 activity edges seen |
+| 3 | ALIGN | realign and FIFO flush for 12 cycles | lock and FIFO words held for 40 cycles |
+| 4 | CHECK | sideband asks the far TX for data | 64 good words in a row |
+| 5 | LINK_UP | user data or PRBS | a slip (back to ALIGN, or TX_PATTERN if rck1g6 stopped) |
+| 6 | FAIL | hold, tx_rst, rx_rst | a restart |
+
+### 10.8 Cause codes
+
+The time-out of each state is counted in clk cycles from its entry. LINK_UP has no time-out; the fourth slip
+within a window of 65536 cycles ends it instead. FAIL waits for a restart.
+
+| code | cause | state | limit |
+|---|---|---|---|
+| 0 | none | | |
+| 1 | RESET_TXCLK: ck1g6 not seen running | RESET | 256 |
+| 2 | CAL_TIMEOUT: offset_cal not done | CAL | 512 |
+| 3 | CAL_RANGE: a comparator held at +63 or -63 | CAL | |
+| 4 | CAL_STEPS: a search ran out of its 80 steps | CAL | |
+| 5 | TXP_PEER: the far TX never reported on | TX_PATTERN | 4096 |
+| 6 | TXP_RCLK: rck1g6 never ran | TX_PATTERN | 4096 |
+| 7 | ALIGN_LOCK: rx_gear not locked | ALIGN | 1024 |
+| 8 | ALIGN_FILL: locked, but the FIFO gave no word | ALIGN | 1024 |
+| 9 | CHECK_MARKER: the marker slot not found | CHECK | 1024 |
+| 10 | CHECK_PRBS: the PRBS checker not locked (test mode) | CHECK | 1024 |
+| 11 | SLIP_LIMIT: four slips within 65536 cycles | LINK_UP | |
+
+Code 4 cannot occur with the search starting at code 0, because the range end comes after 63 steps.
+
+## 11. Statistical model
+
+The timing margin and the calibration time are the model's, not measured rates; every figure of this section is
+an estimate from the model (toril/model.py), built at each corner on the transistor blocks' responses that its
+bench measures at that corner (bench/blocks.py, through the sign-off's header and netlist; nothing is shared
+between benches or runs). The transmitter is current-mode on all three wires, so the channel, the pads, the
+driver's output capacitance, the 50 Ω star and the comparators' inputs form one fixed linear network: the pad
+voltages are the sum of the driver's measured current edges (their shape, delay and levels at the corner)
+through the 3×3 transimpedance of the scikit-rf channel (toril/channel.py) so terminated. The state walk of the
+code is enumerated over the ISI span (6 UI, a de Bruijn walk of every 7-bit history) on all three wire
+assignments. A comparator switches where its input difference crosses its trip point, one delay later; the
+delay comes from the comparator's transistor responses at the corner (its start state, kind of transition and
+input slope); a transition is decided by the later of its two deciding comparators.
+
+The margin assumes 1 ps rms of random jitter on each crossing and takes the bit error rate of 1e-12 at Q =
+7.03, on top of the deterministic spread: ISI over every history, the comparators' pattern-dependent delay, the
+transmitter's peak-to-peak symbol jitter and duty-cycle error as measured on the transmitter deck, and the
+trimmed offsets of the model's own mismatch run (240 comparators, seeds 1 to 240, delvtrand on every device
+mapped to the trip point through its measured sensitivity, then calibrated by offset_cal in Icarus on the DAC
+transfer measured at the corner), applied as the largest residual in every sign pattern on the three
+comparators. The model's residuals (about 1 mV) carry no DAC mismatch and no common-mode difference between
+vcal and the crossings; section 7 gives the transistor bench's. The three sides are:
+
+- hold: the sampling edge after rdat settles, within one crossing (the channel's jitter cancels), less the des
+  latch's setup;
+- setup: the next rdat change after the sampling edge at the shortest decision interval at 1e-12, less the
+  latch's hold;
+- divider: the rck low time at the shortest interval less the divider's least low time.
+
+timing_margin is the smallest of the three. The false-winner race of the second review's case 4 is printed
+beside it: with every rising edge 8 ps late and the residuals in every sign pattern, the time by which the
+comparator of the two low wires switches after the decision (the figure is a bound where it never switches).
+
+## 12. Margins with doubled wire loads
 
 Not stated yet. The timing margin comes from the statistical model, which is not built (signoff/pending:
 bench_model).
 
-## 11. Departures from the original design
+## 13. Departures from the original design
 
 The original is the 2007 three-wire self-synchronous interface of the thesis "Experimental Evaluation of
 Electromagnetic Interference in a Three-Wire Self-Synchronous Transmission Scheme" (University of Tokyo).
@@ -192,7 +390,7 @@ delay element became a capacitor-timed one-shot on a bench-derived current, whic
 pulse and the sampling edge. The rate is 12.8 Gb/s instead of 5.4 Gb/s. Slip detection and realignment, the
 PRBS and the FIFO belong to the logic, which is not built yet.
 
-## 12. Simulation cost
+## 14. Simulation cost
 
 The offset bench takes 658 to 752 CPU s a corner for 100 comparators (section 7); before its transient search
 it took 23.6 CPU s a comparator (doc/notes/084).
