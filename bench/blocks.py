@@ -36,7 +36,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from toril import junction, measure as wm, model, offset, prbs, spicerun  # noqa: E402
+from toril import junction, measure as wm, model, offset, prbs, spicerun, txbench  # noqa: E402
 
 CELLS = ["txck", "ser", "enc", "drv", "bias_tx", "term", "cmp", "bias_rx", "wta", "tdd", "sdly", "div", "des"]
 UI = 78.125e-12
@@ -555,13 +555,7 @@ def drv_ac_figures(va, vb, vc, ia, ib, ic, f, y):
                       "c_low": list(y["cl"])}}
 
 
-# bench clocks and data as bench/lane.py makes them (the contract of spice/ser.sp's header)
-T1G6 = 8 * UI
-TX_T0 = 200e-12
-PH3, PH1 = 125e-12, 185e-12
-CK_EDGE = 12e-12
-DATA_LAUNCH, DATA_EDGE, R_DATA = 100e-12, 10e-12, 5.4e3
-TX_RST_END = 0.6e-9
+# bench clocks and data as the lane bench makes them (toril/txbench.py)
 TX_WORDS = 5                  # 40 bits of PRBS7
 # the lane deck's options and step (bench/lane.py, doc/notes/076): against default tolerances and 1 ps, the
 # delay moved by 0.4 ps, the duty error by 0.15 ps, at half the cost (doc/notes/102)
@@ -572,39 +566,12 @@ SHAPE_STEP = 0.5e-12
 SHAPE_POST = 20e-12           # past a UI: the same wire moves again a UI and a delay (>= 35 ps) later
 
 
-def _ramp(t, edge):
-    return f"min(1, max(0, (time-{t*1e12:.3f}p)/{edge*1e12:.3f}p))"
-
-
-def clock_source(name, period, delay):
-    x = f"(time-{delay*1e12:.3f}p)"
-    phase = f"({x}-{period*1e12:.4f}p*floor({x}/{period*1e12:.4f}p))"
-    fall = (period / 2 + CK_EDGE) * 1e12
-    return [f"Bs{name} s{name} 0 V = time < {delay*1e12:.3f}p ? 0 : {{vdd}}*max(0, min(1, "
-            f"min({phase}/{CK_EDGE*1e12:.1f}p, ({fall:.4f}p-{phase})/{CK_EDGE*1e12:.1f}p)))",
-            f"Rs{name} s{name} {name} 50", f"Cw{name} {name} 0 {WIRE}"]
-
-
-def data_sources(bits):
-    words = np.asarray(bits).reshape(-1, 8)
-    lines = []
-    for j in range(8):
-        wave = str(int(words[0, j]))
-        for k in range(1, len(words)):
-            step = int(words[k, j]) - int(words[k - 1, j])
-            if step:
-                wave += f"{'+' if step > 0 else '-'}{_ramp(TX_T0 + PH1 + (k - 1) * T1G6 + DATA_LAUNCH, DATA_EDGE)}"
-        lines += [f"Bd{j} sd{j} 0 V = {{vdd}}*({wave})", f"Rd{j} sd{j} d{j} {R_DATA:g}", f"Cwd{j} d{j} 0 {WIRE}"]
-    return lines
-
-
 def drv_tx_body(bits, vpad):
     d = " ".join(f"d{i}" for i in range(8))
     lines = ["vdd vdd 0 {vdd}"]
-    for name, period, phase in (("ck1g6i", T1G6, PH1), ("ck3g2i", T1G6 / 2, PH3), ("ck6g4i", T1G6 / 4, 0.0)):
-        lines += clock_source(name, period, TX_T0 + phase)
-    lines += data_sources(bits)
-    lines += [f"vrst rst 0 pwl(0 {{vdd}} {TX_RST_END*1e12:.1f}p {{vdd}} {TX_RST_END*1e12+10:.1f}p 0)",
+    lines += txbench.clock_sources("vdd", wire=True)
+    lines += txbench.data_sources(bits, "vdd")
+    lines += [f"vrst rst 0 pwl(0 {{vdd}} {txbench.TX_RST_END*1e12:.1f}p {{vdd}} {txbench.TX_RST_END*1e12+10:.1f}p 0)",
               "Cwrst rst 0 " + WIRE, f"iin vdd iin {IIN_TX:g}", "Cwi iin 0 " + WIRE,
               f"xtx vdd 0 {d} ck1g6i ck3g2i ck6g4i rst iin pa pb pc tx"]
     # pads held at the common level of the loaded network (the TX loop's own operating point)
@@ -687,7 +654,7 @@ def duty_and_jitter(times, even, ui):
 
 def drv_tx(run, vdd, vpad):
     bits = prbs.prbs7(8 * TX_WORDS)
-    stop = on_grid(TX_T0 + PH1 + (TX_WORDS + 1.5) * T1G6)
+    stop = on_grid(txbench.T0 + txbench.PH1 + (TX_WORDS + 1.5) * txbench.T1G6)
     vecs = [f"v({v})" for v in TX_VECS] + [f"i({c})" for c in TX_CURRENTS]
     ctl = ["save " + " ".join(vecs), f"tran 0.25p {stop*1e12:.2f}p 0 {DRV_TMAX*1e12:g}p", *WRITE, "linearize",
            "wrdata tx.txt " + " ".join(vecs)]
@@ -714,7 +681,7 @@ def two_levels(i):
 def tx_figures(t, w, vdd, vpad):
     """Shapes, delays, duty error and symbol jitter of the transmitter run."""
     half = vdd / 2
-    m = t > TX_RST_END + 0.1e-9
+    m = t > txbench.TX_RST_END + 0.1e-9
     ev = tx_events(t[m], [w["xtx.sa"][m], w["xtx.sb"][m], w["xtx.sc"][m]], half)
     syms = symbols(ev, UI)
     if len(syms) < 30:

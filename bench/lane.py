@@ -24,11 +24,9 @@ signed figure). Under signoff both dies take the corner's vdd.
 """
 import argparse
 import json
-import math
 import os
 import re
 import sys
-import time
 from pathlib import Path
 
 for _var in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
@@ -38,26 +36,14 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "bench"))
-from toril import agreement, measure, model, offset, prbs, rtlcal, spicerun  # noqa: E402
+from toril import agreement, measure, model, offset, prbs, rtlcal, spicerun, txbench  # noqa: E402
 import blocks as blocks_bench  # noqa: E402
 import model as model_bench  # noqa: E402
 
 CELLS = ["txck", "ser", "enc", "drv", "bias_tx", "term", "cmp", "bias_rx", "wta", "tdd", "sdly", "div", "des"]
 
-UI = 78.125e-12             # 12.8 Gb/s
-T1G6 = 8 * UI               # 1.6 GHz word clock period, 625 ps
-T0 = 200e-12                # ck6g4i's first rising ramp starts here at its source
-# Source phases that ser needs (spice/ser.sp's header): ck3g2i and ck1g6i ramps start this much after ck6g4i's.
-PH3 = 125e-12
-PH1 = 185e-12
-EDGE = 12e-12               # bench clock rise and fall time
-DATA_LAUNCH = 100e-12       # d0..d7 change this long after the start of each ck1g6i source rising ramp
-# d0..d7 as the 16:8 stage's flops drive them: a ramp behind the output resistance of the kit's DFFHQNx1 at tt
-# (its output inverter, M11/M23, 3 fins rvt: 4.1 ps/fF rising, 3.4 ps/fF falling, 5.9 and 5.0 kohm) into ser's
-# input and the route's wire load. The ramp and that R give the inverter's own 20-80 % edge at 1 fF (6.4-7.9 ps).
-DATA_EDGE = 10e-12
-R_DATA = 5.4e3              # their mean; a bench fact, fixed over corners like the clocks' 50 ohm
-TX_RST_END = 0.6e-9         # tx_rst released (the encoder starts from state A)
+UI, T1G6, T0, PH1 = txbench.UI, txbench.T1G6, txbench.T0, txbench.PH1
+TX_RST_END = txbench.TX_RST_END
 RX_RST_END = 1.2e-9         # rx_rst released (div and des start), once rck runs
 MEAS_START = 3.0e-9         # eye and pulse widths are measured after this (digital start-up, the first words)
 WINDOW = 381                # check window: three PRBS7 periods (design review B5)
@@ -185,44 +171,6 @@ def trim_nets():
                     for n in MISMATCH_SEEDS)
 
 
-# The bench's clocks and data are B-sources: the same trapezoids as pulse and pwl sources, but their corners are
-# no breakpoints. At each breakpoint ngspice cuts its step to a tenth and its order to 1; the ~280 corners of a
-# 6 ns run cost a third of its time points (doc/notes/073).
-def _ramp(t, edge):
-    """0 before t, 1 after t + edge, linear between."""
-    return f"min(1, max(0, (time-{t*1e12:.3f}p)/{edge*1e12:.3f}p))"
-
-
-def clock_source(name, period, delay):
-    """A 0..vdd_tx square wave of EDGE ramps, rising from delay on, behind 50 ohm (pulse() without breakpoints)."""
-    x = f"(time-{delay*1e12:.3f}p)"
-    phase = f"({x}-{period*1e12:.4f}p*floor({x}/{period*1e12:.4f}p))"
-    fall = (period / 2 + EDGE) * 1e12
-    return [f"Bs{name} s{name} 0 V = time < {delay*1e12:.3f}p ? 0 : {{vdd_tx}}*max(0, min(1, "
-            f"min({phase}/{EDGE*1e12:.1f}p, ({fall:.4f}p-{phase})/{EDGE*1e12:.1f}p)))",
-            f"Rs{name} s{name} {name} 50"]
-
-
-def data_sources(bits, dc=False):
-    """d0..d7: word k is d[j] = bits[8k + j], launched DATA_LAUNCH after ck1g6i's rising edge k-1 with DATA_EDGE
-    ramps, each behind R_DATA with the wire load of its route (dc: the first word only, for the operating point)."""
-    words = bits.reshape(-1, 8)
-    lines = []
-    for j in range(8):
-        if dc:
-            lines.append(f"Vd{j} sd{j} 0 {{{int(words[0, j])}*vdd_tx}}")
-        else:
-            wave = str(int(words[0, j]))
-            for k in range(1, len(words)):
-                step = int(words[k, j]) - int(words[k - 1, j])
-                if step:
-                    wave += f"{'+' if step > 0 else '-'}{_ramp(T0 + PH1 + (k - 1) * T1G6 + DATA_LAUNCH, DATA_EDGE)}"
-            lines.append(f"Bd{j} sd{j} 0 V = {{vdd_tx}}*({wave})")
-        lines.append(f"Rd{j} sd{j} d{j} {R_DATA:g}")
-        lines.append(f"Cw_d{j} d{j} 0 {{0.15f*wscale*cfac}}")
-    return lines
-
-
 def supplies(vdd_tx=None, vdd_rx=None):
     """The two dies' supplies: the corner's vdd unless given."""
     return [f".param vdd_tx={vdd_tx if vdd_tx is not None else '{vdd}'}",
@@ -267,7 +215,7 @@ def prerun_deck(bits, codes, source=ROOT, channel="model/channel.sp", vdd_tx=Non
         ".ends lane_dc",
         *supplies(vdd_tx, vdd_rx),
         *trim_sources(codes),
-        *data_sources(bits, dc=True),
+        *txbench.data_sources(bits, "vdd_tx", dc=True),
         *[f"Rs{n} {n} 0 50" for n in ("ck1g6i", "ck3g2i", "ck6g4i")],
         "Vtxrst tx_rst 0 {vdd_tx}",
         f"Iitx vdd_tx iin_tx {I_BIAS_TX}",
@@ -354,9 +302,8 @@ def deck(bits, tstop, codes, source=ROOT, channel="model/channel.sp", ic=(), vdd
         # reset, the channel, term, cmp, bias_rx; then the receiver's logic), the internal nodes solved around them
         *supplies(vdd_tx, vdd_rx),
     ]
-    for name, period, phase in (("ck1g6i", T1G6, PH1), ("ck3g2i", T1G6 / 2, PH3), ("ck6g4i", T1G6 / 4, 0.0)):
-        lines += clock_source(name, period, T0 + phase)
-    lines += data_sources(bits)
+    lines += txbench.clock_sources("vdd_tx")
+    lines += txbench.data_sources(bits, "vdd_tx")
     lines += [
         f"Vtxrst tx_rst 0 pwl(0 {{vdd_tx}} {TX_RST_END*1e12:.1f}p {{vdd_tx}} {TX_RST_END*1e12+10:.1f}p 0)",
         f"Vrxrst rx_rst 0 pwl(0 {{vdd_rx}} {RX_RST_END*1e12:.1f}p {{vdd_rx}} {RX_RST_END*1e12+10:.1f}p 0)",

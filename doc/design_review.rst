@@ -43,8 +43,9 @@ O: ordinary operation, M: limits, errors and mode changes, B: against the budget
      - The model's superposition assumed one fixed network while the termination switched every symbol.
      - medium
      - Current-mode TX, so one fixed network; crossing-time agreement row added.
-     - rows eye_model_agreement, crossing_model_agreement
-     - pending: the statistical model is not built (signoff/pending).
+     - rows eye_model_agreement, crossing_model_agreement (bench lane)
+     - ``signoff run signoff/toril.toml``, model on the lane's own bits (datasheet section 11): eye height within
+       1.7-6.4 %, decision times within 1.61-2.17 ps rms at the five corners.
    * - O4
      - The tdd equations, written as a sum of W_next times WW_prev, read as counter-clockwise: every bit inverted.
      - high
@@ -101,20 +102,21 @@ O: ordinary operation, M: limits, errors and mode changes, B: against the budget
      - Sampling 25 ps after rdat settles (16-37 ps at every corner); the model takes the setup side from two
        crossings.
      - row timing_margin (model); lane ``sample_delay_*``
-     - lane part as O1; the timing-margin row is pending (model).
+     - ``python3 bench/model.py --corner C``: setup side 14.0 ps (ss_hot) to 31.6 ps (ff_cold); timing margin
+       0.179 UI at ss_hot (missed, signoff/pending, doc/notes/130-132), 0.2006-0.233 UI at the other four.
    * - B2
      - Superposition with a switched TX end gives a falling wire the rising shape: eye 25-35 % off.
      - medium
      - As O2 and O3.
      - rows eye_model_agreement, crossing_model_agreement
-     - pending with O3.
+     - as O3.
    * - B3
      - With D up to 50 ps, the rck low time at the shortest UI is about 6 ps at ss_cold and a TSPC stage needs
        about 10 ps.
      - high
      - Pulse designed for 15-22 ps at every corner (own row rclk_width_divider); divider low-time need measured.
      - rows rclk_width_min/max, rclk_width_divider; bench/div_char.sp
-     - Lane (``python3 bench/lane.py --corner C``): pulses 15.07 to 21.92 ps over the five corners; rows met with 0.07 and 0.08 ps to spare (doc/notes/048). Divider needs in doc/crossings.md and bench/div_char.sp's header.
+     - Lane (``python3 bench/lane.py --corner C``): pulses 15.07 to 21.92 ps over the five corners; rows met with 0.07 and 0.08 ps to spare (doc/notes/048). Model (``python3 bench/model.py --corner C``): the divider's low time at the shortest interval exceeds its need by 16.6 ps (ss_hot) to 35.0 ps (ff_cold).
    * - B4
      - A near-weak-inversion unit source has about 34 % current spread, so binary major-carry steps reach 5-9 mV.
      - medium
@@ -147,8 +149,9 @@ O: ordinary operation, M: limits, errors and mode changes, B: against the budget
      - high
      - Sampling edge placed on the corrected sides; own row sample_after_rdat_min = 15.6 ps plus the des latch's
        setup (2.3 ps at tt, bench/des_latch.sp).
-     - lane ``sample_delay_min_ps``; model (pending)
-     - as O1.
+     - lane ``sample_delay_min_ps``; model hold side (edge after rdat less the latch's setup)
+     - as O1; with des's latches rebalanced (window 10 -> 3 ps, doc/notes/130) the model's hold side is 15.67
+       ps (ff_cold) to 23.77 ps (ss_hot).
    * - C2
      - Slip detection in LINK_UP relied on PRBS lock, which user data breaks at once.
      - high
@@ -167,8 +170,10 @@ O: ordinary operation, M: limits, errors and mode changes, B: against the budget
      - No bench or model term shows the false-winner slip (A falls to within cca's offset of C before B rises).
      - medium
      - A race term in the timing margin and one skewed, mismatched transistor run.
-     - model; one lane run with skew and mismatch
-     - pending: review2_case4_false_winner.
+     - model race term; one lane run with skew and mismatch (``make lane-race``)
+     - Model: with every rising wire 8 ps late the wrong comparator switches 84.9 ps or more after the decision
+       (or never) at the five corners. ``make lane-race`` (tt, wire A 8 ps late, seeded mismatch, codes from
+       offset_cal): 0 of 381 bits wrong, eye 117.8 mV.
    * - C5
      - No timing agreed where des hands q to the logic.
      - medium

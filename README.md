@@ -33,10 +33,9 @@ responses measured at each corner.
 ## Results
 
 Figures of the schematic (transistor cells on the ASAP7 models with junction areas and wire loads, before
-layout). The lane figures come from one run of the lane bench at each corner (`python3 bench/lane.py --corner C
---out build/run/lane-t225-C`, the bench that `signoff run signoff/toril.toml` and `make lane` run; tt and ss_hot
-ran on a copy of the same netlists, doc/datasheet.md section 4); the others
-name their bench. Limits are the specification's (signoff/toril.limits.toml); the project's own rows are in
+layout), unless marked as the model's. The lane, model and logic figures come from one `signoff run
+signoff/toril.toml` on a clean clone (benches lane, model and logic; `make lane`, `make model` and `make logic`
+run the same benches by hand); the others name their bench. Limits are the specification's (signoff/toril.limits.toml); the project's own rows are in
 signoff/toril.toml. Every corner's figures are in doc/datasheet.md.
 
 | figure | tt | worst of the five corners | limit | command |
@@ -44,10 +43,14 @@ signoff/toril.toml. Every corner's figures are in doc/datasheet.md.
 | bit errors in the 381-bit window (PRBS7, after word alignment) | 0 of 381 | 0 of 381 | 0 | lane bench |
 | eye height at the comparator inputs | 120.0 mV | 88.5 mV (ss_hot) | ≥ 75 mV | lane bench |
 | recovered-clock pulse width, min / max | 17.60 / 17.64 ps | 15.07 (ff_cold) / 21.92 ps (ss_hot) | ≥ 15 / ≤ 50 ps (own row ≤ 22) | lane bench |
-| energy per bit (whole lane, bench clocks excluded) | 0.222 pJ/bit (2.84 mW) | — | ≤ 0.7 at tt (stretch ≤ 0.45) | lane bench |
-| sampling edge after rdat settles, min / max | 20.60 / 28.09 ps | 17.97 (ff_cold) / 35.16 ps (ss_hot) | own rows ≥ 17.9 / ≤ 37 ps | lane bench |
-| q0..q7 after the falling edge of rck1g6, max | 44.1 ps | 63.9 ps (ss_hot) | own row ≤ 250 ps | lane bench |
-| simulator time of the lane deck | 990 CPU s for 424 bits (2.33 s a bit, 8 loaded cores) | 2.49 s a bit (ff_cold) | — | lane bench; doc/notes/073, 076 |
+| energy per bit (whole lane, bench clocks excluded) | 0.225 pJ/bit (2.88 mW) | — | ≤ 0.7 at tt (stretch ≤ 0.45) | lane bench |
+| sampling edge after rdat settles, min / max | 20.65 / 28.18 ps | 18.01 (ff_cold) / 35.26 ps (ss_hot) | own rows ≥ 17.9 / ≤ 37 ps | lane bench |
+| q0..q7 after the falling edge of rck1g6, max | 44.2 ps | 63.9 ps (ss_hot) | own row ≤ 250 ps | lane bench |
+| simulator time of the lane deck | 886 CPU s for 424 bits (2.09 s a bit, 8 loaded cores) | 2.34 s a bit (ff_cold) | — | lane bench; doc/notes/073, 076 |
+| timing margin at 1e-12, the model's estimate (1 ps rms on each crossing) | 0.233 UI | 0.179 UI (ss_hot, missed) | ≥ 0.2 UI | model bench |
+| calibration of 24 comparators, offset_cal in Icarus on the model's comparators | 0.21 µs | 0.27 µs (ff_cold) | ≤ 5 µs | model bench |
+| model against the transistors on the lane's bits: eye height, decision times | 3.7 %, 1.77 ps rms | 6.4 %, 2.17 ps (ff_hot) | ≤ 20 %, ≤ 3 ps | lane bench |
+| logic bench (cocotb on Icarus, and lint) | 0 of 41 cases failed | — | 0 | `python3 bench/logic.py` |
 | transmitter digital cells on PRBS7, errors; smallest O5 window | 0 of 119; 47.5 ps | 0 of 119; 36.3 ps (ff_cold) | ≥ 30 ps | `python3 bench/o5_ser_enc.py --corner C` |
 | channel loss at 6.4 GHz, per line | 2.47 to 2.54 dB | — | 2.5 ± 0.1 dB | `make channel` |
 | comparator residual offset after calibration, worst of 100 | 4.04 mV | 6.96 mV (ss_hot) | ≤ 8 mV | `python3 bench/offset.py --corner C` |

@@ -6,9 +6,10 @@ TORIL is one 12.8 Gb/s die-to-die lane on three wires of a 2 mm silicon interpos
 three-phase self-synchronous code: transmitter from the 16:8 boundary (8 bits at 1.6 GHz) to the wires, receiver
 from the wires to the 1:8 outputs (8 bits and their word clock rck1g6). The cells are transistors on the ASAP7
 FinFET models, with junction areas on every device (doc/junction.md) and 0.15 fF of wire load on every net; there
-is no layout yet. Every figure here is the schematic's (transistors) and names the command that made it. The
-logic (gearboxes, FIFO, PRBS, calibration, training, registers) and the statistical model are not built yet
-(signoff/pending).
+is no layout yet. The logic (gearboxes, FIFO, PRBS, calibration, training, registers) is SystemVerilog for eight
+lanes (section 10), and the timing margin and calibration time come from a statistical model built on the
+transistor blocks at each corner (section 11). Every figure names the command that made it and says whether it
+is the schematic's (transistors) or the model's.
 
 ## 2. Operating conditions
 
@@ -23,8 +24,9 @@ capacitors cfac.
 
 The bench feeds the lane with three clocks (1.6, 3.2 and 6.4 GHz) through 50 Ω with 12 ps edges, ck3g2i and
 ck1g6i starting 125 ps and 185 ps after ck6g4i, and with d0..d7 through 5.4 kΩ (the kit's DFFHQNx1 output
-inverter at tt) with 10 ps ramps. Bias currents are 25 µA into bias_tx and 20 µA into bias_rx. The comparator
-trims are held at code 0.
+inverter at tt) with 10 ps ramps. Bias currents are 25 µA into bias_tx and 20 µA into bias_rx. The three
+comparators carry a seeded mismatch (delvtrand on every device, seeds 1001, 1002 and 1003 for A−B, B−C and C−A)
+and the trim codes that offset_cal (the RTL, in Icarus) finds on the model of those comparators at the corner.
 
 ## 3. Blocks
 
@@ -48,27 +50,28 @@ The lane is built from the leaf cells below, one a file in spice/.
 ## 4. Lane figures at each corner
 
 Each column is one run of the lane bench, PRBS7 through the channel model, 424 bits sent and a 381-bit window
-checked after word alignment (`python3 bench/lane.py --corner C --out build/run/lane-t225-C`, the command that
-`signoff run signoff/toril.toml` runs as bench lane; tt and ss_hot were run with `--source` on a copy of the same
-netlists, folders build/run/lanetime-kept-tt and lanetime-g225-ss_hot). The deck has the Newton tolerances and
-largest step of doc/notes/076; against the deck before it every figure moved by at most 0.12 ps and 0.3 mV at tt
-and ss_hot (doc/notes/073).
+checked after word alignment: `signoff run signoff/toril.toml` (bench lane, the command `python3 bench/lane.py`)
+on a clean clone of the commit that balanced des's latches (doc/notes/130), 2026-12-20. The comparators carry the
+seeded mismatch and the codes of section 2; the deck has the Newton tolerances and largest step of
+doc/notes/076. The model's rows on the same bits are in section 11.
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | limit |
 |---|---|---|---|---|---|---|
 | bits wrong of 381 | 0 | 0 | 0 | 0 | 0 | 0 |
-| eye height at the comparator inputs (mV) | 120.0 | 88.5 | 95.5 | 143.7 | 145.6 | ≥ 75 |
+| eye height at the comparator inputs (mV) | 120.0 | 88.5 | 95.5 | 143.7 | 145.7 | ≥ 75 |
 | recovered-clock pulse, min (ps) | 17.60 | 21.90 | 20.88 | 15.77 | 15.07 | ≥ 15 |
-| recovered-clock pulse, max (ps) | 17.64 | 21.92 | 20.93 | 15.86 | 15.18 | ≤ 50 (own row ≤ 22) |
-| energy (pJ/bit) | 0.222 | 0.179 | 0.183 | 0.263 | 0.266 | ≤ 0.7 at tt (stretch ≤ 0.45) |
-| lane power (mW) | 2.84 | 2.29 | 2.34 | 3.37 | 3.40 | — |
-| sampling edge after rdat settles, min / max (ps) | 20.60 / 28.09 | 24.99 / 35.16 | 23.77 / 32.87 | 18.93 / 25.46 | 17.97 / 24.06 | own rows ≥ 17.9 / ≤ 37 |
-| q0..q7 after rck1g6's fall, min / max (ps) | 26.2 / 44.1 | 37.1 / 63.9 | 34.9 / 58.0 | 21.4 / 36.6 | 19.7 / 32.9 | own row ≤ 250 |
-| simulator CPU time (s) | 1052 | 936 | 960 | 980 | 1057 | — |
+| recovered-clock pulse, max (ps) | 17.64 | 21.92 | 20.93 | 15.85 | 15.19 | ≤ 50 (own row ≤ 22) |
+| energy (pJ/bit) | 0.225 | 0.181 | 0.186 | 0.268 | 0.271 | ≤ 0.7 at tt (stretch ≤ 0.45) |
+| lane power (mW) | 2.88 | 2.31 | 2.38 | 3.43 | 3.47 | — |
+| sampling edge after rdat settles, min / max (ps) | 20.65 / 28.18 | 25.00 / 35.26 | 23.82 / 32.95 | 18.97 / 25.53 | 18.01 / 24.16 | own rows ≥ 17.9 / ≤ 37 |
+| q0..q7 after rck1g6's fall, min / max (ps) | 26.3 / 44.2 | 37.1 / 63.9 | 34.8 / 58.0 | 21.3 / 36.6 | 19.6 / 32.9 | own row ≤ 250 |
+| trim codes A−B, B−C, C−A | −1, 9, −10 | 0, 6, −5 | 1, 10, −6 | −7, 3, −15 | −4, 10, −16 | — |
+| residual offsets, the model's (mV) | 0.84, 0.22, 0.31 | 1.51, 0.04, 1.11 | 0.37, 0.00, 0.79 | 0.15, 0.59, 0.45 | 0.36, 0.27, 0.14 | — |
+| simulator CPU time of the lane decks (s) | 886 | 825 | 867 | 906 | 994 | — |
 
 The recovered-clock pulse holds 15-22 ps with 0.07 ps to spare at ff_cold and 0.08 ps at ss_hot, and the
-sampling edge keeps 0.07 ps over its own row at ff_cold (doc/notes/048). The eye at tt is in
-doc/plots/eye_tt.png.
+sampling edge keeps 0.11 ps over its own row at ff_cold (doc/notes/048). The eye at tt is in
+doc/plots/eye_tt.png (from the lane before the comparators were mismatched, whose eye height differs by 0.01 mV).
 
 ## 5. The two dies on different supplies
 
@@ -99,6 +102,20 @@ The recovered-clock path alone, on comparator-like edges (`python3 -m toril.spic
 | ss_cold | 20.2-20.4 | 8.5 | 60.3 | 16.4 | 27.9-32.3 | 153 |
 | ff_hot | 16.0-16.1 | 7.3 | 42.0 | 11.8 | 22.6-25.8 | 229 |
 | ff_cold | 15.2-15.3 | 7.0 | 40.4 | 10.7 | 21.4-24.2 | 217 |
+
+The deserialiser's 1:2 sampling latches at the ck6g4r pin (`python3 -m toril.spicerun bench/des_latch.sp --corner
+C`, bisection to 0.55 ps, worst of rising and falling data at each edge) need the setup and hold below in ps. Their
+clock phases c6 and c6b were rebalanced after the junction areas, when the n side of the first latch closed 7 ps
+before its p side and the window was 7.3 ps at ss_hot (doc/notes/130). The model's own measurement of the same
+window, with rdat moving every UI before the edge, gives 3.0 / 1.0 ps at tt and 2.0 / 1.0 ps at ss_hot (section 11).
+
+| corner | setup | hold | window |
+|---|---|---|---|
+| tt | 2.3 | 1.2 | 3.4 |
+| ss_hot | 2.8 | 0.1 | 2.9 |
+| ss_cold | 2.3 | 1.2 | 3.4 |
+| ff_hot | 1.7 | 0.1 | 1.8 |
+| ff_cold | 1.7 | 0.6 | 2.3 |
 
 The transmitter's digital cells alone (txck, ser, enc on PRBS7, 119 bits; `python3 bench/o5_ser_enc.py --corner
 C`) send every bit right at the five corners. Their windows at enc's inputs and the clock-to-symbol delay are
@@ -375,10 +392,74 @@ timing_margin is the smallest of the three. The false-winner race of the second 
 beside it: with every rising edge 8 ps late and the residuals in every sign pattern, the time by which the
 comparator of the two low wires switches after the decision (the figure is a bound where it never switches).
 
+The model's figures at the five corners come from the same sign-off run as section 4 (`signoff run
+signoff/toril.toml`, bench model, the command `python3 bench/model.py`; by hand `make model CORNER=C`). They are
+estimates of the model, in ps unless marked.
+
+| figure (model) | tt | ss_hot | ss_cold | ff_hot | ff_cold | limit |
+|---|---|---|---|---|---|---|
+| eye height, every history (mV) | 117.6 | 89.2 | 96.2 | 136.6 | 140.3 | — |
+| hold side | 18.22 | 23.77 | 22.19 | 16.70 | 15.67 | — |
+| setup side | 25.29 | 14.02 | 18.06 | 29.23 | 31.59 | — |
+| divider term | 28.35 | 16.59 | 20.87 | 32.11 | 35.04 | — |
+| timing margin (UI) | 0.233 | 0.179 | 0.231 | 0.214 | 0.2006 | ≥ 0.2 |
+| shortest decision interval at 1e-12 | 60.05 | 58.45 | 59.72 | 59.82 | 60.28 | — |
+| race term, residuals of the run (bound) / at 8 mV | 95.9 / 114.4 | 104.1 / 89.0 | 100.9 / 84.9 | 94.7 / 93.6 | 90.8 / 89.6 | — |
+| raw offset σ, the model's mismatch run (mV) | 14.2 | 15.9 | 14.4 | 14.6 | 13.6 | — |
+| largest residual offset, the model's (mV) | 1.12 | 1.82 | 1.32 | 1.61 | 0.81 | — |
+| calibration of 24 comparators, µs (cycles) | 0.208 (166) | 0.163 (130) | 0.198 (158) | 0.233 (186) | 0.273 (218) | ≤ 5 µs |
+
+The margin misses 0.2 UI at ss_hot on its setup side (signoff/pending, with the three attempts of doc/notes/130 to
+132): there the spread of rck's delay over the six transition kinds (9.9 ps) and of the sampling edge over its
+two edge kinds (3.9 ps) take 13.8 ps of the interval, while ff_cold's hold side keeps 0.05 ps, so no common move
+of the sampling edge meets both. The race term is positive everywhere: with every rising wire 8 ps late, the
+comparator of the two low wires switches 84.9 ps or more after the decision, or never.
+
+The model was compared with the transistor lane on the lane's own symbols in the same run (bench lane): the
+model's pad voltages and decision times (the later deciding comparator's output at half supply) against the
+transistors', each transition's window placed by the model. The statistical eye and the bathtub at tt are in
+doc/plots/model_eye_tt.png and doc/plots/bathtub_tt.png.
+
+| figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | limit |
+|---|---|---|---|---|---|---|
+| eye height, model / transistors (mV) | 117.6 / 120.0 | 89.2 / 88.5 | 96.2 / 95.5 | 136.6 / 143.7 | 140.3 / 145.7 | — |
+| eye height error (%) | 3.7 | 3.0 | 1.7 | 6.4 | 4.9 | ≤ 20 |
+| decision times, rms error / mean (ps), 395-396 transitions | 1.77 / +1.63 | 1.61 / +1.22 | 1.63 / +1.29 | 2.17 / +2.05 | 2.08 / +1.96 | ≤ 3 rms |
+
+The comparator's delay comes from the three comparators on one bias_rx, loaded by the real wta, tdd and sdly and
+driven by the model's own pad waves over a 32-bit walk (doc/notes/104); from linear input ramps alone the model
+was 5 ps early (doc/notes/110). The model's decisions are still 1.2 to 2.0 ps late on average: the lane's
+comparators carry their own mismatch and trim, which the nominal comparator's walk cannot show.
+
+A planted slip in the comparator (tests/faults/dac_sign_swap.patch: the trim DAC's sign steering swapped) runs
+every comparator of the model's mismatch run to the end of its range. In the sign-off run the model's timing
+margin then fell to −0.266 UI at ff_hot and −0.025 UI at ff_cold, and at tt, ss_hot and ss_cold the model found
+the eye closed. The sign-off cannot judge this fault until timing_margin holds at ss_hot (signoff/pending).
+
+### 11.1 The false winner on transistors
+
+The second review's case 4 was run once on transistors (`make lane-race`: the lane at tt with a lossless 50 Ω
+line of 8 ps between wire A's far end and its pad, so A rises and falls 8 ps late and in B → A and C → A all three
+wires are low for a while; the seeded mismatch and codes of section 2). 0 of 381 bits were wrong, the eye was
+117.8 mV and the recovered-clock pulse 17.28 to 17.80 ps. The model's race term at tt is 95.9 ps with the run's
+residuals and 114.4 ps at the 8 mV limit (above).
+
 ## 12. Margins with doubled wire loads
 
-Not stated yet. The timing margin comes from the statistical model, which is not built (signoff/pending:
-bench_model).
+The sign-off runs the model once more at every corner with the wire loads doubled (wscale = 2, the stretch row
+timing_margin_doubled_wires, at least 0.15 UI). The margins it gives, the model's estimates, are in UI below; the
+lane itself has not been run with doubled wire loads yet.
+
+| corner | wscale 1 | wscale 2 | side that sets it at wscale 2 |
+|---|---|---|---|
+| tt | 0.233 | 0.216 | hold (16.85 ps) |
+| ss_hot | 0.179 | — | the blocks' transmitter deck sends a symbol 68 ps after the one before: no figure |
+| ss_cold | 0.231 | 0.118 | setup (9.20 ps) |
+| ff_hot | 0.214 | 0.189 | hold (14.77 ps) |
+| ff_cold | 0.2006 | 0.183 | hold (14.32 ps) |
+
+With doubled wires the transmitter loses its symbol timing at ss_hot, and the setup side at ss_cold loses 8.9 ps;
+both are open (signoff/pending: timing_margin_doubled_wires_stretch).
 
 ## 13. Departures from the original design
 
@@ -395,6 +476,11 @@ PRBS and the FIFO belong to the logic, which is not built yet.
 The offset bench takes 658 to 752 CPU s a corner for 100 comparators (section 7); before its transient search
 it took 23.6 CPU s a comparator (doc/notes/084).
 
-The lane deck solves with KLU from a two-step operating point and takes 2.2 to 2.5 CPU s a simulated bit on a
-loaded machine (section 4; 2.33 s at tt beside a run of the deck before at 3.32 s, doc/notes/073 and 076); the
-first deck took 5.3 s. The 2 s a bit aimed at is not reached (signoff/pending: lane_deck_time).
+The lane deck solves with KLU from a two-step operating point and takes 1.95 to 2.34 CPU s a simulated bit on a
+loaded machine (section 4; 2.09 s at tt, where the deck before it took 3.32 s, doc/notes/073 and 076); the first
+deck took 5.3 s. The 2 s a bit aimed at is reached at ss_hot only (signoff/pending: lane_deck_time).
+
+The model's measurement of the blocks (bench/blocks.py) takes 300 to 405 CPU s a corner on the loaded machine of
+the sign-off run and 209 to 280 s on a quiet one; the model itself 11 to 13 s, offset_cal in Icarus included
+(doc/notes/106). The lane bench runs the same measurement and model before its deck. The logic bench takes about
+110 s.

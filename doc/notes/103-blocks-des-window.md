@@ -20,3 +20,6 @@ can be compared at ss_hot (rising edge, rdat rising: 6.0-7.5 against 6.6 ps; fal
 3.0-4.5 against 3.4 ps). Not explained: here rdat last moved 77-83 ps before each trial (as in the lane,
 where it may move every UI), in des_latch.sp it was held since reset, and the trials come at the 2nd and
 later ck6g4r edges instead of the first. The grid's figures are the ones the model takes (the wider window).
+
+**Later.** The grid is now -9 to +4.5 ps with a 0.5 ps refinement around each edge (doc/notes/105), and des's
+latches were rebalanced (doc/notes/130).

@@ -44,3 +44,9 @@ sampling edge comes too soon after rdat for a 7.5 ps setup.
 **Fix.** Not in the model (the design's, or the blocks bench's resolution): a finer des window (the bench's 1.5
 ps grid rounds each side up by up to 1.5 ps); the sampling edge's place (sdly) against the latch's setup at the
 fast corners; the spread of rck's delay over the transition kinds. Listed as a miss of the row.
+
+**After** (doc/notes/104, 105, 130; `signoff run signoff/toril.toml`, bench model, 2026-12-20): with des's
+latches rebalanced (window 3.0 / 1.0 ps at tt, 2.0 / 1.0 ps at ss_hot, on the blocks bench's 0.5 ps refinement),
+the comparator's delay taken in the receiver, and the hold side from the sampling edge after rdat of one
+transition (rx.sample_after_rdat_min), the margin is 0.233 UI at tt, 0.179 at ss_hot (setup side 14.02 ps),
+0.231 at ss_cold, 0.214 at ff_hot and 0.2006 at ff_cold. ss_hot stays open (doc/notes/131, 132).
