@@ -19,6 +19,22 @@ trips    a transient at the code found: dif ramped up and down through the trip 
 drift    the two residual ramps at the other end of 0-105 C
 A sample whose transient stops runs again with a smaller step (FALLBACKS); a ramp that did not cross runs again
 with wider windows. Both are counted in the output.
+
+A comparator whose raw offset lies beyond the trim range runs the search to the end code (+63 or -63) and is
+flagged (cal_flagged counts them; a line names each one). It keeps its end code and is measured there like any
+other sample, its ramps centred on that end's trip point in the end codes' window; each figure takes it as follows:
+residual_offset, _full, _half  its residual at the end code at both crossings, in the worst as it is
+trim_range, trim_lsb_mean      its own trip points at +-63 and raw trip point: its DAC's, as for any sample
+dac_step_error, dac_step_max   the step from +-62 into its end code
+residual_drift                 its residual at the end code at the other temperature
+cal_far_tx_off_*               reads at 0 V at the start code and the end code (and +62 at +63): the same path
+raw_offset, mean, sigma        its raw trip points, as for any sample
+No flagged sample is left out of a figure or makes one missing.
+trim_range_sigma = trim_range / raw_offset_sigma (the design target is 4 or more at every corner).
+
+By hand only, --beyond-range SAMPLE:MV adds MV to the delvtrand of the input pair's inp-side device (N1) of that
+sample, to force a comparator beyond the range without touching the cell; the output then says it is not the
+sign-off's run and beyond_range_forced counts the samples forced (0 in the sign-off's run).
 """
 import argparse
 import os
@@ -69,6 +85,7 @@ SEARCH_MARGIN = 4             # codes past the predicted toggle
 SEARCH_SPREAD = 1.15          # the trim's step differs from the nominal comparator's (17 of 100 ran again at tt)
 SEARCH_WIDER = 12             # second pass, past the prediction
 NEAR = 4                      # codes before the predicted toggle read in full slots
+FORCED_DEVICE = "N1"           # --beyond-range: the inp side of the input pair (spice/cmp.sp)
 
 
 LINES = ["t0", "t1", "t2", "t3", "t4", "t5", "sg"]
@@ -116,9 +133,12 @@ def hold_at(values, vdd):
     return [f"alter @v{name}[pwl] = [ 0 {value:.6g} 1 {value:.6g} ]" for name, value in expand(values, vdd).items()]
 
 
-def sample_alters(body, seed):
-    return [f"alter @n.xc.{name.lower()}[delvtrand] = {value:.6e}"
-            for name, value in offset.draw(body, seed).items()]
+def sample_alters(body, seed, forced=None):
+    """delvtrand of every transistor of one sample; forced {device: V} adds to the drawn values (by hand only)."""
+    shift = offset.draw(body, seed)
+    for name, value in (forced or {}).items():
+        shift[name] += value
+    return [f"alter @n.xc.{name.lower()}[delvtrand] = {value:.6e}" for name, value in shift.items()]
 
 
 # ---- one transient a sample -----------------------------------------------------------------------------
@@ -206,27 +226,32 @@ def search(k, state, pads, direction, count, levels, vdd, near=None):
     return line.control()
 
 
-def trips(k, found, back, raw, ends, levels, vdd, wide=1):
+def trips(k, found, back, raw, ends, levels, vdd, wide=1, flagged=False):
     """Trip ramps at the code found (both crossings), the code before it and the end codes; then reads with
     the pads at 0 V at the start code and either side of the toggle. The search left the trip point within an
-    LSB of 0 at vcal; the ends lie near the nominal comparator's, from the raw trip point."""
+    LSB of 0 at vcal; the ends lie near the nominal comparator's, from the raw trip point. A flagged sample's
+    code is an end code: its three ramps lie about that end's trip point, in the end codes' window."""
     lsb = (ends[0] - ends[1]) / (2 * offset.MAX_CODE)
     before = found - back
+    if flagged:
+        end = ends[0] if found > 0 else ends[1]
+        centres, res_window = (raw["full"] + end, raw["half"] + end, raw["full"] + end - back * lsb), END_WINDOW
+    else:
+        centres, res_window = (0.0, raw["half"] - raw["full"], -back * lsb), RES_WINDOW
     line = Timeline(k, start_state(levels), vdd)
     for tag, code, cm, centre, width in (
-            ("res_full", found, "full", 0.0, RES_WINDOW),
-            ("res_half", found, "half", raw["half"] - raw["full"], RES_WINDOW),
-            ("before", before, "full", -back * lsb, RES_WINDOW),
+            ("res_full", found, "full", centres[0], res_window),
+            ("res_half", found, "half", centres[1], res_window),
+            ("before", before, "full", centres[2], res_window),
             ("top", offset.MAX_CODE, "full", raw["full"] + ends[0], END_WINDOW),
             ("bottom", -offset.MAX_CODE, "full", raw["full"] + ends[1], END_WINDOW)):
         line.set(code=code, cm=levels[cm])
         line.ramp(tag, code, centre, width * wide, vdd / 2)
     line.set(calc=vdd, cm=0.0, dif=0.0, code=0)
     line.read("off", 0, vdd / 2, FIRST)
-    for code in (found - 1, found):
-        if code != 0:
-            line.set(code=code)
-            line.read("off", code, vdd / 2, SLOT)
+    for code in offset.off_codes(found):
+        line.set(code=code)
+        line.read("off", code, vdd / 2, SLOT)
     return line.control()
 
 
@@ -351,12 +376,12 @@ class Runner:
 
 
 # ---- the bench ------------------------------------------------------------------------------------------
-def measure(run, body, n, levels, vdd, other, header):
+def measure(run, body, n, levels, vdd, other, header, forced=None):
     def parse(log, tags=(), ramps=()):
         return offset.parse_log(log, n, list(tags), vdd / 2, LOCK_MV * 1e-3, ramps=list(ramps))
 
     def sample(k, lines):
-        return sample_alters(body, k) + lines
+        return sample_alters(body, k, (forced or {}).get(k)) + lines
 
     def search_again(name, state, pads, keys, start, reach):
         """Searches of the samples whose reads did not decide, each pass reaching further."""
@@ -405,7 +430,7 @@ def measure(run, body, n, levels, vdd, other, header):
     tags = ["res_full", "res_half", "before", "top", "bottom"]
     log3, missed = ramp_run("trips", lambda keys, wide: {
         k: sample(k, trips(k, int(found[k - 1]), int(back[k - 1]), {c: raw_v[c][k - 1] for c in raw_v}, ends,
-                           levels, vdd, wide)) for k in keys}, tags, ns_start)
+                           levels, vdd, wide, bool(flags[k - 1]))) for k in keys}, tags, ns_start)
     reads3, ramps, codes = parse(log3, ramps=tags)
     reads.update(reads3)
     if not np.array_equal(codes["res_full"], found):
@@ -432,13 +457,45 @@ def measure(run, body, n, levels, vdd, other, header):
             "fallbacks": len(run.fallbacks), "wide": missed + missed_drift}
 
 
+def beyond_range(text):
+    """SAMPLE:MV[:DEVICE] of --beyond-range: (sample, device, shift in V)."""
+    words = text.split(":")
+    try:
+        if len(words) not in (2, 3):
+            raise ValueError
+        return int(words[0]), (words[2] if len(words) == 3 else FORCED_DEVICE), float(words[1]) * 1e-3
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text}: give SAMPLE:MV or SAMPLE:MV:DEVICE") from None
+
+
+def forced_shifts(items, body, n):
+    """{sample: {device: V}} of --beyond-range, each device a transistor of cmp and each sample in the run."""
+    names = {name: name for _, name, _ in offset.devices(body)}
+    names.update({name.lower(): name for name in list(names)})
+    forced = {}
+    for k, device, value in items:
+        if not 1 <= k <= n:
+            raise ValueError(f"--beyond-range: sample {k} is not in 1..{n}")
+        if device.lower() not in names:
+            raise ValueError(f"--beyond-range: cmp has no transistor {device}")
+        name = names[device.lower()]
+        forced.setdefault(k, {})
+        forced[k][name] = forced[k].get(name, 0.0) + value
+    return forced
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description="comparator offset bench")
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     ap.add_argument("--samples", type=int, default=SAMPLES)
     ap.add_argument("--out", help="run folder (by hand; default build/run/offset-CORNER)")
     ap.add_argument("--analyse-only", action="store_true", help="by hand: measure the logs of the last run")
+    ap.add_argument("--beyond-range", type=beyond_range, action="append", default=[], metavar="SAMPLE:MV",
+                    help=f"by hand: add MV to the delvtrand of {FORCED_DEVICE} (or SAMPLE:MV:DEVICE) of a sample, "
+                         "to push it beyond the trim range; never in the sign-off's run")
     args = ap.parse_args(argv)
+    if args.samples < 2:
+        ap.error("--samples: the raw offset sigma needs two samples or more")
     if os.environ.get("SIGNOFF_DIR"):
         folder = Path(os.environ["SIGNOFF_DIR"]) / "offset_run"
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
@@ -459,25 +516,25 @@ def main(argv=None):
     cells = cells_text()
     _, body = offset.subckt(cells, "cmp")
     n = args.samples
+    try:
+        forced = forced_shifts(args.beyond_range, body, n)
+    except ValueError as err:
+        print(f"offset: {err}", file=sys.stderr)
+        return 1
     if not args.analyse_only and folder.exists():
         shutil.rmtree(folder)
     t0 = os.times()
     try:
-        m = measure(Runner(folder, header, cells, args.analyse_only), body, n, levels, vdd, other, header)
+        m = measure(Runner(folder, header, cells, args.analyse_only), body, n, levels, vdd, other, header, forced)
+        raw, ramps, found, flags = m["raw"], m["ramps"], m["found"], m["flags"]
+        drifted = np.concatenate([m["drift"]["drift_full"], m["drift"]["drift_half"]])
+        fig = offset.figures(raw["raw_full"], raw["raw_half"], ramps, found, flags, drifted)
     except (RuntimeError, ValueError, OSError) as err:
         print(f"offset: {err}", file=sys.stderr)
         return 1
     t1 = os.times()
     cpu = (t1.children_user + t1.children_system) - (t0.children_user + t0.children_system)
 
-    raw, ramps, found = m["raw"], m["ramps"], m["found"]
-    raw_all = np.concatenate([raw["raw_full"], raw["raw_half"]])
-    residual = np.concatenate([ramps["res_full"], ramps["res_half"]])
-    drifted = np.concatenate([m["drift"]["drift_full"], m["drift"]["drift_half"]])
-    ends = offset.trim_range(raw["raw_full"], ramps["top"], ramps["bottom"])
-    lsb = offset.lsb(ramps["top"], ramps["bottom"])
-    step = offset.last_step(found, ramps["res_full"], ramps["before"])
-    step_error = np.abs(step - lsb)
     res = {
         "samples": n,
         "seed_first": 1,
@@ -486,29 +543,31 @@ def main(argv=None):
         "cm_full_crossing_v": levels["full"],
         "cm_half_crossing_v": levels["half"],
         "vcal_v": m["vcal"],
-        "raw_offset_mv": abs(offset.worst_abs(raw_all)[0]),
-        "raw_offset_mean_mv": float(np.mean(raw["raw_full"])),
-        "raw_offset_sigma_mv": float(np.std(raw["raw_full"])),
-        "residual_offset_mv": abs(offset.worst_abs(residual)[0]),
-        "residual_full_mv": abs(offset.worst_abs(ramps["res_full"])[0]),
-        "residual_half_mv": abs(offset.worst_abs(ramps["res_half"])[0]),
-        "trim_range_mv": float(np.min(ends)),
-        "trim_lsb_mean_mv": float(np.mean(lsb)),
-        "dac_step_error_mv": float(np.nanmax(step_error)) if np.any(np.isfinite(step_error)) else 0.0,
-        "dac_step_max_mv": float(np.nanmax(np.abs(step))) if np.any(np.isfinite(step)) else 0.0,
-        "cal_flagged": int(np.sum(m["flags"])),
-        "cal_code_max": int(np.max(np.abs(found))),
+        **{key: fig[key] for key in ("raw_offset_mv", "raw_offset_mean_mv", "raw_offset_sigma_mv",
+                                     "residual_offset_mv", "residual_full_mv", "residual_half_mv", "trim_range_mv",
+                                     "trim_lsb_mean_mv", "dac_step_error_mv", "dac_step_max_mv", "cal_flagged",
+                                     "cal_code_max")},
         "cal_searches_rerun": m["again"],
         "transients_rerun": m["fallbacks"],
         "ramps_rerun_wide": m["wide"],
         "cal_far_tx_off_code_diff": int(np.max(np.abs(m["off_found"] - found))),
         "cal_far_tx_off_reads_differ": m["off_differs"],
         "drift_temp_c": other,
-        "residual_drift_mv": abs(offset.worst_abs(drifted)[0]),
+        "residual_drift_mv": fig["residual_drift_mv"],
         "sim_cpu_s": cpu,
+        "trim_range_sigma": fig["trim_range_sigma"],
+        "beyond_range_forced": len(forced),
     }
     print(f"offset: mismatch delvtrand ~ N(0, 12 mV * sqrt(2 / fins)), fins = nfin * nf * m, on every "
           f"transistor of cmp; sample k from numpy default_rng(k), k = 1..{n}, in the cell's device order")
+    for k, shifts in sorted(forced.items()):
+        print(f"offset: NOT THE SIGN-OFF'S RUN: sample {k} forced beyond the trim range, delvtrand "
+              + ", ".join(f"{name} {value * 1e3:+g} mV" for name, value in shifts.items()) + " over its draw")
+    for k in np.flatnonzero(flags) + 1:
+        print(f"offset: sample {k} ran to the end of the range (flagged), code {found[k - 1]:+d}: raw "
+              f"{raw['raw_full'][k - 1]:+.3f} mV; residual at the end code {ramps['res_full'][k - 1]:+.3f} mV full, "
+              f"{ramps['res_half'][k - 1]:+.3f} mV half; at {other:g} C {m['drift']['drift_full'][k - 1]:+.3f} / "
+              f"{m['drift']['drift_half'][k - 1]:+.3f} mV")
     for key, v in res.items():
         print(f"{key} = {v:.6g}" if isinstance(v, float) else f"{key} = {v}")
     return 0

@@ -2,6 +2,7 @@
 # test_offset.py: comparator offset measurement code
 # ======================================================================================================
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -238,3 +239,93 @@ def test_missing_ramps_and_their_lines():
     assert not offset.of_samples("ramp 2 top 66.0 61.0 63", [1])
     assert offset.of_samples("read 1 on 0 1", [1])
     assert not offset.of_samples("vcal_v = 0.2", [1])
+
+
+# ---- a comparator beyond the trim range ----
+# offset_log_flagged.txt: sample 1 trimmed to -1; sample 2 (raw -90 mV) high at every code, flagged at +63;
+# sample 3 (raw +85 mV) low at every code, flagged at -63. Trip points in mV, each ramp's the mean of its two.
+
+TAGS = ["res_full", "res_half", "before", "top", "bottom", "drift_full", "drift_half"]
+
+
+def flagged_run(log):
+    reads, t, codes = offset.parse_log(log, 3, ["raw_full", "raw_half"], HALF, LOCK, ramps=TAGS)
+    found, flags = offset.replay(reads, 3, "on")
+    drifted = np.concatenate([t["drift_full"], t["drift_half"]])
+    return reads, t, codes, found, flags, offset.figures(t["raw_full"], t["raw_half"], t, found, flags, drifted)
+
+
+def relabel(log, order):
+    """The log with sample k renamed order[k - 1]."""
+    return re.sub(r"^(read|trip|ramp) (\d+) ", lambda m: f"{m.group(1)} {order[int(m.group(2)) - 1]} ", log,
+                  flags=re.M)
+
+
+def test_flagged_sample_kept_at_end_code():
+    reads, t, codes, found, flags, fig = flagged_run((CASES / "offset_log_flagged.txt").read_text())
+    assert list(found) == [-1, 63, -63]
+    assert list(flags) == [False, True, True]
+    assert list(codes["res_full"]) == list(found)
+    assert list(offset.flagged_ends(found, flags)) == [63, -63]
+    assert list(t["res_full"]) == pytest.approx([-0.2, -30.0, 23.0])
+    assert list(t["res_half"]) == pytest.approx([0.5, -29.0, 24.0])
+    off_found, differ = offset.far_end_off(reads, 3, found)
+    assert list(off_found) == [-1, 63, -63]
+    assert differ == 0
+
+
+def test_flagged_figures():
+    *_, fig = flagged_run((CASES / "offset_log_flagged.txt").read_text())
+    assert fig["cal_flagged"] == 2
+    assert fig["cal_code_max"] == 63
+    assert fig["residual_offset_mv"] == pytest.approx(30.0)
+    assert fig["residual_full_mv"] == pytest.approx(30.0)
+    assert fig["residual_half_mv"] == pytest.approx(29.0)
+    assert fig["residual_drift_mv"] == pytest.approx(30.0)
+    assert fig["raw_offset_mv"] == pytest.approx(90.0)
+    assert fig["trim_range_mv"] == pytest.approx(59.0)
+    assert fig["trim_lsb_mean_mv"] == pytest.approx(361 / 378)
+    assert fig["dac_step_error_mv"] == pytest.approx(1.2 - 119 / 126)
+    assert fig["dac_step_max_mv"] == pytest.approx(1.2)
+    sigma = np.std([1.5, -90.0, 85.0])
+    assert fig["raw_offset_sigma_mv"] == pytest.approx(sigma)
+    assert fig["trim_range_sigma"] == pytest.approx(59.0 / sigma)
+
+
+@pytest.mark.parametrize("order", [(1, 2, 3), (3, 2, 1), (2, 3, 1)])
+def test_flagged_residual_is_the_worst_in_any_order(order):
+    log = relabel((CASES / "offset_log_flagged.txt").read_text(), order)
+    _, t, _, found, flags, fig = flagged_run(log)
+    value, k = offset.worst_abs(t["res_full"])
+    assert (value, found[k], bool(flags[k])) == (-30.0, 63, True)
+    assert fig["residual_offset_mv"] == pytest.approx(30.0)
+    assert fig["cal_flagged"] == 2
+
+
+def test_off_codes_within_range():
+    assert offset.off_codes(-63) == [-63]
+    assert offset.off_codes(63) == [62, 63]
+    assert offset.off_codes(0) == [-1]
+    assert offset.off_codes(1) == [1]
+    assert offset.off_codes(-5) == [-6, -5]
+
+
+@pytest.mark.parametrize("cut", ["ramp 2 res_half -28.0 -30.0 63\n", "ramp 3 drift_half 31.0 29.0 -63\n",
+                                 "trip 2 raw_half -89.0 0.3497 0\n"])
+def test_flagged_sample_missing_figure_fails(cut):
+    log = (CASES / "offset_log_flagged.txt").read_text()
+    assert cut in log
+    with pytest.raises(ValueError):
+        flagged_run(log.replace(cut, ""))
+
+
+def test_flagged_sample_garbled_or_short_fails():
+    log = (CASES / "offset_log_flagged.txt").read_text()
+    with pytest.raises(ValueError):
+        flagged_run(log.replace("ramp 2 res_full -29.0 -31.0 63", "ramp 2 res_full -29.0 -3l.0 63"))
+    with pytest.raises(ValueError):
+        flagged_run(log.replace("read 3 on -63 0\n", ""))
+    with pytest.raises(ValueError):
+        offset.flagged_ends([-1, 62, -63], [False, True, True])
+    with pytest.raises(ValueError):
+        offset.flagged_ends([-1, 63], [False, True, True])

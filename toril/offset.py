@@ -172,6 +172,60 @@ def last_step(found, at_found, before):
     return np.where(found == 0, np.nan, step)
 
 
+def flagged_ends(found, flags):
+    """The codes of the flagged samples, each checked to be an end of the range (the search kept it)."""
+    found, flags = np.asarray(found), np.asarray(flags, dtype=bool)
+    if found.shape != flags.shape:
+        raise ValueError("found and flags must have one shape")
+    if np.any(np.abs(found[flags]) != MAX_CODE):
+        raise ValueError(f"a flagged sample holds a code short of +-{MAX_CODE}")
+    return found[flags]
+
+
+def off_codes(found):
+    """Codes read with the far transmitter off besides the start code: either side of the toggle (the code
+    found and the one below it), those within the range and not 0. A sample flagged at -63 has no code below
+    its own, so it is read at -63 alone."""
+    return [code for code in (found - 1, found) if code != 0 and abs(code) <= MAX_CODE]
+
+
+def figures(raw_full, raw_half, ramps, found, flags, drifted):
+    """The offset figures (mV) of a run: raw_full, raw_half per sample; ramps {tag: per sample} with res_full,
+    res_half, before, top, bottom; found and flags of the search; drifted the two drift ramps' trip points.
+
+    A flagged sample (its code an end of the range) is measured like any other at its end code: its residual
+    enters residual_* as it is, so the worst picks it; its trim range, LSB and the step into the end code (from
+    the code before it) are those of its DAC; its drift is its residual at the other temperature at the end code.
+    """
+    flagged_ends(found, flags)
+    residual = np.concatenate([ramps["res_full"], ramps["res_half"]])
+    ends = trim_range(raw_full, ramps["top"], ramps["bottom"])
+    step_lsb = lsb(ramps["top"], ramps["bottom"])
+    step = last_step(found, ramps["res_full"], ramps["before"])
+    step_error = np.abs(step - step_lsb)
+    if not np.any(np.isfinite(step)):
+        raise ValueError("every code found is 0: no step into a code found was measured")
+    sigma = float(np.std(raw_full))
+    if not sigma > 0:
+        raise ValueError("the raw offsets have no spread; trim_range_sigma needs two samples or more")
+    return {
+        "raw_offset_mv": abs(worst_abs(np.concatenate([raw_full, raw_half]))[0]),
+        "raw_offset_mean_mv": float(np.mean(raw_full)),
+        "raw_offset_sigma_mv": sigma,
+        "residual_offset_mv": abs(worst_abs(residual)[0]),
+        "residual_full_mv": abs(worst_abs(ramps["res_full"])[0]),
+        "residual_half_mv": abs(worst_abs(ramps["res_half"])[0]),
+        "trim_range_mv": float(np.min(ends)),
+        "trim_range_sigma": float(np.min(ends)) / sigma,
+        "trim_lsb_mean_mv": float(np.mean(step_lsb)),
+        "dac_step_error_mv": float(np.nanmax(step_error)),
+        "dac_step_max_mv": float(np.nanmax(np.abs(step))),
+        "cal_flagged": int(np.sum(flags)),
+        "cal_code_max": int(np.max(np.abs(found))),
+        "residual_drift_mv": abs(worst_abs(drifted)[0]),
+    }
+
+
 # ---- ngspice output ---------------------------------------------------------------------------------
 
 READ = re.compile(r"^read (\d+) (on|off|rerun) (\S+) (\S+)\s*$", re.M)
