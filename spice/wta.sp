@@ -60,15 +60,15 @@ Cw_sa1 sa1 0 {0.15f*wscale*cfac}
 NrAB1 wb cab rab vss nmos_slvt nfin=4 asej=4.42e-16 adej=8.84e-16 psej=1.36e-07 pdej=2.98e-07
 NrAB2 rab cca_h vss vss nmos_slvt nfin=4 asej=8.84e-16 adej=4.42e-16 psej=2.98e-07 pdej=1.36e-07
 Cw_rab rab 0 {0.15f*wscale*cfac}
-NrAC1 wc cab rac vss nmos_slvt nfin=4 asej=4.42e-16 adej=8.84e-16 psej=1.36e-07 pdej=2.98e-07
-NrAC2 rac cca_h vss vss nmos_slvt nfin=4 asej=8.84e-16 adej=4.42e-16 psej=2.98e-07 pdej=1.36e-07
+NrAC1 wc cca_h rac vss nmos_slvt nfin=4 asej=4.42e-16 adej=8.84e-16 psej=1.36e-07 pdej=2.98e-07
+NrAC2 rac cab vss vss nmos_slvt nfin=4 asej=8.84e-16 adej=4.42e-16 psej=2.98e-07 pdej=1.36e-07
 Cw_rac rac 0 {0.15f*wscale*cfac}
 * --- sB = cbc.!cab: set wb (pmos, cbc_h next to the output), reset wa and wc (nmos, cbc next to the output)
 NsB1 wb cbc_h sb1 vdd pmos_slvt nfin=4 asej=4.42e-16 adej=8.84e-16 psej=1.36e-07 pdej=2.98e-07
 NsB2 sb1 cab_d vdd vdd pmos_slvt nfin=4 asej=8.84e-16 adej=4.42e-16 psej=2.98e-07 pdej=1.36e-07
 Cw_sb1 sb1 0 {0.15f*wscale*cfac}
-NrBA1 wa cbc rba vss nmos_slvt nfin=4 asej=4.42e-16 adej=8.84e-16 psej=1.36e-07 pdej=2.98e-07
-NrBA2 rba cab_h vss vss nmos_slvt nfin=4 asej=8.84e-16 adej=4.42e-16 psej=2.98e-07 pdej=1.36e-07
+NrBA1 wa cab_h rba vss nmos_slvt nfin=4 asej=4.42e-16 adej=8.84e-16 psej=1.36e-07 pdej=2.98e-07
+NrBA2 rba cbc vss vss nmos_slvt nfin=4 asej=8.84e-16 adej=4.42e-16 psej=2.98e-07 pdej=1.36e-07
 Cw_rba rba 0 {0.15f*wscale*cfac}
 NrBC1 wc cbc rbc vss nmos_slvt nfin=4 asej=4.42e-16 adej=8.84e-16 psej=1.36e-07 pdej=2.98e-07
 NrBC2 rbc cab_h vss vss nmos_slvt nfin=4 asej=8.84e-16 adej=4.42e-16 psej=2.98e-07 pdej=1.36e-07
@@ -80,8 +80,8 @@ Cw_sc1 sc1 0 {0.15f*wscale*cfac}
 NrCA1 wa cca rca vss nmos_slvt nfin=4 asej=4.42e-16 adej=8.84e-16 psej=1.36e-07 pdej=2.98e-07
 NrCA2 rca cbc_h vss vss nmos_slvt nfin=4 asej=8.84e-16 adej=4.42e-16 psej=2.98e-07 pdej=1.36e-07
 Cw_rca rca 0 {0.15f*wscale*cfac}
-NrCB1 wb cca rcb vss nmos_slvt nfin=4 asej=4.42e-16 adej=8.84e-16 psej=1.36e-07 pdej=2.98e-07
-NrCB2 rcb cbc_h vss vss nmos_slvt nfin=4 asej=8.84e-16 adej=4.42e-16 psej=2.98e-07 pdej=1.36e-07
+NrCB1 wb cbc_h rcb vss nmos_slvt nfin=4 asej=4.42e-16 adej=8.84e-16 psej=1.36e-07 pdej=2.98e-07
+NrCB2 rcb cca vss vss nmos_slvt nfin=4 asej=8.84e-16 adej=4.42e-16 psej=2.98e-07 pdej=1.36e-07
 Cw_rcb rcb 0 {0.15f*wscale*cfac}
 * --- keepers: k = not w (rvt 1 fin); w <- not k through 2-stacks of rvt 1 fin (~10 uA), so each set or
 *     reset stack (~60 uA) overwrites them at once
