@@ -53,9 +53,10 @@ Cw_ns ns 0 {0.15f*wscale*cfac}
 Np6 s rstb vdd vdd pmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Cw_s s 0 {0.15f*wscale*cfac}
 * output q = not s drives the next divider's ck (15 fins) and des's clock buffer (3 fins). s rises one stage
-* (b's fall) later than it falls, so the n side (q falling) is the stronger: 2p/4n equalises the two
-* clock-to-q delays to 0.5 ps (3p/3n gave 11.2 / 15.8 ps, an alternating 4.6 ps shift of the sampling edge).
-Nop q s vdd vdd pmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
+* (b's fall) later than it falls, so the n side (q falling) is the stronger: 4 n fins lvt, and the p side
+* 2 fins rvt (lvt 2 fins rose 2-3 ps before the fall with the junctions and set the hold side of the timing
+* margin at ff_cold; rvt balances ff_cold and rises 1.7 ps after the fall at ss_hot: doc/notes/161).
+Nop q s vdd vdd pmos_rvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Non q s vss vss nmos_lvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
 Cw_q q 0 {0.15f*wscale*cfac}
 * qb = not q, for a local load only

@@ -14,6 +14,10 @@
 *   none is the only intermediate state. Where the old winner's own set stack is still on while it is reset
 *   (its condition ended on the pX edge, one gate of overlap), the nmos reset stack (slvt 4 fins) is stronger
 *   than the pmos set stack (slvt 4 fins), so that output falls below vdd/2.
+*   Order within the reset stacks (doc/notes/160): in each output's reset stack for the previous wire's
+*   condition the comparator sits next to the output (rCA: cca), in the one for the next wire's condition the
+*   copy (rBA: cab_h). For a new winner X both are then 0 (cPrev = pX = 0, pNext_h = not cX = 0), so no stack's
+*   mid node hangs on the rising winner whatever the comparator of the two low wires holds.
 *   hold = 1 turns every set stack off (pX_d = 1) and every reset stack off (pX_h = 0): the keepers hold the
 *   outputs and no pulse goes downstream during calibration or reset.
 * Sizes from doc/tables/delay_tt.md (slvt 2 fins FO2 ~3.9 ps) and gmid_tt.md (~24 uA a fin at 0.7 V): each
@@ -53,7 +57,8 @@ Ndcca_n cca_d cca_h vss vss nmos_slvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.
 Cw_cca_hp cca_hp 0 {0.15f*wscale*cfac}
 Cw_cca_h cca_h 0 {0.15f*wscale*cfac}
 Cw_cca_d cca_d 0 {0.15f*wscale*cfac}
-* --- sA = cab.!cca: set wa (pmos, cab_h next to the output), reset wb and wc (nmos, cab next to the output)
+* --- sA = cab.!cca: set wa (pmos, cab_h next to the output), reset wb (nmos, cab next to the output) and
+*     wc (nmos, cca_h next to the output: A is C's next wire)
 NsA1 wa cab_h sa1 vdd pmos_slvt nfin=4 asej=4.42e-16 adej=8.84e-16 psej=1.36e-07 pdej=2.98e-07
 NsA2 sa1 cca_d vdd vdd pmos_slvt nfin=4 asej=8.84e-16 adej=4.42e-16 psej=2.98e-07 pdej=1.36e-07
 Cw_sa1 sa1 0 {0.15f*wscale*cfac}
@@ -63,7 +68,8 @@ Cw_rab rab 0 {0.15f*wscale*cfac}
 NrAC1 wc cca_h rac vss nmos_slvt nfin=4 asej=4.42e-16 adej=8.84e-16 psej=1.36e-07 pdej=2.98e-07
 NrAC2 rac cab vss vss nmos_slvt nfin=4 asej=8.84e-16 adej=4.42e-16 psej=2.98e-07 pdej=1.36e-07
 Cw_rac rac 0 {0.15f*wscale*cfac}
-* --- sB = cbc.!cab: set wb (pmos, cbc_h next to the output), reset wa and wc (nmos, cbc next to the output)
+* --- sB = cbc.!cab: set wb (pmos, cbc_h next to the output), reset wc (nmos, cbc next to the output) and
+*     wa (nmos, cab_h next to the output: B is A's next wire)
 NsB1 wb cbc_h sb1 vdd pmos_slvt nfin=4 asej=4.42e-16 adej=8.84e-16 psej=1.36e-07 pdej=2.98e-07
 NsB2 sb1 cab_d vdd vdd pmos_slvt nfin=4 asej=8.84e-16 adej=4.42e-16 psej=2.98e-07 pdej=1.36e-07
 Cw_sb1 sb1 0 {0.15f*wscale*cfac}
@@ -73,7 +79,8 @@ Cw_rba rba 0 {0.15f*wscale*cfac}
 NrBC1 wc cbc rbc vss nmos_slvt nfin=4 asej=4.42e-16 adej=8.84e-16 psej=1.36e-07 pdej=2.98e-07
 NrBC2 rbc cab_h vss vss nmos_slvt nfin=4 asej=8.84e-16 adej=4.42e-16 psej=2.98e-07 pdej=1.36e-07
 Cw_rbc rbc 0 {0.15f*wscale*cfac}
-* --- sC = cca.!cbc: set wc (pmos, cca_h next to the output), reset wa and wb (nmos, cca next to the output)
+* --- sC = cca.!cbc: set wc (pmos, cca_h next to the output), reset wa (nmos, cca next to the output) and
+*     wb (nmos, cbc_h next to the output: C is B's next wire)
 NsC1 wc cca_h sc1 vdd pmos_slvt nfin=4 asej=4.42e-16 adej=8.84e-16 psej=1.36e-07 pdej=2.98e-07
 NsC2 sc1 cbc_d vdd vdd pmos_slvt nfin=4 asej=8.84e-16 adej=4.42e-16 psej=2.98e-07 pdej=1.36e-07
 Cw_sc1 sc1 0 {0.15f*wscale*cfac}
