@@ -19,6 +19,10 @@
 * ss_cold, the narrowest high pulse 17.0 and 14.7 ps; the lane's clock (low 15-22 ps, UI 56 or 78 ps) toggles it
 * at every corner; 16-18 uW at 12.8 GHz. Reset recovery: a release 7.5 ps before a ck rise lost that edge, 30 ps
 * before did not (doc/notes/055, first-cut cell).
+* These figures are of the lvt q pull-up (before doc/notes/161). With the rvt pull-up, in the blocks bench's
+* rx_back deck (python3 bench/model.py --corner C, schematic): rckd rise to q rise / fall 14.7-16.1 / 14.5-15.1 ps
+* at ff_cold, 24.5-26.2 / 23.9-24.5 ps at ss_hot; first divider's low-time need (rx.div_low_need) 7.25 ps at
+* tt, 10.23 at ss_hot, 4.92 at ff_cold, 6.07 at ff_hot.
 .subckt div vdd vss ck rst q qb
 * reset inverter (static, slow path): minimal size
 Nrp rstb rst vdd vdd pmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08

@@ -24,9 +24,12 @@
 *   output carries ~0.8 fF (tdd's 4-fin input buffer, 12 fins of stack drains, keeper, wire), moved by a 2-stack
 *   of 4 fins slvt in ~6 ps; the keepers are 2-stacks of 1-fin rvt (~10 uA) so every stack overwrites them.
 *   Each comparator output sees 17 slvt gate fins (NOR 6 p + 3 n, two reset stacks 4 + 4).
-* Figures at tt (python3 -m toril.spicerun bench/tdd_pulse.sp --corner tt, comparator edges of 10 ps, the two
-*   deciding ones 5 ps apart): set 10.9-14.5 ps from the later deciding comparator (budget 10 ps: open, see
-*   doc/notes/040-wta-set-time.md), none between winners 3-5 ps, two winners 0 ps, no pulse during hold.
+* Figures (schematic, transistors) at tt (python3 -m toril.spicerun bench/tdd_pulse.sp --corner tt, comparator
+*   edges of 10 ps, the two deciding ones 5 ps apart): set 15.0-18.4 ps from the later deciding comparator
+*   (budget 10 ps: open, see doc/notes/040-wta-set-time.md), none between winners 4.4 ps mean, two winners 0 ps.
+*   rck's delay from the later deciding comparator over the fourteen transitions of the blocks bench's rx_back
+*   deck (python3 bench/model.py --corner C, its rx.rck_delay_min / max; before doc/notes/160 in brackets):
+*   tt 40.81-44.20, ss_hot 54.09-59.66 (54.53-64.43), ff_cold 33.08-35.33 (32.78-37.97), ff_hot 35.98-38.69 ps.
 .subckt wta vdd vss cab cbc cca hold wa wb wc
 * --- comparator copies: c_h = NOR2(c, hold) drives two reset gates and one set gate (4 fins each) and the
 *     c_d inverter: pmos 2-stack slvt 6 fins (hold next to vdd), nmos slvt 3 fins; c_d = not c_h, slvt 3 fins
