@@ -14,15 +14,22 @@
 *   none is the only intermediate state. Where the old winner's own set stack is still on while it is reset
 *   (its condition ended on the pX edge, one gate of overlap), the nmos reset stack (slvt 4 fins) is stronger
 *   than the pmos set stack (slvt 4 fins), so that output falls below vdd/2.
+*   Order within the reset stacks (doc/notes/160): in each output's reset stack for the previous wire's
+*   condition the comparator sits next to the output (rCA: cca), in the one for the next wire's condition the
+*   copy (rBA: cab_h). For a new winner X both are then 0 (cPrev = pX = 0, pNext_h = not cX = 0), so no stack's
+*   mid node hangs on the rising winner whatever the comparator of the two low wires holds.
 *   hold = 1 turns every set stack off (pX_d = 1) and every reset stack off (pX_h = 0): the keepers hold the
 *   outputs and no pulse goes downstream during calibration or reset.
 * Sizes from doc/tables/delay_tt.md (slvt 2 fins FO2 ~3.9 ps) and gmid_tt.md (~24 uA a fin at 0.7 V): each
 *   output carries ~0.8 fF (tdd's 4-fin input buffer, 12 fins of stack drains, keeper, wire), moved by a 2-stack
 *   of 4 fins slvt in ~6 ps; the keepers are 2-stacks of 1-fin rvt (~10 uA) so every stack overwrites them.
 *   Each comparator output sees 17 slvt gate fins (NOR 6 p + 3 n, two reset stacks 4 + 4).
-* Figures at tt (python3 -m toril.spicerun bench/tdd_pulse.sp --corner tt, comparator edges of 10 ps, the two
-*   deciding ones 5 ps apart): set 10.9-14.5 ps from the later deciding comparator (budget 10 ps: open, see
-*   doc/notes/040-wta-set-time.md), none between winners 3-5 ps, two winners 0 ps, no pulse during hold.
+* Figures (schematic, transistors) at tt (python3 -m toril.spicerun bench/tdd_pulse.sp --corner tt, comparator
+*   edges of 10 ps, the two deciding ones 5 ps apart): set 15.0-18.4 ps from the later deciding comparator
+*   (budget 10 ps: open, see doc/notes/040-wta-set-time.md), none between winners 4.4 ps mean, two winners 0 ps.
+*   rck's delay from the later deciding comparator over the fourteen transitions of the blocks bench's rx_back
+*   deck (python3 bench/model.py --corner C, its rx.rck_delay_min / max; before doc/notes/160 in brackets):
+*   tt 40.81-44.20, ss_hot 54.09-59.66 (54.53-64.43), ff_cold 33.08-35.33 (32.78-37.97), ff_hot 35.98-38.69 ps.
 .subckt wta vdd vss cab cbc cca hold wa wb wc
 * --- comparator copies: c_h = NOR2(c, hold) drives two reset gates and one set gate (4 fins each) and the
 *     c_d inverter: pmos 2-stack slvt 6 fins (hold next to vdd), nmos slvt 3 fins; c_d = not c_h, slvt 3 fins
@@ -53,35 +60,38 @@ Ndcca_n cca_d cca_h vss vss nmos_slvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.
 Cw_cca_hp cca_hp 0 {0.15f*wscale*cfac}
 Cw_cca_h cca_h 0 {0.15f*wscale*cfac}
 Cw_cca_d cca_d 0 {0.15f*wscale*cfac}
-* --- sA = cab.!cca: set wa (pmos, cab_h next to the output), reset wb and wc (nmos, cab next to the output)
+* --- sA = cab.!cca: set wa (pmos, cab_h next to the output), reset wb (nmos, cab next to the output) and
+*     wc (nmos, cca_h next to the output: A is C's next wire)
 NsA1 wa cab_h sa1 vdd pmos_slvt nfin=4 asej=4.42e-16 adej=8.84e-16 psej=1.36e-07 pdej=2.98e-07
 NsA2 sa1 cca_d vdd vdd pmos_slvt nfin=4 asej=8.84e-16 adej=4.42e-16 psej=2.98e-07 pdej=1.36e-07
 Cw_sa1 sa1 0 {0.15f*wscale*cfac}
 NrAB1 wb cab rab vss nmos_slvt nfin=4 asej=4.42e-16 adej=8.84e-16 psej=1.36e-07 pdej=2.98e-07
 NrAB2 rab cca_h vss vss nmos_slvt nfin=4 asej=8.84e-16 adej=4.42e-16 psej=2.98e-07 pdej=1.36e-07
 Cw_rab rab 0 {0.15f*wscale*cfac}
-NrAC1 wc cab rac vss nmos_slvt nfin=4 asej=4.42e-16 adej=8.84e-16 psej=1.36e-07 pdej=2.98e-07
-NrAC2 rac cca_h vss vss nmos_slvt nfin=4 asej=8.84e-16 adej=4.42e-16 psej=2.98e-07 pdej=1.36e-07
+NrAC1 wc cca_h rac vss nmos_slvt nfin=4 asej=4.42e-16 adej=8.84e-16 psej=1.36e-07 pdej=2.98e-07
+NrAC2 rac cab vss vss nmos_slvt nfin=4 asej=8.84e-16 adej=4.42e-16 psej=2.98e-07 pdej=1.36e-07
 Cw_rac rac 0 {0.15f*wscale*cfac}
-* --- sB = cbc.!cab: set wb (pmos, cbc_h next to the output), reset wa and wc (nmos, cbc next to the output)
+* --- sB = cbc.!cab: set wb (pmos, cbc_h next to the output), reset wc (nmos, cbc next to the output) and
+*     wa (nmos, cab_h next to the output: B is A's next wire)
 NsB1 wb cbc_h sb1 vdd pmos_slvt nfin=4 asej=4.42e-16 adej=8.84e-16 psej=1.36e-07 pdej=2.98e-07
 NsB2 sb1 cab_d vdd vdd pmos_slvt nfin=4 asej=8.84e-16 adej=4.42e-16 psej=2.98e-07 pdej=1.36e-07
 Cw_sb1 sb1 0 {0.15f*wscale*cfac}
-NrBA1 wa cbc rba vss nmos_slvt nfin=4 asej=4.42e-16 adej=8.84e-16 psej=1.36e-07 pdej=2.98e-07
-NrBA2 rba cab_h vss vss nmos_slvt nfin=4 asej=8.84e-16 adej=4.42e-16 psej=2.98e-07 pdej=1.36e-07
+NrBA1 wa cab_h rba vss nmos_slvt nfin=4 asej=4.42e-16 adej=8.84e-16 psej=1.36e-07 pdej=2.98e-07
+NrBA2 rba cbc vss vss nmos_slvt nfin=4 asej=8.84e-16 adej=4.42e-16 psej=2.98e-07 pdej=1.36e-07
 Cw_rba rba 0 {0.15f*wscale*cfac}
 NrBC1 wc cbc rbc vss nmos_slvt nfin=4 asej=4.42e-16 adej=8.84e-16 psej=1.36e-07 pdej=2.98e-07
 NrBC2 rbc cab_h vss vss nmos_slvt nfin=4 asej=8.84e-16 adej=4.42e-16 psej=2.98e-07 pdej=1.36e-07
 Cw_rbc rbc 0 {0.15f*wscale*cfac}
-* --- sC = cca.!cbc: set wc (pmos, cca_h next to the output), reset wa and wb (nmos, cca next to the output)
+* --- sC = cca.!cbc: set wc (pmos, cca_h next to the output), reset wa (nmos, cca next to the output) and
+*     wb (nmos, cbc_h next to the output: C is B's next wire)
 NsC1 wc cca_h sc1 vdd pmos_slvt nfin=4 asej=4.42e-16 adej=8.84e-16 psej=1.36e-07 pdej=2.98e-07
 NsC2 sc1 cbc_d vdd vdd pmos_slvt nfin=4 asej=8.84e-16 adej=4.42e-16 psej=2.98e-07 pdej=1.36e-07
 Cw_sc1 sc1 0 {0.15f*wscale*cfac}
 NrCA1 wa cca rca vss nmos_slvt nfin=4 asej=4.42e-16 adej=8.84e-16 psej=1.36e-07 pdej=2.98e-07
 NrCA2 rca cbc_h vss vss nmos_slvt nfin=4 asej=8.84e-16 adej=4.42e-16 psej=2.98e-07 pdej=1.36e-07
 Cw_rca rca 0 {0.15f*wscale*cfac}
-NrCB1 wb cca rcb vss nmos_slvt nfin=4 asej=4.42e-16 adej=8.84e-16 psej=1.36e-07 pdej=2.98e-07
-NrCB2 rcb cbc_h vss vss nmos_slvt nfin=4 asej=8.84e-16 adej=4.42e-16 psej=2.98e-07 pdej=1.36e-07
+NrCB1 wb cbc_h rcb vss nmos_slvt nfin=4 asej=4.42e-16 adej=8.84e-16 psej=1.36e-07 pdej=2.98e-07
+NrCB2 rcb cca vss vss nmos_slvt nfin=4 asej=8.84e-16 adej=4.42e-16 psej=2.98e-07 pdej=1.36e-07
 Cw_rcb rcb 0 {0.15f*wscale*cfac}
 * --- keepers: k = not w (rvt 1 fin); w <- not k through 2-stacks of rvt 1 fin (~10 uA), so each set or
 *     reset stack (~60 uA) overwrites them at once
