@@ -9,9 +9,10 @@ dict (SI units). By hand:  python3 bench/blocks.py --corner tt [--out build/run/
 writes blocks.json there and prints one line a figure.
 
 Decks (CPU seconds of each in the dict's cpu_s):
-cmp_trip_nominal, cmp_trip, cmp_transfer   one comparator on its own bias_rx, servo operating points
-           (inp - inn = 10 (vdd/2 - out)): the trip at both crossing levels, with +5 mV delvtrand on each device
-           in turn, and at every code
+cmp_trip_nominal, cmp_trip, cmp_trip_pos, cmp_trip_neg, cmp_transfer   one comparator on its own bias_rx,
+           servo operating points (inp - inn = 10 (vdd/2 - out)): at codes 0, +63 and -63 the trip at vcal (the
+           calibration's level) and at both crossing levels, with +5 mV delvtrand on each device in turn, and
+           each device's current; at every code the trip at the full crossing and the trim paths' currents
 cmp_start, cmp_cases   18 comparators, each on its own bias_rx, from their start states' operating points,
            inputs driven by linear ramps from the crossing levels (the away kind: the comparator that is not
            deciding), out loaded by the wta's gates; four more for the input capacitance (AC)
@@ -159,11 +160,22 @@ def trip_body(cm):
             "xc vdd 0 pp pn calc vcal t0 t1 t2 t3 t4 t5 sg cbias out cmp"] + load("", "out")
 
 
-def trip_echo(tag):
-    return ["op", "let tv = v(pp) - v(pn)", "let ov = v(out)", f"echo \"trip {tag} $&tv $&ov\"", "destroy all"]
+def trip_echo(tag, extra=()):
+    """A servo operating point and its trip line; extra lines (echoes of its op values) before the plot goes."""
+    return ["op", "let tv = v(pp) - v(pn)", "let ov = v(out)", f"echo \"trip {tag} $&tv $&ov\"", *extra,
+            "destroy all"]
+
+
+def ids_echo(tag, names):
+    """Echo lines of each named device's drain current (BSIM-CMG's ids) at the last operating point."""
+    lines = []
+    for k, name in enumerate(names):
+        lines += [f"let ids{k} = @n.xc.{name.lower()}[ids]", f"echo \"ids {tag} {name} $&ids{k}\""]
+    return lines
 
 
 TRIP = re.compile(r"^trip (\S+) ([-+0-9.eE]+) ([-+0-9.eE]+)\s*$", re.M)
+IDS = re.compile(r"^ids (\S+) (\S+) ([-+0-9.eE]+)\s*$", re.M)
 NODE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 
 
@@ -184,6 +196,23 @@ def parse_trips(log, vdd, expected, lock=0.05):
     return found
 
 
+def parse_ids(log, tags, names):
+    """{tag: {device: drain current (A)}} from `ids TAG DEVICE value` lines: every tag and device once, finite."""
+    found = {}
+    for m in IDS.finditer(log):
+        tag, name, value = m.group(1), m.group(2), float(m.group(3))
+        if name in found.setdefault(tag, {}):
+            raise RuntimeError(f"ids {tag} {name} printed twice")
+        if not np.isfinite(value):
+            raise RuntimeError(f"ids {tag} {name} is not finite")
+        found[tag][name] = value
+    for tag in tags:
+        missing = [n for n in names if n not in found.get(tag, {})]
+        if missing:
+            raise RuntimeError(f"drain currents missing at {tag}: {', '.join(missing[:5])}")
+    return found
+
+
 def nodeset_of(text, least=50):
     found = [f"v({n})={v}" for n, v in NODE.findall(text) if "#" not in n and not n.startswith("i(")]
     if len(found) < least:
@@ -191,35 +220,101 @@ def nodeset_of(text, least=50):
     return ".nodeset " + " ".join(found)
 
 
+def node_value(text, node):
+    """One top-level node's voltage from a `print all` listing."""
+    values = {n: float(v) for n, v in NODE.findall(text)}
+    if node not in values or not np.isfinite(values[node]):
+        raise RuntimeError(f"the operating point lists no {node}")
+    return values[node]
+
+
+# the trim's two ends and code 0: every device's trip sensitivity is measured at each (cmp_trip)
+ENDS = {"zero": 0, "pos": offset.MAX_CODE, "neg": -offset.MAX_CODE}
+CMP_LEVELS = ("cal", "full", "half")     # calibration ties both inputs to vcal; the residual counts at the crossings
+SWITCH_OFF = 0.01                        # a DAC path: at code 0 under 1 % of the current it carries at an end
+SWITCH_FLOOR = 1e-9                      # A; no DAC path carries less at its end (a base cell ~1 uA)
+
+
+def switched_devices(ids, names):
+    """The devices the code switches (the DAC's unit paths and its steering): at code 0 they carry under
+    SWITCH_OFF of their current at +63 or -63 (at least SWITCH_FLOOR there). Decoder gates carry no current at
+    any code and are left out (their trip sensitivity is nil)."""
+    out = []
+    for n in names:
+        end = max(abs(ids["pos"][n]), abs(ids["neg"][n]))
+        if end >= SWITCH_FLOOR and abs(ids["zero"][n]) < SWITCH_OFF * end:
+            out.append(n)
+    return out
+
+
+def on_fractions(ids_code, ids_end, names, m=offset.MAX_CODE):
+    """{device: [fraction on at codes -m..m]}: its drain current at the code over its current at that sign's
+    end (+m for codes >= 0, -m below); 0 on a side where the device carries under SWITCH_FLOOR at the end."""
+    out = {}
+    for n in names:
+        row = []
+        for c in range(-m, m + 1):
+            end = ids_end["pos" if c >= 0 else "neg"][n]
+            row.append(ids_code[f"code{c}"][n] / end if abs(end) >= SWITCH_FLOOR else 0.0)
+        out[n] = row
+    return out
+
+
 def cmp_trip(run, cells, lv, vdd):
-    """Servo operating points: the trip at both crossings (code 0), with +DVT on each device (sensitivity), and at
-    every code (transfer)."""
+    """Servo operating points of the nominal comparator, each from the nodeset of its code (code 0, +63, -63):
+    at each of those codes and each level (vcal, where offset_cal runs; the full and the half crossing), the
+    trip and the trip with +DVT on each device in turn (sensitivity), and every device's drain current; then
+    the trip at the full crossing and the switched devices' currents at every code (transfer, on fractions)."""
     _, body = offset.subckt(cells, "cmp")
     devices = [name for _, name, _ in offset.devices(body)]
-    ctl = ["op", "print all > nodes.txt", "destroy all"]
+    ctl = ["op", "print all > nodes_zero.txt", "destroy all"]
+    for end in ("pos", "neg"):
+        ctl += code_alters(ENDS[end], vdd) + ["op", f"print all > nodes_{end}.txt", "destroy all"]
     run("cmp_trip_nominal", deck("comparator trip, nominal op", trip_body(lv["full"]), ctl))
-    ns = nodeset_of((run.folder / "cmp_trip_nominal" / "nodes.txt").read_text())
-    ctl = trip_echo("full") + [f"alter vcm dc = {lv['half']:.6g}"] + trip_echo("half") + [
-        f"alter vcm dc = {lv['full']:.6g}"]
-    tags = ["full", "half"]
-    for name in devices:
-        ctl += [f"alter @n.xc.{name.lower()}[delvtrand] = {DVT:g}"] + trip_echo(f"dev_{name}") + [
-            f"alter @n.xc.{name.lower()}[delvtrand] = 0"]
-        tags.append(f"dev_{name}")
-    log = run("cmp_trip", deck("comparator trip and sensitivity", trip_body(lv["full"]) + [ns], ctl))
-    trips = parse_trips(log, vdd, tags)
+    folder = run.folder / "cmp_trip_nominal"
+    ns = {end: nodeset_of((folder / f"nodes_{end}.txt").read_text()) for end in ENDS}
+    v_cal = node_value((folder / "nodes_zero.txt").read_text(), "vcal")
+    level = {"cal": v_cal, "full": lv["full"], "half": lv["half"]}
+
+    trip_at, sens_at, ids = {L: {} for L in CMP_LEVELS}, {L: {} for L in CMP_LEVELS}, {}
+    for end, code in ENDS.items():
+        ctl = code_alters(code, vdd)
+        tags = []
+        for L in CMP_LEVELS:
+            ctl += [f"alter vcm dc = {level[L]:.6g}"]
+            ctl += trip_echo(f"{L}_nom", ids_echo(end, devices) if L == "full" else ())
+            tags.append(f"{L}_nom")
+            for name in devices:
+                ctl += [f"alter @n.xc.{name.lower()}[delvtrand] = {DVT:g}"] + trip_echo(f"{L}_dev_{name}") + [
+                    f"alter @n.xc.{name.lower()}[delvtrand] = 0"]
+                tags.append(f"{L}_dev_{name}")
+        log = run("cmp_trip" if end == "zero" else f"cmp_trip_{end}",
+                  deck(f"comparator trip and sensitivity at code {code}", trip_body(lv["full"]) + [ns[end]], ctl))
+        trips = parse_trips(log, vdd, tags)
+        ids[end] = parse_ids(log, [end], devices)[end]
+        for L in CMP_LEVELS:
+            trip_at[L][end] = trips[f"{L}_nom"]
+            sens_at[L][end] = [(trips[f"{L}_dev_{n}"] - trips[f"{L}_nom"]) / DVT for n in devices]
+    switched = switched_devices(ids, devices)
+    if not switched:
+        raise RuntimeError("no device of cmp carries current at +-63 and none at code 0: no trim DAC found")
+
     # transfer: servo operating points at every code (each from the code-0 nodeset: most need gmin stepping)
     m = offset.MAX_CODE
     ctl = []
     for code in range(-m, m + 1):
-        ctl += code_alters(code, vdd) + trip_echo(f"code{code}")
-    log = run("cmp_transfer", deck("comparator transfer", trip_body(lv["full"]) + [ns], ctl))
-    codes = parse_trips(log, vdd, [f"code{c}" for c in range(-m, m + 1)])
+        ctl += code_alters(code, vdd) + trip_echo(f"code{code}", ids_echo(f"code{code}", switched))
+    log = run("cmp_transfer", deck("comparator transfer", trip_body(lv["full"]) + [ns["zero"]], ctl))
+    code_tags = [f"code{c}" for c in range(-m, m + 1)]
+    codes = parse_trips(log, vdd, code_tags)
+    on = on_fractions(parse_ids(log, code_tags, switched), ids, switched)
     trips_code = [codes[f"code{c}"] for c in range(-m, m + 1)]
     t0 = trips_code[m]
-    return {"trip": trips["full"], "trip_half": trips["half"], "trip_code0_transfer_run": t0,
+    return {"trip": trip_at["full"]["zero"], "trip_half": trip_at["half"]["zero"],
+            "trip_cal": trip_at["cal"]["zero"], "v_cal": v_cal, "trip_code0_transfer_run": t0,
             "transfer": [x - t0 for x in trips_code], "devices": devices,
-            "sensitivity": [(trips[f"dev_{n}"] - trips["full"]) / DVT for n in devices]}
+            "sensitivity": sens_at["full"]["zero"], "trip_at": trip_at, "sens_at": sens_at,
+            "switched": switched, "on": [on[n] for n in switched]}
 
 
 # ---- comparator: delay against the input ramps ---------------------------------------------------------

@@ -15,7 +15,8 @@ model on the lane's own symbols against the transistors. Prints `name = number` 
                         bits sent
   sample_delay_min_ps, sample_delay_max_ps   the sampling edge (each edge of ck6g4r) after rdat settles (O1)
   q_delay_min_ps, q_delay_max_ps   q0..q7 changes after the falling edge of rck1g6 (taken at its rising edge)
-  code_X, flag_X, residual_X_mv    comparator X's code found, its flag, its residual offset (the model's)
+  code_X, flag_X, residual_X_mv    comparator X's code found at vcal, its flag, its residual offset (the model's: the
+                                   worse of the two crossings at that code)
   eye_model_error_pct   the model's eye height on the lane's symbols against the transistors'
   crossing_model_error_ps   rms of model - transistor decision times (the later deciding comparator's output)
 By hand (no signoff): python3 bench/lane.py --corner tt [--vdd-tx V --vdd-rx V] [--behavioural all|enc,drv,...]
@@ -113,11 +114,11 @@ def model_part(folder, header, cells, corner):
     _, body = offset.subckt(cells, "cmp")
     result = model.run(blocks, body, seeds=model_bench.SEEDS, rtlcal=rtlcal.run, folder=folder / "cal_model")
     figures = dict(model_bench.figures(result))
-    raw = model.mismatch(blocks, body, list(MISMATCH_SEEDS.values()))
-    outputs = model.comparator_outputs(blocks, raw)
+    trips = model.offsets(blocks, body, list(MISMATCH_SEEDS.values()))
+    outputs = model.comparator_outputs(trips["cal"])
     stale = [1 - row[offset.MAX_CODE] for row in outputs]
     cal = rtlcal.run(outputs, stale, folder / "cal_lane")
-    residual = model.residuals(blocks, raw, cal["codes"])
+    residual = model.residuals(trips, cal["codes"])["worst"]
     lane_cal = {name: (int(code), bool(flag), float(r))
                 for name, code, flag, r in zip(MISMATCH_SEEDS, cal["codes"], cal["flags"], residual)}
     return blocks, figures, lane_cal

@@ -15,7 +15,16 @@ Prints `name = number`:
                                 never switched, the figure is a bound); race_at_limit_ps the same at the
                                 residual offset's limit (race_limit_offset_mv)
   timing_margin_ps, timing_margin_ui   min(hold, setup, divider)
-  raw_offset_sigma_mv, residual_offset_max_mv   the model's own mismatch run (samples seeds 1..N)
+  raw_offset_sigma_mv, residual_offset_max_mv   the model's own mismatch run (samples seeds 1..N): raw at the full
+                                crossing, code 0; residual the worse of the two crossings at the code offset_cal
+                                found at vcal (toril/model.py, "mismatch run": DAC units' mismatch by the codes
+                                that switch them on, the trip at vcal, full and half crossing)
+  raw_offset_cal_sigma_mv       raw at vcal, code 0 (where offset_cal reads)
+  residual_full_max_mv, residual_half_max_mv   the residual at each crossing alone
+  residual_offset_max_100_mv    the residual over seeds 1..100 only (the offset bench's samples)
+  cal_code_max                  the largest code offset_cal found
+  timing_margin_r_limit_ps, _ui   the margin with the trips at the residual's limit (r_limit_offset_mv) in every
+                                sign pattern: the review's alternative bound, reported, not the margin row
   cal_time_us, cal_cycles, cal_flagged          offset_cal, 24 comparators at once, slowest group
   isi_span_ui, q_used, rj_ps, samples
 By hand: python3 bench/model.py --corner tt [--out DIR] [--plots] [--blocks blocks.json (development only;
@@ -97,6 +106,14 @@ def figures(r):
         ("shortest_decision_ps", r["t_det_min"] * 1e12), ("shortest_interval_ps", r["t_short"] * 1e12),
         ("raw_offset_sigma_mv", r["raw_offset_sigma"] * 1e3),
         ("residual_offset_max_mv", r["residual_offset_max"] * 1e3),
+        ("raw_offset_cal_sigma_mv", r["raw_offset_cal_sigma"] * 1e3),
+        ("residual_full_max_mv", r["residual_full_max"] * 1e3),
+        ("residual_half_max_mv", r["residual_half_max"] * 1e3),
+        (f"residual_offset_max_{r['first_samples']}_mv", r["residual_offset_max_first"] * 1e3),
+        ("cal_code_max", r["cal_code_max"]),
+        ("timing_margin_r_limit_ps", r["timing_margin_limit"] * 1e12),
+        ("timing_margin_r_limit_ui", r["timing_margin_limit"] / ui),
+        ("r_limit_offset_mv", r["race_limit_r"] * 1e3),
         ("cal_time_us", r["cal_time"] * 1e6), ("cal_cycles", r["cal_cycles"]), ("cal_flagged", r["cal_flagged"]),
         ("isi_span_ui", r["isi_span"]), ("latency_ps", r["latency"] * 1e12),
         ("q_used", model.Q_BER), ("rj_ps", model.RJ * 1e12), ("samples", r["samples"]),

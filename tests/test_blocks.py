@@ -73,6 +73,108 @@ def test_parse_trips_unlocked_missing_or_twice_raises():
         blocks.parse_trips("trip full 0.001 0.35\ntrip full 0.002 0.35\n", VDD, ["full"])
 
 
+def test_parse_ids_reads_each_device_and_refuses_gaps():
+    log = "ids pos Nu1a -8.1e-06\nids pos Nl1 9.7e-05\nids zero Nu1a -1e-12\nids zero Nl1 9.6e-05\n"
+    got = blocks.parse_ids(log, ["pos", "zero"], ["Nu1a", "Nl1"])
+    assert got["pos"]["Nu1a"] == pytest.approx(-8.1e-6) and got["zero"]["Nl1"] == pytest.approx(9.6e-5)
+    with pytest.raises(RuntimeError, match="missing"):
+        blocks.parse_ids(log, ["neg"], ["Nu1a"])
+    with pytest.raises(RuntimeError, match="twice"):
+        blocks.parse_ids(log + "ids pos Nl1 1e-5\n", ["pos"], ["Nl1"])
+    with pytest.raises(RuntimeError, match="missing"):
+        blocks.parse_ids(log.replace("ids zero Nl1 9.6e-05", "ids zero Nl1 nan?"), ["zero"], ["Nl1"])
+
+
+def test_node_value_missing_raises():
+    assert blocks.node_value("vcal = 2.166e-01\nx = 1\n", "vcal") == pytest.approx(0.2166)
+    with pytest.raises(RuntimeError):
+        blocks.node_value("x = 1\n", "vcal")
+
+
+def test_switched_devices_and_on_fractions():
+    """A unit path (off at code 0), a steering device used at positive codes only, the pair (on at every code)
+    and a decoder gate (no current): the first two are switched; the steering device is on in proportion to
+    the units it carries at positive codes and counts 0 on the negative side."""
+    ends = {"zero": {"Nu": 1e-12, "Nsg": 0.0, "N1": 9e-5, "Nd": 0.0},
+            "pos": {"Nu": -8e-6, "Nsg": -6.3e-5, "N1": 8e-5, "Nd": 1e-13},
+            "neg": {"Nu": -7.9e-6, "Nsg": 0.0, "N1": 1e-4, "Nd": 0.0}}
+    names = ["Nu", "Nsg", "N1", "Nd"]
+    assert blocks.switched_devices(ends, names) == ["Nu", "Nsg"]
+    codes = {f"code{c}": {"Nu": -8e-6 if abs(c) >= 8 else 0.0, "Nsg": -1e-6 * max(c, 0)}
+             for c in range(-63, 64)}
+    on = blocks.on_fractions(codes, ends, ["Nu", "Nsg"])
+    assert on["Nu"][63 + 7] == 0.0 and on["Nu"][63 + 8] == pytest.approx(1.0)
+    assert on["Nu"][63 - 8] == pytest.approx(8 / 7.9) and on["Nu"][63 - 7] == 0.0
+    assert on["Nsg"][63 + 21] == pytest.approx(21 / 63) and on["Nsg"][63 - 30] == 0.0
+
+
+CELL = """.subckt cmp vdd vss inp inn cal vcal trim0 trim1 trim2 trim3 trim4 trim5 sgn bias out
+N1 d1 ip s vdd pmos_slvt nfin=16
+Nu ts t1b u1d vdd pmos_slvt nfin=1 m=8
+Nd e0b trim0 vss vss nmos_rvt nfin=1
+.ends cmp
+"""
+
+
+class FakeRun:
+    """Stands for blocks.Runner: reads each deck's control lines and answers as a linear comparator would:
+    trip = 1 mV + 0.02 (cm - 0.25) + code x 1 mV x (1 + cm - 0.25) + dv(N1) + 0.5 sign(code) dv(Nu) where
+    |code| >= 8 (Nu on, 8 uA), vcal 0.2 V."""
+
+    def __init__(self, folder):
+        self.folder = folder
+
+    def __call__(self, name, text):
+        import re
+        (self.folder / name).mkdir(parents=True, exist_ok=True)
+        lines = text.split(".control")[1].splitlines()
+        code_bits, cm, dv, out = [0] * 7, 0.25, {"N1": 0.0, "Nu": 0.0, "Nd": 0.0}, []
+        for line in lines:
+            m = re.match(r"alter v(t\d|sg) dc = (\S+)", line)
+            if m:
+                code_bits[blocks.LINES.index(m.group(1))] = round(float(m.group(2)) / VDD)
+            m = re.match(r"alter vcm dc = (\S+)", line)
+            if m:
+                cm = float(m.group(1))
+            m = re.match(r"alter @n\.xc\.(\w+)\[delvtrand\] = (\S+)", line)
+            if m:
+                dv[{"n1": "N1", "nu": "Nu", "nd": "Nd"}[m.group(1)]] = float(m.group(2))
+            n = sum(b << k for k, b in enumerate(code_bits[:6])) * (-1 if code_bits[6] else 1)
+            on = abs(n) >= 8
+            m = re.match(r'echo "trip (\S+) ', line)
+            if m:
+                trip = 1e-3 + 0.02 * (cm - 0.25) + n * 1e-3 * (1 + cm - 0.25) + dv["N1"] \
+                    + (0.5 * np.sign(n) * dv["Nu"] if on else 0.0)
+                out.append(f"trip {m.group(1)} {trip:.9e} {HALF}")
+            m = re.match(r'echo "ids (\S+) (\S+) ', line)
+            if m:
+                cur = {"N1": 9e-5, "Nu": -8e-6 if on else -1e-13, "Nd": 0.0}[m.group(2)]
+                out.append(f"ids {m.group(1)} {m.group(2)} {cur:.6e}")
+            m = re.search(r"print all > (\S+)", line)
+            if m:
+                (self.folder / name / m.group(1)).write_text(
+                    "\n".join(f"n{k} = 0.1" for k in range(60)) + "\nvcal = 0.2\n")
+        return "\n".join(out) + "\n"
+
+
+def test_cmp_trip_known_answer(tmp_path):
+    lv = {"full": 0.25, "half": 0.175}
+    got = blocks.cmp_trip(FakeRun(tmp_path), CELL, lv, VDD)
+    assert got["devices"] == ["N1", "Nu", "Nd"] and got["v_cal"] == pytest.approx(0.2)
+    assert got["switched"] == ["Nu"]
+    on = np.array(got["on"][0])
+    assert np.all(on[np.abs(np.arange(-63, 64)) >= 8] == pytest.approx(1.0))
+    assert np.all(np.abs(on[np.abs(np.arange(-63, 64)) < 8]) < 1e-6)
+    assert got["trip"] == pytest.approx(1e-3) and got["trip_half"] == pytest.approx(1e-3 - 0.02 * 0.075)
+    assert got["trip_cal"] == pytest.approx(1e-3 - 0.02 * 0.05)
+    assert got["trip_at"]["cal"]["pos"] - got["trip_at"]["cal"]["zero"] == pytest.approx(63e-3 * 0.95)
+    assert got["transfer"][63 + 10] == pytest.approx(10e-3)
+    assert got["sens_at"]["half"]["zero"] == pytest.approx([1.0, 0.0, 0.0], abs=1e-6)
+    assert got["sens_at"]["full"]["pos"] == pytest.approx([1.0, 0.5, 0.0], abs=1e-6)
+    assert got["sens_at"]["cal"]["neg"] == pytest.approx([1.0, -0.5, 0.0], abs=1e-6)
+    assert got["sensitivity"] == got["sens_at"]["full"]["zero"]
+
+
 def test_nodeset_needs_a_whole_operating_point():
     text = "\n".join(f"n{k} = {k * 0.01}" for k in range(60)) + "\nn.x#t = 1\n"
     ns = blocks.nodeset_of(text)

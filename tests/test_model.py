@@ -17,6 +17,21 @@ def shape_axis():
     return np.arange(0.0, 41e-12, 1e-12)
 
 
+CODES = np.arange(-63, 64)
+BODY = ["N1 d g s b nmos_lvt nfin=2", "Nu d g s b nmos_lvt nfin=8"]     # a pair device and one DAC unit
+
+
+def trim_tables(half_shift=0.0, half_gain=1.0, on_from=8):
+    """A 1 mV LSB trim at every level; N1 moves every trip 1:1 at every code, Nu (a unit on from |code| =
+    on_from) moves it +0.5 V/V on the positive side, -0.5 on the negative, and not at all where it is off. The
+    half crossing's trip sits half_shift above the others and its trim moves half_gain times as far."""
+    at = {L: {"zero": 0.0, "pos": 63e-3, "neg": -63e-3} for L in ("cal", "full")}
+    at["half"] = {"zero": half_shift, "pos": half_shift + half_gain * 63e-3, "neg": half_shift - half_gain * 63e-3}
+    sens = {L: {"zero": [1.0, 0.0], "pos": [1.0, 0.5], "neg": [1.0, -0.5]} for L in ("cal", "full", "half")}
+    return {"devices": ["N1", "Nu"], "trip_at": at, "sens_at": sens, "switched": ["Nu"],
+            "on": [[1.0 if abs(c) >= on_from else 0.0 for c in CODES]]}
+
+
 def blocks():
     """A made-up block set: linear driver edges of 20 ps from 10 ps, one full, half and away case set."""
     t = shape_axis()
@@ -38,7 +53,7 @@ def blocks():
             "tx": {"duty_error": 0.0, "symbol_jitter_pp": 0.0},
             "term": {"r": R, "rt": 4.0, "ct": 10e-12},
             "cmp": {"c_in": 1e-15, "trip": 0.0, "transfer": [1e-3 * c for c in range(-63, 64)],
-                    "sensitivity": [1.0, -1.0], "cases": cases},
+                    "sensitivity": [1.0, -1.0], "cases": cases, **trim_tables()},
             "rx": {"rck_delay": 40e-12, "rck_delay_min": 39e-12, "rck_delay_max": 42e-12, "rck_width": 18e-12,
                    "rck_width_min": 17e-12, "rck_width_max": 19e-12, "rdat_settle": 25e-12,
                    "rdat_settle_min": 21e-12, "sample_after_rck_min": 50e-12, "sample_after_rck_max": 55e-12,
@@ -304,31 +319,37 @@ def plan_count(outputs, stale=None, folder=None):
     return {"cycles": int(max(cycles)), "codes": codes, "flags": flags}
 
 
+def rows(b, raw):
+    """Trip tables of comparators whose trip at code 0 is raw, on blocks()'s 1 mV trim."""
+    return np.asarray(raw, float)[:, None] + np.asarray(b["cmp"]["transfer"])[None]
+
+
 def test_calibration_cycles():
     """Trip -5.5 LSB: up from code 0, the first low read at code 6 (trip +0.5 LSB), read twice:
     8 + 3 + 4 x (5 codes + 2 reads at code 6) = 39 cycles; the residual +0.5 LSB."""
     b = blocks()
-    raw = np.array([-5.5e-3])
-    out = model.comparator_outputs(b, raw)
-    cal = plan_count(out)
+    trips = rows(b, [-5.5e-3])
+    cal = plan_count(model.comparator_outputs(trips))
     assert cal == {"cycles": 39, "codes": [6], "flags": [False]}
-    assert model.residuals(b, raw, cal["codes"])[0] == pytest.approx(0.5e-3)
-    cal = plan_count(model.comparator_outputs(b, np.array([80e-3])))
+    res = model.residuals({"full": trips, "half": trips}, cal["codes"])
+    assert res["worst"][0] == pytest.approx(0.5e-3)
+    cal = plan_count(model.comparator_outputs(rows(b, [80e-3])))
     assert cal["flags"] == [True] and cal["codes"] == [-63]
 
 
 def test_calibration_groups_take_the_slowest():
     b = blocks()
-    raw = np.array([-2.5e-3] * 23 + [-9.5e-3])
-    cal = model.calibration(b, raw, plan_count)
+    trips = rows(b, [-2.5e-3] * 23 + [-9.5e-3])
+    cal = model.calibration(trips, plan_count)
     assert cal["cycles"] == 8 + 3 + 4 * (9 + 2)
     with pytest.raises(ValueError):
-        model.calibration(b, raw[:10], plan_count)
+        model.calibration(trips[:10], plan_count)
 
 
 def test_mismatch_sensitivity():
     body = ["N1 d g s b nmos_lvt nfin=2", "N2 d g s b nmos_lvt nfin=8"]
     b = blocks()
+    del b["cmp"]["devices"]
     b["cmp"]["sensitivity"] = [1.0, -1.0]
     shift = offset.draw(body, 3)
     raw = model.mismatch(b, body, [3])
@@ -336,6 +357,79 @@ def test_mismatch_sensitivity():
     b["cmp"]["sensitivity"] = [1.0]
     with pytest.raises(ValueError):
         model.mismatch(b, body, [3])
+
+
+def test_unit_mismatch_moves_only_the_codes_that_switch_it_on():
+    """Nu's shift moves the trip by +0.5 shift at codes +8..+63, by -0.5 shift at -63..-8, nowhere else; N1's
+    shift moves every code alike."""
+    b = blocks()
+    shift = offset.draw(BODY, 5)
+    trips = model.offsets(b, BODY, [5])
+    for L in model.LEVELS:
+        t = trips[L][0]
+        expect = CODES * 1e-3 + shift["N1"] + np.where(CODES >= 8, 0.5, np.where(CODES <= -8, -0.5, 0.0)) * shift["Nu"]
+        assert t == pytest.approx(expect, abs=1e-12)
+    assert trips["raw"][0] == pytest.approx(shift["N1"])
+    b["cmp"]["on"] = [[1.0 if c >= 16 else 0.0 for c in CODES]]     # on the positive side only, from 16
+    t = model.offsets(b, BODY, [5])["full"][0]
+    assert t[63 + 15] - t[63 + 14] == pytest.approx(1e-3)
+    assert t[63 + 16] - t[63 + 15] == pytest.approx(1e-3 + 0.5 * shift["Nu"])
+    assert t[63 - 16] == pytest.approx(-16e-3 + shift["N1"])
+
+
+def test_common_mode_shift_gives_a_known_residual_at_the_half_crossing():
+    """Trip -5.5 mV at vcal and the full crossing (offset_cal finds +6: residual +0.5 mV there); the half
+    crossing's trip 2 mV higher and its trim 1.5 times as steep: 2 - 5.5 + 1.5 x 6 = +5.5 mV there."""
+    b = blocks()
+    b["cmp"].update(trim_tables(half_shift=2e-3, half_gain=1.5))
+    b["cmp"]["trip_at"] = {L: {k: v - 5.5e-3 for k, v in e.items()} for L, e in b["cmp"]["trip_at"].items()}
+    trips = model.offsets(b, BODY, [])
+    assert trips["cal"].shape == (0, 127)
+    nominal, _ = model.trip_model(b, ["N1", "Nu"])
+    tables = {L: nominal[i][None] for i, L in enumerate(model.LEVELS)}
+    cal = plan_count(model.comparator_outputs(tables["cal"]))
+    assert cal["codes"] == [6]
+    res = model.residuals(tables, cal["codes"])
+    assert res["full"][0] == pytest.approx(0.5e-3)
+    assert res["half"][0] == pytest.approx(5.5e-3)
+    assert res["worst"][0] == pytest.approx(5.5e-3)
+
+
+@pytest.mark.parametrize("full, half, worst", [(4e-3, -1e-3, 4e-3), (1e-3, -4e-3, -4e-3),
+                                               (-3e-3, 2e-3, -3e-3), (2e-3, 3e-3, 3e-3)])
+def test_residual_worst_of_the_two_crossings_either_order(full, half, worst):
+    tables = {"full": np.full((1, 127), full), "half": np.full((1, 127), half)}
+    assert model.residuals(tables, [0])["worst"][0] == pytest.approx(worst)
+
+
+@pytest.mark.parametrize("garble", ["no_sens", "no_level", "nan", "short", "on_shape", "unknown_switched",
+                                    "no_switched", "devices", "trim_backwards"])
+def test_garbled_or_missing_trim_tables_raise(garble):
+    b = blocks()
+    c = b["cmp"]
+    if garble == "no_sens":
+        del c["sens_at"]
+    elif garble == "no_level":
+        del c["sens_at"]["half"]["pos"]
+    elif garble == "nan":
+        c["trip_at"]["cal"]["neg"] = float("nan")
+    elif garble == "short":
+        c["sens_at"]["cal"]["zero"] = [1.0]
+    elif garble == "on_shape":
+        c["on"] = [[1.0] * 126]
+    elif garble == "unknown_switched":
+        c["switched"] = ["Nx"]
+    elif garble == "no_switched":
+        c["switched"], c["on"] = [], []
+    elif garble == "devices":
+        c["devices"] = ["Nu", "N1"]
+    elif garble == "trim_backwards":
+        c["trip_at"]["full"]["pos"] = -1e-3
+    with pytest.raises((KeyError, ValueError)):
+        model.offsets(b, BODY, [1])
+    if garble == "no_sens":
+        with pytest.raises(KeyError):
+            model.check(b)
 
 
 def test_margin_terms_by_hand():

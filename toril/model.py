@@ -36,6 +36,7 @@ ISI_SPAN_MAX = 10           # UI (de Bruijn of order 11: 2048 bits a wire assign
 WIRE_SKEW = 8e-12           # race term: the new high wire this much late (the plan's skew budget)
 RACE_LIMIT_R = 8e-3         # race term again at the residual offset's limit (offset.residual_offset_mv)
 CAL_CLOCK = 800e6           # offset_cal's local clock
+OFFSET_BENCH_SAMPLES = 100  # bench/offset.py's seeds 1..100: the model's worst over those is printed as well
 COMPARATORS = ("cab", "cbc", "cca")
 
 REQUIRED = {
@@ -43,7 +44,7 @@ REQUIRED = {
     "drv": ("i_high", "i_low", "c_out", "t", "rise", "fall", "delay"),
     "tx": ("duty_error", "symbol_jitter_pp"),
     "term": ("r", "rt", "ct"),
-    "cmp": ("c_in", "trip", "transfer", "sensitivity", "cases"),
+    "cmp": ("c_in", "trip", "transfer", "sensitivity", "cases", "trip_at", "sens_at", "switched", "on"),
     "rx": ("rck_delay", "rck_delay_min", "rck_delay_max", "rck_width", "rck_width_min", "rck_width_max",
            "rdat_settle", "sample_after_rck_min", "sample_after_rck_max", "div_low_need", "des_setup",
            "des_hold"),
@@ -68,7 +69,7 @@ def check(blocks):
         for key in keys:
             if key not in where:
                 raise KeyError(f"blocks{'.' + group if group else ''} lacks {key}")
-            if key in ("corner", "drv", "tx", "term", "cmp", "rx", "cases"):
+            if key in ("corner", "drv", "tx", "term", "cmp", "rx", "cases", "trip_at", "sens_at", "switched"):
                 continue
             _finite(where[key], f"{group}.{key}")
     drv = blocks["drv"]
@@ -464,9 +465,85 @@ def enumerate_walks(blocks, span, resp, lat):
 
 
 # ---- mismatch run and calibration -------------------------------------------------------------------
+# The comparator's trip point at level L (cal: vcal, where offset_cal runs; full, half: the two crossings) and
+# code c, for a sample of threshold shifts dv (one a device):
+#     T_L(c) = T0_L + g_L(sign c) transfer(c) + sum_d s_L,d(c) dv_d
+# T0_L the nominal trip at code 0; transfer(c) measured at the full crossing, scaled to level L by the ratio of
+# the nominal trips' moves from code 0 to that sign's end (g_full = 1); s_L,d(c) the trip's sensitivity to
+# device d: for a device the code switches (a DAC unit path, the sign steering) its sensitivity at that sign's
+# end times the fraction of its end current it carries at c (on: 0 where its unit is off, ~1 where on); for
+# every other device its sensitivity at code 0, moved linearly in |c| to its sensitivity at that sign's end.
+LEVELS = ("cal", "full", "half")
+ENDS = ("zero", "pos", "neg")
+
+
+def _level_block(cmp, key, n):
+    """cmp[key][L][end] for every level and end, each a finite vector of n values (n = 0: a number)."""
+    table = cmp.get(key)
+    if not isinstance(table, dict):
+        raise KeyError(f"blocks cmp lacks {key}")
+    out = {}
+    for L in LEVELS:
+        for end in ENDS:
+            try:
+                v = table[L][end]
+            except (KeyError, TypeError):
+                raise KeyError(f"blocks cmp {key} lacks {L}.{end}") from None
+            a = _finite(v, f"cmp.{key}.{L}.{end}")
+            if a.shape != ((n,) if n else ()):
+                raise ValueError(f"blocks cmp {key}.{L}.{end}: {a.size} values, {n or 1} expected")
+            out[L, end] = a
+    return out
+
+
+def trip_model(blocks, devs):
+    """(nominal trips (3 levels x 127 codes), sensitivities (3 x 127 x devices)), levels in LEVELS' order."""
+    cmp = blocks["cmp"]
+    m = offset.MAX_CODE
+    if list(cmp.get("devices", devs)) != list(devs):
+        raise ValueError("blocks cmp devices differ from the cell's device order")
+    trip_at = _level_block(cmp, "trip_at", 0)
+    sens_at = _level_block(cmp, "sens_at", len(devs))
+    switched = list(cmp.get("switched", ()))
+    on = np.asarray(cmp.get("on", ()), float)
+    if not switched or on.shape != (len(switched), 2 * m + 1) or not np.all(np.isfinite(on)):
+        raise ValueError("blocks cmp switched/on: one row of 127 finite fractions a switched device")
+    if set(switched) - set(devs):
+        raise ValueError(f"blocks cmp switched names devices the cell lacks: {sorted(set(switched) - set(devs))}")
+    transfer = _finite(cmp["transfer"], "cmp.transfer")
+    codes = np.arange(-m, m + 1)
+    frac = np.abs(codes) / m
+    nominal = np.empty((len(LEVELS), len(codes)))
+    sens = np.empty((len(LEVELS), len(codes), len(devs)))
+    span = {end: float(trip_at["full", end] - trip_at["full", "zero"]) for end in ("pos", "neg")}
+    if not (span["pos"] > 0 > span["neg"]):
+        raise ValueError("blocks cmp trip_at: the trim must move the full crossing's trip up at +63, down at -63")
+    sw = {n: k for k, n in enumerate(switched)}
+    for i, L in enumerate(LEVELS):
+        gain = {end: float(trip_at[L, end] - trip_at[L, "zero"]) / span[end] for end in ("pos", "neg")}
+        nominal[i] = trip_at[L, "zero"] + transfer * np.where(codes >= 0, gain["pos"], gain["neg"])
+        end_sens = np.where((codes >= 0)[:, None], sens_at[L, "pos"][None], sens_at[L, "neg"][None])
+        sens[i] = sens_at[L, "zero"][None] + frac[:, None] * (end_sens - sens_at[L, "zero"][None])
+        for d, name in enumerate(devs):
+            if name in sw:
+                sens[i, :, d] = end_sens[:, d] * on[sw[name]]
+    return nominal, sens
+
+
+def offsets(blocks, cmp_body, seeds):
+    """The seeded comparators' trip points (V) at every code: {level: samples x 127} for cal, full and half
+    (the model above), and raw (the full crossing at code 0, as mismatch())."""
+    devs = [name for _, name, _ in offset.devices(cmp_body)]
+    nominal, sens = trip_model(blocks, devs)
+    dv = np.array([[offset.draw(cmp_body, seed)[d] for d in devs] for seed in seeds], float).reshape(-1, len(devs))
+    out = {L: nominal[i][None] + dv @ sens[i].T for i, L in enumerate(LEVELS)}
+    out["raw"] = out["full"][:, offset.MAX_CODE].copy()
+    return out
+
 
 def mismatch(blocks, cmp_body, seeds):
-    """Raw trip points (V) of seeded comparators: nominal trip + sensitivity . delvtrand(seed)."""
+    """Raw trip points (V) of seeded comparators at the full crossing, code 0: nominal trip + sensitivity .
+    delvtrand(seed)."""
     devs = [name for _, name, _ in offset.devices(cmp_body)]
     sens = np.asarray(blocks["cmp"]["sensitivity"], float)
     if len(sens) != len(devs):
@@ -480,16 +557,19 @@ def mismatch(blocks, cmp_body, seeds):
     return np.array(raw)
 
 
-def comparator_outputs(blocks, raw):
-    """outputs[i][c + 63]: comparator i's output (0/1) with its inputs shorted at code c: high where its trip
-    point trip(c) = raw + transfer(c) lies below 0."""
-    transfer = np.asarray(blocks["cmp"]["transfer"], float)
-    return [[int(r + transfer[c] < 0) for c in range(len(transfer))] for r in raw]
+def comparator_outputs(trips_cal):
+    """outputs[i][c + 63]: comparator i's output (0/1) in calibration (both inputs at vcal) at code c: high
+    where its trip point at vcal, trips_cal[i][c + 63], lies below 0."""
+    return [[int(x < 0) for x in row] for row in np.asarray(trips_cal, float)]
 
 
-def residuals(blocks, raw, codes):
-    transfer = np.asarray(blocks["cmp"]["transfer"], float)
-    return np.array([r + transfer[c + offset.MAX_CODE] for r, c in zip(raw, codes)])
+def residuals(trips, codes):
+    """Residual offsets (V) at the codes found: {full, half: each sample's trip at its code at that crossing;
+    worst: the larger in magnitude of the two, signed}."""
+    idx = np.asarray(codes, int) + offset.MAX_CODE
+    rows = np.arange(len(idx))
+    full, half = trips["full"][rows, idx], trips["half"][rows, idx]
+    return {"full": full, "half": half, "worst": np.where(np.abs(half) > np.abs(full), half, full)}
 
 
 # ---- timing margin ----------------------------------------------------------------------------------
@@ -537,15 +617,15 @@ def bathtub(slack, x, rj=RJ):
     return np.mean(0.5 * scipy.special.erfc(-z / math.sqrt(2)), axis=1)
 
 
-def calibration(blocks, raw, rtlcal, folder=None, lanes=24):
-    """offset_cal on the mismatch run's comparators, `lanes` at once (eight lanes of three): the cycles of
-    the slowest group, every code and flag. rtlcal(outputs, stale, folder) is the logic's runner
-    (toril.rtlcal.run: rtl/offset_cal.sv in Icarus). Each comparator's stale output opposes its offset (design
-    review M5)."""
-    outputs = comparator_outputs(blocks, raw)
+def calibration(trips_cal, rtlcal, folder=None, lanes=24):
+    """offset_cal on the mismatch run's comparators, `lanes` at once (eight lanes of three), each on its outputs
+    at vcal (comparator_outputs): the cycles of the slowest group, every code and flag. rtlcal(outputs, stale,
+    folder) is the logic's runner (toril.rtlcal.run: rtl/offset_cal.sv in Icarus). Each comparator's stale
+    output opposes its offset (design review M5)."""
+    outputs = comparator_outputs(trips_cal)
     stale = [1 - row[offset.MAX_CODE] for row in outputs]
     cycles, codes, flags = 0, [], []
-    for g in range(0, len(raw) - lanes + 1, lanes):
+    for g in range(0, len(outputs) - lanes + 1, lanes):
         cal = rtlcal(outputs[g:g + lanes], stale[g:g + lanes], folder)
         if len(cal["codes"]) != lanes or len(cal["flags"]) != lanes:
             raise ValueError("the calibration returned a code and a flag for other than every comparator")
@@ -611,10 +691,12 @@ def run(blocks, cmp_body, rtlcal, seeds=range(1, 241), folder=None, wire_skew=WI
     lat, onset = latency(blocks, resp), latency(blocks, resp, level=0.02)
 
     seeds = list(seeds)
-    raw = mismatch(blocks, cmp_body, seeds)
-    cal = calibration(blocks, raw, rtlcal, folder)
-    res = residuals(blocks, raw[:len(cal["codes"])], cal["codes"])
-    r_max = float(np.max(np.abs(res)))
+    trips = offsets(blocks, cmp_body, seeds)
+    cal = calibration(trips["cal"], rtlcal, folder)
+    n = len(cal["codes"])
+    res = residuals({L: trips[L][:n] for L in LEVELS}, cal["codes"])
+    r_max = float(np.max(np.abs(res["worst"])))
+    first = min(n, OFFSET_BENCH_SAMPLES)
 
     walks = enumerate_walks(blocks, span, resp, lat)
     t_det, ivs = shortest_decision(blocks, walks, r_max, lat, onset)
@@ -624,14 +706,24 @@ def run(blocks, cmp_body, rtlcal, seeds=range(1, 241), folder=None, wire_skew=WI
     t_short = shortest(t_det, tx["symbol_jitter_pp"])
     rck_low_short = t_short + rx["rck_delay_min"] - rx["rck_delay_max"] - rx["rck_width_max"]
     hold, setup, divider = margin_terms(rx, t_short, rck_low_short)
+    # the review's alternative: trips at the residual's limit in every sign pattern (reported, not the margin)
+    t_det_limit, _ = shortest_decision(blocks, walks, RACE_LIMIT_R, lat, onset)
+    t_short_limit = shortest(t_det_limit, tx["symbol_jitter_pp"])
+    margin_limit = min(margin_terms(rx, t_short_limit, t_short_limit + rx["rck_delay_min"] - rx["rck_delay_max"]
+                                    - rx["rck_width_max"]))
     slack = ivs - tx["symbol_jitter_pp"] + rx["rck_delay_min"] - rx["rck_delay_max"] \
         + rx.get("rdat_settle_min", rx["rdat_settle"]) - rx["des_hold"]
     return dict(
         eye_height=eye(walks), hold=hold, setup=setup, divider=divider, race=race, race_skew=wire_skew,
         race_switched=race_switched, race_limit=race_limit, race_limit_r=RACE_LIMIT_R,
         timing_margin=min(hold, setup, divider), t_det_min=t_det, t_short=t_short,
-        raw_offset_sigma=float(np.std(raw)), raw_offset_mean=float(np.mean(raw)),
-        residual_offset_max=r_max, cal_cycles=cal["cycles"], cal_time=cal["cycles"] / CAL_CLOCK,
+        raw_offset_sigma=float(np.std(trips["raw"])), raw_offset_mean=float(np.mean(trips["raw"])),
+        raw_offset_cal_sigma=float(np.std(trips["cal"][:, offset.MAX_CODE])),
+        residual_offset_max=r_max, residual_full_max=float(np.max(np.abs(res["full"]))),
+        residual_half_max=float(np.max(np.abs(res["half"]))),
+        residual_offset_max_first=float(np.max(np.abs(res["worst"][:first]))), first_samples=first,
+        cal_code_max=int(np.max(np.abs(cal["codes"]))),
+        timing_margin_limit=margin_limit, t_det_min_limit=t_det_limit, cal_cycles=cal["cycles"], cal_time=cal["cycles"] / CAL_CLOCK,
         cal_flagged=int(sum(bool(f) for f in cal["flags"])), isi_span=span,
         t_settle=t_settle, latency=lat, samples=len(seeds), walks=walks, slack=slack, rx=rx)
 
