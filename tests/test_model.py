@@ -403,7 +403,7 @@ def test_residual_worst_of_the_two_crossings_either_order(full, half, worst):
 
 
 @pytest.mark.parametrize("garble", ["no_sens", "no_level", "nan", "short", "on_shape", "unknown_switched",
-                                    "no_switched", "devices", "trim_backwards"])
+                                    "no_switched", "devices", "trim_stuck"])
 def test_garbled_or_missing_trim_tables_raise(garble):
     b = blocks()
     c = b["cmp"]
@@ -423,8 +423,8 @@ def test_garbled_or_missing_trim_tables_raise(garble):
         c["switched"], c["on"] = [], []
     elif garble == "devices":
         c["devices"] = ["Nu", "N1"]
-    elif garble == "trim_backwards":
-        c["trip_at"]["full"]["pos"] = -1e-3
+    elif garble == "trim_stuck":
+        c["trip_at"]["full"]["pos"] = 0.5e-3
     with pytest.raises((KeyError, ValueError)):
         model.offsets(b, BODY, [1])
     if garble == "no_sens":

@@ -475,6 +475,7 @@ def enumerate_walks(blocks, span, resp, lat):
 # every other device its sensitivity at code 0, moved linearly in |c| to its sensitivity at that sign's end.
 LEVELS = ("cal", "full", "half")
 ENDS = ("zero", "pos", "neg")
+TRIM_SPAN_MIN = 1e-3        # V: a trim that moves the trip less at an end has no gain to scale by
 
 
 def _level_block(cmp, key, n):
@@ -516,8 +517,8 @@ def trip_model(blocks, devs):
     nominal = np.empty((len(LEVELS), len(codes)))
     sens = np.empty((len(LEVELS), len(codes), len(devs)))
     span = {end: float(trip_at["full", end] - trip_at["full", "zero"]) for end in ("pos", "neg")}
-    if not (span["pos"] > 0 > span["neg"]):
-        raise ValueError("blocks cmp trip_at: the trim must move the full crossing's trip up at +63, down at -63")
+    if min(abs(span["pos"]), abs(span["neg"])) < TRIM_SPAN_MIN:
+        raise ValueError("blocks cmp trip_at: the trim does not move the full crossing's trip at +63 or -63")
     sw = {n: k for k, n in enumerate(switched)}
     for i, L in enumerate(LEVELS):
         gain = {end: float(trip_at[L, end] - trip_at[L, "zero"]) / span[end] for end in ("pos", "neg")}
