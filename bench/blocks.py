@@ -231,8 +231,10 @@ def node_value(text, node):
 # the trim's two ends and code 0: every device's trip sensitivity is measured at each (cmp_trip)
 ENDS = {"zero": 0, "pos": offset.MAX_CODE, "neg": -offset.MAX_CODE}
 CMP_LEVELS = ("cal", "full", "half")     # calibration ties both inputs to vcal; the residual counts at the crossings
-SWITCH_OFF = 0.01                        # a DAC path: at code 0 under 1 % of the current it carries at an end
-SWITCH_FLOOR = 1e-9                      # A; no DAC path carries less at its end (a base cell ~1 uA)
+SWITCH_OFF = 0.1                         # a DAC path: at code 0 under 10 % of its current at an end (an off
+                                         # base cell leaks 2.3 % of its on current at ss_hot)
+SWITCH_FLOOR = 1e-7                      # A; a DAC path carries more at its end (a base cell ~1 uA), a
+                                         # decoder gate's leakage less (up to tens of nA at ss_hot)
 
 
 def switched_devices(ids, names):
