@@ -2,7 +2,7 @@
 * run: python3 -m toril.spicerun bench/bias_rx.sp --corner tt
 * dbias_ref_v is an ideal 10 uA into a separate diode nmos_lvt nfin=2 (the definition of dbias);
 * dbias_err_mv = dbias - dbias_ref. cbias_ua_cell is the current of one DAC base cell replica at cbias
-* (4-stack pmos_lvt 1 fin into 0.28 V, the comparator's load level). vcal's DC load is three comparators'
+* (4-stack pmos_slvt 1 fin into 0.28 V, the comparator's load level). vcal's DC load is three comparators'
 * cal switches (gates only: none); vcal_rth_kohm is its source resistance from a 1 uA test sink (second op),
 * vcal_hold_ff its hold-up capacitor: a cal step moves ~0.5 fC (6 inputs x ~1.2 fF x 75 mV), ~5 mV for ~1.5 ns.
 .include header.spice
@@ -17,10 +17,10 @@ iref vref dref 10u
 Nref dref dref 0 0 nmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 * one DAC base cell replica at cbias, into 0.28 V
 vbase bd 0 0.28
-Nba vref cbias ba vref pmos_lvt nfin=1 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
-Nbb ba cbias bb vref pmos_lvt nfin=1 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
-Nbc bb cbias bc vref pmos_lvt nfin=1 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
-Nbd bc cbias bd vref pmos_lvt nfin=1 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
+Nba vref cbias ba vref pmos_slvt nfin=1 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
+Nbb ba cbias bb vref pmos_slvt nfin=1 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
+Nbc bb cbias bc vref pmos_slvt nfin=1 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
+Nbd bc cbias bd vref pmos_slvt nfin=1 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
 .control
 op
 let pw = -v(vdd)*i(vdd)*1e3

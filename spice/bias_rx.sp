@@ -1,6 +1,7 @@
 * bias_rx: TORIL receive bias. The bench draws iin = 20 uA from vdd into iin (a current source vdd -> iin).
-* cbias: PMOS gate line of the three comparators (tail and trim DAC units), 10 uA in a 10-cell replica of the
-*        comparator's DAC base cell, so each base cell carries 1.0 uA.
+* cbias: PMOS gate line of the three comparators (tail and trim DAC units), 10 uA in an 8-cell replica of the
+*        comparator's base cell (4-stack of pmos_slvt 1 fin), so each base cell carries 1.25 uA and each
+*        comparator's tail (112 cells) 140 uA.
 * dbias: gate voltage of a diode-connected nmos_lvt nfin=2 carrying 10 uA (RX delay cells' bias).
 * vcal:  from a resistor divider of vdd (ratio, no rfac) midway between the two crossing levels of the far
 *        driver: half transitions cross at V_L = rs - 50 mV, full ones at (V_H + V_L) / 2 = rs + 25 mV
@@ -15,13 +16,13 @@
 Nin1 iin iin inx vss nmos_lvt nfin=2 m=2 asej=2.21e-16 adej=4.42e-16 psej=6.8e-08 pdej=1.49e-07
 Nin2 inx iin vss vss nmos_lvt nfin=2 m=2 asej=4.42e-16 adej=2.21e-16 psej=1.49e-07 pdej=6.8e-08
 
-* --- cbias: 10 uA sink into ten 4-stacks of pmos_lvt 1 fin (the comparator's DAC base cell, m=10) ---------
+* --- cbias: 10 uA sink into eight 4-stacks of pmos_slvt 1 fin (the comparator's base cell, m=8) ------------
 Nkc1 cbias iin kc vss nmos_lvt nfin=2 asej=2.21e-16 adej=4.42e-16 psej=6.8e-08 pdej=1.49e-07
 Nkc2 kc iin vss vss nmos_lvt nfin=2 asej=4.42e-16 adej=2.21e-16 psej=1.49e-07 pdej=6.8e-08
-Nca vdd cbias ca vdd pmos_lvt nfin=1 m=10 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
-Ncb ca cbias cb vdd pmos_lvt nfin=1 m=10 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
-Ncc cb cbias cc vdd pmos_lvt nfin=1 m=10 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
-Ncd cc cbias cbias vdd pmos_lvt nfin=1 m=10 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
+Nca vdd cbias ca vdd pmos_slvt nfin=1 m=8 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
+Ncb ca cbias cb vdd pmos_slvt nfin=1 m=8 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
+Ncc cb cbias cc vdd pmos_slvt nfin=1 m=8 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
+Ncd cc cbias cbias vdd pmos_slvt nfin=1 m=8 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
 * hold-up for the line shared by three tails and DACs (kick from the tails' drains): 100 fF
 Ccb cbias vdd {100f*cfac}
 
@@ -42,6 +43,7 @@ R2 vcal vss {21.5k*rfac}
 Ccal vcal vss {100f*cfac}
 
 * --- wire load on every net the cell drives -----------------------------------------------------------------
+Cw_iin iin 0 {0.15f*wscale*cfac}
 Cw_cbias cbias 0 {0.15f*wscale*cfac}
 Cw_dbias dbias 0 {0.15f*wscale*cfac}
 Cw_vcal vcal 0 {0.15f*wscale*cfac}

@@ -13,102 +13,107 @@
 .subckt cmp vdd vss inp inn cal vcal trim0 trim1 trim2 trim3 trim4 trim5 sgn bias out
 
 * --- cal switches: cal = 0 passes the pads, cal = 1 ties both internal inputs to vcal -------------------
-* pass: nmos_slvt 4 fins, Vgs 0.35-0.6 V at CM 0.1-0.35 V: ~1.6-2.2 kOhm against ~1.1 fF at ip/in (~2 ps)
+* pass: nmos_slvt 8 fins, Vgs 0.37-0.6 V at CM 0.1-0.35 V: ~0.8-1.1 kOhm against the 40-fin pair's gate (~2.5 fF)
 Ncali calb cal vss vss nmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Ncalp calb cal vdd vdd pmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
-Nspp ip calb inp vss nmos_slvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
-Nspn in calb inn vss nmos_slvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
-* tie: 1 fin lvt, ~8 kOhm against 1 fF; settles in ps, cal is held for ns
+Nspp ip calb inp vss nmos_slvt nfin=8 asej=1.768e-15 adej=1.768e-15 psej=5.96e-07 pdej=5.96e-07
+Nspn in calb inn vss nmos_slvt nfin=8 asej=1.768e-15 adej=1.768e-15 psej=5.96e-07 pdej=5.96e-07
+* tie: 1 fin lvt, ~8 kOhm against ~3 fF; settles in tens of ps, cal is held for ns
 Nscp ip cal vcal vss nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Nscn in cal vcal vss nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 
-* --- preamp: PMOS slvt pair, NMOS slvt diode loads ---------------------------------------------------
-* tail: pmos_slvt 30 fins at the bias line (|Vgs| ~0.36 V), ~195 uA, Vsd >= 0.1 V left above the pair; its size
-* against the DAC base cell sets the LSB (26 fins gave 1.13 mV)
-Ntail s bias vdd vdd pmos_slvt nfin=30 asej=6.63e-15 adej=6.63e-15 psej=2.235e-06 pdej=2.235e-06
-* pair: 16 fins a side (>= 8 for mismatch: 12 mV * sqrt(2/16) = 4.2 mV per device), ~97 uA a side,
-* ~6 uA/fin -> gm/ID ~10 (table: slvt 6.3 uA/fin at gm/ID 10, fT 218 GHz), gm ~0.95 mS; |Vgs| ~0.32 V so the
-* source stays <= 0.62 V at CM 0.30 V
-N1 d1 ip s vdd pmos_slvt nfin=16 asej=3.536e-15 adej=3.536e-15 psej=1.192e-06 pdej=1.192e-06
-N2 d2 in s vdd pmos_slvt nfin=16 asej=3.536e-15 adej=3.536e-15 psej=1.192e-06 pdej=1.192e-06
-* loads: nmos_slvt 12 fins, ~8 uA/fin (gm/ID ~10), Vgs ~0.31 V: keeps the pair's Vsd >= 0.08 V at CM 0.1 V
-Nl1 d1 d1 vss vss nmos_slvt nfin=12 asej=2.652e-15 adej=2.652e-15 psej=8.94e-07 pdej=8.94e-07
-Nl2 d2 d2 vss vss nmos_slvt nfin=12 asej=2.652e-15 adej=2.652e-15 psej=8.94e-07 pdej=8.94e-07
+* --- preamp: PMOS slvt pair in weak inversion, NMOS slvt diode loads -----------------------------------
+* tail: 112 copies of the DAC base cell (4-stack of pmos_slvt 1 fin at the bias line, 1.25 uA each): 140 uA,
+* I_tail / I_unit = 112 at every corner, so LSB = I_unit / gm = 2 / (112 gm/ID) follows only the pair's gm/ID;
+* ~1.25 uA a fin-stack is deep weak inversion: saturated from ~4 UT (0.10-0.13 V) of Vsd
+Nta vdd bias ta vdd pmos_slvt nfin=1 m=112 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
+Ntb ta bias tb vdd pmos_slvt nfin=1 m=112 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
+Ntc tb bias tc vdd pmos_slvt nfin=1 m=112 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
+Ntd tc bias s vdd pmos_slvt nfin=1 m=112 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
+* pair: 40 fins a side, 70 uA -> 1.75 uA/fin: gm/ID ~17.5 (table: slvt 1.70 uA/fin at 18), |Vgs| ~0.235 V, so the
+* source sits <= 0.54 V at CM 0.30 V (tt) and the tail keeps > 0.12 V at 0.665 V; sigma(Vt) 12 mV * sqrt(2/40)
+* = 2.7 mV a device; gm ~1.2 mS
+N1 d1 ip s vdd pmos_slvt nfin=40 asej=8.84e-15 adej=8.84e-15 psej=2.98e-06 pdej=2.98e-06
+N2 d2 in s vdd pmos_slvt nfin=40 asej=8.84e-15 adej=8.84e-15 psej=2.98e-06 pdej=2.98e-06
+* loads: nmos_slvt 16 fins, 4.4 uA/fin (gm/ID ~15), Vgs ~0.265 V: the pair keeps its Vsd at CM 0.15 V (12 fins
+* left it 0.09 V at ss_hot, below 3 UT, and the trip moved 9 mV over CM 0.15-0.30 V); their mismatch refers to
+* the input x gm_load / gm_pair ~0.85
+Nl1 d1 d1 vss vss nmos_slvt nfin=16 asej=3.536e-15 adej=3.536e-15 psej=1.192e-06 pdej=1.192e-06
+Nl2 d2 d2 vss vss nmos_slvt nfin=16 asej=3.536e-15 adej=3.536e-15 psej=1.192e-06 pdej=1.192e-06
 
 * --- decision stage: mirror both load currents onto x (1:1), x swings rail to rail ---------------------
-* N3/N4 1:1 with the loads (~97 uA each); Np3/Np4 pmos_slvt 11 fins (~9 uA/fin, gm/ID ~9). The p node is the
-* one extra pole of the d1 path: a common-mode step of the inputs (a half transition) turns into a false
-* differential kick at x whose sign follows that pole; 12 fins slowed half rises, 10 fins half falls: 11 fins
-* gives the least delay spread at tt (3.4 ps against 4.3 and 4.7; doc/notes/033-cmp-half-transition-kick.md)
-N3 p d1 vss vss nmos_slvt nfin=12 asej=2.652e-15 adej=2.652e-15 psej=8.94e-07 pdej=8.94e-07
-Np3 p p vdd vdd pmos_slvt nfin=11 asej=2.431e-15 adej=2.431e-15 psej=8.195e-07 pdej=8.195e-07
-Np4 x p vdd vdd pmos_slvt nfin=11 asej=2.431e-15 adej=2.431e-15 psej=8.195e-07 pdej=8.195e-07
-N4 x d2 vss vss nmos_slvt nfin=12 asej=2.652e-15 adej=2.652e-15 psej=8.94e-07 pdej=8.94e-07
+* N3/N4 1:1 with the loads (70 uA each); Np3/Np4 pmos_slvt 10 fins (~7 uA/fin, gm/ID ~10) hold p near x's
+* vdd/2, so N3 and N4 see about the same Vds at the trip; the p node is the one
+* extra pole of the d1 path (the half transitions' common-mode kick: doc/notes/033-cmp-half-transition-kick.md)
+N3 p d1 vss vss nmos_slvt nfin=16 asej=3.536e-15 adej=3.536e-15 psej=1.192e-06 pdej=1.192e-06
+Np3 p p vdd vdd pmos_slvt nfin=10 asej=2.21e-15 adej=2.21e-15 psej=7.45e-07 pdej=7.45e-07
+Np4 x p vdd vdd pmos_slvt nfin=10 asej=2.21e-15 adej=2.21e-15 psej=7.45e-07 pdej=7.45e-07
+N4 x d2 vss vss nmos_slvt nfin=16 asej=3.536e-15 adej=3.536e-15 psej=1.192e-06 pdej=1.192e-06
 * output inverter: lvt 4 fins drives the wta's gate load (~2 x 2-fin gate + wire); x low when inp > inn
 Nion out x vss vss nmos_lvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
 Niop out x vdd vdd pmos_lvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
 
 * --- trim DAC: PMOS unit sources from the bias line, switched onto ts, ts steered to d1 or d2 -----------
-* base cell: 4 pmos_lvt 1-fin in series (a long device): ~1.0 uA at |Vgs| ~0.35 V, gm/ID ~13,
-* sigma(Vt) ~ 17 mV / sqrt(4) = 8.5 mV -> sigma(I)/I ~11 % a base cell; an 8-LSB unit is m = 8: ~3.9 %.
-* LSB = I_base / gm(pair) ~ 1.0 uA / 0.93 mS = 1.08 mV at tt (bench/cmp_trim.sp).
+* base cell: 4 pmos_slvt 1-fin in series (a long device), the tail's own cell: 1.25 uA (bias_rx's replica),
+* sigma(Vt) ~ 17 mV / sqrt(4) = 8.5 mV -> sigma(I)/I ~13 % a base cell; an 8-LSB unit is m = 8: ~4.6 %.
+* LSB = I_base / gm(pair) = 2 / (112 gm/ID(pair)).
 * binary bits: trim0 (1 base), trim1 (m=2), trim2 (m=4); enable switch pmos_slvt 1 fin, gate = not bit
-Nb0a vdd bias b0a vdd pmos_lvt nfin=1 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
-Nb0b b0a bias b0b vdd pmos_lvt nfin=1 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
-Nb0c b0b bias b0c vdd pmos_lvt nfin=1 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
-Nb0d b0c bias b0d vdd pmos_lvt nfin=1 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
+Nb0a vdd bias b0a vdd pmos_slvt nfin=1 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
+Nb0b b0a bias b0b vdd pmos_slvt nfin=1 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
+Nb0c b0b bias b0c vdd pmos_slvt nfin=1 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
+Nb0d b0c bias b0d vdd pmos_slvt nfin=1 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
 Nb0s ts e0b b0d vdd pmos_slvt nfin=1 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
-Nb1a vdd bias b1a vdd pmos_lvt nfin=1 m=2 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
-Nb1b b1a bias b1b vdd pmos_lvt nfin=1 m=2 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
-Nb1c b1b bias b1c vdd pmos_lvt nfin=1 m=2 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
-Nb1d b1c bias b1d vdd pmos_lvt nfin=1 m=2 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
+Nb1a vdd bias b1a vdd pmos_slvt nfin=1 m=2 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
+Nb1b b1a bias b1b vdd pmos_slvt nfin=1 m=2 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
+Nb1c b1b bias b1c vdd pmos_slvt nfin=1 m=2 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
+Nb1d b1c bias b1d vdd pmos_slvt nfin=1 m=2 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
 Nb1s ts e1b b1d vdd pmos_slvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
-Nb2a vdd bias b2a vdd pmos_lvt nfin=1 m=4 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
-Nb2b b2a bias b2b vdd pmos_lvt nfin=1 m=4 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
-Nb2c b2b bias b2c vdd pmos_lvt nfin=1 m=4 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
-Nb2d b2c bias b2d vdd pmos_lvt nfin=1 m=4 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
+Nb2a vdd bias b2a vdd pmos_slvt nfin=1 m=4 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
+Nb2b b2a bias b2b vdd pmos_slvt nfin=1 m=4 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
+Nb2c b2b bias b2c vdd pmos_slvt nfin=1 m=4 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
+Nb2d b2c bias b2d vdd pmos_slvt nfin=1 m=4 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
 Nb2s ts e2b b2d vdd pmos_slvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 * thermometer units t1..t7: 8 base cells each (m=8); switch pmos_slvt 1 fin (8 uA, ~20 mV drop)
-Nu1a vdd bias u1a vdd pmos_lvt nfin=1 m=8 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
-Nu1b u1a bias u1b vdd pmos_lvt nfin=1 m=8 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
-Nu1c u1b bias u1c vdd pmos_lvt nfin=1 m=8 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
-Nu1d u1c bias u1d vdd pmos_lvt nfin=1 m=8 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
+Nu1a vdd bias u1a vdd pmos_slvt nfin=1 m=8 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
+Nu1b u1a bias u1b vdd pmos_slvt nfin=1 m=8 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
+Nu1c u1b bias u1c vdd pmos_slvt nfin=1 m=8 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
+Nu1d u1c bias u1d vdd pmos_slvt nfin=1 m=8 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
 Nu1s ts t1b u1d vdd pmos_slvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
-Nu2a vdd bias u2a vdd pmos_lvt nfin=1 m=8 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
-Nu2b u2a bias u2b vdd pmos_lvt nfin=1 m=8 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
-Nu2c u2b bias u2c vdd pmos_lvt nfin=1 m=8 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
-Nu2d u2c bias u2d vdd pmos_lvt nfin=1 m=8 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
+Nu2a vdd bias u2a vdd pmos_slvt nfin=1 m=8 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
+Nu2b u2a bias u2b vdd pmos_slvt nfin=1 m=8 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
+Nu2c u2b bias u2c vdd pmos_slvt nfin=1 m=8 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
+Nu2d u2c bias u2d vdd pmos_slvt nfin=1 m=8 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
 Nu2s ts t2b u2d vdd pmos_slvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
-Nu3a vdd bias u3a vdd pmos_lvt nfin=1 m=8 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
-Nu3b u3a bias u3b vdd pmos_lvt nfin=1 m=8 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
-Nu3c u3b bias u3c vdd pmos_lvt nfin=1 m=8 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
-Nu3d u3c bias u3d vdd pmos_lvt nfin=1 m=8 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
+Nu3a vdd bias u3a vdd pmos_slvt nfin=1 m=8 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
+Nu3b u3a bias u3b vdd pmos_slvt nfin=1 m=8 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
+Nu3c u3b bias u3c vdd pmos_slvt nfin=1 m=8 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
+Nu3d u3c bias u3d vdd pmos_slvt nfin=1 m=8 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
 Nu3s ts t3b u3d vdd pmos_slvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
-Nu4a vdd bias u4a vdd pmos_lvt nfin=1 m=8 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
-Nu4b u4a bias u4b vdd pmos_lvt nfin=1 m=8 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
-Nu4c u4b bias u4c vdd pmos_lvt nfin=1 m=8 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
-Nu4d u4c bias u4d vdd pmos_lvt nfin=1 m=8 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
+Nu4a vdd bias u4a vdd pmos_slvt nfin=1 m=8 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
+Nu4b u4a bias u4b vdd pmos_slvt nfin=1 m=8 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
+Nu4c u4b bias u4c vdd pmos_slvt nfin=1 m=8 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
+Nu4d u4c bias u4d vdd pmos_slvt nfin=1 m=8 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
 Nu4s ts t4b u4d vdd pmos_slvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
-Nu5a vdd bias u5a vdd pmos_lvt nfin=1 m=8 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
-Nu5b u5a bias u5b vdd pmos_lvt nfin=1 m=8 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
-Nu5c u5b bias u5c vdd pmos_lvt nfin=1 m=8 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
-Nu5d u5c bias u5d vdd pmos_lvt nfin=1 m=8 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
+Nu5a vdd bias u5a vdd pmos_slvt nfin=1 m=8 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
+Nu5b u5a bias u5b vdd pmos_slvt nfin=1 m=8 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
+Nu5c u5b bias u5c vdd pmos_slvt nfin=1 m=8 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
+Nu5d u5c bias u5d vdd pmos_slvt nfin=1 m=8 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
 Nu5s ts t5b u5d vdd pmos_slvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
-Nu6a vdd bias u6a vdd pmos_lvt nfin=1 m=8 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
-Nu6b u6a bias u6b vdd pmos_lvt nfin=1 m=8 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
-Nu6c u6b bias u6c vdd pmos_lvt nfin=1 m=8 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
-Nu6d u6c bias u6d vdd pmos_lvt nfin=1 m=8 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
+Nu6a vdd bias u6a vdd pmos_slvt nfin=1 m=8 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
+Nu6b u6a bias u6b vdd pmos_slvt nfin=1 m=8 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
+Nu6c u6b bias u6c vdd pmos_slvt nfin=1 m=8 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
+Nu6d u6c bias u6d vdd pmos_slvt nfin=1 m=8 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
 Nu6s ts t6b u6d vdd pmos_slvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
-Nu7a vdd bias u7a vdd pmos_lvt nfin=1 m=8 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
-Nu7b u7a bias u7b vdd pmos_lvt nfin=1 m=8 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
-Nu7c u7b bias u7c vdd pmos_lvt nfin=1 m=8 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
-Nu7d u7c bias u7d vdd pmos_lvt nfin=1 m=8 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
+Nu7a vdd bias u7a vdd pmos_slvt nfin=1 m=8 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
+Nu7b u7a bias u7b vdd pmos_slvt nfin=1 m=8 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
+Nu7c u7b bias u7c vdd pmos_slvt nfin=1 m=8 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
+Nu7d u7c bias u7d vdd pmos_slvt nfin=1 m=8 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
 Nu7s ts t7b u7d vdd pmos_slvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
-* sign steering: pmos_slvt 16 fins, in triode at up to 63 uA (~50 mV drop: Vsg is only ts ~0.4 V), so the
-* 4-stacks keep Vsd >= 0.3 V (lvt 4 fins dropped 0.19 V at code 63 and squeezed the stacks out of saturation)
+* sign steering: pmos_slvt 6 fins, in triode at up to 79 uA (Vsg is only ts ~0.35 V): the 4-stacks' gates sit
+* ~0.35 V below vdd, so ts may rise to ~0.5 V; fewer fins keep d1/d2's junction small
 * sgn = 0 -> d1 (trip at +code), sgn = 1 -> d2
-Nsg1 d1 sgn ts vdd pmos_slvt nfin=16 asej=3.536e-15 adej=3.536e-15 psej=1.192e-06 pdej=1.192e-06
-Nsg2 d2 sgnn ts vdd pmos_slvt nfin=16 asej=3.536e-15 adej=3.536e-15 psej=1.192e-06 pdej=1.192e-06
+Nsg1 d1 sgn ts vdd pmos_slvt nfin=6 asej=1.326e-15 adej=1.326e-15 psej=4.47e-07 pdej=4.47e-07
+Nsg2 d2 sgnn ts vdd pmos_slvt nfin=6 asej=1.326e-15 adej=1.326e-15 psej=4.47e-07 pdej=4.47e-07
 
 * --- decoder, static CMOS, rvt 1 fin (DC control lines from the logic) --------------------------------
 * inverters: e0b..e2b = not trim0..2, sgnn = not sgn
@@ -170,6 +175,9 @@ Cw_p p 0 {0.15f*wscale*cfac}
 Cw_d1 d1 0 {0.15f*wscale*cfac}
 Cw_d2 d2 0 {0.15f*wscale*cfac}
 Cw_s s 0 {0.15f*wscale*cfac}
+Cw_ta ta 0 {0.15f*wscale*cfac}
+Cw_tb tb 0 {0.15f*wscale*cfac}
+Cw_tc tc 0 {0.15f*wscale*cfac}
 Cw_ip ip 0 {0.15f*wscale*cfac}
 Cw_in in 0 {0.15f*wscale*cfac}
 Cw_calb calb 0 {0.15f*wscale*cfac}
