@@ -1,15 +1,21 @@
 * cmp: TORIL receive comparator, continuous time, with cal switches and a signed 6-bit + sign trim DAC.
-* out = vdd when inp > inn (plus the trim: the trip moves to inp - inn = +code mV, code = +N at sgn = 0,
-* -N at sgn = 1, N = trim5..trim0). Inputs sit at 0.15 / 0.30 V (CM 0.1-0.35 V): PMOS slvt input pair.
-* bias is the PMOS gate line of bias_rx (cbias): it sets the tail and every DAC unit, so the trim LSB follows
-* the tail current. Sizes from doc/tables/gmid_tt.md and the tt runs of bench/cmp_delay.sp, bench/cmp_trim.sp.
-* tt (schematic, junction areas; python3 -m toril.spicerun bench/cmp_delay.sp --corner tt): delay 25.9 ps worst
-* over 28 cases (75/150 mV, rise/fall, full and half transitions, CM 0.15-0.30 V), 17.8 ps best, spread 8.1 ps,
-* 0.249 mW toggling every UI at code 0 (doc/notes/083: over the plan's 20 ps and 4 ps). Before the junction
-* areas: 16.4 ps, spread 3.4 ps; LSB 1.08 mV, range +63.5 / -74.3 mV, worst step error 0.20 LSB (bench/cmp_trim.sp;
-* bench/offset.py gives 1.08 mV and 59.35 mV, the smaller end, on 20 mismatched samples). Decks with several
-* comparators need .options rshunt=1e9
-* for their operating point (doc/notes/031-cmp-op-convergence.md).
+* out = vdd when inp > inn (plus the trim: the trip moves to inp - inn = +code LSB, code = +N at sgn = 0,
+* -N at sgn = 1, N = trim5..trim0). Inputs sit at 0.15 / 0.30 V (CM 0.1-0.35 V): PMOS slvt input pair in weak
+* inversion (gm/ID ~17.5) on a tail of 112 DAC base cells, so the tail keeps its Vsd at the top of the range and
+* LSB = I_unit / gm = 2 / (112 gm/ID) follows only the pair's gm/ID (doc/notes/140, 141, 142).
+* bias is the PMOS gate line of bias_rx (cbias, 1.25 uA a base cell): it sets the tail and every DAC unit.
+* Sizes from doc/tables/gmid_tt.md and DC operating points of one comparator.
+* Figures (schematic, junction areas and wire loads):
+* - offset, 100 mismatched comparators (python3 bench/offset.py --corner C): raw sigma 9.30 mV at tt, 10.08 at
+*   ss_hot; residual worst 1.89 / 3.18 mV; trim range (smaller end) 53.6 / 53.9 mV; LSB 1.03 / 1.11 mV;
+*   largest DAC step error 0.61 / 0.87 mV; drift to the other end of 0-105 C 6.27 / 4.62 mV (tt / ss_hot).
+* - delay over the 28 cases of bench/cmp_delay.sp, counted from the comparator's own trip (python3 -m
+*   toril.spicerun bench/cmp_delay.sp --corner ss_hot): worst 34.5 ps, best 22.2, spread 12.3 ps, 0.161 mW;
+*   over the plan's 20 and 8 ps (doc/notes/144).
+* - headroom at CM 0.30 V, inp = inn: tail Vsd 0.161 V at ss_hot, 0.169 V at tt, 0.118 V at ss_cold
+*   (doc/notes/140).
+* Decks with several comparators need .options rshunt=1e9 for their operating point
+* (doc/notes/031-cmp-op-convergence.md).
 .subckt cmp vdd vss inp inn cal vcal trim0 trim1 trim2 trim3 trim4 trim5 sgn bias out
 
 * --- cal switches: cal = 0 passes the pads, cal = 1 ties both internal inputs to vcal -------------------
