@@ -10,7 +10,8 @@
 *   ss_hot; residual worst 1.89 / 3.18 mV; trim range (smaller end) 53.6 / 53.9 mV; LSB 1.03 / 1.11 mV;
 *   largest DAC step error 0.61 / 0.87 mV; drift to the other end of 0-105 C 6.27 / 4.62 mV (tt / ss_hot);
 *   ff_cold: sigma 9.28 mV (mean +4.57), residual 1.30 mV, range 48.3 mV, LSB 0.93 mV, drift 9.47 mV;
-*   ss_cold: sigma 9.11 mV (mean +0.36), residual 1.88 mV, range 47.1 mV, LSB 0.92 mV, drift 5.09 mV.
+*   ss_cold: sigma 9.11 mV (mean +0.36), residual 1.88 mV, range 47.1 mV, LSB 0.92 mV, drift 5.09 mV;
+*   ff_hot: sigma 9.81 mV (mean +7.71), residual 2.38 mV, range 63.8 mV, LSB 1.21 mV, drift 6.85 mV.
 * - delay over the 28 cases of bench/cmp_delay.sp, counted from the comparator's own trip (python3 -m
 *   toril.spicerun bench/cmp_delay.sp --corner C): tt worst 27.5 ps, best 19.8, spread 7.7 ps, 0.169 mW;
 *   ss_hot worst 34.5 ps, best 22.2, spread 12.3 ps, 0.161 mW;
