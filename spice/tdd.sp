@@ -10,15 +10,19 @@
 *   the delay element D, a capacitor discharged by a mirror of dbias, whose end resets rck. The width is
 *   D plus one inverter and the rck fall, the same for every transition (no wta none, no term position).
 *   D: 20 fins (100 uA) into 0.86 fF plus gates; the logic share is still about half of the width.
-* Figures (schematic, transistors; python3 -m toril.spicerun bench/tdd_pulse.sp --corner CORNER):
-*   corner    rck width    D     hold of WW   rdat after rck rise
-*   tt        17.4-17.5    7.5   48.8         20.6-24.4
-*   ss_hot    21.4-21.5    8.9   63.6         28.2-35.5
-*   ss_cold   20.2-20.4    8.5   60.3         25.8-30.7
-*   ff_hot    16.0-16.1    7.3   42.0         17.9-21.1
-*   ff_cold   15.2-15.3    7.0   40.4         16.2-19.1
+* Figures (schematic, transistors; python3 -m toril.spicerun bench/tdd_pulse.sp --corner CORNER; wta and div
+*   after doc/notes/160 and 161):
+*   corner    rck width      D      hold of WW   rdat after rck rise
+*   tt        17.36-17.47    7.47   48.8         20.6-24.4
+*   ss_hot    21.45-21.47    8.91   63.6         28.2-33.8
+*   ss_cold   20.25-20.43    8.46   60.2         25.8-30.7
+*   ff_hot    16.03-16.07    7.29   41.9         17.9-21.1
+*   ff_cold   15.19-15.30    6.99   40.4         16.2-19.1
 *   (ps; D = rck rise to the capacitor node at vdd/2). The capacitor centres the width in the 15-22 ps window
-*   over the lane's corners, with about 0.1 ps to spare at each end: see doc/notes/046 and 048.
+*   over the lane's corners, with 0.07-0.08 ps to spare at each end in the lane (15.07 and 21.92 ps, design review D1): see
+*   doc/notes/046 and 048. The
+*   start pulse outlasts the pulse at tt and ss, so rck's fall fights the set device (1.9 times slower at
+*   ss_hot than at ff_cold); doc/notes/162 tried three ways to a 16-21 ps pulse, none met.
 * O4: python3 bench/o4_check.py
 .subckt tdd vdd vss wa wb wc bias cw ccw rck rdat
 * --- input buffers: 2 then 4 fins lvt, so each wta output sees 4 gate fins ------------------------------
