@@ -19,10 +19,10 @@
 *   ff_hot    16.03-16.07    7.29   41.9         17.9-21.1
 *   ff_cold   15.19-15.30    6.99   40.4         16.2-19.1
 *   (ps; D = rck rise to the capacitor node at vdd/2). The capacitor centres the width in the 15-22 ps window
-*   over the lane's corners, with 0.07-0.08 ps to spare at each end in the lane (15.07 and 21.92 ps, design review D1): see
-*   doc/notes/046 and 048. The
-*   start pulse outlasts the pulse at tt and ss, so rck's fall fights the set device (1.9 times slower at
-*   ss_hot than at ff_cold); doc/notes/162 tried three ways to a 16-21 ps pulse, none met.
+*   over the lane's corners, with 0.07-0.08 ps to spare at each end in the lane (15.07 and 21.92 ps, design
+*   review D1): see doc/notes/046 and 048. The start pulse outlasts the pulse at tt and ss, so rck's fall fights
+*   the set device (1.9 times slower at ss_hot than at ff_cold); doc/notes/162 tried three ways to a 16-21 ps
+*   pulse, none met.
 * O4: python3 bench/o4_check.py
 .subckt tdd vdd vss wa wb wc bias cw ccw rck rdat
 * --- input buffers: 2 then 4 fins lvt, so each wta output sees 4 gate fins ------------------------------
