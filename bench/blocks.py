@@ -220,6 +220,12 @@ def nodeset_of(text, least=50):
     return ".nodeset " + " ".join(found)
 
 
+def initial_of(text, least=50):
+    """.ic of every node of a `print all` listing: ngspice holds them while it solves the next deck's operating
+    point, then lets them go at t = 0."""
+    return ".ic" + nodeset_of(text, least)[len(".nodeset"):]
+
+
 def node_value(text, node):
     """One top-level node's voltage from a `print all` listing."""
     values = {n: float(v) for n, v in NODE.findall(text)}
@@ -485,6 +491,7 @@ WALK_TOL = 0.2e-3             # input corners kept where a straight line misses 
 # the lane deck's options and step (bench/lane.py): the decision times the model is held against ran so
 WALK_OPTIONS = "klu method=gear maxord=2 reltol=3e-2 abstol=1e-6 vntol=1e-3 rshunt=1e9"
 WALK_TMAX = 2.25e-12
+WALK_OP_OPTIONS = "method=gear maxord=2 rshunt=1e9"
 
 
 def corners_of(t, v, tol):
@@ -584,9 +591,14 @@ def walk_cases(t, w, states, times, half, trips, lat):
 
 def cmp_walk(run, blocks, vdd, trips):
     states, times, t, waves, stop = walk_stimulus(blocks)
+    body = walk_body(t, waves)
+    # operating point under the default tolerances first: under the lane's loose ones, gmin and source stepping
+    # fail at ss_cold (doc/notes/163); the walk starts from it with every node held by .ic, as the lane does
+    op = run("cmp_walk_op", deck("operating point of the comparators in the receiver", body, ["op", "print all"],
+                                 options=WALK_OP_OPTIONS))
     ctl = ["save " + " ".join(f"v({v})" for v in WALK_VECS), f"tran 0.25p {stop*1e12:.2f}p 0 {WALK_TMAX*1e12:g}p",
            *WRITE, "linearize", "wrdata walk.txt " + " ".join(f"v({v})" for v in WALK_VECS)]
-    run("cmp_walk", deck("comparators in the receiver on the model's pad waves", walk_body(t, waves), ctl,
+    run("cmp_walk", deck("comparators in the receiver on the model's pad waves", body + [initial_of(op)], ctl,
                          options=WALK_OPTIONS))
     tw, w = read_waves(run.folder / "cmp_walk" / "walk.txt", WALK_VECS)
     ran_to(tw, stop, "cmp_walk")
