@@ -9,7 +9,7 @@
 * Recovered clock: a one-shot. A new winner sets the rck latch through a short start pulse; rck itself starts
 *   the delay element D, a capacitor discharged by a mirror of dbias, whose end resets rck. The width is
 *   D plus one inverter and the rck fall, the same for every transition (no wta none, no term position).
-*   D: 20 fins (100 uA) into 0.86 fF plus gates; the logic share is still about half of the width.
+*   D: 20 fins (100 uA) through a 24-fin switch into 2.0 fF plus gates.
 * Figures (schematic, transistors; python3 -m toril.spicerun bench/tdd_pulse.sp --corner CORNER; wta and div
 *   after doc/notes/160 and 161):
 *   corner    rck width      D      hold of WW   rdat after rck rise
@@ -82,70 +82,65 @@ Cw_fc fc 0 {0.15f*wscale*cfac}
 Cw_uc uc 0 {0.15f*wscale*cfac}
 Cw_gc gc 0 {0.15f*wscale*cfac}
 Cw_wwc wwc 0 {0.15f*wscale*cfac}
-* --- start pulses: sbX = NAND2(wXi, wXi through three 1-fin inverters), low ~10 ps as X wins;
-*     each drives one 6-fin slvt set device on rck. The pulse must end before D does.
+* --- start pulses: sbX = NAND2(wXi, wXi through one 1-fin inverter slowed by 0.3 fF), low one slow gate
+*     as X wins; each drives one 6-fin slvt set device on rck. The pulse ends after rck is up (the keeper and
+*     D's switch then see a full rck) and before rst rises, so the reset device never fights a set device:
+*     three inverters held it on past rst at tt and ss (doc/notes/162, 164).
 Nda1p    da1    wai    vdd    vdd  pmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Nda1n    da1    wai    vss    vss  nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Cw_da1 da1 0 {0.15f*wscale*cfac}
-Nda2p    da2    da1    vdd    vdd  pmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
-Nda2n    da2    da1    vss    vss  nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
-Cw_da2 da2 0 {0.15f*wscale*cfac}
-Nda3p    da3    da2    vdd    vdd  pmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
-Nda3n    da3    da2    vss    vss  nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
-Cw_da3 da3 0 {0.15f*wscale*cfac}
+* sets the pulse: ends 12 ps after rck at ss_hot, 3 ps before rst
+Cda da1 0 {0.3f*cfac}
 Nsap1    sba    wai    vdd    vdd  pmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
-Nsap2    sba    da3    vdd    vdd  pmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
+Nsap2    sba    da1    vdd    vdd  pmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nsan1    sba    wai    sa     vss  nmos_slvt nfin=4 asej=4.42e-16 adej=8.84e-16 psej=1.36e-07 pdej=2.98e-07
-Nsan2    sa     da3    vss    vss  nmos_slvt nfin=4 asej=8.84e-16 adej=4.42e-16 psej=2.98e-07 pdej=1.36e-07
+Nsan2    sa     da1    vss    vss  nmos_slvt nfin=4 asej=8.84e-16 adej=4.42e-16 psej=2.98e-07 pdej=1.36e-07
 Nseta    rck    sba    vdd    vdd  pmos_slvt nfin=6 asej=1.326e-15 adej=1.326e-15 psej=4.47e-07 pdej=4.47e-07
 Cw_sba sba 0 {0.15f*wscale*cfac}
 Cw_sa sa 0 {0.15f*wscale*cfac}
 Ndb1p    db1    wbi    vdd    vdd  pmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Ndb1n    db1    wbi    vss    vss  nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Cw_db1 db1 0 {0.15f*wscale*cfac}
-Ndb2p    db2    db1    vdd    vdd  pmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
-Ndb2n    db2    db1    vss    vss  nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
-Cw_db2 db2 0 {0.15f*wscale*cfac}
-Ndb3p    db3    db2    vdd    vdd  pmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
-Ndb3n    db3    db2    vss    vss  nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
-Cw_db3 db3 0 {0.15f*wscale*cfac}
+* sets the pulse: ends 12 ps after rck at ss_hot, 3 ps before rst
+Cdb db1 0 {0.3f*cfac}
 Nsbp1    sbb    wbi    vdd    vdd  pmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
-Nsbp2    sbb    db3    vdd    vdd  pmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
+Nsbp2    sbb    db1    vdd    vdd  pmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nsbn1    sbb    wbi    sb     vss  nmos_slvt nfin=4 asej=4.42e-16 adej=8.84e-16 psej=1.36e-07 pdej=2.98e-07
-Nsbn2    sb     db3    vss    vss  nmos_slvt nfin=4 asej=8.84e-16 adej=4.42e-16 psej=2.98e-07 pdej=1.36e-07
+Nsbn2    sb     db1    vss    vss  nmos_slvt nfin=4 asej=8.84e-16 adej=4.42e-16 psej=2.98e-07 pdej=1.36e-07
 Nsetb    rck    sbb    vdd    vdd  pmos_slvt nfin=6 asej=1.326e-15 adej=1.326e-15 psej=4.47e-07 pdej=4.47e-07
 Cw_sbb sbb 0 {0.15f*wscale*cfac}
 Cw_sb sb 0 {0.15f*wscale*cfac}
 Ndc1p    dc1    wci    vdd    vdd  pmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Ndc1n    dc1    wci    vss    vss  nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Cw_dc1 dc1 0 {0.15f*wscale*cfac}
-Ndc2p    dc2    dc1    vdd    vdd  pmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
-Ndc2n    dc2    dc1    vss    vss  nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
-Cw_dc2 dc2 0 {0.15f*wscale*cfac}
-Ndc3p    dc3    dc2    vdd    vdd  pmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
-Ndc3n    dc3    dc2    vss    vss  nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
-Cw_dc3 dc3 0 {0.15f*wscale*cfac}
+* sets the pulse: ends 12 ps after rck at ss_hot, 3 ps before rst
+Cdc dc1 0 {0.3f*cfac}
 Nscp1    sbc    wci    vdd    vdd  pmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
-Nscp2    sbc    dc3    vdd    vdd  pmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
+Nscp2    sbc    dc1    vdd    vdd  pmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nscn1    sbc    wci    sc     vss  nmos_slvt nfin=4 asej=4.42e-16 adej=8.84e-16 psej=1.36e-07 pdej=2.98e-07
-Nscn2    sc     dc3    vss    vss  nmos_slvt nfin=4 asej=8.84e-16 adej=4.42e-16 psej=2.98e-07 pdej=1.36e-07
+Nscn2    sc     dc1    vss    vss  nmos_slvt nfin=4 asej=8.84e-16 adej=4.42e-16 psej=2.98e-07 pdej=1.36e-07
 Nsetc    rck    sbc    vdd    vdd  pmos_slvt nfin=6 asej=1.326e-15 adej=1.326e-15 psej=4.47e-07 pdej=4.47e-07
 Cw_sbc sbc 0 {0.15f*wscale*cfac}
 Cw_sc sc 0 {0.15f*wscale*cfac}
 * --- delay element D: m recharges while rck is low; while rck is high a slvt switch and a 20-fin mirror
 *     (100 uA) discharge it. The mirror is the lower device so that its source, like the diode's, is at vss.
+*     The switch is 24 fins so that it drops little of the mirror's headroom at ss (8 fins: D 1.27 times
+*     longer at ss_hot than at ff_cold; 24 fins: 1.06).
 Nmp      m      rck    vdd    vdd  pmos_lvt nfin=6 asej=1.326e-15 adej=1.326e-15 psej=4.47e-07 pdej=4.47e-07
-Nmn      m      rck    ms     vss  nmos_slvt nfin=8 asej=8.84e-16 adej=1.768e-15 psej=2.72e-07 pdej=5.96e-07
+Nmn      m      rck    ms     vss  nmos_slvt nfin=24 asej=2.652e-15 adej=5.304e-15 psej=8.16e-07 pdej=1.788e-06
 Nmc      ms     bias   vss    vss  nmos_lvt nfin=20 asej=4.42e-15 adej=2.21e-15 psej=1.49e-06 pdej=6.8e-07
-Cm m 0 {0.86f*cfac}
+* centres the width: 16.5 ps at ff_cold, 20.2 at ss_hot
+Cm m 0 {2.0f*cfac}
 * dbias decoupling: the switch's edge kicks the mirror's gate through its overlap capacitance
 Cbias bias vss {60f*cfac}
 Cw_m m 0 {0.15f*wscale*cfac}
 Cw_ms ms 0 {0.15f*wscale*cfac}
-* --- end of the pulse: rst = not m resets rck
-Nxp      rst    m      vdd    vdd  pmos_slvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
-Nxn      rst    m      vss    vss  nmos_slvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
-Nrst     rck    rst    vss    vss  nmos_slvt nfin=10 asej=2.21e-15 adej=2.21e-15 psej=7.45e-07 pdej=7.45e-07
+* --- end of the pulse: rst = not m resets rck. The inverter is skewed 8p/2n so that it trips near vdd/2,
+*     while the mirror still runs in saturation (4/4 tripped near 0.26 V, on m's slow tail); the reset device
+*     is 16 fins against rck's gates, alone on rck once the start pulse has ended.
+Nxp      rst    m      vdd    vdd  pmos_slvt nfin=8 asej=1.768e-15 adej=1.768e-15 psej=5.96e-07 pdej=5.96e-07
+Nxn      rst    m      vss    vss  nmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
+Nrst     rck    rst    vss    vss  nmos_slvt nfin=16 asej=3.536e-15 adej=3.536e-15 psej=1.192e-06 pdej=1.192e-06
 Cw_rst rst 0 {0.15f*wscale*cfac}
 * --- rck keeper: rvt 2-stacks, overwritten by the set and reset devices
 Nkip     rckk   rck    vdd    vdd  pmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
