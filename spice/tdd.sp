@@ -13,16 +13,15 @@
 * Figures (schematic, transistors; python3 -m toril.spicerun bench/tdd_pulse.sp --corner CORNER; wta and div
 *   after doc/notes/160 and 161):
 *   corner    rck width      D      hold of WW   rdat after rck rise
-*   tt        17.36-17.47    7.47   48.8         20.6-24.4
-*   ss_hot    21.45-21.47    8.91   63.6         28.2-33.8
-*   ss_cold   20.25-20.43    8.46   60.2         25.8-30.7
-*   ff_hot    16.03-16.07    7.29   41.9         17.9-21.1
-*   ff_cold   15.19-15.30    6.99   40.4         16.2-19.1
-*   (ps; D = rck rise to the capacitor node at vdd/2). The capacitor centres the width in the 15-22 ps window
-*   over the lane's corners, with 0.07-0.08 ps to spare at each end in the lane (15.07 and 21.92 ps, design
-*   review D1): see doc/notes/046 and 048. The start pulse outlasts the pulse at tt and ss, so rck's fall fights
-*   the set device (1.9 times slower at ss_hot than at ff_cold); doc/notes/162 tried three ways to a 16-21 ps
-*   pulse, none met.
+*   tt        18.14-18.38    12.63  48.8         19.3-23.1
+*   ss_hot    20.09-20.17    13.22  63.6         26.1-31.6
+*   ss_cold   20.96-21.20    13.28  60.2         24.2-29.0
+*   ff_hot    15.73-15.81    12.56  41.9         16.8-20.0
+*   ff_cold   16.48-16.77    12.45  40.4         15.3-18.2
+*   (ps; D = rck rise to the capacitor node at vdd/2). With the start pulse ended before rst, D is nearly flat
+*   over the corners (1.07 times); what is left of the width's spread is the tail after D (m below vdd/2, rst,
+*   rck's fall), longer at cold. Inside the 15-22 ps window by 0.73 ps (ff_hot) and 0.80 ps (ss_cold), not
+*   yet the 16-21 ps aimed at: doc/notes/164.
 * O4: python3 bench/o4_check.py
 .subckt tdd vdd vss wa wb wc bias cw ccw rck rdat
 * --- input buffers: 2 then 4 fins lvt, so each wta output sees 4 gate fins ------------------------------
