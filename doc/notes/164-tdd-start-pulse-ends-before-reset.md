@@ -35,3 +35,9 @@ ss_cold. D is flat; the tail after D (m from vdd/2 to rst's trip, rst, rck's fal
 cold than hot. Tried and not kept: switch 32 fins, 1.9 fF: 21.38-21.62 ss_cold, 16.24-16.33 ff_hot; inverter
 12p/2n, 2.0 fF: 14.83-14.90 ff_hot, 20.19-20.40 ss_cold. Next: a rst trip that moves less with temperature
 (a trip set against dbias rather than by the inverter's p/n ratio).
+
+**Open.** The receive blocks on bias_rx's dbias and the comparators' edges (`python3 bench/blocks.py --corner C
+--parts rx --out build/run/rx-C`, schematic) give wider spread than the bench's ideal 10 uA: rck width
+21.42-21.68 ps at ss_cold and 15.06-15.13 ps at ff_hot, sampling edge 28.23-33.28 / 20.46-24.26 ps after rdat.
+Now that the capacitor sets two thirds of the width, dbias's own corner movement shows in it. Not yet run: the
+blocks bench at tt, ss_hot, ff_cold, the lane, and bench/model.py's timing margin.
