@@ -16,7 +16,8 @@ Nnm   pbias iin   vss vss nmos_lvt nfin=7 asej=1.547e-15 adej=1.547e-15 psej=5.2
 * PMOS diode 4 fins slvt at 11 uA a fin, the current density of the drv source (pmos_slvt, 200 fins for 2 mA).
 Npd   pbias pbias vdd vdd pmos_slvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
 Cpb   pbias vdd   {0.2p*cfac}
-* wire loads of the driven nets
+* wire loads: the input from the bench's current source and the driven nets
+Cw_iin   iin   0 {0.15f*wscale*cfac}
 Cw_nbias nbias 0 {0.15f*wscale*cfac}
 Cw_pbias pbias 0 {0.15f*wscale*cfac}
 .ends bias_tx
