@@ -6,5 +6,5 @@
 ngspice runs the deck's analysis again after .endc.
 
 **Fix.** Every bench deck of this range that has a .control block ends it with `quit` (tx_digital.sp,
-o5_ser_enc.sp, ser_char.sp). Max step 0.5 ps (the brief's limit) instead of 0.25 ps halves the run again: the
+o5_ser_enc.sp, ser_char.sp). A maximum step of 0.5 ps instead of 0.25 ps halves the run again: the
 11.5 ns PRBS deck takes about 5 minutes at tt.

@@ -13,4 +13,4 @@ Newton steps go far out, and the chance that one instance fails grows with the i
 Fix (benches): `.options rshunt=1e9` (1 GOhm from every node to ground, <= 0.7 nA a node, far below the
 1 uA trim LSB current): 12 instances converge in 15 s; bench/cmp_delay.sp (28 cases) runs in ~3.5 min. A power-up transient
 (vdd ramped from 0 with `uic`) also works but needs .ic on the bias lines (cbias settles in ~16 ns from 0).
-Open: the lane deck (another helper's) will hold three comparators and must carry the same option.
+Open: the lane deck (bench/lane.py) will hold three comparators and must carry the same option.

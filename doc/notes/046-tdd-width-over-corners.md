@@ -46,8 +46,8 @@ old winner from a hold copy WW (a second timer, 8-fin mirror into 1.5 fF), used 
 | ff_hot | 16.2-16.2 | 7.4 |
 | ff_cold | 15.3-15.4 | 7.1 |
 
-In the whole transistor lane at ss_cold (`python3 bench/lane.py --corner ss_cold --out
-build/run/lane-rxhelper-ss_cold`, figures by `--analyse-only` on its waveforms because ngspice stopped with
+In the whole transistor lane at ss_cold (`python3 bench/lane.py --corner ss_cold` in a run folder of its
+own, figures by `--analyse-only` on its waveforms because ngspice stopped with
 "Timestep too small" at the run's stop time, node vcal#branch) the rck pulses were 21.04-21.06 ps, the sampling
 edge came 23.8-33.0 ps after rdat settled, q 34.8-57.9 ps after rck1g6's fall, and 0 of 381 bits were wrong.
 

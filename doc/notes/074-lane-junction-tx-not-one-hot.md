@@ -1,6 +1,6 @@
 # 074 Lane with the junction areas: the transmitter's wires were not one-hot
 
-Seen: the tt lane on the cells with junction areas (spice/ as of 08:53 this session, bench phases ck3g2i +27 ps
+Seen: the tt lane on the cells with junction areas (spice/ as of 08:53 that day, bench phases ck3g2i +27 ps
 and ck1g6i +87 ps) put two wires high, or none, for whole UIs (57-77 ps) from 0.80 ns on, at 13 places in the
 first 6 ns. The eye was not measured ("not one wire high for 75 ps from t = 0.805 ns") and 180 of 381 bits were
 wrong (`python3 bench/lane.py --corner tt --out build/run/lane-tt-jn0`, the slow deck, ideal data sources). The
@@ -11,6 +11,6 @@ same phases and sources) sends every symbol: 0 of 381 bits wrong, eye 124.8 mV (
 slowed every gate by about a quarter, so ser's and enc's windows against the fixed bench phases moved (the
 contract in spice/ser.sp's header).
 
-Fix: the transmitter's owner moved the phases (ck3g2i +125 ps, ck1g6i +185 ps) while this was seen. With them
-and this session's cells, both `make -j2 lane-supplies` runs at tt (TX and RX at 0.735 / 0.665 V and the reverse)
+Fix: the bench phases were moved (ck3g2i +125 ps, ck1g6i +185 ps) while this was seen. With them
+and the same cells, both `make -j2 lane-supplies` runs at tt (TX and RX at 0.735 / 0.665 V and the reverse)
 sent all 381 bits right (eye 125.4 and 114.5 mV; note 075 for the second run's last point).

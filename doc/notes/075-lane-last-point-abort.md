@@ -1,6 +1,6 @@
 # 075 Lane bench: one run stopped on "timestep too small" at its last time point
 
-Seen: `make -j2 lane-supplies` (tt, this session's cells): the run with TX 0.665 V and RX 0.735 V stopped with
+Seen: `make -j2 lane-supplies` (tt, the cells of note 074): the run with TX 0.665 V and RX 0.735 V stopped with
 "Timestep too small; time = 3.4125e-08, timestep = 2.5e-24: trouble with node vcal#branch", at exactly its stop
 time (34.125 ns), so the bench failed. Its waveforms reach the stop time; measured from them
 (`python3 bench/lane.py --corner tt --vdd-tx 0.665 --vdd-rx 0.735 --out build/run/lane-tt-tx665-rx735

@@ -34,7 +34,7 @@ The deck before stopped on "timestep too small" at its last point (vcal's curren
 with abstol 1 uA the runs end normally. The stand-ins of model/behavioural/ keep the deck before: their figures
 moved by up to 2.9 ps with these options.
 
-Open: the issue's 2 CPU s a bit is not met. Under the accuracy kept (0.3 ps, 1 mV against the deck before), the
+Open: the aim of 2 CPU s a bit is not met. Under the accuracy kept (0.3 ps, 1 mV against the deck before), the
 cost is points times iterations times ~20 ms: 3 iterations is the floor, and the step is held near 2 ps; 2.5 ps
 (966 against 1052 CPU s for 2.25 ps, run side by side at tt) moved the eye by 0.81 mV. Below that needs a cheaper
 device evaluation (the OSDI load evaluates every instance at every iteration) or a predictor in the simulator,

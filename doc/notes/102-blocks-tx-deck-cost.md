@@ -11,7 +11,7 @@ transmitter from zero with tx_rst high); matrix load (the devices) 48 of 52 s.
 **Fix.** The lane deck's own options (bench/lane.py: reltol 3e-2, abstol 1 uA, vntol 1 mV, step limit
 2.25 ps, doc/notes/076): 52 CPU s for the same 56 bits at tt, enc-to-pad delay 41.98 against 41.58 ps, duty
 error -1.02 against -0.87 ps, symbol jitter 3.85 against 3.80 ps peak-peak (the 0.4 ps in the delay is a
-latency, common to every symbol). Then 40 bits (the brief's least): 29-38 CPU s at tt, ss_hot, ss_cold.
+latency, common to every symbol). Then 40 bits (the fewest allowed for this deck): 29-38 CPU s at tt, ss_hot, ss_cold.
 The duty error of 40, 48 or 56 bits differs by up to 0.6 ps (tt: -1.56, -1.00, -1.01 ps at the pads): the
 pattern-dependent delay (5.8-7.6 ps between the fastest and slowest edge) does not average out in 20 intervals
 of each parity, so the duty error carries about that uncertainty.

@@ -12,8 +12,8 @@ read at vdd/2 30 ps after its edge, each x in both directions.
 
 **After.** On des.sp as it was until 19:52 UTC (`des_win` alone through bench/blocks.py, runs
 build/run/m3-des-tt and m3-des-ss_hot): setup 7.5 ps, hold 2.5 ps at tt (des_win 52.3 + des_fine 18.9 CPU s)
-and at ss_hot (48.9 + 16.3 CPU s). On des.sp with its re-balanced c6b/c6 (changed at 19:52 UTC, another
-helper's), in the whole measurement (`python3 bench/blocks.py --corner C --out build/run/m3-final-C`): tt setup
+and at ss_hot (48.9 + 16.3 CPU s). On des.sp with its re-balanced c6b/c6 (changed at 19:52 UTC,
+doc/notes/130), in the whole measurement (`python3 bench/blocks.py --corner C --out build/run/m3-final-C`): tt setup
 3.0 ps, hold 1.0 ps (des_win 38.3 + des_fine 16.4 CPU s); ss_hot setup 2.0 ps, hold 1.0 ps (34.3 + 17.4 CPU s).
 
 **Not reconciled** (des.sp before 19:52 UTC). The worst case is the rising edge with rdat rising (a1 0 -> 1).

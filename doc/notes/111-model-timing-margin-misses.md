@@ -27,8 +27,9 @@ ss_cold run stopped in its des_win deck on "timestep too small" and the bench ex
   ss_hot no placement meets both with these blocks (1.4 ps short).
 
 **Tried (each figure the model's, same blocks):**
-1. The hold side charged with the latch's hold instead of its setup (the brief's wording, which the second
-   reading's case 1 corrects): tt 17.05 ps (0.218 UI). Not adopted: the edge must follow rdat by the setup.
+1. The hold side charged with the latch's hold instead of its setup (the wording of the plan's timing table,
+   "incl. the latch's hold", which the second reading's case 1 corrects): tt 17.05 ps (0.218 UI). Not adopted:
+   the edge must follow rdat by the setup.
 2. The hold side from the edge and rdat of one transition, not the extremes of different ones: the lane bench's
    own figure at tt (sample_delay_min_ps 20.63, build/run/lane-mm-tt) less 7.5 ps: 13.13 ps (0.168 UI). Still short.
 3. The des latch window of bench/des_latch.sp at ss_hot (setup 6.6, hold 0.6 ps, 0.55 ps bisection) instead of

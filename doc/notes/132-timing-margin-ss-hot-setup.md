@@ -28,6 +28,6 @@ spread over the transition kinds (-9.90) + earliest rdat change (31.25) - latest
 hold (1.0). The spread of rck's delay (9.9 ps) and the sampling edge's spread over edge kinds (3.9 ps) take
 13.8 ps of it; the des window is now 3 ps.
 
-**Fix (open).** The spread of rck's delay over the six transition kinds in wta/tdd (not this helper's cells), or
-a sampling edge whose delay after rdat slopes less over the corners than three gates do. Listed as a miss of
-row timing_margin at ss_hot.
+**Fix (open).** The spread of rck's delay over the six transition kinds in wta/tdd (cells outside this
+change), or a sampling edge whose delay after rdat slopes less over the corners than three gates do. Listed as a
+miss of row timing_margin at ss_hot.
