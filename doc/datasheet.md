@@ -469,7 +469,7 @@ Full-swing CMOS wires became a current-mode low-swing link (+2/−1/−1 mA, a 5
 comparators). The encoder's winner-take-all feedback became a look-ahead latch pair at half rate. The receiver's
 delay element became a capacitor-timed one-shot on a bench-derived current, which sets both the recovered-clock
 pulse and the sampling edge. The rate is 12.8 Gb/s instead of 5.4 Gb/s. Slip detection and realignment, the
-PRBS and the FIFO belong to the logic, which is not built yet.
+PRBS and the FIFO are added in the logic (section 10).
 
 ## 14. Simulation cost
 
