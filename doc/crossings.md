@@ -51,7 +51,7 @@ A bench passes when it exits 0 (its own checks) and every bounded figure is insi
 | ff_hot_lv | des | pass | des_setup_ps 3.906, des_hold_ps 1.172, des_window_ps 5.078 |
 | ff_hot_lv | div, des (PRBS) | pass | rx_back_bit_errors 0, rx_back_q_changes_off_fall 0, rx_back_q_delay_max_ps 47.84, rx_back_bits 184, rx_back_q_delay_min_ps 30.8, rckd_low_ps 18.38, power_mw 0.0784 |
 | ss_hot_rc | txck | pass | dcd_ck6g4_ps 1.396, dcd_ck6g4b_ps -1.612, d6r_ps 39.19, d6f_ps 40.59, skew6_r_ps 0.4153, skew6_f_ps 0.1996 |
-| ss_hot_rc | txck, ser, enc | pass | tx_bit_errors 0, de_setup_ps 83.14, de_hold_ps 63.45, do_setup_ps 87.14, do_hold_ps 59.27, dor_setup_ps 89.25, dor_hold_ps 62.23, enc_out_skew_ps 80.65 (wrapped by one UI, doc/notes/093), power_mw 0.0937 |
+| ss_hot_rc | txck, ser, enc | pass | tx_bit_errors 0, de_setup_ps 83.14, de_hold_ps 63.45, do_setup_ps 87.14, do_hold_ps 59.27, dor_setup_ps 89.25, dor_hold_ps 62.23, enc_out_skew_ps 3.8, power_mw 0.0937 |
 | ss_hot_rc | drv, bias_tx, term | pass | v_hl_mv_a 141.1, v_hl_mv_b 141.1, v_hl_mv_c 141.1, v_rs_mv_a 221.6, headroom_src_mv_a 316.3, headroom_snk_mv_a 158, p_static_uw_a 1150 |
 | ss_hot_rc | cmp | cmp_delay_ps = 35.22; cmp_delay_spread_ps = 15.59 (the cell's delay and spread, doc/notes/083 and 091) | cmp_delay_ps 35.22, cmp_delay_spread_ps 15.59, cmp_bad_cases 0, cmp_power_mw 0.182, cmp_delay_min_ps 19.63 |
 | ss_hot_rc | bias_rx | pass | dbias_v 0.3467, dbias_err_mv -2.955, cbias_v 0.3136, cbias_ua_cell 0.9818, vcal_v 0.2057, bias_rx_power_mw 0.03827 |

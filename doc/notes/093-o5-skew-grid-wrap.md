@@ -13,5 +13,8 @@ way: ss_hot 4.19, ss_cold_hv 2.96, tt 2.34 ps). The figure is reported only (no 
 
 **Fix.** bench/o5_ser_enc.py now takes each symbol edge's offset from the source grid modulo one UI, about
 their median. On the same waveforms (`python3 bench/o5_ser_enc.py --corner C --reuse`): 3.80 ps at ss_hot_rc,
-2.34 at tt and 1.52 at ff_cold, as before the change where nothing wrapped. doc/crossings.md still shows the
-crossing run's printed 80.65 ps with its remark, until that bench runs there again.
+2.34 at tt and 1.52 at ff_cold, as before the change where nothing wrapped. The bench was run again at
+that crossing, a fresh simulation (schematic, transistors; `python3 bench/crossings.py --blocks o5_ser_enc
+--corners ss_hot_rc --jobs 1 --out build/run/crossings-o5-ss_hot_rc.md`): enc_out_skew_ps 3.80, every other
+figure of the row as before (tx_bit_errors 0, de/do/dor windows 59.27-89.25 ps, power_mw 0.0937).
+doc/crossings.md carries that run's row.
