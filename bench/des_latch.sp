@@ -29,18 +29,16 @@
 .include spice/des.sp
 .include spice/sdly.sp
 .options method=gear maxord=2
-* KLU at the same tolerances: ~18 min at tt against 28 CPU min with Sparse 1.3 (doc/notes/103).
-* Against Sparse 1.3 (schematic, transistors; this deck without the line below, its log naming SPARSE 1.3 in
-* each analysis, `python3 -m toril.spicerun build/run/des_latch_sparse.sp --corner C --out
-* build/run/des_latch_sparse-C`), ps, every case the same bisection step as with KLU:
+* KLU against Sparse 1.3 (schematic, transistors; Sparse: this deck without the line below, its log naming
+* SPARSE 1.3, `python3 -m toril.spicerun build/run/des_latch_sparse.sp --corner C --out build/run/des_latch_sparse-C`;
+* KLU: `python3 -m toril.spicerun bench/des_latch.sp --corner tt --out build/run/des_latch-tt`), ps:
 *   corner   solver   ck6g4r rise / fall   setup, rise d1 d0 / fall d1 d0   hold, rise d1 d0 / fall d1 d0   CPU s
+*   tt       KLU      97.96 / 177.57       -0.47 1.17 / 2.27 1.72           -0.47 1.17 / -1.02 -1.56          1556
 *   tt       Sparse   97.96 / 177.57       -0.47 1.17 / 2.27 1.72           -0.47 1.17 / -1.02 -1.56          1635
-*   ss_hot   Sparse   107.19 / 187.04      0.63 1.72 / 2.81 1.72            -1.02 0.08 / -1.02 -2.11          1756
 *   ss_hot   KLU      107.2 / 187.0        0.6 1.7 / 2.8 1.7                -1.0 0.1 / -1.0 -2.1
-* (KLU: the figures at the top of this deck, same deck and cells, not run again). Worst cases, setup / hold /
-* window: tt 2.27 / 1.17 / 3.44 with Sparse against 2.3 / 1.2 / 3.4 with KLU; ss_hot 2.81 / 0.08 / 2.89
-* against 2.8 / 0.1 / 2.9. The solvers agree to the bisection step (0.55 ps): at ss_hot in every case, at tt
-* in the worst cases (the tt cases with KLU are not recorded).
+*   ss_hot   Sparse   107.19 / 187.04      0.63 1.72 / 2.81 1.72            -1.02 0.08 / -1.02 -2.11          1756
+* (KLU at ss_hot: the figures at the top of this deck, same deck and cells, not run again.) The solvers give the
+* same figure in every case at tt, and agree to their printed digits at ss_hot.
 .options klu
 * 100 G shunts: des's many bistable latches stall the DC operating point without them (doc/notes/052)
 .options rshunt=1e10
