@@ -1,7 +1,7 @@
 * o4_tdd: design review O4 -- tdd on a known clockwise, then counter-clockwise winner sequence
 * run: python3 -m toril.spicerun bench/o4_tdd.sp --corner tt   (checked by python3 bench/o4_check.py)
 * Stimulus: one-hot winners wa wb wc (CMOS, 10 ps ramps, the old winner falling 3 ps before the new one rises:
-* the wta's brief none), UI 78.125 ps, starting at A:
+* the wta's short gap with no winner), UI 78.125 ps, starting at A:
 *   cw phase,  transitions 1..6 : A->B->C->A->B->C->A   (every step clockwise: six cw pulses, rdat = 1)
 *   ccw phase, transitions 7..12: A->C->B->A->C->B->A   (every step counter-clockwise: six ccw pulses, rdat = 0)
 * Prints o4_cw_pulses (cw pulses in the cw phase, 6 expected), o4_ccw_pulses (ccw pulses in the ccw phase, 6),

@@ -1,6 +1,6 @@
 * tdd: TORIL transition-direction detector: clockwise / counter-clockwise pulses, recovered clock and data.
 * ports: vdd vss wa wb wc bias cw ccw rck rdat
-*   wa wb wc: one-hot winner from wta (a brief none between winners, never two).
+*   wa wb wc: one-hot winner from wta (a short gap with no winner between winners, never two).
 *   bias: dbias, the gate of a diode-connected nmos_lvt nfin=2 carrying 10 uA in bias_rx (5 uA a fin).
 * Direction terms (design review O4, written out), WWx = wx held for a while after it falls:
 *     cw  = wb.WWa + wc.WWb + wa.WWc   (A->B, B->C, C->A: clockwise, a 1)
