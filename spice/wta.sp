@@ -28,12 +28,14 @@
 *   output carries ~0.8 fF (tdd's 4-fin input buffer, 12 fins of stack drains, keeper, wire), moved by a 2-stack
 *   of 4 fins slvt in ~6 ps; the keepers are 2-stacks of 1-fin rvt (~10 uA) so every stack overwrites them.
 *   Each comparator output sees 23 slvt gate fins (NOR 9 p + 3 n, c_s 2 p + 1 n, two reset stacks 4 + 4).
-* Figures (schematic, transistors) at tt (python3 -m toril.spicerun bench/tdd_pulse.sp --corner tt, comparator
-*   edges of 10 ps, the two deciding ones 5 ps apart): set 15.0-18.4 ps from the later deciding comparator
-*   (budget 10 ps: open, see doc/notes/040-wta-set-time.md), none between winners 4.4 ps mean, two winners 0 ps.
+* Figures (schematic, transistors) at ss_hot (python3 -m toril.spicerun bench/tdd_pulse.sp --corner ss_hot,
+*   comparator edges of 10 ps, the two deciding ones 5 ps apart): set 19.0-20.9 ps from the later deciding
+*   comparator (budget 10 ps: open, see doc/notes/040-wta-set-time.md), none between winners 5.2 ps mean, two
+*   winners 0 ps, rdat errors 0.
 *   rck's delay from the later deciding comparator over the fourteen transitions of the blocks bench's rx_back
-*   deck (python3 bench/model.py --corner C, its rx.rck_delay_min / max; before doc/notes/160 in brackets):
-*   tt 40.81-44.20, ss_hot 54.09-59.66 (54.53-64.43), ff_cold 33.08-35.33 (32.78-37.97), ff_hot 35.98-38.69 ps.
+*   deck (rx.rck_delay_min / max of python3 bench/blocks.py --corner C --parts rx, at ss_hot and ff_cold of
+*   the blocks run inside python3 bench/model.py --corner C; before doc/notes/165 in brackets): ss_hot 55.92-58.86 (56.23-61.79), tt 41.42-43.51 (40.81-44.20), ss_cold 50.49-53.25,
+*   ff_hot 36.40-38.11 (35.98-38.69), ff_cold 33.15-34.66 (33.08-35.33) ps.
 .subckt wta vdd vss cab cbc cca hold wa wb wc
 * --- comparator copies: c_h = NOR2(c, hold) drives two reset gates (4 fins each) and the c_d inverter: pmos
 *     2-stack slvt 9 fins (hold next to vdd; its rise starts the falling comparator's set path), nmos slvt 3
