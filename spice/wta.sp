@@ -14,7 +14,7 @@
 *   pX_d sits next to the output so that the pX-late set finds its mid node at vdd (doc/notes/165). The reset
 *   stacks see each comparator at least one gate earlier than the set stack does (cX against cX_s, pX_h
 *   against pX_d), so whichever comparator decides, and whichever way it switches, the old winner is pulled
-*   low before the new winner is pulled high: break before make, never two winners; a brief none is the only
+*   low before the new winner is pulled high: break before make, never two winners; a short gap with no winner is the only
 *   intermediate state. Where the old winner's own set stack is still on while it is reset (its condition
 *   ended on the pX edge), the nmos reset stack (slvt 4 fins) is stronger than the pmos set stack (slvt 4
 *   fins), so that output falls below vdd/2.
