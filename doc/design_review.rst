@@ -284,3 +284,135 @@ specification, the plan and the three cells, ran nothing, and found no fault in 
        project's file.
      - reading
      - the datasheet describes the one-shot, sdly and the retiming.
+
+5. Review of the lane at five corners, the model and the logic
+-------------------------------------------------------------
+
+The sign-off was run on a clean clone, and cases the project had never run were added (other comparator seeds,
+another pattern, a channel with more coupling, doubled wire loads); they stay unnamed. The model's figures are
+estimates at 1e-12 with 1 ps rms on each crossing; the others are the schematic's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 7 22 18 22
+
+   * - ID
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+     - last result
+   * - R6
+     - Timing closed with no room: timing_margin 0.179 UI at ss_hot (setup side 14.0 ps), rck 15.07 ps at ff_cold
+       and 21.92 ps at ss_hot, the sampling edge 18.01 ps after rdat at ff_cold; the spread of rck's delay over
+       the transition kinds (9.9 ps at ss_hot) and the comparator's delay spread (16 ps at ss) took the interval.
+     - high
+     - wta's reset stacks reordered so no mid node loads the rising winner (doc/notes/160) and its set delay
+       matched for either later comparator (165): rck's delay spread 9.9 to 2.9 ps at ss_hot; div's q pull-up
+       rvt (161); tdd's start pulse ends before the reset, so rck's fall no longer fights it (164); the
+       comparator's input stage with headroom (140).
+     - model bench at five corners; lane rows rclk_width_min/max, rclk_width_divider, sample_after_rdat_min/max
+     - @@R6
+   * - R7
+     - The model's residual offsets (0.8-1.8 mV) were a third to a half of the offset bench's (2.6-7.0 mV): its
+       mismatch run had no DAC step mismatch and no change of offset between vcal and the crossings.
+     - medium
+     - Modelled: the trip at vcal, the full and the half crossing, each with its own sensitivity to every device,
+       and each trim device counted only at the codes that switch it on; offset_cal runs at vcal and the residual
+       is the worse crossing (doc/notes/155). The margin with every trip at 8 mV is printed beside it.
+     - model bench (residual_offset_max_mv, timing_margin_r_limit_ui); tests/test_model.py, tests/test_blocks.py
+     - @@R7
+   * - R8
+     - The comparator's PMOS pair left its tail about 0.1 V at 0.665 V and CM 0.30 V: the tail current fell by
+       a third, the delay spread was 16 ps at ss, and the offset moved with the common mode (7.93 mV at the
+       full-swing crossing at ss_hot on unseen seeds).
+     - high
+     - A 40-fin slvt pair in weak inversion (|Vgs| about 0.24 V) on a tail of 112 DAC base cells; 16-fin loads so
+       the pair keeps its Vsd at CM 0.15 V (doc/notes/140, 142). A cut with 60 % more current was tried for the
+       delay spread and not kept (145).
+     - offset bench at five corners; bench/cmp_delay.sp (now counted from each comparator's own trip, 143)
+     - @@R8
+   * - R9
+     - The trim LSB was a fixed current over the pair's gm (0.79-1.67 mV over the corners), so the smaller end of
+       the range covered 3.1 σ of the raw offset at ff_cold; about one link in ten would stop in CAL_RANGE there.
+     - high
+     - Each DAC base cell is a copy of the tail's cells on the same line, so LSB = 2 / (112 gm/ID) follows only
+       the pair's gm/ID; the larger pair and loads cut the raw offset (doc/notes/141).
+     - offset bench: trim_range_mv and trim_range_sigma at five corners
+     - @@R9
+   * - R10
+     - A comparator beyond the trim range made the offset bench ask for code -64 and stop with no figure.
+     - medium
+     - A flagged comparator is measured at its end code; cal_flagged and its residual are printed and the
+       residual counts in the worst (doc/notes/150).
+     - tests/test_offset.py (a log with one sample flagged at each end); ``python3 bench/offset.py --corner tt
+       --samples 6 --beyond-range 3:110`` by hand
+     - tests pass; the forced run flags sample 3 at -63 and prints residual_offset_mv 22.63 (the row fails, as it
+       must); the sign-off's run (no option) prints the same figures as before on 10 samples at tt.
+   * - R11
+     - Doubled wire loads break the transmitter at ss_hot (179 of 381 bits wrong at wscale 2).
+     - high
+     - Not made here: the transmitter's timing with doubled wire loads is the next work; the stretch row's
+       figures stand in signoff/pending.
+     - ``make doubled`` (not built)
+     - open.
+   * - R12
+     - Documents lagged the design: the bathtub plot, datasheet section 13, an 80.65 ps skew in doc/crossings.md,
+       notes that named work items.
+     - low
+     - Plots remade from the runs the datasheet cites; section 13 rewritten; the ss_hot_rc row run again
+       (enc_out_skew_ps 3.80 ps, doc/notes/093); the notes reworded, every figure kept. bias_tx and bias_rx carry
+       a wire load on iin; bench/des_latch.sp gave the same setup and hold with Sparse as with KLU at tt and
+       ss_hot; bench/cmp_delay.sp starts every case from the comparator's own trip.
+     - reading; ``python3 bench/crossings.py --blocks o5_ser_enc --corners ss_hot_rc``
+     - done.
+
+6. Review of the comparator's new input stage and trim
+------------------------------------------------------
+
+The comparator's input stage and trim DAC changed (R8, R9). The reader was given only the specification, the plan
+and the two cells (spice/cmp.sp, spice/bias_rx.sp), ran nothing, and worked each case from the cells' figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 7 22 18 22
+
+   * - ID
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+     - last result
+   * - K1
+     - The LSB follows the pair's gm/ID, which falls as the temperature rises (0.92 to 1.11 mV from ss_cold to
+       ss_hot, 0.93 to 1.21 mV from ff_cold to ff_hot): a code found at one end of 0-105 °C misses by a fifth to
+       a third of the offset at the other.
+     - medium
+     - None yet: a unit current set by a replica pair's gm and a fixed voltage would hold the LSB. The drift is
+       the stretch row residual_offset_drift (signoff/pending); the calibration runs at the lane's own
+       temperature.
+     - offset bench: residual_drift_mv
+     - @@K1
+   * - K2
+     - The delay spread is over the plan's budget: 7.7 ps at tt and 12.3 ps at ss_hot against 4 ps per comparator
+       and 8 ps of wire-to-wire skew.
+     - medium
+     - Three cuts of the current and sizes (doc/notes/144, 145) reached 11.2 ps at ss_hot at the cost of the
+       trim range; the cell keeps 12.3 ps. The model takes the comparator's measured delays on its own pad waves,
+       so the spread is inside the timing margin it reports.
+     - bench/cmp_delay.sp at five corners; model bench
+     - @@K2
+   * - K3
+     - vcal follows the receiver's supply while the crossings follow the far transmitter's: with the dies at
+       opposite extremes vcal sits 63-67 mV from a crossing instead of 37.5 mV.
+     - medium
+     - The offset bench takes the transmitter's supply by hand (--vdd-tx) so the residual is measured there.
+     - @@K3run
+     - @@K3
+   * - K4
+     - Comments in the cell: the DAC base cell called deep weak inversion, a thermometer unit's current, the pass
+       switch's gate drive at 0.665 V, and the plan's spread budget, were wrong.
+     - low
+     - Comments corrected.
+     - reading
+     - done.

@@ -14,8 +14,11 @@
 *   ff_hot: sigma 9.81 mV (mean +7.71), residual 2.38 mV, range 63.8 mV, LSB 1.21 mV, drift 6.85 mV.
 * - delay over the 28 cases of bench/cmp_delay.sp, counted from the comparator's own trip (python3 -m
 *   toril.spicerun bench/cmp_delay.sp --corner C): tt worst 27.5 ps, best 19.8, spread 7.7 ps, 0.169 mW;
-*   ss_hot worst 34.5 ps, best 22.2, spread 12.3 ps, 0.161 mW;
-*   over the plan's 20 and 8 ps (doc/notes/144).
+*   ss_hot worst 34.5 ps, best 22.2, spread 12.3 ps, 0.161 mW; ss_cold 31.5 / 21.5 / 10.0 ps, 0.150 mW;
+*   ff_hot 26.9 / 18.8 / 8.1 ps, 0.196 mW; ff_cold 24.3 / 18.1 / 6.2 ps, 0.181 mW; 0 bad cases at each;
+*   over the plan's 20 ps of delay and 4 ps of spread (doc/notes/144, 145).
+* - trim at tt (python3 -m toril.spicerun bench/cmp_trim.sp --corner tt): LSB 1.03 mV, DNL 0.31 LSB, INL 2.6 LSB,
+*   static power 0.207 mW at code 0 and 0.297 mW at code 63.
 * - headroom at CM 0.30 V, inp = inn: tail Vsd 0.161 V at ss_hot, 0.169 V at tt, 0.118 V at ss_cold
 *   (doc/notes/140).
 * Decks with several comparators need .options rshunt=1e9 for their operating point
@@ -23,7 +26,8 @@
 .subckt cmp vdd vss inp inn cal vcal trim0 trim1 trim2 trim3 trim4 trim5 sgn bias out
 
 * --- cal switches: cal = 0 passes the pads, cal = 1 ties both internal inputs to vcal -------------------
-* pass: nmos_slvt 8 fins, Vgs 0.37-0.6 V at CM 0.1-0.35 V: ~0.8-1.1 kOhm against the 40-fin pair's gate (~2.5 fF)
+* pass: nmos_slvt 8 fins, Vgs 0.31-0.6 V at CM 0.1-0.355 V (0.31 V at 0.665 V): ~1 kOhm or more against the
+* 40-fin pair's gate (~2.5 fF)
 Ncali calb cal vss vss nmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Ncalp calb cal vdd vdd pmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Nspp ip calb inp vss nmos_slvt nfin=8 asej=1.768e-15 adej=1.768e-15 psej=5.96e-07 pdej=5.96e-07
@@ -35,7 +39,7 @@ Nscn in cal vcal vss nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 p
 * --- preamp: PMOS slvt pair in weak inversion, NMOS slvt diode loads -----------------------------------
 * tail: 112 copies of the DAC base cell (4-stack of pmos_slvt 1 fin at the bias line, 1.25 uA each): 140 uA,
 * I_tail / I_unit = 112 at every corner, so LSB = I_unit / gm = 2 / (112 gm/ID) follows only the pair's gm/ID;
-* ~1.25 uA a fin-stack is deep weak inversion: saturated from ~4 UT (0.10-0.13 V) of Vsd
+* ~1.25 uA a fin-stack is weak to moderate inversion (gm/ID ~15): saturated from ~0.13 V of Vsd
 Nta vdd bias ta vdd pmos_slvt nfin=1 m=112 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
 Ntb ta bias tb vdd pmos_slvt nfin=1 m=112 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
 Ntc tb bias tc vdd pmos_slvt nfin=1 m=112 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
@@ -83,7 +87,7 @@ Nb2b b2a bias b2b vdd pmos_slvt nfin=1 m=4 asej=1.105e-16 adej=1.105e-16 psej=3.
 Nb2c b2b bias b2c vdd pmos_slvt nfin=1 m=4 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
 Nb2d b2c bias b2d vdd pmos_slvt nfin=1 m=4 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
 Nb2s ts e2b b2d vdd pmos_slvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
-* thermometer units t1..t7: 8 base cells each (m=8); switch pmos_slvt 1 fin (8 uA, ~20 mV drop)
+* thermometer units t1..t7: 8 base cells each (m=8); switch pmos_slvt 1 fin (10 uA, ~20 mV drop)
 Nu1a vdd bias u1a vdd pmos_slvt nfin=1 m=8 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
 Nu1b u1a bias u1b vdd pmos_slvt nfin=1 m=8 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
 Nu1c u1b bias u1c vdd pmos_slvt nfin=1 m=8 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
