@@ -428,7 +428,7 @@ def analyse(t, w, bits, vdd_tx, vdd_rx, tstop):
     return out, problems
 
 
-def plot_eye(t, w, vdd, path):
+def plot_eye(t, w, vdd, path, run=None):
     """A small PNG: the three wires at the comparator inputs folded on two UI around the run's sampling phase
     (the phase that the eye height measurement chose)."""
     import matplotlib
@@ -447,6 +447,8 @@ def plot_eye(t, w, vdd, path):
     ax.set_ylabel("comparator inputs (mV)")
     ax.set_title(f"TORIL lane: ra (blue), rb (orange), rc (green); eye {eye['eye']*1e3:.1f} mV", fontsize=9)
     fig.tight_layout()
+    if run:
+        fig.text(0.005, 0.005, run, fontsize=5, color="0.4")
     fig.savefig(path)
 
 
@@ -577,7 +579,8 @@ def main(argv=None):
     for problem in problems:
         print(f"lane: not measured: {problem}", file=sys.stderr)
     if args.plot:
-        plot_eye(t, w, vdd_tx, args.plot)
+        plot_eye(t, w, vdd_tx, args.plot,
+                 "run: python3 bench/lane.py " + " ".join(argv if argv is not None else sys.argv[1:]))
     for name in MODEL_FIGURES:
         if name in model_figures:
             res[f"model_{name}"] = model_figures[name]

@@ -145,8 +145,9 @@ def main(argv=None):
         _, body = offset.subckt(cells, "cmp")
         r = model.run(blocks, body, rtlcal.run, seeds=SEEDS, folder=folder / "rtlcal")
         if args.plots:
-            model.plot_eye(r, PLOTS / f"model_eye_{corner['name']}.png", corner["name"])
-            model.plot_bathtub(r, PLOTS / f"bathtub_{corner['name']}.png", corner["name"])
+            run = "run: python3 bench/model.py " + " ".join(argv if argv is not None else sys.argv[1:])
+            model.plot_eye(r, PLOTS / f"model_eye_{corner['name']}.png", corner["name"], run)
+            model.plot_bathtub(r, PLOTS / f"bathtub_{corner['name']}.png", corner["name"], run)
     except (RuntimeError, ValueError, KeyError, OSError) as err:
         print(f"model: {type(err).__name__}: {err}", file=sys.stderr)
         return 1

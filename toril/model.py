@@ -731,7 +731,7 @@ def run(blocks, cmp_body, rtlcal, seeds=range(1, 241), folder=None, wire_skew=WI
 
 # ---- plots ------------------------------------------------------------------------------------------
 
-def plot_eye(result, path, corner):
+def plot_eye(result, path, corner, run=None):
     """Statistical eye: density of the three RX pads over every enumerated history, folded on two UI about the
     sampling phase that the eye height chose."""
     import matplotlib
@@ -755,11 +755,13 @@ def plot_eye(result, path, corner):
     ax.set_title(f"TORIL model at {corner}: every {result['isi_span'] + 1}-bit history on A, B, C; "
                  f"eye {result['eye_height'] * 1e3:.1f} mV", fontsize=8)
     fig.tight_layout()
+    if run:
+        fig.text(0.005, 0.005, run, fontsize=5, color="0.4")
     fig.savefig(path)
     plt.close(fig)
 
 
-def plot_bathtub(result, path, corner):
+def plot_bathtub(result, path, corner, run=None):
     """Bathtub of the sampling edge's place after this crossing's rck rise: left, the latch's setup after rdat
     settles (one crossing: a wall); right, the next rdat change less the latch's hold (two crossings)."""
     import matplotlib
@@ -782,5 +784,7 @@ def plot_bathtub(result, path, corner):
                  f"({result['timing_margin'] / UI:.3f} UI)", fontsize=8)
     ax.legend(fontsize=7, loc="lower left")
     fig.tight_layout()
+    if run:
+        fig.text(0.005, 0.005, run, fontsize=5, color="0.4")
     fig.savefig(path)
     plt.close(fig)
