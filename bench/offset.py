@@ -35,6 +35,12 @@ trim_range_sigma = trim_range / raw_offset_sigma (the design target is 4 or more
 By hand only, --beyond-range SAMPLE:MV adds MV to the delvtrand of the input pair's inp-side device (N1) of that
 sample, to force a comparator beyond the range without touching the cell; the output then says it is not the
 sign-off's run and beyond_range_forced counts the samples forced (0 in the sign-off's run).
+
+By hand only, the two dies on separate supplies (each 0.7 V +-5 %, the specification's range): --vdd-tx V takes
+the crossing levels from a far transmitter on supply V (rs = 0.32 V + 5 mV); --vdd-rx V runs the comparator and bias_rx
+(so vcal, 0.3094 vdd) at V, the corner's process, temperature and rfac kept. A die not named stays on the corner's
+supply. Each is printed (vdd_tx_v, vdd_rx_v) only when given, and the output then says it is not the sign-off's
+run.
 """
 import argparse
 import os
@@ -59,6 +65,7 @@ OPTIONS = ".options rshunt=1e9"
 RS_RATIO, RS_OFFSET = 0.32, 5e-3
 SWING_HIGH, SWING_LOW = 0.100, 0.050
 TEMP_ENDS = (0.0, 105.0)
+SUPPLY_RANGE = (0.665, 0.735)  # --vdd-tx, --vdd-rx: 0.7 V +-5 %, each die's own supply
 
 # ---- transient timing -----------------------------------------------------------------------------------
 EDGE = 20e-12                 # every control's edge (100 ps: more transients stopped)
@@ -99,6 +106,26 @@ def code_values(code, vdd):
 def crossing_levels(vdd, rfac):
     rs = RS_RATIO * vdd + RS_OFFSET
     return {"full": rs + (SWING_HIGH - SWING_LOW) * rfac / 2, "half": rs - SWING_LOW * rfac}
+
+
+def supply(text):
+    """V of --vdd-tx or --vdd-rx: a supply within the specification's 0.7 V +-5 %."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text}: give a supply in V") from None
+    lo, hi = SUPPLY_RANGE
+    if not lo - 1e-9 <= value <= hi + 1e-9:
+        raise argparse.ArgumentTypeError(f"{text}: a supply lies within {lo:g} to {hi:g} V (0.7 V +-5 %)")
+    return value
+
+
+def header_at(header, vdd):
+    """The header with its supply parameter at vdd (process, temperature and the other params kept)."""
+    text, count = re.subn(r"^\.param\s+vdd\s*=.*$", f".param vdd={vdd:g}", header, flags=re.M)
+    if count != 1:
+        raise ValueError(f"the header has {count} .param vdd lines, not one")
+    return text
 
 
 def cells_text():
@@ -493,6 +520,12 @@ def main(argv=None):
     ap.add_argument("--beyond-range", type=beyond_range, action="append", default=[], metavar="SAMPLE:MV",
                     help=f"by hand: add MV to the delvtrand of {FORCED_DEVICE} (or SAMPLE:MV:DEVICE) of a sample, "
                          "to push it beyond the trim range; never in the sign-off's run")
+    ap.add_argument("--vdd-tx", type=supply, metavar="V",
+                    help="by hand: crossing levels from a far transmitter on its own supply V; never in the "
+                         "sign-off's run")
+    ap.add_argument("--vdd-rx", type=supply, metavar="V",
+                    help="by hand: the comparator and bias_rx on supply V, the corner's process and temperature "
+                         "kept; never in the sign-off's run")
     args = ap.parse_args(argv)
     if args.samples < 2:
         ap.error("--samples: the raw offset sigma needs two samples or more")
@@ -511,8 +544,16 @@ def main(argv=None):
     if not re.search(r"^\.temp\s", header, re.M):
         print("offset: the header has no .temp line", file=sys.stderr)
         return 1
+    vdd_tx = vdd if args.vdd_tx is None else args.vdd_tx
+    if args.vdd_rx is not None:
+        try:
+            header = header_at(header, args.vdd_rx)
+        except ValueError as err:
+            print(f"offset: --vdd-rx: {err}", file=sys.stderr)
+            return 1
+        vdd = args.vdd_rx
     other = max(TEMP_ENDS, key=lambda t: abs(t - temp))
-    levels = crossing_levels(vdd, rfac)
+    levels = crossing_levels(vdd_tx, rfac)
     cells = cells_text()
     _, body = offset.subckt(cells, "cmp")
     n = args.samples
@@ -540,6 +581,8 @@ def main(argv=None):
         "seed_first": 1,
         "seed_last": n,
         "mismatch_sigma_2fin_mv": offset.SIGMA_2FIN * 1e3,
+        **({"vdd_tx_v": args.vdd_tx} if args.vdd_tx is not None else {}),
+        **({"vdd_rx_v": args.vdd_rx} if args.vdd_rx is not None else {}),
         "cm_full_crossing_v": levels["full"],
         "cm_half_crossing_v": levels["half"],
         "vcal_v": m["vcal"],
@@ -560,6 +603,10 @@ def main(argv=None):
     }
     print(f"offset: mismatch delvtrand ~ N(0, 12 mV * sqrt(2 / fins)), fins = nfin * nf * m, on every "
           f"transistor of cmp; sample k from numpy default_rng(k), k = 1..{n}, in the cell's device order")
+    if args.vdd_tx is not None or args.vdd_rx is not None:
+        print(f"offset: NOT THE SIGN-OFF'S RUN: dies on separate supplies, crossing levels from a transmitter at "
+              f"{vdd_tx:g} V, comparator and bias_rx at {vdd:g} V "
+              f"(process and temperature of {args.corner})")
     for k, shifts in sorted(forced.items()):
         print(f"offset: NOT THE SIGN-OFF'S RUN: sample {k} forced beyond the trim range, delvtrand "
               + ", ".join(f"{name} {value * 1e3:+g} mV" for name, value in shifts.items()) + " over its draw")

@@ -1,6 +1,7 @@
 # ======================================================================================================
 # test_offset.py: comparator offset measurement code
 # ======================================================================================================
+import importlib.util
 import math
 import re
 from pathlib import Path
@@ -329,3 +330,45 @@ def test_flagged_sample_garbled_or_short_fails():
         offset.flagged_ends([-1, 62, -63], [False, True, True])
     with pytest.raises(ValueError):
         offset.flagged_ends([-1, 63], [False, True, True])
+
+
+# ---- the two dies on separate supplies (bench/offset.py, by hand) ----
+
+def bench():
+    spec = importlib.util.spec_from_file_location("bench_offset", CASES.parent.parent / "bench" / "offset.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_crossing_levels_follow_vdd_tx(tmp_path, monkeypatch):
+    b = bench()
+    seen = {}
+
+    def measure(run, body, n, levels, vdd, other, header, forced=None):
+        seen.update(levels=levels, vdd=vdd, header=header)
+        raise RuntimeError("stopped before ngspice")
+
+    monkeypatch.setattr(b, "measure", measure)
+    # rs = 0.32 vdd_tx + 5 mV, full rs + 25 mV, half rs - 50 mV (rfac 1); no --vdd-tx: the corner's 0.70 V
+    for vdd_tx, full, half in ((0.735, 0.2652, 0.1902), (0.665, 0.2428, 0.1678), (None, 0.254, 0.179)):
+        seen.clear()
+        argv = ["--corner", "tt", "--samples", "2", "--out", str(tmp_path / "run"), "--vdd-rx", "0.665"]
+        assert b.main(argv + (["--vdd-tx", str(vdd_tx)] if vdd_tx else [])) == 1
+        assert seen["levels"]["full"] == pytest.approx(full)
+        assert seen["levels"]["half"] == pytest.approx(half)
+        assert seen["vdd"] == pytest.approx(0.665)
+        assert re.findall(r"^\.param vdd=.*$", seen["header"], re.M) == [".param vdd=0.665"]
+        assert re.search(r"^\.temp 25$", seen["header"], re.M)
+    assert b.crossing_levels(0.735, 1.0)["full"] == pytest.approx(0.2652)
+
+
+@pytest.mark.parametrize("bad", ["0.8", "0.6", "0.7V", "", "nan"])
+def test_bad_supply_fails(bad, tmp_path):
+    b = bench()
+    for option in ("--vdd-tx", "--vdd-rx"):
+        with pytest.raises(SystemExit) as stop:
+            b.main(["--corner", "tt", "--samples", "2", "--out", str(tmp_path / "run"), option, bad])
+        assert stop.value.code == 2
+    with pytest.raises(ValueError):
+        b.header_at("* tt\n.temp 25\n", 0.7)
