@@ -491,7 +491,10 @@ WALK_TOL = 0.2e-3             # input corners kept where a straight line misses 
 # the lane deck's options and step (bench/lane.py): the decision times the model is held against ran so
 WALK_OPTIONS = "klu method=gear maxord=2 reltol=3e-2 abstol=1e-6 vntol=1e-3 rshunt=1e9"
 WALK_TMAX = 2.25e-12
-WALK_OP_OPTIONS = "method=gear maxord=2 rshunt=1e9"
+# the walk's operating point under the default tolerances, each set of options in turn until one converges
+# (at ss_cold Sparse failed where KLU converged, and KLU where Sparse did, as bias_rx changed: doc/notes/163)
+WALK_OP_OPTIONS = ("method=gear maxord=2 rshunt=1e9", "klu method=gear maxord=2 rshunt=1e9",
+                   "method=gear maxord=2 rshunt=1e8")
 
 
 def corners_of(t, v, tol):
@@ -594,8 +597,16 @@ def cmp_walk(run, blocks, vdd, trips):
     body = walk_body(t, waves)
     # operating point under the default tolerances first: under the lane's loose ones, gmin and source stepping
     # fail at ss_cold (doc/notes/163); the walk starts from it with every node held by .ic, as the lane does
-    op = run("cmp_walk_op", deck("operating point of the comparators in the receiver", body, ["op", "print all"],
-                                 options=WALK_OP_OPTIONS))
+    failed = []
+    for options in WALK_OP_OPTIONS:
+        try:
+            op = run("cmp_walk_op", deck("operating point of the comparators in the receiver", body,
+                                         ["op", "print all"], options=options))
+            break
+        except RuntimeError as err:
+            failed.append(f"{options}: {err}")
+    else:
+        raise RuntimeError("cmp_walk_op: no operating point under any of its options; " + " | ".join(failed))
     ctl = ["save " + " ".join(f"v({v})" for v in WALK_VECS), f"tran 0.25p {stop*1e12:.2f}p 0 {WALK_TMAX*1e12:g}p",
            *WRITE, "linearize", "wrdata walk.txt " + " ".join(f"v({v})" for v in WALK_VECS)]
     run("cmp_walk", deck("comparators in the receiver on the model's pad waves", body + [initial_of(op)], ctl,

@@ -27,14 +27,19 @@ Ncd cc cbias cbias vdd pmos_slvt nfin=1 m=8 asej=2.21e-16 adej=1.105e-16 psej=7.
 Ccb cbias vdd {100f*cfac}
 
 * --- dbias: 10 uA sink -> PMOS 1:1 mirror -> diode nmos_lvt nfin=2 (the defined bias) ------------------------
-* PMOS 2-stacks of pmos_slvt 3 fins: |Vgs| ~0.34 V puts pd near dbias, so the sink and the mirror see about the
-* Vds of their references (lvt 2 fins gave 9.5 uA, slvt 2 fins 9.8 uA, slvt 3 fins 10.0 uA at tt)
+* PMOS 4-stacks of pmos_slvt 6 fins: the mirror's output resistance holds dbias's current over the supply, since
+* pd follows vdd while dbias does not (python3 -m toril.spicerun bench/bias_rx.sp --corner C: 9.64-10.40 uA over
+* the five corners; the 2-stacks of 3 fins gave 9.57-10.60 uA, which moved tdd's D and rck's width by +-0.7 ps)
 Nkd1 pd iin kd vss nmos_lvt nfin=2 asej=2.21e-16 adej=4.42e-16 psej=6.8e-08 pdej=1.49e-07
 Nkd2 kd iin vss vss nmos_lvt nfin=2 asej=4.42e-16 adej=2.21e-16 psej=1.49e-07 pdej=6.8e-08
-Npd1 pdx pd vdd vdd pmos_slvt nfin=3 asej=6.63e-16 adej=3.315e-16 psej=2.235e-07 pdej=1.02e-07
-Npd2 pd pd pdx vdd pmos_slvt nfin=3 asej=3.315e-16 adej=6.63e-16 psej=1.02e-07 pdej=2.235e-07
-Npm1 pmx pd vdd vdd pmos_slvt nfin=3 asej=6.63e-16 adej=3.315e-16 psej=2.235e-07 pdej=1.02e-07
-Npm2 dbias pd pmx vdd pmos_slvt nfin=3 asej=3.315e-16 adej=6.63e-16 psej=1.02e-07 pdej=2.235e-07
+Npd1 pdx pd vdd vdd pmos_slvt nfin=6 asej=1.326e-15 adej=6.63e-16 psej=4.47e-07 pdej=2.04e-07
+Npd2 pdy pd pdx vdd pmos_slvt nfin=6 asej=6.63e-16 adej=6.63e-16 psej=2.04e-07 pdej=2.04e-07
+Npd3 pdz pd pdy vdd pmos_slvt nfin=6 asej=6.63e-16 adej=6.63e-16 psej=2.04e-07 pdej=2.04e-07
+Npd4 pd pd pdz vdd pmos_slvt nfin=6 asej=6.63e-16 adej=1.326e-15 psej=2.04e-07 pdej=4.47e-07
+Npm1 pmx pd vdd vdd pmos_slvt nfin=6 asej=1.326e-15 adej=6.63e-16 psej=4.47e-07 pdej=2.04e-07
+Npm2 pmy pd pmx vdd pmos_slvt nfin=6 asej=6.63e-16 adej=6.63e-16 psej=2.04e-07 pdej=2.04e-07
+Npm3 pmz pd pmy vdd pmos_slvt nfin=6 asej=6.63e-16 adej=6.63e-16 psej=2.04e-07 pdej=2.04e-07
+Npm4 dbias pd pmz vdd pmos_slvt nfin=6 asej=6.63e-16 adej=1.326e-15 psej=2.04e-07 pdej=4.47e-07
 Ndb dbias dbias vss vss nmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 
 * --- vcal: divider 21.5k / (48k + 21.5k) = 0.3094 vdd, 10 uA; 100 fF hold-up for the cal switches -----------
@@ -56,4 +61,8 @@ Cw_pd pd 0 {0.15f*wscale*cfac}
 Cw_kd kd 0 {0.15f*wscale*cfac}
 Cw_pdx pdx 0 {0.15f*wscale*cfac}
 Cw_pmx pmx 0 {0.15f*wscale*cfac}
+Cw_pdy pdy 0 {0.15f*wscale*cfac}
+Cw_pdz pdz 0 {0.15f*wscale*cfac}
+Cw_pmy pmy 0 {0.15f*wscale*cfac}
+Cw_pmz pmz 0 {0.15f*wscale*cfac}
 .ends bias_rx

@@ -128,8 +128,9 @@ Cw_sc sc 0 {0.15f*wscale*cfac}
 Nmp      m      rck    vdd    vdd  pmos_lvt nfin=6 asej=1.326e-15 adej=1.326e-15 psej=4.47e-07 pdej=4.47e-07
 Nmn      m      rck    ms     vss  nmos_slvt nfin=24 asej=2.652e-15 adej=5.304e-15 psej=8.16e-07 pdej=1.788e-06
 Nmc      ms     bias   vss    vss  nmos_lvt nfin=20 asej=4.42e-15 adej=2.21e-15 psej=1.49e-06 pdej=6.8e-07
-* centres the width: 16.5 ps at ff_cold, 20.2 at ss_hot
-Cm m 0 {2.0f*cfac}
+* 2.10 fF with the 4-stack dbias mirror of bias_rx (doc/notes/166): rck 15.5 ps at ff_hot, 20.7 at ss_hot on the
+* blocks bench (python3 bench/model.py --corner C, rx.rck_width_min/max)
+Cm m 0 {2.10f*cfac}
 * dbias decoupling: the switch's edge kicks the mirror's gate through its overlap capacitance
 Cbias bias vss {60f*cfac}
 Cw_m m 0 {0.15f*wscale*cfac}
