@@ -99,8 +99,9 @@ def figures(r):
         ("hold_ps", r["hold"] * 1e12), ("hold_ui", r["hold"] / ui),
         ("setup_ps", r["setup"] * 1e12), ("setup_ui", r["setup"] / ui),
         ("divider_ps", r["divider"] * 1e12), ("divider_ui", r["divider"] / ui),
-        ("race_ps", r["race"] * 1e12), ("race_ui", r["race"] / ui), ("race_skew_ps", r["race_skew"] * 1e12),
-        ("race_switched", r["race_switched"]),
+        *(() if r["race"] is None else (("race_ps", r["race"] * 1e12), ("race_ui", r["race"] / ui))),
+        ("race_skew_ps", r["race_skew"] * 1e12), ("race_switched", r["race_switched"]),
+        ("eye_closed", int(r["eye_closed"])),
         ("race_at_limit_ps", r["race_limit"] * 1e12), ("race_limit_offset_mv", r["race_limit_r"] * 1e3),
         ("timing_margin_ps", r["timing_margin"] * 1e12), ("timing_margin_ui", r["timing_margin"] / ui),
         ("shortest_decision_ps", r["t_det_min"] * 1e12), ("shortest_interval_ps", r["t_short"] * 1e12),
@@ -152,6 +153,9 @@ def main(argv=None):
         print(f"model: {type(err).__name__}: {err}", file=sys.stderr)
         return 1
     t2 = time.process_time()
+    if r["eye_closed"]:
+        print("model: a transition never decides at the run's residual offsets (the eye is closed): the shortest "
+              "decision interval is taken as zero and no race term is given", file=sys.stderr)
     for name, value in figures(r):
         if not np.isfinite(value):
             print(f"model: {name} is not finite", file=sys.stderr)

@@ -465,3 +465,29 @@ def test_bathtub_half_at_the_slack():
     assert ber[0] == pytest.approx(0.25)          # one history at its slack (1/2), the other far (0)
     assert model.bathtub([30e-12], [30e-12 - 7.03 * math.sqrt(2) * 1e-12])[0] == pytest.approx(1.03e-12,
                                                                                                  rel=0.05)
+
+
+# ---- a closed eye -----------------------------------------------------------------------------------
+
+def test_closed_eye_gives_zero_interval(monkeypatch):
+    def closed(*args, **kwargs):
+        raise model.EyeClosed("transition 1 (B->C): cbc does not end on its new side: the eye is closed")
+    monkeypatch.setattr(model, "decisions", closed)
+    walk = dict(ra=None, rb=None, rc=None, t=None, states=None, times=None)
+    t_det, ivs, is_closed = model.shortest_decision_or_closed({}, [walk], 0.1, 0.0, 0.0)
+    assert is_closed and t_det == 0.0 and list(ivs) == [0.0]
+
+
+def test_open_eye_keeps_its_interval(monkeypatch):
+    monkeypatch.setattr(model, "shortest_decision", lambda *a: (61e-12, np.array([61e-12, 70e-12])))
+    t_det, ivs, is_closed = model.shortest_decision_or_closed({}, [], 1e-3, 0.0, 0.0)
+    assert not is_closed and t_det == 61e-12 and len(ivs) == 2
+
+
+def test_other_errors_still_raise(monkeypatch):
+    def broken(*args, **kwargs):
+        raise ValueError("transition 3: window outside the waves")
+    monkeypatch.setattr(model, "decisions", broken)
+    walk = dict(ra=None, rb=None, rc=None, t=None, states=None, times=None)
+    with pytest.raises(ValueError, match="outside the waves"):
+        model.shortest_decision_or_closed({}, [walk], 0.1, 0.0, 0.0)

@@ -343,6 +343,10 @@ def latency(blocks, resp=None, level=0.5):
     return float(grid[np.nonzero(wave >= level)[0][0]])
 
 
+class EyeClosed(ValueError):
+    """A deciding comparator's input never reaches its new side within the transition's window."""
+
+
 def decisions(blocks, ra, rb, rc, t, states, symbol_times, trips, initial=None, lat=None, skip=False,
               onset=None):
     """Per transition k (from states[k-1], or `initial`, to states[k]): the deciding comparators' output times
@@ -376,8 +380,8 @@ def decisions(blocks, ra, rb, rc, t, states, symbol_times, trips, initial=None, 
             tc, dirn, slope = _crossings(t, diff[j], trips[j], w0, w1)
             end_ok = (np.interp(w1, t, diff[j]) - trips[j]) * sense > 0
             if not end_ok:
-                raise ValueError(f"transition {k} ({'ABC'[p]}->{'ABC'[q]}): {COMPARATORS[j]} does not end on "
-                                 f"its new side: the eye is closed")
+                raise EyeClosed(f"transition {k} ({'ABC'[p]}->{'ABC'[q]}): {COMPARATORS[j]} does not end on "
+                                f"its new side: the eye is closed")
             last = np.nonzero(dirn == sense)[0]
             if last.size == 0:
                 if role == "full":
@@ -658,6 +662,17 @@ def shortest_decision(blocks, walks, r, lat, onset):
     return float(np.min(ivs)), ivs
 
 
+def shortest_decision_or_closed(blocks, walks, r, lat, onset):
+    """shortest_decision, and whether the eye is closed: where a transition never decides at trips +-r, no
+    interval carries its bit, so the shortest decision interval is taken as zero (the margin then comes out
+    negative and the row fails)."""
+    try:
+        t_det, ivs = shortest_decision(blocks, walks, r, lat, onset)
+        return t_det, ivs, False
+    except EyeClosed:
+        return 0.0, np.zeros(1), True
+
+
 def race_term(blocks, walks, r, skew, resp, lat, onset):
     """Second review, case 4: every rising edge `skew` late, trip points +-r in every sign pattern; per
     transition the away comparator's output time less the half comparator's (where the half one switches).
@@ -700,8 +715,9 @@ def run(blocks, cmp_body, rtlcal, seeds=range(1, 241), folder=None, wire_skew=WI
     first = min(n, OFFSET_BENCH_SAMPLES)
 
     walks = enumerate_walks(blocks, span, resp, lat)
-    t_det, ivs = shortest_decision(blocks, walks, r_max, lat, onset)
-    race, race_switched = race_term(blocks, walks, r_max, wire_skew, resp, lat, onset)
+    t_det, ivs, closed = shortest_decision_or_closed(blocks, walks, r_max, lat, onset)
+    # the race needs every transition decided: none where the eye is closed
+    race, race_switched = (None, 0) if closed else race_term(blocks, walks, r_max, wire_skew, resp, lat, onset)
     race_limit, _ = race_term(blocks, walks, RACE_LIMIT_R, wire_skew, resp, lat, onset)
 
     t_short = shortest(t_det, tx["symbol_jitter_pp"])
@@ -717,7 +733,7 @@ def run(blocks, cmp_body, rtlcal, seeds=range(1, 241), folder=None, wire_skew=WI
     return dict(
         eye_height=eye(walks), hold=hold, setup=setup, divider=divider, race=race, race_skew=wire_skew,
         race_switched=race_switched, race_limit=race_limit, race_limit_r=RACE_LIMIT_R,
-        timing_margin=min(hold, setup, divider), t_det_min=t_det, t_short=t_short,
+        timing_margin=min(hold, setup, divider), t_det_min=t_det, t_short=t_short, eye_closed=closed,
         raw_offset_sigma=float(np.std(trips["raw"])), raw_offset_mean=float(np.mean(trips["raw"])),
         raw_offset_cal_sigma=float(np.std(trips["cal"][:, offset.MAX_CODE])),
         residual_offset_max=r_max, residual_full_max=float(np.max(np.abs(res["full"]))),
