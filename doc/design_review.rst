@@ -312,7 +312,7 @@ estimates at 1e-12 with 1 ps rms on each crossing; the others are the schematic'
        rvt (161); tdd's start pulse ends before the reset, so rck's fall no longer fights it (164); the
        comparator's input stage with headroom (140).
      - model bench at five corners; lane rows rclk_width_min/max, rclk_width_divider, sample_after_rdat_min/max
-     - @@R6
+     - Sign-off run on a clean clone of 813870c (``signoff run signoff/toril.toml``, benches model and lane): timing_margin 0.296 (tt), 0.239 (ss_hot), 0.262 (ss_cold), 0.230 (ff_hot), 0.255 UI (ff_cold), model; 0.205 UI or more with every trip at 8 mV. Lane: 0 of 381 bits wrong at every corner, rck 15.14 (ff_hot) to 21.70 ps (ss_cold), sampling edge 21.04 to 36.04 ps after rdat. The 1 ps aimed at on both sides of rck's rows is not reached (signoff/pending: rck_width_room).
    * - R7
      - The model's residual offsets (0.8-1.8 mV) were a third to a half of the offset bench's (2.6-7.0 mV): its
        mismatch run had no DAC step mismatch and no change of offset between vcal and the crossings.
@@ -321,7 +321,7 @@ estimates at 1e-12 with 1 ps rms on each crossing; the others are the schematic'
        and each trim device counted only at the codes that switch it on; offset_cal runs at vcal and the residual
        is the worse crossing (doc/notes/155). The margin with every trip at 8 mV is printed beside it.
      - model bench (residual_offset_max_mv, timing_margin_r_limit_ui); tests/test_model.py, tests/test_blocks.py
-     - @@R7
+     - Worst residual, model against the offset bench (``python3 bench/model.py --corner C``; ``python3 bench/offset.py --corner C``, 100 samples): tt 1.88 / 1.89, ss_hot 2.82 / 3.18, ss_cold 1.68 / 1.88, ff_hot 2.34 / 2.38, ff_cold 1.40 / 1.30 mV, within 25 % at every corner; on the comparator before R8 it was 4.74 / 4.04 mV at tt and 7.33 / 6.96 mV at ss_hot (doc/notes/155).
    * - R8
      - The comparator's PMOS pair left its tail about 0.1 V at 0.665 V and CM 0.30 V: the tail current fell by
        a third, the delay spread was 16 ps at ss, and the offset moved with the common mode (7.93 mV at the
@@ -331,7 +331,7 @@ estimates at 1e-12 with 1 ps rms on each crossing; the others are the schematic'
        the pair keeps its Vsd at CM 0.15 V (doc/notes/140, 142). A cut with 60 % more current was tried for the
        delay spread and not kept (145).
      - offset bench at five corners; bench/cmp_delay.sp (now counted from each comparator's own trip, 143)
-     - @@R8
+     - Offset bench at the five corners: residual 1.30-3.18 mV (at least 4.8 mV under 8, ss_hot the worst), raw σ 9.1-10.1 mV; tail Vsd 0.161 V at ss_hot and CM 0.30 V (0.094 V before), trip within -1.5 to +0.6 mV over CM 0.15-0.30 V at ss_hot (doc/notes/140, 142).
    * - R9
      - The trim LSB was a fixed current over the pair's gm (0.79-1.67 mV over the corners), so the smaller end of
        the range covered 3.1 σ of the raw offset at ff_cold; about one link in ten would stop in CAL_RANGE there.
@@ -339,7 +339,7 @@ estimates at 1e-12 with 1 ps rms on each crossing; the others are the schematic'
      - Each DAC base cell is a copy of the tail's cells on the same line, so LSB = 2 / (112 gm/ID) follows only
        the pair's gm/ID; the larger pair and loads cut the raw offset (doc/notes/141).
      - offset bench: trim_range_mv and trim_range_sigma at five corners
-     - @@R9
+     - Trim range, smaller end, against raw σ: tt 53.6 mV (5.8 σ), ss_hot 53.9 (5.3), ss_cold 47.1 (5.2), ff_hot 63.8 (6.5), ff_cold 48.3 (5.2); LSB 0.92-1.21 mV (0.79-1.67 before); no comparator flagged at any corner.
    * - R10
      - A comparator beyond the trim range made the offset bench ask for code -64 and stop with no figure.
      - medium
@@ -392,7 +392,7 @@ and the two cells (spice/cmp.sp, spice/bias_rx.sp), ran nothing, and worked each
        the stretch row residual_offset_drift (signoff/pending); the calibration runs at the lane's own
        temperature.
      - offset bench: residual_drift_mv
-     - @@K1
+     - residual_drift_mv 4.62-9.47 mV over the five corners, over 8 mV at ff_cold only (stretch row; signoff/pending: residual_offset_drift_stretch).
    * - K2
      - The delay spread is over the plan's budget: 7.7 ps at tt and 12.3 ps at ss_hot against 4 ps per comparator
        and 8 ps of wire-to-wire skew.
@@ -401,14 +401,14 @@ and the two cells (spice/cmp.sp, spice/bias_rx.sp), ran nothing, and worked each
        trim range; the cell keeps 12.3 ps. The model takes the comparator's measured delays on its own pad waves,
        so the spread is inside the timing margin it reports.
      - bench/cmp_delay.sp at five corners; model bench
-     - @@K2
+     - ``python3 -m toril.spicerun bench/cmp_delay.sp --corner C``: spread 7.7 (tt), 12.3 (ss_hot), 10.0 (ss_cold), 8.1 (ff_hot), 6.2 ps (ff_cold); the model's timing margin with these delays is in finding R6 (signoff/pending: cmp_delay_budget).
    * - K3
      - vcal follows the receiver's supply while the crossings follow the far transmitter's: with the dies at
        opposite extremes vcal sits 63-67 mV from a crossing instead of 37.5 mV.
      - medium
      - The offset bench takes the transmitter's supply by hand (--vdd-tx) so the residual is measured there.
-     - @@K3run
-     - @@K3
+     - ``python3 bench/offset.py --corner tt --vdd-tx 0.735 --vdd-rx 0.665`` and with 0.665 / 0.735
+     - Residual 1.98 mV (TX 0.735 V, RX 0.665 V) and 2.01 mV (TX 0.665 V, RX 0.735 V) against 1.89 mV at equal supplies, 100 samples each, the worse crossing 59.5 mV from vcal (doc/notes/151).
    * - K4
      - Comments in the cell: the DAC base cell called deep weak inversion, a thermometer unit's current, the pass
        switch's gate drive at 0.665 V, and the plan's spread budget, were wrong.

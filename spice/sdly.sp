@@ -8,13 +8,13 @@
 * rckd is low for the rck pulse width (15-22 ps) and high for the rest of the UI, so the divider's low-time
 *   need (~6.5 ps at tt, doc/notes/050) and high-pulse need are met with margin at the shortest UI.
 * Figures (schematic, transistors; python3 -m toril.spicerun bench/tdd_pulse.sp --corner CORNER; wta and div
-*   after doc/notes/160 and 161, tdd after doc/notes/164):
+*   after doc/notes/160, 161 and 165, tdd after doc/notes/164 and 166):
 *   corner    rck fall to rckd rise   divider q edge after rdat settles (same transition)
-*   tt        12.9                    26.1-30.0
-*   ss_hot    16.7                    28.7-34.9
-*   ss_cold   15.6                    29.4-34.4
-*   ff_hot    11.5                    23.0-26.6
-*   ff_cold   10.5                    23.6-26.5
+*   tt        13.0                    26.4-30.3
+*   ss_hot    16.8                    29.2-35.2
+*   ss_cold   15.6                    29.8-34.8
+*   ff_hot    11.5                    23.3-26.9
+*   ff_cold   10.5                    23.9-26.8
 *   (ps; the own rows ask 17.9-37 ps)
 .subckt sdly vdd vss rck bias rckd
 * --- two slvt stages, then the divider driver (15 gate fins of div's clock input plus wire)

@@ -9,15 +9,15 @@
 * Recovered clock: a one-shot. A new winner sets the rck latch through a short start pulse; rck itself starts
 *   the delay element D, a capacitor discharged by a mirror of dbias, whose end resets rck. The width is
 *   D plus one inverter and the rck fall, the same for every transition (no wta none, no term position).
-*   D: 20 fins (100 uA) through a 24-fin switch into 2.0 fF plus gates.
+*   D: 20 fins (100 uA) through a 24-fin switch into 2.10 fF plus gates.
 * Figures (schematic, transistors; python3 -m toril.spicerun bench/tdd_pulse.sp --corner CORNER; wta and div
-*   after doc/notes/160 and 161):
-*   corner    rck width      D      hold of WW   rdat after rck rise
-*   tt        18.14-18.38    12.63  48.8         19.3-23.1
-*   ss_hot    20.09-20.17    13.22  63.6         26.1-31.6
-*   ss_cold   20.96-21.20    13.28  60.2         24.2-29.0
-*   ff_hot    15.73-15.81    12.56  41.9         16.8-20.0
-*   ff_cold   16.48-16.77    12.45  40.4         15.3-18.2
+*   after doc/notes/160, 161 and 165; 2.10 fF, doc/notes/166; the bench's dbias from an ideal 10 uA):
+*   corner    rck width      D      rdat after rck rise
+*   tt        18.47-18.72    12.97  19.3-23.1
+*   ss_hot    20.43-20.52    13.59  26.2-31.6
+*   ss_cold   21.35-21.59    13.65  24.2-29.0
+*   ff_hot    16.00-16.07    12.85  16.8-20.0
+*   ff_cold   16.78-17.07    12.77  15.3-18.2
 *   (ps; D = rck rise to the capacitor node at vdd/2). With the start pulse ended before rst, D is nearly flat
 *   over the corners (1.07 times); what is left of the width's spread is the tail after D (m below vdd/2, rst,
 *   rck's fall), longer at cold. Inside the 15-22 ps window by 0.73 ps (ff_hot) and 0.80 ps (ss_cold), not

@@ -32,35 +32,52 @@ responses measured at each corner.
 
 ## Results
 
-Figures of the schematic (transistor cells on the ASAP7 models with junction areas and wire loads, before
-layout), unless marked as the model's. The lane, model and logic figures come from one `signoff run
-signoff/toril.toml` on a clean clone (benches lane, model and logic; `make lane`, `make model` and `make logic`
-run the same benches by hand); the others name their bench. Limits are the specification's (signoff/toril.limits.toml); the project's own rows are in
+Figures of the schematic (transistor cells on the ASAP7 models with junction areas and wire loads, before layout),
+unless marked as the model's. The lane, model, offset and logic figures come from one `signoff run
+signoff/toril.toml` on a clean clone of the commit 813870c (benches lane, model, offset and logic; `make lane`,
+`make model`, `make logic` and `python3 bench/offset.py --corner C` run the same benches by hand); the others name
+their bench. Limits are the specification's (signoff/toril.limits.toml); the project's own rows are in
 signoff/toril.toml. Every corner's figures are in doc/datasheet.md.
 
 | figure | tt | worst of the five corners | limit | command |
 |---|---|---|---|---|
 | bit errors in the 381-bit window (PRBS7, after word alignment) | 0 of 381 | 0 of 381 | 0 | lane bench |
-| eye height at the comparator inputs | 120.0 mV | 88.5 mV (ss_hot) | ≥ 75 mV | lane bench |
-| recovered-clock pulse width, min / max | 17.60 / 17.64 ps | 15.07 (ff_cold) / 21.92 ps (ss_hot) | ≥ 15 / ≤ 50 ps (own row ≤ 22) | lane bench |
-| energy per bit (whole lane, bench clocks excluded) | 0.225 pJ/bit (2.88 mW) | — | ≤ 0.7 at tt (stretch ≤ 0.45) | lane bench |
-| sampling edge after rdat settles, min / max | 20.65 / 28.18 ps | 18.01 (ff_cold) / 35.26 ps (ss_hot) | own rows ≥ 17.9 / ≤ 37 ps | lane bench |
+| eye height at the comparator inputs | 119.7 mV | 88.3 mV (ss_hot) | ≥ 75 mV | lane bench |
+| recovered-clock pulse width, min / max | 18.19 / 18.36 ps | 15.14 (ff_hot) / 21.70 ps (ss_cold) | ≥ 15 / ≤ 50 ps (own row ≤ 22) | lane bench |
+| energy per bit (whole lane, bench clocks excluded) | 0.207 pJ/bit (2.65 mW) | — | ≤ 0.7 at tt (stretch ≤ 0.45) | lane bench |
+| sampling edge after rdat settles, min / max | 24.76 / 30.83 ps | 21.04 (ff_hot) / 36.04 ps (ss_hot) | own rows ≥ 17.9 / ≤ 37 ps | lane bench |
 | q0..q7 after the falling edge of rck1g6, max | 44.2 ps | 63.9 ps (ss_hot) | own row ≤ 250 ps | lane bench |
-| simulator time of the lane deck | 886 CPU s for 424 bits (2.09 s a bit, 8 loaded cores) | 2.34 s a bit (ff_cold) | — | lane bench; doc/notes/073, 076 |
-| timing margin at 1e-12, the model's estimate (1 ps rms on each crossing) | 0.233 UI | 0.179 UI (ss_hot, missed) | ≥ 0.2 UI | model bench |
-| calibration of 24 comparators, offset_cal in Icarus on the model's comparators | 0.21 µs | 0.27 µs (ff_cold) | ≤ 5 µs | model bench |
-| model against the transistors on the lane's bits: eye height, decision times | 3.7 %, 1.77 ps rms | 6.4 %, 2.17 ps (ff_hot) | ≤ 20 %, ≤ 3 ps | lane bench |
-| logic bench (cocotb on Icarus, and lint) | 0 of 41 cases failed | — | 0 | `python3 bench/logic.py` |
+| simulator time of the lane deck | 879 CPU s for 424 bits (2.07 s a bit, loaded machine) | 2.38 s a bit (ff_cold) | — | lane bench; doc/notes/073, 076 |
+| timing margin at 1e-12, the model's estimate (1 ps rms on each crossing) | 0.296 UI | 0.230 UI (ff_hot) | ≥ 0.2 UI | model bench |
+| timing margin with every residual offset at 8 mV, the model's estimate | 0.278 UI | 0.205 UI (ss_hot) | — | model bench |
+| timing margin with doubled wire loads, the model's estimate | 0.270 UI | 0.205 UI (ff_hot); no figure at ss_hot, where the transmitter deck stops | stretch ≥ 0.15 UI | model bench |
+| calibration of 24 comparators, offset_cal in Icarus on the model's comparators | 0.17 µs | 0.22 µs (ff_cold) | ≤ 5 µs | model bench |
+| model against the transistors on the lane's bits: eye height, decision times | 3.7 %, 1.91 ps rms | 6.4 %, 2.57 ps (ff_hot) | ≤ 20 %, ≤ 3 ps | lane bench |
+| logic bench (cocotb on Icarus, and lint) | 0 of 41 cases failed | — | 0 | logic bench |
 | transmitter digital cells on PRBS7, errors; smallest O5 window | 0 of 119; 47.5 ps | 0 of 119; 36.3 ps (ff_cold) | ≥ 30 ps | `python3 bench/o5_ser_enc.py --corner C` |
 | channel loss at 6.4 GHz, per line | 2.47 to 2.54 dB | — | 2.5 ± 0.1 dB | `make channel` |
-| comparator residual offset after calibration, worst of 100 | 4.04 mV | 6.96 mV (ss_hot) | ≤ 8 mV | `python3 bench/offset.py --corner C` |
-| comparator trim range, smaller signed end, worst of 100 | 58.8 mV | 44.1 mV (ff_cold) | ≥ 40 mV | offset bench |
-| residual with the trim used at the other end of 0-105 °C | 14.2 mV | 18.1 mV (ff_cold) | stretch ≤ 8 mV, missed | offset bench |
+| comparator residual offset after calibration, worst of 100 | 1.89 mV | 3.18 mV (ss_hot); 1.30 to 3.18 mV over the corners | ≤ 8 mV | offset bench |
+| comparator trim range, smaller signed end, worst of 100 | 53.6 mV | 47.1 mV (ss_cold) | ≥ 40 mV | offset bench |
+| trim range over the raw offset's σ (trim_range_sigma) | 5.76 | 5.16 (ss_cold) | — | offset bench |
+| residual with the trim used at the other end of 0-105 °C | 6.27 mV | 9.47 mV (ff_cold) | stretch ≤ 8 mV, missed at ff_cold | offset bench |
 
-The lane at tt with the two dies at opposite supply extremes is in the datasheet, section 5 (`make -j2
-lane-supplies`). The blocks' short benches at the crossed corners are in doc/crossings.md (`make crossings`).
+That run's spec check passed 18 of 21 items; the three open are the rows of the logic's OpenROAD flow, which is
+not built (signoff/pending). Its faults check failed on the planted DAC fault dac_sign_swap: the model bench
+stopped on a closed eye at four corners and gave no figure, which the sign-off counts as an error of the row
+timing_margin rather than the fault caught. The model now takes the shortest decision interval as zero where a
+transition never decides, so the margin comes out negative. On a clean clone of the commit de0ccc1, `signoff run
+signoff/toril.toml --only faults` ran the patched copy's row timing_margin and printed "fail timing_margin: -0.702442
+UI (at least 0.2) at ss_hot; 5 values from -0.70244 to -0.14109, 5 outside"; that run was stopped while it ran
+the clean rows again, which the whole sign-off above had already passed (datasheet, section 11). The spec
+figures above hold for de0ccc1: the change touches only a run whose eye is closed.
 
-The eye at tt (`python3 bench/lane.py --analyse-only --out build/run/lanetime-kept-tt --plot doc/plots/eye_tt.png`):
+The comparator, the winner-take-all latch, the transition detector, the divider and bias_rx were redesigned for
+the corners (doc/notes/140-166). Their short benches at the crossed corners were run again (datasheet, section 8);
+the lane at tt with the two dies at opposite supply extremes (`make -j2 lane-supplies`, datasheet section 5) was
+run on the earlier cells, and the offset bench with the dies at opposite supply extremes on the new comparator.
+
+The eye at tt (`python3 bench/lane.py --corner tt --out build/run/lane-plot-tt --plot doc/plots/eye_tt.png`, the
+same figures as the sign-off run's lane at tt):
 
 ![eye at tt](doc/plots/eye_tt.png)
 

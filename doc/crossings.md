@@ -35,37 +35,37 @@ A bench passes when it exits 0 (its own checks) and every bounded figure is insi
 | ss_cold_hv | txck | pass | dcd_ck6g4_ps 0.5257, dcd_ck6g4b_ps -0.7119, d6r_ps 33.96, d6f_ps 34.49, skew6_r_ps 0.4188, skew6_f_ps 0.2327 |
 | ss_cold_hv | txck, ser, enc | pass | tx_bit_errors 0, de_setup_ps 87.93, de_hold_ps 61.65, do_setup_ps 91.03, do_hold_ps 58.35, dor_setup_ps 99.76, dor_hold_ps 53.94, enc_out_skew_ps 2.96, power_mw 0.1141 |
 | ss_cold_hv | drv, bias_tx, term | pass | v_hl_mv_a 125.8, v_hl_mv_b 125.8, v_hl_mv_c 125.8, v_rs_mv_a 239.1, headroom_src_mv_a 372.2, headroom_snk_mv_a 177.2, p_static_uw_a 1524 |
-| ss_cold_hv | cmp | cmp_delay_ps = 28.01; cmp_delay_spread_ps = 9.444 (the cell's delay and spread, doc/notes/083 and 091) | cmp_delay_ps 28.01, cmp_delay_spread_ps 9.444, cmp_bad_cases 0, cmp_power_mw 0.254, cmp_delay_min_ps 18.57 |
-| ss_cold_hv | bias_rx | pass | dbias_v 0.3656, dbias_err_mv -0.6668, cbias_v 0.3529, cbias_ua_cell 0.9958, vcal_v 0.2274, bias_rx_power_mw 0.04566 |
-| ss_cold_hv | wta, tdd, sdly | pass | rck_width_min_ps 19.23, rck_width_max_ps 19.38, rdat_errors 0, rck_pulses 11, rck_pulses_in_hold 0, div_toggles 11, cw_pulses 6, ccw_pulses 5, wta_overlap_ps 0, sample_min_ps 26.58, sample_max_ps 30.69, rdat_settle_ps 27.62, wta_set_ps 21.23, tdd_d_ps 8.209, sdly_delay_ps 14.99, rckd_low_min_ps 19.02 |
-| ss_cold_hv | div | pass | div_lane_cases_failed 0, div_clk_q_rise_ps 18.21, div_clk_q_fall_ps 20.5, div_power_uw 19.13 |
+| ss_cold_hv | cmp | cmp_delay_ps = 28.73; cmp_delay_spread_ps = 7.971 (the cell's delay and spread, doc/notes/083 and 091) | cmp_delay_ps 28.73, cmp_delay_spread_ps 7.971, cmp_bad_cases 0, cmp_power_mw 0.1761, cmp_delay_min_ps 20.75 |
+| ss_cold_hv | bias_rx | pass | dbias_v 0.3655, dbias_err_mv -0.7618, cbias_v 0.395, cbias_ua_cell 1.262, vcal_v 0.2274, bias_rx_power_mw 0.0457 |
+| ss_cold_hv | wta, tdd, sdly | pass | rck_width_min_ps 20.64, rck_width_max_ps 20.93, rdat_errors 0, rck_pulses 11, rck_pulses_in_hold 0, div_toggles 11, cw_pulses 6, ccw_pulses 5, wta_overlap_ps 0, sample_min_ps 29.03, sample_max_ps 33.15, rdat_settle_ps 26.13, wta_set_ps 17.19, tdd_d_ps 14.22, sdly_delay_ps 14.45, rckd_low_min_ps 19.38 |
+| ss_cold_hv | div | pass | div_lane_cases_failed 0, div_clk_q_rise_ps 20.84, div_clk_q_fall_ps 20.44, div_power_uw 19.09 |
 | ss_cold_hv | des | pass | des_setup_ps 5, des_hold_ps 0.625, des_window_ps 5.625 |
 | ss_cold_hv | div, des (PRBS) | pass | rx_back_bit_errors 0, rx_back_q_changes_off_fall 0, rx_back_q_delay_max_ps 55.89, rx_back_bits 184, rx_back_q_delay_min_ps 36.41, rckd_low_ps 18.37, power_mw 0.0853 |
 | ff_hot_lv | txck | pass | dcd_ck6g4_ps 0.3791, dcd_ck6g4b_ps -0.61, d6r_ps 28.88, d6f_ps 29.26, skew6_r_ps 0.2976, skew6_f_ps 0.06676 |
 | ff_hot_lv | txck, ser, enc | pass | tx_bit_errors 0, de_setup_ps 91.16, de_hold_ps 59.73, do_setup_ps 94.36, do_hold_ps 56.31, dor_setup_ps 110.6, dor_hold_ps 43.95, enc_out_skew_ps 1.96, power_mw 0.1103 |
 | ff_hot_lv | drv, bias_tx, term | pass | v_hl_mv_a 167.8, v_hl_mv_b 167.8, v_hl_mv_c 167.8, v_rs_mv_a 225, headroom_src_mv_a 288.8, headroom_snk_mv_a 149.4, p_static_uw_a 1361 |
-| ff_hot_lv | cmp | cmp_delay_ps = 25.8; cmp_delay_spread_ps = 10.38 (the cell's delay and spread, doc/notes/083 and 091) | cmp_delay_ps 25.8, cmp_delay_spread_ps 10.38, cmp_bad_cases 0, cmp_power_mw 0.2428, cmp_delay_min_ps 15.42 |
-| ff_hot_lv | bias_rx | pass | dbias_v 0.3045, dbias_err_mv 1.93, cbias_v 0.3564, cbias_ua_cell 1.012, vcal_v 0.2057, bias_rx_power_mw 0.03897 |
-| ff_hot_lv | wta, tdd, sdly | pass | rck_width_min_ps 16.29, rck_width_max_ps 16.32, rdat_errors 0, rck_pulses 11, rck_pulses_in_hold 0, div_toggles 11, cw_pulses 6, ccw_pulses 5, wta_overlap_ps 0, sample_min_ps 23.12, sample_max_ps 26.56, rdat_settle_ps 22.97, wta_set_ps 18.75, tdd_d_ps 7.08, sdly_delay_ps 12.64, rckd_low_min_ps 15.94 |
-| ff_hot_lv | div | pass | div_lane_cases_failed 0, div_clk_q_rise_ps 16.55, div_clk_q_fall_ps 17.71, div_power_uw 18 |
+| ff_hot_lv | cmp | cmp_delay_ps = 27.84; cmp_delay_spread_ps = 8.611 (the cell's delay and spread, doc/notes/083 and 091) | cmp_delay_ps 27.84, cmp_delay_spread_ps 8.611, cmp_bad_cases 0, cmp_power_mw 0.1693, cmp_delay_min_ps 19.23 |
+| ff_hot_lv | bias_rx | pass | dbias_v 0.3037, dbias_err_mv 1.121, cbias_v 0.3977, cbias_ua_cell 1.289, vcal_v 0.2057, bias_rx_power_mw 0.03894 |
+| ff_hot_lv | wta, tdd, sdly | pass | rck_width_min_ps 16.12, rck_width_max_ps 16.19, rdat_errors 0, rck_pulses 11, rck_pulses_in_hold 0, div_toggles 11, cw_pulses 6, ccw_pulses 5, wta_overlap_ps 0, sample_min_ps 23.62, sample_max_ps 27.88, rdat_settle_ps 21.72, wta_set_ps 14.78, tdd_d_ps 11.98, sdly_delay_ps 12.16, rckd_low_min_ps 14.75 |
+| ff_hot_lv | div | pass | div_lane_cases_failed 0, div_clk_q_rise_ps 19.17, div_clk_q_fall_ps 17.62, div_power_uw 17.95 |
 | ff_hot_lv | des | pass | des_setup_ps 3.906, des_hold_ps 1.172, des_window_ps 5.078 |
 | ff_hot_lv | div, des (PRBS) | pass | rx_back_bit_errors 0, rx_back_q_changes_off_fall 0, rx_back_q_delay_max_ps 47.84, rx_back_bits 184, rx_back_q_delay_min_ps 30.8, rckd_low_ps 18.38, power_mw 0.0784 |
 | ss_hot_rc | txck | pass | dcd_ck6g4_ps 1.396, dcd_ck6g4b_ps -1.612, d6r_ps 39.19, d6f_ps 40.59, skew6_r_ps 0.4153, skew6_f_ps 0.1996 |
 | ss_hot_rc | txck, ser, enc | pass | tx_bit_errors 0, de_setup_ps 83.14, de_hold_ps 63.45, do_setup_ps 87.14, do_hold_ps 59.27, dor_setup_ps 89.25, dor_hold_ps 62.23, enc_out_skew_ps 3.8, power_mw 0.0937 |
 | ss_hot_rc | drv, bias_tx, term | pass | v_hl_mv_a 141.1, v_hl_mv_b 141.1, v_hl_mv_c 141.1, v_rs_mv_a 221.6, headroom_src_mv_a 316.3, headroom_snk_mv_a 158, p_static_uw_a 1150 |
-| ss_hot_rc | cmp | cmp_delay_ps = 35.22; cmp_delay_spread_ps = 15.59 (the cell's delay and spread, doc/notes/083 and 091) | cmp_delay_ps 35.22, cmp_delay_spread_ps 15.59, cmp_bad_cases 0, cmp_power_mw 0.182, cmp_delay_min_ps 19.63 |
-| ss_hot_rc | bias_rx | pass | dbias_v 0.3467, dbias_err_mv -2.955, cbias_v 0.3136, cbias_ua_cell 0.9818, vcal_v 0.2057, bias_rx_power_mw 0.03827 |
-| ss_hot_rc | wta, tdd, sdly | pass | rck_width_min_ps 20.15, rck_width_max_ps 20.18, rdat_errors 0, rck_pulses 11, rck_pulses_in_hold 0, div_toggles 11, cw_pulses 6, ccw_pulses 5, wta_overlap_ps 0, sample_min_ps 28.51, sample_max_ps 33.47, rdat_settle_ps 32.03, wta_set_ps 26.79, tdd_d_ps 8.217, sdly_delay_ps 17.39, rckd_low_min_ps 19.73 |
-| ss_hot_rc | div | pass | div_lane_cases_failed 0, div_clk_q_rise_ps 21.64, div_clk_q_fall_ps 23.92, div_power_uw 15.34 |
+| ss_hot_rc | cmp | cmp_delay_ps = 33.92; cmp_delay_spread_ps = 12.02 (the cell's delay and spread, doc/notes/083 and 091) | cmp_delay_ps 33.92, cmp_delay_spread_ps 12.02, cmp_bad_cases 0, cmp_power_mw 0.161, cmp_delay_min_ps 21.9 |
+| ss_hot_rc | bias_rx | pass | dbias_v 0.3471, dbias_err_mv -2.61, cbias_v 0.3511, cbias_ua_cell 1.249, vcal_v 0.2057, bias_rx_power_mw 0.03835 |
+| ss_hot_rc | wta, tdd, sdly | pass | rck_width_min_ps 18.65, rck_width_max_ps 18.68, rdat_errors 0, rck_pulses 11, rck_pulses_in_hold 0, div_toggles 11, cw_pulses 6, ccw_pulses 5, wta_overlap_ps 0, sample_min_ps 27.5, sample_max_ps 33.47, rdat_settle_ps 29.63, wta_set_ps 20.43, tdd_d_ps 12.18, sdly_delay_ps 15.9, rckd_low_min_ps 15.53 |
+| ss_hot_rc | div | pass | div_lane_cases_failed 0, div_clk_q_rise_ps 25.29, div_clk_q_fall_ps 23.82, div_power_uw 15.31 |
 | ss_hot_rc | des | pass | des_setup_ps 5.547, des_hold_ps 1.172, des_window_ps 6.719 |
 | ss_hot_rc | div, des (PRBS) | pass | rx_back_bit_errors 0, rx_back_q_changes_off_fall 0, rx_back_q_delay_max_ps 70.36, rx_back_bits 184, rx_back_q_delay_min_ps 45.46, rckd_low_ps 18.41, power_mw 0.0665 |
 | ff_cold_rc | txck | pass | dcd_ck6g4_ps 0.007748, dcd_ck6g4b_ps -0.2722, d6r_ps 25.29, d6f_ps 25.29, skew6_r_ps 0.3305, skew6_f_ps 0.06607 |
 | ff_cold_rc | txck, ser, enc | pass | tx_bit_errors 0, de_setup_ps 94.21, de_hold_ps 58.27, do_setup_ps 96.69, do_hold_ps 55.47, dor_setup_ps 116.7, dor_hold_ps 38.41, enc_out_skew_ps 1.69, power_mw 0.1336 |
 | ff_cold_rc | drv, bias_tx, term | pass | v_hl_mv_a 141, v_hl_mv_b 141, v_hl_mv_c 141, v_rs_mv_a 238.4, headroom_src_mv_a 357.8, headroom_snk_mv_a 169, p_static_uw_a 1704 |
-| ff_cold_rc | cmp | cmp_delay_ps = 20.52; cmp_delay_spread_ps = 6.021 (the cell's delay and spread, doc/notes/083 and 091) | cmp_delay_ps 20.52, cmp_delay_spread_ps 6.021, cmp_bad_cases 0, cmp_power_mw 0.3272, cmp_delay_min_ps 14.5 |
-| ff_cold_rc | bias_rx | pass | dbias_v 0.3262, dbias_err_mv 1.936, cbias_v 0.3875, cbias_ua_cell 1.021, vcal_v 0.2274, bias_rx_power_mw 0.0462 |
-| ff_cold_rc | wta, tdd, sdly | pass | rck_width_min_ps 16.23, rck_width_max_ps 16.34, rdat_errors 0, rck_pulses 11, rck_pulses_in_hold 0, div_toggles 11, cw_pulses 6, ccw_pulses 5, wta_overlap_ps 0, sample_min_ps 22.23, sample_max_ps 25.21, rdat_settle_ps 20.04, wta_set_ps 16.12, tdd_d_ps 7.674, sdly_delay_ps 10.98, rckd_low_min_ps 15.98 |
-| ff_cold_rc | div | pass | div_lane_cases_failed 0, div_clk_q_rise_ps 14.19, div_clk_q_fall_ps 15.37, div_power_uw 22.47 |
+| ff_cold_rc | cmp | cmp_delay_ps = 24.59; cmp_delay_spread_ps = 6.297 (the cell's delay and spread, doc/notes/083 and 091) | cmp_delay_ps 24.59, cmp_delay_spread_ps 6.297, cmp_bad_cases 0, cmp_power_mw 0.1813, cmp_delay_min_ps 18.3 |
+| ff_cold_rc | bias_rx | pass | dbias_v 0.3255, dbias_err_mv 1.219, cbias_v 0.4325, cbias_ua_cell 1.296, vcal_v 0.2274, bias_rx_power_mw 0.04617 |
+| ff_cold_rc | wta, tdd, sdly | pass | rck_width_min_ps 18.55, rck_width_max_ps 18.89, rdat_errors 0, rck_pulses 11, rck_pulses_in_hold 0, div_toggles 11, cw_pulses 6, ccw_pulses 5, wta_overlap_ps 0, sample_min_ps 25.49, sample_max_ps 28.5, rdat_settle_ps 19.16, wta_set_ps 12.82, tdd_d_ps 14.46, sdly_delay_ps 10.85, rckd_low_min_ps 17.91 |
+| ff_cold_rc | div | pass | div_lane_cases_failed 0, div_clk_q_rise_ps 16.1, div_clk_q_fall_ps 15.32, div_power_uw 22.42 |
 | ff_cold_rc | des | pass | des_setup_ps 3.906, des_hold_ps 0.07812, des_window_ps 3.984 |
 | ff_cold_rc | div, des (PRBS) | pass | rx_back_bit_errors 0, rx_back_q_changes_off_fall 0, rx_back_q_delay_max_ps 38.72, rx_back_bits 184, rx_back_q_delay_min_ps 25.32, rckd_low_ps 18.29, power_mw 0.0983 |
 

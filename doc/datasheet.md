@@ -38,45 +38,51 @@ The lane is built from the leaf cells below, one a file in spice/.
 | ser | 8:4 and 4:2 latch-mux stages; de and do change together on the 3.2 GHz grid |
 | enc | look-ahead latch pair at 6.4 GHz holding the three-phase state; do is retimed at the ck6g4 fall together with de |
 | drv | +2 / −1 / −1 mA current steering into the three wires, common-mode loop |
-| bias_tx, bias_rx | mirrors from the bench current; bias_rx makes cbias, dbias and vcal (0.3094 vdd) |
+| bias_tx, bias_rx | mirrors from the bench current; bias_rx makes cbias in an 8-cell replica of the comparator's trim base cell (1.25 µA a cell), dbias through a PMOS 4-stack mirror (9.64-10.40 µA over the corners, doc/notes/166) and vcal (0.3094 vdd) |
 | term | three 50 Ω to a star, series R-C to ground for the common-mode wave |
-| cmp | continuous-time comparator with cal switches and a 6-bit + sign current trim |
-| wta | static winner-take-all latch with hold |
-| tdd | direction terms and rdat latch; the recovered clock rck is a one-shot whose width is set by a capacitor that a mirror of dbias discharges |
+| cmp | continuous-time comparator: a 40-fin PMOS slvt pair in weak inversion on a tail of 112 trim base cells, cal switches, and a 6-bit + sign current trim whose LSB follows only the pair's gm/ID (doc/notes/140-143) |
+| wta | static winner-take-all latch with hold; break before make, no reset stack's mid node on the rising winner, and the set timed alike whichever comparator decides last (doc/notes/160, 165) |
+| tdd | direction terms and rdat latch; the recovered clock rck is a one-shot, set by a start pulse that ends before the reset and timed by 2.10 fF that a 100 µA mirror of dbias discharges through a 24-fin switch (doc/notes/164, 166) |
 | sdly | three inverters: rckd rises at rck's fall, so the first divider's edge follows tdd's timed pulse |
-| div | TSPC ÷2 with reset (three in series) |
+| div | TSPC ÷2 with reset (three in series); q's pull-up rvt, which balances its rise and fall at ff_cold (doc/notes/161) |
 | des | 1:2, 2:4 and 4:8 latch stages; q changes on rck1g6's falling edge |
 
 ## 4. Lane figures at each corner
 
 Each column is one run of the lane bench, PRBS7 through the channel model, 424 bits sent and a 381-bit window
 checked after word alignment: `signoff run signoff/toril.toml` (bench lane, the command `python3 bench/lane.py`)
-on a clean clone of the commit that balanced des's latches (doc/notes/130), 2026-12-20. The comparators carry the
-seeded mismatch and the codes of section 2; the deck has the Newton tolerances and largest step of
-doc/notes/076. The model's rows on the same bits are in section 11.
+on a clean clone of the commit 813870c (bias_rx's dbias mirror as 4-stacks and 2.10 fF in tdd, doc/notes/166),
+2026-12-21. The comparators carry the seeded mismatch and the codes of section 2; the deck has the Newton
+tolerances and largest step of doc/notes/076. The model's rows on the same bits are in section 11.
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | limit |
 |---|---|---|---|---|---|---|
 | bits wrong of 381 | 0 | 0 | 0 | 0 | 0 | 0 |
-| eye height at the comparator inputs (mV) | 120.0 | 88.5 | 95.5 | 143.7 | 145.7 | ≥ 75 |
-| recovered-clock pulse, min (ps) | 17.60 | 21.90 | 20.88 | 15.77 | 15.07 | ≥ 15 |
-| recovered-clock pulse, max (ps) | 17.64 | 21.92 | 20.93 | 15.85 | 15.19 | ≤ 50 (own row ≤ 22) |
-| energy (pJ/bit) | 0.225 | 0.181 | 0.186 | 0.268 | 0.271 | ≤ 0.7 at tt (stretch ≤ 0.45) |
-| lane power (mW) | 2.88 | 2.31 | 2.38 | 3.43 | 3.47 | — |
-| sampling edge after rdat settles, min / max (ps) | 20.65 / 28.18 | 25.00 / 35.26 | 23.82 / 32.95 | 18.97 / 25.53 | 18.01 / 24.16 | own rows ≥ 17.9 / ≤ 37 |
-| q0..q7 after rck1g6's fall, min / max (ps) | 26.3 / 44.2 | 37.1 / 63.9 | 34.8 / 58.0 | 21.3 / 36.6 | 19.6 / 32.9 | own row ≤ 250 |
-| trim codes A−B, B−C, C−A | −1, 9, −10 | 0, 6, −5 | 1, 10, −6 | −7, 3, −15 | −4, 10, −16 | — |
-| residual offsets, the model's (mV) | 0.84, 0.22, 0.31 | 1.51, 0.04, 1.11 | 0.37, 0.00, 0.79 | 0.15, 0.59, 0.45 | 0.36, 0.27, 0.14 | — |
-| simulator CPU time of the lane decks (s) | 886 | 825 | 867 | 906 | 994 | — |
+| eye height at the comparator inputs (mV) | 119.7 | 88.3 | 95.3 | 143.3 | 145.3 | ≥ 75 |
+| recovered-clock pulse, min (ps) | 18.19 | 20.31 | 21.60 | 15.14 | 16.17 | ≥ 15 |
+| recovered-clock pulse, max (ps) | 18.36 | 20.53 | 21.70 | 15.29 | 16.40 | ≤ 50 (own row ≤ 22) |
+| energy (pJ/bit) | 0.207 | 0.176 | 0.177 | 0.243 | 0.238 | ≤ 0.7 at tt (stretch ≤ 0.45) |
+| lane power (mW) | 2.65 | 2.26 | 2.27 | 3.11 | 3.04 | — |
+| sampling edge after rdat settles, min / max (ps) | 24.76 / 30.83 | 27.55 / 36.04 | 28.80 / 35.82 | 21.04 / 26.93 | 21.80 / 26.97 | own rows ≥ 17.9 / ≤ 37 |
+| q0..q7 after rck1g6's fall, min / max (ps) | 26.3 / 44.2 | 37.1 / 63.9 | 34.8 / 58.0 | 21.3 / 36.6 | 19.6 / 32.8 | own row ≤ 250 |
+| trim codes A−B, B−C, C−A | −4, 4, −19 | −1, 5, −11 | 0, 7, −14 | −8, 0, −22 | −6, 3, −26 | — |
+| residual offsets, the model's, worse of the two crossings (mV) | 0.41, 0.43, 0.40 | 2.27, 0.42, 1.12 | 1.38, 0.37, 0.49 | 1.30, 1.74, 0.35 | 0.56, 0.27, 0.18 | — |
+| simulator CPU time of the lane decks (s) | 879 | 918 | 926 | 956 | 1010 | — |
 
-The recovered-clock pulse holds 15-22 ps with 0.07 ps to spare at ff_cold and 0.08 ps at ss_hot, and the
-sampling edge keeps 0.11 ps over its own row at ff_cold (doc/notes/048). The eye at tt is in
-doc/plots/eye_tt.png (from the lane before the comparators were mismatched, whose eye height differs by 0.01 mV).
+The recovered-clock pulse holds 15-22 ps with 0.14 ps to spare at ff_hot and 0.30 ps at ss_cold, less than the
+1 ps aimed at on each side (signoff/pending: rck_width_room). The sampling edge keeps 3.14 ps over its own row at
+ff_hot and 0.96 ps under it at ss_hot. The trim codes differ from the earlier lane's because the comparator is a
+new cell (doc/notes/140-142); the residuals are the model's for the lane's three seeded comparators at the codes
+found. The eye at tt in doc/plots/eye_tt.png comes from `python3 bench/lane.py --corner tt --out
+build/run/lane-plot-tt --plot doc/plots/eye_tt.png` on the same cells, whose figures equal the sign-off run's at tt
+(eye 119.746 mV, rck 18.19 ps); the plot names the command that made it.
 
 ## 5. The two dies on different supplies
 
 The transmitter and the receiver are separate dies. The lane was run at tt with each die at the other's supply
-extreme (`make -j2 lane-supplies`, run folders build/run/lane-tt-tx735-rx665 and lane-tt-tx665-rx735).
+extreme (`make -j2 lane-supplies`, run folders build/run/lane-tt-tx735-rx665 and lane-tt-tx665-rx735). That run
+was made on the earlier cells, before the comparator's new input stage and the receive back end of
+doc/notes/140-166. Its figures are these.
 
 | figure | TX 0.735 V, RX 0.665 V | TX 0.665 V, RX 0.735 V |
 |---|---|---|
@@ -87,27 +93,51 @@ extreme (`make -j2 lane-supplies`, run folders build/run/lane-tt-tx735-rx665 and
 | q0..q7 after rck1g6's fall, max (ps) | 48.2 | 40.9 |
 | energy, both supplies (pJ/bit) | 0.222 | 0.221 |
 
-The eye follows the transmitter's supply, which sets the common mode of the wires; the receiver's vcal follows
-its own supply and is judged by the offset bench against the crossing levels the driver sets.
+The eye follows the transmitter's supply, which sets the common mode of the wires. The receiver's vcal follows
+its own supply, so with the dies at opposite extremes vcal lies about 59.5 mV from one crossing instead of
+37.5 mV (design review K3). The offset bench was run on the comparator of section 3 at tt with the two dies on
+separate supplies (`python3 bench/offset.py --corner tt --vdd-tx 0.735 --vdd-rx 0.665`, and with 0.665 / 0.735;
+100 samples, seeds 1 to 100, schematic; doc/notes/151). These runs are by hand, not the sign-off's. The table
+gives their figures beside the same bench at equal supplies.
+
+| figure | 0.70 V both | TX 0.735 V, RX 0.665 V | TX 0.665 V, RX 0.735 V |
+|---|---|---|---|
+| full / half crossing less vcal (mV) | +37.5 / −37.5 | +59.5 / −15.5 | +15.4 / −59.6 |
+| residual offset, worst of 100 (mV) | 1.89 | 1.98 | 2.01 |
+| trim range, smaller end (mV) | 53.56 | 50.84 | 55.97 |
+| trim range over raw σ | 5.76 | 5.48 | 5.99 |
+| comparators flagged | 0 | 0 | 0 |
+| residual at 105 °C with the code found (mV) | 6.27 | 7.19 | 7.00 |
+
+The residual keeps the specification's 8 mV at both extremes with 6.0 mV to spare. The trim range follows the
+receiver's supply and keeps the row trim_range's 40 mV.
 
 ## 6. Block figures at each corner
 
-The recovered-clock path alone, on comparator-like edges (`python3 -m toril.spicerun bench/tdd_pulse.sp
---corner C`), gives these figures in ps.
+The recovered-clock path alone, on comparator-like edges and with dbias from the bench's own 10 µA into a 2-fin
+diode (`python3 -m toril.spicerun bench/tdd_pulse.sp --corner C`, schematic), gives the figures below in ps. They
+are from the run of doc/notes/164, with tdd's timing capacitor at 2.0 fF, before the 2.10 fF of doc/notes/166;
+the cells' headers give no run of this bench with 2.10 fF. D is rck's rise to the capacitor node at half supply.
 
-| corner | rck width | D | WW hold | rck fall to rckd rise | divider edge after rdat settles | wta + tdd + sdly power (µW) |
+| corner | rck width | D | WW hold | rdat after rck's rise | rck fall to rckd rise | divider edge after rdat settles |
 |---|---|---|---|---|---|---|
-| tt | 17.4-17.5 | 7.5 | 48.8 | 13.3 | 24.3-27.9 | 184 |
-| ss_hot | 21.4-21.5 | 8.9 | 63.6 | 18.2 | 27.9-34.8 | 158 |
-| ss_cold | 20.2-20.4 | 8.5 | 60.3 | 16.4 | 27.9-32.3 | 153 |
-| ff_hot | 16.0-16.1 | 7.3 | 42.0 | 11.8 | 22.6-25.8 | 229 |
-| ff_cold | 15.2-15.3 | 7.0 | 40.4 | 10.7 | 21.4-24.2 | 217 |
+| tt | 18.14-18.38 | 12.63 | 48.8 | 19.3-23.1 | 12.9 | 26.1-30.0 |
+| ss_hot | 20.09-20.17 | 13.22 | 63.6 | 26.1-31.6 | 16.7 | 28.7-34.9 |
+| ss_cold | 20.96-21.20 | 13.28 | 60.2 | 24.2-29.0 | 15.6 | 29.4-34.4 |
+| ff_hot | 15.73-15.81 | 12.56 | 41.9 | 16.8-20.0 | 11.5 | 23.0-26.6 |
+| ff_cold | 16.48-16.77 | 12.45 | 40.4 | 15.3-18.2 | 10.5 | 23.6-26.5 |
+
+With 2.10 fF and the 4-stack mirror, the blocks bench's receive deck (`python3 bench/model.py --corner C`, on
+bias_rx's dbias and the comparators' edges; doc/notes/166) gives rck 15.50-15.58 ps at ff_hot, 20.68-20.79 ps at
+ss_hot and 16.42-16.72 ps at ff_cold. The lane's widths are in section 4.
 
 The deserialiser's 1:2 sampling latches at the ck6g4r pin (`python3 -m toril.spicerun bench/des_latch.sp --corner
-C`, bisection to 0.55 ps, worst of rising and falling data at each edge) need the setup and hold below in ps. Their
-clock phases c6 and c6b were rebalanced after the junction areas, when the n side of the first latch closed 7 ps
-before its p side and the window was 7.3 ps at ss_hot (doc/notes/130). The model's own measurement of the same
-window, with rdat moving every UI before the edge, gives 3.0 / 1.0 ps at tt and 2.0 / 1.0 ps at ss_hot (section 11).
+C`, bisection to 0.55 ps, worst of rising and falling data at each edge) need the setup and hold below in ps. This
+run was made before the divider's q pull-up became rvt (doc/notes/161), which changes the edges of ck6g4r. The
+latches' clock phases c6 and c6b were rebalanced after the junction areas, when the n side of the first latch
+closed 7 ps before its p side and the window was 7.3 ps at ss_hot (doc/notes/130). The model's own measurement of
+the same window in an earlier sign-off run, with rdat moving every UI before the edge, gave 3.0 / 1.0 ps at tt and
+2.0 / 1.0 ps at ss_hot.
 
 | corner | setup | hold | window |
 |---|---|---|---|
@@ -134,17 +164,29 @@ margin. The bench-clock phase window (`python3 bench/tx_phase.py --corner C`, ck
 26 ps steps with ck1g6i 60 ps after it, and ck1g6i at 15 and 105 ps after ck3g2i) passes at every point at tt;
 the lane's phases have at least 52 ps to the nearest failing point at tt and ff, and 26 ps at ss.
 
-The comparator alone (`python3 -m toril.spicerun bench/cmp_delay.sp --corner C`, 28 cases of overdrive, common
-mode and transition at code 0; doc/notes/083, 091) is slower and spreads more than the plan's 20 ps and 4 ps at
-every corner; the lane nevertheless carries PRBS7 with no error at all five (section 4). Its figures are these.
+The comparator alone (`python3 -m toril.spicerun bench/cmp_delay.sp --corner C`, schematic) runs 28 cases of
+overdrive, common mode and transition at code 0. Each case is counted from the comparator's own trip, which four
+servo comparators in the same deck find at its common mode (doc/notes/143). The figures below are those of the
+header of spice/cmp.sp. Every case decides at every corner. The two ff_hot cases of doc/notes/092 that did not
+decide had started on the wrong side of the comparator's own offset, counted from 0 V; counted from the trip, they
+decide.
 
 | corner | worst delay (ps) | best delay (ps) | spread (ps) | power (mW) | cases that did not decide |
 |---|---|---|---|---|---|
-| tt | 25.9 | 17.8 | 8.1 | 0.249 | 0 |
-| ss_hot | 35.9 | 20.0 | 15.9 | 0.182 | 0 |
-| ss_cold | 33.0 | 17.0 | 16.0 | 0.185 | 0 |
-| ff_hot | 24.2 | 9.3 | 14.8 | 0.309 | 2, started on the wrong side of the comparator's own offset (doc/notes/092) |
-| ff_cold | 20.2 | 14.3 | 5.9 | 0.327 | 0 |
+| tt | 27.5 | 19.8 | 7.7 | 0.169 | 0 |
+| ss_hot | 34.5 | 22.2 | 12.3 | 0.161 | 0 |
+| ss_cold | 31.5 | 21.5 | 10.0 | 0.150 | 0 |
+| ff_hot | 26.9 | 18.8 | 8.1 | 0.196 | 0 |
+| ff_cold | 24.3 | 18.1 | 6.2 | 0.181 | 0 |
+
+The delay and its spread are over the plan's 20 ps and 4 ps at every corner, and the spread is over 8 ps at
+ss_hot, ss_cold and ff_hot (signoff/pending: cmp_delay_budget). A cut with 60 % more current spread 11.2 ps at
+ss_hot but left the trim range 39.2 mV at ss_cold, and was not kept (doc/notes/145). The model takes the
+comparator's measured delays on its own pad waves, so the spread is inside the margin of section 11, and the
+lane carries PRBS7 with no error at all five corners (section 4). The trim at tt (`python3 -m toril.spicerun
+bench/cmp_trim.sp --corner tt`) has an LSB of 1.03 mV, DNL 0.31 LSB and INL 2.6 LSB, with 0.207 mW of static power
+at code 0 and 0.297 mW at code 63. With both inputs at 0.30 V, the tail keeps 0.161 V of Vsd at ss_hot, 0.169 V
+at tt and 0.118 V at ss_cold (0.094 V at ss_hot before; doc/notes/140, a DC operating point by hand).
 
 The driver's DC levels at the receiver (`python3 -m toril.spicerun bench/drv_dc.sp --corner C`) are V_H − V_L =
 148.6 mV at tt, 107.4 mV at ss_hot and 114.6 mV at ss_cold, with the source current 1.98, 1.69 and 1.80 mA.
@@ -159,35 +201,52 @@ flag at the end of the range; the code kept is the low side of the toggle in eit
 the residual at both crossing levels with the code found, the trip points at ±63, the step into the code found,
 the search again with the far transmitter's pads at 0 V, and the residual at the other end of 0-105 °C with the
 code found. The search and the trip points are transients from the nominal comparator's operating point
-(doc/notes/084). The figures of the five runs (schematic) are in mV.
+(doc/notes/084). A comparator whose raw offset lies beyond the range keeps its end code, is flagged, and is
+measured there; its residual counts in the worst (doc/notes/150). The figures of the five runs (schematic) come
+from `signoff run signoff/toril.toml` on a clean clone of the commit 813870c (bench offset, the command `python3
+bench/offset.py`), 2026-12-21, in mV unless marked.
 
-| corner | raw, worst | raw, mean / σ | residual, worst | trim range | LSB, mean | DAC step error, largest | drift, worst | CPU s |
-|---|---|---|---|---|---|---|---|---|
-| tt | 45.6 | 0.85 / 15.0 | 4.04 | 58.8 | 1.09 | 0.97 | 14.2 | 676 |
-| ss_hot | 54.9 | 0.03 / 16.7 | 6.96 | 82.9 | 1.67 | 1.38 | 12.5 | 658 |
-| ss_cold | 49.9 | −1.90 / 15.1 | 5.68 | 65.8 | 1.26 | 0.99 | 16.5 | 711 |
-| ff_hot | 55.1 | 6.98 / 15.4 | 2.97 | 60.5 | 1.10 | 0.71 | 13.9 | 680 |
-| ff_cold | 44.6 | 2.56 / 14.3 | 2.59 | 44.1 | 0.79 | 0.72 | 18.1 | 752 |
+| corner | raw, worst | raw, mean / σ | residual, worst | trim range | trim_range_sigma (range / raw σ) | LSB, mean | DAC step error, largest | drift, worst | flagged | CPU s |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 26.5 | 3.00 / 9.30 | 1.89 | 53.6 | 5.76 | 1.03 | 0.61 | 6.27 | 0 | 690 |
+| ss_hot | 34.5 | 1.08 / 10.08 | 3.18 | 53.9 | 5.35 | 1.11 | 0.87 | 4.62 | 0 | 680 |
+| ss_cold | 28.5 | 0.36 / 9.11 | 1.88 | 47.1 | 5.16 | 0.92 | 0.77 | 5.09 | 0 | 661 |
+| ff_hot | 33.6 | 7.71 / 9.81 | 2.38 | 63.8 | 6.51 | 1.21 | 0.70 | 6.85 | 0 | 650 |
+| ff_cold | 27.4 | 4.57 / 9.28 | 1.30 | 48.3 | 5.20 | 0.93 | 0.63 | 9.47 | 0 | 676 |
 
-Every run meets the rows residual_offset (≤ 8 mV), trim_range (≥ 40 mV) and offset_samples (100); no comparator
-ran to the end of its range. With the far transmitter's pads at 0 V the code found is the same or one code away
-on every sample at every corner (design review M4; 0 to 8 samples read differently at the start code or beside
-the toggle and were searched again). The residual with the code found at the other end of 0-105 °C is 12.5 to
-18.1 mV, over the stretch row residual_offset_drift's 8 mV (design review M3; signoff/pending). At ff_hot the
-comparator has a systematic offset of +7.0 mV that the trim takes up.
+Every run meets the rows residual_offset (≤ 8 mV, at least 4.8 mV to spare, ss_hot the worst), trim_range
+(≥ 40 mV) and offset_samples (100), and no comparator was flagged (cal_flagged 0). The smaller end of the range
+covers 5.2 to 6.5 σ of the raw offset, and the largest code found is 28 to 34. With the far transmitter's pads at
+0 V the code found is the same or one code away on every sample at every corner (design review M4; 0 to 15
+samples read differently at the start code or beside the toggle and were searched again). The residual with the
+code found used at the other end of 0-105 °C (drift) is 4.62 to 9.47 mV; it keeps the stretch row
+residual_offset_drift's 8 mV at four corners and misses it at ff_cold (design review K1; signoff/pending:
+residual_offset_drift_stretch). At ff_hot the comparator has a systematic offset of +7.7 mV that the trim takes
+up.
 
 ## 8. Crossed corners
 
 Each block's short bench was also run once at four crossings beyond the locked corners: slow and cold at
 0.735 V, fast and hot at 0.665 V, and the slow and fast devices against the opposite passive spread (`python3
-bench/crossings.py`, every figure in doc/crossings.md). Every block works at all four. txck's duty-cycle error
-stays within ±1.61 ps; the transmitter's digital cells send all 119 bits right with at least 38.4 ps in every
-window (ff_cold_rc); the deserialiser's latch needs at most 5.55 ps of setup; the divider and deserialiser
-carry PRBS7 with no error, q settling at most 70.4 ps after rck1g6 falls (ss_hot_rc); the recovered-clock pulse
-is 16.3 to 20.2 ps. The comparator misses the plan's delay and spread there as at every locked corner (worst
-35.2 / 15.6 ps at ss_hot_rc; section 6; signoff/pending: cmp_delay_budget). txck's bench needed `.options
-rshunt=1e10` for its operating point at 0 °C, which moves no figure at the other corners by more than 0.0003 ps
-(doc/notes/090).
+bench/crossings.py`, every figure in doc/crossings.md). txck's duty-cycle error stays within ±1.61 ps, and the
+transmitter's digital cells send all 119 bits right with at least 38.4 ps in every window (ff_cold_rc). txck's
+bench needed `.options rshunt=1e10` for its operating point at 0 °C, which moves no figure at the other corners by
+more than 0.0003 ps (doc/notes/090).
+
+The changed cells' short benches were run at the four crossings on the cells of section 3 (`python3
+bench/crossings.py --blocks cmp_delay,bias_rx,tdd_pulse,div_char_lane --jobs 3 --out
+build/run/crossings-changed.md`, schematic); the table below gives their figures. bias_rx, the recovered-clock path
+and the divider pass at every crossing. The comparator decides every case at every crossing and stays over the
+plan's 20 ps of delay and 4 ps of spread there, as at the locked corners (signoff/pending: cmp_delay_budget).
+des was not run again at the crossings (its cell did not change; its divider did, doc/notes/161). The rows of these
+four blocks in doc/crossings.md are this run's.
+
+| crossing | comparator worst / spread (ps), power (mW) | rck width (ps) | sampling edge after rdat (ps) | divider lane cases failed | dbias error (mV) |
+|---|---|---|---|---|---|
+| ss_cold_hv | 28.73 / 7.97, 0.176 | 20.64-20.93 | 29.03-33.15 | 0 | −0.76 |
+| ff_hot_lv | 27.84 / 8.61, 0.169 | 16.12-16.19 | 23.62-27.88 | 0 | +1.12 |
+| ss_hot_rc | 33.92 / 12.02, 0.161 | 18.65-18.68 | 27.50-33.47 | 0 | −2.61 |
+| ff_cold_rc | 24.59 / 6.30, 0.181 | 18.55-18.89 | 25.49-28.50 | 0 | +1.22 |
 
 ## 9. Channel
 
@@ -373,14 +432,17 @@ assignments. A comparator switches where its input difference crosses its trip p
 delay comes from the comparator's transistor responses at the corner (its start state, kind of transition and
 input slope); a transition is decided by the later of its two deciding comparators.
 
-The margin assumes 1 ps rms of random jitter on each crossing and takes the bit error rate of 1e-12 at Q =
-7.03, on top of the deterministic spread: ISI over every history, the comparators' pattern-dependent delay, the
-transmitter's peak-to-peak symbol jitter and duty-cycle error as measured on the transmitter deck, and the
-trimmed offsets of the model's own mismatch run (240 comparators, seeds 1 to 240, delvtrand on every device
-mapped to the trip point through its measured sensitivity, then calibrated by offset_cal in Icarus on the DAC
-transfer measured at the corner), applied as the largest residual in every sign pattern on the three
-comparators. The model's residuals (about 1 mV) carry no DAC mismatch and no common-mode difference between
-vcal and the crossings; section 7 gives the transistor bench's. The three sides are:
+The margin assumes 1 ps rms of random jitter on each crossing and takes the bit error rate of 1e-12 at Q = 7.03,
+on top of the deterministic spread: ISI over every history, the comparators' pattern-dependent delay, the
+transmitter's peak-to-peak symbol jitter and duty-cycle error as measured on the transmitter deck, and the trimmed
+offsets of the model's own mismatch run, applied as the largest residual in every sign pattern on the three
+comparators. The mismatch run has 240 comparators (seeds 1 to 240, delvtrand on every device). Each comparator's
+trip is modelled at vcal, at the full and at the half crossing, each level with its own measured sensitivity to
+every device and the DAC transfer scaled to that level. The trim's devices count only at the codes that switch
+them on, so the trim's unit mismatch is in the run. offset_cal (in Icarus) calibrates on the trips at vcal, and
+the residual is the worse of the two crossings at the code found (doc/notes/155; design review R7). The margin
+with every trip at 8 mV, the residual's limit, in every sign pattern is printed beside it
+(timing_margin_r_limit_ui); it is not the margin row. The three sides are:
 
 - hold: the sampling edge after rdat settles, within one crossing (the channel's jitter cancels), less the des
   latch's setup;
@@ -393,73 +455,95 @@ beside it: with every rising edge 8 ps late and the residuals in every sign patt
 comparator of the two low wires switches after the decision (the figure is a bound where it never switches).
 
 The model's figures at the five corners come from the same sign-off run as section 4 (`signoff run
-signoff/toril.toml`, bench model, the command `python3 bench/model.py`; by hand `make model CORNER=C`). They are
-estimates of the model, in ps unless marked.
+signoff/toril.toml` on a clean clone of the commit 813870c, bench model, the command `python3 bench/model.py`; by
+hand `make model CORNER=C`). They are estimates of the model, in ps unless marked.
 
 | figure (model) | tt | ss_hot | ss_cold | ff_hot | ff_cold | limit |
 |---|---|---|---|---|---|---|
-| eye height, every history (mV) | 117.6 | 89.2 | 96.2 | 136.6 | 140.3 | — |
-| hold side | 18.22 | 23.77 | 22.19 | 16.70 | 15.67 | — |
-| setup side | 25.29 | 14.02 | 18.06 | 29.23 | 31.59 | — |
-| divider term | 28.35 | 16.59 | 20.87 | 32.11 | 35.04 | — |
-| timing margin (UI) | 0.233 | 0.179 | 0.231 | 0.214 | 0.2006 | ≥ 0.2 |
-| shortest decision interval at 1e-12 | 60.05 | 58.45 | 59.72 | 59.82 | 60.28 | — |
-| race term, residuals of the run (bound) / at 8 mV | 95.9 / 114.4 | 104.1 / 89.0 | 100.9 / 84.9 | 94.7 / 93.6 | 90.8 / 89.6 | — |
-| raw offset σ, the model's mismatch run (mV) | 14.2 | 15.9 | 14.4 | 14.6 | 13.6 | — |
-| largest residual offset, the model's (mV) | 1.12 | 1.82 | 1.32 | 1.61 | 0.81 | — |
-| calibration of 24 comparators, µs (cycles) | 0.208 (166) | 0.163 (130) | 0.198 (158) | 0.233 (186) | 0.273 (218) | ≤ 5 µs |
+| eye height, every history (mV) | 117.4 | 89.1 | 96.1 | 136.3 | 140.0 | — |
+| hold side | 23.16 | 25.23 | 26.49 | 18.00 | 19.94 | — |
+| setup side | 24.02 | 18.68 | 20.50 | 30.48 | 30.99 | — |
+| divider term | 31.42 | 23.94 | 25.29 | 35.64 | 36.39 | — |
+| timing margin (UI) | 0.296 | 0.239 | 0.262 | 0.230 | 0.255 | ≥ 0.2 |
+| timing margin, every trip at 8 mV (UI) | 0.278 | 0.205 | 0.224 | 0.230 | 0.255 | — |
+| shortest decision interval at 1e-12 | 59.42 | 57.89 | 59.48 | 59.01 | 59.53 | — |
+| race term, residuals of the run / at 8 mV | 96.8 (bound) / 119.1 | 149.4 / 84.9 | 98.0 (bound) / 81.4 | 98.5 (bound) / 97.5 | 95.1 (bound) / 94.1 | — |
+| raw offset σ at the full crossing, the model's mismatch run (mV) | 9.38 | 10.32 | 9.22 | 9.90 | 9.33 | — |
+| largest residual offset, the model's (mV) | 1.88 | 2.82 | 1.68 | 2.34 | 1.40 | — |
+| calibration of 24 comparators, µs (cycles) | 0.168 (134) | 0.168 (134) | 0.183 (146) | 0.188 (150) | 0.218 (174) | ≤ 5 µs |
 
-The margin misses 0.2 UI at ss_hot on its setup side (signoff/pending, with the three attempts of doc/notes/130 to
-132): there the spread of rck's delay over the six transition kinds (9.9 ps) and of the sampling edge over its
-two edge kinds (3.9 ps) take 13.8 ps of the interval, while ff_cold's hold side keeps 0.05 ps, so no common move
-of the sampling edge meets both. The race term is positive everywhere: with every rising wire 8 ps late, the
-comparator of the two low wires switches 84.9 ps or more after the decision, or never.
+The timing margin holds 0.2 UI at all five corners. The least is 0.230 UI at ff_hot, set by its hold side; the
+setup side sets it at ss_hot and ss_cold, the hold side at tt, ff_hot and ff_cold. The changes that brought ss_hot
+from 0.179 UI (the earlier sign-off run) are wta's reset stacks and set timing (doc/notes/160, 165), the divider's
+q pull-up (161), tdd's start pulse (164) and the comparator's input stage (140). With every trip at 8 mV the margin
+is still 0.205 UI at ss_hot. The model's largest residual is within 12 % of the offset bench's at every corner
+(section 7: 1.89, 3.18, 1.88, 2.38 and 1.30 mV). The race term is positive everywhere: with every rising wire 8 ps
+late, the comparator of the two low wires switches 81.4 ps or more after the decision at 8 mV, and with the run's
+residuals it switches at ss_hot only (149.4 ps) and never at the other corners, where the figure is a bound.
 
 The model was compared with the transistor lane on the lane's own symbols in the same run (bench lane): the
 model's pad voltages and decision times (the later deciding comparator's output at half supply) against the
-transistors', each transition's window placed by the model. The statistical eye and the bathtub at tt are in
-doc/plots/model_eye_tt.png and doc/plots/bathtub_tt.png.
+transistors', each transition's window placed by the model. The statistical eye and the bathtub at tt in
+doc/plots/model_eye_tt.png and doc/plots/bathtub_tt.png come from `python3 bench/model.py --corner tt --plots
+--out build/run/mplot-tt` on the same commit, whose figures equal the sign-off run's at tt (timing margin 0.296
+UI); each plot names its command. The agreement figures are these.
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | limit |
 |---|---|---|---|---|---|---|
-| eye height, model / transistors (mV) | 117.6 / 120.0 | 89.2 / 88.5 | 96.2 / 95.5 | 136.6 / 143.7 | 140.3 / 145.7 | — |
-| eye height error (%) | 3.7 | 3.0 | 1.7 | 6.4 | 4.9 | ≤ 20 |
-| decision times, rms error / mean (ps), 395-396 transitions | 1.77 / +1.63 | 1.61 / +1.22 | 1.63 / +1.29 | 2.17 / +2.05 | 2.08 / +1.96 | ≤ 3 rms |
+| eye height, model / transistors (mV) | 117.4 / 119.7 | 89.1 / 88.3 | 96.1 / 95.3 | 136.3 / 143.3 | 140.0 / 145.3 | — |
+| eye height error (%) | 3.7 | 3.0 | 1.6 | 6.4 | 4.9 | ≤ 20 |
+| decision times, rms error / mean (ps), 395-396 transitions | 1.91 / +1.81 | 1.15 / +1.01 | 1.29 / +1.16 | 2.57 / +2.43 | 2.40 / +2.25 | ≤ 3 rms |
 
 The comparator's delay comes from the three comparators on one bias_rx, loaded by the real wta, tdd and sdly and
 driven by the model's own pad waves over a 32-bit walk (doc/notes/104); from linear input ramps alone the model
-was 5 ps early (doc/notes/110). The model's decisions are still 1.2 to 2.0 ps late on average: the lane's
-comparators carry their own mismatch and trim, which the nominal comparator's walk cannot show.
+was 5 ps early (doc/notes/110). The model's decisions are still 1.0 to 2.4 ps late on average: the lane's
+comparators carry their own mismatch and trim, which the nominal comparator's walk cannot show. The walk's
+operating point is solved first under the default tolerances, with Sparse, then KLU, then rshunt 1e8
+(doc/notes/163).
 
-A planted slip in the comparator (tests/faults/dac_sign_swap.patch: the trim DAC's sign steering swapped) runs
-every comparator of the model's mismatch run to the end of its range. In the sign-off run the model's timing
-margin then fell to −0.266 UI at ff_hot and −0.025 UI at ff_cold, and at tt, ss_hot and ss_cold the model found
-the eye closed. The sign-off cannot judge this fault until timing_margin holds at ss_hot (signoff/pending).
+A planted slip in the comparator (tests/faults/dac_sign_swap.patch: the trim DAC's sign steering swapped) is the
+sign-off's fault item dac_sign_swap, judged on the row timing_margin at the five corners. offset_cal then runs all
+240 comparators of the model's mismatch run to the end of the range (cal_flagged 240). In the sign-off run of
+813870c the model bench stopped at tt, ss_hot, ss_cold and ff_hot with "transition 1 (B->C): cbc does not end on
+its new side: the eye is closed" and gave no figure, and the sign-off counted the item as failed ("no item of
+spec:timing_margin went from pass to fail (error timing_margin: 4 of 5 runs gave no value ...)"); only ff_cold gave
+−0.141 UI. A transition that never decides carries no bit at any sampling position, so the model now takes the
+shortest decision interval as zero there and prints eye_closed = 1 (toril/model.py, shortest_decision_or_closed).
+On a clean clone of de0ccc1, `signoff run signoff/toril.toml --only faults` ran the patched copy's row and printed
+"fail timing_margin: -0.702442 UI (at least 0.2) at ss_hot; 5 values from -0.70244 to -0.14109, 5 outside"
+(model: tt −0.630, ss_hot −0.702, ss_cold −0.689, ff_hot −0.530, ff_cold −0.141 UI). That run was stopped while it
+ran the unpatched rows again; the whole sign-off of 813870c had passed timing_margin at every corner, and the
+change moves no figure of a run whose eye is open.
 
 ### 11.1 The false winner on transistors
 
 The second review's case 4 was run once on transistors (`make lane-race`: the lane at tt with a lossless 50 Ω
 line of 8 ps between wire A's far end and its pad, so A rises and falls 8 ps late and in B → A and C → A all three
-wires are low for a while; the seeded mismatch and codes of section 2). 0 of 381 bits were wrong, the eye was
-117.8 mV and the recovered-clock pulse 17.28 to 17.80 ps. The model's race term at tt is 95.9 ps with the run's
-residuals and 114.4 ps at the 8 mV limit (above).
+wires are low for a while; the seeded mismatch and codes of section 2). That run was made on the earlier cells,
+before the receiver's redesign. 0 of 381 bits were wrong, the eye was 117.8 mV and
+the recovered-clock pulse 17.28 to 17.80 ps. The model's race term at tt is now 96.8 ps (a bound) with the run's
+residuals and 119.1 ps at 8 mV (above).
 
 ## 12. Margins with doubled wire loads
 
 The sign-off runs the model once more at every corner with the wire loads doubled (wscale = 2, the stretch row
-timing_margin_doubled_wires, at least 0.15 UI). The margins it gives, the model's estimates, are in UI below; the
-lane itself has not been run with doubled wire loads yet.
+timing_margin_doubled_wires, at least 0.15 UI), in the same run as section 11 (bench model, corners
+CORNER_wscale_2). The margins it gives, the model's estimates, are in UI below. The sign-off runs no lane with
+doubled wire loads; the design review's lane at ss_hot with doubled wire loads had 179 of 381 bits wrong (R11).
 
 | corner | wscale 1 | wscale 2 | side that sets it at wscale 2 |
 |---|---|---|---|
-| tt | 0.233 | 0.216 | hold (16.85 ps) |
-| ss_hot | 0.179 | — | the blocks' transmitter deck sends a symbol 68 ps after the one before: no figure |
-| ss_cold | 0.231 | 0.118 | setup (9.20 ps) |
-| ff_hot | 0.214 | 0.189 | hold (14.77 ps) |
-| ff_cold | 0.2006 | 0.183 | hold (14.32 ps) |
+| tt | 0.296 | 0.270 | hold (21.10 ps) |
+| ss_hot | 0.239 | — | no figure: the blocks' transmitter deck stops with "encoder crossings at 2558.0 and 2626.3 ps are not one symbol" |
+| ss_cold | 0.262 | 0.212 | setup (16.53 ps) |
+| ff_hot | 0.230 | 0.205 | hold (15.98 ps) |
+| ff_cold | 0.255 | 0.233 | hold (18.22 ps) |
 
-With doubled wires the transmitter loses its symbol timing at ss_hot, and the setup side at ss_cold loses 8.9 ps;
-both are open (signoff/pending: timing_margin_doubled_wires_stretch).
+With doubled wires the margin keeps the stretch row's 0.15 UI at four corners, the least being 0.205 UI at
+ff_hot. At ss_hot the transmitter loses its symbol timing: two of the encoder's crossings, 68.3 ps apart, do not
+make one symbol, so the model has no figure there (design review R11;
+signoff/pending: timing_margin_doubled_wires_stretch). The setup side at ss_cold loses 3.97 ps and the hold side
+at ff_hot 2.02 ps. With every trip at 8 mV the margin at ss_cold falls to 0.172 UI.
 
 ## 13. Departures from the original design
 
@@ -473,14 +557,19 @@ PRBS and the FIFO are added in the logic (section 10).
 
 ## 14. Simulation cost
 
-The offset bench takes 658 to 752 CPU s a corner for 100 comparators (section 7); before its transient search
+The figures below are CPU times of `signoff run signoff/toril.toml` on a clean clone of the commit 813870c, on a
+machine loaded by the run's parallel benches (load average about 7).
+
+The offset bench takes 650 to 690 CPU s a corner for 100 comparators (section 7); before its transient search
 it took 23.6 CPU s a comparator (doc/notes/084).
 
-The lane deck solves with KLU from a two-step operating point and takes 1.95 to 2.34 CPU s a simulated bit on a
-loaded machine (section 4; 2.09 s at tt, where the deck before it took 3.32 s, doc/notes/073 and 076); the first
-deck took 5.3 s. The 2 s a bit aimed at is reached at ss_hot only (signoff/pending: lane_deck_time).
+The lane deck solves with KLU from a two-step operating point and takes 879 to 1010 CPU s for 424 bits, 2.07 to
+2.38 CPU s a simulated bit (section 4; 2.07 s at tt, where the deck before doc/notes/073 and 076 took 3.32 s);
+the first deck took 5.3 s. The 2 s a bit aimed at is reached at no corner in this run (signoff/pending:
+lane_deck_time).
 
-The model's measurement of the blocks (bench/blocks.py) takes 300 to 405 CPU s a corner on the loaded machine of
-the sign-off run and 209 to 280 s on a quiet one; the model itself 11 to 13 s, offset_cal in Icarus included
-(doc/notes/106). The lane bench runs the same measurement and model before its deck. The logic bench takes about
-110 s.
+The model's measurement of the blocks (bench/blocks.py) takes 289.5 to 549.6 CPU s of ngspice a corner
+(blocks_spice_cpu_s; 549.6 s at ss_cold, 289.5 to 389.6 s at the other corners, 347.6 to 532.6 s at wscale 2).
+The model itself takes 43 to 60 CPU s of the bench's own process (model_cpu_s, which leaves out the Icarus run of
+offset_cal), against 11 to 13 s before its mismatch run at three levels (doc/notes/106, 155). The lane bench runs
+the same measurement and model before its deck. The logic bench took 149 s.

@@ -27,7 +27,7 @@ is the start state (a full swing from -150 mV against a half case 8 mV from the 
 (75 against 150 mV: 3-4 ps). A bleed of 4 base cells into each load (the side the pair turns off keeps its load
 and mirror on) took 0.6 ps more of the start state.
 
-**Fix (partial).** The cell is cut 4: 2.0 uA base cells (bias_rx's replica 5 cells at the same 10 uA, tail 224 uA,
+**Tried as the fix.** Cut 4: 2.0 uA base cells (bias_rx's replica 5 cells at the same 10 uA, tail 224 uA,
 LSB = 2 / (112 gm/ID) unchanged in form), 48-fin pair (gm/ID ~16.5), 20-fin loads and N3/N4, 14-fin Np3/Np4,
 8 uA bleed into d1 and d2. Schematic, `python3 -m toril.spicerun bench/cmp_delay.sp --corner C`, 0 bad cases:
 
