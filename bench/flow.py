@@ -3,16 +3,18 @@
 # ======================================================================================================
 """Flow bench (signoff command bench `flow`, no corners; by hand: python3 bench/flow.py).
 
-Runs flow/run.sh (the stock ORFS flow on the asap7 platform, flow/config.mk and flow/toril.sdc) in the run
-folder ($SIGNOFF_DIR, else build/run/flow), then times the routed block with flow/final_timing.tcl: the
-committed SDC, derate included, read again on 6_final.odb with the flow's extracted parasitics (6_final.spef)
-and both corners' libraries as the platform lists them (slow: WC_NLDM_LIB_FILES, fast: BC_NLDM_LIB_FILES). Prints in ps, after routing:
+Runs flow/run.sh (the stock ORFS flow on the asap7 platform: the lane hardened once by flow/lane/config.mk,
+then the top by flow/config.mk with eight of it) in the run folder ($SIGNOFF_DIR, else build/run/flow), then
+times the routed logic with flow/final_timing.tcl: the lane's routed netlist linked into the top's, each
+instance with the lane's extracted parasitics and the top with its own, the committed flow/toril.sdc, derate
+included, read on the whole, and both corners' libraries as the platform lists them (slow: WC_NLDM_LIB_FILES,
+fast: BC_NLDM_LIB_FILES). Prints in ps, after routing:
   setup_slack_ps   worst setup or recovery slack over both corners
   hold_slack_ps    worst hold or removal slack over both corners
-  drc_errors       the detailed router's count after its last iteration (5_2_route.log), checked against its
-                   final report (5_route_drc.rpt)
-and, informative: each corner's slacks, cells and flops after synthesis and after routing, area and
-utilisation, and the wall time of each flow step and of the whole flow. Progress goes to stderr. Exits 1 when
+  drc_errors       the detailed router's counts after its last iteration (5_2_route.log) in the lane and the
+                   top, each checked against its final report (5_route_drc.rpt)
+and, informative: each corner's slacks, cells and flops after synthesis and after routing, cell area, and
+the wall time of each flow step of both passes and of the whole flow. Progress goes to stderr. Exits 1 when
 a step fails or a report or figure is missing or unparsed. --plot PNG draws the routed GDS (flow/layout_plot.py,
 run by $PYTHON_EXE, which has klayout) with the command in its title; --no-run reads an existing run folder.
 """
@@ -70,25 +72,21 @@ def drc_count(route_log, drc_report):
 
 
 def timing_figures(text):
-    """Figures of flow/final_timing.tcl: each corner's slacks, cells, flops and the area line."""
+    """Figures of flow/final_timing.tcl: each corner's slacks, cells, flops and cell area."""
     figures = {name: float(value) for name, value in FIGURE.findall(text)}
-    area = re.search(r"Design area (\d+(?:\.\d+)?) um\^2 (\d+(?:\.\d+)?)% utilization", text)
-    if area:
-        figures["area_um2"] = float(area.group(1))
-        figures["utilisation_pct"] = float(area.group(2))
     needed = ["setup_slack_slow_ps", "setup_slack_fast_ps", "hold_slack_slow_ps", "hold_slack_fast_ps",
-              "cells", "flops", "area_um2", "utilisation_pct"]
+              "cells", "flops", "cell_area_um2"]
     missing = [name for name in needed if name not in figures]
     if missing:
         raise BenchError("final_timing.tcl printed no " + ", ".join(missing))
     return figures
 
 
-def synth_counts(stat):
-    """Cells and flops of the top after synthesis (synth_stat.txt)."""
-    top = stat.split("=== toril_logic ===", 1)
+def synth_counts(stat, module):
+    """Cells and flops of a module after synthesis (synth_stat.txt)."""
+    top = stat.split(f"=== {module} ===", 1)
     if len(top) < 2:
-        raise BenchError("synth_stat.txt has no toril_logic section")
+        raise BenchError(f"synth_stat.txt has no {module} section")
     cells = re.search(r"^\s*(\d+)\s+\S+\s+cells\s*$", top[1], re.M)
     if not cells:
         raise BenchError("synth_stat.txt gives no cell count")
@@ -100,29 +98,34 @@ def synth_counts(stat):
 
 # ---- the flow -----------------------------------------------------------------------------------------
 
-def folders(run):
-    base = ("asap7", "toril", "base")
+LANES = 8
+PASSES = {"lane": "toril_lane", "top": "toril"}     # DESIGN_NICKNAME of flow/lane/config.mk, flow/config.mk
+
+
+def folders(run, nickname):
+    base = ("asap7", nickname, "base")
     return {kind: run.joinpath(kind, *base) for kind in ("logs", "reports", "results")}
 
 
-def watch(logs, done):
-    """Names each step on stderr as its log appears."""
+def watch(run, done):
+    """Names each step of both passes on stderr as its log appears."""
     seen = set()
     while not done.wait(10):
-        if logs.is_dir():
-            for step in STEPS:
-                if step not in seen and any(logs.glob(step + ".*log")):
-                    seen.add(step)
-                    log(f"{step} running")
+        for name, nickname in PASSES.items():
+            logs = folders(run, nickname)["logs"]
+            if logs.is_dir():
+                for step in STEPS:
+                    if (name, step) not in seen and any(logs.glob(step + ".*log")):
+                        seen.add((name, step))
+                        log(f"{name}: {step} running")
 
 
 def run_flow(run, cores):
-    paths = folders(run)
     for kind in ("logs", "reports", "results", "objects"):
         shutil.rmtree(run / kind, ignore_errors=True)
     env = dict(os.environ, NUM_CORES=str(cores))
     done = threading.Event()
-    watcher = threading.Thread(target=watch, args=(paths["logs"], done), daemon=True)
+    watcher = threading.Thread(target=watch, args=(run, done), daemon=True)
     watcher.start()
     start = time.monotonic()
     with open(run / "flow.log", "w") as out:
@@ -138,10 +141,11 @@ def run_flow(run, cores):
 
 
 def final_timing(run):
-    paths = folders(run)
-    for name in ("6_final.odb", "6_final.spef"):
-        if not (paths["results"] / name).is_file():
-            raise BenchError(f"the flow left no {name}")
+    top, lane = folders(run, PASSES["top"])["results"], folders(run, PASSES["lane"])["results"]
+    for folder in (top, lane):
+        for name in ("6_final.v", "6_final.spef"):
+            if not (folder / name).is_file():
+                raise BenchError(f"the flow left no {folder.parent.parent.name}/{name}")
     # the platform's own lists, not the config's, so that a slip in the config's corners is timed truly
     libs = subprocess.run(["make", "-s", "-C", os.environ["FLOW_HOME"], f"DESIGN_CONFIG={FLOW / 'config.mk'}",
                            f"WORK_HOME={run}", "print-WC_NLDM_LIB_FILES", "print-BC_NLDM_LIB_FILES"],
@@ -149,9 +153,9 @@ def final_timing(run):
     lists = dict(re.findall(r"^(WC|BC)_NLDM_LIB_FILES: (.+)$", libs.stdout, re.M))
     if libs.returncode != 0 or len(lists) != 2:
         raise BenchError("the platform's library lists could not be read (make print-WC_NLDM_LIB_FILES)")
-    env = dict(os.environ, RESULTS_DIR=str(paths["results"]), TORIL_SDC=str(FLOW / "toril.sdc"),
+    env = dict(os.environ, RESULTS_DIR=str(top), LANE_RESULTS_DIR=str(lane), TORIL_SDC=str(FLOW / "toril.sdc"),
                SLOW_LIB_FILES=lists["WC"], FAST_LIB_FILES=lists["BC"])
-    command = ["openroad", "-exit", "-no_init", "-threads", "1", str(FLOW / "final_timing.tcl")]
+    command = ["sta", "-no_splash", "-exit", str(FLOW / "final_timing.tcl")]
     result = subprocess.run(command, cwd=run, env=env, capture_output=True, text=True)
     (run / "final_timing.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
@@ -160,7 +164,7 @@ def final_timing(run):
 
 
 def plot(run, png, command):
-    gds = folders(run)["results"] / "6_final.gds"
+    gds = folders(run, PASSES["top"])["results"] / "6_final.gds"
     if not gds.is_file():
         raise BenchError("the flow left no 6_final.gds")
     raw = run / "layout_raw.png"
@@ -202,15 +206,21 @@ def main():
         else:
             log(f"running flow/run.sh in {run} at NUM_CORES {args.cores}")
             wall = run_flow(run, args.cores)
-        paths = folders(run)
-        route_log, drc_report = paths["logs"] / "5_2_route.log", paths["reports"] / "5_route_drc.rpt"
-        stat = paths["reports"] / "synth_stat.txt"
-        for needed in (route_log, drc_report, stat):
-            if not needed.is_file():
-                raise BenchError(f"the flow left no {needed.name}")
-        errors = drc_count(route_log.read_text(), drc_report.read_text())
-        synth_cells, synth_flops = synth_counts(stat.read_text())
-        log("timing the routed block at both corners (flow/final_timing.tcl)")
+        errors = 0
+        counts = {}
+        for name, nickname in PASSES.items():
+            paths = folders(run, nickname)
+            route_log, drc_report = paths["logs"] / "5_2_route.log", paths["reports"] / "5_route_drc.rpt"
+            stat = paths["reports"] / "synth_stat.txt"
+            for needed in (route_log, drc_report, stat):
+                if not needed.is_file():
+                    raise BenchError(f"the flow left no {nickname}/{needed.name}")
+            errors += drc_count(route_log.read_text(), drc_report.read_text())
+            counts[name] = synth_counts(stat.read_text(), "lane_logic" if name == "lane" else "toril_logic")
+        # the top counts each hardened lane as one cell
+        synth_cells = counts["top"][0] - LANES + LANES * counts["lane"][0]
+        synth_flops = counts["top"][1] + LANES * counts["lane"][1]
+        log("timing the routed logic at both corners (flow/final_timing.tcl)")
         figures = final_timing(run)
         if args.plot:
             command = "python3 bench/flow.py " + " ".join(sys.argv[1:])
@@ -229,14 +239,14 @@ def main():
     print(f"synth_flops = {synth_flops}")
     print(f"cells = {int(figures['cells'])}")
     print(f"flops = {int(figures['flops'])}")
-    print(f"area_um2 = {figures['area_um2']:.1f}")
-    print(f"utilisation_pct = {figures['utilisation_pct']:.1f}")
-    logs = folders(run)["logs"]
-    for step in STEPS:
-        path = logs / f"{step}.log"
-        seconds = elapsed_s(path.read_text()) if path.is_file() else None
-        if seconds is not None:
-            print(f"step_{step}_s = {seconds:.1f}")
+    print(f"cell_area_um2 = {figures['cell_area_um2']:.1f}")
+    for name, nickname in PASSES.items():
+        logs = folders(run, nickname)["logs"]
+        for step in STEPS:
+            path = logs / f"{step}.log"
+            seconds = elapsed_s(path.read_text()) if path.is_file() else None
+            if seconds is not None:
+                print(f"step_{name}_{step}_s = {seconds:.1f}")
     if wall is not None:
         print(f"wall_min = {wall / 60:.2f}")
     return 0

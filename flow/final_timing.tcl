@@ -1,9 +1,9 @@
 # ======================================================================================================
 # final_timing.tcl: routed slack of toril_logic at both corners
 # ======================================================================================================
-# openroad -exit -no_init flow/final_timing.tcl, with RESULTS_DIR (the flow's results), TORIL_SDC,
-# SLOW_LIB_FILES and FAST_LIB_FILES set. The committed SDC is read again, derate included, on the routed
-# database with the flow's extracted parasitics; prints one "name = value" line a figure.
+# sta -no_splash -exit flow/final_timing.tcl, with RESULTS_DIR and LANE_RESULTS_DIR (the two passes' results),
+# TORIL_SDC, SLOW_LIB_FILES and FAST_LIB_FILES set. The lane's routed netlist is linked into the top's, each
+# lane gets its own parasitics, and the committed SDC is read on the whole logic as if it were flat.
 
 set sta_recovery_removal_checks_enabled 1
 
@@ -11,9 +11,18 @@ set sta_recovery_removal_checks_enabled 1
 define_corners slow fast
 foreach lib $::env(SLOW_LIB_FILES) { read_liberty -corner slow $lib }
 foreach lib $::env(FAST_LIB_FILES) { read_liberty -corner fast $lib }
-read_db $::env(RESULTS_DIR)/6_final.odb
-read_spef -corner slow $::env(RESULTS_DIR)/6_final.spef
-read_spef -corner fast $::env(RESULTS_DIR)/6_final.spef
+read_verilog $::env(LANE_RESULTS_DIR)/6_final.v
+read_verilog $::env(RESULTS_DIR)/6_final.v
+link_design toril_logic
+
+set lanes [get_cells -filter "ref_name == lane_logic" *]
+if {[llength $lanes] != 8} { error "final_timing.tcl: [llength $lanes] lanes linked, 8 expected" }
+foreach corner {slow fast} {
+  read_spef -corner $corner $::env(RESULTS_DIR)/6_final.spef
+  foreach lane $lanes {
+    read_spef -corner $corner -path [get_full_name $lane] $::env(LANE_RESULTS_DIR)/6_final.spef
+  }
+}
 set ::clock_tree_built 1
 read_sdc $::env(TORIL_SDC)
 set_propagated_clock [all_clocks]
@@ -30,13 +39,12 @@ foreach corner {slow fast} {
 report_check_types -max_slew -max_capacitance -violators
 
 # ---- size --------------------------------------------------------------------------------------------
-set logic 0
-foreach inst [[ord::get_db_block] getInsts] {
-  set master [$inst getMaster]
-  if { ![$master isFiller] && [$master getType] ne "CORE_WELLTAP" && ![string match "TAPCELL*" [$master getName]] } {
-    incr logic
-  }
+set cells 0
+set area 0.0
+foreach cell [get_cells -hierarchical -filter "is_hierarchical == 0" *] {
+  incr cells
+  set area [expr {$area + [get_property [get_property $cell liberty_cell] area]}]
 }
-puts "cells = $logic"
+puts "cells = $cells"
 puts "flops = [llength [all_registers -cells]]"
-report_design_area
+puts "cell_area_um2 = [format %.1f $area]"

@@ -7,5 +7,10 @@ set -euo pipefail
 here="$(cd "$(dirname "$0")" && pwd)"
 run="$(mkdir -p "${1:-$here/../build/run/flow}" && cd "${1:-$here/../build/run/flow}" && pwd)"
 : "${FLOW_HOME:?FLOW_HOME must name the ORFS flow folder}"
-exec make -C "$FLOW_HOME" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$run" \
-  NUM_CORES="${NUM_CORES:-4}" "${2:-finish}"
+cores="${NUM_CORES:-$(nproc)}"
+
+# ---- the lane, hardened with its abstract and timing views -------------------------------------------
+make -C "$FLOW_HOME" DESIGN_CONFIG="$here/lane/config.mk" WORK_HOME="$run" NUM_CORES="$cores" generate_abstract
+
+# ---- the top, with eight lanes -----------------------------------------------------------------------
+exec make -C "$FLOW_HOME" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$run" NUM_CORES="$cores" "${2:-finish}"

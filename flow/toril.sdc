@@ -39,8 +39,9 @@ set_driving_cell -lib_cell BUFx4_ASAP7_75t_R -pin Y [all_inputs]
 set_load 3 [all_outputs]
 
 # ---- port budgets ------------------------------------------------------------------------------------
-# Every budget counts from the mean clock arrival at this block's registers, as the system balances the
-# clocks of ser, des and the core to it; before the tree that is the clock itself (sign-off's sdc.tcl).
+# Every budget but the register bus's counts from the mean clock arrival at this block's registers, as the
+# system balances the clocks of ser, des and the core to it; before the tree that is the clock itself
+# (sign-off's sdc.tcl).
 source /opt/signoff/sdc.tcl
 set on_clk   [at_mean_arrival clk]
 set on_ck1g6 [at_mean_arrival ck1g6]
@@ -74,13 +75,28 @@ for {set lane 0} {$lane < $lanes} {incr lane} {
   set_output_delay {*}$on_ck1g6 -min -20 $others
 }
 
-# ---- register bus, user data and lane controls on clk ------------------------------------------------
-# Budget: the far side takes 40 % of the period (500 ps) on either side; its flops hold for at least 25 ps.
-set bus_inputs [get_ports {addr[*] wdata[*] we tx_data[*]}]
-set_input_delay {*}$on_clk -max 500 $bus_inputs
-set_input_delay {*}$on_clk -min 25  $bus_inputs
-set clk_outputs [get_ports {rdata[*] tx_take[*] rx_data[*] rx_valid[*] cal[*] hold[*] rx_rst[*] tx_rst[*] \
-                            trim[*] sb_out[*]}]
+# ---- register bus -------------------------------------------------------------------------------------
+# The bus is taken and driven by flops of regs alone, at the top beside the hardened lanes, so its budgets count
+# from their clock: the pin of the flop of addr[0] once the tree is built. The far side takes 40 % of the
+# period (500 ps) on either side, and its flops hold for at least 25 ps.
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+  set bus_flop [get_pins {u_regs.bus_addr\[0\]$_DFF_PN0_/CLK}]
+  if {[llength $bus_flop] != 1} { error "toril.sdc: [llength $bus_flop] clock pins for regs' addr\[0\] flop" }
+  set on_bus [list -clock clk -reference_pin $bus_flop]
+} else {
+  set on_bus [list -clock clk]
+}
+set_input_delay  {*}$on_bus -max 500 [get_ports {addr[*] wdata[*] we}]
+set_input_delay  {*}$on_bus -min 25  [get_ports {addr[*] wdata[*] we}]
+set_output_delay {*}$on_bus -max 500 [get_ports {rdata[*]}]
+set_output_delay {*}$on_bus -min 0   [get_ports {rdata[*]}]
+
+# ---- user data and lane controls on clk --------------------------------------------------------------
+# Budgets as for the bus, from the mean clk arrival over every register, most of them in the lanes.
+set_input_delay {*}$on_clk -max 500 [get_ports {tx_data[*]}]
+set_input_delay {*}$on_clk -min 25  [get_ports {tx_data[*]}]
+set clk_outputs [get_ports {tx_take[*] rx_data[*] rx_valid[*] cal[*] hold[*] rx_rst[*] tx_rst[*] trim[*] \
+                            sb_out[*]}]
 set_output_delay {*}$on_clk -max 500 $clk_outputs
 set_output_delay {*}$on_clk -min 0   $clk_outputs
 

@@ -12,7 +12,12 @@ module lane_logic
   input  logic            prbs15,
   input  logic            flag_ignore,
   input  logic [2:0]      trim_force,
-  input  logic [2:0][6:0] trim_value,
+  // registers, bus registered in regs
+  input  logic            reg_select,
+  input  logic            reg_write,
+  input  logic [4:0]      reg_group,
+  input  logic [2:0][6:0] reg_trim,
+  output logic [31:0]     reg_read,
   // user data, clk domain
   input  logic [15:0]     tx_data,
   output logic            tx_take,
@@ -30,24 +35,17 @@ module lane_logic
   output logic [2:0][6:0] trim,
   input  logic [1:0]      sb_in,
   output logic [1:0]      sb_out,
-  // status
+  // summary
   output logic [2:0]      state,
-  output logic [3:0]      cause,
-  output logic            slip,
-  output logic            cal_done,
-  output logic [2:0][6:0] cal_trim,
-  output logic [2:0]      cal_flag,
-  output logic [2:0]      cal_timeout,
-  output logic [9:0]      cal_cycles,
-  output logic            rx_locked,
-  output logic            marker_sync,
-  output logic            prbs_locked,
-  output logic [15:0]     errors,
-  output logic [3:0]      rx_offset,
-  output logic [3:0]      fill,
-  output logic            overflow,
-  output logic            underflow,
-  output logic [1:0]      peer);
+  output logic            cal_done);
+
+  logic [2:0][6:0] trim_value, cal_trim;
+  logic [2:0]      cal_flag, cal_timeout;
+  logic [9:0]      cal_cycles;
+  logic [3:0]      cause, rx_offset, fill;
+  logic [15:0]     errors;
+  logic [1:0]      peer;
+  logic            slip, rx_locked, marker_sync, prbs_locked, overflow, underflow;
 
   // --------------------------------------------------------------------------
   // Resets
@@ -315,5 +313,36 @@ module lane_logic
 
   assign rx_data  = fifo_word[15:0];
   assign rx_valid = data_word && state == toril_ctrl_pkg::ST_LINK_UP;
+
+  // --------------------------------------------------------------------------
+  // Registers
+  // --------------------------------------------------------------------------
+  lane_regs u_regs
+   (.clk         (clk),
+    .rst_n       (clk_rst_n),
+    .select      (reg_select),
+    .write       (reg_write),
+    .group       (reg_group),
+    .write_trim  (reg_trim),
+    .read_word   (reg_read),
+    .trim_value  (trim_value),
+    .state       (state),
+    .cause       (cause),
+    .slip        (slip),
+    .cal_done    (cal_done),
+    .trim        (trim),
+    .cal_trim    (cal_trim),
+    .cal_flag    (cal_flag),
+    .cal_timeout (cal_timeout),
+    .cal_cycles  (cal_cycles),
+    .rx_locked   (rx_locked),
+    .marker_sync (marker_sync),
+    .prbs_locked (prbs_locked),
+    .errors      (errors),
+    .rx_offset   (rx_offset),
+    .fill        (fill),
+    .overflow    (overflow),
+    .underflow   (underflow),
+    .peer        (peer));
 
 endmodule

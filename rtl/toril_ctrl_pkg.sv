@@ -56,6 +56,17 @@ package toril_ctrl_pkg;
   localparam int SLIP_WINDOW   = 65536;
   localparam int RCK_SEEN      = 4;       // rck1g6 activity edges to call it running
   localparam int RCK_LOST      = 16;      // cycles without an edge to call it stopped
+
+  // --------------------------------------------------------------------------
+  // Register groups of eight, one register a lane (address = group * 8 + lane)
+  // --------------------------------------------------------------------------
+  localparam logic [4:0] G_STATUS     = 5'h02;
+  localparam logic [4:0] G_TRIM       = 5'h04;
+  localparam logic [4:0] G_CAL        = 5'h05;
+  localparam logic [4:0] G_TRIM_VALUE = 5'h06;
+  localparam logic [4:0] G_CYCLES     = 5'h07;
+  localparam logic [4:0] G_ERRORS     = 5'h08;
+  localparam logic [4:0] G_SLIPS      = 5'h09;
   /* verilator lint_on UNUSEDPARAM */
 
 endpackage

@@ -34,18 +34,13 @@ module toril_logic
   logic [LANES-1:0]            enable, restart;
   logic                        test, prbs15, flag_ignore;
   logic [LANES-1:0][2:0]       trim_force;
-  logic [LANES-1:0][2:0][6:0]  trim_value;
+  logic [LANES-1:0]            reg_select;
+  logic                        reg_write;
+  logic [4:0]                  reg_group;
+  logic [2:0][6:0]             reg_trim;
+  logic [LANES-1:0][31:0]      reg_read;
   logic [LANES-1:0][2:0]       state;
-  logic [LANES-1:0][3:0]       cause;
-  logic [LANES-1:0]            slip, cal_done;
-  logic [LANES-1:0][2:0][6:0]  cal_trim;
-  logic [LANES-1:0][2:0]       cal_flag, cal_timeout;
-  logic [LANES-1:0][9:0]       cal_cycles;
-  logic [LANES-1:0]            rx_locked, marker_sync, prbs_locked;
-  logic [LANES-1:0][15:0]      errors;
-  logic [LANES-1:0][3:0]       rx_offset, fill;
-  logic [LANES-1:0]            overflow, underflow;
-  logic [LANES-1:0][1:0]       peer;
+  logic [LANES-1:0]            cal_done;
 
   // --------------------------------------------------------------------------
   // Register reset
@@ -72,7 +67,11 @@ module toril_logic
       .prbs15      (prbs15),
       .flag_ignore (flag_ignore),
       .trim_force  (trim_force[i]),
-      .trim_value  (trim_value[i]),
+      .reg_select  (reg_select[i]),
+      .reg_write   (reg_write),
+      .reg_group   (reg_group),
+      .reg_trim    (reg_trim),
+      .reg_read    (reg_read[i]),
       .tx_data     (tx_data[i]),
       .tx_take     (tx_take[i]),
       .rx_data     (rx_data[i]),
@@ -89,22 +88,7 @@ module toril_logic
       .sb_in       (sb_in[i]),
       .sb_out      (sb_out[i]),
       .state       (state[i]),
-      .cause       (cause[i]),
-      .slip        (slip[i]),
-      .cal_done    (cal_done[i]),
-      .cal_trim    (cal_trim[i]),
-      .cal_flag    (cal_flag[i]),
-      .cal_timeout (cal_timeout[i]),
-      .cal_cycles  (cal_cycles[i]),
-      .rx_locked   (rx_locked[i]),
-      .marker_sync (marker_sync[i]),
-      .prbs_locked (prbs_locked[i]),
-      .errors      (errors[i]),
-      .rx_offset   (rx_offset[i]),
-      .fill        (fill[i]),
-      .overflow    (overflow[i]),
-      .underflow   (underflow[i]),
-      .peer        (peer[i]));
+      .cal_done    (cal_done[i]));
   end
 
 endmodule

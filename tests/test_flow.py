@@ -18,7 +18,7 @@ setup_slack_fast_ps = 300.25
 hold_slack_fast_ps = -3.75
 cells = 41000
 flops = 4732
-Design area 6123 um^2 55% utilization.
+cell_area_um2 = 6123.4
 """
 
 
@@ -53,7 +53,7 @@ def test_timing_figures_read_each_corner():
     figures = flow.timing_figures(TIMING)
     assert figures["setup_slack_slow_ps"] == 12.5 and figures["setup_slack_fast_ps"] == 300.25
     assert figures["hold_slack_fast_ps"] == -3.75 and figures["hold_slack_slow_ps"] == 40.0
-    assert figures["area_um2"] == 6123 and figures["utilisation_pct"] == 55
+    assert figures["cell_area_um2"] == 6123.4
     assert figures["cells"] == 41000 and figures["flops"] == 4732
 
 
@@ -61,7 +61,7 @@ def test_timing_figure_missing_fails():
     with pytest.raises(flow.BenchError):
         flow.timing_figures(TIMING.replace("hold_slack_fast_ps = -3.75\n", ""))
     with pytest.raises(flow.BenchError):
-        flow.timing_figures(TIMING.replace("Design area", "Area"))
+        flow.timing_figures(TIMING.replace("cell_area_um2", "area"))
 
 
 # ---------------------------------------------------------------- synthesis counts
@@ -73,8 +73,8 @@ def test_synth_counts():
      3644 1.38E+03   DFFASRHQNx1_ASAP7_75t_R
      1088  396.576   DFFHQx4_ASAP7_75t_R
 """
-    assert flow.synth_counts(stat) == (30353, 3644 + 1088)
+    assert flow.synth_counts(stat, "toril_logic") == (30353, 3644 + 1088)
     with pytest.raises(flow.BenchError):
-        flow.synth_counts(stat.replace("=== toril_logic ===", ""))
+        flow.synth_counts(stat, "lane_logic")
     with pytest.raises(flow.BenchError):
-        flow.synth_counts(stat.replace("DFF", "XYZ"))
+        flow.synth_counts(stat.replace("DFF", "XYZ"), "toril_logic")

@@ -23,7 +23,7 @@ from lane_model import LaneModel  # noqa: E402
 from toril import offset  # noqa: E402
 
 HDL = ["rtl/toril_pkg.sv", "rtl/toril_ctrl_pkg.sv", "rtl/prbs_gen.sv", "rtl/prbs_chk.sv", "rtl/tx_gear.sv",
-       "rtl/rx_gear.sv", "rtl/afifo.sv", "rtl/offset_cal.sv", "rtl/train_seq.sv", "rtl/regs.sv",
+       "rtl/rx_gear.sv", "rtl/afifo.sv", "rtl/offset_cal.sv", "rtl/train_seq.sv", "rtl/lane_regs.sv", "rtl/regs.sv",
        "rtl/lane_logic.sv", "rtl/toril_logic.sv", "bench/logic/tb_system_top.sv"]
 TOPLEVEL = "tb_system_top"
 
@@ -134,8 +134,9 @@ class Bench:
         dut = self.dut
         await RisingEdge(dut.clk)
         dut.addr.value = addr
-        await RisingEdge(dut.clk)
-        await RisingEdge(dut.clk)
+        # the bus flop, then rdata's
+        for _ in range(3):
+            await RisingEdge(dut.clk)
         return int(dut.rdata.value)
 
     def state(self, i):

@@ -54,7 +54,7 @@ signoff/toril.toml. Every corner's figures are in doc/datasheet.md.
 | the lane with doubled wire loads (wscale 2), bits wrong of 381 | 0 | 6 (ss_hot) | aim 0 | `make doubled` (datasheet section 12) |
 | calibration of 24 comparators, offset_cal in Icarus on the model's comparators | 0.17 µs | 0.22 µs (ff_cold) | ≤ 5 µs | model bench |
 | model against the transistors on the lane's bits: eye height, decision times | 3.8 %, 2.02 ps rms | 6.9 %, 2.67 ps (ff_hot) | ≤ 20 %, ≤ 3 ps | lane bench |
-| logic bench (cocotb on Icarus, and lint) | 0 of 41 cases failed | — | 0 | logic bench |
+| logic bench (cocotb on Icarus, and lint) | 0 of 42 cases failed | — | 0 | logic bench |
 | transmitter digital cells on PRBS7, errors; smallest de/do window | 0 of 121; 55.4 ps | 0 of 121; 53.3 ps (ff_cold) | ≥ 30 ps | `python3 bench/o5_ser_enc.py --corner C` |
 | channel loss at 6.4 GHz, per line | 2.47 to 2.54 dB | — | 2.5 ± 0.1 dB | `make channel` |
 | comparator residual offset after calibration, worst of 100 | 1.89 mV | 3.18 mV (ss_hot); 1.30 to 3.18 mV over the corners | ≤ 8 mV | offset bench |
@@ -96,16 +96,15 @@ crossings` (the blocks' short benches at the crossed corners). The logic bench n
 Verilator 5 on PATH. CI is `.ci/run`, which installs and calls `make test`.
 
 Flow. `make flow` (bench/flow.py, signoff's bench `flow`) takes the logic (top toril_logic, eight lanes) through
-the stock OpenROAD-flow-scripts at `$FLOW_HOME` on the asap7 platform by one script, flow/run.sh, with
-flow/config.mk and flow/toril.sdc; its work folders go to the run folder (build/run/flow by hand). Synthesis maps
-at the slow library; repair and timing see the slow and fast corners with a 5 % derate. The bench reads the
-routed block again at both corners (flow/final_timing.tcl, the flow's extracted parasitics) and prints the worst
-setup and hold slack and the detailed router's violation count. The flow's `make lvs` is not used. It needs
-OpenROAD, Yosys with read_slang and KLayout (for the GDS and the plot), all part of the ORFS install.
-The bench is not in the sign-off configuration yet: one whole run of this block (31,373 cells) took 144 minutes
-beside other runs, 130 of them in the detailed router, and the sign-off would run it twice (the bench and its
-planted fault, tests/faults/flow_ck1g6_ns.patch). That run routed with 0 violations, hold slack +7.56 ps and
-setup slack −8.95 ps on a register-bus input (datasheet section 10.9); the rows stand in signoff/pending.
+the stock OpenROAD-flow-scripts at `$FLOW_HOME` on the asap7 platform by one script, flow/run.sh: the lane is
+hardened once (flow/lane/config.mk, flow/lane/lane.sdc) and placed eight times beside the shared registers
+(flow/config.mk, flow/macros.tcl, flow/pdn.tcl, flow/toril.sdc). Its work folders go to the run folder
+(build/run/flow by hand). Synthesis maps at the slow library; repair and timing see the slow and fast corners with
+a 5 % derate. The bench then times the routed logic as one flat netlist, the lane's routed netlist linked into the
+top's with each instance's own parasitics, under flow/toril.sdc at both corners (flow/final_timing.tcl, in sta),
+and prints the worst setup and hold slack and the detailed router's violations of both passes. The flow's `make
+lvs` is not used. It needs OpenROAD, OpenSTA, Yosys with read_slang and KLayout (for the GDS and the plot), all
+part of the ORFS install. Its figures are in the datasheet's section 10.9.
 
 ## Layout of the project
 

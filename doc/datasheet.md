@@ -284,8 +284,9 @@ outputs enter offset_cal through two flops.
 | prbs_gen, prbs_chk | clk | PRBS7 and PRBS15, 16 bits a word, the polynomials of toril/prbs.py; the checker seeds itself, locks after 4 good words and loses lock after 4 bad ones; its error count runs two cycles behind the word |
 | offset_cal | clk | the three comparators of a lane at once: wait 8 cycles after cal, direction from three settled reads, one code every 4 cycles, stop at a toggle seen twice, keep the low side, flag at ±63, time-out at 80 steps |
 | train_seq | clk | RESET, CAL, TX_PATTERN, ALIGN, CHECK, LINK_UP and FAIL, with a time-out and a cause code in every state (section 10.7) |
+| lane_regs | clk | one lane's registers (sections 10.5, 10.6): its trim value, its slip counter and the read word of the addressed group |
 | lane_logic | all | one lane: the pattern multiplexer, the blocks above, the marker check and the sideband |
-| regs, toril_logic | clk | the register block (sections 10.4 to 10.8) and the eight-lane top |
+| regs, toril_logic | clk | the bus port, registered, the shared registers and the choice of a lane's read word (sections 10.4 to 10.8); the eight-lane top |
 
 ### 10.1 Framing and training
 
@@ -308,7 +309,7 @@ Icarus Verilog 13 and lints every module of rtl/ with `verilator --lint-only -Wa
 Python model of the serial path (bench/logic/lane_model.py: latency, a recovered clock of any phase that stops
 while the wta is held, inserted, deleted and flipped bits); the comparators are models with a raw offset, a trim
 of 1 mV a code and a settle time (bench/logic/comparator.py). Its cases, each self-checking, are listed below
-with their results from one run (41 cases, 0 failures, 109 s).
+with their results from one run (42 cases, 0 failures, 171 s).
 
 | case | result |
 |---|---|
@@ -324,7 +325,7 @@ with their results from one run (41 cases, 0 failures, 109 s).
 | registers, two ends linked, restart of one end | pass |
 | reset test: every output of toril_logic after reset | no x or z on any of the 81 outputs |
 | data path: PRBS against toril/prbs.py, checker counts, byte order, alignment at all 16 offsets, 10,000 data words, slips, FIFO at every phase and its flags | 12 cases, all pass |
-| lint of every module | 10 modules clean |
+| lint of every module | 11 modules clean |
 
 A planted slip in offset_cal (tests/faults/cal_first_read.patch: the direction from the first read after cal)
 fails the cases of the stale first read and of the eight lanes' training. The training trace of one run is in
@@ -340,9 +341,10 @@ end of the range, holds cal for 265 cycles (331 ns).
 ### 10.4 Register bus
 
 The registers sit in the clk domain (800 MHz) of toril_logic on a plain bus of an 8-bit address, 32-bit write
-data, a write enable and 32-bit read data. A write takes effect at the rising edge of clk where `we` is high. Read
-data is registered, so `rdata` holds the register at `addr` one clk cycle after the address is applied. Every
-register resets to the value below on `rst_n`. Bits not listed read 0 and ignore writes.
+data, a write enable and 32-bit read data. The bus is registered at the port, so a write takes effect one clk
+cycle after the edge where `we` is high, and `rdata` holds the register at `addr` two clk cycles after the
+address is applied. Every register resets to the value below on `rst_n`. Bits not listed read 0 and ignore
+writes.
 
 ### 10.5 Address map
 

@@ -12,6 +12,5 @@ leaves it out (global routing then took 1.5 minutes). Stripping the platform gri
 a copy of the placed block did not make pin access faster (its instance-pattern stage was still running after 6
 minutes at 2 threads), so the grid's vias are not the cost.
 
-**Fix.** Open. The bench and its fault stay out of signoff/toril.toml and the rows stand in signoff/pending with
-the by-hand figures. What is left: a lane hardened once and placed eight times (ORFS blocks), or fewer cells
-(the async-reset flops are 4,012 of the 5,100).
+**Fix.** The lane is hardened once and placed eight times, with its registers moved into it (doc/notes/181);
+the figures of that flow are in the datasheet's section 10.9.
