@@ -24,6 +24,7 @@ import re
 import shutil
 import subprocess
 import sys
+import textwrap
 import threading
 import time
 from pathlib import Path
@@ -176,10 +177,11 @@ def plot(run, png, command):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     image = plt.imread(raw)
-    figure, axes = plt.subplots(figsize=(5.2, 5.6), dpi=100)
+    height, width = image.shape[:2]
+    figure, axes = plt.subplots(figsize=(6.4, 6.4 * height / width + 0.7), dpi=100)
     axes.imshow(image)
     axes.set_axis_off()
-    axes.set_title(f"toril_logic, routed on asap7 (ORFS)\n{command}", fontsize=8)
+    axes.set_title("toril_logic, routed on asap7 (ORFS)\n" + textwrap.fill(command, 90), fontsize=8)
     figure.tight_layout()
     figure.savefig(png, dpi=100)
     plt.close(figure)

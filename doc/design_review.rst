@@ -179,7 +179,7 @@ O: ordinary operation, M: limits, errors and mode changes, B: against the budget
      - medium
      - des changes q on rck1g6's falling edge; the flow's input constraints take the measured delays.
      - lane ``q_delay_*``; own row q_after_rck1g6_fall
-     - q 19.7 to 63.9 ps after rck1g6's fall over the five corners (``python3 bench/lane.py --corner C``), own row 250 ps met; the flow's constraints are pending.
+     - q 19.7 to 63.9 ps after rck1g6's fall over the five corners (``python3 bench/lane.py --corner C``), own row 250 ps met. The flow takes 19.6 to 63.9 ps as q's input delays (flow/toril.sdc); routed, the logic meets them with flow_setup +19.24 ps and flow_hold +14.73 ps (``signoff run signoff/toril.toml``, bench flow, on 9c95439).
 
 3. Review of the first-cut lane
 -------------------------------

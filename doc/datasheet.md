@@ -437,34 +437,47 @@ Code 4 cannot occur with the search starting at code 0, because the range end co
 
 ### 10.9 Layout of the logic
 
-The logic goes through the stock OpenROAD-flow-scripts on the asap7 platform by one script (flow/run.sh, with
-flow/config.mk and flow/toril.sdc; `make flow`, bench/flow.py). Synthesis maps at the slow library (CORNER = WC);
-repair and timing see the slow and fast libraries with a 5 % derate on cell and net delays. The SDC declares clk
-(1250 ps) and ck1g6 (625 ps) as one related pair, each lane's rck1g6 (625 ps) as its own asynchronous group, the
-q inputs on rck1g6's fall at the lane bench's q delays (19.6 to 63.9 ps over the five corners, section 4), the d
-outputs to ser with a stated 60 ps setup and 20 ps hold budget, and the comparator outputs, the sideband and the
-reset as asynchronous. Port budgets count from the registers' mean clock arrival, read again after the tree
-(flow/post_cts.tcl). Two RTL paths were cut for it: prbs_chk's error count is two clk cycles behind the word, and
-rx_gear registers its sixteen marker compares (doc/notes/170); the logic bench gives failures = 0 on both.
+The logic goes through the stock OpenROAD-flow-scripts on the asap7 platform by one script in two passes
+(flow/run.sh; `make flow`, bench/flow.py). The first hardens lane_logic, with its registers, once in a fixed
+34.56 µm square (flow/lane/config.mk) against its own port budgets (flow/lane/lane.sdc); its analog lane and user
+data pins sit on the edge toward the die's edge and its register pins on the other (flow/lane/pins.tcl). The
+second places eight of it in two rows of four on a 165.24 by 96.12 µm die, the upper row mirrored, with regs in
+the 13 µm channel between them (flow/macros.tcl), under a sparse top grid (flow/pdn.tcl) and routed up to M6
+(flow/config.mk). Synthesis maps at the slow library (CORNER = WC); repair and timing see the slow and fast
+libraries with a 5 % derate on cell and net delays.
 
-The figures below are from one by-hand run (`NUM_CORES=4 python3 bench/flow.py --out build/run/flow-pa`, 144 min
-wall beside other runs, the detailed router at low priority for most of it; 276 CPU min). The sign-off does not
-run the flow yet, because one run is this long and the sign-off would run it twice (the bench and its planted
-fault); the rows flow_setup, flow_hold and flow_drc stand in signoff/pending with these figures.
+The SDC (flow/toril.sdc) declares clk (1250 ps) and ck1g6 (625 ps) as one related pair, each lane's rck1g6
+(625 ps) as its own asynchronous group, the q inputs on rck1g6's fall at the lane bench's q delays (19.6 to 63.9
+ps over the five corners, section 4), the d outputs to ser with a stated 60 ps setup and 20 ps hold budget, and
+the comparator outputs, the sideband and the reset as asynchronous. The register bus's budgets count from the
+clock pin of regs' flop of addr[0]; every other port's from the mean clock arrival over the registers, read again
+after the tree (flow/post_cts.tcl). The bench times the routed logic as one flat netlist: the lane's routed
+netlist linked into the top's, each instance with the lane's extracted parasitics and the top with its own, the
+committed SDC read on the whole (flow/final_timing.tcl, in sta). Three RTL changes came with the flow:
+prbs_chk's error count is two clk cycles behind the word and rx_gear registers its sixteen marker compares
+(doc/notes/170), and each lane holds its own registers while regs registers the bus at its port
+(doc/notes/171, 181); the logic bench gives failures = 0 on all of them.
+
+The figures below are from the flow bench of the sign-off run (`signoff run signoff/toril.toml`, within `.ci/run` on a
+clean clone of 9c95439, 8 cores, beside the lane, offset and model runs for the first part of it).
 
 | figure | value | row |
 |---|---|---|
-| cells / flops after synthesis at the slow library | 31,373 / 5,100 (4,304 µm²) | — |
-| cells after routing, area, utilisation | 36,933, 4,789 µm², 56 % of a 97 µm square core | — |
-| worst setup slack, slow / fast corner, derate in | −8.95 / +176.38 ps | flow_setup ≥ 0: missed |
-| worst hold slack, slow / fast corner, derate in | +19.82 / +7.56 ps | flow_hold ≥ 0 |
-| detailed router's violations after each iteration | 8452, 875, 417, 8, 0 | flow_drc = 0 |
-| wall time: to the end of global routing; detailed routing; the rest | 11 min; 130 min; 3 min | — |
+| cells / flops after synthesis at the slow library (eight lanes and the top) | 31,292 / 5,150: lane 3,797 / 630, top 916 / 110 beside its eight lanes | — |
+| cells after routing, their area; die | 38,698 cells, 4,888 µm²; 165.24 × 96.12 µm (15,883 µm²) | — |
+| worst setup slack, slow / fast corner, derate in | +19.24 / +166.06 ps | flow_setup ≥ 0 |
+| worst hold slack, slow / fast corner, derate in | +43.23 / +14.73 ps | flow_hold ≥ 0 |
+| detailed router's violations after each iteration, lane; top | 719, 46, 24, 4, 1, 1, 0; 379, 38, 32, 0 | flow_drc = 0 |
+| wall time of the lane's pass, the top's and the whole bench; CPU time of the passes | 9.5, 10.5 and 21.5 min; 35.5 and 48.8 min | — |
 
-The setup miss is an input of the register bus (addr, with the stated 500 ps budget on clk) into u_regs.rdata at
-the slow corner; the bus inputs want a register. The reset nets break the library's 320 ps slew limit (398 ps at
-lane 0's offset_cal), which no row judges. The routed layout, drawn from the run's GDS by `python3 bench/flow.py
---no-run --out build/run/flow-pa --plot doc/plots/flow_layout.png` and reduced to 64 colours afterwards:
+The worst setup path lies inside rx_gear on lane 7's rck1g6 at the slow corner; the same path keeps 60.91 ps in
+lanes 0 to 6, which differ from lane 7 only in the top's wiring. The worst hold path is the sideband's
+synchroniser flop pair in lane 0 at the fast corner. No pin breaks the library's slew or capacitance limits
+(report_check_types in flow/final_timing.tcl). The whole logic as one block took 144 minutes by hand, 130 of
+them in the detailed router (doc/notes/171); in this run the detailed router took 4.7 minutes on the lane and
+7.5 on the top. The routed layout, drawn from that run's
+GDS by `python3 bench/flow.py --no-run --out build/signoff/toril/spec/flow/tt --plot doc/plots/flow_layout.png`
+on the CI's clone and reduced to 64 colours afterwards:
 
 ![routed logic](plots/flow_layout.png)
 
@@ -644,10 +657,13 @@ PRBS and the FIFO are added in the logic (section 10).
 
 The figures below are CPU times of `signoff run signoff/toril.toml` on a clean clone of the commit 813870c, on a
 machine loaded by the run's parallel benches (load average about 7). The whole CI (`.ci/run` on a clean clone of
-21ae33b, empty HOME, 8 cores, with other runs on the machine at low priority for part of it) took 3513 s: the
-spec check 2076 s (the five lanes, the five offset runs and the ten model runs side by side), the faults 1352 s
-(the DAC fault's five model runs the most of it), pytest 25 s and the set-up about a minute. The lane decks of
-that run took 899 to 1072 CPU s (2.12 to 2.53 s a bit). The flow is not in it (section 10.9, doc/notes/171).
+9c95439, empty HOME, 8 cores, nothing else on the machine) took 82.2 minutes: the spec check 3073 s, the faults
+1771 s, pytest 23 s and the set-up about a minute. In the spec check the five lanes took 21 to 27 minutes each,
+the five offset runs 10 to 12, the ten model runs 6.5 to 8.6 and the logic bench 2.8, side by side on the
+sign-off's eight workers; the flow, the last run in the order of the rows, started 30 minutes in, after 14 of
+the other 21 had ended, and took 22.5 minutes. In the faults the flow's planted fault took 29 minutes and set
+the length; the DAC fault's five model runs, two at a time, took 23.5 minutes beside it. The 75 minutes aimed at are missed (signoff/pending:
+ci_wall_time). The lane decks of the sign-off of 21ae33b took 899 to 1072 CPU s (2.12 to 2.53 s a bit).
 
 The offset bench takes 650 to 690 CPU s a corner for 100 comparators (section 7); before its transient search
 it took 23.6 CPU s a comparator (doc/notes/084).

@@ -25,3 +25,11 @@ tree at the top balances with the lanes' latest registers; the top's own pass se
 it. The bus budgets now count from the clock pin of regs' addr[0] flop (flow/toril.sdc), the flops that take and
 drive the bus, in both the top's pass and the flat timing. A hold margin of 100 ps for the top instead stopped
 its repair after 644 buffers (RSZ-0060) and was not kept.
+
+The top's own detailed router still costs more than the lane's, because its cost follows the die's area: with the
+platform's grid for blocks and routing to M7 its first two passes took 21 and 24 CPU min at NUM_CORES 4; with
+the M5 and M6 stripes at 10.8 µm (flow/pdn.tcl) and routing to M6, 16 and 21 (same lane, same floorplan, run by
+hand side by side). A tighter floorplan (2.16 µm from lane to lane and to the core's edge, an 8.64 µm channel)
+made it worse: 44 CPU min in the first pass and 1,271 violations, the routes detouring round the lanes; it was
+not kept. In the sign-off (`.ci/run` on a clean clone of 9c95439) the flow took 21.5 min wall and 84 CPU min:
+setup +19.24 ps, hold +14.73 ps, no violation; the planted ns period gives setup -346.92 ps.
