@@ -16,7 +16,6 @@ set lanes {}
 foreach inst [$block getInsts] {
   if {[[$inst getMaster] isBlock]} { lappend lanes $inst }
 }
-set lanes [lsort -command {apply {{a b} {string compare [$a getName] [$b getName]}}} $lanes]
 if {[llength $lanes] != 8} { error "macros.tcl: [llength $lanes] hardened lanes found, 8 expected" }
 
 set width  [[[lindex $lanes 0] getMaster] getWidth]
