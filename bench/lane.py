@@ -37,7 +37,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "bench"))
-from toril import agreement, measure, model, offset, prbs, rtlcal, spicerun, txbench  # noqa: E402
+from toril import agreement, cost, measure, model, offset, prbs, rtlcal, spicerun, txbench  # noqa: E402
 import blocks as blocks_bench  # noqa: E402
 import model as model_bench  # noqa: E402
 
@@ -609,4 +609,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    cost.report()
+    sys.exit(status)

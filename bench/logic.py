@@ -22,6 +22,9 @@ import xml.etree.ElementTree as ET
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from toril import cost  # noqa: E402
+
 TESTS = ROOT / "bench" / "logic"
 RTL = ROOT / "rtl"
 TOOLS = {"iverilog": "Icarus Verilog 13", "vvp": "Icarus Verilog 13", "verilator": "Verilator 5"}
@@ -199,4 +202,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    cost.report()
+    sys.exit(status)

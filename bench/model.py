@@ -45,7 +45,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "bench"))
-from toril import model, offset, rtlcal, spicerun  # noqa: E402
+from toril import cost, model, offset, rtlcal, spicerun  # noqa: E402
 
 SEEDS = range(1, 241)       # ten groups of 24 comparators
 PLOTS = ROOT / "doc" / "plots"
@@ -170,4 +170,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    cost.report()
+    sys.exit(status)

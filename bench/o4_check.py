@@ -13,7 +13,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from toril import spicerun  # noqa: E402  (this copy's runner: its ROOT, hence its spice/, is this copy)
+from toril import cost, spicerun  # noqa: E402  (this copy's runner: its ROOT, hence its spice/, is this copy)
 
 EXPECTED = {"o4_cw_pulses": 6, "o4_ccw_pulses": 6, "o4_cw_in_ccw_phase": 0, "o4_ccw_in_cw_phase": 0,
             "o4_rck_pulses": 12, "o4_rdat_errors": 0, "o4_errors": 0}
@@ -43,4 +43,6 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    cost.report()
+    sys.exit(status)

@@ -54,7 +54,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from toril import junction, offset, spicerun  # noqa: E402
+from toril import cost, junction, offset, spicerun  # noqa: E402
 
 # ---- bench constants ------------------------------------------------------------------------------------
 CELLS = ["cmp", "bias_rx"]
@@ -632,4 +632,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    cost.report()
+    sys.exit(status)
