@@ -8,22 +8,32 @@ Sample k sets delvtrand on every transistor of cmp from numpy's default_rng(k); 
 Crossing common modes from the driver's levels (spice/drv.sp): rs = 0.32 vdd + 5 mV, V_H = rs + 100 mV * rfac,
 V_L = rs - 50 mV * rfac; a full transition crosses at (V_H + V_L) / 2, a half transition at V_L.
 
-Runs, each sample's from .nodeset of the nominal comparator in its start state (doc/notes/084):
-nominal  node voltages of the comparator without mismatch; its trip points at codes +63 and -63
-raw      servo operating points at code 0 (inp - inn = 10 (vdd / 2 - out)) at both crossings
-search   a transient: cal rises with both pads at the full crossing level, then one code a 0.5 ns slot toward
-         the toggle the raw trip point predicts; toril.offset replays the plan's search on the reads
-trips    a transient at the code found: dif ramped up and down through the trip point (mean of the two
-         crossings) at both crossings, at the code before it and at +-63; then reads with both pads at 0 V
-         (far transmitter unpowered), and where one differs, the search again at 0 V
-drift    the two residual ramps at the other end of 0-105 C
+A trip point is a servo operating point (inp - inn = 10 (vdd / 2 - out), cal low, dif 0); the calibration reads
+are transients with cal asserted. Runs (doc/notes/084, 200):
+nominal   node voltages of the comparator without mismatch, start state and servo state (code 0)
+stair     a transient of the nominal comparator taken to each code wanted, every node dumped; an operating point
+          at a code starts from the dump's digital and DAC nodes and the servo state's analog ones
+ends      trip points at +63 and -63, the nominal comparator's (they place the search) and each sample's
+raw       trip points at code 0 at both crossings, and at vcal
+place     each sample's trip point at vcal at a code near the toggle; the search's toggle is predicted from the
+          line through it and the one at code 0
+search    a transient from the start state: cal rises with both pads at 0 V (far transmitter unpowered, read),
+          the pads go to the full crossing level (read), then one code a slot toward the predicted toggle,
+          to one code past it (0.1 ns slots, 0.5 ns from the code before the toggle on); at the toggle and the
+          code before it the pads go to 0 V for one more read. toril.offset replays the plan's search on the
+          reads; a toggle met two codes or more before the prediction is searched again in 0.5 ns slots, one not
+          met within reach again further (SEARCH_WIDER, then to the end of the range)
+far_off   reads at 0 V at the start code and either side of the toggle, in their own transient, for a sample
+          whose search did not read them there; where a read at 0 V differs, the search again at 0 V
+residual  trip points at the code found at both crossings, and at the code before it
+drift     trip points at the code found at both crossings at the other end of 0-105 C
 A sample whose transient stops, or that ngspice did not reach because it stopped earlier in the run, runs again
-with a smaller step (FALLBACKS); a ramp that did not cross runs again with wider windows. Both are counted in
-the output.
+with a smaller step (FALLBACKS); a sample whose operating points do not lock runs again from the servo state's
+nodeset. Both are counted in the output (transients_rerun, servo_points_rerun).
 
 A comparator whose raw offset lies beyond the trim range runs the search to the end code (+63 or -63) and is
 flagged (cal_flagged counts them; a line names each one). It keeps its end code and is measured there like any
-other sample, its ramps centred on that end's trip point in the end codes' window; each figure takes it as follows:
+other sample; each figure takes it as follows:
 residual_offset, _full, _half  its residual at the end code at both crossings, in the worst as it is
 trim_range, trim_lsb_mean      its own trip points at +-63 and raw trip point: its DAC's, as for any sample
 dac_step_error, dac_step_max   the step from +-62 into its end code
@@ -44,6 +54,7 @@ supply. Each is printed (vdd_tx_v, vdd_rx_v) only when given, and the output the
 run.
 """
 import argparse
+import math
 import os
 import re
 import shutil
@@ -72,27 +83,24 @@ SUPPLY_RANGE = (0.665, 0.735)  # --vdd-tx, --vdd-rx: 0.7 V +-5 %, each die's own
 EDGE = 20e-12                 # every control's edge (100 ps: more transients stopped)
 FIRST = 1.0e-9                # cal to first read
 SLOT = 0.5e-9                 # code step to read, near the predicted toggle
-SLOT_FAR = 0.2e-9             # code step to read, out saturated
-SETTLE = 0.3e-9               # dif or cm step to ramp
+SLOT_FAR = 0.1e-9             # code step to read, out saturated (two codes or more before the predicted toggle)
+STAIR = 0.1e-9                # code step to a node dump of the nominal staircase
 SETTLE_JUMP = 2e-9            # a jump of the code: the bias line recovers (0.9 mV at 0.3 ns, 0.13 at 2.3 ns)
-RATE = 80e6                   # dif ramp, V/s (0.05 mV from 40 V/us)
-TURN = 0.1e-9                 # ramp ends held
 TMAX = "20p"                  # 50p: 45 of 100 trip runs stopped at ff_cold
 # a sample whose transient stopped ("timestep too small", 9 of 20 trip runs at ff_cold) runs again with each of
 # these in turn (options, TMAX); 10p and 5p moved its trip points by 0.005 mV, the looser tolerances by 0.03 mV
 # (sample 1 at ff_cold)
 FALLBACKS = (("", "10p"), ("", "5p"), ("abstol=1e-10 vntol=1e-5", "10p"))
 START_DIF = -0.1              # start state: out low for any sample
-RES_WINDOW = 12e-3            # ramp half-width about a predicted trip
-END_WINDOW = 20e-3
-DRIFT_WINDOW = 20e-3          # about the trip at the corner's temperature
-WIDE = 3                      # windows of a sample run again, where a ramp did not cross
-NOMINAL_END = (5e-3, 250e-3)  # nominal ramp at +-63
-NOMINAL_RATE = 100e6          # its trip points place the samples' windows only
+ANALOG = 10e-3                # a node that moves this much from the start state to the servo state is analog
+# servo operating points: the trip point is 10 (vdd / 2 - out), so out's Newton tolerance (reltol 1e-3) left it
+# 0.06 mV apart between two nodesets at +63; at 1e-5 both agree to 0.0001 mV at no extra cost (10 samples, tt)
+POINT_OPTIONS = "reltol=1e-5"
 SEARCH_MARGIN = 4             # codes past the predicted toggle
 SEARCH_SPREAD = 1.15          # the trim's step differs from the nominal comparator's (17 of 100 ran again at tt)
 SEARCH_WIDER = 12             # second pass, past the prediction
-NEAR = 4                      # codes before the predicted toggle read in full slots
+NEAR = 1                      # codes before the predicted toggle read in full slots
+PREDICT_LEAST = 3             # least code of the servo point that places a sample's toggle
 FORCED_DEVICE = "N1"           # --beyond-range: the inp side of the input pair (spice/cmp.sp)
 
 
@@ -201,23 +209,6 @@ class Timeline:
         self.lines += [f"meas tran r{self.n} find v(out) at={self.t:.6e}", f"let lv{self.n} = r{self.n} gt {half:.6g}",
                        f"echo \"read {self.k} {state} {code} $&lv{self.n}\""]
 
-    def ramp(self, tag, code, centre, width, half, rate=RATE):
-        lo, hi = centre - width, centre + width
-        self.set(dif=lo)
-        self.wait(SETTLE)
-        span = (hi - lo) / rate
-        up, turn, down = self.t, self.t + span + TURN, self.t + 2 * span + TURN
-        self.points["dif"] += [(up, lo), (up + span, hi), (turn, hi), (down, lo)]
-        self.t = down + TURN
-        self.now["dif"] = lo
-        self.n += 1
-        u, d = f"u{self.n}", f"d{self.n}"
-        self.lines += [f"meas tran {u} when v(out)={half:.6g} rise=1 from={up:.6e} to={turn:.6e}",
-                       f"meas tran {d} when v(out)={half:.6g} fall=1 from={turn:.6e} to={self.t:.6e}",
-                       f"let mu{self.n} = ({lo:.6g} + ({u} - {up:.6e})*{rate:g})*1e3",
-                       f"let md{self.n} = ({hi:.6g} - ({d} - {turn:.6e})*{rate:g})*1e3",
-                       f"echo \"ramp {self.k} {tag} $&mu{self.n} $&md{self.n} {code}\""]
-
     def control(self):
         pwl = []
         for name, pts in self.points.items():
@@ -241,41 +232,72 @@ def start_state(levels):
     return {"calc": 0.0, "cm": levels["full"], "dif": START_DIF, "code": 0}
 
 
-def search(k, state, pads, direction, count, levels, vdd, near=None):
-    """Reads at code 0, then one code a slot for `count` codes in `direction`, cal asserted, pads at `pads`;
-    slots are short more than NEAR codes before the code `near` where the toggle is expected."""
+def search(k, state, pads, direction, count, levels, vdd):
+    """Reads at code 0, then one code a slot for `count` codes in `direction`, cal asserted, pads at `pads`."""
     line = Timeline(k, start_state(levels), vdd)
     line.set(calc=vdd, cm=pads, dif=0.0)
     line.read(state, 0, vdd / 2, FIRST)
     for step in range(1, count + 1):
         line.set(code=direction * step)
-        far = near is not None and abs(near) - step > NEAR
-        line.read(state, direction * step, vdd / 2, SLOT_FAR if far else SLOT)
+        line.read(state, direction * step, vdd / 2, SLOT)
     return line.control()
 
 
-def trips(k, found, back, raw, ends, levels, vdd, wide=1, flagged=False):
-    """Trip ramps at the code found (both crossings), the code before it and the end codes; then reads with
-    the pads at 0 V at the start code and either side of the toggle. The search left the trip point within an
-    LSB of 0 at vcal; the ends lie near the nominal comparator's, from the raw trip point. A flagged sample's
-    code is an end code: its three ramps lie about that end's trip point, in the end codes' window."""
-    lsb = (ends[0] - ends[1]) / (2 * offset.MAX_CODE)
-    before = found - back
-    if flagged:
-        end = ends[0] if found > 0 else ends[1]
-        centres, res_window = (raw["full"] + end, raw["half"] + end, raw["full"] + end - back * lsb), END_WINDOW
-    else:
-        centres, res_window = (0.0, raw["half"] - raw["full"], -back * lsb), RES_WINDOW
+def place_code(trip0, lsb):
+    """The code of a sample's second trip point at vcal: its toggle by the nominal LSB (mV), PREDICT_LEAST or
+    more from code 0 on the side the trip point at code 0 (mV) calls for."""
+    code = int(np.clip(round(-trip0 / lsb), -offset.MAX_CODE, offset.MAX_CODE))
+    if abs(code) < PREDICT_LEAST:
+        return PREDICT_LEAST if trip0 <= 0 else -PREDICT_LEAST
+    return code
+
+
+def predicted_toggle(trip0, trip1, code1):
+    """(direction, toggle code) of the search from the trip points at vcal (mV) at code 0 and code1: a trip
+    point below 0 reads high, so the search goes up and toggles at the first code whose trip point lies above
+    0 on the line through the two (down and below 0 for one above 0). A trim that does not move the trip point
+    upward predicts the end of the range."""
+    direction = 1 if trip0 < 0 else -1
+    slope = (trip1 - trip0) / code1
+    if not slope > 0:
+        return direction, direction * offset.MAX_CODE
+    cross = -trip0 / slope
+    code = math.floor(cross) + 1 if direction > 0 else math.ceil(cross) - 1
+    if code * direction <= 0:
+        code = direction
+    return direction, int(np.clip(code, -offset.MAX_CODE, offset.MAX_CODE))
+
+
+def calibration(k, direction, toggle, levels, vdd):
+    """The search toward a predicted toggle code, with the reads at 0 V on its way: cal rises with the pads at
+    0 V (read at code 0), the pads go to the full crossing level (read again), then one code a slot up to one
+    past the toggle, slots short more than NEAR codes before it; at the toggle and the code before it the pads
+    go to 0 V for one more read."""
+    half = vdd / 2
     line = Timeline(k, start_state(levels), vdd)
-    for tag, code, cm, centre, width in (
-            ("res_full", found, "full", centres[0], res_window),
-            ("res_half", found, "half", centres[1], res_window),
-            ("before", before, "full", centres[2], res_window),
-            ("top", offset.MAX_CODE, "full", raw["full"] + ends[0], END_WINDOW),
-            ("bottom", -offset.MAX_CODE, "full", raw["full"] + ends[1], END_WINDOW)):
-        line.set(code=code, cm=levels[cm])
-        line.ramp(tag, code, centre, width * wide, vdd / 2)
-    line.set(calc=vdd, cm=0.0, dif=0.0, code=0)
+    line.set(calc=vdd, cm=0.0, dif=0.0)
+    line.read("off", 0, half, FIRST)
+    line.set(cm=levels["full"])
+    line.read("on", 0, half, SLOT)
+    last = max(-offset.MAX_CODE, min(offset.MAX_CODE, toggle + direction))
+    off = {toggle, toggle - direction} - {0}
+    pads_off = False
+    for step in range(1, abs(last) + 1):
+        code = direction * step
+        line.set(code=code, **({"cm": levels["full"]} if pads_off else {}))
+        line.read("on", code, half, SLOT if abs(toggle - code) <= NEAR else SLOT_FAR)
+        pads_off = code in off
+        if pads_off:
+            line.set(cm=0.0)
+            line.read("off", code, half, SLOT)
+    return line.control()
+
+
+def off_reads(k, found, levels, vdd):
+    """Reads with the pads at 0 V (far transmitter unpowered), cal asserted, at the start code and either side
+    of the toggle."""
+    line = Timeline(k, start_state(levels), vdd)
+    line.set(calc=vdd, cm=0.0, dif=0.0)
     line.read("off", 0, vdd / 2, FIRST)
     for code in offset.off_codes(found):
         line.set(code=code)
@@ -283,20 +305,30 @@ def trips(k, found, back, raw, ends, levels, vdd, wide=1, flagged=False):
     return line.control()
 
 
-def drift(k, found, residual, levels, vdd, wide=1):
-    line = Timeline(k, start_state(levels), vdd)
-    for tag, cm in (("drift_full", "full"), ("drift_half", "half")):
-        line.set(code=found, cm=levels[cm])
-        line.ramp(tag, found, residual[cm], DRIFT_WINDOW * wide, vdd / 2)
-    return line.control()
-
-
-def servo(k, levels, vdd):
-    lines = []
-    for tag, cm in (("raw_full", "full"), ("raw_half", "half")):
+def servo(k, code, points, levels, vdd):
+    """Servo operating points of sample k at one code: (tag, crossing) each, then the sample's end marker."""
+    lines = [f"alter vgain dc = {SERVO_GAIN}"] + hold_at({"calc": 0.0, "dif": 0.0, "code": code}, vdd)
+    for tag, cm in points:
         lines += hold_at({"cm": levels[cm]}, vdd) + ["op", "let tv = (v(pp) - v(pn))*1e3", "let ov = v(out)",
-                                                f"echo \"trip {k} {tag} $&tv $&ov 0\"", "destroy all"]
-    return lines
+                                                f"echo \"trip {k} {tag} $&tv $&ov {code}\"", "destroy all"]
+    return lines + [f"echo \"sample_end {k} 1\""]
+
+
+def stair(codes, names, levels, vdd):
+    """The nominal comparator taken to each code in turn (0 first, then up, then down), every node written to
+    stair.txt; returns the control lines and the time of each code's dump. The dumps only seed operating points,
+    so a jump of the code holds STAIR too."""
+    line = Timeline(0, start_state(levels), vdd)
+    order = [0] + sorted(c for c in set(codes) if c > 0) + sorted((c for c in set(codes) if c < 0), reverse=True)
+    at = {}
+    for code in order:
+        if code:
+            line.set(code=code)
+        line.jumped = False
+        line.wait(STAIR)
+        at[code] = line.t
+    line.lines += ["set wr_singlescale", "wrdata stair.txt " + " ".join(f"v({name})" for name in names)]
+    return line.control(), at
 
 
 # ---- decks ----------------------------------------------------------------------------------------------
@@ -314,29 +346,47 @@ def done(log):
         raise RuntimeError("ngspice did not reach the end of its control block")
 
 
-def nominal_control(levels, vdd, ends=True):
-    """Node voltages of the nominal comparator in the start state and the servo state; its end trip points."""
+def nominal_control(levels, vdd):
+    """Node voltages of the nominal comparator in the start state and the servo state (code 0)."""
     start = start_state(levels)
     servo_state = dict(start, dif=0.0)
-    lines = hold_at(start, vdd) + ["op", "print all > start_nodes.txt", "let vc = v(vcal)", "echo \"vcal_v = $&vc\"",
-                              "destroy all"]
-    lines += hold_at(servo_state, vdd) + [f"alter vgain dc = {SERVO_GAIN}", "op", "print all > servo_nodes.txt",
-                                     "destroy all", "alter vgain dc = 0"]
-    if not ends:
-        return lines + ["echo \"sample_end 0 1\""]
-    line = Timeline(0, start, vdd)
-    for tag, code, sign in (("top", offset.MAX_CODE, 1), ("bottom", -offset.MAX_CODE, -1)):
-        line.set(code=code)
-        lo, hi = NOMINAL_END
-        line.ramp(tag, code, sign * (lo + hi) / 2, (hi - lo) / 2, vdd / 2, NOMINAL_RATE)
-    return lines + line.control()
+    return hold_at(start, vdd) + ["op", "print all > start_nodes.txt", "let vc = v(vcal)",
+                                  "echo \"vcal_v = $&vc\"", "destroy all"] + hold_at(servo_state, vdd) + [
+        f"alter vgain dc = {SERVO_GAIN}", "op", "print all > servo_nodes.txt", "destroy all", "alter vgain dc = 0",
+        "echo \"sample_end 0 1\""]
 
 
-def nodeset(path):
-    found = [f"v({name})={value}" for name, value in NODE.findall(path.read_text()) if "#" not in name]
+def node_values(path):
+    found = {name: float(value) for name, value in NODE.findall(path.read_text()) if "#" not in name}
     if len(found) < 50:
         raise RuntimeError(f"{path.name}: {len(found)} node voltages, the nominal operating point is incomplete")
-    return ".nodeset " + " ".join(found) + "\n"
+    return found
+
+
+def nodeset(values):
+    if isinstance(values, Path):
+        values = node_values(values)
+    return ".nodeset " + " ".join(f"v({name})={value}" for name, value in values.items()) + "\n"
+
+
+def stair_values(path, names, at):
+    """{code: {node: V}} of the staircase's dumps, for the codes the transient reached."""
+    rows = np.loadtxt(path, ndmin=2)
+    if rows.shape[1] != len(names) + 1:
+        raise RuntimeError(f"{path.name}: {rows.shape[1]} columns for {len(names)} nodes")
+    out = {}
+    for code, t in at.items():
+        i = np.searchsorted(rows[:, 0], t * (1 + 1e-9), side="right") - 1
+        if i >= 0 and rows[-1, 0] >= t * (1 - 1e-9):
+            out[code] = dict(zip(names, rows[i, 1:]))
+    return out
+
+
+def composed(stair_at, start, servo_nodes):
+    """Nodeset of a code: the staircase's digital and DAC nodes at that code, the nominal servo state's analog
+    nodes (those that move by ANALOG or more from the start state to the servo state)."""
+    return {name: (value if abs(value - start[name]) >= ANALOG else stair_at[name])
+            for name, value in servo_nodes.items()}
 
 
 SAMPLE_END = re.compile(r"^sample_end (\d+) (\S+)\s*$", re.M)
@@ -369,15 +419,21 @@ class Runner:
     def __init__(self, folder, header, cells, analyse_only):
         self.folder, self.header, self.cells, self.analyse_only = folder, header, cells, analyse_only
         self.fallbacks = []
+        self.cpu = {}
 
     def one(self, name, control, ns, header, options="", tmax=TMAX):
         where = self.folder / name
         if not self.analyse_only:
+            t0 = os.times()
             try:
                 spicerun.run_deck(deck(control, ns, options, tmax), where, header_text=header or self.header,
                                   extra_files={"cells.spice": self.cells})
             except RuntimeError:
                 pass
+            t1 = os.times()
+            group = "stair" if name.endswith("_stair") else name.split("_")[0]
+            self.cpu[group] = self.cpu.get(group, 0.0) + t1.children_user + t1.children_system - (
+                t0.children_user + t0.children_system)
         log = (where / "run.log").read_text()
         if "offset_run_done = 1" not in log and blocks_of(log):
             # ngspice stopped inside a sample (doc/notes/180): the samples it finished stand, the rest run again
@@ -387,13 +443,13 @@ class Runner:
         done(log)
         return log
 
-    def __call__(self, name, blocks, ns="", header=None):
+    def __call__(self, name, blocks, ns="", header=None, options=""):
         def control(keys):
             lines = []
             for k in keys:
                 lines += [f"echo \"sample_begin {k}\""] + blocks[k]
             return lines
-        log = self.one(name, control(blocks), ns, header)
+        log = self.one(name, control(blocks), ns, header, options)
         good = blocks_of(log)
         failed = [k for k in blocks if k not in good]
         self.fallbacks += [(name, k) for k in failed]
@@ -408,13 +464,72 @@ class Runner:
         return "\n".join("\n".join(good[k]) for k in sorted(good)) + "\n" + "\n".join(
             line for line in log.splitlines() if line.startswith("vcal_v"))
 
+    def points(self, name, wanted, control, nodesets, fallback, header, half):
+        """Servo operating points, one ngspice run a code from that code's nodeset; wanted {code: {k: [(tag,
+        crossing), ...]}}, control(k, code, points) the lines of one sample. A sample whose points did not all
+        lock within LOCK_MV of half runs again in one run from the fallback nodeset (gmin stepping at each
+        change of code). Returns the lines of every point and the count of samples run again."""
+        def lines(group, code):
+            out = []
+            for k, pts in group.items():
+                out += [f"echo \"sample_begin {k}\""] + control(k, code, pts)
+            return out
+
+        def locked(block, k, pts):
+            seen = {}
+            for kk, tag, mv, out, _ in offset.TRIP.findall("\n".join(block)):
+                try:
+                    if int(kk) == k and math.isfinite(float(mv)) and abs(float(out) - half) <= LOCK_MV * 1e-3:
+                        seen[tag] = True
+                except ValueError:
+                    continue
+            return all(seen.get(tag) for tag, _ in pts)
+
+        text, failed = [], {}
+        for code in sorted(wanted):
+            group = wanted[code]
+            try:
+                got = blocks_of(self.one(f"{name}_{code_label(code)}", lines(group, code), nodesets(code), header,
+                                         POINT_OPTIONS))
+            except RuntimeError:
+                got = {}
+            for k, pts in group.items():
+                if k in got and locked(got[k], k, pts):
+                    text += got[k]
+                else:
+                    failed.setdefault(code, {})[k] = pts
+        if failed:
+            again = []
+            for code, group in failed.items():
+                again += lines(group, code)
+            got = {}
+            log = self.one(f"{name}_fallback", again, fallback, header, POINT_OPTIONS)
+            for k, block in blocks_of(log).items():
+                got.setdefault(k, []).extend(block)
+            for code, group in failed.items():
+                for k, pts in group.items():
+                    if not locked(got.get(k, []), k, pts):
+                        raise RuntimeError(f"{name}: sample {k} at code {code:+d}: a servo point did not lock")
+            text += [line for block in got.values() for line in block]
+        return "\n".join(text) + "\n", sum(len(group) for group in failed.values())
+
+
+def code_label(code):
+    return f"p{code}" if code > 0 else (f"m{-code}" if code < 0 else "0")
+
 
 # ---- the bench ------------------------------------------------------------------------------------------
 def measure(run, body, n, levels, vdd, other, header, forced=None):
-    def parse(log, tags=(), ramps=()):
-        return offset.parse_log(log, n, list(tags), vdd / 2, LOCK_MV * 1e-3, ramps=list(ramps))
+    half = vdd / 2
+    samples = range(1, n + 1)
+
+    def parse(log, tags=()):
+        return offset.parse_log(log, n, list(tags), half, LOCK_MV * 1e-3)
 
     def sample(k, lines):
+        """Lines of sample k with its mismatch; k = 0 is the nominal comparator (every delvtrand 0)."""
+        if k == 0:
+            return [f"alter @n.xc.{name.lower()}[delvtrand] = 0" for _, name, _ in offset.devices(body)] + lines
         return sample_alters(body, k, (forced or {}).get(k)) + lines
 
     def search_again(name, state, pads, keys, start, reach):
@@ -427,68 +542,144 @@ def measure(run, body, n, levels, vdd, other, header, forced=None):
             reads.update(parse(run(f"{name}_{count}", blocks, ns_start))[0])
             keys = [k for k in keys if not offset.decided(reads[(k, state)])]
 
-    def ramp_run(name, blocks, tags, ns, header=None):
-        """The log of one ramp run, with the samples whose ramps did not cross run again in wider windows."""
-        log = run(name, blocks(range(1, n + 1), 1), ns, header=header)
-        missed = offset.missing(log, n, tags)
-        if missed:
-            log = "\n".join(line for line in log.splitlines() if not offset.of_samples(line, missed))
-            log += "\n" + run(f"{name}_wide", blocks(missed, WIDE), ns, header=header)
-        return log, len(missed)
+    def nominal(name, hdr):
+        """The nominal comparator's node voltages in the start state and the servo state (code 0)."""
+        run(name, {0: nominal_control(levels, vdd)}, header=hdr)
+        return node_values(run.folder / name / "start_nodes.txt"), node_values(run.folder / name / "servo_nodes.txt")
 
-    log0 = run("nominal", {0: nominal_control(levels, vdd)})
-    _, nominal_ends, _ = offset.parse_log(log0, 1, [], vdd / 2, LOCK_MV * 1e-3, ramps=["top", "bottom"], first=0)
+    def seeds(name, codes, start, servo_nodes, hdr, steps):
+        """A staircase of the nominal comparator over codes; its dumps are added to steps {code: nodes}."""
+        control, at = stair(codes, list(start), levels, vdd)
+        run.one(name, ["echo \"sample_begin 0\""] + control, nodeset(start), hdr)
+        dumps = run.folder / name / "stair.txt"
+        if dumps.exists():
+            steps.update(stair_values(dumps, list(start), at))
+
+    def seeded(steps, start, servo_nodes):
+        """Nodeset of a code: composed from the staircase's dump at that code, else the servo state's (an
+        operating point then takes gmin stepping)."""
+        return lambda code: nodeset(composed(steps[code], start, servo_nodes) if code in steps else servo_nodes)
+
+    def points(name, wanted, nodesets, fallback, hdr=None):
+        return run.points(name, wanted, lambda k, code, pts: sample(k, servo(k, code, pts, levels, vdd)),
+                          nodesets, fallback, hdr, half)
+
+    def split(log, keys):
+        return "\n".join(line for line in log.splitlines() if offset.of_samples(line, keys))
+
+    start, servo_nodes = nominal("nominal", header)
+    ns_start, ns_servo, steps = nodeset(start), nodeset(servo_nodes), {}
+    ns_code = seeded(steps, start, servo_nodes)
+    log0 = (run.folder / "nominal" / "run.log").read_text()
+    vcal = spicerun.values(log0).get("vcal_v", float("nan"))
+    if not math.isfinite(vcal):
+        raise RuntimeError("the nominal run printed no vcal")
+    at_vcal = dict(levels, vcal=vcal)
+
+    # trip points at the end codes: the nominal comparator's first (they place the search), then every sample's
+    seeds("ends_stair", (offset.MAX_CODE, -offset.MAX_CODE), start, servo_nodes, header, steps)
+    ends_log, rerun_ends = points("ends", {code: {k: [(tag, "full")] for k in range(0, n + 1)}
+                                           for code, tag in ((offset.MAX_CODE, "top"), (-offset.MAX_CODE, "bottom"))},
+                                  ns_code, ns_servo)
+    nominal_log = "\n".join(line for line in ends_log.splitlines() if not offset.of_samples(line, samples))
+    _, nominal_ends, _ = offset.parse_log(nominal_log, 1, ["top", "bottom"], half, LOCK_MV * 1e-3, first=0)
     ends = (nominal_ends["top"][0] * 1e-3, nominal_ends["bottom"][0] * 1e-3)
-    lsb = (ends[0] - ends[1]) / (2 * offset.MAX_CODE)
-    ns_start = nodeset(run.folder / "nominal" / "start_nodes.txt")
-    ns_servo = nodeset(run.folder / "nominal" / "servo_nodes.txt")
+    lsb = (ends[0] - ends[1]) / (2 * offset.MAX_CODE) * 1e3
 
-    state = [f"alter vgain dc = {SERVO_GAIN}"] + hold_at({"calc": 0.0, "dif": 0.0, "code": 0}, vdd)
-    _, raw, _ = parse(run("raw", {k: sample(k, state + servo(k, levels, vdd) + [f"echo \"sample_end {k} 1\""])
-                                  for k in range(1, n + 1)}, ns_servo), tags=["raw_full", "raw_half"])
-    guess = -raw["raw_full"] * 1e-3 / lsb
+    # raw trip points at both crossings, and at vcal (code 0) where calibration reads
+    raw_log = run("raw", {k: sample(k, servo(k, 0, [("raw_full", "full"), ("raw_half", "half"), ("raw_vcal", "vcal")],
+                                            at_vcal, vdd)) for k in samples}, ns_servo, options=POINT_OPTIONS)
+    _, raw, _ = parse(raw_log, tags=["raw_full", "raw_half", "raw_vcal"])
 
-    # search toward the predicted toggle (the trip point at vcal moved to 0 by code ~ -raw / lsb)
-    blocks = {k: sample(k, search(k, "on", levels["full"], 1 if guess[k - 1] >= 0 else -1,
-                                  min(offset.MAX_CODE, int(abs(guess[k - 1]) * SEARCH_SPREAD) + SEARCH_MARGIN),
-                                  levels, vdd, guess[k - 1]))
-              for k in range(1, n + 1)}
-    reads = parse(run("search", blocks, ns_start))[0]
-    again = [k for k in range(1, n + 1) if not offset.decided(reads.get((k, "on"), {}))]
-    search_again("search", "on", levels["full"], again, lambda k: reads[(k, "on")],
-                 lambda k: int(abs(guess[k - 1])))
+    # the toggle each search should meet: the trip point at vcal at code 0 and at a code near the toggle
+    # (the nominal LSB's guess), the toggle then from the line through the two
+    first = {k: place_code(raw["raw_vcal"][k - 1], lsb) for k in samples}
+    wanted = {}
+    for k, code in first.items():
+        wanted.setdefault(code, {})[k] = [("place", "vcal")]
+    seeds("place_stair", set(first.values()) | {c + d for c in first.values() for d in (-2, -1, 1, 2)
+                                                if abs(c + d) <= offset.MAX_CODE}, start, servo_nodes, header, steps)
+    place_log, rerun_place = run.points("place", wanted, lambda k, code, pts: sample(k, servo(k, code, pts, at_vcal,
+                                                                                             vdd)),
+                                        ns_code, ns_servo, None, half)
+    _, placed, _ = parse(place_log, tags=["place"])
+    direction, toggle = {}, {}
+    for k in samples:
+        direction[k], toggle[k] = predicted_toggle(raw["raw_vcal"][k - 1], placed["place"][k - 1], first[k])
+
+    # the search toward the predicted toggle, with the reads at 0 V on its way
+    reads = parse(run("search", {k: sample(k, calibration(k, direction[k], toggle[k], levels, vdd)) for k in samples},
+                      ns_start))[0]
+    again = [k for k in samples if not offset.decided(reads.get((k, "on"), {}))]
+    search_again("search", "on", levels["full"], again, lambda k: reads[(k, "on")], lambda k: abs(toggle[k]))
     found, flags = offset.replay(reads, n, "on")
-    back = np.array([offset.search_step(reads[(k, "on")]) for k in range(1, n + 1)])
+    back = np.array([offset.search_step(reads[(k, "on")]) for k in samples])
 
-    raw_v = {"full": raw["raw_full"] * 1e-3, "half": raw["raw_half"] * 1e-3}
-    tags = ["res_full", "res_half", "before", "top", "bottom"]
-    log3, missed = ramp_run("trips", lambda keys, wide: {
-        k: sample(k, trips(k, int(found[k - 1]), int(back[k - 1]), {c: raw_v[c][k - 1] for c in raw_v}, ends,
-                           levels, vdd, wide, bool(flags[k - 1]))) for k in keys}, tags, ns_start)
-    reads3, ramps, codes = parse(log3, ramps=tags)
-    reads.update(reads3)
-    if not np.array_equal(codes["res_full"], found):
-        raise RuntimeError("the trip run did not use the codes found")
-    rerun = [k for k in range(1, n + 1)
-             if any(reads[(k, "on")].get(c) != v for c, v in reads[(k, "off")].items())]
+    # a toggle met where the slots were short is read again in full slots
+    short = [k for k in samples if not flags[k - 1]
+             and abs((found[k - 1] if back[k - 1] > 0 else found[k - 1] - 1) - toggle[k]) > NEAR]
+    if short:
+        for k in short:
+            del reads[(k, "on")]
+        reads.update(parse(run("search_full", {k: sample(k, search(k, "on", levels["full"], int(back[k - 1]),
+                                                                     min(offset.MAX_CODE, abs(int(found[k - 1]))
+                                                                         + SEARCH_MARGIN), levels, vdd))
+                                               for k in short}, ns_start))[0])
+        search_again("search_full", "on", levels["full"], [k for k in short if not offset.decided(reads[(k, "on")])],
+                     lambda k: reads[(k, "on")], lambda k: abs(int(found[k - 1])))
+        found, flags = offset.replay(reads, n, "on")
+        back = np.array([offset.search_step(reads[(k, "on")]) for k in samples])
+
+    # the reads at 0 V that the search did not take at the codes found run on their own
+    far = []
+    for k in samples:
+        wanted_codes = {0, *offset.off_codes(int(found[k - 1]))}
+        taken = reads.get((k, "off"), {})
+        if wanted_codes <= set(taken):
+            reads[(k, "off")] = {code: taken[code] for code in wanted_codes}
+        else:
+            reads.pop((k, "off"), None)
+            far.append(k)
+    if far:
+        reads.update(parse(run("far_off", {k: sample(k, off_reads(k, int(found[k - 1]), levels, vdd)) for k in far},
+                               ns_start))[0])
+    rerun = [k for k in samples if any(reads[(k, "on")].get(c) != v for c, v in reads[(k, "off")].items())]
     search_again("search_off", "rerun", 0.0, rerun, lambda k: reads.get((k, "rerun"), reads[(k, "off")]),
                  lambda k: abs(int(found[k - 1])))
     off_found, off_differs = offset.far_end_off(reads, n, found)
 
+    # residual at both crossings with the code found, and the trip point of the code before it
+    wanted = {}
+    for k in samples:
+        code = int(found[k - 1])
+        wanted.setdefault(code, {}).setdefault(k, []).extend([("res_full", "full"), ("res_half", "half")])
+        wanted.setdefault(code - int(back[k - 1]), {}).setdefault(k, []).append(("before", "full"))
+    missing = set(wanted) - set(steps)
+    if missing:
+        seeds("residual_stair", missing, start, servo_nodes, header, steps)
+    res_log, rerun_res = points("residual", wanted, ns_code, ns_servo)
+    _, trips, codes = parse(split(ends_log, samples) + "\n" + res_log,
+                            tags=["res_full", "res_half", "before", "top", "bottom"])
+    if not np.array_equal(codes["res_full"], found):
+        raise RuntimeError("the residual run did not use the codes found")
+
+    # the code found, used at the other end of 0-105 C
     drift_header = re.sub(r"^\.temp\s.*$", f".temp {other:g}", header, flags=re.M)
-    run("nominal_drift", {0: nominal_control(levels, vdd, ends=False)}, header=drift_header)
-    ns_drift = nodeset(run.folder / "nominal_drift" / "start_nodes.txt")
-    tags = ["drift_full", "drift_half"]
-    log4, missed_drift = ramp_run("drift", lambda keys, wide: {
-        k: sample(k, drift(k, int(found[k - 1]), {c: ramps[f"res_{c}"][k - 1] * 1e-3 for c in ("full", "half")},
-                           levels, vdd, wide)) for k in keys}, tags, ns_drift, drift_header)
-    _, drifted, drift_codes = parse(log4, ramps=tags)
+    start_drift, servo_drift = nominal("nominal_drift", drift_header)
+    steps_drift = {}
+    seeds("drift_stair", set(found.tolist()), start_drift, servo_drift, drift_header, steps_drift)
+    wanted = {}
+    for k in samples:
+        wanted.setdefault(int(found[k - 1]), {})[k] = [("drift_full", "full"), ("drift_half", "half")]
+    drift_log, rerun_drift = points("drift", wanted, seeded(steps_drift, start_drift, servo_drift),
+                                    nodeset(servo_drift), drift_header)
+    _, drifted, drift_codes = parse(drift_log, tags=["drift_full", "drift_half"])
     if not np.array_equal(drift_codes["drift_full"], found):
         raise RuntimeError("the drift run did not use the codes found")
-    vcal = spicerun.values(log0).get("vcal_v", float("nan"))
-    return {"raw": raw, "ramps": ramps, "found": found, "flags": flags, "off_found": off_found,
+    return {"raw": raw, "ramps": trips, "found": found, "flags": flags, "off_found": off_found,
             "off_differs": off_differs, "drift": drifted, "vcal": vcal, "again": len(again),
-            "fallbacks": len(run.fallbacks), "wide": missed + missed_drift}
+            "fallbacks": len(run.fallbacks), "points_rerun": rerun_ends + rerun_place + rerun_res + rerun_drift,
+            "far_off": len(far)}
 
 
 def beyond_range(text):
@@ -575,9 +766,10 @@ def main(argv=None):
         return 1
     if not args.analyse_only and folder.exists():
         shutil.rmtree(folder)
+    runner = Runner(folder, header, cells, args.analyse_only)
     t0 = os.times()
     try:
-        m = measure(Runner(folder, header, cells, args.analyse_only), body, n, levels, vdd, other, header, forced)
+        m = measure(runner, body, n, levels, vdd, other, header, forced)
         raw, ramps, found, flags = m["raw"], m["ramps"], m["found"], m["flags"]
         drifted = np.concatenate([m["drift"]["drift_full"], m["drift"]["drift_half"]])
         fig = offset.figures(raw["raw_full"], raw["raw_half"], ramps, found, flags, drifted)
@@ -586,6 +778,8 @@ def main(argv=None):
         return 1
     t1 = os.times()
     cpu = (t1.children_user + t1.children_system) - (t0.children_user + t0.children_system)
+    print("offset: ngspice CPU s by run: " + ", ".join(f"{name} {value:.1f}" for name, value in runner.cpu.items()),
+          file=sys.stderr)
 
     res = {
         "samples": n,
@@ -603,9 +797,10 @@ def main(argv=None):
                                      "cal_code_max")},
         "cal_searches_rerun": m["again"],
         "transients_rerun": m["fallbacks"],
-        "ramps_rerun_wide": m["wide"],
+        "servo_points_rerun": m["points_rerun"],
         "cal_far_tx_off_code_diff": int(np.max(np.abs(m["off_found"] - found))),
         "cal_far_tx_off_reads_differ": m["off_differs"],
+        "cal_far_tx_off_apart": m["far_off"],
         "drift_temp_c": other,
         "residual_drift_mv": fig["residual_drift_mv"],
         "sim_cpu_s": cpu,

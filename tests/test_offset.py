@@ -372,3 +372,125 @@ def test_bad_supply_fails(bad, tmp_path):
         assert stop.value.code == 2
     with pytest.raises(ValueError):
         b.header_at("* tt\n.temp 25\n", 0.7)
+
+
+# ---- the bench's operating points and calibration transient (bench/offset.py) ----
+
+def test_predicted_toggle_both_directions():
+    b = bench()
+    # trip point at vcal -5.5 mV at code 0 and +2.5 mV at code 8: 1 mV a code, 0 crossed at 5.5, first above at 6
+    assert b.predicted_toggle(-5.5, 2.5, 8) == (1, 6)
+    # twice the step: crossed at 2.75
+    assert b.predicted_toggle(-5.5, 10.5, 8) == (1, 3)
+    # above 0 at code 0: the search goes down, to the first code below 0 (-5.5 crossed, -6 the first below)
+    assert b.predicted_toggle(5.5, -2.5, -8) == (-1, -6)
+    assert b.predicted_toggle(5.5, -10.5, -8) == (-1, -3)
+    # within a code of 0: the first code in the direction
+    assert b.predicted_toggle(-0.2, 7.8, 8) == (1, 1)
+    assert b.predicted_toggle(0.2, -7.8, -8) == (-1, -1)
+    # beyond the range, and a trim that moves the wrong way: the end code
+    assert b.predicted_toggle(-100.0, -92.0, 8) == (1, 63)
+    assert b.predicted_toggle(-5.0, -13.0, 8) == (1, 63)
+    assert b.predicted_toggle(5.0, 13.0, -8) == (-1, -63)
+
+
+def test_place_code():
+    b = bench()
+    assert b.place_code(-20.4, 1.02) == 20
+    assert b.place_code(20.4, 1.02) == -20
+    assert b.place_code(-1.0, 1.0) == b.PREDICT_LEAST
+    assert b.place_code(1.0, 1.0) == -b.PREDICT_LEAST
+    assert b.place_code(-500.0, 1.0) == 63
+
+
+def reads_of(control):
+    """(state, code, read time) of each read line of a control block, in order."""
+    at = {m.group(1): float(m.group(2)) for m in re.finditer(r"meas tran (r\d+) find v\(out\) at=(\S+)", "\n".join(control))}
+    out = []
+    for line in control:
+        m = re.match(r'echo "read \d+ (\w+) (-?\d+) \$&lv(\d+)"', line)
+        if m:
+            out.append((m.group(1), int(m.group(2)), at[f"r{m.group(3)}"]))
+    return out
+
+
+def test_calibration_reads_in_order():
+    b = bench()
+    levels = b.crossing_levels(0.7, 1.0)
+    up = reads_of(b.calibration(1, 1, 5, levels, 0.7))
+    assert [(s, c) for s, c, _ in up] == [("off", 0), ("on", 0), ("on", 1), ("on", 2), ("on", 3), ("on", 4),
+                                          ("off", 4), ("on", 5), ("off", 5), ("on", 6)]
+    gaps = [round((t1 - t0) * 1e12) for (_, _, t0), (_, _, t1) in zip(up, up[1:])]
+    # 0.1 ns slots (plus the 20 ps edge) far from the toggle, 0.5 ns from the code before it on
+    assert gaps == [520, 120, 120, 120, 520, 520, 520, 520, 520]
+    assert up[0][2] == pytest.approx(b.EDGE + b.FIRST)
+    down = reads_of(b.calibration(1, -1, -2, levels, 0.7))
+    assert [(s, c) for s, c, _ in down] == [("off", 0), ("on", 0), ("on", -1), ("off", -1), ("on", -2), ("off", -2),
+                                            ("on", -3)]
+    # the toggle next to code 0: the read at 0 V at code 0 stands for the code before it
+    first = reads_of(b.calibration(1, 1, 1, levels, 0.7))
+    assert [(s, c) for s, c, _ in first] == [("off", 0), ("on", 0), ("on", 1), ("off", 1), ("on", 2)]
+    # at the end of the range the search stops at the end code
+    end = reads_of(b.calibration(1, 1, 63, levels, 0.7))
+    assert end[-1][:2] == ("off", 63) and max(c for _, c, _ in end) == 63
+
+
+def test_calibration_pads_follow_the_reads():
+    b = bench()
+    levels = b.crossing_levels(0.7, 1.0)
+    control = b.calibration(1, 1, 2, levels, 0.7)
+    pwl = next(line for line in control if line.startswith("alter @vcm[pwl]"))
+    values = [float(v) for v in pwl.split("= [")[1].split("]")[0].split()[1::2]]
+    # start level, 0 V at cal, the full level, 0 V at code 1 and back, 0 V at code 2 and back
+    steps = [v for i, v in enumerate(values) if i == 0 or v != values[i - 1]]
+    assert steps == pytest.approx([levels["full"], 0.0, levels["full"], 0.0, levels["full"], 0.0, levels["full"]])
+
+
+def test_servo_points_and_marker():
+    b = bench()
+    levels = dict(b.crossing_levels(0.7, 1.0), vcal=0.2165)
+    lines = b.servo(7, -12, [("res_full", "full"), ("res_half", "half")], levels, 0.7)
+    text = "\n".join(lines)
+    assert text.count("\nop\n") == 2
+    assert 'echo "trip 7 res_full $&tv $&ov -12"' in lines and 'echo "trip 7 res_half $&tv $&ov -12"' in lines
+    assert lines[-1] == 'echo "sample_end 7 1"'
+    assert f"alter vgain dc = {b.SERVO_GAIN}" in lines
+    # code -12: sgn and trim2, trim3 high
+    assert "alter @vsg[pwl] = [ 0 0.7 1 0.7 ]" in lines and "alter @vt3[pwl] = [ 0 0.7 1 0.7 ]" in lines
+    assert "alter @vt0[pwl] = [ 0 0 1 0 ]" in lines
+    cms = [line for line in lines if line.startswith("alter @vcm")]
+    assert cms == [f"alter @vcm[pwl] = [ 0 {levels['full']:.6g} 1 {levels['full']:.6g} ]",
+                   f"alter @vcm[pwl] = [ 0 {levels['half']:.6g} 1 {levels['half']:.6g} ]"]
+
+
+def test_stair_dumps(tmp_path):
+    b = bench()
+    # columns: time, then one a node; the dump of a code is the last row at or before its time
+    rows = [[0.0, 0.0, 0.7], [1e-10, 0.1, 0.6], [2e-10, 0.2, 0.5], [3e-10, 0.3, 0.4]]
+    path = tmp_path / "stair.txt"
+    path.write_text("\n".join(" ".join(f"{v:.6e}" for v in row) for row in rows) + "\n")
+    got = b.stair_values(path, ["a", "b"], {0: 1e-10, 5: 2.5e-10, -5: 3e-10, 9: 4e-10})
+    assert got == {0: {"a": 0.1, "b": 0.6}, 5: {"a": 0.2, "b": 0.5}, -5: {"a": 0.3, "b": 0.4}}
+    with pytest.raises(RuntimeError):
+        b.stair_values(path, ["a"], {0: 1e-10})
+    path.write_text("0 0.1 0.2\n1e-10 nan\n")
+    with pytest.raises(ValueError):
+        b.stair_values(path, ["a", "b"], {0: 1e-10})
+
+
+def test_stair_visits_each_code_once():
+    b = bench()
+    control, at = b.stair([-3, 5, 63, 0, 5], ["out", "z"], b.crossing_levels(0.7, 1.0), 0.7)
+    assert list(at) == [0, 5, 63, -3]
+    assert all(t1 - t0 == pytest.approx(b.EDGE + b.STAIR) for t0, t1 in zip(list(at.values())[1:], list(at.values())[2:]))
+    assert "wrdata stair.txt v(out) v(z)" in control
+
+
+def test_composed_nodeset():
+    b = bench()
+    start = {"out": 0.0, "d1": 0.30, "t1b": 0.7, "u1a": 0.678}
+    servo = {"out": 0.35, "d1": 0.27, "t1b": 0.7, "u1a": 0.678}
+    at_code = {"out": 0.02, "d1": 0.31, "t1b": 0.0, "u1a": 0.70}
+    # out and d1 move from the start state to the servo state: analog, the servo's; the others the code's
+    assert b.composed(at_code, start, servo) == {"out": 0.35, "d1": 0.27, "t1b": 0.0, "u1a": 0.70}
+    assert b.nodeset({"out": 0.35, "xc.d1": 0.27}) == ".nodeset v(out)=0.35 v(xc.d1)=0.27\n"
