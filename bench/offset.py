@@ -19,9 +19,9 @@ place     each sample's trip point at vcal at a code near the toggle; the search
           line through it and the one at code 0
 search    a transient from the start state: cal rises with both pads at 0 V (far transmitter unpowered, read),
           the pads go to the full crossing level (read), then one code a slot toward the predicted toggle,
-          to one code past it (0.1 ns slots, 0.5 ns from the code before the toggle on); at the toggle and the
+          to one code past it (0.2 ns slots, 0.5 ns from two codes before the toggle on); at the toggle and the
           code before it the pads go to 0 V for one more read. toril.offset replays the plan's search on the
-          reads; a toggle met two codes or more before the prediction is searched again in 0.5 ns slots, one not
+          reads; a toggle met three codes or more before the prediction is searched again in 0.5 ns slots, one not
           met within reach again further (SEARCH_WIDER, then to the end of the range)
 far_off   reads at 0 V at the start code and either side of the toggle, in their own transient, for a sample
           whose search did not read them there; where a read at 0 V differs, the search again at 0 V
@@ -83,7 +83,7 @@ SUPPLY_RANGE = (0.665, 0.735)  # --vdd-tx, --vdd-rx: 0.7 V +-5 %, each die's own
 EDGE = 20e-12                 # every control's edge (100 ps: more transients stopped)
 FIRST = 1.0e-9                # cal to first read
 SLOT = 0.5e-9                 # code step to read, near the predicted toggle
-SLOT_FAR = 0.1e-9             # code step to read, out saturated (two codes or more before the predicted toggle)
+SLOT_FAR = 0.2e-9             # code step to read, out saturated (0.1 ns: two reads of 100 toggled a code early)
 STAIR = 0.1e-9                # code step to a node dump of the nominal staircase
 SETTLE_JUMP = 2e-9            # a jump of the code: the bias line recovers (0.9 mV at 0.3 ns, 0.13 at 2.3 ns)
 TMAX = "20p"                  # 50p: 45 of 100 trip runs stopped at ff_cold
@@ -99,7 +99,7 @@ POINT_OPTIONS = "reltol=1e-5"
 SEARCH_MARGIN = 4             # codes past the predicted toggle
 SEARCH_SPREAD = 1.15          # the trim's step differs from the nominal comparator's (17 of 100 ran again at tt)
 SEARCH_WIDER = 12             # second pass, past the prediction
-NEAR = 1                      # codes before the predicted toggle read in full slots
+NEAR = 2                      # codes before the predicted toggle read in full slots
 PREDICT_LEAST = 3             # least code of the servo point that places a sample's toggle
 FORCED_DEVICE = "N1"           # --beyond-range: the inp side of the input pair (spice/cmp.sp)
 

@@ -421,8 +421,8 @@ def test_calibration_reads_in_order():
     assert [(s, c) for s, c, _ in up] == [("off", 0), ("on", 0), ("on", 1), ("on", 2), ("on", 3), ("on", 4),
                                           ("off", 4), ("on", 5), ("off", 5), ("on", 6)]
     gaps = [round((t1 - t0) * 1e12) for (_, _, t0), (_, _, t1) in zip(up, up[1:])]
-    # 0.1 ns slots (plus the 20 ps edge) far from the toggle, 0.5 ns from the code before it on
-    assert gaps == [520, 120, 120, 120, 520, 520, 520, 520, 520]
+    # 0.2 ns slots (plus the 20 ps edge) far from the toggle, 0.5 ns from two codes before it on
+    assert gaps == [520, 220, 220, 520, 520, 520, 520, 520, 520]
     assert up[0][2] == pytest.approx(b.EDGE + b.FIRST)
     down = reads_of(b.calibration(1, -1, -2, levels, 0.7))
     assert [(s, c) for s, c, _ in down] == [("off", 0), ("on", 0), ("on", -1), ("off", -1), ("on", -2), ("off", -2),
