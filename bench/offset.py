@@ -87,6 +87,8 @@ SLOT_FAR = 0.2e-9             # code step to read, out saturated (0.1 ns: two re
 STAIR = 0.1e-9                # code step to a node dump of the nominal staircase
 SETTLE_JUMP = 2e-9            # a jump of the code: the bias line recovers (0.9 mV at 0.3 ns, 0.13 at 2.3 ns)
 TMAX = "20p"                  # 50p: 45 of 100 trip runs stopped at ff_cold
+SEARCH_TMAX = "40p"           # the search's reads: 19 % fewer Newton iterations than 20p, the same reads on 39 of 40
+                              # samples at ff_cold, the 40th stopped (its fallback runs at 10p)
 # a sample whose transient stopped ("timestep too small", 9 of 20 trip runs at ff_cold) runs again with each of
 # these in turn (options, TMAX); 10p and 5p moved its trip points by 0.005 mV, the looser tolerances by 0.03 mV
 # (sample 1 at ff_cold)
@@ -443,13 +445,13 @@ class Runner:
         done(log)
         return log
 
-    def __call__(self, name, blocks, ns="", header=None, options=""):
+    def __call__(self, name, blocks, ns="", header=None, options="", tmax=TMAX):
         def control(keys):
             lines = []
             for k in keys:
                 lines += [f"echo \"sample_begin {k}\""] + blocks[k]
             return lines
-        log = self.one(name, control(blocks), ns, header, options)
+        log = self.one(name, control(blocks), ns, header, options, tmax)
         good = blocks_of(log)
         failed = [k for k in blocks if k not in good]
         self.fallbacks += [(name, k) for k in failed]
@@ -539,7 +541,7 @@ def measure(run, body, n, levels, vdd, other, header, forced=None):
                 break
             blocks = {k: sample(k, search(k, state, pads, offset.search_step(start(k)),
                                           min(offset.MAX_CODE, reach(k) + count), levels, vdd)) for k in keys}
-            reads.update(parse(run(f"{name}_{count}", blocks, ns_start))[0])
+            reads.update(parse(run(f"{name}_{count}", blocks, ns_start, tmax=SEARCH_TMAX))[0])
             keys = [k for k in keys if not offset.decided(reads[(k, state)])]
 
     def nominal(name, hdr):
@@ -609,7 +611,7 @@ def measure(run, body, n, levels, vdd, other, header, forced=None):
 
     # the search toward the predicted toggle, with the reads at 0 V on its way
     reads = parse(run("search", {k: sample(k, calibration(k, direction[k], toggle[k], levels, vdd)) for k in samples},
-                      ns_start))[0]
+                      ns_start, tmax=SEARCH_TMAX))[0]
     again = [k for k in samples if not offset.decided(reads.get((k, "on"), {}))]
     search_again("search", "on", levels["full"], again, lambda k: reads[(k, "on")], lambda k: abs(toggle[k]))
     found, flags = offset.replay(reads, n, "on")
@@ -624,7 +626,7 @@ def measure(run, body, n, levels, vdd, other, header, forced=None):
         reads.update(parse(run("search_full", {k: sample(k, search(k, "on", levels["full"], int(back[k - 1]),
                                                                      min(offset.MAX_CODE, abs(int(found[k - 1]))
                                                                          + SEARCH_MARGIN), levels, vdd))
-                                               for k in short}, ns_start))[0])
+                                               for k in short}, ns_start, tmax=SEARCH_TMAX))[0])
         search_again("search_full", "on", levels["full"], [k for k in short if not offset.decided(reads[(k, "on")])],
                      lambda k: reads[(k, "on")], lambda k: abs(int(found[k - 1])))
         found, flags = offset.replay(reads, n, "on")
@@ -642,7 +644,7 @@ def measure(run, body, n, levels, vdd, other, header, forced=None):
             far.append(k)
     if far:
         reads.update(parse(run("far_off", {k: sample(k, off_reads(k, int(found[k - 1]), levels, vdd)) for k in far},
-                               ns_start))[0])
+                               ns_start, tmax=SEARCH_TMAX))[0])
     rerun = [k for k in samples if any(reads[(k, "on")].get(c) != v for c, v in reads[(k, "off")].items())]
     search_again("search_off", "rerun", 0.0, rerun, lambda k: reads.get((k, "rerun"), reads[(k, "off")]),
                  lambda k: abs(int(found[k - 1])))
