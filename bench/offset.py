@@ -17,14 +17,13 @@ ends      trip points at +63 and -63, the nominal comparator's (they place the s
 raw       trip points at code 0 at both crossings, and at vcal
 place     each sample's trip point at vcal at a code near the toggle; the search's toggle is predicted from the
           line through it and the one at code 0
-search    a transient from the start state: cal rises with both pads at 0 V (far transmitter unpowered, read),
-          the pads go to the full crossing level (read), then one code a slot toward the predicted toggle,
-          to one code past it (0.2 ns slots, 0.5 ns from two codes before the toggle on); at the toggle and the
-          code before it the pads go to 0 V for one more read. toril.offset replays the plan's search on the
-          reads; a toggle met three codes or more before the prediction is searched again in 0.5 ns slots, one not
-          met within reach again further (SEARCH_WIDER, then to the end of the range)
-far_off   reads at 0 V at the start code and either side of the toggle, in their own transient, for a sample
-          whose search did not read them there; where a read at 0 V differs, the search again at 0 V
+search    a transient from the start state: cal rises with both pads at the full crossing level, then one code
+          a slot toward the predicted toggle, to one code past it (0.2 ns slots, 0.5 ns from four codes before
+          the toggle on); toril.offset replays the plan's search on the reads. A toggle met five codes or more
+          before the prediction is searched again in 0.5 ns slots, one not met within reach again further
+          (SEARCH_WIDER, then to the end of the range)
+far_off   a transient: cal rises with both pads at 0 V (far transmitter unpowered), reads at the start code and
+          either side of the toggle; where a read at 0 V differs, the search again at 0 V
 residual  trip points at the code found at both crossings, and at the code before it
 drift     trip points at the code found at both crossings at the other end of 0-105 C
 A sample whose transient stops, or that ngspice did not reach because it stopped earlier in the run, runs again
@@ -101,7 +100,7 @@ POINT_OPTIONS = "reltol=1e-5"
 SEARCH_MARGIN = 4             # codes past the predicted toggle
 SEARCH_SPREAD = 1.15          # the trim's step differs from the nominal comparator's (17 of 100 ran again at tt)
 SEARCH_WIDER = 12             # second pass, past the prediction
-NEAR = 2                      # codes before the predicted toggle read in full slots
+NEAR = 4                      # codes before the predicted toggle read in full slots (2: two toggles of 100 a code early)
 PREDICT_LEAST = 3             # least code of the servo point that places a sample's toggle
 FORCED_DEVICE = "N1"           # --beyond-range: the inp side of the input pair (spice/cmp.sp)
 
@@ -271,27 +270,17 @@ def predicted_toggle(trip0, trip1, code1):
 
 
 def calibration(k, direction, toggle, levels, vdd):
-    """The search toward a predicted toggle code, with the reads at 0 V on its way: cal rises with the pads at
-    0 V (read at code 0), the pads go to the full crossing level (read again), then one code a slot up to one
-    past the toggle, slots short more than NEAR codes before it; at the toggle and the code before it the pads
-    go to 0 V for one more read."""
+    """The search toward a predicted toggle code: cal rises with both pads at the full crossing level (read at
+    code 0), then one code a slot to one code past the toggle, slots short more than NEAR codes before it."""
     half = vdd / 2
     line = Timeline(k, start_state(levels), vdd)
-    line.set(calc=vdd, cm=0.0, dif=0.0)
-    line.read("off", 0, half, FIRST)
-    line.set(cm=levels["full"])
-    line.read("on", 0, half, SLOT)
+    line.set(calc=vdd, cm=levels["full"], dif=0.0)
+    line.read("on", 0, half, FIRST)
     last = max(-offset.MAX_CODE, min(offset.MAX_CODE, toggle + direction))
-    off = {toggle, toggle - direction} - {0}
-    pads_off = False
     for step in range(1, abs(last) + 1):
         code = direction * step
-        line.set(code=code, **({"cm": levels["full"]} if pads_off else {}))
+        line.set(code=code)
         line.read("on", code, half, SLOT if abs(toggle - code) <= NEAR else SLOT_FAR)
-        pads_off = code in off
-        if pads_off:
-            line.set(cm=0.0)
-            line.read("off", code, half, SLOT)
     return line.control()
 
 
@@ -609,7 +598,7 @@ def measure(run, body, n, levels, vdd, other, header, forced=None):
     for k in samples:
         direction[k], toggle[k] = predicted_toggle(raw["raw_vcal"][k - 1], placed["place"][k - 1], first[k])
 
-    # the search toward the predicted toggle, with the reads at 0 V on its way
+    # the search toward the predicted toggle
     reads = parse(run("search", {k: sample(k, calibration(k, direction[k], toggle[k], levels, vdd)) for k in samples},
                       ns_start, tmax=SEARCH_TMAX))[0]
     again = [k for k in samples if not offset.decided(reads.get((k, "on"), {}))]
@@ -632,19 +621,9 @@ def measure(run, body, n, levels, vdd, other, header, forced=None):
         found, flags = offset.replay(reads, n, "on")
         back = np.array([offset.search_step(reads[(k, "on")]) for k in samples])
 
-    # the reads at 0 V that the search did not take at the codes found run on their own
-    far = []
-    for k in samples:
-        wanted_codes = {0, *offset.off_codes(int(found[k - 1]))}
-        taken = reads.get((k, "off"), {})
-        if wanted_codes <= set(taken):
-            reads[(k, "off")] = {code: taken[code] for code in wanted_codes}
-        else:
-            reads.pop((k, "off"), None)
-            far.append(k)
-    if far:
-        reads.update(parse(run("far_off", {k: sample(k, off_reads(k, int(found[k - 1]), levels, vdd)) for k in far},
-                               ns_start, tmax=SEARCH_TMAX))[0])
+    # the far transmitter off: reads at 0 V, and the search again at 0 V where one differs
+    reads.update(parse(run("far_off", {k: sample(k, off_reads(k, int(found[k - 1]), levels, vdd)) for k in samples},
+                           ns_start, tmax=SEARCH_TMAX))[0])
     rerun = [k for k in samples if any(reads[(k, "on")].get(c) != v for c, v in reads[(k, "off")].items())]
     search_again("search_off", "rerun", 0.0, rerun, lambda k: reads.get((k, "rerun"), reads[(k, "off")]),
                  lambda k: abs(int(found[k - 1])))
@@ -680,8 +659,8 @@ def measure(run, body, n, levels, vdd, other, header, forced=None):
         raise RuntimeError("the drift run did not use the codes found")
     return {"raw": raw, "ramps": trips, "found": found, "flags": flags, "off_found": off_found,
             "off_differs": off_differs, "drift": drifted, "vcal": vcal, "again": len(again),
-            "fallbacks": len(run.fallbacks), "points_rerun": rerun_ends + rerun_place + rerun_res + rerun_drift,
-            "far_off": len(far)}
+            "fallbacks": len(run.fallbacks),
+            "points_rerun": rerun_ends + rerun_place + rerun_res + rerun_drift}
 
 
 def beyond_range(text):
@@ -802,7 +781,6 @@ def main(argv=None):
         "servo_points_rerun": m["points_rerun"],
         "cal_far_tx_off_code_diff": int(np.max(np.abs(m["off_found"] - found))),
         "cal_far_tx_off_reads_differ": m["off_differs"],
-        "cal_far_tx_off_apart": m["far_off"],
         "drift_temp_c": other,
         "residual_drift_mv": fig["residual_drift_mv"],
         "sim_cpu_s": cpu,

@@ -418,32 +418,45 @@ def test_calibration_reads_in_order():
     b = bench()
     levels = b.crossing_levels(0.7, 1.0)
     up = reads_of(b.calibration(1, 1, 5, levels, 0.7))
-    assert [(s, c) for s, c, _ in up] == [("off", 0), ("on", 0), ("on", 1), ("on", 2), ("on", 3), ("on", 4),
-                                          ("off", 4), ("on", 5), ("off", 5), ("on", 6)]
+    assert [(s, c) for s, c, _ in up] == [("on", c) for c in range(0, 7)]
     gaps = [round((t1 - t0) * 1e12) for (_, _, t0), (_, _, t1) in zip(up, up[1:])]
-    # 0.2 ns slots (plus the 20 ps edge) far from the toggle, 0.5 ns from two codes before it on
-    assert gaps == [520, 220, 220, 520, 520, 520, 520, 520, 520]
+    # 0.2 ns slots (plus the 20 ps edge) far from the toggle, 0.5 ns from four codes before it on
+    assert gaps == [520] * 6
+    gaps = [round((t1 - t0) * 1e12) for (_, _, t0), (_, _, t1) in
+            zip(*(lambda r: (r, r[1:]))(reads_of(b.calibration(1, 1, 9, levels, 0.7))))]
+    assert gaps == [220] * 4 + [520] * 6
     assert up[0][2] == pytest.approx(b.EDGE + b.FIRST)
     down = reads_of(b.calibration(1, -1, -2, levels, 0.7))
-    assert [(s, c) for s, c, _ in down] == [("off", 0), ("on", 0), ("on", -1), ("off", -1), ("on", -2), ("off", -2),
-                                            ("on", -3)]
-    # the toggle next to code 0: the read at 0 V at code 0 stands for the code before it
-    first = reads_of(b.calibration(1, 1, 1, levels, 0.7))
-    assert [(s, c) for s, c, _ in first] == [("off", 0), ("on", 0), ("on", 1), ("off", 1), ("on", 2)]
+    assert [(s, c) for s, c, _ in down] == [("on", 0), ("on", -1), ("on", -2), ("on", -3)]
     # at the end of the range the search stops at the end code
     end = reads_of(b.calibration(1, 1, 63, levels, 0.7))
-    assert end[-1][:2] == ("off", 63) and max(c for _, c, _ in end) == 63
+    assert end[-1][:2] == ("on", 63) and len(end) == 64
 
 
-def test_calibration_pads_follow_the_reads():
+def test_calibration_pads_stay_driven():
     b = bench()
     levels = b.crossing_levels(0.7, 1.0)
-    control = b.calibration(1, 1, 2, levels, 0.7)
+    control = b.calibration(1, 1, 4, levels, 0.7)
+    for source, level in (("vcm", levels["full"]), ("vcalc", 0.7), ("vdif", 0.0)):
+        pwl = next(line for line in control if line.startswith(f"alter @{source}[pwl]"))
+        values = [float(v) for v in pwl.split("= [")[1].split("]")[0].split()[1::2]]
+        assert values[-1] == pytest.approx(level)
+        assert len({round(v, 9) for v in values[2:]}) == 1
+
+
+def test_off_reads_at_the_codes_found():
+    b = bench()
+    levels = b.crossing_levels(0.7, 1.0)
+    for found, codes in ((5, [0, 4, 5]), (-5, [0, -6, -5]), (1, [0, 1]), (0, [0, -1]), (-63, [0, -63])):
+        got = reads_of(b.off_reads(1, found, levels, 0.7))
+        assert [(s, c) for s, c, _ in got] == [("off", c) for c in codes]
+    control = b.off_reads(1, 5, levels, 0.7)
     pwl = next(line for line in control if line.startswith("alter @vcm[pwl]"))
-    values = [float(v) for v in pwl.split("= [")[1].split("]")[0].split()[1::2]]
-    # start level, 0 V at cal, the full level, 0 V at code 1 and back, 0 V at code 2 and back
-    steps = [v for i, v in enumerate(values) if i == 0 or v != values[i - 1]]
-    assert steps == pytest.approx([levels["full"], 0.0, levels["full"], 0.0, levels["full"], 0.0, levels["full"]])
+    assert float(pwl.split("= [")[1].split("]")[0].split()[-1]) == 0.0
+    # a jump from code 0 to 4 waits for the bias line, the next code one slot
+    got = reads_of(control)
+    assert got[1][2] - got[0][2] == pytest.approx(b.EDGE + b.SETTLE_JUMP)
+    assert got[2][2] - got[1][2] == pytest.approx(b.EDGE + b.SLOT)
 
 
 def test_servo_points_and_marker():
