@@ -7,11 +7,11 @@
 * Sizes from doc/tables/gmid_tt.md and DC operating points of one comparator.
 * Figures (schematic, junction areas and wire loads):
 * - offset, 100 mismatched comparators (python3 bench/offset.py --corner C): raw sigma 9.30 mV at tt, 10.08 at
-*   ss_hot; residual worst 1.89 / 3.18 mV; trim range (smaller end) 53.6 / 53.9 mV; LSB 1.03 / 1.11 mV;
-*   largest DAC step error 0.61 / 0.87 mV; drift to the other end of 0-105 C 6.27 / 4.62 mV (tt / ss_hot);
-*   ff_cold: sigma 9.28 mV (mean +4.57), residual 1.30 mV, range 48.3 mV, LSB 0.93 mV, drift 9.47 mV;
-*   ss_cold: sigma 9.11 mV (mean +0.36), residual 1.88 mV, range 47.1 mV, LSB 0.92 mV, drift 5.09 mV;
-*   ff_hot: sigma 9.81 mV (mean +7.71), residual 2.38 mV, range 63.8 mV, LSB 1.21 mV, drift 6.85 mV.
+*   ss_hot; residual worst 1.99 / 3.03 mV; trim range (smaller end) 53.5 / 54.0 mV; LSB 1.03 / 1.11 mV;
+*   largest DAC step error 0.74 / 0.83 mV; drift to the other end of 0-105 C 6.24 / 4.69 mV (tt / ss_hot);
+*   ff_cold: sigma 9.28 mV (mean +4.57), residual 1.41 mV, range 48.2 mV, LSB 0.93 mV, drift 9.39 mV;
+*   ss_cold: sigma 9.11 mV (mean +0.37), residual 1.97 mV, range 47.1 mV, LSB 0.92 mV, drift 5.08 mV;
+*   ff_hot: sigma 9.81 mV (mean +7.71), residual 2.46 mV, range 63.7 mV, LSB 1.21 mV, drift 6.86 mV.
 * - delay over the 28 cases of bench/cmp_delay.sp, counted from the comparator's own trip (python3 -m
 *   toril.spicerun bench/cmp_delay.sp --corner C): tt worst 27.5 ps, best 19.8, spread 7.7 ps, 0.169 mW;
 *   ss_hot worst 34.5 ps, best 22.2, spread 12.3 ps, 0.161 mW; ss_cold 31.5 / 21.5 / 10.0 ps, 0.150 mW;

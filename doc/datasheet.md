@@ -214,30 +214,38 @@ trip point at both crossing levels, calibrates each comparator through its own c
 plan's algorithm (direction from three settled reads, one code a step, stop at the first toggle seen twice,
 flag at the end of the range; the code kept is the low side of the toggle in either direction), and measures
 the residual at both crossing levels with the code found, the trip points at ±63, the step into the code found,
-the search again with the far transmitter's pads at 0 V, and the residual at the other end of 0-105 °C with the
-code found. The search and the trip points are transients from the nominal comparator's operating point
-(doc/notes/084). A comparator whose raw offset lies beyond the range keeps its end code, is flagged, and is
-measured there; its residual counts in the worst (doc/notes/150). The figures of the five runs (schematic) come
-from `signoff run signoff/toril.toml` on a clean clone of the commit 813870c (bench offset, the command `python3
-bench/offset.py`), 2026-12-21, in mV unless marked.
+the reads with the far transmitter's pads at 0 V (the search again at 0 V where one differs), and the residual
+at the other end of 0-105 °C with the code found. Every trip point is a servo operating point started from the
+nominal comparator's nodes at the same code; the search (one code a slot) and the reads at 0 V are transients
+with cal asserted (doc/notes/084, 200). A comparator whose raw offset lies beyond the range keeps its end code,
+is flagged, and is measured there; its residual counts in the worst (doc/notes/150). The figures of the five
+runs (schematic) come from `python3 bench/offset.py --corner C` on the commit 63d5159, by hand on 8 cores beside
+three other runs, 2026-12-21, in mV unless marked; CPU s is sim_cpu_s, the ngspice runs' CPU time.
 
 | corner | raw, worst | raw, mean / σ | residual, worst | trim range | trim_range_sigma (range / raw σ) | LSB, mean | DAC step error, largest | drift, worst | flagged | CPU s |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 26.5 | 3.00 / 9.30 | 1.89 | 53.6 | 5.76 | 1.03 | 0.61 | 6.27 | 0 | 690 |
-| ss_hot | 34.5 | 1.08 / 10.08 | 3.18 | 53.9 | 5.35 | 1.11 | 0.87 | 4.62 | 0 | 680 |
-| ss_cold | 28.5 | 0.36 / 9.11 | 1.88 | 47.1 | 5.16 | 0.92 | 0.77 | 5.09 | 0 | 661 |
-| ff_hot | 33.6 | 7.71 / 9.81 | 2.38 | 63.8 | 6.51 | 1.21 | 0.70 | 6.85 | 0 | 650 |
-| ff_cold | 27.4 | 4.57 / 9.28 | 1.30 | 48.3 | 5.20 | 0.93 | 0.63 | 9.47 | 0 | 676 |
+| tt | 26.5 | 3.00 / 9.30 | 1.99 | 53.5 | 5.75 | 1.03 | 0.74 | 6.24 | 0 | 227 |
+| ss_hot | 34.5 | 1.08 / 10.08 | 3.03 | 54.0 | 5.36 | 1.11 | 0.83 | 4.69 | 0 | 196 |
+| ss_cold | 28.6 | 0.37 / 9.11 | 1.97 | 47.1 | 5.17 | 0.92 | 0.68 | 5.08 | 0 | 220 |
+| ff_hot | 33.6 | 7.71 / 9.81 | 2.46 | 63.7 | 6.49 | 1.21 | 0.67 | 6.86 | 0 | 247 |
+| ff_cold | 27.4 | 4.57 / 9.28 | 1.41 | 48.2 | 5.20 | 0.93 | 0.75 | 9.39 | 0 | 197 |
 
-Every run meets the rows residual_offset (≤ 8 mV, at least 4.8 mV to spare, ss_hot the worst), trim_range
+Every run meets the rows residual_offset (≤ 8 mV, at least 4.97 mV to spare, ss_hot the worst), trim_range
 (≥ 40 mV) and offset_samples (100), and no comparator was flagged (cal_flagged 0). The smaller end of the range
-covers 5.2 to 6.5 σ of the raw offset, and the largest code found is 28 to 34. With the far transmitter's pads at
-0 V the code found is the same or one code away on every sample at every corner (design review M4; 0 to 15
-samples read differently at the start code or beside the toggle and were searched again). The residual with the
-code found used at the other end of 0-105 °C (drift) is 4.62 to 9.47 mV; it keeps the stretch row
-residual_offset_drift's 8 mV at four corners and misses it at ff_cold (design review K1; signoff/pending:
-residual_offset_drift_stretch). At ff_hot the comparator has a systematic offset of +7.7 mV that the trim takes
-up.
+covers 5.2 to 6.5 σ of the raw offset, and the largest code found is 28 to 34. With the far transmitter's
+pads at 0 V the code found is the same or one code away on every sample at every corner (design review M4; 2 to
+15 samples read differently at the start code or beside the toggle and were searched again). The residual with the code found used at the other end of 0-105 °C (drift) is 4.69 to 9.39 mV; it
+keeps the stretch row residual_offset_drift's 8 mV at four corners and misses it at ff_cold (design review K1;
+signoff/pending: residual_offset_drift_stretch). At ff_hot the comparator has a systematic offset of +7.7 mV
+that the trim takes up.
+
+The bench with trip points from transient ramps (the sign-off of 813870c, 650 to 690 CPU s a corner) gave a
+worst residual of 1.89, 3.18, 1.88, 2.38 and 1.30 mV at the five corners (tt, ss_hot, ss_cold, ff_hot,
+ff_cold), trim ranges of 53.6, 53.9, 47.1, 63.8 and 48.3 mV, DAC step errors of 0.61, 0.87, 0.77, 0.70 and
+0.63 mV and drifts of 6.27, 4.62, 5.09, 6.85 and 9.47 mV. doc/notes/200 gives each move sample by sample: the
+ramps came 2.3 to 3.4 ns after a jump of the code, while the bias line was still recovering. The codes found
+are the same on every sample but two (sample 5 at ff_hot and 83 at ff_cold, each within 0.05 mV of a code
+boundary).
 
 ## 8. Crossed corners
 
@@ -539,8 +547,10 @@ The timing margin holds 0.2 UI at all five corners. The least is 0.219 UI at ss_
 UI in the run of 813870c, before the flopped encoder of doc/notes/167: the setup side lost 1.6 ps and the shortest
 decision interval 0.8 to 1.6 ps over the corners with the new transmitter's edges); the setup side sets it at ss_hot and
 ss_cold, the hold side at tt, ff_hot and ff_cold. With every trip at 8 mV the margin is 0.185 UI at ss_hot.
-The model's largest residual is within 12 % of the offset bench's at every corner
-(section 7: 1.89, 3.18, 1.88, 2.38 and 1.30 mV). The race term is positive everywhere: with every rising wire 8 ps
+The model's largest residual was within 12 % of the offset bench's at every corner
+when the bench took its trip points from transient ramps (1.89, 3.18, 1.88, 2.38 and 1.30 mV); against the
+bench's operating points of section 7 (1.99, 3.03, 1.97, 2.46 and 1.41 mV) it lies within 15 %, ss_cold the
+farthest (1.68 against 1.97 mV). The race term is positive everywhere: with every rising wire 8 ps
 late, the comparator of the two low wires switches 81.1 ps or more after the decision at 8 mV, and with the run's
 residuals it switches at ss_hot only (149.8 ps) and never at the other corners, where the figure is a bound.
 
@@ -665,8 +675,10 @@ the other 21 had ended, and took 22.5 minutes. In the faults the flow's planted 
 the length; the DAC fault's five model runs, two at a time, took 23.5 minutes beside it. The 75 minutes aimed at are missed (signoff/pending:
 ci_wall_time). The lane decks of the sign-off of 21ae33b took 899 to 1072 CPU s (2.12 to 2.53 s a bit).
 
-The offset bench takes 650 to 690 CPU s a corner for 100 comparators (section 7); before its transient search
-it took 23.6 CPU s a comparator (doc/notes/084).
+The offset bench takes 196 to 247 CPU s a corner for 100 comparators, by hand on 8 cores beside three other
+runs (section 7); with its trip points from transient ramps it took 650 to 690 CPU s in the sign-off of 813870c
+and 603 to 761 s by hand on the same machine (doc/notes/200), and before its transient search 23.6 CPU s a
+comparator (doc/notes/084).
 
 The lane deck solves with KLU from a two-step operating point and takes 879 to 1010 CPU s for 424 bits, 2.07 to
 2.38 CPU s a simulated bit (section 4; 2.07 s at tt, where the deck before doc/notes/073 and 076 took 3.32 s);
