@@ -97,8 +97,7 @@ ANALOG = 10e-3                # a node that moves this much from the start state
 # servo operating points: the trip point is 10 (vdd / 2 - out), so out's Newton tolerance (reltol 1e-3) left it
 # 0.06 mV apart between two nodesets at +63; at 1e-5 both agree to 0.0001 mV at no extra cost (10 samples, tt)
 POINT_OPTIONS = "reltol=1e-5"
-SEARCH_MARGIN = 4             # codes past the predicted toggle
-SEARCH_SPREAD = 1.15          # the trim's step differs from the nominal comparator's (17 of 100 ran again at tt)
+SEARCH_MARGIN = 4             # codes past a toggle met in short slots, read again
 SEARCH_WIDER = 12             # second pass, past the prediction
 NEAR = 4                      # codes before the predicted toggle read in full slots (2: two toggles of 100 a code early)
 PREDICT_LEAST = 3             # least code of the servo point that places a sample's toggle
@@ -538,7 +537,7 @@ def measure(run, body, n, levels, vdd, other, header, forced=None):
         run(name, {0: nominal_control(levels, vdd)}, header=hdr)
         return node_values(run.folder / name / "start_nodes.txt"), node_values(run.folder / name / "servo_nodes.txt")
 
-    def seeds(name, codes, start, servo_nodes, hdr, steps):
+    def seeds(name, codes, start, hdr, steps):
         """A staircase of the nominal comparator over codes; its dumps are added to steps {code: nodes}."""
         control, at = stair(codes, list(start), levels, vdd)
         run.one(name, ["echo \"sample_begin 0\""] + control, nodeset(start), hdr)
@@ -568,7 +567,7 @@ def measure(run, body, n, levels, vdd, other, header, forced=None):
     at_vcal = dict(levels, vcal=vcal)
 
     # trip points at the end codes: the nominal comparator's first (they place the search), then every sample's
-    seeds("ends_stair", (offset.MAX_CODE, -offset.MAX_CODE), start, servo_nodes, header, steps)
+    seeds("ends_stair", (offset.MAX_CODE, -offset.MAX_CODE), start, header, steps)
     ends_log, rerun_ends = points("ends", {code: {k: [(tag, "full")] for k in range(0, n + 1)}
                                            for code, tag in ((offset.MAX_CODE, "top"), (-offset.MAX_CODE, "bottom"))},
                                   ns_code, ns_servo)
@@ -589,7 +588,7 @@ def measure(run, body, n, levels, vdd, other, header, forced=None):
     for k, code in first.items():
         wanted.setdefault(code, {})[k] = [("place", "vcal")]
     seeds("place_stair", set(first.values()) | {c + d for c in first.values() for d in (-2, -1, 1, 2)
-                                                if abs(c + d) <= offset.MAX_CODE}, start, servo_nodes, header, steps)
+                                                if abs(c + d) <= offset.MAX_CODE}, start, header, steps)
     place_log, rerun_place = run.points("place", wanted, lambda k, code, pts: sample(k, servo(k, code, pts, at_vcal,
                                                                                              vdd)),
                                         ns_code, ns_servo, None, half)
@@ -637,7 +636,7 @@ def measure(run, body, n, levels, vdd, other, header, forced=None):
         wanted.setdefault(code - int(back[k - 1]), {}).setdefault(k, []).append(("before", "full"))
     missing = set(wanted) - set(steps)
     if missing:
-        seeds("residual_stair", missing, start, servo_nodes, header, steps)
+        seeds("residual_stair", missing, start, header, steps)
     res_log, rerun_res = points("residual", wanted, ns_code, ns_servo)
     _, trips, codes = parse(split(ends_log, samples) + "\n" + res_log,
                             tags=["res_full", "res_half", "before", "top", "bottom"])
@@ -648,7 +647,7 @@ def measure(run, body, n, levels, vdd, other, header, forced=None):
     drift_header = re.sub(r"^\.temp\s.*$", f".temp {other:g}", header, flags=re.M)
     start_drift, servo_drift = nominal("nominal_drift", drift_header)
     steps_drift = {}
-    seeds("drift_stair", set(found.tolist()), start_drift, servo_drift, drift_header, steps_drift)
+    seeds("drift_stair", set(found.tolist()), start_drift, drift_header, steps_drift)
     wanted = {}
     for k in samples:
         wanted.setdefault(int(found[k - 1]), {})[k] = [("drift_full", "full"), ("drift_half", "half")]
