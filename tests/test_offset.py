@@ -507,3 +507,38 @@ def test_composed_nodeset():
     # out and d1 move from the start state to the servo state: analog, the servo's; the others the code's
     assert b.composed(at_code, start, servo) == {"out": 0.35, "d1": 0.27, "t1b": 0.0, "u1a": 0.70}
     assert b.nodeset({"out": 0.35, "xc.d1": 0.27}) == ".nodeset v(out)=0.35 v(xc.d1)=0.27\n"
+
+
+def write_log(folder, name, text):
+    (folder / name).mkdir(parents=True, exist_ok=True)
+    (folder / name / "run.log").write_text(text + "offset_run_done = 1\n")
+
+
+def test_servo_points_lock_and_fallback(tmp_path):
+    b = bench()
+    run = b.Runner(tmp_path, "", "", analyse_only=True)
+    wanted = {5: {1: [("res_full", "full")], 2: [("res_full", "full")], 3: [("res_full", "full")]}}
+
+    def points():
+        return run.points("res", wanted, lambda k, code, pts: [], lambda code: "", "", None, HALF)
+    # sample 2's out sits 0.1 V from vdd / 2 (not locked), sample 3's value is garbled: both run again
+    write_log(tmp_path, "res_p5", "sample_begin 1\ntrip 1 res_full 0.5 0.351 5\nsample_end 1 1\n"
+                                  "sample_begin 2\ntrip 2 res_full 0.7 0.45 5\nsample_end 2 1\n"
+                                  "sample_begin 3\ntrip 3 res_full 0.6x 0.35 5\nsample_end 3 1\n")
+    write_log(tmp_path, "res_fallback", "sample_begin 2\ntrip 2 res_full 0.8 0.349 5\nsample_end 2 1\n"
+                                        "sample_begin 3\ntrip 3 res_full -0.9 0.352 5\nsample_end 3 1\n")
+    text, again = points()
+    assert again == 2
+    _, t, codes = offset.parse_log(text, 3, ["res_full"], HALF, LOCK)
+    assert list(t["res_full"]) == [0.5, 0.8, -0.9]
+    assert list(codes["res_full"]) == [5, 5, 5]
+    # a sample that does not lock in the fallback either fails the run
+    write_log(tmp_path, "res_fallback", "sample_begin 2\ntrip 2 res_full 0.8 0.349 5\nsample_end 2 1\n"
+                                        "sample_begin 3\ntrip 3 res_full -0.9 0.452 5\nsample_end 3 1\n")
+    with pytest.raises(RuntimeError):
+        points()
+    # a run that printed nothing goes to the fallback too
+    write_log(tmp_path, "res_p5", "")
+    write_log(tmp_path, "res_fallback", "".join(f"sample_begin {k}\ntrip {k} res_full 0.{k} 0.35 5\nsample_end {k} 1\n"
+                                                for k in (1, 2, 3)))
+    assert points()[1] == 3
