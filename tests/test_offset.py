@@ -372,3 +372,173 @@ def test_bad_supply_fails(bad, tmp_path):
         assert stop.value.code == 2
     with pytest.raises(ValueError):
         b.header_at("* tt\n.temp 25\n", 0.7)
+
+
+# ---- the bench's operating points and calibration transient (bench/offset.py) ----
+
+def test_predicted_toggle_both_directions():
+    b = bench()
+    # trip point at vcal -5.5 mV at code 0 and +2.5 mV at code 8: 1 mV a code, 0 crossed at 5.5, first above at 6
+    assert b.predicted_toggle(-5.5, 2.5, 8) == (1, 6)
+    # twice the step: crossed at 2.75
+    assert b.predicted_toggle(-5.5, 10.5, 8) == (1, 3)
+    # above 0 at code 0: the search goes down, to the first code below 0 (-5.5 crossed, -6 the first below)
+    assert b.predicted_toggle(5.5, -2.5, -8) == (-1, -6)
+    assert b.predicted_toggle(5.5, -10.5, -8) == (-1, -3)
+    # within a code of 0: the first code in the direction
+    assert b.predicted_toggle(-0.2, 7.8, 8) == (1, 1)
+    assert b.predicted_toggle(0.2, -7.8, -8) == (-1, -1)
+    # beyond the range, and a trim that moves the wrong way: the end code
+    assert b.predicted_toggle(-100.0, -92.0, 8) == (1, 63)
+    assert b.predicted_toggle(-5.0, -13.0, 8) == (1, 63)
+    assert b.predicted_toggle(5.0, 13.0, -8) == (-1, -63)
+
+
+def test_place_code():
+    b = bench()
+    assert b.place_code(-20.4, 1.02) == 20
+    assert b.place_code(20.4, 1.02) == -20
+    assert b.place_code(-1.0, 1.0) == b.PREDICT_LEAST
+    assert b.place_code(1.0, 1.0) == -b.PREDICT_LEAST
+    assert b.place_code(-500.0, 1.0) == 63
+
+
+def reads_of(control):
+    """(state, code, read time) of each read line of a control block, in order."""
+    at = {m.group(1): float(m.group(2)) for m in re.finditer(r"meas tran (r\d+) find v\(out\) at=(\S+)", "\n".join(control))}
+    out = []
+    for line in control:
+        m = re.match(r'echo "read \d+ (\w+) (-?\d+) \$&lv(\d+)"', line)
+        if m:
+            out.append((m.group(1), int(m.group(2)), at[f"r{m.group(3)}"]))
+    return out
+
+
+def test_calibration_reads_in_order():
+    b = bench()
+    levels = b.crossing_levels(0.7, 1.0)
+    up = reads_of(b.calibration(1, 1, 5, levels, 0.7))
+    assert [(s, c) for s, c, _ in up] == [("on", c) for c in range(0, 7)]
+    gaps = [round((t1 - t0) * 1e12) for (_, _, t0), (_, _, t1) in zip(up, up[1:])]
+    # 0.2 ns slots (plus the 20 ps edge) far from the toggle, 0.5 ns from four codes before it on
+    assert gaps == [520] * 6
+    gaps = [round((t1 - t0) * 1e12) for (_, _, t0), (_, _, t1) in
+            zip(*(lambda r: (r, r[1:]))(reads_of(b.calibration(1, 1, 9, levels, 0.7))))]
+    assert gaps == [220] * 4 + [520] * 6
+    assert up[0][2] == pytest.approx(b.EDGE + b.FIRST)
+    down = reads_of(b.calibration(1, -1, -2, levels, 0.7))
+    assert [(s, c) for s, c, _ in down] == [("on", 0), ("on", -1), ("on", -2), ("on", -3)]
+    # at the end of the range the search stops at the end code
+    end = reads_of(b.calibration(1, 1, 63, levels, 0.7))
+    assert end[-1][:2] == ("on", 63) and len(end) == 64
+
+
+def test_calibration_pads_stay_driven():
+    b = bench()
+    levels = b.crossing_levels(0.7, 1.0)
+    control = b.calibration(1, 1, 4, levels, 0.7)
+    for source, level in (("vcm", levels["full"]), ("vcalc", 0.7), ("vdif", 0.0)):
+        pwl = next(line for line in control if line.startswith(f"alter @{source}[pwl]"))
+        values = [float(v) for v in pwl.split("= [")[1].split("]")[0].split()[1::2]]
+        assert values[-1] == pytest.approx(level)
+        assert len({round(v, 9) for v in values[2:]}) == 1
+
+
+def test_off_reads_at_the_codes_found():
+    b = bench()
+    levels = b.crossing_levels(0.7, 1.0)
+    for found, codes in ((5, [0, 4, 5]), (-5, [0, -6, -5]), (1, [0, 1]), (0, [0, -1]), (-63, [0, -63])):
+        got = reads_of(b.off_reads(1, found, levels, 0.7))
+        assert [(s, c) for s, c, _ in got] == [("off", c) for c in codes]
+    control = b.off_reads(1, 5, levels, 0.7)
+    pwl = next(line for line in control if line.startswith("alter @vcm[pwl]"))
+    assert float(pwl.split("= [")[1].split("]")[0].split()[-1]) == 0.0
+    # a jump from code 0 to 4 waits for the bias line, the next code one slot
+    got = reads_of(control)
+    assert got[1][2] - got[0][2] == pytest.approx(b.EDGE + b.SETTLE_JUMP)
+    assert got[2][2] - got[1][2] == pytest.approx(b.EDGE + b.SLOT)
+
+
+def test_servo_points_and_marker():
+    b = bench()
+    levels = dict(b.crossing_levels(0.7, 1.0), vcal=0.2165)
+    lines = b.servo(7, -12, [("res_full", "full"), ("res_half", "half")], levels, 0.7)
+    text = "\n".join(lines)
+    assert text.count("\nop\n") == 2
+    assert 'echo "trip 7 res_full $&tv $&ov -12"' in lines and 'echo "trip 7 res_half $&tv $&ov -12"' in lines
+    assert lines[-1] == 'echo "sample_end 7 1"'
+    assert f"alter vgain dc = {b.SERVO_GAIN}" in lines
+    # code -12: sgn and trim2, trim3 high
+    assert "alter @vsg[pwl] = [ 0 0.7 1 0.7 ]" in lines and "alter @vt3[pwl] = [ 0 0.7 1 0.7 ]" in lines
+    assert "alter @vt0[pwl] = [ 0 0 1 0 ]" in lines
+    cms = [line for line in lines if line.startswith("alter @vcm")]
+    assert cms == [f"alter @vcm[pwl] = [ 0 {levels['full']:.6g} 1 {levels['full']:.6g} ]",
+                   f"alter @vcm[pwl] = [ 0 {levels['half']:.6g} 1 {levels['half']:.6g} ]"]
+
+
+def test_stair_dumps(tmp_path):
+    b = bench()
+    # columns: time, then one a node; the dump of a code is the last row at or before its time
+    rows = [[0.0, 0.0, 0.7], [1e-10, 0.1, 0.6], [2e-10, 0.2, 0.5], [3e-10, 0.3, 0.4]]
+    path = tmp_path / "stair.txt"
+    path.write_text("\n".join(" ".join(f"{v:.6e}" for v in row) for row in rows) + "\n")
+    got = b.stair_values(path, ["a", "b"], {0: 1e-10, 5: 2.5e-10, -5: 3e-10, 9: 4e-10})
+    assert got == {0: {"a": 0.1, "b": 0.6}, 5: {"a": 0.2, "b": 0.5}, -5: {"a": 0.3, "b": 0.4}}
+    with pytest.raises(RuntimeError):
+        b.stair_values(path, ["a"], {0: 1e-10})
+    path.write_text("0 0.1 0.2\n1e-10 nan\n")
+    with pytest.raises(ValueError):
+        b.stair_values(path, ["a", "b"], {0: 1e-10})
+
+
+def test_stair_visits_each_code_once():
+    b = bench()
+    control, at = b.stair([-3, 5, 63, 0, 5], ["out", "z"], b.crossing_levels(0.7, 1.0), 0.7)
+    assert list(at) == [0, 5, 63, -3]
+    assert all(t1 - t0 == pytest.approx(b.EDGE + b.STAIR) for t0, t1 in zip(list(at.values())[1:], list(at.values())[2:]))
+    assert "wrdata stair.txt v(out) v(z)" in control
+
+
+def test_composed_nodeset():
+    b = bench()
+    start = {"out": 0.0, "d1": 0.30, "t1b": 0.7, "u1a": 0.678}
+    servo = {"out": 0.35, "d1": 0.27, "t1b": 0.7, "u1a": 0.678}
+    at_code = {"out": 0.02, "d1": 0.31, "t1b": 0.0, "u1a": 0.70}
+    # out and d1 move from the start state to the servo state: analog, the servo's; the others the code's
+    assert b.composed(at_code, start, servo) == {"out": 0.35, "d1": 0.27, "t1b": 0.0, "u1a": 0.70}
+    assert b.nodeset({"out": 0.35, "xc.d1": 0.27}) == ".nodeset v(out)=0.35 v(xc.d1)=0.27\n"
+
+
+def write_log(folder, name, text):
+    (folder / name).mkdir(parents=True, exist_ok=True)
+    (folder / name / "run.log").write_text(text + "offset_run_done = 1\n")
+
+
+def test_servo_points_lock_and_fallback(tmp_path):
+    b = bench()
+    run = b.Runner(tmp_path, "", "", analyse_only=True)
+    wanted = {5: {1: [("res_full", "full")], 2: [("res_full", "full")], 3: [("res_full", "full")]}}
+
+    def points():
+        return run.points("res", wanted, lambda k, code, pts: [], lambda code: "", "", None, HALF)
+    # sample 2's out sits 0.1 V from vdd / 2 (not locked), sample 3's value is garbled: both run again
+    write_log(tmp_path, "res_p5", "sample_begin 1\ntrip 1 res_full 0.5 0.351 5\nsample_end 1 1\n"
+                                  "sample_begin 2\ntrip 2 res_full 0.7 0.45 5\nsample_end 2 1\n"
+                                  "sample_begin 3\ntrip 3 res_full 0.6x 0.35 5\nsample_end 3 1\n")
+    write_log(tmp_path, "res_fallback", "sample_begin 2\ntrip 2 res_full 0.8 0.349 5\nsample_end 2 1\n"
+                                        "sample_begin 3\ntrip 3 res_full -0.9 0.352 5\nsample_end 3 1\n")
+    text, again = points()
+    assert again == 2
+    _, t, codes = offset.parse_log(text, 3, ["res_full"], HALF, LOCK)
+    assert list(t["res_full"]) == [0.5, 0.8, -0.9]
+    assert list(codes["res_full"]) == [5, 5, 5]
+    # a sample that does not lock in the fallback either fails the run
+    write_log(tmp_path, "res_fallback", "sample_begin 2\ntrip 2 res_full 0.8 0.349 5\nsample_end 2 1\n"
+                                        "sample_begin 3\ntrip 3 res_full -0.9 0.452 5\nsample_end 3 1\n")
+    with pytest.raises(RuntimeError):
+        points()
+    # a run that printed nothing goes to the fallback too
+    write_log(tmp_path, "res_p5", "")
+    write_log(tmp_path, "res_fallback", "".join(f"sample_begin {k}\ntrip {k} res_full 0.{k} 0.35 5\nsample_end {k} 1\n"
+                                                for k in (1, 2, 3)))
+    assert points()[1] == 3
