@@ -11,16 +11,22 @@ writes blocks.json there and prints one line a figure.
 Decks (CPU seconds of each in the dict's cpu_s):
 cmp_trip_nominal, cmp_trip, cmp_trip_pos, cmp_trip_neg, cmp_transfer   one comparator on its own bias_rx,
            servo operating points (inp - inn = 10 (vdd/2 - out)): at codes 0, +63 and -63 the trip at vcal (the
-           calibration's level) and at both crossing levels, with +5 mV delvtrand on each device in turn, and
-           each device's current; at every code the trip at the full crossing and the trim paths' currents
-cmp_start, cmp_cases   18 comparators, each on its own bias_rx, from their start states' operating points,
-           inputs driven by linear ramps from the crossing levels (the away kind: the comparator that is not
-           deciding), out loaded by the wta's gates; four more for the input capacitance (AC)
+           calibration's level) and at both crossing levels, with +5 mV delvtrand on each device in turn (the
+           trim decoder's devices, whose threshold moves only a logic level at a rail, are not run: 0), and
+           each device's current; at every code the trip at the full crossing and the trim paths' currents,
+           each code a circuit of its own whose nodeset is put together from the three ends' operating points
+           and the decoder's switch-level logic (no gmin stepping; doc/notes/190, 191)
+cmp_start, cmp_cases_8mV, cmp_cases_4mV, cmp_cases_2mV   12 comparators, each on its own bias_rx, from their
+           start states' operating points, inputs driven by linear ramps from the crossing levels (the away
+           kind: the comparator that is not deciding), out loaded by the wta's gates, one run per overdrive,
+           each stopped once its outputs have settled near their new rail; four more for the input capacitance
+           (AC), solved with the start states (KLU, then Sparse; doc/notes/192, 193)
 drv_ac     drv in state A into the channel and term (Norton currents, pad levels), and with its pads held at
            those levels (output capacitance, AC)
 drv        txck + ser + enc + drv + bias_tx on the lane's bench clocks, PRBS7, the pads held at their common level
-cmp_walk   three comparators on one bias_rx, wta, tdd and sdly as rx.sp wires them, ra rb rc carrying the model's
-           own pad waves (drv, term and c_in above) over a de Bruijn walk: the full and half cases
+cmp_walk_op, cmp_walk   three comparators on one bias_rx, wta, tdd and sdly as rx.sp wires them, ra rb rc
+           carrying the model's own pad waves (drv, term and c_in above) over a de Bruijn walk: the full and half
+           cases; the operating point first under the default tolerances (KLU, then Sparse, then rshunt 1e8)
 rx_back    wta + tdd + sdly + div x3 + des as rx.sp wires them, on comparator-like edges
 div_low    the first divider behind sdly, on rck pulses of shrinking width
 des_edges, des_win, des_fine   des's 1:2 latches on their div: setup and hold at ck6g4r from a grid of rdat
@@ -53,8 +59,9 @@ SERVO_GAIN = 10
 DVT = 5e-3                    # sensitivity step
 RAMPS = (8e-12, 30e-12)       # away cases; 16 ps lies within 0.7 ps of their log-slope line at tt
 AWAY_R = (2e-3, 4e-3, 8e-3)   # overdrive of the comparator that is not deciding
-CASE_START = 60e-12           # ramps start here; the operating point holds the start state before
-CASE_STOP = 300e-12           # the 2 mV away case decides by ~240 ps at ss_hot; later is null
+CASE_START = 10e-12           # ramps start here; the operating point is the start state itself (doc/notes/192)
+CASE_STOP = 250e-12           # the cap: the 2 mV away case decides by ~190 ps at ss_hot; later is null
+CASE_SETTLED = 0.25           # the run stops once every output lies within this share of vdd of its new rail
 CASE_TMAX = 1e-12             # largest step (doc/notes/100)
 CIN_FREQ = 3.2e9
 CIN_DIF = 20e-3
@@ -268,19 +275,161 @@ def on_fractions(ids_code, ids_end, names, m=offset.MAX_CODE):
     return out
 
 
+# ---- comparator: the trim decoder's logic and each code's operating point ---------------------------------
+# A servo operating point converges in a few Newton steps from a .nodeset near its solution and falls back to gmin
+# stepping (0.4-1 s a point) from one that is not (doc/notes/101, 190). Each code's nodeset is put together from
+# the three solved ends: the decoder's nets at the rail the code puts them on (switch-level logic on the cell's own
+# netlist), each trim path's nets at the end's values where the code switches that path on and at code 0's where
+# off, every other net moved linearly in |code| from code 0 to that sign's end.
+CODE_PORTS = ("trim0", "trim1", "trim2", "trim3", "trim4", "trim5", "sgn")
+HELD_LOW = ("cal",)           # cmp's inputs held at 0 in these decks (cal: the pads pass)
+RAILS = ("vdd", "vss")
+
+
+def cmp_graph(cells):
+    """(ports, [(name, 'n'|'p', drain, gate, source)]) of cmp's transistors."""
+    head, body = offset.subckt(cells, "cmp")
+    devs = []
+    for line in body:
+        if offset.DEVICE.match(line):
+            w = line.split()
+            devs.append((w[0], w[5][0].lower(), w[1], w[2], w[3]))
+    return head.split()[2:], devs
+
+
+def logic_levels(devs, inputs):
+    """Switch-level logic: {net: 0/1} for the inputs, the rails and every net joined to a rail through devices
+    that nets of known level turn on (an nmos by 1, a pmos by 0). Raises where a net joins both rails."""
+    known = {"vdd": 1, "vss": 0, **inputs}
+    while True:
+        parent = {}
+
+        def find(a):
+            parent.setdefault(a, a)
+            while parent[a] != a:
+                a = parent[a]
+            return a
+        for _, kind, d, g, s in devs:
+            if g in known and known[g] == (1 if kind == "n" else 0):
+                a, b = find(d), find(s)
+                if a != b:
+                    parent[a] = b
+        groups = {}
+        for net in list(parent):
+            groups.setdefault(find(net), []).append(net)
+        new = dict(known)
+        for nets in groups.values():
+            level = {known[r] for r in nets if r in RAILS}
+            if len(level) > 1:
+                raise ValueError(f"cmp logic: {', '.join(sorted(nets))} join both rails")
+            for n in nets:
+                if level and n not in RAILS and n not in inputs:
+                    new[n] = next(iter(level))
+        if new == known:
+            return known
+        known = new
+
+
+def code_logic(devs, code):
+    return logic_levels(devs, {**dict(zip(CODE_PORTS, offset.code_lines(code))), **{n: 0 for n in HELD_LOW}})
+
+
+def logic_devices(devs, ports, m=offset.MAX_CODE):
+    """The devices whose drain and source are rails or decoder nets (a net some code puts at a rail): their
+    threshold moves only a logic level that sits at a rail, never the trip (measured: |s| <= 2e-5, the trip's
+    print resolution over 5 mV, at every level and end at tt and ss_cold; doc/notes/191)."""
+    nets = set(RAILS)
+    for code in range(-m, m + 1):
+        nets |= {n for n in code_logic(devs, code) if n not in ports}
+    return [name for name, _, d, _, s in devs if d in nets and s in nets]
+
+
+def trim_paths(devs, ports):
+    """{switch device: its path's internal nets}: nets joined through devices gated by analog nets, reached from
+    the rest of the cell only through one device gated by a decoder net (the switch of a DAC unit)."""
+    logic = set()
+    for code in (0, offset.MAX_CODE, -offset.MAX_CODE):
+        logic |= set(code_logic(devs, code))
+    parent = {}
+
+    def find(a):
+        parent.setdefault(a, a)
+        while parent[a] != a:
+            a = parent[a]
+        return a
+    inner = [n for _, _, d, _, s in devs for n in (d, s) if n not in ports and n not in logic]
+    for n in inner:
+        find(n)
+    for _, _, d, g, s in devs:
+        if g not in logic and d in parent and s in parent and find(d) != find(s):
+            parent[find(d)] = find(s)
+    comps = {}
+    for n in parent:
+        comps.setdefault(find(n), set()).add(n)
+    out = {}
+    for nets in comps.values():
+        edge = [name for name, _, d, g, s in devs if g in logic and (d in nets) != (s in nets)]
+        if len(edge) == 1:
+            out[edge[0]] = nets
+    return out
+
+
+def code_nodeset(devs, ports, code, vdd, ref, inst="xc"):
+    """.nodeset of the servo deck at a code, from ref = {end: {node: volts}} (zero, pos, neg): a decoder net at
+    its rail, a trim path's nets at the end's values where its switch is on and code 0's where off, the code lines
+    at the code, every other net (and a decoder net the code leaves floating) moved linearly in |code| from code 0
+    to that sign's end."""
+    level = code_logic(devs, code)
+    end = ref["pos" if code >= 0 else "neg"]
+    zero, f = ref["zero"], abs(code) / offset.MAX_CODE
+    kind = {name: k for name, k, _, _, _ in devs}
+    gate = {name: g for name, _, _, g, _ in devs}
+    path = {}
+    for sw, nets in trim_paths(devs, ports).items():
+        on = code != 0 and level.get(gate[sw]) == (1 if kind[sw] == "n" else 0)
+        path.update({f"{inst}.{n}": on for n in nets})
+    lines = dict(zip(LINES, offset.code_lines(code)))
+    items = []
+    for node, z in zero.items():
+        net = node[len(inst) + 1:] if node.startswith(inst + ".") else None
+        if net is not None and net in level:
+            v = level[net] * vdd
+        elif node in path:
+            v = end[node] if path[node] else z
+        elif node in lines:
+            v = lines[node] * vdd
+        else:
+            v = z + f * (end[node] - z)
+        items.append(f"v({node})={v:.8g}")
+    return ".nodeset " + " ".join(items)
+
+
+def nodes_of(text):
+    """{node: volts} of a `print all` listing, device-internal nodes (#) left out."""
+    return {n: float(v) for n, v in NODE.findall(text) if "#" not in n and not n.startswith("i(")}
+
+
 def cmp_trip(run, cells, lv, vdd):
     """Servo operating points of the nominal comparator, each from the nodeset of its code (code 0, +63, -63):
     at each of those codes and each level (vcal, where offset_cal runs; the full and the half crossing), the
-    trip and the trip with +DVT on each device in turn (sensitivity), and every device's drain current; then
-    the trip at the full crossing and the switched devices' currents at every code (transfer, on fractions)."""
+    trip and the trip with +DVT on each device in turn (sensitivity; 0 without a run for the decoder's devices,
+    logic_devices), and every device's drain current; then the trip at the full crossing and the switched
+    devices' currents at every code (transfer, on fractions), each code's operating point from its own nodeset
+    (code_nodeset)."""
     _, body = offset.subckt(cells, "cmp")
     devices = [name for _, name, _ in offset.devices(body)]
+    ports, graph = cmp_graph(cells)
+    if [d[0] for d in graph] != devices:
+        raise RuntimeError("cmp: the device list and the netlist graph differ")
+    logic = set(logic_devices(graph, ports))
+    varied = [n for n in devices if n not in logic]
     ctl = ["op", "print all > nodes_zero.txt", "destroy all"]
     for end in ("pos", "neg"):
         ctl += code_alters(ENDS[end], vdd) + ["op", f"print all > nodes_{end}.txt", "destroy all"]
     run("cmp_trip_nominal", deck("comparator trip, nominal op", trip_body(lv["full"]), ctl))
     folder = run.folder / "cmp_trip_nominal"
     ns = {end: nodeset_of((folder / f"nodes_{end}.txt").read_text()) for end in ENDS}
+    ref = {end: nodes_of((folder / f"nodes_{end}.txt").read_text()) for end in ENDS}
     v_cal = node_value((folder / "nodes_zero.txt").read_text(), "vcal")
     level = {"cal": v_cal, "full": lv["full"], "half": lv["half"]}
 
@@ -292,7 +441,7 @@ def cmp_trip(run, cells, lv, vdd):
             ctl += [f"alter vcm dc = {level[L]:.6g}"]
             ctl += trip_echo(f"{L}_nom", ids_echo(end, devices) if L == "full" else ())
             tags.append(f"{L}_nom")
-            for name in devices:
+            for name in varied:
                 ctl += [f"alter @n.xc.{name.lower()}[delvtrand] = {DVT:g}"] + trip_echo(f"{L}_dev_{name}") + [
                     f"alter @n.xc.{name.lower()}[delvtrand] = 0"]
                 tags.append(f"{L}_dev_{name}")
@@ -302,17 +451,23 @@ def cmp_trip(run, cells, lv, vdd):
         ids[end] = parse_ids(log, [end], devices)[end]
         for L in CMP_LEVELS:
             trip_at[L][end] = trips[f"{L}_nom"]
-            sens_at[L][end] = [(trips[f"{L}_dev_{n}"] - trips[f"{L}_nom"]) / DVT for n in devices]
+            sens_at[L][end] = [0.0 if n in logic else (trips[f"{L}_dev_{n}"] - trips[f"{L}_nom"]) / DVT
+                               for n in devices]
     switched = switched_devices(ids, devices)
     if not switched:
         raise RuntimeError("no device of cmp carries current at +-63 and none at code 0: no trim DAC found")
 
-    # transfer: servo operating points at every code (each from the code-0 nodeset: most need gmin stepping)
+    # transfer: a servo operating point at every code, each circuit (cN.cir) with its code's nodeset, one after
+    # another in one ngspice run
     m = offset.MAX_CODE
-    ctl = []
+    ctl, files = [], {}
     for code in range(-m, m + 1):
-        ctl += code_alters(code, vdd) + trip_echo(f"code{code}", ids_echo(f"code{code}", switched))
-    log = run("cmp_transfer", deck("comparator transfer", trip_body(lv["full"]) + [ns["zero"]], ctl))
+        name = f"c{code}.cir"
+        files[name] = deck(f"comparator transfer at code {code}", trip_body(lv["full"]) + [
+            code_nodeset(graph, ports, code, vdd, ref)], [], options=TRANSFER_OPTIONS).split(".control")[0] + ".end\n"
+        ctl += [f"source {name}"] + code_alters(code, vdd) + trip_echo(
+            f"code{code}", ids_echo(f"code{code}", switched)) + ["remcirc"]
+    log = run("cmp_transfer", transfer_deck(ctl), extra=files)
     code_tags = [f"code{c}" for c in range(-m, m + 1)]
     codes = parse_trips(log, vdd, code_tags)
     on = on_fractions(parse_ids(log, code_tags, switched), ids, switched)
@@ -323,6 +478,19 @@ def cmp_trip(run, cells, lv, vdd):
             "transfer": [x - t0 for x in trips_code], "devices": devices,
             "sensitivity": sens_at["full"]["zero"], "trip_at": trip_at, "sens_at": sens_at,
             "switched": switched, "on": [on[n] for n in switched]}
+
+
+# Newton stops where the nodes move by under reltol x V + vntol between two steps: from a nodeset near the
+# solution it stops a step or two early, with a trim path's stack nodes 0.5 mV out (2 % of its current in
+# subthreshold); tighter tolerances take one or two steps more
+TRANSFER_OPTIONS = "method=gear maxord=2 rshunt=1e9 reltol=1e-4 vntol=1e-7"
+
+
+def transfer_deck(control):
+    """The deck that runs the transfer's circuits (each loaded by `source`, solved, then removed)."""
+    return "\n".join(["* blocks: comparator transfer, one circuit a code (written by bench/blocks.py)",
+                      ".control", "set noaskquit", *control, "rusage all", f"echo \"{DONE}\"", "quit", ".endc",
+                      ".end"]) + "\n"
 
 
 # ---- comparator: delay against the input ramps ---------------------------------------------------------
@@ -375,8 +543,22 @@ def cmp_start_body(distinct, lv):
 
 
 CIN_SOURCES = ("vpa0", "vpa1", "vna2", "vna3")
-# one operating point for both: keepopinfo keeps the AC analysis's (plot op1), whose nodes become the nodesets
-CIN_OPTIONS = "method=gear maxord=2 rshunt=1e9 keepopinfo"
+# one operating point for both: keepopinfo keeps the AC analysis's (plot op1), whose nodes become the nodesets;
+# KLU first (its gmin stepping took 5.5 against Sparse's 8.8 CPU s at ss_cold, the same C to 5 digits), Sparse
+# where it fails (doc/notes/193)
+CIN_OPTIONS = ("klu method=gear maxord=2 rshunt=1e9 keepopinfo", "method=gear maxord=2 rshunt=1e9 keepopinfo")
+
+
+def run_ladder(run, name, make, ladder):
+    """Runs make(options) under each options of the ladder in turn until one converges: (log, options). The
+    CPU time of every attempt counts in run.cpu[name]."""
+    failed = []
+    for options in ladder:
+        try:
+            return run(name, make(options)), options
+        except RuntimeError as err:
+            failed.append(f"{options}: {err}")
+    raise RuntimeError(f"{name}: no run converged under any of its options; " + " | ".join(failed))
 
 
 def nodesets(nodes_text, index, names):
@@ -396,13 +578,36 @@ def nodesets(nodes_text, index, names):
     return out
 
 
-def cmp_cases_body(cases, lv):
+def cmp_cases_body(cases, lv, vdd):
     lines = ["vdd vdd 0 {vdd}"]
     for k, c in enumerate(cases):
         end = CASE_START + c["t_ramp"]
         lines += comparator(k, f"pwl(0 {c['p0']:.7g} {CASE_START:.6e} {c['p0']:.7g} {end:.6e} {c['p1']:.7g})",
                             f"pwl(0 {c['n0']:.7g} {CASE_START:.6e} {c['n0']:.7g} {end:.6e} {c['n1']:.7g})")
+    # settled: how many outputs lie near their new rail (the run stops when all do; it reads, never loads)
+    lines.append("Bsettled settled 0 V = " + " + ".join(
+        f"(v(o{k}) > {(1 - CASE_SETTLED) * vdd:.6g})" if c["out"] == "rise" else f"(v(o{k}) < {CASE_SETTLED * vdd:.6g})"
+        for k, c in enumerate(cases)))
     return lines
+
+
+def cut_at_stop(t, w, log):
+    """The waves up to the run's last time point (`cases_stop T` in the log); raises where it is missing or
+    outside the waves."""
+    m = re.findall(r"^cases_stop ([-+0-9.eE]+)\s*$", log, re.M)
+    if len(m) != 1:
+        raise RuntimeError("cmp_cases: the run's last time point was not printed")
+    stop = float(m[0])
+    if not t[0] < stop <= t[-1] + 1e-15:
+        raise RuntimeError(f"cmp_cases: last time point {stop:.4g} s outside the waves")
+    keep = t <= stop + 1e-16
+    return t[keep], {k: v[keep] for k, v in w.items()}
+
+
+def case_settled(t, w, cases, vdd):
+    """True where every case's output ends within CASE_SETTLED x vdd of its new rail."""
+    return all((w[f"o{k}"][-1] > (1 - CASE_SETTLED) * vdd) if c["out"] == "rise" else
+               (w[f"o{k}"][-1] < CASE_SETTLED * vdd) for k, c in enumerate(cases))
 
 
 CIN_TAGS = ("inp_high", "inp_low", "inn_high", "inn_low")     # pin, out level
@@ -410,8 +615,10 @@ CIN_TAGS = ("inp_high", "inp_low", "inn_high", "inn_low")     # pin, out level
 
 def cmp_cases_control(n):
     vecs = [f"v(p{k}) v(n{k}) v(o{k})" for k in range(n)]
-    return ["save " + " ".join(vecs),
-            f"tran 0.25p {CASE_STOP*1e12:.1f}p 0 {CASE_TMAX*1e12:g}p", *WRITE, "linearize",
+    # linearize fills the grid up to the tran line's stop: the run's own last time point is echoed to cut it there
+    return ["save " + " ".join(vecs) + " v(settled)", f"stop when v(settled) > {n - 0.5}",
+            f"tran 0.25p {CASE_STOP*1e12:.1f}p 0 {CASE_TMAX*1e12:g}p", "let tlast = time[length(time) - 1]",
+            "echo \"cases_stop $&tlast\"", *WRITE, "linearize",
             "wrdata cases.txt " + " ".join(vecs)]
 
 
@@ -457,19 +664,32 @@ def cmp_cases(run, lv, vdd, trip_full, trip_half):
     distinct, index = start_states(cases)
     cin_lines = [f"let c = -imag({src}#branch)/(2*pi*{CIN_FREQ:g})\necho \"cin {tag} $&c\""
                  for src, tag in zip(CIN_SOURCES, CIN_TAGS)]
-    log = run("cmp_start", deck("comparator start states, input capacitance", cmp_start_body(distinct, lv),
-                                [f"ac lin 1 {CIN_FREQ:g} {CIN_FREQ:g}", *cin_lines, "setplot op1",
-                                 "print all > nodes.txt"], options=CIN_OPTIONS))
+    log, _ = run_ladder(run, "cmp_start", lambda options: deck(
+        "comparator start states, input capacitance", cmp_start_body(distinct, lv),
+        [f"ac lin 1 {CIN_FREQ:g} {CIN_FREQ:g}", *cin_lines, "setplot op1", "print all > nodes.txt"],
+        options=options), CIN_OPTIONS)
     cin = parse_cin(log)
-    ns = nodesets((run.folder / "cmp_start" / "nodes.txt").read_text(), index, [str(k) for k in range(len(cases))])
-    run("cmp_cases", deck("comparator delay against input ramps", cmp_cases_body(cases, lv) + ns,
-                                cmp_cases_control(len(cases))))
-    names = [x for k in range(len(cases)) for x in (f"p{k}", f"n{k}", f"o{k}")]
-    t, w = read_waves(run.folder / "cmp_cases" / "cases.txt", names)
-    ran_to(t, CASE_STOP, "cmp_cases")
+    nodes = (run.folder / "cmp_start" / "nodes.txt").read_text()
+    # one run per overdrive, each ending where its own outputs have settled: the 8 and 4 mV cases decide
+    # 50-70 ps before the 2 mV ones (doc/notes/192)
+    delays = {}
+    for r in sorted({c["r"] for c in cases}, reverse=True):
+        group = [k for k, c in enumerate(cases) if c["r"] == r]
+        sub = [cases[k] for k in group]
+        name = f"cmp_cases_{r * 1e3:g}mV"
+        ns = nodesets(nodes, [index[k] for k in group], [str(j) for j in range(len(sub))])
+        log = run(name, deck(f"comparator delay against input ramps, {r * 1e3:g} mV overdrive",
+                             cmp_cases_body(sub, lv, vdd) + ns, cmp_cases_control(len(sub))))
+        names = [x for j in range(len(sub)) for x in (f"p{j}", f"n{j}", f"o{j}")]
+        t, w = cut_at_stop(*read_waves(run.folder / name / "cases.txt", names), log)
+        # the run ends where every output has settled on its new rail, or at the cap
+        if not case_settled(t, w, sub, vdd):
+            ran_to(t, CASE_STOP, name)
+        for j, k in enumerate(group):
+            delays[k] = case_delay(t, w[f"o{j}"], vdd / 2, sub[j], CASE_START, t[-1])
     out = []
     for k, c in enumerate(cases):
-        d = case_delay(t, w[f"o{k}"], vdd / 2, c, CASE_START, CASE_STOP)
+        d = delays[k]
         if d is None and c["kind"] != "away":
             raise RuntimeError(f"cmp case {k} ({c['kind']} {c['out']} {c['t_ramp']*1e12:g} ps) did not decide")
         c = dict(c)
@@ -492,8 +712,10 @@ WALK_TOL = 0.2e-3             # input corners kept where a straight line misses 
 WALK_OPTIONS = "klu method=gear maxord=2 reltol=3e-2 abstol=1e-6 vntol=1e-3 rshunt=1e9"
 WALK_TMAX = 2.25e-12
 # the walk's operating point under the default tolerances, each set of options in turn until one converges
-# (at ss_cold Sparse failed where KLU converged, and KLU where Sparse did, as bias_rx changed: doc/notes/163)
-WALK_OP_OPTIONS = ("method=gear maxord=2 rshunt=1e9", "klu method=gear maxord=2 rshunt=1e9",
+# (at ss_cold Sparse failed where KLU converged, and KLU where Sparse did, as bias_rx changed: doc/notes/163);
+# KLU first: its gmin stepping took 3.9 against Sparse's 13.6 CPU s at tt, 7.6 against 9.3 s at ss_cold
+# (doc/notes/193)
+WALK_OP_OPTIONS = ("klu method=gear maxord=2 rshunt=1e9", "method=gear maxord=2 rshunt=1e9",
                    "method=gear maxord=2 rshunt=1e8")
 
 

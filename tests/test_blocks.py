@@ -124,7 +124,7 @@ class FakeRun:
     def __init__(self, folder):
         self.folder = folder
 
-    def __call__(self, name, text):
+    def __call__(self, name, text, extra=None):
         import re
         (self.folder / name).mkdir(parents=True, exist_ok=True)
         lines = text.split(".control")[1].splitlines()
@@ -175,6 +175,77 @@ def test_cmp_trip_known_answer(tmp_path):
     assert got["sensitivity"] == got["sens_at"]["full"]["zero"]
 
 
+# a trim decoder (inverter, nand2 with its stack node), one unit path switched by e0b onto ts, the sign steering
+# onto d1 / d2 and the pair: the shape of spice/cmp.sp
+LOGIC_CELL = """.subckt cmp vdd vss inp inn cal vcal trim0 trim1 trim2 trim3 trim4 trim5 sgn bias out
+Nen e0b trim0 vss vss nmos_rvt nfin=1
+Nep e0b trim0 vdd vdd pmos_rvt nfin=1
+Nsn sgnn sgn vss vss nmos_rvt nfin=1
+Nsp sgnn sgn vdd vdd pmos_rvt nfin=1
+Nn1 t6b trim5 x1 vss nmos_rvt nfin=1
+Nn2 x1 trim4 vss vss nmos_rvt nfin=1
+Np1 t6b trim5 vdd vdd pmos_rvt nfin=1
+Np2 t6b trim4 vdd vdd pmos_rvt nfin=1
+Nua vdd bias ua vdd pmos_slvt nfin=1
+Nub ua bias ub vdd pmos_slvt nfin=1
+Nus ts e0b ub vdd pmos_slvt nfin=1
+Nsg1 d1 sgn ts vdd pmos_slvt nfin=6
+Nsg2 d2 sgnn ts vdd pmos_slvt nfin=6
+N1 d1 inp s vdd pmos_slvt nfin=16
+N2 d2 inn s vdd pmos_slvt nfin=16
+Nl1 d1 d1 vss vss nmos_slvt nfin=16
+Nl2 d2 d2 vss vss nmos_slvt nfin=16
+.ends cmp
+"""
+
+
+def test_logic_levels_known_answer_and_both_rails_raise():
+    ports, devs = blocks.cmp_graph(LOGIC_CELL)
+    assert ports[:4] == ["vdd", "vss", "inp", "inn"] and len(devs) == 17
+    lv = blocks.code_logic(devs, 1)                     # trim0 = 1: e0b low; trim4 = trim5 = 0: t6b high
+    assert lv["e0b"] == 0 and lv["t6b"] == 1 and lv["sgnn"] == 1 and "x1" not in lv and "ub" not in lv
+    lv = blocks.code_logic(devs, -48)                   # trim4 = trim5 = 1, sgn = 1
+    assert lv["t6b"] == 0 and lv["x1"] == 0 and lv["e0b"] == 1 and lv["sgnn"] == 0
+    lv = blocks.code_logic(devs, 16)                    # trim4 = 1 only: x1 at vss, t6b at vdd
+    assert lv["x1"] == 0 and lv["t6b"] == 1
+    short = [("Nx", "n", "vdd", "trim0", "vss")]
+    with pytest.raises(ValueError):
+        blocks.logic_levels(short, {"trim0": 1})
+
+
+def test_logic_devices_are_the_decoder_only():
+    ports, devs = blocks.cmp_graph(LOGIC_CELL)
+    assert blocks.logic_devices(devs, ports) == ["Nen", "Nep", "Nsn", "Nsp", "Nn1", "Nn2", "Np1", "Np2"]
+
+
+def test_trim_paths_find_the_switched_unit_only():
+    ports, devs = blocks.cmp_graph(LOGIC_CELL)
+    assert blocks.trim_paths(devs, ports) == {"Nus": {"ua", "ub"}}
+
+
+def test_code_nodeset_known_answer():
+    ports, devs = blocks.cmp_graph(LOGIC_CELL)
+    nodes = ("xc.e0b", "xc.t6b", "xc.x1", "xc.ua", "xc.ub", "xc.ts", "xc.d1", "t0", "t4", "sg", "pp")
+    ref = {"zero": dict.fromkeys(nodes, 0.1), "pos": dict.fromkeys(nodes, 0.5), "neg": dict.fromkeys(nodes, 0.3)}
+    ref["zero"]["xc.x1"] = 0.002
+
+    def values(code):
+        ns = blocks.code_nodeset(devs, ports, code, VDD, ref)
+        assert ns.startswith(".nodeset ")
+        return {k: float(v) for k, v in (item[2:].split(")=") for item in ns.split()[1:])}
+    v = values(21)                                      # trim0 = 1 (unit on), trim4 = 1, trim5 = 0
+    assert v["xc.e0b"] == 0 and v["xc.t6b"] == pytest.approx(VDD) and v["xc.x1"] == 0
+    assert v["xc.ua"] == pytest.approx(0.5) and v["xc.ub"] == pytest.approx(0.5)
+    assert v["xc.ts"] == pytest.approx(0.1 + 0.4 * 21 / 63) and v["pp"] == pytest.approx(0.1 + 0.4 * 21 / 63)
+    assert v["t0"] == pytest.approx(VDD) and v["t4"] == pytest.approx(VDD) and v["sg"] == 0
+    v = values(-2)                                      # unit off, sgn = 1: the negative end
+    assert v["xc.ua"] == pytest.approx(0.1) and v["xc.e0b"] == pytest.approx(VDD)
+    assert v["xc.d1"] == pytest.approx(0.1 + 0.2 * 2 / 63) and v["sg"] == pytest.approx(VDD)
+    assert v["xc.x1"] == pytest.approx(0.002 + 0.298 * 2 / 63)   # floating at code -2: moved as the others
+    with pytest.raises(KeyError):
+        blocks.code_nodeset(devs, ports, 5, VDD, {"zero": ref["zero"], "pos": {}, "neg": {}})
+
+
 def test_nodeset_needs_a_whole_operating_point():
     text = "\n".join(f"n{k} = {k * 0.01}" for k in range(60)) + "\nn.x#t = 1\n"
     ns = blocks.nodeset_of(text)
@@ -212,6 +283,43 @@ def test_cases_are_the_away_kind_and_cross_their_threshold():
 
 
 # ---- the comparators in the receiver, on the model's pad waves ----
+
+def test_cut_at_stop_keeps_the_run_and_refuses_a_missing_stop():
+    t = np.arange(0, 301) * 1e-12
+    w = {"o0": np.linspace(0, 1, t.size)}
+    tc, wc = blocks.cut_at_stop(t, w, "x\ncases_stop 1.835E-10\n")
+    assert tc[-1] == pytest.approx(183e-12) and wc["o0"].size == tc.size == 184
+    for log in ("nothing", "cases_stop 1e-10\ncases_stop 2e-10\n", "cases_stop 4e-10\n", "cases_stop -1e-12\n"):
+        with pytest.raises(RuntimeError):
+            blocks.cut_at_stop(t, w, log)
+
+
+def test_case_settled_both_directions():
+    cases = [{"out": "rise"}, {"out": "fall"}]
+    vdd = 0.7
+    hi, lo = 0.6, 0.1                  # within 0.25 vdd of their rails
+    assert blocks.case_settled(None, {"o0": np.array([0.0, hi]), "o1": np.array([0.7, lo])}, cases, vdd)
+    assert not blocks.case_settled(None, {"o0": np.array([0.0, hi]), "o1": np.array([0.7, 0.3])}, cases, vdd)
+    assert not blocks.case_settled(None, {"o0": np.array([0.0, lo]), "o1": np.array([0.7, hi])}, cases, vdd)
+    body = blocks.cmp_cases_body([dict(p0=0.3, p1=0.2, n0=0.2, n1=0.2, t_ramp=8e-12, out="fall")], {}, vdd)
+    assert body[-1] == "Bsettled settled 0 V = (v(o0) < 0.175)"
+    ctl = blocks.cmp_cases_control(12)
+    assert "stop when v(settled) > 11.5" in ctl and any(x.startswith("echo \"cases_stop") for x in ctl)
+
+
+def test_run_ladder_takes_the_first_that_converges():
+    tried = []
+
+    def run(name, text):
+        tried.append(text)
+        if "klu" in text:
+            raise RuntimeError("gmin stepping failed")
+        return "log " + text
+    log, options = blocks.run_ladder(run, "x", lambda o: f"deck {o}", ("klu a", "b", "c"))
+    assert (log, options) == ("log deck b", "b") and tried == ["deck klu a", "deck b"]
+    with pytest.raises(RuntimeError, match="klu a: gmin"):
+        blocks.run_ladder(run, "x", lambda o: f"deck {o}", ("klu a", "klu b"))
+
 
 def test_corners_of_keeps_a_pwl_within_tolerance():
     t = np.arange(0, 200e-12, 1e-12)
