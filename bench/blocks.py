@@ -464,9 +464,13 @@ def cmp_trip(run, cells, lv, vdd):
     for code in range(-m, m + 1):
         name = f"c{code}.cir"
         files[name] = deck(f"comparator transfer at code {code}", trip_body(lv["full"]) + [
-            code_nodeset(graph, ports, code, vdd, ref)], [], options=TRANSFER_OPTIONS).split(".control")[0] + ".end\n"
+            code_nodeset(graph, ports, code, vdd, ref)], [], options=TRANSFER_OPTIONS).split(".control")[0].replace(
+            ".include cells.spice", ".include cmp_cells.spice") + ".end\n"
         ctl += [f"source {name}"] + code_alters(code, vdd) + trip_echo(
             f"code{code}", ids_echo(f"code{code}", switched)) + ["remcirc"]
+    # each circuit reads only cmp and bias_rx of the netlist (and its lines outside any subcircuit): reading the
+    # whole netlist 127 times took 3.5 of the deck's 8.8 CPU s at tt
+    files["cmp_cells.spice"] = netlist_part(cells, ("cmp", "bias_rx"))
     log = run("cmp_transfer", transfer_deck(ctl), extra=files)
     code_tags = [f"code{c}" for c in range(-m, m + 1)]
     codes = parse_trips(log, vdd, code_tags)
@@ -484,6 +488,32 @@ def cmp_trip(run, cells, lv, vdd):
 # solution it stops a step or two early, with a trim path's stack nodes 0.5 mV out (2 % of its current in
 # subthreshold); tighter tolerances take one or two steps more
 TRANSFER_OPTIONS = "method=gear maxord=2 rshunt=1e9 reltol=1e-4 vntol=1e-7"
+
+
+def netlist_part(text, names):
+    """The netlist's lines outside any subcircuit and the named subcircuits, each verbatim (.subckt to .ends).
+    Raises where a named subcircuit is missing or unclosed."""
+    keep, found, current = [], set(), None
+    for line in text.splitlines():
+        w = line.split()
+        head = w[0].lower() if w else ""
+        if current is None and head == ".subckt":
+            current = w[1].lower() if len(w) > 1 else ""
+            if current in names:
+                keep.append(line)
+            continue
+        if current is not None:
+            if current in names:
+                keep.append(line)
+            if head == ".ends":
+                found.add(current) if current in names else None
+                current = None
+            continue
+        keep.append(line)
+    missing = [n for n in names if n not in found]
+    if missing or current is not None:
+        raise RuntimeError(f"netlist: subcircuit {', '.join(missing) or current} missing or not closed")
+    return "\n".join(keep) + "\n"
 
 
 def transfer_deck(control):

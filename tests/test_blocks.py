@@ -113,6 +113,9 @@ N1 d1 ip s vdd pmos_slvt nfin=16
 Nu ts t1b u1d vdd pmos_slvt nfin=1 m=8
 Nd e0b trim0 vss vss nmos_rvt nfin=1
 .ends cmp
+.subckt bias_rx vdd vss iin cbias dbias vcal
+R1 iin vss 1k
+.ends bias_rx
 """
 
 
@@ -244,6 +247,18 @@ def test_code_nodeset_known_answer():
     assert v["xc.x1"] == pytest.approx(0.002 + 0.298 * 2 / 63)   # floating at code -2: moved as the others
     with pytest.raises(KeyError):
         blocks.code_nodeset(devs, ports, 5, VDD, {"zero": ref["zero"], "pos": {}, "neg": {}})
+
+
+def test_netlist_part_keeps_the_named_subcircuits_verbatim():
+    text = "* head\n.param a=1\n.subckt cmp x y\nN1 x y 0 0 nmos_lvt\n+ nfin=2\n.ends cmp\n" \
+           ".subckt des q\nN2 q q 0 0 nmos_lvt\n.ends des\n.subckt bias_rx z\nR1 z 0 1\n.ends\n"
+    part = blocks.netlist_part(text, ("cmp", "bias_rx"))
+    assert part == "* head\n.param a=1\n.subckt cmp x y\nN1 x y 0 0 nmos_lvt\n+ nfin=2\n.ends cmp\n" \
+                   ".subckt bias_rx z\nR1 z 0 1\n.ends\n"
+    with pytest.raises(RuntimeError):
+        blocks.netlist_part(text, ("cmp", "wta"))
+    with pytest.raises(RuntimeError):
+        blocks.netlist_part(text.replace(".ends\n", ""), ("cmp", "bias_rx"))
 
 
 def test_nodeset_needs_a_whole_operating_point():
