@@ -561,8 +561,8 @@ The comparator's delay comes from the three comparators on one bias_rx, loaded b
 driven by the model's own pad waves over a 32-bit walk (doc/notes/104); from linear input ramps alone the model
 was 5 ps early (doc/notes/110). The model's decisions are still 1.3 to 2.5 ps late on average: the lane's
 comparators carry their own mismatch and trim, which the nominal comparator's walk cannot show. The walk's
-operating point is solved first under the default tolerances, with Sparse, then KLU, then rshunt 1e8
-(doc/notes/163).
+operating point is solved first under the default tolerances, with KLU, then Sparse, then rshunt 1e8
+(doc/notes/163, 193).
 
 A planted slip in the comparator (tests/faults/dac_sign_swap.patch: the trim DAC's sign steering swapped) is the
 sign-off's fault item dac_sign_swap, judged on the row timing_margin at the five corners. offset_cal then runs all
@@ -678,3 +678,18 @@ The model's measurement of the blocks (bench/blocks.py) takes 289.5 to 549.6 CPU
 The model itself takes 43 to 60 CPU s of the bench's own process (model_cpu_s, which leaves out the Icarus run of
 offset_cal), against 11 to 13 s before its mismatch run at three levels (doc/notes/106, 155). The lane bench runs
 the same measurement and model before its deck. The logic bench took 149 s.
+
+The comparator's decks of that measurement (cmp_trip_nominal to cmp_walk in blocks.json's cpu_s) took 188.1 CPU s
+at tt and 181.7 s at ss_cold on 7a8f5ad (`python3 bench/model.py --corner C --out build/run/model-C-before`), 114.0
+and 104.1 s of it the transfer's 127 gmin-stepped points. Since doc/notes/190-193 they take 60.9 to 78.2 CPU s
+over the five corners and 63.0 and 77.9 s at ss_hot and ss_cold at wscale 2 (`python3 bench/model.py --corner C
+[--wscale 2] --out build/run/model-C-after` on 8ce9c32, one run each, two side by side on a machine loaded to about
+9 by other work): the transfer 7.0 to 10.6 s, the sensitivity decks 3.3 to 4.8 s each, the away cases 8.1 to 12.0
+s, the two cold operating points 5.9 to 13.8 s together, and the walk 20.8 to 28.8 s, now the largest part. The
+same decks at tt and ss_cold on a lighter load took 61.9 and 67.3 s (`python3 bench/blocks.py --corner C --parts
+cmp,drv --out build/run/b2-C`); the walk alone ran the same 4041 Newton steps in 20.2 s before and 28.4 s after at
+ss_cold, so these CPU times move with the machine's load by a third. Every model figure of the seven runs is that of the runs before (tt,
+ss_cold) or of sections 11 and 12 (the other corners) to the digits printed there; the largest residual offset
+at ss_cold moved by 0.02 µV (1.68279 to 1.68277 mV). The comparator's blocks figures at tt and ss_cold: its trips at
+every code within 21 µV, its sensitivities within 2e-5 V/V, its away delays within 0.004 ps and its walk delays
+within 0.0001 ps of the runs before.

@@ -16,3 +16,6 @@ predicted trip added: 126 gmin steppings again. B-source code lines made every p
 changed by `alter` are kept.
 
 **Fix.** None yet: the transfer stays at one operating point a code (about 50 s of the budget).
+
+**Later.** Each code's circuit now carries its own nodeset, put together from the three ends and the decoder's
+switch-level logic: no gmin stepping, 7 to 11 CPU s for the 127 codes (doc/notes/190).
