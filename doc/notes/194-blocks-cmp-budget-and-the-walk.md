@@ -10,8 +10,8 @@ C --parts cmp,drv --out build/run/b2-C`).
 **Cause.** The machine's load, on decks whose work did not change: the walk (`cmp_walk`) ran the same 4041 Newton
 steps at ss_cold in 20.2 CPU s before the changes, 23.5 s in b2-ss_cold and 28.4 s in model-ss_cold-after; its
 20.8 to 28.8 s are a third of the half. The walk is 36 symbols at the lane deck's 2.25 ps step (1349 time points,
-three Newton steps each) over 545 devices, 288 of them the three comparators' decoders and switched-off trim units,
-which no analysis option skips: `bypass=1` left the matrix load time the same (27.4 against 30.3 s at tt, within
+three Newton steps each) over 545 devices, 282 of them static (each comparator's 44 decoder and cal-inverter devices and 50
+devices of its switched-off trim units), which no analysis option skips: `bypass=1` left the matrix load time the same (27.4 against 30.3 s at tt, within
 the load's spread).
 
 **Left.** Measured in Newton steps, the half went from 98752 at tt (84111 of them the transfer's gmin steppings)
