@@ -692,4 +692,7 @@ ss_cold, so these CPU times move with the machine's load by a third. Every model
 ss_cold) or of sections 11 and 12 (the other corners) to the digits printed there; the largest residual offset
 at ss_cold moved by 0.02 µV (1.68279 to 1.68277 mV). The comparator's blocks figures at tt and ss_cold: its trips at
 every code within 21 µV, its sensitivities within 2e-5 V/V, its away delays within 0.004 ps and its walk delays
-within 0.0001 ps of the runs before.
+within 0.0001 ps of the runs before. The lane bench on 92cf2de (`python3 bench/lane.py --corner C --out
+build/run/lane-C`, its own blocks' measurement and model) gave at ff_hot and ss_hot the figures of sections 4
+and 11: 0 of 381 bits wrong at both, eye heights 142.3 and 88.7 mV against the model's 135.2 and 88.4 mV (6.86
+and 3.49 %), decision times 2.67 and 1.40 ps rms from the model's (mean +2.52 and +1.27 ps).
