@@ -16,15 +16,17 @@ cmp_trip_nominal, cmp_trip, cmp_trip_pos, cmp_trip_neg, cmp_transfer   one compa
 cmp_start, cmp_cases   18 comparators, each on its own bias_rx, from their start states' operating points,
            inputs driven by linear ramps from the crossing levels (the away kind: the comparator that is not
            deciding), out loaded by the wta's gates; four more for the input capacitance (AC)
-drv_ac     drv in state A into the channel and term (Norton currents, pad levels), and with its pads held at
-           those levels (output capacitance, AC)
+drv_ac     drv in state A into the channel and term (Norton currents, pad levels), and two more with their pads
+           held at those levels by VCVS (output capacitance, AC): one operating point, the AC analysis's
 drv        txck + ser + enc + drv + bias_tx on the lane's bench clocks, PRBS7, the pads held at their common level
 cmp_walk   three comparators on one bias_rx, wta, tdd and sdly as rx.sp wires them, ra rb rc carrying the model's
            own pad waves (drv, term and c_in above) over a de Bruijn walk: the full and half cases
 rx_back    wta + tdd + sdly + div x3 + des as rx.sp wires them, on comparator-like edges
-div_low    the first divider behind sdly, on rck pulses of shrinking width
-des_edges, des_win, des_fine   des's 1:2 latches on their div: setup and hold at ck6g4r from a grid of rdat
-           times, then between the grid points about each edge of the window
+div_low    the first divider behind sdly on rck pulses of one width a copy: the need by bisection over the
+           widths, a run a step (div_low_1 ..., their CPU summed under div_low)
+des_op, des_win   des's 1:2 latches on their div: its operating point, then one run that bisects each kind of
+           trial's edge (rising or falling ck6g4r edge, rdat rising or falling) on a 0.5 ps grid, pausing after
+           every two ck6g4r periods to read the latches and place the next moves: setup and hold
 """
 import argparse
 import json
@@ -627,7 +629,8 @@ YOUT_FROM, YOUT_TO, YOUT_POINTS = 1e8, 2e10, 4
 
 def drv_ac_body():
     """State A. xd1 drives the channel and term (the pads' operating levels and currents); xd2 and xd3 have their
-    pads held at those levels (set by alter after the first op), AC on the high pad (xd2) or a low pad (xd3)."""
+    pads held at xd1's pad levels (VCVS from pa, pb, pc: one operating point for all three), AC on the high pad
+    (xd2) or a low pad (xd3)."""
     lines = ["vdd vdd 0 {vdd}", "vsa sa 0 {vdd}", "vsb sb 0 0", "vsc sc 0 0",
              "Cwsa sa 0 " + WIRE, "Cwsb sb 0 " + WIRE, "Cwsc sc 0 " + WIRE]
     for k, pads in ((1, "ta tb tc"), (2, "ha hb hc"), (3, "la lb lc")):
@@ -635,21 +638,24 @@ def drv_ac_body():
                   f"xb{k} vdd 0 iin{k} nb{k} pb{k} bias_tx", f"xd{k} vdd 0 sa sb sc nb{k} pb{k} {pads} drv"]
     lines += ["vma ta pa 0", "vmb tb pb 0", "vmc tc pc 0", "xch pa pb pc ra rb rc chan",
               "xterm vdd 0 ra rb rc rs term",
-              "vha ha 0 dc 0 ac 1", "vhb hb 0 dc 0", "vhc hc 0 dc 0",
-              "vla la 0 dc 0", "vlb lb 0 dc 0 ac 1", "vlc lc 0 dc 0"]
+              "Eha eha 0 pa 0 1", "vha ha eha dc 0 ac 1", "Ehb hb 0 pb 0 1", "Ehc hc 0 pc 0 1",
+              "Ela la 0 pa 0 1", "Elb elb 0 pb 0 1", "vlb lb elb dc 0 ac 1", "Elc lc 0 pc 0 1"]
     return lines
 
 
+# one operating point: keepopinfo keeps the AC analysis's (plot op1), where the pad levels and currents are read
+DRV_AC_OPTIONS = "method=gear maxord=2 rshunt=1e9 keepopinfo"
+
+
 def drv_ac(run):
-    ctl = ["op", "let va = v(pa)", "let vb = v(pb)", "let vc = v(pc)", "let ia = i(vma)", "let ib = i(vmb)",
-           "let ic = i(vmc)", "echo \"pads $&va $&vb $&vc $&ia $&ib $&ic\"",
-           "alter vha dc = $&va", "alter vhb dc = $&vb", "alter vhc dc = $&vc",
-           "alter vla dc = $&va", "alter vlb dc = $&vb", "alter vlc dc = $&vc", "destroy all",
-           f"ac dec {YOUT_POINTS} {YOUT_FROM:g} {YOUT_TO:g}", "let f = real(frequency)",
+    ctl = [f"ac dec {YOUT_POINTS} {YOUT_FROM:g} {YOUT_TO:g}", "let f = real(frequency)",
            # admittance into the pad (the source's current is counted from + through it)
            "let gh = -real(i(vha))", "let ch = -imag(i(vha))/(2*pi*f)",
-           "let gl = -real(i(vlb))", "let cl = -imag(i(vlb))/(2*pi*f)", *WRITE, "wrdata yout.txt gh ch gl cl"]
-    log = run("drv_ac", deck("driver Norton currents and output admittance", drv_ac_body(), ctl).replace(
+           "let gl = -real(i(vlb))", "let cl = -imag(i(vlb))/(2*pi*f)", *WRITE, "wrdata yout.txt gh ch gl cl",
+           "setplot op1", "let va = v(pa)", "let vb = v(pb)", "let vc = v(pc)", "let ia = i(vma)",
+           "let ib = i(vmb)", "let ic = i(vmc)", "echo \"pads $&va $&vb $&vc $&ia $&ib $&ic\""]
+    log = run("drv_ac", deck("driver Norton currents and output admittance", drv_ac_body(), ctl,
+                             options=DRV_AC_OPTIONS).replace(
         ".include cells.spice", f".include cells.spice\n.include {ROOT}/model/channel.sp"))
     m = re.search(r"^pads ([-+0-9.eE]+) ([-+0-9.eE]+) ([-+0-9.eE]+) ([-+0-9.eE]+) ([-+0-9.eE]+) ([-+0-9.eE]+)\s*$",
                   log, re.M)
@@ -837,6 +843,7 @@ RX_EDGE = 10e-12              # comparator output ramps (cmp's output inverter i
 RX_SKEW = 5e-12               # the two deciding comparators apart, either one late
 RX_TMAX = 1e-12               # 0.5 ps: within 0.15 ps, 1.7 times the cost
 RX_RST_END = 80e-12           # rx_rst released before the first rckd edge (doc/notes/055)
+RX_OPTIONS = "klu method=gear maxord=2 rshunt=1e10"   # KLU: the same figures as Sparse (to 1e-17 s)
 # 14 transitions (cw = +1), the later comparator alternating: each of the six kinds with either comparator
 # late, rdat changing six times (the shortest walk with all twelve)
 RX_MOVES = (1, 1, 1, -1, -1, -1, -1, 1, -1, -1, 1, -1, -1, 1)
@@ -953,7 +960,7 @@ def rx_back(run, vdd):
     ctl = ["save " + " ".join(f"v({v})" for v in RX_VECS), f"tran 0.25p {stop*1e12:.2f}p 0 {RX_TMAX*1e12:g}p", *WRITE,
            "linearize", "wrdata rx.txt " + " ".join(f"v({v})" for v in RX_VECS)]
     run("rx_back", deck("receiver back end on comparator-like edges", rx_back_body(points), ctl,
-                        options="method=gear maxord=2 rshunt=1e10"))
+                        options=RX_OPTIONS))
     t, w = read_waves(run.folder / "rx_back" / "rx.txt", RX_VECS)
     ran_to(t, stop, "rx_back")
     return rx_back_figures(t, w, vdd / 2, decide, states, RX_MOVES, UI)
@@ -968,13 +975,15 @@ DIV_RST_END = 60e-12
 DIV_PERIODS = 9
 DIV_CHECK_FROM = 3            # pulses before the count window
 DIV_CLKQ_TOL = 2e-12          # a clock-to-q this far from the widest case's: half-charged dynamic nodes
+DIV_OPTIONS = "klu method=gear maxord=2 rshunt=1e9"     # KLU: the same figures as Sparse
 
 
-def div_low_body():
+def div_low_body(ks):
+    """The first divider behind sdly, one copy a width DIV_WIDTHS[k] for k in ks."""
     lines = ["vdd vdd 0 {vdd}", f"vrst rst 0 pwl(0 {{vdd}} {DIV_RST_END*1e12:.1f}p {{vdd}} "
                                 f"{DIV_RST_END*1e12+5:.1f}p 0)", "Cwrst rst 0 " + WIRE]
-    for k, wd in enumerate(DIV_WIDTHS):
-        flat = wd - 5e-12
+    for k in ks:
+        flat = DIV_WIDTHS[k] - 5e-12
         lines += [f"vr{k} r{k} 0 pulse(0 {{vdd}} {DIV_T0*1e12:.3f}p 5p 5p {flat*1e12:.3f}p {UI*1e12:.4f}p)",
                   f"Cwr{k} r{k} 0 {WIRE}",
                   f"xs{k} vdd 0 r{k} 0 ck{k} sdly",
@@ -1008,59 +1017,87 @@ def div_case(t, ck, q, vdd, t_from):
             bool(ok))
 
 
-def low_need(cases, tol):
-    """cases: (low time, clk-q rise, clk-q fall, clean) from narrow to wide; the widest is the nominal. The
-    least low time from which every wider case is clean with both clock-to-q within tol of the nominal's."""
-    if not cases or not cases[-1][3]:
+def div_good(case, nominal, tol):
+    """A case is good when it toggles cleanly with both clock-to-q within tol of the nominal's."""
+    return bool(case[3] and abs(case[1] - nominal[1]) <= tol and abs(case[2] - nominal[2]) <= tol)
+
+
+def div_search(measure, tol, n=len(DIV_WIDTHS)):
+    """Bisection for the first divider's need over the widths 0..n-2 (n-1 is the nominal): measure(ks) runs the
+    widths of the indices ks and returns {k: case}. The first run takes the nominal and the middle width. The
+    need is the low time of the narrowest good width, the bracket starting below the narrowest (taken as bad,
+    not run) and at the nominal (good). Returns (need, {k: case} of every width run). Raises ValueError where the
+    nominal is not clean or the narrowest width run is good (the need lies below the widths)."""
+    lo, hi = -1, n - 1
+    mid = (lo + hi) // 2
+    cases = dict(measure([mid, hi]))
+    nominal = cases.get(hi)
+    if nominal is None or not nominal[3]:
         raise ValueError("the widest case does not toggle cleanly")
-    nom = cases[-1]
-    good = [c[3] and abs(c[1] - nom[1]) <= tol and abs(c[2] - nom[2]) <= tol for c in cases]
-    k = len(cases) - 1
-    while k > 0 and good[k - 1]:
-        k -= 1
-    if k == 0:
+    while True:
+        if div_good(cases[mid], nominal, tol):
+            hi = mid
+        else:
+            lo = mid
+        if hi - lo <= 1:
+            break
+        mid = (lo + hi) // 2
+        cases.update(measure([mid]))
+    if hi == 0:
         raise ValueError("the narrowest case passes: the need lies below the cases")
-    return cases[k][0]
+    return cases[hi][0], cases
 
 
 def div_low(run, vdd):
     stop = on_grid(DIV_T0 + DIV_PERIODS * UI)
-    n = len(DIV_WIDTHS)
-    vecs = [f"v(ck{k}) v(q{k})" for k in range(n)]
-    ctl = ["save " + " ".join(vecs), f"tran 0.25p {stop*1e12:.2f}p 0 1p", *WRITE, "linearize",
-           "wrdata div.txt " + " ".join(vecs)]
-    run("div_low", deck("first divider on shrinking rckd low times", div_low_body(), ctl))
-    t, w = read_waves(run.folder / "div_low" / "div.txt", [x for k in range(n) for x in (f"ck{k}", f"q{k}")])
-    ran_to(t, stop, "div_low")
-    cases = [div_case(t, w[f"ck{k}"], w[f"q{k}"], vdd, DIV_T0 + DIV_CHECK_FROM * UI) for k in range(n)]
-    return low_need(cases, DIV_CLKQ_TOL), cases
+    runs = []
+
+    def measure(ks):
+        name = f"div_low_{len(runs) + 1}"
+        vecs = [f"v(ck{k}) v(q{k})" for k in ks]
+        ctl = ["save " + " ".join(vecs), f"tran 0.25p {stop*1e12:.2f}p 0 1p", *WRITE, "linearize",
+               "wrdata div.txt " + " ".join(vecs)]
+        run(name, deck("first divider on shrinking rckd low times", div_low_body(ks), ctl, options=DIV_OPTIONS))
+        run.cpu["div_low"] = run.cpu.get("div_low", 0.0) + run.cpu.pop(name)
+        runs.append(name)
+        t, w = read_waves(run.folder / name / "div.txt", [x for k in ks for x in (f"ck{k}", f"q{k}")])
+        ran_to(t, stop, name)
+        return {k: div_case(t, w[f"ck{k}"], w[f"q{k}"], vdd, DIV_T0 + DIV_CHECK_FROM * UI) for k in ks}
+    need, cases = div_search(measure, DIV_CLKQ_TOL)
+    # (width, low time, clk-q rise, fall, clean) of each width run, narrow to wide
+    return need, [(DIV_WIDTHS[k], *cases[k]) for k in sorted(cases)]
 
 
-# ---- des's 1:2 latches: setup and hold at ck6g4r ----------------------------------------------------------
+# ---- des's 1:2 latches: setup and hold at ck6g4r, by bisection within one run -------------------------------
 # One des on its div and sdly, clocked as in the receiver (ideal rck pulses, 18 ps at half swing, every UI). Each
 # ck6g4r period holds two trials: rdat moves once near the rising edge (latch a1, open on ck low) and once near
-# the falling edge (latch b1, open on ck high), and once more between them (so both directions alternate from
-# one period to the next); each latch is read 30 ps after its edge.
+# the falling edge (latch b1, open on ck high), and once more between them (so the direction alternates from one
+# period to the next and rdat moves about every UI, as in the lane); each latch is read 30 ps after its edge.
+# A trial's x is its data move - its edge. Each of the four kinds of trial (rising or falling edge, rdat rising
+# or falling) has its own x between taking the new value and keeping the old; the run bisects each kind's
+# bracket on a 0.5 ps grid. It pauses after every two periods (one of each direction: the four kinds once),
+# reads their latches, halves each kind's bracket and places the next two periods' moves (ngspice: stop when,
+# alter of the rdat source's pwl, resume).
 DES_RCK_START = 47.5e-12
 DES_RST_END = 10e-12
-# data move - edge; the window's edges lay within -7.5..-6 and 1.5..3 ps at tt, ss_hot, ss_cold
-DES_X = tuple(x * 1e-12 for x in np.arange(-9.0, 4.6, 1.5))
+DES_LO = -9e-12               # x of grid index 0
+DES_STEP = 0.5e-12            # the grid (the figures' resolution)
+DES_SPAN = 32                 # brackets start at index -1 (new) and 31 (old), neither run: -9.5 to +6.5 ps;
+                              # 32 = 2^5, so every bracket closes in DES_STEPS halvings
+DES_STEPS = 5
 DES_READ = 30e-12
 DES_DUMMY = 39e-12            # the extra move, a1 opaque, b1 open
 DES_EDGE = 6e-12              # rdat ramp
-DES_FINE = 0.5e-12            # the second run's step between the first's points about each edge of the window
+DES_RUN_STOP = 3e-9           # the run ends at its last pause, after the last read (~1.9 ns); never reached
+# (edge, direction) of the four kinds: a step's first period moves rdat down, its second up
+DES_KINDS = (("rise", -1), ("fall", -1), ("rise", 1), ("fall", 1))
 # the lane deck's tolerances: 44 against 54 CPU s at ss_hot, the same figures (one trial inside the window
 # read the other way)
 DES_OPTIONS = "klu method=gear maxord=2 reltol=3e-2 abstol=1e-6 vntol=1e-3 rshunt=1e10"
 
 
-def des_body(moves):
-    pts = [(0.0, 0)]
-    level = 0
-    for tm in moves:
-        pts += [(tm - DES_EDGE / 2, level), (tm + DES_EDGE / 2, 1 - level)]
-        level = 1 - level
-    wave = " ".join(f"{t*1e12:.4f}p {{{v}*vdd}}" for t, v in pts)
+def des_body():
+    """des on its div and sdly; rdat (source vd) held low until the run places its moves."""
     return ["vdd vdd 0 {vdd}",
             f"vrst rst 0 pwl(0 {{vdd}} {DES_RST_END*1e12-2.5:.2f}p {{vdd}} {DES_RST_END*1e12+2.5:.2f}p 0)",
             "Cwrst rst 0 " + WIRE,
@@ -1068,100 +1105,182 @@ def des_body(moves):
             "xs vdd 0 rck 0 rckd sdly", "xv vdd 0 rckd rst ck ckb div",
             # the next divider's clock pin (as bench/des_latch.sp)
             "Nlp ckl ck vdd vdd pmos_slvt nfin=7", "Nln ckl ck 0 0 nmos_slvt nfin=8", "Cwckl ckl 0 " + WIRE,
-            f"vd rd 0 pwl({wave})", "Cwrd rd 0 " + WIRE,
+            f"vd rd 0 pwl(0 0 {DES_RUN_STOP*1e12:.0f}p 0)", "Cwrd rd 0 " + WIRE,
             "xd vdd 0 rd ck 0 0 0 q0 q1 q2 q3 q4 q5 q6 q7 rk des"]
 
 
-def des_plan(t_rise, t_fall, period, xs=DES_X):
-    """rdat moves and trials: [(edge 'rise'|'fall', edge time, x, direction +1/-1, move time)] and every move."""
-    n = 2 * len(xs)
-    moves, trials, level = [], [], 0
-    for j in range(n):
-        x = xs[j // 2]
-        te, tf = t_rise + j * period, t_fall + j * period
-        for edge, t_edge, tm in (("rise", te, te + x), (None, te, te + DES_DUMMY), ("fall", tf, tf + x)):
-            if edge:
-                trials.append((edge, t_edge, x, 1 if level == 0 else -1, tm))
-            moves.append(tm)
+def des_x(i):
+    return DES_LO + i * DES_STEP
+
+
+def des_periods():
+    """[(period j, direction, rise kind, fall kind)]: period 0 the warm-up (both trials at DES_LO, kinds None),
+    then DES_STEPS steps of two periods, rdat falling then rising (kinds: indices into DES_KINDS)."""
+    out = [(0, 1, None, None)]
+    for s in range(DES_STEPS):
+        out += [(1 + 2 * s, -1, 0, 1), (2 + 2 * s, 1, 2, 3)]
+    return out
+
+
+def des_control(vdd):
+    """The run's control lines. Times of period j: ck6g4r rises at r0 + 2 UI (j + 1) and falls at f0 + 2 UI (j + 1),
+    r0 and f0 its first rise and fall (measured at the first pauses). Echoes `des_edges r0 f0`, one
+    `des_trial j edge x direction latch` line a trial and `des_end t` at the last pause."""
+    half, per = vdd / 2, 2 * UI
+    c = ["save v(ck) v(xd.a1) v(xd.b1) v(rd)",
+         f"stop when v(ck) > {half:.6g}", f"tran 0.25p {DES_RUN_STOP*1e12:.0f}p 0 1p", "delete all",
+         f"stop when v(ck) < {half:.6g}", "resume", "delete all",
+         f"meas tran des_r0 when v(ck)={half:.6g} rise=1", f"meas tran des_f0 when v(ck)={half:.6g} fall=1",
+         'echo "des_edges $&des_r0 $&des_f0"']
+    for k in range(len(DES_KINDS)):
+        c += [f"let lo{k} = -1", f"let hi{k} = {DES_SPAN - 1}"]
+    points = ["0 0"]
+    level = 0
+
+    def moves(j, xr, xf):
+        nonlocal level
+        out = []
+        for n, (base, off, x) in enumerate((("des_r0", per * (j + 1), xr), ("des_r0", per * (j + 1) + DES_DUMMY, "0"),
+                                            ("des_f0", per * (j + 1), xf))):
+            m = f"m{j}_{n}"
+            out += [f"let {m} = {base} + {off:.9e} + {x}", f"let {m}a = {m} - {DES_EDGE/2:.6e}",
+                    f"let {m}b = {m} + {DES_EDGE/2:.6e}"]
+            points.extend([f"$&{m}a {level * vdd:.6g}", f"$&{m}b {(1 - level) * vdd:.6g}"])
             level = 1 - level
-    return moves, trials
+        return out
+
+    periods = des_periods()
+    for s in range(DES_STEPS):
+        here = [p for p in periods if p[0] in (1 + 2 * s, 2 + 2 * s)] if s else periods[:3]
+        for k in range(len(DES_KINDS)):
+            c += [f"let mid{k} = floor((lo{k} + hi{k}) / 2)", f"let x{k} = {DES_LO:.6e} + mid{k} * {DES_STEP:.6e}"]
+        for j, d, kr, kf in here:
+            c += moves(j, f"x{kr}" if kr is not None else f"{DES_LO:.6e}",
+                       f"x{kf}" if kf is not None else f"{DES_LO:.6e}")
+        last = here[-1][0]
+        c += [f"alter @vd[pwl] = [ {' '.join(points)} ]",
+              f"let tp = des_f0 + {per * (last + 1) + DES_READ + 1e-12:.9e}", "stop when time > $&tp", "resume",
+              "delete all"]
+        for j, d, kr, kf in here:
+            for edge, k, base, node in (("rise", kr, "des_r0", "a1"), ("fall", kf, "des_f0", "b1")):
+                q = f"q{j}{edge[0]}"
+                x = f"$&x{k}" if k is not None else f"{DES_LO:.6e}"
+                c += [f"let tq = {base} + {per * (j + 1) + DES_READ:.9e}",
+                      f"meas tran {q} find v(xd.{node}) at=$&tq", f'echo "des_trial {j} {edge} {x} {d} $&{q}"']
+                if k is not None:
+                    took, kept = (f"lo{k}", f"hi{k}") if d > 0 else (f"hi{k}", f"lo{k}")
+                    c += [f"if {q} > {half:.6g}", f"let {took} = mid{k}", "else", f"let {kept} = mid{k}", "end"]
+    c += ['echo "des_end $&tp"', *WRITE, "wrdata des.txt v(ck) v(xd.a1) v(xd.b1) v(rd)"]
+    return c
 
 
-def des_window(trials, captured):
-    """captured[k]: latch value read after trial k's edge (0/1). A trial passes setup when it holds the value
-    after the move, hold when it holds the one before. Setup = - the largest x up to which every trial (both
-    edges, both directions) takes the new value; hold = the smallest x from which every trial keeps the old."""
-    xs = sorted(set(tr[2] for tr in trials))
-    new = {x: all(captured[k] == (1 if tr[3] > 0 else 0) for k, tr in enumerate(trials) if tr[2] == x) for x in xs}
-    old = {x: all(captured[k] == (0 if tr[3] > 0 else 1) for k, tr in enumerate(trials) if tr[2] == x) for x in xs}
-    if not new[xs[0]] or not old[xs[-1]]:
-        raise ValueError("the grid does not reach both sides of the window")
-    k = 0
-    while k + 1 < len(xs) and new[xs[k + 1]]:
-        k += 1
-    j = len(xs) - 1
-    while j > 0 and old[xs[j - 1]]:
-        j -= 1
-    return -xs[k], xs[j]
+DES_EDGES = re.compile(r"^des_edges ([-+0-9.eE]+) ([-+0-9.eE]+)\s*$", re.M)
+DES_TRIAL = re.compile(r"^des_trial (\d+) (rise|fall) ([-+0-9.eE]+) ([-+]?1) ([-+0-9.eE]+)\s*$", re.M)
+DES_END = re.compile(r"^des_end ([-+0-9.eE]+)\s*$", re.M)
 
 
-def des_fine(trials, captured, step=DES_FINE):
-    """The x between the grid points on either side of each edge of the window (des_window's rule), `step`
-    apart: where the second run looks."""
-    xs = sorted(set(tr[2] for tr in trials))
-    setup, hold = des_window(trials, captured)
-    out = []
-    for a, sign in ((-setup, 1), (hold, -1)):
-        i = xs.index(a)
-        b = xs[i + sign] if 0 <= i + sign < len(xs) else None
-        if b is None:
-            continue
-        n = int(round(abs(b - a) / step))
-        out += [a + sign * m * step for m in range(1, n)]
-    return sorted(set(round(x, 15) for x in out))
+def parse_des(log):
+    """(r0, f0, [(period, edge, x, direction, latch V)], end time) from the run's echoes; every line once."""
+    e, end = DES_EDGES.findall(log), DES_END.findall(log)
+    if len(e) != 1 or len(end) != 1:
+        raise RuntimeError(f"des_win: {len(e)} edge lines and {len(end)} end lines, expected one each")
+    trials = [(int(j), edge, float(x), int(d), float(q)) for j, edge, x, d, q in DES_TRIAL.findall(log)]
+    return float(e[0][0]), float(e[0][1]), trials, float(end[0])
+
+
+def des_replay(trials, half):
+    """Replays the run's bisection on its trials (parse_des): every trial's period, edge, direction and x must be
+    the ones the rule gives from the latches read before it (x within 0.01 ps: the echo's six digits). Returns
+    ([(edge, edge time index j, x, direction)], captured 0/1, {kind index: (lo, hi)} grid indices). Raises
+    ValueError on a trial out of its place or a warm-up trial that keeps the old value."""
+    want = [(j, edge, d, k) for j, d, kr, kf in des_periods() for edge, k in (("rise", kr), ("fall", kf))]
+    if len(trials) != len(want):
+        raise ValueError(f"des: {len(trials)} trials, expected {len(want)}")
+    lo = {k: -1 for k in range(len(DES_KINDS))}
+    hi = {k: DES_SPAN - 1 for k in range(len(DES_KINDS))}
+    out, captured = [], []
+    for (j, edge, x, d, q), (wj, wedge, wd, k) in zip(trials, want):
+        if (j, edge, d) != (wj, wedge, wd):
+            raise ValueError(f"des: trial {j} {edge} {d:+d} where {wj} {wedge} {wd:+d} was due")
+        if not np.isfinite(q):
+            raise ValueError(f"des: trial {j} {edge} read no latch value")
+        cap = int(q > half)
+        new = cap == (1 if d > 0 else 0)
+        if k is None:
+            if abs(x - DES_LO) > 1e-14:
+                raise ValueError(f"des: warm-up trial at {x*1e12:.2f} ps, not {DES_LO*1e12:.2f} ps")
+            if not new:
+                raise ValueError(f"des: the {edge} edge's trial at {x*1e12:.2f} ps keeps the old value: the window "
+                                 "reaches past the search")
+        else:
+            mid = (lo[k] + hi[k]) // 2
+            if abs(x - des_x(mid)) > 1e-14:
+                raise ValueError(f"des: trial {j} {edge} at {x*1e12:.3f} ps, the bisection's x is "
+                                 f"{des_x(mid)*1e12:.3f} ps")
+            if new:
+                lo[k] = mid
+            else:
+                hi[k] = mid
+        out.append((edge, j, x, d))
+        captured.append(cap)
+    return out, captured, {k: (lo[k], hi[k]) for k in lo}
+
+
+def des_brackets_window(brackets):
+    """Setup = - the largest x at which every kind still took the new value (the least of the kinds' last new
+    x), hold = the least x from which every kind keeps the old (the largest of their first old x). Raises
+    ValueError where a bracket is still open or ends at an index no trial ran (the window past the search)."""
+    for k, (lo, hi) in brackets.items():
+        if hi - lo != 1:
+            raise ValueError(f"des: the bracket of {DES_KINDS[k]} is still {lo}..{hi}")
+        if lo < 0 or hi > DES_SPAN - 2:
+            raise ValueError(f"des: the edge of {DES_KINDS[k]} lies outside {DES_LO*1e12:.1f}.."
+                             f"{des_x(DES_SPAN - 2)*1e12:.1f} ps")
+    return -des_x(min(lo for lo, _ in brackets.values())), des_x(max(hi for _, hi in brackets.values()))
 
 
 def des_win(run, vdd):
     half = vdd / 2
-    # the ck6g4r edges with des attached and rdat still
-    # its operating point (rdat low, as the grid run starts) is the grid run's nodeset: KLU alone failed it at
-    # ss_cold
-    run("des_edges", deck("des: ck6g4r edges", des_body([]), ["op", "print all > nodes.txt", "destroy all",
-                                                              "save v(ck)", "tran 0.25p 380p 0 1p", *WRITE,
-                                                              "linearize", "wrdata ck.txt v(ck)"],
-                          options="method=gear maxord=2 rshunt=1e10"))
-    ns = nodeset_of((run.folder / "des_edges" / "nodes.txt").read_text())
-    t, w = read_waves(run.folder / "des_edges" / "ck.txt", ["ck"])
-    r = wm.crossings(t, w["ck"], half, "rise")
-    f = wm.crossings(t, w["ck"], half, "fall")
-    if len(r) < 2 or len(f) < 2 or abs(r[1] - r[0] - 2 * UI) > 1e-12:
-        raise RuntimeError(f"des_edges: ck6g4r is not periodic at 2 UI (rises {r*1e12} ps)")
-    t_rise = r[1]
-    t_fall = f[f > t_rise][0]
-    trials, captured = des_trials(run, "des_win", ns, t_rise, t_fall, half, DES_X)
-    fine = des_fine(trials, captured)
-    if fine:
-        more, got = des_trials(run, "des_fine", ns, t_rise, t_fall, half, fine)
-        trials, captured = trials + more, captured + got
-    setup, hold = des_window(trials, captured)
-    return {"des_setup": setup, "des_hold": hold, "des_step": DES_FINE if fine else DES_X[1] - DES_X[0]}
+    # its operating point (rdat low, as the run starts) is the run's nodeset: KLU alone failed it at ss_cold
+    run("des_op", deck("des: operating point", des_body(), ["op", "print all > nodes.txt"],
+                       options="method=gear maxord=2 rshunt=1e10"))
+    ns = nodeset_of((run.folder / "des_op" / "nodes.txt").read_text())
+    log = run("des_win", deck("des: setup and hold of the 1:2 latches", des_body() + [ns], des_control(vdd),
+                              options=DES_OPTIONS))
+    r0, f0, echoed, end = parse_des(log)
+    if not (0 < r0 < f0 < r0 + 2 * UI):
+        raise RuntimeError(f"des_win: ck6g4r's first rise and fall at {r0*1e12:.2f}, {f0*1e12:.2f} ps")
+    trials, captured, brackets = des_replay(echoed, half)
+    t, w = read_waves(run.folder / "des_win" / "des.txt", ["ck", "a1", "b1", "rd"])
+    ran_to(t, end, "des_win")
+    des_check_waves(t, w, half, r0, f0, echoed)
+    setup, hold = des_brackets_window(brackets)
+    return {"des_setup": setup, "des_hold": hold, "des_step": DES_STEP}
 
 
-def des_trials(run, name, ns, t_rise, t_fall, half, xs):
-    """One run of trials at the data times xs: (trials, captured)."""
-    moves, trials = des_plan(t_rise, t_fall, 2 * UI, xs)
-    stop = on_grid(trials[-1][1] + DES_READ + 10e-12)
-    ctl = ["save v(ck) v(xd.a1) v(xd.b1)", f"tran 0.25p {stop*1e12:.2f}p 0 1p", *WRITE, "linearize",
-           "wrdata des.txt v(ck) v(xd.a1) v(xd.b1)"]
-    run(name, deck("des: setup and hold of the 1:2 latches", des_body(moves) + [ns], ctl, options=DES_OPTIONS))
-    t, w = read_waves(run.folder / name / "des.txt", ["ck", "a1", "b1"])
-    ran_to(t, stop, name)
-    rr = wm.crossings(t, w["ck"], half, "rise")
-    if np.max(np.abs(rr[1:1 + 2 * len(xs)] - (t_rise + 2 * UI * np.arange(2 * len(xs))))) > 0.5e-12:
-        raise RuntimeError(f"{name}: ck6g4r edges moved against the edge run")
-    captured = [int(wm.sample(t, w["a1" if tr[0] == "rise" else "b1"], [tr[1] + DES_READ])[0] > half)
-                for tr in trials]
-    return trials, captured
+def des_check_waves(t, w, half, r0, f0, echoed):
+    """The run's own waves against its echoes: ck6g4r periodic at 2 UI from r0 and f0 up to the last trial, rdat
+    crossing half at every move (the trials' and the dummies'), each latch read within 20 mV of the echo."""
+    per = 2 * UI
+    last = max(j for j, *_ in echoed)
+    for edges, t0, name in ((wm.crossings(t, w["ck"], half, "rise"), r0, "rises"),
+                            (wm.crossings(t, w["ck"], half, "fall"), f0, "falls")):
+        want = t0 + per * np.arange(last + 2)
+        if len(edges) < len(want) or np.max(np.abs(edges[:len(want)] - want)) > 0.5e-12:
+            raise RuntimeError(f"des_win: ck6g4r {name} off the 2 UI grid from its first edge")
+    moves = []
+    for j, edge, x, d, q in echoed:
+        te = (r0 if edge == "rise" else f0) + per * (j + 1)
+        moves.append(te + x)
+        if edge == "rise":
+            moves.append(te + DES_DUMMY)
+        got = wm.sample(t, w["a1" if edge == "rise" else "b1"], [te + DES_READ])[0]
+        if abs(got - q) > 20e-3:
+            raise RuntimeError(f"des_win: trial {j} {edge}: latch {got:.3f} V in the waves, {q:.3f} V echoed")
+    x = wm.crossings(t, w["rd"], half, "both")
+    moves = np.sort(moves)
+    if len(x) != len(moves) or np.max(np.abs(x - moves)) > 0.1e-12:
+        raise RuntimeError(f"des_win: rdat crosses {len(x)} times where {len(moves)} moves were placed")
 
 
 # ---- termination (spice/term.sp, the netlist's own values at the corner) ------------------------------
@@ -1234,7 +1353,8 @@ def _measure(folder, header, cells, corner, parts, save):
         done()
         need, cases = div_low(run, vdd)
         res["rx"]["div_low_need"] = need
-        # (low time, clock-to-q rise, fall, clean); null where the pulse did not get through sdly
+        # (rck width, low time, clock-to-q rise, fall, clean) of each width run; null where the pulse did not
+        # get through sdly
         res["rx"]["div_cases"] = [[None if x != x else x for x in c] for c in cases]
         done()
         res["rx"].update(des_win(run, vdd))

@@ -474,75 +474,201 @@ def test_div_case_and_need():
     # a divider that misses an edge
     q2 = np.where(t > 600e-12, q[np.searchsorted(t, 600e-12)], q)
     assert not blocks.div_case(t, ck, q2, VDD, 150e-12)[3]
-    cases = [(6e-12, 17e-12, 17e-12, False), (8e-12, 20e-12, 17e-12, True), (10e-12, 17.5e-12, 17e-12, True),
-             (12e-12, 17e-12, 17e-12, True)]
-    assert blocks.low_need(cases, 2e-12) == pytest.approx(10e-12)
-    with pytest.raises(ValueError):
-        blocks.low_need([(6e-12, 17e-12, 17e-12, True), (8e-12, 17e-12, 17e-12, True)], 2e-12)
-    with pytest.raises(ValueError):
-        blocks.low_need([(6e-12, 17e-12, 17e-12, True), (8e-12, 17e-12, 17e-12, False)], 2e-12)
+
+
+def fake_divider(need_index, n=12, far=None):
+    """measure(ks) of a divider good from width index need_index up (far: an index whose clock-to-q is 3 ps off
+    the nominal's, a half-charged node); low time = index + 4 ps. Records the indices run."""
+    ran = []
+
+    def measure(ks):
+        ran.append(list(ks))
+        out = {}
+        for k in ks:
+            clean = k >= need_index
+            qr = 17e-12 + (3e-12 if k == far else 0.0)
+            out[k] = ((k + 4) * 1e-12, qr if clean else float("nan"), 17e-12 if clean else float("nan"), clean)
+        return out
+    return measure, ran
+
+
+def test_div_search_known_answer_by_bisection():
+    for need in range(1, 11):
+        measure, ran = fake_divider(need)
+        got, cases = blocks.div_search(measure, 2e-12)
+        assert got == pytest.approx((need + 4) * 1e-12)
+        # the nominal and the middle first, then one width a run: at most four runs, five widths
+        assert ran[0] == [5, 11] and len(ran) <= 4 and all(len(r) == 1 for r in ran[1:])
+        assert need in cases and need - 1 in cases
+    # a clock-to-q 3 ps off the nominal's is not good: the need moves above it
+    measure, _ = fake_divider(3, far=3)
+    assert blocks.div_search(measure, 2e-12)[0] == pytest.approx(8e-12)
+
+
+def test_div_search_garbled_raises():
+    measure, _ = fake_divider(0)
+    with pytest.raises(ValueError, match="narrowest"):
+        blocks.div_search(measure, 2e-12)
+    measure, _ = fake_divider(12)           # not even the nominal toggles
+    with pytest.raises(ValueError, match="widest"):
+        blocks.div_search(measure, 2e-12)
 
 
 # ---- des window ----
 
-def test_des_plan_alternates_directions():
-    moves, trials = blocks.des_plan(200e-12, 278e-12, 2 * UI)
-    assert len(trials) == 4 * len(blocks.DES_X) and len(moves) == 6 * len(blocks.DES_X)
-    assert np.all(np.diff(moves) > 0)
-    for edge in ("rise", "fall"):
-        mine = [tr for tr in trials if tr[0] == edge]
-        for x in blocks.DES_X:
-            dirs = sorted(tr[3] for tr in mine if tr[2] == x)
-            assert dirs == [-1, 1]
+def emulate_des(thresholds, half=HALF, warm_new=True, shift=None):
+    """The trials a des run would echo (parse_des's tuples) for a latch whose kind k takes the new value where
+    x < thresholds[k] and keeps the old from it; the bisection as des_control writes it. shift: (trial index,
+    ps) places one trial off its x."""
+    lo = {k: -1 for k in range(4)}
+    hi = {k: blocks.DES_SPAN - 1 for k in range(4)}
+    out = []
+    for j, d, kr, kf in blocks.des_periods():
+        mids = {}
+        for edge, k in (("rise", kr), ("fall", kf)):
+            if k is None:
+                x = blocks.DES_LO
+                new = warm_new
+            else:
+                mids[k] = (lo[k] + hi[k]) // 2
+                x = blocks.des_x(mids[k])
+                new = x < thresholds[k] - 1e-15
+            if shift and shift[0] == len(out):
+                x += shift[1] * 1e-12
+            cap = new if d > 0 else not new
+            out.append((j, edge, x, d, 0.69 if cap else 0.01))
+            if k is not None:
+                if new:
+                    lo[k] = mids[k]
+                else:
+                    hi[k] = mids[k]
+    return out
 
 
-def test_des_window_known_answer():
-    moves, trials = blocks.des_plan(200e-12, 278e-12, 2 * UI)
-    setup, hold = 4.5e-12, 1.5e-12
-
-    def take(tr):
-        new = 1 if tr[3] > 0 else 0
-        if tr[2] <= -setup:
-            return new
-        if tr[2] >= hold:
-            return 1 - new
-        return 1 - new if tr[0] == "rise" else new
-    captured = [take(tr) for tr in trials]
-    s, h = blocks.des_window(trials, captured)
-    assert s == pytest.approx(4.5e-12)
-    assert h == pytest.approx(1.5e-12)
-    with pytest.raises(ValueError):
-        blocks.des_window(trials, [1 - (1 if tr[3] > 0 else 0) for tr in trials])
+def test_des_periods_cover_every_kind_each_step():
+    periods = blocks.des_periods()
+    assert len(periods) == 1 + 2 * blocks.DES_STEPS and periods[0] == (0, 1, None, None)
+    for s in range(blocks.DES_STEPS):
+        kinds = {blocks.DES_KINDS[k] for p in periods[1 + 2 * s:3 + 2 * s] for k in p[2:]}
+        assert kinds == {("rise", 1), ("rise", -1), ("fall", 1), ("fall", -1)}
+        # the direction of each period is that of its kinds
+        for j, d, kr, kf in periods[1 + 2 * s:3 + 2 * s]:
+            assert blocks.DES_KINDS[kr] == ("rise", d) and blocks.DES_KINDS[kf] == ("fall", d)
+    assert 2 ** blocks.DES_STEPS >= blocks.DES_SPAN
 
 
-def latch(setup, hold):
-    """A latch whose window is (-setup, hold): new before it, old after it, inside it the rising edge old."""
-    def take(tr):
-        new = 1 if tr[3] > 0 else 0
-        if tr[2] <= -setup + 1e-15:
-            return new
-        if tr[2] >= hold - 1e-15:
-            return 1 - new
-        return 1 - new if tr[0] == "rise" else new
-    return take
+def test_des_replay_known_answer_each_kind_worst():
+    # kinds: (rise, -1), (fall, -1), (rise, +1), (fall, +1); setup from the least threshold, hold from the largest
+    for th, setup, hold in (((-1.2, 0.3, 2.6, -3.1), 3.5, 3.0), ((2.6, -3.1, -1.2, 0.3), 3.5, 3.0),
+                            ((-8.6, -8.6, -8.6, -8.6), 9.0, -8.5), ((5.9, 0.0, 0.0, 0.0), 0.5, 6.0)):
+        trials, captured, brackets = blocks.des_replay(emulate_des([x * 1e-12 for x in th]), HALF)
+        assert len(trials) == len(captured) == 2 + 4 * blocks.DES_STEPS
+        s, h = blocks.des_brackets_window(brackets)
+        assert s == pytest.approx(setup * 1e-12, abs=1e-16) and h == pytest.approx(hold * 1e-12, abs=1e-16)
+        # each kind's bracket closes on its threshold
+        for k, (lo, hi) in brackets.items():
+            assert blocks.des_x(lo) < th[k] * 1e-12 <= blocks.des_x(hi)
 
 
-def test_des_fine_looks_between_the_grid_points_both_edges():
-    _, trials = blocks.des_plan(200e-12, 278e-12, 2 * UI)
-    take = latch(5.2e-12, 0.2e-12)
-    fine = blocks.des_fine(trials, [take(tr) for tr in trials])
-    # the grid gives setup 6 ps (x = -6) and hold 1.5 ps: the second run looks at -5.5, -5 and 0.5, 1 ps
-    assert fine == pytest.approx([-5.5e-12, -5e-12, 0.5e-12, 1e-12], abs=1e-16)
-    _, more = blocks.des_plan(200e-12, 278e-12, 2 * UI, fine)
-    trials2 = trials + more
-    s, h = blocks.des_window(trials2, [take(tr) for tr in trials2])
-    assert s == pytest.approx(5.5e-12) and h == pytest.approx(0.5e-12)
-    # in either order of the runs
-    trials3 = more + trials
-    assert blocks.des_window(trials3, [take(tr) for tr in trials3]) == pytest.approx((5.5e-12, 0.5e-12))
-    # a garbled read (new everywhere) has no hold edge on the grid
-    with pytest.raises(ValueError):
-        blocks.des_fine(trials, [1 if tr[3] > 0 else 0 for tr in trials])
+def test_des_window_past_the_search_raises():
+    # a kind that keeps the old value everywhere, or takes the new one everywhere: its edge lies outside
+    for th in ((-12.0, 0, 0, 0), (0, 0, 0, 8.0)):
+        _, _, brackets = blocks.des_replay(emulate_des([x * 1e-12 for x in th]), HALF)
+        with pytest.raises(ValueError, match="outside"):
+            blocks.des_brackets_window(brackets)
+    with pytest.raises(ValueError, match="old value"):
+        blocks.des_replay(emulate_des([0, 0, 0, 0], warm_new=False), HALF)
+
+
+def test_des_replay_garbled_raises():
+    trials = emulate_des([0, 0, 0, 0])
+    with pytest.raises(ValueError, match="trials"):
+        blocks.des_replay(trials[:-1], HALF)
+    with pytest.raises(ValueError, match="bisection"):
+        blocks.des_replay(emulate_des([0, 0, 0, 0], shift=(5, 0.5)), HALF)
+    swapped = list(trials)
+    swapped[2], swapped[3] = swapped[3], swapped[2]
+    with pytest.raises(ValueError, match="due"):
+        blocks.des_replay(swapped, HALF)
+    nan = list(trials)
+    nan[4] = nan[4][:4] + (float("nan"),)
+    with pytest.raises(ValueError, match="latch"):
+        blocks.des_replay(nan, HALF)
+
+
+def test_des_control_lines():
+    c = blocks.des_control(VDD)
+    assert sum(line.startswith("alter @vd[pwl]") for line in c) == blocks.DES_STEPS
+    assert sum(line == "resume" for line in c) == 1 + blocks.DES_STEPS
+    assert sum(line.startswith('echo "des_trial') for line in c) == 2 + 4 * blocks.DES_STEPS
+    # the last alter holds every move: three a period, two points each, after the start point
+    last = [line for line in c if line.startswith("alter")][-1]
+    assert last.count("$&m") == 2 * 3 * (1 + 2 * blocks.DES_STEPS)
+    # a falling trial takes the new value below half: the bracket's upper end moves above it
+    k = c.index("if q1r > 0.35")
+    assert c[k + 1:k + 5] == ["let hi0 = mid0", "else", "let lo0 = mid0", "end"]
+    k = c.index("if q2r > 0.35")
+    assert c[k + 1:k + 5] == ["let lo2 = mid2", "else", "let hi2 = mid2", "end"]
+
+
+def test_parse_des_reads_its_lines_and_refuses_gaps():
+    log = "des_edges 1.00644E-10 1.77726E-10\ndes_trial 0 rise -9.000000e-12 1 0.692348\n" \
+          "des_trial 1 fall -1.5E-12 -1 0.0101031\ndes_end 1.9E-09\n"
+    r0, f0, trials, end = blocks.parse_des(log)
+    assert (r0, f0, end) == (1.00644e-10, 1.77726e-10, 1.9e-9)
+    assert trials == [(0, "rise", -9e-12, 1, 0.692348), (1, "fall", -1.5e-12, -1, 0.0101031)]
+    with pytest.raises(RuntimeError):
+        blocks.parse_des(log.replace("des_end 1.9E-09\n", ""))
+    with pytest.raises(RuntimeError):
+        blocks.parse_des(log + "des_edges 1e-10 2e-10\n")
+
+
+def synth_des(echoed, r0, f0, end, half=HALF, skew=0.0):
+    """Waves of a run: ck6g4r from r0, f0 every 2 UI (skew added to the edges after the first), rdat moving at
+    every trial's and dummy's time, the latches at the echoed values from each edge to its read."""
+    t = np.arange(0, end + 1e-12, 0.25e-12)
+    per = 2 * UI
+    ck = np.zeros_like(t)
+    for j in range(12):
+        sk = skew if j else 0.0
+        ck += ramp_wave(t, r0 + j * per + sk - 2e-12, 4e-12, 0, VDD) - ramp_wave(t, f0 + j * per + sk - 2e-12,
+                                                                                4e-12, 0, VDD)
+    moves = []
+    a1, b1 = np.zeros_like(t), np.zeros_like(t)
+    for j, edge, x, d, q in echoed:
+        te = (r0 if edge == "rise" else f0) + per * (j + 1)
+        moves.append(te + x)
+        if edge == "rise":
+            moves.append(te + blocks.DES_DUMMY)
+        lat = a1 if edge == "rise" else b1
+        m = (t >= te) & (t < te + 2 * blocks.DES_READ)
+        lat[m] = q
+    rd = np.zeros_like(t)
+    for n, tm in enumerate(sorted(moves)):
+        rd += (1 if n % 2 == 0 else -1) * ramp_wave(t, tm - 3e-12, 6e-12, 0, VDD)
+    return t, {"ck": ck, "a1": a1, "b1": b1, "rd": rd}
+
+
+def test_des_check_waves_known_answer_and_garbled():
+    echoed = emulate_des([-2e-12, 1e-12, 2.5e-12, -1e-12])
+    r0, f0 = 100e-12, 178e-12
+    end = f0 + 2 * UI * 11 + blocks.DES_READ + 1e-12
+    t, w = synth_des(echoed, r0, f0, end)
+    blocks.des_check_waves(t, w, HALF, r0, f0, echoed)
+    # a move 0.5 ps off where the echo places it
+    bad = list(echoed)
+    bad[7] = (bad[7][0], bad[7][1], bad[7][2] + 0.5e-12, bad[7][3], bad[7][4])
+    with pytest.raises(RuntimeError, match="rdat"):
+        blocks.des_check_waves(t, w, HALF, r0, f0, bad)
+    # a latch read other than echoed
+    bad = list(echoed)
+    bad[9] = bad[9][:4] + (0.69 - bad[9][4] + 0.01,)
+    with pytest.raises(RuntimeError, match="latch"):
+        blocks.des_check_waves(t, w, HALF, r0, f0, bad)
+    # ck6g4r off its 2 UI grid
+    t, w = synth_des(echoed, r0, f0, end, skew=1e-12)
+    with pytest.raises(RuntimeError, match="ck6g4r"):
+        blocks.des_check_waves(t, w, HALF, r0, f0, echoed)
 
 
 def test_read_waves_column_count(tmp_path):
@@ -590,3 +716,13 @@ def test_drv_ac_figures_interpolate_at_the_fundamental():
         blocks.drv_ac_figures(0.37, 0.16, 0.16, 2e-3, -1e-3, -1e-3, f, dict(y, cl=-y["cl"]))
     with pytest.raises(RuntimeError):
         blocks.drv_ac_figures(0.37, 0.16, 0.16, 2e-3, -1e-3, -1e-3, f[:3], {k: v[:3] for k, v in y.items()})
+
+
+def test_drv_ac_body_holds_the_ac_copies_at_the_driven_pads():
+    body = blocks.drv_ac_body()
+    # each held pad follows its driven pad by a unit VCVS; the AC sources sit in series on the high and a low pad
+    for line in ("Eha eha 0 pa 0 1", "Ehb hb 0 pb 0 1", "Ehc hc 0 pc 0 1", "Ela la 0 pa 0 1", "Elb elb 0 pb 0 1",
+                 "Elc lc 0 pc 0 1", "vha ha eha dc 0 ac 1", "vlb lb elb dc 0 ac 1"):
+        assert line in body
+    assert sum(" ac " in line for line in body) == 2
+    assert "keepopinfo" in blocks.DRV_AC_OPTIONS
