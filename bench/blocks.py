@@ -690,14 +690,19 @@ DRV_TMAX = 2.25e-12
 SHAPE_PRE = 20e-12            # the shapes' time axis: from this before the enc output's crossing
 SHAPE_STEP = 0.5e-12
 SHAPE_POST = 20e-12           # past a UI: the same wire moves again a UI and a delay (>= 35 ps) later
+# the lane's bench clocks start at txbench.T0 = 200 ps and nothing moves before them: here the clocks, the data and
+# tx_rst's release all come this much earlier (the same waves, 180 ps of held operating point fewer)
+DRV_LEAD_CUT = 180e-12
+DRV_T0 = txbench.T0 - DRV_LEAD_CUT
+DRV_RST_END = txbench.TX_RST_END - DRV_LEAD_CUT
 
 
 def drv_tx_body(bits, vpad):
     d = " ".join(f"d{i}" for i in range(8))
     lines = ["vdd vdd 0 {vdd}"]
-    lines += txbench.clock_sources("vdd", wire=True)
-    lines += txbench.data_sources(bits, "vdd")
-    lines += [f"vrst rst 0 pwl(0 {{vdd}} {txbench.TX_RST_END*1e12:.1f}p {{vdd}} {txbench.TX_RST_END*1e12+10:.1f}p 0)",
+    lines += txbench.clock_sources("vdd", wire=True, t0=DRV_T0)
+    lines += txbench.data_sources(bits, "vdd", t0=DRV_T0)
+    lines += [f"vrst rst 0 pwl(0 {{vdd}} {DRV_RST_END*1e12:.1f}p {{vdd}} {DRV_RST_END*1e12+10:.1f}p 0)",
               "Cwrst rst 0 " + WIRE, f"iin vdd iin {IIN_TX:g}", "Cwi iin 0 " + WIRE,
               f"xtx vdd 0 {d} ck1g6i ck3g2i ck6g4i rst iin pa pb pc tx"]
     # pads held at the common level of the loaded network (the TX loop's own operating point)
@@ -780,7 +785,7 @@ def duty_and_jitter(times, even, ui):
 
 def drv_tx(run, vdd, vpad):
     bits = prbs.prbs7(8 * TX_WORDS)
-    stop = on_grid(txbench.T0 + txbench.PH1 + (TX_WORDS + 1.5) * txbench.T1G6)
+    stop = on_grid(DRV_T0 + txbench.PH1 + (TX_WORDS + 1.5) * txbench.T1G6)
     vecs = [f"v({v})" for v in TX_VECS] + [f"i({c})" for c in TX_CURRENTS]
     ctl = ["save " + " ".join(vecs), f"tran 0.25p {stop*1e12:.2f}p 0 {DRV_TMAX*1e12:g}p", *WRITE, "linearize",
            "wrdata tx.txt " + " ".join(vecs)]
@@ -807,7 +812,7 @@ def two_levels(i):
 def tx_figures(t, w, vdd, vpad):
     """Shapes, delays, duty error and symbol jitter of the transmitter run."""
     half = vdd / 2
-    m = t > txbench.TX_RST_END + 0.1e-9
+    m = t > DRV_RST_END + 0.1e-9
     ev = tx_events(t[m], [w["xtx.sa"][m], w["xtx.sb"][m], w["xtx.sc"][m]], half)
     syms = symbols(ev, UI)
     if len(syms) < 30:
@@ -838,11 +843,11 @@ def tx_figures(t, w, vdd, vpad):
 
 
 # ---- receiver back end: wta + tdd + sdly + div x3 + des on comparator-like edges ------------------------
-RX_T0 = 150e-12               # first transition
+RX_T0 = 100e-12               # first transition (150 ps gave the same figures to 0.002 ps, 3 % more time points)
 RX_EDGE = 10e-12              # comparator output ramps (cmp's output inverter into the wta's gates)
 RX_SKEW = 5e-12               # the two deciding comparators apart, either one late
 RX_TMAX = 1e-12               # 0.5 ps: within 0.15 ps, 1.7 times the cost
-RX_RST_END = 80e-12           # rx_rst released before the first rckd edge (doc/notes/055)
+RX_RST_END = 50e-12           # rx_rst released > 100 ps before the first rckd edge (doc/notes/055: 30 ps needed)
 RX_OPTIONS = "klu method=gear maxord=2 rshunt=1e10"   # KLU: the same figures as Sparse (to 1e-17 s)
 # 14 transitions (cw = +1), the later comparator alternating: each of the six kinds with either comparator
 # late, rdat changing six times (the shortest walk with all twelve)

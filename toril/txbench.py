@@ -42,17 +42,18 @@ def clock_source(name, period, delay, supply, wire=False):
     return lines + ([f"Cw{name} {name} 0 {WIRE}"] if wire else [])
 
 
-def clock_sources(supply, wire=False):
-    """ck1g6i, ck3g2i and ck6g4i at their phases."""
+def clock_sources(supply, wire=False, t0=T0):
+    """ck1g6i, ck3g2i and ck6g4i at their phases, ck6g4i's first rising ramp from t0."""
     lines = []
     for name, period, phase in (("ck1g6i", T1G6, PH1), ("ck3g2i", T1G6 / 2, PH3), ("ck6g4i", T1G6 / 4, 0.0)):
-        lines += clock_source(name, period, T0 + phase, supply, wire)
+        lines += clock_source(name, period, t0 + phase, supply, wire)
     return lines
 
 
-def data_sources(bits, supply, dc=False):
+def data_sources(bits, supply, dc=False, t0=T0):
     """d0..d7: word k is d[j] = bits[8k + j], launched DATA_LAUNCH after ck1g6i's rising edge k-1 with DATA_EDGE
-    ramps, each behind R_DATA with the wire load of its route (dc: the first word only, for the operating point)."""
+    ramps, each behind R_DATA with the wire load of its route (dc: the first word only, for the operating point);
+    t0 as in clock_sources."""
     words = np.asarray(bits).reshape(-1, 8)
     lines = []
     for j in range(8):
@@ -63,7 +64,7 @@ def data_sources(bits, supply, dc=False):
             for k in range(1, len(words)):
                 step = int(words[k, j]) - int(words[k - 1, j])
                 if step:
-                    wave += f"{'+' if step > 0 else '-'}{ramp(T0 + PH1 + (k - 1) * T1G6 + DATA_LAUNCH, DATA_EDGE)}"
+                    wave += f"{'+' if step > 0 else '-'}{ramp(t0 + PH1 + (k - 1) * T1G6 + DATA_LAUNCH, DATA_EDGE)}"
             lines.append(f"Bd{j} sd{j} 0 V = {{{supply}}}*({wave})")
         lines.append(f"Rd{j} sd{j} d{j} {R_DATA:g}")
         lines.append(f"Cw_d{j} d{j} 0 {WIRE}")
