@@ -24,9 +24,9 @@ cmp_walk   three comparators on one bias_rx, wta, tdd and sdly as rx.sp wires th
 rx_back    wta + tdd + sdly + div x3 + des as rx.sp wires them, on comparator-like edges
 div_low    the first divider behind sdly on rck pulses of one width a copy: the need by bisection over the
            widths, a run a step (div_low_1 ..., their CPU summed under div_low)
-des_op, des_win   des's 1:2 latches on their div: its operating point, then one run that bisects each kind of
-           trial's edge (rising or falling ck6g4r edge, rdat rising or falling) on a 0.5 ps grid, pausing after
-           every two ck6g4r periods to read the latches and place the next moves: setup and hold
+des_op, des_win   des's 1:2 latches on their div: its operating point, then one run that bisects the window's
+           setup and hold edges on a 0.5 ps grid, each probe two ck6g4r periods at one x (all four kinds of trial),
+           pausing after each step to read the latches and place the next moves
 """
 import argparse
 import json
@@ -1078,24 +1078,23 @@ def div_low(run, vdd):
 # ck6g4r period holds two trials: rdat moves once near the rising edge (latch a1, open on ck low) and once near
 # the falling edge (latch b1, open on ck high), and once more between them (so the direction alternates from one
 # period to the next and rdat moves about every UI, as in the lane); each latch is read 30 ps after its edge.
-# A trial's x is its data move - its edge. Each of the four kinds of trial (rising or falling edge, rdat rising
-# or falling) has its own x between taking the new value and keeping the old; the run bisects each kind's
-# bracket on a 0.5 ps grid. It pauses after every two periods (one of each direction: the four kinds once),
-# reads their latches, halves each kind's bracket and places the next two periods' moves (ngspice: stop when,
-# alter of the rdat source's pwl, resume).
+# A trial's x is its data move - its edge. A unit is two periods at one x, rdat falling then rising: its four
+# trials are the four kinds (rising or falling edge, rdat rising or falling), as one x of the grid before
+# (doc/notes/103, 105). The setup edge is the largest x whose unit takes the new value in all four trials, the
+# hold edge the least x whose unit keeps the old in all four; the run bisects each on a 0.5 ps grid. The first unit
+# serves both; then every step runs one unit of each. It pauses after each step, reads the latches, halves the
+# brackets and places the next step's moves (ngspice: stop when, alter of the rdat source's pwl, resume).
 DES_RCK_START = 47.5e-12
 DES_RST_END = 10e-12
 DES_LO = -9e-12               # x of grid index 0
 DES_STEP = 0.5e-12            # the grid (the figures' resolution)
-DES_SPAN = 32                 # brackets start at index -1 (new) and 31 (old), neither run: -9.5 to +6.5 ps;
-                              # 32 = 2^5, so every bracket closes in DES_STEPS halvings
+DES_SPAN = 32                 # brackets start at index -1 and 31, neither run (-9.5 and +6.5 ps); 32 = 2^5, so
+                              # each closes in DES_STEPS halvings
 DES_STEPS = 5
 DES_READ = 30e-12
 DES_DUMMY = 39e-12            # the extra move, a1 opaque, b1 open
 DES_EDGE = 6e-12              # rdat ramp
-DES_RUN_STOP = 3e-9           # the run ends at its last pause, after the last read (~1.9 ns); never reached
-# (edge, direction) of the four kinds: a step's first period moves rdat down, its second up
-DES_KINDS = (("rise", -1), ("fall", -1), ("rise", 1), ("fall", 1))
+DES_RUN_STOP = 5e-9           # the run ends at its last pause, after the last read (~3.2 ns); never reached
 # the lane deck's tolerances: 44 against 54 CPU s at ss_hot, the same figures (one trial inside the window
 # read the other way)
 DES_OPTIONS = "klu method=gear maxord=2 reltol=3e-2 abstol=1e-6 vntol=1e-3 rshunt=1e10"
@@ -1111,20 +1110,18 @@ def des_body():
             # the next divider's clock pin (as bench/des_latch.sp)
             "Nlp ckl ck vdd vdd pmos_slvt nfin=7", "Nln ckl ck 0 0 nmos_slvt nfin=8", "Cwckl ckl 0 " + WIRE,
             f"vd rd 0 pwl(0 0 {DES_RUN_STOP*1e12:.0f}p 0)", "Cwrd rd 0 " + WIRE,
-            "xd vdd 0 rd ck 0 0 0 q0 q1 q2 q3 q4 q5 q6 q7 rk des"]
+            "xd vdd 0 rd ck 0 0 0 q0 q1 q2 q3 q4 q5 q6 q7 rck1g6 des"]
 
 
 def des_x(i):
     return DES_LO + i * DES_STEP
 
 
-def des_periods():
-    """[(period j, direction, rise kind, fall kind)]: period 0 the warm-up (both trials at DES_LO, kinds None),
-    then DES_STEPS steps of two periods, rdat falling then rising (kinds: indices into DES_KINDS)."""
-    out = [(0, 1, None, None)]
-    for s in range(DES_STEPS):
-        out += [(1 + 2 * s, -1, 0, 1), (2 + 2 * s, 1, 2, 3)]
-    return out
+def des_steps():
+    """[[(unit, role)] a step]: unit u runs periods 1 + 2u (rdat falling) and 2 + 2u (rising); role 'both' (the
+    first unit: both brackets), 'setup' or 'hold'. Period 0, before the first unit, is the warm-up (both trials
+    at DES_LO, rdat rising)."""
+    return [[(0, "both")]] + [[(2 * s - 1, "setup"), (2 * s, "hold")] for s in range(1, DES_STEPS)]
 
 
 def des_control(vdd):
@@ -1136,45 +1133,54 @@ def des_control(vdd):
          f"stop when v(ck) > {half:.6g}", f"tran 0.25p {DES_RUN_STOP*1e12:.0f}p 0 1p", "delete all",
          f"stop when v(ck) < {half:.6g}", "resume", "delete all",
          f"meas tran des_r0 when v(ck)={half:.6g} rise=1", f"meas tran des_f0 when v(ck)={half:.6g} fall=1",
-         'echo "des_edges $&des_r0 $&des_f0"']
-    for k in range(len(DES_KINDS)):
-        c += [f"let lo{k} = -1", f"let hi{k} = {DES_SPAN - 1}"]
+         'echo "des_edges $&des_r0 $&des_f0"', "let los = -1", f"let his = {DES_SPAN - 1}", "let loh = -1",
+         f"let hih = {DES_SPAN - 1}"]
     points = ["0 0"]
     level = 0
 
-    def moves(j, xr, xf):
+    def moves(j, x):
         nonlocal level
         out = []
-        for n, (base, off, x) in enumerate((("des_r0", per * (j + 1), xr), ("des_r0", per * (j + 1) + DES_DUMMY, "0"),
-                                            ("des_f0", per * (j + 1), xf))):
+        for n, (base, off, dx) in enumerate((("des_r0", per * (j + 1), x), ("des_r0", per * (j + 1) + DES_DUMMY, "0"),
+                                             ("des_f0", per * (j + 1), x))):
             m = f"m{j}_{n}"
-            out += [f"let {m} = {base} + {off:.9e} + {x}", f"let {m}a = {m} - {DES_EDGE/2:.6e}",
+            out += [f"let {m} = {base} + {off:.9e} + {dx}", f"let {m}a = {m} - {DES_EDGE/2:.6e}",
                     f"let {m}b = {m} + {DES_EDGE/2:.6e}"]
             points.extend([f"$&{m}a {level * vdd:.6g}", f"$&{m}b {(1 - level) * vdd:.6g}"])
             level = 1 - level
         return out
 
-    periods = des_periods()
-    for s in range(DES_STEPS):
-        here = [p for p in periods if p[0] in (1 + 2 * s, 2 + 2 * s)] if s else periods[:3]
-        for k in range(len(DES_KINDS)):
-            c += [f"let mid{k} = floor((lo{k} + hi{k}) / 2)", f"let x{k} = {DES_LO:.6e} + mid{k} * {DES_STEP:.6e}"]
-        for j, d, kr, kf in here:
-            c += moves(j, f"x{kr}" if kr is not None else f"{DES_LO:.6e}",
-                       f"x{kf}" if kf is not None else f"{DES_LO:.6e}")
-        last = here[-1][0]
+    def read(j, edge, d, x):
+        base, node, q = ("des_r0", "a1", f"q{j}r") if edge == "rise" else ("des_f0", "b1", f"q{j}f")
+        return [f"let tq = {base} + {per * (j + 1) + DES_READ:.9e}", f"meas tran {q} find v(xd.{node}) at=$&tq",
+                f'echo "des_trial {j} {edge} {x} {d} $&{q}"'], q
+
+    for s, units in enumerate(des_steps()):
+        if s == 0:
+            c += moves(0, f"{DES_LO:.6e}")
+        for u, role in units:
+            lo, hi = ("loh", "hih") if role == "hold" else ("los", "his")
+            c += [f"let mid{u} = floor(({lo} + {hi}) / 2)", f"let xu{u} = {DES_LO:.6e} + mid{u} * {DES_STEP:.6e}"]
+            c += moves(1 + 2 * u, f"xu{u}") + moves(2 + 2 * u, f"xu{u}")
+        last = 2 + 2 * units[-1][0]
         c += [f"alter @vd[pwl] = [ {' '.join(points)} ]",
               f"let tp = des_f0 + {per * (last + 1) + DES_READ + 1e-12:.9e}", "stop when time > $&tp", "resume",
               "delete all"]
-        for j, d, kr, kf in here:
-            for edge, k, base, node in (("rise", kr, "des_r0", "a1"), ("fall", kf, "des_f0", "b1")):
-                q = f"q{j}{edge[0]}"
-                x = f"$&x{k}" if k is not None else f"{DES_LO:.6e}"
-                c += [f"let tq = {base} + {per * (j + 1) + DES_READ:.9e}",
-                      f"meas tran {q} find v(xd.{node}) at=$&tq", f'echo "des_trial {j} {edge} {x} {d} $&{q}"']
-                if k is not None:
-                    took, kept = (f"lo{k}", f"hi{k}") if d > 0 else (f"hi{k}", f"lo{k}")
-                    c += [f"if {q} > {half:.6g}", f"let {took} = mid{k}", "else", f"let {kept} = mid{k}", "end"]
+        if s == 0:
+            for edge in ("rise", "fall"):
+                c += read(0, edge, 1, f"{DES_LO:.6e}")[0]
+        for u, role in units:
+            c += ["let nnew = 0", "let nold = 0"]
+            for j, d in ((1 + 2 * u, -1), (2 + 2 * u, 1)):
+                for edge in ("rise", "fall"):
+                    lines, q = read(j, edge, d, f"$&xu{u}")
+                    took, kept = ("nnew", "nold") if d > 0 else ("nold", "nnew")
+                    c += lines + [f"if {q} > {half:.6g}", f"let {took} = {took} + 1", "else",
+                                  f"let {kept} = {kept} + 1", "end"]
+            if role in ("both", "setup"):
+                c += ["if nnew > 3.5", f"let los = mid{u}", "else", f"let his = mid{u}", "end"]
+            if role in ("both", "hold"):
+                c += ["if nold > 3.5", f"let hih = mid{u}", "else", f"let loh = mid{u}", "end"]
     c += ['echo "des_end $&tp"', *WRITE, "wrdata des.txt v(ck) v(xd.a1) v(xd.b1) v(rd)"]
     return c
 
@@ -1195,53 +1201,60 @@ def parse_des(log):
 
 def des_replay(trials, half):
     """Replays the run's bisection on its trials (parse_des): every trial's period, edge, direction and x must be
-    the ones the rule gives from the latches read before it (x within 0.01 ps: the echo's six digits). Returns
-    ([(edge, edge time index j, x, direction)], captured 0/1, {kind index: (lo, hi)} grid indices). Raises
-    ValueError on a trial out of its place or a warm-up trial that keeps the old value."""
-    want = [(j, edge, d, k) for j, d, kr, kf in des_periods() for edge, k in (("rise", kr), ("fall", kf))]
+    the ones the rule gives from the units read before it (x within 0.01 fs of the grid). Returns (setup bracket,
+    hold bracket), each (lo, hi) grid indices: setup's lo the last x whose unit took the new value in all four
+    trials, hi the first that did not; hold's hi the first x whose unit kept the old in all four, lo the last
+    that did not. Raises ValueError on a trial out of its place, a missing latch value or a warm-up trial that
+    keeps the old value."""
+    want = [(0, "rise", 1, None), (0, "fall", 1, None)]
+    for units in des_steps():
+        for u, role in units:
+            want += [(j, edge, d, (u, role)) for j, d in ((1 + 2 * u, -1), (2 + 2 * u, 1)) for edge in ("rise", "fall")]
     if len(trials) != len(want):
         raise ValueError(f"des: {len(trials)} trials, expected {len(want)}")
-    lo = {k: -1 for k in range(len(DES_KINDS))}
-    hi = {k: DES_SPAN - 1 for k in range(len(DES_KINDS))}
-    out, captured = [], []
-    for (j, edge, x, d, q), (wj, wedge, wd, k) in zip(trials, want):
+    los, his, loh, hih = -1, DES_SPAN - 1, -1, DES_SPAN - 1
+    unit = []
+    for (j, edge, x, d, q), (wj, wedge, wd, who) in zip(trials, want):
         if (j, edge, d) != (wj, wedge, wd):
             raise ValueError(f"des: trial {j} {edge} {d:+d} where {wj} {wedge} {wd:+d} was due")
         if not np.isfinite(q):
             raise ValueError(f"des: trial {j} {edge} read no latch value")
-        cap = int(q > half)
-        new = cap == (1 if d > 0 else 0)
-        if k is None:
-            if abs(x - DES_LO) > 1e-14:
+        new = (q > half) == (d > 0)
+        if who is None:
+            if abs(x - DES_LO) > 1e-17:
                 raise ValueError(f"des: warm-up trial at {x*1e12:.2f} ps, not {DES_LO*1e12:.2f} ps")
             if not new:
                 raise ValueError(f"des: the {edge} edge's trial at {x*1e12:.2f} ps keeps the old value: the window "
                                  "reaches past the search")
-        else:
-            mid = (lo[k] + hi[k]) // 2
-            if abs(x - des_x(mid)) > 1e-14:
-                raise ValueError(f"des: trial {j} {edge} at {x*1e12:.3f} ps, the bisection's x is "
-                                 f"{des_x(mid)*1e12:.3f} ps")
-            if new:
-                lo[k] = mid
-            else:
-                hi[k] = mid
-        out.append((edge, j, x, d))
-        captured.append(cap)
-    return out, captured, {k: (lo[k], hi[k]) for k in lo}
+            continue
+        u, role = who
+        mid = (loh + hih) // 2 if role == "hold" else (los + his) // 2
+        if abs(x - des_x(mid)) > 1e-17:
+            raise ValueError(f"des: trial {j} {edge} at {x*1e12:.3f} ps, the bisection's x is {des_x(mid)*1e12:.3f} ps")
+        unit.append(new)
+        if len(unit) < 4:
+            continue
+        if role in ("both", "setup"):
+            los, his = (mid, his) if all(unit) else (los, mid)
+        if role in ("both", "hold"):
+            loh, hih = (loh, mid) if not any(unit) else (mid, hih)
+        unit = []
+    return (los, his), (loh, hih)
 
 
-def des_brackets_window(brackets):
-    """Setup = - the largest x at which every kind still took the new value (the least of the kinds' last new
-    x), hold = the least x from which every kind keeps the old (the largest of their first old x). Raises
-    ValueError where a bracket is still open or ends at an index no trial ran (the window past the search)."""
-    for k, (lo, hi) in brackets.items():
+def des_brackets_window(setup_bracket, hold_bracket):
+    """(setup, hold) from des_replay's brackets: setup = - the last x that took the new value in all four trials,
+    hold = the first x that kept the old in all four. Raises ValueError where a bracket is still open, ends at an
+    index no trial ran (an edge past the search) or the two edges cross."""
+    for name, (lo, hi) in (("setup", setup_bracket), ("hold", hold_bracket)):
         if hi - lo != 1:
-            raise ValueError(f"des: the bracket of {DES_KINDS[k]} is still {lo}..{hi}")
+            raise ValueError(f"des: the {name} bracket is still {lo}..{hi}")
         if lo < 0 or hi > DES_SPAN - 2:
-            raise ValueError(f"des: the edge of {DES_KINDS[k]} lies outside {DES_LO*1e12:.1f}.."
-                             f"{des_x(DES_SPAN - 2)*1e12:.1f} ps")
-    return -des_x(min(lo for lo, _ in brackets.values())), des_x(max(hi for _, hi in brackets.values()))
+            raise ValueError(f"des: the {name} edge lies outside {DES_LO*1e12:.1f}..{des_x(DES_SPAN - 2)*1e12:.1f} ps")
+    if not setup_bracket[0] < hold_bracket[1]:
+        raise ValueError(f"des: the unit at {des_x(setup_bracket[0])*1e12:.1f} ps took the new value and the one at "
+                         f"{des_x(hold_bracket[1])*1e12:.1f} ps kept the old")
+    return -des_x(setup_bracket[0]), des_x(hold_bracket[1])
 
 
 def des_win(run, vdd):
@@ -1255,11 +1268,11 @@ def des_win(run, vdd):
     r0, f0, echoed, end = parse_des(log)
     if not (0 < r0 < f0 < r0 + 2 * UI):
         raise RuntimeError(f"des_win: ck6g4r's first rise and fall at {r0*1e12:.2f}, {f0*1e12:.2f} ps")
-    trials, captured, brackets = des_replay(echoed, half)
+    setup_bracket, hold_bracket = des_replay(echoed, half)
     t, w = read_waves(run.folder / "des_win" / "des.txt", ["ck", "a1", "b1", "rd"])
     ran_to(t, end, "des_win")
     des_check_waves(t, w, half, r0, f0, echoed)
-    setup, hold = des_brackets_window(brackets)
+    setup, hold = des_brackets_window(setup_bracket, hold_bracket)
     return {"des_setup": setup, "des_hold": hold, "des_step": DES_STEP}
 
 

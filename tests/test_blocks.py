@@ -516,76 +516,97 @@ def test_div_search_garbled_raises():
 
 # ---- des window ----
 
-def emulate_des(thresholds, half=HALF, warm_new=True, shift=None):
-    """The trials a des run would echo (parse_des's tuples) for a latch whose kind k takes the new value where
-    x < thresholds[k] and keeps the old from it; the bisection as des_control writes it. shift: (trial index,
+def emulate_des(take, half=HALF, warm_new=True, shift=None):
+    """The trials a des run would echo (parse_des's tuples) for a latch whose trial (edge, x, direction) takes
+    the new value where take(edge, x, d) is true; the bisection as des_control writes it. shift: (trial index,
     ps) places one trial off its x."""
-    lo = {k: -1 for k in range(4)}
-    hi = {k: blocks.DES_SPAN - 1 for k in range(4)}
+    los, his, loh, hih = -1, blocks.DES_SPAN - 1, -1, blocks.DES_SPAN - 1
     out = []
-    for j, d, kr, kf in blocks.des_periods():
-        mids = {}
-        for edge, k in (("rise", kr), ("fall", kf)):
-            if k is None:
-                x = blocks.DES_LO
-                new = warm_new
-            else:
-                mids[k] = (lo[k] + hi[k]) // 2
-                x = blocks.des_x(mids[k])
-                new = x < thresholds[k] - 1e-15
-            if shift and shift[0] == len(out):
-                x += shift[1] * 1e-12
-            cap = new if d > 0 else not new
-            out.append((j, edge, x, d, 0.69 if cap else 0.01))
-            if k is not None:
-                if new:
-                    lo[k] = mids[k]
-                else:
-                    hi[k] = mids[k]
+
+    def trial(j, edge, x, d):
+        new = take(edge, x, d) if warm_new or j else False
+        if shift and shift[0] == len(out):
+            x += shift[1] * 1e-12
+        cap = new if d > 0 else not new
+        out.append((j, edge, x, d, 0.69 if cap else 0.01))
+        return new
+    for units in blocks.des_steps():
+        if units[0][1] == "both":
+            trial(0, "rise", blocks.DES_LO, 1)
+            trial(0, "fall", blocks.DES_LO, 1)
+        mids = {u: ((loh + hih) if role == "hold" else (los + his)) // 2 for u, role in units}
+        for u, role in units:
+            x = blocks.des_x(mids[u])
+            news = [trial(j, edge, x, d) for j, d in ((1 + 2 * u, -1), (2 + 2 * u, 1)) for edge in ("rise", "fall")]
+            if role in ("both", "setup"):
+                los, his = (mids[u], his) if all(news) else (los, mids[u])
+            if role in ("both", "hold"):
+                loh, hih = (loh, mids[u]) if not any(news) else (mids[u], hih)
     return out
 
 
-def test_des_periods_cover_every_kind_each_step():
-    periods = blocks.des_periods()
-    assert len(periods) == 1 + 2 * blocks.DES_STEPS and periods[0] == (0, 1, None, None)
-    for s in range(blocks.DES_STEPS):
-        kinds = {blocks.DES_KINDS[k] for p in periods[1 + 2 * s:3 + 2 * s] for k in p[2:]}
-        assert kinds == {("rise", 1), ("rise", -1), ("fall", 1), ("fall", -1)}
-        # the direction of each period is that of its kinds
-        for j, d, kr, kf in periods[1 + 2 * s:3 + 2 * s]:
-            assert blocks.DES_KINDS[kr] == ("rise", d) and blocks.DES_KINDS[kf] == ("fall", d)
+def window(setup, hold, late=None):
+    """take(): new before -setup, old from hold, inside the window the rising edge old and the falling new;
+    late: (x0, x1) where the rising edge with rdat rising takes the new value again (a late capture)."""
+    def take(edge, x, d):
+        if late and edge == "rise" and d > 0 and late[0] - 1e-15 <= x <= late[1] + 1e-15:
+            return True
+        if x <= -setup + 1e-15:
+            return True
+        if x >= hold - 1e-15:
+            return False
+        return edge == "fall"
+    return take
+
+
+def test_des_steps_units_and_periods():
+    steps = blocks.des_steps()
+    assert len(steps) == blocks.DES_STEPS and steps[0] == [(0, "both")]
+    units = [u for st in steps for u, _ in st]
+    assert units == list(range(2 * blocks.DES_STEPS - 1))
+    assert all([r for _, r in st] == ["setup", "hold"] for st in steps[1:])
     assert 2 ** blocks.DES_STEPS >= blocks.DES_SPAN
 
 
-def test_des_replay_known_answer_each_kind_worst():
-    # kinds: (rise, -1), (fall, -1), (rise, +1), (fall, +1); setup from the least threshold, hold from the largest
-    for th, setup, hold in (((-1.2, 0.3, 2.6, -3.1), 3.5, 3.0), ((2.6, -3.1, -1.2, 0.3), 3.5, 3.0),
-                            ((-8.6, -8.6, -8.6, -8.6), 9.0, -8.5), ((5.9, 0.0, 0.0, 0.0), 0.5, 6.0)):
-        trials, captured, brackets = blocks.des_replay(emulate_des([x * 1e-12 for x in th]), HALF)
-        assert len(trials) == len(captured) == 2 + 4 * blocks.DES_STEPS
-        s, h = blocks.des_brackets_window(brackets)
+def test_des_replay_known_answer():
+    for setup, hold in ((4.5, 1.5), (1.5, 3.0), (2.5, -0.5), (9.0, 6.0), (-5.5, 6.0)):
+        trials = emulate_des(window(setup * 1e-12, hold * 1e-12))
+        assert len(trials) == 2 + 4 * (2 * blocks.DES_STEPS - 1)
+        s, h = blocks.des_brackets_window(*blocks.des_replay(trials, HALF))
         assert s == pytest.approx(setup * 1e-12, abs=1e-16) and h == pytest.approx(hold * 1e-12, abs=1e-16)
-        # each kind's bracket closes on its threshold
-        for k, (lo, hi) in brackets.items():
-            assert blocks.des_x(lo) < th[k] * 1e-12 <= blocks.des_x(hi)
+
+
+def test_des_late_capture_sets_the_hold_where_a_unit_meets_it():
+    # the rising edge with rdat rising takes the new value again at +2.5..+3.5 ps: the hold bisection's probes at
+    # +2.5 (then +4.5, +3.5, +4.0) see it, so the hold is the first x past it, not the window's 1 ps
+    trials = emulate_des(window(1.5e-12, 1e-12, late=(2.5e-12, 3.5e-12)))
+    s, h = blocks.des_brackets_window(*blocks.des_replay(trials, HALF))
+    assert s == pytest.approx(1.5e-12, abs=1e-16) and h == pytest.approx(4.0e-12, abs=1e-16)
 
 
 def test_des_window_past_the_search_raises():
-    # a kind that keeps the old value everywhere, or takes the new one everywhere: its edge lies outside
-    for th in ((-12.0, 0, 0, 0), (0, 0, 0, 8.0)):
-        _, _, brackets = blocks.des_replay(emulate_des([x * 1e-12 for x in th]), HALF)
-        with pytest.raises(ValueError, match="outside"):
-            blocks.des_brackets_window(brackets)
+    # the rising edge with rdat falling never takes the new value: no unit takes it in all four trials
+    never = lambda edge, x, d: x < 0 and not (edge == "rise" and d < 0)  # noqa: E731
+    with pytest.raises(ValueError, match="outside"):
+        blocks.des_brackets_window(*blocks.des_replay(emulate_des(never), HALF))
     with pytest.raises(ValueError, match="old value"):
-        blocks.des_replay(emulate_des([0, 0, 0, 0], warm_new=False), HALF)
+        blocks.des_replay(emulate_des(window(9.5e-12, 0)), HALF)
+    with pytest.raises(ValueError, match="outside"):
+        blocks.des_brackets_window(*blocks.des_replay(emulate_des(window(1e-12, 6.5e-12)), HALF))
+    with pytest.raises(ValueError, match="old value"):
+        blocks.des_replay(emulate_des(window(1e-12, 1e-12), warm_new=False), HALF)
+    with pytest.raises(ValueError, match="still"):
+        blocks.des_brackets_window((3, 5), (20, 21))
+    with pytest.raises(ValueError, match="kept the old"):
+        blocks.des_brackets_window((20, 21), (9, 10))
 
 
 def test_des_replay_garbled_raises():
-    trials = emulate_des([0, 0, 0, 0])
+    trials = emulate_des(window(1.5e-12, 1e-12))
     with pytest.raises(ValueError, match="trials"):
         blocks.des_replay(trials[:-1], HALF)
     with pytest.raises(ValueError, match="bisection"):
-        blocks.des_replay(emulate_des([0, 0, 0, 0], shift=(5, 0.5)), HALF)
+        blocks.des_replay(emulate_des(window(1.5e-12, 1e-12), shift=(9, 0.5)), HALF)
     swapped = list(trials)
     swapped[2], swapped[3] = swapped[3], swapped[2]
     with pytest.raises(ValueError, match="due"):
@@ -598,17 +619,21 @@ def test_des_replay_garbled_raises():
 
 def test_des_control_lines():
     c = blocks.des_control(VDD)
+    n_units = 2 * blocks.DES_STEPS - 1
     assert sum(line.startswith("alter @vd[pwl]") for line in c) == blocks.DES_STEPS
     assert sum(line == "resume" for line in c) == 1 + blocks.DES_STEPS
-    assert sum(line.startswith('echo "des_trial') for line in c) == 2 + 4 * blocks.DES_STEPS
+    assert sum(line.startswith('echo "des_trial') for line in c) == 2 + 4 * n_units
     # the last alter holds every move: three a period, two points each, after the start point
     last = [line for line in c if line.startswith("alter")][-1]
-    assert last.count("$&m") == 2 * 3 * (1 + 2 * blocks.DES_STEPS)
-    # a falling trial takes the new value below half: the bracket's upper end moves above it
+    assert last.count("$&m") == 2 * 3 * (1 + 2 * n_units)
+    # a trial with rdat falling takes the new value below half, one with rdat rising above it
     k = c.index("if q1r > 0.35")
-    assert c[k + 1:k + 5] == ["let hi0 = mid0", "else", "let lo0 = mid0", "end"]
+    assert c[k + 1:k + 5] == ["let nold = nold + 1", "else", "let nnew = nnew + 1", "end"]
     k = c.index("if q2r > 0.35")
-    assert c[k + 1:k + 5] == ["let lo2 = mid2", "else", "let hi2 = mid2", "end"]
+    assert c[k + 1:k + 5] == ["let nnew = nnew + 1", "else", "let nold = nold + 1", "end"]
+    # the first unit moves both brackets; a setup unit its own; a hold unit its own
+    assert c.count("if nnew > 3.5") == blocks.DES_STEPS and c.count("if nold > 3.5") == blocks.DES_STEPS
+    assert "let mid1 = floor((los + his) / 2)" in c and "let mid2 = floor((loh + hih) / 2)" in c
 
 
 def test_parse_des_reads_its_lines_and_refuses_gaps():
@@ -629,7 +654,7 @@ def synth_des(echoed, r0, f0, end, half=HALF, skew=0.0):
     t = np.arange(0, end + 1e-12, 0.25e-12)
     per = 2 * UI
     ck = np.zeros_like(t)
-    for j in range(12):
+    for j in range(2 * (2 * blocks.DES_STEPS - 1) + 2):
         sk = skew if j else 0.0
         ck += ramp_wave(t, r0 + j * per + sk - 2e-12, 4e-12, 0, VDD) - ramp_wave(t, f0 + j * per + sk - 2e-12,
                                                                                 4e-12, 0, VDD)
@@ -650,9 +675,9 @@ def synth_des(echoed, r0, f0, end, half=HALF, skew=0.0):
 
 
 def test_des_check_waves_known_answer_and_garbled():
-    echoed = emulate_des([-2e-12, 1e-12, 2.5e-12, -1e-12])
+    echoed = emulate_des(window(2e-12, 1e-12))
     r0, f0 = 100e-12, 178e-12
-    end = f0 + 2 * UI * 11 + blocks.DES_READ + 1e-12
+    end = f0 + 2 * UI * (2 * (2 * blocks.DES_STEPS - 1) + 1) + blocks.DES_READ + 1e-12
     t, w = synth_des(echoed, r0, f0, end)
     blocks.des_check_waves(t, w, HALF, r0, f0, echoed)
     # a move 0.5 ps off where the echo places it
