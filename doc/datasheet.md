@@ -544,6 +544,36 @@ The model's largest residual is within 12 % of the offset bench's at every corne
 late, the comparator of the two low wires switches 81.1 ps or more after the decision at 8 mV, and with the run's
 residuals it switches at ss_hot only (149.8 ps) and never at the other corners, where the figure is a bound.
 
+Since that run the blocks' decks of the transmitter and the receiver's back end changed (doc/notes/195 to 197): des's
+window comes from one run that bisects its setup and hold edges on the 0.5 ps grid (each probe two ck6g4r periods at
+one x, the four kinds of trial, the grid's rule), the first divider's need from a bisection over its widths, drv_ac
+from one operating point, and drv and rx_back start their stimulus sooner after their operating points (the same
+figures). The model bench was run again by hand on the new decks (`python3 bench/model.py --corner C [--wscale 2]
+--out build/run/f-model-C`; the model's figures on transistor blocks). Only des's setup and hold and the divider's
+need moved, and with them the three sides; the eye, the race terms, the offsets and the calibration time are the
+figures of the table above at every corner. Before: the table above and section 12 (the same figures at ss_hot
+from `python3 bench/model.py --corner ss_hot` on 7a8f5ad); des's window before from `python3 bench/blocks.py
+--corner C --parts drv,rx` on 7a8f5ad (— where not run). In ps unless marked.
+
+| figure (model), before / after | tt | ss_hot | ss_cold | ff_hot | ff_cold | ss_hot, wscale 2 | ss_cold, wscale 2 |
+|---|---|---|---|---|---|---|---|
+| des setup / hold | 1.5, 3.5 / 1.5, 3.5 | 2.0, 1.5 / 2.0, 2.0 | 2.0, 1.5 / 2.0, 3.5 | — / 2.5, 1.5 | — / 2.0, 2.0 | — / 4.5, -1.0 | — / 4.0, 0.5 |
+| hold side | 23.15 / 23.15 | 25.24 / 25.24 | 26.47 / 26.47 | 17.97 / 18.47 | 19.93 / 19.92 | — / 21.03 | — / 23.24 |
+| setup side | 22.95 / 22.95 | 17.12 / 16.62 | 18.89 / 16.89 | 29.42 / 28.92 | 30.16 / 29.16 | 11.90 / 13.90 | 14.44 / 15.44 |
+| divider term | 30.34 / 30.28 | 22.45 / 22.55 | 23.68 / 23.85 | 34.57 / 34.49 | 35.56 / 35.52 | — / 13.43 | — / 16.11 |
+| timing margin (UI) | 0.294 / 0.294 | 0.219 / 0.213 | 0.242 / 0.216 | 0.230 / 0.236 | 0.255 / 0.255 | 0.152 / 0.172 | 0.185 / 0.198 |
+| timing margin, every trip at 8 mV (UI) | 0.263 / 0.263 | 0.185 / 0.179 | 0.204 / 0.178 | 0.230 / 0.236 | 0.255 / 0.255 | — / 0.136 | — / 0.156 |
+
+The margin holds 0.2 UI at every corner, least at ss_hot (0.213 UI, its setup side), and the stretch row at ss_hot
+with doubled wires holds 0.15 UI. des's hold moved by up to 2 ps either way: latch a1 with rdat rising 1 to 4.5 ps
+after the rising edge reads within a few tens of mV of vdd/2 30 ps after it at the slow corners (within 3 mV at
+ss_hot with doubled wires) and depends on rdat's earlier moves, which a bisection's probes order differently from
+the grid's (doc/notes/195). The divider's need moved by up to 0.11 ps (fewer copies in each run: another time
+step). The lane bench at ff_hot and ss_hot on the decks of 332d85d (des's window then bisected one kind of trial
+at a time, note 195; the lane's rows do not read it) (`python3 bench/lane.py --corner C --out build/run/lane-C`,
+schematic) gave the figures of section 4 and of the agreement table below: 0 of 381 bits wrong,
+eye 142.3 / 88.7 mV, model error 6.86 / 3.49 %, decision times 2.67 / 1.40 ps rms (+2.52 / +1.27 ps mean).
+
 The model was compared with the transistor lane on the lane's own symbols in the same run (bench lane): the
 model's pad voltages and decision times (the later deciding comparator's output at half supply) against the
 transistors', each transition's window placed by the model. The statistical eye and the bathtub at tt in
@@ -678,3 +708,19 @@ The model's measurement of the blocks (bench/blocks.py) takes 289.5 to 549.6 CPU
 The model itself takes 43 to 60 CPU s of the bench's own process (model_cpu_s, which leaves out the Icarus run of
 offset_cal), against 11 to 13 s before its mismatch run at three levels (doc/notes/106, 155). The lane bench runs
 the same measurement and model before its deck. The logic bench took 149 s.
+
+The measurement's decks of the transmitter and the receiver's back end (drv_ac, drv, rx_back, div_low and des's)
+were cut (doc/notes/195 to 197; section 11 gives the figures that moved). Run side by side on one load, one core
+each (`python3 bench/blocks.py --corner C --parts drv,rx` on 7a8f5ad and on the new decks; CPU s of ngspice,
+Newton iterations in brackets, load average 2 to 5): at tt 193.3 s before and 142.5 s after, at ss_cold 198.2 and
+147.5 s. At tt: drv_ac 6.5 -> 3.4 s (1650 -> 833 iterations: one operating point for its three drivers), drv
+63.3 -> 61.1 s (7054 -> 6894: 180 ps of held operating point cut; its stimulus, tolerances and step kept, note
+196), rx_back 38.6 -> 39.2 s (5666 -> 5254: KLU, its first transition 50 ps sooner), div_low 14.5 -> 2.7 s
+(bisection: four runs of one or two dividers against one of twelve), des 70.5 -> 36.1 s (des_edges, des_win and
+des_fine, 16511 iterations, against des_op and one bisecting run, 9274). At ss_cold: drv_ac 4.2 -> 2.0, drv
+50.9 -> 53.9, rx_back 36.1 -> 38.4, div_low 15.0 -> 4.9, des 91.9 -> 48.4 s. The same deck's CPU time moves by up
+to 1.8 times with the machine's load (note 197). In the model runs of section 11 these decks took 100 to 144 CPU s
+a corner (139 and 133 s at ss_hot and ss_cold with doubled wires) and the whole measurement 249 to 314 s: the
+150 s a corner aimed at for the whole measurement is not reached, and this half's 70 s is missed by the
+transmitter deck alone (about 50 to 60 s, its 40 bits of PRBS7 on the lane's step) and rx_back (about 30 to 45 s,
+its 14 transitions at a 1 ps step: 1.5 and 2 ps moved rck_delay by 0.25 and 0.5 ps).
