@@ -751,3 +751,20 @@ def test_drv_ac_body_holds_the_ac_copies_at_the_driven_pads():
         assert line in body
     assert sum(" ac " in line for line in body) == 2
     assert "keepopinfo" in blocks.DRV_AC_OPTIONS
+
+
+def test_drv_stimulus_is_the_lanes_shifted_earlier():
+    from toril import txbench
+    bits = [1, 0, 1, 1, 0, 0, 1, 0] * 3
+    body = blocks.drv_tx_body(bits, 0.23)
+    t0 = txbench.T0 - blocks.DRV_LEAD_CUT
+    for line in txbench.clock_sources("vdd", wire=True, t0=t0) + txbench.data_sources(bits, "vdd", t0=t0):
+        assert line in body
+    text = "\n".join(body)
+    # ck6g4i starts 180 ps before the lane's 200 ps; the data's first launch and tx_rst's release with it
+    assert "time < 20.000p" in text and "time < 200.000p" not in text
+    assert "(time-305.000p)" in text and "(time-485.000p)" not in text
+    assert "pwl(0 {vdd} 420.0p {vdd} 430.0p 0)" in text
+    # the lane's own stimulus is unchanged
+    assert txbench.clock_sources("vdd") == txbench.clock_sources("vdd", t0=200e-12)
+    assert "time < 200.000p" in "\n".join(txbench.clock_sources("vdd"))
