@@ -755,7 +755,7 @@ def test_drv_ac_body_holds_the_ac_copies_at_the_driven_pads():
 
 def test_drv_stimulus_is_the_lanes_shifted_earlier():
     from toril import txbench
-    bits = [1, 0, 1, 1, 0, 0, 1, 0] * 3
+    bits = [1, 0, 1, 1, 0, 0, 1, 0, 0, 1, 0, 0, 1, 1, 0, 1]      # every bit changes at the second word
     body = blocks.drv_tx_body(bits, 0.23)
     t0 = txbench.T0 - blocks.DRV_LEAD_CUT
     for line in txbench.clock_sources("vdd", wire=True, t0=t0) + txbench.data_sources(bits, "vdd", t0=t0):
