@@ -597,75 +597,226 @@ def test_div_case_and_need():
     # a divider that misses an edge
     q2 = np.where(t > 600e-12, q[np.searchsorted(t, 600e-12)], q)
     assert not blocks.div_case(t, ck, q2, VDD, 150e-12)[3]
-    cases = [(6e-12, 17e-12, 17e-12, False), (8e-12, 20e-12, 17e-12, True), (10e-12, 17.5e-12, 17e-12, True),
-             (12e-12, 17e-12, 17e-12, True)]
-    assert blocks.low_need(cases, 2e-12) == pytest.approx(10e-12)
-    with pytest.raises(ValueError):
-        blocks.low_need([(6e-12, 17e-12, 17e-12, True), (8e-12, 17e-12, 17e-12, True)], 2e-12)
-    with pytest.raises(ValueError):
-        blocks.low_need([(6e-12, 17e-12, 17e-12, True), (8e-12, 17e-12, 17e-12, False)], 2e-12)
+
+
+def fake_divider(need_index, n=12, far=None):
+    """measure(ks) of a divider good from width index need_index up (far: an index whose clock-to-q is 3 ps off
+    the nominal's, a half-charged node); low time = index + 4 ps. Records the indices run."""
+    ran = []
+
+    def measure(ks):
+        ran.append(list(ks))
+        out = {}
+        for k in ks:
+            clean = k >= need_index
+            qr = 17e-12 + (3e-12 if k == far else 0.0)
+            out[k] = ((k + 4) * 1e-12, qr if clean else float("nan"), 17e-12 if clean else float("nan"), clean)
+        return out
+    return measure, ran
+
+
+def test_div_search_known_answer_by_bisection():
+    for need in range(1, 11):
+        measure, ran = fake_divider(need)
+        got, cases = blocks.div_search(measure, 2e-12)
+        assert got == pytest.approx((need + 4) * 1e-12)
+        # the nominal and the middle first, then one width a run: at most four runs, five widths
+        assert ran[0] == [5, 11] and len(ran) <= 4 and all(len(r) == 1 for r in ran[1:])
+        assert need in cases and need - 1 in cases
+    # a clock-to-q 3 ps off the nominal's is not good: the need moves above it
+    measure, _ = fake_divider(3, far=3)
+    assert blocks.div_search(measure, 2e-12)[0] == pytest.approx(8e-12)
+
+
+def test_div_search_garbled_raises():
+    measure, _ = fake_divider(0)
+    with pytest.raises(ValueError, match="narrowest"):
+        blocks.div_search(measure, 2e-12)
+    measure, _ = fake_divider(12)           # not even the nominal toggles
+    with pytest.raises(ValueError, match="widest"):
+        blocks.div_search(measure, 2e-12)
 
 
 # ---- des window ----
 
-def test_des_plan_alternates_directions():
-    moves, trials = blocks.des_plan(200e-12, 278e-12, 2 * UI)
-    assert len(trials) == 4 * len(blocks.DES_X) and len(moves) == 6 * len(blocks.DES_X)
-    assert np.all(np.diff(moves) > 0)
-    for edge in ("rise", "fall"):
-        mine = [tr for tr in trials if tr[0] == edge]
-        for x in blocks.DES_X:
-            dirs = sorted(tr[3] for tr in mine if tr[2] == x)
-            assert dirs == [-1, 1]
+def emulate_des(take, half=HALF, warm_new=True, shift=None):
+    """The trials a des run would echo (parse_des's tuples) for a latch whose trial (edge, x, direction) takes
+    the new value where take(edge, x, d) is true; the bisection as des_control writes it. shift: (trial index,
+    ps) places one trial off its x."""
+    los, his, loh, hih = -1, blocks.DES_SPAN - 1, -1, blocks.DES_SPAN - 1
+    out = []
+
+    def trial(j, edge, x, d):
+        new = take(edge, x, d) if warm_new or j else False
+        if shift and shift[0] == len(out):
+            x += shift[1] * 1e-12
+        cap = new if d > 0 else not new
+        out.append((j, edge, x, d, 0.69 if cap else 0.01))
+        return new
+    for units in blocks.des_steps():
+        if units[0][1] == "both":
+            trial(0, "rise", blocks.DES_LO, 1)
+            trial(0, "fall", blocks.DES_LO, 1)
+        mids = {u: ((loh + hih) if role == "hold" else (los + his)) // 2 for u, role in units}
+        for u, role in units:
+            x = blocks.des_x(mids[u])
+            news = [trial(j, edge, x, d) for j, d in ((1 + 2 * u, -1), (2 + 2 * u, 1)) for edge in ("rise", "fall")]
+            if role in ("both", "setup"):
+                los, his = (mids[u], his) if all(news) else (los, mids[u])
+            if role in ("both", "hold"):
+                loh, hih = (loh, mids[u]) if not any(news) else (mids[u], hih)
+    return out
 
 
-def test_des_window_known_answer():
-    moves, trials = blocks.des_plan(200e-12, 278e-12, 2 * UI)
-    setup, hold = 4.5e-12, 1.5e-12
-
-    def take(tr):
-        new = 1 if tr[3] > 0 else 0
-        if tr[2] <= -setup:
-            return new
-        if tr[2] >= hold:
-            return 1 - new
-        return 1 - new if tr[0] == "rise" else new
-    captured = [take(tr) for tr in trials]
-    s, h = blocks.des_window(trials, captured)
-    assert s == pytest.approx(4.5e-12)
-    assert h == pytest.approx(1.5e-12)
-    with pytest.raises(ValueError):
-        blocks.des_window(trials, [1 - (1 if tr[3] > 0 else 0) for tr in trials])
-
-
-def latch(setup, hold):
-    """A latch whose window is (-setup, hold): new before it, old after it, inside it the rising edge old."""
-    def take(tr):
-        new = 1 if tr[3] > 0 else 0
-        if tr[2] <= -setup + 1e-15:
-            return new
-        if tr[2] >= hold - 1e-15:
-            return 1 - new
-        return 1 - new if tr[0] == "rise" else new
+def window(setup, hold, late=None):
+    """take(): new before -setup, old from hold, inside the window the rising edge old and the falling new;
+    late: (x0, x1) where the rising edge with rdat rising takes the new value again (a late capture)."""
+    def take(edge, x, d):
+        if late and edge == "rise" and d > 0 and late[0] - 1e-15 <= x <= late[1] + 1e-15:
+            return True
+        if x <= -setup + 1e-15:
+            return True
+        if x >= hold - 1e-15:
+            return False
+        return edge == "fall"
     return take
 
 
-def test_des_fine_looks_between_the_grid_points_both_edges():
-    _, trials = blocks.des_plan(200e-12, 278e-12, 2 * UI)
-    take = latch(5.2e-12, 0.2e-12)
-    fine = blocks.des_fine(trials, [take(tr) for tr in trials])
-    # the grid gives setup 6 ps (x = -6) and hold 1.5 ps: the second run looks at -5.5, -5 and 0.5, 1 ps
-    assert fine == pytest.approx([-5.5e-12, -5e-12, 0.5e-12, 1e-12], abs=1e-16)
-    _, more = blocks.des_plan(200e-12, 278e-12, 2 * UI, fine)
-    trials2 = trials + more
-    s, h = blocks.des_window(trials2, [take(tr) for tr in trials2])
-    assert s == pytest.approx(5.5e-12) and h == pytest.approx(0.5e-12)
-    # in either order of the runs
-    trials3 = more + trials
-    assert blocks.des_window(trials3, [take(tr) for tr in trials3]) == pytest.approx((5.5e-12, 0.5e-12))
-    # a garbled read (new everywhere) has no hold edge on the grid
-    with pytest.raises(ValueError):
-        blocks.des_fine(trials, [1 if tr[3] > 0 else 0 for tr in trials])
+def test_des_steps_units_and_periods():
+    steps = blocks.des_steps()
+    assert len(steps) == blocks.DES_STEPS and steps[0] == [(0, "both")]
+    units = [u for st in steps for u, _ in st]
+    assert units == list(range(2 * blocks.DES_STEPS - 1))
+    assert all([r for _, r in st] == ["setup", "hold"] for st in steps[1:])
+    assert 2 ** blocks.DES_STEPS >= blocks.DES_SPAN
+
+
+def test_des_replay_known_answer():
+    for setup, hold in ((4.5, 1.5), (1.5, 3.0), (2.5, -0.5), (9.0, 6.0), (-5.5, 6.0)):
+        trials = emulate_des(window(setup * 1e-12, hold * 1e-12))
+        assert len(trials) == 2 + 4 * (2 * blocks.DES_STEPS - 1)
+        s, h = blocks.des_brackets_window(*blocks.des_replay(trials, HALF))
+        assert s == pytest.approx(setup * 1e-12, abs=1e-16) and h == pytest.approx(hold * 1e-12, abs=1e-16)
+
+
+def test_des_late_capture_sets_the_hold_where_a_unit_meets_it():
+    # the rising edge with rdat rising takes the new value again at +2.5..+3.5 ps: the hold bisection's probes at
+    # +2.5 (then +4.5, +3.5, +4.0) see it, so the hold is the first x past it, not the window's 1 ps
+    trials = emulate_des(window(1.5e-12, 1e-12, late=(2.5e-12, 3.5e-12)))
+    s, h = blocks.des_brackets_window(*blocks.des_replay(trials, HALF))
+    assert s == pytest.approx(1.5e-12, abs=1e-16) and h == pytest.approx(4.0e-12, abs=1e-16)
+
+
+def test_des_window_past_the_search_raises():
+    # the rising edge with rdat falling never takes the new value: no unit takes it in all four trials
+    never = lambda edge, x, d: x < 0 and not (edge == "rise" and d < 0)  # noqa: E731
+    with pytest.raises(ValueError, match="outside"):
+        blocks.des_brackets_window(*blocks.des_replay(emulate_des(never), HALF))
+    with pytest.raises(ValueError, match="old value"):
+        blocks.des_replay(emulate_des(window(9.5e-12, 0)), HALF)
+    with pytest.raises(ValueError, match="outside"):
+        blocks.des_brackets_window(*blocks.des_replay(emulate_des(window(1e-12, 6.5e-12)), HALF))
+    with pytest.raises(ValueError, match="old value"):
+        blocks.des_replay(emulate_des(window(1e-12, 1e-12), warm_new=False), HALF)
+    with pytest.raises(ValueError, match="still"):
+        blocks.des_brackets_window((3, 5), (20, 21))
+    with pytest.raises(ValueError, match="kept the old"):
+        blocks.des_brackets_window((20, 21), (9, 10))
+
+
+def test_des_replay_garbled_raises():
+    trials = emulate_des(window(1.5e-12, 1e-12))
+    with pytest.raises(ValueError, match="trials"):
+        blocks.des_replay(trials[:-1], HALF)
+    with pytest.raises(ValueError, match="bisection"):
+        blocks.des_replay(emulate_des(window(1.5e-12, 1e-12), shift=(9, 0.5)), HALF)
+    swapped = list(trials)
+    swapped[2], swapped[3] = swapped[3], swapped[2]
+    with pytest.raises(ValueError, match="due"):
+        blocks.des_replay(swapped, HALF)
+    nan = list(trials)
+    nan[4] = nan[4][:4] + (float("nan"),)
+    with pytest.raises(ValueError, match="latch"):
+        blocks.des_replay(nan, HALF)
+
+
+def test_des_control_lines():
+    c = blocks.des_control(VDD)
+    n_units = 2 * blocks.DES_STEPS - 1
+    assert sum(line.startswith("alter @vd[pwl]") for line in c) == blocks.DES_STEPS
+    assert sum(line == "resume" for line in c) == 1 + blocks.DES_STEPS
+    assert sum(line.startswith('echo "des_trial') for line in c) == 2 + 4 * n_units
+    # the last alter holds every move: three a period, two points each, after the start point
+    last = [line for line in c if line.startswith("alter")][-1]
+    assert last.count("$&m") == 2 * 3 * (1 + 2 * n_units)
+    # a trial with rdat falling takes the new value below half, one with rdat rising above it
+    k = c.index("if q1r > 0.35")
+    assert c[k + 1:k + 5] == ["let nold = nold + 1", "else", "let nnew = nnew + 1", "end"]
+    k = c.index("if q2r > 0.35")
+    assert c[k + 1:k + 5] == ["let nnew = nnew + 1", "else", "let nold = nold + 1", "end"]
+    # the first unit moves both brackets; a setup unit its own; a hold unit its own
+    assert c.count("if nnew > 3.5") == blocks.DES_STEPS and c.count("if nold > 3.5") == blocks.DES_STEPS
+    assert "let mid1 = floor((los + his) / 2)" in c and "let mid2 = floor((loh + hih) / 2)" in c
+
+
+def test_parse_des_reads_its_lines_and_refuses_gaps():
+    log = "des_edges 1.00644E-10 1.77726E-10\ndes_trial 0 rise -9.000000e-12 1 0.692348\n" \
+          "des_trial 1 fall -1.5E-12 -1 0.0101031\ndes_end 1.9E-09\n"
+    r0, f0, trials, end = blocks.parse_des(log)
+    assert (r0, f0, end) == (1.00644e-10, 1.77726e-10, 1.9e-9)
+    assert trials == [(0, "rise", -9e-12, 1, 0.692348), (1, "fall", -1.5e-12, -1, 0.0101031)]
+    with pytest.raises(RuntimeError):
+        blocks.parse_des(log.replace("des_end 1.9E-09\n", ""))
+    with pytest.raises(RuntimeError):
+        blocks.parse_des(log + "des_edges 1e-10 2e-10\n")
+
+
+def synth_des(echoed, r0, f0, end, half=HALF, skew=0.0):
+    """Waves of a run: ck6g4r from r0, f0 every 2 UI (skew added to the edges after the first), rdat moving at
+    every trial's and dummy's time, the latches at the echoed values from each edge to its read."""
+    t = np.arange(0, end + 1e-12, 0.25e-12)
+    per = 2 * UI
+    ck = np.zeros_like(t)
+    for j in range(2 * (2 * blocks.DES_STEPS - 1) + 2):
+        sk = skew if j else 0.0
+        ck += ramp_wave(t, r0 + j * per + sk - 2e-12, 4e-12, 0, VDD) - ramp_wave(t, f0 + j * per + sk - 2e-12,
+                                                                                4e-12, 0, VDD)
+    moves = []
+    a1, b1 = np.zeros_like(t), np.zeros_like(t)
+    for j, edge, x, d, q in echoed:
+        te = (r0 if edge == "rise" else f0) + per * (j + 1)
+        moves.append(te + x)
+        if edge == "rise":
+            moves.append(te + blocks.DES_DUMMY)
+        lat = a1 if edge == "rise" else b1
+        m = (t >= te) & (t < te + 2 * blocks.DES_READ)
+        lat[m] = q
+    rd = np.zeros_like(t)
+    for n, tm in enumerate(sorted(moves)):
+        rd += (1 if n % 2 == 0 else -1) * ramp_wave(t, tm - 3e-12, 6e-12, 0, VDD)
+    return t, {"ck": ck, "a1": a1, "b1": b1, "rd": rd}
+
+
+def test_des_check_waves_known_answer_and_garbled():
+    echoed = emulate_des(window(2e-12, 1e-12))
+    r0, f0 = 100e-12, 178e-12
+    end = f0 + 2 * UI * (2 * (2 * blocks.DES_STEPS - 1) + 1) + blocks.DES_READ + 1e-12
+    t, w = synth_des(echoed, r0, f0, end)
+    blocks.des_check_waves(t, w, HALF, r0, f0, echoed)
+    # a move 0.5 ps off where the echo places it
+    bad = list(echoed)
+    bad[7] = (bad[7][0], bad[7][1], bad[7][2] + 0.5e-12, bad[7][3], bad[7][4])
+    with pytest.raises(RuntimeError, match="rdat"):
+        blocks.des_check_waves(t, w, HALF, r0, f0, bad)
+    # a latch read other than echoed
+    bad = list(echoed)
+    bad[9] = bad[9][:4] + (0.69 - bad[9][4] + 0.01,)
+    with pytest.raises(RuntimeError, match="latch"):
+        blocks.des_check_waves(t, w, HALF, r0, f0, bad)
+    # ck6g4r off its 2 UI grid
+    t, w = synth_des(echoed, r0, f0, end, skew=1e-12)
+    with pytest.raises(RuntimeError, match="ck6g4r"):
+        blocks.des_check_waves(t, w, HALF, r0, f0, echoed)
 
 
 def test_read_waves_column_count(tmp_path):
@@ -713,3 +864,30 @@ def test_drv_ac_figures_interpolate_at_the_fundamental():
         blocks.drv_ac_figures(0.37, 0.16, 0.16, 2e-3, -1e-3, -1e-3, f, dict(y, cl=-y["cl"]))
     with pytest.raises(RuntimeError):
         blocks.drv_ac_figures(0.37, 0.16, 0.16, 2e-3, -1e-3, -1e-3, f[:3], {k: v[:3] for k, v in y.items()})
+
+
+def test_drv_ac_body_holds_the_ac_copies_at_the_driven_pads():
+    body = blocks.drv_ac_body()
+    # each held pad follows its driven pad by a unit VCVS; the AC sources sit in series on the high and a low pad
+    for line in ("Eha eha 0 pa 0 1", "Ehb hb 0 pb 0 1", "Ehc hc 0 pc 0 1", "Ela la 0 pa 0 1", "Elb elb 0 pb 0 1",
+                 "Elc lc 0 pc 0 1", "vha ha eha dc 0 ac 1", "vlb lb elb dc 0 ac 1"):
+        assert line in body
+    assert sum(" ac " in line for line in body) == 2
+    assert "keepopinfo" in blocks.DRV_AC_OPTIONS
+
+
+def test_drv_stimulus_is_the_lanes_shifted_earlier():
+    from toril import txbench
+    bits = [1, 0, 1, 1, 0, 0, 1, 0, 0, 1, 0, 0, 1, 1, 0, 1]      # every bit changes at the second word
+    body = blocks.drv_tx_body(bits, 0.23)
+    t0 = txbench.T0 - blocks.DRV_LEAD_CUT
+    for line in txbench.clock_sources("vdd", wire=True, t0=t0) + txbench.data_sources(bits, "vdd", t0=t0):
+        assert line in body
+    text = "\n".join(body)
+    # ck6g4i starts 180 ps before the lane's 200 ps; the data's first launch and tx_rst's release with it
+    assert "time < 20.000p" in text and "time < 200.000p" not in text
+    assert "(time-305.000p)" in text and "(time-485.000p)" not in text
+    assert "pwl(0 {vdd} 420.0p {vdd} 430.0p 0)" in text
+    # the lane's own stimulus is unchanged
+    assert txbench.clock_sources("vdd") == txbench.clock_sources("vdd", t0=200e-12)
+    assert "time < 200.000p" in "\n".join(txbench.clock_sources("vdd"))
