@@ -14,7 +14,8 @@ fast: BC_NLDM_LIB_FILES). Prints in ps, after routing:
   drc_errors       the detailed router's counts after its last iteration (5_2_route.log) in the lane and the
                    top, each checked against its final report (5_route_drc.rpt)
 and, informative: each corner's slacks, cells and flops after synthesis and after routing, cell area, and
-the wall time of each flow step of both passes and of the whole flow. Progress goes to stderr. Exits 1 when
+the wall and CPU time of each flow step of both passes (ORFS's step logs), the CPU time of each pass and of
+both, and the wall time of the whole flow. Progress goes to stderr. Exits 1 when
 a step fails or a report or figure is missing or unparsed. --plot PNG draws the routed GDS (flow/layout_plot.py,
 run by $PYTHON_EXE, which has klayout) with the command in its title; --no-run reads an existing run folder.
 """
@@ -34,8 +35,9 @@ FLOW = ROOT / "flow"
 STEPS = ["1_1_yosys_canonicalize", "1_2_yosys", "1_synth", "2_1_floorplan", "2_2_floorplan_macro",
          "2_3_floorplan_tapcell", "2_4_floorplan_pdn", "3_1_place_gp_skip_io", "3_2_place_iop",
          "3_3_place_gp", "3_4_place_resized", "3_5_place_dp", "4_1_cts", "5_1_grt", "5_2_route",
-         "5_3_fillcell", "6_1_merge", "6_report"]
+         "5_3_fillcell", "6_1_fill", "6_1_merge", "6_report", "generate_abstract"]
 ELAPSED = re.compile(r"^Elapsed time: (?:(\d+):)?(\d+):(\d+(?:\.\d+)?)\[h:\]min:sec", re.M)
+CPU = re.compile(r"^Elapsed time: [\d:.]+\[h:\]min:sec\. CPU time: user (\d+(?:\.\d+)?) sys (\d+(?:\.\d+)?)", re.M)
 VIOLATIONS = re.compile(r"Number of violations = (\d+)")
 FIGURE = re.compile(r"^(\w+) = (-?\d+(?:\.\d+)?)\s*$", re.M)
 
@@ -57,6 +59,15 @@ def elapsed_s(text):
         return None
     hours, minutes, seconds = found[-1]
     return int(hours or 0) * 3600 + int(minutes) * 60 + float(seconds)
+
+
+def cpu_s(text):
+    """CPU seconds (user and system, every thread) of an ORFS step log; None when it has none."""
+    found = CPU.findall(text)
+    if not found:
+        return None
+    user, system = found[-1]
+    return float(user) + float(system)
 
 
 def drc_count(route_log, drc_report):
@@ -242,13 +253,22 @@ def main():
     print(f"cells = {int(figures['cells'])}")
     print(f"flops = {int(figures['flops'])}")
     print(f"cell_area_um2 = {figures['cell_area_um2']:.1f}")
+    total_cpu = 0.0
     for name, nickname in PASSES.items():
         logs = folders(run, nickname)["logs"]
+        pass_cpu = 0.0
         for step in STEPS:
             path = logs / f"{step}.log"
-            seconds = elapsed_s(path.read_text()) if path.is_file() else None
+            text = path.read_text() if path.is_file() else ""
+            seconds, cpu = elapsed_s(text), cpu_s(text)
             if seconds is not None:
                 print(f"step_{name}_{step}_s = {seconds:.1f}")
+            if cpu is not None:
+                print(f"step_{name}_{step}_cpu_s = {cpu:.1f}")
+                pass_cpu += cpu
+        print(f"cpu_{name}_min = {pass_cpu / 60:.2f}")
+        total_cpu += pass_cpu
+    print(f"cpu_min = {total_cpu / 60:.2f}")
     if wall is not None:
         print(f"wall_min = {wall / 60:.2f}")
     return 0

@@ -39,9 +39,11 @@ export PDN_TCL             = $(TORIL_FLOW)pdn.tcl
 
 # ---- placement ---------------------------------------------------------------------------------------
 export PLACE_DENSITY       = 0.60
-# no timing-driven global placement: the resizer repairs after placement and at the tree anyway
+# no timing-driven global placement: the resizer repairs after placement and at the tree anyway. No routability
+# loop either: its congestion estimate counts the lanes' blocked layers as overflow (44 % of its tiles) and never
+# met its target, and four rounds of it took 169 of the top's 203 CPU s of global placement (datasheet 10.9).
 export GPL_TIMING_DRIVEN   = 0
-export GPL_ROUTABILITY_DRIVEN = 1
+export GPL_ROUTABILITY_DRIVEN = 0
 
 # ---- clock tree --------------------------------------------------------------------------------------
 # The port budgets count from the registers' mean clock arrival, known once the tree is built: the SDC is read
@@ -63,6 +65,11 @@ export SKIP_LAST_GASP      = 1
 export MAX_ROUTING_LAYER   = M6
 export PRE_GLOBAL_ROUTE_TCL = $(TORIL_FLOW)pre_grt.tcl
 export DETAILED_ROUTE_END_ITERATION = 30
+
+# ---- threads -----------------------------------------------------------------------------------------
+# OpenMP's idle threads sleep at once instead of spinning for work between parallel loops: the same results,
+# less CPU in global placement (datasheet 10.9)
+export OMP_WAIT_POLICY     = PASSIVE
 
 # ---- reports -----------------------------------------------------------------------------------------
 # the slack figures are taken after routing by bench/flow.py, so the per-step metric reports are skipped

@@ -30,6 +30,17 @@ def test_elapsed_minutes_and_hours():
     assert flow.elapsed_s("no time here") is None
 
 
+def test_cpu_user_and_system_of_the_last_step_line():
+    log = ("Elapsed time: 0:10.00[h:]min:sec. CPU time: user 1.00 sys 0.50 (15%). Peak memory: 1KB.\n"
+           "Elapsed time: 10:23.62[h:]min:sec. CPU time: user 1481.31 sys 38.80 (243%). Peak memory: 2KB.\n")
+    assert flow.cpu_s(log) == pytest.approx(1520.11)
+    # user and system are summed, not swapped or one of them dropped
+    assert flow.cpu_s("Elapsed time: 0:02.00[h:]min:sec. CPU time: user 3.00 sys 40.00 (99%).") == pytest.approx(43.0)
+    assert flow.cpu_s("Elapsed time: 0:02.00[h:]min:sec. CPU time: user 40.00 sys 3.00 (99%).") == pytest.approx(43.0)
+    assert flow.cpu_s("Elapsed time: 0:02.00[h:]min:sec.") is None
+    assert flow.cpu_s("CPU time: user 3.00 sys 1.00") is None
+
+
 # ---------------------------------------------------------------- DRC count
 
 def test_drc_last_count_is_taken():

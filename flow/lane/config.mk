@@ -46,6 +46,10 @@ export SETUP_SLACK_MARGIN  = 5
 export TNS_END_PERCENT     = 100
 export SKIP_LAST_GASP      = 1
 
+# ---- threads -----------------------------------------------------------------------------------------
+# OpenMP's idle threads sleep at once instead of spinning (flow/config.mk)
+export OMP_WAIT_POLICY     = PASSIVE
+
 # ---- routing and reports -----------------------------------------------------------------------------
 export PRE_GLOBAL_ROUTE_TCL = $(TORIL_LANE)../pre_grt.tcl
 export DETAILED_ROUTE_END_ITERATION = 30
