@@ -13,11 +13,11 @@ fast: BC_NLDM_LIB_FILES). Prints in ps, after routing:
   hold_slack_ps    worst hold or removal slack over both corners
   drc_errors       the detailed router's counts after its last iteration (5_2_route.log) in the lane and the
                    top, each checked against its final report (5_route_drc.rpt)
-and, informative: each corner's slacks, cells and flops after synthesis and after routing, cell area, and
-the wall and CPU time of each flow step of both passes (ORFS's step logs), the CPU time of each pass and of
-both, and the wall time of the whole flow. Progress goes to stderr. Exits 1 when
-a step fails or a report or figure is missing or unparsed. --plot PNG draws the routed GDS (flow/layout_plot.py,
-run by $PYTHON_EXE, which has klayout) with the command in its title; --no-run reads an existing run folder.
+and, informative: each corner's slacks, cells and flops after synthesis and after routing, cell area, the
+wall and CPU time of each flow step of both passes (ORFS's step logs), the CPU time of each pass and of both,
+and the wall time of the whole flow. Progress goes to stderr. Exits 1 when a step fails or a report or figure
+is missing or unparsed. --plot PNG draws the routed GDS (flow/layout_plot.py, run by $PYTHON_EXE, which has
+klayout) with the command in its title; --no-run reads an existing run folder.
 """
 import argparse
 import os

@@ -458,25 +458,71 @@ prbs_chk's error count is two clk cycles behind the word and rx_gear registers i
 (doc/notes/170), and each lane holds its own registers while regs registers the bus at its port
 (doc/notes/171, 181); the logic bench gives failures = 0 on all of them.
 
-The figures below are from the flow bench of the sign-off run (`signoff run signoff/toril.toml`, within `.ci/run` on a
-clean clone of 9c95439, 8 cores, beside the lane, offset and model runs for the first part of it).
+The figures below are from the flow bench run by hand on the committed flow (`NUM_CORES=4 python3 bench/flow.py
+--out build/run/flow-final`, four threads, on a machine of 8 cores shared with three other runs, load average 7 to
+11). The sign-off run of 9c95439 (`signoff run signoff/toril.toml`, within `.ci/run` on a clean clone, 8 cores) gave
+the same figures except where its own are given in brackets; the same bench on 7a8f5ad, the flow before the changes
+of this section (`--out build/run/flow-base`), gave the sign-off's figures throughout.
 
 | figure | value | row |
 |---|---|---|
 | cells / flops after synthesis at the slow library (eight lanes and the top) | 31,292 / 5,150: lane 3,797 / 630, top 916 / 110 beside its eight lanes | — |
-| cells after routing, their area; die | 38,698 cells, 4,888 µm²; 165.24 × 96.12 µm (15,883 µm²) | — |
+| cells after routing, their area; die | 38,697 cells, 4,888 µm² (38,698, 4,888 µm²); 165.24 × 96.12 µm (15,883 µm²) | — |
 | worst setup slack, slow / fast corner, derate in | +19.24 / +166.06 ps | flow_setup ≥ 0 |
 | worst hold slack, slow / fast corner, derate in | +43.23 / +14.73 ps | flow_hold ≥ 0 |
-| detailed router's violations after each iteration, lane; top | 719, 46, 24, 4, 1, 1, 0; 379, 38, 32, 0 | flow_drc = 0 |
-| wall time of the lane's pass, the top's and the whole bench; CPU time of the passes | 9.5, 10.5 and 21.5 min; 35.5 and 48.8 min | — |
+| detailed router's violations after each iteration, lane; top | 719, 46, 24, 4, 1, 1, 0; 423, 50, 43, 0 (379, 38, 32, 0) | flow_drc = 0 |
+| wall time of the lane's pass, the top's and the whole bench; CPU time of the passes | 15.2, 15.8 and 32.2 min; 36.3 and 46.6 min (9.5, 10.5 and 21.5 min; 35.5 and 48.8 min at 8 cores) | — |
+
+**Cost of the flow.** The flow's CPU and wall time by step, before (7a8f5ad, `NUM_CORES=4 python3 bench/flow.py
+--out build/run/flow-base`) and after (`--out build/run/flow-final`), from ORFS's own step logs (`Elapsed time` and
+`CPU time: user, sys` of each step; the bench prints them as `step_PASS_STEP_s` and `step_PASS_STEP_cpu_s`). The two
+runs were made one after the other on the same loaded machine, each alone among the flow's runs.
+
+| pass | steps | wall / CPU s, before | wall / CPU s, after |
+|---|---|---|---|
+| lane | synthesis and floorplan (1_1 to 2_4) | 66 / 67 | 71 / 71 |
+| lane | global placement (3_1, 3_3) | 28 / 42 | 28 / 28 |
+| lane | pins, resizing, detailed placement (3_2, 3_4, 3_5) | 33 / 34 | 36 / 37 |
+| lane | clock tree and its repair (4_1) | 58 / 71 | 43 / 56 |
+| lane | global route and its repair (5_1) | 62 / 77 | 46 / 66 |
+| lane | detailed route (5_2) | 624 / 1520 | 625 / 1854 |
+| lane | fill, extraction, GDS merge, abstract (5_3 to generate_abstract) | 85 / 80 | 63 / 69 |
+| top | synthesis and floorplan | 78 / 66 | 54 / 55 |
+| top | global placement | 146 / 203 | 30 / 32 |
+| top | pins, resizing, detailed placement | 38 / 35 | 32 / 33 |
+| top | clock tree and its repair | 18 / 20 | 15 / 17 |
+| top | global route and its repair | 16 / 20 | 17 / 21 |
+| top | detailed route | 1035 / 2885 | 736 / 2570 |
+| top | fill, extraction, GDS merge | 70 / 68 | 65 / 65 |
+| both | the flow's steps; the whole bench (wall) | 2357 / 5188 (86.5 CPU min); 40.8 min | 1860 / 4973 (82.9 CPU min); 32.2 min |
+
+Two settings changed. The top is placed without the routability loop (GPL_ROUTABILITY_DRIVEN = 0 in flow/config.mk):
+its congestion estimate counted the lanes' blocked layers as overflow on 44 % of its tiles, never reached its target
+in four rounds and went back to its first placement, and took 169 of the 203 CPU s of the top's global placement.
+OpenMP's idle threads sleep at once instead of spinning (OMP_WAIT_POLICY = PASSIVE in both configurations): the
+lane's placed block is the same file (3_place.odb, same checksum) and its router took the same iterations to the
+same counts, and the top's first global placement (3_1) took 15, 18 and 24 CPU s with it against 34 and 62 s without
+it in five runs of the top. The detailed router is 73 of the flow's 83 CPU min, and it changed by the machine's load
+alone: the lane's router did the same work to the same result in 1,520 and 1,854 CPU s at the same 624 and 625 s of
+wall time. CPU figures of single steps on this shared machine move by up to a quarter from run to run, so only the
+placement's saving is a measured one.
+
+The flow stays too long for the CI's aimed wall time (signoff/pending: ci_wall_time): what the router costs follows
+the wire it routes (12.5 mm in the lane, 31.1 mm at the top, 1.2 to 1.4 CPU min a mm in its first two passes, which
+route every net), and none of the settings tried cut it. Tried and not kept (doc/notes/205 to 209): the top's ports
+unbuffered (its hold repair ran out of buffers), its outputs unbuffered (488 violations after the first pass against
+379, and 138 more hold buffers), the top routed only up to M5 (429 violations after the first pass), the lane's
+cells padded by a site (pin access 50 s of CPU against 201 s, but 887 violations after the first pass against 719),
+and the lane routed only up to M4 (870). The planted fault of the flow (ck1g6's period in ns,
+tests/faults/flow_ck1g6_ns.patch) on this flow is given in section 14.
 
 The worst setup path lies inside rx_gear on lane 7's rck1g6 at the slow corner; the same path keeps 60.91 ps in
 lanes 0 to 6, which differ from lane 7 only in the top's wiring. The worst hold path is the sideband's
 synchroniser flop pair in lane 0 at the fast corner. No pin breaks the library's slew or capacitance limits
 (report_check_types in flow/final_timing.tcl). The whole logic as one block took 144 minutes by hand, 130 of
-them in the detailed router (doc/notes/171); in this run the detailed router took 4.7 minutes on the lane and
-7.5 on the top. The routed layout, drawn from that run's
-GDS by `python3 bench/flow.py --no-run --out build/signoff/toril/spec/flow/tt --plot doc/plots/flow_layout.png`
+them in the detailed router (doc/notes/171); in the sign-off run the detailed router took 4.7 minutes of wall on the lane and
+7.5 on the top, in flow-final 10.4 and 12.3 at four threads. The worst paths of flow-final are those of the
+sign-off run. The routed layout, drawn from the sign-off run's GDS (the floorplan is unchanged since) by `python3 bench/flow.py --no-run --out build/signoff/toril/spec/flow/tt --plot doc/plots/flow_layout.png`
 on the CI's clone and reduced to 64 colours afterwards:
 
 ![routed logic](plots/flow_layout.png)
