@@ -462,7 +462,7 @@ The figures below are from the flow bench run by hand on the committed flow (`NU
 --out build/run/flow-final`, four threads, on a machine of 8 cores shared with three other runs, load average 7 to
 11). The sign-off run of 9c95439 (`signoff run signoff/toril.toml`, within `.ci/run` on a clean clone, 8 cores) gave
 the same figures except where its own are given in brackets; the same bench on 7a8f5ad, the flow before the changes
-of this section (`--out build/run/flow-base`), gave the sign-off's figures throughout.
+of this section (`--out build/run/flow-base`), gave the sign-off's figures throughout but the times.
 
 | figure | value | row |
 |---|---|---|
@@ -710,6 +710,20 @@ sign-off's eight workers; the flow, the last run in the order of the rows, start
 the other 21 had ended, and took 22.5 minutes. In the faults the flow's planted fault took 29 minutes and set
 the length; the DAC fault's five model runs, two at a time, took 23.5 minutes beside it. The 75 minutes aimed at are missed (signoff/pending:
 ci_wall_time). The lane decks of the sign-off of 21ae33b took 899 to 1072 CPU s (2.12 to 2.53 s a bit).
+
+The flow bench by hand at NUM_CORES 4 on a machine shared with three other runs took 82.9 CPU min and 32.2 min of
+wall on the committed flow against 86.5 and 40.8 on 7a8f5ad (`NUM_CORES=4 python3 bench/flow.py --out
+build/run/flow-final`, `--out build/run/flow-base`; section 10.9). Its planted fault
+(tests/faults/flow_ck1g6_ns.patch on a copy of the committed flow) gave setup_slack_ps = -346.92 (row flow_setup
+fails), hold +14.73 ps and no violation. Only its top pass was run, at NUM_CORES 2 (`make -C $FLOW_HOME
+DESIGN_CONFIG=COPY/flow/config.mk WORK_HOME=build/run/fault NUM_CORES=2 finish`, then `python3 bench/flow.py
+--no-run --out build/run/fault` in the copy): the lane's pass was taken from flow-final, since the fault changes
+only flow/toril.sdc, which the lane's pass does not read. The top's pass took 29.5 min of wall and 52.4 CPU min
+(51.8 in its steps, 47.9 of them in the detailed router), and the flat timing 68 s; with the lane's pass of
+flow-final (15.2 min, 36.3 CPU min) the fault comes to about 90 CPU min and 46 min of wall at these thread counts.
+The repair after the tree met the ns period in 64 endpoints of the top's own view (the worst at d[0]) and stopped
+after resizing 128 cells; its step took 23 CPU s against 17 in the clean flow: the fault's cost is the same routing
+as the clean flow's, so no bound on the repair was set.
 
 The offset bench takes 650 to 690 CPU s a corner for 100 comparators (section 7); before its transient search
 it took 23.6 CPU s a comparator (doc/notes/084).
