@@ -5,8 +5,8 @@
 
     python3 bench/cost_table.py [build/signoff/toril]
 
-Reads each run of the spec check (spec/BENCH/CORNER/command.log) and of each fault (faults/NAME/run/spec/...,
-or faults/NAME/run.log for a fault with its own command). A run's start and end are the times signoff wrote its
+Reads each run of the spec check (spec/BENCH/CORNER/command.log) and of each fault (faults/NAME/run/spec/..., or
+faults/NAME/command.log for a fault with its own command, whose clean run is faults/clean-*.log). A run's start and end are the times signoff wrote its
 command line (command.log.cmd) and its last output (command.log); its CPU is the bench's own bench_cpu_s
 (toril/cost.py), and a run that printed none is listed with its CPU missing, never as zero. The blocks'
 measurement (bench/blocks.py) is read from each blocks.json under the runs, one column a deck. Prints markdown.
@@ -48,12 +48,21 @@ def collect(out):
     runs = spec_runs(out / "spec", "spec")
     if not runs:
         raise TableError(f"{out}/spec: no bench run")
-    for fault in sorted((out / "faults").glob("*")) if (out / "faults").is_dir() else []:
-        inner = spec_runs(fault / "run" / "spec", f"fault {fault.name}") if (fault / "run" / "spec").is_dir() else []
+    faults = out / "faults"
+    for fault in sorted(f for f in faults.glob("*") if f.is_dir()) if faults.is_dir() else []:
+        phase = f"fault {fault.name}"
+        inner = spec_runs(fault / "run" / "spec", phase) if (fault / "run" / "spec").is_dir() else []
         if inner:
             runs += inner
+        elif (fault / "command.log").exists():
+            runs.append(run_of(fault / "command.log.cmd", fault / "command.log", phase, "command", "-"))
         else:
-            runs.append(run_of(fault / "run.log.cmd", fault / "run.log", f"fault {fault.name}", "command", "-"))
+            runs.append(run_of(fault / "run.log.cmd", fault / "run.log", phase, "command", "-"))
+    # a fault with its own command is first run on the clean project
+    for log in sorted(faults.glob("clean-*.log")) if faults.is_dir() else []:
+        clean = run_of(log.with_name(log.name + ".cmd"), log, "faults, clean run", "command", "-")
+        clean["folder"] = None          # its log lies beside the faults' own folders, not in a run folder
+        runs.append(clean)
     return sorted(runs, key=lambda r: r["start"])
 
 
@@ -61,7 +70,7 @@ def blocks_shares(runs):
     """[(run label, {deck: CPU s})] of every blocks.json under the runs' folders."""
     rows = []
     for r in runs:
-        for path in sorted(r["folder"].rglob("blocks.json")):
+        for path in sorted(r["folder"].rglob("blocks.json")) if r["folder"] else []:
             cpu = json.loads(path.read_text()).get("cpu_s")
             if not isinstance(cpu, dict) or not cpu:
                 raise TableError(f"{path}: no cpu_s")

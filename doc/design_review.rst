@@ -425,3 +425,34 @@ and the two cells (spice/cmp.sp, spice/bias_rx.sp), ran nothing, and worked each
      - Comments corrected.
      - reading
      - done.
+
+7. Review of the receiver with room, the doubled wires and the flow
+-------------------------------------------------------------------
+
+The sign-off of 7cfa419 was run on a clean clone and cases the project had never run were added again (mismatch
+on the receiver's timing blocks, other seeds, another pattern, more coupling, doubled wire loads). Findings R13
+(the one-shot that makes rck under mismatch) and R14 (the lane at ss_hot with doubled wires) are not mended yet
+and get their rows here when they are; the lane's doubled-wire misses stand in signoff/pending. R15 is below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 7 22 18 22
+
+   * - ID
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+     - result
+   * - R15
+     - The sign-off cost about 450 CPU minutes and 82-94 minutes on 8 cores against the landing's hard 120
+       minutes, so no further case fits and a machine with fewer cores would not land.
+     - high
+     - The blocks' measurement (doc/notes/190-197), the offset bench (200-204) and the flow's placement settings
+       (205-209) cut; every bench prints its own CPU time and bench/cost_table.py makes the cost table; the flow's
+       planted SDC fault aimed at a synthesis bench of minutes instead of a second whole flow (210). Every bench,
+       corner, sample count, bit count, wire-load case and fault kept.
+     - ``.ci/run`` on a clean clone (datasheet section 14)
+     - 51 minutes and 298.8 CPU minutes on d0a0b5f (82.2 and about 450 before), SIGNOFF PASS; the 45 minutes and
+       250 CPU minutes are missed (signoff/pending: ci_wall_time, blocks_measurement_cpu, flow_cpu,
+       lane_deck_time). The flow's detailed router was not made cheaper.

@@ -13,7 +13,7 @@ from toril import cost  # noqa: E402
 
 
 def make_run(folder, start, end, cpu=None, blocks=None):
-    folder.mkdir(parents=True)
+    folder.mkdir(parents=True, exist_ok=True)
     (folder / "command.log.cmd").write_text("cd x && python3 bench/x.py\n")
     (folder / "command.log").write_text("a = 1\n" + (f"bench_cpu_s = {cpu}\n" if cpu is not None else ""))
     if blocks is not None:
@@ -28,9 +28,16 @@ def test_runs_in_start_order_with_wall_and_cpu(tmp_path):
     make_run(tmp_path / "spec" / "flow" / "tt", 940, 1600, cpu=2400)
     make_run(tmp_path / "faults" / "f" / "run" / "spec" / "model" / "ss_hot", 2300, 2420, cpu=118,
              blocks='{"cmp_trip": 10.0, "drv": 30.5}')
+    make_run(tmp_path / "faults" / "g", 2500, 2510, cpu=9.5)
+    (tmp_path / "faults" / "g" / "command.log.cmd").rename(tmp_path / "faults" / "clean-1.log.cmd")
+    (tmp_path / "faults" / "g" / "command.log").rename(tmp_path / "faults" / "clean-1.log")
+    make_run(tmp_path / "faults" / "g", 2510, 2530, cpu=10.0)
     runs = cost_table.collect(tmp_path)
     assert [(r["phase"], r["bench"], r["corner"]) for r in runs] == [
-        ("spec", "flow", "tt"), ("spec", "lane", "tt"), ("fault f", "model", "ss_hot")]
+        ("spec", "flow", "tt"), ("spec", "lane", "tt"), ("fault f", "model", "ss_hot"),
+        ("faults, clean run", "command", "-"), ("fault g", "command", "-")]
+    assert cost_table.blocks_shares(runs) == [("fault f model ss_hot", {"cmp_trip": 10.0, "drv": 30.5})]
+    runs = [r for r in runs if r["bench"] != "command"]
     assert runs[1]["end"] - runs[1]["start"] == 1200 and runs[1]["cpu_s"] == 1190.5
     lines = cost_table.table(runs)
     assert "| spec | flow | tt | 0.0 | 11.0 | 40.0 |" in lines

@@ -34,7 +34,7 @@ responses measured at each corner.
 
 Figures of the schematic (transistor cells on the ASAP7 models with junction areas and wire loads, before layout),
 unless marked as the model's. The lane, model, offset, logic and flow figures come from one `signoff run
-signoff/toril.toml` on a clean clone of the commit 9c95439 (benches lane, model, offset, logic and flow; `make
+signoff/toril.toml` on a clean clone of the commit d0a0b5f (benches lane, model, offset, logic, flow and flow_synth; `make
 lane`, `make model`, `make logic`, `make flow` and `python3 bench/offset.py --corner C` run the same benches by
 hand); the others name their bench. Limits are the specification's (signoff/toril.limits.toml); the project's own rows are in
 signoff/toril.toml. Every corner's figures are in doc/datasheet.md.
@@ -47,28 +47,31 @@ signoff/toril.toml. Every corner's figures are in doc/datasheet.md.
 | energy per bit (whole lane, bench clocks excluded) | 0.209 pJ/bit (2.68 mW) | — | ≤ 0.7 at tt (stretch ≤ 0.45) | lane bench |
 | sampling edge after rdat settles, min / max | 24.73 / 30.88 ps | 21.08 (ff_hot) / 36.07 ps (ss_hot) | own rows ≥ 17.9 / ≤ 37 ps | lane bench |
 | q0..q7 after the falling edge of rck1g6, max | 44.1 ps | 63.8 ps (ss_hot) | own row ≤ 250 ps | lane bench |
-| simulator time of the lane deck | 954 CPU s for 424 bits (2.25 s a bit, loaded machine) | 2.53 s a bit (ff_cold) | — | lane bench; doc/notes/073, 076 |
-| timing margin at 1e-12, the model's estimate (1 ps rms on each crossing) | 0.294 UI | 0.219 UI (ss_hot) | ≥ 0.2 UI | model bench |
-| timing margin with every residual offset at 8 mV, the model's estimate | 0.263 UI | 0.185 UI (ss_hot) | — | model bench |
-| timing margin with doubled wire loads, the model's estimate | 0.270 UI | 0.152 UI (ss_hot) | stretch ≥ 0.15 UI | model bench |
+| simulator time of the lane deck | 1080 CPU s for 424 bits (2.55 s a bit, loaded machine) | 2.73 s a bit (ff_cold) | — | lane bench; doc/notes/073, 076 |
+| timing margin at 1e-12, the model's estimate (1 ps rms on each crossing) | 0.294 UI | 0.213 UI (ss_hot) | ≥ 0.2 UI | model bench |
+| timing margin with every residual offset at 8 mV, the model's estimate | 0.263 UI | 0.178 UI (ss_cold) | — | model bench |
+| timing margin with doubled wire loads, the model's estimate | 0.270 UI | 0.172 UI (ss_hot) | stretch ≥ 0.15 UI | model bench |
 | the lane with doubled wire loads (wscale 2), bits wrong of 381 | 0 | 6 (ss_hot) | aim 0 | `make doubled` (datasheet section 12) |
 | calibration of 24 comparators, offset_cal in Icarus on the model's comparators | 0.17 µs | 0.22 µs (ff_cold) | ≤ 5 µs | model bench |
 | model against the transistors on the lane's bits: eye height, decision times | 3.8 %, 2.02 ps rms | 6.9 %, 2.67 ps (ff_hot) | ≤ 20 %, ≤ 3 ps | lane bench |
 | logic bench (cocotb on Icarus, and lint) | 0 of 42 cases failed | — | 0 | logic bench |
 | the logic routed by the OpenROAD flow: worst setup / hold slack, derate in; violations | — | +19.24 ps (slow) / +14.73 ps (fast); 0 | ≥ 0 / ≥ 0 ps; 0 | flow bench |
+| the logic synthesised by the flow, worst setup slack with ideal clocks, derate in | — | +23.75 ps (slow) | own row ≥ 0 ps | flow_synth bench |
 | transmitter digital cells on PRBS7, errors; smallest de/do window | 0 of 121; 55.4 ps | 0 of 121; 53.3 ps (ff_cold) | ≥ 30 ps | `python3 bench/o5_ser_enc.py --corner C` |
 | channel loss at 6.4 GHz, per line | 2.47 to 2.54 dB | — | 2.5 ± 0.1 dB | `make channel` |
-| comparator residual offset after calibration, worst of 100 | 1.89 mV | 3.18 mV (ss_hot); 1.30 to 3.18 mV over the corners | ≤ 8 mV | offset bench |
-| comparator trim range, smaller signed end, worst of 100 | 53.6 mV | 47.1 mV (ss_cold) | ≥ 40 mV | offset bench |
-| trim range over the raw offset's σ (trim_range_sigma) | 5.76 | 5.16 (ss_cold) | — | offset bench |
-| residual with the trim used at the other end of 0-105 °C | 6.27 mV | 9.47 mV (ff_cold) | stretch ≤ 8 mV, missed at ff_cold | offset bench |
+| comparator residual offset after calibration, worst of 100 | 1.99 mV | 3.03 mV (ss_hot); 1.41 to 3.03 mV over the corners | ≤ 8 mV | offset bench |
+| comparator trim range, smaller signed end, worst of 100 | 53.5 mV | 47.1 mV (ss_cold) | ≥ 40 mV | offset bench |
+| trim range over the raw offset's σ (trim_range_sigma) | 5.75 | 5.17 (ss_cold) | — | offset bench |
+| residual with the trim used at the other end of 0-105 °C | 6.24 mV | 9.39 mV (ff_cold) | stretch ≤ 8 mV, missed at ff_cold | offset bench |
 
-That run (`.ci/run` on a clean clone of 9c95439, empty HOME, 82.2 minutes on 8 cores) ended SIGNOFF PASS: 21 of
-21 spec items passed, and its faults check passed 4 of 4: the swapped rotation in the receiver, the stale first
-read in offset_cal, the swapped DAC sign and ck1g6's period typed in ns in the flow's SDC (setup slack
--346.92 ps) each fail their row. Only SIGNOFF PASS is signed off; the project's own aims that stay open are in
-signoff/pending, among them the CI's 75 minutes (datasheet section 14). Every figure of the table above equals
-that of the sign-off of 21ae33b, before the logic's registers moved into each lane (doc/notes/181).
+That run (`.ci/run` on a clean clone of d0a0b5f, empty HOME, 51 minutes and 298.8 CPU minutes on 8 cores) ended
+SIGNOFF PASS: 22 of 22 spec items passed, and its faults check passed 4 of 4: the swapped rotation in the
+receiver, the stale first read in offset_cal, the swapped DAC sign (timing margin -0.16 to -0.72 UI) and
+ck1g6's period typed in ns in the flow's SDC (synthesis setup slack -298.45 ps) each fail their row. Only
+SIGNOFF PASS is signed off; the project's own aims that stay open are in signoff/pending, among them the CI's 45
+minutes and 250 CPU minutes (datasheet section 14). Against the sign-off of 9c95439, the model's margin moved
+with des's window found by bisection (doc/notes/195) and the offset figures with the trip points found as
+operating points (doc/notes/200); the lane's figures are those of that run.
 
 The comparator, the winner-take-all latch, the transition detector, the divider and bias_rx were redesigned for
 the corners (doc/notes/140-166). Their short benches at the crossed corners were run again (datasheet, section 8);
@@ -88,7 +91,10 @@ from `signoff run signoff/toril.toml` is signed off; `SIGNOFF OPEN` means that e
 signoff/pending with its reason.
 
     make lane    # installs the Python packages into .venv, runs the lane at tt, prints its figures
-    make test    # pytest, then signoff run signoff/toril.toml (every bench at every corner, and the planted fault)
+    make test    # pytest, then signoff run signoff/toril.toml (every bench at every corner, and the planted faults)
+
+`make test` takes about 51 minutes and 300 CPU minutes on 8 cores (datasheet section 14), most of it the five
+transistor lanes and the flow side by side; with fewer cores it takes longer in proportion to the CPU time.
 
 Other targets: `make model` (the blocks measured and the statistical model at one corner), `make logic` (the
 logic bench), `make channel` (the channel model, its loss and plot), `make benches` (the design review's short
@@ -107,6 +113,11 @@ top's with each instance's own parasitics, under flow/toril.sdc at both corners 
 and prints the worst setup and hold slack and the detailed router's violations of both passes. The flow's `make
 lvs` is not used. It needs OpenROAD, OpenSTA, Yosys with read_slang and KLayout (for the GDS and the plot), all
 part of the ORFS install. Its figures are in the datasheet's section 10.9.
+
+Before the layout, `python3 bench/flow_synth.py` (signoff's bench `flow_synth`) runs the same flow's synthesis of
+the whole logic flat (flow/synth/config.mk) and times the netlist against flow/toril.sdc with ideal clocks at both
+corners (flow/synth_timing.tcl), in about 2.5 CPU minutes. The project's row flow_synth_setup judges it, and the
+flow's planted SDC fault is aimed at it rather than at a second whole flow (doc/notes/210).
 
 ## Layout of the project
 

@@ -524,6 +524,13 @@ cells padded by a site (pin access 50 s of CPU against 201 s, but 887 violations
 and the lane routed only up to M4 (870). The planted fault of the flow (ck1g6's period in ns,
 tests/faults/flow_ck1g6_ns.patch) on this flow is given in section 14.
 
+Before placement the flow's synthesis bench (`python3 bench/flow_synth.py`, signoff's bench flow_synth) synthesises
+the whole logic flat with the flow's own synthesis (flow/synth/config.mk) and times it against flow/toril.sdc with
+ideal clocks and the derate (flow/synth_timing.tcl; recovery left out, as the reset nets are buffered only at
+placement): +23.75 ps at the slow corner and +190.91 ps at the fast one, 30,456 cells and 5,133 flops, the worst
+path again lane 7's rx_gear on rck1g6 (the sign-off run of d0a0b5f; own row flow_synth_setup, at least 0 ps). It
+takes 2.4 CPU min, and the flow's planted SDC fault is aimed at it (doc/notes/210).
+
 The worst setup path lies inside rx_gear on lane 7's rck1g6 at the slow corner; the same path keeps 60.91 ps in
 lanes 0 to 6, which differ from lane 7 only in the top's wiring. The worst hold path is the sideband's
 synchroniser flop pair in lane 0 at the fast corner. No pin breaks the library's slew or capacitance limits
@@ -695,17 +702,17 @@ calibration on the model at wscale 2; it found the same codes as at wscale 1 at 
 | q0..q7 after rck1g6's fall, min / max (ps) | 19.6 (ff_cold) / 63.8 (ss_hot) | 23.9 (ff_cold) / 79.2 (ss_hot) | own row ≤ 250 |
 | comparator residual offset, worst of 100 (mV) | 3.18 (ss_hot) | 3.16 (ss_hot) | ≤ 8 |
 | trim range, smaller end (mV) | 47.1 (ss_cold) | 47.1 (ss_cold) | ≥ 40 |
-| timing margin at 1e-12, the model's (UI) | 0.219 (ss_hot) | 0.152 (ss_hot) | ≥ 0.2 (stretch ≥ 0.15 at wscale 2) |
+| timing margin at 1e-12, the model's (UI) | 0.213 (ss_hot; 0.219 before doc/notes/195) | 0.172 (ss_hot; 0.152 before) | ≥ 0.2 (stretch ≥ 0.15 at wscale 2) |
 | energy (pJ/bit) at tt | 0.209 | 0.216 | ≤ 0.7 (stretch ≤ 0.45) |
 
-The model's timing margin at each corner, in UI (the model's estimates, 1 ps rms on each crossing):
+The model's timing margin at each corner, in UI (the model's estimates, 1 ps rms on each crossing; the model bench of the sign-off run of d0a0b5f, `.ci/run` on a clean clone, after des's window and the divider's need were found by bisection, doc/notes/195):
 
 | corner | wscale 1 | wscale 2 | side that sets it at wscale 2 |
 |---|---|---|---|
 | tt | 0.294 | 0.270 | hold (21.09 ps) |
-| ss_hot | 0.219 | 0.152 | setup (11.90 ps) |
-| ss_cold | 0.242 | 0.185 | setup (14.44 ps) |
-| ff_hot | 0.230 | 0.204 | hold (15.96 ps) |
+| ss_hot | 0.213 | 0.172 | divider (13.43 ps) |
+| ss_cold | 0.216 | 0.198 | setup (15.44 ps) |
+| ff_hot | 0.236 | 0.211 | hold (16.46 ps) |
 | ff_cold | 0.255 | 0.233 | hold (18.20 ps) |
 
 The lane at wscale 2, every corner (schematic, PRBS7, 424 bits, 381 checked):
@@ -724,8 +731,10 @@ doc/notes/167): each is a counter-clockwise step after a one-UI winner, tdd's ho
 2-fin hold pull-ups close in the blocks' deck but not on the lane's own edges. At ss_cold the recovered-clock pulse
 reaches 22.96 ps, over the project's own 22 ps (rclk_width_divider), though far inside the specification's 50 ps;
 tdd's capacitor and mirror are not scaled for doubled wires. The offset figures do not move (the comparator's
-own nodes are large), and the model's margin loses 0.02 to 0.07 UI, most at ss_hot, where it keeps the stretch
-row's 0.15 UI by 0.002 UI. signoff/pending: doubled_wires_lane_ss_hot.
+own nodes are large), and the model's margin loses 0.02 to 0.04 UI, most at ss_hot, where it keeps the stretch
+row's 0.15 UI by 0.022 UI (0.002 UI before des's window was found by bisection, doc/notes/195: the hold figure of
+des's latch at ss_hot with doubled wires rests on a read 2.5 mV from half the supply, so that gain is a fragile
+one). signoff/pending: doubled_wires_lane_ss_hot.
 
 ## 13. Departures from the original design
 
@@ -741,76 +750,123 @@ PRBS and the FIFO are added in the logic (section 10).
 
 ## 14. Simulation cost
 
-The figures below are CPU times of `signoff run signoff/toril.toml` on a clean clone of the commit 813870c, on a
-machine loaded by the run's parallel benches (load average about 7). The whole CI (`.ci/run` on a clean clone of
-9c95439, empty HOME, 8 cores, nothing else on the machine) took 82.2 minutes: the spec check 3073 s, the faults
-1771 s, pytest 23 s and the set-up about a minute. In the spec check the five lanes took 21 to 27 minutes each,
-the five offset runs 10 to 12, the ten model runs 6.5 to 8.6 and the logic bench 2.8, side by side on the
-sign-off's eight workers; the flow, the last run in the order of the rows, started 30 minutes in, after 14 of
-the other 21 had ended, and took 22.5 minutes. In the faults the flow's planted fault took 29 minutes and set
-the length; the DAC fault's five model runs, two at a time, took 23.5 minutes beside it. The 75 minutes aimed at are missed (signoff/pending:
-ci_wall_time). The lane decks of the sign-off of 21ae33b took 899 to 1072 CPU s (2.12 to 2.53 s a bit).
+The whole CI (`.ci/run` on a clean clone of d0a0b5f, empty HOME, 8 cores, nothing else on the machine) took 51
+minutes of wall and 298.8 CPU minutes (292.9 user and 5.9 system, the shell's `times`), against 82.2 minutes and
+about 450 CPU minutes on 9c95439. Its sign-off ended SIGNOFF PASS: the spec check took 2090 s and the faults
+906 s, pytest 20 s and the set-up about a minute. The 45 minutes and 250 CPU minutes aimed at are missed
+(signoff/pending: ci_wall_time). The tables below were made from that run's folder by `python3
+bench/cost_table.py build/signoff/toril` (wall from the times signoff wrote each run's command line and last
+output, CPU from each bench's own bench_cpu_s, toril/cost.py). Every run shared the machine: the load average
+was 11 to 14 while the flow and the five lanes ran together.
 
-The offset bench takes 196 to 247 CPU s a corner for 100 comparators, by hand on 8 cores beside three other
-runs (section 7); with its trip points from transient ramps it took 650 to 690 CPU s in the sign-off of 813870c
-and 603 to 761 s by hand on the same machine (doc/notes/200), and before its transient search 23.6 CPU s a
-comparator (doc/notes/084).
+Each bench and fault, summed over its runs:
 
-The flow bench by hand at NUM_CORES 4 on a machine shared with three other runs took 82.9 CPU min and 32.2 min of
-wall on the committed flow against 86.5 and 40.8 on 7a8f5ad (`NUM_CORES=4 python3 bench/flow.py --out
-build/run/flow-final`, `--out build/run/flow-base`; section 10.9). Its planted fault
-(tests/faults/flow_ck1g6_ns.patch on a copy of the committed flow) gave setup_slack_ps = -346.92 (row flow_setup
-fails), hold +14.73 ps and no violation. Only its top pass was run, at NUM_CORES 2 (`make -C $FLOW_HOME
-DESIGN_CONFIG=COPY/flow/config.mk WORK_HOME=build/run/fault NUM_CORES=2 finish`, then `python3 bench/flow.py
---no-run --out build/run/fault` in the copy): the lane's pass was taken from flow-final, since the fault changes
-only flow/toril.sdc, which the lane's pass does not read. The top's pass took 29.5 min of wall and 52.4 CPU min
-(51.8 in its steps, 47.9 of them in the detailed router), and the flat timing 68 s; with the lane's pass of
-flow-final (15.2 min, 36.3 CPU min) the fault comes to about 90 CPU min and 46 min of wall at these thread counts.
-The repair after the tree met the ns period in 64 endpoints of the top's own view (the worst at d[0]) and stopped
-after resizing 128 cells; its step took 23 CPU s against 17 in the clean flow: the fault's cost is the same routing
-as the clean flow's, so no bound on the repair was set.
+| phase | bench | runs | CPU (min) | longest run (min) | span (min) |
+|---|---|---|---|---|---|
+| spec | flow | 1 | 89.5 | 32.9 | 32.9 |
+| spec | logic | 1 | 2.5 | 2.5 | 2.5 |
+| spec | offset | 5 | 18.3 | 5.9 | 14.4 |
+| spec | lane | 5 | 110.3 | 32.0 | 32.0 |
+| spec | model | 10 | 43.1 | 7.8 | 22.5 |
+| spec | flow_synth | 1 | 2.4 | 2.4 | 2.4 |
+| faults, clean run | command | 1 | 0.3 | 0.3 | 0.3 |
+| fault dac_sign_swap | model | 5 | 24.8 | 5.3 | 15.0 |
+| fault cal_first_read | logic | 1 | 2.8 | 2.8 | 2.8 |
+| fault flow_ck1g6_ns | flow_synth | 1 | 2.4 | 2.4 | 2.4 |
+| fault swap_cw_ccw | command | 1 | 0.2 | 0.2 | 0.2 |
+| spec check | | 23 | 266.1 | | 34.8 |
+| faults | | 9 | 30.5 | | 15.0 |
+| all | | 32 | 296.6 | | 49.9 |
 
-The lane deck solves with KLU from a two-step operating point and takes 879 to 1010 CPU s for 424 bits, 2.07 to
-2.38 CPU s a simulated bit (section 4; 2.07 s at tt, where the deck before doc/notes/073 and 076 took 3.32 s);
-the first deck took 5.3 s. The 2 s a bit aimed at is reached at no corner in this run (signoff/pending:
-lane_deck_time).
+Each run, in the order signoff started it (minutes from the first start):
 
-The model's measurement of the blocks (bench/blocks.py) takes 289.5 to 549.6 CPU s of ngspice a corner
-(blocks_spice_cpu_s; 549.6 s at ss_cold, 289.5 to 389.6 s at the other corners, 347.6 to 532.6 s at wscale 2).
-The model itself takes 43 to 60 CPU s of the bench's own process (model_cpu_s, which leaves out the Icarus run of
-offset_cal), against 11 to 13 s before its mismatch run at three levels (doc/notes/106, 155). The lane bench runs
-the same measurement and model before its deck. The logic bench took 149 s.
+| phase | bench | corner | start (min) | wall (min) | CPU (min) |
+|---|---|---|---|---|---|
+| spec | flow | tt | 0.0 | 32.9 | 89.5 |
+| spec | logic | tt | 0.0 | 2.5 | 2.5 |
+| spec | offset | tt | 0.0 | 3.5 | 3.4 |
+| spec | lane | ff_hot | 0.0 | 31.2 | 22.4 |
+| spec | lane | tt | 0.0 | 30.3 | 21.8 |
+| spec | lane | ss_hot | 0.0 | 29.2 | 20.8 |
+| spec | lane | ss_cold | 0.0 | 30.3 | 21.7 |
+| spec | lane | ff_cold | 0.0 | 32.0 | 23.6 |
+| spec | offset | ss_hot | 2.5 | 4.5 | 3.2 |
+| spec | offset | ss_cold | 3.5 | 5.9 | 3.7 |
+| spec | offset | ff_hot | 7.0 | 5.3 | 4.0 |
+| spec | offset | ff_cold | 9.4 | 5.0 | 4.2 |
+| spec | model | tt | 12.3 | 4.6 | 4.6 |
+| spec | model | ss_hot | 14.4 | 5.7 | 4.6 |
+| spec | model | ss_cold | 17.0 | 7.8 | 4.6 |
+| spec | model | ff_hot | 20.1 | 7.2 | 4.3 |
+| spec | model | ff_cold | 24.8 | 5.9 | 4.2 |
+| spec | model | tt_wscale_2 | 27.3 | 5.0 | 4.3 |
+| spec | model | ss_hot_wscale_2 | 29.2 | 4.3 | 4.2 |
+| spec | model | ss_cold_wscale_2 | 30.3 | 4.2 | 4.2 |
+| spec | model | ff_hot_wscale_2 | 30.3 | 4.0 | 4.0 |
+| spec | model | ff_cold_wscale_2 | 30.7 | 4.1 | 4.1 |
+| spec | flow_synth | tt | 31.2 | 2.4 | 2.4 |
+| faults, clean run | command | - | 34.9 | 0.3 | 0.3 |
+| fault dac_sign_swap | model | tt | 34.9 | 4.9 | 4.9 |
+| fault dac_sign_swap | model | ss_hot | 34.9 | 4.4 | 4.3 |
+| fault cal_first_read | logic | tt | 34.9 | 2.8 | 2.8 |
+| fault flow_ck1g6_ns | flow_synth | tt | 34.9 | 2.4 | 2.4 |
+| fault swap_cw_ccw | command | - | 35.2 | 0.2 | 0.2 |
+| fault dac_sign_swap | model | ss_cold | 39.3 | 5.3 | 5.3 |
+| fault dac_sign_swap | model | ff_hot | 39.8 | 5.0 | 5.0 |
+| fault dac_sign_swap | model | ff_cold | 44.6 | 5.3 | 5.3 |
 
-The comparator's decks of that measurement (cmp_trip_nominal to cmp_walk in blocks.json's cpu_s) took 188.1 CPU s
-at tt and 181.7 s at ss_cold on 7a8f5ad (`python3 bench/model.py --corner C --out build/run/model-C-before`), 114.0
-and 104.1 s of it the transfer's 127 gmin-stepped points. Since doc/notes/190-193 they take 60.9 to 78.2 CPU s
-over the five corners and 63.0 and 77.9 s at ss_hot and ss_cold at wscale 2 (`python3 bench/model.py --corner C
-[--wscale 2] --out build/run/model-C-after` on 8ce9c32, one run each, two side by side on a machine loaded to about
-9 by other work): the transfer 7.0 to 10.6 s, the sensitivity decks 3.3 to 4.8 s each, the away cases 8.1 to 12.0
-s, the two cold operating points 5.9 to 13.8 s together, and the walk 20.8 to 28.8 s, now the largest part. The
-same decks at tt and ss_cold on a lighter load took 61.9 and 67.3 s (`python3 bench/blocks.py --corner C --parts
-cmp,drv --out build/run/b2-C`); the walk alone ran the same 4041 Newton steps in 20.2 s before and 28.4 s after at
-ss_cold, so these CPU times move with the machine's load by a third. Every model figure of the seven runs is that of the runs before (tt,
-ss_cold) or of sections 11 and 12 (the other corners) to the digits printed there; the largest residual offset
-at ss_cold moved by 0.02 µV (1.68279 to 1.68277 mV). The comparator's blocks figures at tt and ss_cold: its trips at
-every code within 21 µV, its sensitivities within 2e-5 V/V, its away delays within 0.004 ps and its walk delays
-within 0.0001 ps of the runs before. The lane bench on 92cf2de (`python3 bench/lane.py --corner C --out
-build/run/lane-C`, its own blocks' measurement and model) gave at ff_hot and ss_hot the figures of sections 4
-and 11: 0 of 381 bits wrong at both, eye heights 142.3 and 88.7 mV against the model's 135.2 and 88.4 mV (6.86
-and 3.49 %), decision times 2.67 and 1.40 ps rms from the model's (mean +2.52 and +1.27 ps).
+signoff started the runs in the order of the locked rows: the logic bench, the flow, the five lanes and the
+first offset run took the eight slots at once, and the flow, the longest chain, ran beside the lanes from the
+start. The lanes and the flow ended 29 to 33 minutes in, and the five model runs at wscale 2 and the synthesis
+bench, started as lanes ended, set the check's last two minutes. The spec check spent 266.1 CPU minutes in 34.8
+minutes, 7.6 of the 8 cores on average, so another order of the same runs could gain at most about two minutes.
+The faults' length is set by the DAC fault's five model runs, two at a time on the quarter of the cores that
+signoff gives each fault (15.0 minutes).
 
-The measurement's decks of the transmitter and the receiver's back end (drv_ac, drv, rx_back, div_low and des's)
-were cut (doc/notes/195 to 197; section 11 gives the figures that moved). Run side by side on one load, one core
-each (`python3 bench/blocks.py --corner C --parts drv,rx` on 7a8f5ad and on the new decks; CPU s of ngspice,
-Newton iterations in brackets, load average 2 to 5): at tt 193.3 s before and 142.5 s after, at ss_cold 198.2 and
-147.5 s. At tt: drv_ac 6.5 -> 3.4 s (1650 -> 833 iterations: one operating point for its three drivers), drv
-63.3 -> 61.1 s (7054 -> 6894: 180 ps of held operating point cut; its stimulus, tolerances and step kept, note
-196), rx_back 38.6 -> 39.2 s (5666 -> 5254: KLU, its first transition 50 ps sooner), div_low 14.5 -> 2.7 s
-(bisection: four runs of one or two dividers against one of twelve), des 70.5 -> 36.1 s (des_edges, des_win and
-des_fine, 16511 iterations, against des_op and one bisecting run, 9274). At ss_cold: drv_ac 4.2 -> 2.0, drv
-50.9 -> 53.9, rx_back 36.1 -> 38.4, div_low 15.0 -> 4.9, des 91.9 -> 48.4 s. The same deck's CPU time moves by up
-to 1.8 times with the machine's load (note 197). In the model runs of section 11 these decks took 100 to 144 CPU s
-a corner (139 and 133 s at ss_hot and ss_cold with doubled wires) and the whole measurement 249 to 314 s: the
-150 s a corner aimed at for the whole measurement is not reached, and this half's 70 s is missed by the
-transmitter deck alone (about 50 to 60 s, its 40 bits of PRBS7 on the lane's step) and rx_back (about 30 to 45 s,
-its 14 transitions at a 1 ps step: 1.5 and 2 ps moved rck_delay by 0.25 and 0.5 ps).
+The blocks' measurement (bench/blocks.py) ran 15 times: in the ten model runs and in the five lanes. It took
+175.8 to 224.1 CPU s of ngspice a run (198.7 s on average), against 289.5 to 549.6 s in the sign-off of 813870c;
+the 150 s a corner aimed at is missed (signoff/pending: blocks_measurement_cpu). Each deck's CPU s over those 15
+runs, and its mean share of the run's total:
+
+| deck | least | most | share |
+|---|---|---|---|
+| cmp_trip_nominal | 1.0 | 3.2 | 1 % |
+| cmp_trip, cmp_trip_pos, cmp_trip_neg (each) | 2.6 | 5.2 | 2 % |
+| cmp_transfer | 4.5 | 9.1 | 3 % |
+| cmp_start | 2.2 | 6.5 | 2 % |
+| cmp_cases_8mV, _4mV, _2mV (each) | 1.5 | 5.9 | 1 to 2 % |
+| drv_ac | 1.0 | 3.0 | 1 % |
+| drv | 36.4 | 64.1 | 25 % |
+| cmp_walk_op | 2.3 | 8.1 | 2 % |
+| cmp_walk | 18.5 | 30.6 | 12 % |
+| rx_back | 26.2 | 46.5 | 18 % |
+| div_low | 2.1 | 7.2 | 2 % |
+| des_op | 0.9 | 2.5 | 1 % |
+| des_win | 29.5 | 50.7 | 21 % |
+
+Before, at the worst corner, cmp_transfer took 125 s (127 gmin-stepped operating points), drv 70, the three
+des decks 55 and rx_back 49. The comparator's decks now build each code's operating point from its own nodeset,
+leave the trim decoder out of the sensitivity runs and stop the away cases once settled (doc/notes/190 to 194);
+des's window and the divider's need are found by bisection and drv_ac solves one operating point (195 to 197).
+What is left is drv (40 bits of PRBS7 through the real transmitter), rx_back (14 transitions at a 1 ps step) and
+the walk: a shorter PRBS run or a longer step moved the figures the model reads (doc/notes/196, 197). A
+sensitivity by AC or .tf does not pay in ngspice, because each analysis solves its own operating point, and
+.sens stops on the OSDI devices (doc/notes/191). The same deck's CPU time moves by up to 1.8 times with the
+machine's load (doc/notes/197): the runs above are from a loaded machine.
+
+The model itself (model_cpu_s, the Python model on the measured blocks) took 41.8 to 53.6 CPU s a run. The
+offset bench took 190.4 to 250.2 CPU s a corner for 100 comparators (650 to 690 s before): its trip points are
+servo operating points from a nodeset of each code, and its search transient aims at a toggle placed by two of
+them (doc/notes/200 to 204, section 7).
+
+The lane decks took 1014.6 to 1155.6 CPU s for 424 bits (2.39 to 2.73 s a bit, sim_cpu_s) on this loaded
+machine; the same decks took 879 to 1010 s in the sign-off of 21ae33b. The 2 s a bit aimed at is reached at no
+corner (signoff/pending: lane_deck_time).
+
+The flow bench took 89.5 CPU min and 32.9 min of wall in the run (flow's own count: 87.2 CPU min in its steps,
+the top's detailed router 48.8 of them), beside the lanes on a machine loaded to 11 to 14. By hand at NUM_CORES 4
+it took 82.9 CPU min and 32.2 min of wall (section 10.9). The 40 CPU min and 12 minutes aimed at are missed
+(signoff/pending: flow_cpu). Its planted fault (ck1g6's period in ns) is caught now by the flow's synthesis bench
+(bench/flow_synth.py, row flow_synth_setup: -298.45 ps, 2.4 CPU min), not by rerunning the whole flow (doc/notes/210);
+the flow bench gives -346.92 ps with it (about 90 CPU min and 46 minutes at NUM_CORES 2 by hand). The logic
+bench took 2.5 CPU min.
