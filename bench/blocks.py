@@ -299,6 +299,14 @@ def cmp_graph(cells):
     return head.split()[2:], devs
 
 
+def root(parent, a):
+    """The root of net a in a union-find forest (parent: {net: net}), a added as its own root if new."""
+    parent.setdefault(a, a)
+    while parent[a] != a:
+        a = parent[a]
+    return a
+
+
 def logic_levels(devs, inputs):
     """Switch-level logic: {net: 0/1} for the inputs, the rails and every net joined to a rail through devices
     that nets of known level turn on (an nmos by 1, a pmos by 0). Raises where a net joins both rails."""
@@ -307,10 +315,7 @@ def logic_levels(devs, inputs):
         parent = {}
 
         def find(a):
-            parent.setdefault(a, a)
-            while parent[a] != a:
-                a = parent[a]
-            return a
+            return root(parent, a)
         for _, kind, d, g, s in devs:
             if g in known and known[g] == (1 if kind == "n" else 0):
                 a, b = find(d), find(s)
@@ -355,10 +360,7 @@ def trim_paths(devs, ports):
     parent = {}
 
     def find(a):
-        parent.setdefault(a, a)
-        while parent[a] != a:
-            a = parent[a]
-        return a
+        return root(parent, a)
     inner = [n for _, _, d, _, s in devs for n in (d, s) if n not in ports and n not in logic]
     for n in inner:
         find(n)
