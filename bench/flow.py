@@ -155,19 +155,31 @@ def run_flow(run, cores):
     return wall
 
 
+def library_lists(text):
+    """{'WC': files, 'BC': files} from `make print-WC_NLDM_LIB_FILES print-BC_NLDM_LIB_FILES`."""
+    lists = dict(re.findall(r"^(WC|BC)_NLDM_LIB_FILES: (.+)$", text, re.M))
+    if set(lists) != {"WC", "BC"} or not all(v.strip() for v in lists.values()):
+        raise BenchError("the platform's library lists could not be read (make print-WC_NLDM_LIB_FILES)")
+    return lists
+
+
+def platform_libraries(config, run):
+    """The platform's own slow and fast lists, not the config's, so that a slip in the config's corners is timed
+    truly."""
+    libs = subprocess.run(["make", "-s", "-C", os.environ["FLOW_HOME"], f"DESIGN_CONFIG={config}", f"WORK_HOME={run}",
+                           "print-WC_NLDM_LIB_FILES", "print-BC_NLDM_LIB_FILES"], capture_output=True, text=True)
+    if libs.returncode != 0:
+        raise BenchError("make print-WC_NLDM_LIB_FILES failed")
+    return library_lists(libs.stdout)
+
+
 def final_timing(run):
     top, lane = folders(run, PASSES["top"])["results"], folders(run, PASSES["lane"])["results"]
     for folder in (top, lane):
         for name in ("6_final.v", "6_final.spef"):
             if not (folder / name).is_file():
                 raise BenchError(f"the flow left no {folder.parent.parent.name}/{name}")
-    # the platform's own lists, not the config's, so that a slip in the config's corners is timed truly
-    libs = subprocess.run(["make", "-s", "-C", os.environ["FLOW_HOME"], f"DESIGN_CONFIG={FLOW / 'config.mk'}",
-                           f"WORK_HOME={run}", "print-WC_NLDM_LIB_FILES", "print-BC_NLDM_LIB_FILES"],
-                          capture_output=True, text=True)
-    lists = dict(re.findall(r"^(WC|BC)_NLDM_LIB_FILES: (.+)$", libs.stdout, re.M))
-    if libs.returncode != 0 or len(lists) != 2:
-        raise BenchError("the platform's library lists could not be read (make print-WC_NLDM_LIB_FILES)")
+    lists = platform_libraries(FLOW / "config.mk", run)
     env = dict(os.environ, RESULTS_DIR=str(top), LANE_RESULTS_DIR=str(lane), TORIL_SDC=str(FLOW / "toril.sdc"),
                SLOW_LIB_FILES=lists["WC"], FAST_LIB_FILES=lists["BC"])
     command = ["sta", "-no_splash", "-exit", str(FLOW / "final_timing.tcl")]

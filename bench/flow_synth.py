@@ -16,7 +16,6 @@ Exits 1 when a step fails or a figure is missing or unparsed. The routed figures
 """
 import argparse
 import os
-import re
 import subprocess
 import sys
 import time
@@ -24,17 +23,13 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "bench"))
 from toril import cost  # noqa: E402
+from flow import FIGURE, BenchError, platform_libraries  # noqa: E402
 
 FLOW = ROOT / "flow"
 CONFIG = FLOW / "synth" / "config.mk"
 NICKNAME = "toril_synth"
-FIGURE = re.compile(r"^(\w+) = (-?\d+(?:\.\d+)?)\s*$", re.M)
-LISTS = re.compile(r"^(WC|BC)_NLDM_LIB_FILES: (.+)$", re.M)
-
-
-class BenchError(Exception):
-    """A step that failed, or a figure that is missing or unparsed."""
 
 
 def log(text):
@@ -58,21 +53,11 @@ def timing_figures(text):
     return figures
 
 
-def library_lists(text):
-    """{'WC': files, 'BC': files} from `make print-WC_NLDM_LIB_FILES print-BC_NLDM_LIB_FILES`."""
-    lists = dict(LISTS.findall(text))
-    if set(lists) != {"WC", "BC"} or not all(v.strip() for v in lists.values()):
-        raise BenchError("the platform's library lists could not be read (make print-WC_NLDM_LIB_FILES)")
-    return lists
-
-
-def make(run, *targets, capture=False):
+def make_synth(run):
     command = ["make", "-C", os.environ["FLOW_HOME"], f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={run}", "NUM_CORES=1",
-               *targets]
-    if capture:
-        return subprocess.run(command[:3] + ["-s"] + command[3:], capture_output=True, text=True)
+               "synth"]
     with open(run / "flow.log", "w") as out:
-        return subprocess.run(command, stdout=out, stderr=subprocess.STDOUT)
+        return subprocess.run(command, stdout=out, stderr=subprocess.STDOUT).returncode
 
 
 def main(argv=None):
@@ -87,16 +72,13 @@ def main(argv=None):
     try:
         log(f"synthesising toril_logic (make synth, flow/synth/config.mk) in {run}")
         start = time.monotonic()
-        if make(run, "synth").returncode != 0:
+        if make_synth(run) != 0:
             raise BenchError(f"make synth failed (see {run / 'flow.log'})")
         wall = time.monotonic() - start
         netlist = run / "results" / "asap7" / NICKNAME / "base" / "1_2_yosys.v"
         if not netlist.is_file():
             raise BenchError("the flow left no 1_2_yosys.v")
-        libs = make(run, "print-WC_NLDM_LIB_FILES", "print-BC_NLDM_LIB_FILES", capture=True)
-        if libs.returncode != 0:
-            raise BenchError("make print-WC_NLDM_LIB_FILES failed")
-        lists = library_lists(libs.stdout)
+        lists = platform_libraries(CONFIG, run)
         log("timing the synthesised logic at both corners, ideal clocks (flow/synth_timing.tcl)")
         env = dict(os.environ, NETLIST=str(netlist), TORIL_SDC=str(FLOW / "toril.sdc"),
                    SLOW_LIB_FILES=lists["WC"], FAST_LIB_FILES=lists["BC"])

@@ -39,11 +39,14 @@ def test_missing_garbled_or_empty_timing_fails(text):
         flow_synth.timing_figures(text)
 
 
-def test_library_lists():
+def test_library_lists_are_the_flow_benchs():
     text = "WC_NLDM_LIB_FILES: a_SS.lib b_SS.lib\nBC_NLDM_LIB_FILES: a_FF.lib\n"
-    assert flow_synth.library_lists(text) == {"WC": "a_SS.lib b_SS.lib", "BC": "a_FF.lib"}
-    with pytest.raises(flow_synth.BenchError):
-        flow_synth.library_lists("WC_NLDM_LIB_FILES: a_SS.lib\n")
+    assert flow_synth.platform_libraries.__module__ == "flow"
+    import flow
+    assert flow.library_lists(text) == {"WC": "a_SS.lib b_SS.lib", "BC": "a_FF.lib"}
+    for garbled in ("WC_NLDM_LIB_FILES: a_SS.lib\n", "WC_NLDM_LIB_FILES:  \nBC_NLDM_LIB_FILES: a_FF.lib\n"):
+        with pytest.raises(flow.BenchError):
+            flow.library_lists(garbled)
 
 
 def test_no_flow_home_fails(monkeypatch, tmp_path):
