@@ -93,7 +93,7 @@ signoff/pending with its reason.
     make lane    # installs the Python packages into .venv, runs the lane at tt, prints its figures
     make test    # pytest, then signoff run signoff/toril.toml (every bench at every corner, and the planted faults)
 
-`make test` takes about 51 minutes and 300 CPU minutes on 8 cores (datasheet section 14), most of it the five
+`make test` takes 47 to 51 minutes and 282 to 299 CPU minutes on 8 cores (datasheet section 14), most of it the five
 transistor lanes and the flow side by side; with fewer cores it takes longer in proportion to the CPU time.
 
 Other targets: `make model` (the blocks measured and the statistical model at one corner), `make logic` (the

@@ -759,6 +759,10 @@ bench/cost_table.py build/signoff/toril` (wall from the times signoff wrote each
 output, CPU from each bench's own bench_cpu_s, toril/cost.py). Every run shared the machine: the load average
 was 11 to 14 while the flow and the five lanes ran together.
 
+The same CI on a clean clone of b323589 (the same benches and faults, the commits after d0a0b5f being documents, tests and
+two refactors with the same figures) took 47 minutes and 282.0 CPU minutes: spec check 1973 s, SIGNOFF PASS. The
+two runs differ by the machine's own spread; the tables keep the first.
+
 Each bench and fault, summed over its runs:
 
 | phase | bench | runs | CPU (min) | longest run (min) | span (min) |
