@@ -4,7 +4,8 @@ Run by signoff as the command bench `lane` (signoff/toril.toml): it reads $SIGNO
 rfac, cfac, wscale) and $SIGNOFF_NETLIST (the cells). First the model part: the blocks measured at the corner
 (bench/blocks.py), the statistical model on them (toril/model.py; its figures printed as model_*), and the three
 comparators' seeded mismatch (MISMATCH_SEEDS) calibrated by offset_cal (the RTL, in Icarus, toril/rtlcal.py) on
-the model of those comparators. Then the lane: spice/tx.sp, rx.sp (its comparators the seeded copies), lane.sp,
+the model of those comparators. Then the lane: spice/tx.sp, rx.sp (its comparators the seeded copies, and every
+other receiver block a seeded copy of its own, RX_MISMATCH), lane.sp,
 the channel model/channel.sp and the bench sources, the trim codes found, ngspice with one thread in
 $SIGNOFF_DIR (two operating-point pre-runs, then the lane), checked to have reached its stop time. Last, the
 model on the lane's own symbols against the transistors. Prints `name = number` lines:
@@ -65,6 +66,10 @@ TMAX_STAND_INS = 2e-12
 # Seeded mismatch of the three comparators (toril.offset.draw: delvtrand on every transistor of cmp); the offset
 # bench and the model's mismatch run use seeds 1..100, so these are their own.
 MISMATCH_SEEDS = {"cab": 1001, "cbc": 1002, "cca": 1003}
+# Seeded mismatch of every other receiver block (instance in spice/rx.sp: cell, seed), each instance a copy of
+# its own; the receive timing mismatch run (bench/rx_timing.py) uses seeds 5000 and up
+RX_MISMATCH = {"xbias": ("bias_rx", 1011), "xwta": ("wta", 1012), "xtdd": ("tdd", 1013), "xsdly": ("sdly", 1014),
+               "xdiv1": ("div", 1015), "xdiv2": ("div", 1016), "xdiv3": ("div", 1017), "xdes": ("des", 1018)}
 TRIM_PREFIX = {"cab": ("tab", "sab"), "cbc": ("tbc", "sbc"), "cca": ("tca", "sca")}
 # Bench bias currents, drawn from the measured supply into the bias cells' iin (values the bias cells state).
 I_BIAS_TX = 25e-6
@@ -87,16 +92,21 @@ def netlist_text(behavioural, source=ROOT):
 
 
 def mismatched_cells(cells, source=ROOT):
-    """The cells with three seeded copies of cmp (cmp_cab, cmp_cbc, cmp_cca) and the receiver rx wired to them
-    (spice/rx.sp with each comparator instance's cell renamed); the deck then includes no spice/rx.sp."""
+    """The cells with three seeded copies of cmp (cmp_cab, cmp_cbc, cmp_cca), a seeded copy of every other
+    receiver block for each of its instances (RX_MISMATCH: CELL_INSTANCE), and the receiver rx wired to them
+    (spice/rx.sp with each instance's cell renamed); the deck then includes no spice/rx.sp."""
     text = cells
+    rename = {f"x{name}": ("cmp", f"cmp_{name}") for name in MISMATCH_SEEDS}
     for name, seed in MISMATCH_SEEDS.items():
         text += "\n" + offset.mismatched(cells, "cmp", f"cmp_{name}", seed)
+    for inst, (cell, seed) in RX_MISMATCH.items():
+        text += "\n" + offset.mismatched(cells, cell, f"{cell}_{inst[1:]}", seed)
+        rename[inst] = (cell, f"{cell}_{inst[1:]}")
     rx = (source / "spice" / "rx.sp").read_text()
-    for name in MISMATCH_SEEDS:
-        rx, n = re.subn(rf"(?m)^(x{name}\s.*\s)cmp\s*$", rf"\g<1>cmp_{name}", rx)
+    for inst, (cell, new) in rename.items():
+        rx, n = re.subn(rf"(?m)^({inst}\s.*\s){cell}\s*$", rf"\g<1>{new}", rx)
         if n != 1:
-            raise RuntimeError(f"rx.sp: no single instance x{name} of cmp")
+            raise RuntimeError(f"rx.sp: no single instance {inst} of {cell}")
     return text + "\n" + rx
 
 

@@ -1,0 +1,256 @@
+# ======================================================================================================
+# rx_timing.py: the receive timing path under mismatch
+# ======================================================================================================
+"""Receive timing mismatch run (signoff command bench `rx_timing`; by hand: python3 bench/rx_timing.py --corner tt).
+
+One deck holds SAMPLES copies of the receive timing path, each with its own seeded mismatch (toril.offset.draw:
+delvtrand on every transistor, 12 mV * sqrt(2 / fins)) on bias_rx, wta, tdd, sdly and the first divider:
+    bias_rx (ideal 20 uA into iin) -> dbias -> wta -> tdd -> sdly -> div -> q (ck6g4r)
+All copies see the same comparator-like edges (bench/blocks.py's rx_stimulus: 14 transitions, each of the six
+kinds with either deciding comparator late, 10 ps ramps, 5 ps apart). Loads: q carries a stand-in of the second
+divider's and des's clock inputs, rdat a 2-fin inverter (des's first latch), as bench/tdd_pulse.sp has them.
+Copy k's cell c (c = 0..4 in the order above) has seed SEED_BASE + 10 k + c; the lane bench and the offset
+bench use other seeds.
+
+Prints, over every pulse of every copy (ps unless named):
+  rck_width_min_ps, rck_width_max_ps      narrowest and widest rck pulse at vdd/2
+  rck_width_mean_ps, rck_width_sigma_ps   mean, and sigma over the copies of each copy's mean width
+  rck_width_lo4_ps, rck_width_hi4_ps      mean -/+ 4 sigma
+  rck_peak_min_frac                       lowest rck peak of a pulse, over vdd
+  hold_min_ps                             old winner wX falling to its hold copy wwX falling (vdd/2)
+  hold_cover_min_ps                       wwX falling after the new winner wY rises: the time the direction
+                                          term wY.WWx has both inputs high
+  sample_after_rdat_min_ps, _max_ps       the divider's q edge after rdat's change of the same transition
+  rck_errors                              transitions without exactly one rck pulse, or a pulse longer than a UI
+  rdat_errors                             rdat against the transition's direction 0.9 UI after the rck rise
+  div_errors                              q not toggling exactly once between one rck rise and the next
+  samples, transitions
+Exits 1 when ngspice fails or a wave is missing; an error in the circuit is counted, never raised.
+"""
+import argparse
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "bench"))
+from toril import cost, junction, measure as wm, offset, spicerun  # noqa: E402
+import blocks  # noqa: E402
+
+SAMPLES = 30
+SEED_BASE = 5000
+CELLS = ("bias_rx", "wta", "tdd", "sdly", "div")
+UI = blocks.UI
+MOVES = blocks.RX_MOVES
+T0, EDGE, SKEW = blocks.RX_T0, blocks.RX_EDGE, blocks.RX_SKEW
+TMAX = 1e-12                    # as the blocks' rx_back deck (0.5 ps: within 0.15 ps there)
+OPTIONS = "klu method=gear maxord=2 rshunt=1e10 reltol=3e-2 abstol=1e-6 vntol=1e-3"
+RST_END = blocks.RX_RST_END
+WIRE = blocks.WIRE
+VECS = ("rck", "wa", "wb", "wc", "wwa", "wwb", "wwc", "rdat", "q")
+
+
+def log(text):
+    print(f"rx_timing: {text}", file=sys.stderr, flush=True)
+
+
+# ---- the deck ---------------------------------------------------------------------------------------------
+
+def seed(k, c):
+    return SEED_BASE + 10 * k + c
+
+
+def mismatched_cells(cells, samples):
+    """The five cells of each copy, renamed CELL_mK, with copy K's seeds."""
+    out = []
+    for k in range(samples):
+        for c, name in enumerate(CELLS):
+            out.append(offset.mismatched(cells, name, f"{name}_m{k}", seed(k, c)))
+    return "\n".join(out)
+
+
+def copy_lines(k):
+    """Copy k: its bias, wta, tdd, sdly, first divider and the stand-in loads, nets suffixed _k."""
+    s = f"_{k}"
+    n = {x: x + s for x in ("iin", "cbias", "dbias", "vcal", "wa", "wb", "wc", "cw", "ccw", "rck", "rdat", "rckd",
+                            "q", "qb", "lk", "ld")}
+    return [
+        f"iin{s} vdd {n['iin']} {blocks.IIN_RX:g}", f"Cwi{s} {n['iin']} 0 {WIRE}",
+        f"xbias{s} vdd 0 {n['iin']} {n['cbias']} {n['dbias']} {n['vcal']} bias_rx_m{k}",
+        f"xwta{s} vdd 0 cab cbc cca hold {n['wa']} {n['wb']} {n['wc']} wta_m{k}",
+        f"xtdd{s} vdd 0 {n['wa']} {n['wb']} {n['wc']} {n['dbias']} {n['cw']} {n['ccw']} {n['rck']} {n['rdat']} tdd_m{k}",
+        f"xsdly{s} vdd 0 {n['rck']} {n['dbias']} {n['rckd']} sdly_m{k}",
+        f"xdiv{s} vdd 0 {n['rckd']} rst {n['q']} {n['qb']} div_m{k}",
+        # q: the second divider's clock input and des's clock buffer (bench/tdd_pulse.sp's stand-in)
+        f"Nlkp{s} {n['lk']} {n['q']} vdd vdd pmos_slvt nfin=7",
+        f"Nlkn{s} {n['lk']} {n['q']} 0 0 nmos_slvt nfin=8",
+        f"Clk{s} {n['lk']} 0 {WIRE}",
+        # rdat: des's first latch, a 2-fin inverter
+        f"Nldp{s} {n['ld']} {n['rdat']} vdd vdd pmos_lvt nfin=2",
+        f"Nldn{s} {n['ld']} {n['rdat']} 0 0 nmos_lvt nfin=2",
+        f"Cld{s} {n['ld']} 0 {WIRE}"]
+
+
+def probes(samples):
+    out = []
+    for k in range(samples):
+        for v in VECS:
+            out.append(f"v(xtdd_{k}.{v})" if v.startswith("ww") else f"v({v}_{k})")
+    return out
+
+
+def deck(samples, points, stop):
+    body = ["vdd vdd 0 {vdd}", "vhold hold 0 0", f"Cwhold hold 0 {WIRE}",
+            f"vrst rst 0 pwl(0 {{vdd}} {RST_END*1e12:.3f}p {{vdd}} {RST_END*1e12+5:.3f}p 0)", f"Cwrst rst 0 {WIRE}"]
+    for c, pts in points.items():
+        body.append(f"v{c} {c} 0 pwl(" + " ".join(f"{t*1e12:.4f}p {{{v}*vdd}}" for t, v in pts) + ")")
+        body.append(f"Cw{c} {c} 0 {WIRE}")
+    for k in range(samples):
+        body += copy_lines(k)
+    vecs = probes(samples)
+    control = ["save " + " ".join(vecs), f"tran 0.25p {stop*1e12:.2f}p 0 {TMAX*1e12:g}p", *blocks.WRITE,
+               "linearize", "wrdata waves.txt " + " ".join(vecs)]
+    return "\n".join([f"* rx_timing: {samples} mismatched copies of the receive timing path (bench/rx_timing.py)",
+                      ".include header.spice", ".include cells.spice", f".options {OPTIONS}",
+                      junction.annotate("\n".join(body)), ".control", "set noaskquit", *control, "rusage all",
+                      f"echo \"{blocks.DONE}\"", "quit", ".endc", ".end"]) + "\n"
+
+
+# ---- one copy's figures -----------------------------------------------------------------------------------
+
+def copy_figures(t, w, half, decide, states):
+    """Pulses, errors, holds and sampling edges of one copy (w: its VECS by name)."""
+    winners = ("wa", "wb", "wc")
+    rise = {n: wm.crossings(t, w[n], half, "rise") for n in winners}
+    fall = {n: wm.crossings(t, w[n], half, "fall") for n in winners + ("wwa", "wwb", "wwc")}
+    r_up, r_dn = wm.crossings(t, w["rck"], half, "rise"), wm.crossings(t, w["rck"], half, "fall")
+    q_x = wm.crossings(t, w["q"], half, "both")
+    out = {"width": [], "peak": [], "hold": [], "cover": [], "rck_errors": 0, "rdat_errors": 0, "div_errors": 0}
+    rises = []
+    for k, td in enumerate(decide):
+        r = r_up[(r_up > td) & (r_up < td + UI)]
+        f = r_dn[r_dn > r[0]] if len(r) == 1 else []
+        if len(r) != 1 or not len(f) or f[0] > r[0] + UI:
+            out["rck_errors"] += 1
+            rises.append(None)
+        else:
+            rises.append(r[0])
+            out["width"].append(f[0] - r[0])
+            m = (t >= r[0]) & (t <= f[0])
+            out["peak"].append(float(w["rck"][m].max()) if m.any() else half)
+            level = wm.sample(t, w["rdat"], [min(r[0] + 0.9 * UI, t[-1])])[0] > half
+            if level != (MOVES[k] > 0):
+                out["rdat_errors"] += 1
+        # the old winner's hold: X (the state before) falls, wwX falls later; the new winner Y rises
+        x, y = winners[states[k - 1] if k else 0], winners[states[k]]
+        xf = fall[x][(fall[x] > td - UI / 2) & (fall[x] < td + UI / 2)]
+        yr = rise[y][(rise[y] > td - UI / 2) & (rise[y] < td + UI / 2)]
+        if len(xf) == 1 and len(yr) == 1:
+            ww = fall["w" + x][fall["w" + x] > xf[0]]
+            if len(ww):
+                out["hold"].append(ww[0] - xf[0])
+                out["cover"].append(ww[0] - yr[0])
+    # the divider: one toggle between a rise and the next (the last: within a UI)
+    for k, r0 in enumerate(rises):
+        if r0 is None:
+            continue
+        nxt = next((r for r in rises[k + 1:] if r is not None), r0 + UI)
+        if np.count_nonzero((q_x > r0) & (q_x <= nxt)) != 1:
+            out["div_errors"] += 1
+    m = t > decide[0] - UI / 4
+    try:
+        after = wm.settle_delay(t[m], w["q"][m], half, w["rdat"][m], half, max_lookback=UI, ref_direction="both",
+                                sig_direction="both")
+        out["sample"] = (after["min"], after["max"])
+    except ValueError:
+        out["sample"] = None
+        out["div_errors"] += 1
+    return out
+
+
+def figures(per_copy, vdd):
+    widths = np.concatenate([c["width"] for c in per_copy if c["width"]])
+    means = np.array([np.mean(c["width"]) for c in per_copy if c["width"]])
+    peaks = np.concatenate([c["peak"] for c in per_copy if c["peak"]])
+    holds = np.concatenate([c["hold"] for c in per_copy if c["hold"]])
+    covers = np.concatenate([c["cover"] for c in per_copy if c["cover"]])
+    samples = [c["sample"] for c in per_copy if c["sample"]]
+    if not len(widths) or not len(holds) or not samples:
+        raise RuntimeError("no rck pulse, hold or sampling edge in any copy")
+    mean, sigma = float(np.mean(means)), float(np.std(means, ddof=1)) if len(means) > 1 else 0.0
+    return {"rck_width_min_ps": widths.min() * 1e12, "rck_width_max_ps": widths.max() * 1e12,
+            "rck_width_mean_ps": mean * 1e12, "rck_width_sigma_ps": sigma * 1e12,
+            "rck_width_lo4_ps": (mean - 4 * sigma) * 1e12, "rck_width_hi4_ps": (mean + 4 * sigma) * 1e12,
+            "rck_peak_min_frac": peaks.min() / vdd,
+            "hold_min_ps": holds.min() * 1e12, "hold_cover_min_ps": covers.min() * 1e12,
+            "sample_after_rdat_min_ps": min(s[0] for s in samples) * 1e12,
+            "sample_after_rdat_max_ps": max(s[1] for s in samples) * 1e12,
+            "rck_errors": sum(c["rck_errors"] for c in per_copy),
+            "rdat_errors": sum(c["rdat_errors"] for c in per_copy),
+            "div_errors": sum(c["div_errors"] for c in per_copy),
+            "samples": len(per_copy), "transitions": len(MOVES)}
+
+
+# ---- the run ----------------------------------------------------------------------------------------------
+
+def run(folder, header, cells, vdd, samples=SAMPLES):
+    points, decide, states = blocks.rx_stimulus(MOVES, T0, UI, EDGE, SKEW)
+    stop = blocks.on_grid(decide[-1] + 2 * UI)
+    log(f"{samples} copies, {len(MOVES)} transitions, {stop*1e12:.0f} ps of transient in one deck")
+    text = deck(samples, points, stop)
+    logtext = spicerun.run_deck(text, folder, header_text=header,
+                                extra_files={"cells.spice": cells + "\n" + mismatched_cells(cells, samples)})
+    if blocks.DONE not in logtext:
+        raise RuntimeError("ngspice did not reach the end of its control block")
+    names = [f"{v}_{k}" for k in range(samples) for v in VECS]
+    t, w = blocks.read_waves(Path(folder) / "waves.txt", names)
+    blocks.ran_to(t, stop, "rx_timing")
+    half = vdd / 2
+    return [copy_figures(t, {v: w[f"{v}_{k}"] for v in VECS}, half, decide, states) for k in range(samples)]
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="TORIL receive timing path under mismatch")
+    ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    ap.add_argument("--out", help="run folder (by hand; default build/run/rx_timing-CORNER)")
+    ap.add_argument("--samples", type=int, default=SAMPLES, help="by hand: copies in the deck")
+    ap.add_argument("--wscale", type=float, help="by hand: the wire-load multiple instead of the corner's")
+    args = ap.parse_args(argv)
+    if os.environ.get("SIGNOFF_DIR") and (args.samples != SAMPLES or args.wscale):
+        print("rx_timing: --samples and --wscale are for runs by hand, never under signoff", file=sys.stderr)
+        return 1
+    if os.environ.get("SIGNOFF_DIR"):
+        folder = Path(os.environ["SIGNOFF_DIR"]) / "rx_timing_run"
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    else:
+        over = {"wscale": args.wscale} if args.wscale else {}
+        tag = f"-wscale{args.wscale:g}" if args.wscale else ""
+        folder = Path(args.out) if args.out else ROOT / "build" / "run" / f"rx_timing-{args.corner}{tag}"
+        header = spicerun.header(args.corner, over)
+        cells = blocks.cells_text()
+        vdd = float(spicerun.corners()[args.corner]["vdd"])
+    t0 = time.monotonic()
+    try:
+        per_copy = run(folder, header, cells, vdd, args.samples)
+        figs = figures(per_copy, vdd)
+    except (RuntimeError, ValueError, KeyError, OSError) as err:
+        print(f"rx_timing: {type(err).__name__}: {err}", file=sys.stderr)
+        return 1
+    log(f"done in {time.monotonic() - t0:.0f} s")
+    print(f"rx_timing: mismatch delvtrand ~ N(0, 12 mV * sqrt(2 / fins)) on every transistor of "
+          f"{', '.join(CELLS)}; seeds {seed(0, 0)}..{seed(args.samples - 1, len(CELLS) - 1)}")
+    for name, value in figs.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    status = main()
+    cost.report()
+    sys.exit(status)
