@@ -173,14 +173,16 @@ def copy_figures(t, w, half, decide, states):
 
 
 def figures(per_copy, vdd):
-    widths = np.concatenate([c["width"] for c in per_copy if c["width"]])
+    def every(key):
+        values = [v for c in per_copy for v in c[key]]
+        if not values:
+            raise RuntimeError(f"no {key} in any copy")
+        return np.array(values)
+    widths, peaks, holds, covers = every("width"), every("peak"), every("hold"), every("cover")
     means = np.array([np.mean(c["width"]) for c in per_copy if c["width"]])
-    peaks = np.concatenate([c["peak"] for c in per_copy if c["peak"]])
-    holds = np.concatenate([c["hold"] for c in per_copy if c["hold"]])
-    covers = np.concatenate([c["cover"] for c in per_copy if c["cover"]])
     samples = [c["sample"] for c in per_copy if c["sample"]]
-    if not len(widths) or not len(holds) or not samples:
-        raise RuntimeError("no rck pulse, hold or sampling edge in any copy")
+    if not samples:
+        raise RuntimeError("no sampling edge in any copy")
     mean, sigma = float(np.mean(means)), float(np.std(means, ddof=1)) if len(means) > 1 else 0.0
     return {"rck_width_min_ps": widths.min() * 1e12, "rck_width_max_ps": widths.max() * 1e12,
             "rck_width_mean_ps": mean * 1e12, "rck_width_sigma_ps": sigma * 1e12,
