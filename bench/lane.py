@@ -100,7 +100,7 @@ def mismatched_cells(cells, source=ROOT):
     for name, seed in MISMATCH_SEEDS.items():
         text += "\n" + offset.mismatched(cells, "cmp", f"cmp_{name}", seed)
     for inst, (cell, seed) in RX_MISMATCH.items():
-        text += "\n" + offset.mismatched(cells, cell, f"{cell}_{inst[1:]}", seed)
+        text += "\n" + offset.mismatched_tree(cells, cell, f"{cell}_{inst[1:]}", seed)
         rename[inst] = (cell, f"{cell}_{inst[1:]}")
     rx = (source / "spice" / "rx.sp").read_text()
     for inst, (cell, new) in rename.items():

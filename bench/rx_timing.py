@@ -69,7 +69,7 @@ def mismatched_cells(cells, samples):
     out = []
     for k in range(samples):
         for c, name in enumerate(CELLS):
-            out.append(offset.mismatched(cells, name, f"{name}_m{k}", seed(k, c)))
+            out.append(offset.mismatched_tree(cells, name, f"{name}_m{k}", seed(k, c)))
     return "\n".join(out)
 
 

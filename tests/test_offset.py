@@ -70,6 +70,41 @@ def test_mismatched_copy():
         offset.subckt(CELL.replace(".ends unit\n", ""), "unit")
 
 
+NESTED = """.subckt inner a y vdd vss
+Np y a vdd vdd pmos_lvt nfin=2
+Nn y a vss vss nmos_lvt nfin=2
+.ends inner
+.subckt outer a y vdd vss
+x1 a m vdd vss inner
+x2 m y vdd vss inner
+Nk y a vss vss nmos_lvt nfin=4
+.ends outer
+.subckt top a y vdd vss
+xo a y vdd vss outer
+.ends top
+"""
+
+
+def test_mismatched_tree_copies_every_instance_with_its_own_seed():
+    text = offset.mismatched_tree(NESTED, "outer", "outer_s1", 7)
+    assert "x1 a m vdd vss outer_s1__x1" in text and "x2 m y vdd vss outer_s1__x2" in text
+    assert text.count("delvtrand=") == 5
+    first = offset.subckt(text, "outer_s1__x1")[1]
+    second = offset.subckt(text, "outer_s1__x2")[1]
+    assert first[0].split("delvtrand=")[1] != second[0].split("delvtrand=")[1]
+    assert offset.draw(offset.subckt(NESTED, "inner")[1], 701)["Np"] == pytest.approx(
+        float(first[0].split("delvtrand=")[1]))
+    assert offset.subckt(text, "outer_s1")[1][-1].startswith("Nk y a vss vss nmos_lvt nfin=4 delvtrand=")
+    # a cell of instances only is renamed, its instances copied
+    top = offset.mismatched_tree(NESTED, "top", "top_s2", 3)
+    assert "xo a y vdd vss top_s2__xo" in top and ".subckt top_s2__xo__x2 " in top
+    assert top.count("delvtrand=") == 5
+    with pytest.raises(ValueError):
+        offset.mismatched_tree(NESTED.replace("x2 m y vdd vss inner", "x2 m y vdd vss nowhere"), "outer", "o", 1)
+    with pytest.raises(ValueError):
+        offset.mismatched_tree(NESTED.replace("x2 m y vdd vss inner", "x2 m y vdd vss inner w=2"), "outer", "o", 1)
+
+
 def test_code_lines():
     assert offset.code_lines(0) == (0, 0, 0, 0, 0, 0, 0)
     assert offset.code_lines(-5) == (1, 0, 1, 0, 0, 0, 1)

@@ -90,6 +90,40 @@ def mismatched(text, name, new_name, seed):
     return "\n".join([" ".join(words)] + lines + [f".ends {new_name}"]) + "\n"
 
 
+def defined(text):
+    """Names (lower case) of the subcircuits a netlist defines."""
+    return {line.split()[1].lower() for line in text.splitlines()
+            if len(line.split()) >= 2 and line.split()[0].lower() == ".subckt"}
+
+
+def mismatched_tree(text, name, new_name, seed):
+    """As mismatched, and every instance of a subcircuit inside it a mismatched copy of its own, to any depth:
+    the k-th instance (k = 0, 1, ... in the body's order) of a cell the netlist defines becomes
+    NEW_NAME__INSTANCE, drawn with seed * 100 + k + 1. Returns the text of every copy, the innermost first."""
+    cells = defined(text)
+    head, body = subckt(text, name)
+    out, lines, k = [], list(body), 0
+    for i, line in enumerate(body):
+        words = line.split()
+        if not words or words[0][0] not in "Xx":
+            continue
+        if "=" in line:
+            raise ValueError(f"{name}: instance {words[0]} has parameters, which a mismatched copy does not take")
+        if words[-1].lower() not in cells:
+            raise ValueError(f"{name}: instance {words[0]} of {words[-1]}, which the netlist does not define")
+        if k >= 99:
+            raise ValueError(f"{name}: more than 99 subcircuit instances")
+        inner = f"{new_name}__{words[0].lower()}"
+        out.append(mismatched_tree(text, words[-1], inner, seed * 100 + k + 1))
+        lines[i] = " ".join(words[:-1] + [inner])
+        k += 1
+    if not any(DEVICE.match(line) for line in lines):
+        words = head.split()
+        return "".join(out) + "\n".join([" ".join([words[0], new_name] + words[2:])] + lines + [f".ends {new_name}"]) + "\n"
+    joined = "\n".join([head] + lines + [f".ends {name}"])
+    return "".join(out) + mismatched(joined, name, new_name, seed)
+
+
 # ---- trim code --------------------------------------------------------------------------------------
 
 def code_lines(code):
