@@ -132,7 +132,8 @@ def copy_figures(t, w, half, decide, states):
     out = {"width": [], "peak": [], "hold": [], "cover": [], "rck_errors": 0, "rdat_errors": 0, "div_errors": 0}
     rises = []
     for k, td in enumerate(decide):
-        r = r_up[(r_up > td) & (r_up < td + UI)]
+        # rck follows its decision by 33 ps (ff_cold) to 73 ps (ss_hot, doubled wires): a window a UI long
+        r = r_up[(r_up > td + UI / 4) & (r_up < td + 5 * UI / 4)]
         f = r_dn[r_dn > r[0]] if len(r) == 1 else []
         if len(r) != 1 or not len(f) or f[0] > r[0] + UI:
             out["rck_errors"] += 1

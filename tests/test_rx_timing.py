@@ -22,7 +22,7 @@ def pulse(t, up, down, edge=2e-12, level=VDD):
     return level * (np.clip((t - up + edge / 2) / edge, 0, 1) - np.clip((t - down + edge / 2) / edge, 0, 1))
 
 
-def waves(width=18e-12, hold=45e-12, drop=None, wrong=None, double=None, peak=VDD):
+def waves(width=18e-12, hold=45e-12, drop=None, wrong=None, double=None, peak=VDD, delay=40e-12):
     """One copy's waves on the stimulus of the run: winners, holds, rck, rdat and q by construction."""
     _, decide, states = blocks.rx_stimulus(rx_timing.MOVES, rx_timing.T0, UI, rx_timing.EDGE, rx_timing.SKEW)
     w = {v: np.zeros_like(T) for v in rx_timing.VECS}
@@ -36,7 +36,7 @@ def waves(width=18e-12, hold=45e-12, drop=None, wrong=None, double=None, peak=VD
     level, q = 0, 0
     rdat_t, q_t = [], []
     for k, d in enumerate(decide):
-        r = d + 20e-12
+        r = d + delay
         if k != drop:
             w["rck"] += pulse(T, r, r + width, level=peak)
             q_t.append(r + 30e-12)
@@ -65,6 +65,14 @@ def test_clean_copy_gives_its_widths_holds_and_no_error():
     assert min(c["cover"]) == pytest.approx(45e-12, abs=0.3e-12)
     assert (c["rck_errors"], c["rdat_errors"], c["div_errors"]) == (0, 0, 0)
     assert c["sample"][0] == pytest.approx(20e-12, abs=0.3e-12)
+
+
+def test_late_and_early_pulses_belong_to_their_transitions():
+    for delay in (30e-12, 75e-12):
+        decide, states, w = waves(delay=delay)
+        c = rx_timing.copy_figures(T, w, HALF, decide, states)
+        assert len(c["width"]) == len(decide)
+        assert (c["rck_errors"], c["rdat_errors"], c["div_errors"]) == (0, 0, 0)
 
 
 def test_missing_pulse_wrong_rdat_and_double_toggle_are_counted():
