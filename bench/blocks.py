@@ -27,7 +27,8 @@ drv        txck + ser + enc + drv + bias_tx on the lane's bench clocks, PRBS7, t
 cmp_walk_op, cmp_walk   three comparators on one bias_rx, wta, tdd and sdly as rx.sp wires them, ra rb rc
            carrying the model's own pad waves (drv, term and c_in above) over a de Bruijn walk: the full and half
            cases; the operating point first under the default tolerances (KLU, then Sparse, then rshunt 1e8)
-rx_back    wta + tdd + sdly + div x3 + des as rx.sp wires them, on comparator-like edges
+rx_back    wta + tdd + sdly + div x3 + des as rx.sp wires them, on comparator-like edges; from tdd's hold chain
+           on the same waves, the shortest win at which the old winner's hold still works (hold_needs)
 div_low    the first divider behind sdly on rck pulses of one width a copy: the need by bisection over the
            widths, a run a step (div_low_1 ..., their CPU summed under div_low)
 des_op, des_win   des's 1:2 latches on their div: its operating point, then one run that bisects the window's
@@ -1157,6 +1158,10 @@ def rx_back_body(points):
 
 
 RX_VECS = ["cab", "cbc", "cca", "wa", "wb", "wc", "rck", "cw", "ccw", "rdat", "rckd", "ck6g4r"]
+# tdd's hold chain (its nets fX, the hold copies wwX, the buffered winners wXi and their inverses wXn, the gate of
+# fX's pull-up), read by hold_needs
+HOLD_VECS = [f"{n}{x}" for n in ("f", "ww") for x in "abc"] + [f"w{x}{s}" for s in ("i", "n") for x in "abc"]
+HOLD_LEVEL = 0.9              # a hold node charged: at this share of vdd (its hold then as after a long win)
 
 
 def rx_back_figures(t, w, half, decide, states, moves, ui):
@@ -1213,16 +1218,73 @@ def rx_back_figures(t, w, half, decide, states, moves, ui):
             "sample_after_rck_min": min(sample), "sample_after_rck_max": max(sample)}
 
 
+def hold_needs(t, w, vdd, decide, states, ui):
+    """The old winner's hold race (design review R14), per transition k (decide[k]: the later deciding
+    comparator at half swing; X the winner before, Y the new one, Z the next): from w's wa wb wc (wta's outputs),
+    fa fb fc (tdd's hold nodes), wai wbi wci (tdd's buffered winners) and wwa wwb wwc (the hold copies), each
+    need the shortest decision interval of Y's win (s) at which the hold still works:
+      charge: Y's hold node must reach HOLD_LEVEL of vdd before Y loses as its pull-up sees it, wYn rising (its
+              hold then covers Z's term as after a long win): interval - (wYn rises - fY through HOLD_LEVEL);
+              where fY never gets there within two UI, the need is taken as interval + 2 UI;
+      stale:  X's hold copy must fall before Z's buffered input rises (Z != X), or the term Z.WWx fires the
+              other direction: interval - (wZi rises - wwX falls).
+    Returns {win_need (the larger), win_need_charge, win_need_stale, hold_max, hold_min (wX falling to wwX
+    falling), hold_charge_max (wY rising to fY at HOLD_LEVEL)}. Raises RuntimeError where an edge is missing."""
+    half, names = vdd / 2, "abc"
+    rise = {x: wm.crossings(t, w["w" + x], half, "rise") for x in names}
+    lost = {x: wm.crossings(t, w[f"w{x}n"], half, "rise") for x in names}
+    fall = {x: wm.crossings(t, w["w" + x], half, "fall") for x in names}
+    ww_fall = {x: wm.crossings(t, w["ww" + x], half, "fall") for x in names}
+    wi_rise = {x: wm.crossings(t, w[f"w{x}i"], half, "rise") for x in names}
+    f_up = {x: wm.crossings(t, w["f" + x], HOLD_LEVEL * vdd, "rise") for x in names}
+
+    def one(edges, lo, hi, what, k):
+        e = edges[(edges > lo) & (edges < hi)]
+        if len(e) != 1:
+            raise RuntimeError(f"hold transition {k}: {len(e)} {what} edges")
+        return float(e[0])
+    charge, stale, hold, to_level = [], [], [], []
+    for k, td in enumerate(decide):
+        x, y = names[states[k - 1] if k else 0], names[states[k]]
+        xf = one(fall[x], td - ui / 2, td + ui / 2, f"w{x} falling", k)
+        yr = one(rise[y], td - ui / 2, td + ui / 2, f"w{y} rising", k)
+        wwf = ww_fall[x][ww_fall[x] > xf]
+        if not len(wwf):
+            raise RuntimeError(f"hold transition {k}: ww{x} never falls after w{x}")
+        hold.append(wwf[0] - xf)
+        level = f_up[y][(f_up[y] > yr - ui / 4) & (f_up[y] < yr + 2 * ui)]
+        if len(level):
+            to_level.append(level[0] - yr)
+        if k + 1 >= len(decide):
+            continue
+        interval = decide[k + 1] - td
+        yf = one(fall[y], decide[k + 1] - ui / 2, decide[k + 1] + ui / 2, f"w{y} falling", k + 1)
+        yn = one(lost[y], yf - ui / 4, yf + ui / 2, f"w{y}n rising", k + 1)
+        charge.append(interval - (yn - level[0]) if len(level) else interval + 2 * ui)
+        z = names[states[k + 1]]
+        if z != x:
+            zi = one(wi_rise[z], decide[k + 1] - ui / 4, decide[k + 1] + ui, f"w{z}i rising", k + 1)
+            stale.append(interval - (zi - wwf[0]))
+    if not charge or not stale:
+        raise RuntimeError("hold: no transition gives a charge and a stale need")
+    return {"win_need": max(max(charge), max(stale)), "win_need_charge": max(charge),
+            "win_need_stale": max(stale), "hold_max": max(hold), "hold_min": min(hold),
+            "hold_charge_max": max(to_level) if len(to_level) == len(decide) else 2 * ui}
+
+
 def rx_back(run, vdd):
     points, decide, states = rx_stimulus(RX_MOVES, RX_T0, UI, RX_EDGE, RX_SKEW)
     stop = on_grid(decide[-1] + 2 * UI)
-    ctl = ["save " + " ".join(f"v({v})" for v in RX_VECS), f"tran 0.25p {stop*1e12:.2f}p 0 {RX_TMAX*1e12:g}p", *WRITE,
-           "linearize", "wrdata rx.txt " + " ".join(f"v({v})" for v in RX_VECS)]
+    vecs = [f"v({v})" for v in RX_VECS] + [f"v(xtdd.{v})" for v in HOLD_VECS]
+    ctl = ["save " + " ".join(vecs), f"tran 0.25p {stop*1e12:.2f}p 0 {RX_TMAX*1e12:g}p", *WRITE,
+           "linearize", "wrdata rx.txt " + " ".join(vecs)]
     run("rx_back", deck("receiver back end on comparator-like edges", rx_back_body(points), ctl,
                         options=RX_OPTIONS))
-    t, w = read_waves(run.folder / "rx_back" / "rx.txt", RX_VECS)
+    t, w = read_waves(run.folder / "rx_back" / "rx.txt", RX_VECS + HOLD_VECS)
     ran_to(t, stop, "rx_back")
-    return rx_back_figures(t, w, vdd / 2, decide, states, RX_MOVES, UI)
+    res = rx_back_figures(t, w, vdd / 2, decide, states, RX_MOVES, UI)
+    res.update(hold_needs(t, w, vdd, decide, states, UI))
+    return res
 
 
 # ---- the first divider's low-time need (rck pulses of shrinking width through sdly) ---------------------

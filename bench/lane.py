@@ -111,8 +111,8 @@ def mismatched_cells(cells, source=ROOT):
 
 
 # ---- the model part: blocks, the model's figures, the codes the logic finds ---------------------------------
-MODEL_FIGURES = ("eye_height_mv", "hold_ps", "setup_ps", "divider_ps", "race_ps", "timing_margin_ps",
-                 "timing_margin_ui", "residual_offset_max_mv", "cal_time_us")
+MODEL_FIGURES = ("eye_height_mv", "hold_ps", "setup_ps", "divider_ps", "hold_race_ps", "race_ps",
+                 "timing_margin_ps", "timing_margin_ui", "residual_offset_max_mv", "cal_time_us")
 
 
 def model_part(folder, header, cells, corner):

@@ -14,7 +14,11 @@ Prints `name = number`:
                                 residual; reported, not in the margin (race_switched = 0: the away comparator
                                 never switched, the figure is a bound); race_at_limit_ps the same at the
                                 residual offset's limit (race_limit_offset_mv)
-  timing_margin_ps, timing_margin_ui   min(hold, setup, divider)
+  hold_race_ps, hold_race_ui    the old winner's hold race (design review R14): the shortest interval at 1e-12
+                                less win_need_ps, the shortest win at which tdd's hold still works (the blocks'
+                                rx_back deck: the new winner's hold node charged before it loses, the old
+                                winner's hold copy fallen before the winner after next reaches its term)
+  timing_margin_ps, timing_margin_ui   min(hold, setup, divider, hold_race)
   raw_offset_sigma_mv, residual_offset_max_mv   the model's own mismatch run (samples seeds 1..N): raw at the full
                                 crossing, code 0; residual the worse of the two crossings at the code offset_cal
                                 found at vcal (toril/model.py, "mismatch run": DAC units' mismatch by the codes
@@ -99,6 +103,8 @@ def figures(r):
         ("hold_ps", r["hold"] * 1e12), ("hold_ui", r["hold"] / ui),
         ("setup_ps", r["setup"] * 1e12), ("setup_ui", r["setup"] / ui),
         ("divider_ps", r["divider"] * 1e12), ("divider_ui", r["divider"] / ui),
+        ("hold_race_ps", r["hold_race"] * 1e12), ("hold_race_ui", r["hold_race"] / ui),
+        ("win_need_ps", r["rx"]["win_need"] * 1e12),
         *(() if r["race"] is None else (("race_ps", r["race"] * 1e12), ("race_ui", r["race"] / ui))),
         ("race_skew_ps", r["race_skew"] * 1e12), ("race_switched", r["race_switched"]),
         ("eye_closed", int(r["eye_closed"])),

@@ -20,6 +20,12 @@ Prints, over every pulse of every copy (ps unless named):
   hold_min_ps                             old winner wX falling to its hold copy wwX falling (vdd/2)
   hold_cover_min_ps                       wwX falling after the new winner wY rises: the time the direction
                                           term wY.WWx has both inputs high
+  hold_max_ps                             the longest of those holds
+  win_need_max_ps (_charge_, _stale_)     the shortest decision interval of a win at which the hold still
+                                          works, worst copy (bench/blocks.py hold_needs: the new winner's hold
+                                          node charged before it loses, the old winner's hold copy fallen
+                                          before the winner after next reaches its term)
+  hold_errors                             copies where an edge of the hold chain is missing
   sample_after_rdat_min_ps, _max_ps       the divider's q edge after rdat's change of the same transition
   rck_errors                              transitions without exactly one rck pulse, or a pulse longer than a UI
   rdat_errors                             rdat against the transition's direction 0.9 UI after the rck rise
@@ -51,7 +57,7 @@ TMAX = 1e-12                    # as the blocks' rx_back deck (0.5 ps: within 0.
 OPTIONS = "klu method=gear maxord=2 rshunt=1e10 reltol=3e-2 abstol=1e-6 vntol=1e-3"
 RST_END = blocks.RX_RST_END
 WIRE = blocks.WIRE
-VECS = ("rck", "wa", "wb", "wc", "wwa", "wwb", "wwc", "rdat", "q")
+VECS = ("rck", "wa", "wb", "wc", "rdat", "q", *blocks.HOLD_VECS)    # HOLD_VECS: tdd's own nets
 
 
 def log(text):
@@ -99,7 +105,7 @@ def probes(samples):
     out = []
     for k in range(samples):
         for v in VECS:
-            out.append(f"v(xtdd_{k}.{v})" if v.startswith("ww") else f"v({v}_{k})")
+            out.append(f"v(xtdd_{k}.{v})" if v in blocks.HOLD_VECS else f"v({v}_{k})")
     return out
 
 
@@ -123,13 +129,18 @@ def deck(samples, points, stop):
 # ---- one copy's figures -----------------------------------------------------------------------------------
 
 def copy_figures(t, w, half, decide, states):
-    """Pulses, errors, holds and sampling edges of one copy (w: its VECS by name)."""
+    """Pulses, errors, holds, the hold race's needs (bench/blocks.py hold_needs) and sampling edges of one copy
+    (w: its VECS by name)."""
     winners = ("wa", "wb", "wc")
     rise = {n: wm.crossings(t, w[n], half, "rise") for n in winners}
     fall = {n: wm.crossings(t, w[n], half, "fall") for n in winners + ("wwa", "wwb", "wwc")}
     r_up, r_dn = wm.crossings(t, w["rck"], half, "rise"), wm.crossings(t, w["rck"], half, "fall")
     q_x = wm.crossings(t, w["q"], half, "both")
     out = {"width": [], "peak": [], "hold": [], "cover": [], "rck_errors": 0, "rdat_errors": 0, "div_errors": 0}
+    try:
+        out["needs"] = blocks.hold_needs(t, w, 2 * half, decide, states, UI)
+    except RuntimeError:
+        out["needs"] = None                 # an edge of the hold chain missing: counted as a hold error
     rises = []
     for k, td in enumerate(decide):
         r = r_up[(r_up > td) & (r_up < td + UI)]
@@ -179,6 +190,7 @@ def figures(per_copy, vdd):
     holds = np.concatenate([c["hold"] for c in per_copy if c["hold"]])
     covers = np.concatenate([c["cover"] for c in per_copy if c["cover"]])
     samples = [c["sample"] for c in per_copy if c["sample"]]
+    needs = [c["needs"] for c in per_copy if c["needs"]]
     if not len(widths) or not len(holds) or not samples:
         raise RuntimeError("no rck pulse, hold or sampling edge in any copy")
     mean, sigma = float(np.mean(means)), float(np.std(means, ddof=1)) if len(means) > 1 else 0.0
@@ -187,6 +199,11 @@ def figures(per_copy, vdd):
             "rck_width_lo4_ps": (mean - 4 * sigma) * 1e12, "rck_width_hi4_ps": (mean + 4 * sigma) * 1e12,
             "rck_peak_min_frac": peaks.min() / vdd,
             "hold_min_ps": holds.min() * 1e12, "hold_cover_min_ps": covers.min() * 1e12,
+            "hold_max_ps": max(n["hold_max"] for n in needs) * 1e12 if needs else float("nan"),
+            "win_need_max_ps": max(n["win_need"] for n in needs) * 1e12 if needs else float("nan"),
+            "win_need_charge_max_ps": max(n["win_need_charge"] for n in needs) * 1e12 if needs else float("nan"),
+            "win_need_stale_max_ps": max(n["win_need_stale"] for n in needs) * 1e12 if needs else float("nan"),
+            "hold_errors": len(per_copy) - len(needs),
             "sample_after_rdat_min_ps": min(s[0] for s in samples) * 1e12,
             "sample_after_rdat_max_ps": max(s[1] for s in samples) * 1e12,
             "rck_errors": sum(c["rck_errors"] for c in per_copy),

@@ -535,6 +535,69 @@ def test_rx_back_figures_wrong_rdat_or_missing_pulse_raises():
         blocks.rx_back_figures(t, bad, HALF, decide, states, moves, UI)
 
 
+def synth_hold(decide, states, charge, hold, buffer=20e-12, fall=10e-12, rise=15e-12, inverse=8e-12):
+    """tdd's hold chain on made-up edges: the old winner falls `fall` and the new one rises `rise` after each
+    decision; the new winner's hold node ramps from 0 at its rise to 0.9 vdd `charge` later (None: to 0.8 vdd
+    only) and falls as it loses; its hold copy is high from 5 ps after the rise to `hold` after the loss; its
+    buffered copy rises `buffer` after it, its inverse falls `inverse` after it."""
+    t = np.arange(0, decide[-1] + 2 * UI, 0.25e-12)
+    w = {n: np.zeros_like(t) for n in ["w" + x for x in "abc"] + blocks.HOLD_VECS}
+    w.update({f"w{x}n": np.full_like(t, VDD) for x in "abc"})
+    wins = [(0, -UI, decide[0] + fall)]
+    for k, td in enumerate(decide):
+        end = decide[k + 1] + fall if k + 1 < len(decide) else t[-1] + UI
+        wins.append((states[k], td + rise, end))
+    for x, up, down in wins:
+        n = "abc"[x]
+        w["w" + n] = np.maximum(w["w" + n], ramp_wave(t, up - 2e-12, 4e-12, 0, VDD) - ramp_wave(t, down - 2e-12,
+                                                                                                  4e-12, 0, VDD))
+        w[f"w{n}i"] = np.maximum(w[f"w{n}i"], ramp_wave(t, up + buffer - 2e-12, 4e-12, 0, VDD)
+                                 - ramp_wave(t, down + buffer - 2e-12, 4e-12, 0, VDD))
+        w[f"w{n}n"] = np.minimum(w[f"w{n}n"], VDD - ramp_wave(t, up + inverse - 2e-12, 4e-12, 0, VDD)
+                                 + ramp_wave(t, down + inverse - 2e-12, 4e-12, 0, VDD))
+        top = VDD if charge is not None else 0.8 * VDD
+        slope = 0.9 * VDD / (charge if charge is not None else 30e-12)
+        f = np.clip((t - up) * slope, 0, top) * (t >= up)
+        f = np.where(t > down, np.clip(f - (t - down) * 0.1 * VDD / 1e-12, 0, None), f)
+        w["f" + n] = np.maximum(w["f" + n], f)
+        w["ww" + n] = np.maximum(w["ww" + n], ramp_wave(t, up + 5e-12 - 2e-12, 4e-12, 0, VDD)
+                                 - ramp_wave(t, down + hold - 2e-12, 4e-12, 0, VDD))
+    return t, w
+
+
+@pytest.mark.parametrize("charge, hold, need", [(30e-12, 70e-12, 45e-12), (50e-12, 50e-12, 47e-12)])
+def test_hold_needs_known_answer_either_side(charge, hold, need):
+    # the new winner's pull-up sees its win end 8 ps after its fall, interval + 3 ps after its rise (rise 15 ps,
+    # fall 10 ps after the decisions): the charge need is charge - 3 ps; the winner after next's buffered input
+    # rises interval + 25 ps after the old winner's fall: the stale need is hold - 25 ps
+    _, decide, states = blocks.rx_stimulus(blocks.RX_MOVES, 150e-12, UI, 10e-12, 5e-12)
+    t, w = synth_hold(decide, states, charge, hold)
+    got = blocks.hold_needs(t, w, VDD, decide, states, UI)
+    assert got["win_need_charge"] == pytest.approx(charge - 3e-12, abs=0.3e-12)
+    assert got["win_need_stale"] == pytest.approx(hold - 25e-12, abs=0.3e-12)
+    assert got["win_need"] == pytest.approx(need, abs=0.3e-12)
+    assert got["hold_max"] == pytest.approx(hold, abs=0.3e-12)
+    assert got["hold_charge_max"] == pytest.approx(charge, abs=0.3e-12)
+
+
+def test_hold_needs_uncharged_node_or_missing_edge():
+    _, decide, states = blocks.rx_stimulus(blocks.RX_MOVES, 150e-12, UI, 10e-12, 5e-12)
+    t, w = synth_hold(decide, states, None, 50e-12)
+    got = blocks.hold_needs(t, w, VDD, decide, states, UI)
+    # never at 0.9 vdd: each win needs its interval and two UI more
+    assert got["win_need_charge"] == pytest.approx(max(np.diff(decide)) + 2 * UI)
+    assert got["hold_charge_max"] == pytest.approx(2 * UI)
+    t, w = synth_hold(decide, states, 30e-12, 50e-12)
+    bad = dict(w)
+    bad["wwb"] = np.full_like(t, VDD)              # the hold copy of b never falls
+    with pytest.raises(RuntimeError, match="wwb never falls"):
+        blocks.hold_needs(t, bad, VDD, decide, states, UI)
+    bad = dict(w)
+    bad["wci"] = np.zeros_like(t)
+    with pytest.raises(RuntimeError, match="wci rising"):
+        blocks.hold_needs(t, bad, VDD, decide, states, UI)
+
+
 # ---- driver ----
 
 def test_symbols_pair_rise_and_fall():

@@ -57,7 +57,7 @@ def blocks():
             "rx": {"rck_delay": 40e-12, "rck_delay_min": 39e-12, "rck_delay_max": 42e-12, "rck_width": 18e-12,
                    "rck_width_min": 17e-12, "rck_width_max": 19e-12, "rdat_settle": 25e-12,
                    "rdat_settle_min": 21e-12, "sample_after_rck_min": 50e-12, "sample_after_rck_max": 55e-12,
-                   "div_low_need": 12e-12, "des_setup": 5e-12, "des_hold": 1e-12}}
+                   "div_low_need": 12e-12, "des_setup": 5e-12, "des_hold": 1e-12, "win_need": 40e-12}}
 
 
 def ideal_resp():
@@ -444,6 +444,31 @@ def test_margin_terms_by_hand():
     assert divider == pytest.approx(26e-12)
     rx["sample_after_rdat_min"] = 23e-12          # measured per transition: 23 - 5 = 18 ps
     assert model.margin_terms(rx, t_short, low)[0] == pytest.approx(18e-12)
+
+
+def test_hold_race_passes_and_fails_by_hand():
+    rx = blocks()["rx"]
+    # the shortest interval 56 ps, the hold needs a 40 ps win: 16 ps of room
+    assert model.hold_race(rx, 56e-12) == pytest.approx(16e-12)
+    # the old cell at ss_hot with doubled wires needed about 75 ps: the term goes negative and takes the margin
+    rx["win_need"] = 75e-12
+    race = model.hold_race(rx, 56e-12)
+    assert race == pytest.approx(-19e-12)
+    low = 56e-12 + rx["rck_delay_min"] - rx["rck_delay_max"] - rx["rck_width_max"]
+    assert min(*model.margin_terms(rx, 56e-12, low), race) == race
+
+
+def test_hold_race_missing_or_garbled_need_raises():
+    b = blocks()
+    del b["rx"]["win_need"]
+    with pytest.raises(KeyError, match="win_need"):
+        model.check(b)
+    with pytest.raises(KeyError):
+        model.hold_race(b["rx"], 56e-12)
+    b = blocks()
+    b["rx"]["win_need"] = float("nan")
+    with pytest.raises(ValueError):
+        model.check(b)
 
 
 def test_shortest_interval():

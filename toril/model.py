@@ -47,7 +47,7 @@ REQUIRED = {
     "cmp": ("c_in", "trip", "transfer", "sensitivity", "cases", "trip_at", "sens_at", "switched", "on"),
     "rx": ("rck_delay", "rck_delay_min", "rck_delay_max", "rck_width", "rck_width_min", "rck_width_max",
            "rdat_settle", "sample_after_rck_min", "sample_after_rck_max", "div_low_need", "des_setup",
-           "des_hold"),
+           "des_hold", "win_need"),
 }
 CASE_KEYS = ("kind", "out", "p0", "p1", "n0", "n1", "t_ramp", "v_trip", "slope", "delay")
 WALK_CASE_KEYS = ("kind", "out", "v_trip", "slope", "delay")      # source "walk": edges in the receiver
@@ -608,6 +608,15 @@ def margin_terms(rx, t_short, rck_low_short):
     return hold, setup, divider
 
 
+def hold_race(rx, t_short):
+    """The old winner's hold race (design review R14): the shortest interval at 1e-12 less the shortest win at
+    which tdd's hold still works (rx win_need, bench/blocks.py hold_needs: the new winner's hold node charged
+    before it loses, and the old winner's hold copy fallen before the winner after next reaches its term).
+    Negative where a winner of the shortest interval loses before its hold is set up, or where a hold outlasts
+    the next winner."""
+    return t_short - rx["win_need"]
+
+
 def shortest(t_det, jitter_pp, q=Q_BER, rj=RJ):
     """Shortest interval at the BER of q: the deterministic shortest, less the TX's peak-peak symbol jitter,
     less q times the rms of two independent crossings."""
@@ -723,17 +732,18 @@ def run(blocks, cmp_body, rtlcal, seeds=range(1, 241), folder=None, wire_skew=WI
     t_short = shortest(t_det, tx["symbol_jitter_pp"])
     rck_low_short = t_short + rx["rck_delay_min"] - rx["rck_delay_max"] - rx["rck_width_max"]
     hold, setup, divider = margin_terms(rx, t_short, rck_low_short)
+    win = hold_race(rx, t_short)
     # the review's alternative: trips at the residual's limit in every sign pattern (reported, not the margin)
     t_det_limit, _ = shortest_decision(blocks, walks, RACE_LIMIT_R, lat, onset)
     t_short_limit = shortest(t_det_limit, tx["symbol_jitter_pp"])
-    margin_limit = min(margin_terms(rx, t_short_limit, t_short_limit + rx["rck_delay_min"] - rx["rck_delay_max"]
-                                    - rx["rck_width_max"]))
+    margin_limit = min(*margin_terms(rx, t_short_limit, t_short_limit + rx["rck_delay_min"] - rx["rck_delay_max"]
+                                     - rx["rck_width_max"]), hold_race(rx, t_short_limit))
     slack = ivs - tx["symbol_jitter_pp"] + rx["rck_delay_min"] - rx["rck_delay_max"] \
         + rx.get("rdat_settle_min", rx["rdat_settle"]) - rx["des_hold"]
     return dict(
-        eye_height=eye(walks), hold=hold, setup=setup, divider=divider, race=race, race_skew=wire_skew,
-        race_switched=race_switched, race_limit=race_limit, race_limit_r=RACE_LIMIT_R,
-        timing_margin=min(hold, setup, divider), t_det_min=t_det, t_short=t_short, eye_closed=closed,
+        eye_height=eye(walks), hold=hold, setup=setup, divider=divider, hold_race=win, race=race,
+        race_skew=wire_skew, race_switched=race_switched, race_limit=race_limit, race_limit_r=RACE_LIMIT_R,
+        timing_margin=min(hold, setup, divider, win), t_det_min=t_det, t_short=t_short, eye_closed=closed,
         raw_offset_sigma=float(np.std(trips["raw"])), raw_offset_mean=float(np.mean(trips["raw"])),
         raw_offset_cal_sigma=float(np.std(trips["cal"][:, offset.MAX_CODE])),
         residual_offset_max=r_max, residual_full_max=float(np.max(np.abs(res["full"]))),
