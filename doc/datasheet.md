@@ -129,6 +129,12 @@ the cells' headers give no run of this bench with 2.10 fF. D is rck's rise to th
 | ff_hot | 15.73-15.81 | 12.56 | 41.9 | 16.8-20.0 | 11.5 | 23.0-26.6 |
 | ff_cold | 16.48-16.77 | 12.45 | 40.4 | 15.3-18.2 | 10.5 | 23.6-26.5 |
 
+The same bench on the cells of ac6c144 (2.10 fF) and with tdd's hold of doc/notes/232 (4-fin pull-ups into
+0.5 fF; the commit that brings it, schematic) gives, tt / ss_hot / ss_cold / ff_hot / ff_cold: WW hold 50.77 /
+66.08 / 62.42 / 43.89 / 42.13 ps before and 40.53 / 53.83 / 49.82 / 35.66 / 33.39 ps after; rck 18.52-18.77 /
+20.45-20.54 / 21.39-21.62 / 16.05-16.11 / 16.84-17.12 ps after (0.02-0.06 ps wider) and its first rise 0.64-0.97
+ps later; no rdat error, one divider toggle and one direction pulse a transition in every run.
+
 With 2.10 fF and the 4-stack mirror, the blocks bench's receive deck (`python3 bench/model.py --corner C`, on
 bias_rx's dbias and the comparators' edges; doc/notes/166) gives rck 15.50-15.58 ps at ff_hot, 20.68-20.79 ps at
 ss_hot and 16.42-16.72 ps at ff_cold. The lane's widths are in section 4.
@@ -572,9 +578,11 @@ with every trip at 8 mV, the residual's limit, in every sign pattern is printed 
   latch's setup;
 - setup: the next rdat change after the sampling edge at the shortest decision interval at 1e-12, less the
   latch's hold;
-- divider: the rck low time at the shortest interval less the divider's least low time.
+- divider: the rck low time at the shortest interval less the divider's least low time;
+- hold race (design review R14): the shortest interval less the shortest win at which tdd's hold still works
+  (win_need, section 11.2).
 
-timing_margin is the smallest of the three. The false-winner race of the second review's case 4 is printed
+timing_margin is the smallest of the four. The false-winner race of the second review's case 4 is printed
 beside it: with every rising edge 8 ps late and the residuals in every sign pattern, the time by which the
 comparator of the two low wires switches after the decision (the figure is a bound where it never switches).
 
@@ -680,6 +688,45 @@ before the receiver's redesign. 0 of 381 bits were wrong, the eye was 117.8 mV a
 the recovered-clock pulse 17.28 to 17.80 ps. The model's race term at tt is now 96.8 ps (a bound) with the run's
 residuals and 119.1 ps at 8 mV (above).
 
+### 11.2 The old winner's hold race
+
+tdd's direction terms take the new winner with the old winner's hold copy WWx (cw = wb.WWa + wc.WWb + wa.WWc, ccw
+the reverse): a winner must hold its hold node fX long enough to make WWx rise, and WWx must stay up until rdat's
+latch has taken the term, then fall before the wire after next reaches its own term, where WWx would fire the
+other direction. The blocks bench reads both from tdd's nets on the receive deck's one-UI transitions
+(bench/blocks.py hold_needs: fX, wXn, wXi and wwX saved with the deck, no run of its own; about 3 CPU s more a
+corner), each as the shortest decision interval of a win at which it still holds:
+
+- charge: the new winner's hold node at 0.9 vdd before its pull-up turns off (wYn rising): the interval less that
+  time; a node that never gets there needs the interval and 2 UI more;
+- stale: the old winner's hold copy fallen before the winner after next's buffered input (wZi) rises: the
+  interval less that time.
+
+win_need is the larger of the two over the deck's transitions; the model's hold race is its shortest decision
+interval at 1e-12 less win_need. The model's figures (`python3 bench/model.py --corner C [--wscale 2]`, model on
+transistor blocks; before: the cell of doc/notes/168, with the model before this term where marked), in ps unless
+marked:
+
+| figure (model) | tt | ss_hot | ss_hot, wscale 2 | ss_cold, wscale 2 | ff_hot, wscale 2 |
+|---|---|---|---|---|---|
+| win need, before (the old cell's blocks) | — | — | 61.16 (charge; stale 45.40) | — | — |
+| win need, after | 21.23 | 27.22 | 32.97 (stale; charge 29.74) | 31.57 | 21.22 |
+| shortest decision interval at 1e-12 | 58.35 | 56.40 | 51.53 | 54.19 | 55.80 |
+| hold race, after (UI) | 0.475 | 0.373 | 0.238 | 0.290 | 0.443 |
+| timing margin before (UI) | 0.294 | 0.213 | 0.172 without the term; −0.123 with it | 0.198 | 0.211 |
+| timing margin after (UI) and its side | 0.293, setup | 0.212, setup | 0.173, divider | 0.198, setup | 0.211, hold |
+
+Before with the term: the old cell's blocks at ss_hot with doubled wires (a copy of the project with the tdd of
+ac6c144, `python3 bench/model.py --corner ss_hot --wscale 2`): the one-UI winner's node reaches 0.9 vdd 63.0 ps
+after its winner rises, the hold race is −9.65 ps and the margin −0.123 UI, under the stretch row's 0.15 UI, as
+the lane misses at that corner (section 12). The other before figures are those of section 12 and the sign-off
+run of d0a0b5f; the after figures move by 0.001 UI (rck rises up to 1 ps later with the new hold, doc/notes/233).
+
+Under mismatch, the receive timing mismatch run (`python3 bench/rx_timing.py --corner C --wscale 2`, 30 seeded
+copies, schematic) gives win_need_max 39.87 ps at ss_hot (65.72 with the old cell), 28.84 at ff_hot, with no rdat
+error in either; the old winner's hold runs 60.37-71.33 ps at ss_hot (69.97-87.72 with the old cell), most of its
+spread from dbias, which sets its fall.
+
 ## 12. Margins with doubled wire loads
 
 On ASAP7 no analog block is drawn, so the layout step of the lane is its wire loads doubled (wscale = 2: every
@@ -703,6 +750,7 @@ calibration on the model at wscale 2; it found the same codes as at wscale 1 at 
 | comparator residual offset, worst of 100 (mV) | 3.18 (ss_hot) | 3.16 (ss_hot) | ≤ 8 |
 | trim range, smaller end (mV) | 47.1 (ss_cold) | 47.1 (ss_cold) | ≥ 40 |
 | timing margin at 1e-12, the model's (UI) | 0.213 (ss_hot; 0.219 before doc/notes/195) | 0.172 (ss_hot; 0.152 before) | ≥ 0.2 (stretch ≥ 0.15 at wscale 2) |
+| the same with the hold race and tdd's new hold (UI; section 11.2, by hand) | 0.212 (ss_hot) | 0.173 (ss_hot) | ≥ 0.2 (stretch ≥ 0.15 at wscale 2) |
 | energy (pJ/bit) at tt | 0.209 | 0.216 | ≤ 0.7 (stretch ≤ 0.45) |
 
 The model's timing margin at each corner, in UI (the model's estimates, 1 ps rms on each crossing; the model bench of the sign-off run of d0a0b5f, `.ci/run` on a clean clone, after des's window and the divider's need were found by bisection, doc/notes/195):
@@ -727,8 +775,14 @@ The lane at wscale 2, every corner (schematic, PRBS7, 424 bits, 381 checked):
 | energy (pJ/bit) | 0.216 | 0.185 | 0.186 | 0.252 | 0.247 |
 
 Two figures miss at wscale 2. At ss_hot the lane gets 6 of 381 bits wrong (179 before the transmitter of
-doc/notes/167): each is a counter-clockwise step after a one-UI winner, tdd's hold race (doc/notes/168), which its
-2-fin hold pull-ups close in the blocks' deck but not on the lane's own edges. At ss_cold the recovered-clock pulse
+doc/notes/167). They were read as tdd's hold race (doc/notes/168); with every receiver block of the lane deck
+seeded, its waves show otherwise (doc/notes/230): tdd gives every transition its own direction pulse (42.1 ps or
+wider, none of the other direction), rdat is right after every rck pulse and des's first latches sample every bit
+right, and the wrong bits come from des's second stage, whose "new" latches ab1 and bb1 hold a 1 where their input
+was 0 at 8 of their 194 closing edges (q3, q6, q7 of six words). tdd's hold was still short of room for the shortest
+intervals at 1e-12 (section 11.2); with its new hold (doc/notes/232) the same lane (`python3 bench/lane.py --corner
+ss_hot --wscale 2`, schematic) gives the same 6 wrong bits, eye 85.8 mV, rck 19.23-20.70 ps, the sampling edge
+22.82-35.56 ps after rdat, and the model's margin 0.173 UI (doc/notes/233). At ss_cold the recovered-clock pulse
 reaches 22.96 ps, over the project's own 22 ps (rclk_width_divider), though far inside the specification's 50 ps;
 tdd's capacitor and mirror are not scaled for doubled wires. The offset figures do not move (the comparator's
 own nodes are large), and the model's margin loses 0.02 to 0.04 UI, most at ss_hot, where it keeps the stretch
