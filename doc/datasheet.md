@@ -716,10 +716,16 @@ marked:
 | timing margin before (UI) | 0.294 | 0.213 | 0.172 without the term; −0.123 with it | 0.198 | 0.211 |
 | timing margin after (UI) and its side | 0.293, setup | 0.212, setup | 0.173, divider | 0.198, setup | 0.211, hold |
 
+The other corners, after (the same command; timing margin, its side, hold race in UI, win need in ps): ss_cold
+0.216 setup, 0.405, 26.25; ff_hot 0.237 hold, 0.505, 18.51; ff_cold 0.256 hold, 0.518, 18.25; with doubled wires
+tt 0.271 hold, 0.393, 24.88 and ff_cold 0.233 hold, 0.458, 20.80 (0.216, 0.236, 0.255, 0.270 and 0.233 before, the
+runs of section 12 and the sign-off of d0a0b5f). The hold race is the least side at no corner.
+
 Before with the term: the old cell's blocks at ss_hot with doubled wires (a copy of the project with the tdd of
 ac6c144, `python3 bench/model.py --corner ss_hot --wscale 2`): the one-UI winner's node reaches 0.9 vdd 63.0 ps
 after its winner rises, the hold race is −9.65 ps and the margin −0.123 UI, under the stretch row's 0.15 UI, as
-the lane misses at that corner (section 12). The other before figures are those of section 12 and the sign-off
+the lane misses at that corner (section 12); at ss_hot with wscale 1 the old cell's need is 54.51 ps and its
+margin 0.024 UI, under the 0.2 UI row. The other before figures are those of section 12 and the sign-off
 run of d0a0b5f; the after figures move by 0.001 UI (rck rises up to 1 ps later with the new hold, doc/notes/233).
 
 Under mismatch, the receive timing mismatch run (`python3 bench/rx_timing.py --corner C --wscale 2`, 30 seeded

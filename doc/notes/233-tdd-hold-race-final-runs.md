@@ -16,6 +16,11 @@ Schematic (transistors) for every deck; the margins are the model's estimates on
 | ss_hot, wscale 2 | 61.16 / 32.97 | 0.238 | 0.172 without the term, -0.123 with it / 0.173 | divider |
 | ss_cold, wscale 2 | — / 31.57 | 0.290 | 0.198 (d0a0b5f, no term) / 0.198 | setup |
 | ff_hot, wscale 2 | — / 21.22 | 0.443 | 0.211 (d0a0b5f, no term) / 0.211 | hold |
+| ss_cold | — / 26.25 | 0.405 | 0.216 (d0a0b5f, no term) / 0.216 | setup |
+| ff_hot | — / 18.51 | 0.505 | 0.236 (d0a0b5f, no term) / 0.237 | hold |
+| ff_cold | — / 18.25 | 0.518 | 0.255 (d0a0b5f, no term) / 0.256 | hold |
+| tt, wscale 2 | — / 24.88 | 0.393 | 0.270 (d0a0b5f, no term) / 0.271 | hold |
+| ff_cold, wscale 2 | — / 20.80 | 0.458 | 0.233 (d0a0b5f, no term) / 0.233 | hold |
 
 The old cell fails its row with the term at ss_hot, 0.024 UI against 0.2 at wscale 1 and -0.123 UI against the
 stretch row's 0.15 at wscale 2: its one-UI winner's hold node reaches 0.9 vdd 63.0 ps after the winner rises
@@ -23,7 +28,8 @@ stretch row's 0.15 at wscale 2: its one-UI winner's hold node reaches 0.9 vdd 63
 the hold race is never the least side. The blocks' CPU: rx_back 36.5 s before (old code, old cell, ss_hot wscale
 2), 37.1 s with the new code on the old cell, 39.2 s after (the blocks 205.9, 210.9 and 209.5 s); at the other
 corners after: 45.6 s (blocks 223.0) tt, 39.0 (206.8) ss_hot, 34.6 (199.2) ss_cold wscale 2, 37.4 (187.9) ff_hot
-wscale 2 (a machine shared by four workers).
+wscale 2; the blocks 226.4 s ss_cold, 209.9 ff_hot, 207.9 ff_cold, 199.7 tt wscale 2, 236.4 ff_cold wscale 2 (a
+machine shared with other runs; 175.8-224.1 s in the sign-off of d0a0b5f).
 
 **Under mismatch** (`python3 bench/rx_timing.py --corner C --wscale 2`, 30 seeded copies; ps):
 
@@ -33,9 +39,10 @@ wscale 2 (a machine shared by four workers).
 | ss_hot after | 39.87 (stale; charge 33.91) | 60.37-71.33 | 0 | 1 | 61 | 347.1 |
 | ss_cold after | 40.99 (stale) | 55.20-69.70 | 0 | 0 | 32 | 341.4 |
 | ff_hot after | 28.84 (stale) | 36.13-48.39 | 0 | 0 | 0 | 395.8 |
+| ff_cold after | 31.86 (stale) | 32.92-49.43 | 0 | 0 | 0 | 380.7 |
 
-The worst copy's need lies 11.7 ps under the model's shortest interval at ss_hot with doubled wires (0.149 UI)
-and 13.2 ps at ss_cold: the hold's spread under mismatch is mostly dbias's (bias_rx's 2-fin diode), which sets
+The worst copy's need lies 11.7 ps under the model's shortest interval at ss_hot with doubled wires (0.149 UI),
+13.2 ps at ss_cold, 27.0 at ff_hot and 24.7 at ff_cold: the hold's spread under mismatch is mostly dbias's (bias_rx's 2-fin diode), which sets
 both its fall and D's. The rck error at ss_hot is the bench's window, not a missing pulse: copy 29's rck for
 transition 2 rises 73.3 ps after its decision (72.3 before, the new hold's 2 gate fins on wXn), 0.1 ps after
 transition 3's decision, 73.2 ps later, so the window of transition 3 holds two rises. The divider errors are
@@ -55,5 +62,8 @@ before and after; WW hold 40.53 / 53.83 / 49.82 / 35.66 / 33.39 ps (tt, ss_hot, 
 66.08 / 62.42 / 43.89 / 42.13 before), rck 0.02-0.06 ps wider, its first rise 0.64-0.97 ps later.
 `python3 bench/o4_check.py`: o4 ok (6 cw, 6 ccw, none on the wrong output, 12 rck pulses, 0 rdat errors).
 
-Not run: the lane at the other corners, the model at ff_cold and at tt, ss_cold, ff_hot at wscale 1, the offset
-bench (no cell of it changed), the whole sign-off.
+bench/tdd_pulse.sp costs 22-31 CPU s a run before and after alike (tt and ss_hot, timed by hand on the shared
+machine).
+
+Not run: the lane at the other corners and at wscale 1, rx_timing at tt and at wscale 1, the old cell with the
+term at corners other than ss_hot, the offset bench (no cell of it changed), the whole sign-off.
