@@ -45,19 +45,20 @@ Nbc2p    wci    wcn    vdd    vdd  pmos_lvt nfin=4 asej=8.84e-16 adej=8.84e-16 p
 Nbc2n    wci    wcn    vss    vss  nmos_lvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
 Cw_wcn wcn 0 {0.15f*wscale*cfac}
 Cw_wci wci 0 {0.15f*wscale*cfac}
-* --- hold of the old winner: wXn rises as X loses, fX falls through an 8-fin mirror (40 uA) into 0.5 fF plus
+* --- hold of the old winner: wXn rises as X loses, fX falls through an 8-fin mirror (40 uA) into 0.8 fF plus
 *     its wire, junctions and ga's gate; WWx must outlast the new term until rdat's latch has flipped, and fall
-*     before the wire after next reaches its term (design review R14, doc/notes/230-232).
-*     fX rises through a 4-fin pmos into the 0.5 fF: a winner's hold node is at 0.9 vdd 32.6 ps after it wins at
-*     ss_hot with doubled wire loads (2 fins into 1.5 fF: 63.0 ps, and a one-UI winner's hold never full), so a
-*     win of the shortest interval sets a whole hold. The smaller capacitor also ends the hold sooner after a
-*     long win: X's hold 63.5-65.1 ps from wX's fall (73.9-77.6 before), so the term of the wire after next
-*     no longer needs a 45.4 ps win of the wire between (33.0 ps now). rx_back deck of the blocks bench,
-*     schematic: python3 bench/model.py --corner ss_hot --wscale 2 (blocks rx.win_need, hold_max, hold_min)
+*     before the wire after next reaches its term (design review R14, doc/notes/230-234).
+*     fX rises through a 4-fin pmos: a winner's hold node is at 0.9 vdd 35.9 ps after it wins at ss_hot with
+*     doubled wire loads (2 fins into 1.5 fF: 63.0 ps, and a one-UI winner's hold never full), so a win of the
+*     shortest interval sets a whole hold. The smaller capacitor also ends the hold sooner after a long win:
+*     X's hold 68.4-70.0 ps from wX's fall (73.9-77.6 before), so the term of the wire after next needs a
+*     38.0 ps win of the wire between (45.4 before). 0.5 fF (33.0 ps) left the right term's pulse too short for
+*     rdat's latch in 2 of 30 mismatched copies (doc/notes/234). rx_back deck of the blocks bench, schematic:
+*     python3 bench/model.py --corner ss_hot --wscale 2 (blocks rx.win_need, hold_max, hold_min)
 Nfap     fa     wan    vdd    vdd  pmos_lvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
 Nfan     fa     wan    ua     vss  nmos_lvt nfin=2 asej=2.21e-16 adej=4.42e-16 psej=6.8e-08 pdej=1.49e-07
 Nfac     ua     bias   vss    vss  nmos_lvt nfin=8 asej=1.768e-15 adej=8.84e-16 psej=5.96e-07 pdej=2.72e-07
-Cfa fa 0 {0.5f*cfac}
+Cfa fa 0 {0.8f*cfac}
 Ngap     ga     fa     vdd    vdd  pmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Ngan     ga     fa     vss    vss  nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Nwap     wwa    ga     vdd    vdd  pmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
@@ -69,7 +70,7 @@ Cw_wwa wwa 0 {0.15f*wscale*cfac}
 Nfbp     fb     wbn    vdd    vdd  pmos_lvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
 Nfbn     fb     wbn    ub     vss  nmos_lvt nfin=2 asej=2.21e-16 adej=4.42e-16 psej=6.8e-08 pdej=1.49e-07
 Nfbc     ub     bias   vss    vss  nmos_lvt nfin=8 asej=1.768e-15 adej=8.84e-16 psej=5.96e-07 pdej=2.72e-07
-Cfb fb 0 {0.5f*cfac}
+Cfb fb 0 {0.8f*cfac}
 Ngbp     gb     fb     vdd    vdd  pmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Ngbn     gb     fb     vss    vss  nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Nwbp     wwb    gb     vdd    vdd  pmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
@@ -81,7 +82,7 @@ Cw_wwb wwb 0 {0.15f*wscale*cfac}
 Nfcp     fc     wcn    vdd    vdd  pmos_lvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
 Nfcn     fc     wcn    uc     vss  nmos_lvt nfin=2 asej=2.21e-16 adej=4.42e-16 psej=6.8e-08 pdej=1.49e-07
 Nfcc     uc     bias   vss    vss  nmos_lvt nfin=8 asej=1.768e-15 adej=8.84e-16 psej=5.96e-07 pdej=2.72e-07
-Cfc fc 0 {0.5f*cfac}
+Cfc fc 0 {0.8f*cfac}
 Ngcp     gc     fc     vdd    vdd  pmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Ngcn     gc     fc     vss    vss  nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Nwcp     wwc    gc     vdd    vdd  pmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07

@@ -79,10 +79,10 @@ the lane at tt with the two dies at opposite supply extremes (`make -j2 lane-sup
 run on the earlier cells, and the offset bench with the dies at opposite supply extremes on the new comparator.
 
 Since that run tdd's hold of the old winner was resized and the model took a term for it (design review R14;
-datasheet section 11.2, doc/notes/230-233): the blocks bench reads from its receive deck the shortest win at which
+datasheet section 11.2, doc/notes/230-234): the blocks bench reads from its receive deck the shortest win at which
 the hold still works, and the model's margin is also the shortest interval at 1e-12 less that need. By hand
-(`python3 bench/model.py --corner C [--wscale 2]`, the model's estimates) the margin is 0.293 UI at tt, 0.212 at
-ss_hot and 0.173 at ss_hot with doubled wires (the old cell: −0.123 there); the six wrong bits of the lane at
+(`python3 bench/model.py --corner C [--wscale 2]`, the model's estimates) the margin is 0.294 UI at tt, 0.213 at
+ss_hot and 0.173 at ss_hot with doubled wires (the old cell: 0.024 and −0.123 at ss_hot); the six wrong bits of the lane at
 ss_hot with doubled wires are des's second stage, not tdd's (doc/notes/230), and stay with the new cell.
 
 The eye at tt (`python3 bench/lane.py --corner tt --out build/run/lane-plot-tt --plot doc/plots/eye_tt.png`, the

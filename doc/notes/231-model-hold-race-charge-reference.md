@@ -18,7 +18,7 @@ until wXn rises, 8-12 ps after wX's fall.
 **Fix.** The charge need is taken against the pull-up's own gate, wYn rising (tdd's net, saved by the rx_back deck
 with fX, wXi and wwX): interval - (wYn rises - fY through 0.9 vdd). With the old cell at ss_hot with doubled wires
 it reads 61.2 ps (the node reaches 0.9 vdd 63.0 ps after its winner rises, so the one-UI winner's hold is never
-full), with the new cell 29.7 ps.
+full), with the new cell 33.1 ps (29.7 ps with the 0.5 fF of doc/notes/234).
 
 **Also tried.** A direct check, the rx_back deck with every other win shortened to 35-40 ps (scratch stimulus), to
 set the need by bisection on transistors: rck's one-shot gives no pulse for a 29-35 ps interval ("1 winner rises,
