@@ -11,19 +11,19 @@
 *   D plus one inverter and the rck fall, the same for every transition (no wta none, no term position).
 *   D: 20 fins (100 uA) through a 24-fin switch into 2.10 fF plus gates.
 * Figures (schematic, transistors; python3 -m toril.spicerun bench/tdd_pulse.sp --corner CORNER; wta and div
-*   after doc/notes/160, 161 and 165; 2.10 fF, doc/notes/166; the hold of doc/notes/232; the bench's dbias from an
-*   ideal 10 uA):
+*   after doc/notes/160, 161 and 165; 2.10 fF, doc/notes/166; the hold of doc/notes/232, 234; the bench's dbias
+*   from an ideal 10 uA):
 *   corner    rck width      D      rdat after rck rise   WWa hold (wa falling to wwa falling)
-*   tt        18.52-18.77    13.01  19.3-23.1             40.5 (50.8 before doc/notes/232)
-*   ss_hot    20.45-20.54    13.60  26.1-31.5             53.8 (66.1)
-*   ss_cold   21.39-21.62    13.67  24.2-28.9             49.8 (62.4)
-*   ff_hot    16.05-16.11    12.89  16.8-20.0             35.7 (43.9)
-*   ff_cold   16.84-17.12    12.83  15.3-18.3             33.4 (42.1)
+*   tt        18.51-18.76    13.00  19.3-23.1             44.5 (50.8 before doc/notes/232)
+*   ss_hot    20.45-20.54    13.59  26.2-31.5             58.6 (66.1)
+*   ss_cold   21.38-21.61    13.66  24.2-29.0             54.6 (62.4)
+*   ff_hot    16.03-16.10    12.88  16.8-20.1             39.0 (43.9)
+*   ff_cold   16.82-17.10    12.81  15.3-18.3             36.8 (42.1)
 *   (ps; D = rck rise to the capacitor node at vdd/2). With the start pulse ended before rst, D is nearly flat
 *   over the corners (1.07 times); what is left of the width's spread is the tail after D (m below vdd/2, rst,
-*   rck's fall), longer at cold. Inside the 15-22 ps window by 1.05 ps (ff_hot) and 0.38 ps (ss_cold), not
+*   rck's fall), longer at cold. Inside the 15-22 ps window by 1.03 ps (ff_hot) and 0.39 ps (ss_cold), not
 *   yet the 16-21 ps aimed at: doc/notes/164. The hold of doc/notes/232 loads wXn with 2 more gate fins: rck
-*   rises 0.6-1.0 ps later, 0.02-0.06 ps wider.
+*   rises 0.6-0.9 ps later, 0.02-0.04 ps wider.
 * O4: python3 bench/o4_check.py
 .subckt tdd vdd vss wa wb wc bias cw ccw rck rdat
 * --- input buffers: 2 then 4 fins lvt, so each wta output sees 4 gate fins ------------------------------

@@ -129,11 +129,11 @@ the cells' headers give no run of this bench with 2.10 fF. D is rck's rise to th
 | ff_hot | 15.73-15.81 | 12.56 | 41.9 | 16.8-20.0 | 11.5 | 23.0-26.6 |
 | ff_cold | 16.48-16.77 | 12.45 | 40.4 | 15.3-18.2 | 10.5 | 23.6-26.5 |
 
-The same bench on the cells of ac6c144 (2.10 fF) and with tdd's hold of doc/notes/232 (4-fin pull-ups into
-0.5 fF; the commit that brings it, schematic) gives, tt / ss_hot / ss_cold / ff_hot / ff_cold: WW hold 50.77 /
-66.08 / 62.42 / 43.89 / 42.13 ps before and 40.53 / 53.83 / 49.82 / 35.66 / 33.39 ps after; rck 18.52-18.77 /
-20.45-20.54 / 21.39-21.62 / 16.05-16.11 / 16.84-17.12 ps after (0.02-0.06 ps wider) and its first rise 0.64-0.97
-ps later; no rdat error, one divider toggle and one direction pulse a transition in every run.
+The same bench on the cells of ac6c144 (2.10 fF) and with tdd's hold of doc/notes/232 and 234 (4-fin pull-ups
+into 0.8 fF; schematic) gives, tt / ss_hot / ss_cold / ff_hot / ff_cold: WW hold 50.77 / 66.08 / 62.42 / 43.89 /
+42.13 ps before and 44.51 / 58.65 / 54.64 / 39.01 / 36.84 ps after; rck 18.51-18.76 / 20.45-20.54 / 21.38-21.61 /
+16.03-16.10 / 16.82-17.10 ps after (0.02-0.04 ps wider) and its first rise 0.60-0.91 ps later; no rdat error, one
+divider toggle and one direction pulse a transition in every run.
 
 With 2.10 fF and the 4-stack mirror, the blocks bench's receive deck (`python3 bench/model.py --corner C`, on
 bias_rx's dbias and the comparators' edges; doc/notes/166) gives rck 15.50-15.58 ps at ff_hot, 20.68-20.79 ps at
@@ -709,29 +709,26 @@ marked:
 
 | figure (model) | tt | ss_hot | ss_hot, wscale 2 | ss_cold, wscale 2 | ff_hot, wscale 2 |
 |---|---|---|---|---|---|
-| win need, before (the old cell's blocks) | — | — | 61.16 (charge; stale 45.40) | — | — |
-| win need, after | 21.23 | 27.22 | 32.97 (stale; charge 29.74) | 31.57 | 21.22 |
-| shortest decision interval at 1e-12 | 58.35 | 56.40 | 51.53 | 54.19 | 55.80 |
-| hold race, after (UI) | 0.475 | 0.373 | 0.238 | 0.290 | 0.443 |
-| timing margin before (UI) | 0.294 | 0.213 | 0.172 without the term; −0.123 with it | 0.198 | 0.211 |
-| timing margin after (UI) and its side | 0.293, setup | 0.212, setup | 0.173, divider | 0.198, setup | 0.211, hold |
+| win need, before (the old cell's blocks) | — | 54.51 | 61.16 (charge; stale 45.40) | — | — |
+| win need, after | 25.23 | 32.17 | 37.97 (stale; charge 33.06) | 36.61 | 24.49 |
+| shortest decision interval at 1e-12 | 58.35 | 56.39 | 51.52 | 54.17 | 55.80 |
+| hold race, after (UI) | 0.424 | 0.310 | 0.174 | 0.225 | 0.401 |
+| timing margin before (UI) | 0.294 | 0.213 without the term; 0.024 with it | 0.172 without the term; −0.123 with it | 0.198 | 0.211 |
+| timing margin after (UI) and its side | 0.294, setup | 0.213, setup | 0.173, divider | 0.198, setup | 0.211, hold |
 
-The other corners, after (the same command; timing margin, its side, hold race in UI, win need in ps): ss_cold
-0.216 setup, 0.405, 26.25; ff_hot 0.237 hold, 0.505, 18.51; ff_cold 0.256 hold, 0.518, 18.25; with doubled wires
-tt 0.271 hold, 0.393, 24.88 and ff_cold 0.233 hold, 0.458, 20.80 (0.216, 0.236, 0.255, 0.270 and 0.233 before, the
-runs of section 12 and the sign-off of d0a0b5f). The hold race is the least side at no corner.
+Before with the term: the old cell's blocks (a copy of the project with the tdd of ac6c144, the same command): the
+one-UI winner's node at ss_hot with doubled wires reaches 0.9 vdd 63.0 ps after its winner rises, the hold race is
+−9.65 ps and the margin −0.123 UI, under the stretch row's 0.15 UI, and at ss_hot with wscale 1 the margin is
+0.024 UI, under the 0.2 UI row. The other before figures are those of section 12 and the sign-off run of d0a0b5f.
+With the new cell the margins move by 0.001 UI or less (rck rises up to 1 ps later, doc/notes/233); at ss_hot with
+doubled wires the hold race is 0.001 UI above the divider side. The first size of the new hold, 0.5 fF
+(doc/notes/234), gave at ss_cold, ff_hot and ff_cold and at tt and ff_cold with doubled wires margins of 0.216,
+0.237, 0.256, 0.271 and 0.233 UI, the hold race 0.393 UI or more; those corners were not run again at 0.8 fF.
 
-Before with the term: the old cell's blocks at ss_hot with doubled wires (a copy of the project with the tdd of
-ac6c144, `python3 bench/model.py --corner ss_hot --wscale 2`): the one-UI winner's node reaches 0.9 vdd 63.0 ps
-after its winner rises, the hold race is −9.65 ps and the margin −0.123 UI, under the stretch row's 0.15 UI, as
-the lane misses at that corner (section 12); at ss_hot with wscale 1 the old cell's need is 54.51 ps and its
-margin 0.024 UI, under the 0.2 UI row. The other before figures are those of section 12 and the sign-off
-run of d0a0b5f; the after figures move by 0.001 UI (rck rises up to 1 ps later with the new hold, doc/notes/233).
-
-Under mismatch, the receive timing mismatch run (`python3 bench/rx_timing.py --corner C --wscale 2`, 30 seeded
-copies, schematic) gives win_need_max 39.87 ps at ss_hot (65.72 with the old cell), 28.84 at ff_hot, with no rdat
-error in either; the old winner's hold runs 60.37-71.33 ps at ss_hot (69.97-87.72 with the old cell), most of its
-spread from dbias, which sets its fall.
+Under mismatch, the receive timing mismatch run (`python3 bench/rx_timing.py --corner ss_hot --wscale 2`, 30
+seeded copies, schematic) gives a worst win need of 46.02 ps, the old winner's hold 64.52-77.86 ps and no rdat error (65.72 ps with the old
+cell, whose hold ran 69.97-87.72 ps): 5.5 ps under the model's shortest interval in the worst of the 30 copies; with bias_rx
+left without mismatch (a scratch wrapper of the bench) 42.53 ps and no rdat error, where 0.5 fF had 4 (doc/notes/234).
 
 ## 12. Margins with doubled wire loads
 
@@ -756,7 +753,7 @@ calibration on the model at wscale 2; it found the same codes as at wscale 1 at 
 | comparator residual offset, worst of 100 (mV) | 3.18 (ss_hot) | 3.16 (ss_hot) | ≤ 8 |
 | trim range, smaller end (mV) | 47.1 (ss_cold) | 47.1 (ss_cold) | ≥ 40 |
 | timing margin at 1e-12, the model's (UI) | 0.213 (ss_hot; 0.219 before doc/notes/195) | 0.172 (ss_hot; 0.152 before) | ≥ 0.2 (stretch ≥ 0.15 at wscale 2) |
-| the same with the hold race and tdd's new hold (UI; section 11.2, by hand) | 0.212 (ss_hot) | 0.173 (ss_hot) | ≥ 0.2 (stretch ≥ 0.15 at wscale 2) |
+| the same with the hold race and tdd's new hold (UI; section 11.2, by hand) | 0.213 (ss_hot) | 0.173 (ss_hot) | ≥ 0.2 (stretch ≥ 0.15 at wscale 2) |
 | energy (pJ/bit) at tt | 0.209 | 0.216 | ≤ 0.7 (stretch ≤ 0.45) |
 
 The model's timing margin at each corner, in UI (the model's estimates, 1 ps rms on each crossing; the model bench of the sign-off run of d0a0b5f, `.ci/run` on a clean clone, after des's window and the divider's need were found by bisection, doc/notes/195):
@@ -786,9 +783,9 @@ seeded, its waves show otherwise (doc/notes/230): tdd gives every transition its
 wider, none of the other direction), rdat is right after every rck pulse and des's first latches sample every bit
 right, and the wrong bits come from des's second stage, whose "new" latches ab1 and bb1 hold a 1 where their input
 was 0 at 8 of their 194 closing edges (q3, q6, q7 of six words). tdd's hold was still short of room for the shortest
-intervals at 1e-12 (section 11.2); with its new hold (doc/notes/232) the same lane (`python3 bench/lane.py --corner
-ss_hot --wscale 2`, schematic) gives the same 6 wrong bits, eye 85.8 mV, rck 19.23-20.70 ps, the sampling edge
-22.82-35.56 ps after rdat, and the model's margin 0.173 UI (doc/notes/233). At ss_cold the recovered-clock pulse
+intervals at 1e-12 (section 11.2); with its new hold (doc/notes/232, 234) the same lane (`python3 bench/lane.py
+--corner ss_hot --wscale 2`, schematic) gives the same 6 wrong bits, eye 85.8 mV, rck 19.23-20.70 ps, the sampling
+edge 23.54-35.39 ps after rdat, and the model's margin 0.173 UI (doc/notes/233). At ss_cold the recovered-clock pulse
 reaches 22.96 ps, over the project's own 22 ps (rclk_width_divider), though far inside the specification's 50 ps;
 tdd's capacitor and mirror are not scaled for doubled wires. The offset figures do not move (the comparator's
 own nodes are large), and the model's margin loses 0.02 to 0.04 UI, most at ss_hot, where it keeps the stretch
