@@ -694,8 +694,8 @@ tdd's direction terms take the new winner with the old winner's hold copy WWx (c
 the reverse): a winner must hold its hold node fX long enough to make WWx rise, and WWx must stay up until rdat's
 latch has taken the term, then fall before the wire after next reaches its own term, where WWx would fire the
 other direction. The blocks bench reads both from tdd's nets on the receive deck's one-UI transitions
-(bench/blocks.py hold_needs: fX, wXn, wXi and wwX saved with the deck, no run of its own; about 3 CPU s more a
-corner), each as the shortest decision interval of a win at which it still holds:
+(bench/blocks.py hold_needs: fX, wXn, wXi and wwX saved with the deck, no run of its own; 0.6 CPU s more in the
+deck at ss_hot with doubled wires), each as the shortest decision interval of a win at which it still holds:
 
 - charge: the new winner's hold node at 0.9 vdd before its pull-up turns off (wYn rising): the interval less that
   time; a node that never gets there needs the interval and 2 UI more;
