@@ -11,17 +11,19 @@
 *   D plus one inverter and the rck fall, the same for every transition (no wta none, no term position).
 *   D: 20 fins (100 uA) through a 24-fin switch into 2.10 fF plus gates.
 * Figures (schematic, transistors; python3 -m toril.spicerun bench/tdd_pulse.sp --corner CORNER; wta and div
-*   after doc/notes/160, 161 and 165; 2.10 fF, doc/notes/166; the bench's dbias from an ideal 10 uA):
-*   corner    rck width      D      rdat after rck rise
-*   tt        18.47-18.72    12.97  19.3-23.1
-*   ss_hot    20.43-20.52    13.59  26.2-31.6
-*   ss_cold   21.35-21.59    13.65  24.2-29.0
-*   ff_hot    16.00-16.07    12.85  16.8-20.0
-*   ff_cold   16.78-17.07    12.77  15.3-18.2
+*   after doc/notes/160, 161 and 165; 2.10 fF, doc/notes/166; the hold of doc/notes/232, 234; the bench's dbias
+*   from an ideal 10 uA):
+*   corner    rck width      D      rdat after rck rise   WWa hold (wa falling to wwa falling)
+*   tt        18.51-18.76    13.00  19.3-23.1             44.5 (50.8 before doc/notes/232)
+*   ss_hot    20.45-20.54    13.59  26.2-31.5             58.6 (66.1)
+*   ss_cold   21.38-21.61    13.66  24.2-29.0             54.6 (62.4)
+*   ff_hot    16.03-16.10    12.88  16.8-20.1             39.0 (43.9)
+*   ff_cold   16.82-17.10    12.81  15.3-18.3             36.8 (42.1)
 *   (ps; D = rck rise to the capacitor node at vdd/2). With the start pulse ended before rst, D is nearly flat
 *   over the corners (1.07 times); what is left of the width's spread is the tail after D (m below vdd/2, rst,
-*   rck's fall), longer at cold. Inside the 15-22 ps window by 0.73 ps (ff_hot) and 0.80 ps (ss_cold), not
-*   yet the 16-21 ps aimed at: doc/notes/164.
+*   rck's fall), longer at cold. Inside the 15-22 ps window by 1.03 ps (ff_hot) and 0.39 ps (ss_cold), not
+*   yet the 16-21 ps aimed at: doc/notes/164. The hold of doc/notes/232 loads wXn with 2 more gate fins: rck
+*   rises 0.6-0.9 ps later, 0.02-0.04 ps wider.
 * O4: python3 bench/o4_check.py
 .subckt tdd vdd vss wa wb wc bias cw ccw rck rdat
 * --- input buffers: 2 then 4 fins lvt, so each wta output sees 4 gate fins ------------------------------
@@ -43,14 +45,20 @@ Nbc2p    wci    wcn    vdd    vdd  pmos_lvt nfin=4 asej=8.84e-16 adej=8.84e-16 p
 Nbc2n    wci    wcn    vss    vss  nmos_lvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
 Cw_wcn wcn 0 {0.15f*wscale*cfac}
 Cw_wci wci 0 {0.15f*wscale*cfac}
-* --- hold of the old winner: wXn rises as X loses, fX falls through an 8-fin mirror (40 uA) into 1.5 fF;
-*     WWx must outlast the new term's start and fall before the wire after next can win (one UI later).
-*     fX rises through a 2-fin pmos: a wire that wins for one UI must bring fX near vdd before it loses
-*     (1 fin: fa peaked at 0.452 V with doubled wire loads at ss_hot and WWa never rose, doc/notes/168)
-Nfap     fa     wan    vdd    vdd  pmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
+* --- hold of the old winner: wXn rises as X loses, fX falls through an 8-fin mirror (40 uA) into 0.8 fF plus
+*     its wire, junctions and ga's gate; WWx must outlast the new term until rdat's latch has flipped, and fall
+*     before the wire after next reaches its term (design review R14, doc/notes/230-234).
+*     fX rises through a 4-fin pmos: a winner's hold node is at 0.9 vdd 35.9 ps after it wins at ss_hot with
+*     doubled wire loads (2 fins into 1.5 fF: 63.0 ps, and a one-UI winner's hold never full), so a win of the
+*     shortest interval sets a whole hold. The smaller capacitor also ends the hold sooner after a long win:
+*     X's hold 68.4-70.0 ps from wX's fall (73.9-77.6 before), so the term of the wire after next needs a
+*     38.0 ps win of the wire between (45.4 before). 0.5 fF (33.0 ps) left the right term's pulse too short for
+*     rdat's latch in 2 of 30 mismatched copies (doc/notes/234). rx_back deck of the blocks bench, schematic:
+*     python3 bench/model.py --corner ss_hot --wscale 2 (blocks rx.win_need, hold_max, hold_min)
+Nfap     fa     wan    vdd    vdd  pmos_lvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
 Nfan     fa     wan    ua     vss  nmos_lvt nfin=2 asej=2.21e-16 adej=4.42e-16 psej=6.8e-08 pdej=1.49e-07
 Nfac     ua     bias   vss    vss  nmos_lvt nfin=8 asej=1.768e-15 adej=8.84e-16 psej=5.96e-07 pdej=2.72e-07
-Cfa fa 0 {1.5f*cfac}
+Cfa fa 0 {0.8f*cfac}
 Ngap     ga     fa     vdd    vdd  pmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Ngan     ga     fa     vss    vss  nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Nwap     wwa    ga     vdd    vdd  pmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
@@ -59,10 +67,10 @@ Cw_fa fa 0 {0.15f*wscale*cfac}
 Cw_ua ua 0 {0.15f*wscale*cfac}
 Cw_ga ga 0 {0.15f*wscale*cfac}
 Cw_wwa wwa 0 {0.15f*wscale*cfac}
-Nfbp     fb     wbn    vdd    vdd  pmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
+Nfbp     fb     wbn    vdd    vdd  pmos_lvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
 Nfbn     fb     wbn    ub     vss  nmos_lvt nfin=2 asej=2.21e-16 adej=4.42e-16 psej=6.8e-08 pdej=1.49e-07
 Nfbc     ub     bias   vss    vss  nmos_lvt nfin=8 asej=1.768e-15 adej=8.84e-16 psej=5.96e-07 pdej=2.72e-07
-Cfb fb 0 {1.5f*cfac}
+Cfb fb 0 {0.8f*cfac}
 Ngbp     gb     fb     vdd    vdd  pmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Ngbn     gb     fb     vss    vss  nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Nwbp     wwb    gb     vdd    vdd  pmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
@@ -71,10 +79,10 @@ Cw_fb fb 0 {0.15f*wscale*cfac}
 Cw_ub ub 0 {0.15f*wscale*cfac}
 Cw_gb gb 0 {0.15f*wscale*cfac}
 Cw_wwb wwb 0 {0.15f*wscale*cfac}
-Nfcp     fc     wcn    vdd    vdd  pmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
+Nfcp     fc     wcn    vdd    vdd  pmos_lvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
 Nfcn     fc     wcn    uc     vss  nmos_lvt nfin=2 asej=2.21e-16 adej=4.42e-16 psej=6.8e-08 pdej=1.49e-07
 Nfcc     uc     bias   vss    vss  nmos_lvt nfin=8 asej=1.768e-15 adej=8.84e-16 psej=5.96e-07 pdej=2.72e-07
-Cfc fc 0 {1.5f*cfac}
+Cfc fc 0 {0.8f*cfac}
 Ngcp     gc     fc     vdd    vdd  pmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Ngcn     gc     fc     vss    vss  nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Nwcp     wwc    gc     vdd    vdd  pmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07

@@ -93,13 +93,16 @@ def test_low_peak_and_short_hold_show():
     assert min(c["cover"]) == pytest.approx(12e-12, abs=0.3e-12)
 
 
-def _copy(widths, peak=0.7, errors=(0, 0, 0)):
-    return {"width": list(widths), "peak": [peak], "hold": [40e-12], "cover": [35e-12],
+def _copy(widths, peak=0.7, errors=(0, 0, 0), needs=None):
+    return {"width": list(widths), "peak": [peak], "hold": [40e-12], "cover": [35e-12], "needs": needs,
             "sample": (20e-12, 30e-12), "rck_errors": errors[0], "rdat_errors": errors[1], "div_errors": errors[2]}
 
 
+NEEDS = {"hold_max": 60e-12, "win_need": 33e-12, "win_need_charge": 30e-12, "win_need_stale": 33e-12}
+
+
 def test_figures_pick_the_worst_in_either_order_and_sum_errors():
-    a, b = _copy([17e-12, 19e-12]), _copy([16e-12, 21e-12], peak=0.63, errors=(1, 2, 3))
+    a, b = _copy([17e-12, 19e-12], needs=NEEDS), _copy([16e-12, 21e-12], peak=0.63, errors=(1, 2, 3))
     for per_copy in ([a, b], [b, a]):
         f = rx_timing.figures(per_copy, VDD)
         assert f["rck_width_min_ps"] == pytest.approx(16.0)
@@ -110,6 +113,8 @@ def test_figures_pick_the_worst_in_either_order_and_sum_errors():
         assert f["rck_peak_min_frac"] == pytest.approx(0.9)
         assert (f["rck_errors"], f["rdat_errors"], f["div_errors"]) == (1, 2, 3)
         assert f["samples"] == 2
+        assert f["hold_errors"] == 1 and f["win_need_max_ps"] == pytest.approx(33.0)
+    assert "win_need_max_ps" not in rx_timing.figures([b], VDD)
 
 
 def test_figures_of_no_pulse_raise():
