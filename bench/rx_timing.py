@@ -35,6 +35,7 @@ Exits 1 when ngspice fails or a wave is missing; an error in the circuit is coun
 """
 import argparse
 import os
+import re
 import sys
 import time
 from pathlib import Path
@@ -54,7 +55,8 @@ UI = blocks.UI
 MOVES = blocks.RX_MOVES
 T0, EDGE, SKEW = blocks.RX_T0, blocks.RX_EDGE, blocks.RX_SKEW
 TMAX = 1e-12                    # as the blocks' rx_back deck (0.5 ps: within 0.15 ps there)
-OPTIONS = "klu method=gear maxord=2 rshunt=1e10 reltol=3e-2 abstol=1e-6 vntol=1e-3"
+OPTIONS = "klu method=gear maxord=2 rshunt=1e10 reltol=3e-2 abstol=1e-6 vntol=1e-3"    # the lane's
+OP_OPTIONS = "klu rshunt=1e10"  # the operating point's: default tolerances
 RST_END = blocks.RX_RST_END
 WIRE = blocks.WIRE
 VECS = ("rck", "wa", "wb", "wc", "rdat", "q", *blocks.HOLD_VECS)    # HOLD_VECS: tdd's own nets
@@ -109,7 +111,12 @@ def probes(samples):
     return out
 
 
-def deck(samples, points, stop):
+def deck(samples, points, stop, ic=None):
+    """The mismatch deck; with ic=None its operating point alone, at the default tolerances (`print all`), else
+    the transient at the lane's tolerances from that operating point: every node held by .ic at its value while
+    ngspice solves the point, then let go. At the lane's tolerances the point itself is not reliable: bias_rx
+    settled with cbias at 1.59 V at ss_cold (abstol 1 uA against its 1.25 uA cells), and the one-shot's loop has
+    a second point near mid-rail (doc/notes/223)."""
     body = ["vdd vdd 0 {vdd}", "vhold hold 0 0", f"Cwhold hold 0 {WIRE}",
             f"vrst rst 0 pwl(0 {{vdd}} {RST_END*1e12:.3f}p {{vdd}} {RST_END*1e12+5:.3f}p 0)", f"Cwrst rst 0 {WIRE}"]
     for c, pts in points.items():
@@ -118,12 +125,31 @@ def deck(samples, points, stop):
     for k in range(samples):
         body += copy_lines(k)
     vecs = probes(samples)
-    control = ["save " + " ".join(vecs), f"tran 0.25p {stop*1e12:.2f}p 0 {TMAX*1e12:g}p", *blocks.WRITE,
-               "linearize", "wrdata waves.txt " + " ".join(vecs)]
+    if ic is None:
+        options, control = OP_OPTIONS, ["op", "print all"]
+    else:
+        body += [f".ic v({name})={value:.6g}" for name, value in ic.items()]
+        options = OPTIONS
+        control = ["save " + " ".join(vecs), f"tran 0.25p {stop*1e12:.2f}p 0 {TMAX*1e12:g}p", *blocks.WRITE,
+                   "linearize", "wrdata waves.txt " + " ".join(vecs)]
     return "\n".join([f"* rx_timing: {samples} mismatched copies of the receive timing path (bench/rx_timing.py)",
-                      ".include header.spice", ".include cells.spice", f".options {OPTIONS}",
+                      ".include header.spice", ".include cells.spice", f".options {options}",
                       junction.annotate("\n".join(body)), ".control", "set noaskquit", *control, "rusage all",
                       f"echo \"{blocks.DONE}\"", "quit", ".endc", ".end"]) + "\n"
+
+
+SOURCES = {"vdd", "hold", "rst", "cab", "cbc", "cca"}      # nets a voltage source drives: no .ic
+
+
+def node_values(log, samples):
+    """Every node voltage of the operating point's `print all` (no source's net, no branch current)."""
+    values = {m.group(1): float(m.group(2)) for m in
+              re.finditer(r"^\s*([A-Za-z][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)
+              if m.group(1).lower() not in SOURCES}
+    missing = [f"rck_{k}" for k in range(samples) if f"rck_{k}" not in values]
+    if missing:
+        raise RuntimeError("the operating point printed no " + ", ".join(missing[:3]))
+    return values
 
 
 # ---- one copy's figures -----------------------------------------------------------------------------------
@@ -223,9 +249,15 @@ def run(folder, header, cells, vdd, samples=SAMPLES):
     points, decide, states = blocks.rx_stimulus(MOVES, T0, UI, EDGE, SKEW)
     stop = blocks.on_grid(decide[-1] + 2 * UI)
     log(f"{samples} copies, {len(MOVES)} transitions, {stop*1e12:.0f} ps of transient in one deck")
-    text = deck(samples, points, stop)
-    logtext = spicerun.run_deck(text, folder, header_text=header,
-                                extra_files={"cells.spice": cells + "\n" + mismatched_cells(cells, samples)})
+    files = {"cells.spice": cells + "\n" + mismatched_cells(cells, samples)}
+    oplog = spicerun.run_deck(deck(samples, points, stop), Path(folder).parent / (Path(folder).name + "_op"),
+                              header_text=header,
+                              extra_files=files)
+    if blocks.DONE not in oplog:
+        raise RuntimeError("ngspice did not reach the end of the operating point's control block")
+    ic = node_values(oplog, samples)
+    log(f"operating point: {len(ic)} nodes; the transient from it")
+    logtext = spicerun.run_deck(deck(samples, points, stop, ic), folder, header_text=header, extra_files=files)
     if blocks.DONE not in logtext:
         raise RuntimeError("ngspice did not reach the end of its control block")
     names = [f"{v}_{k}" for k in range(samples) for v in VECS]
