@@ -135,3 +135,11 @@ def test_copies_carry_seeds_of_their_own():
     assert len(shifts) == 6 and len(set(shifts)) == 6
     assert len({rx_timing.seed(k, c) for k in range(rx_timing.SAMPLES) for c in range(len(rx_timing.CELLS))}) \
         == rx_timing.SAMPLES * len(rx_timing.CELLS)
+
+
+def test_operating_point_values_skip_sources_and_need_every_copy():
+    log = "cab = 7.000000e-01\nrck_0 = 1.2e-05\nxtdd_0.m = 6.9e-01\nrck_1 = 2e-05\nvdd#branch = -1e-3\n"
+    values = rx_timing.node_values(log, 2)
+    assert values == {"rck_0": 1.2e-05, "xtdd_0.m": 0.69, "rck_1": 2e-05}
+    with pytest.raises(RuntimeError):
+        rx_timing.node_values(log, 3)
