@@ -1,7 +1,9 @@
 * bias_rx bench: vcal, dbias, cbias and the cell's power at one corner, iin = 20 uA from vdd
 * run: python3 -m toril.spicerun bench/bias_rx.sp --corner tt
-* dbias_ref_v is an ideal 10 uA into a separate diode nmos_lvt nfin=2 (the definition of dbias);
-* dbias_err_mv = dbias - dbias_ref. cbias_ua_cell is the current of one DAC base cell replica at cbias
+* dbias_ref_v is an ideal 20 uA into a separate 8-stack of nmos_lvt 16 fins (the definition of dbias, bias_rx's
+* input diode); dbias_err_mv = dbias - dbias_ref. dbias_ua is the current of a copy of tdd's D mirror on dbias
+* (an 8-stack of 128 fins, 8 times the input diode's) with its drain at vdd/2. cbias_ua_cell is the current of
+* one DAC base cell replica at cbias
 * (4-stack pmos_slvt 1 fin into 0.28 V, the comparator's load level). vcal's DC load is three comparators'
 * cal switches (gates only: none); vcal_rth_kohm is its source resistance from a 1 uA test sink (second op),
 * vcal_hold_ff its hold-up capacitor: a cal step moves ~0.5 fC (6 inputs x ~1.2 fF x 75 mV), ~5 mV for ~1.5 ns.
@@ -11,10 +13,41 @@ vdd vdd 0 {vdd}
 iin vdd iin 20u
 xb vdd 0 iin cbias dbias vcal bias_rx
 itest vcal 0 0
-* reference: ideal 10 uA into a diode nmos_lvt nfin=2
+* reference: ideal 20 uA into an 8-stack of nmos_lvt 16 fins
 vref vref 0 {vdd}
-iref vref dref 10u
-Nref dref dref 0 0 nmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
+iref vref dref 20u
+Nref1    dref   dref   xr1    0    nmos_lvt nfin=16 asej=1.768e-15 adej=3.536e-15 psej=5.44e-07 pdej=1.192e-06
+Nref2    xr1    dref   xr2    0    nmos_lvt nfin=16 asej=1.768e-15 adej=1.768e-15 psej=5.44e-07 pdej=5.44e-07
+Nref3    xr2    dref   xr3    0    nmos_lvt nfin=16 asej=1.768e-15 adej=1.768e-15 psej=5.44e-07 pdej=5.44e-07
+Nref4    xr3    dref   xr4    0    nmos_lvt nfin=16 asej=1.768e-15 adej=1.768e-15 psej=5.44e-07 pdej=5.44e-07
+Nref5    xr4    dref   xr5    0    nmos_lvt nfin=16 asej=1.768e-15 adej=1.768e-15 psej=5.44e-07 pdej=5.44e-07
+Nref6    xr5    dref   xr6    0    nmos_lvt nfin=16 asej=1.768e-15 adej=1.768e-15 psej=5.44e-07 pdej=5.44e-07
+Nref7    xr6    dref   xr7    0    nmos_lvt nfin=16 asej=1.768e-15 adej=1.768e-15 psej=5.44e-07 pdej=5.44e-07
+Nref8    xr7    dref   0      0    nmos_lvt nfin=16 asej=3.536e-15 adej=1.768e-15 psej=1.192e-06 pdej=5.44e-07
+CwNref_xr1 xr1 0 {0.15f*wscale*cfac}
+CwNref_xr2 xr2 0 {0.15f*wscale*cfac}
+CwNref_xr3 xr3 0 {0.15f*wscale*cfac}
+CwNref_xr4 xr4 0 {0.15f*wscale*cfac}
+CwNref_xr5 xr5 0 {0.15f*wscale*cfac}
+CwNref_xr6 xr6 0 {0.15f*wscale*cfac}
+CwNref_xr7 xr7 0 {0.15f*wscale*cfac}
+* tdd's D mirror: a copy on dbias (8 times the input diode), drain at vdd/2
+vcopy dc 0 {vdd/2}
+Ncp1    dc     dbias  xc1    0    nmos_lvt nfin=128 asej=1.414e-14 adej=2.829e-14 psej=4.352e-06 pdej=9.536e-06
+Ncp2    xc1    dbias  xc2    0    nmos_lvt nfin=128 asej=1.414e-14 adej=1.414e-14 psej=4.352e-06 pdej=4.352e-06
+Ncp3    xc2    dbias  xc3    0    nmos_lvt nfin=128 asej=1.414e-14 adej=1.414e-14 psej=4.352e-06 pdej=4.352e-06
+Ncp4    xc3    dbias  xc4    0    nmos_lvt nfin=128 asej=1.414e-14 adej=1.414e-14 psej=4.352e-06 pdej=4.352e-06
+Ncp5    xc4    dbias  xc5    0    nmos_lvt nfin=128 asej=1.414e-14 adej=1.414e-14 psej=4.352e-06 pdej=4.352e-06
+Ncp6    xc5    dbias  xc6    0    nmos_lvt nfin=128 asej=1.414e-14 adej=1.414e-14 psej=4.352e-06 pdej=4.352e-06
+Ncp7    xc6    dbias  xc7    0    nmos_lvt nfin=128 asej=1.414e-14 adej=1.414e-14 psej=4.352e-06 pdej=4.352e-06
+Ncp8    xc7    dbias  0      0    nmos_lvt nfin=128 asej=2.829e-14 adej=1.414e-14 psej=9.536e-06 pdej=4.352e-06
+Cwc_xc1 xc1 0 {0.15f*wscale*cfac}
+Cwc_xc2 xc2 0 {0.15f*wscale*cfac}
+Cwc_xc3 xc3 0 {0.15f*wscale*cfac}
+Cwc_xc4 xc4 0 {0.15f*wscale*cfac}
+Cwc_xc5 xc5 0 {0.15f*wscale*cfac}
+Cwc_xc6 xc6 0 {0.15f*wscale*cfac}
+Cwc_xc7 xc7 0 {0.15f*wscale*cfac}
 * one DAC base cell replica at cbias, into 0.28 V
 vbase bd 0 0.28
 Nba vref cbias ba vref pmos_slvt nfin=1 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
@@ -25,7 +58,7 @@ Nbd bc cbias bd vref pmos_slvt nfin=1 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08
 op
 let pw = -v(vdd)*i(vdd)*1e3
 let ib = i(vbase)*1e6
-let idb = @n.xb.ndb[ids]*1e6
+let idb = -i(vcopy)*1e6
 echo "dbias_ua = $&idb"
 echo "vcal_v = $&v(vcal)"
 echo "dbias_v = $&v(dbias)"

@@ -8,8 +8,8 @@
 * o4_cw_in_ccw_phase (0), o4_ccw_in_cw_phase (0), o4_rck_pulses (12), o4_rdat_errors (rdat at the end of each UI
 * against the direction of its transition, 0), and o4_errors: the sum of every wrong or missing count and rdat
 * error (0 when every pulse came on the right output and rdat followed).
-* Bias: an ideal 10 uA into a diode nmos_lvt nfin=2 (dbias). Loads: rdat a 2-fin lvt inverter, rck sdly's input
-* stand-in (pmos 2 + nmos 2 fins slvt).
+* Bias: an ideal 20 uA into bias_rx's input diode (an 8-stack of nmos_lvt 16 fins), dbias. Loads: rdat a 2-fin
+* lvt inverter, rck sdly's input stand-in (pmos 2 + nmos 2 fins slvt).
 .title o4_tdd
 .include header.spice
 .include spice/tdd.sp
@@ -22,8 +22,22 @@
 vdds vdds 0 {vdd}
 vddc vddc 0 {vdd}
 vth vth 0 {vdd/2}
-ibias vdds dbias 10u
-Nbd dbias dbias 0 0 nmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
+ibias vdds dbias 20u
+Nbd1    dbias  dbias  xbd1   0    nmos_lvt nfin=16 asej=1.768e-15 adej=3.536e-15 psej=5.44e-07 pdej=1.192e-06
+Nbd2    xbd1   dbias  xbd2   0    nmos_lvt nfin=16 asej=1.768e-15 adej=1.768e-15 psej=5.44e-07 pdej=5.44e-07
+Nbd3    xbd2   dbias  xbd3   0    nmos_lvt nfin=16 asej=1.768e-15 adej=1.768e-15 psej=5.44e-07 pdej=5.44e-07
+Nbd4    xbd3   dbias  xbd4   0    nmos_lvt nfin=16 asej=1.768e-15 adej=1.768e-15 psej=5.44e-07 pdej=5.44e-07
+Nbd5    xbd4   dbias  xbd5   0    nmos_lvt nfin=16 asej=1.768e-15 adej=1.768e-15 psej=5.44e-07 pdej=5.44e-07
+Nbd6    xbd5   dbias  xbd6   0    nmos_lvt nfin=16 asej=1.768e-15 adej=1.768e-15 psej=5.44e-07 pdej=5.44e-07
+Nbd7    xbd6   dbias  xbd7   0    nmos_lvt nfin=16 asej=1.768e-15 adej=1.768e-15 psej=5.44e-07 pdej=5.44e-07
+Nbd8    xbd7   dbias  0      0    nmos_lvt nfin=16 asej=3.536e-15 adej=1.768e-15 psej=1.192e-06 pdej=5.44e-07
+CwNbd_xbd1 xbd1 0 {0.15f*wscale*cfac}
+CwNbd_xbd2 xbd2 0 {0.15f*wscale*cfac}
+CwNbd_xbd3 xbd3 0 {0.15f*wscale*cfac}
+CwNbd_xbd4 xbd4 0 {0.15f*wscale*cfac}
+CwNbd_xbd5 xbd5 0 {0.15f*wscale*cfac}
+CwNbd_xbd6 xbd6 0 {0.15f*wscale*cfac}
+CwNbd_xbd7 xbd7 0 {0.15f*wscale*cfac}
 
 * winners: A high in UIs 0, 3, 6, 9, 12; B in 1, 4, 8, 11; C in 2, 5, 7, 10 (falls at T, rises at T+gp)
 va wa 0 pwl(0 {vdd} {T1} {vdd} {T1+tr} 0 {T3+gp} 0 {T3+gp+tr} {vdd} {T4} {vdd} {T4+tr} 0

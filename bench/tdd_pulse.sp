@@ -9,7 +9,7 @@
 * Transition 9 passes the code 111 and transition 11 the code 000 (both hold the last winner); 1 passes 000.
 * Loads: rckd drives a div (the first divider, spice/div.sp, on the bench supply) whose q carries a stand-in of
 * the next divider's and des's clock inputs; rdat a 2-fin lvt inverter (the deserialiser's first latch).
-* Bias: an ideal 10 uA into a diode nmos_lvt nfin=2 (dbias).
+* Bias: an ideal 20 uA into bias_rx's input diode (an 8-stack of nmos_lvt 16 fins), dbias.
 * Prints: rck_width_min_ps, rck_width_max_ps, rdat_settle_ps (rdat crossing vdd/2 after the rck rise, worst of
 * the five rdat changes), wta_set_ps (later deciding comparator at vdd/2 to the new winner at vdd/2, worst of
 * eleven), wta_overlap_ps (time with two winners above vdd/2), tdd_d_ps (rck rise to the delay element's
@@ -38,9 +38,23 @@ vdds vdds 0 {vdd}
 vddc vddc 0 {vdd}
 vth vth 0 {vdd/2}
 
-* bias: ideal 10 uA into the diode (bias_rx's dbias)
-ibias vdds dbias 10u
-Nbd dbias dbias 0 0 nmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
+* bias: ideal 20 uA into bias_rx's input diode (an 8-stack of nmos_lvt 16 fins), dbias its gate
+ibias vdds dbias 20u
+Nbd1    dbias  dbias  xbd1    0    nmos_lvt nfin=16 asej=1.768e-15 adej=3.536e-15 psej=5.44e-07 pdej=1.192e-06
+Nbd2    xbd1    dbias  xbd2    0    nmos_lvt nfin=16 asej=1.768e-15 adej=1.768e-15 psej=5.44e-07 pdej=5.44e-07
+Nbd3    xbd2    dbias  xbd3    0    nmos_lvt nfin=16 asej=1.768e-15 adej=1.768e-15 psej=5.44e-07 pdej=5.44e-07
+Nbd4    xbd3    dbias  xbd4    0    nmos_lvt nfin=16 asej=1.768e-15 adej=1.768e-15 psej=5.44e-07 pdej=5.44e-07
+Nbd5    xbd4    dbias  xbd5    0    nmos_lvt nfin=16 asej=1.768e-15 adej=1.768e-15 psej=5.44e-07 pdej=5.44e-07
+Nbd6    xbd5    dbias  xbd6    0    nmos_lvt nfin=16 asej=1.768e-15 adej=1.768e-15 psej=5.44e-07 pdej=5.44e-07
+Nbd7    xbd6    dbias  xbd7    0    nmos_lvt nfin=16 asej=1.768e-15 adej=1.768e-15 psej=5.44e-07 pdej=5.44e-07
+Nbd8    xbd7    dbias  0      0    nmos_lvt nfin=16 asej=3.536e-15 adej=1.768e-15 psej=1.192e-06 pdej=5.44e-07
+Cwb_xbd1 xbd1 0 {0.15f*wscale*cfac}
+Cwb_xbd2 xbd2 0 {0.15f*wscale*cfac}
+Cwb_xbd3 xbd3 0 {0.15f*wscale*cfac}
+Cwb_xbd4 xbd4 0 {0.15f*wscale*cfac}
+Cwb_xbd5 xbd5 0 {0.15f*wscale*cfac}
+Cwb_xbd6 xbd6 0 {0.15f*wscale*cfac}
+Cwb_xbd7 xbd7 0 {0.15f*wscale*cfac}
 
 * comparator outputs
 vcab cab 0 pwl(0 {vdd} {T1} {vdd} {T1+tr} 0 {T3} 0 {T3+tr} {vdd} {T5} {vdd} {T5+tr} 0

@@ -1,27 +1,37 @@
 * tdd: TORIL transition-direction detector: clockwise / counter-clockwise pulses, recovered clock and data.
 * ports: vdd vss wa wb wc bias cw ccw rck rdat
 *   wa wb wc: one-hot winner from wta (a short gap with no winner between winners, never two).
-*   bias: dbias, the gate of a diode-connected nmos_lvt nfin=2 carrying 10 uA in bias_rx (5 uA a fin).
+*   bias: dbias, the gate of bias_rx's input diode, an 8-stack of nmos_lvt 16 fins carrying iin = 20 uA. Every
+*   mirror on it here is the same 8-stack, its fins in proportion to its current (Nfac 32: 40 uA; Nmc 120: 150 uA).
 * Direction terms (design review O4, written out), WWx = wx held for a while after it falls:
 *     cw  = wb.WWa + wc.WWb + wa.WWc   (A->B, B->C, C->A: clockwise, a 1)
 *     ccw = wa.WWb + wb.WWc + wc.WWa   (B->A, C->B, A->C: counter-clockwise, a 0)
 *   rdat = SR latch set by cw, reset by ccw.
-* Recovered clock: a one-shot. A new winner sets the rck latch through a short start pulse; rck itself starts
-*   the delay element D, a capacitor discharged by a mirror of dbias, whose end resets rck. The width is
-*   D plus one inverter and the rck fall, the same for every transition (no wta none, no term position).
-*   D: 20 fins (100 uA) through a 24-fin switch into 2.10 fF plus gates.
-* Figures (schematic, transistors; python3 -m toril.spicerun bench/tdd_pulse.sp --corner CORNER; wta and div
-*   after doc/notes/160, 161 and 165; 2.10 fF, doc/notes/166; the bench's dbias from an ideal 10 uA):
-*   corner    rck width      D      rdat after rck rise
-*   tt        18.47-18.72    12.97  19.3-23.1
-*   ss_hot    20.43-20.52    13.59  26.2-31.6
-*   ss_cold   21.35-21.59    13.65  24.2-29.0
-*   ff_hot    16.00-16.07    12.85  16.8-20.0
-*   ff_cold   16.78-17.07    12.77  15.3-18.2
-*   (ps; D = rck rise to the capacitor node at vdd/2). With the start pulse ended before rst, D is nearly flat
-*   over the corners (1.07 times); what is left of the width's spread is the tail after D (m below vdd/2, rst,
-*   rck's fall), longer at cold. Inside the 15-22 ps window by 0.73 ps (ff_hot) and 0.80 ps (ss_cold), not
-*   yet the 16-21 ps aimed at: doc/notes/164.
+* Recovered clock: a one-shot. A new winner sets the rck latch through a short start pulse; the latch's keeper,
+*   its pull-up released by rst, takes rck to the rail. rck steers D's current into the timing node m, and m
+*   falling through the trip of the rst inverter resets rck. The width is D plus that inverter and rck's fall.
+* What holds the width over PVT and mismatch (design review R13; doc/notes/220-224):
+*   - one mirror pair between the bench current and D: bias_rx's input diode and Nmc, both 8-stacks of
+*     nmos_lvt at a gm/ID near 10 (1.9 % sigma of the current; the three pairs before gave about 20 %);
+*   - Nmc never switches: rck and rckk steer its 150 uA between m and vdd, so its drain ms (120 fins of
+*     junction) keeps its voltage and m shares no charge with it (switched, it took m to vdd/2 at once);
+*   - m's capacitance is transistors only: an nmos_rvt gate of 20 fins, the rst inverter's gates and the
+*     switches' drains. The rvt gate's inversion charge between vdd and the trip falls with vdd and with Vt,
+*     so D is shorter at ss and cold, where the logic after it is slower. A gate capacitor's value and
+*     spread are the device model's at each corner (and its Vt carries mismatch like every device), so it
+*     does not ride the passive +-10 % (cfac), which at ss lengthened D with the logic (2.10 fF before).
+* Figures (schematic, transistors; python3 -m toril.spicerun bench/tdd_pulse.sp --corner CORNER; the bench's
+*   dbias from an ideal 20 uA into the input diode's 8-stack):
+*   corner    rck width      D      rdat after rck rise   divider edge after rdat
+*   tt        17.75-17.78    11.84  20.3-24.1             24.6-28.5
+*   ss_hot    19.75-20.18    12.57  27.8-33.2             27.4-33.4
+*   ss_cold   18.80-19.03    11.55  25.4-30.3             25.8-31.0
+*   ff_hot    17.37-17.41    13.28  17.7-20.9             24.0-27.5
+*   ff_cold   17.22-17.28    12.68  16.0-18.9             23.5-26.4
+*   (ps; D = rck rise to m at vdd/2; 11 divider toggles and 0 rdat errors at each corner). Corner spread
+*   2.96 ps (5.6 before: 16.00-16.07 at ff_hot to 21.35-21.59 at ss_cold, 2.10 fF and the 10 uA diode).
+* Under mismatch (python3 bench/rx_timing.py --corner CORNER: 30 seeded copies of bias_rx, wta, tdd, sdly and
+*   the first divider), the widths are in doc/notes/224.
 * O4: python3 bench/o4_check.py
 .subckt tdd vdd vss wa wb wc bias cw ccw rck rdat
 * --- input buffers: 2 then 4 fins lvt, so each wta output sees 4 gate fins ------------------------------
@@ -43,13 +53,22 @@ Nbc2p    wci    wcn    vdd    vdd  pmos_lvt nfin=4 asej=8.84e-16 adej=8.84e-16 p
 Nbc2n    wci    wcn    vss    vss  nmos_lvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
 Cw_wcn wcn 0 {0.15f*wscale*cfac}
 Cw_wci wci 0 {0.15f*wscale*cfac}
-* --- hold of the old winner: wXn rises as X loses, fX falls through an 8-fin mirror (40 uA) into 1.5 fF;
+* --- hold of the old winner: wXn rises as X loses, fX falls through a 40 uA mirror into 1.5 fF (the mirror an
+*     8-stack of 32 fins on dbias, the input diode's fins times 2: 40 uA at every corner as the 8-fin single
+*     device on the old 2-fin dbias diode was);
 *     WWx must outlast the new term's start and fall before the wire after next can win (one UI later).
 *     fX rises through a 2-fin pmos: a wire that wins for one UI must bring fX near vdd before it loses
 *     (1 fin: fa peaked at 0.452 V with doubled wire loads at ss_hot and WWa never rose, doc/notes/168)
 Nfap     fa     wan    vdd    vdd  pmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nfan     fa     wan    ua     vss  nmos_lvt nfin=2 asej=2.21e-16 adej=4.42e-16 psej=6.8e-08 pdej=1.49e-07
-Nfac     ua     bias   vss    vss  nmos_lvt nfin=8 asej=1.768e-15 adej=8.84e-16 psej=5.96e-07 pdej=2.72e-07
+Nfac1    ua     bias   ua1    vss  nmos_lvt nfin=32 asej=3.536e-15 adej=3.536e-15 psej=1.088e-06 pdej=1.088e-06
+Nfac2    ua1    bias   ua2    vss  nmos_lvt nfin=32 asej=3.536e-15 adej=3.536e-15 psej=1.088e-06 pdej=1.088e-06
+Nfac3    ua2    bias   ua3    vss  nmos_lvt nfin=32 asej=3.536e-15 adej=3.536e-15 psej=1.088e-06 pdej=1.088e-06
+Nfac4    ua3    bias   ua4    vss  nmos_lvt nfin=32 asej=3.536e-15 adej=3.536e-15 psej=1.088e-06 pdej=1.088e-06
+Nfac5    ua4    bias   ua5    vss  nmos_lvt nfin=32 asej=3.536e-15 adej=3.536e-15 psej=1.088e-06 pdej=1.088e-06
+Nfac6    ua5    bias   ua6    vss  nmos_lvt nfin=32 asej=3.536e-15 adej=3.536e-15 psej=1.088e-06 pdej=1.088e-06
+Nfac7    ua6    bias   ua7    vss  nmos_lvt nfin=32 asej=3.536e-15 adej=3.536e-15 psej=1.088e-06 pdej=1.088e-06
+Nfac8    ua7    bias   vss    vss  nmos_lvt nfin=32 asej=7.072e-15 adej=3.536e-15 psej=2.384e-06 pdej=1.088e-06
 Cfa fa 0 {1.5f*cfac}
 Ngap     ga     fa     vdd    vdd  pmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Ngan     ga     fa     vss    vss  nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
@@ -57,11 +76,25 @@ Nwap     wwa    ga     vdd    vdd  pmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 p
 Nwan     wwa    ga     vss    vss  nmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Cw_fa fa 0 {0.15f*wscale*cfac}
 Cw_ua ua 0 {0.15f*wscale*cfac}
+Cw_ua1 ua1 0 {0.15f*wscale*cfac}
+Cw_ua2 ua2 0 {0.15f*wscale*cfac}
+Cw_ua3 ua3 0 {0.15f*wscale*cfac}
+Cw_ua4 ua4 0 {0.15f*wscale*cfac}
+Cw_ua5 ua5 0 {0.15f*wscale*cfac}
+Cw_ua6 ua6 0 {0.15f*wscale*cfac}
+Cw_ua7 ua7 0 {0.15f*wscale*cfac}
 Cw_ga ga 0 {0.15f*wscale*cfac}
 Cw_wwa wwa 0 {0.15f*wscale*cfac}
 Nfbp     fb     wbn    vdd    vdd  pmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nfbn     fb     wbn    ub     vss  nmos_lvt nfin=2 asej=2.21e-16 adej=4.42e-16 psej=6.8e-08 pdej=1.49e-07
-Nfbc     ub     bias   vss    vss  nmos_lvt nfin=8 asej=1.768e-15 adej=8.84e-16 psej=5.96e-07 pdej=2.72e-07
+Nfbc1    ub     bias   ub1    vss  nmos_lvt nfin=32 asej=3.536e-15 adej=3.536e-15 psej=1.088e-06 pdej=1.088e-06
+Nfbc2    ub1    bias   ub2    vss  nmos_lvt nfin=32 asej=3.536e-15 adej=3.536e-15 psej=1.088e-06 pdej=1.088e-06
+Nfbc3    ub2    bias   ub3    vss  nmos_lvt nfin=32 asej=3.536e-15 adej=3.536e-15 psej=1.088e-06 pdej=1.088e-06
+Nfbc4    ub3    bias   ub4    vss  nmos_lvt nfin=32 asej=3.536e-15 adej=3.536e-15 psej=1.088e-06 pdej=1.088e-06
+Nfbc5    ub4    bias   ub5    vss  nmos_lvt nfin=32 asej=3.536e-15 adej=3.536e-15 psej=1.088e-06 pdej=1.088e-06
+Nfbc6    ub5    bias   ub6    vss  nmos_lvt nfin=32 asej=3.536e-15 adej=3.536e-15 psej=1.088e-06 pdej=1.088e-06
+Nfbc7    ub6    bias   ub7    vss  nmos_lvt nfin=32 asej=3.536e-15 adej=3.536e-15 psej=1.088e-06 pdej=1.088e-06
+Nfbc8    ub7    bias   vss    vss  nmos_lvt nfin=32 asej=7.072e-15 adej=3.536e-15 psej=2.384e-06 pdej=1.088e-06
 Cfb fb 0 {1.5f*cfac}
 Ngbp     gb     fb     vdd    vdd  pmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Ngbn     gb     fb     vss    vss  nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
@@ -69,11 +102,25 @@ Nwbp     wwb    gb     vdd    vdd  pmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 p
 Nwbn     wwb    gb     vss    vss  nmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Cw_fb fb 0 {0.15f*wscale*cfac}
 Cw_ub ub 0 {0.15f*wscale*cfac}
+Cw_ub1 ub1 0 {0.15f*wscale*cfac}
+Cw_ub2 ub2 0 {0.15f*wscale*cfac}
+Cw_ub3 ub3 0 {0.15f*wscale*cfac}
+Cw_ub4 ub4 0 {0.15f*wscale*cfac}
+Cw_ub5 ub5 0 {0.15f*wscale*cfac}
+Cw_ub6 ub6 0 {0.15f*wscale*cfac}
+Cw_ub7 ub7 0 {0.15f*wscale*cfac}
 Cw_gb gb 0 {0.15f*wscale*cfac}
 Cw_wwb wwb 0 {0.15f*wscale*cfac}
 Nfcp     fc     wcn    vdd    vdd  pmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nfcn     fc     wcn    uc     vss  nmos_lvt nfin=2 asej=2.21e-16 adej=4.42e-16 psej=6.8e-08 pdej=1.49e-07
-Nfcc     uc     bias   vss    vss  nmos_lvt nfin=8 asej=1.768e-15 adej=8.84e-16 psej=5.96e-07 pdej=2.72e-07
+Nfcc1    uc     bias   uc1    vss  nmos_lvt nfin=32 asej=3.536e-15 adej=3.536e-15 psej=1.088e-06 pdej=1.088e-06
+Nfcc2    uc1    bias   uc2    vss  nmos_lvt nfin=32 asej=3.536e-15 adej=3.536e-15 psej=1.088e-06 pdej=1.088e-06
+Nfcc3    uc2    bias   uc3    vss  nmos_lvt nfin=32 asej=3.536e-15 adej=3.536e-15 psej=1.088e-06 pdej=1.088e-06
+Nfcc4    uc3    bias   uc4    vss  nmos_lvt nfin=32 asej=3.536e-15 adej=3.536e-15 psej=1.088e-06 pdej=1.088e-06
+Nfcc5    uc4    bias   uc5    vss  nmos_lvt nfin=32 asej=3.536e-15 adej=3.536e-15 psej=1.088e-06 pdej=1.088e-06
+Nfcc6    uc5    bias   uc6    vss  nmos_lvt nfin=32 asej=3.536e-15 adej=3.536e-15 psej=1.088e-06 pdej=1.088e-06
+Nfcc7    uc6    bias   uc7    vss  nmos_lvt nfin=32 asej=3.536e-15 adej=3.536e-15 psej=1.088e-06 pdej=1.088e-06
+Nfcc8    uc7    bias   vss    vss  nmos_lvt nfin=32 asej=7.072e-15 adej=3.536e-15 psej=2.384e-06 pdej=1.088e-06
 Cfc fc 0 {1.5f*cfac}
 Ngcp     gc     fc     vdd    vdd  pmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Ngcn     gc     fc     vss    vss  nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
@@ -81,74 +128,106 @@ Nwcp     wwc    gc     vdd    vdd  pmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 p
 Nwcn     wwc    gc     vss    vss  nmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Cw_fc fc 0 {0.15f*wscale*cfac}
 Cw_uc uc 0 {0.15f*wscale*cfac}
+Cw_uc1 uc1 0 {0.15f*wscale*cfac}
+Cw_uc2 uc2 0 {0.15f*wscale*cfac}
+Cw_uc3 uc3 0 {0.15f*wscale*cfac}
+Cw_uc4 uc4 0 {0.15f*wscale*cfac}
+Cw_uc5 uc5 0 {0.15f*wscale*cfac}
+Cw_uc6 uc6 0 {0.15f*wscale*cfac}
+Cw_uc7 uc7 0 {0.15f*wscale*cfac}
 Cw_gc gc 0 {0.15f*wscale*cfac}
 Cw_wwc wwc 0 {0.15f*wscale*cfac}
 * --- start pulses: sbX = NAND2(wXi, wXi through one 1-fin inverter slowed by 0.3 fF), low one slow gate
-*     as X wins; each drives one 6-fin slvt set device on rck. The pulse ends after rck is up (the keeper and
+*     as X wins; each drives one 14-fin slvt set device on rck (6 fins: rck's peak 0.86 of vdd at ss_cold; 10: 0.89 at
+*     ss_hot under mismatch, doc/notes/224). The pulse ends after rck is up (the keeper and
 *     D's switch then see a full rck) and before rst rises, so the reset device never fights a set device:
 *     three inverters held it on past rst at tt and ss (doc/notes/162, 164).
 Nda1p    da1    wai    vdd    vdd  pmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Nda1n    da1    wai    vss    vss  nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Cw_da1 da1 0 {0.15f*wscale*cfac}
-* sets the pulse: ends 12 ps after rck at ss_hot, 3 ps before rst
+* sets the pulse: ends after rck is up and before rst (doc/notes/164)
 Cda da1 0 {0.3f*cfac}
 Nsap1    sba    wai    vdd    vdd  pmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nsap2    sba    da1    vdd    vdd  pmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nsan1    sba    wai    sa     vss  nmos_slvt nfin=4 asej=4.42e-16 adej=8.84e-16 psej=1.36e-07 pdej=2.98e-07
 Nsan2    sa     da1    vss    vss  nmos_slvt nfin=4 asej=8.84e-16 adej=4.42e-16 psej=2.98e-07 pdej=1.36e-07
-Nseta    rck    sba    vdd    vdd  pmos_slvt nfin=6 asej=1.326e-15 adej=1.326e-15 psej=4.47e-07 pdej=4.47e-07
+Nseta    rck    sba    vdd    vdd  pmos_slvt nfin=14 asej=3.094e-15 adej=3.094e-15 psej=1.043e-06 pdej=1.043e-06
 Cw_sba sba 0 {0.15f*wscale*cfac}
 Cw_sa sa 0 {0.15f*wscale*cfac}
 Ndb1p    db1    wbi    vdd    vdd  pmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Ndb1n    db1    wbi    vss    vss  nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Cw_db1 db1 0 {0.15f*wscale*cfac}
-* sets the pulse: ends 12 ps after rck at ss_hot, 3 ps before rst
+* sets the pulse: ends after rck is up and before rst (doc/notes/164)
 Cdb db1 0 {0.3f*cfac}
 Nsbp1    sbb    wbi    vdd    vdd  pmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nsbp2    sbb    db1    vdd    vdd  pmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nsbn1    sbb    wbi    sb     vss  nmos_slvt nfin=4 asej=4.42e-16 adej=8.84e-16 psej=1.36e-07 pdej=2.98e-07
 Nsbn2    sb     db1    vss    vss  nmos_slvt nfin=4 asej=8.84e-16 adej=4.42e-16 psej=2.98e-07 pdej=1.36e-07
-Nsetb    rck    sbb    vdd    vdd  pmos_slvt nfin=6 asej=1.326e-15 adej=1.326e-15 psej=4.47e-07 pdej=4.47e-07
+Nsetb    rck    sbb    vdd    vdd  pmos_slvt nfin=14 asej=3.094e-15 adej=3.094e-15 psej=1.043e-06 pdej=1.043e-06
 Cw_sbb sbb 0 {0.15f*wscale*cfac}
 Cw_sb sb 0 {0.15f*wscale*cfac}
 Ndc1p    dc1    wci    vdd    vdd  pmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Ndc1n    dc1    wci    vss    vss  nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Cw_dc1 dc1 0 {0.15f*wscale*cfac}
-* sets the pulse: ends 12 ps after rck at ss_hot, 3 ps before rst
+* sets the pulse: ends after rck is up and before rst (doc/notes/164)
 Cdc dc1 0 {0.3f*cfac}
 Nscp1    sbc    wci    vdd    vdd  pmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nscp2    sbc    dc1    vdd    vdd  pmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nscn1    sbc    wci    sc     vss  nmos_slvt nfin=4 asej=4.42e-16 adej=8.84e-16 psej=1.36e-07 pdej=2.98e-07
 Nscn2    sc     dc1    vss    vss  nmos_slvt nfin=4 asej=8.84e-16 adej=4.42e-16 psej=2.98e-07 pdej=1.36e-07
-Nsetc    rck    sbc    vdd    vdd  pmos_slvt nfin=6 asej=1.326e-15 adej=1.326e-15 psej=4.47e-07 pdej=4.47e-07
+Nsetc    rck    sbc    vdd    vdd  pmos_slvt nfin=14 asej=3.094e-15 adej=3.094e-15 psej=1.043e-06 pdej=1.043e-06
 Cw_sbc sbc 0 {0.15f*wscale*cfac}
 Cw_sc sc 0 {0.15f*wscale*cfac}
-* --- delay element D: m recharges while rck is low; while rck is high a slvt switch and a 20-fin mirror
-*     (100 uA) discharge it. The mirror is the lower device so that its source, like the diode's, is at vss.
-*     The switch is 24 fins so that it drops little of the mirror's headroom at ss (8 fins: D 1.27 times
-*     longer at ss_hot than at ff_cold; 24 fins: 1.06).
-Nmp      m      rck    vdd    vdd  pmos_lvt nfin=6 asej=1.326e-15 adej=1.326e-15 psej=4.47e-07 pdej=4.47e-07
-Nmn      m      rck    ms     vss  nmos_slvt nfin=24 asej=2.652e-15 adej=5.304e-15 psej=8.16e-07 pdej=1.788e-06
-Nmc      ms     bias   vss    vss  nmos_lvt nfin=20 asej=4.42e-15 adej=2.21e-15 psej=1.49e-06 pdej=6.8e-07
-* 2.10 fF with the 4-stack dbias mirror of bias_rx (doc/notes/166): rck 15.5 ps at ff_hot, 20.7 at ss_hot on the
-* blocks bench (python3 bench/model.py --corner C, rx.rck_width_min/max)
-Cm m 0 {2.10f*cfac}
-* dbias decoupling: the switch's edge kicks the mirror's gate through its overlap capacitance
-Cbias bias vss {60f*cfac}
+* --- delay element D: m recharges through Nmp while rck is low. Nmc (an 8-stack of 120 fins on dbias, 150 uA,
+*     the input diode's fins times 7.5) runs all the time; the slvt pair Nmn (gate rck) / Nmd (gate rckk)
+*     steers it into m while rck is high and into vdd while it is low, so ms sits near vdd - Vgs in both
+*     states. 8 fins each: 12 fins lengthened D at every corner with the drains on m; 16 fins: 2.9 ps spread
+*     but 3 ps wider. Nmp 3 fins recharges m in well under a UI.
+Nmp      m      rck    vdd    vdd  pmos_slvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
+Nmn      m      rck    ms     vss  nmos_slvt nfin=8 asej=1.768e-15 adej=1.768e-15 psej=5.96e-07 pdej=5.96e-07
+Nmd      vdd    rckk   ms     vss  nmos_slvt nfin=8 asej=1.768e-15 adej=1.768e-15 psej=5.96e-07 pdej=5.96e-07
+Nmc1    ms     bias   mc1    vss  nmos_lvt nfin=128 asej=1.414e-14 adej=2.829e-14 psej=4.352e-06 pdej=9.536e-06
+Nmc2    mc1    bias   mc2    vss  nmos_lvt nfin=128 asej=1.414e-14 adej=1.414e-14 psej=4.352e-06 pdej=4.352e-06
+Nmc3    mc2    bias   mc3    vss  nmos_lvt nfin=128 asej=1.414e-14 adej=1.414e-14 psej=4.352e-06 pdej=4.352e-06
+Nmc4    mc3    bias   mc4    vss  nmos_lvt nfin=128 asej=1.414e-14 adej=1.414e-14 psej=4.352e-06 pdej=4.352e-06
+Nmc5    mc4    bias   mc5    vss  nmos_lvt nfin=128 asej=1.414e-14 adej=1.414e-14 psej=4.352e-06 pdej=4.352e-06
+Nmc6    mc5    bias   mc6    vss  nmos_lvt nfin=128 asej=1.414e-14 adej=1.414e-14 psej=4.352e-06 pdej=4.352e-06
+Nmc7    mc6    bias   mc7    vss  nmos_lvt nfin=128 asej=1.414e-14 adej=1.414e-14 psej=4.352e-06 pdej=4.352e-06
+Nmc8    mc7    bias   vss    vss  nmos_lvt nfin=128 asej=2.829e-14 adej=1.414e-14 psej=9.536e-06 pdej=4.352e-06
+* m's capacitor: an nmos_rvt gate (source, drain and bulk at vss). Its charge between vdd and the trip falls
+* with vdd and with Vt: 20 fins took the corner spread of the width from 3.11 ps (an lvt gate of 6 fins) to
+* 2.75 ps on bench/tdd_pulse.sp (doc/notes/222); with more rvt fins the spread narrows further but the
+* current must rise with it.
+Nm_cap   vss    m      vss    vss  nmos_rvt nfin=20 asej=4.42e-15 adej=4.42e-15 psej=1.49e-06 pdej=1.49e-06
+* dbias decoupling: the switch's edge and ms's fall at the end of D kick the mirror's gate through its overlap
+* capacitance; 200 fF (with bias_rx's 20 k to the input diode) holds the first pulse after idle within
+* 0.6 ps of the others at ss_hot
+Cbias bias vss {200f*cfac}
 Cw_m m 0 {0.15f*wscale*cfac}
 Cw_ms ms 0 {0.15f*wscale*cfac}
-* --- end of the pulse: rst = not m resets rck. The inverter is skewed 8p/2n so that it trips near vdd/2,
-*     while the mirror still runs in saturation (4/4 tripped near 0.26 V, on m's slow tail); the reset device
-*     is 16 fins against rck's gates, alone on rck once the start pulse has ended.
-Nxp      rst    m      vdd    vdd  pmos_slvt nfin=8 asej=1.768e-15 adej=1.768e-15 psej=5.96e-07 pdej=5.96e-07
-Nxn      rst    m      vss    vss  nmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
+Cw_mc1 mc1 0 {0.15f*wscale*cfac}
+Cw_mc2 mc2 0 {0.15f*wscale*cfac}
+Cw_mc3 mc3 0 {0.15f*wscale*cfac}
+Cw_mc4 mc4 0 {0.15f*wscale*cfac}
+Cw_mc5 mc5 0 {0.15f*wscale*cfac}
+Cw_mc6 mc6 0 {0.15f*wscale*cfac}
+Cw_mc7 mc7 0 {0.15f*wscale*cfac}
+* --- end of the pulse: rst = not m resets rck. The inverter is skewed 16p slvt / 2n lvt so that it trips at
+*     or above vdd/2, while the mirror still has its headroom (4/4 tripped near 0.26 V, on m's slow tail; 8p/2n
+*     slvt and 12p/1n: corner spread 3.2-3.7 ps); 2 fins of nmos rather than 1 for the trip's mismatch. The
+*     reset device is 16 fins against rck's gates, alone on rck once the start pulse has ended.
+Nxp      rst    m      vdd    vdd  pmos_slvt nfin=16 asej=3.536e-15 adej=3.536e-15 psej=1.192e-06 pdej=1.192e-06
+Nxn      rst    m      vss    vss  nmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nrst     rck    rst    vss    vss  nmos_slvt nfin=16 asej=3.536e-15 adej=3.536e-15 psej=1.192e-06 pdej=1.192e-06
 Cw_rst rst 0 {0.15f*wscale*cfac}
-* --- rck keeper: rvt 2-stacks, overwritten by the set and reset devices
-Nkip     rckk   rck    vdd    vdd  pmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
-Nkin     rckk   rck    vss    vss  nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
-Nkp1     kp     rckk   vdd    vdd  pmos_rvt nfin=1 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
-Nkp2     rck    rckk   kp     vdd  pmos_rvt nfin=1 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
+* --- rck keeper: the inverter rckk (4 fins lvt, it also drives Nmd) and a 2-stack pull-up, 4 fins lvt, gated by
+*     rckk and by rst: rst turns it off before the reset device pulls, so it can be strong enough to take rck
+*     to the rail after the start pulse (rck's peak was 77-79 % of vdd with an rvt 1-fin keeper, which the
+*     reset had to overwrite). The pull-down stays an rvt 2-stack, overwritten by the set devices.
+Nkip     rckk   rck    vdd    vdd  pmos_lvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
+Nkin     rckk   rck    vss    vss  nmos_lvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
+Nkp1     kp     rst    vdd    vdd  pmos_lvt nfin=4 asej=8.84e-16 adej=4.42e-16 psej=2.98e-07 pdej=1.36e-07
+Nkp2     rck    rckk   kp     vdd  pmos_lvt nfin=4 asej=4.42e-16 adej=8.84e-16 psej=1.36e-07 pdej=2.98e-07
 Nkn1     rck    rckk   kn     vss  nmos_rvt nfin=1 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
 Nkn2     kn     rckk   vss    vss  nmos_rvt nfin=1 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
 Cw_rckk rckk 0 {0.15f*wscale*cfac}
@@ -236,4 +315,8 @@ Cw_yrd yrd 0 {0.15f*wscale*cfac}
 Cw_rdat rdat 0 {0.15f*wscale*cfac}
 Cw_yrb yrb 0 {0.15f*wscale*cfac}
 Cw_rdatb rdatb 0 {0.15f*wscale*cfac}
+* the loop rck -> m -> rst -> rck has, beside the rest state, a DC point with every node near mid-rail (an odd
+* ring); Newton found it or failed (timestep too small) at ss_hot and ff_hot with some sizes and seeds. rckk is
+* held at vdd while the operating point is solved, so it is the rest state's (doc/notes/223).
+.ic v(rckk)={vdd}
 .ends tdd
