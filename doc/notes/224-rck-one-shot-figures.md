@@ -79,18 +79,18 @@ model; the timing margin is the model's estimate at 1e-12):
 
 | figure | tt | ss_hot | ff_hot |
 |---|---|---|---|
-| timing_margin_ui | 0.272 (0.294 before) | not run (0.213 before) | 0.251 (0.236 before) |
-| rck width on the blocks' rx_back deck (ps) | 17.73-17.78 | not run | 17.35-17.38 |
-| divider edge after rdat on that deck (ps) | 22.8-27.0 | not run | 22.1-25.9 |
-| bench CPU s | 453 | - | 275 |
+| timing_margin_ui | 0.272 (0.294 before) | 0.241 (0.213 before) | 0.251 (0.236 before) |
+| rck width on the blocks' rx_back deck (ps) | 17.73-17.78 | 19.74-20.19 | 17.35-17.38 |
+| divider edge after rdat on that deck (ps) | 22.8-27.0 | 25.0-30.9 | 22.1-25.9 |
+| bench CPU s | 453 | 231 (second run) | 275 |
 
 The margin moved down at tt and up at ff_hot; the pulse, and with it the divider's edge (it follows rck's
 fall), is 0.7 ps shorter at tt and 1.3 ps longer at ff_hot than before. Not analysed further.
 
 ## 5 Not reached, not run
 
-- The model bench at ss_hot: its first run ended inside the blocks' rx_back deck with no output and no error
-  printed (cause not found); a second run was not finished in time.
+- The model bench at ss_hot: its first run (build/run/m-ss_hot) ended inside the blocks' rx_back deck with no
+  output and no error printed (cause not found); the second (build/run/m2-ss_hot) gives the column above.
 
 - 16-21 ps at ss_hot (21.27 ps) and rck's peak at ss_cold (0.896 of vdd), by 0.27 ps and 0.4 %.
 - ff_cold's mismatch run on the final cells (operating point, doc/notes/223).
