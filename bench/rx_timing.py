@@ -81,18 +81,20 @@ def mismatched_cells(cells, samples):
     return "\n".join(out)
 
 
-def copy_lines(k):
-    """Copy k: its bias, wta, tdd, sdly, first divider and the stand-in loads, nets suffixed _k."""
+def copy_lines(k, nominal=False):
+    """Copy k: its bias, wta, tdd, sdly, first divider and the stand-in loads, nets suffixed _k; with nominal,
+    the cells without mismatch."""
     s = f"_{k}"
+    m = "" if nominal else f"_m{k}"
     n = {x: x + s for x in ("iin", "cbias", "dbias", "vcal", "wa", "wb", "wc", "cw", "ccw", "rck", "rdat", "rckd",
                             "q", "qb", "lk", "ld")}
     return [
         f"iin{s} vdd {n['iin']} {blocks.IIN_RX:g}", f"Cwi{s} {n['iin']} 0 {WIRE}",
-        f"xbias{s} vdd 0 {n['iin']} {n['cbias']} {n['dbias']} {n['vcal']} bias_rx_m{k}",
-        f"xwta{s} vdd 0 cab cbc cca hold {n['wa']} {n['wb']} {n['wc']} wta_m{k}",
-        f"xtdd{s} vdd 0 {n['wa']} {n['wb']} {n['wc']} {n['dbias']} {n['cw']} {n['ccw']} {n['rck']} {n['rdat']} tdd_m{k}",
-        f"xsdly{s} vdd 0 {n['rck']} {n['dbias']} {n['rckd']} sdly_m{k}",
-        f"xdiv{s} vdd 0 {n['rckd']} rst {n['q']} {n['qb']} div_m{k}",
+        f"xbias{s} vdd 0 {n['iin']} {n['cbias']} {n['dbias']} {n['vcal']} bias_rx{m}",
+        f"xwta{s} vdd 0 cab cbc cca hold {n['wa']} {n['wb']} {n['wc']} wta{m}",
+        f"xtdd{s} vdd 0 {n['wa']} {n['wb']} {n['wc']} {n['dbias']} {n['cw']} {n['ccw']} {n['rck']} {n['rdat']} tdd{m}",
+        f"xsdly{s} vdd 0 {n['rck']} {n['dbias']} {n['rckd']} sdly{m}",
+        f"xdiv{s} vdd 0 {n['rckd']} rst {n['q']} {n['qb']} div{m}",
         # q: the second divider's clock input and des's clock buffer (bench/tdd_pulse.sp's stand-in)
         f"Nlkp{s} {n['lk']} {n['q']} vdd vdd pmos_slvt nfin=7",
         f"Nlkn{s} {n['lk']} {n['q']} 0 0 nmos_slvt nfin=8",
@@ -111,7 +113,7 @@ def probes(samples):
     return out
 
 
-def deck(samples, points, stop, ic=None):
+def deck(samples, points, stop, ic=None, nodeset=None, nominal=False):
     """The mismatch deck; with ic=None its operating point alone, at the default tolerances (`print all`), else
     the transient at the lane's tolerances from that operating point: every node held by .ic at its value while
     ngspice solves the point, then let go. At the lane's tolerances the point itself is not reliable: bias_rx
@@ -123,9 +125,10 @@ def deck(samples, points, stop, ic=None):
         body.append(f"v{c} {c} 0 pwl(" + " ".join(f"{t*1e12:.4f}p {{{v}*vdd}}" for t, v in pts) + ")")
         body.append(f"Cw{c} {c} 0 {WIRE}")
     for k in range(samples):
-        body += copy_lines(k)
+        body += copy_lines(k, nominal)
     vecs = probes(samples)
     if ic is None:
+        body += [f".nodeset v({name})={value:.6g}" for name, value in (nodeset or {}).items()]
         options, control = OP_OPTIONS, ["op", "print all"]
     else:
         body += [f".ic v({name})={value:.6g}" for name, value in ic.items()]
@@ -139,6 +142,20 @@ def deck(samples, points, stop, ic=None):
 
 
 SOURCES = {"vdd", "hold", "rst", "cab", "cbc", "cca"}      # nets a voltage source drives: no .ic
+
+
+def every_copy(values, samples):
+    """Copy 0's node values (its nets NET_0, its instances' nodes xINST_0.NODE) given to every copy."""
+    out = {}
+    for name, value in values.items():
+        if not re.match(r"^(x[a-z]+_0\.|[a-z]\w*_0$)", name):
+            continue                                # not a node of copy 0 (the deck's end marker)
+        for k in range(samples):
+            new = re.sub(r"^(x[a-z]+)_0\.", rf"\g<1>_{k}.", name)
+            out[re.sub(r"^([a-z]\w*?)_0$", rf"\g<1>_{k}", new) if new == name else new] = value
+    if not out:
+        raise RuntimeError("the operating point printed no node of copy 0")
+    return out
 
 
 def node_values(log, samples):
@@ -250,9 +267,14 @@ def run(folder, header, cells, vdd, samples=SAMPLES):
     stop = blocks.on_grid(decide[-1] + 2 * UI)
     log(f"{samples} copies, {len(MOVES)} transitions, {stop*1e12:.0f} ps of transient in one deck")
     files = {"cells.spice": cells + "\n" + mismatched_cells(cells, samples)}
-    oplog = spicerun.run_deck(deck(samples, points, stop), Path(folder).parent / (Path(folder).name + "_op"),
-                              header_text=header,
-                              extra_files=files)
+    base = Path(folder).parent / Path(folder).name
+    # the operating point of one copy without mismatch, then of all copies from it (a .nodeset each)
+    nominal = spicerun.run_deck(deck(1, points, stop, nominal=True), Path(f"{base}_op1"), header_text=header,
+                                extra_files={"cells.spice": cells})
+    if blocks.DONE not in nominal:
+        raise RuntimeError("ngspice did not reach the end of the nominal operating point's control block")
+    oplog = spicerun.run_deck(deck(samples, points, stop, nodeset=every_copy(node_values(nominal, 1), samples)),
+                              Path(f"{base}_op"), header_text=header, extra_files=files)
     if blocks.DONE not in oplog:
         raise RuntimeError("ngspice did not reach the end of the operating point's control block")
     ic = node_values(oplog, samples)
