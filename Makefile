@@ -104,5 +104,12 @@ o4: venv
 o5: venv
 	$(PY) bench/o5_ser_enc.py --corner $(CORNER)
 
+# des's stage-2 and stage-3 latches on div x3 and a PRBS7, the lane's seeded mismatch, at $(CORNER) and wire-load
+# multiple $(WSCALE) (design review R14; about 2 CPU minutes a run; by hand, not in CI).
+WSCALE ?= 1
+.PHONY: des-keep
+des-keep: venv
+	$(PY) bench/des_keep.py --corner $(CORNER) --set wscale=$(WSCALE) --out build/run/des_keep-$(CORNER)-w$(WSCALE)
+
 clean:
 	rm -rf build

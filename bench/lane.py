@@ -22,7 +22,8 @@ model on the lane's own symbols against the transistors. Prints `name = number` 
   crossing_model_error_ps   rms of model - transistor decision times (the later deciding comparator's output)
 By hand (no signoff): python3 bench/lane.py --corner tt [--vdd-tx V --vdd-rx V] [--behavioural all|enc,drv,...]
 [--out DIR]; the stand-ins of model/behavioural/ replace the named cells (the loop's first closure only; never a
-signed figure). Under signoff both dies take the corner's vdd.
+signed figure). Under signoff both dies take the corner's vdd. --probe v(NODE) (repeatable) writes further
+vectors to lane_probes.txt in the run folder (time, value pairs), e.g. des's latch nodes v(xlane.xrx.xdes.xbb1x).
 """
 import argparse
 import json
@@ -298,7 +299,7 @@ def initial_conditions(values):
 
 
 def deck(bits, tstop, codes, source=ROOT, channel="model/channel.sp", ic=(), vdd_tx=None, vdd_rx=None,
-         stand_ins=False, mismatch=True):
+         stand_ins=False, mismatch=True, probes=()):
     q = " ".join(f"q{i}" for i in range(8))
     d = " ".join(f"d{i}" for i in range(8))
     lines = [
@@ -329,10 +330,11 @@ def deck(bits, tstop, codes, source=ROOT, channel="model/channel.sp", ic=(), vdd
         ".control",
         "set num_threads=1",
         # keep only the vectors that the bench measures (all nodes of the lane would take gigabytes)
-        "save " + " ".join(PROBES),
+        "save " + " ".join(PROBES + list(probes)),
         f"tran {TSTEP*1e12:.2f}p {tstop*1e12:.1f}p 0 {(TMAX_STAND_INS if stand_ins else TMAX)*1e12:.2f}p",
         "linearize",
         "wrdata lane_waves.txt " + " ".join(PROBES),
+        *([f"wrdata lane_probes.txt {' '.join(probes)}"] if probes else []),
         "echo lane_run_done = 1",
         "quit 0",
         ".endc",
@@ -495,6 +497,8 @@ def main(argv=None):
     ap.add_argument("--out", help="run folder (by hand; default build/run/lane-CORNER)")
     ap.add_argument("--words", type=int, default=NWORDS)
     ap.add_argument("--analyse-only", action="store_true", help="by hand: measure the waveforms of the last run")
+    ap.add_argument("--probe", action="append", default=[],
+                    help="by hand: a further vector to save, e.g. v(xlane.xrx.xdes.xbb1x) (lane_probes.txt)")
     ap.add_argument("--plot", help="by hand: write an eye plot (PNG) of the run to this path")
     ap.add_argument("--channel", default="model/channel.sp", help="the channel model (path from the root)")
     ap.add_argument("--vdd-tx", type=float, help="by hand: the transmitter's supply, V (default the corner's vdd)")
@@ -566,7 +570,7 @@ def main(argv=None):
                                                     folder.parent / (folder.name + "_oplogic"), header_text=header,
                                                     extra_files={"cells.spice": cells})))
             text = deck(bits, tstop + TAIL, codes, source, channel, initial_conditions(op), args.vdd_tx,
-                        args.vdd_rx, stand_ins=bool(behavioural), mismatch=mismatch)
+                        args.vdd_rx, stand_ins=bool(behavioural), mismatch=mismatch, probes=args.probe)
             log = run_lane(text, folder, header, run_cells, tstop)
         except (RuntimeError, ValueError, KeyError, OSError) as err:
             print(f"lane: {type(err).__name__}: {err}", file=sys.stderr)

@@ -16,7 +16,9 @@
 *   rck1g6, the buffered ck1g6r) and hold for a whole period: the logic captures them on the rising edge.
 * rst = 1 holds q0..q7 at 0 (output NOR gates); the latches are static, the dividers' reset stops the clocks.
 * Sizes: delay_tt.md (lvt 2-fin inverter ~4.5 ps at FO2); stage 1 has 78 ps per phase, stages 2 and 3 have
-* 156 and 312 ps, so they use 1-fin rvt devices (leakage and clock load over speed).
+* 156 and 312 ps, so they use 1-fin rvt devices (leakage and clock load over speed), except the first latch of
+* each path of stages 2 and 3 (des_latw, des_latm: lvt write, feedback q devices at x), whose bit comes only
+* 72-109 ps before it closes (doc/notes/240-242).
 * Pin loads: rdat 10 lvt fins (two latch inputs), ck6g4r 7 fins, ck3g2r 4, ck1g6r 8, rst 24 (the NORs).
 * Figures (schematic, junction areas): sampling latches at the ck6g4r pin (ck6g4r from a div behind sdly),
 * python3 -m toril.spicerun bench/des_latch.sp --corner C: setup / hold 2.3 / 1.2 ps at tt and ss_cold,
@@ -28,6 +30,11 @@
 * (q0..q7 delays and the tt power as before doc/notes/130).
 * In the lane (python3 bench/lane.py --corner C): 0 bit errors at tt, ss_hot, ff_hot, ff_cold; q0..q7
 * 26.3-44.2 ps after rck1g6 falls at tt, 37.1-63.9 ps at ss_hot (ss_cold not run: doc/notes/133).
+* (figures above: the des before doc/notes/242, stage 1 unchanged since.) With the first latches of stages 2
+* and 3 in lvt (doc/notes/242), seeded mismatch on every transistor (bench/lane.py RX_MISMATCH): the lane at
+* ss_hot, wscale 2, 0 of 381 wrong (4 before), stage 2's stored nodes 187 mV or more from vdd/2, q0..q7
+* 45.2-83.3 ps after rck1g6 falls; python3 bench/des_keep.py --corner C --set wscale=2 (lane's seeds): 158 mV or
+* more at ss_hot (39 before); ss_cold, ff and wscale 1 not run with this cell.
 * A deck with des needs `.options rshunt=1e10` (or a supply ramp) for its DC operating point: doc/notes/052.
 
 * fast latch (stage 1): transparent while en = 1 (enb = 0); x = not d inside, q = d
@@ -75,6 +82,56 @@ Cw_fp fp 0 {0.15f*wscale*cfac}
 Cw_fn fn 0 {0.15f*wscale*cfac}
 .ends des_lats
 
+* first latch of each path of stage 3 (q0l1..q7l1): its bit comes only ~95 ps before it closes (lane at ss_hot,
+* doubled wires), and c1b moves before c1, cutting one half of the input early (doc/notes/240). So the input and
+* output inverters are lvt (1 fin: the same loads on d and the clocks; 2 output fins loaded x and wrote slower).
+* The feedback (rvt, 1 fin, weak) has its q devices at x and its clock devices at the rails: x then never shares
+* charge with fp/fn, which held the other rail (a 0 just written bumped 110 mV when the feedback closed). This
+* order needs the write through q before the edge: with the 1-fin rvt write it lost 29 bits (doc/notes/241).
+.subckt des_latm vdd vss d en enb q x
+Nip1 mp d vdd vdd pmos_lvt nfin=1 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
+Nip2 x enb mp vdd pmos_lvt nfin=1 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
+Nin2 x en mn vss nmos_lvt nfin=1 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
+Nin1 mn d vss vss nmos_lvt nfin=1 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
+Nop q x vdd vdd pmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Non q x vss vss nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nfp1 x q fp vdd pmos_rvt nfin=1 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
+Nfp2 fp en vdd vdd pmos_rvt nfin=1 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
+Nfn2 fn enb vss vss nmos_rvt nfin=1 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
+Nfn1 x q fn vss nmos_rvt nfin=1 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
+Cw_x x 0 {0.15f*wscale*cfac}
+Cw_q q 0 {0.15f*wscale*cfac}
+Cw_mp mp 0 {0.15f*wscale*cfac}
+Cw_mn mn 0 {0.15f*wscale*cfac}
+Cw_fp fp 0 {0.15f*wscale*cfac}
+Cw_fn fn 0 {0.15f*wscale*cfac}
+.ends des_latm
+
+* first latch of each path of stage 2 (aa1 ab1 ba1 bb1): as des_latm with a 2-fin lvt input. Its bit comes
+* only 72-109 ps before it closes (stage 1 moves sa, sb at ck6g4r's falls, ck3g2r moves one divider delay after
+* its rises; lane at ss_hot, doubled wires) and c3b moves ~17 ps before c3; with 1 input fin x rose at ~9 mV/ps
+* and came within 63 mV of vdd/2 in the lane (doc/notes/242). sa and sb each see 8 fins (stage 1's 2-fin
+* output), c3 and c3b 4 more.
+.subckt des_latw vdd vss d en enb q x
+Nip1 mp d vdd vdd pmos_lvt nfin=2 asej=4.42e-16 adej=2.21e-16 psej=1.49e-07 pdej=6.8e-08
+Nip2 x enb mp vdd pmos_lvt nfin=2 asej=2.21e-16 adej=4.42e-16 psej=6.8e-08 pdej=1.49e-07
+Nin2 x en mn vss nmos_lvt nfin=2 asej=2.21e-16 adej=4.42e-16 psej=6.8e-08 pdej=1.49e-07
+Nin1 mn d vss vss nmos_lvt nfin=2 asej=4.42e-16 adej=2.21e-16 psej=1.49e-07 pdej=6.8e-08
+Nop q x vdd vdd pmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Non q x vss vss nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nfp1 x q fp vdd pmos_rvt nfin=1 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
+Nfp2 fp en vdd vdd pmos_rvt nfin=1 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
+Nfn2 fn enb vss vss nmos_rvt nfin=1 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
+Nfn1 x q fn vss nmos_rvt nfin=1 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
+Cw_x x 0 {0.15f*wscale*cfac}
+Cw_q q 0 {0.15f*wscale*cfac}
+Cw_mp mp 0 {0.15f*wscale*cfac}
+Cw_mn mn 0 {0.15f*wscale*cfac}
+Cw_fp fp 0 {0.15f*wscale*cfac}
+Cw_fn fn 0 {0.15f*wscale*cfac}
+.ends des_latw
+
+
 .subckt des vdd vss rdat ck6g4r ck3g2r ck1g6r rst q0 q1 q2 q3 q4 q5 q6 q7 rck1g6
 
 * ---- local clocks. Stage 1 (the sampling latches): c6b = not ck6g4r through one slow inverter (sram
@@ -95,7 +152,7 @@ Cw_c6b c6b 0 {0.15f*wscale*cfac}
 Cw_c6m c6m 0 {0.15f*wscale*cfac}
 Cw_c6 c6 0 {0.15f*wscale*cfac}
 * stages 2 and 3: cN = not cNb, one stage later; their data has half a period of margin each side.
-* stage 2: 10 latches x 2 fins a phase
+* stage 2: 6 latches x 2 fins and 4 (des_latw) x 3 a phase
 Nc3bp c3b ck3g2r vdd vdd pmos_rvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nc3bn c3b ck3g2r vss vss nmos_rvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nc3p c3 c3b vdd vdd pmos_rvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
@@ -118,42 +175,42 @@ xb1 vdd vss rdat c6 c6b b1 xb1x des_latf
 xb2 vdd vss b1 c6b c6 sb xb2x des_latf
 
 * ---- stage 2 on ck3g2r: sa -> saa (old), sab (new); sb -> sba (old), sbb (new)
-xaa1 vdd vss sa c3b c3 aa1 xaa1x des_lats
+xaa1 vdd vss sa c3b c3 aa1 xaa1x des_latw
 xaa2 vdd vss aa1 c3 c3b aa2 xaa2x des_lats
 xaa3 vdd vss aa2 c3b c3 saa xaa3x des_lats
-xab1 vdd vss sa c3 c3b ab1 xab1x des_lats
+xab1 vdd vss sa c3 c3b ab1 xab1x des_latw
 xab2 vdd vss ab1 c3b c3 sab xab2x des_lats
-xba1 vdd vss sb c3b c3 ba1 xba1x des_lats
+xba1 vdd vss sb c3b c3 ba1 xba1x des_latw
 xba2 vdd vss ba1 c3 c3b ba2 xba2x des_lats
 xba3 vdd vss ba2 c3b c3 sba xba3x des_lats
-xbb1 vdd vss sb c3 c3b bb1 xbb1x des_lats
+xbb1 vdd vss sb c3 c3b bb1 xbb1x des_latw
 xbb2 vdd vss bb1 c3b c3 sbb xbb2x des_lats
 
 * ---- stage 3 on ck1g6r: stream X -> old (q0..q3 order) and new (q4..q7); the last latch's x node feeds the
 * output NOR, so qN = not x = the bit, and rst forces qN = 0
 * q0 / q4 from saa
-xq0l1 vdd vss saa c1b c1 p0a p0a_x des_lats
+xq0l1 vdd vss saa c1b c1 p0a p0a_x des_latm
 xq0l2 vdd vss p0a c1 c1b p0b p0b_x des_lats
 xq0l3 vdd vss p0b c1b c1 d0 d0x des_lats
-xq4l1 vdd vss saa c1 c1b p4a p4a_x des_lats
+xq4l1 vdd vss saa c1 c1b p4a p4a_x des_latm
 xq4l2 vdd vss p4a c1b c1 d4 d4x des_lats
 * q1 / q5 from sba
-xq1l1 vdd vss sba c1b c1 p1a p1a_x des_lats
+xq1l1 vdd vss sba c1b c1 p1a p1a_x des_latm
 xq1l2 vdd vss p1a c1 c1b p1b p1b_x des_lats
 xq1l3 vdd vss p1b c1b c1 d1 d1x des_lats
-xq5l1 vdd vss sba c1 c1b p5a p5a_x des_lats
+xq5l1 vdd vss sba c1 c1b p5a p5a_x des_latm
 xq5l2 vdd vss p5a c1b c1 d5 d5x des_lats
 * q2 / q6 from sab
-xq2l1 vdd vss sab c1b c1 p2a p2a_x des_lats
+xq2l1 vdd vss sab c1b c1 p2a p2a_x des_latm
 xq2l2 vdd vss p2a c1 c1b p2b p2b_x des_lats
 xq2l3 vdd vss p2b c1b c1 d2 d2x des_lats
-xq6l1 vdd vss sab c1 c1b p6a p6a_x des_lats
+xq6l1 vdd vss sab c1 c1b p6a p6a_x des_latm
 xq6l2 vdd vss p6a c1b c1 d6 d6x des_lats
 * q3 / q7 from sbb
-xq3l1 vdd vss sbb c1b c1 p3a p3a_x des_lats
+xq3l1 vdd vss sbb c1b c1 p3a p3a_x des_latm
 xq3l2 vdd vss p3a c1 c1b p3b p3b_x des_lats
 xq3l3 vdd vss p3b c1b c1 d3 d3x des_lats
-xq7l1 vdd vss sbb c1 c1b p7a p7a_x des_lats
+xq7l1 vdd vss sbb c1 c1b p7a p7a_x des_latm
 xq7l2 vdd vss p7a c1b c1 d7 d7x des_lats
 
 * ---- outputs: qN = nor(dNx, rst). 2 series pmos lvt fins, 1 nmos fin each input: drives the logic's flop

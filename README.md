@@ -51,7 +51,7 @@ signoff/toril.toml. Every corner's figures are in doc/datasheet.md.
 | timing margin at 1e-12, the model's estimate (1 ps rms on each crossing) | 0.294 UI | 0.213 UI (ss_hot) | ≥ 0.2 UI | model bench |
 | timing margin with every residual offset at 8 mV, the model's estimate | 0.263 UI | 0.178 UI (ss_cold) | — | model bench |
 | timing margin with doubled wire loads, the model's estimate | 0.270 UI | 0.172 UI (ss_hot) | stretch ≥ 0.15 UI | model bench |
-| the lane with doubled wire loads (wscale 2), bits wrong of 381 | 0 | 6 (ss_hot) | aim 0 | `make doubled` (datasheet section 12) |
+| the lane with doubled wire loads (wscale 2), bits wrong of 381 | 0 | 0 (ss_hot, doc/notes/242; 6 before) | aim 0 | `make doubled` (datasheet section 12) |
 | calibration of 24 comparators, offset_cal in Icarus on the model's comparators | 0.17 µs | 0.22 µs (ff_cold) | ≤ 5 µs | model bench |
 | model against the transistors on the lane's bits: eye height, decision times | 3.8 %, 2.02 ps rms | 6.9 %, 2.67 ps (ff_hot) | ≤ 20 %, ≤ 3 ps | lane bench |
 | logic bench (cocotb on Icarus, and lint) | 0 of 42 cases failed | — | 0 | logic bench |

@@ -694,7 +694,7 @@ calibration on the model at wscale 2; it found the same codes as at wscale 1 at 
 
 | figure | wscale 1, worst (corner) | wscale 2, worst (corner) | limit |
 |---|---|---|---|
-| bits wrong of 381 | 0 (all) | 6 (ss_hot); 0 at the other four | 0 |
+| bits wrong of 381 | 0 (all) | 0 (ss_hot, des of doc/notes/242; 6 before); 0 at the other four | 0 |
 | eye height at the comparator inputs (mV) | 88.7 (ss_hot) | 85.8 (ss_hot) | ≥ 75 |
 | recovered-clock pulse, min (ps) | 15.15 (ff_hot) | 15.79 (ff_hot) | ≥ 15 |
 | recovered-clock pulse, max (ps) | 21.70 (ss_cold) | 22.96 (ss_cold) | ≤ 50 (own row ≤ 22) |
@@ -719,16 +719,18 @@ The lane at wscale 2, every corner (schematic, PRBS7, 424 bits, 381 checked):
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| bits wrong of 381 | 0 | 6 | 0 | 0 | 0 |
+| bits wrong of 381 | 0 | 0 (6 before doc/notes/242) | 0 | 0 | 0 |
 | eye height (mV) | 116.5 | 85.8 | 93.0 | 139.9 | 142.1 |
 | recovered-clock pulse, min / max (ps) | 19.16 / 19.26 | 21.13 / 21.85 | 22.75 / 22.96 | 15.79 / 15.93 | 16.86 / 17.07 |
 | sampling edge after rdat, min / max (ps) | 23.71 / 30.25 | 25.63 / 36.13 | 27.30 / 35.09 | 20.30 / 26.26 | 21.06 / 26.58 |
 | q0..q7 after rck1g6's fall, min / max (ps) | 32.8 / 53.2 | 46.7 / 79.2 | 44.2 / 71.5 | 25.9 / 43.0 | 23.9 / 38.6 |
 | energy (pJ/bit) | 0.216 | 0.185 | 0.186 | 0.252 | 0.247 |
 
-Two figures miss at wscale 2. At ss_hot the lane gets 6 of 381 bits wrong (179 before the transmitter of
-doc/notes/167): each is a counter-clockwise step after a one-UI winner, tdd's hold race (doc/notes/168), which its
-2-fin hold pull-ups close in the blocks' deck but not on the lane's own edges. At ss_cold the recovered-clock pulse
+At ss_hot the lane got 6 of 381 bits wrong (179 before the transmitter of doc/notes/167), and 4 of 381 with
+seeded mismatch on every transistor of des: read from the waves, tdd and rdat were right and des's first latches
+of stage 2 lost bits written late, cut short by c3b's early edge (doc/notes/240). With des of doc/notes/242 it
+gets 0 of 381 (`python3 bench/lane.py --corner ss_hot --wscale 2`, schematic, q0..q7 45.2-83.3 ps after rck1g6's fall; the column's other figures
+are those of the run before mismatch reached des's latches). One figure misses at wscale 2: at ss_cold the recovered-clock pulse
 reaches 22.96 ps, over the project's own 22 ps (rclk_width_divider), though far inside the specification's 50 ps;
 tdd's capacitor and mirror are not scaled for doubled wires. The offset figures do not move (the comparator's
 own nodes are large), and the model's margin loses 0.02 to 0.04 UI, most at ss_hot, where it keeps the stretch
