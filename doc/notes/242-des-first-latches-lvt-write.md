@@ -39,12 +39,15 @@ the other 18 slow latches and stage 1 unchanged. Pin loads unchanged (rdat 10 fi
 | its q0..q7 after rck1g6's fall | 43.8-84.1 ps | 45.2-83.3 ps (own row 250) |
 | its eye, rck, sampling edge | 85.81 mV, 19.25-20.73 ps, 23.53-35.01 ps | 85.81 mV, 19.24-20.73 ps, 23.53-35.01 ps |
 | its CPU (bench / lane deck) | 1213 / 973 s | 1204 / 926 s |
-| lane, ss_hot wscale 1, bits wrong of 381 | 0 (datasheet section 4) | (run after this note, see below) |
+| lane, ss_hot wscale 1, bits wrong of 381 | 0 (datasheet section 4) | 0 (q0..q7 36.2-67.5 ps; 1171 CPU s) |
+| the model at ss_hot, wscale 1: des_setup / des_hold, timing_margin_ui | 2.0 / 2.0 ps, 0.2128 | 2.0 / 2.0 ps, 0.2128 (the lane's model part) |
 
 Commands: `python3 bench/lane.py --corner ss_hot --wscale 2 --out build/run/lane-ss_hot-w2` (with `--probe` on
 des's stage-2 nodes) and `python3 bench/lane.py --corner ss_hot --out build/run/lane-ss_hot`; before, the same
 on the des of 57463d5. The model at ss_hot (`python3 bench/model.py --corner ss_hot --out build/run/m-ss_hot`,
-des of 57463d5, 264.8 CPU s): des_setup 2.0 ps, des_hold 2.0 ps, timing_margin_ui 0.2128.
+des of 57463d5, 264.8 CPU s): des_setup 2.0 ps, des_hold 2.0 ps, timing_margin_ui 0.2128. After: the same
+blocks and model run as the lane bench's model part at ss_hot (build/run/lane-ss_hot_model/blocks.json), not
+bench/model.py on its own; des_win sees only stage 1, which is unchanged.
 Not run with D: des_keep at tt, ss_cold, ff_hot, ff_cold and at wscale 1 (C1 at ss_cold wscale 2: 199.4 mV),
 more seeds than the lane's, the lane at the other corners, bench/rx_back_check.py (des's power and q delays of
 the header are those before).
