@@ -34,7 +34,7 @@
 * and 3 in lvt (doc/notes/242), seeded mismatch on every transistor (bench/lane.py RX_MISMATCH): the lane at
 * ss_hot, wscale 2, 0 of 381 wrong (4 before), stage 2's stored nodes 187 mV or more from vdd/2, q0..q7
 * 45.2-83.3 ps after rck1g6 falls; python3 bench/des_keep.py --corner C --set wscale=2 (lane's seeds): 158 mV or
-* more at ss_hot (39 before); ss_cold, ff and wscale 1 not run with this cell.
+* more at ss_hot (39 before), 197.7 mV at ss_cold; tt, ff and wscale 1 not run with this cell.
 * A deck with des needs `.options rshunt=1e10` (or a supply ramp) for its DC operating point: doc/notes/052.
 
 * fast latch (stage 1): transparent while en = 1 (enb = 0); x = not d inside, q = d

@@ -48,6 +48,7 @@ on the des of 57463d5. The model at ss_hot (`python3 bench/model.py --corner ss_
 des of 57463d5, 264.8 CPU s): des_setup 2.0 ps, des_hold 2.0 ps, timing_margin_ui 0.2128. After: the same
 blocks and model run as the lane bench's model part at ss_hot (build/run/lane-ss_hot_model/blocks.json), not
 bench/model.py on its own; des_win sees only stage 1, which is unchanged.
-Not run with D: des_keep at tt, ss_cold, ff_hot, ff_cold and at wscale 1 (C1 at ss_cold wscale 2: 199.4 mV),
+des_keep with D at ss_cold, wscale 2: 0 wrong, 197.7 mV (worst ba2, an unchanged rvt latch).
+Not run with D: des_keep at tt, ff_hot, ff_cold and at wscale 1,
 more seeds than the lane's, the lane at the other corners, bench/rx_back_check.py (des's power and q delays of
 the header are those before).
