@@ -45,9 +45,9 @@ the other 18 slow latches and stage 1 unchanged. Pin loads unchanged (rdat 10 fi
 Commands: `python3 bench/lane.py --corner ss_hot --wscale 2 --out build/run/lane-ss_hot-w2` (with `--probe` on
 des's stage-2 nodes) and `python3 bench/lane.py --corner ss_hot --out build/run/lane-ss_hot`; before, the same
 on the des of 57463d5. The model at ss_hot (`python3 bench/model.py --corner ss_hot --out build/run/m-ss_hot`,
-des of 57463d5, 264.8 CPU s): des_setup 2.0 ps, des_hold 2.0 ps, timing_margin_ui 0.2128. After: the same
-blocks and model run as the lane bench's model part at ss_hot (build/run/lane-ss_hot_model/blocks.json), not
-bench/model.py on its own; des_win sees only stage 1, which is unchanged.
+des of 57463d5, 264.8 CPU s): des_setup 2.0 ps, des_hold 2.0 ps, timing_margin_ui 0.2128. After, the same
+command on the new des (217.9 CPU s): des_setup 2.0 ps, des_hold 2.0 ps, timing_margin_ui 0.2128 (des_win sees
+only stage 1, which is unchanged).
 des_keep with D at ss_cold, wscale 2: 0 wrong, 197.7 mV (worst ba2, an unchanged rvt latch).
 Not run with D: des_keep at tt, ff_hot, ff_cold and at wscale 1,
 more seeds than the lane's, the lane at the other corners, bench/rx_back_check.py (des's power and q delays of
