@@ -744,7 +744,7 @@ calibration on the model at wscale 2; it found the same codes as at wscale 1 at 
 
 | figure | wscale 1, worst (corner) | wscale 2, worst (corner) | limit |
 |---|---|---|---|
-| bits wrong of 381 | 0 (all) | 6 (ss_hot); 0 at the other four | 0 |
+| bits wrong of 381 | 0 (all) | 0 (ss_hot, des of doc/notes/242; 6 before); 0 at the other four | 0 |
 | eye height at the comparator inputs (mV) | 88.7 (ss_hot) | 85.8 (ss_hot) | ≥ 75 |
 | recovered-clock pulse, min (ps) | 15.15 (ff_hot) | 15.79 (ff_hot) | ≥ 15 |
 | recovered-clock pulse, max (ps) | 21.70 (ss_cold) | 22.96 (ss_cold) | ≤ 50 (own row ≤ 22) |
@@ -770,22 +770,22 @@ The lane at wscale 2, every corner (schematic, PRBS7, 424 bits, 381 checked):
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| bits wrong of 381 | 0 | 6 | 0 | 0 | 0 |
+| bits wrong of 381 | 0 | 0 (6 before doc/notes/242) | 0 | 0 | 0 |
 | eye height (mV) | 116.5 | 85.8 | 93.0 | 139.9 | 142.1 |
 | recovered-clock pulse, min / max (ps) | 19.16 / 19.26 | 21.13 / 21.85 | 22.75 / 22.96 | 15.79 / 15.93 | 16.86 / 17.07 |
 | sampling edge after rdat, min / max (ps) | 23.71 / 30.25 | 25.63 / 36.13 | 27.30 / 35.09 | 20.30 / 26.26 | 21.06 / 26.58 |
 | q0..q7 after rck1g6's fall, min / max (ps) | 32.8 / 53.2 | 46.7 / 79.2 | 44.2 / 71.5 | 25.9 / 43.0 | 23.9 / 38.6 |
 | energy (pJ/bit) | 0.216 | 0.185 | 0.186 | 0.252 | 0.247 |
 
-Two figures miss at wscale 2. At ss_hot the lane gets 6 of 381 bits wrong (179 before the transmitter of
-doc/notes/167). They were read as tdd's hold race (doc/notes/168); with every receiver block of the lane deck
-seeded, its waves show otherwise (doc/notes/230): tdd gives every transition its own direction pulse (42.1 ps or
-wider, none of the other direction), rdat is right after every rck pulse and des's first latches sample every bit
-right, and the wrong bits come from des's second stage, whose "new" latches ab1 and bb1 hold a 1 where their input
-was 0 at 8 of their 194 closing edges (q3, q6, q7 of six words). tdd's hold was still short of room for the shortest
-intervals at 1e-12 (section 11.2); with its new hold (doc/notes/232, 234) the same lane (`python3 bench/lane.py
---corner ss_hot --wscale 2`, schematic) gives the same 6 wrong bits, eye 85.8 mV, rck 19.23-20.70 ps, the sampling
-edge 23.54-35.39 ps after rdat, and the model's margin 0.173 UI (doc/notes/233). At ss_cold the recovered-clock pulse
+At ss_hot the lane got 6 of 381 bits wrong (179 before the transmitter of doc/notes/167). They were read as tdd's
+hold race (doc/notes/168); with every receiver block of the lane deck seeded, its waves show tdd and rdat right at
+every transition and the wrong bits in des's second stage (doc/notes/230). tdd's hold was still short of room for
+the shortest intervals at 1e-12 (section 11.2) and was resized (doc/notes/232, 234; the same 6 wrong bits with it,
+doc/notes/233). With seeded mismatch on every transistor of des the lane got 4 of 381 wrong: des's first latches
+of stage 2 lost bits written late, cut short by c3b's early edge (doc/notes/240). With des of doc/notes/242 it
+gets 0 of 381 (`python3 bench/lane.py --corner ss_hot --wscale 2`, schematic, q0..q7 45.2-83.3 ps after rck1g6's
+fall; the column's other figures are those of the run before mismatch reached des's latches). At ss_cold the
+recovered-clock pulse
 reaches 22.96 ps, over the project's own 22 ps (rclk_width_divider), though far inside the specification's 50 ps;
 tdd's capacitor and mirror are not scaled for doubled wires. The offset figures do not move (the comparator's
 own nodes are large), and the model's margin loses 0.02 to 0.04 UI, most at ss_hot, where it keeps the stretch
