@@ -56,7 +56,7 @@ MOVES = blocks.RX_MOVES
 T0, EDGE, SKEW = blocks.RX_T0, blocks.RX_EDGE, blocks.RX_SKEW
 TMAX = 1e-12                    # as the blocks' rx_back deck (0.5 ps: within 0.15 ps there)
 OPTIONS = "klu method=gear maxord=2 rshunt=1e10 reltol=3e-2 abstol=1e-6 vntol=1e-3"    # the lane's
-OP_OPTIONS = "klu rshunt=1e10"  # the operating point's: default tolerances
+OP_OPTIONS = "rshunt=1e10"      # the operating points: default tolerances, Sparse (KLU failed the nominal copy at tt)
 RST_END = blocks.RX_RST_END
 WIRE = blocks.WIRE
 VECS = ("rck", "wa", "wb", "wc", "rdat", "q", *blocks.HOLD_VECS)    # HOLD_VECS: tdd's own nets
@@ -81,16 +81,18 @@ def mismatched_cells(cells, samples):
     return "\n".join(out)
 
 
-def copy_lines(k, nominal=False):
+def copy_lines(k, nominal=False, bias_only=False):
     """Copy k: its bias, wta, tdd, sdly, first divider and the stand-in loads, nets suffixed _k; with nominal,
-    the cells without mismatch."""
+    the cells without mismatch; with bias_only, bias_rx alone."""
     s = f"_{k}"
     m = "" if nominal else f"_m{k}"
     n = {x: x + s for x in ("iin", "cbias", "dbias", "vcal", "wa", "wb", "wc", "cw", "ccw", "rck", "rdat", "rckd",
                             "q", "qb", "lk", "ld")}
-    return [
-        f"iin{s} vdd {n['iin']} {blocks.IIN_RX:g}", f"Cwi{s} {n['iin']} 0 {WIRE}",
-        f"xbias{s} vdd 0 {n['iin']} {n['cbias']} {n['dbias']} {n['vcal']} bias_rx{m}",
+    bias = [f"iin{s} vdd {n['iin']} {blocks.IIN_RX:g}", f"Cwi{s} {n['iin']} 0 {WIRE}",
+            f"xbias{s} vdd 0 {n['iin']} {n['cbias']} {n['dbias']} {n['vcal']} bias_rx{m}"]
+    if bias_only:
+        return bias
+    return bias + [
         f"xwta{s} vdd 0 cab cbc cca hold {n['wa']} {n['wb']} {n['wc']} wta{m}",
         f"xtdd{s} vdd 0 {n['wa']} {n['wb']} {n['wc']} {n['dbias']} {n['cw']} {n['ccw']} {n['rck']} {n['rdat']} tdd{m}",
         f"xsdly{s} vdd 0 {n['rck']} {n['dbias']} {n['rckd']} sdly{m}",
@@ -113,7 +115,7 @@ def probes(samples):
     return out
 
 
-def deck(samples, points, stop, ic=None, nodeset=None, nominal=False):
+def deck(samples, points, stop, ic=None, nodeset=None, nominal=False, bias_only=False, copies=None):
     """The mismatch deck; with ic=None its operating point alone, at the default tolerances (`print all`), else
     the transient at the lane's tolerances from that operating point: every node held by .ic at its value while
     ngspice solves the point, then let go. At the lane's tolerances the point itself is not reliable: bias_rx
@@ -124,8 +126,8 @@ def deck(samples, points, stop, ic=None, nodeset=None, nominal=False):
     for c, pts in points.items():
         body.append(f"v{c} {c} 0 pwl(" + " ".join(f"{t*1e12:.4f}p {{{v}*vdd}}" for t, v in pts) + ")")
         body.append(f"Cw{c} {c} 0 {WIRE}")
-    for k in range(samples):
-        body += copy_lines(k, nominal)
+    for k in (range(samples) if copies is None else copies):
+        body += copy_lines(k, nominal, bias_only)
     vecs = probes(samples)
     if ic is None:
         body += [f".nodeset v({name})={value:.6g}" for name, value in (nodeset or {}).items()]
@@ -158,12 +160,13 @@ def every_copy(values, samples):
     return out
 
 
-def node_values(log, samples):
-    """Every node voltage of the operating point's `print all` (no source's net, no branch current)."""
+def node_values(log, copies):
+    """Every node voltage of the operating point's `print all` (no source's net, no branch current); each of the
+    copies (their numbers) must be there."""
     values = {m.group(1): float(m.group(2)) for m in
               re.finditer(r"^\s*([A-Za-z][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)
-              if m.group(1).lower() not in SOURCES}
-    missing = [f"rck_{k}" for k in range(samples) if f"rck_{k}" not in values]
+              if m.group(1).lower() not in SOURCES and m.group(1) != blocks.DONE.split()[0]}
+    missing = [f"rck_{k}" for k in copies if f"rck_{k}" not in values]
     if missing:
         raise RuntimeError("the operating point printed no " + ", ".join(missing[:3]))
     return values
@@ -268,16 +271,24 @@ def run(folder, header, cells, vdd, samples=SAMPLES):
     log(f"{samples} copies, {len(MOVES)} transitions, {stop*1e12:.0f} ps of transient in one deck")
     files = {"cells.spice": cells + "\n" + mismatched_cells(cells, samples)}
     base = Path(folder).parent / Path(folder).name
-    # the operating point of one copy without mismatch, then of all copies from it (a .nodeset each)
-    nominal = spicerun.run_deck(deck(1, points, stop, nominal=True), Path(f"{base}_op1"), header_text=header,
-                                extra_files={"cells.spice": cells})
-    if blocks.DONE not in nominal:
+    # the operating point of one copy's bias_rx without mismatch, of that copy whole from it, then of all
+    # copies from that (a .nodeset each): gmin and source stepping failed the whole copy from nothing at tt
+    # (KLU) and ss_cold (Sparse), the one-shot's loop and the 8-stack input diode together
+    bias = spicerun.run_deck(deck(1, points, stop, nominal=True, bias_only=True), Path(f"{base}_op0"),
+                             header_text=header, extra_files={"cells.spice": cells})
+    nominal = spicerun.run_deck(deck(1, points, stop, nodeset=every_copy(node_values(bias, []), 1), nominal=True),
+                                Path(f"{base}_op1"), header_text=header, extra_files={"cells.spice": cells})
+    if blocks.DONE not in bias or blocks.DONE not in nominal:
         raise RuntimeError("ngspice did not reach the end of the nominal operating point's control block")
-    oplog = spicerun.run_deck(deck(samples, points, stop, nodeset=every_copy(node_values(nominal, 1), samples)),
-                              Path(f"{base}_op"), header_text=header, extra_files=files)
-    if blocks.DONE not in oplog:
-        raise RuntimeError("ngspice did not reach the end of the operating point's control block")
-    ic = node_values(oplog, samples)
+    # each copy's own point in a deck of its own (all 30 in one deck took over 7 min at ff_hot)
+    start, ic = every_copy(node_values(nominal, [0]), samples), {}
+    for k in range(samples):
+        own = {n: v for n, v in start.items() if re.match(rf"^(x[a-z]+_{k}\.|[a-z]\w*_{k}$)", n)}
+        oplog = spicerun.run_deck(deck(samples, points, stop, nodeset=own, copies=[k]), Path(f"{base}_op"),
+                                  header_text=header, extra_files=files)
+        if blocks.DONE not in oplog:
+            raise RuntimeError(f"ngspice did not reach the end of copy {k}'s operating point")
+        ic.update(node_values(oplog, [k]))
     log(f"operating point: {len(ic)} nodes; the transient from it")
     logtext = spicerun.run_deck(deck(samples, points, stop, ic), folder, header_text=header, extra_files=files)
     if blocks.DONE not in logtext:

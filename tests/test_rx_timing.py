@@ -138,8 +138,8 @@ def test_copies_carry_seeds_of_their_own():
 
 
 def test_operating_point_values_skip_sources_and_need_every_copy():
-    log = "cab = 7.000000e-01\nrck_0 = 1.2e-05\nxtdd_0.m = 6.9e-01\nrck_1 = 2e-05\nvdd#branch = -1e-3\n"
-    values = rx_timing.node_values(log, 2)
+    log = "cab = 7.000000e-01\nblocks_deck_done = 1\nrck_0 = 1.2e-05\nxtdd_0.m = 6.9e-01\nrck_1 = 2e-05\nvdd#branch = -1e-3\n"
+    values = rx_timing.node_values(log, [0, 1])
     assert values == {"rck_0": 1.2e-05, "xtdd_0.m": 0.69, "rck_1": 2e-05}
     with pytest.raises(RuntimeError):
-        rx_timing.node_values(log, 3)
+        rx_timing.node_values(log, [0, 1, 2])
