@@ -115,7 +115,7 @@ def probes(samples):
     return out
 
 
-def deck(samples, points, stop, ic=None, nodeset=None, nominal=False, bias_only=False, copies=None):
+def deck(samples, points, stop, ic=None, nodeset=None, nominal=False, bias_only=False, copies=None, force=None):
     """The mismatch deck; with ic=None its operating point alone, at the default tolerances (`print all`), else
     the transient at the lane's tolerances from that operating point: every node held by .ic at its value while
     ngspice solves the point, then let go. At the lane's tolerances the point itself is not reliable: bias_rx
@@ -131,6 +131,7 @@ def deck(samples, points, stop, ic=None, nodeset=None, nominal=False, bias_only=
     vecs = probes(samples)
     if ic is None:
         body += [f".nodeset v({name})={value:.6g}" for name, value in (nodeset or {}).items()]
+        body += [f"Vforce{i} {name} 0 {value:.6g}" for i, (name, value) in enumerate((force or {}).items())]
         options, control = OP_OPTIONS, ["op", "print all"]
     else:
         body += [f".ic v({name})={value:.6g}" for name, value in ic.items()]
@@ -276,7 +277,11 @@ def run(folder, header, cells, vdd, samples=SAMPLES):
     # (KLU) and ss_cold (Sparse), the one-shot's loop and the 8-stack input diode together
     bias = spicerun.run_deck(deck(1, points, stop, nominal=True, bias_only=True), Path(f"{base}_op0"),
                              header_text=header, extra_files={"cells.spice": cells})
-    nominal = spicerun.run_deck(deck(1, points, stop, nodeset=every_copy(node_values(bias, []), 1), nominal=True),
+    # the one-shot's loop (rck -> m -> rst -> rck) has a second point near mid-rail, where the nominal copy's
+    # point landed at ff_hot and ff_cold, a .nodeset of the rest state or not: rckk is held at vdd by a source
+    # there (the rest state: rck low, rckk and m at vdd), and every copy's own point starts from it
+    nominal = spicerun.run_deck(deck(1, points, stop, nodeset=every_copy(node_values(bias, []), 1), nominal=True,
+                                     force={"xtdd_0.rckk": vdd}),
                                 Path(f"{base}_op1"), header_text=header, extra_files={"cells.spice": cells})
     if blocks.DONE not in bias or blocks.DONE not in nominal:
         raise RuntimeError("ngspice did not reach the end of the nominal operating point's control block")
@@ -289,6 +294,9 @@ def run(folder, header, cells, vdd, samples=SAMPLES):
         if blocks.DONE not in oplog:
             raise RuntimeError(f"ngspice did not reach the end of copy {k}'s operating point")
         ic.update(node_values(oplog, [k]))
+        if not (ic[f"rck_{k}"] < 0.1 * vdd and ic[f"xtdd_{k}.rckk"] > 0.9 * vdd):
+            raise RuntimeError(f"copy {k}'s operating point is not the one-shot's rest state: rck "
+                               f"{ic[f'rck_{k}']:.3f} V, rckk {ic[f'xtdd_{k}.rckk']:.3f} V")
     log(f"operating point: {len(ic)} nodes; the transient from it")
     logtext = spicerun.run_deck(deck(samples, points, stop, ic), folder, header_text=header, extra_files=files)
     if blocks.DONE not in logtext:
