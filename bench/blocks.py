@@ -849,6 +849,12 @@ def walk_cases(t, w, states, times, half, trips, lat):
     return cases
 
 
+# tdd's one-shot loop (rck -> m -> rst -> rck) has a second point near mid-rail besides its rest state; an
+# operating point alone (op) is solved with rckk held at vdd, so that it is the rest state (no gmin or source
+# stepping found a point at ss_hot without it, bench/rx_timing.py's nominal copy landed mid-rail at ff)
+REST = "Vrest_rckk xtdd.rckk 0 {vdd}"
+
+
 def cmp_walk(run, blocks, vdd, trips):
     states, times, t, waves, stop = walk_stimulus(blocks)
     body = walk_body(t, waves)
@@ -857,7 +863,7 @@ def cmp_walk(run, blocks, vdd, trips):
     failed = []
     for options in WALK_OP_OPTIONS:
         try:
-            op = run("cmp_walk_op", deck("operating point of the comparators in the receiver", body,
+            op = run("cmp_walk_op", deck("operating point of the comparators in the receiver", body + [REST],
                                          ["op", "print all"], options=options))
             break
         except RuntimeError as err:

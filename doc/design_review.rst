@@ -431,8 +431,8 @@ and the two cells (spice/cmp.sp, spice/bias_rx.sp), ran nothing, and worked each
 
 The sign-off of 7cfa419 was run on a clean clone and cases the project had never run were added again (mismatch
 on the receiver's timing blocks, other seeds, another pattern, more coupling, doubled wire loads). Findings R13
-(the one-shot that makes rck under mismatch) and R14 (the lane at ss_hot with doubled wires) are not mended yet
-and get their rows here when they are; the lane's doubled-wire misses stand in signoff/pending. R15 is below.
+(the one-shot that makes rck under mismatch), R14 (the lane at ss_hot with doubled wires) and R15 (the sign-off's
+cost) are below; what is still unmet of them stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -444,6 +444,34 @@ and get their rows here when they are; the lane's doubled-wire misses stand in s
      - fix or reason for none
      - test or run
      - result
+   * - R13
+     - The one-shot that makes rck had never seen mismatch: D's current came from iin through three mirror
+       pairs, the last a 2-fin diode, about 20 % sigma; the receive timing path under the specification's
+       mismatch (30 seeded copies) gave rck 11.69-29.71 ps over the corners, sigma 2.2-3.5 ps, and rck peaked at
+       77-79 % of vdd. The lane mismatched only its comparators.
+     - high
+     - One 8-stack mirror pair from iin to D (bias_rx's input diode, tdd's Nmc), D's current steered rather
+       than switched, m's capacitance an rvt gate (it does not ride the passive +-10 %), the keeper's pull-up
+       released by rst (doc/notes/220-224). The lane deck carries seeded mismatch on every receiver block, des's
+       35 latches each a copy of its own; the sign-off runs the mismatch run bench/rx_timing.py at five corners
+       with its rows (width 15-22 ps, rck peak 90 % of vdd, no rck, rdat or divider error).
+     - ``python3 bench/rx_timing.py --corner C`` (30 seeded copies); the lane at five corners in the sign-off
+     - rck 17.05-18.80 ps at tt, 19.15-21.27 ss_hot, 18.19-20.08 ss_cold (sigma 0.32-0.37 ps); ff_hot and ff_cold
+       in datasheet section 6.1. rck peaks at 0.896 of vdd at ss_cold, under the 90 % asked, and ss_hot keeps
+       0.73 ps, not 1 ps, under 22 ps (signoff/pending: toril:spec:rx_timing_rck_peak, rck_width_room).
+   * - R14
+     - With doubled wire loads at ss_hot the lane got 6 of 381 bits wrong while the model's stretch row read
+       0.152 UI, met: the model had no term for the hold of the old winner. At ss_cold with doubled wires rck
+       reached 22.96 ps.
+     - medium
+     - tdd's hold pull-ups 4 fins into 0.8 fF; the blocks bench reads the shortest win at which the hold still
+       works and the model's margin takes the hold race (doc/notes/231-234). The lane's waves, with every
+       receiver block seeded, put the wrong bits in des's second stage, not in tdd (doc/notes/230): des's first
+       latches of stages 2 and 3 written in lvt (doc/notes/240-242).
+     - ``python3 bench/model.py --corner ss_hot --wscale 2``; ``python3 bench/lane.py --corner C --wscale 2``
+     - The model with the old cell: 0.024 UI at ss_hot and -0.123 UI at ss_hot with doubled wires, both rows
+       failing with the lane; with the new cell 0.213 and 0.173 UI. The lane at ss_hot with doubled wires: 0 of
+       381 with the new des (on the tdd before the one-shot of R13); the merged cells in datasheet section 12.
    * - R15
      - The sign-off cost about 450 CPU minutes and 82-94 minutes on 8 cores against the landing's hard 120
        minutes, so no further case fits and a machine with fewer cores would not land.

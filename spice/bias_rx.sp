@@ -51,7 +51,7 @@ Ccb cbias vdd {100f*cfac}
 *     4-stack pair, a 2-fin diode into tdd's 20-fin mirror): about 20 % sigma on D's current and 2.2-3.5 ps
 *     sigma on rck's width (doc/notes/220). The copy of D (an 8-stack of 128 fins, drain at vdd/2) carries
 *     158.9-160.0 uA over the five corners (python3 -m toril.spicerun bench/bias_rx.sp --corner C, dbias_ua).
-Rdb iin dbias 20k
+Rdb iin dbias {20k*rfac}
 
 * --- vcal: divider 21.5k / (48k + 21.5k) = 0.3094 vdd, 10 uA; 100 fF hold-up for the cal switches -----------
 R1 vdd vcal {48k*rfac}

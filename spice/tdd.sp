@@ -54,17 +54,17 @@ Nbc2p    wci    wcn    vdd    vdd  pmos_lvt nfin=4 asej=8.84e-16 adej=8.84e-16 p
 Nbc2n    wci    wcn    vss    vss  nmos_lvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
 Cw_wcn wcn 0 {0.15f*wscale*cfac}
 Cw_wci wci 0 {0.15f*wscale*cfac}
-* --- hold of the old winner: wXn rises as X loses, fX falls through a 40 uA mirror into 0.8 fF plus
-*     its wire, junctions and ga's gate; WWx must outlast the new term until rdat's latch has flipped, and fall
-*     before the wire after next reaches its term (design review R14, doc/notes/230-234).
+* --- hold of the old winner: wXn rises as X loses, fX falls through a 40 uA mirror into 1.0 fF plus its wire,
+*     junctions and ga's gate; WWx must outlast the new term until rdat's latch has flipped, and fall before the
+*     wire after next reaches its term (design review R14, doc/notes/230-235).
 *     The mirror is an 8-stack of 32 fins on dbias, the input diode's fins times 2: 40 uA at every corner.
-*     fX rises through a 4-fin pmos: a winner's hold node is at 0.9 vdd 35.9 ps after it wins at ss_hot with
-*     doubled wire loads (2 fins into 1.5 fF: 63.0 ps, and a one-UI winner's hold never full), so a win of the
-*     shortest interval sets a whole hold. The smaller capacitor also ends the hold sooner after a long win:
-*     X's hold 68.4-70.0 ps from wX's fall (73.9-77.6 before), so the term of the wire after next needs a
-*     38.0 ps win of the wire between (45.4 before). 0.5 fF (33.0 ps) left the right term's pulse too short for
-*     rdat's latch in 2 of 30 mismatched copies (doc/notes/234). rx_back deck of the blocks bench, schematic:
-*     python3 bench/model.py --corner ss_hot --wscale 2 (blocks rx.win_need, hold_max, hold_min)
+*     fX rises through a 4-fin pmos: a winner's hold node reaches 0.9 vdd within the shortest interval at ss_hot
+*     with doubled wire loads (2 fins into 1.5 fF: 63.0 ps, and a one-UI winner's hold never full).
+*     The capacitor sets the hold between two bounds: 0.5 fF left the right term too short for rdat's latch in
+*     2 of 30 mismatched copies at ss_hot with doubled wires (doc/notes/234), 0.8 fF in 1 of 30 at ff_hot once
+*     the mirror became the 8-stack, whose junctions shorten the hold (doc/notes/235); a longer hold asks a
+*     longer win of the wire between before the wire after next (rx_back deck of the blocks bench, schematic:
+*     python3 bench/model.py --corner ss_hot --wscale 2, blocks rx.win_need, hold_max, hold_min)
 Nfap     fa     wan    vdd    vdd  pmos_lvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
 Nfan     fa     wan    ua     vss  nmos_lvt nfin=2 asej=2.21e-16 adej=4.42e-16 psej=6.8e-08 pdej=1.49e-07
 Nfac1    ua     bias   ua1    vss  nmos_lvt nfin=32 asej=3.536e-15 adej=3.536e-15 psej=1.088e-06 pdej=1.088e-06
@@ -75,7 +75,7 @@ Nfac5    ua4    bias   ua5    vss  nmos_lvt nfin=32 asej=3.536e-15 adej=3.536e-1
 Nfac6    ua5    bias   ua6    vss  nmos_lvt nfin=32 asej=3.536e-15 adej=3.536e-15 psej=1.088e-06 pdej=1.088e-06
 Nfac7    ua6    bias   ua7    vss  nmos_lvt nfin=32 asej=3.536e-15 adej=3.536e-15 psej=1.088e-06 pdej=1.088e-06
 Nfac8    ua7    bias   vss    vss  nmos_lvt nfin=32 asej=7.072e-15 adej=3.536e-15 psej=2.384e-06 pdej=1.088e-06
-Cfa fa 0 {0.8f*cfac}
+Cfa fa 0 {1.0f*cfac}
 Ngap     ga     fa     vdd    vdd  pmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Ngan     ga     fa     vss    vss  nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Nwap     wwa    ga     vdd    vdd  pmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
@@ -101,7 +101,7 @@ Nfbc5    ub4    bias   ub5    vss  nmos_lvt nfin=32 asej=3.536e-15 adej=3.536e-1
 Nfbc6    ub5    bias   ub6    vss  nmos_lvt nfin=32 asej=3.536e-15 adej=3.536e-15 psej=1.088e-06 pdej=1.088e-06
 Nfbc7    ub6    bias   ub7    vss  nmos_lvt nfin=32 asej=3.536e-15 adej=3.536e-15 psej=1.088e-06 pdej=1.088e-06
 Nfbc8    ub7    bias   vss    vss  nmos_lvt nfin=32 asej=7.072e-15 adej=3.536e-15 psej=2.384e-06 pdej=1.088e-06
-Cfb fb 0 {0.8f*cfac}
+Cfb fb 0 {1.0f*cfac}
 Ngbp     gb     fb     vdd    vdd  pmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Ngbn     gb     fb     vss    vss  nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Nwbp     wwb    gb     vdd    vdd  pmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
@@ -127,7 +127,7 @@ Nfcc5    uc4    bias   uc5    vss  nmos_lvt nfin=32 asej=3.536e-15 adej=3.536e-1
 Nfcc6    uc5    bias   uc6    vss  nmos_lvt nfin=32 asej=3.536e-15 adej=3.536e-15 psej=1.088e-06 pdej=1.088e-06
 Nfcc7    uc6    bias   uc7    vss  nmos_lvt nfin=32 asej=3.536e-15 adej=3.536e-15 psej=1.088e-06 pdej=1.088e-06
 Nfcc8    uc7    bias   vss    vss  nmos_lvt nfin=32 asej=7.072e-15 adej=3.536e-15 psej=2.384e-06 pdej=1.088e-06
-Cfc fc 0 {0.8f*cfac}
+Cfc fc 0 {1.0f*cfac}
 Ngcp     gc     fc     vdd    vdd  pmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Ngcn     gc     fc     vss    vss  nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Nwcp     wwc    gc     vdd    vdd  pmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
