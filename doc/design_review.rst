@@ -456,9 +456,11 @@ cost) are below; what is still unmet of them stands in signoff/pending.
        35 latches each a copy of its own; the sign-off runs the mismatch run bench/rx_timing.py at five corners
        with its rows (width 15-22 ps, rck peak 90 % of vdd, no rck, rdat or divider error).
      - ``python3 bench/rx_timing.py --corner C`` (30 seeded copies); the lane at five corners in the sign-off
-     - rck 17.05-18.80 ps at tt, 19.15-21.27 ss_hot, 18.19-20.08 ss_cold (sigma 0.32-0.37 ps); ff_hot and ff_cold
-       in datasheet section 6.1. rck peaks at 0.896 of vdd at ss_cold, under the 90 % asked, and ss_hot keeps
-       0.73 ps, not 1 ps, under 22 ps (signoff/pending: toril:spec:rx_timing_rck_peak, rck_width_room).
+     - ``.ci/run`` on a clean clone of 1cc755c: rck 16.40-21.27 ps over the five corners under mismatch (sigma
+       0.32-0.37 ps; datasheet section 6.1), no rck, rdat or divider error; the lanes with every receiver block
+       seeded 0 of 381 wrong, rck 16.75-20.00 ps. rck peaks at 0.896 of vdd at ss_cold, under the 90 % asked,
+       and ss_hot keeps 0.73 ps, not 1 ps, under 22 ps (signoff/pending: toril:spec:rx_timing_rck_peak,
+       rck_width_room).
    * - R14
      - With doubled wire loads at ss_hot the lane got 6 of 381 bits wrong while the model's stretch row read
        0.152 UI, met: the model had no term for the hold of the old winner. At ss_cold with doubled wires rck
@@ -470,8 +472,9 @@ cost) are below; what is still unmet of them stands in signoff/pending.
        latches of stages 2 and 3 written in lvt (doc/notes/240-242).
      - ``python3 bench/model.py --corner ss_hot --wscale 2``; ``python3 bench/lane.py --corner C --wscale 2``
      - The model with the old cell: 0.024 UI at ss_hot and -0.123 UI at ss_hot with doubled wires, both rows
-       failing with the lane; with the new cell 0.213 and 0.173 UI. The lane at ss_hot with doubled wires: 0 of
-       381 with the new des (on the tdd before the one-shot of R13); the merged cells in datasheet section 12.
+       failing with the lane; with the merged cells 0.240 and 0.176 UI (``.ci/run`` on a clean clone of 1cc755c).
+       The lane at ss_hot with doubled wires: 0 of 381 with the new des, on the tdd before the one-shot of R13;
+       not run on the merged cells (signoff/pending: doubled_wires_lane_ss_hot, doubled_wires_rck_width_ss_cold).
    * - R15
      - The sign-off cost about 450 CPU minutes and 82-94 minutes on 8 cores against the landing's hard 120
        minutes, so no further case fits and a machine with fewer cores would not land.

@@ -34,7 +34,7 @@ responses measured at each corner.
 
 Figures of the schematic (transistor cells on the ASAP7 models with junction areas and wire loads, before layout),
 unless marked as the model's. The lane, model, offset, logic and flow figures come from one `signoff run
-signoff/toril.toml` on a clean clone of the commit d0a0b5f (benches lane, model, offset, logic, flow and flow_synth; `make
+signoff/toril.toml` on a clean clone of the commit 1cc755c (benches lane, model, offset, rx_timing, logic, flow and flow_synth; `make
 lane`, `make model`, `make logic`, `make flow` and `python3 bench/offset.py --corner C` run the same benches by
 hand); the others name their bench. Limits are the specification's (signoff/toril.limits.toml); the project's own rows are in
 signoff/toril.toml. Every corner's figures are in doc/datasheet.md.
@@ -43,26 +43,28 @@ signoff/toril.toml. Every corner's figures are in doc/datasheet.md.
 |---|---|---|---|---|
 | bit errors in the 381-bit window (PRBS7, after word alignment) | 0 of 381 | 0 of 381 | 0 | lane bench |
 | eye height at the comparator inputs | 118.8 mV | 88.7 mV (ss_hot) | ≥ 75 mV | lane bench |
-| recovered-clock pulse width, min / max | 18.21 / 18.37 ps | 15.15 (ff_hot) / 21.70 ps (ss_cold) | ≥ 15 / ≤ 50 ps (own row ≤ 22) | lane bench |
-| energy per bit (whole lane, bench clocks excluded) | 0.209 pJ/bit (2.68 mW) | — | ≤ 0.7 at tt (stretch ≤ 0.45) | lane bench |
-| sampling edge after rdat settles, min / max | 24.73 / 30.88 ps | 21.08 (ff_hot) / 36.07 ps (ss_hot) | own rows ≥ 17.9 / ≤ 37 ps | lane bench |
-| q0..q7 after the falling edge of rck1g6, max | 44.1 ps | 63.8 ps (ss_hot) | own row ≤ 250 ps | lane bench |
-| simulator time of the lane deck | 1080 CPU s for 424 bits (2.55 s a bit, loaded machine) | 2.73 s a bit (ff_cold) | — | lane bench; doc/notes/073, 076 |
-| timing margin at 1e-12, the model's estimate (1 ps rms on each crossing) | 0.294 UI | 0.213 UI (ss_hot) | ≥ 0.2 UI | model bench |
-| timing margin with every residual offset at 8 mV, the model's estimate | 0.263 UI | 0.178 UI (ss_cold) | — | model bench |
-| timing margin with doubled wire loads, the model's estimate | 0.270 UI | 0.172 UI (ss_hot) | stretch ≥ 0.15 UI | model bench |
-| the lane with doubled wire loads (wscale 2), bits wrong of 381 | 0 | 0 (ss_hot, doc/notes/242; 6 before) | aim 0 | `make doubled` (datasheet section 12) |
+| recovered-clock pulse width, min / max | 17.45 / 17.63 ps | 16.75 (ff_cold) / 20.00 ps (ss_hot) | ≥ 15 / ≤ 50 ps (own row ≤ 22) | lane bench |
+| the same under mismatch, 30 seeded copies of the receive timing path: min / max; sigma | 17.05 / 18.81 ps; 0.34 ps | 16.40 (ff_cold) / 21.27 ps (ss_hot); 0.37 ps | own rows ≥ 15 / ≤ 22 ps | rx_timing bench |
+| rck's peak under mismatch, lowest | 0.912 vdd | 0.896 vdd (ss_cold), missed | own row ≥ 0.9 vdd | rx_timing bench |
+| energy per bit (whole lane, bench clocks excluded) | 0.216 pJ/bit | — | ≤ 0.7 at tt (stretch ≤ 0.45) | lane bench |
+| sampling edge after rdat settles, min / max | 22.35 / 28.86 ps | 21.03 (ff_cold) / 33.78 ps (ss_hot) | own rows ≥ 17.9 / ≤ 37 ps | lane bench |
+| q0..q7 after the falling edge of rck1g6, max | 47.1 ps | 67.5 ps (ss_hot) | own row ≤ 250 ps | lane bench |
+| simulator time of the lane deck | 860 CPU s for 424 bits (2.03 s a bit, loaded machine) | 2.20 s a bit (ff_cold) | — | lane bench; doc/notes/073, 076 |
+| timing margin at 1e-12, the model's estimate (1 ps rms on each crossing; with the hold race) | 0.272 UI | 0.240 UI (ss_hot) | ≥ 0.2 UI | model bench |
+| timing margin with every residual offset at 8 mV, the model's estimate | 0.272 UI | 0.207 UI (ss_hot) | — | model bench |
+| timing margin with doubled wire loads, the model's estimate | 0.243 UI | 0.176 UI (ss_hot) | stretch ≥ 0.15 UI | model bench |
+| the lane with doubled wire loads (wscale 2), bits wrong of 381 | 0 (earlier cells) | 0 (ss_hot, doc/notes/242, before the one-shot of doc/notes/220-224; not run since) | aim 0 | `make doubled` (datasheet section 12) |
 | calibration of 24 comparators, offset_cal in Icarus on the model's comparators | 0.17 µs | 0.22 µs (ff_cold) | ≤ 5 µs | model bench |
-| model against the transistors on the lane's bits: eye height, decision times | 3.8 %, 2.02 ps rms | 6.9 %, 2.67 ps (ff_hot) | ≤ 20 %, ≤ 3 ps | lane bench |
+| model against the transistors on the lane's bits: eye height, decision times | 3.8 %, 1.91 ps rms | 6.9 %, 2.55 ps (ff_hot) | ≤ 20 %, ≤ 3 ps | lane bench |
 | logic bench (cocotb on Icarus, and lint) | 0 of 42 cases failed | — | 0 | logic bench |
 | the logic routed by the OpenROAD flow: worst setup / hold slack, derate in; violations | — | +19.24 ps (slow) / +14.73 ps (fast); 0 | ≥ 0 / ≥ 0 ps; 0 | flow bench |
 | the logic synthesised by the flow, worst setup slack with ideal clocks, derate in | — | +23.75 ps (slow) | own row ≥ 0 ps | flow_synth bench |
 | transmitter digital cells on PRBS7, errors; smallest de/do window | 0 of 121; 55.4 ps | 0 of 121; 53.3 ps (ff_cold) | ≥ 30 ps | `python3 bench/o5_ser_enc.py --corner C` |
 | channel loss at 6.4 GHz, per line | 2.47 to 2.54 dB | — | 2.5 ± 0.1 dB | `make channel` |
-| comparator residual offset after calibration, worst of 100 | 1.99 mV | 3.03 mV (ss_hot); 1.41 to 3.03 mV over the corners | ≤ 8 mV | offset bench |
-| comparator trim range, smaller signed end, worst of 100 | 53.5 mV | 47.1 mV (ss_cold) | ≥ 40 mV | offset bench |
-| trim range over the raw offset's σ (trim_range_sigma) | 5.75 | 5.17 (ss_cold) | — | offset bench |
-| residual with the trim used at the other end of 0-105 °C | 6.24 mV | 9.39 mV (ff_cold) | stretch ≤ 8 mV, missed at ff_cold | offset bench |
+| comparator residual offset after calibration, worst of 100 | 1.97 mV | 3.26 mV (ss_hot); 1.29 to 3.26 mV over the corners | ≤ 8 mV | offset bench |
+| comparator trim range, smaller signed end, worst of 100 | 53.5 mV | 46.9 mV (ss_cold) | ≥ 40 mV | offset bench |
+| trim range over the raw offset's σ (trim_range_sigma) | 5.76 | 5.16 (ss_cold) | — | offset bench |
+| residual with the trim used at the other end of 0-105 °C | 6.24 mV | 10.25 mV (ff_cold) | stretch ≤ 8 mV, missed at ff_cold | offset bench |
 
 That run (`.ci/run` on a clean clone of d0a0b5f, empty HOME, 51 minutes and 298.8 CPU minutes on 8 cores) ended
 SIGNOFF PASS: 22 of 22 spec items passed, and its faults check passed 4 of 4: the swapped rotation in the
@@ -78,12 +80,13 @@ the corners (doc/notes/140-166). Their short benches at the crossed corners were
 the lane at tt with the two dies at opposite supply extremes (`make -j2 lane-supplies`, datasheet section 5) was
 run on the earlier cells, and the offset bench with the dies at opposite supply extremes on the new comparator.
 
-Since that run tdd's hold of the old winner was resized and the model took a term for it (design review R14;
-datasheet section 11.2, doc/notes/230-234): the blocks bench reads from its receive deck the shortest win at which
-the hold still works, and the model's margin is also the shortest interval at 1e-12 less that need. By hand
-(`python3 bench/model.py --corner C [--wscale 2]`, the model's estimates) the margin is 0.294 UI at tt, 0.213 at
-ss_hot and 0.173 at ss_hot with doubled wires (the old cell: 0.024 and −0.123 at ss_hot); the six wrong bits of the lane at
-ss_hot with doubled wires are des's second stage, not tdd's (doc/notes/230), and stay with the new cell.
+The receiver's timing blocks now run under mismatch (design review R13, R14; datasheet sections 6.1, 11.2 and
+12): the lane deck carries seeded mismatch on every receiver block, and the sign-off's bench rx_timing runs 30
+seeded copies of the receive timing path at each corner. The recovered-clock one-shot was redesigned for it (one
+8-stack mirror pair from the bias current to its delay, doc/notes/220-224): sigma of the pulse width 0.32-0.37 ps
+where it was 2.2-3.5 ps. tdd's hold of the old winner was resized and the model's margin takes its hold race
+(doc/notes/230-235), and des's first latches of stages 2 and 3 were rewritten after the lane with doubled wires
+lost bits there (doc/notes/240-242).
 
 The eye at tt (`python3 bench/lane.py --corner tt --out build/run/lane-plot-tt --plot doc/plots/eye_tt.png`, the
 same figures as the sign-off run's lane at tt):

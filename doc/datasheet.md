@@ -50,34 +50,33 @@ The lane is built from the leaf cells below, one a file in spice/.
 ## 4. Lane figures at each corner
 
 Each column is one run of the lane bench, PRBS7 through the channel model, 424 bits sent and a 381-bit window
-checked after word alignment: `signoff run signoff/toril.toml` (bench lane, the command `python3 bench/lane.py`)
-on a clean clone of the commit 21ae33b (the flopped look-ahead enc of doc/notes/167 and tdd's 2-fin hold
-pull-ups of doc/notes/168), 2026-12-21. The comparators carry the seeded mismatch and the codes of section 2; the
-deck has the Newton tolerances and largest step of doc/notes/076. The model's rows on the same bits are in
-section 11; the same lane with doubled wire loads is in section 12.
+checked after word alignment: `.ci/run` on a clean clone of the commit 1cc755c (bench lane of `signoff run
+signoff/toril.toml`, the command `python3 bench/lane.py`), 2026-12-22. The comparators carry the seeded mismatch
+and the codes of section 2, and every other receiver block a seeded mismatch of its own (section 6.1); the deck
+has the Newton tolerances and largest step of doc/notes/076. The model's rows on the same bits are in section 11;
+the lane with doubled wire loads is in section 12.
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | limit |
 |---|---|---|---|---|---|---|
 | bits wrong of 381 | 0 | 0 | 0 | 0 | 0 | 0 |
-| eye height at the comparator inputs (mV) | 118.8 | 88.7 | 95.1 | 142.3 | 144.3 | ≥ 75 |
-| recovered-clock pulse, min (ps) | 18.21 | 20.32 | 21.61 | 15.15 | 16.18 | ≥ 15 |
-| recovered-clock pulse, max (ps) | 18.37 | 20.54 | 21.70 | 15.28 | 16.42 | ≤ 50 (own row ≤ 22) |
-| energy (pJ/bit) | 0.209 | 0.178 | 0.179 | 0.246 | 0.240 | ≤ 0.7 at tt (stretch ≤ 0.45) |
-| lane power (mW) | 2.68 | 2.28 | 2.29 | 3.14 | 3.08 | — |
-| sampling edge after rdat settles, min / max (ps) | 24.73 / 30.88 | 27.50 / 36.07 | 28.78 / 35.82 | 21.08 / 26.88 | 21.80 / 27.06 | own rows ≥ 17.9 / ≤ 37 |
-| q0..q7 after rck1g6's fall, min / max (ps) | 26.3 / 44.1 | 37.5 / 63.8 | 35.1 / 57.8 | 21.4 / 36.5 | 19.6 / 32.9 | own row ≤ 250 |
+| eye height at the comparator inputs (mV) | 118.8 | 88.7 | 95.1 | 142.3 | 144.2 | ≥ 75 |
+| recovered-clock pulse, min (ps) | 17.45 | 19.58 | 18.61 | 17.13 | 16.75 | ≥ 15 |
+| recovered-clock pulse, max (ps) | 17.63 | 20.00 | 18.90 | 17.26 | 16.99 | ≤ 50 (own row ≤ 22) |
+| energy (pJ/bit) | 0.216 | 0.184 | 0.186 | 0.253 | 0.248 | ≤ 0.7 at tt (stretch ≤ 0.45) |
+| lane power (mW) | 2.77 | 2.36 | 2.38 | 3.24 | 3.17 | — |
+| sampling edge after rdat settles, min / max (ps) | 22.35 / 28.86 | 25.04 / 33.78 | 23.87 / 31.55 | 21.76 / 27.71 | 21.03 / 26.66 | own rows ≥ 17.9 / ≤ 37 |
+| q0..q7 after rck1g6's fall, min / max (ps) | 25.7 / 47.1 | 36.2 / 67.5 | 33.8 / 61.7 | 21.3 / 39.0 | 19.5 / 35.3 | own row ≤ 250 |
 | trim codes A−B, B−C, C−A | −4, 4, −19 | −1, 5, −11 | 0, 7, −14 | −8, 0, −22 | −6, 3, −26 | — |
-| residual offsets, the model's, worse of the two crossings (mV) | 0.41, 0.43, 0.40 | 2.27, 0.42, 1.12 | 1.38, 0.37, 0.49 | 1.30, 1.74, 0.35 | 0.56, 0.27, 0.18 | — |
-| simulator CPU time of the lane decks (s) | 954 | 899 | 957 | 1030 | 1072 | — |
+| residual offsets, the model's, worse of the two crossings (mV) | 0.40, 0.43, 0.38 | 2.14, 0.30, 0.95 | 1.30, 0.33, 0.29 | 1.42, 1.80, 0.61 | 0.60, 0.29, 0.30 | — |
+| simulator CPU time of the lane decks (s) | 860 | 807 | 821 | 883 | 934 | — |
 
-The recovered-clock pulse holds 15-22 ps with 0.15 ps to spare at ff_hot and 0.30 ps at ss_cold, less than the
-1 ps aimed at on each side (signoff/pending: rck_width_room). The sampling edge keeps 3.18 ps over its own row at
-ff_hot and 0.93 ps under it at ss_hot. Against the run of 813870c, before the encoder's change, the codes are
-the same, the pulse widths and sampling edges move by 0.05 ps or less, the q delays by up to 0.4 ps, the eye by
-up to 1.0 mV and the energy by 0.002 pJ/bit. The eye at tt in
-doc/plots/eye_tt.png comes from `python3 bench/lane.py --corner tt --out build/run/lane-plot-tt --plot
-doc/plots/eye_tt.png` on the cells of 813870c (eye 119.746 mV, rck 18.19 ps); the plot names the command that
-made it and was not made again on the new encoder.
+The recovered-clock pulse keeps 1.75 ps or more inside 15-22 ps at every corner (0.15 ps at ff_hot and 0.30 ps
+at ss_cold before the one-shot of doc/notes/220-224; the mismatch run of section 6.1 is the narrower test). The
+sampling edge keeps 3.1 ps over its own row's 17.9 ps at ff_cold and 3.2 ps under its 37 ps at ss_hot. The energy
+rises by 0.007 pJ/bit at tt (0.209 before): D's mirror draws 160 µA all the time, less the 20 µA of bias_rx's
+removed pmos branch. The eye at tt in doc/plots/eye_tt.png comes from `python3 bench/lane.py --corner tt --out
+build/run/lane-plot-tt --plot doc/plots/eye_tt.png` on the cells of 813870c (eye 119.746 mV, rck 18.19 ps); the
+plot names the command that made it and was not made again on the new cells.
 
 ## 5. The two dies on different supplies
 
@@ -211,6 +210,42 @@ at tt and 0.118 V at ss_cold (0.094 V at ss_hot before; doc/notes/140, a DC oper
 
 The driver's DC levels at the receiver (`python3 -m toril.spicerun bench/drv_dc.sp --corner C`) are V_H − V_L =
 148.6 mV at tt, 107.4 mV at ss_hot and 114.6 mV at ss_cold, with the source current 1.98, 1.69 and 1.80 mA.
+
+### 6.1 The receive timing path under mismatch
+
+The recovered-clock one-shot was redesigned for mismatch (design review R13, doc/notes/220-224): bias_rx's input
+diode is an 8-stack of 16 fins whose gate is dbias, and every mirror on dbias in tdd is the same 8-stack (D's
+mirror 128 fins, 160 µA, steered between the timing node m and vdd by rck; the hold mirrors 32 fins, 40 µA), so a
+single mirror pair lies between the bench current and D; m's capacitance is an rvt gate of 20 fins and the
+gates on it; the keeper's pull-up, released by rst, takes rck to the rail. tdd's hold of the old winner is 4-fin
+pull-ups into 1.0 fF (doc/notes/232-235).
+
+The sign-off's bench rx_timing (`python3 bench/rx_timing.py --corner C`) puts 30 copies of bias_rx, wta, tdd, sdly
+and the first divider in one deck, each with the specification's mismatch on every transistor (delvtrand, 12 mV
+times sqrt(2/fins), seeds 5000 and up, a seed a cell and copy), on the same comparator-like edges (14 transitions,
+each of the six kinds with either deciding comparator late). Its rows: every pulse 15-22 ps wide, rck at 90 % of
+vdd, no rck, rdat or divider error. The table gives, in ps (schematic, transistors), the narrowest and widest
+pulse over every pulse of every copy, the mean and sigma over the copies' means, and the mean ± 4 sigma, from the
+bench rx_timing of `.ci/run` on a clean clone of 1cc755c (29.2 CPU minutes over the five corners).
+
+| corner | min | max | mean | sigma | mean − 4σ | mean + 4σ | rck peak / vdd | old winner's hold, min (ps) | term overlap, min (ps) | errors (rck / rdat / div) | CPU s |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 17.05 | 18.81 | 17.78 | 0.34 | 16.42 | 19.14 | 0.912 | 38.8 | 31.8 | 0 / 0 / 0 | 382 |
+| ss_hot | 19.19 | 21.27 | 19.94 | 0.33 | 18.64 | 21.25 | 0.905 | 54.3 | 45.4 | 0 / 0 / 0 | 327 |
+| ss_cold | 18.18 | 20.07 | 18.93 | 0.35 | 17.52 | 20.34 | 0.896 | 50.0 | 42.1 | 0 / 0 / 0 | 338 |
+| ff_hot | 16.71 | 18.37 | 17.39 | 0.32 | 16.11 | 18.67 | 0.932 | 32.5 | 26.2 | 0 / 0 / 0 | 360 |
+| ff_cold | 16.40 | 18.26 | 17.20 | 0.37 | 15.74 | 18.67 | 0.933 | 29.6 | 23.8 | 0 / 0 / 0 | 347 |
+
+Before the redesign (the cells of ac6c144, the same command): 14.06-26.31 ps at tt, 16.94-25.85 ss_hot,
+17.25-29.71 ss_cold, 11.69-21.38 ff_hot and 11.81-25.84 ff_cold, sigma 2.20-3.47 ps, rck peaking at 0.766-0.789
+of vdd. Against the aims: every pulse lies 1 ps inside 15-22 ps except at ss_hot (21.27 ps, 0.73 ps under 22), and
+rck peaks under 90 % of vdd at ss_cold (signoff/pending: toril:spec:rx_timing_rck_peak, rck_width_room). With
+doubled wire loads (`--wscale 2`) the run at ss_hot gives up to 22.79 ps and 4 divider errors, over the project's
+22 ps (signoff/pending: doubled_wires_rck_width_ss_cold).
+
+The lane deck carries seeded mismatch on every receiver block too (bench/lane.py RX_MISMATCH: bias_rx, wta, tdd,
+sdly, the three dividers and des, des's 35 latches each a copy of its own, seeds 1011-1018), beside the three
+comparators'; its figures are section 4's.
 
 ## 7. Comparator offset and trim
 
