@@ -66,14 +66,13 @@ signoff/toril.toml. Every corner's figures are in doc/datasheet.md.
 | trim range over the raw offset's σ (trim_range_sigma) | 5.76 | 5.16 (ss_cold) | — | offset bench |
 | residual with the trim used at the other end of 0-105 °C | 6.24 mV | 10.25 mV (ff_cold) | stretch ≤ 8 mV, missed at ff_cold | offset bench |
 
-That run (`.ci/run` on a clean clone of d0a0b5f, empty HOME, 51 minutes and 298.8 CPU minutes on 8 cores) ended
-SIGNOFF PASS: 22 of 22 spec items passed, and its faults check passed 4 of 4: the swapped rotation in the
-receiver, the stale first read in offset_cal, the swapped DAC sign (timing margin -0.16 to -0.72 UI) and
-ck1g6's period typed in ns in the flow's SDC (synthesis setup slack -298.45 ps) each fail their row. Only
-SIGNOFF PASS is signed off; the project's own aims that stay open are in signoff/pending, among them the CI's 45
-minutes and 250 CPU minutes (datasheet section 14). Against the sign-off of 9c95439, the model's margin moved
-with des's window found by bisection (doc/notes/195) and the offset figures with the trip points found as
-operating points (doc/notes/200); the lane's figures are those of that run.
+That run (`.ci/run` on a clean clone of 1cc755c, empty HOME, 46 minutes and 276.5 CPU minutes on 8 cores) ended
+SIGNOFF OPEN: 27 of 28 spec items passed, the one open being the project's own row rx_timing_rck_peak (rck peaks
+at 0.896 of vdd at ss_cold under mismatch, against 0.9; signoff/pending), and its faults check passed 4 of 4: the
+swapped rotation in the receiver, the stale first read in offset_cal, the swapped DAC sign (timing margin -0.16
+to -0.69 UI) and ck1g6's period typed in ns in the flow's SDC each fail their row. Only SIGNOFF PASS is signed
+off; the project's own aims that stay open are in signoff/pending, among them the CI's 45 minutes and 250 CPU
+minutes (datasheet section 14).
 
 The comparator, the winner-take-all latch, the transition detector, the divider and bias_rx were redesigned for
 the corners (doc/notes/140-166). Their short benches at the crossed corners were run again (datasheet, section 8);
@@ -103,7 +102,8 @@ signoff/pending with its reason.
     make lane    # installs the Python packages into .venv, runs the lane at tt, prints its figures
     make test    # pytest, then signoff run signoff/toril.toml (every bench at every corner, and the planted faults)
 
-`make test` takes 47 to 51 minutes and 282 to 299 CPU minutes on 8 cores (datasheet section 14), most of it the five
+`make test` takes 46 to 51 minutes and 276 to 299 CPU minutes on 8 cores (datasheet section 14; 46 minutes and 276.5
+CPU minutes on 1cc755c with the mismatch run of the receive timing path), most of it the five
 transistor lanes and the flow side by side; with fewer cores it takes longer in proportion to the CPU time.
 
 Other targets: `make model` (the blocks measured and the statistical model at one corner), `make logic` (the

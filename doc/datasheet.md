@@ -842,6 +842,11 @@ PRBS and the FIFO are added in the logic (section 10).
 
 ## 14. Simulation cost
 
+The latest whole CI, `.ci/run` on a clean clone of 1cc755c (empty HOME, 8 cores, nothing else running), took 46
+minutes and 276.5 CPU minutes, with the bench rx_timing added (29.2 CPU minutes over the five corners, section 6.1):
+the spec check 2025 s, the faults 662 s. The tables below are of the earlier run of d0a0b5f and were not made
+again for it.
+
 The whole CI (`.ci/run` on a clean clone of d0a0b5f, empty HOME, 8 cores, nothing else on the machine) took 51
 minutes of wall and 298.8 CPU minutes (292.9 user and 5.9 system, the shell's `times`), against 82.2 minutes and
 about 450 CPU minutes on 9c95439. Its sign-off ended SIGNOFF PASS: the spec check took 2090 s and the faults
