@@ -828,6 +828,12 @@ row's 0.15 UI by 0.022 UI (0.002 UI before des's window was found by bisection, 
 des's latch at ss_hot with doubled wires rests on a read 2.5 mV from half the supply, so that gain is a fragile
 one). signoff/pending: doubled_wires_lane_ss_hot.
 
+On the cells of 1cc755c (the one-shot of doc/notes/220-224, tdd's hold at 1.0 fF, des of doc/notes/242, every
+receiver block seeded), `python3 bench/lane.py --corner C --wscale 2` gives 0 of 381 wrong at ss_hot (eye 85.8 mV,
+rck 20.34-21.46 ps, sampling edge 22.50-34.04 ps after rdat) and at ss_cold (eye 93.0 mV, rck 19.82-20.23 ps,
+21.75-31.39 ps); the other three corners were not run at wscale 2 on these cells, and the mismatch run with
+doubled wires reaches 22.79 ps at ss_hot (signoff/pending: doubled_wires_rck_width_ss_cold).
+
 ## 13. Departures from the original design
 
 The original is the 2007 three-wire self-synchronous interface of the thesis "Experimental Evaluation of
