@@ -53,7 +53,7 @@ signoff/toril.toml. Every corner's figures are in doc/datasheet.md.
 | timing margin at 1e-12, the model's estimate (1 ps rms on each crossing; with the hold race) | 0.272 UI | 0.240 UI (ss_hot) | ≥ 0.2 UI | model bench |
 | timing margin with every residual offset at 8 mV, the model's estimate | 0.272 UI | 0.207 UI (ss_hot) | — | model bench |
 | timing margin with doubled wire loads, the model's estimate | 0.243 UI | 0.176 UI (ss_hot) | stretch ≥ 0.15 UI | model bench |
-| the lane with doubled wire loads (wscale 2), bits wrong of 381 | 0 (earlier cells) | 0 (ss_hot, doc/notes/242, before the one-shot of doc/notes/220-224; not run since) | aim 0 | `make doubled` (datasheet section 12) |
+| the lane with doubled wire loads (wscale 2), bits wrong of 381 | 0 (earlier cells) | 0 at ss_hot and ss_cold on the cells of 1cc755c (rck up to 21.46 ps); tt, ff not run on them | aim 0 | `python3 bench/lane.py --corner C --wscale 2` (datasheet section 12) |
 | calibration of 24 comparators, offset_cal in Icarus on the model's comparators | 0.17 µs | 0.22 µs (ff_cold) | ≤ 5 µs | model bench |
 | model against the transistors on the lane's bits: eye height, decision times | 3.8 %, 1.91 ps rms | 6.9 %, 2.55 ps (ff_hot) | ≤ 20 %, ≤ 3 ps | lane bench |
 | logic bench (cocotb on Icarus, and lint) | 0 of 42 cases failed | — | 0 | logic bench |
