@@ -147,13 +147,13 @@ def deck(samples, points, stop, ic=None, nodeset=None, nominal=False, bias_only=
 SOURCES = {"vdd", "hold", "rst", "cab", "cbc", "cca"}      # nets a voltage source drives: no .ic
 
 
-def every_copy(values, samples):
-    """Copy 0's node values (its nets NET_0, its instances' nodes xINST_0.NODE) given to every copy."""
+def every_copy(values, copies):
+    """Copy 0's node values (its nets NET_0, its instances' nodes xINST_0.NODE) given to each of the copies."""
     out = {}
     for name, value in values.items():
         if not re.match(r"^(x[a-z]+_0\.|[a-z]\w*_0$)", name):
             continue                                # not a node of copy 0 (the deck's end marker)
-        for k in range(samples):
+        for k in copies:
             new = re.sub(r"^(x[a-z]+)_0\.", rf"\g<1>_{k}.", name)
             out[re.sub(r"^([a-z]\w*?)_0$", rf"\g<1>_{k}", new) if new == name else new] = value
     if not out:
@@ -164,9 +164,8 @@ def every_copy(values, samples):
 def node_values(log, copies):
     """Every node voltage of the operating point's `print all` (no source's net, no branch current); each of the
     copies (their numbers) must be there."""
-    values = {m.group(1): float(m.group(2)) for m in
-              re.finditer(r"^\s*([A-Za-z][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)
-              if m.group(1).lower() not in SOURCES and m.group(1) != blocks.DONE.split()[0]}
+    values = {name: float(v) for name, v in blocks.NODE.findall(log)
+              if name.lower() not in SOURCES and name != blocks.DONE.split()[0]}
     missing = [f"rck_{k}" for k in copies if f"rck_{k}" not in values]
     if missing:
         raise RuntimeError("the operating point printed no " + ", ".join(missing[:3]))
@@ -271,7 +270,7 @@ def run(folder, header, cells, vdd, samples=SAMPLES):
     stop = blocks.on_grid(decide[-1] + 2 * UI)
     log(f"{samples} copies, {len(MOVES)} transitions, {stop*1e12:.0f} ps of transient in one deck")
     files = {"cells.spice": cells + "\n" + mismatched_cells(cells, samples)}
-    base = Path(folder).parent / Path(folder).name
+    base = Path(folder)
     # the operating point of one copy's bias_rx without mismatch, of that copy whole from it, then of all
     # copies from that (a .nodeset each): gmin and source stepping failed the whole copy from nothing at tt
     # (KLU) and ss_cold (Sparse), the one-shot's loop and the 8-stack input diode together
@@ -280,16 +279,16 @@ def run(folder, header, cells, vdd, samples=SAMPLES):
     # the one-shot's loop (rck -> m -> rst -> rck) has a second point near mid-rail, where the nominal copy's
     # point landed at ff_hot and ff_cold, a .nodeset of the rest state or not: rckk is held at vdd by a source
     # there (the rest state: rck low, rckk and m at vdd), and every copy's own point starts from it
-    nominal = spicerun.run_deck(deck(1, points, stop, nodeset=every_copy(node_values(bias, []), 1), nominal=True,
+    nominal = spicerun.run_deck(deck(1, points, stop, nodeset=every_copy(node_values(bias, []), [0]), nominal=True,
                                      force={"xtdd_0.rckk": vdd}),
                                 Path(f"{base}_op1"), header_text=header, extra_files={"cells.spice": cells})
     if blocks.DONE not in bias or blocks.DONE not in nominal:
         raise RuntimeError("ngspice did not reach the end of the nominal operating point's control block")
     # each copy's own point in a deck of its own (all 30 in one deck took over 7 min at ff_hot)
-    start, ic = every_copy(node_values(nominal, [0]), samples), {}
+    start, ic = node_values(nominal, [0]), {}
     for k in range(samples):
-        own = {n: v for n, v in start.items() if re.match(rf"^(x[a-z]+_{k}\.|[a-z]\w*_{k}$)", n)}
-        oplog = spicerun.run_deck(deck(samples, points, stop, nodeset=own, copies=[k]), Path(f"{base}_op"),
+        oplog = spicerun.run_deck(deck(samples, points, stop, nodeset=every_copy(start, [k]), copies=[k]),
+                                  Path(f"{base}_op"),
                                   header_text=header, extra_files=files)
         if blocks.DONE not in oplog:
             raise RuntimeError(f"ngspice did not reach the end of copy {k}'s operating point")
