@@ -143,3 +143,11 @@ def test_operating_point_values_skip_sources_and_need_every_copy():
     assert values == {"rck_0": 1.2e-05, "xtdd_0.m": 0.69, "rck_1": 2e-05}
     with pytest.raises(RuntimeError):
         rx_timing.node_values(log, [0, 1, 2])
+
+
+def test_copy_zero_point_given_to_other_copies():
+    values = {"rck_0": 0.01, "xtdd_0.rckk": 0.7, "xbias_0.in1": 0.3, "blocks_deck_done": 1.0}
+    out = rx_timing.every_copy(values, [3])
+    assert out == {"rck_3": 0.01, "xtdd_3.rckk": 0.7, "xbias_3.in1": 0.3}
+    with pytest.raises(RuntimeError):
+        rx_timing.every_copy({"vdd": 0.7}, [1])
