@@ -2,14 +2,18 @@
 
 TORIL is a 12.8 Gb/s die-to-die lane for accelerator chiplets on a silicon interposer, designed at transistor level
 on the ASAP7 FinFET models at 0.7 V ±5 % and 0 to 105 °C. It sends one bit per symbol on three wires with the
-three-wire, three-phase self-synchronous code: the state is one-hot (A, B or C high), a 1 rotates it clockwise and
-a 0 counter-clockwise, so every symbol is a transition that carries the clock, and in every transition one wire
-rises while another falls so that return currents cancel. The transmitter steers +2/−1/−1 mA into the three wires
-of a 2 mm interposer channel; the receiver terminates them in a 50 Ω star, decides with three continuous-time
-comparators and a winner-take-all latch, and recovers clock and data from the direction of each rotation. The
-design follows the plan of record (architecture.md, in the shared folder) and the master's thesis "Experimental
-Evaluation of Electromagnetic Interference in a Three-Wire Self-Synchronous Transmission Scheme" (University of
-Tokyo, 2007). This is a pre-layout design on predictive models.
+three-wire, three-phase self-synchronous code. The state is one-hot (A, B or C high), and a 1 rotates it clockwise
+while a 0 rotates it counter-clockwise. Every symbol is therefore a transition that carries the clock, and in every
+transition one wire rises while another falls, so the return currents cancel.
+
+The transmitter steers +2/−1/−1 mA into the three wires of a 2 mm interposer channel. The receiver terminates them
+in a 50 Ω star, decides with three continuous-time comparators and a winner-take-all latch, and recovers clock and
+data from the direction of each rotation. The logic (gearboxes, FIFO, PRBS, offset calibration, training and
+registers) is SystemVerilog for eight lanes, and a statistical model built on the transistor blocks' responses
+gives the timing margin at 1e-12. The design follows the plan of record, "TORIL lane architecture", and the
+master's thesis "Experimental Evaluation of Electromagnetic Interference in a Three-Wire Self-Synchronous
+Transmission Scheme" (University of Tokyo, 2007). It is a pre-layout design on predictive models, and the full
+description is the datasheet (doc/datasheet.md).
 
 ## Block diagram
 
@@ -26,119 +30,122 @@ Tokyo, 2007). This is a pre-layout design on predictive models.
                              rck ─► sdly ─► div ×3 (TSPC ÷2, reset) ─► des (1:2, 2:4, 4:8) ─► 8b@1.6G + rck1g6
   ─► [RTL 8:16 + word align] ─► [async FIFO] ─► local 800 MHz      bias_tx, bias_rx: bench current ─► mirrors, vcal
 ```
-The bracketed blocks are the logic (SystemVerilog in rtl/, eight lanes); the lane bench drives the analog lane's
-inputs and reads its outputs directly. The statistical model (toril/model.py) is built on the transistor blocks'
-responses measured at each corner.
+
+The bracketed blocks are the logic (rtl/, eight lanes). The lane bench drives the analog lane's inputs and reads
+its outputs directly.
 
 ## Results
 
-Figures of the schematic (transistor cells on the ASAP7 models with junction areas and wire loads, before layout),
-unless marked as the model's. The lane, model, offset, logic and flow figures come from one `signoff run
-signoff/toril.toml` on a clean clone of the commit 1cc755c (benches lane, model, offset, rx_timing, logic, flow and flow_synth; `make
-lane`, `make model`, `make logic`, `make flow` and `python3 bench/offset.py --corner C` run the same benches by
-hand); the others name their bench. Limits are the specification's (signoff/toril.limits.toml); the project's own rows are in
-signoff/toril.toml. Every corner's figures are in doc/datasheet.md.
+The figures below come from one `signoff run signoff/toril.toml` on a clean clone of the commit 1cc755c (`.ci/run`,
+2026-12-22). Each row names the bench that made it, and each bench runs by hand at one corner as `python3
+bench/BENCH.py --corner C`. Schematic figures are the transistor cells on the ASAP7 models with junction areas and
+wire loads, before layout. Model figures are estimates of the statistical model (1 ps rms of random jitter on each
+crossing) built on the transistor blocks measured at the same corner. Limits are the specification's, and those
+marked "own" are the project's own rows in signoff/toril.toml.
 
-| figure | tt | worst of the five corners | limit | command |
-|---|---|---|---|---|
-| bit errors in the 381-bit window (PRBS7, after word alignment) | 0 of 381 | 0 of 381 | 0 | lane bench |
-| eye height at the comparator inputs | 118.8 mV | 88.7 mV (ss_hot) | ≥ 75 mV | lane bench |
-| recovered-clock pulse width, min / max | 17.45 / 17.63 ps | 16.75 (ff_cold) / 20.00 ps (ss_hot) | ≥ 15 / ≤ 50 ps (own row ≤ 22) | lane bench |
-| the same under mismatch, 30 seeded copies of the receive timing path: min / max; sigma | 17.05 / 18.81 ps; 0.34 ps | 16.40 (ff_cold) / 21.27 ps (ss_hot); 0.37 ps | own rows ≥ 15 / ≤ 22 ps | rx_timing bench |
-| rck's peak under mismatch, lowest | 0.912 vdd | 0.896 vdd (ss_cold), missed | own row ≥ 0.9 vdd | rx_timing bench |
-| energy per bit (whole lane, bench clocks excluded) | 0.216 pJ/bit | — | ≤ 0.7 at tt (stretch ≤ 0.45) | lane bench |
-| sampling edge after rdat settles, min / max | 22.35 / 28.86 ps | 21.03 (ff_cold) / 33.78 ps (ss_hot) | own rows ≥ 17.9 / ≤ 37 ps | lane bench |
-| q0..q7 after the falling edge of rck1g6, max | 47.1 ps | 67.5 ps (ss_hot) | own row ≤ 250 ps | lane bench |
-| simulator time of the lane deck | 860 CPU s for 424 bits (2.03 s a bit, loaded machine) | 2.20 s a bit (ff_cold) | — | lane bench; doc/notes/073, 076 |
-| timing margin at 1e-12, the model's estimate (1 ps rms on each crossing; with the hold race) | 0.272 UI | 0.240 UI (ss_hot) | ≥ 0.2 UI | model bench |
-| timing margin with every residual offset at 8 mV, the model's estimate | 0.272 UI | 0.207 UI (ss_hot) | — | model bench |
-| timing margin with doubled wire loads, the model's estimate | 0.243 UI | 0.176 UI (ss_hot) | stretch ≥ 0.15 UI | model bench |
-| the lane with doubled wire loads (wscale 2), bits wrong of 381 | 0 (earlier cells) | 0 at ss_hot and ss_cold on the cells of 1cc755c (rck up to 21.46 ps); tt, ff not run on them | aim 0 | `python3 bench/lane.py --corner C --wscale 2` (datasheet section 12) |
-| calibration of 24 comparators, offset_cal in Icarus on the model's comparators | 0.17 µs | 0.22 µs (ff_cold) | ≤ 5 µs | model bench |
-| model against the transistors on the lane's bits: eye height, decision times | 3.8 %, 1.91 ps rms | 6.9 %, 2.55 ps (ff_hot) | ≤ 20 %, ≤ 3 ps | lane bench |
-| logic bench (cocotb on Icarus, and lint) | 0 of 42 cases failed | — | 0 | logic bench |
-| the logic routed by the OpenROAD flow: worst setup / hold slack, derate in; violations | — | +19.24 ps (slow) / +14.73 ps (fast); 0 | ≥ 0 / ≥ 0 ps; 0 | flow bench |
-| the logic synthesised by the flow, worst setup slack with ideal clocks, derate in | — | +23.75 ps (slow) | own row ≥ 0 ps | flow_synth bench |
-| transmitter digital cells on PRBS7, errors; smallest de/do window | 0 of 121; 55.4 ps | 0 of 121; 53.3 ps (ff_cold) | ≥ 30 ps | `python3 bench/o5_ser_enc.py --corner C` |
-| channel loss at 6.4 GHz, per line | 2.47 to 2.54 dB | — | 2.5 ± 0.1 dB | `make channel` |
-| comparator residual offset after calibration, worst of 100 | 1.97 mV | 3.26 mV (ss_hot); 1.29 to 3.26 mV over the corners | ≤ 8 mV | offset bench |
-| comparator trim range, smaller signed end, worst of 100 | 53.5 mV | 46.9 mV (ss_cold) | ≥ 40 mV | offset bench |
-| trim range over the raw offset's σ (trim_range_sigma) | 5.76 | 5.16 (ss_cold) | — | offset bench |
-| residual with the trim used at the other end of 0-105 °C | 6.24 mV | 10.25 mV (ff_cold) | stretch ≤ 8 mV, missed at ff_cold | offset bench |
+| figure | bench, source | tt | ss_hot | ss_cold | ff_hot | ff_cold | limit |
+|---|---|---|---|---|---|---|---|
+| bits wrong of 381 (PRBS7, 424 sent, after word alignment) | lane, schematic | 0 | 0 | 0 | 0 | 0 | 0 |
+| eye height at the comparator inputs (mV) | lane, schematic | 118.8 | 88.7 | 95.1 | 142.3 | 144.2 | ≥ 75 |
+| recovered-clock pulse, min / max (ps) | lane, schematic | 17.45 / 17.63 | 19.58 / 20.00 | 18.61 / 18.90 | 17.13 / 17.26 | 16.75 / 16.99 | 15 to 50 (own ≤ 22) |
+| energy (pJ/bit, bench clocks excluded) | lane, schematic | 0.216 | 0.184 | 0.186 | 0.253 | 0.248 | ≤ 0.7 at tt (stretch ≤ 0.45) |
+| sampling edge after rdat settles, min / max (ps) | lane, schematic | 22.35 / 28.86 | 25.04 / 33.78 | 23.87 / 31.55 | 21.76 / 27.71 | 21.03 / 26.66 | own ≥ 17.9 / ≤ 37 |
+| q0..q7 after rck1g6's fall, max (ps) | lane, schematic | 47.1 | 67.5 | 61.7 | 39.0 | 35.3 | own ≤ 250 |
+| model against transistors, eye height error (%) | lane, model and schematic | 3.8 | 3.5 | 2.2 | 6.9 | 5.1 | ≤ 20 |
+| model against transistors, decision times, rms error (ps) | lane, model and schematic | 1.91 | 1.32 | 1.40 | 2.55 | 2.36 | ≤ 3 |
+| simulator CPU time of the lane decks, 424 bits (s) | lane, schematic | 860 | 807 | 821 | 883 | 934 | — |
+| rck pulse under mismatch, 30 copies, min / max (ps) | rx_timing, schematic | 17.05 / 18.81 | 19.19 / 21.27 | 18.18 / 20.07 | 16.71 / 18.37 | 16.40 / 18.26 | own ≥ 15 / ≤ 22 |
+| the same, sigma of the copies' means (ps) | rx_timing, schematic | 0.34 | 0.33 | 0.35 | 0.32 | 0.37 | — |
+| rck's peak under mismatch, lowest (of vdd) | rx_timing, schematic | 0.912 | 0.905 | 0.896 | 0.932 | 0.933 | own ≥ 0.9, missed at ss_cold |
+| rck, rdat or divider errors under mismatch | rx_timing, schematic | 0 | 0 | 0 | 0 | 0 | own 0 |
+| timing margin at 1e-12 (UI) | model, model | 0.272 | 0.240 | 0.271 | 0.251 | 0.254 | ≥ 0.2 |
+| timing margin with every residual offset at 8 mV (UI) | model, model | 0.272 | 0.207 | 0.233 | 0.251 | 0.254 | — |
+| timing margin with doubled wire loads (UI) | model, model | 0.243 | 0.176 | 0.238 | 0.226 | 0.229 | stretch ≥ 0.15 |
+| calibration of 24 comparators by offset_cal (µs) | model, model | 0.168 | 0.168 | 0.183 | 0.188 | 0.218 | ≤ 5 |
+| residual comparator offset, worst of 100 (mV) | offset, schematic | 1.97 | 3.26 | 1.79 | 2.58 | 1.29 | ≤ 8 |
+| raw comparator offset, worst of 100 / sigma (mV) | offset, schematic | 26.5 / 9.30 | 34.6 / 10.08 | 28.7 / 9.10 | 33.7 / 9.82 | 27.5 / 9.29 | reported |
+| trim range, smaller signed end, worst of 100 (mV) | offset, schematic | 53.5 | 53.8 | 46.9 | 63.5 | 48.1 | ≥ 40 |
+| residual with the code used at the other end of 0-105 °C (mV) | offset, schematic | 6.24 | 4.56 | 5.00 | 6.89 | 10.25 | stretch ≤ 8, missed at ff_cold |
 
-That run (`.ci/run` on a clean clone of 1cc755c, empty HOME, 46 minutes and 276.5 CPU minutes on 8 cores) ended
-SIGNOFF OPEN: 27 of 28 spec items passed, the one open being the project's own row rx_timing_rck_peak (rck peaks
-at 0.896 of vdd at ss_cold under mismatch, against 0.9; signoff/pending), and its faults check passed 4 of 4: the
-swapped rotation in the receiver, the stale first read in offset_cal, the swapped DAC sign (timing margin -0.16
-to -0.69 UI) and ck1g6's period typed in ns in the flow's SDC each fail their row. Only SIGNOFF PASS is signed
-off; the project's own aims that stay open are in signoff/pending, among them the CI's 45 minutes and 250 CPU
-minutes (datasheet section 14).
+The logic and its layout have no process corner of their own, and their figures from the same run are these.
 
-The comparator, the winner-take-all latch, the transition detector, the divider and bias_rx were redesigned for
-the corners (doc/notes/140-166). Their short benches at the crossed corners were run again (datasheet, section 8);
-the lane at tt with the two dies at opposite supply extremes (`make -j2 lane-supplies`, datasheet section 5) was
-run on the earlier cells, and the offset bench with the dies at opposite supply extremes on the new comparator.
+| figure | bench, source | value | limit |
+|---|---|---|---|
+| failing cases of the logic bench (cocotb on Icarus, and lint) | logic | 0 of 42 | 0 |
+| routed logic, worst setup slack at the slow corner, 5 % derate (ps) | flow, routed netlist | +19.24 | ≥ 0 |
+| routed logic, worst hold slack at the fast corner, 5 % derate (ps) | flow, routed netlist | +14.73 | ≥ 0 |
+| routed logic, detailed router's violations | flow, routed layout | 0 | 0 |
+| synthesised logic, worst setup slack with ideal clocks (ps) | flow_synth, netlist | +23.75 | own ≥ 0 |
 
-The receiver's timing blocks now run under mismatch (design review R13, R14; datasheet sections 6.1, 11.2 and
-12): the lane deck carries seeded mismatch on every receiver block, and the sign-off's bench rx_timing runs 30
-seeded copies of the receive timing path at each corner. The recovered-clock one-shot was redesigned for it (one
-8-stack mirror pair from the bias current to its delay, doc/notes/220-224): sigma of the pulse width 0.32-0.37 ps
-where it was 2.2-3.5 ps. tdd's hold of the old winner was resized and the model's margin takes its hold race
-(doc/notes/230-235), and des's first latches of stages 2 and 3 were rewritten after the lane with doubled wires
-lost bits there (doc/notes/240-242).
+The run ended SIGNOFF OPEN. 27 of its 28 spec items passed, and the one open is the project's own row
+rx_timing_rck_peak (rck peaks at 0.896 of vdd at ss_cold under mismatch, against 0.9, listed in signoff/pending).
+Its faults check passed 4 of 4, because each planted slip fails its row: the swapped rotation in the receiver, the
+stale first read in offset_cal, the swapped DAC sign (timing margin −0.163 to −0.687 UI) and ck1g6's period typed
+in ns in the flow's SDC (−298.45 ps). The whole run took 46 minutes and 276.5 CPU minutes on 8 cores.
 
-The eye at tt (`python3 bench/lane.py --corner tt --out build/run/lane-plot-tt --plot doc/plots/eye_tt.png`, the
-same figures as the sign-off run's lane at tt):
+Other figures were run by hand and are not part of the sign-off. The transmitter's digital cells alone (`python3
+bench/o5_ser_enc.py --corner C`, schematic) send 121 bits of PRBS7 with no error at every corner, with 53.3 ps or
+more in each de and do window against the 30 ps asked. The channel model loses 2.47 to 2.54 dB per line at
+6.4 GHz (`make channel`, against 2.5 ± 0.1 dB). The lane with doubled wire loads on the cells of 1cc755c gets 0
+of 381 bits wrong at ss_hot and ss_cold (`python3 bench/lane.py --corner C --wscale 2`), and was not run at the
+other three corners on these cells. The datasheet gives every corner's figures and these runs in full.
+
+The eye at tt, drawn from the waves of the same sign-off run's lane at tt (`python3 bench/lane.py --corner tt
+--analyse-only --out build/run/signoff-1cc755c/lane-tt/lane_run --plot doc/plots/eye_tt.png`, on a copy of that
+run's folder):
 
 ![eye at tt](doc/plots/eye_tt.png)
 
 ## Set-up on a fresh machine
 
-The project needs ngspice (45, with OSDI), the ASAP7 kit under `$PDK_ROOT` (/opt/pdk), Python 3.11 with venv,
-GNU make, and the sign-off command `signoff`, a tool the project needs and does not contain. Only `SIGNOFF PASS`
-from `signoff run signoff/toril.toml` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in
-signoff/pending with its reason.
+Two commands run the project from a fresh clone. The first installs the Python packages into .venv and runs the
+lane at tt, the second runs the tests and then the whole sign-off.
 
     make lane    # installs the Python packages into .venv, runs the lane at tt, prints its figures
     make test    # pytest, then signoff run signoff/toril.toml (every bench at every corner, and the planted faults)
 
-`make test` takes 46 to 51 minutes and 276 to 299 CPU minutes on 8 cores (datasheet section 14; 46 minutes and 276.5
-CPU minutes on 1cc755c with the mismatch run of the receive timing path), most of it the five
-transistor lanes and the flow side by side; with fewer cores it takes longer in proportion to the CPU time.
+`make test` took 46 minutes and 276.5 CPU minutes on 8 cores in the run above, most of it the five transistor
+lanes and the flow side by side. With fewer cores it takes longer in proportion to the CPU time. CI is `.ci/run`,
+which installs what it can and calls `make test`.
 
-Other targets: `make model` (the blocks measured and the statistical model at one corner), `make logic` (the
-logic bench), `make channel` (the channel model, its loss and plot), `make benches` (the design review's short
-benches O2, O4, O5), `make tables` (gm/ID and delay tables), `make lane-supplies` (the lane with the two dies at
-opposite supply extremes), `make lane-race` (the lane with one wire 8 ps late, second review case 4), `make
-crossings` (the blocks' short benches at the crossed corners). The logic bench needs Icarus Verilog 13 and
-Verilator 5 on PATH. CI is `.ci/run`, which installs and calls `make test`.
+The project needs the tools below on PATH. The sign-off command `signoff` is one of them, and the project does not
+contain it. Only `SIGNOFF PASS` from `signoff run signoff/toril.toml` is signed off. `SIGNOFF OPEN` means that every
+item that failed is listed in signoff/pending with its reason.
 
-Flow. `make flow` (bench/flow.py, signoff's bench `flow`) takes the logic (top toril_logic, eight lanes) through
-the stock OpenROAD-flow-scripts at `$FLOW_HOME` on the asap7 platform by one script, flow/run.sh: the lane is
-hardened once (flow/lane/config.mk, flow/lane/lane.sdc) and placed eight times beside the shared registers
-(flow/config.mk, flow/macros.tcl, flow/pdn.tcl, flow/toril.sdc). Its work folders go to the run folder
-(build/run/flow by hand). Synthesis maps at the slow library; repair and timing see the slow and fast corners with
-a 5 % derate. The bench then times the routed logic as one flat netlist, the lane's routed netlist linked into the
-top's with each instance's own parasitics, under flow/toril.sdc at both corners (flow/final_timing.tcl, in sta),
-and prints the worst setup and hold slack and the detailed router's violations of both passes. The flow's `make
-lvs` is not used. It needs OpenROAD, OpenSTA, Yosys with read_slang and KLayout (for the GDS and the plot), all
-part of the ORFS install. Its figures are in the datasheet's section 10.9.
-
-Before the layout, `python3 bench/flow_synth.py` (signoff's bench `flow_synth`) runs the same flow's synthesis of
-the whole logic flat (flow/synth/config.mk) and times the netlist against flow/toril.sdc with ideal clocks at both
-corners (flow/synth_timing.tcl), in about 2.5 CPU minutes. The project's row flow_synth_setup judges it, and the
-flow's planted SDC fault is aimed at it rather than at a second whole flow (doc/notes/210).
-
-## Layout of the project
-
-| folder | what |
+| tool | used by |
 |---|---|
-| spice/ | the lane's leaf cells, one block a file (transistors only), and tx.sp, rx.sp, lane.sp that wire them |
-| model/ | the channel (model/channel.sp, generated by toril/channel.py) and the behavioural stand-ins (model/behavioural/, same ports as the cells, used only to close the loop first; never cells) |
-| bench/ | plain ngspice decks of the blocks and the design review's findings, the gm/ID and delay sweeps, the lane bench (bench/lane.py), the blocks' measurement for the model (bench/blocks.py), the model bench (bench/model.py), the logic bench (bench/logic.py, cocotb modules in bench/logic/) |
-| rtl/ | the logic: SystemVerilog, one module a file, eight lanes (toril_logic.sv) |
-| flow/ | the logic's OpenROAD flow: run.sh, the top's config.mk, toril.sdc, macros.tcl and pdn.tcl, the hardened lane's lane/, the flat timing (final_timing.tcl) |
-| toril/ | Python: measurement code, PRBS, the channel model, the statistical model (model.py), the deck runner, the offset_cal runner (rtlcal.py) |
-| tests/ | pytest; tests/cases/ (inputs the project wrote), tests/faults/ (planted bugs) |
-| signoff/ | toril.toml (the configuration), toril.limits.toml (locked copy), pending (open items) |
-| doc/ | datasheet (datasheet.md), design review table (design_review.rst), junction-area rule (junction.md), crossed corners (crossings.md), design-failure notes (notes/), tables, plots |
+| signoff (`signoff help`) | the sign-off of every bench and fault |
+| ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT` (/opt/pdk) | every transistor bench |
+| Python 3.11 with venv, GNU make | the benches, the model and the tests (packages from requirements.txt) |
+| Icarus Verilog 13, Verilator 5 | the logic bench, and offset_cal in the model bench |
+| OpenROAD-flow-scripts at `$FLOW_HOME` (OpenROAD, OpenSTA, Yosys with read_slang, KLayout) | the flow benches |
+
+The other make targets run single benches by hand.
+
+| target | what it runs |
+|---|---|
+| `make model CORNER=C` | the blocks measured on transistors and the statistical model at one corner |
+| `make logic` | the logic bench |
+| `make flow` | the logic through the OpenROAD flow (run folder build/run/flow) |
+| `make channel` | the channel model, its loss and its plot |
+| `make tables` | the gm/ID and delay tables of the kit (doc/tables/) |
+| `make benches` | the design review's short benches O2, O4 and O5 |
+| `make crossings` | every block's short bench at the crossed corners (doc/crossings.md) |
+| `make -j2 lane-supplies` | the lane at tt with the two dies at opposite supply extremes |
+| `make lane-race` | the lane at tt with wire A 8 ps late (the false-winner race) |
+| `make doubled` | the lane, the offset bench and the model at wscale 2 at every corner |
+| `make des-keep CORNER=C WSCALE=W` | des's stage-2 and stage-3 latches on a PRBS7 with the lane's mismatch |
+
+## Source tree
+
+| folder | contents |
+|---|---|
+| spice/ | the lane's leaf cells, one block a file (transistors only), and tx.sp, rx.sp and lane.sp that wire them |
+| model/ | the channel (model/channel.sp, generated by toril/channel.py) and behavioural stand-ins with the cells' ports, used only to close the loop first |
+| bench/ | ngspice decks of the blocks and of the design review's findings, the gm/ID and delay sweeps, and the sign-off's benches (lane, model, offset, rx_timing, logic, flow, flow_synth); the cocotb modules in bench/logic/ |
+| rtl/ | the logic, SystemVerilog, one module a file, eight lanes (toril_logic.sv) |
+| flow/ | the logic's OpenROAD flow (run.sh, config.mk, toril.sdc, macros.tcl, pdn.tcl), the hardened lane (flow/lane/) and the flat timing scripts |
+| toril/ | Python measurement code, PRBS, the channel model, the statistical model (model.py), the deck runner and the offset_cal runner |
+| tests/ | pytest, with its inputs in tests/cases/ and the planted faults in tests/faults/ |
+| signoff/ | toril.toml (the configuration), toril.limits.toml (the locked copy) and pending (open items) |
+| doc/ | the datasheet, the design review table, the junction-area rule, the crossed corners, the design-failure notes (notes/), the gm/ID tables and the plots |
