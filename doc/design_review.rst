@@ -31,7 +31,7 @@ O: ordinary operation, M: limits, errors and mode changes, B: against the budget
      - A sampling delay between rck and the first divider. Since the one-shot tdd (D1-D5) sdly is three inverters
        after rck's fall, so tdd's own capacitor-timed pulse places the edge.
      - lane bench ``sample_delay_min_ps``/``_max_ps``; bench/tdd_pulse.sp; own rows sample_after_rdat_min/max
-     - Lane at the five corners (``python3 bench/lane.py --corner C``): the edge comes 17.97 ps (ff_cold) to 35.16 ps (ss_hot) after rdat settles, own rows 17.9 and 37 ps met; 0 of 381 bits wrong at each corner.
+     - Lane at the five corners (``python3 bench/lane.py --corner C``) in the sign-off run of 1cc755c (``signoff run signoff/toril.toml`` by ``.ci/run`` on a clean clone): the edge comes 21.03 ps (ff_cold) to 33.78 ps (ss_hot) after rdat settles, own rows 17.9 and 37 ps met, and 0 of 381 bits are wrong at each corner.
    * - O2
      - A switch on the falling wire made the falling step larger than the rising one, current left the bundle on
        every edge and a common-mode dip rang at the open star.
@@ -44,8 +44,7 @@ O: ordinary operation, M: limits, errors and mode changes, B: against the budget
      - medium
      - Current-mode TX, so one fixed network; crossing-time agreement row added.
      - rows eye_model_agreement, crossing_model_agreement (bench lane)
-     - ``signoff run signoff/toril.toml``, model on the lane's own bits (datasheet section 11): eye height within
-       1.7-6.4 %, decision times within 1.61-2.17 ps rms at the five corners.
+     - Model on the lane's own bits in the sign-off run of 1cc755c (``signoff run signoff/toril.toml`` by ``.ci/run`` on a clean clone) (datasheet section 11): eye height within 2.2-6.9 %, decision times within 1.32-2.55 ps rms at the five corners.
    * - O4
      - The tdd equations, written as a sum of W_next times WW_prev, read as counter-clockwise: every bit inverted.
      - high
@@ -58,7 +57,7 @@ O: ordinary operation, M: limits, errors and mode changes, B: against the budget
      - Setup and hold per signal at its closing edge, 30 ps each side. With the junction areas that window was too
        small (doc/notes/016): do is retimed in enc at the ck6g4 fall, together with de (D-row review, enc).
      - bench/o5_ser_enc.py at each corner (``make o5``)
-     - ``python3 bench/o5_ser_enc.py --corner C`` at the five corners: 0 of 119 bits wrong; smallest window 36.3 ps (dor hold at the rise, ff_cold), every other at least 39.7 ps.
+     - ``python3 bench/o5_ser_enc.py --corner C`` at the five corners, on the cells of doc/notes/167 (do retimed with de at the fall): 0 of 121 bits wrong, smallest window 53.3 ps (do hold at the fall, ff_cold), datasheet section 6.
    * - M1
      - During calibration the comparators chatter at their trip points, tdd fires runt pulses and the recovered
        domain takes false edges.
@@ -73,14 +72,14 @@ O: ordinary operation, M: limits, errors and mode changes, B: against the budget
      - high
      - A slip in LINK_UP returns to ALIGN and counts.
      - logic bench case ``bit_slip_in_link_up``
-     - ``python3 bench/logic.py``: a bit inserted and a bit deleted in LINK_UP, slip found after 21 words,
+     - ``python3 bench/logic.py``: a bit inserted and a bit deleted in LINK_UP, slip found after 22 words,
        relock within 188 words (bound 400), slip counter +1 on those lanes only.
    * - M3
      - The trim's input-referred size drifts with temperature while the threshold offset stays.
      - medium
      - DAC unit current from the input pair's bias; stretch row residual_offset_drift.
      - offset bench ``residual_drift_mv``
-     - ``python3 bench/offset.py --corner C``, 100 samples: 14.2 mV tt, 12.5 ss_hot, 16.5 ss_cold, 13.9 ff_hot, 18.1 ff_cold, against the stretch row's 8 mV: missed, listed (signoff/pending: residual_offset_drift_stretch).
+     - ``python3 bench/offset.py --corner C``, 100 samples, in the sign-off run of 1cc755c (``signoff run signoff/toril.toml`` by ``.ci/run`` on a clean clone): 6.24 mV tt, 4.56 ss_hot, 5.00 ss_cold, 6.89 ff_hot, 10.25 ff_cold, against the stretch row's 8 mV: missed at ff_cold, listed (signoff/pending: residual_offset_drift_stretch). The trim's LSB follows the pair's gm/ID (R9, K1).
    * - M4
      - Calibration tied the inputs to rs, which only the far die's driver sets.
      - high
@@ -102,8 +101,7 @@ O: ordinary operation, M: limits, errors and mode changes, B: against the budget
      - Sampling 25 ps after rdat settles (16-37 ps at every corner); the model takes the setup side from two
        crossings.
      - row timing_margin (model); lane ``sample_delay_*``
-     - ``python3 bench/model.py --corner C``: setup side 14.0 ps (ss_hot) to 31.6 ps (ff_cold); timing margin
-       0.179 UI at ss_hot (missed, signoff/pending, doc/notes/130-132), 0.2006-0.233 UI at the other four.
+     - ``python3 bench/model.py --corner C`` in the sign-off run of 1cc755c (``signoff run signoff/toril.toml`` by ``.ci/run`` on a clean clone): setup side 18.79 ps (ss_hot) to 29.29 ps (ff_cold); timing margin 0.240 UI (ss_hot) to 0.272 UI (tt), met at every corner.
    * - B2
      - Superposition with a switched TX end gives a falling wire the rising shape: eye 25-35 % off.
      - medium
@@ -116,13 +114,13 @@ O: ordinary operation, M: limits, errors and mode changes, B: against the budget
      - high
      - Pulse designed for 15-22 ps at every corner (own row rclk_width_divider); divider low-time need measured.
      - rows rclk_width_min/max, rclk_width_divider; bench/div_char.sp
-     - Lane (``python3 bench/lane.py --corner C``): pulses 15.07 to 21.92 ps over the five corners; rows met with 0.07 and 0.08 ps to spare (doc/notes/048). Model (``python3 bench/model.py --corner C``): the divider's low time at the shortest interval exceeds its need by 16.6 ps (ss_hot) to 35.0 ps (ff_cold).
+     - In the sign-off run of 1cc755c (``signoff run signoff/toril.toml`` by ``.ci/run`` on a clean clone): lane (``python3 bench/lane.py --corner C``) pulses 16.75 (ff_cold) to 20.00 ps (ss_hot) over the five corners; under mismatch (``python3 bench/rx_timing.py --corner C``) 16.40 to 21.27 ps; model (``python3 bench/model.py --corner C``) the divider's low time at the shortest interval exceeds its need by 23.13 ps (ss_hot) to 35.00 ps (ff_cold).
    * - B4
      - A near-weak-inversion unit source has about 34 % current spread, so binary major-carry steps reach 5-9 mV.
      - medium
      - LSB 1.0 mV, 6 bits + sign, top 3 bits thermometer, unit spread at most 5 %.
      - offset bench ``dac_step_error_mv``
-     - ``python3 bench/offset.py --corner C``, 100 samples, the step into each code found: largest error 0.97 mV tt, 1.38 ss_hot, 0.99 ss_cold, 0.71 ff_hot, 0.72 ff_cold (LSB 0.79-1.67 mV); residual 2.6-7.0 mV within 8.
+     - ``python3 bench/offset.py --corner C``, 100 samples, the step into each code found, in the sign-off run of 1cc755c (``signoff run signoff/toril.toml`` by ``.ci/run`` on a clean clone): largest error 0.74 mV tt, 0.98 ss_hot, 0.69 ss_cold, 0.67 ff_hot, 0.48 ff_cold (LSB 0.92-1.21 mV); residual 1.29-3.26 mV within 8.
    * - B5
      - A 254-bit window shows each 7-bit history on two of the three wires only.
      - medium
@@ -150,8 +148,7 @@ O: ordinary operation, M: limits, errors and mode changes, B: against the budget
      - Sampling edge placed on the corrected sides; own row sample_after_rdat_min = 15.6 ps plus the des latch's
        setup (2.3 ps at tt, bench/des_latch.sp).
      - lane ``sample_delay_min_ps``; model hold side (edge after rdat less the latch's setup)
-     - as O1; with des's latches rebalanced (window 10 -> 3 ps, doc/notes/130) the model's hold side is 15.67
-       ps (ff_cold) to 23.77 ps (ss_hot).
+     - as O1; with des's latches rebalanced (window 10 -> 3 ps, doc/notes/130) the model's hold side is 19.65 ps (ff_hot) to 23.00 ps (ss_hot) in the sign-off run of 1cc755c (``signoff run signoff/toril.toml`` by ``.ci/run`` on a clean clone).
    * - C2
      - Slip detection in LINK_UP relied on PRBS lock, which user data breaks at once.
      - high
@@ -171,15 +168,13 @@ O: ordinary operation, M: limits, errors and mode changes, B: against the budget
      - medium
      - A race term in the timing margin and one skewed, mismatched transistor run.
      - model race term; one lane run with skew and mismatch (``make lane-race``)
-     - Model: with every rising wire 8 ps late the wrong comparator switches 84.9 ps or more after the decision
-       (or never) at the five corners. ``make lane-race`` (tt, wire A 8 ps late, seeded mismatch, codes from
-       offset_cal): 0 of 381 bits wrong, eye 117.8 mV.
+     - Model in the sign-off run of 1cc755c (``signoff run signoff/toril.toml`` by ``.ci/run`` on a clean clone): with every rising wire 8 ps late and every trip at 8 mV the wrong comparator switches 80.7 ps or more after the decision at the five corners; with the run's residuals it switches at ss_hot only (149.4 ps). ``make lane-race`` (tt, wire A 8 ps late, seeded mismatch, codes from offset_cal, on the cells before doc/notes/140-166): 0 of 381 bits wrong, eye 117.8 mV.
    * - C5
      - No timing agreed where des hands q to the logic.
      - medium
      - des changes q on rck1g6's falling edge; the flow's input constraints take the measured delays.
      - lane ``q_delay_*``; own row q_after_rck1g6_fall
-     - q 19.7 to 63.9 ps after rck1g6's fall over the five corners (``python3 bench/lane.py --corner C``), own row 250 ps met. The flow takes 19.6 to 63.9 ps as q's input delays (flow/toril.sdc); routed, the logic meets them with flow_setup +19.24 ps and flow_hold +14.73 ps (``signoff run signoff/toril.toml``, bench flow, on 9c95439).
+     - q 19.5 to 67.5 ps after rck1g6's fall over the five corners (``python3 bench/lane.py --corner C``) in the sign-off run of 1cc755c (``signoff run signoff/toril.toml`` by ``.ci/run`` on a clean clone), own row 250 ps met. The flow takes 19.6 to 63.9 ps, the q delays of an earlier lane run, as q's input delays (flow/toril.sdc), so the SDC's latest q is 3.6 ps earlier than the lane's at ss_hot; routed, the logic meets them with flow_setup +19.24 ps and flow_hold +14.73 ps in the same run.
 
 3. Review of the first-cut lane
 -------------------------------
@@ -221,7 +216,7 @@ O: ordinary operation, M: limits, errors and mode changes, B: against the budget
      - Lane runs with the two supplies at opposite ends (``make lane-supplies``); the offset bench calibrates
        against the crossing levels the driver sets.
      - ``make lane-supplies``; offset bench
-     - tt, ``make -j2 lane-supplies``: see the datasheet, section 5. The offset bench's residual is at both crossing levels: 2.6-7.0 mV over the five corners (datasheet, section 7).
+     - tt, ``make -j2 lane-supplies``: see the datasheet, section 5. The offset bench's residual is at both crossing levels: 1.29-3.26 mV over the five corners in the sign-off run of 1cc755c (``signoff run signoff/toril.toml`` by ``.ci/run`` on a clean clone) (datasheet, section 7).
    * - R5
      - A test applied the planted swap_cw_ccw patch and ran its check, which is signoff's own fault check.
      - low
@@ -253,7 +248,7 @@ specification, the plan and the three cells, ran nothing, and found no fault in 
      - None yet: the corners already carry the capacitor spread (cfac 0.9 at ff, 1.1 at ss), and a larger
        capacitor moves ss_hot over 22 ps. About half the width is still logic (doc/notes/046, three attempts).
      - bench/tdd_pulse.sp at five corners; lane rows rclk_width_min/max, rclk_width_divider
-     - bench/tdd_pulse.sp: 15.2-15.3 ps at ff_cold, 21.4-21.5 ps at ss_hot; lane (``python3 bench/lane.py --corner C``) 15.07 and 21.92 ps.
+     - bench/tdd_pulse.sp on the cells of that review: 15.2-15.3 ps at ff_cold, 21.4-21.5 ps at ss_hot. Fixed later by R6 and R13: in the sign-off run of 1cc755c (``signoff run signoff/toril.toml`` by ``.ci/run`` on a clean clone) the lane gives 16.75-20.00 ps and the mismatch run 16.40-21.27 ps.
    * - D2
      - In a run of one direction at the shortest interval (56 ps), the WW hold (63.6 ps at ss_hot) may still be
        high when the wire after next wins, so the opposite term fires with the right one and rdat settles late.
@@ -261,14 +256,14 @@ specification, the plan and the three cells, ran nothing, and found no fault in 
      - Not made: the hold's window (40 to 62 ps at ss_hot) is to be centred with the model's shortest interval;
        listed with the model's timing margin.
      - model (pending); a same-direction run at the 56 ps interval in bench/tdd_pulse.sp (not built)
-     - open.
+     - Covered later by R14, the model's hold-race term: in the sign-off run of 1cc755c (``signoff run signoff/toril.toml`` by ``.ci/run`` on a clean clone) the hold race is 0.318 UI or more at wscale 1 and 0.182 UI at ss_hot with doubled wires, and the mismatch run has no rdat error at any corner. The same-direction run in bench/tdd_pulse.sp was not built.
    * - D3
      - The sampling edge sits 63 ps after the rck rise at ss_hot; with the next rdat change no sooner than 56 ps
        plus its settling, the setup side holds 15.6 ps only if the des latch's setup is at most 5 ps there.
      - medium
      - Not made: the des latch's setup at ss_hot and the setup side come with the model's timing margin.
      - bench/des_latch.sp at five corners; model (pending)
-     - des latch at ss_hot (``python3 -m toril.spicerun bench/des_latch.sp --corner ss_hot``): setup 6.6 ps, hold 0.6 ps; the lane's edge comes 24.9 ps or more after rdat there, so 18.3 ps stays above the setup. The setup side needs the model (pending).
+     - des latch at ss_hot (``python3 -m toril.spicerun bench/des_latch.sp --corner ss_hot``): setup 6.6 ps, hold 0.6 ps; the lane's edge comes 24.9 ps or more after rdat there, so 18.3 ps stays above the setup. The model's setup side, since built, is 18.79 ps at ss_hot in the sign-off run of 1cc755c (``signoff run signoff/toril.toml`` by ``.ci/run`` on a clean clone).
    * - D4
      - tdd's 60 fF decoupling capacitor on dbias went to node 0, not to vss, so vss bounce on the RX die moved the
        mirror currents.
@@ -286,7 +281,7 @@ specification, the plan and the three cells, ran nothing, and found no fault in 
      - the datasheet describes the one-shot, sdly and the retiming.
 
 5. Review of the lane at five corners, the model and the logic
--------------------------------------------------------------
+--------------------------------------------------------------
 
 The sign-off was run on a clean clone, and cases the project had never run were added (other comparator seeds,
 another pattern, a channel with more coupling, doubled wire loads); they stay unnamed. The model's figures are
@@ -312,7 +307,7 @@ estimates at 1e-12 with 1 ps rms on each crossing; the others are the schematic'
        rvt (161); tdd's start pulse ends before the reset, so rck's fall no longer fights it (164); the
        comparator's input stage with headroom (140).
      - model bench at five corners; lane rows rclk_width_min/max, rclk_width_divider, sample_after_rdat_min/max
-     - Sign-off run on a clean clone of 813870c (``signoff run signoff/toril.toml``, benches model and lane): timing_margin 0.296 (tt), 0.239 (ss_hot), 0.262 (ss_cold), 0.230 (ff_hot), 0.255 UI (ff_cold), model; 0.205 UI or more with every trip at 8 mV. Lane: 0 of 381 bits wrong at every corner, rck 15.14 (ff_hot) to 21.70 ps (ss_cold), sampling edge 21.04 to 36.04 ps after rdat. The 1 ps aimed at on both sides of rck's rows is not reached (signoff/pending: rck_width_room).
+     - In the sign-off run of 1cc755c (``signoff run signoff/toril.toml`` by ``.ci/run`` on a clean clone), benches model, lane and rx_timing: timing_margin 0.272 (tt), 0.240 (ss_hot), 0.271 (ss_cold), 0.251 (ff_hot), 0.254 UI (ff_cold), model; 0.207 UI or more with every trip at 8 mV. Lane: 0 of 381 bits wrong at every corner, rck 16.75 (ff_cold) to 20.00 ps (ss_hot), sampling edge 21.03 to 33.78 ps after rdat. Under mismatch rck keeps the 1 ps aimed at inside 15-22 ps except at ss_hot (21.27 ps), and peaks at 0.896 of vdd at ss_cold (signoff/pending: rck_width_room, toril:spec:rx_timing_rck_peak).
    * - R7
      - The model's residual offsets (0.8-1.8 mV) were a third to a half of the offset bench's (2.6-7.0 mV): its
        mismatch run had no DAC step mismatch and no change of offset between vcal and the crossings.
@@ -321,17 +316,17 @@ estimates at 1e-12 with 1 ps rms on each crossing; the others are the schematic'
        and each trim device counted only at the codes that switch it on; offset_cal runs at vcal and the residual
        is the worse crossing (doc/notes/155). The margin with every trip at 8 mV is printed beside it.
      - model bench (residual_offset_max_mv, timing_margin_r_limit_ui); tests/test_model.py, tests/test_blocks.py
-     - Worst residual, model against the offset bench (``python3 bench/model.py --corner C``; ``python3 bench/offset.py --corner C``, 100 samples): tt 1.88 / 1.89, ss_hot 2.82 / 3.18, ss_cold 1.68 / 1.88, ff_hot 2.34 / 2.38, ff_cold 1.40 / 1.30 mV, within 25 % at every corner; on the comparator before R8 it was 4.74 / 4.04 mV at tt and 7.33 / 6.96 mV at ss_hot (doc/notes/155).
+     - Worst residual, model against the offset bench (``python3 bench/model.py --corner C``; ``python3 bench/offset.py --corner C``, 100 samples): in the sign-off run of 1cc755c (``signoff run signoff/toril.toml`` by ``.ci/run`` on a clean clone): tt 1.85 / 1.97, ss_hot 2.82 / 3.26, ss_cold 1.68 / 1.79, ff_hot 2.52 / 2.58, ff_cold 1.37 / 1.29 mV, within 14 % at every corner; on the comparator before R8 it was 4.74 / 4.04 mV at tt and 7.33 / 6.96 mV at ss_hot (doc/notes/155).
    * - R8
      - The comparator's PMOS pair left its tail about 0.1 V at 0.665 V and CM 0.30 V: the tail current fell by
        a third, the delay spread was 16 ps at ss, and the offset moved with the common mode (7.93 mV at the
        full-swing crossing at ss_hot on unseen seeds).
      - high
-     - A 40-fin slvt pair in weak inversion (|Vgs| about 0.24 V) on a tail of 112 DAC base cells; 16-fin loads so
+     - A 40-fin slvt pair in weak inversion (Vgs about −0.24 V) on a tail of 112 DAC base cells; 16-fin loads so
        the pair keeps its Vsd at CM 0.15 V (doc/notes/140, 142). A cut with 60 % more current was tried for the
        delay spread and not kept (145).
      - offset bench at five corners; bench/cmp_delay.sp (now counted from each comparator's own trip, 143)
-     - Offset bench at the five corners: residual 1.30-3.18 mV (at least 4.8 mV under 8, ss_hot the worst), raw σ 9.1-10.1 mV; tail Vsd 0.161 V at ss_hot and CM 0.30 V (0.094 V before), trip within -1.5 to +0.6 mV over CM 0.15-0.30 V at ss_hot (doc/notes/140, 142).
+     - Offset bench at the five corners in the sign-off run of 1cc755c (``signoff run signoff/toril.toml`` by ``.ci/run`` on a clean clone): residual 1.29-3.26 mV (at least 4.7 mV under 8, ss_hot the worst), raw σ 9.10-10.08 mV; tail Vsd 0.161 V at ss_hot and CM 0.30 V (0.094 V before), trip within -1.5 to +0.6 mV over CM 0.15-0.30 V at ss_hot (doc/notes/140, 142).
    * - R9
      - The trim LSB was a fixed current over the pair's gm (0.79-1.67 mV over the corners), so the smaller end of
        the range covered 3.1 σ of the raw offset at ff_cold; about one link in ten would stop in CAL_RANGE there.
@@ -339,7 +334,7 @@ estimates at 1e-12 with 1 ps rms on each crossing; the others are the schematic'
      - Each DAC base cell is a copy of the tail's cells on the same line, so LSB = 2 / (112 gm/ID) follows only
        the pair's gm/ID; the larger pair and loads cut the raw offset (doc/notes/141).
      - offset bench: trim_range_mv and trim_range_sigma at five corners
-     - Trim range, smaller end, against raw σ: tt 53.6 mV (5.8 σ), ss_hot 53.9 (5.3), ss_cold 47.1 (5.2), ff_hot 63.8 (6.5), ff_cold 48.3 (5.2); LSB 0.92-1.21 mV (0.79-1.67 before); no comparator flagged at any corner.
+     - Trim range, smaller end, against raw σ, in the sign-off run of 1cc755c (``signoff run signoff/toril.toml`` by ``.ci/run`` on a clean clone): tt 53.5 mV (5.8 σ), ss_hot 53.8 (5.3), ss_cold 46.9 (5.2), ff_hot 63.5 (6.5), ff_cold 48.1 (5.2); LSB 0.92-1.21 mV (0.79-1.67 before); no comparator flagged at any corner.
    * - R10
      - A comparator beyond the trim range made the offset bench ask for code -64 and stop with no figure.
      - medium
@@ -363,8 +358,7 @@ estimates at 1e-12 with 1 ps rms on each crossing; the others are the schematic'
        close before), de/do windows 54 ps or more. The model at ss_hot, wscale 2: 0.152 UI (no figure before).
        The lane at wscale 2 (``make doubled``): 0 of 381 bits wrong at tt, ss_cold, ff_hot and ff_cold, 6 of 381
        at ss_hot (179 before), tdd's hold race on the lane's own edges (doc/notes/168); the pulse at ss_cold
-       22.96 ps, over the project's 22 ps. At wscale 1 the sign-off of 21ae33b keeps every row (datasheet
-       sections 4 and 12). Open: signoff/pending doubled_wires_lane_ss_hot, doubled_wires_rck_width_ss_cold.
+       22.96 ps, over the project's 22 ps. Later, in the sign-off run of 1cc755c (``signoff run signoff/toril.toml`` by ``.ci/run`` on a clean clone), the model at wscale 2 gives 0.176 UI or more, and the lane at wscale 2 on those cells gets 0 of 381 wrong at ss_hot and ss_cold (datasheet section 12). Open: signoff/pending doubled_wires_lane_ss_hot, doubled_wires_rck_width_ss_cold.
    * - R12
      - Documents lagged the design: the bathtub plot, datasheet section 13, an 80.65 ps skew in doc/crossings.md,
        notes that named work items.
@@ -401,7 +395,7 @@ and the two cells (spice/cmp.sp, spice/bias_rx.sp), ran nothing, and worked each
        the stretch row residual_offset_drift (signoff/pending); the calibration runs at the lane's own
        temperature.
      - offset bench: residual_drift_mv
-     - residual_drift_mv 4.62-9.47 mV over the five corners, over 8 mV at ff_cold only (stretch row; signoff/pending: residual_offset_drift_stretch).
+     - residual_drift_mv 4.56-10.25 mV over the five corners in the sign-off run of 1cc755c (``signoff run signoff/toril.toml`` by ``.ci/run`` on a clean clone), over 8 mV at ff_cold only (stretch row; signoff/pending: residual_offset_drift_stretch).
    * - K2
      - The delay spread is over the plan's budget: 7.7 ps at tt and 12.3 ps at ss_hot against 4 ps per comparator
        and 8 ps of wire-to-wire skew.
@@ -473,8 +467,7 @@ cost) are below; what is still unmet of them stands in signoff/pending.
      - ``python3 bench/model.py --corner ss_hot --wscale 2``; ``python3 bench/lane.py --corner C --wscale 2``
      - The model with the old cell: 0.024 UI at ss_hot and -0.123 UI at ss_hot with doubled wires, both rows
        failing with the lane; with the merged cells 0.240 and 0.176 UI (``.ci/run`` on a clean clone of 1cc755c).
-       The lane at ss_hot with doubled wires: 0 of 381 with the new des, on the tdd before the one-shot of R13;
-       not run on the merged cells (signoff/pending: doubled_wires_lane_ss_hot, doubled_wires_rck_width_ss_cold).
+       The lane with doubled wires on the cells of 1cc755c (``python3 bench/lane.py --corner C --wscale 2``): 0 of 381 wrong at ss_hot and ss_cold, rck up to 21.46 ps; not run at tt, ff_hot and ff_cold on these cells (signoff/pending: doubled_wires_lane_ss_hot, doubled_wires_rck_width_ss_cold).
    * - R15
      - The sign-off cost about 450 CPU minutes and 82-94 minutes on 8 cores against the landing's hard 120
        minutes, so no further case fits and a machine with fewer cores would not land.
@@ -484,6 +477,6 @@ cost) are below; what is still unmet of them stands in signoff/pending.
        planted SDC fault aimed at a synthesis bench of minutes instead of a second whole flow (210). Every bench,
        corner, sample count, bit count, wire-load case and fault kept.
      - ``.ci/run`` on a clean clone (datasheet section 14)
-     - 51 minutes and 298.8 CPU minutes on d0a0b5f (82.2 and about 450 before), SIGNOFF PASS; the 45 minutes and
+     - 46 minutes and 276.5 CPU minutes on 1cc755c with the rx_timing bench added (51 and 298.8 on d0a0b5f, 82.2 and about 450 before), SIGNOFF OPEN on the row rx_timing_rck_peak; the 45 minutes and
        250 CPU minutes are missed (signoff/pending: ci_wall_time, blocks_measurement_cpu, flow_cpu,
        lane_deck_time). The flow's detailed router was not made cheaper.

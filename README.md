@@ -109,8 +109,7 @@ lanes and the flow side by side. With fewer cores it takes longer in proportion 
 which installs what it can and calls `make test`.
 
 The project needs the tools below on PATH. The sign-off command `signoff` is one of them, and the project does not
-contain it. Only `SIGNOFF PASS` from `signoff run signoff/toril.toml` is signed off. `SIGNOFF OPEN` means that every
-item that failed is listed in signoff/pending with its reason.
+contain it.
 
 | tool | used by |
 |---|---|
@@ -119,6 +118,9 @@ item that failed is listed in signoff/pending with its reason.
 | Python 3.11 with venv, GNU make | the benches, the model and the tests (packages from requirements.txt) |
 | Icarus Verilog 13, Verilator 5 | the logic bench, and offset_cal in the model bench |
 | OpenROAD-flow-scripts at `$FLOW_HOME` (OpenROAD, OpenSTA, Yosys with read_slang, KLayout) | the flow benches |
+
+Only `SIGNOFF PASS` from `signoff run signoff/toril.toml` is signed off. `SIGNOFF OPEN` means that every item that
+failed is listed in signoff/pending with its reason, and no release is made from it.
 
 The other make targets run single benches by hand.
 
@@ -137,6 +139,8 @@ The other make targets run single benches by hand.
 | `make des-keep CORNER=C WSCALE=W` | des's stage-2 and stage-3 latches on a PRBS7 with the lane's mismatch |
 
 ## Source tree
+
+The tree holds the folders below.
 
 | folder | contents |
 |---|---|

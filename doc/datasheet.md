@@ -155,7 +155,7 @@ on the current cells (section 11).
 | ff_hot | 1.7 | 0.1 | 1.8 |
 | ff_cold | 1.7 | 0.6 | 2.3 |
 
-The transmitter's digital cells alone (txck, ser and enc on PRBS7, 121 bits; `python3 bench/o5_ser_enc.py --corner
+The transmitter's digital cells alone (txck, ser and enc on PRBS7, 121 bits, `python3 bench/o5_ser_enc.py --corner
 C`, and `--wscale 2` for doubled wire loads, schematic) send every bit right in every run below. The runs were made
 on the cells of doc/notes/167 (enc's bits flopped at the ck6g4 fall and its state loop a look-ahead flop with a
 whole period, ser's 4:2 stage at 2 fins). The table gives, in ps, the windows at enc's bit flop, the state loop's
@@ -326,7 +326,7 @@ it loses 2.51 to 2.58 dB.
 The logic is synthesisable SystemVerilog in rtl/, one module a file, for eight lanes. It runs on the local
 800 MHz clock clk, on the transmitter's 1.6 GHz ck1g6 (clk is ck1g6 halved at its source) and on each lane's
 recovered rck1g6, whose words are taken every second cycle, so no clock is made inside the logic. Every
-crossing between these domains goes through two flops, a toggle and two flops, or the FIFO; the comparator
+crossing between these domains goes through two flops, a toggle and two flops, or the FIFO, and the comparator
 outputs enter offset_cal through two flops. The modules are listed below.
 
 | module | clock | function |
@@ -347,13 +347,13 @@ The marker is 16'hE549, whose 16 rotations all differ from it in at least 8 bits
 is the marker. With the link up one word in 32 is the marker and the others carry user data (or PRBS in test
 mode). The receiver keeps lock while a marker comes at its offset at least once every 32 words, so a bit
 inserted or deleted (a wrong winner or a missed transition, design review M2) is found on user data within
-about 32 words; the lane then returns to ALIGN, counts the slip, and its far transmitter sends the training
+about 32 words. The lane then returns to ALIGN and counts the slip, and its far transmitter sends the training
 pattern again while the sideband reports ALIGN. A single wrong bit in a marker also counts as a slip. Each lane
 exchanges two sideband bits with its far end, {rx_ready, tx_on}.
 
 During CAL the wta is held, cal is asserted and rx_rst holds div and des. rx_rst falls once the far transmitter
-reports that it sends; the recovered side of the logic leaves its own reset after four rck1g6 edges have been
-seen (design review M1). The FIFO is flushed at each entry to ALIGN and starts to read once it holds 4 words.
+reports that it sends, and the recovered side of the logic leaves its own reset after four rck1g6 edges have
+been seen (design review M1). The FIFO is flushed at each entry to ALIGN and starts to read once it holds 4 words.
 
 ### 10.2 Logic bench
 
@@ -380,8 +380,8 @@ with their results in the logic bench of the sign-off run (42 cases, 0 failures,
 | data path: PRBS against toril/prbs.py, checker counts, byte order, alignment at all 16 offsets, 10,000 data words, slips, FIFO at every phase and its flags | 12 cases, all pass |
 | lint of every module | 11 modules clean |
 
-A planted slip in offset_cal (tests/faults/cal_first_read.patch: the direction from the first read after cal)
-fails the cases of the stale first read and of the eight lanes' training. The training trace below is the one that
+A planted slip in offset_cal (tests/faults/cal_first_read.patch, the direction taken from the first read after
+cal) fails the cases of the stale first read and of the eight lanes' training. The training trace below is the one that
 the logic bench of the sign-off run drew (bench/logic.py, its run folder's training_trace.png, copied to
 doc/plots/ as `python3 bench/logic.py --plot` does). It shows the eight lanes' states from reset to LINK_UP and the
 24 comparators' codes during CAL.
@@ -391,8 +391,8 @@ doc/plots/ as `python3 bench/logic.py --plot` does). It shows the eight lanes' s
 ### 10.3 Calibration time
 
 The calibration of the 24 comparators of eight lanes is offset_cal itself in Icarus (toril/rtlcal.py with
-bench/logic/cal_tb.sv) on the model's comparators at the corner (section 11): their raw offsets from the model's
-mismatch run, and their trim from the DAC transfer measured at the corner. The longest possible search, run to
+bench/logic/cal_tb.sv) on the model's comparators at the corner (section 11). Their raw offsets come from the
+model's mismatch run, and their trim from the DAC transfer measured at the corner. The longest possible search, run to
 the end of the range, holds cal for 265 cycles (331 ns). The times at each corner are in section 11.
 
 ### 10.4 Register bus
@@ -425,8 +425,8 @@ lane n at the base address plus n.
 
 ### 10.6 Register fields
 
-Trim codes are 7-bit fields {sgn, t5..t0} as the comparator's trim lines take them: sgn = 1 for a negative code,
-t5..t0 the magnitude (-63..+63). Comparator k of a lane (k = 0, 1, 2) takes the bits given in the table, which
+Trim codes are 7-bit fields {sgn, t5..t0} as the comparator's trim lines take them, with sgn = 1 for a negative
+code and t5..t0 the magnitude (-63..+63). Comparator k of a lane (k = 0, 1, 2) takes the bits given in the table, which
 lists every field with its reset value.
 
 | register | bits | field | reset |
@@ -475,7 +475,7 @@ condition that ends each are these.
 
 ### 10.8 Cause codes
 
-The time-out of each state is counted in clk cycles from its entry. LINK_UP has no time-out; the fourth slip
+The time-out of each state is counted in clk cycles from its entry. LINK_UP has no time-out, and the fourth slip
 within a window of 65536 cycles ends it instead. FAIL waits for a restart. The causes and their limits are these.
 
 | code | cause | state | limit |
@@ -498,12 +498,12 @@ Code 4 cannot occur with the search starting at code 0, because the range end co
 ### 10.9 Layout of the logic
 
 The logic goes through the stock OpenROAD-flow-scripts on the asap7 platform by one script in two passes
-(flow/run.sh; `make flow`, bench/flow.py). The first hardens lane_logic, with its registers, once in a fixed
-34.56 µm square (flow/lane/config.mk) against its own port budgets (flow/lane/lane.sdc); its analog lane and user
-data pins sit on the edge toward the die's edge and its register pins on the other (flow/lane/pins.tcl). The
+(flow/run.sh, run by `make flow` or bench/flow.py). The first hardens lane_logic, with its registers, once in a
+fixed 34.56 µm square (flow/lane/config.mk) against its own port budgets (flow/lane/lane.sdc). Its analog lane and
+user data pins sit on the edge toward the die's edge and its register pins on the other (flow/lane/pins.tcl). The
 second places eight of it in two rows of four on a 165.24 by 96.12 µm die, the upper row mirrored, with regs in
 the 13 µm channel between them (flow/macros.tcl), under a sparse top grid (flow/pdn.tcl) and routed up to M6
-(flow/config.mk). Synthesis maps at the slow library (CORNER = WC); repair and timing see the slow and fast
+(flow/config.mk). Synthesis maps at the slow library (CORNER = WC), and repair and timing see the slow and fast
 libraries with a 5 % derate on cell and net delays.
 
 The SDC (flow/toril.sdc) declares clk (1250 ps) and ck1g6 (625 ps) as one related pair and each lane's rck1g6
@@ -589,12 +589,12 @@ calibrates on the trips at vcal, and the residual is the worse of the two crossi
 (doc/notes/155, design review R7). The margin is the smallest of four sides:
 
 - hold, the sampling edge after rdat settles within one crossing (the channel's jitter cancels), less the des
-  latch's setup;
+  latch's setup
 - setup, the next rdat change after the sampling edge at the shortest decision interval at 1e-12, less the
-  latch's hold;
-- divider, the rck low time at the shortest interval less the divider's least low time;
+  latch's hold
+- divider, the rck low time at the shortest interval less the divider's least low time
 - hold race (design review R14), the shortest interval less the shortest win at which tdd's hold still works
-  (win_need, section 11.2).
+  (win_need, section 11.2)
 
 Two further figures are printed beside the margin and are not its row. The first is the margin with every trip at
 8 mV, the residual's limit, in every sign pattern (timing_margin_r_limit_ui). The second is the false-winner race
@@ -622,7 +622,7 @@ hand `make model CORNER=C`). Every figure is the model's estimate on the transis
 | calibration of 24 comparators, µs (cycles) | 0.168 (134) | 0.168 (134) | 0.183 (146) | 0.188 (150) | 0.218 (174) | ≤ 5 µs |
 
 The timing margin holds 0.2 UI at all five corners. The least is 0.240 UI at ss_hot, where the setup side sets it,
-as at ss_cold; the hold side sets it at tt, ff_hot and ff_cold. With every trip at 8 mV the margin is 0.207 UI at
+as at ss_cold, and the hold side sets it at tt, ff_hot and ff_cold. With every trip at 8 mV the margin is 0.207 UI at
 ss_hot. The model's largest residual lies within 14 % of the offset bench's of section 7 (1.97, 3.26, 1.79, 2.58
 and 1.29 mV), ss_hot the farthest (2.82 against 3.26 mV). The race term is positive everywhere. With every rising
 wire 8 ps late, the comparator of the two low wires switches 80.7 ps or more after the decision at 8 mV, and with
@@ -684,7 +684,7 @@ other direction. The blocks bench reads both from tdd's nets on the receive deck
 the shortest decision interval of a win at which the hold still works:
 
 - charge, the interval less the time at which the new winner's hold node reaches 0.9 vdd before its pull-up turns
-  off (wYn rising), where a node that never gets there needs the interval and 2 UI more;
+  off (wYn rising), where a node that never gets there needs the interval and 2 UI more
 - stale, the interval less the time at which the old winner's hold copy has fallen before the winner after next's
   buffered input (wZi) rises.
 

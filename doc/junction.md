@@ -30,7 +30,7 @@ The junction of a fin's source or drain with the well lies at the fin's base, wh
 trench isolation. Its footprint is tfin × L_sd. The fin's walls above the isolation, hfin high, face the gate, the
 spacer and the raised epitaxy rather than the well, so they add no junction. The edge under the gate is the
 model's gate-side term (CJSWGS × Weff0 × NFIN, with Weff0 = 2·hfin + tfin), which is zero in this kit. Fins are
-separated by isolation at their base, so area and perimeter scale with the fin count.
+separated by isolation at their base, so area and perimeter scale with the fin count. The rule per fin is this.
 
 | source or drain | area per fin | perimeter per fin |
 |---|---|---|
