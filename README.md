@@ -45,37 +45,37 @@ marked "own" are the project's own rows in signoff/toril.toml.
 
 | figure | bench, source | tt | ss_hot | ss_cold | ff_hot | ff_cold | limit |
 |---|---|---|---|---|---|---|---|
-| bits wrong of 381 (PRBS7, 424 sent, after word alignment) | lane, schematic | 0 | 0 | 0 | 0 | 0 | 0 |
-| eye height at the comparator inputs (mV) | lane, schematic | 118.8 | 88.7 | 95.1 | 142.3 | 144.2 | ≥ 75 |
-| recovered-clock pulse, min / max (ps) | lane, schematic | 17.45 / 17.63 | 19.58 / 20.00 | 18.61 / 18.90 | 17.13 / 17.26 | 16.75 / 16.99 | 15 to 50 (own ≤ 22) |
-| energy (pJ/bit, bench clocks excluded) | lane, schematic | 0.216 | 0.184 | 0.186 | 0.253 | 0.248 | ≤ 0.7 at tt (stretch ≤ 0.45) |
-| sampling edge after rdat settles, min / max (ps) | lane, schematic | 22.35 / 28.86 | 25.04 / 33.78 | 23.87 / 31.55 | 21.76 / 27.71 | 21.03 / 26.66 | own ≥ 17.9 / ≤ 37 |
-| q0..q7 after rck1g6's fall, max (ps) | lane, schematic | 47.1 | 67.5 | 61.7 | 39.0 | 35.3 | own ≤ 250 |
-| model against transistors, eye height error (%) | lane, model and schematic | 3.8 | 3.5 | 2.2 | 6.9 | 5.1 | ≤ 20 |
-| model against transistors, decision times, rms error (ps) | lane, model and schematic | 1.91 | 1.32 | 1.40 | 2.55 | 2.36 | ≤ 3 |
-| simulator CPU time of the lane decks, 424 bits (s) | lane, schematic | 860 | 807 | 821 | 883 | 934 | — |
-| rck pulse under mismatch, 30 copies, min / max (ps) | rx_timing, schematic | 17.05 / 18.81 | 19.19 / 21.27 | 18.18 / 20.07 | 16.71 / 18.37 | 16.40 / 18.26 | own ≥ 15 / ≤ 22 |
-| the same, sigma of the copies' means (ps) | rx_timing, schematic | 0.34 | 0.33 | 0.35 | 0.32 | 0.37 | — |
-| rck's peak under mismatch, lowest (of vdd) | rx_timing, schematic | 0.912 | 0.905 | 0.896 | 0.932 | 0.933 | own ≥ 0.9, missed at ss_cold |
-| rck, rdat or divider errors under mismatch | rx_timing, schematic | 0 | 0 | 0 | 0 | 0 | own 0 |
-| timing margin at 1e-12 (UI) | model, model | 0.272 | 0.240 | 0.271 | 0.251 | 0.254 | ≥ 0.2 |
-| timing margin with every residual offset at 8 mV (UI) | model, model | 0.272 | 0.207 | 0.233 | 0.251 | 0.254 | — |
-| timing margin with doubled wire loads (UI) | model, model | 0.243 | 0.176 | 0.238 | 0.226 | 0.229 | stretch ≥ 0.15 |
-| calibration of 24 comparators by offset_cal (µs) | model, model | 0.168 | 0.168 | 0.183 | 0.188 | 0.218 | ≤ 5 |
-| residual comparator offset, worst of 100 (mV) | offset, schematic | 1.97 | 3.26 | 1.79 | 2.58 | 1.29 | ≤ 8 |
-| raw comparator offset, worst of 100 / sigma (mV) | offset, schematic | 26.5 / 9.30 | 34.6 / 10.08 | 28.7 / 9.10 | 33.7 / 9.82 | 27.5 / 9.29 | reported |
-| trim range, smaller signed end, worst of 100 (mV) | offset, schematic | 53.5 | 53.8 | 46.9 | 63.5 | 48.1 | ≥ 40 |
-| residual with the code used at the other end of 0-105 °C (mV) | offset, schematic | 6.24 | 4.56 | 5.00 | 6.89 | 10.25 | stretch ≤ 8, missed at ff_cold |
+| bits wrong of 381 (PRBS7, 424 sent, after word alignment) | lane bench, schematic | 0 | 0 | 0 | 0 | 0 | 0 |
+| eye height at the comparator inputs (mV) | lane bench, schematic | 118.8 | 88.7 | 95.1 | 142.3 | 144.2 | ≥ 75 |
+| recovered-clock pulse, min / max (ps) | lane bench, schematic | 17.45 / 17.63 | 19.58 / 20.00 | 18.61 / 18.90 | 17.13 / 17.26 | 16.75 / 16.99 | 15 to 50 (own ≤ 22) |
+| energy (pJ/bit, bench clocks excluded) | lane bench, schematic | 0.216 | 0.184 | 0.186 | 0.253 | 0.248 | ≤ 0.7 at tt (stretch ≤ 0.45) |
+| sampling edge after rdat settles, min / max (ps) | lane bench, schematic | 22.35 / 28.86 | 25.04 / 33.78 | 23.87 / 31.55 | 21.76 / 27.71 | 21.03 / 26.66 | own ≥ 17.9 / ≤ 37 |
+| q0..q7 after rck1g6's fall, max (ps) | lane bench, schematic | 47.1 | 67.5 | 61.7 | 39.0 | 35.3 | own ≤ 250 |
+| model against transistors, eye height error (%) | lane bench, model against schematic | 3.8 | 3.5 | 2.2 | 6.9 | 5.1 | ≤ 20 |
+| model against transistors, decision times, rms error (ps) | lane bench, model against schematic | 1.91 | 1.32 | 1.40 | 2.55 | 2.36 | ≤ 3 |
+| simulator CPU time of the lane decks, 424 bits (s) | lane bench, schematic | 860 | 807 | 821 | 883 | 934 | — |
+| rck pulse under mismatch, 30 copies, min / max (ps) | rx_timing bench, schematic | 17.05 / 18.81 | 19.19 / 21.27 | 18.18 / 20.07 | 16.71 / 18.37 | 16.40 / 18.26 | own ≥ 15 / ≤ 22 |
+| the same, sigma of the copies' means (ps) | rx_timing bench, schematic | 0.34 | 0.33 | 0.35 | 0.32 | 0.37 | — |
+| rck's peak under mismatch, lowest (of vdd) | rx_timing bench, schematic | 0.912 | 0.905 | 0.896 | 0.932 | 0.933 | own ≥ 0.9, missed at ss_cold |
+| rck, rdat or divider errors under mismatch | rx_timing bench, schematic | 0 | 0 | 0 | 0 | 0 | own 0 |
+| timing margin at 1e-12 (UI) | model bench, model | 0.272 | 0.240 | 0.271 | 0.251 | 0.254 | ≥ 0.2 |
+| timing margin with every residual offset at 8 mV (UI) | model bench, model | 0.272 | 0.207 | 0.233 | 0.251 | 0.254 | — |
+| timing margin with doubled wire loads (UI) | model bench, model | 0.243 | 0.176 | 0.238 | 0.226 | 0.229 | stretch ≥ 0.15 |
+| calibration of 24 comparators by offset_cal (µs) | model bench, model | 0.168 | 0.168 | 0.183 | 0.188 | 0.218 | ≤ 5 |
+| residual comparator offset, worst of 100 (mV) | offset bench, schematic | 1.97 | 3.26 | 1.79 | 2.58 | 1.29 | ≤ 8 |
+| raw comparator offset, worst of 100 / sigma (mV) | offset bench, schematic | 26.5 / 9.30 | 34.6 / 10.08 | 28.7 / 9.10 | 33.7 / 9.82 | 27.5 / 9.29 | reported |
+| trim range, smaller signed end, worst of 100 (mV) | offset bench, schematic | 53.5 | 53.8 | 46.9 | 63.5 | 48.1 | ≥ 40 |
+| residual with the code used at the other end of 0-105 °C (mV) | offset bench, schematic | 6.24 | 4.56 | 5.00 | 6.89 | 10.25 | stretch ≤ 8, missed at ff_cold |
 
 The logic and its layout have no process corner of their own, and their figures from the same run are these.
 
 | figure | bench, source | value | limit |
 |---|---|---|---|
-| failing cases of the logic bench (cocotb on Icarus, and lint) | logic | 0 of 42 | 0 |
-| routed logic, worst setup slack at the slow corner, 5 % derate (ps) | flow, routed netlist | +19.24 | ≥ 0 |
-| routed logic, worst hold slack at the fast corner, 5 % derate (ps) | flow, routed netlist | +14.73 | ≥ 0 |
-| routed logic, detailed router's violations | flow, routed layout | 0 | 0 |
-| synthesised logic, worst setup slack with ideal clocks (ps) | flow_synth, netlist | +23.75 | own ≥ 0 |
+| failing cases of the logic bench (cocotb on Icarus, and lint) | logic bench | 0 of 42 | 0 |
+| routed logic, worst setup slack at the slow corner, 5 % derate (ps) | flow bench, routed netlist | +19.24 | ≥ 0 |
+| routed logic, worst hold slack at the fast corner, 5 % derate (ps) | flow bench, routed netlist | +14.73 | ≥ 0 |
+| routed logic, detailed router's violations | flow bench, routed layout | 0 | 0 |
+| synthesised logic, worst setup slack with ideal clocks (ps) | flow_synth bench, netlist | +23.75 | own ≥ 0 |
 
 The run ended SIGNOFF OPEN. 27 of its 28 spec items passed, and the one open is the project's own row
 rx_timing_rck_peak (rck peaks at 0.896 of vdd at ss_cold under mismatch, against 0.9, listed in signoff/pending).
@@ -85,8 +85,8 @@ in ns in the flow's SDC (−298.45 ps). The whole run took 46 minutes and 276.5 
 
 Other figures were run by hand and are not part of the sign-off. The transmitter's digital cells alone (`python3
 bench/o5_ser_enc.py --corner C`, schematic) send 121 bits of PRBS7 with no error at every corner, with 53.3 ps or
-more in each de and do window against the 30 ps asked. The channel model loses 2.47 to 2.54 dB per line at
-6.4 GHz (`make channel`, against 2.5 ± 0.1 dB). The lane with doubled wire loads on the cells of 1cc755c gets 0
+more in each de and do window against the 30 ps of design review O5. The channel model loses 2.47 to 2.54 dB per line at
+6.4 GHz (`make channel`, against the specification's 2.5 dB). The lane with doubled wire loads on the cells of 1cc755c gets 0
 of 381 bits wrong at ss_hot and ss_cold (`python3 bench/lane.py --corner C --wscale 2`), and was not run at the
 other three corners on these cells. The datasheet gives every corner's figures and these runs in full.
 

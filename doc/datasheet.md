@@ -14,7 +14,7 @@ says whether it is the schematic's (transistors) or the model's.
 Unless a section says otherwise, its figures come from one whole sign-off, `signoff run signoff/toril.toml`, run
 by `.ci/run` on a clean clone of the commit 1cc755c on 2026-12-22. That run is called "the sign-off run" below,
 and each of its figures names the bench that printed it (`python3 bench/BENCH.py --corner C` by hand). Figures of
-older runs are marked as such, with their commit.
+older runs are marked as such, with the commit or the cells they were made on.
 
 ## 2. Operating conditions
 
@@ -176,7 +176,8 @@ against the latch outputs and the clock-to-symbol delay.
 | ff_cold, 2 | 96.3 / 54.5 | 96.5 / 54.4 | 95.2 | 55.0 / 10.9 | 17.5 | 0.188 |
 
 The bit flop adds one 6.4 GHz period of latency (787 ps from the word to its first symbol at tt). The
-clock-to-symbol delay is over the plan's 20 ps budget at ss_hot and ss_cold. It is a latency and costs no margin.
+clock-to-symbol delay is over its 20 ps budget ("TORIL lane architecture", Receive decoding and timing) at ss_hot
+and ss_cold. It is a latency and costs no margin.
 The earlier enc lost 27 of 119 bits at ss_hot and 2 of 119 at ss_cold at wscale 2 (doc/notes/167).
 
 The bench-clock phase window (`python3 bench/tx_phase.py --corner C`) sweeps ck3g2i over one period in 26 ps steps
@@ -199,7 +200,8 @@ header of spice/cmp.sp. Every case decides at every corner.
 | ff_hot | 26.9 | 18.8 | 8.1 | 0.196 | 0 |
 | ff_cold | 24.3 | 18.1 | 6.2 | 0.181 | 0 |
 
-The delay and its spread are over the plan's 20 ps and 4 ps at every corner, and the spread is over 8 ps at
+The delay and its spread are over the 20 ps and 4 ps of "TORIL lane architecture" (Transistor blocks) at every
+corner, and the spread is over 8 ps at
 ss_hot, ss_cold and ff_hot (signoff/pending: cmp_delay_budget). A cut with 60 % more current spread 11.2 ps at
 ss_hot but left the trim range 39.2 mV at ss_cold, and was not kept (doc/notes/145). The model takes the
 comparator's measured delays on its own pad waves, so the spread is inside the margin of section 11, and the lane
@@ -300,7 +302,7 @@ The short benches of the cells changed for the corners were run again at the fou
 build/run/crossings-changed.md`, schematic). That run is older than the one-shot of doc/notes/220-224 and was not
 made again on it. The table below gives their figures, which are also the rows
 of these four blocks in doc/crossings.md. bias_rx, the recovered-clock path and the divider pass at every crossing.
-The comparator decides every case at every crossing and stays over the plan's 20 ps of delay and 4 ps of spread
+The comparator decides every case at every crossing and stays over the budget's 20 ps of delay and 4 ps of spread
 there, as at the locked corners (signoff/pending: cmp_delay_budget). des was not run again at the crossings (its
 cell did not change, but its divider did, doc/notes/161).
 
