@@ -76,7 +76,8 @@ rows on the same bits are in section 11, and the lane with doubled wire loads is
 
 The recovered-clock pulse keeps 1.75 ps or more inside 15-22 ps at every corner, and the mismatch run of section
 6.1 is the narrower test. The sampling edge keeps 3.1 ps over its own row's 17.9 ps at ff_cold and 3.2 ps under
-its 37 ps at ss_hot. D's mirror in tdd draws 160 µA all the time, which sets most of the receiver's static power.
+its 37 ps at ss_hot. D's mirror in tdd draws 160 µA all the time, which raised the energy at tt by 0.007 pJ/bit over the earlier
+one-shot (doc/notes/280).
 
 The eye at tt below is drawn from the waves of the sign-off run's lane at tt, read again from a copy of that run's
 folder (`python3 bench/lane.py --corner tt --analyse-only --out build/run/signoff-1cc755c/lane-tt/lane_run --plot
@@ -244,8 +245,8 @@ copies' means, the mean ± 4 sigma, and the bench's CPU time.
 Every pulse lies 1 ps inside 15-22 ps except at ss_hot (21.27 ps, 0.73 ps under 22). rck peaks under 90 % of vdd
 at ss_cold, so the sign-off's row rx_timing_rck_peak is open (signoff/pending: toril:spec:rx_timing_rck_peak,
 rck_width_room). The one-shot before this design gave 11.69-29.71 ps over the corners with a sigma of 2.20-3.47 ps
-(doc/notes/224). With doubled wire loads (`--wscale 2`) the run at ss_hot gives pulses up to 22.79 ps and 4
-divider errors, over the project's 22 ps (signoff/pending: doubled_wires_rck_width_ss_cold).
+(doc/notes/224). With doubled wire loads (`--wscale 2`, by hand, doc/notes/235) the run at ss_hot gives pulses up
+to 22.79 ps and 4 divider errors, over the project's 22 ps (signoff/pending: doubled_wires_rck_width_ss_cold).
 
 The lane deck carries seeded mismatch on every receiver block too (bench/lane.py RX_MISMATCH: bias_rx, wta, tdd,
 sdly, the three dividers and des, des's 35 latches each a copy of its own, seeds 1011-1018), beside the three
@@ -749,8 +750,8 @@ at wscale 2. The table sets its figures beside the sign-off run's lane at wscale
 | sampling edge after rdat settles, min / max (ps) | 25.04 / 33.78 | 22.50 / 34.04 | 23.87 / 31.55 | 21.75 / 31.39 | own ≥ 17.9 / ≤ 37 |
 
 The other three corners were not run at wscale 2 on these cells. The mismatch run with doubled wires reaches
-22.79 ps at ss_hot with 4 divider errors (section 6.1, signoff/pending: doubled_wires_rck_width_ss_cold), because
-tdd's capacitor and mirror are not scaled for doubled wires.
+22.79 ps at ss_hot with 4 divider errors (section 6.1, signoff/pending: doubled_wires_rck_width_ss_cold). tdd's
+capacitor and mirror are not scaled for doubled wires.
 
 The lane at wscale 2 at every corner is older. It was run by `make doubled` on the cells before the one-shot of
 doc/notes/220-224 (schematic), and its figures are these.
