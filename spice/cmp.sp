@@ -1,77 +1,58 @@
-* cmp: TORIL receive comparator, continuous time, with cal switches and a signed 6-bit + sign trim DAC.
-* out = vdd when inp > inn (plus the trim: the trip moves to inp - inn = +code LSB, code = +N at sgn = 0,
-* -N at sgn = 1, N = trim5..trim0). Inputs sit at 0.15 / 0.30 V (CM 0.1-0.35 V): PMOS slvt input pair in weak
-* inversion (gm/ID ~17.5) on a tail of 112 DAC base cells, so the tail keeps its Vsd at the top of the range and
-* LSB = I_unit / gm = 2 / (112 gm/ID) follows only the pair's gm/ID (doc/notes/140, 141, 142).
-* bias is the PMOS gate line of bias_rx (cbias, 1.25 uA a base cell): it sets the tail and every DAC unit.
-* Sizes from doc/tables/gmid_tt.md and DC operating points of one comparator.
-* Figures (schematic, junction areas and wire loads):
-* - offset, 100 mismatched comparators (python3 bench/offset.py --corner C): raw sigma 9.30 mV at tt, 10.08 at
-*   ss_hot; residual worst 1.99 / 3.03 mV; trim range (smaller end) 53.5 / 54.0 mV; LSB 1.03 / 1.11 mV;
-*   largest DAC step error 0.74 / 0.83 mV; drift to the other end of 0-105 C 6.24 / 4.69 mV (tt / ss_hot);
-*   ff_cold: sigma 9.28 mV (mean +4.57), residual 1.41 mV, range 48.2 mV, LSB 0.93 mV, drift 9.39 mV;
-*   ss_cold: sigma 9.11 mV (mean +0.37), residual 1.97 mV, range 47.1 mV, LSB 0.92 mV, drift 5.08 mV;
-*   ff_hot: sigma 9.81 mV (mean +7.71), residual 2.46 mV, range 63.7 mV, LSB 1.21 mV, drift 6.86 mV.
-* - delay over the 28 cases of bench/cmp_delay.sp, counted from the comparator's own trip (python3 -m
-*   toril.spicerun bench/cmp_delay.sp --corner C): tt worst 27.5 ps, best 19.8, spread 7.7 ps, 0.169 mW;
-*   ss_hot worst 34.5 ps, best 22.2, spread 12.3 ps, 0.161 mW; ss_cold 31.5 / 21.5 / 10.0 ps, 0.150 mW;
-*   ff_hot 26.9 / 18.8 / 8.1 ps, 0.196 mW; ff_cold 24.3 / 18.1 / 6.2 ps, 0.181 mW; 0 bad cases at each;
-*   over the plan's 20 ps of delay and 4 ps of spread (doc/notes/144, 145).
-* - trim at tt (python3 -m toril.spicerun bench/cmp_trim.sp --corner tt): LSB 1.03 mV, DNL 0.31 LSB, INL 2.6 LSB,
-*   static power 0.207 mW at code 0 and 0.297 mW at code 63.
-* - headroom at CM 0.30 V, inp = inn: tail Vsd 0.161 V at ss_hot, 0.169 V at tt, 0.118 V at ss_cold
-*   (doc/notes/140).
-* Decks with several comparators need .options rshunt=1e9 for their operating point
-* (doc/notes/031-cmp-op-convergence.md).
+* ======================================================================================================
+* cmp.sp: continuous-time comparator with cal switches and trim DAC
+* ======================================================================================================
+* Decks with several comparators need .options rshunt=1e9 for their operating point, because the many nodes
+* held only by off devices send the first Newton steps far out (note 031).
 .subckt cmp vdd vss inp inn cal vcal trim0 trim1 trim2 trim3 trim4 trim5 sgn bias out
 
-* --- cal switches: cal = 0 passes the pads, cal = 1 ties both internal inputs to vcal -------------------
-* pass: nmos_slvt 8 fins, Vgs 0.31-0.6 V at CM 0.1-0.355 V (0.31 V at 0.665 V): ~1 kOhm or more against the
-* 40-fin pair's gate (~2.5 fF)
+* --- cal switches -------------------------------------------------------------------------------------
+* cal = 0 passes the pads, cal = 1 ties both internal inputs to vcal
 Ncali calb cal vss vss nmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Ncalp calb cal vdd vdd pmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+* pass, nmos_slvt 8 fins. Vgs 0.31-0.6 V over CM 0.1-0.355 V (0.31 V at 0.665 V) gives ~1 kOhm or more
+* into the pair's ~2.5 fF.
 Nspp ip calb inp vss nmos_slvt nfin=8 asej=1.768e-15 adej=1.768e-15 psej=5.96e-07 pdej=5.96e-07
 Nspn in calb inn vss nmos_slvt nfin=8 asej=1.768e-15 adej=1.768e-15 psej=5.96e-07 pdej=5.96e-07
-* tie: 1 fin lvt, ~8 kOhm against ~3 fF; settles in tens of ps, cal is held for ns
+* tie, 1 fin lvt (~8 kOhm into ~3 fF) settles in tens of ps, and cal is held for ns
 Nscp ip cal vcal vss nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Nscn in cal vcal vss nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 
-* --- preamp: PMOS slvt pair in weak inversion, NMOS slvt diode loads -----------------------------------
-* tail: 112 copies of the DAC base cell (4-stack of pmos_slvt 1 fin at the bias line, 1.25 uA each): 140 uA,
-* I_tail / I_unit = 112 at every corner, so LSB = I_unit / gm = 2 / (112 gm/ID) follows only the pair's gm/ID;
-* ~1.25 uA a fin-stack is weak to moderate inversion (gm/ID ~15): saturated from ~0.13 V of Vsd
+* --- preamp -------------------------------------------------------------------------------------------
+* Inputs sit at 0.15-0.30 V, so a PMOS slvt pair in weak inversion on a tail of trim base cells keeps the tail's
+* Vsd at the top of the range (note 140). Sizes from doc/tables/gmid_tt.md.
+* tail, 112 copies of the DAC base cell (1.25 uA each, 140 uA). I_tail / I_unit = 112 at every corner, so the
+* LSB = 2 / (112 gm/ID) follows only the pair's gm/ID (note 141). Saturated from ~0.13 V of Vsd.
 Nta vdd bias ta vdd pmos_slvt nfin=1 m=112 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
 Ntb ta bias tb vdd pmos_slvt nfin=1 m=112 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
 Ntc tb bias tc vdd pmos_slvt nfin=1 m=112 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
 Ntd tc bias s vdd pmos_slvt nfin=1 m=112 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
-* pair: 40 fins a side, 70 uA -> 1.75 uA/fin: gm/ID ~17.5 (table: slvt 1.70 uA/fin at 18), |Vgs| ~0.235 V, so the
-* source sits <= 0.54 V at CM 0.30 V (tt) and the tail keeps > 0.12 V at 0.665 V; sigma(Vt) 12 mV * sqrt(2/40)
-* = 2.7 mV a device; gm ~1.2 mS
+* pair, 40 fins a side at 1.75 uA a fin (gm/ID ~17.5, |Vgs| ~0.235 V, gm ~1.2 mS). The source sits <= 0.54 V
+* at CM 0.30 V (tt) and the tail keeps > 0.12 V at 0.665 V. sigma(Vt) 2.7 mV a device.
 N1 d1 ip s vdd pmos_slvt nfin=40 asej=8.84e-15 adej=8.84e-15 psej=2.98e-06 pdej=2.98e-06
 N2 d2 in s vdd pmos_slvt nfin=40 asej=8.84e-15 adej=8.84e-15 psej=2.98e-06 pdej=2.98e-06
-* loads: nmos_slvt 16 fins, 4.4 uA/fin (gm/ID ~15), Vgs ~0.265 V: the pair keeps its Vsd at CM 0.15 V (12 fins
-* left it 0.09 V at ss_hot, below 3 UT, and the trip moved 9 mV over CM 0.15-0.30 V); their mismatch refers to
-* the input x gm_load / gm_pair ~0.85
+* loads, nmos_slvt 16 fins at 4.4 uA a fin (gm/ID ~15). The pair keeps its Vsd at CM 0.15 V, where 12 fins
+* left it 0.09 V at ss_hot and the trip moved 9 mV with CM (note 142). Their mismatch refers to the
+* input times gm_load / gm_pair ~0.85.
 Nl1 d1 d1 vss vss nmos_slvt nfin=16 asej=3.536e-15 adej=3.536e-15 psej=1.192e-06 pdej=1.192e-06
 Nl2 d2 d2 vss vss nmos_slvt nfin=16 asej=3.536e-15 adej=3.536e-15 psej=1.192e-06 pdej=1.192e-06
 
-* --- decision stage: mirror both load currents onto x (1:1), x swings rail to rail ---------------------
-* N3/N4 1:1 with the loads (70 uA each); Np3/Np4 pmos_slvt 10 fins (~7 uA/fin, gm/ID ~10) hold p near x's
-* vdd/2, so N3 and N4 see about the same Vds at the trip; the p node is the one
-* extra pole of the d1 path (the half transitions' common-mode kick: doc/notes/033-cmp-half-transition-kick.md)
+* --- decision stage -----------------------------------------------------------------------------------
+* both load currents mirrored 1:1 onto x, which swings rail to rail. Np3/Np4 slvt 10 fins hold p near x's
+* vdd/2, so N3 and N4 see about the same Vds at the trip. p is the one extra pole of the d1 path, which turns
+* the half transitions' common-mode kick into a differential one (note 033).
 N3 p d1 vss vss nmos_slvt nfin=16 asej=3.536e-15 adej=3.536e-15 psej=1.192e-06 pdej=1.192e-06
 Np3 p p vdd vdd pmos_slvt nfin=10 asej=2.21e-15 adej=2.21e-15 psej=7.45e-07 pdej=7.45e-07
 Np4 x p vdd vdd pmos_slvt nfin=10 asej=2.21e-15 adej=2.21e-15 psej=7.45e-07 pdej=7.45e-07
 N4 x d2 vss vss nmos_slvt nfin=16 asej=3.536e-15 adej=3.536e-15 psej=1.192e-06 pdej=1.192e-06
-* output inverter: lvt 4 fins drives the wta's gate load (~2 x 2-fin gate + wire); x low when inp > inn
+* output inverter, lvt 4 fins into wta's 23 slvt gate fins and wire. x is low when inp > inn.
 Nion out x vss vss nmos_lvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
 Niop out x vdd vdd pmos_lvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
 
-* --- trim DAC: PMOS unit sources from the bias line, switched onto ts, ts steered to d1 or d2 -----------
-* base cell: 4 pmos_slvt 1-fin in series (a long device), the tail's own cell: 1.25 uA (bias_rx's replica),
-* sigma(Vt) ~ 17 mV / sqrt(4) = 8.5 mV -> sigma(I)/I ~13 % a base cell; an 8-LSB unit is m = 8: ~4.6 %.
-* LSB = I_base / gm(pair) = 2 / (112 gm/ID(pair)).
-* binary bits: trim0 (1 base), trim1 (m=2), trim2 (m=4); enable switch pmos_slvt 1 fin, gate = not bit
+* --- trim DAC -----------------------------------------------------------------------------------------
+* unit sources from the bias line switched onto ts, ts steered to d1 or d2
+* base cell, 4 pmos_slvt 1-fin in series, the tail's own cell (1.25 uA). sigma(Vt) ~8.5 mV, so sigma(I)/I is
+* ~13 % a base cell and ~4.6 % an 8-cell unit.
+* binary bits trim0 (1 cell), trim1 (m=2), trim2 (m=4), enable switch 1 fin, gate = not bit
 Nb0a vdd bias b0a vdd pmos_slvt nfin=1 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
 Nb0b b0a bias b0b vdd pmos_slvt nfin=1 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
 Nb0c b0b bias b0c vdd pmos_slvt nfin=1 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
@@ -87,7 +68,7 @@ Nb2b b2a bias b2b vdd pmos_slvt nfin=1 m=4 asej=1.105e-16 adej=1.105e-16 psej=3.
 Nb2c b2b bias b2c vdd pmos_slvt nfin=1 m=4 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
 Nb2d b2c bias b2d vdd pmos_slvt nfin=1 m=4 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
 Nb2s ts e2b b2d vdd pmos_slvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
-* thermometer units t1..t7: 8 base cells each (m=8); switch pmos_slvt 1 fin (10 uA, ~20 mV drop)
+* thermometer units t1..t7, 8 base cells each, switch 1 fin (10 uA, ~20 mV drop)
 Nu1a vdd bias u1a vdd pmos_slvt nfin=1 m=8 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
 Nu1b u1a bias u1b vdd pmos_slvt nfin=1 m=8 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
 Nu1c u1b bias u1c vdd pmos_slvt nfin=1 m=8 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
@@ -123,14 +104,15 @@ Nu7b u7a bias u7b vdd pmos_slvt nfin=1 m=8 asej=1.105e-16 adej=1.105e-16 psej=3.
 Nu7c u7b bias u7c vdd pmos_slvt nfin=1 m=8 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
 Nu7d u7c bias u7d vdd pmos_slvt nfin=1 m=8 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
 Nu7s ts t7b u7d vdd pmos_slvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
-* sign steering: pmos_slvt 6 fins, in triode at up to 79 uA (Vsg is only ts ~0.35 V): the 4-stacks' gates sit
-* ~0.35 V below vdd, so ts may rise to ~0.5 V; fewer fins keep d1/d2's junction small
-* sgn = 0 -> d1 (trip at +code), sgn = 1 -> d2
+* sign steering, 6 fins in triode at up to 79 uA. The 4-stacks' gates sit ~0.35 V below vdd, so ts may rise
+* to ~0.5 V, and fewer fins keep d1 and d2's junctions small.
+* sgn = 0 to d1 (trip at +code), sgn = 1 to d2
 Nsg1 d1 sgn ts vdd pmos_slvt nfin=6 asej=1.326e-15 adej=1.326e-15 psej=4.47e-07 pdej=4.47e-07
 Nsg2 d2 sgnn ts vdd pmos_slvt nfin=6 asej=1.326e-15 adej=1.326e-15 psej=4.47e-07 pdej=4.47e-07
 
-* --- decoder, static CMOS, rvt 1 fin (DC control lines from the logic) --------------------------------
-* inverters: e0b..e2b = not trim0..2, sgnn = not sgn
+* --- decoder ------------------------------------------------------------------------------------------
+* static CMOS, rvt 1 fin, DC control lines from the logic
+* inverters e0b..e2b = not trim0..2, sgnn = not sgn
 Ne0n e0b trim0 vss vss nmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Ne0p e0b trim0 vdd vdd pmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Ne1n e1b trim1 vss vss nmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
@@ -139,7 +121,7 @@ Ne2n e2b trim2 vss vss nmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08
 Ne2p e2b trim2 vdd vdd pmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Nsgn sgnn sgn vss vss nmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Nsgp sgnn sgn vdd vdd pmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
-* top bits b = trim3 + 2 trim4 + 4 trim5 -> tKb = not (b >= K), active-low unit enables
+* top bits b = trim3 + 2 trim4 + 4 trim5, tKb = not (b >= K), active-low unit enables
 * t1b = nor3(trim3, trim4, trim5)
 Nt1n1 t1b trim3 vss vss nmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Nt1n2 t1b trim4 vss vss nmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
@@ -152,7 +134,7 @@ Nt2n1 t2b trim4 vss vss nmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-0
 Nt2n2 t2b trim5 vss vss nmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Nt2p1 t2x1 trim5 vdd vdd pmos_rvt nfin=1 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
 Nt2p2 t2b trim4 t2x1 vdd pmos_rvt nfin=1 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
-* t3b = not(trim5 + trim4 trim3)   (aoi21)
+* t3b = not(trim5 + trim4 trim3), aoi21
 Nt3n1 t3b trim5 vss vss nmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Nt3n2 t3b trim4 t3x1 vss nmos_rvt nfin=1 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
 Nt3n3 t3x1 trim3 vss vss nmos_rvt nfin=1 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
@@ -162,7 +144,7 @@ Nt3p3 t3b trim3 t3x2 vdd pmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-
 * t4b = not trim5
 Nt4n t4b trim5 vss vss nmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Nt4p t4b trim5 vdd vdd pmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
-* t5b = not(trim5 (trim4 + trim3))   (oai21)
+* t5b = not(trim5 (trim4 + trim3)), oai21
 Nt5n1 t5b trim5 t5x1 vss nmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Nt5n2 t5x1 trim4 vss vss nmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Nt5n3 t5x1 trim3 vss vss nmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
@@ -182,7 +164,7 @@ Nt7p1 t7b trim5 vdd vdd pmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-0
 Nt7p2 t7b trim4 vdd vdd pmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Nt7p3 t7b trim3 vdd vdd pmos_rvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 
-* --- wire load on every net the cell drives -----------------------------------------------------------
+* --- wire loads ---------------------------------------------------------------------------------------
 Cw_out out 0 {0.15f*wscale*cfac}
 Cw_x x 0 {0.15f*wscale*cfac}
 Cw_p p 0 {0.15f*wscale*cfac}

@@ -1,76 +1,71 @@
-* enc: last 2:1 of the serialiser merged with the three-phase state (the bits flopped, a look-ahead state flop and
-* two display latches, no winner-take-all)
-*
-*   bit flop: de and do are taken at each ck6g4 fall (master latch, transparent while ck6g4 high) and held a whole
-*   period from just after it (slave, transparent while low) as de1 and do1. ser changes them about 60 ps after a
-*   fall (70 at ss_hot with doubled wires), too late for any logic behind them to close at the next fall; the
-*   flop costs one period of latency and gives every path behind it a period (doc/notes/167).
-*   state flop: latch L (ck6g4 high) and latch B (ck6g4 low). At each fall L takes T = rot(rot(S_B, de1), do1),
-*   the state two symbols on, from the state B holds and both bits of the pair; B passes it on as S_B. The loop
-*   (B -> decode -> mux on do1 -> mux on de1 -> L) has a whole period, where the earlier latch pair closed one
-*   symbol's loop each half period (doc/notes/018).
-*   latch A (ck6g4 high) holds the symbol between: S_A = rot(S_B, de1), outside the loop.
-*   output mux: sa sb sc = S_A while ck6g4 low, S_B while high, so a symbol leaves one mux delay after each
-*   ck6g4 edge; both latch outputs are settled and held when they are passed.
-*   rot(S,1) is clockwise A->B->C->A, rot(S,0) counter-clockwise; two steps are one clockwise step when
-*   de = do = 0, one counter-clockwise when de = do = 1 and none when they differ. With the one-hot decodes
-*   oA = S==A, oB = S==B, oC = S==C (all forced 0 by rst), both next-state blocks give next_a as a nor of the
-*   other two, so a non-one-hot S and rst both give A within one symbol.
-*   rst sets latches A and B to A at once (their q gates) and holds the decodes until a latch delay after the
-*   fall that follows its release, as the bits are: released 56 ps before a fall at tt straight into the decodes,
-*   it left latch L between two states and one symbol with two wires high (doc/notes/167).
-* Figures (schematic, python3 bench/o5_ser_enc.py --corner C [--wscale 2]; 0 of 121 bits wrong in each): tt de and
-* do 94.8 / 55.4 ps before / after the fall, state loop (L's and B's inputs before their edges) 87.4 ps; ss_hot
-* with doubled wires de 80.8 / 60.1 ps, loop 41.8 ps, S_A 48.1 ps before latch A closes, S_B and S_A settled
-* 34.1 ps before the mux passes them; ss_cold with doubled wires loop 54.2 ps. rst and non-one-hot states:
-* python3 -m toril.spicerun bench/enc_rst.sp --corner C
+* ======================================================================================================
+* enc.sp: last 2:1 of the serialiser and the three-phase state
+* ======================================================================================================
+* The state S is one-hot (A, B or C). rot(S, 1) steps it clockwise (A to B to C to A), rot(S, 0) the other way.
 .subckt enc vdd vss de do ck6g4 ck6g4b rst sa sb sc
-* ---- bit flop: master transparent while ck6g4 high (q = complement), slave while low (q = the bit) ----
+
+* --- bit flop -----------------------------------------------------------------------------------------
+* de and do taken at each ck6g4 fall and held a whole period as de1 and do1. ser changes them about 60 ps
+* after a fall, too late for logic behind them to close at the next fall (note 167).
+* master transparent while ck6g4 is high (q the complement), slave while low (q the bit)
 Xfm_e vdd vss de ck6g4 ck6g4b dem xfme enc_lat
 Xfs_e vdd vss dem ck6g4b ck6g4 de1 xfse enc_lat
 Xfm_o vdd vss do ck6g4 ck6g4b dom xfmo enc_lat
 Xfs_o vdd vss dom ck6g4b ck6g4 do1 xfso enc_lat
-* ---- rst: forces S_A = S_B = A at latches A and B at once; the decodes see rsts = rst | rst flopped as the bits,
-* so it is let go a latch delay after a fall ----
+
+* --- reset --------------------------------------------------------------------------------------------
+* rst sets latches A and B to A at their q at once. The decodes see rsts = rst or its flopped copy, so they are
+* let go a latch delay after a fall. Released straight into the decodes 56 ps before a fall, rst left latch L
+* between two states (note 167).
 Xfm_r vdd vss rst ck6g4 ck6g4b rstm xfmr enc_lat
 Xfs_r vdd vss rstm ck6g4b ck6g4 rst1 xfsr enc_lat
 Xor vdd vss rst rst1 rsts enc_or
 Xrb vdd vss rst rstb enc_inv
-* ---- side A: S_A = rot(S_B, de1), latch A transparent while ck6g4 high ----
+
+* --- side A -------------------------------------------------------------------------------------------
+* S_A = rot(S_B, de1), outside the state loop, latch A transparent while ck6g4 is high
 Xda vdd vss qba qbb qbc xba xbb xbc de1 rsts nxaa nxab nxac enc_next
 Xla_a vdd vss nxaa ck6g4 ck6g4b rstb qaa xaa enc_lat1
 Xla_b vdd vss nxab ck6g4 ck6g4b rst qab xab enc_lat0
 Xla_c vdd vss nxac ck6g4 ck6g4b rst qac xac enc_lat0
-* ---- look-ahead: T = rot(rot(S_B, de1), do1), latch L transparent while ck6g4 high ----
+
+* --- look-ahead ---------------------------------------------------------------------------------------
+* T = rot(rot(S_B, de1), do1), the state two symbols on, latch L transparent while ck6g4 is high. The loop
+* from latch B through the decode and both muxes to L has a whole period (note 167).
 Xdl vdd vss qba qbb qbc xba xbb xbc de1 do1 rsts nxla nxlb nxlc enc_next2
-* L stores T true (nxl*), so its q is the complement latch B stores
+* L stores T true, so its q is the complement latch B stores
 Xll_a vdd vss nxla ck6g4 ck6g4b nxba xla enc_lat
 Xll_b vdd vss nxlb ck6g4 ck6g4b nxbb xlb enc_lat
 Xll_c vdd vss nxlc ck6g4 ck6g4b nxbc xlc enc_lat
-* ---- latch B: S_B = T, transparent while ck6g4 low ----
+
+* --- latch B ------------------------------------------------------------------------------------------
+* S_B = T, transparent while ck6g4 is low
 Xlb_a vdd vss nxba ck6g4b ck6g4 rstb qba xba enc_lat1
 Xlb_b vdd vss nxbb ck6g4b ck6g4 rst qbb xbb enc_lat0
 Xlb_c vdd vss nxbc ck6g4b ck6g4 rst qbc xbc enc_lat0
-* ---- output mux: s = ck6g4 ? S_B : S_A ----
+
+* --- output mux ---------------------------------------------------------------------------------------
+* sa sb sc = S_B while ck6g4 is high, S_A while low, so a symbol leaves one mux delay after each edge
 Xo_a vdd vss qba qaa ck6g4 ck6g4b sa enc_omux
 Xo_b vdd vss qbb qab ck6g4 ck6g4b sb enc_omux
 Xo_c vdd vss qbc qac ck6g4 ck6g4b sc enc_omux
 .ends enc
 
-* rst's complement (private to enc) for the set latches' nand2s (3 x 6 fins): inverter 2 fins lvt
+* --- reset logic --------------------------------------------------------------------------------------
+* rst's complement for the set latches' nand2s (2 x 6 fins), lvt 2 fins
 .subckt enc_inv vdd vss a y
 Np y a vdd vdd pmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nn y a vss vss nmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Cw_y y 0 {0.15f*wscale*cfac}
 .ends enc_inv
 
-* rst's OR with its flopped copy (private to enc): y = a | b, nor2 then inverter, lvt. The inverter, 6 fins, drives
-* the six decode nors' rst inputs (36 fins) and the wire
+* rsts = rst or its flopped copy, nor2 then inverter, lvt
 .subckt enc_or vdd vss a b y
 Np1 pr a vdd vdd pmos_lvt nfin=4 asej=8.84e-16 adej=4.42e-16 psej=2.98e-07 pdej=1.36e-07
 Np2 r b pr vdd pmos_lvt nfin=4 asej=4.42e-16 adej=8.84e-16 psej=1.36e-07 pdej=2.98e-07
 Nn1 r a vss vss nmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nn2 r b vss vss nmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
+* inverter 6 fins into the six decode nors' rst inputs (42 fins) and wire
 Nyp y r vdd vdd pmos_lvt nfin=6 asej=1.326e-15 adej=1.326e-15 psej=4.47e-07 pdej=4.47e-07
 Nyn y r vss vss nmos_lvt nfin=6 asej=1.326e-15 adej=1.326e-15 psej=4.47e-07 pdej=4.47e-07
 Cw_pr pr 0 {0.15f*wscale*cfac}
@@ -78,23 +73,23 @@ Cw_r r 0 {0.15f*wscale*cfac}
 Cw_y y 0 {0.15f*wscale*cfac}
 .ends enc_or
 
-* look-ahead next state (private to enc): T' = rot(rot(S, de), do) from the held state s (true), sn (complement)
-* and both bits, as true values (latch L's TG stores them, its q is the complement latch B takes).
-* de = do = 0 is one clockwise step, de = do = 1 one counter-clockwise step, de != do leaves the state. With the
-* one-hot decodes oX (forced 0 by rst), a mux on do then one on de:
+* --- look-ahead next state ----------------------------------------------------------------------------
+* T = rot(rot(S, de), do) from the held state s (true), sn (complement) and both bits, as true values
+* (latch L's TG stores them). de = do = 0 is one clockwise step, de = do = 1 one counter-clockwise step and
+* de != do leaves the state. A mux on do, then one on de, behind the one-hot decodes oX (0 under rst):
 *   next_b = de ? (do ? oC : oB) : (do ? oB : oA)      next_c = de ? (do ? oA : oC) : (do ? oC : oB)
 *   next_a = nor(next_b, next_c), so a non-one-hot S and rst give A.
-* The bits (from the bit flop, a latch delay after the fall) arrive after the state: de passes two gates to L
-* (deb, OAI22), do three (dob, AOI22, OAI22), a fourth (the nor) for next_a.
+* The bits come a latch delay after the fall, after the state. de passes two gates to L (deb, OAI22), do three
+* (dob, AOI22, OAI22), and a fourth (the nor) for next_a.
 .subckt enc_next2 vdd vss s_a s_b s_c sn_a sn_b sn_c de do rst nt_a nt_b nt_c
-* deb: 2 fins slvt, on two OAI22 inputs (12 fins); dob: 3 fins slvt, on four AOI22 inputs (24 fins); off the loop
+* deb 2 fins slvt into two OAI22 inputs (12 fins), dob 3 fins into four AOI22 inputs (24 fins), off the loop
 Ndebp deb de vdd vdd pmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Ndebn deb de vss vss nmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Ndobp dob do vdd vdd pmos_slvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
 Ndobn dob do vss vss nmos_slvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
-* one-hot decodes as in enc_next: oX = nor(nand3(s_X, sn_Y, sn_Z), rst), slvt; in the loop, so nand3 3 fins and the
-* nor's pmos stack 6 fins for up to 18 fins on an o (three AOI22 inputs); with 2 and 4 fins the loop closed late at
-* ss_hot with doubled wires (doc/notes/167)
+* One-hot decodes oX = nor(nand3(s_X, sn_Y, sn_Z), rst), slvt, as in enc_next. In the loop, so nand3 3 fins
+* and the nor's pmos stack 6 fins for up to 18 fins on an o. With 2 and 4 fins the loop closed late at ss_hot
+* with doubled wires (note 167).
 Nt_ap1 t_a s_a vdd vdd pmos_slvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
 Nt_ap2 t_a sn_b vdd vdd pmos_slvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
 Nt_ap3 t_a sn_c vdd vdd pmos_slvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
@@ -125,7 +120,7 @@ No_cp1 po_c rst vdd vdd pmos_slvt nfin=6 asej=1.326e-15 adej=6.63e-16 psej=4.47e
 No_cp2 o_c t_c po_c vdd pmos_slvt nfin=6 asej=6.63e-16 adej=1.326e-15 psej=2.04e-07 pdej=4.47e-07
 No_cn1 o_c t_c vss vss nmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 No_cn2 o_c rst vss vss nmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
-* mux on do, AOI22 y = !(do & x1 | dob & x0), 3 fins slvt (in the loop), do at the output side of the stacks:
+* mux on do, AOI22 y = !(do & x1 | dob & x0), 3 fins slvt in the loop, do at the output side of the stacks
 *   p1b = !(do ? oC : oB)  p0b = !(do ? oB : oA)  p1c = !(do ? oA : oC)  p0c = !(do ? oC : oB)
 Np1bn1 p1b do kp1b1 vss nmos_slvt nfin=3 asej=3.315e-16 adej=6.63e-16 psej=1.02e-07 pdej=2.235e-07
 Np1bn2 kp1b1 o_c vss vss nmos_slvt nfin=3 asej=6.63e-16 adej=3.315e-16 psej=2.235e-07 pdej=1.02e-07
@@ -159,8 +154,9 @@ Np0cp1 qp0c do vdd vdd pmos_slvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-
 Np0cp2 qp0c o_c vdd vdd pmos_slvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
 Np0cp3 p0c dob qp0c vdd pmos_slvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
 Np0cp4 p0c o_b qp0c vdd pmos_slvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
-* mux on de, OAI22 next = !((deb | p1) & (de | p0)) = de ? !p1 : !p0, slvt, de at the output side; nmos 2 fins, pmos
-* stacks 4 fins (with 2 the rise took 100 ps at ss_hot with doubled wires); drives latch L's TG and the nor (12 fins)
+* Mux on de, OAI22 next = !((deb | p1) & (de | p0)) = de ? !p1 : !p0, slvt, de at the output side. nmos 2 fins,
+* pmos stacks 4 fins because with 2 the rise took 100 ps at ss_hot with doubled wires. Into latch L's TG and the
+* nor (12 fins).
 Nxbp1 nt_b deb uxb1 vdd pmos_slvt nfin=4 asej=4.42e-16 adej=8.84e-16 psej=1.36e-07 pdej=2.98e-07
 Nxbp2 uxb1 p1b vdd vdd pmos_slvt nfin=4 asej=8.84e-16 adej=4.42e-16 psej=2.98e-07 pdej=1.36e-07
 Nxbp3 nt_b de uxb0 vdd pmos_slvt nfin=4 asej=4.42e-16 adej=8.84e-16 psej=1.36e-07 pdej=2.98e-07
@@ -177,11 +173,12 @@ Nxcn1 nt_c deb vxc vss nmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-0
 Nxcn2 nt_c p1c vxc vss nmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nxcn3 vxc de vss vss nmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nxcn4 vxc p0c vss vss nmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
-* next_a = nor(next_b, next_c): pmos stack 6 fins, nmos 2 fins slvt, onto latch L's TG
+* next_a = nor(next_b, next_c), pmos stack 6 fins, nmos 2 fins slvt, onto latch L's TG
 Nap1 pna nt_b vdd vdd pmos_slvt nfin=6 asej=1.326e-15 adej=6.63e-16 psej=4.47e-07 pdej=2.04e-07
 Nap2 nt_a nt_c pna vdd pmos_slvt nfin=6 asej=6.63e-16 adej=1.326e-15 psej=2.04e-07 pdej=4.47e-07
 Nan1 nt_a nt_b vss vss nmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nan2 nt_a nt_c vss vss nmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
+* wire loads
 Cw_deb deb 0 {0.15f*wscale*cfac}
 Cw_dob dob 0 {0.15f*wscale*cfac}
 Cw_t_a t_a 0 {0.15f*wscale*cfac}
@@ -227,17 +224,16 @@ Cw_pna pna 0 {0.15f*wscale*cfac}
 Cw_nx_a nt_a 0 {0.15f*wscale*cfac}
 .ends enc_next2
 
-* next-state logic of one side (private to enc): from the other latch's state s (true) and sn (complement)
-* and the data bit d: outputs are the complements of next_a/b/c (the latch's TG stores them, its q is true)
+* --- side A next state --------------------------------------------------------------------------------
+* rot(S, d) from the other latch's state s (true), sn (complement) and the bit d, as complements of next_a/b/c
+* (the latch's TG stores them and its q is true)
 .subckt enc_next vdd vss s_a s_b s_c sn_a sn_b sn_c d rst nx_a nx_b nx_c
-* db: inverter, 2 fins, drives three AOI22 db inputs (6 fins); d itself comes from ser's 3-fin output
+* db, inverter 2 fins into three AOI22 db inputs (12 fins). d is de1 from the bit flop.
 Ndbp db d vdd vdd pmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Ndbn db d vss vss nmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
-* one-hot decodes oX = s_X & !s_Y & !s_Z & !rst = nor(nand3(s_X, sn_Y, sn_Z), rst), slvt. Side A (this block's
-* one use in enc) is outside the state loop and has a period from S_B's change; its slvt sizes
-* are those the earlier half-period loop needed (with 1-fin lvt nand3s and 2-fin lvt nor stacks next_a settled
-* 2.6 ps before its latch closed at ss_hot, doc/notes/018)
-* nand3: 2 fins
+* One-hot decodes oX = s_X & !s_Y & !s_Z & !rst = nor(nand3(s_X, sn_Y, sn_Z), rst), slvt. Side A is outside
+* the state loop and has a period. Its sizes are those the earlier half-period loop needed (note 018).
+* nand3 2 fins
 Nt_ap1 t_a s_a vdd vdd pmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nt_ap2 t_a sn_b vdd vdd pmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nt_ap3 t_a sn_c vdd vdd pmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
@@ -256,7 +252,7 @@ Nt_cp3 t_c sn_b vdd vdd pmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-
 Nt_cn1 t_c s_c n1c vss nmos_slvt nfin=2 asej=2.21e-16 adej=4.42e-16 psej=6.8e-08 pdej=1.49e-07
 Nt_cn2 n1c sn_a n2c vss nmos_slvt nfin=2 asej=2.21e-16 adej=2.21e-16 psej=6.8e-08 pdej=6.8e-08
 Nt_cn3 n2c sn_b vss vss nmos_slvt nfin=2 asej=4.42e-16 adej=2.21e-16 psej=1.49e-07 pdej=6.8e-08
-* oX = nor(t_X, rst): 2 fins nmos, 4-fin pmos stack for the 14 fins on o_a
+* oX = nor(t_X, rst), nmos 2 fins, 4-fin pmos stack for the 20 fins on o_a
 No_ap1 po_a rst vdd vdd pmos_slvt nfin=4 asej=8.84e-16 adej=4.42e-16 psej=2.98e-07 pdej=1.36e-07
 No_ap2 o_a t_a po_a vdd pmos_slvt nfin=4 asej=4.42e-16 adej=8.84e-16 psej=1.36e-07 pdej=2.98e-07
 No_an1 o_a t_a vss vss nmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
@@ -269,7 +265,7 @@ No_cp1 po_c rst vdd vdd pmos_slvt nfin=4 asej=8.84e-16 adej=4.42e-16 psej=2.98e-
 No_cp2 o_c t_c po_c vdd pmos_slvt nfin=4 asej=4.42e-16 adej=8.84e-16 psej=1.36e-07 pdej=2.98e-07
 No_cn1 o_c t_c vss vss nmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 No_cn2 o_c rst vss vss nmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
-* next_a's terms: u1 = nor(oA,oB) (taken when d=1), u0 = nor(oA,oC) (d=0); as the o nors
+* next_a's terms u1 = nor(oA, oB) (taken when d = 1), u0 = nor(oA, oC) (d = 0), sized as the o nors
 Nu1p1 pu1 o_a vdd vdd pmos_slvt nfin=4 asej=8.84e-16 adej=4.42e-16 psej=2.98e-07 pdej=1.36e-07
 Nu1p2 u1 o_b pu1 vdd pmos_slvt nfin=4 asej=4.42e-16 adej=8.84e-16 psej=1.36e-07 pdej=2.98e-07
 Nu1n1 u1 o_a vss vss nmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
@@ -278,9 +274,8 @@ Nu0p1 pu0 o_a vdd vdd pmos_slvt nfin=4 asej=8.84e-16 adej=4.42e-16 psej=2.98e-07
 Nu0p2 u0 o_c pu0 vdd pmos_slvt nfin=4 asej=4.42e-16 adej=8.84e-16 psej=1.36e-07 pdej=2.98e-07
 Nu0n1 u0 o_a vss vss nmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nu0n2 u0 o_c vss vss nmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
-* AOI22 nx = !(d&x1 | db&x0), 2 fins slvt: drives the latch TG and storage node (d -> q, setup and hold needs:
-* python3 -m toril.spicerun bench/ser_char.sp, enc_*)
-* nx_a: x1=u1, x0=u0
+* AOI22 nx = !(d & x1 | db & x0), 2 fins slvt, into the latch's TG and storage node
+* nx_a with x1 = u1, x0 = u0
 Nxa_n1 nx_a d ka1 vss nmos_slvt nfin=2 asej=2.21e-16 adej=4.42e-16 psej=6.8e-08 pdej=1.49e-07
 Nxa_n2 ka1 u1 vss vss nmos_slvt nfin=2 asej=4.42e-16 adej=2.21e-16 psej=1.49e-07 pdej=6.8e-08
 Nxa_n3 nx_a db ka0 vss nmos_slvt nfin=2 asej=2.21e-16 adej=4.42e-16 psej=6.8e-08 pdej=1.49e-07
@@ -289,7 +284,7 @@ Nxa_p1 pa d vdd vdd pmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 p
 Nxa_p2 pa u1 vdd vdd pmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nxa_p3 nx_a db pa vdd pmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nxa_p4 nx_a u0 pa vdd pmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
-* nx_b: x1=oA, x0=oC
+* nx_b with x1 = oA, x0 = oC
 Nxb_n1 nx_b d kb1 vss nmos_slvt nfin=2 asej=2.21e-16 adej=4.42e-16 psej=6.8e-08 pdej=1.49e-07
 Nxb_n2 kb1 o_a vss vss nmos_slvt nfin=2 asej=4.42e-16 adej=2.21e-16 psej=1.49e-07 pdej=6.8e-08
 Nxb_n3 nx_b db kb0 vss nmos_slvt nfin=2 asej=2.21e-16 adej=4.42e-16 psej=6.8e-08 pdej=1.49e-07
@@ -298,7 +293,7 @@ Nxb_p1 pb d vdd vdd pmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 p
 Nxb_p2 pb o_a vdd vdd pmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nxb_p3 nx_b db pb vdd pmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nxb_p4 nx_b o_c pb vdd pmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
-* nx_c: x1=oB, x0=oA
+* nx_c with x1 = oB, x0 = oA
 Nxc_n1 nx_c d kc1 vss nmos_slvt nfin=2 asej=2.21e-16 adej=4.42e-16 psej=6.8e-08 pdej=1.49e-07
 Nxc_n2 kc1 o_b vss vss nmos_slvt nfin=2 asej=4.42e-16 adej=2.21e-16 psej=1.49e-07 pdej=6.8e-08
 Nxc_n3 nx_c db kc0 vss nmos_slvt nfin=2 asej=2.21e-16 adej=4.42e-16 psej=6.8e-08 pdej=1.49e-07
@@ -307,6 +302,7 @@ Nxc_p1 pc d vdd vdd pmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 p
 Nxc_p2 pc o_b vdd vdd pmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nxc_p3 nx_c db pc vdd pmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nxc_p4 nx_c o_a pc vdd pmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
+* wire loads
 Cw_db db 0 {0.15f*wscale*cfac}
 Cw_t_a t_a 0 {0.15f*wscale*cfac}
 Cw_t_b t_b 0 {0.15f*wscale*cfac}
@@ -341,16 +337,17 @@ Cw_nx_b nx_b 0 {0.15f*wscale*cfac}
 Cw_nx_c nx_c 0 {0.15f*wscale*cfac}
 .ends enc_next
 
-* static TG latch (private to enc): x = d while en high; q = !x (true state bit when d is next's complement)
+* --- latches ------------------------------------------------------------------------------------------
+* static TG latch, x = d while en is high, q = !x (bit flop, reset flop, latch L)
 .subckt enc_lat vdd vss d en enb q x
-* TG 2 fins: ~3 ps into the storage node
+* TG 2 fins, ~3 ps into the storage node
 Ntgn d en x vss nmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Ntgp d enb x vdd pmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
-* q inverter 2 fins slvt: latch B's drives a 2-fin mux input, two decodes' nand3 inputs (enc_next, enc_next2) and
-* the keeper; latch L's drives latch B's TG
+* q inverter 2 fins slvt. The bit flop's slave drives the decodes' bit inputs (de1 32 gate fins, do1 30),
+* the reset flop's slave enc_or (6), a master or latch L the next latch's TG.
 Nqp q x vdd vdd pmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nqn q x vss vss nmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
-* keeper q -> x, on while en low; rvt 1 fin, weaker than the AOI through the TG
+* keeper from q to x, on while en is low, rvt 1 fin and weaker than the input through the TG
 Nkp1 pk q vdd vdd pmos_rvt nfin=1 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
 Nkp2 x en pk vdd pmos_rvt nfin=1 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
 Nkn2 x enb nk vss nmos_rvt nfin=1 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
@@ -361,19 +358,19 @@ Cw_pk pk 0 {0.15f*wscale*cfac}
 Cw_nk nk 0 {0.15f*wscale*cfac}
 .ends enc_lat
 
-* latch with q set by rst (private to enc; latches A and B, bit a): as enc_lat, q = nand(x, rb), so S_A and S_B
-* show A a gate delay after rst rises, whatever the clock; x follows through the keeper, and the decodes behind
-* see rsts, so the release leaves a consistent state
+* latch with q set by rst (latches A and B, bit a). q = nand(x, rb), so S_A and S_B show A a gate delay after
+* rst rises, whatever the clock. x follows through the keeper, and the decodes behind see rsts, so the release
+* leaves a consistent state.
 .subckt enc_lat1 vdd vss d en enb rb q x
-* TG 3 fins: the storage node x feeds four nand3 inputs of the two decodes (16 fins)
+* TG 3 fins. In latch B the storage node x feeds four nand3 inputs of the two decodes (20 fins).
 Ntgn d en x vss nmos_lvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
 Ntgp d enb x vdd pmos_lvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
-* q nand2 slvt: nmos stack 4 fins, pmos 2 fins (the inverter's drive), loads as enc_lat's q
+* q nand2 slvt, nmos stack 4 fins, pmos 2 fins
 Nqp q x vdd vdd pmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nqr q rb vdd vdd pmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nqn q x mq vss nmos_slvt nfin=4 asej=4.42e-16 adej=8.84e-16 psej=1.36e-07 pdej=2.98e-07
 Nqm mq rb vss vss nmos_slvt nfin=4 asej=8.84e-16 adej=4.42e-16 psej=2.98e-07 pdej=1.36e-07
-* keeper q -> x, on while en low; rvt 1 fin, weaker than the AOI through the TG
+* keeper as enc_lat's
 Nkp1 pk q vdd vdd pmos_rvt nfin=1 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
 Nkp2 x en pk vdd pmos_rvt nfin=1 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
 Nkn2 x enb nk vss nmos_rvt nfin=1 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
@@ -385,17 +382,17 @@ Cw_nk nk 0 {0.15f*wscale*cfac}
 Cw_mq mq 0 {0.15f*wscale*cfac}
 .ends enc_lat1
 
-* latch with q cleared by rst (private to enc; latches A and B, bits b and c): q = nor(x, r), as enc_lat1
+* latch with q cleared by rst (latches A and B, bits b and c), q = nor(x, r), as enc_lat1
 .subckt enc_lat0 vdd vss d en enb r q x
-* TG 3 fins: the storage node x feeds four nand3 inputs of the two decodes (16 fins)
+* TG 3 fins, as enc_lat1's
 Ntgn d en x vss nmos_lvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
 Ntgp d enb x vdd pmos_lvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
-* q nor2 slvt: pmos stack 4 fins, nmos 2 fins
+* q nor2 slvt, pmos stack 4 fins, nmos 2 fins
 Nqm mq r vdd vdd pmos_slvt nfin=4 asej=8.84e-16 adej=4.42e-16 psej=2.98e-07 pdej=1.36e-07
 Nqp q x mq vdd pmos_slvt nfin=4 asej=4.42e-16 adej=8.84e-16 psej=1.36e-07 pdej=2.98e-07
 Nqn q x vss vss nmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nqr q r vss vss nmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
-* keeper q -> x, on while en low; rvt 1 fin, weaker than the AOI through the TG
+* keeper as enc_lat's
 Nkp1 pk q vdd vdd pmos_rvt nfin=1 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
 Nkp2 x en pk vdd pmos_rvt nfin=1 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
 Nkn2 x enb nk vss nmos_rvt nfin=1 asej=1.105e-16 adej=2.21e-16 psej=3.4e-08 pdej=7.45e-08
@@ -407,8 +404,8 @@ Cw_nk nk 0 {0.15f*wscale*cfac}
 Cw_mq mq 0 {0.15f*wscale*cfac}
 .ends enc_lat0
 
-* output mux of one wire (private to enc): y = s ? a : b, clocked inverters 2 fins onto m, output 4 fins
-* ck6g4 edge at enc -> symbol edge 15.5..17.2 ps at tt (schematic, clk_to_out_ps, python3 bench/o5_ser_enc.py)
+* --- output mux ---------------------------------------------------------------------------------------
+* one wire, y = s ? a : b, clocked inverters 2 fins onto m
 .subckt enc_omux vdd vss a b s sb y
 Nap1 pa a vdd vdd pmos_lvt nfin=2 asej=4.42e-16 adej=2.21e-16 psej=1.49e-07 pdej=6.8e-08
 Nap2 m sb pa vdd pmos_lvt nfin=2 asej=2.21e-16 adej=4.42e-16 psej=6.8e-08 pdej=1.49e-07
@@ -418,7 +415,7 @@ Nbp1 pb b vdd vdd pmos_lvt nfin=2 asej=4.42e-16 adej=2.21e-16 psej=1.49e-07 pdej
 Nbp2 m s pb vdd pmos_lvt nfin=2 asej=2.21e-16 adej=4.42e-16 psej=6.8e-08 pdej=1.49e-07
 Nbn2 m sb nb vss nmos_lvt nfin=2 asej=2.21e-16 adej=4.42e-16 psej=6.8e-08 pdej=1.49e-07
 Nbn1 nb b vss vss nmos_lvt nfin=2 asej=4.42e-16 adej=2.21e-16 psej=1.49e-07 pdej=6.8e-08
-* output inverter 4 fins: drives drv's input (bench load: 4-fin inverter + wire, ~0.5 fF)
+* output inverter 4 fins into drv's decode inputs (24-29 gate fins) and wire
 Nyp y m vdd vdd pmos_lvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
 Nyn y m vss vss nmos_lvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
 Cw_pa pa 0 {0.15f*wscale*cfac}

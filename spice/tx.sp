@@ -1,6 +1,6 @@
-* TORIL transmitter: wiring only (every block is a leaf cell of its own file in spice/).
-* d0..d7: the 8-bit word from the RTL 16:8 stage (d0 leaves first); ck*i: bench half-rate clocks;
-* rst: tx_rst (enc to state A); iin: bench bias current, drawn from the supply into bias_tx; pa pb pc: pads.
+* ======================================================================================================
+* tx.sp: transmitter, the wiring of its cells
+* ======================================================================================================
 .subckt tx vdd vss d0 d1 d2 d3 d4 d5 d6 d7 ck1g6i ck3g2i ck6g4i rst iin pa pb pc
 xck   vdd vss ck1g6i ck3g2i ck6g4i ck1g6 ck1g6b ck3g2 ck3g2b ck6g4 ck6g4b txck
 xser  vdd vss d0 d1 d2 d3 d4 d5 d6 d7 ck1g6 ck1g6b ck3g2 ck3g2b de do ser
