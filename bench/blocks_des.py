@@ -13,26 +13,18 @@ from toril import measure as wm  # noqa: E402
 from blocks_common import UI, WIRE, WRITE, deck, nodeset_of, ran_to, read_waves  # noqa: E402
 
 # ---- setup and hold at ck6g4r -----------------------------------------------------------------------
-# One des on its div and sdly, clocked as in the receiver (ideal rck pulses, 18 ps at half swing, every UI).
-# Each ck6g4r period holds two trials. rdat moves once near the rising edge (latch a1, open on ck low), once near
-# the falling edge (latch b1, open on ck high) and once more between them, so that it moves about every UI as in
-# the lane, and each latch is read 30 ps after its edge. A trial's x is its data move less its edge.
-#
-# A unit is two periods at one x, rdat falling then rising, so its four trials are the four kinds (rising or
-# falling edge, rdat rising or falling), as one x of the grid before (doc/notes/103, 105). The setup edge is the
-# largest x whose unit takes the new value in all four trials, the hold edge the least x whose unit keeps the old
-# in all four. One run bisects both on a 0.5 ps grid, the first unit serving both and every later step running
-# one unit of each. It pauses after each step (stop when), reads the latches, halves the brackets and places the
-# next step's moves by an alter of the rdat source's pwl before it resumes (doc/notes/195).
+# One run bisects the setup and hold edges on a 0.5 ps grid. It pauses after each step (stop when), reads the
+# latches and places the next step's rdat moves by an alter of the source's pwl before it resumes (doc/notes/195).
 DES_RCK_START = 47.5e-12
 DES_RST_END = 10e-12
-DES_LO = -9e-12               # x of grid index 0
+DES_LO = -9e-12               # x (a trial's data move less its edge) of grid index 0
 DES_STEP = 0.5e-12            # the grid (the figures' resolution)
 DES_SPAN = 32                 # brackets start at index -1 and 31 (-9.5 and +6.5 ps, neither run), and 32 = 2^5
                               # closes each in DES_STEPS halvings
 DES_STEPS = 5
-DES_READ = 30e-12
-DES_DUMMY = 39e-12            # the extra move, with a1 opaque and b1 open
+DES_READ = 30e-12             # each latch read this long after its edge
+DES_DUMMY = 39e-12            # a period's extra move (a1 opaque, b1 open), so that rdat moves about every UI
+                              # as in the lane
 DES_EDGE = 6e-12              # rdat ramp
 DES_RUN_STOP = 5e-9           # never reached, as the run ends at its last pause after the last read (~3.2 ns)
 # the lane deck's tolerances, 44 against 54 CPU s at ss_hot with the same figures (one trial inside the window
@@ -41,7 +33,8 @@ DES_OPTIONS = "klu method=gear maxord=2 reltol=3e-2 abstol=1e-6 vntol=1e-3 rshun
 
 
 def des_body():
-    """des on its div and sdly; rdat (source vd) held low until the run places its moves."""
+    """des on its div and sdly, clocked as in the receiver (ideal rck pulses, 18 ps at half swing, every UI).
+    rdat (source vd) is held low until the run places its moves."""
     return ["vdd vdd 0 {vdd}",
             f"vrst rst 0 pwl(0 {{vdd}} {DES_RST_END*1e12-2.5:.2f}p {{vdd}} {DES_RST_END*1e12+2.5:.2f}p 0)",
             "Cwrst rst 0 " + WIRE,
@@ -60,13 +53,16 @@ def des_x(i):
 def des_steps():
     """[[(unit, role)] a step]: unit u runs periods 1 + 2u (rdat falling) and 2 + 2u (rising); role 'both' (the
     first unit: both brackets), 'setup' or 'hold'. Period 0, before the first unit, is the warm-up (both trials
-    at DES_LO, rdat rising)."""
+    at DES_LO, rdat rising). A unit's four trials are the four kinds (rising or falling edge, rdat rising or
+    falling), as one x of the grid before (doc/notes/103, 105)."""
     return [[(0, "both")]] + [[(2 * s - 1, "setup"), (2 * s, "hold")] for s in range(1, DES_STEPS)]
 
 
 def des_control(vdd):
-    """The run's control lines. Times of period j: ck6g4r rises at r0 + 2 UI (j + 1) and falls at f0 + 2 UI (j + 1),
-    r0 and f0 its first rise and fall (measured at the first pauses). Echoes `des_edges r0 f0`, one
+    """The run's control lines. Each ck6g4r period holds two trials, rdat moving near the rising edge for latch a1
+    (open on ck low) and near the falling edge for latch b1 (open on ck high). Times of period j: ck6g4r rises at
+    r0 + 2 UI (j + 1) and falls at f0 + 2 UI (j + 1), r0 and f0 its first rise and fall (measured at the first
+    pauses). Echoes `des_edges r0 f0`, one
     `des_trial j edge x direction latch` line a trial and `des_end t` at the last pause."""
     half, per = vdd / 2, 2 * UI
     c = ["save v(ck) v(xd.a1) v(xd.b1) v(rd)",
