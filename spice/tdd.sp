@@ -1,41 +1,14 @@
-* tdd: TORIL transition-direction detector: clockwise / counter-clockwise pulses, recovered clock and data.
-* ports: vdd vss wa wb wc bias cw ccw rck rdat
-*   wa wb wc: one-hot winner from wta (a short gap with no winner between winners, never two).
-*   bias: dbias, the gate of bias_rx's input diode, an 8-stack of nmos_lvt 16 fins carrying iin = 20 uA. Every
-*   mirror on it here is the same 8-stack, its fins in proportion to its current (Nfac 32: 40 uA; Nmc 120: 150 uA).
-* Direction terms (design review O4, written out), WWx = wx held for a while after it falls:
-*     cw  = wb.WWa + wc.WWb + wa.WWc   (A->B, B->C, C->A: clockwise, a 1)
-*     ccw = wa.WWb + wb.WWc + wc.WWa   (B->A, C->B, A->C: counter-clockwise, a 0)
-*   rdat = SR latch set by cw, reset by ccw.
-* Recovered clock: a one-shot. A new winner sets the rck latch through a short start pulse; the latch's keeper,
-*   its pull-up released by rst, takes rck to the rail. rck steers D's current into the timing node m, and m
-*   falling through the trip of the rst inverter resets rck. The width is D plus that inverter and rck's fall.
-* What holds the width over PVT and mismatch (design review R13; doc/notes/220-224):
-*   - one mirror pair between the bench current and D: bias_rx's input diode and Nmc, both 8-stacks of
-*     nmos_lvt at a gm/ID near 10 (1.9 % sigma of the current; the three pairs before gave about 20 %);
-*   - Nmc never switches: rck and rckk steer its 150 uA between m and vdd, so its drain ms (120 fins of
-*     junction) keeps its voltage and m shares no charge with it (switched, it took m to vdd/2 at once);
-*   - m's capacitance is transistors only: an nmos_rvt gate of 20 fins, the rst inverter's gates and the
-*     switches' drains. The rvt gate's inversion charge between vdd and the trip falls with vdd and with Vt,
-*     so D is shorter at ss and cold, where the logic after it is slower. A gate capacitor's value and
-*     spread are the device model's at each corner (and its Vt carries mismatch like every device), so it
-*     does not ride the passive +-10 % (cfac), which at ss lengthened D with the logic (2.10 fF before).
-* Figures (schematic, transistors; python3 -m toril.spicerun bench/tdd_pulse.sp --corner CORNER; the bench's
-*   dbias from an ideal 20 uA into the input diode's 8-stack):
-*   corner    rck width      D      rdat after rck rise   divider edge after rdat
-*   tt        17.75-17.78    11.84  20.3-24.1             24.6-28.5
-*   ss_hot    19.75-20.18    12.57  27.8-33.2             27.4-33.4
-*   ss_cold   18.80-19.03    11.55  25.4-30.3             25.8-31.0
-*   ff_hot    17.37-17.41    13.28  17.7-20.9             24.0-27.5
-*   ff_cold   17.22-17.28    12.68  16.0-18.9             23.5-26.4
-*   (ps; D = rck rise to m at vdd/2; 11 divider toggles and 0 rdat errors at each corner; run with the hold
-*   of doc/notes/168, before the hold of doc/notes/232 and 234, which put rck 0.6-0.9 ps later). Corner spread
-*   2.96 ps (5.6 before: 16.00-16.07 at ff_hot to 21.35-21.59 at ss_cold, 2.10 fF and the 10 uA diode).
-* Under mismatch (python3 bench/rx_timing.py --corner CORNER: 30 seeded copies of bias_rx, wta, tdd, sdly and
-*   the first divider), the widths are in doc/notes/224.
-* O4: python3 bench/o4_check.py
+* ======================================================================================================
+* tdd.sp: transition-direction detector, recovered clock and data
+* ======================================================================================================
+* Each new winner makes one direction term true (cw for A->B, B->C, C->A; ccw for the others), which sets or
+* resets the rdat latch, and sets the rck latch through a short start pulse. rck starts the delay element D,
+* whose end resets rck, so rck is a one-shot of D plus the reset inverter and rck's fall (notes 220-224).
+* Every mirror on bias (dbias) is the same 8-stack as bias_rx's input diode, fins in proportion to current.
 .subckt tdd vdd vss wa wb wc bias cw ccw rck rdat
-* --- input buffers: 2 then 4 fins lvt, so each wta output sees 4 gate fins ------------------------------
+
+* --- input buffers -------------------------------------------------------------------------------------
+* 2 then 4 fins lvt, so each wta output sees 4 gate fins
 Nba1p    wan    wa     vdd    vdd  pmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nba1n    wan    wa     vss    vss  nmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nba2p    wai    wan    vdd    vdd  pmos_lvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
@@ -54,17 +27,13 @@ Nbc2p    wci    wcn    vdd    vdd  pmos_lvt nfin=4 asej=8.84e-16 adej=8.84e-16 p
 Nbc2n    wci    wcn    vss    vss  nmos_lvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
 Cw_wcn wcn 0 {0.15f*wscale*cfac}
 Cw_wci wci 0 {0.15f*wscale*cfac}
-* --- hold of the old winner: wXn rises as X loses, fX falls through a 40 uA mirror into 1.0 fF plus its wire,
-*     junctions and ga's gate; WWx must outlast the new term until rdat's latch has flipped, and fall before the
-*     wire after next reaches its term (design review R14, doc/notes/230-235).
-*     The mirror is an 8-stack of 32 fins on dbias, the input diode's fins times 2: 40 uA at every corner.
-*     fX rises through a 4-fin pmos: a winner's hold node reaches 0.9 vdd within the shortest interval at ss_hot
-*     with doubled wire loads (2 fins into 1.5 fF: 63.0 ps, and a one-UI winner's hold never full).
-*     The capacitor sets the hold between two bounds: 0.5 fF left the right term too short for rdat's latch in
-*     2 of 30 mismatched copies at ss_hot with doubled wires (doc/notes/234), 0.8 fF in 1 of 30 at ff_hot once
-*     the mirror became the 8-stack, whose junctions shorten the hold (doc/notes/235); a longer hold asks a
-*     longer win of the wire between before the wire after next (rx_back deck of the blocks bench, schematic:
-*     python3 bench/model.py --corner ss_hot --wscale 2, blocks rx.win_need, hold_max, hold_min)
+
+* --- hold of the old winner ----------------------------------------------------------------------------
+* wXn rises as X loses and fX falls through a 40 uA mirror (32 fins, the diode's fins times 2) into 1.0 fF.
+* WWx must outlast the new term until rdat's latch has flipped, and fall before the wire after next reaches
+* its term (notes 230-235). 0.5 fF left the term too short at ss_hot with doubled wires and 0.8 fF at ff_hot
+* with this mirror; a longer hold asks a longer win of the wire between.
+* fX pull-up 4 fins, so a winner's hold node is full within the shortest interval at ss_hot, doubled wires
 Nfap     fa     wan    vdd    vdd  pmos_lvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
 Nfan     fa     wan    ua     vss  nmos_lvt nfin=2 asej=2.21e-16 adej=4.42e-16 psej=6.8e-08 pdej=1.49e-07
 Nfac1    ua     bias   ua1    vss  nmos_lvt nfin=32 asej=3.536e-15 adej=3.536e-15 psej=1.088e-06 pdej=1.088e-06
@@ -91,6 +60,8 @@ Cw_ua6 ua6 0 {0.15f*wscale*cfac}
 Cw_ua7 ua7 0 {0.15f*wscale*cfac}
 Cw_ga ga 0 {0.15f*wscale*cfac}
 Cw_wwa wwa 0 {0.15f*wscale*cfac}
+
+* hold of B
 Nfbp     fb     wbn    vdd    vdd  pmos_lvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
 Nfbn     fb     wbn    ub     vss  nmos_lvt nfin=2 asej=2.21e-16 adej=4.42e-16 psej=6.8e-08 pdej=1.49e-07
 Nfbc1    ub     bias   ub1    vss  nmos_lvt nfin=32 asej=3.536e-15 adej=3.536e-15 psej=1.088e-06 pdej=1.088e-06
@@ -117,6 +88,8 @@ Cw_ub6 ub6 0 {0.15f*wscale*cfac}
 Cw_ub7 ub7 0 {0.15f*wscale*cfac}
 Cw_gb gb 0 {0.15f*wscale*cfac}
 Cw_wwb wwb 0 {0.15f*wscale*cfac}
+
+* hold of C
 Nfcp     fc     wcn    vdd    vdd  pmos_lvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
 Nfcn     fc     wcn    uc     vss  nmos_lvt nfin=2 asej=2.21e-16 adej=4.42e-16 psej=6.8e-08 pdej=1.49e-07
 Nfcc1    uc     bias   uc1    vss  nmos_lvt nfin=32 asej=3.536e-15 adej=3.536e-15 psej=1.088e-06 pdej=1.088e-06
@@ -143,16 +116,17 @@ Cw_uc6 uc6 0 {0.15f*wscale*cfac}
 Cw_uc7 uc7 0 {0.15f*wscale*cfac}
 Cw_gc gc 0 {0.15f*wscale*cfac}
 Cw_wwc wwc 0 {0.15f*wscale*cfac}
-* --- start pulses: sbX = NAND2(wXi, wXi through one 1-fin inverter slowed by 0.3 fF), low one slow gate
-*     as X wins; each drives one 14-fin slvt set device on rck (6 fins: rck's peak 0.86 of vdd at ss_cold; 10: 0.89 at
-*     ss_hot under mismatch, doc/notes/224). The pulse ends after rck is up (the keeper and
-*     D's switch then see a full rck) and before rst rises, so the reset device never fights a set device:
-*     three inverters held it on past rst at tt and ss (doc/notes/162, 164).
+
+* --- start pulses --------------------------------------------------------------------------------------
+* sbX = NAND2(wXi, wXi delayed through a 1-fin inverter into 0.4 fF) is low for one slow gate as X wins and
+* drives one 14-fin slvt set device on rck. It must end before rst rises, so that the reset device never
+* fights a set device (notes 162, 164). At 0.3 fF, one mismatched 1-fin inverter cut a pulse short and rck
+* peaked at 0.896 of vdd at ss_cold (note 225).
+* start pulse of A
 Nda1p    da1    wai    vdd    vdd  pmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Nda1n    da1    wai    vss    vss  nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Cw_da1 da1 0 {0.15f*wscale*cfac}
-* sets the pulse: ends after rck is up and before rst (doc/notes/164)
-Cda da1 0 {0.3f*cfac}
+Cda da1 0 {0.4f*cfac}
 Nsap1    sba    wai    vdd    vdd  pmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nsap2    sba    da1    vdd    vdd  pmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nsan1    sba    wai    sa     vss  nmos_slvt nfin=4 asej=4.42e-16 adej=8.84e-16 psej=1.36e-07 pdej=2.98e-07
@@ -160,11 +134,12 @@ Nsan2    sa     da1    vss    vss  nmos_slvt nfin=4 asej=8.84e-16 adej=4.42e-16 
 Nseta    rck    sba    vdd    vdd  pmos_slvt nfin=14 asej=3.094e-15 adej=3.094e-15 psej=1.043e-06 pdej=1.043e-06
 Cw_sba sba 0 {0.15f*wscale*cfac}
 Cw_sa sa 0 {0.15f*wscale*cfac}
+
+* start pulse of B
 Ndb1p    db1    wbi    vdd    vdd  pmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Ndb1n    db1    wbi    vss    vss  nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Cw_db1 db1 0 {0.15f*wscale*cfac}
-* sets the pulse: ends after rck is up and before rst (doc/notes/164)
-Cdb db1 0 {0.3f*cfac}
+Cdb db1 0 {0.4f*cfac}
 Nsbp1    sbb    wbi    vdd    vdd  pmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nsbp2    sbb    db1    vdd    vdd  pmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nsbn1    sbb    wbi    sb     vss  nmos_slvt nfin=4 asej=4.42e-16 adej=8.84e-16 psej=1.36e-07 pdej=2.98e-07
@@ -172,11 +147,12 @@ Nsbn2    sb     db1    vss    vss  nmos_slvt nfin=4 asej=8.84e-16 adej=4.42e-16 
 Nsetb    rck    sbb    vdd    vdd  pmos_slvt nfin=14 asej=3.094e-15 adej=3.094e-15 psej=1.043e-06 pdej=1.043e-06
 Cw_sbb sbb 0 {0.15f*wscale*cfac}
 Cw_sb sb 0 {0.15f*wscale*cfac}
+
+* start pulse of C
 Ndc1p    dc1    wci    vdd    vdd  pmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Ndc1n    dc1    wci    vss    vss  nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Cw_dc1 dc1 0 {0.15f*wscale*cfac}
-* sets the pulse: ends after rck is up and before rst (doc/notes/164)
-Cdc dc1 0 {0.3f*cfac}
+Cdc dc1 0 {0.4f*cfac}
 Nscp1    sbc    wci    vdd    vdd  pmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nscp2    sbc    dc1    vdd    vdd  pmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nscn1    sbc    wci    sc     vss  nmos_slvt nfin=4 asej=4.42e-16 adej=8.84e-16 psej=1.36e-07 pdej=2.98e-07
@@ -184,11 +160,12 @@ Nscn2    sc     dc1    vss    vss  nmos_slvt nfin=4 asej=8.84e-16 adej=4.42e-16 
 Nsetc    rck    sbc    vdd    vdd  pmos_slvt nfin=14 asej=3.094e-15 adej=3.094e-15 psej=1.043e-06 pdej=1.043e-06
 Cw_sbc sbc 0 {0.15f*wscale*cfac}
 Cw_sc sc 0 {0.15f*wscale*cfac}
-* --- delay element D: m recharges through Nmp while rck is low. Nmc (an 8-stack of 120 fins on dbias, 150 uA,
-*     the input diode's fins times 7.5) runs all the time; the slvt pair Nmn (gate rck) / Nmd (gate rckk)
-*     steers it into m while rck is high and into vdd while it is low, so ms sits near vdd - Vgs in both
-*     states. 8 fins each: 12 fins lengthened D at every corner with the drains on m; 16 fins: 2.9 ps spread
-*     but 3 ps wider. Nmp 3 fins recharges m in well under a UI.
+
+* --- delay element D -----------------------------------------------------------------------------------
+* m recharges through Nmp while rck is low. Nmc (8-stack, 128 fins, 160 uA) runs all the time and the slvt
+* pair Nmn / Nmd steers it into m while rck is high and into vdd while it is low, so ms keeps its voltage
+* and m shares no charge with it (switched, m fell to vdd/2 at once). Nmn, Nmd 8 fins: 12 lengthened D at
+* every corner, 16 widened the pulse by 3 ps.
 Nmp      m      rck    vdd    vdd  pmos_slvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
 Nmn      m      rck    ms     vss  nmos_slvt nfin=8 asej=1.768e-15 adej=1.768e-15 psej=5.96e-07 pdej=5.96e-07
 Nmd      vdd    rckk   ms     vss  nmos_slvt nfin=8 asej=1.768e-15 adej=1.768e-15 psej=5.96e-07 pdej=5.96e-07
@@ -200,14 +177,10 @@ Nmc5    mc4    bias   mc5    vss  nmos_lvt nfin=128 asej=1.414e-14 adej=1.414e-1
 Nmc6    mc5    bias   mc6    vss  nmos_lvt nfin=128 asej=1.414e-14 adej=1.414e-14 psej=4.352e-06 pdej=4.352e-06
 Nmc7    mc6    bias   mc7    vss  nmos_lvt nfin=128 asej=1.414e-14 adej=1.414e-14 psej=4.352e-06 pdej=4.352e-06
 Nmc8    mc7    bias   vss    vss  nmos_lvt nfin=128 asej=2.829e-14 adej=1.414e-14 psej=9.536e-06 pdej=4.352e-06
-* m's capacitor: an nmos_rvt gate (source, drain and bulk at vss). Its charge between vdd and the trip falls
-* with vdd and with Vt: 20 fins took the corner spread of the width from 3.11 ps (an lvt gate of 6 fins) to
-* 2.75 ps on bench/tdd_pulse.sp (doc/notes/222); with more rvt fins the spread narrows further but the
-* current must rise with it.
+* m's capacitance is an nmos_rvt gate, not a passive capacitor. Its charge between vdd and the trip falls
+* with vdd and with Vt, so D is shorter at ss and cold, where the logic after it is slower (note 222).
 Nm_cap   vss    m      vss    vss  nmos_rvt nfin=20 asej=4.42e-15 adej=4.42e-15 psej=1.49e-06 pdej=1.49e-06
-* dbias decoupling: the switch's edge and ms's fall at the end of D kick the mirror's gate through its overlap
-* capacitance; 200 fF (with bias_rx's 20 k to the input diode) holds the first pulse after idle within
-* 0.6 ps of the others at ss_hot
+* dbias decoupling against the switch's kick, so the first pulse after idle stays within 0.6 ps at ss_hot
 Cbias bias vss {200f*cfac}
 Cw_m m 0 {0.15f*wscale*cfac}
 Cw_ms ms 0 {0.15f*wscale*cfac}
@@ -218,18 +191,19 @@ Cw_mc4 mc4 0 {0.15f*wscale*cfac}
 Cw_mc5 mc5 0 {0.15f*wscale*cfac}
 Cw_mc6 mc6 0 {0.15f*wscale*cfac}
 Cw_mc7 mc7 0 {0.15f*wscale*cfac}
-* --- end of the pulse: rst = not m resets rck. The inverter is skewed 16p slvt / 2n lvt so that it trips at
-*     or above vdd/2, while the mirror still has its headroom (4/4 tripped near 0.26 V, on m's slow tail; 8p/2n
-*     slvt and 12p/1n: corner spread 3.2-3.7 ps); 2 fins of nmos rather than 1 for the trip's mismatch. The
-*     reset device is 16 fins against rck's gates, alone on rck once the start pulse has ended.
+
+* --- end of the pulse ----------------------------------------------------------------------------------
+* rst = not m, skewed 16p slvt / 2n lvt to trip at or above vdd/2 while the mirror keeps its headroom
+* (4/4 tripped near 0.26 V, on m's slow tail). The reset device is 16 fins, alone on rck after the start pulse.
 Nxp      rst    m      vdd    vdd  pmos_slvt nfin=16 asej=3.536e-15 adej=3.536e-15 psej=1.192e-06 pdej=1.192e-06
 Nxn      rst    m      vss    vss  nmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nrst     rck    rst    vss    vss  nmos_slvt nfin=16 asej=3.536e-15 adej=3.536e-15 psej=1.192e-06 pdej=1.192e-06
 Cw_rst rst 0 {0.15f*wscale*cfac}
-* --- rck keeper: the inverter rckk (4 fins lvt, it also drives Nmd) and a 2-stack pull-up, 4 fins lvt, gated by
-*     rckk and by rst: rst turns it off before the reset device pulls, so it can be strong enough to take rck
-*     to the rail after the start pulse (rck's peak was 77-79 % of vdd with an rvt 1-fin keeper, which the
-*     reset had to overwrite). The pull-down stays an rvt 2-stack, overwritten by the set devices.
+
+* --- rck keeper ----------------------------------------------------------------------------------------
+* rckk (4 fins lvt) also drives Nmd. The pull-up is released by rst before the reset device pulls, so it
+* can be strong (an rvt 1-fin keeper left rck's peak at 77-79 % of vdd). The pull-down is overwritten by the
+* set devices.
 Nkip     rckk   rck    vdd    vdd  pmos_lvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
 Nkin     rckk   rck    vss    vss  nmos_lvt nfin=4 asej=8.84e-16 adej=8.84e-16 psej=2.98e-07 pdej=2.98e-07
 Nkp1     kp     rst    vdd    vdd  pmos_lvt nfin=4 asej=8.84e-16 adej=4.42e-16 psej=2.98e-07 pdej=1.36e-07
@@ -240,46 +214,54 @@ Cw_rckk rckk 0 {0.15f*wscale*cfac}
 Cw_kp kp 0 {0.15f*wscale*cfac}
 Cw_kn kn 0 {0.15f*wscale*cfac}
 Cw_rck rck 0 {0.15f*wscale*cfac}
-* --- six direction terms t = NAND2(new winner, WW of the old one): nmos 3 fins slvt a device (2-stack),
-*     pmos 2 fins slvt each; load: a NAND3 input
+
+* --- direction terms -----------------------------------------------------------------------------------
+* t = NAND2(new winner, WW of the old one), each into a NAND3 input
+* t1 = wb.WWa
 Nt1p1    t1     wbi    vdd    vdd  pmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nt1p2    t1     wwa    vdd    vdd  pmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nt1n1    t1     wbi    xt1    vss  nmos_slvt nfin=3 asej=3.315e-16 adej=6.63e-16 psej=1.02e-07 pdej=2.235e-07
 Nt1n2    xt1    wwa    vss    vss  nmos_slvt nfin=3 asej=6.63e-16 adej=3.315e-16 psej=2.235e-07 pdej=1.02e-07
 Cw_t1 t1 0 {0.15f*wscale*cfac}
 Cw_xt1 xt1 0 {0.15f*wscale*cfac}
+* t2 = wc.WWb
 Nt2p1    t2     wci    vdd    vdd  pmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nt2p2    t2     wwb    vdd    vdd  pmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nt2n1    t2     wci    xt2    vss  nmos_slvt nfin=3 asej=3.315e-16 adej=6.63e-16 psej=1.02e-07 pdej=2.235e-07
 Nt2n2    xt2    wwb    vss    vss  nmos_slvt nfin=3 asej=6.63e-16 adej=3.315e-16 psej=2.235e-07 pdej=1.02e-07
 Cw_t2 t2 0 {0.15f*wscale*cfac}
 Cw_xt2 xt2 0 {0.15f*wscale*cfac}
+* t3 = wa.WWc
 Nt3p1    t3     wai    vdd    vdd  pmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nt3p2    t3     wwc    vdd    vdd  pmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nt3n1    t3     wai    xt3    vss  nmos_slvt nfin=3 asej=3.315e-16 adej=6.63e-16 psej=1.02e-07 pdej=2.235e-07
 Nt3n2    xt3    wwc    vss    vss  nmos_slvt nfin=3 asej=6.63e-16 adej=3.315e-16 psej=2.235e-07 pdej=1.02e-07
 Cw_t3 t3 0 {0.15f*wscale*cfac}
 Cw_xt3 xt3 0 {0.15f*wscale*cfac}
+* t4 = wa.WWb
 Nt4p1    t4     wai    vdd    vdd  pmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nt4p2    t4     wwb    vdd    vdd  pmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nt4n1    t4     wai    xt4    vss  nmos_slvt nfin=3 asej=3.315e-16 adej=6.63e-16 psej=1.02e-07 pdej=2.235e-07
 Nt4n2    xt4    wwb    vss    vss  nmos_slvt nfin=3 asej=6.63e-16 adej=3.315e-16 psej=2.235e-07 pdej=1.02e-07
 Cw_t4 t4 0 {0.15f*wscale*cfac}
 Cw_xt4 xt4 0 {0.15f*wscale*cfac}
+* t5 = wb.WWc
 Nt5p1    t5     wbi    vdd    vdd  pmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nt5p2    t5     wwc    vdd    vdd  pmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nt5n1    t5     wbi    xt5    vss  nmos_slvt nfin=3 asej=3.315e-16 adej=6.63e-16 psej=1.02e-07 pdej=2.235e-07
 Nt5n2    xt5    wwc    vss    vss  nmos_slvt nfin=3 asej=6.63e-16 adej=3.315e-16 psej=2.235e-07 pdej=1.02e-07
 Cw_t5 t5 0 {0.15f*wscale*cfac}
 Cw_xt5 xt5 0 {0.15f*wscale*cfac}
+* t6 = wc.WWa
 Nt6p1    t6     wci    vdd    vdd  pmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nt6p2    t6     wwa    vdd    vdd  pmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nt6n1    t6     wci    xt6    vss  nmos_slvt nfin=3 asej=3.315e-16 adej=6.63e-16 psej=1.02e-07 pdej=2.235e-07
 Nt6n2    xt6    wwa    vss    vss  nmos_slvt nfin=3 asej=6.63e-16 adej=3.315e-16 psej=2.235e-07 pdej=1.02e-07
 Cw_t6 t6 0 {0.15f*wscale*cfac}
 Cw_xt6 xt6 0 {0.15f*wscale*cfac}
-* --- cw = NAND3(t1,t2,t3) (wb.WWa + wc.WWb + wa.WWc), ccw = NAND3(t4,t5,t6) (wa.WWb + wb.WWc + wc.WWa):
-*     pmos 3 fins slvt rise the pulse (load: SR-latch inputs); nmos 3-stack 4 fins slvt ends it
+
+* --- cw and ccw ----------------------------------------------------------------------------------------
+* cw = NAND3(t1, t2, t3), clockwise, a 1; ccw = NAND3(t4, t5, t6), counter-clockwise, a 0
 Ncwp1    cw     t1     vdd    vdd  pmos_slvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
 Ncwp2    cw     t2     vdd    vdd  pmos_slvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
 Ncwp3    cw     t3     vdd    vdd  pmos_slvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
@@ -298,11 +280,10 @@ Nccwn3   yccw2  t6     vss    vss  nmos_slvt nfin=4 asej=8.84e-16 adej=4.42e-16 
 Cw_ccw ccw 0 {0.15f*wscale*cfac}
 Cw_yccw1 yccw1 0 {0.15f*wscale*cfac}
 Cw_yccw2 yccw2 0 {0.15f*wscale*cfac}
-* --- rdat: NOR SR latch, rdat = NOR(ccwd, rdatb), rdatb = NOR(cw, rdat); set by cw, reset by ccw.
-*     A set reaches rdat two gates after cw (rdatb, then rdat); a reset one gate after ccw: ccwd = ccw through
-*     two inverters (1, then 2 fins lvt) brings the reset to the same place, so a set and a reset reach rdat at
-*     one time (the sampling edge sits after both). rdat drives the deserialiser's first
-*     latch (~4 gate fins): pmos 2-stack 3 fins, nmos 2 fins lvt; rdatb side 2 fins / 1 fin.
+
+* --- rdat latch ----------------------------------------------------------------------------------------
+* NOR latch set by cw and reset by ccw. ccw passes two inverters first, so a set and a reset reach rdat at
+* the same time and the sampling edge sits after both.
 Nrdip1   ccwn   ccw    vdd    vdd  pmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Nrdin1   ccwn   ccw    vss    vss  nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Nrdip2   ccwd   ccwn   vdd    vdd  pmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
@@ -321,8 +302,8 @@ Cw_yrd yrd 0 {0.15f*wscale*cfac}
 Cw_rdat rdat 0 {0.15f*wscale*cfac}
 Cw_yrb yrb 0 {0.15f*wscale*cfac}
 Cw_rdatb rdatb 0 {0.15f*wscale*cfac}
-* the loop rck -> m -> rst -> rck has, beside the rest state, a DC point with every node near mid-rail (an odd
-* ring); Newton found it or failed (timestep too small) at ss_hot and ff_hot with some sizes and seeds. rckk is
-* held at vdd while the operating point is solved, so it is the rest state's (doc/notes/223).
+
+* The loop rck -> m -> rst -> rck also has a DC point near mid-rail. rckk is held at vdd while the operating
+* point is solved, so Newton finds the rest state (note 223).
 .ic v(rckk)={vdd}
 .ends tdd
