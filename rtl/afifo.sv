@@ -35,8 +35,8 @@ module afifo #(parameter int W     = 17,
   // --------------------------------------------------------------------------
   // Write side
   // --------------------------------------------------------------------------
-  // No full check here: at the re-centred fill the lag of a read pointer
-  // synchroniser would read as full, so overflow is judged on the read side.
+  // Overflow is judged on the read side, not here, because at the re-centred
+  // fill the lag of a read pointer synchroniser would read as full.
   logic [A:0] write_binary;
   logic [1:0] flush_w;
   logic       accept;
@@ -63,7 +63,7 @@ module afifo #(parameter int W     = 17,
   // Read side
   // --------------------------------------------------------------------------
   // While flush is high the read pointer follows the write pointer, so the
-  // FIFO is held empty; flush must stay high FLUSH_CYCLES rclk cycles.
+  // FIFO is held empty. Flush must stay high FLUSH_CYCLES rclk cycles.
   logic [A:0] read_binary;
   logic [A:0] write_gray_r1, write_gray_r2, write_binary_r, held;
   logic       reading;

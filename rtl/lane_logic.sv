@@ -50,8 +50,8 @@ module lane_logic
   // --------------------------------------------------------------------------
   // Resets
   // --------------------------------------------------------------------------
-  // Each domain releases its reset through two flops; tx_rst and rx_run join
-  // the raw reset on the asynchronous side, both are flop outputs.
+  // Each domain releases its reset through two flops. tx_rst and rx_run join
+  // the raw reset on the asynchronous side, and both are flop outputs.
   logic [1:0] clk_rst, tx_rst_sync, rck_por_sync, rck_rst_sync;
   logic       clk_rst_n, tx_gear_rst_n, rck_por_n, rck_rst_n;
   logic       rx_run, tx_arst_n, rck_arst_n;
@@ -191,8 +191,8 @@ module lane_logic
   // --------------------------------------------------------------------------
   // Transmit pattern
   // --------------------------------------------------------------------------
-  // Training is MARKER in every word; data is MARKER in slot 0 of every PERIOD
-  // words. The mode changes only before slot 0, so the far end's first
+  // Training is MARKER in every word, and data is MARKER in slot 0 of every
+  // PERIOD words. The mode changes only before slot 0, so the far end's first
   // non-marker word after training is slot 1.
   logic [4:0]  tx_slot;
   logic        data_mode, marker_slot, prbs_en;
@@ -261,7 +261,7 @@ module lane_logic
   // --------------------------------------------------------------------------
   // Marker slot check
   // --------------------------------------------------------------------------
-  // The slot count starts at the first non-marker word after a marker; from
+  // The slot count starts at the first non-marker word after a marker. From
   // then on slot 0 must hold a marker, and a data word equal to MARKER in any
   // other slot is data.
   logic [4:0] rx_slot;

@@ -42,7 +42,7 @@ module lane_regs
     else if (select && write && group == toril_ctrl_pkg::G_TRIM_VALUE) trim_value <= write_trim;
 
   // --------------------------------------------------------------------------
-  // Slip counter, saturating; a write clears it
+  // Slip counter, saturating, cleared by a write
   // --------------------------------------------------------------------------
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) slips <= '0;

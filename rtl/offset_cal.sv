@@ -93,7 +93,7 @@ module offset_cal #(parameter int N = 3)
   // Search, one code a step toward the other side
   // --------------------------------------------------------------------------
   // The read of a code takes the synchroniser's output four cycles after the
-  // step, so the comparator has two cycles to settle; a read against the start
+  // step, so the comparator has two cycles to settle. A read against the start
   // level is taken again one cycle later before the search stops on it.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin

@@ -41,7 +41,7 @@ module prbs_chk
   // --------------------------------------------------------------------------
   // Lock and count
   // --------------------------------------------------------------------------
-  // Unlocked, the state follows the received bits; an all-zero seed never
+  // Unlocked, the state follows the received bits. An all-zero seed never
   // counts, so a dead input cannot lock. Locked, the state runs free.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -75,8 +75,8 @@ module prbs_chk
   // Error count, two cycles behind the word
   // --------------------------------------------------------------------------
   // The wrong bits of a locked word are registered, counted in the next cycle
-  // and added in the one after: the count and the add do not fit one 800 MHz
-  // cycle together at the slow corner.
+  // and added in the one after, because the count and the add do not fit one
+  // 800 MHz cycle together at the slow corner.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       wrong_bits  <= '0;

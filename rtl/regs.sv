@@ -32,7 +32,7 @@ module regs
   // --------------------------------------------------------------------------
   // Address map
   // --------------------------------------------------------------------------
-  // Group 0 holds the shared registers; groups 2 and up hold one register a
+  // Group 0 holds the shared registers. Groups 2 and up hold one register a
   // lane, in lane_regs (toril_ctrl_pkg).
   localparam logic [7:0]  A_ID      = 8'h00;
   localparam logic [7:0]  A_CONTROL = 8'h01;

@@ -24,7 +24,7 @@ module rx_gear
   // --------------------------------------------------------------------------
   // Bits in time order, history[0] oldest
   // --------------------------------------------------------------------------
-  // The marker search looks at the newest 32 bits and is registered; one
+  // The marker search looks at the newest 32 bits and is registered. One
   // cycle later the same bits sit in history[31:0], where the word is taken.
   // Words are taken while second is low, once hit holds a search (primed).
   logic take;

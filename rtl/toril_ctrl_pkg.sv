@@ -36,8 +36,8 @@ package toril_ctrl_pkg;
   // --------------------------------------------------------------------------
   // Sideband bits
   // --------------------------------------------------------------------------
-  localparam int SB_TX_ON     = 0;   // my TX sends symbols
-  localparam int SB_RX_READY  = 1;   // send me data, not training
+  localparam int SB_TX_ON    = 0;   // my TX sends symbols
+  localparam int SB_RX_READY = 1;   // send me data, not training
 
   // --------------------------------------------------------------------------
   // Limits, clk cycles

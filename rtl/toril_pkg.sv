@@ -10,21 +10,21 @@ package toril_pkg;
   // Framing
   // --------------------------------------------------------------------------
   // Rotations differ in at least 8 bits, one-bit shifts in at least 10
-  localparam logic [15:0] MARKER        = 16'hE549;
-  localparam int          PERIOD        = 32;   // data words per marker
-  localparam int          ALIGN_MARKERS = 4;    // markers in a row to lock
+  localparam logic [15:0] MARKER          = 16'hE549;
+  localparam int          PERIOD          = 32;   // data words per marker
+  localparam int          ALIGN_MARKERS   = 4;    // markers in a row to lock
 
   // --------------------------------------------------------------------------
   // PRBS checker
   // --------------------------------------------------------------------------
-  localparam int          PRBS_LOCK_WORDS = 4;  // predicted words in a row to lock
-  localparam int          PRBS_LOSS_WORDS = 4;  // wrong words in a row to drop lock
+  localparam int          PRBS_LOCK_WORDS = 4;    // predicted words in a row to lock
+  localparam int          PRBS_LOSS_WORDS = 4;    // wrong words in a row to drop lock
 
   // --------------------------------------------------------------------------
   // Receive FIFO
   // --------------------------------------------------------------------------
-  localparam int          FIFO_DEPTH    = 8;
-  localparam int          FLUSH_CYCLES  = 8;    // shortest flush, rclk cycles
+  localparam int          FIFO_DEPTH      = 8;
+  localparam int          FLUSH_CYCLES    = 8;    // shortest flush, rclk cycles
   /* verilator lint_on UNUSEDPARAM */
 
   // --------------------------------------------------------------------------

@@ -117,7 +117,7 @@ module train_seq
             cause <= toril_ctrl_pkg::CAUSE_CAL_TIMEOUT;
           end
 
-        // rx_rst falls once the far TX reports on (after RX_RST_CYCLES); the
+        // rx_rst falls once the far TX reports on (after RX_RST_CYCLES), and the
         // recovered logic is released once rck1g6 has been seen running
         toril_ctrl_pkg::ST_TX_PATTERN: begin
           if (peer_tx_on && timer >= 13'(toril_ctrl_pkg::RX_RST_CYCLES)) rx_released <= 1'b1;

@@ -11,7 +11,7 @@ module tx_gear
   logic [7:0] upper;
 
   // The word is held for two ck1g6 cycles, so it is taken once at either
-  // phase of the reset release; only the latency changes.
+  // phase of the reset release. Only the latency changes.
   always_ff @(posedge ck1g6 or negedge rst_n)
     if (!rst_n) begin
       second <= 1'b0;

@@ -29,9 +29,9 @@ module cal_tb;
   // --------------------------------------------------------------------------
   // Comparator model
   // --------------------------------------------------------------------------
-  // Shorted inputs: the output follows the table of the code on the trim lines
-  // SETTLE ps after a change of code or cal; before cal it holds the last data
-  // decision.
+  // With shorted inputs the output follows the table of the code on the trim
+  // lines SETTLE ps after a change of code or cal. Before cal it holds the last
+  // data decision.
   function automatic int signed_code (input logic [6:0] lines);
     signed_code = lines[6] ? -int'(lines[5:0]) : int'(lines[5:0]);
   endfunction

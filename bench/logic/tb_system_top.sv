@@ -20,8 +20,8 @@ module tb_system_top;
   // Lane nets
   // --------------------------------------------------------------------------
   // Each lane's sideband loops to itself, or with pair set to its neighbour
-  // (lanes 0-1, 2-3, ...); sb_cut breaks it. state is the bench's view of the
-  // sequencer.
+  // (lanes 0-1, 2-3, ...), and sb_cut breaks it. state is the bench's view of
+  // the sequencer.
   logic [7:0]  d_0, q_0;
   logic        rck_0, cal_0, hold_0, rx_rst_0, tx_rst_0, tx_take_0, rx_valid_0;
   logic [2:0]  cmp_0 = '0, state_0;
