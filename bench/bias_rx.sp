@@ -1,18 +1,14 @@
-* bias_rx bench: vcal, dbias, cbias and the cell's power at one corner, iin = 20 uA from vdd
-* run: python3 -m toril.spicerun bench/bias_rx.sp --corner tt
-* dbias_ref_v is an ideal 20 uA into a separate 8-stack of nmos_lvt 16 fins (the definition of dbias, bias_rx's
-* input diode); dbias_err_mv = dbias - dbias_ref. dbias_ua is the current of a copy of tdd's D mirror on dbias
-* (an 8-stack of 128 fins, 8 times the input diode's) with its drain at vdd/2. cbias_ua_cell is the current of
-* one DAC base cell replica at cbias
-* (4-stack pmos_slvt 1 fin into 0.28 V, the comparator's load level). vcal's DC load is three comparators'
-* cal switches (gates only: none); vcal_rth_kohm is its source resistance from a 1 uA test sink (second op),
-* vcal_hold_ff its hold-up capacitor: a cal step moves ~0.5 fC (6 inputs x ~1.2 fF x 75 mV), ~5 mV for ~1.5 ns.
+* ======================================================================================================
+* bias_rx.sp: bias_rx's vcal, dbias, cbias and power
+* ======================================================================================================
 .include header.spice
 .include spice/bias_rx.sp
+* --- bias_rx at iin = 20 uA ---------------------------------------------------------------------------
 vdd vdd 0 {vdd}
 iin vdd iin 20u
 xb vdd 0 iin cbias dbias vcal bias_rx
 itest vcal 0 0
+* --- replicas -----------------------------------------------------------------------------------------
 * reference: ideal 20 uA into an 8-stack of nmos_lvt 16 fins
 vref vref 0 {vdd}
 iref vref dref 20u
@@ -54,6 +50,7 @@ Nba vref cbias ba vref pmos_slvt nfin=1 asej=1.105e-16 adej=2.21e-16 psej=3.4e-0
 Nbb ba cbias bb vref pmos_slvt nfin=1 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
 Nbc bb cbias bc vref pmos_slvt nfin=1 asej=1.105e-16 adej=1.105e-16 psej=3.4e-08 pdej=3.4e-08
 Nbd bc cbias bd vref pmos_slvt nfin=1 asej=2.21e-16 adej=1.105e-16 psej=7.45e-08 pdej=3.4e-08
+* --- measurements -------------------------------------------------------------------------------------
 .control
 op
 let pw = -v(vdd)*i(vdd)*1e3
@@ -71,10 +68,12 @@ echo "bias_rx_power_mw = $&pw"
 echo "bias_rx_iin_ua = 20"
 let vc0 = v(vcal)
 set vc0v = "$&vc0"
+* vcal's source resistance from a 1 uA test sink
 alter itest dc = 1u
 op
 let rth = ($vc0v - v(vcal))/1e-6/1e3
 echo "vcal_rth_kohm = $&rth"
+* a cal step moves about 0.5 fC (6 inputs, 1.2 fF, 75 mV), about 5 mV for 1.5 ns
 echo "vcal_hold_ff = 100"
 quit
 .endc

@@ -1,34 +1,20 @@
-* cmp delay bench: delay at 75 and 150 mV overdrive, rising and falling, from both start states, CM 0.15-0.30 V
-* run: python3 -m toril.spicerun bench/cmp_delay.sp --corner tt
-* Each case is one comparator (code 0, cal 0, biased by bias_rx with iin = 20 uA) driven from two ideal PWL
-* wires through 25 ohm each (the 50 ohm star seen from a pad: line || termination), out loaded by two 2-fin rvt
-* inverter inputs (the wta's gates). Edges are 20 ps linear ramps at 150 ps and 228.125 ps (one UI later).
-* Every case is taken from the comparator's own trip point, as the lane's calibration leaves it
-* (doc/notes/092): four servo comparators (xtr*) find the trip T = inp - inn at CM 0.15 / 0.1875 / 0.225 /
-* 0.30 V in the operating point (out held at vdd/2 by a loop through a 1 MOhm x 1 nF hold, frozen over the
-* 470 ps transient), and each case's inp wire carries its CM's T on top of its levels (the half cases' V_L is
-* their CM), so every start level, overdrive and crossing is counted from the trip.
-* Delay = time out crosses vdd/2 - time inp - inn crosses T at the comparator's pins (last crossing of each);
-* a case is bad (cmp_bad_case_<case>) when out does not end on the other side of vdd/2 from where it was at 225 ps.
-* Cases: f = full swing (-150 mV settled -> +OD: one wire rises, the other falls; crossing CM 0.15/0.225/0.30 V),
-*        h = half (the two-low-wires state, held 8 mV on the wrong side as a residual offset, -> +OD: one wire
-*            rises from V_L = 0.15/0.1875/0.225 V, which is also its crossing CM; V_L + 150 mV stays within the
-*            full sets' 0.075..0.375 V), u = full swing one UI after the opposite decision.
-*        r/f = out rising/falling; 75/150 = final overdrive in mV.
-* Figures: cmp_trip_mv_cm150 / _cm1875 / _cm225 / _cm300 (the trips, code 0), cmp_delay_ps (worst case), cmp_delay_spread_ps (worst - best over all 28 cases), cmp_d_ps_<case>,
-* cmp_power_mw (one comparator toggling every UI at full swing, code 0, average over 4 UI),
-* cmp3_power_mw = 3 x cmp_power_mw (the DAC's share at code +-63 is printed by bench/cmp_trim.sp).
+* ======================================================================================================
+* cmp_delay.sp: comparator delay, spread and power from its trip
+* ======================================================================================================
 .include header.spice
 .include spice/bias_rx.sp
 .include spice/cmp.sp
 * rshunt: 1 GOhm from every node to ground (<= 0.7 nA a node) lets the operating point of many comparators
 * converge (without it, 12 or more instances fail gmin and source stepping: doc/notes/031-cmp-op-convergence.md)
 .options method=gear maxord=2 rshunt=1e9
+* --- bias ---------------------------------------------------------------------------------------------
 vdd vdd 0 {vdd}
 vdb vdb 0 {vdd}
 iin vdb iin 20u
 xb vdb 0 iin cbias dbias vcal bias_rx
 
+* --- one case and the trip servo ----------------------------------------------------------------------
+* out loaded by the wta's gates, two 2-fin rvt inverter inputs
 .subckt case vdd vss cb vc p n o t pa=0 pb=0 pc=0 na=0 nb=0 nc=0
 * inp's levels ride on the trip T (node t)
 et ps ps0 t 0 1
@@ -41,7 +27,8 @@ Nla z o vss vss nmos_rvt nfin=2 m=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pd
 Nlb z o vdd vdd pmos_rvt nfin=2 m=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 .ends case
 
-* trip servo: inn at cm, inp at cm + T; T = vh - out at DC (loop gain = the comparator's), held by 1 MOhm x 1 nF
+* trip servo: inn at cm and inp at cm + T, with T = vh - out at DC (loop gain the comparator's). The 1 MOhm
+* and 1 nF hold freezes T over the 470 ps transient, so every case counts from its CM's trip (doc/notes/092).
 .subckt trip vdd vss cb vc hv t cm=0.225
 vcn n 0 {cm}
 vcp pb 0 {cm}
@@ -59,6 +46,9 @@ xtr1875 vdd 0 cbias vcal hv t1875 trip cm=0.1875
 xtr225 vdd 0 cbias vcal hv t225 trip cm=0.225
 xtr300 vdd 0 cbias vcal hv t300 trip cm=0.30
 
+* --- cases --------------------------------------------------------------------------------------------
+* f full swing, h half (two low wires, 8 mV on the wrong side), u one UI after the opposite decision
+* r/f out rising/falling, 75/150 final overdrive in mV
 * crossing CM 0.15 V: full swing between 0.075 and 0.225 V; half transitions from both wires at 0.15 V
 xfr75_cm150 vdd 0 cbias vcal p_fr75_cm150 n_fr75_cm150 o_fr75_cm150 t_fr75_cm150 case pa=0.075 pb=0.075 pc=0.1875 na=0.225 nb=0.225 nc=0.1125
 et_fr75_cm150 t_fr75_cm150 0 t150 0 1
@@ -120,6 +110,7 @@ et_ur150_cm225 t_ur150_cm225 0 t225 0 1
 xuf150_cm225 vdd 0 cbias vcal p_uf150_cm225 n_uf150_cm225 o_uf150_cm225 t_uf150_cm225 case pa=0.15 pb=0.3 pc=0.15 na=0.3 nb=0.15 nc=0.3
 et_uf150_cm225 t_uf150_cm225 0 t225 0 1
 
+* --- power --------------------------------------------------------------------------------------------
 * power: one comparator on its own supply, toggling every UI at full swing (CM 0.225 V), code 0
 vdp vdp 0 {vdd}
 vpp pps 0 pulse(0.15 0.30 150p 20p 20p 58.125p 156.25p)
@@ -130,6 +121,9 @@ xpw vdp 0 pp pn 0 vcal 0 0 0 0 0 0 0 cbias opw cmp
 Npla zp opw 0 0 nmos_rvt nfin=2 m=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nplb zp opw vdp vdp pmos_rvt nfin=2 m=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 
+* --- measurements -------------------------------------------------------------------------------------
+* delay from inp - inn crossing T to out crossing vdd/2, last crossing of each. A case is bad when out
+* does not end on the other side of vdd/2 from where it was at 225 ps.
 .control
 set noaskquit
 tran 0.25p 470p

@@ -1,19 +1,6 @@
-* cmp trim bench: input-referred trip point against the trim code, and the cal switch check, at one corner
-* run: python3 -m toril.spicerun bench/cmp_trim.sp --corner tt
-* One comparator, biased by bias_rx (iin = 20 uA), inputs at CM 0.225 V (the crossing common mode).
-* Trip point vos(code) = inp - inn where out crosses vdd/2: a DC sweep of inp - inn in 0.05 mV steps over
-* +-4 mV around the previous code's trip + 1.1 mV (the first code: a 1 mV sweep over +-90 mV first), for every code
-* -63..+63 (code = +N at sgn = 0, -N at sgn = 1, N = trim5..trim0).
-* Figures: trim_lsb_mv (least-squares slope over all codes), trim_pos_mv = vos(+63) - vos(0),
-* trim_neg_mv = vos(-63) - vos(0), trim_dnl_max_lsb (worst |step - lsb| / lsb between neighbouring codes,
-* the thermometer carries included), trim_inl_max_lsb (worst distance from the fitted line).
-* Cal check: a planted offset (delvtrand = +20 mV on the inp-side pair device N1) gives vos0 through the pads;
-* then cal = 1 with the pads held at +150 mV and again at -150 mV, and the code is stepped from 6 below to 6
-* above the expected flip:
-* out must flip at the first code whose trip point is above 0 (cal_expect_code, from vos0 of the planted
-* device plus the code steps measured above); cal_flip_code_pos / _neg are the first codes with out low.
-* cmp_static_power_code0_mw / _code63_mw: the comparator's supply at inp = inn, codes 0 and +63 (DAC full on).
-* The planted device's trip point is also found at CM 0.15 and 0.30 V (cal_cm_shift_mv: worst move from 0.225).
+* ======================================================================================================
+* cmp_trim.sp: comparator trip point against trim code, and cal check
+* ======================================================================================================
 .include header.spice
 .include spice/bias_rx.sp
 .include spice/cmp.sp
@@ -41,6 +28,7 @@ xc vdd 0 inp inn calc vcal t0 t1 t2 t3 t4 t5 sg cbias out cmp
 * out drives the wta's gate load: two 2-fin rvt inverter inputs
 Nla z1 out 0 0 nmos_rvt nfin=2 m=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nlb z1 out vdd vdd pmos_rvt nfin=2 m=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
+* --- measurements -------------------------------------------------------------------------------------
 .control
 set noaskquit
 op

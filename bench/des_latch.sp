@@ -1,44 +1,12 @@
-* des_latch: setup and hold of des's 1:2 sampling latches at the ck6g4r pin, rising and falling edge
-* run: python3 -m toril.spicerun bench/des_latch.sp --corner tt
-* ck6g4r is a div's q (the real driver, loaded like div1 with the next div's ck pin, 15 fins), the div clocked as
-* in the receiver: an ideal rck of one-shot pulses every UI (18 ps at vdd/2, 5 ps ramps, first rise at 50 ps)
-* through sdly (spice/sdly.sp), so the div's ck is rckd, low for the pulse and rising at the fall of rck. The
-* reset is released at 10 ps, ~70 ps before the first rckd rise (a release closer to the edge may lose it:
-* doc/notes/055). ck6g4r rises one sdly and one div delay after the first rck fall and falls one UI later;
-* ck3g2r, ck1g6r, rst of des = 0. The first run measures the two ck6g4r edges (vdd/2) used below: the first
-* rise, then the first fall after it. Eight des copies, one per case, each on its own div and sdly; rdat (6 ps
-* ramp) of each moves at a time set by its parameter:
-*   setup cases 1-4: rdat goes old -> new at edge - s; pass when the latch holds new 30 ps after the edge
-*   hold cases 5-8 : rdat goes new -> old at edge + h; pass when the latch holds new 30 ps after the edge
-*   (rising edge: latch a1, open on ck low; falling edge: latch b1, open on ck high; new = 1 or 0).
-* Figures (schematic, transistors; the run line above at the corner), ps, des after doc/notes/130:
-*   corner    ck6g4r rise / fall   setup (worst of 4)   hold (worst of 4)   window
-*   tt        98.0 / 177.6         2.3                  1.2                 3.4
-*   ss_hot    107.2 / 187.0        2.8                  0.1                 2.9
-*   ss_cold   103.5 / 183.7        2.3                  1.2                 3.4
-*   ff_hot    95.2 / 174.3         1.7                  0.1                 1.8
-*   ff_cold   92.7 / 171.9         1.7                  0.6                 2.3
-*   (ss_hot: setup rise d1 0.6, d0 1.7, fall d1 2.8, d0 1.7; hold rise d1 -1.0, d0 0.1, fall d1 -1.0, d0 -2.1;
-*   the des before: setup 6.6, hold 0.6, window 7.3 at ss_hot)
-* Each s or h is found by bisection (7 runs, 70 ps range, 0.55 ps resolution); the figure is the smallest s or h
-* that passes. des_setup_ps / des_hold_ps are the worst of the four cases; a positive setup means data must
-* settle that long before the ck6g4r edge, a positive hold that long after it (negative: the data may change
-* that long before the edge). des_window_ps = des_setup_ps + des_hold_ps.
+* ======================================================================================================
+* des_latch.sp: setup and hold of des's 1:2 sampling latches
+* ======================================================================================================
 .include header.spice
 .include spice/div.sp
 .include spice/des.sp
 .include spice/sdly.sp
 .options method=gear maxord=2
-* KLU against Sparse 1.3 (schematic, transistors; Sparse: this deck without the line below, its log naming
-* SPARSE 1.3, `python3 -m toril.spicerun build/run/des_latch_sparse.sp --corner C --out build/run/des_latch_sparse-C`;
-* KLU: `python3 -m toril.spicerun bench/des_latch.sp --corner tt --out build/run/des_latch-tt`), ps:
-*   corner   solver   ck6g4r rise / fall   setup, rise d1 d0 / fall d1 d0   hold, rise d1 d0 / fall d1 d0   CPU s
-*   tt       KLU      97.96 / 177.57       -0.47 1.17 / 2.27 1.72           -0.47 1.17 / -1.02 -1.56          1556
-*   tt       Sparse   97.96 / 177.57       -0.47 1.17 / 2.27 1.72           -0.47 1.17 / -1.02 -1.56          1635
-*   ss_hot   KLU      107.2 / 187.0        0.6 1.7 / 2.8 1.7                -1.0 0.1 / -1.0 -2.1
-*   ss_hot   Sparse   107.19 / 187.04      0.63 1.72 / 2.81 1.72            -1.02 0.08 / -1.02 -2.11          1756
-* (KLU at ss_hot: the figures at the top of this deck, same deck and cells, not run again.) The solvers give the
-* same figure in every case at tt, and agree to their printed digits at ss_hot.
+* KLU agrees with Sparse 1.3 at tt and ss_hot (doc/notes/270)
 .options klu
 * 100 G shunts: des's many bistable latches stall the DC operating point without them (doc/notes/052)
 .options rshunt=1e10
@@ -46,6 +14,9 @@
 .param s1=0 s2=0 s3=0 s4=0 h5=0 h6=0 h7=0 h8=0
 .param tre=100p tfe=178p
 
+* --- bench --------------------------------------------------------------------------------------------
+* release the reset about 70 ps before the first rckd rise, because a release closer to the edge may
+* lose it (doc/notes/055)
 vdd vdd 0 {vdd}
 vrst rst 0 pwl(0 {vdd} 7.5p {vdd} 12.5p 0)
 vrck rck 0 pulse(0 {vdd} 47.5p 5p 5p 13p 78.125p)
@@ -99,6 +70,7 @@ Nln8 ckl8 ck8 0 0 nmos_slvt nfin=8 asej=1.768e-15 adej=1.768e-15 psej=5.96e-07 p
 vd8 rd8 0 pwl(0 0 {tfe + h8 - 3p} 0 {tfe + h8 + 3p} {vdd})
 xd8 vdd 0 rd8 ck8 0 0 0 q0_8 q1_8 q2_8 q3_8 q4_8 q5_8 q6_8 q7_8 rck_8 des
 
+* --- measurements -------------------------------------------------------------------------------------
 .control
 * the ck6g4r edges (all eight divs are alike): first rise and first fall after the reset
 tran 0.2p 240p 0 0.2p

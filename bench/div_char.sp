@@ -1,22 +1,6 @@
-* div_char: narrowest high pulse, least low time, clock-to-q and power of spice/div.sp
-* run: python3 -m toril.spicerun bench/div_char.sp --corner tt
-* Each case: an ideal pulse source (6 ps ramps) -> two-inverter shaper (real edges, like sdly's output) -> div
-* under test -> a load on q equal to the next div's ck pin plus des's clock buffer (a 10+10 fin inverter).
-* Widths are measured at the div's ck pin at vdd/2 (duty x period over the count window), not at the source.
-* A case passes when q toggles on every rising ck edge of the window (q edges = ck rises, +-1), q swings
-* beyond 10 % / 90 % of vdd, and both clock-to-q delays stay within 2 ps of the nominal case's (a late or an
-* early edge both mean the divider runs on half-charged dynamic nodes). Groups, 24 cases each (doc/notes/086):
-* p high pulses (low ~60 ps), l low times with 20 ps high, h low times with 35 ps high. div_min_pulse_ps,
-* div_min_low_ps and div_min_low_h35_ps are the narrowest measured widths from which every wider case passes.
-* The lane's cases (rckd low 15 / 22 ps, UI 56 / 78.125 ps) must all pass: div_lane_cases_failed = 0.
-* The nominal case (a square clock of one UI) gives div_clk_q_*_ps and the power of the div alone.
-* Figures (schematic, transistors; the run line above at the corner), ps and uW:
-*   corner    clk-q rise/fall   min pulse   min low (20 high)   min low (35 high)   lane cases (low at pin)   power
-*   ss_hot    22.1 / 24.7       17.0        13.8                8.1                 4 of 4 (13.4-21.9)        16.0
-*   ss_cold   19.9 / 22.5       14.7        9.3                 8.0                 4 of 4 (13.8-22.0)        15.4
-*   From the nominal and lane cases alone (bench/crossings.py's cut of this deck, run with --corner CORNER):
-*   tt 16.8 / 18.5, 4 of 4 (14.3-22.3), 18.2 uW; ff_hot 15.4 / 16.4, 4 of 4 (14.4-22.4); ff_cold 13.9 / 14.9,
-*   4 of 4 (14.4-22.5). The sweep's figures at tt, ff_hot and ff_cold are not yet run with this grid.
+* ======================================================================================================
+* div_char.sp: divider's narrowest pulses, clock-to-q and power
+* ======================================================================================================
 .include header.spice
 .include spice/div.sp
 .options method=gear maxord=2
@@ -212,6 +196,7 @@ xc3 vdd vdd sc3 rst ckc3 qc3 tst
 vn sn 0 pulse(0 {vdd} 10p 6p 6p 33.0625p 78.125p)
 xn vdd dvdd sn rst ckn qn tst
 
+* --- measurements -------------------------------------------------------------------------------------
 .control
 tran 0.1p 1100p 0 0.2p
 let th = vddc/2

@@ -1,8 +1,6 @@
-* drv_dc: DC levels of drv + channel + term in the three states at one corner, and the static power.
-* run: python3 -m toril.spicerun bench/drv_dc.sp --corner tt
-* Prints V_H, V_L, V_H-V_L and the common mode at the receiver pads in each state (A, B, C high), the
-* headroom of the source (vdd - high TX pad) and of the sinks (low TX pad), the tails' own |Vds|,
-* the source and sink currents, and the static supply power (drv + bias_tx + the 25 uA bench current).
+* ======================================================================================================
+* drv_dc.sp: DC levels and static power of drv, channel, term
+* ======================================================================================================
 .include header.spice
 .include spice/drv.sp
 .include spice/term.sp
@@ -10,6 +8,7 @@
 .include model/channel.sp
 .options savecurrents
 
+* --- transmitter, channel and termination -------------------------------------------------------------
 Vdd  vdd 0 {vdd}
 Iin  vdd iin 25u
 Vsa  sa 0 {vdd}
@@ -24,6 +23,7 @@ Vmc tc pc 0
 Xch  pa pb pc ra rb rc chan
 Xterm vdd 0 ra rb rc rs term
 
+* --- measurements -------------------------------------------------------------------------------------
 .control
 op
 alter vsa dc=0

@@ -1,16 +1,13 @@
-* enc_rst: enc leaves a non-one-hot state for A within one symbol, and tx_rst forces A
-* run: python3 -m toril.spicerun bench/enc_rst.sp --corner tt
-* Three encs start (.ic on latch B's storage nodes, ck6g4 high so latch B holds) in S_B = 110, 000 and 111, with
-* rst low and de = do = 1; at the first ck6g4 fall the symbol must be A. Then rst is high from 500 to 900 ps
-* while de/do keep toggling: the symbol must be A after one ck6g4 edge and stay A.
-* Figures: start_nonhot = encs not one-hot at 60 ps (3, shows the .ic took); nonhot_ok = number of the three encs showing A (sa high, sb sc low) 40 ps after the first fall (3);
-* rst_ok = 1 when all three show A at every sample 100..400 ps after rst rises (5 samples, one each 78 ps).
+* ======================================================================================================
+* enc_rst.sp: enc's recovery from non-one-hot states, and tx_rst
+* ======================================================================================================
 .include header.spice
 .include spice/enc.sp
 * 1 Gohm from every node to ground, as bench/tx_digital_fixture.sp: without it the operating point with the .ic
 * states failed at tt (node x1.xfme, the bit flop's master, doc/notes/167)
 .options rshunt=1e9
 vdd vdd 0 {vdd}
+* three encs from the states 110, 000 and 111 of latch B
 * ideal clocks: ck6g4 high until its fall at 100 ps (50 %), period 156.25 ps, 10 ps edges; ckb complement
 vck ck 0 pulse({vdd} 0 95p 10p 10p {156.25p/2-10p} 156.25p)
 vckb ckb 0 pulse(0 {vdd} 95p 10p 10p {156.25p/2-10p} 156.25p)
@@ -23,6 +20,7 @@ X3 vdd 0 de do ck ckb rst a3 b3 c3 enc
 .ic v(x1.xba)=0 v(x1.xbb)=0 v(x1.xbc)={vdd}
 .ic v(x2.xba)={vdd} v(x2.xbb)={vdd} v(x2.xbc)={vdd}
 .ic v(x3.xba)=0 v(x3.xbb)=0 v(x3.xbc)=0
+* --- measurements -------------------------------------------------------------------------------------
 .tran 0.5p 1000p 0 0.5p
 .control
 run

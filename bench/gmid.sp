@@ -1,5 +1,6 @@
-* gm/ID sweep of ASAP7 single fins: nmos and pmos in rvt, lvt, slvt at |Vds| = vdd/2
-* run: python3 bench/gmid.py --corner tt   (writes the table doc/tables/gmid_CORNER.md)
+* ======================================================================================================
+* gmid.sp: gm/ID sweep of single-fin devices at |Vds| = vdd/2
+* ======================================================================================================
 .include header.spice
 vvg g 0 0
 vd d 0 {vdd/2}
@@ -12,6 +13,7 @@ Nn_slvt d g 0 0   nmos_slvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pde
 Np_rvt  dp gp s s pmos_rvt  nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Np_lvt  dp gp s s pmos_lvt  nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
 Np_slvt dp gp s s pmos_slvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+* --- measurements -------------------------------------------------------------------------------------
 .control
 save @nn_rvt[ids] @nn_rvt[cgg] @nn_lvt[ids] @nn_lvt[cgg] @nn_slvt[ids] @nn_slvt[cgg] @np_rvt[ids] @np_rvt[cgg] @np_lvt[ids] @np_lvt[cgg] @np_slvt[ids] @np_slvt[cgg]
 dc vvg 0 0.7 0.005

@@ -1,15 +1,6 @@
-* o4_tdd: design review O4 -- tdd on a known clockwise, then counter-clockwise winner sequence
-* run: python3 -m toril.spicerun bench/o4_tdd.sp --corner tt   (checked by python3 bench/o4_check.py)
-* Stimulus: one-hot winners wa wb wc (CMOS, 10 ps ramps, the old winner falling 3 ps before the new one rises:
-* the wta's short gap with no winner), UI 78.125 ps, starting at A:
-*   cw phase,  transitions 1..6 : A->B->C->A->B->C->A   (every step clockwise: six cw pulses, rdat = 1)
-*   ccw phase, transitions 7..12: A->C->B->A->C->B->A   (every step counter-clockwise: six ccw pulses, rdat = 0)
-* Prints o4_cw_pulses (cw pulses in the cw phase, 6 expected), o4_ccw_pulses (ccw pulses in the ccw phase, 6),
-* o4_cw_in_ccw_phase (0), o4_ccw_in_cw_phase (0), o4_rck_pulses (12), o4_rdat_errors (rdat at the end of each UI
-* against the direction of its transition, 0), and o4_errors: the sum of every wrong or missing count and rdat
-* error (0 when every pulse came on the right output and rdat followed).
-* Bias: an ideal 20 uA into bias_rx's input diode (an 8-stack of nmos_lvt 16 fins), dbias. Loads: rdat a 2-fin
-* lvt inverter, rck sdly's input stand-in (pmos 2 + nmos 2 fins slvt).
+* ======================================================================================================
+* o4_tdd.sp: tdd on known clockwise and counter-clockwise winners
+* ======================================================================================================
 .title o4_tdd
 .include header.spice
 .include spice/tdd.sp
@@ -60,6 +51,7 @@ Clk lk 0 {0.15f*wscale*cfac}
 * rdat starts at 0, so the first cw pulse must set it
 .ic v(rdat)=0 v(xtdd.rdatb)={vdd}
 
+* --- measurements -------------------------------------------------------------------------------------
 .control
 * T12 + 1 UI = t0 + 13 ui = 1115.625 ps
 tran 0.25p 1116p 0 0.25p

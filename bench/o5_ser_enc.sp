@@ -1,14 +1,14 @@
-* o5_ser_enc: design-review finding O5 - de and do stable around the ck6g4 falls that close enc's bit flop, as
-* seen at enc's inputs with txck's clocks, over the PRBS7 run; and the symbol edges' spread on the 78.125 ps grid.
-* run: python3 bench/o5_ser_enc.py --corner tt   (by hand: python3 -m toril.spicerun bench/o5_ser_enc.sp writes
-* the waveforms only). Also saves ser's 8:4 outputs and its 4:2 clocks for the inner latch windows, and enc's
-* flopped bits (de1, do1), next-state inputs (nx*), storage nodes (x*) and state bits (q*) for the state loop's slack.
+* ======================================================================================================
+* o5_ser_enc.sp: de and do around enc's closing clock edges
+* ======================================================================================================
 .include header.spice
 .include bench/tx_digital_fixture.sp
 * power: as bench/tx_digital.sp
 .meas tran idut avg i(vdut) from=2500p to=10000p
 .meas tran power_mw param='-idut*vdd*1e3'
 .tran 0.5p 11500p 0 0.5p
+* --- measurements -------------------------------------------------------------------------------------
+* waveforms for bench/o5_ser_enc.py
 .control
 run
 set wr_singlescale

@@ -1,20 +1,6 @@
-* rx_back: the RX back end, div x3 + des, on an ideal recovered clock and a PRBS7 rdat
-* run and judge: python3 bench/rx_back_check.py --corner tt   (the deck alone: python3 -m toril.spicerun bench/rx_back.sp)
-* rck: ideal one-shot pulses every UI = 78.125 ps, 18 ps wide at vdd/2 (13 ps flat, 5 ps ramps), first rise at
-* 50 ps: tdd's rck is 15.3-21.7 ps wide over the corners. rckd comes from sdly itself (spice/sdly.sp, three
-* inverters), so it is rck inverted and late, low for about the pulse width, with sdly's real edges and drive,
-* and div1 toggles on its rise (the fall of rck). rdat: PRBS7 (x^7 + x^6 + 1, seed 1111111), bit k from 10 ps
-* after rise k, 208 bits. rst (rx_rst) is high until 400 ps, with the clock already running.
-* Wiring as in rx.sp: rckd -> div1.ck; div1.q = ck6g4r -> div2.ck, des.ck6g4r; div2.q = ck3g2r -> div3.ck,
-* des.ck3g2r; div3.q = ck1g6r -> des.ck1g6r; the qb outputs are unused. Loads: 1 fF on each q, 2 fF on rck1g6.
-* power_mw: div x3 + des on their own supply, 16 word periods (16 x 625 ps) from 3.4 ns (sdly not included).
-* Figures (schematic, transistors; python3 bench/rx_back_check.py --corner CORNER), ps and mW:
-*   corner    bit errors   rckd low   rck fall to rckd rise   q after rck1g6 falls   power
-*   tt        0 of 184     18.4       12.6                    32.9-50.5              0.080
-*   ss_hot    0 of 184     18.4       16.2                    47.2-73.2              0.070
-*   ss_cold   0 of 184     18.4       14.9                    43.6-66.4              0.068
-*   ff_hot    0 of 184     18.3       11.2                    26.7-41.6              0.099
-*   (ff_cold not yet run with this deck)
+* ======================================================================================================
+* rx_back.sp: div x3 and des on an ideal recovered clock
+* ======================================================================================================
 .include header.spice
 .include spice/div.sp
 .include spice/des.sp
@@ -76,6 +62,7 @@ Cq6 q6 0 1f
 Cq7 q7 0 1f
 Crck rck1g6 0 2f
 
+* --- measurements -------------------------------------------------------------------------------------
 .control
 tran 0.5p 16.6n 0 0.5p
 meas tran idut avg i(vdut) from=3.4n to=13.4n

@@ -1,15 +1,6 @@
-* ser_char: delay and latch characterisation of the serialiser's latch and muxes (ser_lat, ser_mux, ser_muxo from
-* spice/ser.sp) and of enc's data path (enc_next AOI22 -> enc_lat from spice/enc.sp), from ideal clocks.
-* run: python3 -m toril.spicerun bench/ser_char.sp --corner tt
-* Clock: en rises at 50 ps, falls (the latch closes) at tc = 250 ps, 10 ps edges; enb its exact complement.
-* Figures (ps, vdd/2 points):
-*   lat_dq, enc_dq      d -> q with the latch transparent (ser_lat; enc's de -> AOI22 -> enc_lat)
-*   lat_ckq, enc_ckq    en rise -> q, data set 60 ps before the latch opens onto it
-*   mux_sq, muxo_sq_r/f select edge -> y (ser_mux into a 4:2 latch input; ser_muxo into an enc input stand-in)
-*   ser/enc_setup_need, ser/enc_hold_need  smallest data-change distance before / after the closing edge at which
-*   the latch still holds the right value 100 ps later, rising and falling data both (bisection, 8 steps,
-*   0.3 ps); enc's cases take both data paths into a latch bit (d direct, and through the db inverter);
-*   negative = the data may change that long before (hold) / after (setup) the edge.
+* ======================================================================================================
+* ser_char.sp: delays and latch windows of ser and enc
+* ======================================================================================================
 .include header.spice
 .include spice/ser.sp
 .include spice/enc.sp
@@ -107,6 +98,7 @@ Ne5n e5 qedq 0 0 nmos_lvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej
 Ne6p e6 qeck vdd vdd pmos_lvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
 Ne6n e6 qeck 0 0 nmos_lvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
 .tran 0.25p 360p 0 0.25p
+* --- measurements -------------------------------------------------------------------------------------
 .control
 * ---- run 1: delays (the sweep cases sit at 40 ps, where they must pass) ----
 alterparam tss = 40p

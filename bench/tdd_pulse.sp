@@ -1,24 +1,6 @@
-* tdd_pulse: wta + tdd + sdly on comparator-like edges at 12.8 GBd (UI 78.125 ps)
-* run: python3 -m toril.spicerun bench/tdd_pulse.sp --corner tt
-* Stimulus: three CMOS comparator outputs (cab = A above B, cbc = B above C, cca = C above A), 10 ps ramps, the
-* two deciding comparators 5 ps apart (either one late, either polarity), the comparator of the two low wires
-* left at either level, moving late, or chattering (8 ps runts). Eleven transitions, all six kinds:
-*   k    1    2    3    4    5    6    7    8    9    10   11   | hold = 1 | 12 (held)
-*   to   B    C    A    C    B    A    B    A    C    A    B    |          | C
-*   dir  cw   cw   cw   ccw  ccw  ccw  cw   ccw  ccw  cw   cw   |          | none expected
-* Transition 9 passes the code 111 and transition 11 the code 000 (both hold the last winner); 1 passes 000.
-* Loads: rckd drives a div (the first divider, spice/div.sp, on the bench supply) whose q carries a stand-in of
-* the next divider's and des's clock inputs; rdat a 2-fin lvt inverter (the deserialiser's first latch).
-* Bias: an ideal 20 uA into bias_rx's input diode (an 8-stack of nmos_lvt 16 fins), dbias.
-* Prints: rck_width_min_ps, rck_width_max_ps, rdat_settle_ps (rdat crossing vdd/2 after the rck rise, worst of
-* the five rdat changes), wta_set_ps (later deciding comparator at vdd/2 to the new winner at vdd/2, worst of
-* eleven), wta_overlap_ps (time with two winners above vdd/2), tdd_d_ps (rck rise to the delay element's
-* capacitor node at vdd/2, first pulse), tdd_hold_ps (wa falling to its hold copy wwa falling),
-* sdly_delay_ps (rck fall to rckd rise, mean; min and max too), rckd_low_min_ps, sample_min_ps and
-* sample_max_ps (the divider's q edge after the rdat change of the same transition, five changes),
-* div_toggles (q crossings, one per rck pulse expected), pulse counts (cw, ccw, rck before hold, rck during
-* hold), rdat_errors (rdat 105 ps after each transition against its direction), and the three cells' supply
-* power over ten UI of transitions (p_cells_uw; the 10 uA bias branch is bias_rx's, not counted).
+* ======================================================================================================
+* tdd_pulse.sp: wta, tdd and sdly on comparator-like edges
+* ======================================================================================================
 .title tdd_pulse
 .include header.spice
 .include spice/wta.sp
@@ -184,6 +166,7 @@ Cld ld 0 {0.15f*wscale*cfac}
 .meas tran icell avg i(vddc) from={T1} to={T11}
 .meas tran p_cells_uw param='-1e6*icell*vdd'
 
+* --- measurements -------------------------------------------------------------------------------------
 .control
 * T13 = t0 + 13 ui = 1115.625 ps
 tran 0.25p 1116p 0 0.25p

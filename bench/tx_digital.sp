@@ -1,11 +1,13 @@
-* tx_digital: txck + ser + enc driven by PRBS7 on d0..d7 (128 bits), checked by bench/tx_digital_check.py
-* run: python3 bench/tx_digital_check.py --corner tt   (by hand: python3 -m toril.spicerun bench/tx_digital.sp)
+* ======================================================================================================
+* tx_digital.sp: txck, ser and enc on PRBS7 data
+* ======================================================================================================
 .include header.spice
 .include bench/tx_digital_fixture.sp
 * power: 12 ck1g6 periods (7.5 ns, 96 bits at 12.8 Gb/s) from 2.5 ns, after reset and start-up
 .meas tran idut avg i(vdut) from=2500p to=10000p
 .meas tran power_mw param='-idut*vdd*1e3'
 .tran 0.5p 11500p 0 0.5p
+* --- measurements -------------------------------------------------------------------------------------
 .control
 run
 set wr_singlescale

@@ -1,8 +1,7 @@
-* tx_digital_fixture: the transmitter's digital cells (txck + ser + enc) with the lane bench's sources and a drv
-* input stand-in; included by bench/tx_digital.sp and bench/o5_ser_enc.sp after header.spice.
-* Source phases as in ser.sp's header comment (the contract with the lane bench): ck6g4i ramps from t0 + k*156.25 ps
-* (the reference), ck3g2i from t0 + ph3 + m*312.5 ps, ck1g6i from t0 + ph1 + n*625 ps; data words change
-* 100 ps after each ck1g6i ramp start, 15 ps edges through 2 kohm (bench/tx_digital_prbs.py).
+* ======================================================================================================
+* tx_digital_fixture.sp: transmitter's digital cells with the lane bench's sources
+* ======================================================================================================
+* included after header.spice by bench/tx_digital.sp and bench/o5_ser_enc.sp
 .include spice/txck.sp
 .include spice/ser.sp
 .include spice/enc.sp
@@ -15,6 +14,7 @@
 * supplies: the three cells on vdut (measured); the drv stand-in apart
 vdut vdut 0 {vdd}
 vld vld 0 {vdd}
+* ck6g4i is the reference, ck3g2i follows it by ph3 and ck1g6i by ph1
 * bench clocks: pulses 0..vdd, 12 ps edges, 50 % duty, through 50 ohm (bench side) into txck
 vc6 c6s 0 pulse(0 {vdd} {t0} 12p 12p {156.25p/2-12p} 156.25p)
 vc3 c3s 0 pulse(0 {vdd} {t0+ph3} 12p 12p {312.5p/2-12p} 312.5p)

@@ -1,8 +1,6 @@
-* txck_char: delays, duty cycle and pair skew of txck's three buffers on their real loads (ser + enc, held in reset)
-* run: python3 -m toril.spicerun bench/txck_char.sp --corner tt
-* Sources as the lane bench drives them: 0..vdd pulses, 12 ps edges, 50 ohm; ck6g4i ramps from t0 (50 % at t0+6p).
-* Figures (ps): d*_r / d*_f source 50 % -> output 50 % for the output's rise / fall; dcd_* = high time - T/2 of
-* each output; skew*_r / skew*_f = ck rise - ckb fall / ck fall - ckb rise (complementary pair alignment).
+* ======================================================================================================
+* txck_char.sp: txck's delays, duty cycle and pair skew
+* ======================================================================================================
 .include header.spice
 .include spice/txck.sp
 .include spice/ser.sp
@@ -10,6 +8,8 @@
 * 10 G from every node to ground: the operating point at 0 C (doc/notes/090)
 .options rshunt=1e10
 .param t0=200p
+* --- txck on ser and enc, held in reset ---------------------------------------------------------------
+* sources as the lane bench drives them
 vdut vdut 0 {vdd}
 vc6 c6s 0 pulse(0 {vdd} {t0} 12p 12p {156.25p/2-12p} 156.25p)
 vc3 c3s 0 pulse(0 {vdd} {t0} 12p 12p {312.5p/2-12p} 312.5p)
@@ -22,6 +22,7 @@ vdat d 0 0
 Xck vdut 0 ck1g6i ck3g2i ck6g4i ck1g6 ck1g6b ck3g2 ck3g2b ck6g4 ck6g4b txck
 Xser vdut 0 d d d d d d d d ck1g6 ck1g6b ck3g2 ck3g2b de do ser
 Xenc vdut 0 de do ck6g4 ck6g4b rst sa sb sc enc
+* --- measurements -------------------------------------------------------------------------------------
 .meas tran d6r trig v(c6s) val={vdd/2} rise=6 targ v(ck6g4) val={vdd/2} rise=6
 .meas tran d6f trig v(c6s) val={vdd/2} fall=6 targ v(ck6g4) val={vdd/2} fall=6
 .meas tran d3r trig v(c3s) val={vdd/2} rise=3 targ v(ck3g2) val={vdd/2} rise=3
