@@ -1,18 +1,12 @@
 # ======================================================================================================
 # agreement.py: decision times and model-against-transistor figures
 # ======================================================================================================
-"""Decision times of the three comparators and the lane's agreement figures.
-
-Comparators: cab is high when A is above B, cbc when B is above C, cca when C is above A (spice/rx.sp). In a
-transition from the high wire h to the high wire n (third wire m) two comparators decide: the one of the pair
-(h, n), which swings fully, and the one of the pair (n, m), which leaves the two-low-wires state. Each ends high
-when n is its first wire. The decision time is the later of their output crossings into their new levels; a
-deciding comparator already at its new level (its two-low-wires state left it there) adds no time. The
-comparator of the two low wires is not used.
-"""
+"""Decision times of the three comparators and the lane's agreement figures."""
 import numpy as np
 
 from toril import measure
+
+# ---- deciding comparators ---------------------------------------------------------------------------
 
 PAIRS = ((0, 1), (1, 2), (2, 0))          # cab, cbc, cca
 NAMES = ("cab", "cbc", "cca")
@@ -81,6 +75,8 @@ def decision_times(t, outs, sym_times, sym_states, level, lead, window):
         raise ValueError("no transition has its window inside the waveform")
     return np.array(keep), np.array(times)
 
+
+# ---- agreement figures ------------------------------------------------------------------------------
 
 def eye_error_pct(model, transistors):
     """|model - transistors| / transistors in %, the transistor eye height positive."""

@@ -1,36 +1,10 @@
+# ======================================================================================================
+# channel.py: the interposer channel's model and SPICE ladder
+# ======================================================================================================
 """TORIL's channel: 2 mm of three coupled interposer lines beside a ground line, [G A B C].
 
-One model gives both the scikit-rf 6-port (near A B C, far A B C, 50 ohm) and the generated SPICE RLGC ladder
-model/channel.sp, so the statistical model and the transistor lane see the same wires.
-
-Cross-section (one routing layer of the interposer's BEOL, lines buried in oxide over a ground plane):
-
-        <-W_G-> <-S-> <-W-> <-S-> <-W-> <-S-> <-W->
-        [  G  ]       [ A ]       [ B ]       [ C ]        T thick, bottom at H above the plane
-    ------------------------------------------------------------ ground plane (shields the silicon)
-
-* C and L: a 2-D method-of-moments electrostatic solve (uniform charge on panels around each conductor's
-  perimeter, image in the ground plane; not a closed form). The lines sit in one dielectric (oxide above and
-  below), so the wave is TEM: C = eps_r*C0 and L = mu0*eps0*C0^-1, 4x4 over [G A B C] with the plane as reference.
-  Checked once by hand: a lone thin strip, W/H = 1, gives 125.6 ohm in air against Hammerstad's 126.5 ohm; doubling
-  the panels moves C by 0.014 %.
-* Reduction to 3x3: G is tied to the plane at both ends (and stitched along the run), so V_G = 0 and G only carries
-  return current: C3 = C[ABC, ABC] (sub-block), L3 = L_ss - L_sg L_gg^-1 L_gs (Schur complement; equals
-  mu0*eps0*C0_ss^-1). The plane and G are ideal returns; the plane's skin loss is folded into each line's R_s.
-* Z(f) = R_dc + (1+j)*R_s*sqrt(f) + j*omega*L: the skin surface impedance is (1+j)*R_s*sqrt(f), its real part is the
-  R = R_dc + R_s*sqrt(f) of the plan and its imaginary part is the internal inductance the RL rungs carry anyway.
-  The sum overstates R where the skin depth is not small against T (0.84 um at 6.4 GHz against T = 1 um), so the
-  stated R is on the lossy side; the geometry is tuned with R as the plan states it.
-* Y(f) = G + j*omega*C with G = omega*C*tan(delta).
-* 6-port: the multiconductor telegrapher solution, Z*Y = T diag(gamma^2) T^-1, Y11 = Z^-1 T diag(gamma coth(gamma l))
-  T^-1, Y12 = -Z^-1 T diag(gamma csch(gamma l)) T^-1, then S from Y at 50 ohm (skrf.network.y2s).
-* Ladder: N_SECTIONS pi-sections; series R_dc, L (K for the mutual terms) and N_SKIN R||L rungs fitted to
-  (1+j)*R_s*sqrt(f) over 0.5-30 GHz; shunt line-to-ground and line-to-line capacitors, each with N_DIEL series R-C
-  branches fitted to omega*C*tan(delta) over 0.5-30 GHz. Pads 120 fF*cfac at each end (subckt chan only).
-
-Usage: python3 -m toril.channel --report   (writes model/channel.sp and doc/plots/channel_loss.png, runs ngspice)
-       python3 -m toril.channel --write    (writes model/channel.sp only)
-       python3 -m toril.channel --tune     (solves the signal width W for 2.5 dB at 6.4 GHz, mean of A B C)
+One model gives both the scikit-rf 6-port and the generated SPICE ladder model/channel.sp, so the
+statistical model and the transistor lane see the same wires.
 """
 import argparse
 import sys
@@ -43,7 +17,8 @@ ROOT = Path(__file__).resolve().parent.parent
 LADDER = ROOT / "model" / "channel.sp"
 PLOT = ROOT / "doc" / "plots" / "channel_loss.png"
 
-# --- cross-section (SI units) ---
+# ---- cross-section, SI units -------------------------------------------------------------------------
+
 LENGTH = 2.0e-3     # m, die-to-die run on the interposer (specification)
 W = 1.78e-6         # m, signal line width; tuned for 2.5 dB at 6.4 GHz (python3 -m toril.channel --tune)
 W_G = 4.0e-6        # m, ground line width, twice a signal line so it stays a good return beside A
@@ -54,7 +29,8 @@ EPS_R = 3.9         # PECVD oxide around the lines (one dielectric above and bel
 TAN_D = 0.005       # loss tangent of that oxide at GHz (thermal oxide is ~0.001; 0.005 is the safe side)
 RHO = 1.8e-8        # ohm*m, damascene copper of 1 um (bulk 1.72e-8 plus grain and barrier scattering)
 
-# --- ports, pads, frequencies ---
+# ---- ports, pads, frequencies -----------------------------------------------------------------------
+
 Z_PORT = 50.0       # ohm, port and termination reference
 C_PAD = 120e-15     # F, microbump + ESD at each end of each line (scaled by cfac in SPICE)
 F_EVAL = 6.4e9      # Hz, Nyquist of 12.8 Gb/s
@@ -63,7 +39,8 @@ F_MAX = 40e9        # Hz, top of the scikit-rf network
 DF = 50e6           # Hz, grid step (20 ns period for the FFT, far beyond the response)
 LINES = "abc"
 
-# --- ladder ---
+# ---- ladder -----------------------------------------------------------------------------------------
+
 N_SECTIONS = 20     # pi-sections: 0.66 ps each, section cutoff far above 40 GHz
 N_SKIN = 3          # R||L rungs per section per line for the skin impedance (doc/notes/060)
 N_DIEL = 3          # series R-C branches per capacitor for the dielectric loss (doc/notes/060)
@@ -73,6 +50,8 @@ MU0 = 4e-7 * np.pi
 EPS0 = 8.8541878128e-12
 C_LIGHT = 1 / np.sqrt(MU0 * EPS0)
 
+
+# ---- conductors and the 2-D solve -------------------------------------------------------------------
 
 def conductors(w=W):
     """Rectangles (x_left, width) of G, A, B, C; all T thick, bottom at H."""
@@ -149,6 +128,8 @@ def r_skin(w=W):
     return np.sqrt(np.pi * MU0 * RHO) * (1 / (2 * (w + T)) + 1 / (w + 2 * np.pi * H))
 
 
+# ---- 6-port network ---------------------------------------------------------------------------------
+
 def frequencies():
     return np.arange(0.0, F_MAX + DF / 2, DF)
 
@@ -204,7 +185,8 @@ def tune():
     return scipy.optimize.brentq(err, 1.0e-6, 6.0e-6, xtol=1e-9)
 
 
-# --- ladder fits ---
+# ---- ladder fits ------------------------------------------------------------------------------------
+
 def _fit_grid():
     return 2 * np.pi * np.logspace(np.log10(F_FIT[0]), np.log10(F_FIT[1]), 60)
 
@@ -312,7 +294,8 @@ def write_ladder(path=LADDER):
     return path
 
 
-# --- ngspice runs of the ladder ---
+# ---- ngspice runs of the ladder ---------------------------------------------------------------------
+
 def ladder_ac(folder, n_points=400):
     """ngspice .ac of chan_nopad, one instance per driven line, 50 ohm at all six ends; returns f and S21 (3 x nf).
     S21 = 2 V(far) for a 1 V source behind 50 ohm."""
@@ -390,6 +373,8 @@ def group_delay_ps(ntw, line=0, f=F_EVAL):
     ph = np.unwrap(np.angle(ntw.s[:, 3 + line, line]))
     return float(-(ph[i + 1] - ph[i - 1]) / (2 * np.pi * (ntw.f[i + 1] - ntw.f[i - 1])) * 1e12)
 
+
+# ---- report -----------------------------------------------------------------------------------------
 
 def plot(ntw, f_lad, s21_lad, path=PLOT):
     import matplotlib

@@ -3,8 +3,8 @@
 # ======================================================================================================
 """The CPU and wall time of a bench process, printed as its last figures (datasheet section 14).
 
-bench_cpu_s counts the process and every child it has waited for (ngspice, Icarus, make and the OpenROAD tools
-under it), user and system; bench_wall_s counts from the import of this module, the first lines of a bench.
+bench_cpu_s counts the process and every child it has waited for, user and system. bench_wall_s counts
+from the import of this module, which is among the first lines of a bench.
 """
 import os
 import time

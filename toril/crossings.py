@@ -1,9 +1,10 @@
 # ======================================================================================================
 # crossings.py: corners crossed beyond the five locked ones
 # ======================================================================================================
-"""The crossings that the specification's ranges allow beyond the five locked corners, in the locked file's
-corner form, for the blocks' short benches run by hand (`python3 -m toril.spicerun DECK --corner NAME`,
-`make crossings`). They never enter the sign-off configuration's corner list."""
+"""Crossed corners beyond the five locked ones, for the blocks' short benches.
+
+They are run by hand and never enter the sign-off configuration's corner list.
+"""
 
 CROSSINGS = [
     # slow and cold at high supply

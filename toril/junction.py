@@ -1,17 +1,14 @@
 # ======================================================================================================
 # junction.py: source and drain junction areas of every transistor
 # ======================================================================================================
-"""Junction areas (asej, adej, psej, pdej) of ASAP7 FinFETs, from the kit's geometry (doc/junction.md).
-
-python3 -m toril.junction --write FILE...   puts the rule's areas on every transistor line of the files
-python3 -m toril.junction --check FILE...   exits 1 where a transistor line lacks them or differs from the rule
-"""
+"""Junction areas (asej, adej, psej, pdej) of ASAP7 FinFETs, from the kit's geometry (doc/junction.md)."""
 import argparse
 import re
 import sys
 from pathlib import Path
 
-# kit geometry
+# ---- kit geometry ------------------------------------------------------------------------------------
+
 TFIN = 6.5e-9           # model card tfin
 GATE_PITCH = 54e-9      # GATE.S.1
 GATE_WIDTH = 20e-9      # GATE.W.1
@@ -30,6 +27,8 @@ def areas(nfin, shared=False):
         return nfin * AREA / 2, nfin * PERIM_SHARED / 2
     return nfin * AREA, nfin * PERIM_END
 
+
+# ---- transistor lines -------------------------------------------------------------------------------
 
 DEVICE = re.compile(r"^(\s*[Nn]\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+([np]mos_(?:rvt|lvt|slvt|sram))\b(.*)$")
 JPARAM = re.compile(r"\s+(asej|adej|psej|pdej)\s*=\s*\S+", re.I)
@@ -89,6 +88,8 @@ def _node_use(lines, idx):
         other.update(w.lower() for w in words[1:])
     return sd, other
 
+
+# ---- annotation and check ---------------------------------------------------------------------------
 
 def annotate(text):
     """The text with the rule's junction areas on every transistor line."""

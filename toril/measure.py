@@ -1,19 +1,19 @@
+# ======================================================================================================
+# measure.py: waveform measurements of the lane bench
+# ======================================================================================================
 """Waveform measurements of the lane bench: crossings, pulse widths, sampling, TX symbols, eye height,
 energy per bit and the sampling edge's delay after rdat settles.
 
-Every function takes a time vector t (seconds, strictly increasing, as ngspice's interpolated output gives it)
-and voltages or currents of the same length, treats the waveform as linear between samples, and raises
-ValueError on an input that does not allow a decision; none returns a default.
-
-Level convention: a sample is high when v > level and low when v <= level. A rising crossing lies between a low
-sample and the next high one, a falling crossing between a high sample and the next low one; its time is the
-linear interpolation t[k] + (level - v[k]) / (v[k+1] - v[k]) * (t[k+1] - t[k]). A waveform that only touches
-the level does not cross it.
+A sample is high when v > level. Crossing times are interpolated linearly between samples, and a
+waveform that only touches the level does not cross it. Functions raise ValueError where an input
+allows no decision, and never return a default.
 """
 import numpy as np
 
 DIRECTIONS = ("rise", "fall", "both")
 
+
+# ---- crossings and pulses ---------------------------------------------------------------------------
 
 def _wave(t, v, name="v"):
     t = np.asarray(t, dtype=float)
@@ -68,6 +68,8 @@ def pulse_widths(t, v, level):
         raise ValueError(f"no complete high pulse through level {level}")
     return times[1:2 * n:2] - times[0:2 * n:2]
 
+
+# ---- sampling and symbols ---------------------------------------------------------------------------
 
 def sample(t, v, times):
     """Values of v at the given times, by linear interpolation.
@@ -156,6 +158,8 @@ def _stretch(t0, t1, tol):
         raise ValueError(f"not one wire high for {t1 - t0:.4g} s from t = {t0:.6g} s (tolerance {tol:.4g} s)")
 
 
+# ---- eye height -------------------------------------------------------------------------------------
+
 def eye_height(t, va, vb, vc, sym_times, sym_states, ui, latency_span=None, step=0.5e-12):
     """Eye height at the comparator inputs (architecture.md, "Receive decoding and timing").
 
@@ -209,6 +213,8 @@ def eye_height(t, va, vb, vc, sym_times, sym_states, ui, latency_span=None, step
     return dict(eye=best[0], phase=best[1], used=int(idx.size), skipped=int(use.size - idx.size),
                 worst=best[2])
 
+
+# ---- power and settling -----------------------------------------------------------------------------
 
 def supply_power(v, i):
     """Power drawn from a supply source, p = -v * i, in watts.

@@ -1,20 +1,9 @@
 # ======================================================================================================
-# model.py: TORIL's statistical model, built on the transistor blocks' responses at one corner
+# model.py: statistical model on the blocks' measured responses
 # ======================================================================================================
-"""The plan of record's model ("Model"; "Receive decoding and timing"): the TX's pad currents through one
-fixed linear network, then the receiver's transistor blocks as measured at the corner (the `blocks` dict of
-bench/blocks.py). SI units throughout (s, V, A, F, ohm). Every figure here is the model's, never a measured rate.
+"""TORIL's statistical model, built on the transistor blocks' responses at one corner (SI units).
 
-Network: the channel's 6-port (toril.channel, pads included, scaled by cfac as in SPICE), the driver's output
-capacitance at each TX pad (a current source: no resistor there), the star termination and two comparator inputs
-at each RX pad. Z(f) is the 3x3 transimpedance from TX pad currents to RX pad voltages. The network has no DC
-path for the common mode (the TX loop sets it), so the model drives it with the currents' differential part,
-P i with P = I - 11'/3 (every state carries the same sum, i_high + 2 i_low), and adds the DC level of rs.
-
-Decision: comparator j (0 cab, 1 cbc, 2 cca) sees d_j = v_j - v_(j+1) and switches where d_j crosses its trip
-point, one delay later (blocks cmp cases, by kind, output direction and slope); a transition p -> q is decided
-by the later of the comparators of {p, q} (full swing) and {q, o} (from the two-low-wires state, half); the
-comparator of {o, p} (away) ends at 0 and switches only where its trip is crossed: the false-winner race.
+Every figure here is the model's, never a measured rate.
 """
 import math
 

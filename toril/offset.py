@@ -3,12 +3,7 @@
 # ======================================================================================================
 """Measurement code of the comparator offset bench (bench/offset.py).
 
-Mismatch is a threshold shift delvtrand on every transistor of a cell, drawn from numpy's default_rng(seed) in
-the cell's device order: sigma = 12 mV * sqrt(2 / fins), fins = nfin * nf * m.
-
-Trip points are input-referred (inp - inn in mV where out crosses vdd / 2); a code c is +N at sgn = 0 and -N at
-sgn = 1 and moves the trip point by about +c LSB. Every function raises ValueError on an input that does not
-allow a decision; none returns a default.
+Functions raise ValueError where an input allows no decision, and never return a default.
 """
 import math
 import re

@@ -1,16 +1,15 @@
+# ======================================================================================================
+# prbs.py: PRBS patterns and the lane's bit-error count
+# ======================================================================================================
 """PRBS patterns and the bit-error count of the lane bench.
 
-Convention (both generators): a Fibonacci shift register whose output is the new bit,
-    s[n] = s[n - N] XOR s[n - M]        PRBS7: N = 7, M = 6 (x^7 + x^6 + 1)
-                                        PRBS15: N = 15, M = 14 (x^15 + x^14 + 1),
-the recurrence of ITU-T O.150 written in time order, bits as 0/1 in the order they are sent. The seed is the
-register before the first output: bit i (LSB = bit 0) of the seed is s[-1 - i], the bit sent i + 1 places before
-the first output. With the all-ones seed PRBS7 starts 0000001 0000011 0000101 ...
-(s[0..5] = 1 XOR 1 = 0, s[6] = s[-1] XOR s[0] = 1, s[12] = s[5] XOR s[6] = 1, s[13] = s[6] XOR s[7] = 1).
-PRBS7 has period 127 (64 ones, 63 zeros); PRBS15 has period 32767 (16384 ones).
+Both generators are Fibonacci registers in time order, s[n] = s[n - N] XOR s[n - M] (PRBS7 7, 6 and
+PRBS15 15, 14). Bit i of the seed is the bit sent i + 1 places before the first output.
 """
 import numpy as np
 
+
+# ---- generators -------------------------------------------------------------------------------------
 
 def _lfsr(nbits, seed, n, m):
     nbits = int(nbits)
@@ -44,6 +43,8 @@ def prbs15(nbits, seed=0x7FFF):
     """
     return _lfsr(nbits, seed, 15, 14)
 
+
+# ---- alignment and error count ----------------------------------------------------------------------
 
 def _bits(x, name):
     a = np.asarray(x)

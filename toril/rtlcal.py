@@ -1,13 +1,7 @@
 # ======================================================================================================
 # rtlcal.py: the RTL calibration search on tabulated comparators
 # ======================================================================================================
-"""rtl/offset_cal.sv run by Icarus (iverilog + vvp) with bench/logic/cal_tb.sv on tabulated comparators.
-
-outputs[i] holds comparator i's output (0/1) with its inputs shorted at codes -63..63 (127 values); stale[i] is
-its output before cal (the last data decision). The testbench's comparator settles SETTLE_PS after each code
-change. The result is {"cycles": clk cycles with cal high, "codes": signed codes, "flags": flags}; one clk cycle
-is 1.25 ns.
-"""
+"""rtl/offset_cal.sv run by Icarus (iverilog + vvp) with bench/logic/cal_tb.sv on tabulated comparators."""
 import re
 import shutil
 import subprocess
@@ -37,7 +31,12 @@ def _tools():
 
 def run(outputs, stale, folder, settle_ps=SETTLE_PS):
     """The search of offset_cal on these comparators; raises ValueError on a garbled table, RuntimeError when
-    the simulation does not finish or prints a garbled result."""
+    the simulation does not finish or prints a garbled result.
+
+    outputs[i] holds comparator i's output (0/1) with its inputs shorted at codes -63..63 (127 values), and
+    stale[i] its output before cal (the last data decision). The testbench's comparator settles settle_ps
+    after each code change. Returns {"cycles": clk cycles with cal high, "codes": signed codes,
+    "flags": flags}; one clk cycle is 1.25 ns."""
     outputs, stale = list(outputs), list(stale)
     if not outputs:
         raise ValueError("no comparator")

@@ -1,11 +1,12 @@
 # ======================================================================================================
 # txbench.py: bench clocks and data at the 16:8 boundary
 # ======================================================================================================
-"""The transmitter's bench stimulus, shared by the lane bench and the blocks' driver deck: three clocks behind
-50 ohm with EDGE ramps and the phases that spice/ser.sp needs, and d0..d7 behind R_DATA. All are B-sources: the
-same trapezoids as pulse and pwl sources, but their corners are no breakpoints. At each breakpoint ngspice cuts
-its step to a tenth and its order to 1; the ~280 corners of a 6 ns run cost a third of its time points
-(doc/notes/073)."""
+"""The transmitter's bench stimulus, shared by the lane bench and the blocks' driver deck.
+
+Every source is a B-source rather than a pulse or pwl source, because ngspice cuts its step to a tenth
+and its order to 1 at each breakpoint. The 280 or so corners of a 6 ns run would cost a third of its
+time points (doc/notes/073).
+"""
 import numpy as np
 
 UI = 78.125e-12             # 12.8 Gb/s
@@ -24,6 +25,8 @@ R_DATA = 5.4e3              # their mean; a bench fact, fixed over corners like 
 TX_RST_END = 0.6e-9         # tx_rst released (the encoder starts from state A)
 WIRE = "{0.15f*wscale*cfac}"
 
+
+# ---- sources ----------------------------------------------------------------------------------------
 
 def ramp(t, edge):
     """0 before t, 1 after t + edge, linear between."""
