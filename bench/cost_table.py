@@ -3,13 +3,7 @@
 # ======================================================================================================
 """The cost table of datasheet section 14, from the folder of one `signoff run signoff/toril.toml`.
 
-    python3 bench/cost_table.py [build/signoff/toril]
-
-Reads each run of the spec check (spec/BENCH/CORNER/command.log) and of each fault (faults/NAME/run/spec/..., or
-faults/NAME/command.log for a fault with its own command, whose clean run is faults/clean-*.log). A run's start and end are the times signoff wrote its
-command line (command.log.cmd) and its last output (command.log); its CPU is the bench's own bench_cpu_s
-(toril/cost.py), and a run that printed none is listed with its CPU missing, never as zero. The blocks'
-measurement (bench/blocks.py) is read from each blocks.json under the runs, one column a deck. Prints markdown.
+A run that printed no bench_cpu_s is listed with its CPU missing, never as zero.
 """
 import argparse
 import json
@@ -23,6 +17,8 @@ CPU = re.compile(r"^bench_cpu_s = ([0-9.]+)\s*$", re.M)
 class TableError(Exception):
     """A folder that holds no sign-off run, or a run whose log is missing."""
 
+
+# ---- runs of the sign-off folder --------------------------------------------------------------------
 
 def run_of(cmd, log, phase, bench, corner):
     """One run: {phase, bench, corner, start, end, cpu_s (None where not printed)}."""
@@ -77,6 +73,8 @@ def blocks_shares(runs):
             rows.append((f"{r['phase']} {r['bench']} {r['corner']}", {k: float(v) for k, v in cpu.items()}))
     return rows
 
+
+# ---- tables -----------------------------------------------------------------------------------------
 
 def minutes(s):
     return f"{s / 60:.1f}"

@@ -1,12 +1,10 @@
 # ======================================================================================================
 # crossings.py: each block's short bench at the crossed corners
 # ======================================================================================================
-"""Runs each block's shortest bench at the crossings of toril/crossings.py (or the corners named), one ngspice
-run a process and a folder, and writes the figures to doc/crossings.md (a generated file).
+"""Each block's shortest bench at the crossed corners of toril/crossings.py, figures to doc/crossings.md.
 
-python3 bench/crossings.py [--corners ss_cold_hv,ff_hot_lv,...] [--blocks txck_char,...] [--jobs 2] [--out doc/crossings.md]
-       [--report-only]
-A bench that exits non-zero, or whose figures miss the bounds below, is listed as failed; the script then exits 1.
+A bench that exits non-zero, or whose figures miss the bounds below, is listed as failed, and the script
+then exits 1.
 """
 import argparse
 import json
@@ -22,9 +20,10 @@ from toril.crossings import CROSSINGS  # noqa: E402
 
 PY = sys.executable
 
-# block, command (the corner is appended as --corner NAME), bounds {figure: (min, max)} = the block's pass criteria,
-# and the figures shown beside them. A bench's own exit code is also a criterion: each one exits 1 on its own
-# failure checks (no pulse, a lost toggle, a bit error, a failed measure, a run that did not finish).
+# block, command (the corner is appended as --corner NAME), bounds {figure: (min, max)} and the figures shown.
+# A bench's own exit code is a criterion too, because each one exits 1 on its own failure checks.
+# ---- benches and their bounds -----------------------------------------------------------------------
+
 BENCHES = [
     # architecture: 6.4 GHz duty-cycle error <= 2 ps
     ("txck", ["-m", "toril.spicerun", "bench/txck_char.sp"],
@@ -83,6 +82,8 @@ DIV_CUTS = [("* high-pulse cases", "* the lane's cases: rckd"),
             ("let div_min_pulse_ps = minw_p", "quit")]
 
 
+# ---- runs -------------------------------------------------------------------------------------------
+
 def div_lane_deck():
     """bench/div_char.sp without its three sweep groups, written to build/run/crossings/div_char_lane.sp."""
     text = (ROOT / "bench" / "div_char.sp").read_text()
@@ -120,6 +121,8 @@ def run(block, args, corner):
     path.write_text(json.dumps(result, indent=1))
     return result
 
+
+# ---- judgement --------------------------------------------------------------------------------------
 
 def judge(code, figures, bounds):
     misses = [] if code == 0 else [f"exit {code}"]

@@ -1,10 +1,7 @@
-"""Delay table of ASAP7 static CMOS inverters at one corner, swept in ngspice.
-
-python3 bench/delay.py [--corner tt]  writes build/run/delay-CORNER/deck.sp (the sweep deck, made here) and
-doc/tables/delay_CORNER.md (a generated file, first line says so).
-Each case: a chain in -> shaping inverter -> inverter under test (n fins each side) -> F copies of itself,
-every net with the 0.15 fF wire load times wscale and cfac; the input is a 10 ps ramp. Delays at vdd/2.
-"""
+# ======================================================================================================
+# delay.py: delay table of static CMOS inverters at one corner
+# ======================================================================================================
+"""Delay table of ASAP7 static CMOS inverters at one corner, swept in ngspice."""
 import argparse
 import re
 import sys
@@ -12,6 +9,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from toril import junction, spicerun  # noqa: E402
+
+# ---- sweep ------------------------------------------------------------------------------------------
 
 FLAVOURS = ["rvt", "lvt", "slvt"]
 FINS = [1, 2, 4]

@@ -1,23 +1,10 @@
+# ======================================================================================================
+# des_keep.py: des's slow latches keeping their bits under mismatch
+# ======================================================================================================
 """des_keep: do des's stage-2 and stage-3 latches keep what they took? div x3 + des, seeded copies, one corner.
 
-python3 bench/des_keep.py --corner ss_hot [--set wscale=2] [--copies 1] [--first 0] [--out build/run/des_keep-ss_hot]
-
-The deck is bench/rx_back.sp's (ideal rck pulses every UI through sdly, PRBS7 rdat 10 ps after each rck rise,
-rst released at 400 ps), with COPIES copies of div x3 + des side by side on the same rdat and rckd, each
-transistor of each copy under seeded mismatch (toril.offset.mismatched_tree, every latch of des a copy of its
-own). Copies FIRST .. FIRST + COPIES - 1; copy 0 carries the lane's seeds (bench/lane.py RX_MISMATCH: div
-1015-1017, des 1018), copy k > 0 takes div 7000 + 10 k + 0..2 and des 7000 + 10 k + 3. One copy a deck is the
-cheap way (about 2 CPU minutes at ss_hot); four in one deck had not ended after 18 CPU minutes. The lane's
-numerics (OPTIONS, TMAX). The deck writes each copy's q0..q7, rck1g6, its local clocks c3 and c1 and the x node
-(the stored node, x = not q) of each of its 30 slow latches, and the first copy's c3b and c1b.
-
-Printed per copy K and over all copies (name_K = number; name = number the worst):
-  des_keep_bit_errors      wrong bits of the words read as bench/rx_back_check.py reads them
-  des_keep_margin_mv       the stored node's least distance from vdd/2 on the stored side, over every closing edge
-                           of every slow latch, from 3 ps after the latch's clock crosses vdd/2 to 10 ps before it
-                           opens again; negative: a latch lost its bit. The side is x 2 ps before the edge.
-  des_keep_edges           closing edges judged (after the reset release and the first word)
-Exit 1 on any bit error, a margin under 0, or a run that did not reach its stop time.
+Run one copy a deck, about 2 CPU minutes at ss_hot, because four copies in one deck are far slower
+(doc/notes/271). Exits 1 on any bit error, a margin under 0, or a run that did not reach its stop time.
 """
 import argparse
 import os
@@ -31,6 +18,8 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "bench"))
 from toril import offset, spicerun  # noqa: E402
 import rx_back_check as rxb  # noqa: E402
+
+# ---- seeds and numerics -----------------------------------------------------------------------------
 
 LANE_SEEDS = (1015, 1016, 1017, 1018)      # bench/lane.py RX_MISMATCH: xdiv1..3, xdes
 STOP = 16.6e-9
@@ -55,6 +44,8 @@ for _j in range(4):
     SLOW[f"p{_j + 4}a_x"] = ("c1", False)
     SLOW[f"d{_j + 4}x"] = ("c1", True)
 
+
+# ---- deck -------------------------------------------------------------------------------------------
 
 def seeds(k):
     return LANE_SEEDS if k == 0 else tuple(7000 + 10 * k + j for j in range(4))
@@ -101,6 +92,8 @@ def deck_text(copies, first=0):
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
+
+# ---- judgement --------------------------------------------------------------------------------------
 
 def keep_margin(t, x, clk, closes_at_rise, th, start=EDGE_SKIP):
     """Least distance (V) of x from th on its stored side over each closed phase of a latch; (margin, edges).

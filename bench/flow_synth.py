@@ -3,16 +3,8 @@
 # ======================================================================================================
 """Flow synthesis bench (signoff command bench `flow_synth`, no corners; by hand: python3 bench/flow_synth.py).
 
-Runs the stock ORFS flow's synthesis (`make synth`) of toril_logic flat on the asap7 platform
-(flow/synth/config.mk: the RTL, flow/toril.sdc and the slow library of the layout's passes) in the run folder
-($SIGNOFF_DIR, else build/run/flow_synth), then times the synthesised netlist (1_2_yosys.v) with
-flow/synth_timing.tcl: flow/toril.sdc with its derate, the clocks ideal (no tree yet), both corners' libraries
-as the platform lists them. Recovery is left out there: the reset nets are not buffered until placement. Prints
-in ps, before placement:
-  setup_slack_ps        worst setup slack over both corners
-  setup_slack_slow_ps, setup_slack_fast_ps, cells, flops   informative
-Exits 1 when a step fails or a figure is missing or unparsed. The routed figures are the flow bench's
-(bench/flow.py); this one is minutes long, so that a slip in the SDC is seen before the layout.
+Recovery is left out of the timing because the reset nets are not buffered until placement. Exits 1 when
+a step fails or a figure is missing or unparsed.
 """
 import argparse
 import os
@@ -31,6 +23,8 @@ FLOW = ROOT / "flow"
 CONFIG = FLOW / "synth" / "config.mk"
 NICKNAME = "toril_synth"
 
+
+# ---- synthesis and timing ---------------------------------------------------------------------------
 
 def log(text):
     print(f"flow_synth: {text}", file=sys.stderr, flush=True)

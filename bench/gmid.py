@@ -1,8 +1,7 @@
-"""gm/ID table of ASAP7 single-fin devices, from the sweep bench/gmid.sp, at one corner.
-
-python3 bench/gmid.py [--corner tt]  writes doc/tables/gmid_CORNER.md (a generated file, first line says so).
-Columns: at each gm/ID, the |Vgs| (V), the current per fin (uA) and fT = gm / (2 pi Cgg) (GHz), at |Vds| = vdd/2.
-"""
+# ======================================================================================================
+# gmid.py: gm/ID table of single-fin devices at one corner
+# ======================================================================================================
+"""gm/ID table of ASAP7 single-fin devices, from the sweep bench/gmid.sp, at one corner."""
 import argparse
 import sys
 from pathlib import Path

@@ -3,12 +3,8 @@
 # ======================================================================================================
 """Logic bench (signoff command bench `logic`, no corners; by hand: python3 bench/logic.py).
 
-Every bench/logic/test_*.py module is built and run on Icarus through cocotb_tools.runner, each with the HDL
-files and toplevel it names (module constants HDL and TOPLEVEL); each cocotb test is one case. Every module of
-rtl/ is linted with `verilator --lint-only -Wall` (with the packages and its submodules) as one case more. Prints `cases = N` and `failures = N`, one
-`failed: NAME` line per failing case, and exits non-zero only where a tool is missing or a build or run does not
-complete. The system module leaves a training trace, drawn as training_trace.png in the run folder (--plot
-copies it to doc/plots/).
+Exits non-zero only where a tool is missing or a build or run does not complete. A failing case is
+counted and printed, not an exit.
 """
 import argparse
 import ast

@@ -1,12 +1,9 @@
+# ======================================================================================================
+# o4_check.py: design review O4, tdd's clockwise and counter-clockwise outputs
+# ======================================================================================================
 """Design review O4: check that tdd puts clockwise steps on cw and counter-clockwise steps on ccw.
 
-python3 bench/o4_check.py   runs bench/o4_tdd.sp at tt through toril.spicerun, in the copy of the project that
-holds this file (paths relative to it), in build/run/o4_check-tt/ of that copy.
-
-Prints 'o4 ok' and exits 0 when o4_errors == 0 and the counts are as expected (6 cw pulses in the clockwise phase,
-6 ccw pulses in the counter-clockwise phase, none on the wrong output, 12 rck pulses, rdat right after every
-step). Prints 'cw and ccw swapped' and exits 1 when the pulses of each phase came on the other output; otherwise
-prints what it saw and exits 1. A run that fails, or a figure that is missing, is a failure too (exit 1).
+Exits 1 on swapped outputs, a wrong or missing count, or a failed run.
 """
 import sys
 from pathlib import Path

@@ -1,24 +1,8 @@
+# ======================================================================================================
+# o5_ser_enc.py: design review O5, de and do windows at enc
+# ======================================================================================================
 """O5 check: de/do windows at enc's inputs and the symbol edges' spread, over the PRBS7 run.
 
-python3 bench/o5_ser_enc.py [--corner tt] [--wscale 2]
-Runs bench/o5_ser_enc.sp through toril.spicerun.run_deck (run folder build/run/o5_ser_enc-CORNER, with a -wscaleW
-tag when --wscale is given: the wire loads of every local net times W, by hand) and prints, in ps,
-worst over the run after tx_rst falls (crossings at vdd/2, clocks as buffered by txck, at enc's inputs):
-  de_setup_ps, de_hold_ps   last de change before / first after each ck6g4 fall (enc's bit flop takes it)
-  do_setup_ps, do_hold_ps   the same for do
-  enc_out_skew_ps           spread (max - min) of the symbol edges on sa sb sc against the ideal 78.125 ps grid of
-                            the ck6g4i source (duty-cycle effect and pattern-dependent delay)
-  enc_out_dcd_ps            mean edge offset after ck6g4 falls minus after rises (the duty-cycle part of it)
-  ser_e_setup_ps, ser_e_hold_ps   inside ser: e0/o0 around the ck3g2 rises, e1/o1 around the falls that close the
-                            4:2 latches (their windows, not the latches' own needs)
-  ser_d_setup_ps, ser_d_hold_ps   d0..d7 around the ck1g6 fall (d0, d1) and rise (d2..d7) that take a word
-  enc_loop_slack_ps         enc's state loop: last change of latch L's inputs (nxl*) before the ck6g4 fall that
-                            closes it, and of latch B's (nxb*) before the rise, the worse
-  enc_a_slack_ps            the same for latch A's inputs (nxa*) before the fall
-  enc_sel_setup_ps, enc_sel_hold_ps   the output mux against the latch outputs: last change of S_A (S_B) before
-                            the ck6g4 fall (rise) that selects it; first change after the rise (fall) that deselects
-and, from the same run, tx_bit_errors, tx_bits_compared, d0_at_fall, latency_ps, clk_to_out_ps and power_mw as
-bench/tx_digital_check.py prints them.
 Exits 1 when the run fails, a figure can't be computed, a bit is wrong or a de/do window is under 30 ps.
 """
 import argparse
@@ -31,6 +15,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from toril import spicerun  # noqa: E402
 import tx_digital_check as txc  # noqa: E402
+
+# ---- windows ----------------------------------------------------------------------------------------
 
 UI = 78.125e-12
 LIMIT_PS = 30.0

@@ -1,17 +1,7 @@
-"""Check of the RX back end (div x3 + des) on a PRBS7: runs bench/rx_back.sp at one corner and judges it.
-
-python3 bench/rx_back_check.py [--corner tt]       run the deck, print the figures, exit 1 on any bit error
-python3 bench/rx_back_check.py --pwl               print the rdat PWL lines that bench/rx_back.sp carries
-
-The deck writes rck1g6 and q0..q7 (wrdata, run folder build/run/rx_back-CORNER/rx_back.txt). Here: q0..q7 are
-read at every rising edge of rck1g6 after the reset and the pipeline have cleared, q0 first; the word alignment
-(the dividers start in an arbitrary phase) is the PRBS7 offset with the fewest errors. Printed:
-rx_back_bits (bits compared), rx_back_bit_errors, rx_back_word_offset, rx_back_q_delay_min_ps /
-rx_back_q_delay_max_ps (every q transition, measured from the falling edge of rck1g6 before it, both at vdd/2),
-rx_back_q_changes_at_release (within 100 ps of the reset release, when the output NORs open: not judged),
-rx_back_q_changes_off_fall (any other q transition not within 150 ps after a falling edge: must be 0), and from
-the deck rckd_low_ps, rck_fall_to_rckd_rise_ps (sdly's output at div1's pin) and power_mw (div x3 + des).
-"""
+# ======================================================================================================
+# rx_back_check.py: PRBS7 check of div x3 and des
+# ======================================================================================================
+"""Check of the RX back end (div x3 + des) on a PRBS7: runs bench/rx_back.sp at one corner and judges it."""
 import argparse
 import sys
 from pathlib import Path
@@ -29,6 +19,8 @@ RAMP = 5e-12         # rdat ramp, 0-100 %
 RDAT_DELAY = 10e-12  # rdat moves 10 ps after each rck rise (50 % points)
 RELEASE_WINDOW = 100e-12  # q transitions this soon after the reset release are the release itself
 
+
+# ---- stimulus ---------------------------------------------------------------------------------------
 
 def prbs7(n, seed=0x7F):
     """PRBS7, x^7 + x^6 + 1, Fibonacci form, the first output is the MSB of the seed."""
@@ -59,6 +51,8 @@ def pwl_lines(nbits=NBITS):
     lines.append(cur.rstrip() + ")")
     return lines
 
+
+# ---- check ------------------------------------------------------------------------------------------
 
 def crossings(t, v, th, rising):
     s = v > th

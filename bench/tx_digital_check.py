@@ -1,17 +1,9 @@
+# ======================================================================================================
+# tx_digital_check.py: PRBS7 check of the transmitter's digital cells
+# ======================================================================================================
 """PRBS check of the transmitter's digital cells (txck + ser + enc) at one corner.
 
-python3 bench/tx_digital_check.py [--corner tt]
-Runs bench/tx_digital.sp through toril.spicerun.run_deck (run folder build/run/tx_digital-CORNER), reads the
-waveforms ngspice writes there (wrdata), decodes the symbol rotations of sa sb sc into bits (clockwise = 1),
-compares them with the PRBS7 sent on d0..d7 (bench/tx_digital_prbs.py; d0 first) and prints
-  tx_bit_errors      errors over the compared bits (plus every symbol that is not one-hot or repeats a state)
-  tx_bits_compared   bits compared (the whole PRBS after the pipeline has filled)
-  latency_ps         word launch at the data source -> symbol edge carrying its d0
-  clk_to_out_ps      worst ck6g4 edge at enc's input (txck output) -> symbol edge on sa/sb/sc
-  clk_to_out_src_ps  worst ck6g4i source edge (50 %) -> symbol edge
-  power_mw           txck + ser + enc from vdd, mean over 12 ck1g6 periods after reset
-A symbol edge is the mean of the rising wire's and the falling wire's vdd/2 crossings. Exits 1 when the run
-fails, a figure can't be computed, or any bit is wrong.
+Exits 1 when the run fails, a figure can't be computed, or any bit is wrong.
 """
 import argparse
 import sys
@@ -27,6 +19,8 @@ import tx_digital_prbs  # noqa: E402
 UI = 78.125e-12
 T6 = 156.25e-12
 
+
+# ---- waveforms --------------------------------------------------------------------------------------
 
 def load(path):
     """wrdata file (single time scale, vector names) -> dict name -> array."""
@@ -86,6 +80,8 @@ def states(w, vdd, times):
     st[one] = np.argmax(v[:, one], axis=0)
     return st
 
+
+# ---- bit check --------------------------------------------------------------------------------------
 
 def analyse(w, vdd, par, t_start, min_bits=64):
     """Decode and compare, over at least min_bits symbols. Returns a dict of figures."""

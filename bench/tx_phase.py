@@ -3,17 +3,6 @@
 # ======================================================================================================
 """Window of bench-clock phases in which txck + ser + enc send PRBS7 with no error, at one corner.
 
-python3 bench/tx_phase.py [--corner tt] [--jobs 1]
-Each point is a short run of the tx_digital fixture (bench/tx_digital_fixture.sp) with its phases replaced,
-run folder build/run/tx_phase-CORNER/PH3-PH1, checked by tx_digital_check.analyse over BITS symbols after the
-reset and after word 0 (which the sources hold from t = 0) has left.
-Two sweeps on a fixed grid, both through the nominal point (the fixture's ph3, ph1):
-  ph3 sweep   ph3 over one ck6g4 period in steps of a period / 6, with ph1 - ph3 held (ser moves as a whole
-              against ck6g4)
-  ph1 sweep   ph1 - ph3 at -45 and +45 ps from the nominal, ph3 held (the 8:4 stage against the 4:2 stage)
-Prints every point (ph3_ps ph1_ps errors compared) and, for each sweep, the passing run of grid points that holds
-the nominal point: *_pass_min_ps, *_pass_max_ps (the outermost passing points, so the window is at least that
-wide; its edges lie within one step outside them) and *_margin_low_ps, *_margin_high_ps (nominal to each).
 Exits 1 when a run fails to simulate or the nominal point has an error.
 """
 import argparse
@@ -38,6 +27,8 @@ TRST = 500e-12                      # tx_rst falls
 SETTLE = 800e-12                    # word 0 (held from t = 0) has left enc this long after its launch
 BITS = 24                           # symbols compared at each point
 
+
+# ---- points -----------------------------------------------------------------------------------------
 
 def check_start(fixture, ph1):
     """First symbol edge checked: after reset and after the last repeat of word 0."""
@@ -88,6 +79,8 @@ def run_point(fixture, corner, ph3, ph1, folder, reuse=False):
         return BITS, 0
     return r["tx_bit_errors"], r["tx_bits_compared"]
 
+
+# ---- windows ----------------------------------------------------------------------------------------
 
 def window(values, passed, nominal):
     """Outermost passing grid values of the unbroken passing run that holds nominal (None if nominal fails)."""
