@@ -1,3 +1,6 @@
+# ======================================================================================================
+# test_channel.py: the channel model and its SPICE ladder
+# ======================================================================================================
 """Tests of TORIL's channel model (toril/channel.py) and of its generated SPICE ladder (model/channel.sp).
 
 Run: .venv/bin/python -m pytest tests/test_channel.py   (about 10 s; runs ngspice twice, one run after the other)

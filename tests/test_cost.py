@@ -1,3 +1,6 @@
+# ======================================================================================================
+# test_cost.py: the cost table and a bench's own CPU time
+# ======================================================================================================
 """bench/cost_table.py and toril/cost.py on made-up run folders with known times."""
 import os
 import sys

@@ -1,3 +1,6 @@
+# ======================================================================================================
+# test_flow_synth.py: the synthesis bench's readers
+# ======================================================================================================
 """bench/flow_synth.py's readers on written text: known figures, and missing or garbled input fails."""
 import sys
 from pathlib import Path

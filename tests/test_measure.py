@@ -1,3 +1,6 @@
+# ======================================================================================================
+# test_measure.py: the lane bench's waveform measurements
+# ======================================================================================================
 """Tests of toril/measure.py on the hand-made cases of tests/cases/ (made by tests/cases/make_cases.py).
 
 Every expected value is worked out by hand in the comment beside it, from the corner lists of the case;
@@ -18,7 +21,7 @@ def load(name):
     return np.loadtxt(CASES / name, delimiter=",", comments="#", unpack=True)
 
 
-# ---------------------------------------------------------------- crossings, pulse widths
+# ---- crossings, pulse widths ------------------------------------------------------------------------
 
 def test_crossings_pulse_train():
     t, v = load("pulse_train.csv")
@@ -95,7 +98,7 @@ def test_bad_time_vector_raises():
         m.crossings([0, 1e-12, 2e-12], [0, np.nan, 0], 0.5)     # not finite
 
 
-# ---------------------------------------------------------------- sample, sample_bus, words
+# ---- sample, sample_bus, words ----------------------------------------------------------------------
 
 def test_sample_interpolates():
     t, v = load("pulse_train.csv")
@@ -124,7 +127,7 @@ def test_sample_bus_on_an_edge_raises():
         m.sample_bus(t, q, [105e-12], 0.35, margin=0.05)
 
 
-# ---------------------------------------------------------------- symbol_states
+# ---- symbol_states ----------------------------------------------------------------------------------
 
 def test_symbol_states_onehot():
     t, sa, sb, sc = load("tx_onehot.csv")
@@ -181,7 +184,7 @@ def test_symbol_states_no_rise_raises():
         m.symbol_states(t, [0.7, 0.7, 0.7], [0, 0, 0], [0, 0, 0], 0.35)
 
 
-# ---------------------------------------------------------------- eye_height
+# ---- eye_height -------------------------------------------------------------------------------------
 
 # three_wire_eye.csv: symbols at T_k = 20 + 80k ps, states A B C B A C A B; each wire moves linearly from its
 # value in symbol k-1 (at 50 + 80k ps) to its value in symbol k (at 130 + 80k ps). High 0.30, low 0.15 V,
@@ -241,7 +244,7 @@ def test_eye_height_bad_state_raises():
         m.eye_height(t, va, vb, vc, EYE_T, np.array([0, 1, 2, 3, 0, 2, 0, 1]), UI)
 
 
-# ---------------------------------------------------------------- energy
+# ---- energy -----------------------------------------------------------------------------------------
 
 def test_supply_power_sign():
     # ngspice: a supply delivering 10 mA at 0.7 V shows i(vdd) = -10 mA; p = -0.7 * -0.01 = +7 mW
@@ -277,7 +280,7 @@ def test_energy_per_bit_bad_inputs_raise():
             m.energy_per_bit(t, p, *args)
 
 
-# ---------------------------------------------------------------- settle_delay
+# ---- settle_delay -----------------------------------------------------------------------------------
 
 def test_settle_delay_rising_edges():
     t, ref, sig = load("settle.csv")

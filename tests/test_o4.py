@@ -1,3 +1,6 @@
+# ======================================================================================================
+# test_o4.py: design review O4 on the project
+# ======================================================================================================
 """Design review O4: bench/o4_check.py passes on the project (one ngspice transient of bench/o4_tdd.sp at tt).
 
 The planted swap of cw and ccw (tests/faults/swap_cw_ccw.patch) is signoff's [[fault]] item swap_cw_ccw.

@@ -1,3 +1,6 @@
+# ======================================================================================================
+# test_prbs.py: PRBS patterns and the bit-error count
+# ======================================================================================================
 """Tests of toril/prbs.py on the hand-made bit cases of tests/cases/ (made by tests/cases/make_cases.py).
 
 prbs7_tx.txt is PRBS7 from the all-ones seed, 430 bits, written by make_cases.py's own recurrence (not by
@@ -23,7 +26,7 @@ def bits(name):
 TX = bits("prbs7_tx.txt")
 
 
-# ---------------------------------------------------------------- generators
+# ---- generators -------------------------------------------------------------------------------------
 
 def test_prbs7_first_bits_by_hand():
     # seed 0x7F: s[-7..-1] = 1. s[0..5] = 1^1 = 0; s[6] = s[-1]^s[0] = 1; s[7..11] = s[0..4]^s[1..5] = 0;
@@ -68,7 +71,7 @@ def test_shift_and_add_fact():
     assert int(np.sum(TX[258:385] != TX[259:386])) == 64
 
 
-# ---------------------------------------------------------------- align_and_count
+# ---- align_and_count --------------------------------------------------------------------------------
 
 def test_clean():
     # rx = tx[5:405]: lag 5, window 381 from rx[0]: all 381 compared, none wrong
@@ -138,7 +141,7 @@ def test_bad_inputs_raise():
         prbs.align_and_count(TX[5:100], TX, window=0)
 
 
-# ---------------------------------------------------------------- words_to_bits
+# ---- words_to_bits ----------------------------------------------------------------------------------
 
 def test_words_to_bits():
     w = [[1, 0, 0, 0, 0, 0, 0, 0], [0, 1, 1, 0, 0, 0, 0, 1]]
