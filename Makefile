@@ -1,5 +1,8 @@
-# TORIL: the lane, its benches and its tests. Needs ngspice (with OSDI), the ASAP7 kit under $(PDK_ROOT) and the
-# sign-off command `signoff` on PATH; Python packages go into a venv here (.venv).
+# ======================================================================================================
+# Makefile: the lane's benches, tests and sign-off
+# ======================================================================================================
+# Needs ngspice (with OSDI), the ASAP7 kit under $(PDK_ROOT) and the sign-off command `signoff` on PATH.
+# Python packages go into a venv here (.venv).
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 VENV := .venv
@@ -13,12 +16,16 @@ CORNER ?= tt
 
 all: lane
 
+# ---- venv -------------------------------------------------------------------------------------------
+
 $(VENV)/.done: requirements.txt
 	python3 -m venv $(VENV)
 	$(PY) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
 	touch $@
 
 venv: $(VENV)/.done
+
+# ---- lane -------------------------------------------------------------------------------------------
 
 # The lane at one corner (the typical by default), transistors, PRBS7 through the channel; prints its figures.
 # This is signoff's lane bench run by hand (run folder build/run/lane-$(CORNER)); `signoff sim signoff/toril.toml
@@ -38,6 +45,8 @@ lane-tt-tx665-rx735: venv
 	$(PY) bench/lane.py --corner tt --vdd-tx 0.665 --vdd-rx 0.735 --out build/run/$@ > build/run/$@.txt; \
 		s=$$?; echo "== $@"; cat build/run/$@.txt; exit $$s
 
+# ---- model, logic and flow --------------------------------------------------------------------------
+
 # The statistical model at one corner: the blocks measured on transistors, then the model's figures.
 model: venv
 	$(PY) bench/model.py --corner $(CORNER)
@@ -51,6 +60,8 @@ logic: venv
 flow: venv
 	$(PY) bench/flow.py
 
+# ---- design review benches --------------------------------------------------------------------------
+
 # Second review, case 4: one lane at tt with wire A 8 ps late at the receiver and the seeded comparator mismatch
 # (the race of the false winner on transistors; not in CI). Prints the lane's figures.
 lane-race: venv
@@ -62,6 +73,8 @@ lane-race: venv
 crossings: venv
 	$(PY) bench/crossings.py --jobs 4
 
+# ---- tests and sign-off -----------------------------------------------------------------------------
+
 # The project's tests, then the whole sign-off (every bench at every corner, and the planted faults).
 test: pytest signoff
 
@@ -71,6 +84,8 @@ pytest: venv
 signoff: venv
 	signoff run signoff/toril.toml
 
+# ---- channel and tables -----------------------------------------------------------------------------
+
 # The channel model: writes model/channel.sp and doc/plots/channel_loss.png, prints loss_6g4_db.
 channel: venv
 	$(PY) -m toril.channel --report
@@ -79,6 +94,8 @@ channel: venv
 tables: venv
 	for c in tt ss_cold ff_hot; do $(PY) bench/gmid.py --corner $$c || exit 1; done
 	for c in tt ss_cold ss_hot ff_hot; do $(PY) bench/delay.py --corner $$c || exit 1; done
+
+# ---- doubled wire loads -----------------------------------------------------------------------------
 
 # Doubled wire loads (wscale 2; design review R11): the lane, the offset bench and the model at every corner, by
 # hand (not in CI: about 40 minutes on 8 cores with make -j8). Each run's figures in build/run/doubled/BENCH-CORNER.txt;
@@ -95,6 +112,8 @@ $(DOUBLED): doubled-%: venv
 	$(PY) bench/$$b.py --corner $$c --wscale 2 --out build/run/doubled/$* > build/run/doubled/$*.txt; \
 	s=$$?; echo "doubled: $$b at $$c ended, exit $$s" >&2; exit $$s
 
+# ---- short benches ----------------------------------------------------------------------------------
+
 # The design review's lane findings, each on its short bench at $(CORNER).
 benches: o2 o4 o5
 o2: venv
@@ -110,6 +129,8 @@ WSCALE ?= 1
 .PHONY: des-keep
 des-keep: venv
 	$(PY) bench/des_keep.py --corner $(CORNER) --set wscale=$(WSCALE) --out build/run/des_keep-$(CORNER)-w$(WSCALE)
+
+# ---- clean ------------------------------------------------------------------------------------------
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 # ======================================================================================================
 # config.mk: toril_logic on the asap7 platform of ORFS
 # ======================================================================================================
-# Read by the stock flow as DESIGN_CONFIG (flow/run.sh, second pass); paths count from this file's folder.
+# Read by the stock flow as DESIGN_CONFIG (flow/run.sh, second pass). Paths count from this file's folder.
 # The lane is hardened once (flow/lane/config.mk) and placed eight times beside the register block.
 TORIL_FLOW := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
 TORIL_RTL  := $(abspath $(TORIL_FLOW)../rtl)
@@ -11,7 +11,7 @@ TORIL_LANE := $(WORK_HOME)/results/asap7/toril_lane/base
 export PLATFORM            = asap7
 export DESIGN_NAME         = toril_logic
 export DESIGN_NICKNAME     = toril
-# packages first: slang reads every file at once, in this order; lane_logic is taken from its Liberty view
+# packages first, because slang reads every file at once in this order; lane_logic from its Liberty view
 export VERILOG_FILES       = $(TORIL_RTL)/toril_pkg.sv $(TORIL_RTL)/toril_ctrl_pkg.sv \
                              $(filter-out %_pkg.sv,$(sort $(wildcard $(TORIL_RTL)/*.sv)))
 export SDC_FILE            = $(TORIL_FLOW)toril.sdc
@@ -39,15 +39,16 @@ export PDN_TCL             = $(TORIL_FLOW)pdn.tcl
 
 # ---- placement ---------------------------------------------------------------------------------------
 export PLACE_DENSITY       = 0.60
-# no timing-driven global placement: the resizer repairs after placement and at the tree anyway. No routability
-# loop either: its congestion estimate counts the lanes' blocked layers as overflow (44 % of its tiles) and never
-# met its target, and four rounds of it took 169 of the top's 203 CPU s of global placement (datasheet 10.9).
+# Global placement is not timing-driven, because the resizer repairs after placement and at the tree anyway.
+# It runs no routability loop either, because that loop counts the lanes' blocked layers as overflow (44 % of
+# its tiles) and never met its target. Four rounds of it took 169 of the top's 203 CPU s of global placement
+# (datasheet 10.9).
 export GPL_TIMING_DRIVEN   = 0
 export GPL_ROUTABILITY_DRIVEN = 0
 
 # ---- clock tree --------------------------------------------------------------------------------------
-# The port budgets count from the registers' mean clock arrival, known once the tree is built: the SDC is read
-# again after it (flow/post_cts.tcl, which repairs in place of the flow's own repair after the tree).
+# The port budgets count from the registers' mean clock arrival, known once the tree is built, so the SDC is
+# read again after it (flow/post_cts.tcl, which repairs in place of the flow's own repair after the tree).
 export TORIL_SDC           = $(TORIL_FLOW)toril.sdc
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL        = $(TORIL_FLOW)post_cts.tcl
@@ -61,14 +62,14 @@ export TNS_END_PERCENT     = 100
 export SKIP_LAST_GASP      = 1
 
 # ---- routing -----------------------------------------------------------------------------------------
-# nothing at the top needs M7: the lanes' pins face the channel or the die's edge
+# nothing at the top needs M7, because the lanes' pins face the channel or the die's edge
 export MAX_ROUTING_LAYER   = M6
 export PRE_GLOBAL_ROUTE_TCL = $(TORIL_FLOW)pre_grt.tcl
 export DETAILED_ROUTE_END_ITERATION = 30
 
 # ---- threads -----------------------------------------------------------------------------------------
-# OpenMP's idle threads sleep at once instead of spinning for work between parallel loops: the same results,
-# less CPU in global placement (datasheet 10.9)
+# OpenMP's idle threads sleep at once instead of spinning for work between parallel loops. The results are the
+# same, with less CPU in global placement (datasheet 10.9).
 export OMP_WAIT_POLICY     = PASSIVE
 
 # ---- reports -----------------------------------------------------------------------------------------

@@ -1,7 +1,7 @@
 # ======================================================================================================
 # pdn.tcl: the top's power grid over eight hardened lanes
 # ======================================================================================================
-# PDN_TCL of flow/config.mk: the platform's grid for a top with blocks (BLOCKS_grid_strategy.tcl) with its M5
+# PDN_TCL of flow/config.mk. The platform's grid for a top with blocks (BLOCKS_grid_strategy.tcl), with its M5
 # and M6 stripes at 10.8 µm. The top holds under a thousand cells, so a sparse grid serves them, and it leaves
 # the detailed router less to work round over the whole die (doc/notes/181).
 source $::env(SCRIPTS_DIR)/util.tcl

@@ -2,8 +2,8 @@
 # synth_timing.tcl: setup slack of the synthesised logic, ideal clocks
 # ======================================================================================================
 # sta -no_splash -exit flow/synth_timing.tcl, with NETLIST (the flow's 1_2_yosys.v of toril_logic, flat),
-# TORIL_SDC, SLOW_LIB_FILES and FAST_LIB_FILES set. No tree and no wires yet: the clocks are ideal, so this
-# shows only what the SDC asks of the logic before placement, at both corners with the derate.
+# TORIL_SDC, SLOW_LIB_FILES and FAST_LIB_FILES set. There is no tree and no wire yet, so the clocks are ideal
+# and this shows only what the SDC asks of the logic before placement, at both corners with the derate.
 
 set sta_recovery_removal_checks_enabled 0
 

@@ -1,7 +1,7 @@
 # ======================================================================================================
 # lane/config.mk: lane_logic hardened once for toril_logic
 # ======================================================================================================
-# Read by the stock flow as DESIGN_CONFIG (flow/run.sh, first pass); the top places this block eight times.
+# Read by the stock flow as DESIGN_CONFIG (flow/run.sh, first pass). The top places this block eight times.
 TORIL_LANE := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
 TORIL_RTL  := $(abspath $(TORIL_LANE)../../rtl)
 
@@ -36,7 +36,7 @@ export GPL_TIMING_DRIVEN   = 0
 export GPL_ROUTABILITY_DRIVEN = 1
 
 # ---- clock tree and repair ---------------------------------------------------------------------------
-# As for the top (flow/config.mk): the port budgets are read again once the tree is built. Hold is repaired
+# As for the top (flow/config.mk), the port budgets are read again once the tree is built. Hold is repaired
 # to 15 ps over need, so the synchronisers' flop-to-flop paths keep room in the flat timing.
 export TORIL_SDC           = $(TORIL_LANE)lane.sdc
 export SKIP_CTS_REPAIR_TIMING = 1

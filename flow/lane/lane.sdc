@@ -1,8 +1,8 @@
 # ======================================================================================================
 # lane.sdc: clocks and port budgets of lane_logic
 # ======================================================================================================
-# Units: ps and fF (asap7 Liberty). The block is built alone against these budgets; the whole logic is then
-# timed flat with flow/toril.sdc (flow/final_timing.tcl).
+# Units are ps and fF (asap7 Liberty). The block is built alone against these budgets, and the whole logic is
+# then timed flat with flow/toril.sdc (flow/final_timing.tcl).
 
 # ---- clocks ------------------------------------------------------------------------------------------
 # clk and ck1g6 are one related pair, rck1g6 is asynchronous to both (flow/toril.sdc)
@@ -54,7 +54,7 @@ set_output_delay {*}$on_clk -max 500 $to_top
 set_output_delay {*}$on_clk -min 0   $to_top
 
 # ---- asynchronous inputs -----------------------------------------------------------------------------
-# comparator outputs and sideband through two flops on clk; the reset released through two flops a domain
+# comparator outputs and sideband through two flops on clk, the reset released through two flops a domain
 set asynchronous [get_ports {cmp[*] sb_in[*] rst_n}]
 set_input_delay -clock clk 0 $asynchronous
 set_false_path -from $asynchronous

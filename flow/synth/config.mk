@@ -1,7 +1,7 @@
 # ======================================================================================================
 # synth/config.mk: toril_logic synthesised flat, for the early timing
 # ======================================================================================================
-# Read by the stock flow as DESIGN_CONFIG for `make synth` only (bench/flow_synth.py); paths count from this
+# Read by the stock flow as DESIGN_CONFIG for `make synth` only (bench/flow_synth.py). Paths count from this
 # file's folder. The same RTL, SDC and slow library as the layout's passes (flow/config.mk, flow/lane/config.mk),
 # with the lane left in place instead of hardened.
 TORIL_SYNTH := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
@@ -11,7 +11,7 @@ TORIL_RTL   := $(abspath $(TORIL_SYNTH)../../rtl)
 export PLATFORM            = asap7
 export DESIGN_NAME         = toril_logic
 export DESIGN_NICKNAME     = toril_synth
-# packages first: slang reads every file at once, in this order
+# packages first, because slang reads every file at once in this order
 export VERILOG_FILES       = $(TORIL_RTL)/toril_pkg.sv $(TORIL_RTL)/toril_ctrl_pkg.sv \
                              $(filter-out %_pkg.sv,$(sort $(wildcard $(TORIL_RTL)/*.sv)))
 export SDC_FILE            = $(TORIL_SYNTH)../toril.sdc
