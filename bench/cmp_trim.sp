@@ -6,15 +6,17 @@
 .include spice/cmp.sp
 * rshunt: 1 GOhm a node for the operating point (doc/notes/031-cmp-op-convergence.md); <= 0.7 nA a node
 .options rshunt=1e9
+* --- bias and inputs ----------------------------------------------------------------------------------
 vdd vdd 0 {vdd}
 vdb vdb 0 {vdd}
 iin vdb iin 20u
 xb vdb 0 iin cbias dbias vcal bias_rx
-* inputs: cm +- vd/2
+* inputs: cm +- vd/2, cm at the crossing common mode
 vcm cm 0 0.225
 vd dd 0 0
 ep inp cm dd 0 0.5
 en inn cm dd 0 -0.5
+* --- comparator ---------------------------------------------------------------------------------------
 * control lines, set by the .control part
 vcalc calc 0 0
 vt0 t0 0 0
@@ -28,7 +30,7 @@ xc vdd 0 inp inn calc vcal t0 t1 t2 t3 t4 t5 sg cbias out cmp
 * out drives the wta's gate load: two 2-fin rvt inverter inputs
 Nla z1 out 0 0 nmos_rvt nfin=2 m=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nlb z1 out vdd vdd pmos_rvt nfin=2 m=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
-* --- measurements -------------------------------------------------------------------------------------
+* --- trip point against the trim code -----------------------------------------------------------------
 .control
 set noaskquit
 op
@@ -136,7 +138,8 @@ echo "trim_vos_p8_mv = $&vp8"
 echo "trim_vos_m8_mv = $&vm8"
 echo "trim_vos_p63_mv = $&vp63"
 echo "trim_vos_m63_mv = $&vm63"
-* ---- static power at codes 0 and +63, inp = inn ----
+* --- static power at codes 0 and +63 ------------------------------------------------------------------
+* inp = inn
 alter vd dc = 0
 alter vsg dc = 0
 alter vt0 dc = $vsv
@@ -167,7 +170,8 @@ destroy $opp
 let p0 = $pqv
 echo "cmp_static_power_code0_mw = $&p0"
 echo "cmp_static_power_code63_mw = $&p63"
-* ---- cal check: planted offset, code 0, through the pads ----
+* --- cal check ----------------------------------------------------------------------------------------
+* planted offset, code 0, through the pads
 alter @n.xc.n1[delvtrand] = 0.02
 alter vt0 dc = 0
 alter vt1 dc = 0

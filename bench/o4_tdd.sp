@@ -13,6 +13,7 @@
 vdds vdds 0 {vdd}
 vddc vddc 0 {vdd}
 vth vth 0 {vdd/2}
+* bias: ideal 20 uA into bias_rx's input diode (an 8-stack of nmos_lvt 16 fins)
 ibias vdds dbias 20u
 Nbd1    dbias  dbias  xbd1   0    nmos_lvt nfin=16 asej=1.768e-15 adej=3.536e-15 psej=5.44e-07 pdej=1.192e-06
 Nbd2    xbd1   dbias  xbd2   0    nmos_lvt nfin=16 asej=1.768e-15 adej=1.768e-15 psej=5.44e-07 pdej=5.44e-07
@@ -30,6 +31,8 @@ CwNbd_xbd5 xbd5 0 {0.15f*wscale*cfac}
 CwNbd_xbd6 xbd6 0 {0.15f*wscale*cfac}
 CwNbd_xbd7 xbd7 0 {0.15f*wscale*cfac}
 
+* --- winners ------------------------------------------------------------------------------------------
+* transitions 1..6 clockwise, 7..12 counter-clockwise, the old winner falling 3 ps before the new one rises
 * winners: A high in UIs 0, 3, 6, 9, 12; B in 1, 4, 8, 11; C in 2, 5, 7, 10 (falls at T, rises at T+gp)
 va wa 0 pwl(0 {vdd} {T1} {vdd} {T1+tr} 0 {T3+gp} 0 {T3+gp+tr} {vdd} {T4} {vdd} {T4+tr} 0
 + {T6+gp} 0 {T6+gp+tr} {vdd} {T7} {vdd} {T7+tr} 0 {T9+gp} 0 {T9+gp+tr} {vdd} {T10} {vdd} {T10+tr} 0
@@ -41,6 +44,7 @@ vc wc 0 pwl(0 0 {T2+gp} 0 {T2+gp+tr} {vdd} {T3} {vdd} {T3+tr} 0 {T5+gp} 0 {T5+gp
 
 xtdd vddc 0 wa wb wc dbias cw ccw rck rdat tdd
 
+* loads: rdat a 2-fin lvt inverter, rck sdly's input stand-in
 Nldp ld rdat vdds vdds pmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nldn ld rdat 0 0 nmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Cld ld 0 {0.15f*wscale*cfac}

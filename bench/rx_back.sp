@@ -10,9 +10,12 @@
 .options rshunt=1e10
 .csparam vddc={vdd}
 
+* --- clock, reset and data ----------------------------------------------------------------------------
 vdd vdd 0 {vdd}
 vdut dvdd 0 {vdd}
+* rst (rx_rst) high until 400 ps, with the clock already running
 vrst rst 0 pwl(0 {vdd} 397.5p {vdd} 402.5p 0)
+* rck: one-shot pulses every UI, 18 ps wide at vdd/2, first rise at 50 ps
 vrck rck 0 pulse(0 {vdd} 47.5p 5p 5p 13p 78.125p)
 * sdly on the bench supply (its bias pin is unused)
 xsdly vdd 0 rck 0 rckd sdly
@@ -48,6 +51,7 @@ vrdat rdat 0 pwl(0.0000p {vdd} 604.3750p {vdd} 609.3750p 0 1073.1250p 0 1078.125
 + 15453.1250p 0 15682.5000p 0 15687.5000p {vdd} 15760.6250p {vdd} 15765.6250p 0 15916.8750p 0
 + 15921.8750p {vdd} 15995.0000p {vdd} 16000.0000p 0 16151.2500p 0 16156.2500p {vdd})
 
+* --- div x3 and des, wired as in rx.sp ----------------------------------------------------------------
 xdiv1 dvdd 0 rckd rst ck6g4r ck6g4rb div
 xdiv2 dvdd 0 ck6g4r rst ck3g2r ck3g2rb div
 xdiv3 dvdd 0 ck3g2r rst ck1g6r ck1g6rb div

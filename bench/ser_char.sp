@@ -98,9 +98,9 @@ Ne5n e5 qedq 0 0 nmos_lvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej
 Ne6p e6 qeck vdd vdd pmos_lvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
 Ne6n e6 qeck 0 0 nmos_lvt nfin=3 asej=6.63e-16 adej=6.63e-16 psej=2.235e-07 pdej=2.235e-07
 .tran 0.25p 360p 0 0.25p
-* --- measurements -------------------------------------------------------------------------------------
 .control
-* ---- run 1: delays (the sweep cases sit at 40 ps, where they must pass) ----
+* --- run 1, delays ------------------------------------------------------------------------------------
+* the sweep cases sit at 40 ps, where they must pass
 alterparam tss = 40p
 alterparam tse = 40p
 alterparam ths = 40p
@@ -149,7 +149,8 @@ else
   echo sweep_start_ok = 0
   echo Error: a latch case fails at 40 ps
 end
-* ---- bisection: lo fails (assumed at -30 ps), hi passes (checked at 40 ps) ----
+* --- bisection ----------------------------------------------------------------------------------------
+* lo fails (assumed at -30 ps), hi passes (checked at 40 ps)
 set ss_lo = -30
 set ss_hi = 40
 set se_lo = -30

@@ -38,7 +38,9 @@ Cwb_xbd5 xbd5 0 {0.15f*wscale*cfac}
 Cwb_xbd6 xbd6 0 {0.15f*wscale*cfac}
 Cwb_xbd7 xbd7 0 {0.15f*wscale*cfac}
 
-* comparator outputs
+* --- stimulus and cells -------------------------------------------------------------------------------
+* comparator outputs: transitions 1..11 to B C A C B A B A C A B (cw cw cw ccw ccw ccw cw ccw ccw cw cw),
+* then 12 to C with hold high
 vcab cab 0 pwl(0 {vdd} {T1} {vdd} {T1+tr} 0 {T3} 0 {T3+tr} {vdd} {T5} {vdd} {T5+tr} 0
 + {T6+sk} 0 {T6+sk+tr} {vdd} {T7} {vdd} {T7+tr} 0 {T8} 0 {T8+tr} {vdd} {T11} {vdd} {T11+tr} 0
 + {T12+40p} 0 {T12+43p} {vdd} {T12+48p} {vdd} {T12+51p} 0)
@@ -69,7 +71,8 @@ Cld ld 0 {0.15f*wscale*cfac}
 
 .ic v(rdat)=0 v(xtdd.rdatb)={vdd}
 
-* --- rck pulse widths (pulses 1..11) ---
+* --- rck pulse widths ---------------------------------------------------------------------------------
+* pulses 1..11
 .meas tran w1 trig v(rck) val={th} rise=1 targ v(rck) val={th} fall=1
 .meas tran w2 trig v(rck) val={th} rise=2 targ v(rck) val={th} fall=2
 .meas tran w3 trig v(rck) val={th} rise=3 targ v(rck) val={th} fall=3
@@ -89,7 +92,8 @@ Cld ld 0 {0.15f*wscale*cfac}
 .meas tran rck_first_ps param='1e12*(r1-T1)'
 .meas tran rck_last_ps param='1e12*(r11-T11)'
 
-* --- rdat: changes at pulses 1 (to 1), 4 (0), 7 (1), 8 (0), 10 (1); crossing after the rck rise ---
+* --- rdat ---------------------------------------------------------------------------------------------
+* changes at pulses 1 (to 1), 4 (0), 7 (1), 8 (0), 10 (1), crossing after the rck rise
 .meas tran s1 trig v(rck) val={th} rise=1 targ v(rdat) val={th} cross=1
 .meas tran s4 trig v(rck) val={th} rise=4 targ v(rdat) val={th} cross=2
 .meas tran s7 trig v(rck) val={th} rise=7 targ v(rdat) val={th} cross=3
@@ -112,7 +116,8 @@ Cld ld 0 {0.15f*wscale*cfac}
 .meas tran d11 find v(rdat) at={T11+105p}
 .meas tran rdat_errors param='(d1>th?0:1)+(d2>th?0:1)+(d3>th?0:1)+(d4<th?0:1)+(d5<th?0:1)+(d6<th?0:1)+(d7>th?0:1)+(d8<th?0:1)+(d9<th?0:1)+(d10>th?0:1)+(d11>th?0:1)'
 
-* --- wta set: later deciding comparator at vdd/2 (known from the stimulus) to the new winner at vdd/2 ---
+* --- wta set ------------------------------------------------------------------------------------------
+* later deciding comparator at vdd/2 (known from the stimulus) to the new winner at vdd/2
 .meas tran e1 when v(wb)={th} rise=1 td={T1}
 .meas tran e2 when v(wc)={th} rise=1 td={T2}
 .meas tran e3 when v(wa)={th} rise=1 td={T3}
@@ -127,13 +132,15 @@ Cld ld 0 {0.15f*wscale*cfac}
 .meas tran wta_set_ps param='1e12*max(max(max(max(e1-T1-sk,e2-T2-sk),max(e3-T3-sk,e4-T4-sk)),max(max(e5-T5-sk,e6-T6-sk),max(e7-T7,e8-T8))),max(max(e9-T9-sk,e10-T10),e11-T11-sk))-1e12*tr/2'
 .meas tran wta_set_min_ps param='1e12*min(min(min(min(e1-T1-sk,e2-T2-sk),min(e3-T3-sk,e4-T4-sk)),min(min(e5-T5-sk,e6-T6-sk),min(e7-T7,e8-T8))),min(min(e9-T9-sk,e10-T10),e11-T11-sk))-1e12*tr/2'
 
-* --- tdd's delay element D: rck rise to its capacitor node at vdd/2; the hold copy of wa ---
+* --- tdd's delay element D ----------------------------------------------------------------------------
+* rck rise to its capacitor node at vdd/2, and the hold copy of wa
 .meas tran dcm trig v(rck) val={th} rise=1 targ v(xtdd.m) val={th} fall=1
 .meas tran dch trig v(wa) val={th} fall=1 targ v(xtdd.wwa) val={th} fall=1
 .meas tran tdd_d_ps param='1e12*dcm'
 .meas tran tdd_hold_ps param='1e12*dch'
 
-* --- sdly: rck fall to rckd rise; rckd low time ---
+* --- sdly ---------------------------------------------------------------------------------------------
+* rck fall to rckd rise, and rckd's low time
 .meas tran q1 trig v(rck) val={th} fall=1 targ v(rckd) val={th} rise=1
 .meas tran q4 trig v(rck) val={th} fall=4 targ v(rckd) val={th} rise=4
 .meas tran q7 trig v(rck) val={th} fall=7 targ v(rckd) val={th} rise=7
@@ -147,8 +154,9 @@ Cld ld 0 {0.15f*wscale*cfac}
 .meas tran k10 trig v(rckd) val={th} fall=10 targ v(rckd) val={th} rise=10
 .meas tran rckd_low_min_ps param='1e12*min(min(k1,k4),min(k7,k10))'
 
-* --- sampling edge: the divider's q edge of a pulse after the rdat change of that pulse (q toggles once a
-*     pulse, so its k-th crossing belongs to pulse k; rdat changes at pulses 1, 4, 7, 8, 10) ---
+* --- sampling edge ------------------------------------------------------------------------------------
+* the divider's q edge of a pulse after the rdat change of that pulse. q toggles once a pulse, so its
+* k-th crossing belongs to pulse k (rdat changes at pulses 1, 4, 7, 8, 10).
 .meas tran g1 when v(q)={th} cross=1
 .meas tran g4 when v(q)={th} cross=4
 .meas tran g7 when v(q)={th} cross=7
@@ -162,11 +170,12 @@ Cld ld 0 {0.15f*wscale*cfac}
 .meas tran sample_min_ps param='1e12*min(min(min(g1-c1,g4-c4),min(g7-c7,g8-c8)),g10-c10)'
 .meas tran sample_max_ps param='1e12*max(max(max(g1-c1,g4-c4),max(g7-c7,g8-c8)),g10-c10)'
 
-* --- power of wta + tdd + sdly over ten UI of transitions (T1..T11) ---
+* --- power --------------------------------------------------------------------------------------------
+* wta + tdd + sdly over ten UI of transitions (T1..T11)
 .meas tran icell avg i(vddc) from={T1} to={T11}
 .meas tran p_cells_uw param='-1e6*icell*vdd'
 
-* --- measurements -------------------------------------------------------------------------------------
+* --- counts and checks --------------------------------------------------------------------------------
 .control
 * T13 = t0 + 13 ui = 1115.625 ps
 tran 0.25p 1116p 0 0.25p
