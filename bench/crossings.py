@@ -25,11 +25,11 @@ PY = sys.executable
 # ---- benches and their bounds -----------------------------------------------------------------------
 
 BENCHES = [
-    # architecture: 6.4 GHz duty-cycle error <= 2 ps
+    # 6.4 GHz duty-cycle error <= 2 ps (TORIL lane architecture, Transistor blocks)
     ("txck", ["-m", "toril.spicerun", "bench/txck_char.sp"],
      {"dcd_ck6g4_ps": (-2, 2), "dcd_ck6g4b_ps": (-2, 2)},
      ["d6r_ps", "d6f_ps", "skew6_r_ps", "skew6_f_ps"]),
-    # architecture: de and do stable >= 30 ps either side of each ck6g4 fall, where enc's bit flop takes them
+    # de and do stable >= 30 ps either side of each ck6g4 fall (TORIL lane architecture, Transistor blocks)
     ("txck, ser, enc", ["bench/o5_ser_enc.py"],
      {"tx_bit_errors": (0, 0), "de_setup_ps": (30, None), "de_hold_ps": (30, None), "do_setup_ps": (30, None),
       "do_hold_ps": (30, None)},
@@ -38,7 +38,8 @@ BENCHES = [
     ("drv, bias_tx, term", ["-m", "toril.spicerun", "bench/drv_dc.sp"], {},
      ["v_hl_mv_a", "v_hl_mv_b", "v_hl_mv_c", "v_rs_mv_a", "headroom_src_mv_a", "headroom_snk_mv_a",
       "p_static_uw_a"]),
-    # architecture: delay <= 20 ps at 75 mV overdrive, spread <= 4 ps, <= 0.35 mW; every case decides
+    # delay <= 20 ps at 75 mV overdrive, spread <= 4 ps, <= 0.35 mW (TORIL lane architecture, Transistor
+    # blocks), and every case decides
     ("cmp", ["-m", "toril.spicerun", "bench/cmp_delay.sp"],
      {"cmp_delay_ps": (None, 20), "cmp_delay_spread_ps": (None, 4), "cmp_bad_cases": (0, 0),
       "cmp_power_mw": (None, 0.35)},
@@ -58,8 +59,9 @@ BENCHES = [
     ("div", ["-m", "toril.spicerun", "build/run/crossings/div_char_lane.sp"],
      {"div_lane_cases_failed": (0, 0)},
      ["div_clk_q_rise_ps", "div_clk_q_fall_ps", "div_power_uw"]),
-    # the architecture's timing table: the sampling edge 25 ps after rdat settles and the shortest UI 56 ps, each
-    # side keeping 15.6 ps: setup <= 25 - 15.6 = 9.4 ps, hold <= 56 - 25 - 15.6 = 15.4 ps
+    # the timing table of TORIL lane architecture, Receive decoding and timing. The sampling edge 25 ps after
+    # rdat settles and the shortest UI 56 ps, each side keeping 15.6 ps, give setup <= 25 - 15.6 = 9.4 ps and
+    # hold <= 56 - 25 - 15.6 = 15.4 ps
     ("des", ["-m", "toril.spicerun", "bench/des_latch.sp"],
      {"des_setup_ps": (None, 9.4), "des_hold_ps": (None, 15.4)},
      ["des_window_ps"]),

@@ -22,7 +22,7 @@ F_GRID = 1.0 / (2 * DT)     # 1 THz: the FFT's top frequency for a 0.5 ps grid
 SETTLE_TOL = 0.005          # ISI span: the step response within 0.5 % of its final value
 ISI_SPAN_MIN = 6            # UI
 ISI_SPAN_MAX = 10           # UI (de Bruijn of order 11: 2048 bits a wire assignment)
-WIRE_SKEW = 8e-12           # race term: the new high wire this much late (the plan's skew budget)
+WIRE_SKEW = 8e-12           # race term: the new high wire this much late (the architecture's skew budget)
 RACE_LIMIT_R = 8e-3         # race term again at the residual offset's limit (offset.residual_offset_mv)
 CAL_CLOCK = 800e6           # offset_cal's local clock
 OFFSET_BENCH_SAMPLES = 100  # bench/offset.py's seeds 1..100: the model's worst over those is printed as well
@@ -79,8 +79,8 @@ def check(blocks):
 
 
 def rs_level(blocks):
-    """DC level of the star rs: the blocks' figure (levels.rs or term.v_rs), else the plan's crossing-level
-    rule rs = 0.32 vdd + 5 mV (bench/offset.py)."""
+    """DC level of the star rs: the blocks' figure (levels.rs or term.v_rs), else the crossing-level
+    rule rs = 0.32 vdd + 5 mV of TORIL lane architecture (bench/offset.py)."""
     v = blocks.get("levels", {}).get("rs", blocks["term"].get("v_rs"))
     return float(v) if v is not None else 0.32 * blocks["vdd"] + 5e-3
 
@@ -582,7 +582,8 @@ def intervals(dec, times, first, last):
 
 
 def margin_terms(rx, t_short, rck_low_short):
-    """The plan's three sides (s), from the receiver's blocks and the shortest decision interval at 1e-12:
+    """The three sides (s) of the architecture's timing table, from the receiver's blocks and the shortest
+    decision interval at 1e-12:
     hold = sampling edge - rdat settled (one crossing; per transition where the blocks give
     sample_after_rdat_min, else the earliest edge less the latest rdat) - the latch's setup (the second
     reading's case 1);
@@ -641,7 +642,7 @@ def calibration(trips_cal, rtlcal, folder=None, lanes=24):
 
 
 def eye(walks):
-    """The plan's eye height on the model's waves (toril.measure.eye_height), the smallest of the walks."""
+    """The architecture's eye height on the model's waves (toril.measure.eye_height), the smallest of the walks."""
     return min(measure.eye_height(w["t"], w["ra"], w["rb"], w["rc"], w["times"][w["first"]:w["last"]],
                                   w["states"][w["first"]:w["last"]], UI, latency_span=(0.0, 3 * UI))["eye"]
                for w in walks)
