@@ -7,13 +7,14 @@
 * states failed at tt (node x1.xfme, the bit flop's master, doc/notes/167)
 .options rshunt=1e9
 vdd vdd 0 {vdd}
-* three encs from the states 110, 000 and 111 of latch B
 * ideal clocks: ck6g4 high until its fall at 100 ps (50 %), period 156.25 ps, 10 ps edges; ckb complement
 vck ck 0 pulse({vdd} 0 95p 10p 10p {156.25p/2-10p} 156.25p)
 vckb ckb 0 pulse(0 {vdd} 95p 10p 10p {156.25p/2-10p} 156.25p)
+* rst high from 500 to 900 ps while de and do keep toggling
 vrst rst 0 pwl(0 0 495p 0 505p {vdd} 895p {vdd} 905p 0)
 vde de 0 pwl(0 {vdd} 295p {vdd} 305p 0 450p 0 460p {vdd} 610p {vdd} 620p 0 770p 0 780p {vdd})
 vdo do 0 pwl(0 {vdd} 335p {vdd} 345p 0 530p 0 540p {vdd} 690p {vdd} 700p 0)
+* three encs, latch B started in 110, 000 and 111 (ck6g4 high, so latch B holds)
 X1 vdd 0 de do ck ckb rst a1 b1 c1 enc
 X2 vdd 0 de do ck ckb rst a2 b2 c2 enc
 X3 vdd 0 de do ck ckb rst a3 b3 c3 enc
