@@ -47,15 +47,16 @@ BENCHES = [
     # reported only (its use is judged in cmp's and tdd's benches)
     ("bias_rx", ["-m", "toril.spicerun", "bench/bias_rx.sp"], {},
      ["dbias_v", "dbias_err_mv", "cbias_v", "cbias_ua_cell", "vcal_v", "bias_rx_power_mw"]),
-    # rck width 15..22 ps (tdd's design window; the own row rclk_width_divider <= 22), every pulse and toggle,
-    # rdat right, no pulse in hold, no two winners; sampling edge 17.9..37 ps after rdat (the own rows)
+    # rck width 15..22 ps (tdd's design window, and the own row rclk_width_divider <= 22), every pulse and
+    # toggle, rdat right, no pulse in hold, no two winners, sampling edge 17.9..37 ps after rdat (the own rows)
     ("wta, tdd, sdly", ["-m", "toril.spicerun", "bench/tdd_pulse.sp"],
      {"rck_width_min_ps": (15, None), "rck_width_max_ps": (None, 22), "rdat_errors": (0, 0),
       "rck_pulses": (11, 11), "rck_pulses_in_hold": (0, 0), "div_toggles": (11, 11), "cw_pulses": (6, 6),
       "ccw_pulses": (5, 5), "wta_overlap_ps": (0, 0), "sample_min_ps": (17.9, None), "sample_max_ps": (None, 37)},
      ["rdat_settle_ps", "wta_set_ps", "tdd_d_ps", "sdly_delay_ps", "rckd_low_min_ps"]),
     # toggles on the lane's pulses (rckd low 15..22 ps, UI 56 and 78 ps): bench/div_char.sp cut to its nominal and
-    # lane cases (its 72 sweep cases cost ~20 CPU minutes a corner; the sweep's figures are the locked corners')
+    # lane cases, because its 72 sweep cases cost about 20 CPU minutes a corner (the sweep's figures are those
+    # of the locked corners)
     ("div", ["-m", "toril.spicerun", "build/run/crossings/div_char_lane.sp"],
      {"div_lane_cases_failed": (0, 0)},
      ["div_clk_q_rise_ps", "div_clk_q_fall_ps", "div_power_uw"]),
@@ -65,7 +66,7 @@ BENCHES = [
     ("des", ["-m", "toril.spicerun", "bench/des_latch.sp"],
      {"des_setup_ps": (None, 9.4), "des_hold_ps": (None, 15.4)},
      ["des_window_ps"]),
-    # 0 bit errors; q0..q7 change only after rck1g6 falls, within 250 ps (the own row q_after_rck1g6_fall)
+    # 0 bit errors, and q0..q7 change only after rck1g6 falls, within 250 ps (the own row q_after_rck1g6_fall)
     ("div, des (PRBS)", ["bench/rx_back_check.py"],
      {"rx_back_bit_errors": (0, 0), "rx_back_q_changes_off_fall": (0, 0), "rx_back_q_delay_max_ps": (None, 250)},
      ["rx_back_bits", "rx_back_q_delay_min_ps", "rckd_low_ps", "power_mw"]),

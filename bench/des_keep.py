@@ -31,7 +31,7 @@ PRE = 2e-12                 # the side stored: x this long before the clock cros
 T_SETTLE = 3e-12            # judged from this long after the crossing ...
 T_GUARD = 10e-12            # ... to this long before the latch opens again
 # slow latches of spice/des.sp: instance -> (stage clock, closes at its rise (True) or fall (False)).
-# A latch with en = cNb is open on cN low and closes at the rise of cN; en = cN closes at the fall.
+# A latch with en = cNb is open on cN low and closes at the rise of cN. One with en = cN closes at the fall.
 SLOW = {}
 for _n in ("aa1", "aa3", "ba1", "ba3", "ab2", "bb2"):
     SLOW[f"x{_n}x"] = ("c3", True)

@@ -102,7 +102,7 @@ def analyse(w, vdd, par, t_start, min_bits=64):
     rot = (st[1:] - st[:-1]) % 3
     bad = (st[1:] < 0) | (st[:-1] < 0) | (rot == 0)
     rx = np.where(rot == 1, 1, 0)
-    # the symbol k+1 (edge ck[k+1]) carries bit rx[k]; find the shift of the sent stream that fits best
+    # the symbol k+1 (edge ck[k+1]) carries bit rx[k], so find the shift of the sent stream that fits best
     best = None
     nsent = len(sent)
     for shift in range(-len(rx), nsent):
