@@ -1,12 +1,10 @@
 # ======================================================================================================
 # crossings.py: each block's short bench at the crossed corners
 # ======================================================================================================
-"""Runs each block's shortest bench at the crossings of toril/crossings.py (or the corners named), one ngspice
-run a process and a folder, and writes the figures to doc/crossings.md (a generated file).
+"""Each block's shortest bench at the crossed corners of toril/crossings.py, figures to doc/crossings.md.
 
-python3 bench/crossings.py [--corners ss_cold_hv,ff_hot_lv,...] [--blocks txck_char,...] [--jobs 2] [--out doc/crossings.md]
-       [--report-only]
-A bench that exits non-zero, or whose figures miss the bounds below, is listed as failed; the script then exits 1.
+A bench that exits non-zero, or whose figures miss the bounds below, is listed as failed, and the script
+then exits 1.
 """
 import argparse
 import json
@@ -22,15 +20,16 @@ from toril.crossings import CROSSINGS  # noqa: E402
 
 PY = sys.executable
 
-# block, command (the corner is appended as --corner NAME), bounds {figure: (min, max)} = the block's pass criteria,
-# and the figures shown beside them. A bench's own exit code is also a criterion: each one exits 1 on its own
-# failure checks (no pulse, a lost toggle, a bit error, a failed measure, a run that did not finish).
+# block, command (the corner is appended as --corner NAME), bounds {figure: (min, max)} and the figures shown.
+# A bench's own exit code is a criterion too, because each one exits 1 on its own failure checks.
+# ---- benches and their bounds -----------------------------------------------------------------------
+
 BENCHES = [
-    # architecture: 6.4 GHz duty-cycle error <= 2 ps
+    # 6.4 GHz duty-cycle error <= 2 ps (TORIL lane architecture, Transistor blocks)
     ("txck", ["-m", "toril.spicerun", "bench/txck_char.sp"],
      {"dcd_ck6g4_ps": (-2, 2), "dcd_ck6g4b_ps": (-2, 2)},
      ["d6r_ps", "d6f_ps", "skew6_r_ps", "skew6_f_ps"]),
-    # architecture: de and do stable >= 30 ps either side of each ck6g4 fall, where enc's bit flop takes them
+    # de and do stable >= 30 ps either side of each ck6g4 fall (TORIL lane architecture, Transistor blocks)
     ("txck, ser, enc", ["bench/o5_ser_enc.py"],
      {"tx_bit_errors": (0, 0), "de_setup_ps": (30, None), "de_hold_ps": (30, None), "do_setup_ps": (30, None),
       "do_hold_ps": (30, None)},
@@ -39,7 +38,8 @@ BENCHES = [
     ("drv, bias_tx, term", ["-m", "toril.spicerun", "bench/drv_dc.sp"], {},
      ["v_hl_mv_a", "v_hl_mv_b", "v_hl_mv_c", "v_rs_mv_a", "headroom_src_mv_a", "headroom_snk_mv_a",
       "p_static_uw_a"]),
-    # architecture: delay <= 20 ps at 75 mV overdrive, spread <= 4 ps, <= 0.35 mW; every case decides
+    # delay <= 20 ps at 75 mV overdrive, spread <= 4 ps, <= 0.35 mW (TORIL lane architecture, Transistor
+    # blocks), and every case decides
     ("cmp", ["-m", "toril.spicerun", "bench/cmp_delay.sp"],
      {"cmp_delay_ps": (None, 20), "cmp_delay_spread_ps": (None, 4), "cmp_bad_cases": (0, 0),
       "cmp_power_mw": (None, 0.35)},
@@ -47,24 +47,26 @@ BENCHES = [
     # reported only (its use is judged in cmp's and tdd's benches)
     ("bias_rx", ["-m", "toril.spicerun", "bench/bias_rx.sp"], {},
      ["dbias_v", "dbias_err_mv", "cbias_v", "cbias_ua_cell", "vcal_v", "bias_rx_power_mw"]),
-    # rck width 15..22 ps (tdd's design window; the own row rclk_width_divider <= 22), every pulse and toggle,
-    # rdat right, no pulse in hold, no two winners; sampling edge 17.9..37 ps after rdat (the own rows)
+    # rck width 15..22 ps (tdd's design window, and the own row rclk_width_divider <= 22), every pulse and
+    # toggle, rdat right, no pulse in hold, no two winners, sampling edge 17.9..37 ps after rdat (the own rows)
     ("wta, tdd, sdly", ["-m", "toril.spicerun", "bench/tdd_pulse.sp"],
      {"rck_width_min_ps": (15, None), "rck_width_max_ps": (None, 22), "rdat_errors": (0, 0),
       "rck_pulses": (11, 11), "rck_pulses_in_hold": (0, 0), "div_toggles": (11, 11), "cw_pulses": (6, 6),
       "ccw_pulses": (5, 5), "wta_overlap_ps": (0, 0), "sample_min_ps": (17.9, None), "sample_max_ps": (None, 37)},
      ["rdat_settle_ps", "wta_set_ps", "tdd_d_ps", "sdly_delay_ps", "rckd_low_min_ps"]),
     # toggles on the lane's pulses (rckd low 15..22 ps, UI 56 and 78 ps): bench/div_char.sp cut to its nominal and
-    # lane cases (its 72 sweep cases cost ~20 CPU minutes a corner; the sweep's figures are the locked corners')
+    # lane cases, because its 72 sweep cases cost about 20 CPU minutes a corner (the sweep's figures are those
+    # of the locked corners)
     ("div", ["-m", "toril.spicerun", "build/run/crossings/div_char_lane.sp"],
      {"div_lane_cases_failed": (0, 0)},
      ["div_clk_q_rise_ps", "div_clk_q_fall_ps", "div_power_uw"]),
-    # the architecture's timing table: the sampling edge 25 ps after rdat settles and the shortest UI 56 ps, each
-    # side keeping 15.6 ps: setup <= 25 - 15.6 = 9.4 ps, hold <= 56 - 25 - 15.6 = 15.4 ps
+    # the timing table of TORIL lane architecture, Receive decoding and timing. The sampling edge 25 ps after
+    # rdat settles and the shortest UI 56 ps, each side keeping 15.6 ps, give setup <= 25 - 15.6 = 9.4 ps and
+    # hold <= 56 - 25 - 15.6 = 15.4 ps
     ("des", ["-m", "toril.spicerun", "bench/des_latch.sp"],
      {"des_setup_ps": (None, 9.4), "des_hold_ps": (None, 15.4)},
      ["des_window_ps"]),
-    # 0 bit errors; q0..q7 change only after rck1g6 falls, within 250 ps (the own row q_after_rck1g6_fall)
+    # 0 bit errors, and q0..q7 change only after rck1g6 falls, within 250 ps (the own row q_after_rck1g6_fall)
     ("div, des (PRBS)", ["bench/rx_back_check.py"],
      {"rx_back_bit_errors": (0, 0), "rx_back_q_changes_off_fall": (0, 0), "rx_back_q_delay_max_ps": (None, 250)},
      ["rx_back_bits", "rx_back_q_delay_min_ps", "rckd_low_ps", "power_mw"]),
@@ -82,6 +84,8 @@ DIV_CUTS = [("* high-pulse cases", "* the lane's cases: rckd"),
             ("* per group:", "* the lane's cases: the same"),
             ("let div_min_pulse_ps = minw_p", "quit")]
 
+
+# ---- runs -------------------------------------------------------------------------------------------
 
 def div_lane_deck():
     """bench/div_char.sp without its three sweep groups, written to build/run/crossings/div_char_lane.sp."""
@@ -120,6 +124,8 @@ def run(block, args, corner):
     path.write_text(json.dumps(result, indent=1))
     return result
 
+
+# ---- judgement --------------------------------------------------------------------------------------
 
 def judge(code, figures, bounds):
     misses = [] if code == 0 else [f"exit {code}"]

@@ -1,15 +1,6 @@
-* o4_tdd: design review O4 -- tdd on a known clockwise, then counter-clockwise winner sequence
-* run: python3 -m toril.spicerun bench/o4_tdd.sp --corner tt   (checked by python3 bench/o4_check.py)
-* Stimulus: one-hot winners wa wb wc (CMOS, 10 ps ramps, the old winner falling 3 ps before the new one rises:
-* the wta's short gap with no winner), UI 78.125 ps, starting at A:
-*   cw phase,  transitions 1..6 : A->B->C->A->B->C->A   (every step clockwise: six cw pulses, rdat = 1)
-*   ccw phase, transitions 7..12: A->C->B->A->C->B->A   (every step counter-clockwise: six ccw pulses, rdat = 0)
-* Prints o4_cw_pulses (cw pulses in the cw phase, 6 expected), o4_ccw_pulses (ccw pulses in the ccw phase, 6),
-* o4_cw_in_ccw_phase (0), o4_ccw_in_cw_phase (0), o4_rck_pulses (12), o4_rdat_errors (rdat at the end of each UI
-* against the direction of its transition, 0), and o4_errors: the sum of every wrong or missing count and rdat
-* error (0 when every pulse came on the right output and rdat followed).
-* Bias: an ideal 20 uA into bias_rx's input diode (an 8-stack of nmos_lvt 16 fins), dbias. Loads: rdat a 2-fin
-* lvt inverter, rck sdly's input stand-in (pmos 2 + nmos 2 fins slvt).
+* ======================================================================================================
+* o4_tdd.sp: tdd on known clockwise and counter-clockwise winners
+* ======================================================================================================
 .title o4_tdd
 .include header.spice
 .include spice/tdd.sp
@@ -22,6 +13,7 @@
 vdds vdds 0 {vdd}
 vddc vddc 0 {vdd}
 vth vth 0 {vdd/2}
+* bias: ideal 20 uA into bias_rx's input diode (an 8-stack of nmos_lvt 16 fins)
 ibias vdds dbias 20u
 Nbd1    dbias  dbias  xbd1   0    nmos_lvt nfin=16 asej=1.768e-15 adej=3.536e-15 psej=5.44e-07 pdej=1.192e-06
 Nbd2    xbd1   dbias  xbd2   0    nmos_lvt nfin=16 asej=1.768e-15 adej=1.768e-15 psej=5.44e-07 pdej=5.44e-07
@@ -39,6 +31,8 @@ CwNbd_xbd5 xbd5 0 {0.15f*wscale*cfac}
 CwNbd_xbd6 xbd6 0 {0.15f*wscale*cfac}
 CwNbd_xbd7 xbd7 0 {0.15f*wscale*cfac}
 
+* --- winners ------------------------------------------------------------------------------------------
+* transitions 1..6 clockwise, 7..12 counter-clockwise, the old winner falling 3 ps before the new one rises
 * winners: A high in UIs 0, 3, 6, 9, 12; B in 1, 4, 8, 11; C in 2, 5, 7, 10 (falls at T, rises at T+gp)
 va wa 0 pwl(0 {vdd} {T1} {vdd} {T1+tr} 0 {T3+gp} 0 {T3+gp+tr} {vdd} {T4} {vdd} {T4+tr} 0
 + {T6+gp} 0 {T6+gp+tr} {vdd} {T7} {vdd} {T7+tr} 0 {T9+gp} 0 {T9+gp+tr} {vdd} {T10} {vdd} {T10+tr} 0
@@ -50,6 +44,7 @@ vc wc 0 pwl(0 0 {T2+gp} 0 {T2+gp+tr} {vdd} {T3} {vdd} {T3+tr} 0 {T5+gp} 0 {T5+gp
 
 xtdd vddc 0 wa wb wc dbias cw ccw rck rdat tdd
 
+* loads: rdat a 2-fin lvt inverter, rck sdly's input stand-in
 Nldp ld rdat vdds vdds pmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nldn ld rdat 0 0 nmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Cld ld 0 {0.15f*wscale*cfac}
@@ -60,6 +55,7 @@ Clk lk 0 {0.15f*wscale*cfac}
 * rdat starts at 0, so the first cw pulse must set it
 .ic v(rdat)=0 v(xtdd.rdatb)={vdd}
 
+* --- measurements -------------------------------------------------------------------------------------
 .control
 * T12 + 1 UI = t0 + 13 ui = 1115.625 ps
 tran 0.25p 1116p 0 0.25p

@@ -1,20 +1,9 @@
 # ======================================================================================================
-# model.py: TORIL's statistical model, built on the transistor blocks' responses at one corner
+# model.py: statistical model on the blocks' measured responses
 # ======================================================================================================
-"""The plan of record's model ("Model"; "Receive decoding and timing"): the TX's pad currents through one
-fixed linear network, then the receiver's transistor blocks as measured at the corner (the `blocks` dict of
-bench/blocks.py). SI units throughout (s, V, A, F, ohm). Every figure here is the model's, never a measured rate.
+"""TORIL's statistical model, built on the transistor blocks' responses at one corner (SI units).
 
-Network: the channel's 6-port (toril.channel, pads included, scaled by cfac as in SPICE), the driver's output
-capacitance at each TX pad (a current source: no resistor there), the star termination and two comparator inputs
-at each RX pad. Z(f) is the 3x3 transimpedance from TX pad currents to RX pad voltages. The network has no DC
-path for the common mode (the TX loop sets it), so the model drives it with the currents' differential part,
-P i with P = I - 11'/3 (every state carries the same sum, i_high + 2 i_low), and adds the DC level of rs.
-
-Decision: comparator j (0 cab, 1 cbc, 2 cca) sees d_j = v_j - v_(j+1) and switches where d_j crosses its trip
-point, one delay later (blocks cmp cases, by kind, output direction and slope); a transition p -> q is decided
-by the later of the comparators of {p, q} (full swing) and {q, o} (from the two-low-wires state, half); the
-comparator of {o, p} (away) ends at 0 and switches only where its trip is crossed: the false-winner race.
+Every figure here is the model's, never a measured rate.
 """
 import math
 
@@ -33,7 +22,7 @@ F_GRID = 1.0 / (2 * DT)     # 1 THz: the FFT's top frequency for a 0.5 ps grid
 SETTLE_TOL = 0.005          # ISI span: the step response within 0.5 % of its final value
 ISI_SPAN_MIN = 6            # UI
 ISI_SPAN_MAX = 10           # UI (de Bruijn of order 11: 2048 bits a wire assignment)
-WIRE_SKEW = 8e-12           # race term: the new high wire this much late (the plan's skew budget)
+WIRE_SKEW = 8e-12           # race term: the new high wire this much late (the architecture's skew budget)
 RACE_LIMIT_R = 8e-3         # race term again at the residual offset's limit (offset.residual_offset_mv)
 CAL_CLOCK = 800e6           # offset_cal's local clock
 OFFSET_BENCH_SAMPLES = 100  # bench/offset.py's seeds 1..100: the model's worst over those is printed as well
@@ -90,8 +79,8 @@ def check(blocks):
 
 
 def rs_level(blocks):
-    """DC level of the star rs: the blocks' figure (levels.rs or term.v_rs), else the plan's crossing-level
-    rule rs = 0.32 vdd + 5 mV (bench/offset.py)."""
+    """DC level of the star rs: the blocks' figure (levels.rs or term.v_rs), else the crossing-level
+    rule rs = 0.32 vdd + 5 mV of TORIL lane architecture (bench/offset.py)."""
     v = blocks.get("levels", {}).get("rs", blocks["term"].get("v_rs"))
     return float(v) if v is not None else 0.32 * blocks["vdd"] + 5e-3
 
@@ -593,7 +582,8 @@ def intervals(dec, times, first, last):
 
 
 def margin_terms(rx, t_short, rck_low_short):
-    """The plan's three sides (s), from the receiver's blocks and the shortest decision interval at 1e-12:
+    """The three sides (s) of the architecture's timing table, from the receiver's blocks and the shortest
+    decision interval at 1e-12:
     hold = sampling edge - rdat settled (one crossing; per transition where the blocks give
     sample_after_rdat_min, else the earliest edge less the latest rdat) - the latch's setup (the second
     reading's case 1);
@@ -652,7 +642,7 @@ def calibration(trips_cal, rtlcal, folder=None, lanes=24):
 
 
 def eye(walks):
-    """The plan's eye height on the model's waves (toril.measure.eye_height), the smallest of the walks."""
+    """The architecture's eye height on the model's waves (toril.measure.eye_height), the smallest of the walks."""
     return min(measure.eye_height(w["t"], w["ra"], w["rb"], w["rc"], w["times"][w["first"]:w["last"]],
                                   w["states"][w["first"]:w["last"]], UI, latency_span=(0.0, 3 * UI))["eye"]
                for w in walks)
