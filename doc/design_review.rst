@@ -275,8 +275,8 @@ specification, the plan and the three cells, ran nothing, and found no fault in 
      - The plan of record still describes rck = cw + ccw, sdly as a replica delay cell and enc's do taken at the
        rise.
      - low
-     - The cells' headers, the datasheet and this table describe the built blocks; the plan of record is not the
-       project's file.
+     - The cells' comments, the datasheet (section 3) and this table describe the built blocks; the plan of record
+       is not the project's file.
      - reading
      - the datasheet describes the one-shot, sdly and the retiming.
 

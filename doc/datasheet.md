@@ -35,22 +35,541 @@ codes that offset_cal (the RTL, in Icarus) finds on the model of those comparato
 
 ## 3. Blocks
 
-The lane is built from the leaf cells below, one a file in spice/.
+The lane is built from the leaf cells below, one a file in spice/. tx.sp, rx.sp and lane.sp hold no devices and
+only wire these cells together (section 3.14).
 
 | cell | function |
 |---|---|
 | txck | buffers of the three bench clocks, true and complement |
-| ser | 8:4 and 4:2 latch-mux stages; de and do change together on the 3.2 GHz grid |
-| enc | look-ahead latch pair at 6.4 GHz holding the three-phase state; do is retimed at the ck6g4 fall together with de |
-| drv | +2 / −1 / −1 mA current steering into the three wires, common-mode loop |
-| bias_tx, bias_rx | mirrors from the bench current; bias_rx makes cbias in an 8-cell replica of the comparator's trim base cell (1.25 µA a cell), dbias through a PMOS 4-stack mirror (9.64-10.40 µA over the corners, doc/notes/166) and vcal (0.3094 vdd) |
-| term | three 50 Ω to a star, series R-C to ground for the common-mode wave |
-| cmp | continuous-time comparator: a 40-fin PMOS slvt pair in weak inversion on a tail of 112 trim base cells, cal switches, and a 6-bit + sign current trim whose LSB follows only the pair's gm/ID (doc/notes/140-143) |
-| wta | static winner-take-all latch with hold; break before make, no reset stack's mid node on the rising winner, and the set timed alike whichever comparator decides last (doc/notes/160, 165) |
-| tdd | direction terms and rdat latch; the recovered clock rck is a one-shot, set by a start pulse that ends before the reset and timed by 2.10 fF that a 100 µA mirror of dbias discharges through a 24-fin switch (doc/notes/164, 166) |
-| sdly | three inverters: rckd rises at rck's fall, so the first divider's edge follows tdd's timed pulse |
-| div | TSPC ÷2 with reset (three in series); q's pull-up rvt, which balances its rise and fall at ff_cold (doc/notes/161) |
-| des | 1:2, 2:4 and 4:8 latch stages; q changes on rck1g6's falling edge |
+| ser | 8:4 and 4:2 latch-mux stages, whose outputs de and do change together on the 3.2 GHz grid |
+| enc | bit flop, look-ahead state flop and output mux at 6.4 GHz holding the three-phase state, with de and do both taken at the ck6g4 fall |
+| drv | +2 / −1 / −1 mA current steering into the three wires, with a common-mode loop |
+| bias_tx | nbias and pbias for drv from the bench current |
+| bias_rx | cbias in an 8-cell replica of the comparator's trim base cell (1.25 µA a cell), dbias as the gate of an 8-stack input diode of 16 fins carrying the bench's 20 µA, taken through 20 kΩ (doc/notes/220), and vcal (0.3094 vdd) |
+| term | three 50 Ω to a star, with a series R-C to ground for the common-mode wave |
+| cmp | continuous-time comparator with a 40-fin PMOS slvt pair in weak inversion on a tail of 112 trim base cells, cal switches, and a 6-bit and sign current trim whose LSB follows only the pair's gm/ID (doc/notes/140-143) |
+| wta | static winner-take-all latch with hold, break before make, no reset stack's mid node on the rising winner, and the set timed alike whichever comparator decides last (doc/notes/160, 165) |
+| tdd | direction terms, the rdat latch and the recovered clock rck, a one-shot set by start pulses on 14-fin set devices and timed by an rvt gate of 20 fins that a steered 160 µA mirror (an 8-stack of 128 fins on dbias) discharges, with the keeper's pull-up released by rst (doc/notes/220-225) |
+| sdly | three inverters, so that rckd rises at rck's fall and the first divider's edge follows tdd's timed pulse |
+| div | TSPC ÷2 with reset (three in series), whose q pull-up is rvt to balance its rise and fall at ff_cold (doc/notes/161) |
+| des | 1:2, 2:4 and 4:8 latch stages, with q changing on rck1g6's falling edge |
+
+The subsections below give each cell's operation and ports, and the figures of its own benches where they are not
+in section 6. A level called CMOS in the port tables is a full-swing logic level (0 or the vdd of the cell's die).
+Loads are the gate fins on the pin, counted from the netlists. Every figure is the schematic's (transistors, with
+junction areas and wire loads) and was made by the command named beside it, by hand and outside the sign-off.
+Figures that predate a later change of the cell say so.
+
+### 3.1 txck
+
+txck has one buffer a clock (txck_buf), all three alike so that their delays track, because the lane bench places
+the source phases from them (section 3.2). Each buffer has an input inverter of 2 fins that sharpens the 12 ps
+ramp (2 fins see 50 Ω × about 0.2 fF, or 0.01 ps, so no edge is lost). The true branch continues through three
+more inverters to ck, four inversions in all. The complement branch has an always-on transmission gate, which
+stands in for the true branch's second inverter, and then two inverters to ckb. Weak cross-coupled inverters at the third and fourth stages pull the two
+branches onto one crossing time. ASAP7 n and p devices of equal fins have equal delays (doc/tables/delay_tt.md,
+lvt 2 fins, tphl 4.54 ps and tplh 4.75 ps), so equal n and p fins keep the duty cycle, and an even number of
+inversions from the pad cancels the rest. txck's ports are listed below.
+
+| port | direction | function | level |
+|---|---|---|---|
+| vdd, vss | supply | transmitter supply and ground | |
+| ck6g4i, ck3g2i, ck1g6i | input | bench clocks of 6.4, 3.2 and 1.6 GHz, each from a bench pulse source through 50 Ω with 12 ps edges | CMOS, 4 gate fins each |
+| ck6g4, ck6g4b | output | 6.4 GHz clock and complement for enc | CMOS, 63 gate fins a phase |
+| ck3g2, ck3g2b | output | 3.2 GHz clock and complement for ser | CMOS, 20 gate fins a phase |
+| ck1g6, ck1g6b | output | 1.6 GHz clock and complement for ser | CMOS, 36 gate fins a phase |
+
+The clock buffers on their real loads at tt (`python3 -m toril.spicerun bench/txck_char.sp --corner tt`,
+schematic) give the figures below in ps.
+
+| figure | 6.4 GHz | 3.2 GHz | 1.6 GHz |
+|---|---|---|---|
+| source 50 % to output 50 % | 30.6 to 31.0 | 29.0 to 29.5 | 30.4 |
+
+At the same run the high time less T/2 is +0.40 ps on ck6g4 and −0.69 ps on ck6g4b, and the skew within each
+pair is 0.86 ps or less. With 4 fins in the p device of ckb's output inverter the complement's high time was
+1.54 ps short (dcd_ck6g4b), and 5 fins give −0.48 ps (doc/notes/010). The duty-cycle error at the four crossed
+corners is in section 8.
+
+### 3.2 ser
+
+ser serialises a word in two stages. In the 8:4 stage (ck1g6) e0 carries d0 while ck1g6 is low and d4 while it is
+high, e1 carries d6 of the word before and then d2, o0 carries d1 and then d5, and o1 carries d7 and then d3. The
+latches of d0 and d1 close at the ck1g6 fall, and those of d2 to d5 and the pre-latches of d6 and d7 at the rise,
+so one word is taken within half a ck1g6 period. d6 and d7 then pass a second latch that holds them through the
+next low phase. In the 4:2 stage (ck3g2) de is e0q while ck3g2 is high and e1q while it is low, and do alike from
+o0q and o1q. Each mux input comes from a latch that is transparent while its input is not selected and holds while
+it is, so de and do change one mux delay after each ck3g2 edge. The e0 and o0 latches close at the ck3g2 rise, and
+the e1 and o1 latches at the fall. de and do thus change together once every 156.25 ps, in the pairs (d0, d1),
+(d2, d3), (d4, d5) and (d6, d7). ser's ports are listed below.
+
+| port | direction | function | level |
+|---|---|---|---|
+| vdd, vss | supply | transmitter supply and ground | |
+| d0..d7 | input | the 8-bit word from the logic's 16:8 stage, d0 the first bit on the wires and d7 the last | CMOS, 2 gate fins each |
+| ck1g6, ck1g6b | input | 1.6 GHz clock and complement from txck | CMOS, 36 gate fins a phase |
+| ck3g2, ck3g2b | input | 3.2 GHz clock and complement from txck | CMOS, 20 gate fins a phase |
+| de | output | d0, d2, d4 and d6, sent at the ck6g4 falls | CMOS, into enc's bit flop |
+| do | output | d1, d3, d5 and d7, sent at the ck6g4 rises | CMOS, into enc's bit flop |
+
+ser has no 6.4 GHz clock, so its timing is a contract with the lane bench. The bench's sources (toril/txbench.py)
+place the edges below, where every time is the start of a ramp at the source and ck6g4i is the reference. The
+clocks have 12 ps ramps through 50 Ω. The lane bench drives the data with 10 ps ramps through 5.4 kΩ (section 2),
+and the transmitter's own benches with 15 ps ramps through 2 kΩ (section 15.3).
+
+| source | edge |
+|---|---|
+| ck6g4i | rises at 200 + k × 156.25 ps |
+| ck3g2i | rises at 200 + 125 + m × 312.5 ps (ph3 = 125 ps) |
+| ck1g6i | rises at 200 + 185 + n × 625 ps (ph1 = ph3 + 60 ps) |
+| d0..d7 | change 100 ps after each ck1g6i ramp start, so word w starts at 485 + w × 625 ps |
+
+enc takes both bits at the ck6g4 fall, so ph3 places their change about 60 ps after a fall at enc's inputs and
+leaves about 90 ps before the next one. The ck1g6 edges sit 78 ps after the ck3g2 rises less the 8:4 mux delay,
+so e0 to o1 change midway between the ck3g2 edges that close the 4:2 latches, which gives ph1 = ph3 + 60 ps. The
+data launched at +100 ps leave the 8:4 latches about 240 ps before and 71 ps after the ck1g6 edges that take a
+word. The cell stated this contract before enc's bit flop of doc/notes/167, which now takes both de and do at the
+fall.
+
+The transmitter's digital cells on PRBS7 (`python3 bench/o5_ser_enc.py --corner C`, schematic) give the windows
+at enc's inputs in section 6. The same run at tt gives the 4:2 latch inputs 76.4 ps before and 75.1 ps after
+their closing edges, and the data 242.3 ps before and 70.2 ps after the edges that take a word. With doubled wire
+loads (`--wscale 2`) at ss_hot the 4:2 latch inputs have 61.1 ps and 83.8 ps. The phase window of section 6 was
+also run at the other corners on the cells before enc's bit flop and the 2-fin 4:2 stage (doc/notes/167), and was
+not run again there. On those cells every point passed at tt. ss_hot and ss_cold failed at ph3 = 177 ps and at
+ph1 − ph3 = 105 ps, and ff_hot and ff_cold failed at ph3 = 203 ps (47 ps a period earlier).
+
+The latch and muxes alone, from ideal clocks (`python3 -m toril.spicerun bench/ser_char.sp --corner C`,
+schematic), give the figures below in ps. They are of the 1-fin cells, before ser_lat2 and the 2-fin ser_mux.
+
+| figure | tt | ss_hot |
+|---|---|---|
+| ser_lat, d to q | 23.7 | |
+| ser_lat, en to q | 20.3 | |
+| ser_lat, setup need | 26.3 | 39.2 |
+| ser_lat, hold need | −18.5 | |
+| ser_mux, select to y (mux_sq) | 18.8 | |
+| ser_muxo, select to de, rise / fall (muxo_sq_r, muxo_sq_f) | 18.3 / 16.5 | |
+
+The run at ss_hot exits 1, because enc's lvt case of the time needed is over 40 ps.
+
+### 3.3 enc
+
+enc forms the last 2:1 of the serialiser and the three-phase state. The state S is one-hot (A, B or C).
+rot(S, 1) steps it clockwise (A → B → C → A) and rot(S, 0) counter-clockwise, so the two steps of a pair are one
+clockwise step when de = do = 0, one counter-clockwise step when de = do = 1, and none when they differ.
+
+The bit flop takes de and do at each ck6g4 fall (its master is transparent while ck6g4 is high) and holds them a
+whole period from just after it (its slave is transparent while ck6g4 is low) as de1 and do1. ser changes them
+about 60 ps after a fall (70 ps at ss_hot with doubled wires), which is too late for any logic behind them to close
+at the next fall. The flop costs one period of latency and gives every path behind it a whole period
+(doc/notes/167).
+
+The state flop is latch L (transparent while ck6g4 is high) and latch B (transparent while low). At each fall L
+takes T = rot(rot(S_B, de1), do1), the state two symbols on, from the state that B holds and both bits of the
+pair, and B passes it on as S_B. The loop through B, the decode, the mux on do1, the mux on de1 and L has a whole
+period, where the earlier latch pair closed one symbol's loop each half period (doc/notes/018). Latch A
+(transparent while ck6g4 is high) holds the symbol between, S_A = rot(S_B, de1), outside the loop. The output mux
+passes S_A while ck6g4 is low and S_B while it is high, so a symbol leaves one mux delay after each ck6g4 edge, and
+both latch outputs are settled and held when they are passed.
+
+The next-state blocks work on the one-hot decodes oA, oB and oC (S equal to A, B or C), which rst forces to 0.
+Both blocks give next_a as a NOR of the other two, so a state that is not one-hot, and rst, both give A within
+one symbol. rst sets latches A and B to A at once (at their q gates) and holds the decodes until a latch delay
+after the fall that follows its release, as the bits are. Released 56 ps before a fall at tt straight into the
+decodes, it once left latch L between two states and one symbol with two wires high (doc/notes/167). enc's ports
+are listed below.
+
+| port | direction | function | level |
+|---|---|---|---|
+| vdd, vss | supply | transmitter supply and ground | |
+| de, do | input | the two bits of a pair from ser | CMOS, into a 2-fin transmission gate each |
+| ck6g4, ck6g4b | input | 6.4 GHz clock and complement from txck | CMOS, 63 gate fins a phase |
+| rst | input | tx_rst, which sets the state to A | CMOS, 34 gate fins |
+| sa, sb, sc | output | one-hot state (12.8 GBd) to drv | CMOS, 4-fin output inverter into 24 to 29 gate fins of drv's decode |
+
+The windows at the bit flop, the state loop's slack and the clock-to-symbol delay at every corner are in section 6
+(`python3 bench/o5_ser_enc.py --corner C [--wscale 2]`, schematic, 0 of 121 bits wrong in each run). At ss_hot with
+doubled wires the same run also gives S_A 48.1 ps before latch A closes. The output mux (enc_omux) was recorded
+with 15.5 to 17.2 ps from the ck6g4 edge at enc to the symbol edge at tt (clk_to_out_ps of the same command), and
+the cells of section 6 give 19.6 ps at most. The run that gave the earlier figure is not recorded. The reset and the states that are not one-hot are checked by `python3 -m
+toril.spicerun bench/enc_rst.sp --corner C` (section 15.3), and the setup and hold needs of enc_next's AOI22 into
+its latch by bench/ser_char.sp (enc_setup_need, enc_hold_need).
+
+### 3.4 drv
+
+drv steers a 2 mA source into the high wire, sink 1 (1 mA) onto the wire after it and sink 2 (1 mA) onto the wire
+before it. Each tail always delivers its current to some wire, so the three pad currents sum to zero whatever the
+skew, and no wire is ever tied to a rail. A common-mode loop compares the pads' average with vref = 0.32 vdd and
+integrates onto the loop part of both sinks (0.25 mA of each 1 mA). drv's ports are listed below.
+
+| port | direction | function | level |
+|---|---|---|---|
+| vdd, vss | supply | transmitter supply and ground | |
+| sa, sb, sc | input | one-hot state from enc (12.8 GBd), where two may overlap or none be high during a switch | CMOS, 29 gate fins on sa, 24 on sb and sc |
+| nbias | input | gate voltage of the sinks' fixed part, from bias_tx | about 0.36 V at tt |
+| pbias | input | gate voltage of the 2 mA source and of the loop's tail, from bias_tx | about 0.32 V at tt |
+| pa, pb, pc | output | transmitter pads, +2 mA into the high wire and −1 mA out of each low wire | line levels, below |
+
+The loop sets the star at rs = vref + about 5 mV (the OTA's systematic offset), 0.229 V at tt. At the receiver
+V_L = rs − 50 mV and V_H = rs + 100 mV. The low transmitter pad sits at rs − 50 mV × rfac − 1 mA × 20 Ω (the
+channel's DC resistance), 0.16 V at tt and at ss_hot (0.665 V). The high pad sits at rs + 100 mV × rfac + 2 mA ×
+20 Ω, about 0.37 V, which leaves about 0.33 V over the source and its switch. The DC levels and source current at
+three corners (bench/drv_dc.sp) are in section 6.
+
+The driver with the channel, term and three comparators on ideal one-hot states (`python3 -m toril.spicerun
+bench/o2_driver.sp --corner C`, written by `python3 bench/o2_driver.py`, schematic, design review O2) gives the
+figures below. The printed figures are defined in section 15.3.
+
+| corner | v_diff_min (mV) | pad current sum (µA) | rising wire seen first by (ps) | transitions counted / missed | drv delay (ps) | transmitter power (µW) |
+|---|---|---|---|---|---|---|
+| ss_hot | 91.7 | 358 | 16.5 to 24.8 | 20 / 26 | 55.8 to 57.5 | 1319 |
+| ss_cold | 98.2 | 723 | 13.8 to 24.5 | 20 / 26 | 50.6 to 52.1 | 1375 |
+
+### 3.5 bias_tx
+
+bias_tx makes drv's two bias voltages from the bench current. A master NMOS diode of 4 fins sets nbias, and a
+7:4 mirror of it feeds 44 µA into a PMOS diode of 4 slvt fins that sets pbias, which drv's 2 mA source copies 54
+times. bias_tx's ports are listed below.
+
+| port | direction | function | level |
+|---|---|---|---|
+| vdd, vss | supply | transmitter supply and ground | |
+| iin | input | the bench draws 25 µA from the measured supply into iin (an ideal current source from vdd to iin) | diode gate voltage |
+| nbias | output | gate voltage of drv's NMOS mirrors, the fixed part of the two 1 mA sinks | about 0.36 V at tt |
+| pbias | output | gate voltage of drv's PMOS mirrors, the 2 mA source and the loop's tail | about 0.32 V at tt (v_pbias_mv 316 in bench/drv_dc.sp) |
+
+bias_tx draws 25 µA from the bench and 44 µA in its PMOS diode branch, 69 µA or 48 µW at tt.
+
+### 3.6 bias_rx
+
+bias_rx makes the receiver's three bias levels from the bench current. Its input diode is an 8-stack of nmos_lvt
+16 fins carrying the bench's 20 µA, the reference of every mirror on iin and dbias. cbias is the gate line of a
+replica of 8 trim base cells fed by a 10 µA sink (the same 8-stack at 8 fins), so each base cell carries 1.25 µA
+and each comparator's tail of 112 cells 140 µA. dbias is the input diode's gate through 20 kΩ with no DC current.
+Every mirror on dbias in tdd is the same 8-stack with fins in proportion to its current, so one mirror pair lies
+between iin and each of them (doc/notes/220). vcal comes from a resistor divider of vdd, a ratio that rfac does not
+move. bias_rx's ports are listed below.
+
+| port | direction | function | level |
+|---|---|---|---|
+| vdd, vss | supply | receiver supply and ground | |
+| iin | input | the bench draws 20 µA from vdd into iin (a current source from vdd to iin) | gate of the input diode |
+| cbias | output | PMOS gate line of the three comparators' tails and trim DAC units, 1.25 µA a base cell | analog |
+| dbias | output | the input diode's gate through 20 kΩ, the bias of tdd's delay element and hold mirrors | analog |
+| vcal | output | calibration level for the comparators | 0.3094 vdd, 0.2165 V at tt |
+
+vcal lies midway between the two crossing levels of the far driver. Half transitions cross at V_L = rs − 50 mV and
+full ones at (V_H + V_L) / 2 = rs + 25 mV, with rs = 0.32 vdd + 5 mV and the swings times rfac, so vcal = rs −
+12.5 mV = 0.3094 vdd. Calibrating at rs left 8.09 mV at V_L at ss_hot (doc/notes/039).
+
+The cell's own bench (`python3 -m toril.spicerun bench/bias_rx.sp --corner C`, schematic, printed figures in
+section 15.3) gives the figures below.
+
+| figure | value |
+|---|---|
+| vcal at tt | 0.2165 V |
+| one base cell replica on cbias, over the five corners | 1.250 to 1.302 µA (1.235 to 1.318 µA with the earlier 2-stack sink) |
+| copy of tdd's D mirror on dbias (an 8-stack of 128 fins, drain at vdd/2), over the five corners (dbias_ua) | 158.9 to 160.0 µA |
+| a copy of the input diode, current within 95 % | from 0.17 to 0.19 V of drain up |
+
+The input diode's devices each carry 12 mV × √(2/16) = 4.2 mV of threshold sigma, about 1.5 mV for the stack. A DC
+Monte Carlo of 100 seeds at tt, ss_cold and ff_hot gives 1.87 to 1.97 % sigma of current between the diode and a
+5× copy, where a 2-stack of 4 fins gave 5.5 to 6.0 % and a 4-stack of 8 fins 3.3 to 3.5 % (doc/notes/220). Before
+the 20 kΩ, dbias came through three mirror pairs, with about 20 % sigma on D's current and 2.2 to 3.5 ps sigma on
+rck's width (doc/notes/220).
+
+### 3.7 term
+
+term ends the three wires in 50 Ω each to a star, with a series Rt-Ct from the star to ground as the common-mode
+termination (design review O2). Differential modes see 50 Ω a wire. The common-mode wave (all three wires
+together) sees 50/3 Ω + Rt to the AC ground of Ct. Rt = 4 Ω matches the bundle's common-mode impedance, which the
+channel's L and C matrices (model/channel.sp) give as Z_cm = √(L_cm / C_cm) = 20.4 Ω, and 20.4 − 50/3 = 3.7 Ω. Ct =
+10 pF is an AC short for the edges' common-mode content (16 Ω at 1 GHz, 1.6 Ω at 10 GHz) and sets the slow
+common-mode wander from the charge that the driver leaves in the bundle at each edge. term's ports are listed
+below.
+
+| port | direction | function | level |
+|---|---|---|---|
+| vdd, vss | supply | receiver supply and ground | |
+| ra, rb, rc | inout | receiver pads and comparator inputs | line levels, V_L to V_H |
+| rs | output | the star, which the comparators' common level follows (no DC path to vss) | 0.229 V at tt, set by drv's loop |
+
+The common-mode wander at rs with Rt = 4 Ω (`python3 -m toril.spicerun bench/term_cm.sp --corner tt`, schematic)
+is given below for four values of Ct. Rt from 0 to 17 Ω moves it by less than 1.2 mV (doc/notes/021).
+
+| Ct (pF) | 2 | 5 | 10 | 20 |
+|---|---|---|---|---|
+| wander at rs (mV) | 7.2 | 5.5 | 3.9 | 2.7 |
+
+### 3.8 cmp
+
+cmp is a continuous-time comparator. A PMOS slvt pair of 40 fins a side in weak inversion sits on a tail of 112
+trim base cells, so the inputs can sit at 0.15 to 0.30 V. Both load currents are mirrored onto a node that swings
+rail to rail, and an output inverter drives the wta. Cal switches tie both internal inputs to vcal. The trim DAC
+switches unit sources from the bias line onto a node steered to either side of the pair, so the trip moves to inp
+− inn = +code LSB, and the LSB follows only the pair's gm/ID (doc/notes/141). cmp's ports are listed below.
+
+| port | direction | function | level |
+|---|---|---|---|
+| vdd, vss | supply | receiver supply and ground | |
+| inp, inn | input | the two pads it compares (ra and rb for cab, rb and rc for cbc, rc and ra for cca) | 0.15 / 0.30 V (common mode 0.1 to 0.35 V) |
+| cal | input | 0 passes the pads, 1 ties both internal inputs to vcal | CMOS |
+| vcal | input | calibration level from bias_rx | 0.3094 vdd |
+| trim0..trim5 | input | trim magnitude N | CMOS, DC from the logic |
+| sgn | input | trim sign, code = +N at sgn = 0 and −N at sgn = 1 | CMOS, DC from the logic |
+| bias | input | cbias, the PMOS gate line of bias_rx (1.25 µA a base cell), which sets the tail and every DAC unit | analog |
+| out | output | vdd when inp > inn plus the trim | CMOS, into the wta's 23 slvt gate fins |
+
+The comparator's delay over the 28 cases of bench/cmp_delay.sp, its trim and its headroom are in section 6, and
+the offset and trim of 100 mismatched comparators in the sign-off run are in section 7. The cell's earlier offset
+figures are those of doc/notes/280.
+
+### 3.9 wta
+
+The wta's outputs wa, wb and wc are the state nodes, each held by a weak keeper. The set conditions sA = cab·!cca,
+sB = cbc·!cab and sC = cca·!cbc exclude each other by logic. Each sets its output through a PMOS 2-stack and resets
+the other two through NMOS 2-stacks. The reset stacks see each comparator at least one gate before the set stack
+does, so the old winner falls before the new one rises, and a short gap with no winner is the only intermediate
+state. hold turns every stack off, so the keepers hold the outputs during calibration and reset. The wta's ports
+are listed below.
+
+| port | direction | function | level |
+|---|---|---|---|
+| vdd, vss | supply | receiver supply and ground | |
+| cab, cbc, cca | input | A above B, B above C and C above A, from cmp. The comparator of the two low wires sits near 0 V of input and may be at either level or chatter. | CMOS, 23 slvt gate fins each |
+| hold | input | rx_hold, where 1 freezes the state (calibration, reset) | CMOS, 30 gate fins |
+| wa, wb, wc | output | the winner, one-hot, with wX = 1 while sX. The codes 000 and 111 set nothing and hold the last winner. | CMOS, about 0.8 fF each with tdd's 4-fin input buffer |
+
+On comparator edges of 10 ps with the two deciding ones 5 ps apart at ss_hot (`python3 -m toril.spicerun
+bench/tdd_pulse.sp --corner ss_hot`, schematic), the wta set its winner 19.0 to 20.9 ps after the later deciding
+comparator, against a budget of 10 ps that is left open (doc/notes/040). The gap with no winner averaged 5.2 ps,
+there were never two winners, and rdat had no error. That run is older than tdd's one-shot of doc/notes/220-224.
+
+The delay from the later deciding comparator to rck's rise over the 14 transitions of the blocks bench's rx_back
+deck (rx.rck_delay_min and rx.rck_delay_max of `python3 bench/blocks.py --corner C --parts rx`, also measured in
+every run of `python3 bench/model.py --corner C`, schematic) is given below in ps, with the figures before the
+wta of doc/notes/165 beside it.
+
+| corner | rck delay | before doc/notes/165 |
+|---|---|---|
+| tt | 41.42 to 43.51 | 40.81 to 44.20 |
+| ss_hot | 55.92 to 58.86 | 56.23 to 61.79 |
+| ss_cold | 50.49 to 53.25 | not recorded |
+| ff_hot | 36.40 to 38.11 | 35.98 to 38.69 |
+| ff_cold | 33.15 to 34.66 | 33.08 to 35.33 |
+
+### 3.10 tdd
+
+Each new winner makes one direction term true, cw for A → B, B → C and C → A (a 1) and ccw for the others (a 0).
+The terms are cw = wb·WWa + wc·WWb + wa·WWc and ccw = wa·WWb + wb·WWc + wc·WWa, where WWx is wx held for a while
+after it falls (design review O4, `python3 bench/o4_check.py`). Each winner's hold node is charged by a 4-fin
+pull-up and, once the winner loses, discharged into 1.0 fF by a 40 µA mirror (doc/notes/232-235). cw sets and ccw resets the rdat latch, and ccw passes two inverters
+first so that a set and a reset reach rdat at the same time. The same term sets the rck latch through a short
+start pulse on a 14-fin set device, which must end before the reset rises (doc/notes/162, 164, 225). rck starts
+the delay element D, in which a 160 µA mirror (an 8-stack of 128 fins on dbias), steered by rck, discharges m, an
+rvt gate of 20 fins. The end of D resets rck, so rck is a one-shot of D plus the reset inverter and rck's fall.
+The keeper's pull-up is released by rst before the reset device pulls (doc/notes/220-224). tdd's ports are listed
+below.
+
+| port | direction | function | level |
+|---|---|---|---|
+| vdd, vss | supply | receiver supply and ground | 0.7 V ±5 % |
+| wa, wb, wc | input | one-hot winner from the wta, with a short gap and no winner between winners, never two | CMOS, 4 gate fins each |
+| bias | input | dbias, the gate of bias_rx's input diode (an 8-stack of nmos_lvt 16 fins carrying 20 µA). Every mirror here is the same 8-stack with fins in proportion to current (hold 32 fins and 40 µA, D 128 fins and 160 µA). | analog |
+| cw, ccw | output | clockwise (a 1) and counter-clockwise (a 0) direction pulses | CMOS |
+| rck | output | recovered clock, a one-shot of about 16 to 21 ps on every transition | CMOS, to sdly |
+| rdat | output | recovered data, an SR latch set by cw and reset by ccw | CMOS, to des's first latches |
+
+The figures of the recovered-clock path on the current tdd come from the mismatch run of section 6.1, which is the
+sign-off's bench rx_timing. The cell's own bench bench/tdd_pulse.sp was run at every corner on the one-shot in
+doc/notes/224 (section 2 of that note). Those runs were made before tdd's hold of doc/notes/232-234 and the start
+pulse of doc/notes/225, so they are not repeated here. The bench's earlier figures in sections 3.11 and 6 are
+older than the one-shot.
+
+### 3.11 sdly
+
+sdly is three inverters from rck to the first divider's clock. rck falls D (plus one gate) after it rises, rckd
+rises three gates later, and the first divider toggles on that edge, so tdd's timed D places the sampling edge
+(doc/notes/047). rdat settles one term gate, one NAND3 and the SR latch after the new winner, so both ends of the
+window are set by the same kind of logic and the capacitor-timed D sits between them. rckd is low for rck's pulse
+width (15 to 22 ps) and high for the rest of the UI, so the divider's low-time need (about 6.5 ps at tt,
+doc/notes/050) and its high-pulse need are met with margin at the shortest UI. sdly's ports are listed below.
+
+| port | direction | function | level |
+|---|---|---|---|
+| vdd, vss | supply | receiver supply and ground | |
+| rck | input | recovered clock from tdd | CMOS, 4 gate fins |
+| bias | input | not used since the one-shot tdd, and kept so that rx.sp's wiring stands | (dbias) |
+| rckd | output | rck delayed and inverted, rising on rck's falling edge, into the first divider's ck | CMOS, 15 gate fins |
+
+The recovered-clock bench (`python3 -m toril.spicerun bench/tdd_pulse.sp --corner C`, schematic) gave the figures
+below in ps with the wta and div of doc/notes/160, 161 and 165 and tdd's capacitor at 2.10 fF (doc/notes/164,
+166). That run is older than the one-shot of doc/notes/220-224 (the figures on the one-shot are in doc/notes/224
+and the mismatch run of section 6.1), and the project's own rows ask for 17.9 to 37 ps.
+
+| corner | rck fall to rckd rise | divider q edge after rdat settles (same transition) |
+|---|---|---|
+| tt | 13.0 | 26.4 to 30.3 |
+| ss_hot | 16.8 | 29.2 to 35.2 |
+| ss_cold | 15.6 | 29.8 to 34.8 |
+| ff_hot | 11.5 | 23.3 to 26.9 |
+| ff_cold | 10.5 | 23.9 to 26.8 |
+
+### 3.12 div
+
+div is a Yuan-Svensson TSPC divide-by-two with the state s fed back as D, in three stages. Stage a is a p-stage
+with a = not s while ck is low, and during ck high a can only fall. Stage b is precharged while ck is low and is
+not a during ck high, so it can only fall. Stage s is not b during ck high and holds dynamically during ck low, and
+the reset defines it when the clock stops. Each low phase does one pull-up only (a rises or b recharges), so the
+low-time need is one PMOS charging a small node, and each high phase does one or two stages. The sizes come from
+doc/tables/delay_tt.md and gmid_tt.md, where an lvt fin gives about 24 µA at 0.7 V and about 44 aF of gate. div's
+ports are listed below.
+
+| port | direction | function | level |
+|---|---|---|---|
+| vdd, vss | supply | receiver supply and ground | |
+| ck | input | clock, on whose rising edge q toggles | CMOS, 15 gate fins (slvt, 4 + 3 p and 4 + 4 n) |
+| rst | input | 1 holds a = 1 and s = 1 statically (clock running or stopped), so q = 0 and qb = 1. 0 lets q toggle on every rising edge of ck. | CMOS, 2 gate fins |
+| q | output | the divided clock, into the next divider's ck (15 fins) and des's clock input (4 to 8 fins) | CMOS |
+| qb | output | not q, for a local load only (unused in rx.sp) | CMOS |
+
+The divider alone, with q loaded by the next divider's ck and des's clock input (`python3 -m toril.spicerun
+bench/div_char.sp --corner C`, schematic), gives the figures below in ps and µW. They are of the lvt q pull-up,
+before doc/notes/161. The sweep was run at ss_hot and ss_cold only. The rows at tt, ff_hot and ff_cold come from
+the nominal and lane cases alone (bench/crossings.py's cut of this deck, with `--corner C`). The lane cases are
+rckd low for 15 and 22 ps at a UI of 56 and 78.125 ps, and the column gives those that passed with the low time
+measured at the pin.
+
+| corner | clock to q, rise / fall | narrowest high pulse | least low time, 20 ps high | least low time, 35 ps high | lane cases | power |
+|---|---|---|---|---|---|---|
+| tt | 16.8 / 18.5 | | | | 4 of 4 (14.3 to 22.3) | 18.2 |
+| ss_hot | 22.1 / 24.7 | 17.0 | 13.8 | 8.1 | 4 of 4 (13.4 to 21.9) | 16.0 |
+| ss_cold | 19.9 / 22.5 | 14.7 | 9.3 | 8.0 | 4 of 4 (13.8 to 22.0) | 15.4 |
+| ff_hot | 15.4 / 16.4 | | | | 4 of 4 (14.4 to 22.4) | |
+| ff_cold | 13.9 / 14.9 | | | | 4 of 4 (14.4 to 22.5) | |
+
+The divider draws 16 to 18 µW at 12.8 GHz. In the first-cut cell a reset released 7.5 ps before a ck rise lost
+that edge, and one released 30 ps before did not (doc/notes/055).
+
+With the rvt pull-up, the blocks bench's rx_back deck (`python3 bench/model.py --corner C`, schematic) gives rckd
+rise to q rise and fall of 14.7 to 16.1 ps and 14.5 to 15.1 ps at ff_cold, and 24.5 to 26.2 ps and 23.9 to 24.5 ps
+at ss_hot. The first divider's low-time need there (rx.div_low_need) is 7.25 ps at tt, 10.23 ps at ss_hot, 4.92
+ps at ff_cold and 6.07 ps at ff_hot.
+
+### 3.13 des
+
+Every stage of des is a 1:2 demultiplexer of static C2MOS latches on its clock c, with local buffers c and cb. The
+old path is a latch open on c low (closing at the rise), then one open on c high, then one open on c low. The new
+path is a latch open on c high (closing at the fall), then one open on c low. Both outputs therefore change at the
+falling edge of c and hold for one period of c, and the next stage's clock edges come one divider delay after the
+rising edges of c, half a period from these changes. Stage 1 (ck6g4r) takes rdat into sa (old) and sb (new).
+Stage 2 (ck3g2r) takes sa into saa and sab and sb into sba and sbb, in the bit order saa, sba, sab, sbb (oldest
+first). Stage 3 (ck1g6r) splits each stream X into X_old and X_new. q0..q3 are saa, sba, sab and sbb of the
+earlier half word, and q4..q7 the same of the later half word.
+
+Stage 1 has 78 ps a phase and uses lvt devices (the lvt 2-fin inverter of doc/tables/delay_tt.md takes about
+4.5 ps at FO2). Stages 2 and 3 have 156 and 312 ps and use 1-fin rvt devices for leakage and clock load. The
+exception is the first latch of each path of stages 2 and 3 (des_latw and des_latm, an lvt write with the
+feedback's q devices at x), whose bit comes only 72 to 109 ps before it closes (doc/notes/240-242). des's ports are
+listed below.
+
+| port | direction | function | level |
+|---|---|---|---|
+| vdd, vss | supply | receiver supply and ground | |
+| rdat | input | recovered data from tdd | CMOS, 10 lvt gate fins (two latch inputs) |
+| ck6g4r | input | the first divider's q, each edge of which samples one bit of rdat | CMOS, 7 gate fins |
+| ck3g2r | input | the second divider's q | CMOS, 4 gate fins |
+| ck1g6r | input | the third divider's q | CMOS, 8 gate fins |
+| rst | input | rx_rst, where 1 holds q0..q7 at 0 through the output NOR gates. The latches are static, and the dividers' reset stops the clocks. | CMOS, 24 gate fins |
+| q0..q7 | output | the received word, q0 the oldest bit and q7 the newest, changing after the falling edge of ck1g6r (and so of rck1g6) and holding for a whole period, so the logic captures them on the rising edge | CMOS |
+| rck1g6 | output | ck1g6r through two inverters (1 then 4 fins), the logic's word clock | CMOS |
+
+The setup and hold of the 1:2 sampling latches at every corner are in section 6. The same bench
+(`python3 -m toril.spicerun bench/des_latch.sp --corner C`, schematic, on des after doc/notes/130 and before
+doc/notes/242, whose stage 1 is unchanged) places the ck6g4r edges that it uses as below, in ps from the start of
+the run.
+
+| corner | ck6g4r rise | ck6g4r fall |
+|---|---|---|
+| tt | 98.0 | 177.6 |
+| ss_hot | 107.2 | 187.0 |
+| ss_cold | 103.5 | 183.7 |
+| ff_hot | 95.2 | 174.3 |
+| ff_cold | 92.7 | 171.9 |
+
+At ss_hot the setup by case is 0.6 ps (rising edge, new = 1), 1.7 ps (rising, new = 0), 2.8 ps (falling, 1) and
+1.7 ps (falling, 0), and the hold −1.0, 0.1, −1.0 and −2.1 ps in the same order. Before doc/notes/130 it needed
+6.6 ps of setup and 0.6 ps of hold at ss_hot. The des before doc/notes/130 and the KLU and Sparse solvers on this
+deck are compared in doc/notes/270. The blocks bench's window on a 0.5 ps grid (`python3 bench/blocks.py --corner
+C --parts rx`, schematic) gave a setup and hold of 3.0 and 1.0 ps at tt, 2.0 and 1.0 ps at ss_hot, and 3.0 and
+0.5 ps at ff_cold and ff_hot on the same des. The model measures that window again in every run (section 11).
+
+The three dividers and des on an ideal recovered clock and a PRBS7 at 12.8 Gb/s (`python3 bench/rx_back_check.py
+--corner C`, schematic, the deck of section 15.3) give the figures below in ps and mW. q is every q transition
+after the falling edge of rck1g6, and the power is the three dividers and des. ff_cold was not run with this deck.
+
+| corner | bit errors | rckd low | rck fall to rckd rise | q after rck1g6 falls | power |
+|---|---|---|---|---|---|
+| tt | 0 of 184 | 18.4 | 12.6 | 32.9 to 50.5 | 0.080 |
+| ss_hot | 0 of 184 | 18.4 | 16.2 | 47.2 to 73.2 | 0.070 |
+| ss_cold | 0 of 184 | 18.4 | 14.9 | 43.6 to 66.4 | 0.068 |
+| ff_hot | 0 of 184 | 18.3 | 11.2 | 26.7 to 41.6 | 0.099 |
+
+The q delays and the power at tt are those of des before doc/notes/130 (the cell recorded 0.069 mW at ss_hot).
+An earlier lane (`python3 bench/lane.py --corner C`, schematic) got no bit wrong at tt, ss_hot, ff_hot and
+ff_cold, with q0..q7 26.3 to 44.2 ps after rck1g6's fall at tt and 37.1 to 63.9 ps at ss_hot. ss_cold was not run
+then (doc/notes/133). The sign-off run's lane is in section 4.
+
+With the first latches of stages 2 and 3 written in lvt (doc/notes/242) and seeded mismatch on every transistor
+(bench/lane.py RX_MISMATCH), the lane at ss_hot with doubled wire loads got 0 of 381 bits wrong (4 before), with
+stage 2's stored nodes 187 mV or more from vdd/2 and q0..q7 45.2 to 83.3 ps after rck1g6's fall. The latches under
+the lane's seeds alone (`python3 bench/des_keep.py --corner C --set wscale=2`, schematic) keep 158 mV or more at
+ss_hot (39 mV before) and 197.7 mV at ss_cold. tt, ff and wscale 1 were not run with this cell.
+
+### 3.14 tx, rx and lane
+
+tx.sp, rx.sp and lane.sp hold no devices, and every block is a leaf cell of its own file. In rx.sp every divider's
+q is the clock of the next divider and of des, and qb is unused. rckd drives the first divider's ck, whose q is
+ck6g4r. ck6g4r clocks the second divider and des, whose q is ck3g2r. ck3g2r clocks the third divider and des, and
+its q ck1g6r clocks des. rx_rst goes to the three dividers' and des's rst. Each rising rckd edge makes one edge of
+ck6g4r (rise or fall), and each edge samples one bit of rdat. tx's ports are listed below.
+
+| port | direction | function | level |
+|---|---|---|---|
+| vdd, vss | supply | transmitter die's supply and ground | |
+| d0..d7 | input | the 8-bit word from the logic's 16:8 stage, d0 leaving first | CMOS |
+| ck1g6i, ck3g2i, ck6g4i | input | bench clocks | CMOS |
+| rst | input | tx_rst, which sets enc to state A | CMOS |
+| iin | input | bench bias current, drawn from the supply into bias_tx | |
+| pa, pb, pc | output | transmitter pads | line levels |
+
+rx's ports are listed below.
+
+| port | direction | function | level |
+|---|---|---|---|
+| vdd, vss | supply | receiver die's supply and ground | |
+| ra, rb, rc | input | pads (the comparator inputs) | line levels |
+| hold | input | rx_hold, to the wta | CMOS |
+| rst | input | rx_rst, to the dividers and des | CMOS |
+| cal | input | offset calibration | CMOS |
+| iin | input | bench bias current into bias_rx | |
+| tab0..tab5, sab, tbc0..tbc5, sbc, tca0..tca5, sca | input | the three comparators' trim codes | CMOS |
+| q0..q7 | output | the received word (q0 the oldest bit), changing on the falling edge of rck1g6 | CMOS |
+| rck1g6 | output | word clock | CMOS |
+
+lane's ports are listed below. The channel between the dies is a bench fixture from model/channel.sp (subckt
+chan), so a deck that instantiates lane includes that file.
+
+| port | direction | function | level |
+|---|---|---|---|
+| vdd_tx | supply | supply of the transmitter's die | |
+| vdd_rx | supply | supply of the receiver's die | |
+| vss | supply | one ground for both dies | |
+| d0..d7, ck1g6i, ck3g2i, ck6g4i, tx_rst, iin_tx | input | tx's inputs | |
+| rx_hold, rx_rst, cal, iin_rx | input | rx's hold, rst, cal and iin | |
+| tab0..tab5, sab, tbc0..tbc5, sbc, tca0..tca5, sca | input | the three comparators' trim codes, from the logic's registers | CMOS |
+| q0..q7, rck1g6 | output | rx's outputs | CMOS |
 
 ## 4. Lane figures at each corner
 
@@ -129,8 +648,8 @@ each paragraph below names the cells its run was made on.
 The recovered-clock path alone, on comparator-like edges and with dbias from the bench's own 10 µA into a 2-fin
 diode (`python3 -m toril.spicerun bench/tdd_pulse.sp --corner C`, schematic), gives the figures below in ps. They
 are older figures, from the run of doc/notes/164 with tdd's timing capacitor at 2.0 fF, before the 2.10 fF of
-doc/notes/166 and the one-shot of doc/notes/220-224. The cells' headers give no later run of this bench at every
-corner. D is rck's rise to the capacitor node at half supply. The bench on the cells of ac6c144 with tdd's hold of
+doc/notes/166 and the one-shot of doc/notes/220-224. A later run at every corner, with the capacitor at 2.10 fF,
+is in section 3.11, and the runs on the one-shot are in doc/notes/224. D is rck's rise to the capacitor node at half supply. The bench on the cells of ac6c144 with tdd's hold of
 doc/notes/232 and 234 is in doc/notes/233.
 
 | corner | rck width | D | WW hold | rdat after rck's rise | rck fall to rckd rise | divider edge after rdat settles |
@@ -190,8 +709,8 @@ on the current cells.
 
 The comparator alone (`python3 -m toril.spicerun bench/cmp_delay.sp --corner C`, schematic) runs 28 cases of
 overdrive, common mode and transition at code 0. Each case is counted from the comparator's own trip, which four
-servo comparators in the same deck find at its common mode (doc/notes/143). The table gives the figures of the
-header of spice/cmp.sp. Every case decides at every corner.
+servo comparators in the same deck find at its common mode (doc/notes/143). The table gives the figures recorded
+for the cell (section 3.8). Every case decides at every corner.
 
 | corner | worst delay (ps) | best delay (ps) | spread (ps) | power (mW) | cases that did not decide |
 |---|---|---|---|---|---|
@@ -323,6 +842,44 @@ line at 6.4 GHz (A 2.490, B 2.543, C 2.473 dB), against the specification's 2.5 
 it loses 2.51 to 2.58 dB.
 
 ![channel loss, channel model](plots/channel_loss.png)
+
+One model (toril/channel.py) gives both the scikit-rf 6-port (near A, B, C and far A, B, C at 50 Ω) and the
+generated SPICE ladder model/channel.sp, so the statistical model and the transistor lane see the same wires. The
+cross-section is one routing layer of the interposer's back end, with the lines buried in oxide over a ground plane
+that shields the silicon, as sketched below. The lines are T thick, with their bottom H above the plane.
+
+```
+        <-W_G-> <-S-> <-W-> <-S-> <-W-> <-S-> <-W->
+        [  G  ]       [ A ]       [ B ]       [ C ]
+    ------------------------------------------------------------ ground plane
+```
+
+C and L come from a 2-D method-of-moments electrostatic solve, with uniform charge on panels around each
+conductor's perimeter and its image in the ground plane (not a closed form). The lines sit in one dielectric (oxide
+above and below), so the wave is TEM, with C = eps_r·C0 and L = mu0·eps0·C0^-1, 4×4 over [G A B C] with the plane
+as reference. The solve was checked once by hand. A lone thin strip with W/H = 1 gives 125.6 Ω in air against
+Hammerstad's 126.5 Ω, and doubling the panels moves C by 0.014 %. G is tied to the plane at both ends and stitched
+along the run, so V_G = 0 and G only carries return current. The 3×3 reduction is therefore C3 = C[ABC, ABC] (the
+sub-block) and L3 = L_ss − L_sg L_gg^-1 L_gs (the Schur complement, equal to mu0·eps0·C0_ss^-1). The plane and G are
+ideal returns, and the plane's skin loss is folded into each line's R_s.
+
+The series impedance is Z(f) = R_dc + (1+j)·R_s·√f + j·omega·L. The skin surface impedance is (1+j)·R_s·√f, whose
+real part is the R = R_dc + R_s·√f of "TORIL lane architecture" (Channel) and whose imaginary part is the internal
+inductance that the RL rungs carry anyway. The sum overstates R where the skin depth is not small against T (0.84 µm
+at 6.4 GHz against T = 1 µm), so the stated R is on the lossy side, and the geometry is tuned with R as the
+architecture states it. The shunt admittance is Y(f) = G + j·omega·C with G = omega·C·tan(delta). The 6-port is the
+multiconductor telegrapher solution, Z·Y = T diag(gamma^2) T^-1, Y11 = Z^-1 T diag(gamma coth(gamma l)) T^-1 and Y12
+= −Z^-1 T diag(gamma csch(gamma l)) T^-1, then S from Y at 50 Ω (skrf.network.y2s). The ladder has N_SECTIONS
+pi-sections. Each has series R_dc, L (K for the mutual terms) and N_SKIN R‖L rungs fitted to (1+j)·R_s·√f over 0.5
+to 30 GHz, and shunt line-to-ground and line-to-line capacitors, each with N_DIEL series R-C branches fitted to
+omega·C·tan(delta) over 0.5 to 30 GHz. Pads of 120 fF·cfac sit at each end (subckt chan only). The module's
+commands are these.
+
+| command | does |
+|---|---|
+| `python3 -m toril.channel --report` | writes model/channel.sp and doc/plots/channel_loss.png, runs ngspice and prints the figures |
+| `python3 -m toril.channel --write` | writes model/channel.sp only |
+| `python3 -m toril.channel --tune` | solves the signal width W for 2.5 dB at 6.4 GHz, the mean of A, B and C |
 
 ## 10. Logic
 
@@ -580,6 +1137,19 @@ after its input difference crosses its trip point, with the delay taken from the
 at the corner (its start state, kind of transition and input slope). A transition is decided by the later of its
 two deciding comparators.
 
+The model follows "TORIL lane architecture" (sections Model, and Receive decoding and timing) and works in SI units
+throughout (s, V, A, F, Ω). Its network is the channel's 6-port (toril/channel.py, pads included and scaled by cfac
+as in SPICE, section 9), the driver's output capacitance at each transmitter pad (a current source, so no resistor
+there), the star termination and two comparator inputs at each receiver pad. Z(f) is the 3×3 transimpedance from
+the transmitter's pad currents to the receiver's pad voltages. The network has no DC path for the common mode,
+which the driver's loop sets, so the model drives it with the currents' differential part P i, where P = I − 11ᵀ/3
+(every state carries the same sum, i_high + 2 i_low), and adds the DC level of rs. Comparator j (0 cab, 1 cbc,
+2 cca) sees d_j = v_j − v_(j+1) and switches where d_j crosses its trip point, one delay later, with the delay taken
+from the blocks' comparator cases by kind, output direction and slope. A transition from p to q is decided by the
+later of the comparators of {p, q} (full swing) and of {q, o} (leaving the state of two low wires, half). The
+comparator of {o, p} (away) ends at 0 and switches only where its trip is crossed, which is the false-winner race.
+The blocks that the model takes, and the decks that measure them, are listed in section 15.2.8.
+
 The margin assumes 1 ps rms of random jitter on each crossing and takes the bit error rate of 1e-12 at Q = 7.03,
 on top of the deterministic spread. That spread holds the ISI over every history, the comparators'
 pattern-dependent delay, the transmitter's peak-to-peak symbol jitter and duty-cycle error as measured on the
@@ -644,6 +1214,13 @@ every figure of the run at tt again, bit for bit (timing margin 0.272496 UI, eye
 
 The model was compared with the transistor lane on the lane's own symbols in the same run (bench lane). The model's
 pad voltages and decision times (the later deciding comparator's output at half supply) are set against the
+The deciding comparators are counted as in toril/agreement.py. cab is high when A is above B, cbc when B is above
+C and cca when C is above A (spice/rx.sp). In a transition from the high wire h to the high wire n, with m the third
+wire, two comparators decide. One is the comparator of the pair (h, n), which swings fully, and the other that of
+(n, m), which leaves the state of two low wires. Each ends high when n is its first wire. The decision time is the
+later of their output crossings into their new levels, and a deciding comparator already at its new level (where
+the state of two low wires left it) adds no time. The comparator of the two low wires is not used.
+
 transistors', with each transition's window placed by the model. The agreement figures are these.
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | limit |
@@ -683,7 +1260,7 @@ tdd's direction terms take the new winner with the old winner's hold copy WWx (c
 the reverse). A winner must hold its hold node fX long enough to make WWx rise. WWx must stay up until rdat's
 latch has taken the term, and then fall before the wire after next reaches its own term, where WWx would fire the
 other direction. The blocks bench reads both from tdd's nets on the receive deck's one-UI transitions
-(bench/blocks.py hold_needs, with fX, wXn, wXi and wwX saved with the deck and no run of its own). Each is read as
+(hold_needs in bench/blocks_rx_back.py, with fX, wXn, wXi and wwX saved with the deck and no run of its own). Each is read as
 the shortest decision interval of a win at which the hold still works:
 
 - charge, the interval less the time at which the new winner's hold node reaches 0.9 vdd before its pull-up turns
@@ -915,3 +1492,682 @@ bench took 2.9 CPU min. The cost tables of the earlier whole CI on d0a0b5f (51 m
 the rx_timing bench) are kept in doc/notes/280.
 
 ## 15. Benches
+
+The benches are plain ngspice decks and Python scripts in bench/. The sign-off runs the command benches of
+signoff/toril.toml, and the others are run by hand at one corner. Every script prints its figures as `name =
+number` lines on stdout, and every long bench says on stderr what it is doing. The table lists every bench with
+the file it lives in, what it runs and the command that runs it by hand.
+
+### 15.1 Bench list
+
+The sign-off's benches come first, then the blocks' benches run by hand.
+
+| bench | file | what it runs | command |
+|---|---|---|---|
+| lane (sign-off) | bench/lane.py | the blocks and the model at the corner, then the whole transistor lane on PRBS7 through the channel, and the model against the transistors | `python3 bench/lane.py --corner C` |
+| model (sign-off) | bench/model.py | the blocks measured at the corner and the statistical model on them | `python3 bench/model.py --corner C` |
+| offset (sign-off) | bench/offset.py | 100 mismatched comparators, their raw offset, calibration and residual | `python3 bench/offset.py --corner C` |
+| rx_timing (sign-off) | bench/rx_timing.py | 30 mismatched copies of the receive timing path in one deck | `python3 bench/rx_timing.py --corner C` |
+| logic (sign-off) | bench/logic.py | every cocotb module of bench/logic/ on Icarus and lint of rtl/ | `python3 bench/logic.py` |
+| flow (sign-off) | bench/flow.py | the logic through ORFS and the routed timing | `python3 bench/flow.py` |
+| flow_synth (sign-off) | bench/flow_synth.py | the flow's synthesis and its ideal-clock timing | `python3 bench/flow_synth.py` |
+| blocks (in model and lane) | bench/blocks.py, bench/blocks_*.py | the transistor decks whose responses the model takes | `python3 bench/blocks.py --corner C` |
+| o4_check (the fault swap_cw_ccw) | bench/o4_check.py, bench/o4_tdd.sp | tdd on a known winner sequence (design review O4) | `python3 bench/o4_check.py` |
+| bias_rx | bench/bias_rx.sp | bias_rx's levels and power | `python3 -m toril.spicerun bench/bias_rx.sp --corner C` |
+| cmp_delay | bench/cmp_delay.sp | the comparator's delay, spread and power over 28 cases | `python3 -m toril.spicerun bench/cmp_delay.sp --corner C` |
+| cmp_trim | bench/cmp_trim.sp | the trip point against the trim code, and the cal check | `python3 -m toril.spicerun bench/cmp_trim.sp --corner C` |
+| des_latch | bench/des_latch.sp | setup and hold of des's 1:2 sampling latches | `python3 -m toril.spicerun bench/des_latch.sp --corner C` |
+| div_char | bench/div_char.sp | the divider's narrowest pulses, clock to q and power | `python3 -m toril.spicerun bench/div_char.sp --corner C` |
+| drv_dc | bench/drv_dc.sp | DC levels of drv, the channel and term, and the static power | `python3 -m toril.spicerun bench/drv_dc.sp --corner C` |
+| enc_rst | bench/enc_rst.sp | enc leaving a state that is not one-hot, and tx_rst forcing A | `python3 -m toril.spicerun bench/enc_rst.sp --corner C` |
+| gmid | bench/gmid.py, bench/gmid.sp | gm/ID sweep of single fins | `python3 bench/gmid.py --corner C` |
+| delay | bench/delay.py | inverter delay tables of the kit | `python3 bench/delay.py --corner C` |
+| o2_driver | bench/o2_driver.py, bench/o2_driver.sp | the line driver with the channel, term and comparators (design review O2) | `python3 -m toril.spicerun bench/o2_driver.sp --corner C` |
+| o5_ser_enc | bench/o5_ser_enc.py, bench/o5_ser_enc.sp | de and do around enc's closing edges (design review O5) | `python3 bench/o5_ser_enc.py --corner C` |
+| tx_digital | bench/tx_digital_check.py, bench/tx_digital.sp, bench/tx_digital_fixture.sp, bench/tx_digital_prbs.py | txck, ser and enc on PRBS7 | `python3 bench/tx_digital_check.py --corner C` |
+| tx_phase | bench/tx_phase.py | the bench-clock phase window of the transmitter | `python3 bench/tx_phase.py --corner C` |
+| txck_char | bench/txck_char.sp | txck's delays, duty cycle and pair skew | `python3 -m toril.spicerun bench/txck_char.sp --corner C` |
+| ser_char | bench/ser_char.sp | delays and latch windows of ser and enc | `python3 -m toril.spicerun bench/ser_char.sp --corner C` |
+| term_cm | bench/term_cm.sp | the choice of the common-mode termination | `python3 -m toril.spicerun bench/term_cm.sp --corner C` |
+| tdd_pulse | bench/tdd_pulse.sp | wta, tdd and sdly on comparator-like edges | `python3 -m toril.spicerun bench/tdd_pulse.sp --corner C` |
+| rx_back | bench/rx_back_check.py, bench/rx_back.sp | the three dividers and des on an ideal recovered clock and PRBS7 | `python3 bench/rx_back_check.py --corner C` |
+| des_keep | bench/des_keep.py | des's slow latches under mismatch | `python3 bench/des_keep.py --corner C` |
+| crossings | bench/crossings.py | each block's shortest bench at the crossed corners | `python3 bench/crossings.py` |
+| cost_table | bench/cost_table.py | the cost tables of section 14 from a sign-off run's folder | `python3 bench/cost_table.py build/signoff/toril` |
+
+### 15.2 Figures of the sign-off's benches
+
+The tables below give the figures that each of the sign-off's benches prints. Every bench also prints
+bench_cpu_s, the CPU seconds of the bench process and of every child it has waited for (ngspice, Icarus, make and
+the OpenROAD tools under it, user and system), and bench_wall_s, counted from the import of toril/cost.py in the
+bench's first lines (section 14).
+
+#### 15.2.1 lane
+
+The lane bench first measures the blocks at the corner (section 15.2.8), runs the model on them and calibrates the
+three comparators' seeded mismatch (MISMATCH_SEEDS) by offset_cal on the model of those comparators. It then runs
+spice/tx.sp, rx.sp (its comparators the seeded copies, and every other receiver block a seeded copy of its own,
+RX_MISMATCH), lane.sp, the channel model/channel.sp and the bench sources with the trim codes found, in ngspice
+with one thread (two operating-point pre-runs, then the lane), and checks that the run reached its stop time.
+Last, it sets the model on the lane's own symbols against the transistors. Under the sign-off both dies take the
+corner's vdd. The figures it prints are these.
+
+| figure | meaning | unit |
+|---|---|---|
+| bit_errors | wrong or missing bits of a 381-bit window (three PRBS7 periods) after word alignment | bits |
+| bits_compared, bits_missing, bit_lag | bits compared and missing in that window, and the alignment found | bits |
+| eye_height_mv, eye_phase_ps | the eye height of "TORIL lane architecture" at the comparator inputs (ra, rb, rc), and its phase | mV, ps |
+| rclk_width_min_ps, rclk_width_max_ps, rclk_pulses | narrowest and widest rck pulse of the run, and the pulses counted | ps, count |
+| energy_pj_per_bit, power_mw | both supplies' energy (vdd_tx, vdd_rx) over whole 1.6 GHz cycles after start-up over the bits sent, and the same as power | pJ/bit, mW |
+| sample_delay_min_ps, sample_delay_max_ps | the sampling edge (each edge of ck6g4r) after rdat settles (design review O1) | ps |
+| q_delay_min_ps, q_delay_max_ps | q0..q7 changes after the falling edge of rck1g6 (they are taken at its rising edge) | ps |
+| seed_X, code_X, flag_X, residual_X_mv | comparator X's seed, the code found at vcal, its flag and its residual offset (the model's, the worse of the two crossings at that code) | —, code, —, mV |
+| model_eye_height_mv, eye_model_error_pct | the model's eye height on the lane's symbols, and its error against the transistors' | mV, % |
+| crossing_model_error_ps, crossing_model_mean_ps, crossings_compared | rms and mean of model less transistor decision times (the later deciding comparator's output), and the decisions compared | ps, count |
+| model_* | the model's hold, setup, divider, hold race, race, timing margin, largest residual and calibration time at the corner (section 15.2.2) | as there |
+| sim_cpu_s, bits_simulated | ngspice's CPU time of the lane decks, and the bits simulated | s, bits |
+
+By hand, `python3 bench/lane.py --corner tt [--vdd-tx V --vdd-rx V] [--behavioural all|enc,drv,...] [--out DIR]`
+runs the lane outside the sign-off. `--behavioural` replaces the named cells by the stand-ins of model/behavioural/,
+which served the loop's first closure only and never give a signed figure. `--probe v(NODE)` (repeatable) writes
+further vectors to lane_probes.txt in the run folder as time and value pairs, for example des's latch nodes
+v(xlane.xrx.xdes.xbb1x).
+
+#### 15.2.2 model
+
+The model bench measures the transistor blocks at the corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST and runs
+the statistical model on them (section 11). Every figure is the model's, never a measured rate. The figures it
+prints are these.
+
+| figure | meaning | unit |
+|---|---|---|
+| eye_height_mv | the eye height on the model's waves, every history on A, B and C | mV |
+| hold_ps, hold_ui | the sampling edge less rdat settled (one crossing) less the latch's setup | ps, UI |
+| setup_ps, setup_ui | the next rdat change less the sampling edge at the shortest interval at 1e-12, less the latch's hold | ps, UI |
+| divider_ps, divider_ui | the rck low time at the shortest interval less the divider's low-time need | ps, UI |
+| hold_race_ps, hold_race_ui, win_need_ps | the old winner's hold race (design review R14), the shortest interval at 1e-12 less win_need_ps, the shortest win at which tdd's hold still works (section 11.2) | ps, UI |
+| timing_margin_ps, timing_margin_ui | the least of hold, setup, divider and hold race | ps, UI |
+| shortest_decision_ps, shortest_interval_ps | the deterministic shortest decision interval, and the shortest interval at 1e-12 (less the transmitter's peak-to-peak symbol jitter and Q times the rms of two crossings) | ps |
+| race_ps, race_ui, race_skew_ps, race_switched | the false winner (the second review's case 4), the away comparator's output time less the half comparator's with rising edges race_skew_ps late and the trips at the largest residual. race_switched = 0 means the away comparator never switched and the figure is a bound. It is reported and not in the margin. | ps, UI, ps, — |
+| race_at_limit_ps, race_limit_offset_mv | the same at the residual offset's limit | ps, mV |
+| eye_closed | 1 where a transition never decides at the run's residual offsets | — |
+| raw_offset_sigma_mv, raw_offset_cal_sigma_mv | the model's own mismatch run (seeds 1 to N), raw offset at the full crossing and at vcal, code 0 | mV |
+| residual_offset_max_mv | the worse of the two crossings at the code that offset_cal found at vcal | mV |
+| residual_full_max_mv, residual_half_max_mv | the residual at each crossing alone | mV |
+| residual_offset_max_100_mv | the residual over seeds 1 to 100 only (the offset bench's samples) | mV |
+| cal_code_max | the largest code offset_cal found | code |
+| timing_margin_r_limit_ps, timing_margin_r_limit_ui, r_limit_offset_mv | the margin with the trips at the residual's limit in every sign pattern (the review's alternative bound, reported and not the margin's row), and that limit | ps, UI, mV |
+| cal_time_us, cal_cycles, cal_flagged | offset_cal on 24 comparators at once, the slowest group | µs, cycles, count |
+| isi_span_ui, latency_ps, q_used, rj_ps, samples | the model's settings, its latency from symbol to receiver, and the comparators of its mismatch run | UI, ps, —, ps, count |
+| blocks_source, blocks_spice_cpu_s, model_cpu_s, python_cpu_s | 1 when the blocks were measured in this run, the blocks' ngspice CPU time, the model's and the Python process's | —, s |
+
+By hand, `python3 bench/model.py --corner tt [--out DIR] [--plots] [--blocks blocks.json]` runs the same.
+`--blocks` reads blocks measured before, for development only and never under the sign-off.
+
+#### 15.2.3 offset
+
+The offset bench runs one comparator on its own bias_rx (20 µA into iin), its output loaded by the wta's gates,
+for each of 100 samples (section 7). The figures it prints are these.
+
+| figure | meaning | unit |
+|---|---|---|
+| samples, seed_first, seed_last, mismatch_sigma_2fin_mv | the samples, their seeds and the mismatch's sigma at two fins | count, —, mV |
+| cm_full_crossing_v, cm_half_crossing_v, vcal_v | the two crossing levels and vcal | V |
+| raw_offset_mv, raw_offset_mean_mv, raw_offset_sigma_mv | the worst raw offset at either crossing, and the mean and sigma at the full crossing | mV |
+| residual_offset_mv, residual_full_mv, residual_half_mv | the worst residual at the code found, at both crossings and at each | mV |
+| trim_range_mv, trim_range_sigma | the smaller end of the trim range over all samples, and that over the raw sigma (the design aims at 4 or more) | mV, — |
+| trim_lsb_mean_mv, dac_step_error_mv, dac_step_max_mv | the mean LSB, and the largest error and size of the step into the code found | mV |
+| cal_flagged, cal_code_max | comparators that ran to the end of the range, and the largest code found | count, code |
+| cal_searches_rerun, transients_rerun, servo_points_rerun | searches run again in full slots, transients run again with a smaller step, and operating points run again from the servo state's nodeset | count |
+| cal_far_tx_off_code_diff, cal_far_tx_off_reads_differ | the largest code difference with the far transmitter's pads at 0 V, and the reads that differed | code, count |
+| drift_temp_c, residual_drift_mv | the other end of 0-105 °C, and the worst residual there at the code found | °C, mV |
+| sim_cpu_s | the ngspice runs' CPU time | s |
+| beyond_range_forced | samples forced beyond the range by hand (0 in the sign-off) | count |
+| vdd_tx_v, vdd_rx_v | the dies' supplies, printed only when given by hand | V |
+
+#### 15.2.4 rx_timing
+
+The receive timing bench holds 30 copies of bias_rx, wta, tdd, sdly and the first divider in one deck (section
+6.1). Over every pulse of every copy it prints the figures below. It exits 1 when ngspice fails or a wave is
+missing, and an error in the circuit is counted, never raised.
+
+| figure | meaning | unit |
+|---|---|---|
+| rck_width_min_ps, rck_width_max_ps | narrowest and widest rck pulse at vdd/2 | ps |
+| rck_width_mean_ps, rck_width_sigma_ps | the mean, and the sigma over the copies of each copy's mean width | ps |
+| rck_width_lo4_ps, rck_width_hi4_ps | mean less and plus 4 sigma | ps |
+| rck_peak_min_frac | the lowest peak of an rck pulse, over vdd | — |
+| hold_min_ps, hold_max_ps | the old winner wX falling to its hold copy wwX falling (vdd/2), shortest and longest | ps |
+| hold_cover_min_ps | wwX falling after the new winner wY rises, the time that the direction term wY·WWx has both inputs high | ps |
+| win_need_max_ps, win_need_charge_max_ps, win_need_stale_max_ps | the shortest decision interval of a win at which the hold still works, worst copy, and its two parts (section 11.2) | ps |
+| hold_errors | copies where an edge of the hold chain is missing | count |
+| sample_after_rdat_min_ps, sample_after_rdat_max_ps | the divider's q edge after rdat's change of the same transition | ps |
+| rck_errors | transitions without exactly one rck pulse, or with a pulse longer than a UI | count |
+| rdat_errors | rdat against the transition's direction 0.9 UI after the rck rise | count |
+| div_errors | q not toggling exactly once between one rck rise and the next | count |
+| samples, transitions | copies and transitions in the deck | count |
+
+#### 15.2.5 logic
+
+The logic bench builds and runs every bench/logic/test_*.py module on Icarus through cocotb_tools.runner, each
+with the HDL files and toplevel that it names (module constants HDL and TOPLEVEL), and each cocotb test is one
+case. Every module of rtl/ is linted with `verilator --lint-only -Wall` (with the packages and its submodules) as
+one case more. It exits non-zero only where a tool is missing or a build or run does not complete, so a failing
+case is counted and printed. The system module leaves a training trace, drawn as training_trace.png in the run
+folder (`--plot` copies it to doc/plots/). The figures it prints are these.
+
+| figure | meaning | unit |
+|---|---|---|
+| case NAME: pass or FAIL (a text line) | each case's result | — |
+| cases | cases run | count |
+| failures | cases failed, each also named on a `failed: NAME` line | count |
+| run_time_s | the bench's wall time | s |
+
+#### 15.2.6 flow
+
+The flow bench runs flow/run.sh in the run folder ($SIGNOFF_DIR, else build/run/flow), which hardens the lane once
+(flow/lane/config.mk) and then the top with eight of it (flow/config.mk). It then times the routed logic with
+flow/final_timing.tcl on both corners' libraries as the platform lists them (slow WC_NLDM_LIB_FILES, fast
+BC_NLDM_LIB_FILES), as section 10.9 describes. It exits 1 when a step fails or a report or figure is missing or
+unparsed. `--plot PNG` draws the routed GDS (flow/layout_plot.py, run by $PYTHON_EXE, which has klayout) with the
+command in its title, and `--no-run` reads an existing run folder. The figures it prints after routing are these.
+
+| figure | meaning | unit |
+|---|---|---|
+| setup_slack_ps | worst setup or recovery slack over both corners | ps |
+| hold_slack_ps | worst hold or removal slack over both corners | ps |
+| drc_errors | the detailed router's count after its last iteration (5_2_route.log) in the lane and the top, each checked against its final report (5_route_drc.rpt) | count |
+| setup_slack_slow_ps, setup_slack_fast_ps, hold_slack_slow_ps, hold_slack_fast_ps | each corner's slacks | ps |
+| synth_cells, synth_flops, cells, flops, cell_area_um2 | cells and flops after synthesis and after routing, and the routed cell area | count, µm² |
+| step_PASS_STEP_s, step_PASS_STEP_cpu_s | wall and CPU time of each ORFS step of the lane and top passes (the step logs) | s |
+| cpu_lane_min, cpu_top_min, cpu_min, wall_min | CPU time of each pass and of both, and the wall time of the whole flow | min |
+
+#### 15.2.7 flow_synth
+
+The flow's synthesis bench runs the stock ORFS synthesis (`make synth`) of toril_logic flat on the asap7 platform
+(flow/synth/config.mk, with the RTL, flow/toril.sdc and the slow library of the layout's passes) in the run folder
+($SIGNOFF_DIR, else build/run/flow_synth). It times the synthesised netlist (1_2_yosys.v) with
+flow/synth_timing.tcl, which reads flow/toril.sdc with its derate, keeps the clocks ideal (there is no tree yet)
+and uses both corners' libraries as the platform lists them. Recovery is left out, because the reset nets are not
+buffered until placement. The bench takes minutes, so a slip in the SDC is seen before the layout, and the routed
+figures are the flow bench's. It exits 1 when a step fails or a figure is missing or unparsed. The figures it
+prints before placement are these.
+
+| figure | meaning | unit |
+|---|---|---|
+| setup_slack_ps | worst setup slack over both corners | ps |
+| setup_slack_slow_ps, setup_slack_fast_ps | each corner's, for information | ps |
+| cells, flops | cells and flops of the netlist, for information | count |
+| synth_wall_s | the synthesis's wall time | s |
+
+#### 15.2.8 blocks
+
+The statistical model takes its block figures from transistor decks run at the corner of the sign-off's header.
+`measure(folder, header, cells, corner)` in bench/blocks.py runs each deck in its own sub-folder of the run folder,
+one after another, on the transistor cells of the netlist (the sign-off's $SIGNOFF_NETLIST, or spice/CELL.sp when
+run by hand), and returns the blocks dict in SI units. bench/model.py and bench/lane.py call it in every run. By
+hand, `python3 bench/blocks.py --corner tt [--out build/run/blocks-tt] [--parts cmp,drv,rx]` writes blocks.json in
+the run folder and prints one line a figure, a list as its count and range, and cpu_s.total last. Part cmp needs
+part drv, because the comparator's walk takes the driver's pad waves. Each deck's CPU seconds are written to
+blocks.json under cpu_s with the deck's name, and the divider's runs div_low_1, div_low_2 and so on are summed
+under div_low. The decks are listed below in the order they run.
+
+| deck | part | file | what it runs | figures (blocks.json) |
+|---|---|---|---|---|
+| cmp_trip_nominal, cmp_trip, cmp_trip_pos, cmp_trip_neg | cmp | bench/blocks_cmp.py | One comparator on its own bias_rx as a servo operating point (inp − inn = 10 (vdd/2 − out)). At codes 0, +63 and −63 the trip is taken at vcal (the calibration's level) and at both crossing levels, with +5 mV of delvtrand on each device in turn, and every device's drain current is read. The trim decoder's devices are not run and count 0, because their threshold moves only a logic level at a rail (doc/notes/191). | cmp.trip, trip_half, trip_cal, v_cal, trip_at, sens_at, sensitivity, devices |
+| cmp_transfer | cmp | bench/blocks_cmp.py | The trip at the full crossing and the trim paths' currents at every code, each code a circuit of its own. Its nodeset is put together from the three ends' operating points and the decoder's switch-level logic, so no point needs gmin stepping (doc/notes/190). | cmp.transfer, trip_code0_transfer_run, switched, on |
+| cmp_start | cmp | bench/blocks_cmp.py | The start states of the delay cases, and four comparators for the input capacitance (AC at 3.2 GHz), on one operating point, with KLU first and then Sparse (doc/notes/193). | cmp.c_in, c_in_pins |
+| cmp_cases_8mV, cmp_cases_4mV, cmp_cases_2mV | cmp | bench/blocks_cmp.py | 12 comparators, each on its own bias_rx, from their start states' operating points. Their inputs are driven by linear ramps (8 and 30 ps) from the crossing levels in the away kind (the comparator that is not deciding), and their outputs are loaded by the wta's gates. There is one run an overdrive, each stopped once its outputs have settled near their new rail (doc/notes/192). | cmp.cases (kind away) |
+| drv_ac | drv | bench/blocks_drv.py | drv in state A into the channel and term (Norton currents, pad levels), and two more drivers whose pads are held at those levels by VCVS (output admittance, AC from 0.1 to 20 GHz), all three on one operating point. | drv.i_high, i_low, i_low_b, i_low_c, v_pad_high, v_pad_low, c_out (at 6.4 GHz), c_out_high, c_out_low, y_out |
+| drv | drv | bench/blocks_drv.py | txck, ser, enc, drv and bias_tx on the lane's bench clocks with 40 bits of PRBS7, the pads held at their common level. | drv.t, rise, fall, delay, delay_rise, delay_fall, delay_spread, levels_held, v_pad_held, symbols, and tx.duty_error, symbol_jitter_pp, duty_error_enc, symbol_jitter_pp_enc, symbols |
+| cmp_walk_op, cmp_walk | cmp | bench/blocks_cmp.py | Three comparators on one bias_rx with the wta, tdd and sdly as rx.sp wires them. ra, rb and rc carry the model's own pad waves (from drv, term and c_in above) over a 32-bit de Bruijn walk, giving the full and half cases. The operating point is solved first under the default tolerances (KLU, then Sparse, then rshunt 1e8) with tdd's rckk held at vdd. | cmp.cases (kinds full and half, source walk) |
+| rx_back | rx | bench/blocks_rx_back.py | wta, tdd, sdly, three dividers and des as rx.sp wires them, on comparator-like edges (14 transitions). tdd's hold chain on the same waves gives the shortest win at which the old winner's hold still works (hold_needs). | rx.wta_set, rck_delay, rck_width, rdat_settle, sample_after_rck, sample_after_rdat (each with its min or max), win_need, win_need_charge, win_need_stale, hold_max, hold_min, hold_charge_max |
+| div_low | rx | bench/blocks_rx_back.py | The first divider behind sdly on rck pulses of one width a copy. The need is found by bisection over the widths (6 to 16 ps, and the nominal 21 ps), one run a step. | rx.div_low_need, div_cases |
+| des_op, des_win | rx | bench/blocks_des.py | des's 1:2 latches on their divider, first its operating point, then one run that bisects the window's setup and hold edges on a 0.5 ps grid. Each probe is two ck6g4r periods at one data offset x (all four kinds of trial), and the run pauses after each step to read the latches and place the next moves (doc/notes/195). | rx.des_setup, des_hold, des_step |
+
+The termination's values (term.r, rt, ct) are read from spice/term.sp's netlist at the corner (bench/blocks_drv.py,
+with no simulation). The crossing levels (levels.rs, vh, vl, full, half) come from the driver's loop settings at
+the corner's vdd and rfac (bench/blocks_common.py).
+
+### 15.3 The blocks' benches
+
+The decks below are run by hand with `python3 -m toril.spicerun bench/NAME.sp --corner C` (run folder
+build/run/NAME-C) unless a script is named. Their figures are the schematic's (transistors), and the figures that
+they gave are in sections 3 and 6.
+
+#### 15.3.1 bias_rx.sp
+
+bias_rx runs on 20 µA from vdd into iin. vcal's DC load is three comparators' cal switches, which are gates only. A
+cal step moves about 0.5 fC (6 inputs × 1.2 fF × 75 mV), about 5 mV for about 1.5 ns. The deck prints the figures
+below.
+
+| figure | meaning | unit |
+|---|---|---|
+| dbias_v, vcal_v, cbias_v | the three bias levels | V |
+| dbias_ref_v | an ideal 20 µA into a separate 8-stack of nmos_lvt 16 fins, the definition of dbias | V |
+| dbias_err_mv | dbias less dbias_ref | mV |
+| dbias_ua | current of a copy of tdd's D mirror on dbias (an 8-stack of 128 fins, 8 times the input diode's) with its drain at vdd/2 | µA |
+| cbias_ua_cell | current of one DAC base cell replica at cbias (a 4-stack of pmos_slvt 1 fin into 0.28 V, the comparator's load level) | µA |
+| vcal_rth_kohm | vcal's source resistance, from a 1 µA test sink (a second operating point) | kΩ |
+| vcal_hold_ff | vcal's hold-up capacitor (100 fF) | fF |
+| bias_rx_power_mw, bias_rx_iin_ua | the cell's power, and its input current | mW, µA |
+
+#### 15.3.2 cmp_delay.sp
+
+Each case is one comparator (code 0, cal 0, biased by bias_rx with 20 µA) driven from two ideal PWL wires through
+25 Ω each (the 50 Ω star seen from a pad, the line in parallel with the termination). Its output is loaded by two
+2-fin rvt inverter inputs (the wta's gates). Edges are 20 ps linear ramps at 150 ps and 228.125 ps (one UI later).
+
+Every case is counted from the comparator's own trip point, as the lane's calibration leaves it (doc/notes/092).
+Four servo comparators (xtr*) find the trip T = inp − inn at a common mode of 0.15, 0.1875, 0.225 and 0.30 V in the
+operating point, with out held at vdd/2 by a loop through a 1 MΩ × 1 nF hold that stays frozen over the 470 ps
+transient. Each case's inp wire carries its common mode's T on top of its levels (the half cases' V_L is their
+common mode), so every start level, overdrive and crossing is counted from the trip. The delay is the time that out
+crosses vdd/2 less the time that inp − inn crosses T at the comparator's pins (the last crossing of each). A case is
+bad (cmp_bad_case_CASE) when out does not end on the other side of vdd/2 from where it was at 225 ps.
+
+The 28 cases are named by the letters below.
+
+| letter | meaning |
+|---|---|
+| f (first letter) | full swing, from −150 mV settled to +OD, one wire rising and the other falling, crossing at a common mode of 0.15, 0.225 or 0.30 V |
+| h | half, from the state of two low wires held 8 mV on the wrong side as a residual offset, to +OD. One wire rises from V_L = 0.15, 0.1875 or 0.225 V, which is also its crossing common mode, and V_L + 150 mV stays within the full sets' 0.075 to 0.375 V. |
+| u | full swing one UI after the opposite decision |
+| r, f (second letter) | out rising, falling |
+| 75, 150 | final overdrive in mV |
+
+The deck prints the figures below.
+
+| figure | meaning | unit |
+|---|---|---|
+| cmp_trip_mv_cm150, _cm1875, _cm225, _cm300 | the trips at code 0 | mV |
+| cmp_delay_ps, cmp_delay_min_ps | worst and best case | ps |
+| cmp_delay_spread_ps | worst less best over all 28 cases | ps |
+| cmp_d_ps_CASE | each case's delay | ps |
+| cmp_bad_cases | bad cases | count |
+| cmp_power_mw | one comparator toggling every UI at full swing, code 0, mean over 4 UI | mW |
+| cmp3_power_mw | 3 × cmp_power_mw (the DAC's share at code ±63 is printed by bench/cmp_trim.sp) | mW |
+
+#### 15.3.3 cmp_trim.sp
+
+One comparator, biased by bias_rx (20 µA), has its inputs at a common mode of 0.225 V (the crossing common mode).
+The trip point vos(code), the inp − inn at which out crosses vdd/2, is found for every code from −63 to +63 by a DC
+sweep of inp − inn in 0.05 mV steps over ±4 mV around the previous code's trip plus 1.1 mV. The first code takes a
+1 mV sweep over ±90 mV first. A code is +N at sgn = 0 and −N at sgn = 1, with N = trim5..trim0.
+
+For the cal check a planted offset (delvtrand = +20 mV on N1, the pair's device on the inp side) gives vos0
+through the pads. cal is then 1 with the pads held at +150 mV and again at −150 mV, and the code is stepped from 6
+below to 6 above the expected flip. out must flip at the first code whose trip point is above 0 (cal_expect_code,
+from vos0 of the planted device and the code steps measured above). The planted device's trip point is also found
+at a common mode of 0.15 and 0.30 V. The deck prints the figures below.
+
+| figure | meaning | unit |
+|---|---|---|
+| trim_lsb_mv | least-squares slope over all codes | mV |
+| trim_pos_mv, trim_neg_mv | vos(+63) − vos(0) and vos(−63) − vos(0) | mV |
+| trim_dnl_max_lsb | worst \|step − lsb\| / lsb between neighbouring codes, the thermometer carries included | LSB |
+| trim_inl_max_lsb | worst distance from the fitted line | LSB |
+| cal_expect_code, cal_flip_code_pos, cal_flip_code_neg | the expected flip, and the first codes with out low at +150 and −150 mV | code |
+| cmp_static_power_code0_mw, cmp_static_power_code63_mw | the comparator's supply power at inp = inn, codes 0 and +63 (DAC full on) | mW |
+| cal_cm_shift_mv | worst move of the planted device's trip from a common mode of 0.225 V to 0.15 or 0.30 V | mV |
+
+#### 15.3.4 des_latch.sp
+
+Setup and hold are taken at the ck6g4r pin, at its rising and at its falling edge. ck6g4r is a divider's q (the
+real driver, loaded like the first divider with the next divider's ck pin of 15 fins), and the divider is clocked as
+in the receiver. An ideal rck of one-shot pulses every UI (18 ps at vdd/2, 5 ps ramps, first rise at 50 ps) passes
+through sdly (spice/sdly.sp), so the divider's ck is rckd, low for the pulse and rising at the fall of rck. The reset
+is released at 10 ps, about 70 ps before the first rckd rise, because a release closer to the edge may lose it
+(doc/notes/055). ck6g4r rises one sdly and one divider delay after the first rck fall and falls one UI later.
+ck3g2r, ck1g6r and des's rst are 0. The first run measures the two ck6g4r edges (vdd/2) used below, the first rise
+and then the first fall after it. Eight des copies, one a case, each run on its own divider and sdly. rdat (6 ps
+ramp) of each moves at a time set by its parameter, as below.
+
+| cases | rdat | pass |
+|---|---|---|
+| setup 1 to 4 | old to new at the edge less s | the latch holds new 30 ps after the edge |
+| hold 5 to 8 | new to old at the edge plus h | the latch holds new 30 ps after the edge |
+
+At the rising edge the latch is a1 (open on ck low), and at the falling edge b1 (open on ck high), with new = 1 or
+0. Each s or h is found by bisection (7 runs, a 70 ps range, 0.55 ps resolution), and the figure is the smallest s
+or h that passes. des_setup_ps and des_hold_ps are the worst of the four cases, and des_window_ps is their sum. A
+positive setup means that the data must settle that long before the ck6g4r edge, and a positive hold that long
+after it. A negative figure means that the data may change that long before the edge.
+
+#### 15.3.5 div_char.sp
+
+Each case is an ideal pulse source (6 ps ramps) into a two-inverter shaper (real edges, like sdly's output), the
+divider under test, and a load on q equal to the next divider's ck pin and des's clock buffer (a 10 + 10 fin
+inverter). Widths are measured at the divider's ck pin at vdd/2 (duty × period over the count window), not at the
+source. A case passes when q toggles on every rising ck edge of the window (q edges equal ck rises within one), q
+swings beyond 10 % and 90 % of vdd, and both clock-to-q delays stay within 2 ps of the nominal case's, because an
+early or a late edge both mean that the divider runs on half-charged dynamic nodes. The cases come in groups of 24
+(doc/notes/086). Group p has high pulses (low about 60 ps), group l low times with a 20 ps high, and group h low
+times with a 35 ps high. div_min_pulse_ps, div_min_low_ps and div_min_low_h35_ps are the narrowest measured widths
+from which every wider case passes. The lane's cases (rckd low 15 and 22 ps at a UI of 56 and 78.125 ps) must all
+pass (div_lane_cases_failed = 0). The nominal case, a square clock of one UI, gives div_clk_q_*_ps and the power of
+the divider alone.
+
+#### 15.3.6 drv_dc.sp
+
+The deck prints V_H, V_L, V_H − V_L and the common mode at the receiver pads in each state (A, B or C high), the
+headroom of the source (vdd less the high transmitter pad) and of the sinks (the low transmitter pad), the tails'
+own |Vds|, the source and sink currents, and the static supply power of drv, bias_tx and the 25 µA bench current.
+
+#### 15.3.7 enc_rst.sp
+
+Three encs start in S_B = 110, 000 and 111 (.ic on latch B's storage nodes, with ck6g4 high so that latch B
+holds), with rst low and de = do = 1. At the first ck6g4 fall the symbol must be A. rst is then high from 500 to
+900 ps while de and do keep toggling, and the symbol must be A after one ck6g4 edge and stay A. The deck prints the
+figures below.
+
+| figure | meaning | expected |
+|---|---|---|
+| start_nonhot | encs not one-hot at 60 ps, which shows that the .ic took | 3 |
+| nonhot_ok | encs showing A (sa high, sb and sc low) 40 ps after the first fall | 3 |
+| rst_ok | 1 when all three show A at every sample 100 to 400 ps after rst rises (5 samples, one each 78 ps) | 1 |
+
+#### 15.3.8 gmid.sp and delay.py
+
+`python3 bench/gmid.py [--corner tt]` writes doc/tables/gmid_CORNER.md (a generated file, whose first line says
+so) from the sweep bench/gmid.sp, which takes single fins of nmos and pmos in rvt, lvt and slvt at |Vds| = vdd/2.
+At each gm/ID the table gives |Vgs| (V), the current a fin (µA) and fT = gm / (2π Cgg) (GHz).
+
+`python3 bench/delay.py [--corner tt]` writes build/run/delay-CORNER/deck.sp (the sweep deck, made by the script)
+and doc/tables/delay_CORNER.md (a generated file, whose first line says so). Each case is a chain of the input, a
+shaping inverter, the inverter under test (n fins each side) and F copies of itself, with every net carrying the
+0.15 fF wire load times wscale and cfac. The input is a 10 ps ramp, and delays are taken at vdd/2.
+
+#### 15.3.9 o2_driver.sp
+
+The deck is written by `python3 bench/o2_driver.py` (design review O2). It holds drv (current steering +2 / −1 /
+−1 mA), the channel and term, with three comparators (A−B, B−C and C−A, cal = 0, trim = 0) from spice/cmp.sp biased
+by spice/bias_rx.sp. It drives drv with ideal one-hot states (PWL, 10 ps edges from 0 to 100 %, the rising and the
+falling wire crossing mid-rail together) at 12.8 GBd through the state walk of BITS (1 clockwise, A to B to C to A,
+and 0 counter-clockwise), after WARM symbols in state A. It prints the figures below.
+
+| figure | meaning | unit |
+|---|---|---|
+| pad_current_sum_max_ua | largest \|ia + ib + ic\| at the transmitter pads after the first edge, the current leaving the bundle | µA |
+| cm_dip_mv | largest \|v(rs) − v(rs) at t = 0\| after the first edge, mostly the step from the idle level to the level in data, which the loop settles in about 2 ns (cm_ripple_pp_mv) | mV |
+| cm_ripple_pp_mv | peak-to-peak of v(rs) over the last 2 ns, the ripple of each edge in steady data | mV |
+| cm_tx_dip_mv | the same as cm_dip_mv for the transmitter pads' average | mV |
+| v_diff_min_mv | a simple eye, the smallest of the high wire less each low wire at the receiver pads, at the one sampling phase over the run that maximises it | mV |
+| eye_phase_ps | that phase after the input edge | ps |
+| rise_fall_skew_ps | worst \|t(rising decider) − t(falling decider)\| of the two deciding comparators (A to B, cab falling against cbc rising), over the transitions where both switch within 1 UI of the driver's current edge, and 999 (a failure) when no transition counts | ps |
+| skew_pair_after_other_min_ps, _max_ps | t(comparator of the two switching wires) less t(comparator of the rising wire against the steady low one), signed. Above 0 the rising wire is seen first, so there is no instant with all wires low and the hazard of review O2 (C wins) is avoided. | ps |
+| skew_counted, skew_missed | transitions counted, and those where one decider did not switch in its window | count |
+| decide_delay_max_ps | latest decision (the later decider) after the input edge | ps |
+| drv_delay_min_ps, drv_delay_max_ps | input edge (mid-rail) to the new high wire's pad current crossing +0.5 mA | ps |
+| p_tx_uw, e_tx_pj_bit | mean transmitter supply power (drv, bias_tx and its 25 µA bench current) over whole UIs, and its energy a bit | µW, pJ |
+
+#### 15.3.10 o4_tdd.sp and o4_check.py
+
+`python3 bench/o4_check.py` runs bench/o4_tdd.sp at tt through toril.spicerun (design review O4), in the copy of
+the project that holds the script (paths relative to it), in build/run/o4_check-tt/ of that copy. The stimulus is
+one-hot winners wa, wb and wc (CMOS, 10 ps ramps, the old winner falling 3 ps before the new one rises, as the
+wta's short gap), at a UI of 78.125 ps, starting at A, in the two phases below. Bias is an ideal 20 µA into
+bias_rx's input diode (an 8-stack of nmos_lvt 16 fins), and rdat is loaded by a 2-fin lvt inverter and rck by
+sdly's input stand-in (pmos 2 and nmos 2 fins slvt).
+
+| phase | transitions | states | expected |
+|---|---|---|---|
+| cw | 1 to 6 | A, B, C, A, B, C, A | every step clockwise, six cw pulses, rdat = 1 |
+| ccw | 7 to 12 | A, C, B, A, C, B, A | every step counter-clockwise, six ccw pulses, rdat = 0 |
+
+The deck prints the figures below.
+
+| figure | meaning | expected |
+|---|---|---|
+| o4_cw_pulses | cw pulses in the cw phase | 6 |
+| o4_ccw_pulses | ccw pulses in the ccw phase | 6 |
+| o4_cw_in_ccw_phase, o4_ccw_in_cw_phase | pulses on the wrong output | 0 |
+| o4_rck_pulses | rck pulses | 12 |
+| o4_rdat_errors | rdat at the end of each UI against the direction of its transition | 0 |
+| o4_errors | the sum of every wrong or missing count and rdat error | 0 |
+
+The script prints `o4 ok` and exits 0 when o4_errors is 0 and the counts are as expected. It prints `cw and ccw
+swapped` and exits 1 when the pulses of each phase came on the other output, and otherwise prints what it saw and
+exits 1. A run that fails, or a missing figure, is a failure too (exit 1). The sign-off's fault swap_cw_ccw runs it.
+
+#### 15.3.11 o5_ser_enc.sp and o5_ser_enc.py
+
+`python3 bench/o5_ser_enc.py [--corner tt] [--wscale 2]` runs bench/o5_ser_enc.sp through toril.spicerun.run_deck
+(run folder build/run/o5_ser_enc-CORNER, tagged -wscaleW when `--wscale` multiplies the wire loads of every local
+net by W, by hand). The deck alone (`python3 -m toril.spicerun bench/o5_ser_enc.sp`) writes the waveforms only. de
+and do must be stable around the ck6g4 falls that close enc's bit flop, as seen at enc's inputs with txck's clocks,
+over the PRBS7 run (design review O5). The deck also saves ser's 8:4 outputs and 4:2 clocks for the inner latch
+windows, and enc's flopped bits (de1, do1), next-state inputs (nx*), storage nodes (x*) and state bits (q*) for the
+state loop's slack. The script prints the worst over the run after tx_rst falls, in ps, with crossings at vdd/2 and
+the clocks as txck buffers them at enc's inputs.
+
+| figure | meaning |
+|---|---|
+| de_setup_ps, de_hold_ps | last de change before, and first after, each ck6g4 fall (enc's bit flop takes it) |
+| do_setup_ps, do_hold_ps | the same for do |
+| enc_out_skew_ps | spread of the symbol edges on sa, sb and sc against the ideal 78.125 ps grid of the ck6g4i source (duty-cycle effect and pattern-dependent delay) |
+| enc_out_dcd_ps | mean edge offset after the ck6g4 falls less that after the rises (the duty-cycle part) |
+| ser_e_setup_ps, ser_e_hold_ps | inside ser, e0 and o0 around the ck3g2 rises, and e1 and o1 around the falls that close the 4:2 latches (their windows, not the latches' own needs) |
+| ser_d_setup_ps, ser_d_hold_ps | d0..d7 around the ck1g6 fall (d0, d1) and rise (d2..d7) that take a word |
+| enc_loop_slack_ps | enc's state loop, the worse of latch L's inputs (nxl*) before the ck6g4 fall that closes it and latch B's (nxb*) before the rise |
+| enc_a_slack_ps | the same for latch A's inputs (nxa*) before the fall |
+| enc_sel_setup_ps, enc_sel_hold_ps | the output mux against the latch outputs, the last change of S_A (S_B) before the ck6g4 fall (rise) that selects it, and the first change after the rise (fall) that deselects it |
+| tx_bit_errors, tx_bits_compared, d0_at_fall, latency_ps, clk_to_out_ps, power_mw | from the same run, as bench/tx_digital_check.py prints them |
+
+It exits 1 when the run fails, a figure can't be computed, a bit is wrong or a de or do window is under 30 ps.
+
+#### 15.3.12 rx_back.sp and rx_back_check.py
+
+`python3 bench/rx_back_check.py [--corner tt]` runs the deck, prints the figures and exits 1 on any bit error (the
+deck alone, `python3 -m toril.spicerun bench/rx_back.sp`). `--pwl` prints the rdat PWL lines that the deck carries.
+rck is ideal one-shot pulses every UI of 78.125 ps, 18 ps wide at vdd/2 (13 ps flat, 5 ps ramps), with the first
+rise at 50 ps, against tdd's 15.3 to 21.7 ps over the corners. rckd comes from sdly itself (spice/sdly.sp), so it
+is rck inverted and late, low for about the pulse width, with sdly's real edges and drive, and the first divider
+toggles on its rise (the fall of rck). rdat is PRBS7 (x^7 + x^6 + 1, seed 1111111), bit k from 10 ps after rise k,
+208 bits. rst (rx_rst) is high until 400 ps, with the clock already running. The wiring is rx.sp's (section 3.14),
+with the qb outputs unused, 1 fF on each q and 2 fF on rck1g6. The deck writes rck1g6 and q0..q7 (wrdata, in
+rx_back.txt of build/run/rx_back-CORNER). q0..q7 are read at every rising edge of rck1g6 after the reset and the
+pipeline have cleared, q0 first, and the word alignment is the PRBS7 offset with the fewest errors, because the
+dividers start in an arbitrary phase. The script prints the figures below.
+
+| figure | meaning | unit |
+|---|---|---|
+| rx_back_bits, rx_back_bit_errors | bits compared, bit errors | bits |
+| rx_back_word_offset | the word alignment found | bits |
+| rx_back_q_delay_min_ps, rx_back_q_delay_max_ps | every q transition from the falling edge of rck1g6 before it, both at vdd/2 | ps |
+| rx_back_q_changes_at_release | q transitions within 100 ps of the reset release, when the output NORs open (not judged) | count |
+| rx_back_q_changes_off_fall | any other q transition not within 150 ps after a falling edge (must be 0) | count |
+| rckd_low_ps, rck_fall_to_rckd_rise_ps | sdly's output at the first divider's pin | ps |
+| power_mw | the three dividers and des on their own supply over 16 word periods (16 × 625 ps) from 3.4 ns, sdly not included | mW |
+
+#### 15.3.13 ser_char.sp
+
+The deck holds the serialiser's latch and muxes (ser_lat, ser_mux and ser_muxo from spice/ser.sp) and enc's data
+path (enc_next's AOI22 into enc_lat from spice/enc.sp) on ideal clocks. en rises at 50 ps and falls (the latch
+closes) at tc = 250 ps with 10 ps edges, and enb is its exact complement. It prints the figures below in ps at the
+vdd/2 points.
+
+| figure | meaning |
+|---|---|
+| lat_dq, enc_dq | d to q with the latch transparent (ser_lat, and enc's de through the AOI22 to enc_lat) |
+| lat_ckq, enc_ckq | en rise to q, with the data set 60 ps before the latch opens onto it |
+| mux_sq, muxo_sq_r, muxo_sq_f | select edge to y (ser_mux into a 4:2 latch input, ser_muxo into an enc input stand-in) |
+| ser_setup_need, enc_setup_need, ser_hold_need, enc_hold_need | the smallest data-change distance before (setup) or after (hold) the closing edge at which the latch still holds the right value 100 ps later, rising and falling data both (bisection, 8 steps, 0.3 ps). enc's cases take both data paths into a latch bit (d direct, and through the db inverter). A negative figure means that the data may change that long before (hold) or after (setup) the edge. |
+
+#### 15.3.14 tdd_pulse.sp
+
+The deck runs the wta, tdd and sdly at 12.8 GBd (a UI of 78.125 ps) on three CMOS comparator outputs (cab = A above
+B, cbc = B above C, cca = C above A) with 10 ps ramps. The two deciding comparators are 5 ps apart (either one late,
+either polarity), and the comparator of the two low wires is left at either level, moves late, or chatters (8 ps
+runts). Eleven transitions cover all six kinds, and a twelfth comes with hold = 1, as below.
+
+| k | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 (hold = 1) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| to | B | C | A | C | B | A | B | A | C | A | B | C (held) |
+| direction | cw | cw | cw | ccw | ccw | ccw | cw | ccw | ccw | cw | cw | none expected |
+
+Transition 9 passes the code 111 and transition 11 the code 000 (both hold the last winner), and transition 1 passes
+000. rckd drives a divider (the first divider, spice/div.sp, on the bench supply) whose q carries a stand-in of the
+next divider's and des's clock inputs, and rdat a 2-fin lvt inverter (des's first latch). Bias is an ideal 20 µA
+into bias_rx's input diode (an 8-stack of nmos_lvt 16 fins). The deck prints the figures below.
+
+| figure | meaning | unit |
+|---|---|---|
+| rck_width_min_ps, rck_width_max_ps | rck pulse widths | ps |
+| rdat_settle_ps | rdat crossing vdd/2 after the rck rise, worst of the five rdat changes | ps |
+| wta_set_ps | later deciding comparator at vdd/2 to the new winner at vdd/2, worst of eleven | ps |
+| wta_overlap_ps | time with two winners above vdd/2 | ps |
+| tdd_d_ps | rck rise to the delay element's capacitor node at vdd/2, first pulse | ps |
+| tdd_hold_ps | wa falling to its hold copy wwa falling | ps |
+| sdly_delay_ps (also its min and max) | rck fall to rckd rise, mean | ps |
+| rckd_low_min_ps | rckd's least low time | ps |
+| sample_min_ps, sample_max_ps | the divider's q edge after the rdat change of the same transition, five changes | ps |
+| div_toggles | q crossings, one a rck pulse expected | count |
+| pulse counts | cw, ccw, rck before hold, rck during hold | count |
+| rdat_errors | rdat 105 ps after each transition against its direction | count |
+| p_cells_uw | the three cells' supply power over ten UI of transitions (the bias branch is bias_rx's and is not counted) | µW |
+
+#### 15.3.15 term_cm.sp
+
+The deck chooses the series Rt-Ct from the star rs to vss of spice/term.sp. drv, the channel and term's star are
+written flat in the deck, so that .param rt and ct can be swept, and driven through a short walk of clockwise and
+counter-clockwise steps (states 000120210101212, 0 = A, ideal one-hot PWL, 10 ps edges, 12.8 GBd). Rt and Ct are
+swept with alterparam and reset, each point a fresh run. For each pair it prints rt_ohm and ct_f, then cm_dip_mv
+(largest \|v(rs) − v(rs) at t = 0\| after the first edge) and cm_rx_dip_mv (the same for the receiver pads' average
+(ra + rb + rc) / 3). R is in Ω and C in F (1e-15 is the open star of the first plan), and both scale with rfac and
+cfac as in the cell.
+
+#### 15.3.16 tx_digital.sp, tx_digital_fixture.sp, tx_digital_prbs.sp and tx_digital_check.py
+
+`python3 bench/tx_digital_check.py [--corner tt]` runs bench/tx_digital.sp through toril.spicerun.run_deck (run
+folder build/run/tx_digital-CORNER, the deck alone `python3 -m toril.spicerun bench/tx_digital.sp`), with txck, ser
+and enc driven by PRBS7 on d0..d7 (128 bits). It reads the waveforms that ngspice writes there (wrdata), decodes
+the symbol rotations of sa, sb and sc into bits (clockwise = 1) and compares them with the PRBS7 sent on d0..d7
+(bench/tx_digital_prbs.py, d0 first). A symbol edge is the mean of the rising wire's and the falling wire's vdd/2
+crossings. It exits 1 when the run fails, a figure can't be computed, or any bit is wrong. It prints the figures
+below.
+
+| figure | meaning | unit |
+|---|---|---|
+| tx_bit_errors | errors over the compared bits, plus every symbol that is not one-hot or repeats a state | bits |
+| tx_bits_compared | bits compared (the whole PRBS after the pipeline has filled) | bits |
+| latency_ps | word launch at the data source to the symbol edge carrying its d0 | ps |
+| clk_to_out_ps | worst ck6g4 edge at enc's input (txck's output) to a symbol edge on sa, sb or sc | ps |
+| clk_to_out_src_ps | worst ck6g4i source edge (50 %) to a symbol edge | ps |
+| power_mw | txck, ser and enc from vdd, mean over 12 ck1g6 periods after reset | mW |
+
+The fixture (bench/tx_digital_fixture.sp) holds the transmitter's digital cells with the lane bench's sources and a
+stand-in of drv's inputs, and is included by bench/tx_digital.sp and bench/o5_ser_enc.sp after header.spice. The
+source phases are those of section 3.2. ck6g4i ramps from t0 + k × 156.25 ps (the reference), ck3g2i from t0 + ph3
++ m × 312.5 ps and ck1g6i from t0 + ph1 + n × 625 ps. Data words change 100 ps after each ck1g6i ramp start, with
+15 ps edges through 2 kΩ.
+
+bench/tx_digital_prbs.sp is written by `python3 bench/tx_digital_prbs.py`. PRBS7 is x^7 + x^6 + 1 from the all-ones
+seed. Bit n of the stream goes to d(n % 8) of word n // 8, so d0 is the first bit of each word on the wires. The PWL
+times are relative to the word clock, each source having td = {tlaunch}, the time that word 0 starts to change (the
+deck sets tlaunch 100 ps after a ck1g6i source rise). Words change every 625 ps with 15 ps edges, as the logic's
+16:8 stage launches them, each source through 2 kΩ (the logic's flop output resistance and wire), with the wire
+load on each d net.
+
+#### 15.3.17 tx_phase.py
+
+`python3 bench/tx_phase.py [--corner tt] [--jobs 1]` runs each point as a short run of the tx_digital fixture with
+its phases replaced (run folder build/run/tx_phase-CORNER/PH3-PH1), checked by tx_digital_check.analyse over BITS
+symbols after the reset and after word 0 (which the sources hold from t = 0) has left. It sweeps two ways on a
+fixed grid, both through the nominal point (the fixture's ph3 and ph1), as below.
+
+| sweep | points |
+|---|---|
+| ph3 | ph3 over one ck6g4 period in steps of a sixth of a period, with ph1 − ph3 held, so ser moves as a whole against ck6g4 |
+| ph1 | ph1 − ph3 at −45 and +45 ps from the nominal, with ph3 held, so the 8:4 stage moves against the 4:2 stage |
+
+It prints every point (ph3_ps, ph1_ps, errors, compared) and, for each sweep, the passing run of grid points that
+holds the nominal point. *_pass_min_ps and *_pass_max_ps are its outermost passing points, so the window is at
+least that wide and its edges lie within one step outside them, and *_margin_low_ps and *_margin_high_ps are the
+distances from the nominal to each. It exits 1 when a run fails to simulate or the nominal point has an error.
+
+#### 15.3.18 txck_char.sp
+
+The deck runs txck's three buffers on their real loads (ser and enc, held in reset), from sources as the lane bench
+drives them (0 to vdd pulses, 12 ps edges, 50 Ω, ck6g4i ramping from t0 with its 50 % at t0 + 6 ps). It prints the
+figures below in ps.
+
+| figure | meaning |
+|---|---|
+| d*_r, d*_f | source 50 % to output 50 % for the output's rise and fall |
+| dcd_* | high time less T/2 of each output |
+| skew*_r, skew*_f | ck rise less ckb fall, and ck fall less ckb rise (the pair's alignment) |
+
+#### 15.3.19 des_keep.py
+
+`python3 bench/des_keep.py --corner ss_hot [--set wscale=2] [--copies 1] [--first 0] [--out
+build/run/des_keep-ss_hot]` (also `make des-keep CORNER=C WSCALE=W`) runs bench/rx_back.sp's deck (ideal rck pulses
+every UI through sdly, PRBS7 rdat 10 ps after each rck rise, rst released at 400 ps) with COPIES copies of the
+three dividers and des side by side on the same rdat and rckd, copies FIRST to FIRST + COPIES − 1. Each transistor
+of each copy carries seeded mismatch (toril.offset.mismatched_tree, every latch of des a copy of its own). Copy 0
+carries the lane's seeds (bench/lane.py RX_MISMATCH, dividers 1015 to 1017 and des 1018), and copy k > 0 takes
+7000 + 10 k + 0..2 for the dividers and 7000 + 10 k + 3 for des. The deck uses the lane's numerics (OPTIONS, TMAX).
+It writes each copy's q0..q7, rck1g6, its local clocks c3 and c1 and the stored node x (x = not q) of each of its 30
+slow latches, and the first copy's c3b and c1b. One copy a deck takes about 2 CPU minutes at ss_hot
+(doc/notes/271). The script prints the figures below for each copy K (name_K) and over all copies (name, the
+worst).
+
+| figure | meaning | unit |
+|---|---|---|
+| des_keep_bit_errors | wrong bits of the words read as bench/rx_back_check.py reads them | bits |
+| des_keep_bits_K | bits compared in copy K | bits |
+| des_keep_margin_mv | the stored node's least distance from vdd/2 on the stored side, over every closing edge of every slow latch, from 3 ps after the latch's clock crosses vdd/2 to 10 ps before it opens again. The side is x 2 ps before the edge, and the figure is negative when a latch lost its bit. | mV |
+| des_keep_edges_K | closing edges judged (after the reset release and the first word) | count |
+| des_keep_worst_latch_K (a text line) | the latch with the least margin | — |
+
+#### 15.3.20 crossings.py and cost_table.py
+
+`python3 bench/crossings.py [--corners ss_cold_hv,ff_hot_lv,...] [--blocks txck_char,...] [--jobs 2] [--out
+doc/crossings.md] [--report-only]` runs each block's shortest bench at the crossings of toril/crossings.py (or the
+corners named), one ngspice run a process and a folder, and writes the figures to doc/crossings.md, a generated
+file (section 8). A bench that exits non-zero, or whose figures miss the script's bounds, is listed as failed, and
+the script then exits 1. A bench's own exit code is a criterion too, because each exits 1 on its own failure checks
+(no pulse, a lost toggle, a bit error, a failed measure, a run that did not finish).
+
+`python3 bench/cost_table.py [build/signoff/toril]` prints the cost tables of section 14 in markdown from the folder
+of one `signoff run signoff/toril.toml`. It reads each run of the spec check (spec/BENCH/CORNER/command.log) and of
+each fault (faults/NAME/run/spec/..., or faults/NAME/command.log for a fault with its own command, whose clean run
+is faults/clean-*.log). A run's start and end are the times that signoff wrote its command line (command.log.cmd)
+and its last output (command.log). Its CPU is the bench's own bench_cpu_s, and a run that printed none is listed
+with its CPU missing, never as zero. The blocks' measurement is read from each blocks.json under the runs, one
+column a deck.
+
+### 15.4 Tools and measurement conventions
+
+The project's Python package (toril/) holds the tools that the benches share. toril/crossings.py holds the
+crossings that the specification's ranges allow beyond the five locked corners, in the locked file's corner form,
+for the blocks' short benches run by hand (`python3 -m toril.spicerun DECK --corner NAME`, `make crossings`). They
+never enter the sign-off configuration's corner list. toril/txbench.py gives the lane bench and the blocks' driver
+deck the same transmitter stimulus, three clocks behind 50 Ω with EDGE ramps and the phases that spice/ser.sp needs,
+and d0..d7 behind R_DATA. All are B-sources with the same trapezoids as pulse and pwl sources, but their corners are
+no breakpoints. toril/junction.py puts the junction areas on the transistors with the commands below.
+
+| command | does |
+|---|---|
+| `python3 -m toril.junction --write FILE...` | puts the rule's junction areas on every transistor line of the files |
+| `python3 -m toril.junction --check FILE...` | exits 1 where a transistor line lacks them or differs from the rule |
+
+Every function of toril/measure.py takes a time vector t (seconds, strictly increasing, as ngspice's interpolated
+output gives it) and voltages or currents of the same length, treats the waveform as linear between samples, and
+raises ValueError on an input that does not allow a decision. None returns a default. A sample is high when v >
+level and low when v ≤ level. A rising crossing lies between a low sample and the next high one, and a falling
+crossing between a high sample and the next low one. Its time is the linear interpolation t[k] + (level − v[k]) /
+(v[k+1] − v[k]) · (t[k+1] − t[k]). A waveform that only touches the level does not cross it.
+
+In toril/offset.py mismatch is a threshold shift delvtrand on every transistor of a cell, drawn from numpy's
+default_rng(seed) in the cell's device order, with sigma = 12 mV · √(2 / fins) and fins = nfin · nf · m. Trip points
+are input-referred, the inp − inn in mV at which out crosses vdd/2. A code c is +N at sgn = 0 and −N at sgn = 1 and
+moves the trip point by about +c LSB.
+
+Both generators of toril/prbs.py are a Fibonacci shift register whose output is the new bit, s[n] = s[n − N] XOR
+s[n − M], with N = 7 and M = 6 for PRBS7 (x^7 + x^6 + 1) and N = 15 and M = 14 for PRBS15 (x^15 + x^14 + 1). This is
+the recurrence of ITU-T O.150 written in time order, with bits as 0 and 1 in the order they are sent. The seed is
+the register before the first output, so bit i (LSB = bit 0) of the seed is s[−1 − i], the bit sent i + 1 places
+before the first output. With the all-ones seed PRBS7 starts 0000001 0000011 0000101 (s[0..5] = 1 XOR 1 = 0, s[6] =
+s[−1] XOR s[0] = 1, s[12] = s[5] XOR s[6] = 1, s[13] = s[6] XOR s[7] = 1). PRBS7 has a period of 127 (64 ones, 63
+zeros), and PRBS15 of 32767 (16384 ones).

@@ -14,3 +14,5 @@ contract in spice/ser.sp's header).
 Fix: the bench phases were moved (ck3g2i +125 ps, ck1g6i +185 ps) while this was seen. With them
 and the same cells, both `make -j2 lane-supplies` runs at tt (TX and RX at 0.735 / 0.665 V and the reverse)
 sent all 381 bits right (eye 125.4 and 114.5 mV; note 075 for the second run's last point).
+
+The contract with the lane bench, once in spice/ser.sp's header, is now in datasheet section 3.2.

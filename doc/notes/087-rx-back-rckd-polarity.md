@@ -12,3 +12,5 @@ nothing about the divider's low-time need, which is now the tight one.
 ramps), so div1 sees sdly's real edges and drive; it also measures rckd at div1's pin. At tt: rckd low
 18.4 ps, rck fall to rckd rise 12.6 ps, 0 errors in 184 bits, q 32.9-50.5 ps after rck1g6 falls, 0.080 mW
 (python3 bench/rx_back_check.py --corner tt; the other corners in the deck's header).
+
+The figures at the other corners, once in the deck's header, are now in datasheet section 3.13.
