@@ -62,14 +62,14 @@ Figures that predate a later change of the cell say so.
 
 ### 3.1 txck
 
-txck has one buffer a clock (txck_buf), all three alike so that their delays track, because the lane bench places
-the source phases from them (section 3.2). Each buffer has an input inverter of 2 fins that sharpens the 12 ps
-ramp (2 fins see 50 Ω × about 0.2 fF, or 0.01 ps, so no edge is lost). The true branch continues through three
-more inverters to ck, four inversions in all. The complement branch has an always-on transmission gate, which
-stands in for the true branch's second inverter, and then two inverters to ckb. Weak cross-coupled inverters at the third and fourth stages pull the two
-branches onto one crossing time. ASAP7 n and p devices of equal fins have equal delays (doc/tables/delay_tt.md,
-lvt 2 fins, tphl 4.54 ps and tplh 4.75 ps), so equal n and p fins keep the duty cycle, and an even number of
-inversions from the pad cancels the rest. txck's ports are listed below.
+txck has one buffer a clock (txck_buf), all three alike so that their delays track, because the lane bench places the
+source phases from them (section 3.2). Each buffer has an input inverter of 2 fins that sharpens the 12 ps ramp (2
+fins see 50 Ω × about 0.2 fF, or 0.01 ps, so no edge is lost). The true branch continues through three more inverters
+to ck, four inversions in all. The complement branch has an always-on transmission gate, which stands in for the true
+branch's second inverter, and then two inverters to ckb. Weak cross-coupled inverters at the third and fourth stages
+pull the two branches onto one crossing time. ASAP7 n and p devices of equal fins have equal delays
+(doc/tables/delay_tt.md, lvt 2 fins, tphl 4.54 ps and tplh 4.75 ps), so equal n and p fins keep the duty cycle, and an
+even number of inversions from the pad cancels the rest. txck's ports are listed below.
 
 | port | direction | function | level |
 |---|---|---|---|
@@ -190,11 +190,11 @@ are listed below.
 
 The windows at the bit flop, the state loop's slack and the clock-to-symbol delay at every corner are in section 6
 (`python3 bench/o5_ser_enc.py --corner C [--wscale 2]`, schematic, 0 of 121 bits wrong in each run). At ss_hot with
-doubled wires the same run also gives S_A 48.1 ps before latch A closes. The output mux (enc_omux) was recorded
-with 15.5 to 17.2 ps from the ck6g4 edge at enc to the symbol edge at tt (clk_to_out_ps of the same command), and
-the cells of section 6 give 19.6 ps at most. The run that gave the earlier figure is not recorded. The reset and the states that are not one-hot are checked by `python3 -m
-toril.spicerun bench/enc_rst.sp --corner C` (section 15.3), and the setup and hold needs of enc_next's AOI22 into
-its latch by bench/ser_char.sp (enc_setup_need, enc_hold_need).
+doubled wires the same run also gives S_A 48.1 ps before latch A closes. The output mux (enc_omux) was recorded with
+15.5 to 17.2 ps from the ck6g4 edge at enc to the symbol edge at tt (clk_to_out_ps of the same command), and the cells
+of section 6 give 19.6 ps at most. The run that gave the earlier figure is not recorded. The reset and the states that
+are not one-hot are checked by `python3 -m toril.spicerun bench/enc_rst.sp --corner C` (section 15.3), and the setup
+and hold needs of enc_next's AOI22 into its latch by bench/ser_char.sp (enc_setup_need, enc_hold_need).
 
 ### 3.4 drv
 
@@ -361,16 +361,16 @@ wta of doc/notes/165 beside it.
 
 ### 3.10 tdd
 
-Each new winner makes one direction term true, cw for A → B, B → C and C → A (a 1) and ccw for the others (a 0).
-The terms are cw = wb·WWa + wc·WWb + wa·WWc and ccw = wa·WWb + wb·WWc + wc·WWa, where WWx is wx held for a while
-after it falls (design review O4, `python3 bench/o4_check.py`). Each winner's hold node is charged by a 4-fin
-pull-up and, once the winner loses, discharged into 1.0 fF by a 40 µA mirror (doc/notes/232-235). cw sets and ccw resets the rdat latch, and ccw passes two inverters
-first so that a set and a reset reach rdat at the same time. The same term sets the rck latch through a short
-start pulse on a 14-fin set device, which must end before the reset rises (doc/notes/162, 164, 225). rck starts
-the delay element D, in which a 160 µA mirror (an 8-stack of 128 fins on dbias), steered by rck, discharges m, an
-rvt gate of 20 fins. The end of D resets rck, so rck is a one-shot of D plus the reset inverter and rck's fall.
-The keeper's pull-up is released by rst before the reset device pulls (doc/notes/220-224). tdd's ports are listed
-below.
+Each new winner makes one direction term true, cw for A → B, B → C and C → A (a 1) and ccw for the others (a 0). The
+terms are cw = wb·WWa + wc·WWb + wa·WWc and ccw = wa·WWb + wb·WWc + wc·WWa, where WWx is wx held for a while after it
+falls (design review O4, `python3 bench/o4_check.py`). Each winner's hold node is charged by a 4-fin pull-up and, once
+the winner loses, discharged into 1.0 fF by a 40 µA mirror (doc/notes/232-235). cw sets and ccw resets the rdat latch,
+and ccw passes two inverters first so that a set and a reset reach rdat at the same time. The same term sets the rck
+latch through a short start pulse on a 14-fin set device, which must end before the reset rises (doc/notes/162, 164,
+225). rck starts the delay element D, in which a 160 µA mirror (an 8-stack of 128 fins on dbias), steered by rck,
+discharges m, an rvt gate of 20 fins. The end of D resets rck, so rck is a one-shot of D plus the reset inverter and
+rck's fall. The keeper's pull-up is released by rst before the reset device pulls (doc/notes/220-224). tdd's ports are
+listed below.
 
 | port | direction | function | level |
 |---|---|---|---|
@@ -593,9 +593,9 @@ rows on the same bits are in section 11, and the lane with doubled wire loads is
 | residual offsets, the model's, worse of the two crossings (mV) | 0.40, 0.43, 0.38 | 2.14, 0.30, 0.95 | 1.30, 0.33, 0.29 | 1.42, 1.80, 0.61 | 0.60, 0.29, 0.30 | — |
 | simulator CPU time of the lane decks (s) | 860 | 807 | 821 | 883 | 934 | — |
 
-The recovered-clock pulse keeps 1.75 ps or more inside 15-22 ps at every corner, and the mismatch run of section
-6.1 is the narrower test. The sampling edge keeps 3.1 ps over its own row's 17.9 ps at ff_cold and 3.2 ps under
-its 37 ps at ss_hot. D's mirror in tdd draws 160 µA all the time, which raised the energy at tt by 0.007 pJ/bit over the earlier
+The recovered-clock pulse keeps 1.75 ps or more inside 15-22 ps at every corner, and the mismatch run of section 6.1
+is the narrower test. The sampling edge keeps 3.1 ps over its own row's 17.9 ps at ff_cold and 3.2 ps under its 37 ps
+at ss_hot. D's mirror in tdd draws 160 µA all the time, which raised the energy at tt by 0.007 pJ/bit over the earlier
 one-shot (doc/notes/280).
 
 The eye at tt below is drawn from the waves of the sign-off run's lane at tt, read again from a copy of that run's
@@ -645,12 +645,12 @@ receiver's supply and keeps the row trim_range's 40 mV.
 Each block also has a short bench of its own. These benches are run by hand and are not part of the sign-off, so
 each paragraph below names the cells its run was made on.
 
-The recovered-clock path alone, on comparator-like edges and with dbias from the bench's own 10 µA into a 2-fin
-diode (`python3 -m toril.spicerun bench/tdd_pulse.sp --corner C`, schematic), gives the figures below in ps. They
-are older figures, from the run of doc/notes/164 with tdd's timing capacitor at 2.0 fF, before the 2.10 fF of
-doc/notes/166 and the one-shot of doc/notes/220-224. A later run at every corner, with the capacitor at 2.10 fF,
-is in section 3.11, and the runs on the one-shot are in doc/notes/224. D is rck's rise to the capacitor node at half supply. The bench on the cells of ac6c144 with tdd's hold of
-doc/notes/232 and 234 is in doc/notes/233.
+The recovered-clock path alone, on comparator-like edges and with dbias from the bench's own 10 µA into a 2-fin diode
+(`python3 -m toril.spicerun bench/tdd_pulse.sp --corner C`, schematic), gives the figures below in ps. They are older
+figures, from the run of doc/notes/164 with tdd's timing capacitor at 2.0 fF, before the 2.10 fF of doc/notes/166 and
+the one-shot of doc/notes/220-224. A later run at every corner, with the capacitor at 2.10 fF, is in section 3.11, and
+the runs on the one-shot are in doc/notes/224. D is rck's rise to the capacitor node at half supply. The bench on the
+cells of ac6c144 with tdd's hold of doc/notes/232 and 234 is in doc/notes/233.
 
 | corner | rck width | D | WW hold | rdat after rck's rise | rck fall to rckd rise | divider edge after rdat settles |
 |---|---|---|---|---|---|---|
@@ -940,11 +940,11 @@ with their results in the logic bench of the sign-off run (42 cases, 0 failures,
 | data path: PRBS against toril/prbs.py, checker counts, byte order, alignment at all 16 offsets, 10,000 data words, slips, FIFO at every phase and its flags | 12 cases, all pass |
 | lint of every module | 11 modules clean |
 
-A planted slip in offset_cal (tests/faults/cal_first_read.patch, the direction taken from the first read after
-cal) fails the cases of the stale first read and of the eight lanes' training. The training trace below is the one that
-the logic bench of the sign-off run drew (bench/logic.py, its run folder's training_trace.png, copied to
-doc/plots/ as `python3 bench/logic.py --plot` does). It shows the eight lanes' states from reset to LINK_UP and the
-24 comparators' codes during CAL.
+A planted slip in offset_cal (tests/faults/cal_first_read.patch, the direction taken from the first read after cal)
+fails the cases of the stale first read and of the eight lanes' training. The training trace below is the one that the
+logic bench of the sign-off run drew (bench/logic.py, its run folder's training_trace.png, copied to doc/plots/ as
+`python3 bench/logic.py --plot` does). It shows the eight lanes' states from reset to LINK_UP and the 24 comparators'
+codes during CAL.
 
 ![training trace of eight lanes, logic bench](plots/training_trace.png)
 
@@ -985,8 +985,8 @@ lane n at the base address plus n.
 
 ### 10.6 Register fields
 
-Trim codes are 7-bit fields {sgn, t5..t0} as the comparator's trim lines take them, with sgn = 1 for a negative
-code and t5..t0 the magnitude (-63..+63). Comparator k of a lane (k = 0, 1, 2) takes the bits given in the table, which
+Trim codes are 7-bit fields {sgn, t5..t0} as the comparator's trim lines take them, with sgn = 1 for a negative code
+and t5..t0 the magnitude (-63..+63). Comparator k of a lane (k = 0, 1, 2) takes the bits given in the table, which
 lists every field with its reset value.
 
 | register | bits | field | reset |
@@ -1256,12 +1256,12 @@ sign-off run is 96.0 ps (a bound) with the run's residuals and 116.8 ps at 8 mV 
 
 ### 11.2 The old winner's hold race
 
-tdd's direction terms take the new winner with the old winner's hold copy WWx (cw = wb.WWa + wc.WWb + wa.WWc, ccw
-the reverse). A winner must hold its hold node fX long enough to make WWx rise. WWx must stay up until rdat's
-latch has taken the term, and then fall before the wire after next reaches its own term, where WWx would fire the
-other direction. The blocks bench reads both from tdd's nets on the receive deck's one-UI transitions
-(hold_needs in bench/blocks_rx_back.py, with fX, wXn, wXi and wwX saved with the deck and no run of its own). Each is read as
-the shortest decision interval of a win at which the hold still works:
+tdd's direction terms take the new winner with the old winner's hold copy WWx (cw = wb.WWa + wc.WWb + wa.WWc, ccw the
+reverse). A winner must hold its hold node fX long enough to make WWx rise. WWx must stay up until rdat's latch has
+taken the term, and then fall before the wire after next reaches its own term, where WWx would fire the other
+direction. The blocks bench reads both from tdd's nets on the receive deck's one-UI transitions (hold_needs in
+bench/blocks_rx_back.py, with fX, wXn, wXi and wwX saved with the deck and no run of its own). Each is read as the
+shortest decision interval of a win at which the hold still works:
 
 - charge, the interval less the time at which the new winner's hold node reaches 0.9 vdd before its pull-up turns
   off (wYn rising), where a node that never gets there needs the interval and 2 UI more
@@ -1438,13 +1438,12 @@ The second gives each run in the order signoff started it, in minutes from the f
 | fault dac_sign_swap | model | ff_hot | 38.5 | 3.4 | 3.4 |
 | fault dac_sign_swap | model | ff_cold | 41.3 | 3.5 | 3.5 |
 
-signoff starts the runs in the order of the locked rows. The logic bench, the flow, the first offset run and the
-five lanes took the eight slots at once, so the flow, the longest chain, ran beside the lanes from the start. The
-lanes ended 24 to 27 minutes in and the flow 27 minutes in. The five rx_timing runs and the synthesis bench,
-started as those ended, ran to the check's end at 33.7 minutes. The spec check spent 250.2 CPU minutes in 33.7 minutes,
-7.4 of the 8 cores on average, so another order of the same runs could gain little. The faults' length is set by
-the DAC fault's five model runs, two at a time on the quarter of the cores that signoff gives each fault (10.9
-minutes).
+signoff starts the runs in the order of the locked rows. The logic bench, the flow, the first offset run and the five
+lanes took the eight slots at once, so the flow, the longest chain, ran beside the lanes from the start. The lanes
+ended 24 to 27 minutes in and the flow 27 minutes in. The five rx_timing runs and the synthesis bench, started as
+those ended, ran to the check's end at 33.7 minutes. The spec check spent 250.2 CPU minutes in 33.7 minutes, 7.4 of
+the 8 cores on average, so another order of the same runs could gain little. The faults' length is set by the DAC
+fault's five model runs, two at a time on the quarter of the cores that signoff gives each fault (10.9 minutes).
 
 The blocks' measurement (bench/blocks.py) ran 15 times in the spec check, in the ten model runs and in the five
 lanes. It took 153.4 to 225.0 CPU s of ngspice a run (187.6 s on average), so the 150 s a corner aimed at is missed
