@@ -14,6 +14,7 @@ CORNER ?= tt
 all: lane
 
 $(VENV)/.done: requirements.txt
+	@echo "venv: installing the packages of requirements.txt into $(VENV), about a minute" >&2
 	python3 -m venv $(VENV)
 	$(PY) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
 	touch $@

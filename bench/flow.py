@@ -1,24 +1,7 @@
 # ======================================================================================================
 # flow.py: the logic through ORFS, routed slack and DRC
 # ======================================================================================================
-"""Flow bench (signoff command bench `flow`, no corners; by hand: python3 bench/flow.py).
-
-Runs flow/run.sh (the stock ORFS flow on the asap7 platform: the lane hardened once by flow/lane/config.mk,
-then the top by flow/config.mk with eight of it) in the run folder ($SIGNOFF_DIR, else build/run/flow), then
-times the routed logic with flow/final_timing.tcl: the lane's routed netlist linked into the top's, each
-instance with the lane's extracted parasitics and the top with its own, the committed flow/toril.sdc, derate
-included, read on the whole, and both corners' libraries as the platform lists them (slow: WC_NLDM_LIB_FILES,
-fast: BC_NLDM_LIB_FILES). Prints in ps, after routing:
-  setup_slack_ps   worst setup or recovery slack over both corners
-  hold_slack_ps    worst hold or removal slack over both corners
-  drc_errors       the detailed router's counts after its last iteration (5_2_route.log) in the lane and the
-                   top, each checked against its final report (5_route_drc.rpt)
-and, informative: each corner's slacks, cells and flops after synthesis and after routing, cell area, the
-wall and CPU time of each flow step of both passes (ORFS's step logs), the CPU time of each pass and of both,
-and the wall time of the whole flow. Progress goes to stderr. Exits 1 when a step fails or a report or figure
-is missing or unparsed. --plot PNG draws the routed GDS (flow/layout_plot.py, run by $PYTHON_EXE, which has
-klayout) with the command in its title; --no-run reads an existing run folder.
-"""
+"""Flow bench: the logic through the stock ORFS flow on asap7, then its routed timing and DRC."""
 import argparse
 import os
 import re
@@ -32,7 +15,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from toril import cost  # noqa: E402
+from toril import cost, progress  # noqa: E402
 
 FLOW = ROOT / "flow"
 STEPS = ["1_1_yosys_canonicalize", "1_2_yosys", "1_synth", "2_1_floorplan", "2_2_floorplan_macro",
@@ -49,11 +32,7 @@ class BenchError(Exception):
     """A step that failed, or a report or figure that is missing or unparsed."""
 
 
-def log(text):
-    print(f"flow: {text}", file=sys.stderr, flush=True)
-
-
-# ---- readers (tests/test_flow.py) ---------------------------------------------------------------------
+# ---- readers (tests/test_flow.py) --------------------------------------------------------------------
 
 def elapsed_s(text):
     """Wall seconds of an ORFS step log ("Elapsed time: [h:]m:s"); None when it has none."""
@@ -111,7 +90,7 @@ def synth_counts(stat, module):
     return int(cells.group(1)), flops
 
 
-# ---- the flow -----------------------------------------------------------------------------------------
+# ---- the flow ----------------------------------------------------------------------------------------
 
 LANES = 8
 PASSES = {"lane": "toril_lane", "top": "toril"}     # DESIGN_NICKNAME of flow/lane/config.mk, flow/config.mk
@@ -122,17 +101,34 @@ def folders(run, nickname):
     return {kind: run.joinpath(kind, *base) for kind in ("logs", "reports", "results")}
 
 
-def watch(run, done):
-    """Names each step of both passes on stderr as its log appears."""
-    seen = set()
+def started_steps(run, seen):
+    """The steps of both passes whose logs appeared since seen ((pass, step) pairs, updated), in flow order."""
+    new = []
+    for name, nickname in PASSES.items():
+        logs = folders(run, nickname)["logs"]
+        if logs.is_dir():
+            for step in STEPS:
+                if (name, step) not in seen and any(logs.glob(step + ".*log")):
+                    seen.add((name, step))
+                    new.append((name, step))
+    return new
+
+
+def watch(run, done, clock=time.monotonic):
+    """Names each step of both passes on stderr as its log appears, and the step still running every
+    progress.MOST_S."""
+    seen, last = set(), None
+    begun = said = clock()
     while not done.wait(10):
-        for name, nickname in PASSES.items():
-            logs = folders(run, nickname)["logs"]
-            if logs.is_dir():
-                for step in STEPS:
-                    if (name, step) not in seen and any(logs.glob(step + ".*log")):
-                        seen.add((name, step))
-                        log(f"{name}: {step} running")
+        steps = started_steps(run, seen)
+        for name, step in steps:
+            progress.phase(f"{name}: {step} running")
+        now = clock()
+        if steps:
+            last, begun, said = steps[-1], now, now
+        elif last and now - said >= progress.MOST_S:
+            said = now
+            progress.phase(f"{last[0]}: {last[1]} running, {(now - begun) / 60:.1f} min")
 
 
 def run_flow(run, cores):
@@ -213,8 +209,13 @@ def plot(run, png, command):
     plt.close(figure)
 
 
+# ---- the bench ---------------------------------------------------------------------------------------
+
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(
+        description=__doc__.splitlines()[0],
+        epilog="Exits 1 when a step fails or a report or figure is missing or unparsed. --plot draws the routed "
+               "GDS with flow/layout_plot.py, run by $PYTHON_EXE, which has klayout.")
     parser.add_argument("--out", type=Path, default=Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/run/flow")))
     # every core this process may use: the flow's routing dominates its time and scales with threads
     parser.add_argument("--cores", type=int,
@@ -222,6 +223,7 @@ def main():
     parser.add_argument("--no-run", action="store_true", help="read the run folder of an earlier run")
     parser.add_argument("--plot", type=Path, help="draw the routed GDS into this PNG")
     args = parser.parse_args()
+    progress.start("flow")
     if not os.environ.get("FLOW_HOME"):
         print("flow: FLOW_HOME is not set", file=sys.stderr)
         return 1
@@ -232,7 +234,7 @@ def main():
             wall_file = run / "wall_s.txt"
             wall = float(wall_file.read_text()) if wall_file.is_file() else None
         else:
-            log(f"running flow/run.sh in {run} at NUM_CORES {args.cores}")
+            progress.phase(f"running flow/run.sh in {run} at NUM_CORES {args.cores}")
             wall = run_flow(run, args.cores)
         errors = 0
         counts = {}
@@ -248,7 +250,7 @@ def main():
         # the top counts each hardened lane as one cell
         synth_cells = counts["top"][0] - LANES + LANES * counts["lane"][0]
         synth_flops = counts["top"][1] + LANES * counts["lane"][1]
-        log("timing the routed logic at both corners (flow/final_timing.tcl)")
+        progress.phase("timing the routed logic at both corners (flow/final_timing.tcl)")
         figures = final_timing(run)
         if args.plot:
             command = "python3 bench/flow.py " + " ".join(sys.argv[1:])

@@ -1,30 +1,7 @@
-"""The TORIL lane bench: the whole transistor lane carrying PRBS7 through the channel, at one corner.
-
-Run by signoff as the command bench `lane` (signoff/toril.toml): it reads $SIGNOFF_HEADER (models, .temp, vdd,
-rfac, cfac, wscale) and $SIGNOFF_NETLIST (the cells). First the model part: the blocks measured at the corner
-(bench/blocks.py), the statistical model on them (toril/model.py; its figures printed as model_*), and the three
-comparators' seeded mismatch (MISMATCH_SEEDS) calibrated by offset_cal (the RTL, in Icarus, toril/rtlcal.py) on
-the model of those comparators. Then the lane: spice/tx.sp, rx.sp (its comparators the seeded copies, and every
-other receiver block a seeded copy of its own, RX_MISMATCH), lane.sp,
-the channel model/channel.sp and the bench sources, the trim codes found, ngspice with one thread in
-$SIGNOFF_DIR (two operating-point pre-runs, then the lane), checked to have reached its stop time. Last, the
-model on the lane's own symbols against the transistors. Prints `name = number` lines:
-  bit_errors            wrong or missing bits of a 381-bit window (three PRBS7 periods) after word alignment
-  eye_height_mv         the plan of record's eye height at the comparator inputs (ra rb rc)
-  rclk_width_min_ps, rclk_width_max_ps   narrowest and widest recovered-clock (rck) pulse of the run
-  energy_pj_per_bit     both supplies' energy (vdd_tx, vdd_rx) over whole 1.6 GHz cycles after start-up, over the
-                        bits sent
-  sample_delay_min_ps, sample_delay_max_ps   the sampling edge (each edge of ck6g4r) after rdat settles (O1)
-  q_delay_min_ps, q_delay_max_ps   q0..q7 changes after the falling edge of rck1g6 (taken at its rising edge)
-  code_X, flag_X, residual_X_mv    comparator X's code found at vcal, its flag, its residual offset (the model's: the
-                                   worse of the two crossings at that code)
-  eye_model_error_pct   the model's eye height on the lane's symbols against the transistors'
-  crossing_model_error_ps   rms of model - transistor decision times (the later deciding comparator's output)
-By hand (no signoff): python3 bench/lane.py --corner tt [--vdd-tx V --vdd-rx V] [--behavioural all|enc,drv,...]
-[--out DIR]; the stand-ins of model/behavioural/ replace the named cells (the loop's first closure only; never a
-signed figure). Under signoff both dies take the corner's vdd. --probe v(NODE) (repeatable) writes further
-vectors to lane_probes.txt in the run folder (time, value pairs), e.g. des's latch nodes v(xlane.xrx.xdes.xbb1x).
-"""
+# ======================================================================================================
+# lane.py: the whole transistor lane on PRBS7 at one corner
+# ======================================================================================================
+"""TORIL lane bench: the model part, then the transistor lane through the channel and its figures."""
 import argparse
 import json
 import os
@@ -39,9 +16,11 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "bench"))
-from toril import agreement, cost, measure, model, offset, prbs, rtlcal, spicerun, txbench  # noqa: E402
+from toril import agreement, cost, measure, model, offset, prbs, progress, rtlcal, spicerun, txbench  # noqa: E402
 import blocks as blocks_bench  # noqa: E402
 import model as model_bench  # noqa: E402
+
+# ---- bench constants ---------------------------------------------------------------------------------
 
 CELLS = ["txck", "ser", "enc", "drv", "bias_tx", "term", "cmp", "bias_rx", "wta", "tdd", "sdly", "div", "des"]
 
@@ -78,6 +57,8 @@ I_BIAS_RX = 20e-6
 ENERGY_START = T0 + PH1 + 8 * T1G6   # after start-up, on a 1.6 GHz cycle boundary
 
 
+# ---- cells and mismatch ------------------------------------------------------------------------------
+
 def netlist_text(behavioural, source=ROOT):
     """The cells: signoff's netlist (or source/spice/CELL.sp by hand), with the named blocks replaced by stand-ins."""
     if os.environ.get("SIGNOFF_NETLIST"):
@@ -111,7 +92,8 @@ def mismatched_cells(cells, source=ROOT):
     return text + "\n" + rx
 
 
-# ---- the model part: blocks, the model's figures, the codes the logic finds ---------------------------------
+# ---- the model part ----------------------------------------------------------------------------------
+
 MODEL_FIGURES = ("eye_height_mv", "hold_ps", "setup_ps", "divider_ps", "hold_race_ps", "race_ps",
                  "timing_margin_ps", "timing_margin_ui", "residual_offset_max_mv", "cal_time_us")
 
@@ -120,8 +102,10 @@ def model_part(folder, header, cells, corner):
     """The blocks measured at the corner, the model's figures on them, and the three seeded comparators
     calibrated by offset_cal (the RTL, in Icarus) on the model of those comparators: (blocks, model figures,
     {name: (code, flag, model residual)})."""
+    progress.phase("blocks")
     blocks = blocks_bench.measure(folder / "blocks", header, cells, corner)
     (folder / "blocks.json").write_text(json.dumps(blocks))
+    progress.phase("model and calibration")
     _, body = offset.subckt(cells, "cmp")
     result = model.run(blocks, body, seeds=model_bench.SEEDS, rtlcal=rtlcal.run, folder=folder / "cal_model")
     figures = dict(model_bench.figures(result))
@@ -150,6 +134,8 @@ def agreement_figures(blocks, t, w, vdd_tx, vdd_rx, trips):
             "crossing_model_error_ps": rms * 1e12, "crossing_model_mean_ps": mean * 1e12,
             "crossings_compared": pairs}
 
+
+# ---- decks -------------------------------------------------------------------------------------------
 
 def skewed_channel(text, skew):
     """The channel with wire A's far end delayed by skew (s): a lossless 50 ohm line between the line's far end
@@ -360,6 +346,8 @@ def read_waves(path):
     return t, waves
 
 
+# ---- figures -----------------------------------------------------------------------------------------
+
 def _bits(t, w, bits, half):
     """Bit errors: q0..q7 at each rising edge of rck1g6 (q changes on its falling edge), aligned to the sent bits."""
     edges = measure.crossings(t, w["rck1g6"], half, "rise")
@@ -473,6 +461,8 @@ def _states_after(t, w, vdd):
     return sym_t[keep], sym_s[keep]
 
 
+# ---- the run -----------------------------------------------------------------------------------------
+
 def run_lane(text, folder, header, cells, tstop):
     """The lane's transient. ngspice may end a run on "timestep too small" at a step of round-off size as it
     lands on its stop time (doc/notes/075); the transient runs TAIL past the last time the figures use, and such
@@ -492,7 +482,10 @@ def run_lane(text, folder, header, cells, tstop):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description="TORIL lane bench")
+    ap = argparse.ArgumentParser(
+        description="TORIL lane bench",
+        epilog="Under signoff both dies take the corner's vdd. The stand-ins of model/behavioural/ (--behavioural) "
+               "close the loop first and never give a signed figure.")
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     ap.add_argument("--behavioural", default=os.environ.get("TORIL_BEHAVIOURAL", ""),
                     help="comma list of blocks replaced by their stand-ins, or 'all'")
@@ -523,6 +516,8 @@ def main(argv=None):
         ap.error("the stand-ins run on the header's one vdd: no --vdd-tx, --vdd-rx with --behavioural")
     if args.no_model and not args.codes:
         ap.error("--no-model needs --codes")
+
+    # run folder, header and supply
     if os.environ.get("SIGNOFF_DIR"):
         if (args.vdd_tx is not None or args.vdd_rx is not None or args.source != ROOT or args.skew_ps or args.codes
                 or args.wscale or args.no_model):
@@ -535,6 +530,9 @@ def main(argv=None):
         folder = Path(args.out) if args.out else ROOT / "build" / "run" / f"lane-{args.corner}{tag}"
         header = spicerun.header(args.corner, {"wscale": args.wscale} if args.wscale else None)
         vdd = float(spicerun.corners()[args.corner]["vdd"])
+    progress.start("lane", progress.corner_tag(args.corner, args.wscale, args.vdd_tx, args.vdd_rx))
+
+    # stimulus, cells and channel
     bits = prbs.prbs7(8 * args.words)
     tstop = T0 + args.words * T1G6 + 0.8e-9
     source = args.source.resolve()
@@ -552,9 +550,11 @@ def main(argv=None):
     model_folder = folder.parent / (folder.name + "_model")
     blocks, model_figures, lane_cal = None, {}, {}
     t0 = os.times()
+
+    # the model part, then the lane's decks
     if simulate:
         try:
-            # the model part: the stand-ins keep code 0 and have no model of their own
+            # the stand-ins keep code 0 and have no model of their own
             if mismatch and not args.no_model:
                 corner = model_bench.corner_of(args.corner)
                 if args.wscale:
@@ -564,15 +564,18 @@ def main(argv=None):
             if args.codes:
                 codes = dict(zip(MISMATCH_SEEDS, (int(c) for c in args.codes.split(","))))
             t0 = os.times()                    # the lane decks' own time from here
+            progress.phase("operating point, transmitter in reset")
             op = node_values(spicerun.run_deck(prerun_deck(bits, codes, source, channel, args.vdd_tx,
                                                            args.vdd_rx, mismatch),
                                                folder.parent / (folder.name + "_op"), header_text=header,
                                                extra_files={"cells.spice": run_cells}))
+            progress.phase("operating point, receiver logic")
             op.update(node_values(spicerun.run_deck(prerun_logic_deck(op, source, args.vdd_rx),
                                                     folder.parent / (folder.name + "_oplogic"), header_text=header,
                                                     extra_files={"cells.spice": cells})))
             text = deck(bits, tstop + TAIL, codes, source, channel, initial_conditions(op), args.vdd_tx,
                         args.vdd_rx, stand_ins=bool(behavioural), mismatch=mismatch, probes=args.probe)
+            progress.phase(f"transient of {len(bits)} bits, {(tstop + TAIL) * 1e9:.1f} ns")
             log = run_lane(text, folder, header, run_cells, tstop)
         except (RuntimeError, ValueError, KeyError, OSError) as err:
             print(f"lane: {type(err).__name__}: {err}", file=sys.stderr)
@@ -586,12 +589,17 @@ def main(argv=None):
     if "lane_run_done = 1" not in log:
         print("lane: ngspice did not reach the end of its control block", file=sys.stderr)
         return 1
+
+    # figures
+    progress.phase("figures")
     t, w = read_waves(folder / "lane_waves.txt")
     try:
         res, problems = analyse(t, w, bits, vdd_tx, vdd_rx, tstop)
     except RuntimeError as err:
         print(f"lane: {err}", file=sys.stderr)
         return 1
+
+    # the model on the lane's own symbols
     if blocks is not None:
         trips = [lane_cal[name][2] if lane_cal else 0.0 for name in MISMATCH_SEEDS]
         if args.codes or not lane_cal:
@@ -607,6 +615,8 @@ def main(argv=None):
     if args.plot:
         plot_eye(t, w, vdd_tx, args.plot,
                  "run: python3 bench/lane.py " + " ".join(argv if argv is not None else sys.argv[1:]))
+
+    # output
     for name in MODEL_FIGURES:
         if name in model_figures:
             res[f"model_{name}"] = model_figures[name]

@@ -1,39 +1,7 @@
 # ======================================================================================================
-# model.py: the signoff bench `model`, the statistical model at one corner
+# model.py: the statistical model at one corner
 # ======================================================================================================
-"""Measures the transistor blocks at the corner (bench/blocks.py, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST)
-and runs the statistical model on them (toril/model.py). Every figure is the model's, never a measured rate.
-
-Prints `name = number`:
-  eye_height_mv                 the plan's eye height on the model's waves, every history on A, B, C
-  hold_ps, hold_ui              sampling edge - rdat settled (one crossing) - the latch's setup
-  setup_ps, setup_ui            next rdat change - sampling edge at the shortest interval at 1e-12 - the latch's hold
-  divider_ps, divider_ui        rck low time at the shortest interval - the divider's low-time need
-  race_ps, race_ui, race_skew_ps   the false winner (second review, case 4): away comparator's output time less
-                                the half comparator's, rising edges race_skew_ps late, trips at the largest
-                                residual; reported, not in the margin (race_switched = 0: the away comparator
-                                never switched, the figure is a bound); race_at_limit_ps the same at the
-                                residual offset's limit (race_limit_offset_mv)
-  hold_race_ps, hold_race_ui    the old winner's hold race (design review R14): the shortest interval at 1e-12
-                                less win_need_ps, the shortest win at which tdd's hold still works (the blocks'
-                                rx_back deck: the new winner's hold node charged before it loses, the old
-                                winner's hold copy fallen before the winner after next reaches its term)
-  timing_margin_ps, timing_margin_ui   min(hold, setup, divider, hold_race)
-  raw_offset_sigma_mv, residual_offset_max_mv   the model's own mismatch run (samples seeds 1..N): raw at the full
-                                crossing, code 0; residual the worse of the two crossings at the code offset_cal
-                                found at vcal (toril/model.py, "mismatch run": DAC units' mismatch by the codes
-                                that switch them on, the trip at vcal, full and half crossing)
-  raw_offset_cal_sigma_mv       raw at vcal, code 0 (where offset_cal reads)
-  residual_full_max_mv, residual_half_max_mv   the residual at each crossing alone
-  residual_offset_max_100_mv    the residual over seeds 1..100 only (the offset bench's samples)
-  cal_code_max                  the largest code offset_cal found
-  timing_margin_r_limit_ps, _ui   the margin with the trips at the residual's limit (r_limit_offset_mv) in every
-                                sign pattern: the review's alternative bound, reported, not the margin row
-  cal_time_us, cal_cycles, cal_flagged          offset_cal, 24 comparators at once, slowest group
-  isi_span_ui, q_used, rj_ps, samples
-By hand: python3 bench/model.py --corner tt [--out DIR] [--plots] [--blocks blocks.json (development only;
-never under signoff)].
-"""
+"""The model bench: the blocks measured on transistors, then the statistical model's figures."""
 import argparse
 import json
 import os
@@ -49,7 +17,9 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "bench"))
-from toril import cost, model, offset, rtlcal, spicerun  # noqa: E402
+from toril import cost, model, offset, progress, rtlcal, spicerun  # noqa: E402
+
+# ---- inputs ------------------------------------------------------------------------------------------
 
 SEEDS = range(1, 241)       # ten groups of 24 comparators
 PLOTS = ROOT / "doc" / "plots"
@@ -83,6 +53,8 @@ def inputs(args):
     corner.update(over)
     return folder, spicerun.header(args.corner, over), blocks_bench.cells_text(), corner
 
+
+# ---- figures -----------------------------------------------------------------------------------------
 
 def model_for_lane(blocks, states, symbol_times, t, trips):
     """The model on the lane's own symbols (states 0/1/2 from symbol_times on, the state before the first held):
@@ -127,8 +99,11 @@ def figures(r):
     ]
 
 
+# ---- the run -----------------------------------------------------------------------------------------
+
 def main(argv=None):
-    ap = argparse.ArgumentParser(description="TORIL statistical model bench")
+    ap = argparse.ArgumentParser(description="TORIL statistical model bench",
+                                 epilog="Every figure is the model's, never a measured rate.")
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     ap.add_argument("--out", help="run folder (by hand; default build/run/model-CORNER)")
     ap.add_argument("--wscale", type=float, help="by hand: the wire-load multiple instead of the corner's")
@@ -142,13 +117,16 @@ def main(argv=None):
     t0 = time.process_time()
     try:
         folder, header, cells, corner = inputs(args)
+        progress.start("model", progress.corner_tag(corner["name"], corner["wscale"]))
         if args.blocks:
             blocks = json.loads(Path(args.blocks).read_text())
         else:
             import blocks as blocks_bench
+            progress.phase("blocks")
             blocks = blocks_bench.measure(folder / "blocks", header, cells, corner)
             (folder / "blocks.json").write_text(json.dumps(blocks, indent=1) + "\n")
         t1 = time.process_time()
+        progress.phase("model and calibration")
         _, body = offset.subckt(cells, "cmp")
         r = model.run(blocks, body, rtlcal.run, seeds=SEEDS, folder=folder / "rtlcal")
         if args.plots:

@@ -1,57 +1,7 @@
 # ======================================================================================================
 # offset.py: comparator mismatch run at one corner
 # ======================================================================================================
-"""Comparator offset bench (signoff command bench `offset`; by hand: python3 bench/offset.py --corner tt).
-
-One comparator on its own bias_rx (iin = 20 uA), out loaded by the wta's gates (two 2-fin rvt inverters).
-Sample k sets delvtrand on every transistor of cmp from numpy's default_rng(k); bias_rx stays nominal.
-Crossing common modes from the driver's levels (spice/drv.sp): rs = 0.32 vdd + 5 mV, V_H = rs + 100 mV * rfac,
-V_L = rs - 50 mV * rfac; a full transition crosses at (V_H + V_L) / 2, a half transition at V_L.
-
-A trip point is a servo operating point (inp - inn = 10 (vdd / 2 - out), cal low, dif 0); the calibration reads
-are transients with cal asserted. Runs (doc/notes/084, 200):
-nominal   node voltages of the comparator without mismatch, start state and servo state (code 0)
-stair     a transient of the nominal comparator taken to each code wanted, every node dumped; an operating point
-          at a code starts from the dump's digital and DAC nodes and the servo state's analog ones
-ends      trip points at +63 and -63, the nominal comparator's (they place the search) and each sample's
-raw       trip points at code 0 at both crossings, and at vcal
-place     each sample's trip point at vcal at a code near the toggle; the search's toggle is predicted from the
-          line through it and the one at code 0
-search    a transient from the start state: cal rises with both pads at the full crossing level, then one code
-          a slot toward the predicted toggle, to one code past it (0.2 ns slots, 0.5 ns from four codes before
-          the toggle on); toril.offset replays the plan's search on the reads. A toggle met five codes or more
-          before the prediction is searched again in 0.5 ns slots, one not met within reach again further
-          (SEARCH_WIDER, then to the end of the range)
-far_off   a transient: cal rises with both pads at 0 V (far transmitter unpowered), reads at the start code and
-          either side of the toggle; where a read at 0 V differs, the search again at 0 V
-residual  trip points at the code found at both crossings, and at the code before it
-drift     trip points at the code found at both crossings at the other end of 0-105 C
-A sample whose transient stops, or that ngspice did not reach because it stopped earlier in the run, runs again
-with a smaller step (FALLBACKS); a sample whose operating points do not lock runs again from the servo state's
-nodeset. Both are counted in the output (transients_rerun, servo_points_rerun).
-
-A comparator whose raw offset lies beyond the trim range runs the search to the end code (+63 or -63) and is
-flagged (cal_flagged counts them; a line names each one). It keeps its end code and is measured there like any
-other sample; each figure takes it as follows:
-residual_offset, _full, _half  its residual at the end code at both crossings, in the worst as it is
-trim_range, trim_lsb_mean      its own trip points at +-63 and raw trip point: its DAC's, as for any sample
-dac_step_error, dac_step_max   the step from +-62 into its end code
-residual_drift                 its residual at the end code at the other temperature
-cal_far_tx_off_*               reads at 0 V at the start code and the end code (and +62 at +63): the same path
-raw_offset, mean, sigma        its raw trip points, as for any sample
-No flagged sample is left out of a figure or makes one missing.
-trim_range_sigma = trim_range / raw_offset_sigma (the design target is 4 or more at every corner).
-
-By hand only, --beyond-range SAMPLE:MV adds MV to the delvtrand of the input pair's inp-side device (N1) of that
-sample, to force a comparator beyond the range without touching the cell; the output then says it is not the
-sign-off's run and beyond_range_forced counts the samples forced (0 in the sign-off's run).
-
-By hand only, the two dies on separate supplies (each 0.7 V +-5 %, the specification's range): --vdd-tx V takes
-the crossing levels from a far transmitter on supply V (rs = 0.32 V + 5 mV); --vdd-rx V runs the comparator and bias_rx
-(so vcal, 0.3094 vdd) at V, the corner's process, temperature and rfac kept. A die not named stays on the corner's
-supply. Each is printed (vdd_tx_v, vdd_rx_v) only when given, and the output then says it is not the sign-off's
-run.
-"""
+"""Comparator offset bench: raw offset, calibration and residual of seeded comparators."""
 import argparse
 import math
 import os
@@ -64,9 +14,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from toril import cost, junction, offset, spicerun  # noqa: E402
+from toril import cost, junction, offset, progress, spicerun  # noqa: E402
 
-# ---- bench constants ------------------------------------------------------------------------------------
+# ---- bench constants ---------------------------------------------------------------------------------
 CELLS = ["cmp", "bias_rx"]
 SAMPLES = 100
 IIN = 20e-6
@@ -78,7 +28,7 @@ SWING_HIGH, SWING_LOW = 0.100, 0.050
 TEMP_ENDS = (0.0, 105.0)
 SUPPLY_RANGE = (0.665, 0.735)  # --vdd-tx, --vdd-rx: 0.7 V +-5 %, each die's own supply
 
-# ---- transient timing -----------------------------------------------------------------------------------
+# ---- transient timing --------------------------------------------------------------------------------
 EDGE = 20e-12                 # every control's edge (100 ps: more transients stopped)
 FIRST = 1.0e-9                # cal to first read
 SLOT = 0.5e-9                 # code step to read, near the predicted toggle
@@ -113,6 +63,8 @@ def code_values(code, vdd):
 
 
 def crossing_levels(vdd, rfac):
+    """The driver's levels (spice/drv.sp) at the receiver: a full transition crosses midway between V_H and V_L,
+    a half transition at V_L."""
     rs = RS_RATIO * vdd + RS_OFFSET
     return {"full": rs + (SWING_HIGH - SWING_LOW) * rfac / 2, "half": rs - SWING_LOW * rfac}
 
@@ -177,7 +129,7 @@ def sample_alters(body, seed, forced=None):
     return [f"alter @n.xc.{name.lower()}[delvtrand] = {value:.6e}" for name, value in shift.items()]
 
 
-# ---- one transient a sample -----------------------------------------------------------------------------
+# ---- one transient a sample --------------------------------------------------------------------------
 class Timeline:
     """Piecewise-linear controls of one transient and the measurements made on it."""
 
@@ -321,7 +273,7 @@ def stair(codes, names, levels, vdd):
     return line.control(), at
 
 
-# ---- decks ----------------------------------------------------------------------------------------------
+# ---- decks -------------------------------------------------------------------------------------------
 NODE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 
 
@@ -508,7 +460,7 @@ def code_label(code):
     return f"p{code}" if code > 0 else (f"m{-code}" if code < 0 else "0")
 
 
-# ---- the bench ------------------------------------------------------------------------------------------
+# ---- the bench ---------------------------------------------------------------------------------------
 def measure(run, body, n, levels, vdd, other, header, forced=None):
     half = vdd / 2
     samples = range(1, n + 1)
@@ -557,6 +509,7 @@ def measure(run, body, n, levels, vdd, other, header, forced=None):
     def split(log, keys):
         return "\n".join(line for line in log.splitlines() if offset.of_samples(line, keys))
 
+    progress.phase("nominal comparator")
     start, servo_nodes = nominal("nominal", header)
     ns_start, ns_servo, steps = nodeset(start), nodeset(servo_nodes), {}
     ns_code = seeded(steps, start, servo_nodes)
@@ -567,6 +520,7 @@ def measure(run, body, n, levels, vdd, other, header, forced=None):
     at_vcal = dict(levels, vcal=vcal)
 
     # trip points at the end codes: the nominal comparator's first (they place the search), then every sample's
+    progress.phase("trip points at the end codes")
     seeds("ends_stair", (offset.MAX_CODE, -offset.MAX_CODE), start, header, steps)
     ends_log, rerun_ends = points("ends", {code: {k: [(tag, "full")] for k in range(0, n + 1)}
                                            for code, tag in ((offset.MAX_CODE, "top"), (-offset.MAX_CODE, "bottom"))},
@@ -577,12 +531,14 @@ def measure(run, body, n, levels, vdd, other, header, forced=None):
     lsb = (ends[0] - ends[1]) / (2 * offset.MAX_CODE) * 1e3
 
     # raw trip points at both crossings, and at vcal (code 0) where calibration reads
+    progress.phase("raw trip points")
     raw_log = run("raw", {k: sample(k, servo(k, 0, [("raw_full", "full"), ("raw_half", "half"), ("raw_vcal", "vcal")],
                                             at_vcal, vdd)) for k in samples}, ns_servo, options=POINT_OPTIONS)
     _, raw, _ = parse(raw_log, tags=["raw_full", "raw_half", "raw_vcal"])
 
     # the toggle each search should meet: the trip point at vcal at code 0 and at a code near the toggle
     # (the nominal LSB's guess), the toggle then from the line through the two
+    progress.phase("trip points near each toggle")
     first = {k: place_code(raw["raw_vcal"][k - 1], lsb) for k in samples}
     wanted = {}
     for k, code in first.items():
@@ -598,6 +554,7 @@ def measure(run, body, n, levels, vdd, other, header, forced=None):
         direction[k], toggle[k] = predicted_toggle(raw["raw_vcal"][k - 1], placed["place"][k - 1], first[k])
 
     # the search toward the predicted toggle
+    progress.phase("search")
     reads = parse(run("search", {k: sample(k, calibration(k, direction[k], toggle[k], levels, vdd)) for k in samples},
                       ns_start, tmax=SEARCH_TMAX))[0]
     again = [k for k in samples if not offset.decided(reads.get((k, "on"), {}))]
@@ -609,6 +566,7 @@ def measure(run, body, n, levels, vdd, other, header, forced=None):
     short = [k for k in samples if not flags[k - 1]
              and abs((found[k - 1] if back[k - 1] > 0 else found[k - 1] - 1) - toggle[k]) > NEAR]
     if short:
+        progress.phase(f"search again in full slots, {len(short)} samples")
         for k in short:
             del reads[(k, "on")]
         reads.update(parse(run("search_full", {k: sample(k, search(k, "on", levels["full"], int(back[k - 1]),
@@ -621,6 +579,7 @@ def measure(run, body, n, levels, vdd, other, header, forced=None):
         back = np.array([offset.search_step(reads[(k, "on")]) for k in samples])
 
     # the far transmitter off: reads at 0 V, and the search again at 0 V where one differs
+    progress.phase("reads with the far transmitter off")
     reads.update(parse(run("far_off", {k: sample(k, off_reads(k, int(found[k - 1]), levels, vdd)) for k in samples},
                            ns_start, tmax=SEARCH_TMAX))[0])
     rerun = [k for k in samples if any(reads[(k, "on")].get(c) != v for c, v in reads[(k, "off")].items())]
@@ -629,6 +588,7 @@ def measure(run, body, n, levels, vdd, other, header, forced=None):
     off_found, off_differs = offset.far_end_off(reads, n, found)
 
     # residual at both crossings with the code found, and the trip point of the code before it
+    progress.phase("residual")
     wanted = {}
     for k in samples:
         code = int(found[k - 1])
@@ -644,6 +604,7 @@ def measure(run, body, n, levels, vdd, other, header, forced=None):
         raise RuntimeError("the residual run did not use the codes found")
 
     # the code found, used at the other end of 0-105 C
+    progress.phase(f"residual at {other:g} C")
     drift_header = re.sub(r"^\.temp\s.*$", f".temp {other:g}", header, flags=re.M)
     start_drift, servo_drift = nominal("nominal_drift", drift_header)
     steps_drift = {}
@@ -690,7 +651,9 @@ def forced_shifts(items, body, n):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description="comparator offset bench")
+    ap = argparse.ArgumentParser(description="comparator offset bench",
+                                 epilog="--beyond-range, --vdd-tx and --vdd-rx are for runs by hand, and the output "
+                                        "then says that it is not the sign-off's run.")
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     ap.add_argument("--samples", type=int, default=SAMPLES)
     ap.add_argument("--out", help="run folder (by hand; default build/run/offset-CORNER)")
@@ -744,6 +707,7 @@ def main(argv=None):
     except ValueError as err:
         print(f"offset: {err}", file=sys.stderr)
         return 1
+    progress.start("offset", progress.corner_tag(args.corner, args.wscale, args.vdd_tx, args.vdd_rx))
     if not args.analyse_only and folder.exists():
         shutil.rmtree(folder)
     runner = Runner(folder, header, cells, args.analyse_only)

@@ -1,38 +1,7 @@
 # ======================================================================================================
 # rx_timing.py: the receive timing path under mismatch
 # ======================================================================================================
-"""Receive timing mismatch run (signoff command bench `rx_timing`; by hand: python3 bench/rx_timing.py --corner tt).
-
-One deck holds SAMPLES copies of the receive timing path, each with its own seeded mismatch (toril.offset.draw:
-delvtrand on every transistor, 12 mV * sqrt(2 / fins)) on bias_rx, wta, tdd, sdly and the first divider:
-    bias_rx (ideal 20 uA into iin) -> dbias -> wta -> tdd -> sdly -> div -> q (ck6g4r)
-All copies see the same comparator-like edges (bench/blocks.py's rx_stimulus: 14 transitions, each of the six
-kinds with either deciding comparator late, 10 ps ramps, 5 ps apart). Loads: q carries a stand-in of the second
-divider's and des's clock inputs, rdat a 2-fin inverter (des's first latch), as bench/tdd_pulse.sp has them.
-Copy k's cell c (c = 0..4 in the order above) has seed SEED_BASE + 10 k + c; the lane bench and the offset
-bench use other seeds.
-
-Prints, over every pulse of every copy (ps unless named):
-  rck_width_min_ps, rck_width_max_ps      narrowest and widest rck pulse at vdd/2
-  rck_width_mean_ps, rck_width_sigma_ps   mean, and sigma over the copies of each copy's mean width
-  rck_width_lo4_ps, rck_width_hi4_ps      mean -/+ 4 sigma
-  rck_peak_min_frac                       lowest rck peak of a pulse, over vdd
-  hold_min_ps                             old winner wX falling to its hold copy wwX falling (vdd/2)
-  hold_cover_min_ps                       wwX falling after the new winner wY rises: the time the direction
-                                          term wY.WWx has both inputs high
-  hold_max_ps                             the longest of those holds
-  win_need_max_ps (_charge_, _stale_)     the shortest decision interval of a win at which the hold still
-                                          works, worst copy (bench/blocks.py hold_needs: the new winner's hold
-                                          node charged before it loses, the old winner's hold copy fallen
-                                          before the winner after next reaches its term)
-  hold_errors                             copies where an edge of the hold chain is missing
-  sample_after_rdat_min_ps, _max_ps       the divider's q edge after rdat's change of the same transition
-  rck_errors                              transitions without exactly one rck pulse, or a pulse longer than a UI
-  rdat_errors                             rdat against the transition's direction 0.9 UI after the rck rise
-  div_errors                              q not toggling exactly once between one rck rise and the next
-  samples, transitions
-Exits 1 when ngspice fails or a wave is missing; an error in the circuit is counted, never raised.
-"""
+"""Receive timing mismatch run: seeded copies of the receive timing path in one deck."""
 import argparse
 import os
 import re
@@ -45,8 +14,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "bench"))
-from toril import cost, junction, measure as wm, offset, spicerun  # noqa: E402
+from toril import cost, junction, measure as wm, offset, progress, spicerun  # noqa: E402
 import blocks  # noqa: E402
+
+# ---- bench constants ---------------------------------------------------------------------------------
 
 SAMPLES = 30
 SEED_BASE = 5000
@@ -62,13 +33,10 @@ WIRE = blocks.WIRE
 VECS = ("rck", "wa", "wb", "wc", "rdat", "q", *blocks.HOLD_VECS)    # HOLD_VECS: tdd's own nets
 
 
-def log(text):
-    print(f"rx_timing: {text}", file=sys.stderr, flush=True)
-
-
-# ---- the deck ---------------------------------------------------------------------------------------------
+# ---- the deck ----------------------------------------------------------------------------------------
 
 def seed(k, c):
+    """Copy k's cell c (c in the order of CELLS); the lane bench and the offset bench use other seeds."""
     return SEED_BASE + 10 * k + c
 
 
@@ -172,7 +140,7 @@ def node_values(log, copies):
     return values
 
 
-# ---- one copy's figures -----------------------------------------------------------------------------------
+# ---- one copy's figures ------------------------------------------------------------------------------
 
 def copy_figures(t, w, half, decide, states):
     """Pulses, errors, holds, the hold race's needs (bench/blocks.py hold_needs) and sampling edges of one copy
@@ -263,17 +231,18 @@ def figures(per_copy, vdd):
     return out
 
 
-# ---- the run ----------------------------------------------------------------------------------------------
+# ---- the run -----------------------------------------------------------------------------------------
 
 def run(folder, header, cells, vdd, samples=SAMPLES):
     points, decide, states = blocks.rx_stimulus(MOVES, T0, UI, EDGE, SKEW)
     stop = blocks.on_grid(decide[-1] + 2 * UI)
-    log(f"{samples} copies, {len(MOVES)} transitions, {stop*1e12:.0f} ps of transient in one deck")
+    progress.phase(f"{samples} copies, {len(MOVES)} transitions, {stop*1e12:.0f} ps of transient in one deck")
     files = {"cells.spice": cells + "\n" + mismatched_cells(cells, samples)}
     base = Path(folder)
     # the operating point of one copy's bias_rx without mismatch, of that copy whole from it, then of all
     # copies from that (a .nodeset each): gmin and source stepping failed the whole copy from nothing at tt
     # (KLU) and ss_cold (Sparse), the one-shot's loop and the 8-stack input diode together
+    progress.phase("operating point of the nominal copy")
     bias = spicerun.run_deck(deck(1, points, stop, nominal=True, bias_only=True), Path(f"{base}_op0"),
                              header_text=header, extra_files={"cells.spice": cells})
     # the one-shot's loop (rck -> m -> rst -> rck) has a second point near mid-rail, where the nominal copy's
@@ -287,6 +256,7 @@ def run(folder, header, cells, vdd, samples=SAMPLES):
     # each copy's own point in a deck of its own (all 30 in one deck took over 7 min at ff_hot)
     start, ic = node_values(nominal, [0]), {}
     for k in range(samples):
+        progress.phase(f"operating point of copy {k + 1} of {samples}")
         oplog = spicerun.run_deck(deck(samples, points, stop, nodeset=every_copy(start, [k]), copies=[k]),
                                   Path(f"{base}_op"),
                                   header_text=header, extra_files=files)
@@ -296,7 +266,7 @@ def run(folder, header, cells, vdd, samples=SAMPLES):
         if not (ic[f"rck_{k}"] < 0.1 * vdd and ic[f"xtdd_{k}.rckk"] > 0.9 * vdd):
             raise RuntimeError(f"copy {k}'s operating point is not the one-shot's rest state: rck "
                                f"{ic[f'rck_{k}']:.3f} V, rckk {ic[f'xtdd_{k}.rckk']:.3f} V")
-    log(f"operating point: {len(ic)} nodes; the transient from it")
+    progress.phase(f"transient from the operating point of {len(ic)} nodes")
     logtext = spicerun.run_deck(deck(samples, points, stop, ic), folder, header_text=header, extra_files=files)
     if blocks.DONE not in logtext:
         raise RuntimeError("ngspice did not reach the end of its control block")
@@ -308,7 +278,9 @@ def run(folder, header, cells, vdd, samples=SAMPLES):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description="TORIL receive timing path under mismatch")
+    ap = argparse.ArgumentParser(description="TORIL receive timing path under mismatch",
+                                 epilog="Exits 1 when ngspice fails or a wave is missing. An error in the circuit "
+                                        "is counted in the figures, never raised.")
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     ap.add_argument("--out", help="run folder (by hand; default build/run/rx_timing-CORNER)")
     ap.add_argument("--samples", type=int, default=SAMPLES, help="by hand: copies in the deck")
@@ -329,6 +301,7 @@ def main(argv=None):
         header = spicerun.header(args.corner, over)
         cells = blocks.cells_text()
         vdd = float(spicerun.corners()[args.corner]["vdd"])
+    progress.start("rx_timing", progress.corner_tag(args.corner, args.wscale))
     t0 = time.monotonic()
     try:
         per_copy = run(folder, header, cells, vdd, args.samples)
@@ -336,7 +309,7 @@ def main(argv=None):
     except (RuntimeError, ValueError, KeyError, OSError) as err:
         print(f"rx_timing: {type(err).__name__}: {err}", file=sys.stderr)
         return 1
-    log(f"done in {time.monotonic() - t0:.0f} s")
+    progress.phase(f"done in {time.monotonic() - t0:.0f} s")
     print(f"rx_timing: mismatch delvtrand ~ N(0, 12 mV * sqrt(2 / fins)) on every transistor of "
           f"{', '.join(CELLS)}; seeds {seed(0, 0)}..{seed(args.samples - 1, len(CELLS) - 1)}")
     for name, value in figs.items():
