@@ -1,7 +1,7 @@
 # ======================================================================================================
 # progress.py: a bench's phase and transient progress on stderr
 # ======================================================================================================
-"""Lines such as `[lane tt] lane_run: transient 2.4 of 33.2 ns`, flushed to stderr, never stdout."""
+"""Lines such as `[lane tt] lane_run: transient 2.4 of 34.1 ns`, flushed to stderr, never stdout."""
 import re
 import sys
 import threading
