@@ -49,7 +49,7 @@ ANALOG = 10e-3                # a node that moves this much from the start state
 POINT_OPTIONS = "reltol=1e-5"
 SEARCH_MARGIN = 4             # codes past a toggle met in short slots, read again
 SEARCH_WIDER = 12             # second pass, past the prediction
-NEAR = 4                      # codes before the predicted toggle read in full slots (2: two toggles of 100 a code early)
+NEAR = 4                      # full-slot codes before the predicted toggle (2: two of 100 toggled a code early)
 PREDICT_LEAST = 3             # least code of the servo point that places a sample's toggle
 FORCED_DEVICE = "N1"           # --beyond-range: the inp side of the input pair (spice/cmp.sp)
 
