@@ -19,6 +19,7 @@ all: lane
 # ---- venv -------------------------------------------------------------------------------------------
 
 $(VENV)/.done: requirements.txt
+	@echo "venv: installing the packages of requirements.txt into $(VENV), about a minute" >&2
 	python3 -m venv $(VENV)
 	$(PY) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
 	touch $@
