@@ -265,7 +265,7 @@ def prerun_logic_deck(op, source=ROOT, vdd_rx=None):
         "Vrxrst rx_rst 0 {vdd_rx}",
         "Vhold rx_hold 0 0",
         f"xlane vdd_rx 0 rx_hold rx_rst {q} rck1g6 lane_logic",
-        # the rest state of tdd's one-shot loop, not its mid-rail point (bench/blocks.py REST)
+        # the rest state of tdd's one-shot loop, not its mid-rail point (bench/blocks_cmp.py REST)
         "Vrest_rckk xlane.xrx.xtdd.rckk 0 {vdd_rx}",
         *OP_CONTROL,
     ]) + "\n"

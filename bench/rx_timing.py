@@ -143,8 +143,8 @@ def node_values(log, copies):
 # ---- one copy's figures ------------------------------------------------------------------------------
 
 def copy_figures(t, w, half, decide, states):
-    """Pulses, errors, holds, the hold race's needs (bench/blocks.py hold_needs) and sampling edges of one copy
-    (w: its VECS by name)."""
+    """Pulses, errors, holds, the hold race's needs (bench/blocks_rx_back.py hold_needs) and sampling edges of
+    one copy (w: its VECS by name)."""
     winners = ("wa", "wb", "wc")
     rise = {n: wm.crossings(t, w[n], half, "rise") for n in winners}
     fall = {n: wm.crossings(t, w[n], half, "fall") for n in winners + ("wwa", "wwb", "wwc")}

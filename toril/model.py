@@ -600,10 +600,10 @@ def margin_terms(rx, t_short, rck_low_short):
 
 def hold_race(rx, t_short):
     """The old winner's hold race (design review R14): the shortest interval at 1e-12 less the shortest win at
-    which tdd's hold still works (rx win_need, bench/blocks.py hold_needs: the new winner's hold node charged
-    before it loses, and the old winner's hold copy fallen before the winner after next reaches its term).
-    Negative where a winner of the shortest interval loses before its hold is set up, or where a hold outlasts
-    the next winner."""
+    which tdd's hold still works (rx win_need, bench/blocks_rx_back.py hold_needs: the new winner's hold node
+    charged before it loses, and the old winner's hold copy fallen before the winner after next reaches its
+    term). Negative where a winner of the shortest interval loses before its hold is set up, or where a hold
+    outlasts the next winner."""
     return t_short - rx["win_need"]
 
 

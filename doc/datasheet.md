@@ -2170,3 +2170,55 @@ the register before the first output, so bit i (LSB = bit 0) of the seed is s[âˆ
 before the first output. With the all-ones seed PRBS7 starts 0000001 0000011 0000101 (s[0..5] = 1 XOR 1 = 0, s[6] =
 s[âˆ’1] XOR s[0] = 1, s[12] = s[5] XOR s[6] = 1, s[13] = s[6] XOR s[7] = 1). PRBS7 has a period of 127 (64 ones, 63
 zeros), and PRBS15 of 32767 (16384 ones).
+
+### 15.5 Progress of a long run
+
+Every long bench prints its phase on stderr as `[BENCH CORNER] phase`, flushed, and for an ngspice transient how far
+the simulated time has come. Nothing is added to stdout, which the sign-off parses. The corner tag carries `wscale 2`,
+`vdd_tx V` or `vdd_rx V` where a run by hand sets them (for example `[lane ss_hot wscale 2]` in `make doubled`). The
+lane bench at tt (`signoff sim signoff/toril.toml lane --corner tt`, schematic) printed 58 such lines in 20 minutes,
+40 of them for the lane's transient, among them:
+
+    [lane tt] blocks
+    [lane tt] drv: transient 0.3 of 4.3 ns
+    [lane tt] drv: transient 1.0 of 4.3 ns
+    ...
+    [lane tt] model and calibration
+    [lane tt] operating point, transmitter in reset
+    [lane tt] operating point, receiver logic
+    [lane tt] transient of 424 bits, 34.1 ns
+    [lane tt] lane_run: transient 1.5 of 34.1 ns
+    ...
+    [lane tt] lane_run: transient 33.8 of 34.1 ns
+    [lane tt] figures
+
+ngspice prints its reference value (the simulated time of a transient) every 0.25 s of its own CPU time unless `set
+norefvalue` is given. When a bench has started its reporter (toril/progress.py), toril/spicerun.py leaves that setting
+out of the run's .spiceinit, reads ngspice's stdout as it arrives, and takes the reference values out again before the
+log is written and parsed, so run.log is the same as with `set norefvalue`. A line is printed at every 5 % of the
+deck's stop time, or after 30 s of wall time, and never within 10 s of the last, so short decks stay silent. A deck
+with more than one analysis, or none that is a transient, says only that it is still running, every 30 s. The flow
+bench names each ORFS step of both passes as its log appears, and the step still running every 30 s. The venv's
+installation in `make lane` says so on stderr. `python3 -m toril.spicerun` follows its deck in the same way, tagged
+`[DECK CORNER]`.
+
+The figures on stdout are the same as before, bit for bit, in every run that was compared (schematic): the lane at tt
+(`signoff sim signoff/toril.toml lane --corner tt`, twice) against the sign-off's run of 1cc755c, its lane_waves.txt
+the same byte for byte; the model at tt and at tt with wscale 2 (`signoff sim signoff/toril.toml model --corner tt`,
+twice) against the same sign-off; `python3 bench/rx_timing.py --samples 3 --corner tt`, `python3 bench/offset.py
+--samples 2 --corner tt` and `python3 bench/flow.py --no-run` (on a copy of the sign-off's flow folder) before and
+after. Only the time figures differ (sim_cpu_s, bench_cpu_s, bench_wall_s and the model's blocks_spice_cpu_s,
+model_cpu_s, python_cpu_s). The lane deck's ngspice time at tt was 865.7 and 923.2 CPU s in the two runs, against
+859.8 s in the sign-off's run, on a shared machine. The lane deck of the second run, run again by ngspice alone twice
+side by side, took 898.7 CPU s with its reference values printed (3,186 of them) and 884.6 s with `set norefvalue`, a
+difference within the machine's spread; its stdout with the reference values taken out, and its waves, were the same
+byte for byte. ngspice reads its clock at every time point either way (strace of bench/tdd_pulse.sp: 4,647
+clock_gettime calls in both).
+
+| bench | phases on stderr |
+|---|---|
+| lane (`make lane`, `python3 bench/lane.py`) | blocks, model and calibration, operating point with the transmitter in reset, operating point of the receiver's logic, the transient (followed), figures |
+| model (`make model`, `python3 bench/model.py`) | blocks, model and calibration |
+| rx_timing (`python3 bench/rx_timing.py`) | the deck's size, the nominal copy's operating point, each copy's operating point, the transient (followed), done |
+| offset (`python3 bench/offset.py`) | nominal comparator, trip points at the end codes, raw trip points, trip points near each toggle, search, search again in full slots, reads with the far transmitter off, residual, residual at the other temperature |
+| flow (`make flow`, `python3 bench/flow.py`) | each ORFS step of the lane and top passes as it starts, final timing |
