@@ -1490,6 +1490,20 @@ top's detailed router 39.0 of them), beside the lanes. The 40 CPU min and 12 min
 bench took 2.9 CPU min. The cost tables of the earlier whole CI on d0a0b5f (51 minutes, 298.8 CPU minutes, without
 the rx_timing bench) are kept in doc/notes/280.
 
+Two later whole runs gave the same figures as each other, bit for bit in spec/values.csv, and took longer. The
+release sign-off of a41e470 (`signoff run signoff/toril.toml --release`, clean clone, empty HOME, on a machine that
+other runs shared) took 53.3 minutes and 288.6 CPU minutes, its spec check 42.0 minutes and 264.0 CPU minutes and
+its faults 11.2 minutes and 24.6 CPU minutes. `.ci/run` on a clean clone of 31ef32e (the same cells with their
+comments restyled, and the benches reporting their progress on stderr, section 15.5) took 59 minutes and 357.1 CPU
+minutes (350.4 user and 6.7 system), its spec check 2627 s and 323.5 CPU minutes and its faults 860 s and 31.2 CPU
+minutes. In that run the lane decks took 1074.1 to 1271.7 CPU s (2.53 to 3.00 s a bit), the blocks' measurement
+188.2 to 254.3 CPU s a run, the offset bench 214.7 to 275.1 CPU s a corner and the rx_timing bench 389.8 to 441.8.
+Every bench took 18 to 46 % more CPU than in the run of 1cc755c, the flow's OpenROAD steps as much as the
+transistor benches (93.2 CPU minutes in the steps against 69.1), though they run no ngspice and no code of the
+project. The flow bench's own Python took 129 CPU s beside its steps, against 119 s in the run of 1cc755c. So the
+machine ran slower in that run, and the progress reports cost no CPU that can be told from it. The tables above
+stay those of the run of 1cc755c, whose machine ran nothing else.
+
 ## 15. Benches
 
 The benches are plain ngspice decks and Python scripts in bench/. The sign-off runs the command benches of
