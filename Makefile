@@ -30,7 +30,7 @@ venv: $(VENV)/.done
 
 # The lane at one corner (the typical by default), transistors, PRBS7 through the channel; prints its figures.
 # This is signoff's lane bench run by hand (run folder build/run/lane-$(CORNER)); `signoff sim signoff/toril.toml
-# lane --corner tt` runs the same bench and judges its rows, and exits 1 while the model's rows are not built.
+# lane --corner tt` runs the same bench and judges its rows. It says on stderr which phase it is in.
 lane: venv
 	$(PY) bench/lane.py --corner $(CORNER)
 
