@@ -36,9 +36,10 @@ its outputs directly.
 
 ## Results
 
-The figures below come from one `signoff run signoff/toril.toml` on a clean clone of the commit 1cc755c (`.ci/run`,
-2026-12-22). Each row names the bench that made it, and each bench runs by hand at one corner as `python3
-bench/BENCH.py --corner C`. Schematic figures are the transistor cells on the ASAP7 models with junction areas and
+The figures below come from one `signoff run signoff/toril.toml --release` with an empty HOME on a clean clone of
+the commit a41e470 (2026-12-22), whose cells are those of this tree before the house-style pass over their comments.
+Each row names the bench that made it, and each bench runs by hand at one corner as `python3 bench/BENCH.py
+--corner C`. Schematic figures are the transistor cells on the ASAP7 models with junction areas and
 wire loads, before layout. Model figures are estimates of the statistical model (1 ps rms of random jitter on each
 crossing) built on the transistor blocks measured at the same corner. Limits are the specification's, and those
 marked "own" are the project's own rows in signoff/toril.toml.
@@ -47,20 +48,20 @@ marked "own" are the project's own rows in signoff/toril.toml.
 |---|---|---|---|---|---|---|---|
 | bits wrong of 381 (PRBS7, 424 sent, after word alignment) | lane bench, schematic | 0 | 0 | 0 | 0 | 0 | 0 |
 | eye height at the comparator inputs (mV) | lane bench, schematic | 118.8 | 88.7 | 95.1 | 142.3 | 144.2 | ≥ 75 |
-| recovered-clock pulse, min / max (ps) | lane bench, schematic | 17.45 / 17.63 | 19.58 / 20.00 | 18.61 / 18.90 | 17.13 / 17.26 | 16.75 / 16.99 | 15 to 50 (own ≤ 22) |
-| energy (pJ/bit, bench clocks excluded) | lane bench, schematic | 0.216 | 0.184 | 0.186 | 0.253 | 0.248 | ≤ 0.7 at tt (stretch ≤ 0.45) |
-| sampling edge after rdat settles, min / max (ps) | lane bench, schematic | 22.35 / 28.86 | 25.04 / 33.78 | 23.87 / 31.55 | 21.76 / 27.71 | 21.03 / 26.66 | own ≥ 17.9 / ≤ 37 |
+| recovered-clock pulse, min / max (ps) | lane bench, schematic | 17.48 / 17.65 | 19.81 / 20.21 | 18.80 / 19.07 | 17.13 / 17.27 | 16.72 / 16.89 | 15 to 50 (own ≤ 22) |
+| energy (pJ/bit, bench clocks excluded) | lane bench, schematic | 0.216 | 0.185 | 0.186 | 0.253 | 0.248 | ≤ 0.7 at tt (stretch ≤ 0.45) |
+| sampling edge after rdat settles, min / max (ps) | lane bench, schematic | 22.29 / 28.81 | 25.28 / 34.06 | 23.96 / 31.68 | 21.66 / 27.63 | 20.88 / 26.47 | own ≥ 17.9 / ≤ 37 |
 | q0..q7 after rck1g6's fall, max (ps) | lane bench, schematic | 47.1 | 67.5 | 61.7 | 39.0 | 35.3 | own ≤ 250 |
-| model against transistors, eye height error (%) | lane bench, model against schematic | 3.8 | 3.5 | 2.2 | 6.9 | 5.1 | ≤ 20 |
+| model against transistors, eye height error (%) | lane bench, model against schematic | 3.8 | 3.5 | 2.2 | 6.8 | 5.1 | ≤ 20 |
 | model against transistors, decision times, rms error (ps) | lane bench, model against schematic | 1.91 | 1.32 | 1.40 | 2.55 | 2.36 | ≤ 3 |
-| simulator CPU time of the lane decks, 424 bits (s) | lane bench, schematic | 860 | 807 | 821 | 883 | 934 | — |
-| rck pulse under mismatch, 30 copies, min / max (ps) | rx_timing bench, schematic | 17.05 / 18.81 | 19.19 / 21.27 | 18.18 / 20.07 | 16.71 / 18.37 | 16.40 / 18.26 | own ≥ 15 / ≤ 22 |
-| the same, sigma of the copies' means (ps) | rx_timing bench, schematic | 0.34 | 0.33 | 0.35 | 0.32 | 0.37 | — |
-| rck's peak under mismatch, lowest (of vdd) | rx_timing bench, schematic | 0.912 | 0.905 | 0.896 | 0.932 | 0.933 | own ≥ 0.9, missed at ss_cold |
+| simulator CPU time of the lane decks, 424 bits, on a shared machine (s) | lane bench, schematic | 932 | 897 | 927 | 968 | 1024 | — |
+| rck pulse under mismatch, 30 copies, min / max (ps) | rx_timing bench, schematic | 17.10 / 18.72 | 19.28 / 21.40 | 18.30 / 20.15 | 16.73 / 18.27 | 16.38 / 18.14 | own ≥ 15 / ≤ 22 |
+| the same, sigma of the copies' means (ps) | rx_timing bench, schematic | 0.33 | 0.32 | 0.34 | 0.31 | 0.36 | — |
+| rck's peak under mismatch, lowest (of vdd) | rx_timing bench, schematic | 0.957 | 0.934 | 0.950 | 0.961 | 0.968 | own ≥ 0.9 |
 | rck, rdat or divider errors under mismatch | rx_timing bench, schematic | 0 | 0 | 0 | 0 | 0 | own 0 |
-| timing margin at 1e-12 (UI) | model bench, model | 0.272 | 0.240 | 0.271 | 0.251 | 0.254 | ≥ 0.2 |
-| timing margin with every residual offset at 8 mV (UI) | model bench, model | 0.272 | 0.207 | 0.233 | 0.251 | 0.254 | — |
-| timing margin with doubled wire loads (UI) | model bench, model | 0.243 | 0.176 | 0.238 | 0.226 | 0.229 | stretch ≥ 0.15 |
+| timing margin at 1e-12 (UI) | model bench, model | 0.272 | 0.238 | 0.270 | 0.251 | 0.252 | ≥ 0.2 |
+| timing margin with every residual offset at 8 mV (UI) | model bench, model | 0.272 | 0.204 | 0.232 | 0.251 | 0.252 | — |
+| timing margin with doubled wire loads (UI) | model bench, model | 0.244 | 0.174 | 0.240 | 0.226 | 0.229 | stretch ≥ 0.15 |
 | calibration of 24 comparators by offset_cal (µs) | model bench, model | 0.168 | 0.168 | 0.183 | 0.188 | 0.218 | ≤ 5 |
 | residual comparator offset, worst of 100 (mV) | offset bench, schematic | 1.97 | 3.26 | 1.79 | 2.58 | 1.29 | ≤ 8 |
 | raw comparator offset, worst of 100 / sigma (mV) | offset bench, schematic | 26.5 / 9.30 | 34.6 / 10.08 | 28.7 / 9.10 | 33.7 / 9.82 | 27.5 / 9.29 | reported |
@@ -77,22 +78,28 @@ The logic and its layout have no process corner of their own, and their figures 
 | routed logic, detailed router's violations | flow bench, routed layout | 0 | 0 |
 | synthesised logic, worst setup slack with ideal clocks (ps) | flow_synth bench, netlist | +23.75 | own ≥ 0 |
 
-The run ended SIGNOFF OPEN. 27 of its 28 spec items passed, and the one open is the project's own row
-rx_timing_rck_peak (rck peaks at 0.896 of vdd at ss_cold under mismatch, against 0.9, listed in signoff/pending).
-Its faults check passed 4 of 4, because each planted slip fails its row: the swapped rotation in the receiver, the
-stale first read in offset_cal, the swapped DAC sign (timing margin −0.163 to −0.687 UI) and ck1g6's period typed
-in ns in the flow's SDC (−298.45 ps). The whole run took 46 minutes and 276.5 CPU minutes on 8 cores.
+The run ended SIGNOFF PASS, with 28 of 28 spec items and 4 of 4 faults passed. rck's lowest peak under mismatch, 0.934
+of vdd at ss_hot, now meets the project's own row rx_timing_rck_peak (0.896 at ss_cold on the cells of 1cc755c, before
+tdd's start pulse took 0.4 fF, doc/notes/225). The faults pass because each planted slip fails its row: the swapped
+rotation in the receiver, the stale first read in offset_cal, the swapped DAC sign (timing margin −0.161 to −0.690 UI)
+and ck1g6's period typed in ns in the flow's SDC (−298.45 ps). The whole run took 53.3 minutes and 288.6 CPU minutes
+on 8 cores (spec 2518 s, faults 680 s), on a machine that other runs shared.
 
 Other figures were run by hand and are not part of the sign-off. The transmitter's digital cells alone (`python3
-bench/o5_ser_enc.py --corner C`, schematic) send 121 bits of PRBS7 with no error at every corner, with 53.3 ps or
-more in each de and do window against the 30 ps of design review O5. The channel model loses 2.47 to 2.54 dB per line at
-6.4 GHz (`make channel`, against the specification's 2.5 dB). The lane with doubled wire loads on the cells of 1cc755c gets 0
-of 381 bits wrong at ss_hot and ss_cold (`python3 bench/lane.py --corner C --wscale 2`), and was not run at the
-other three corners on these cells. The datasheet gives every corner's figures and these runs in full.
+bench/o5_ser_enc.py --corner C`, schematic) send 121 bits of PRBS7 with no error at every corner, with 53.3 ps or more
+in each de and do window against the 30 ps of design review O5. The channel model loses 2.47 to 2.54 dB per line at
+6.4 GHz (`make channel`, against the specification's 2.5 dB). The lane with doubled wire loads on the cells of 1cc755c
+gets 0 of 381 bits wrong at ss_hot and ss_cold (`python3 bench/lane.py --corner C --wscale 2`). It was not run at the
+other three corners on these cells, and not run again since tdd's start pulse took 0.4 fF. The mismatch run with
+doubled wires on the cells with the 0.4 fF start pulse (`python3 bench/rx_timing.py --corner ss_hot --wscale 2`,
+schematic, 30 seeded copies) gives rck 20.48-23.02 ps, a lowest peak of 0.945 of vdd, and 8 divider errors in copies
+3, 4 and 29 (signoff/pending: doubled_wires_rck_width_ss_cold). The datasheet gives every corner's figures and these
+runs in full.
 
-The eye at tt, drawn from the waves of the same sign-off run's lane at tt (`python3 bench/lane.py --corner tt
---analyse-only --out build/run/signoff-1cc755c/lane-tt/lane_run --plot doc/plots/eye_tt.png`, on a copy of that
-run's folder):
+The eye at tt is drawn from the waves of the lane at tt in the sign-off run of 1cc755c (`.ci/run`), the cells before
+the 0.4 fF start pulse (`python3 bench/lane.py --corner tt --analyse-only --out
+build/run/signoff-1cc755c/lane-tt/lane_run --plot doc/plots/eye_tt.png`, on a copy of that run's folder). Its eye
+height, 118.834 mV, differs from that of a41e470's run by 0.001 mV.
 
 ![eye at tt](doc/plots/eye_tt.png)
 
@@ -104,9 +111,11 @@ lane at tt, the second runs the tests and then the whole sign-off.
     make lane    # installs the Python packages into .venv, runs the lane at tt, prints its figures
     make test    # pytest, then signoff run signoff/toril.toml (every bench at every corner, and the planted faults)
 
-`make test` took 46 minutes and 276.5 CPU minutes on 8 cores in the run above, most of it the five transistor
-lanes and the flow side by side. With fewer cores it takes longer in proportion to the CPU time. CI is `.ci/run`,
-which installs what it can and calls `make test`.
+Every long bench says on stderr what it is doing (datasheet section 15.5), and its stdout carries only its figures.
+The sign-off in the run above took 53.3 minutes and 288.6 CPU minutes on 8 cores, on a machine that other runs
+shared, and `make test` by `.ci/run` on 1cc755c took 46 minutes and 276.5 CPU minutes on an idle one. Most of it is
+the five transistor lanes and the flow side by side. With fewer cores it takes longer in proportion to the CPU time.
+CI is `.ci/run`, which installs what it can and calls `make test`.
 
 The project needs the tools below on PATH. The sign-off command `signoff` is one of them, and the project does not
 contain it.
