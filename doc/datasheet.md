@@ -11,10 +11,12 @@ SystemVerilog for eight lanes (section 10). The timing margin and the calibratio
 model built on the transistor blocks at each corner (section 11). Every figure names the command that made it and
 says whether it is the schematic's (transistors) or the model's.
 
-Unless a section says otherwise, its figures come from one whole sign-off, `signoff run signoff/toril.toml`, run
-by `.ci/run` on a clean clone of the commit 1cc755c on 2026-12-22. That run is called "the sign-off run" below,
-and each of its figures names the bench that printed it (`python3 bench/BENCH.py --corner C` by hand). Figures of
-older runs are marked as such, with the commit or the cells they were made on.
+Unless a section says otherwise, its figures come from one whole sign-off, `signoff run signoff/toril.toml`, run by
+`.ci/run` on a clean clone of the commit 1cc755c on 2026-12-22. That run is called "the sign-off run" below, and each
+of its figures names the bench that printed it (`python3 bench/BENCH.py --corner C` by hand). Figures of older runs
+are marked as such, with the commit or the cells they were made on. Sections 4 and 6.1 give instead the release
+sign-off, `signoff run signoff/toril.toml --release` with an empty HOME on a clean clone of a41e470 (tdd's start pulse
+at 0.4 fF, doc/notes/225), which ended SIGNOFF PASS on a machine that other runs shared.
 
 ## 2. Operating conditions
 
@@ -573,34 +575,35 @@ chan), so a deck that instantiates lane includes that file.
 
 ## 4. Lane figures at each corner
 
-The lane bench sends PRBS7 through the channel model, 424 bits, and checks a 381-bit window after word alignment.
-The comparators carry the seeded mismatch and codes of section 2, and every other receiver block carries a seeded
-mismatch of its own (section 6.1). The deck has the Newton tolerances and largest step of doc/notes/076. The table
-gives the lane bench of the sign-off run (`python3 bench/lane.py --corner C`, schematic) at each corner. The model's
-rows on the same bits are in section 11, and the lane with doubled wire loads is in section 12.
+The lane bench sends PRBS7 through the channel model, 424 bits, and checks a 381-bit window after word alignment. The
+comparators carry the seeded mismatch and codes of section 2, and every other receiver block carries a seeded mismatch
+of its own (section 6.1). The deck has the Newton tolerances and largest step of doc/notes/076. The table gives the
+lane bench of the release sign-off of a41e470 (`python3 bench/lane.py --corner C`, schematic) at each corner. The
+model's rows on the same bits are in section 11, and the lane with doubled wire loads is in section 12.
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | limit |
 |---|---|---|---|---|---|---|
 | bits wrong of 381 | 0 | 0 | 0 | 0 | 0 | 0 |
 | eye height at the comparator inputs (mV) | 118.8 | 88.7 | 95.1 | 142.3 | 144.2 | ≥ 75 |
-| recovered-clock pulse, min (ps) | 17.45 | 19.58 | 18.61 | 17.13 | 16.75 | ≥ 15 |
-| recovered-clock pulse, max (ps) | 17.63 | 20.00 | 18.90 | 17.26 | 16.99 | ≤ 50 (own row ≤ 22) |
-| energy (pJ/bit) | 0.216 | 0.184 | 0.186 | 0.253 | 0.248 | ≤ 0.7 at tt (stretch ≤ 0.45) |
+| recovered-clock pulse, min (ps) | 17.48 | 19.81 | 18.80 | 17.13 | 16.72 | ≥ 15 |
+| recovered-clock pulse, max (ps) | 17.65 | 20.21 | 19.07 | 17.27 | 16.89 | ≤ 50 (own row ≤ 22) |
+| energy (pJ/bit) | 0.216 | 0.185 | 0.186 | 0.253 | 0.248 | ≤ 0.7 at tt (stretch ≤ 0.45) |
 | lane power (mW) | 2.77 | 2.36 | 2.38 | 3.24 | 3.17 | — |
-| sampling edge after rdat settles, min / max (ps) | 22.35 / 28.86 | 25.04 / 33.78 | 23.87 / 31.55 | 21.76 / 27.71 | 21.03 / 26.66 | own rows ≥ 17.9 / ≤ 37 |
+| sampling edge after rdat settles, min / max (ps) | 22.29 / 28.81 | 25.28 / 34.06 | 23.96 / 31.68 | 21.66 / 27.63 | 20.88 / 26.47 | own rows ≥ 17.9 / ≤ 37 |
 | q0..q7 after rck1g6's fall, min / max (ps) | 25.7 / 47.1 | 36.2 / 67.5 | 33.8 / 61.7 | 21.3 / 39.0 | 19.5 / 35.3 | own row ≤ 250 |
 | trim codes A−B, B−C, C−A | −4, 4, −19 | −1, 5, −11 | 0, 7, −14 | −8, 0, −22 | −6, 3, −26 | — |
 | residual offsets, the model's, worse of the two crossings (mV) | 0.40, 0.43, 0.38 | 2.14, 0.30, 0.95 | 1.30, 0.33, 0.29 | 1.42, 1.80, 0.61 | 0.60, 0.29, 0.30 | — |
-| simulator CPU time of the lane decks (s) | 860 | 807 | 821 | 883 | 934 | — |
+| simulator CPU time of the lane decks, shared machine (s) | 932 | 897 | 927 | 968 | 1024 | — |
 
-The recovered-clock pulse keeps 1.75 ps or more inside 15-22 ps at every corner, and the mismatch run of section 6.1
-is the narrower test. The sampling edge keeps 3.1 ps over its own row's 17.9 ps at ff_cold and 3.2 ps under its 37 ps
-at ss_hot. D's mirror in tdd draws 160 µA all the time, which raised the energy at tt by 0.007 pJ/bit over the earlier
-one-shot (doc/notes/280).
+The recovered-clock pulse keeps 1.72 ps or more inside 15-22 ps at every corner, and the mismatch run of section 6.1
+is the narrower test. The sampling edge keeps 2.98 ps over its own row's 17.9 ps at ff_cold and 2.94 ps under its 37
+ps at ss_hot. D's mirror in tdd draws 160 µA all the time, which raised the energy at tt by 0.007 pJ/bit over the
+earlier one-shot (doc/notes/280).
 
-The eye at tt below is drawn from the waves of the sign-off run's lane at tt, read again from a copy of that run's
-folder (`python3 bench/lane.py --corner tt --analyse-only --out build/run/signoff-1cc755c/lane-tt/lane_run --plot
-doc/plots/eye_tt.png`). It gives the run's eye height, 118.8 mV.
+The eye at tt below is drawn from the waves of the lane at tt in the `.ci/run` of 1cc755c, before tdd's start pulse
+took 0.4 fF, read again from a copy of that run's folder (`python3 bench/lane.py --corner tt --analyse-only --out
+build/run/signoff-1cc755c/lane-tt/lane_run --plot doc/plots/eye_tt.png`). Its eye height, 118.834 mV, differs from
+that of the release sign-off of a41e470 by 0.001 mV.
 
 ![eye at tt, schematic](plots/eye_tt.png)
 
@@ -745,27 +748,30 @@ m and vdd by rck, and the hold mirrors are 32 fins (40 µA). m's capacitance is 
 on it. The keeper's pull-up, released by rst, takes rck to the rail. tdd's hold of the old winner is 4-fin
 pull-ups into 1.0 fF (doc/notes/232-235).
 
-The sign-off's bench rx_timing (`python3 bench/rx_timing.py --corner C`) puts 30 copies of bias_rx, wta, tdd, sdly
-and the first divider in one deck. Each copy carries the specification's mismatch on every transistor (delvtrand,
-12 mV times sqrt(2/fins), seeds 5000 and up, a seed a cell and copy), on the same comparator-like edges (14
-transitions, each of the six kinds with either deciding comparator late). Its rows ask for every pulse 15-22 ps
-wide, rck at 90 % of vdd, and no rck, rdat or divider error. The table gives the sign-off run's figures (schematic,
+The sign-off's bench rx_timing (`python3 bench/rx_timing.py --corner C`) puts 30 copies of bias_rx, wta, tdd, sdly and
+the first divider in one deck. Each copy carries the specification's mismatch on every transistor (delvtrand, 12 mV
+times sqrt(2/fins), seeds 5000 and up, a seed a cell and copy), on the same comparator-like edges (14 transitions,
+each of the six kinds with either deciding comparator late). Its rows ask for every pulse 15-22 ps wide, rck at 90 %
+of vdd, and no rck, rdat or divider error. The table gives the figures of the release sign-off of a41e470 (schematic,
 in ps unless marked): the narrowest and widest pulse over every pulse of every copy, the mean and sigma over the
 copies' means, the mean ± 4 sigma, and the bench's CPU time.
 
 | corner | min | max | mean | sigma | mean − 4σ | mean + 4σ | rck peak / vdd | old winner's hold, min | term overlap, min | errors (rck / rdat / div) | CPU s |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 17.05 | 18.81 | 17.78 | 0.34 | 16.42 | 19.14 | 0.912 | 38.8 | 31.8 | 0 / 0 / 0 | 382 |
-| ss_hot | 19.19 | 21.27 | 19.94 | 0.33 | 18.64 | 21.25 | 0.905 | 54.3 | 45.4 | 0 / 0 / 0 | 327 |
-| ss_cold | 18.18 | 20.07 | 18.93 | 0.35 | 17.52 | 20.34 | 0.896 | 50.0 | 42.1 | 0 / 0 / 0 | 338 |
-| ff_hot | 16.71 | 18.37 | 17.39 | 0.32 | 16.11 | 18.67 | 0.932 | 32.5 | 26.2 | 0 / 0 / 0 | 360 |
-| ff_cold | 16.40 | 18.26 | 17.20 | 0.37 | 15.74 | 18.67 | 0.933 | 29.6 | 23.8 | 0 / 0 / 0 | 347 |
+| tt | 17.10 | 18.72 | 17.73 | 0.33 | 16.43 | 19.04 | 0.957 | 38.8 | 31.8 | 0 / 0 / 0 | 354 |
+| ss_hot | 19.28 | 21.40 | 20.06 | 0.32 | 18.77 | 21.36 | 0.934 | 54.3 | 45.3 | 0 / 0 / 0 | 330 |
+| ss_cold | 18.30 | 20.15 | 18.98 | 0.34 | 17.62 | 20.35 | 0.950 | 50.0 | 42.1 | 0 / 0 / 0 | 349 |
+| ff_hot | 16.73 | 18.27 | 17.35 | 0.31 | 16.10 | 18.59 | 0.961 | 32.5 | 26.2 | 0 / 0 / 0 | 369 |
+| ff_cold | 16.38 | 18.14 | 17.10 | 0.36 | 15.67 | 18.54 | 0.968 | 29.6 | 23.8 | 0 / 0 / 0 | 367 |
 
-Every pulse lies 1 ps inside 15-22 ps except at ss_hot (21.27 ps, 0.73 ps under 22). rck peaks under 90 % of vdd
-at ss_cold, so the sign-off's row rx_timing_rck_peak is open (signoff/pending: toril:spec:rx_timing_rck_peak,
-rck_width_room). The one-shot before this design gave 11.69-29.71 ps over the corners with a sigma of 2.20-3.47 ps
-(doc/notes/224). With doubled wire loads (`--wscale 2`, by hand, doc/notes/235) the run at ss_hot gives pulses up
-to 22.79 ps and 4 divider errors, over the project's 22 ps (signoff/pending: doubled_wires_rck_width_ss_cold).
+Every pulse lies 1 ps inside 15-22 ps except at ss_hot (21.40 ps, 0.60 ps under 22, signoff/pending: rck_width_room).
+rck peaks at 0.934 of vdd or more, so the sign-off's row rx_timing_rck_peak is met (0.896 at ss_cold before tdd's
+start pulse took 0.4 fF, doc/notes/225). The CPU times are from a machine that other runs shared. The one-shot before
+this design gave 11.69-29.71 ps over the corners with a sigma of 2.20-3.47 ps (doc/notes/224). With doubled wire loads
+(`--wscale 2`, by hand, doc/notes/235) the run at ss_hot gave pulses up to 22.79 ps and 4 divider errors on the cells
+of 1cc755c, and with the 0.4 fF start pulse 20.48-23.02 ps, a lowest peak of 0.945 of vdd and 8 divider errors in
+copies 3, 4 and 29 (`python3 bench/rx_timing.py --corner ss_hot --wscale 2`, 30 seeded copies, schematic), over the
+project's 22 ps (signoff/pending: doubled_wires_rck_width_ss_cold).
 
 The lane deck carries seeded mismatch on every receiver block too (bench/lane.py RX_MISMATCH: bias_rx, wta, tdd,
 sdly, the three dividers and des, des's 35 latches each a copy of its own, seeds 1011-1018), beside the three
