@@ -790,17 +790,17 @@ again at 0 V where one differs), and the residual at the other end of 0-105 °C 
 
 Every trip point is a servo operating point started from the nominal comparator's nodes at the same code. The
 search (one code a slot) and the reads at 0 V are transients with cal asserted (doc/notes/084, 200). A comparator
-whose raw offset lies beyond the range keeps its end code, is flagged and is measured there, and its residual
-counts in the worst (doc/notes/150). The table gives the sign-off run's figures (schematic), in mV unless marked.
-CPU s is sim_cpu_s, the ngspice runs' CPU time.
+whose raw offset lies beyond the range keeps its end code, is flagged and is measured there, and its residual counts
+in the worst (doc/notes/150). The table gives the sign-off run's figures (schematic), in mV unless marked. CPU s is
+sim_cpu_s, the ngspice runs' CPU time, on a machine that other runs shared.
 
 | corner | raw, worst | raw, mean / σ | residual, worst | trim range | trim_range_sigma (range / raw σ) | LSB, mean | DAC step error, largest | drift, worst | flagged | CPU s |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 26.5 | 3.00 / 9.30 | 1.97 | 53.5 | 5.76 | 1.03 | 0.74 | 6.24 | 0 | 198 |
-| ss_hot | 34.6 | 0.98 / 10.08 | 3.26 | 53.8 | 5.34 | 1.11 | 0.98 | 4.56 | 0 | 148 |
-| ss_cold | 28.7 | 0.30 / 9.10 | 1.79 | 46.9 | 5.16 | 0.92 | 0.69 | 5.00 | 0 | 156 |
-| ff_hot | 33.7 | 7.78 / 9.82 | 2.58 | 63.5 | 6.47 | 1.21 | 0.67 | 6.89 | 0 | 160 |
-| ff_cold | 27.5 | 4.59 / 9.29 | 1.29 | 48.1 | 5.18 | 0.93 | 0.48 | 10.25 | 0 | 165 |
+| tt | 26.5 | 3.00 / 9.30 | 1.97 | 53.5 | 5.76 | 1.03 | 0.74 | 6.24 | 0 | 180 |
+| ss_hot | 34.6 | 0.98 / 10.08 | 3.26 | 53.8 | 5.34 | 1.11 | 0.98 | 4.56 | 0 | 157 |
+| ss_cold | 28.7 | 0.30 / 9.10 | 1.79 | 46.9 | 5.16 | 0.92 | 0.69 | 5.00 | 0 | 168 |
+| ff_hot | 33.7 | 7.78 / 9.82 | 2.58 | 63.5 | 6.47 | 1.21 | 0.67 | 6.89 | 0 | 182 |
+| ff_cold | 27.5 | 4.59 / 9.29 | 1.29 | 48.1 | 5.18 | 0.93 | 0.48 | 10.25 | 0 | 187 |
 
 Every run meets the rows residual_offset (≤ 8 mV, with at least 4.74 mV to spare at ss_hot, the worst), trim_range
 (≥ 40 mV) and offset_samples (100), and no comparator was flagged (cal_flagged 0). The smaller end of the range
