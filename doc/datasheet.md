@@ -1187,21 +1187,21 @@ hand `make model CORNER=C`). Every figure is the model's estimate on the transis
 | figure (model) | tt | ss_hot | ss_cold | ff_hot | ff_cold | limit |
 |---|---|---|---|---|---|---|
 | eye height, every history (mV) | 116.5 | 88.4 | 95.4 | 135.2 | 139.1 | — |
-| hold side | 21.29 | 23.00 | 21.97 | 19.65 | 19.83 | — |
-| setup side | 24.82 | 18.79 | 21.16 | 27.79 | 29.29 | — |
-| divider side | 31.18 | 23.13 | 26.82 | 32.60 | 35.00 | — |
+| hold side | 21.22 | 23.23 | 22.05 | 19.57 | 19.71 | — |
+| setup side | 24.90 | 18.59 | 21.12 | 27.87 | 29.42 | — |
+| divider side | 31.22 | 22.99 | 26.74 | 32.64 | 35.09 | — |
 | hold race | 36.06 | 24.85 | 27.81 | 39.92 | 41.93 | — |
-| timing margin (UI) | 0.272 | 0.240 | 0.271 | 0.251 | 0.254 | ≥ 0.2 |
+| timing margin (UI) | 0.272 | 0.238 | 0.270 | 0.251 | 0.252 | ≥ 0.2 |
 | side that sets it | hold | setup | setup | hold | hold | — |
-| timing margin, every trip at 8 mV (UI) | 0.272 | 0.207 | 0.233 | 0.251 | 0.254 | — |
+| timing margin, every trip at 8 mV (UI) | 0.272 | 0.204 | 0.232 | 0.251 | 0.252 | — |
 | shortest decision interval at 1e-12 | 58.36 | 56.38 | 57.85 | 57.87 | 58.67 | — |
 | race term, residuals of the run / at 8 mV | 96.0 (bound) / 116.8 | 149.4 / 84.8 | 96.7 (bound) / 80.7 | 98.0 (bound) / 97.1 | 94.5 (bound) / 93.5 | — |
 | raw offset σ at the full crossing, the model's mismatch run (mV) | 9.38 | 10.32 | 9.21 | 9.91 | 9.34 | — |
 | largest residual offset, the model's (mV) | 1.85 | 2.82 | 1.68 | 2.52 | 1.37 | — |
 | calibration of 24 comparators, µs (cycles) | 0.168 (134) | 0.168 (134) | 0.183 (146) | 0.188 (150) | 0.218 (174) | ≤ 5 µs |
 
-The timing margin holds 0.2 UI at all five corners. The least is 0.240 UI at ss_hot, where the setup side sets it,
-as at ss_cold, and the hold side sets it at tt, ff_hot and ff_cold. With every trip at 8 mV the margin is 0.207 UI at
+The timing margin holds 0.2 UI at all five corners. The least is 0.238 UI at ss_hot, where the setup side sets it,
+as at ss_cold, and the hold side sets it at tt, ff_hot and ff_cold. With every trip at 8 mV the margin is 0.204 UI at
 ss_hot. The model's largest residual lies within 14 % of the offset bench's of section 7 (1.97, 3.26, 1.79, 2.58
 and 1.29 mV), ss_hot the farthest (2.82 against 3.26 mV). The race term is positive everywhere. With every rising
 wire 8 ps late, the comparator of the two low wires switches 80.7 ps or more after the decision at 8 mV, and with
@@ -1232,7 +1232,7 @@ transistors', with each transition's window placed by the model. The agreement f
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | limit |
 |---|---|---|---|---|---|---|
 | eye height, model / transistors (mV) | 116.5 / 118.8 | 88.4 / 88.7 | 95.4 / 95.1 | 135.2 / 142.3 | 139.1 / 144.2 | — |
-| eye height error (%) | 3.8 | 3.5 | 2.2 | 6.9 | 5.1 | ≤ 20 |
+| eye height error (%) | 3.8 | 3.5 | 2.2 | 6.8 | 5.1 | ≤ 20 |
 | decision times, rms error / mean (ps) | 1.91 / +1.82 | 1.32 / +1.20 | 1.40 / +1.29 | 2.55 / +2.39 | 2.36 / +2.23 | ≤ 3 rms |
 
 The comparator's delay comes from the three comparators on one bias_rx, loaded by the real wta, tdd and sdly and
@@ -1247,8 +1247,8 @@ sign-off's fault item dac_sign_swap, judged on the row timing_margin at the five
 240 comparators of the model's mismatch run to the end of the range (cal_flagged 240). A transition that never
 decides carries no bit at any sampling position, so the model takes the shortest decision interval as zero there
 and prints eye_closed = 1 (toril/model.py, shortest_decision_or_closed). In the sign-off run's faults check the
-patched copy gave a timing margin of −0.608 UI at tt, −0.687 at ss_hot, −0.664 at ss_cold, −0.554 at ff_hot and
-−0.163 UI at ff_cold, with the eye closed at every corner but ff_cold, so the row fails and the fault is caught.
+patched copy gave a timing margin of −0.607 UI at tt, −0.690 at ss_hot, −0.665 at ss_cold, −0.553 at ff_hot and
+−0.161 UI at ff_cold, with the eye closed at every corner but ff_cold, so the row fails and the fault is caught.
 How the model handled a closed eye before is in doc/notes/280.
 
 ### 11.1 The false winner on transistors
@@ -1283,17 +1283,18 @@ and doubled wire loads (model on transistor blocks, in ps unless marked).
 | win need, wscale 1 | 22.30 | 31.53 | 30.04 | 17.95 | 16.75 |
 | shortest decision interval at 1e-12, wscale 1 | 58.36 | 56.38 | 57.85 | 57.87 | 58.67 |
 | hold race, wscale 1 (UI) | 0.462 | 0.318 | 0.356 | 0.511 | 0.537 |
-| win need, wscale 2 | 25.80 | 37.33 | 35.44 | 20.42 | 19.00 |
-| shortest decision interval at 1e-12, wscale 2 | 55.59 | 51.52 | 54.17 | 55.74 | 56.55 |
+| win need, wscale 2 | 25.80 | 37.33 | 35.45 | 20.42 | 19.00 |
+| shortest decision interval at 1e-12, wscale 2 | 55.59 | 51.52 | 54.18 | 55.74 | 56.55 |
 | hold race, wscale 2 (UI) | 0.381 | 0.182 | 0.240 | 0.452 | 0.481 |
 
-The hold race sets the margin at no corner. It comes nearest at ss_hot with doubled wires, 0.182 UI against the
-divider side's 0.176 UI. With the hold of ac6c144, before doc/notes/232-235, the one-UI winner's node at ss_hot with
+The hold race sets the margin only at ss_cold with doubled wires, where it is 18.74 ps against the divider side's
+18.77 ps and the hold side's 18.88 ps (0.240 UI, section 12). At ss_hot with doubled wires it is 0.182 UI against the
+divider side's 0.174 UI. With the hold of ac6c144, before doc/notes/232-235, the one-UI winner's node at ss_hot with
 doubled wires reached 0.9 vdd 63.0 ps after its winner rose, and the margin with this term was −0.123 UI there and
 0.024 UI at ss_hot with normal wires (doc/notes/233).
 
 The receive timing mismatch run of the sign-off (section 6.1) reads the same needs on each of its 30 copies. Its
-worst win need is 26.58 ps at tt, 37.44 at ss_hot, 36.01 at ss_cold, 20.86 at ff_hot and 19.66 ps at ff_cold, so
+worst win need is 26.57 ps at tt, 37.45 at ss_hot, 36.00 at ss_cold, 20.86 at ff_hot and 19.66 ps at ff_cold, so
 the worst copy still wins 18.9 ps inside the model's shortest interval at ss_hot. With doubled wire loads the same
 run at ss_hot by hand (`python3 bench/rx_timing.py --corner ss_hot --wscale 2`, 30 seeded copies, schematic, on the
 cells with tdd's hold at 0.8 fF) gave a worst win need of 46.02 ps, the old winner's hold 64.52-77.86 ps and no
