@@ -1312,19 +1312,20 @@ side that sets it at wscale 2 (model on transistor blocks, 1 ps rms on each cros
 
 | corner | wscale 1 | wscale 2 | side that sets it at wscale 2 |
 |---|---|---|---|
-| tt | 0.272 | 0.243 | hold (18.97 ps) |
-| ss_hot | 0.240 | 0.176 | divider (13.79 ps) |
-| ss_cold | 0.271 | 0.238 | hold (18.58 ps) |
-| ff_hot | 0.251 | 0.226 | hold (17.65 ps) |
-| ff_cold | 0.254 | 0.229 | hold (17.91 ps) |
+| tt | 0.272 | 0.244 | hold (19.06 ps) |
+| ss_hot | 0.238 | 0.174 | divider (13.59 ps) |
+| ss_cold | 0.270 | 0.240 | hold race (18.74 ps) |
+| ff_hot | 0.251 | 0.226 | hold (17.67 ps) |
+| ff_cold | 0.252 | 0.229 | hold (17.85 ps) |
 
-Doubled wires cost the model's margin 0.025 to 0.064 UI, most at ss_hot, where it keeps the stretch row's 0.15 UI
-by 0.026 UI. With every trip at 8 mV the margin at wscale 2 is 0.141 UI at ss_hot, 0.198 UI at ss_cold and the
+Doubled wires cost the model's margin 0.024 to 0.064 UI, most at ss_hot, where it keeps the stretch row's 0.15 UI
+by 0.024 UI. With every trip at 8 mV the margin at wscale 2 is 0.138 UI at ss_hot, 0.198 UI at ss_cold and the
 margin itself at the other three corners. The eye height of the model falls by 0.7 to 1.1 mV.
 
-The lane at wscale 2 was run by hand on the cells of 1cc755c at ss_hot and ss_cold (`python3 bench/lane.py --corner
-C --wscale 2`, schematic, PRBS7, 424 bits, 381 checked). The lane at wscale 2 runs its own calibration on the model
-at wscale 2. The table sets its figures beside the sign-off run's lane at wscale 1.
+The lane at wscale 2 was run by hand on the cells of 1cc755c at ss_hot and ss_cold (`python3 bench/lane.py --corner C
+--wscale 2`, schematic, PRBS7, 424 bits, 381 checked). The lane at wscale 2 runs its own calibration on the model at
+wscale 2. The table sets its figures beside the lane at wscale 1 of the sign-off of 1cc755c, on the same cells. It was
+not run again since tdd's start pulse took 0.4 fF (the lane at wscale 1 of a41e470 is in section 4).
 
 | figure | ss_hot, wscale 1 | ss_hot, wscale 2 | ss_cold, wscale 1 | ss_cold, wscale 2 | limit |
 |---|---|---|---|---|---|
@@ -1333,9 +1334,9 @@ at wscale 2. The table sets its figures beside the sign-off run's lane at wscale
 | recovered-clock pulse, min / max (ps) | 19.58 / 20.00 | 20.34 / 21.46 | 18.61 / 18.90 | 19.82 / 20.23 | 15 to 50 (own ≤ 22) |
 | sampling edge after rdat settles, min / max (ps) | 25.04 / 33.78 | 22.50 / 34.04 | 23.87 / 31.55 | 21.75 / 31.39 | own ≥ 17.9 / ≤ 37 |
 
-The other three corners were not run at wscale 2 on these cells. The mismatch run with doubled wires reaches
-22.79 ps at ss_hot with 4 divider errors (section 6.1, signoff/pending: doubled_wires_rck_width_ss_cold). tdd's
-capacitor and mirror are not scaled for doubled wires.
+The other three corners were not run at wscale 2 on these cells. The mismatch run with doubled wires on the 0.4 fF
+start pulse reaches 23.02 ps at ss_hot with 8 divider errors (section 6.1, signoff/pending:
+doubled_wires_rck_width_ss_cold). tdd's capacitor and mirror are not scaled for doubled wires.
 
 The lane at wscale 2 at every corner is older. It was run by `make doubled` on the cells before the one-shot of
 doc/notes/220-224 (schematic), and its figures are these.
