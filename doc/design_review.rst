@@ -31,7 +31,7 @@ O: ordinary operation, M: limits, errors and mode changes, B: against the budget
      - A sampling delay between rck and the first divider. Since the one-shot tdd (D1-D5) sdly is three inverters
        after rck's fall, so tdd's own capacitor-timed pulse places the edge.
      - lane bench ``sample_delay_min_ps``/``_max_ps``; bench/tdd_pulse.sp; own rows sample_after_rdat_min/max
-     - Lane at the five corners (``python3 bench/lane.py --corner C``) in the sign-off run of 1cc755c (``signoff run signoff/toril.toml`` by ``.ci/run`` on a clean clone): the edge comes 21.03 ps (ff_cold) to 33.78 ps (ss_hot) after rdat settles, own rows 17.9 and 37 ps met, and 0 of 381 bits are wrong at each corner.
+     - Lane at the five corners (``python3 bench/lane.py --corner C``) in the release sign-off of a41e470 (``signoff run signoff/toril.toml --release``, empty HOME, clean clone): the edge comes 20.88 ps (ff_cold) to 34.06 ps (ss_hot) after rdat settles, own rows 17.9 and 37 ps met, and 0 of 381 bits are wrong at each corner.
    * - O2
      - A switch on the falling wire made the falling step larger than the rising one, current left the bundle on
        every edge and a common-mode dip rang at the open star.
@@ -44,7 +44,7 @@ O: ordinary operation, M: limits, errors and mode changes, B: against the budget
      - medium
      - Current-mode TX, so one fixed network; crossing-time agreement row added.
      - rows eye_model_agreement, crossing_model_agreement (bench lane)
-     - Model on the lane's own bits in the sign-off run of 1cc755c (``signoff run signoff/toril.toml`` by ``.ci/run`` on a clean clone) (datasheet section 11): eye height within 2.2-6.9 %, decision times within 1.32-2.55 ps rms at the five corners.
+     - Model on the lane's own bits in the release sign-off of a41e470 (``signoff run signoff/toril.toml --release``, empty HOME, clean clone) (datasheet section 11): eye height within 2.2-6.8 %, decision times within 1.32-2.55 ps rms at the five corners.
    * - O4
      - The tdd equations, written as a sum of W_next times WW_prev, read as counter-clockwise: every bit inverted.
      - high
@@ -101,7 +101,7 @@ O: ordinary operation, M: limits, errors and mode changes, B: against the budget
      - Sampling 25 ps after rdat settles (16-37 ps at every corner); the model takes the setup side from two
        crossings.
      - row timing_margin (model); lane ``sample_delay_*``
-     - ``python3 bench/model.py --corner C`` in the sign-off run of 1cc755c (``signoff run signoff/toril.toml`` by ``.ci/run`` on a clean clone): setup side 18.79 ps (ss_hot) to 29.29 ps (ff_cold); timing margin 0.240 UI (ss_hot) to 0.272 UI (tt), met at every corner.
+     - ``python3 bench/model.py --corner C`` in the release sign-off of a41e470 (``signoff run signoff/toril.toml --release``, empty HOME, clean clone): setup side 18.59 ps (ss_hot) to 29.42 ps (ff_cold); timing margin 0.238 UI (ss_hot) to 0.272 UI (tt), met at every corner.
    * - B2
      - Superposition with a switched TX end gives a falling wire the rising shape: eye 25-35 % off.
      - medium
@@ -114,7 +114,7 @@ O: ordinary operation, M: limits, errors and mode changes, B: against the budget
      - high
      - Pulse designed for 15-22 ps at every corner (own row rclk_width_divider); divider low-time need measured.
      - rows rclk_width_min/max, rclk_width_divider; bench/div_char.sp
-     - In the sign-off run of 1cc755c (``signoff run signoff/toril.toml`` by ``.ci/run`` on a clean clone): lane (``python3 bench/lane.py --corner C``) pulses 16.75 (ff_cold) to 20.00 ps (ss_hot) over the five corners; under mismatch (``python3 bench/rx_timing.py --corner C``) 16.40 to 21.27 ps; model (``python3 bench/model.py --corner C``) the divider's low time at the shortest interval exceeds its need by 23.13 ps (ss_hot) to 35.00 ps (ff_cold).
+     - In the release sign-off of a41e470 (``signoff run signoff/toril.toml --release``, empty HOME, clean clone): lane (``python3 bench/lane.py --corner C``) pulses 16.72 (ff_cold) to 20.21 ps (ss_hot) over the five corners; under mismatch (``python3 bench/rx_timing.py --corner C``) 16.38 to 21.40 ps; model (``python3 bench/model.py --corner C``) the divider's low time at the shortest interval exceeds its need by 22.99 ps (ss_hot) to 35.09 ps (ff_cold).
    * - B4
      - A near-weak-inversion unit source has about 34 % current spread, so binary major-carry steps reach 5-9 mV.
      - medium
@@ -148,7 +148,7 @@ O: ordinary operation, M: limits, errors and mode changes, B: against the budget
      - Sampling edge placed on the corrected sides; own row sample_after_rdat_min = 15.6 ps plus the des latch's
        setup (2.3 ps at tt, bench/des_latch.sp).
      - lane ``sample_delay_min_ps``; model hold side (edge after rdat less the latch's setup)
-     - as O1; with des's latches rebalanced (window 10 -> 3 ps, doc/notes/130) the model's hold side is 19.65 ps (ff_hot) to 23.00 ps (ss_hot) in the sign-off run of 1cc755c (``signoff run signoff/toril.toml`` by ``.ci/run`` on a clean clone).
+     - as O1; with des's latches rebalanced (window 10 -> 3 ps, doc/notes/130) the model's hold side is 19.57 ps (ff_hot) to 23.23 ps (ss_hot) in the release sign-off of a41e470 (``signoff run signoff/toril.toml --release``, empty HOME, clean clone).
    * - C2
      - Slip detection in LINK_UP relied on PRBS lock, which user data breaks at once.
      - high
@@ -263,7 +263,7 @@ specification, the plan and the three cells, ran nothing, and found no fault in 
      - medium
      - Not made: the des latch's setup at ss_hot and the setup side come with the model's timing margin.
      - bench/des_latch.sp at five corners; model (pending)
-     - des latch at ss_hot (``python3 -m toril.spicerun bench/des_latch.sp --corner ss_hot``): setup 6.6 ps, hold 0.6 ps; the lane's edge comes 24.9 ps or more after rdat there, so 18.3 ps stays above the setup. The model's setup side, since built, is 18.79 ps at ss_hot in the sign-off run of 1cc755c (``signoff run signoff/toril.toml`` by ``.ci/run`` on a clean clone).
+     - des latch at ss_hot (``python3 -m toril.spicerun bench/des_latch.sp --corner ss_hot``): setup 6.6 ps, hold 0.6 ps; the lane's edge comes 24.9 ps or more after rdat there, so 18.3 ps stays above the setup. The model's setup side, since built, is 18.59 ps at ss_hot in the release sign-off of a41e470 (``signoff run signoff/toril.toml --release``, empty HOME, clean clone).
    * - D4
      - tdd's 60 fF decoupling capacitor on dbias went to node 0, not to vss, so vss bounce on the RX die moved the
        mirror currents.
@@ -307,7 +307,7 @@ estimates at 1e-12 with 1 ps rms on each crossing; the others are the schematic'
        rvt (161); tdd's start pulse ends before the reset, so rck's fall no longer fights it (164); the
        comparator's input stage with headroom (140).
      - model bench at five corners; lane rows rclk_width_min/max, rclk_width_divider, sample_after_rdat_min/max
-     - In the sign-off run of 1cc755c (``signoff run signoff/toril.toml`` by ``.ci/run`` on a clean clone), benches model, lane and rx_timing: timing_margin 0.272 (tt), 0.240 (ss_hot), 0.271 (ss_cold), 0.251 (ff_hot), 0.254 UI (ff_cold), model; 0.207 UI or more with every trip at 8 mV. Lane: 0 of 381 bits wrong at every corner, rck 16.75 (ff_cold) to 20.00 ps (ss_hot), sampling edge 21.03 to 33.78 ps after rdat. Under mismatch rck keeps the 1 ps aimed at inside 15-22 ps except at ss_hot (21.27 ps), and peaks at 0.896 of vdd at ss_cold (signoff/pending: rck_width_room, toril:spec:rx_timing_rck_peak).
+     - In the release sign-off of a41e470 (``signoff run signoff/toril.toml --release``, empty HOME, clean clone), benches model, lane and rx_timing: timing_margin 0.272 (tt), 0.238 (ss_hot), 0.270 (ss_cold), 0.251 (ff_hot), 0.252 UI (ff_cold), model; 0.204 UI or more with every trip at 8 mV. Lane: 0 of 381 bits wrong at every corner, rck 16.72 (ff_cold) to 20.21 ps (ss_hot), sampling edge 20.88 to 34.06 ps after rdat. Under mismatch rck keeps the 1 ps aimed at inside 15-22 ps except at ss_hot (21.40 ps, signoff/pending: rck_width_room), and its lowest peak is 0.934 of vdd at ss_hot, which meets the row rx_timing_rck_peak.
    * - R7
      - The model's residual offsets (0.8-1.8 mV) were a third to a half of the offset bench's (2.6-7.0 mV): its
        mismatch run had no DAC step mismatch and no change of offset between vcal and the crossings.
@@ -358,7 +358,7 @@ estimates at 1e-12 with 1 ps rms on each crossing; the others are the schematic'
        close before), de/do windows 54 ps or more. The model at ss_hot, wscale 2: 0.152 UI (no figure before).
        The lane at wscale 2 (``make doubled``): 0 of 381 bits wrong at tt, ss_cold, ff_hot and ff_cold, 6 of 381
        at ss_hot (179 before), tdd's hold race on the lane's own edges (doc/notes/168); the pulse at ss_cold
-       22.96 ps, over the project's 22 ps. Later, in the sign-off run of 1cc755c (``signoff run signoff/toril.toml`` by ``.ci/run`` on a clean clone), the model at wscale 2 gives 0.176 UI or more, and the lane at wscale 2 on those cells gets 0 of 381 wrong at ss_hot and ss_cold (datasheet section 12). Open: signoff/pending doubled_wires_lane_ss_hot, doubled_wires_rck_width_ss_cold.
+       22.96 ps, over the project's 22 ps. Later, in the release sign-off of a41e470 (``signoff run signoff/toril.toml --release``, empty HOME, clean clone), the model at wscale 2 gives 0.174 UI or more, and the lane at wscale 2 on the cells of 1cc755c gets 0 of 381 wrong at ss_hot and ss_cold (datasheet section 12). Open: signoff/pending doubled_wires_lane_ss_hot, doubled_wires_rck_width_ss_cold.
    * - R12
      - Documents lagged the design: the bathtub plot, datasheet section 13, an 80.65 ps skew in doc/crossings.md,
        notes that named work items.
@@ -450,11 +450,11 @@ cost) are below; what is still unmet of them stands in signoff/pending.
        35 latches each a copy of its own; the sign-off runs the mismatch run bench/rx_timing.py at five corners
        with its rows (width 15-22 ps, rck peak 90 % of vdd, no rck, rdat or divider error).
      - ``python3 bench/rx_timing.py --corner C`` (30 seeded copies); the lane at five corners in the sign-off
-     - ``.ci/run`` on a clean clone of 1cc755c: rck 16.40-21.27 ps over the five corners under mismatch (sigma
-       0.32-0.37 ps; datasheet section 6.1), no rck, rdat or divider error; the lanes with every receiver block
-       seeded 0 of 381 wrong, rck 16.75-20.00 ps. rck peaks at 0.896 of vdd at ss_cold, under the 90 % asked,
-       and ss_hot keeps 0.73 ps, not 1 ps, under 22 ps (signoff/pending: toril:spec:rx_timing_rck_peak,
-       rck_width_room).
+     - The release sign-off of a41e470 (``signoff run signoff/toril.toml --release``, empty HOME, clean clone): rck
+       16.38-21.40 ps over the five corners under mismatch (sigma 0.31-0.36 ps; datasheet section 6.1), no rck,
+       rdat or divider error; the lanes with every receiver block seeded 0 of 381 wrong, rck 16.72-20.21 ps. rck's
+       lowest peak is 0.934 of vdd at ss_hot, over the 90 % asked, and ss_hot keeps 0.60 ps, not 1 ps, under
+       22 ps (signoff/pending: rck_width_room).
    * - R14
      - With doubled wire loads at ss_hot the lane got 6 of 381 bits wrong while the model's stretch row read
        0.152 UI, met: the model had no term for the hold of the old winner. At ss_cold with doubled wires rck
@@ -466,7 +466,7 @@ cost) are below; what is still unmet of them stands in signoff/pending.
        latches of stages 2 and 3 written in lvt (doc/notes/240-242).
      - ``python3 bench/model.py --corner ss_hot --wscale 2``; ``python3 bench/lane.py --corner C --wscale 2``
      - The model with the old cell: 0.024 UI at ss_hot and -0.123 UI at ss_hot with doubled wires, both rows
-       failing with the lane; with the merged cells 0.240 and 0.176 UI (``.ci/run`` on a clean clone of 1cc755c).
+       failing with the lane; with the merged cells 0.238 and 0.174 UI (release sign-off of a41e470).
        The lane with doubled wires on the cells of 1cc755c (``python3 bench/lane.py --corner C --wscale 2``): 0 of 381 wrong at ss_hot and ss_cold, rck up to 21.46 ps; not run at tt, ff_hot and ff_cold on these cells (signoff/pending: doubled_wires_lane_ss_hot, doubled_wires_rck_width_ss_cold).
    * - R15
      - The sign-off cost about 450 CPU minutes and 82-94 minutes on 8 cores against the landing's hard 120
@@ -477,6 +477,6 @@ cost) are below; what is still unmet of them stands in signoff/pending.
        planted SDC fault aimed at a synthesis bench of minutes instead of a second whole flow (210). Every bench,
        corner, sample count, bit count, wire-load case and fault kept.
      - ``.ci/run`` on a clean clone (datasheet section 14)
-     - 46 minutes and 276.5 CPU minutes on 1cc755c with the rx_timing bench added (51 and 298.8 on d0a0b5f, 82.2 and about 450 before), SIGNOFF OPEN on the row rx_timing_rck_peak; the 45 minutes and
+     - 46 minutes and 276.5 CPU minutes on 1cc755c with the rx_timing bench added (51 and 298.8 on d0a0b5f, 82.2 and about 450 before), SIGNOFF OPEN on the row rx_timing_rck_peak; the release sign-off of a41e470 53.3 minutes and 288.6 CPU minutes on a machine that other runs shared, SIGNOFF PASS; the 45 minutes and
        250 CPU minutes are missed (signoff/pending: ci_wall_time, blocks_measurement_cpu, flow_cpu,
        lane_deck_time). The flow's detailed router was not made cheaper.
