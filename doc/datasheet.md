@@ -11,12 +11,13 @@ SystemVerilog for eight lanes (section 10). The timing margin and the calibratio
 model built on the transistor blocks at each corner (section 11). Every figure names the command that made it and
 says whether it is the schematic's (transistors) or the model's.
 
-Unless a section says otherwise, its figures come from one whole sign-off, `signoff run signoff/toril.toml`, run by
-`.ci/run` on a clean clone of the commit 1cc755c on 2026-12-22. That run is called "the sign-off run" below, and each
-of its figures names the bench that printed it (`python3 bench/BENCH.py --corner C` by hand). Figures of older runs
-are marked as such, with the commit or the cells they were made on. Sections 4 and 6.1 give instead the release
-sign-off, `signoff run signoff/toril.toml --release` with an empty HOME on a clean clone of a41e470 (tdd's start pulse
-at 0.4 fF, doc/notes/225), which ended SIGNOFF PASS on a machine that other runs shared.
+Unless a section says otherwise, its figures come from the release sign-off, `signoff run signoff/toril.toml
+--release` with an empty HOME on a clean clone of a41e470 (tdd's start pulse at 0.4 fF, doc/notes/225), which ended
+SIGNOFF PASS on a machine that other runs shared. That run is called "the sign-off run" below, and each of its
+figures names the bench that printed it (`python3 bench/BENCH.py --corner C` by hand). `.ci/run` on a clean clone of
+31ef32e, the same cells with their comments restyled, gave every figure of its spec/values.csv again, identical.
+Figures of older runs are marked as such, with the commit or the cells they were made on. The running times of
+sections 10 and 14 are those of the sign-off of 1cc755c (`.ci/run` on a clean clone) on an idle machine.
 
 ## 2. Operating conditions
 
