@@ -11,10 +11,13 @@ SystemVerilog for eight lanes (section 10). The timing margin and the calibratio
 model built on the transistor blocks at each corner (section 11). Every figure names the command that made it and
 says whether it is the schematic's (transistors) or the model's.
 
-Unless a section says otherwise, its figures come from one whole sign-off, `signoff run signoff/toril.toml`, run
-by `.ci/run` on a clean clone of the commit 1cc755c on 2026-12-22. That run is called "the sign-off run" below,
-and each of its figures names the bench that printed it (`python3 bench/BENCH.py --corner C` by hand). Figures of
-older runs are marked as such, with the commit or the cells they were made on.
+Unless a section says otherwise, its figures come from the release sign-off, `signoff run signoff/toril.toml
+--release` with an empty HOME on a clean clone of a41e470 (tdd's start pulse at 0.4 fF, doc/notes/225), which ended
+SIGNOFF PASS on a machine that other runs shared. That run is called "the sign-off run" below, and each of its
+figures names the bench that printed it (`python3 bench/BENCH.py --corner C` by hand). `.ci/run` on a clean clone of
+31ef32e, the same cells with their comments restyled, gave every figure of its spec/values.csv again, identical.
+Figures of older runs are marked as such, with the commit or the cells they were made on. The running times of
+sections 10 and 14 are those of the sign-off of 1cc755c (`.ci/run` on a clean clone) on an idle machine.
 
 ## 2. Operating conditions
 
@@ -573,34 +576,35 @@ chan), so a deck that instantiates lane includes that file.
 
 ## 4. Lane figures at each corner
 
-The lane bench sends PRBS7 through the channel model, 424 bits, and checks a 381-bit window after word alignment.
-The comparators carry the seeded mismatch and codes of section 2, and every other receiver block carries a seeded
-mismatch of its own (section 6.1). The deck has the Newton tolerances and largest step of doc/notes/076. The table
-gives the lane bench of the sign-off run (`python3 bench/lane.py --corner C`, schematic) at each corner. The model's
-rows on the same bits are in section 11, and the lane with doubled wire loads is in section 12.
+The lane bench sends PRBS7 through the channel model, 424 bits, and checks a 381-bit window after word alignment. The
+comparators carry the seeded mismatch and codes of section 2, and every other receiver block carries a seeded mismatch
+of its own (section 6.1). The deck has the Newton tolerances and largest step of doc/notes/076. The table gives the
+lane bench of the release sign-off of a41e470 (`python3 bench/lane.py --corner C`, schematic) at each corner. The
+model's rows on the same bits are in section 11, and the lane with doubled wire loads is in section 12.
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | limit |
 |---|---|---|---|---|---|---|
 | bits wrong of 381 | 0 | 0 | 0 | 0 | 0 | 0 |
 | eye height at the comparator inputs (mV) | 118.8 | 88.7 | 95.1 | 142.3 | 144.2 | ≥ 75 |
-| recovered-clock pulse, min (ps) | 17.45 | 19.58 | 18.61 | 17.13 | 16.75 | ≥ 15 |
-| recovered-clock pulse, max (ps) | 17.63 | 20.00 | 18.90 | 17.26 | 16.99 | ≤ 50 (own row ≤ 22) |
-| energy (pJ/bit) | 0.216 | 0.184 | 0.186 | 0.253 | 0.248 | ≤ 0.7 at tt (stretch ≤ 0.45) |
+| recovered-clock pulse, min (ps) | 17.48 | 19.81 | 18.80 | 17.13 | 16.72 | ≥ 15 |
+| recovered-clock pulse, max (ps) | 17.65 | 20.21 | 19.07 | 17.27 | 16.89 | ≤ 50 (own row ≤ 22) |
+| energy (pJ/bit) | 0.216 | 0.185 | 0.186 | 0.253 | 0.248 | ≤ 0.7 at tt (stretch ≤ 0.45) |
 | lane power (mW) | 2.77 | 2.36 | 2.38 | 3.24 | 3.17 | — |
-| sampling edge after rdat settles, min / max (ps) | 22.35 / 28.86 | 25.04 / 33.78 | 23.87 / 31.55 | 21.76 / 27.71 | 21.03 / 26.66 | own rows ≥ 17.9 / ≤ 37 |
+| sampling edge after rdat settles, min / max (ps) | 22.29 / 28.81 | 25.28 / 34.06 | 23.96 / 31.68 | 21.66 / 27.63 | 20.88 / 26.47 | own rows ≥ 17.9 / ≤ 37 |
 | q0..q7 after rck1g6's fall, min / max (ps) | 25.7 / 47.1 | 36.2 / 67.5 | 33.8 / 61.7 | 21.3 / 39.0 | 19.5 / 35.3 | own row ≤ 250 |
 | trim codes A−B, B−C, C−A | −4, 4, −19 | −1, 5, −11 | 0, 7, −14 | −8, 0, −22 | −6, 3, −26 | — |
 | residual offsets, the model's, worse of the two crossings (mV) | 0.40, 0.43, 0.38 | 2.14, 0.30, 0.95 | 1.30, 0.33, 0.29 | 1.42, 1.80, 0.61 | 0.60, 0.29, 0.30 | — |
-| simulator CPU time of the lane decks (s) | 860 | 807 | 821 | 883 | 934 | — |
+| simulator CPU time of the lane decks, shared machine (s) | 932 | 897 | 927 | 968 | 1024 | — |
 
-The recovered-clock pulse keeps 1.75 ps or more inside 15-22 ps at every corner, and the mismatch run of section 6.1
-is the narrower test. The sampling edge keeps 3.1 ps over its own row's 17.9 ps at ff_cold and 3.2 ps under its 37 ps
-at ss_hot. D's mirror in tdd draws 160 µA all the time, which raised the energy at tt by 0.007 pJ/bit over the earlier
-one-shot (doc/notes/280).
+The recovered-clock pulse keeps 1.72 ps or more inside 15-22 ps at every corner, and the mismatch run of section 6.1
+is the narrower test. The sampling edge keeps 2.98 ps over its own row's 17.9 ps at ff_cold and 2.94 ps under its 37
+ps at ss_hot. D's mirror in tdd draws 160 µA all the time, which raised the energy at tt by 0.007 pJ/bit over the
+earlier one-shot (doc/notes/280).
 
-The eye at tt below is drawn from the waves of the sign-off run's lane at tt, read again from a copy of that run's
-folder (`python3 bench/lane.py --corner tt --analyse-only --out build/run/signoff-1cc755c/lane-tt/lane_run --plot
-doc/plots/eye_tt.png`). It gives the run's eye height, 118.8 mV.
+The eye at tt below is drawn from the waves of the lane at tt in the `.ci/run` of 1cc755c, before tdd's start pulse
+took 0.4 fF, read again from a copy of that run's folder (`python3 bench/lane.py --corner tt --analyse-only --out
+build/run/signoff-1cc755c/lane-tt/lane_run --plot doc/plots/eye_tt.png`). Its eye height, 118.834 mV, differs from
+that of the release sign-off of a41e470 by 0.001 mV.
 
 ![eye at tt, schematic](plots/eye_tt.png)
 
@@ -745,27 +749,30 @@ m and vdd by rck, and the hold mirrors are 32 fins (40 µA). m's capacitance is 
 on it. The keeper's pull-up, released by rst, takes rck to the rail. tdd's hold of the old winner is 4-fin
 pull-ups into 1.0 fF (doc/notes/232-235).
 
-The sign-off's bench rx_timing (`python3 bench/rx_timing.py --corner C`) puts 30 copies of bias_rx, wta, tdd, sdly
-and the first divider in one deck. Each copy carries the specification's mismatch on every transistor (delvtrand,
-12 mV times sqrt(2/fins), seeds 5000 and up, a seed a cell and copy), on the same comparator-like edges (14
-transitions, each of the six kinds with either deciding comparator late). Its rows ask for every pulse 15-22 ps
-wide, rck at 90 % of vdd, and no rck, rdat or divider error. The table gives the sign-off run's figures (schematic,
+The sign-off's bench rx_timing (`python3 bench/rx_timing.py --corner C`) puts 30 copies of bias_rx, wta, tdd, sdly and
+the first divider in one deck. Each copy carries the specification's mismatch on every transistor (delvtrand, 12 mV
+times sqrt(2/fins), seeds 5000 and up, a seed a cell and copy), on the same comparator-like edges (14 transitions,
+each of the six kinds with either deciding comparator late). Its rows ask for every pulse 15-22 ps wide, rck at 90 %
+of vdd, and no rck, rdat or divider error. The table gives the figures of the release sign-off of a41e470 (schematic,
 in ps unless marked): the narrowest and widest pulse over every pulse of every copy, the mean and sigma over the
 copies' means, the mean ± 4 sigma, and the bench's CPU time.
 
 | corner | min | max | mean | sigma | mean − 4σ | mean + 4σ | rck peak / vdd | old winner's hold, min | term overlap, min | errors (rck / rdat / div) | CPU s |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 17.05 | 18.81 | 17.78 | 0.34 | 16.42 | 19.14 | 0.912 | 38.8 | 31.8 | 0 / 0 / 0 | 382 |
-| ss_hot | 19.19 | 21.27 | 19.94 | 0.33 | 18.64 | 21.25 | 0.905 | 54.3 | 45.4 | 0 / 0 / 0 | 327 |
-| ss_cold | 18.18 | 20.07 | 18.93 | 0.35 | 17.52 | 20.34 | 0.896 | 50.0 | 42.1 | 0 / 0 / 0 | 338 |
-| ff_hot | 16.71 | 18.37 | 17.39 | 0.32 | 16.11 | 18.67 | 0.932 | 32.5 | 26.2 | 0 / 0 / 0 | 360 |
-| ff_cold | 16.40 | 18.26 | 17.20 | 0.37 | 15.74 | 18.67 | 0.933 | 29.6 | 23.8 | 0 / 0 / 0 | 347 |
+| tt | 17.10 | 18.72 | 17.73 | 0.33 | 16.43 | 19.04 | 0.957 | 38.8 | 31.8 | 0 / 0 / 0 | 354 |
+| ss_hot | 19.28 | 21.40 | 20.06 | 0.32 | 18.77 | 21.36 | 0.934 | 54.3 | 45.3 | 0 / 0 / 0 | 330 |
+| ss_cold | 18.30 | 20.15 | 18.98 | 0.34 | 17.62 | 20.35 | 0.950 | 50.0 | 42.1 | 0 / 0 / 0 | 349 |
+| ff_hot | 16.73 | 18.27 | 17.35 | 0.31 | 16.10 | 18.59 | 0.961 | 32.5 | 26.2 | 0 / 0 / 0 | 369 |
+| ff_cold | 16.38 | 18.14 | 17.10 | 0.36 | 15.67 | 18.54 | 0.968 | 29.6 | 23.8 | 0 / 0 / 0 | 367 |
 
-Every pulse lies 1 ps inside 15-22 ps except at ss_hot (21.27 ps, 0.73 ps under 22). rck peaks under 90 % of vdd
-at ss_cold, so the sign-off's row rx_timing_rck_peak is open (signoff/pending: toril:spec:rx_timing_rck_peak,
-rck_width_room). The one-shot before this design gave 11.69-29.71 ps over the corners with a sigma of 2.20-3.47 ps
-(doc/notes/224). With doubled wire loads (`--wscale 2`, by hand, doc/notes/235) the run at ss_hot gives pulses up
-to 22.79 ps and 4 divider errors, over the project's 22 ps (signoff/pending: doubled_wires_rck_width_ss_cold).
+Every pulse lies 1 ps inside 15-22 ps except at ss_hot (21.40 ps, 0.60 ps under 22, signoff/pending: rck_width_room).
+rck peaks at 0.934 of vdd or more, so the sign-off's row rx_timing_rck_peak is met (0.896 at ss_cold before tdd's
+start pulse took 0.4 fF, doc/notes/225). The CPU times are from a machine that other runs shared. The one-shot before
+this design gave 11.69-29.71 ps over the corners with a sigma of 2.20-3.47 ps (doc/notes/224). With doubled wire loads
+(`--wscale 2`, by hand, doc/notes/235) the run at ss_hot gave pulses up to 22.79 ps and 4 divider errors on the cells
+of 1cc755c, and with the 0.4 fF start pulse 20.48-23.02 ps, a lowest peak of 0.945 of vdd and 8 divider errors in
+copies 3, 4 and 29 (`python3 bench/rx_timing.py --corner ss_hot --wscale 2`, 30 seeded copies, schematic), over the
+project's 22 ps (signoff/pending: doubled_wires_rck_width_ss_cold).
 
 The lane deck carries seeded mismatch on every receiver block too (bench/lane.py RX_MISMATCH: bias_rx, wta, tdd,
 sdly, the three dividers and des, des's 35 latches each a copy of its own, seeds 1011-1018), beside the three
@@ -784,17 +791,17 @@ again at 0 V where one differs), and the residual at the other end of 0-105 °C 
 
 Every trip point is a servo operating point started from the nominal comparator's nodes at the same code. The
 search (one code a slot) and the reads at 0 V are transients with cal asserted (doc/notes/084, 200). A comparator
-whose raw offset lies beyond the range keeps its end code, is flagged and is measured there, and its residual
-counts in the worst (doc/notes/150). The table gives the sign-off run's figures (schematic), in mV unless marked.
-CPU s is sim_cpu_s, the ngspice runs' CPU time.
+whose raw offset lies beyond the range keeps its end code, is flagged and is measured there, and its residual counts
+in the worst (doc/notes/150). The table gives the sign-off run's figures (schematic), in mV unless marked. CPU s is
+sim_cpu_s, the ngspice runs' CPU time, on a machine that other runs shared.
 
 | corner | raw, worst | raw, mean / σ | residual, worst | trim range | trim_range_sigma (range / raw σ) | LSB, mean | DAC step error, largest | drift, worst | flagged | CPU s |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 26.5 | 3.00 / 9.30 | 1.97 | 53.5 | 5.76 | 1.03 | 0.74 | 6.24 | 0 | 198 |
-| ss_hot | 34.6 | 0.98 / 10.08 | 3.26 | 53.8 | 5.34 | 1.11 | 0.98 | 4.56 | 0 | 148 |
-| ss_cold | 28.7 | 0.30 / 9.10 | 1.79 | 46.9 | 5.16 | 0.92 | 0.69 | 5.00 | 0 | 156 |
-| ff_hot | 33.7 | 7.78 / 9.82 | 2.58 | 63.5 | 6.47 | 1.21 | 0.67 | 6.89 | 0 | 160 |
-| ff_cold | 27.5 | 4.59 / 9.29 | 1.29 | 48.1 | 5.18 | 0.93 | 0.48 | 10.25 | 0 | 165 |
+| tt | 26.5 | 3.00 / 9.30 | 1.97 | 53.5 | 5.76 | 1.03 | 0.74 | 6.24 | 0 | 180 |
+| ss_hot | 34.6 | 0.98 / 10.08 | 3.26 | 53.8 | 5.34 | 1.11 | 0.98 | 4.56 | 0 | 157 |
+| ss_cold | 28.7 | 0.30 / 9.10 | 1.79 | 46.9 | 5.16 | 0.92 | 0.69 | 5.00 | 0 | 168 |
+| ff_hot | 33.7 | 7.78 / 9.82 | 2.58 | 63.5 | 6.47 | 1.21 | 0.67 | 6.89 | 0 | 182 |
+| ff_cold | 27.5 | 4.59 / 9.29 | 1.29 | 48.1 | 5.18 | 0.93 | 0.48 | 10.25 | 0 | 187 |
 
 Every run meets the rows residual_offset (≤ 8 mV, with at least 4.74 mV to spare at ss_hot, the worst), trim_range
 (≥ 40 mV) and offset_samples (100), and no comparator was flagged (cal_flagged 0). The smaller end of the range
@@ -1181,21 +1188,21 @@ hand `make model CORNER=C`). Every figure is the model's estimate on the transis
 | figure (model) | tt | ss_hot | ss_cold | ff_hot | ff_cold | limit |
 |---|---|---|---|---|---|---|
 | eye height, every history (mV) | 116.5 | 88.4 | 95.4 | 135.2 | 139.1 | — |
-| hold side | 21.29 | 23.00 | 21.97 | 19.65 | 19.83 | — |
-| setup side | 24.82 | 18.79 | 21.16 | 27.79 | 29.29 | — |
-| divider side | 31.18 | 23.13 | 26.82 | 32.60 | 35.00 | — |
+| hold side | 21.22 | 23.23 | 22.05 | 19.57 | 19.71 | — |
+| setup side | 24.90 | 18.59 | 21.12 | 27.87 | 29.42 | — |
+| divider side | 31.22 | 22.99 | 26.74 | 32.64 | 35.09 | — |
 | hold race | 36.06 | 24.85 | 27.81 | 39.92 | 41.93 | — |
-| timing margin (UI) | 0.272 | 0.240 | 0.271 | 0.251 | 0.254 | ≥ 0.2 |
+| timing margin (UI) | 0.272 | 0.238 | 0.270 | 0.251 | 0.252 | ≥ 0.2 |
 | side that sets it | hold | setup | setup | hold | hold | — |
-| timing margin, every trip at 8 mV (UI) | 0.272 | 0.207 | 0.233 | 0.251 | 0.254 | — |
+| timing margin, every trip at 8 mV (UI) | 0.272 | 0.204 | 0.232 | 0.251 | 0.252 | — |
 | shortest decision interval at 1e-12 | 58.36 | 56.38 | 57.85 | 57.87 | 58.67 | — |
 | race term, residuals of the run / at 8 mV | 96.0 (bound) / 116.8 | 149.4 / 84.8 | 96.7 (bound) / 80.7 | 98.0 (bound) / 97.1 | 94.5 (bound) / 93.5 | — |
 | raw offset σ at the full crossing, the model's mismatch run (mV) | 9.38 | 10.32 | 9.21 | 9.91 | 9.34 | — |
 | largest residual offset, the model's (mV) | 1.85 | 2.82 | 1.68 | 2.52 | 1.37 | — |
 | calibration of 24 comparators, µs (cycles) | 0.168 (134) | 0.168 (134) | 0.183 (146) | 0.188 (150) | 0.218 (174) | ≤ 5 µs |
 
-The timing margin holds 0.2 UI at all five corners. The least is 0.240 UI at ss_hot, where the setup side sets it,
-as at ss_cold, and the hold side sets it at tt, ff_hot and ff_cold. With every trip at 8 mV the margin is 0.207 UI at
+The timing margin holds 0.2 UI at all five corners. The least is 0.238 UI at ss_hot, where the setup side sets it,
+as at ss_cold, and the hold side sets it at tt, ff_hot and ff_cold. With every trip at 8 mV the margin is 0.204 UI at
 ss_hot. The model's largest residual lies within 14 % of the offset bench's of section 7 (1.97, 3.26, 1.79, 2.58
 and 1.29 mV), ss_hot the farthest (2.82 against 3.26 mV). The race term is positive everywhere. With every rising
 wire 8 ps late, the comparator of the two low wires switches 80.7 ps or more after the decision at 8 mV, and with
@@ -1226,7 +1233,7 @@ transistors', with each transition's window placed by the model. The agreement f
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | limit |
 |---|---|---|---|---|---|---|
 | eye height, model / transistors (mV) | 116.5 / 118.8 | 88.4 / 88.7 | 95.4 / 95.1 | 135.2 / 142.3 | 139.1 / 144.2 | — |
-| eye height error (%) | 3.8 | 3.5 | 2.2 | 6.9 | 5.1 | ≤ 20 |
+| eye height error (%) | 3.8 | 3.5 | 2.2 | 6.8 | 5.1 | ≤ 20 |
 | decision times, rms error / mean (ps) | 1.91 / +1.82 | 1.32 / +1.20 | 1.40 / +1.29 | 2.55 / +2.39 | 2.36 / +2.23 | ≤ 3 rms |
 
 The comparator's delay comes from the three comparators on one bias_rx, loaded by the real wta, tdd and sdly and
@@ -1241,8 +1248,8 @@ sign-off's fault item dac_sign_swap, judged on the row timing_margin at the five
 240 comparators of the model's mismatch run to the end of the range (cal_flagged 240). A transition that never
 decides carries no bit at any sampling position, so the model takes the shortest decision interval as zero there
 and prints eye_closed = 1 (toril/model.py, shortest_decision_or_closed). In the sign-off run's faults check the
-patched copy gave a timing margin of −0.608 UI at tt, −0.687 at ss_hot, −0.664 at ss_cold, −0.554 at ff_hot and
-−0.163 UI at ff_cold, with the eye closed at every corner but ff_cold, so the row fails and the fault is caught.
+patched copy gave a timing margin of −0.607 UI at tt, −0.690 at ss_hot, −0.665 at ss_cold, −0.553 at ff_hot and
+−0.161 UI at ff_cold, with the eye closed at every corner but ff_cold, so the row fails and the fault is caught.
 How the model handled a closed eye before is in doc/notes/280.
 
 ### 11.1 The false winner on transistors
@@ -1277,17 +1284,18 @@ and doubled wire loads (model on transistor blocks, in ps unless marked).
 | win need, wscale 1 | 22.30 | 31.53 | 30.04 | 17.95 | 16.75 |
 | shortest decision interval at 1e-12, wscale 1 | 58.36 | 56.38 | 57.85 | 57.87 | 58.67 |
 | hold race, wscale 1 (UI) | 0.462 | 0.318 | 0.356 | 0.511 | 0.537 |
-| win need, wscale 2 | 25.80 | 37.33 | 35.44 | 20.42 | 19.00 |
-| shortest decision interval at 1e-12, wscale 2 | 55.59 | 51.52 | 54.17 | 55.74 | 56.55 |
+| win need, wscale 2 | 25.80 | 37.33 | 35.45 | 20.42 | 19.00 |
+| shortest decision interval at 1e-12, wscale 2 | 55.59 | 51.52 | 54.18 | 55.74 | 56.55 |
 | hold race, wscale 2 (UI) | 0.381 | 0.182 | 0.240 | 0.452 | 0.481 |
 
-The hold race sets the margin at no corner. It comes nearest at ss_hot with doubled wires, 0.182 UI against the
-divider side's 0.176 UI. With the hold of ac6c144, before doc/notes/232-235, the one-UI winner's node at ss_hot with
+The hold race sets the margin only at ss_cold with doubled wires, where it is 18.74 ps against the divider side's
+18.77 ps and the hold side's 18.88 ps (0.240 UI, section 12). At ss_hot with doubled wires it is 0.182 UI against the
+divider side's 0.174 UI. With the hold of ac6c144, before doc/notes/232-235, the one-UI winner's node at ss_hot with
 doubled wires reached 0.9 vdd 63.0 ps after its winner rose, and the margin with this term was −0.123 UI there and
 0.024 UI at ss_hot with normal wires (doc/notes/233).
 
 The receive timing mismatch run of the sign-off (section 6.1) reads the same needs on each of its 30 copies. Its
-worst win need is 26.58 ps at tt, 37.44 at ss_hot, 36.01 at ss_cold, 20.86 at ff_hot and 19.66 ps at ff_cold, so
+worst win need is 26.57 ps at tt, 37.45 at ss_hot, 36.00 at ss_cold, 20.86 at ff_hot and 19.66 ps at ff_cold, so
 the worst copy still wins 18.9 ps inside the model's shortest interval at ss_hot. With doubled wire loads the same
 run at ss_hot by hand (`python3 bench/rx_timing.py --corner ss_hot --wscale 2`, 30 seeded copies, schematic, on the
 cells with tdd's hold at 0.8 fF) gave a worst win need of 46.02 ps, the old winner's hold 64.52-77.86 ps and no
@@ -1305,19 +1313,20 @@ side that sets it at wscale 2 (model on transistor blocks, 1 ps rms on each cros
 
 | corner | wscale 1 | wscale 2 | side that sets it at wscale 2 |
 |---|---|---|---|
-| tt | 0.272 | 0.243 | hold (18.97 ps) |
-| ss_hot | 0.240 | 0.176 | divider (13.79 ps) |
-| ss_cold | 0.271 | 0.238 | hold (18.58 ps) |
-| ff_hot | 0.251 | 0.226 | hold (17.65 ps) |
-| ff_cold | 0.254 | 0.229 | hold (17.91 ps) |
+| tt | 0.272 | 0.244 | hold (19.06 ps) |
+| ss_hot | 0.238 | 0.174 | divider (13.59 ps) |
+| ss_cold | 0.270 | 0.240 | hold race (18.74 ps) |
+| ff_hot | 0.251 | 0.226 | hold (17.67 ps) |
+| ff_cold | 0.252 | 0.229 | hold (17.85 ps) |
 
-Doubled wires cost the model's margin 0.025 to 0.064 UI, most at ss_hot, where it keeps the stretch row's 0.15 UI
-by 0.026 UI. With every trip at 8 mV the margin at wscale 2 is 0.141 UI at ss_hot, 0.198 UI at ss_cold and the
+Doubled wires cost the model's margin 0.024 to 0.064 UI, most at ss_hot, where it keeps the stretch row's 0.15 UI
+by 0.024 UI. With every trip at 8 mV the margin at wscale 2 is 0.138 UI at ss_hot, 0.198 UI at ss_cold and the
 margin itself at the other three corners. The eye height of the model falls by 0.7 to 1.1 mV.
 
-The lane at wscale 2 was run by hand on the cells of 1cc755c at ss_hot and ss_cold (`python3 bench/lane.py --corner
-C --wscale 2`, schematic, PRBS7, 424 bits, 381 checked). The lane at wscale 2 runs its own calibration on the model
-at wscale 2. The table sets its figures beside the sign-off run's lane at wscale 1.
+The lane at wscale 2 was run by hand on the cells of 1cc755c at ss_hot and ss_cold (`python3 bench/lane.py --corner C
+--wscale 2`, schematic, PRBS7, 424 bits, 381 checked). The lane at wscale 2 runs its own calibration on the model at
+wscale 2. The table sets its figures beside the lane at wscale 1 of the sign-off of 1cc755c, on the same cells. It was
+not run again since tdd's start pulse took 0.4 fF (the lane at wscale 1 of a41e470 is in section 4).
 
 | figure | ss_hot, wscale 1 | ss_hot, wscale 2 | ss_cold, wscale 1 | ss_cold, wscale 2 | limit |
 |---|---|---|---|---|---|
@@ -1326,9 +1335,9 @@ at wscale 2. The table sets its figures beside the sign-off run's lane at wscale
 | recovered-clock pulse, min / max (ps) | 19.58 / 20.00 | 20.34 / 21.46 | 18.61 / 18.90 | 19.82 / 20.23 | 15 to 50 (own ≤ 22) |
 | sampling edge after rdat settles, min / max (ps) | 25.04 / 33.78 | 22.50 / 34.04 | 23.87 / 31.55 | 21.75 / 31.39 | own ≥ 17.9 / ≤ 37 |
 
-The other three corners were not run at wscale 2 on these cells. The mismatch run with doubled wires reaches
-22.79 ps at ss_hot with 4 divider errors (section 6.1, signoff/pending: doubled_wires_rck_width_ss_cold). tdd's
-capacitor and mirror are not scaled for doubled wires.
+The other three corners were not run at wscale 2 on these cells. The mismatch run with doubled wires on the 0.4 fF
+start pulse reaches 23.02 ps at ss_hot with 8 divider errors (section 6.1, signoff/pending:
+doubled_wires_rck_width_ss_cold). tdd's capacitor and mirror are not scaled for doubled wires.
 
 The lane at wscale 2 at every corner is older. It was run by `make doubled` on the cells before the one-shot of
 doc/notes/220-224 (schematic), and its figures are these.
