@@ -96,10 +96,10 @@ schematic, 30 seeded copies) gives rck 20.48-23.02 ps, a lowest peak of 0.945 of
 3, 4 and 29 (signoff/pending: doubled_wires_rck_width_ss_cold). The datasheet gives every corner's figures and these
 runs in full.
 
-The eye at tt is drawn from the waves of the lane at tt in the sign-off run of 1cc755c (`.ci/run`), the cells before
-the 0.4 fF start pulse (`python3 bench/lane.py --corner tt --analyse-only --out
-build/run/signoff-1cc755c/lane-tt/lane_run --plot doc/plots/eye_tt.png`, on a copy of that run's folder). Its eye
-height, 118.834 mV, differs from that of a41e470's run by 0.001 mV.
+The eye at tt is drawn from the waves of the lane at tt in `.ci/run` on a clean clone of 31ef32e, whose figures are
+those of the release sign-off of a41e470 (`python3 bench/lane.py --corner tt --analyse-only --out
+build/run/signoff-31ef32e/lane-tt/lane_run --plot doc/plots/eye_tt.png`, on a copy of that run's folder). It gives the
+run's eye height again, 118.835 mV.
 
 ![eye at tt](doc/plots/eye_tt.png)
 

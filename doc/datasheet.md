@@ -601,10 +601,10 @@ is the narrower test. The sampling edge keeps 2.98 ps over its own row's 17.9 ps
 ps at ss_hot. D's mirror in tdd draws 160 µA all the time, which raised the energy at tt by 0.007 pJ/bit over the
 earlier one-shot (doc/notes/280).
 
-The eye at tt below is drawn from the waves of the lane at tt in the `.ci/run` of 1cc755c, before tdd's start pulse
-took 0.4 fF, read again from a copy of that run's folder (`python3 bench/lane.py --corner tt --analyse-only --out
-build/run/signoff-1cc755c/lane-tt/lane_run --plot doc/plots/eye_tt.png`). Its eye height, 118.834 mV, differs from
-that of the release sign-off of a41e470 by 0.001 mV.
+The eye at tt below is drawn from the waves of the lane at tt in `.ci/run` on a clean clone of 31ef32e, whose figures
+are those of the release sign-off of a41e470, read again from a copy of that run's folder (`python3 bench/lane.py
+--corner tt --analyse-only --out build/run/signoff-31ef32e/lane-tt/lane_run --plot doc/plots/eye_tt.png`). It gives
+the run's eye height again, 118.835 mV.
 
 ![eye at tt, schematic](plots/eye_tt.png)
 
@@ -1210,10 +1210,11 @@ the run's residuals it switches at ss_hot only (149.4 ps) and never at the other
 earlier runs, before and after des's window and the divider's need were found by bisection (doc/notes/195-197), are
 kept in doc/notes/280.
 
-The statistical eye and the bathtub at tt below were drawn from the blocks that the sign-off run's model bench
-measured at tt, read again from a copy of its blocks.json (`python3 bench/model.py --corner tt --blocks
-build/run/signoff-1cc755c/model-tt/blocks.json --out build/run/signoff-1cc755c/model-tt --plots`). That command gives
-every figure of the run at tt again, bit for bit (timing margin 0.272496 UI, eye 116.514 mV).
+The statistical eye and the bathtub at tt below were drawn from the blocks that the model bench measured at tt in
+`.ci/run` on a clean clone of 31ef32e, read again from a copy of its blocks.json (`python3 bench/model.py --corner tt
+--blocks build/run/signoff-31ef32e/model-tt/model_run/blocks.json --out build/run/signoff-31ef32e/model-tt/replot
+--plots`). That command gives every figure of the run at tt again, bit for bit (timing margin 0.271572 UI, eye 116.514
+mV), as it did on the run of 1cc755c.
 
 ![statistical eye at tt, model](plots/model_eye_tt.png)
 
