@@ -38,11 +38,13 @@ its outputs directly.
 
 The figures below come from one `signoff run signoff/toril.toml --release` with an empty HOME on a clean clone of the
 commit a41e470 (2026-12-22), whose cells are those of this tree before the house-style pass over their comments.
-`.ci/run` on a clean clone of 31ef32e, after that pass, gave every figure of the sign-off's table again, identical.
-Each row names the bench that made it, and each bench runs by hand at one corner as `python3 bench/BENCH.py --corner
-C`. Schematic figures are the transistor cells on the ASAP7 models with junction areas and wire loads, before layout. Model figures are estimates of the statistical model (1 ps rms of random jitter on each
-crossing) built on the transistor blocks measured at the same corner. Limits are the specification's, and those
-marked "own" are the project's own rows in signoff/toril.toml.
+`.ci/run` on a clean clone of 31ef32e, after that pass, gave every figure of the sign-off's table again, identical,
+and so did `signoff run signoff/toril.toml --release` on a clean clone of 60be074 (SIGNOFF PASS, 53.7 minutes and
+330.3 CPU minutes). Each row names the bench that made it, and each bench runs by hand at one corner as `python3
+bench/BENCH.py --corner C`. Schematic figures are the transistor cells on the ASAP7 models with junction areas and
+wire loads, before layout. Model figures are estimates of the statistical model (1 ps rms of random jitter on each
+crossing) built on the transistor blocks measured at the same corner. Limits are the specification's, and those marked
+"own" are the project's own rows in signoff/toril.toml.
 
 | figure | bench, source | tt | ss_hot | ss_cold | ff_hot | ff_cold | limit |
 |---|---|---|---|---|---|---|---|
