@@ -2246,3 +2246,30 @@ clock_gettime calls in both).
 | rx_timing (`python3 bench/rx_timing.py`) | the deck's size, the nominal copy's operating point, each copy's operating point, the transient (followed), done |
 | offset (`python3 bench/offset.py`) | nominal comparator, trip points at the end codes, raw trip points, trip points near each toggle, search, search again in full slots, reads with the far transmitter off, residual, residual at the other temperature |
 | flow (`make flow`, `python3 bench/flow.py`) | each ORFS step of the lane and top passes as it starts, final timing |
+
+## 16. The bundle: a lane among its neighbours
+
+The specification is met by one lane alone in a quiet channel; the product is a bundle of eight data lanes and a
+spare side by side on the interposer, each a neighbour's aggressor (TORIL lane architecture, "Beyond the
+specification", Bundle floorplan and channel). This section gives the bundle's channel, the supplies of the two
+dies, the model's crosstalk with neighbours and the transistor lane between two neighbours.
+
+| layout | cross-section (left to right) | routing width a lane | case |
+|---|---|---|---|
+| shielded (plan of record) | G A B C G A B C … G: every lane has a ground line on each side | 17.3 µm | signed |
+| dense | G A B C A B C G …: a ground line every two lanes, so each lane has one unshielded side | 14.3 µm | model, datasheet |
+
+Two arrangements of the neighbours: FEXT, all three lanes send from the same die; NEXT, the neighbours send from
+the victim's receive die.
+
+### 16.1 The bundle's channel
+
+### 16.2 Supplies
+
+### 16.3 The model with neighbours
+
+### 16.4 The lane between two neighbours (FEXT)
+
+### 16.5 The lane with neighbours sending from the receive die (NEXT)
+
+### 16.6 The three-phase code against three single-ended lines
