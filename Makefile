@@ -12,7 +12,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CORNER ?= tt
 
 .PHONY: all venv lane lane-supplies lane-tt-tx735-rx665 lane-tt-tx665-rx735 test pytest signoff channel tables
-.PHONY: benches o2 o4 o5 crossings clean model logic lane-race flow
+.PHONY: benches drv-channel tdd-cw-ccw enc-window crossings clean model logic lane-race flow
 
 all: lane
 
@@ -116,13 +116,13 @@ $(DOUBLED): doubled-%: venv
 # ---- short benches ----------------------------------------------------------------------------------
 
 # The design review's lane findings, each on its short bench at $(CORNER).
-benches: o2 o4 o5
-o2: venv
-	$(PY) -m toril.spicerun bench/o2_driver.sp --corner $(CORNER)
-o4: venv
-	$(PY) bench/o4_check.py
-o5: venv
-	$(PY) bench/o5_ser_enc.py --corner $(CORNER)
+benches: drv-channel tdd-cw-ccw enc-window
+drv-channel: venv
+	$(PY) -m toril.spicerun bench/drv_channel.sp --corner $(CORNER)
+tdd-cw-ccw: venv
+	$(PY) bench/tdd_cw_ccw_check.py
+enc-window: venv
+	$(PY) bench/enc_window.py --corner $(CORNER)
 
 # des's stage-2 and stage-3 latches on div x3 and a PRBS7, the lane's seeded mismatch, at $(CORNER) and wire-load
 # multiple $(WSCALE) (design review R14; about 2 CPU minutes a run; by hand, not in CI).

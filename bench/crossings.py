@@ -30,7 +30,7 @@ BENCHES = [
      {"dcd_ck6g4_ps": (-2, 2), "dcd_ck6g4b_ps": (-2, 2)},
      ["d6r_ps", "d6f_ps", "skew6_r_ps", "skew6_f_ps"]),
     # de and do stable >= 30 ps either side of each ck6g4 fall (TORIL lane architecture, Transistor blocks)
-    ("txck, ser, enc", ["bench/o5_ser_enc.py"],
+    ("txck, ser, enc", ["bench/enc_window.py"],
      {"tx_bit_errors": (0, 0), "de_setup_ps": (30, None), "de_hold_ps": (30, None), "do_setup_ps": (30, None),
       "do_hold_ps": (30, None)},
      ["enc_loop_slack_ps", "enc_out_skew_ps", "power_mw"]),

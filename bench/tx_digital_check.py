@@ -131,7 +131,7 @@ def analyse(w, vdd, par, t_start, min_bits=64):
 
 
 def print_bit_check(r):
-    """The bit check's figures, as this bench and bench/o5_ser_enc.py print them."""
+    """The bit check's figures, as this bench and bench/enc_window.py print them."""
     print(f"tx_bit_errors = {r['tx_bit_errors']}")
     print(f"tx_bits_compared = {r['tx_bits_compared']}")
     print(f"d0_at_fall = {r['d0_at_fall']}")

@@ -1,7 +1,7 @@
 * ======================================================================================================
 * tx_digital_fixture.sp: transmitter's digital cells with the lane bench's sources
 * ======================================================================================================
-* included after header.spice by bench/tx_digital.sp and bench/o5_ser_enc.sp
+* included after header.spice by bench/tx_digital.sp and bench/enc_window.sp
 .include spice/txck.sp
 .include spice/ser.sp
 .include spice/enc.sp

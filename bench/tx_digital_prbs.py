@@ -1,7 +1,7 @@
 # ======================================================================================================
 # tx_digital_prbs.py: writes the PRBS7 data sources of the transmitter benches
 # ======================================================================================================
-"""PRBS7 data sources d0..d7 for the transmitter's digital benches (bench/tx_digital.sp, bench/o5_ser_enc.sp)."""
+"""PRBS7 data sources d0..d7 for the transmitter's digital benches (bench/tx_digital.sp, bench/enc_window.sp)."""
 from pathlib import Path
 
 WORDS = 16          # 128 bits: one whole PRBS7 period (127) and one bit

@@ -1,7 +1,7 @@
 # ======================================================================================================
-# test_o4.py: design review O4 on the project
+# test_tdd_cw_ccw.py: tdd's cw and ccw outputs on the project
 # ======================================================================================================
-"""Design review O4: bench/o4_check.py passes on the project (one ngspice transient of bench/o4_tdd.sp at tt).
+"""bench/tdd_cw_ccw_check.py passes on the project (one ngspice transient of bench/tdd_cw_ccw.sp at tt).
 
 The planted swap of cw and ccw (tests/faults/swap_cw_ccw.patch) is signoff's [[fault]] item swap_cw_ccw.
 """
@@ -18,8 +18,8 @@ def python():
     return str(venv) if venv.exists() else sys.executable
 
 
-def test_o4_check_passes_on_project():
-    proc = subprocess.run([python(), str(ROOT / "bench" / "o4_check.py")], cwd=ROOT, capture_output=True,
+def test_tdd_cw_ccw_passes_on_project():
+    proc = subprocess.run([python(), str(ROOT / "bench" / "tdd_cw_ccw_check.py")], cwd=ROOT, capture_output=True,
                           text=True)
     assert proc.returncode == 0, proc.stdout + proc.stderr
-    assert "o4 ok" in proc.stdout
+    assert "tdd_cw_ccw ok" in proc.stdout

@@ -1,7 +1,7 @@
 # ======================================================================================================
-# o5_ser_enc.py: design review O5, de and do windows at enc
+# enc_window.py: de and do windows at enc's closing edges
 # ======================================================================================================
-"""O5 check: de/do windows at enc's inputs and the symbol edges' spread, over the PRBS7 run.
+"""de/do windows at enc's inputs and the symbol edges' spread, over the PRBS7 run.
 
 Exits 1 when the run fails, a figure can't be computed, a bit is wrong or a de/do window is under 30 ps.
 """
@@ -47,10 +47,10 @@ def main(argv=None):
     root = spicerun.ROOT
     tag = "" if args.wscale is None else f"-wscale{args.wscale:g}"
     over = None if args.wscale is None else {"wscale": args.wscale}
-    folder = root / "build" / "run" / f"o5_ser_enc-{args.corner}{tag}"
+    folder = root / "build" / "run" / f"enc_window-{args.corner}{tag}"
     if not args.reuse:
         try:
-            log = spicerun.run_deck((root / "bench" / "o5_ser_enc.sp").read_text(), folder, args.corner, overrides=over)
+            log = spicerun.run_deck((root / "bench" / "enc_window.sp").read_text(), folder, args.corner, overrides=over)
         except RuntimeError as err:
             print(err, file=sys.stderr)
             return 1
@@ -58,7 +58,7 @@ def main(argv=None):
         log = (folder / "run.log").read_text()
     vals = spicerun.values(log)
     vdd = float(spicerun.corners()[args.corner]["vdd"])
-    w = txc.load(folder / "o5_wave.txt")
+    w = txc.load(folder / "enc_window_wave.txt")
     t = w["time"]
     if "tstop_ps" not in vals or t[-1] < vals["tstop_ps"] * 1e-12 * 0.999:
         print("run did not reach its stop time", file=sys.stderr)

@@ -1,7 +1,7 @@
 * ======================================================================================================
-* o4_tdd.sp: tdd on known clockwise and counter-clockwise winners
+* tdd_cw_ccw.sp: tdd on known clockwise and counter-clockwise winners
 * ======================================================================================================
-.title o4_tdd
+.title tdd_cw_ccw
 .include header.spice
 .include spice/tdd.sp
 .options method=gear maxord=2
@@ -70,15 +70,15 @@ let ph_cw = tt lt 646.875p
 let ph_ccw = tt ge 646.875p
 let r = v(cw) gt th
 let e = (r[1,$&m] - r[0,$&k]) gt 0.5
-let o4_cw_pulses = mean(e*ph_cw)*length(e)
-let o4_cw_in_ccw_phase = mean(e*ph_ccw)*length(e)
+let cw_pulses = mean(e*ph_cw)*length(e)
+let cw_in_ccw_phase = mean(e*ph_ccw)*length(e)
 let r = v(ccw) gt th
 let e = (r[1,$&m] - r[0,$&k]) gt 0.5
-let o4_ccw_pulses = mean(e*ph_ccw)*length(e)
-let o4_ccw_in_cw_phase = mean(e*ph_cw)*length(e)
+let ccw_pulses = mean(e*ph_ccw)*length(e)
+let ccw_in_cw_phase = mean(e*ph_cw)*length(e)
 let r = v(rck) gt th
 let e = (r[1,$&m] - r[0,$&k]) gt 0.5
-let o4_rck_pulses = mean(e)*length(e)
+let rck_pulses = mean(e)*length(e)
 * rdat at the end of each UI, T_k + 76 ps = 176 + 78.125 k ps: 1 after a cw step, 0 after a ccw step
 meas tran d1 find v(rdat) at=254.125p
 meas tran d2 find v(rdat) at=332.25p
@@ -92,15 +92,15 @@ meas tran d9 find v(rdat) at=879.125p
 meas tran d10 find v(rdat) at=957.25p
 meas tran d11 find v(rdat) at=1035.38p
 meas tran d12 find v(rdat) at=1113.5p
-let o4_rdat_errors = (d1 lt th)+(d2 lt th)+(d3 lt th)+(d4 lt th)+(d5 lt th)+(d6 lt th)+(d7 gt th)+(d8 gt th)+(d9 gt th)+(d10 gt th)+(d11 gt th)+(d12 gt th)
-let o4_errors = abs(o4_cw_pulses - 6) + abs(o4_ccw_pulses - 6) + o4_cw_in_ccw_phase + o4_ccw_in_cw_phase + abs(o4_rck_pulses - 12) + o4_rdat_errors
-echo "o4_cw_pulses = $&o4_cw_pulses"
-echo "o4_ccw_pulses = $&o4_ccw_pulses"
-echo "o4_cw_in_ccw_phase = $&o4_cw_in_ccw_phase"
-echo "o4_ccw_in_cw_phase = $&o4_ccw_in_cw_phase"
-echo "o4_rck_pulses = $&o4_rck_pulses"
-echo "o4_rdat_errors = $&o4_rdat_errors"
-echo "o4_errors = $&o4_errors"
+let rdat_errors = (d1 lt th)+(d2 lt th)+(d3 lt th)+(d4 lt th)+(d5 lt th)+(d6 lt th)+(d7 gt th)+(d8 gt th)+(d9 gt th)+(d10 gt th)+(d11 gt th)+(d12 gt th)
+let cw_ccw_errors = abs(cw_pulses - 6) + abs(ccw_pulses - 6) + cw_in_ccw_phase + ccw_in_cw_phase + abs(rck_pulses - 12) + rdat_errors
+echo "cw_pulses = $&cw_pulses"
+echo "ccw_pulses = $&ccw_pulses"
+echo "cw_in_ccw_phase = $&cw_in_ccw_phase"
+echo "ccw_in_cw_phase = $&ccw_in_cw_phase"
+echo "rck_pulses = $&rck_pulses"
+echo "rdat_errors = $&rdat_errors"
+echo "cw_ccw_errors = $&cw_ccw_errors"
 quit
 .endc
 .end

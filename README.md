@@ -88,7 +88,7 @@ and ck1g6's period typed in ns in the flow's SDC (−298.45 ps). The whole run t
 on 8 cores (spec 2518 s, faults 680 s), on a machine that other runs shared.
 
 Other figures were run by hand and are not part of the sign-off. The transmitter's digital cells alone (`python3
-bench/o5_ser_enc.py --corner C`, schematic) send 121 bits of PRBS7 with no error at every corner, with 53.3 ps or more
+bench/enc_window.py --corner C`, schematic) send 121 bits of PRBS7 with no error at every corner, with 53.3 ps or more
 in each de and do window against the 30 ps of design review O5. The channel model loses 2.47 to 2.54 dB per line at
 6.4 GHz (`make channel`, against the specification's 2.5 dB). The lane with doubled wire loads on the cells of 1cc755c
 gets 0 of 381 bits wrong at ss_hot and ss_cold (`python3 bench/lane.py --corner C --wscale 2`). It was not run at the
@@ -142,7 +142,7 @@ The other make targets run single benches by hand.
 | `make flow` | the logic through the OpenROAD flow (run folder build/run/flow) |
 | `make channel` | the channel model, its loss and its plot |
 | `make tables` | the gm/ID and delay tables of the kit (doc/tables/) |
-| `make benches` | the design review's short benches O2, O4 and O5 |
+| `make benches` | the short benches of the design review's cases O2, O4 and O5: `make drv-channel`, `make tdd-cw-ccw` and `make enc-window` |
 | `make crossings` | every block's short bench at the crossed corners (doc/crossings.md) |
 | `make -j2 lane-supplies` | the lane at tt with the two dies at opposite supply extremes |
 | `make lane-race` | the lane at tt with wire A 8 ps late (the false-winner race) |

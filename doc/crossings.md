@@ -19,7 +19,7 @@ A bench passes when it exits 0 (its own checks) and every bounded figure is insi
 | block | bench | bounds |
 |---|---|---|
 | txck | `bench/txck_char.sp` | dcd_ck6g4_ps -2..2, dcd_ck6g4b_ps -2..2 |
-| txck, ser, enc | `bench/o5_ser_enc.py` | tx_bit_errors = 0, de_setup_ps >= 30, de_hold_ps >= 30, do_setup_ps >= 30, do_hold_ps >= 30 |
+| txck, ser, enc | `bench/enc_window.py` | tx_bit_errors = 0, de_setup_ps >= 30, de_hold_ps >= 30, do_setup_ps >= 30, do_hold_ps >= 30 |
 | drv, bias_tx, term | `bench/drv_dc.sp` | reported only |
 | cmp | `bench/cmp_delay.sp` | cmp_delay_ps <= 20, cmp_delay_spread_ps <= 4, cmp_bad_cases = 0, cmp_power_mw <= 0.35 |
 | bias_rx | `bench/bias_rx.sp` | reported only |

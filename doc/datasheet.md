@@ -134,7 +134,7 @@ data launched at +100 ps leave the 8:4 latches about 240 ps before and 71 ps aft
 word. The cell stated this contract before enc's bit flop of doc/notes/167, which now takes both de and do at the
 fall.
 
-The transmitter's digital cells on PRBS7 (`python3 bench/o5_ser_enc.py --corner C`, schematic) give the windows
+The transmitter's digital cells on PRBS7 (`python3 bench/enc_window.py --corner C`, schematic) give the windows
 at enc's inputs in section 6. The same run at tt gives the 4:2 latch inputs 76.4 ps before and 75.1 ps after
 their closing edges, and the data 242.3 ps before and 70.2 ps after the edges that take a word. With doubled wire
 loads (`--wscale 2`) at ss_hot the 4:2 latch inputs have 61.1 ps and 83.8 ps. The phase window of section 6 was
@@ -192,7 +192,7 @@ are listed below.
 | sa, sb, sc | output | one-hot state (12.8 GBd) to drv | CMOS, 4-fin output inverter into 24 to 29 gate fins of drv's decode |
 
 The windows at the bit flop, the state loop's slack and the clock-to-symbol delay at every corner are in section 6
-(`python3 bench/o5_ser_enc.py --corner C [--wscale 2]`, schematic, 0 of 121 bits wrong in each run). At ss_hot with
+(`python3 bench/enc_window.py --corner C [--wscale 2]`, schematic, 0 of 121 bits wrong in each run). At ss_hot with
 doubled wires the same run also gives S_A 48.1 ps before latch A closes. The output mux (enc_omux) was recorded with
 15.5 to 17.2 ps from the ck6g4 edge at enc to the symbol edge at tt (clk_to_out_ps of the same command), and the cells
 of section 6 give 19.6 ps at most. The run that gave the earlier figure is not recorded. The reset and the states that
@@ -221,7 +221,7 @@ channel's DC resistance), 0.16 V at tt and at ss_hot (0.665 V). The high pad sit
 three corners (bench/drv_dc.sp) are in section 6.
 
 The driver with the channel, term and three comparators on ideal one-hot states (`python3 -m toril.spicerun
-bench/o2_driver.sp --corner C`, written by `python3 bench/o2_driver.py`, schematic, design review O2) gives the
+bench/drv_channel.sp --corner C`, written by `python3 bench/drv_channel.py`, schematic, design review O2) gives the
 figures below. The printed figures are defined in section 15.3.
 
 | corner | v_diff_min (mV) | pad current sum (µA) | rising wire seen first by (ps) | transitions counted / missed | drv delay (ps) | transmitter power (µW) |
@@ -366,7 +366,7 @@ wta of doc/notes/165 beside it.
 
 Each new winner makes one direction term true, cw for A → B, B → C and C → A (a 1) and ccw for the others (a 0). The
 terms are cw = wb·WWa + wc·WWb + wa·WWc and ccw = wa·WWb + wb·WWc + wc·WWa, where WWx is wx held for a while after it
-falls (design review O4, `python3 bench/o4_check.py`). Each winner's hold node is charged by a 4-fin pull-up and, once
+falls (design review O4, `python3 bench/tdd_cw_ccw_check.py`). Each winner's hold node is charged by a 4-fin pull-up and, once
 the winner loses, discharged into 1.0 fF by a 40 µA mirror (doc/notes/232-235). cw sets and ccw resets the rdat latch,
 and ccw passes two inverters first so that a set and a reset reach rdat at the same time. The same term sets the rck
 latch through a short start pulse on a 14-fin set device, which must end before the reset rises (doc/notes/162, 164,
@@ -679,7 +679,7 @@ on the current cells (section 11).
 | ff_hot | 1.7 | 0.1 | 1.8 |
 | ff_cold | 1.7 | 0.6 | 2.3 |
 
-The transmitter's digital cells alone (txck, ser and enc on PRBS7, 121 bits, `python3 bench/o5_ser_enc.py --corner
+The transmitter's digital cells alone (txck, ser and enc on PRBS7, 121 bits, `python3 bench/enc_window.py --corner
 C`, and `--wscale 2` for doubled wire loads, schematic) send every bit right in every run below. The runs were made
 on the cells of doc/notes/167 (enc's bits flopped at the ck6g4 fall and its state loop a look-ahead flop with a
 whole period, ser's 4:2 stage at 2 fins). The table gives, in ps, the windows at enc's bit flop, the state loop's
@@ -1535,7 +1535,7 @@ The sign-off's benches come first, then the blocks' benches run by hand.
 | flow (sign-off) | bench/flow.py | the logic through ORFS and the routed timing | `python3 bench/flow.py` |
 | flow_synth (sign-off) | bench/flow_synth.py | the flow's synthesis and its ideal-clock timing | `python3 bench/flow_synth.py` |
 | blocks (in model and lane) | bench/blocks.py, bench/blocks_*.py | the transistor decks whose responses the model takes | `python3 bench/blocks.py --corner C` |
-| o4_check (the fault swap_cw_ccw) | bench/o4_check.py, bench/o4_tdd.sp | tdd on a known winner sequence (design review O4) | `python3 bench/o4_check.py` |
+| tdd_cw_ccw (the fault swap_cw_ccw) | bench/tdd_cw_ccw_check.py, bench/tdd_cw_ccw.sp | tdd's cw and ccw outputs on a known winner sequence (design review O4) | `python3 bench/tdd_cw_ccw_check.py` |
 | bias_rx | bench/bias_rx.sp | bias_rx's levels and power | `python3 -m toril.spicerun bench/bias_rx.sp --corner C` |
 | cmp_delay | bench/cmp_delay.sp | the comparator's delay, spread and power over 28 cases | `python3 -m toril.spicerun bench/cmp_delay.sp --corner C` |
 | cmp_trim | bench/cmp_trim.sp | the trip point against the trim code, and the cal check | `python3 -m toril.spicerun bench/cmp_trim.sp --corner C` |
@@ -1545,8 +1545,8 @@ The sign-off's benches come first, then the blocks' benches run by hand.
 | enc_rst | bench/enc_rst.sp | enc leaving a state that is not one-hot, and tx_rst forcing A | `python3 -m toril.spicerun bench/enc_rst.sp --corner C` |
 | gmid | bench/gmid.py, bench/gmid.sp | gm/ID sweep of single fins | `python3 bench/gmid.py --corner C` |
 | delay | bench/delay.py | inverter delay tables of the kit | `python3 bench/delay.py --corner C` |
-| o2_driver | bench/o2_driver.py, bench/o2_driver.sp | the line driver with the channel, term and comparators (design review O2) | `python3 -m toril.spicerun bench/o2_driver.sp --corner C` |
-| o5_ser_enc | bench/o5_ser_enc.py, bench/o5_ser_enc.sp | de and do around enc's closing edges (design review O5) | `python3 bench/o5_ser_enc.py --corner C` |
+| drv_channel | bench/drv_channel.py, bench/drv_channel.sp | the line driver into the channel, term and comparators (design review O2) | `python3 -m toril.spicerun bench/drv_channel.sp --corner C` |
+| enc_window | bench/enc_window.py, bench/enc_window.sp | de and do windows around enc's closing edges (design review O5) | `python3 bench/enc_window.py --corner C` |
 | tx_digital | bench/tx_digital_check.py, bench/tx_digital.sp, bench/tx_digital_fixture.sp, bench/tx_digital_prbs.py | txck, ser and enc on PRBS7 | `python3 bench/tx_digital_check.py --corner C` |
 | tx_phase | bench/tx_phase.py | the bench-clock phase window of the transmitter | `python3 bench/tx_phase.py --corner C` |
 | txck_char | bench/txck_char.sp | txck's delays, duty cycle and pair skew | `python3 -m toril.spicerun bench/txck_char.sp --corner C` |
@@ -1901,9 +1901,9 @@ and doc/tables/delay_CORNER.md (a generated file, whose first line says so). Eac
 shaping inverter, the inverter under test (n fins each side) and F copies of itself, with every net carrying the
 0.15 fF wire load times wscale and cfac. The input is a 10 ps ramp, and delays are taken at vdd/2.
 
-#### 15.3.9 o2_driver.sp
+#### 15.3.9 drv_channel.sp
 
-The deck is written by `python3 bench/o2_driver.py` (design review O2). It holds drv (current steering +2 / −1 /
+The deck is written by `python3 bench/drv_channel.py` (design review O2). It holds drv (current steering +2 / −1 /
 −1 mA), the channel and term, with three comparators (A−B, B−C and C−A, cal = 0, trim = 0) from spice/cmp.sp biased
 by spice/bias_rx.sp. It drives drv with ideal one-hot states (PWL, 10 ps edges from 0 to 100 %, the rising and the
 falling wire crossing mid-rail together) at 12.8 GBd through the state walk of BITS (1 clockwise, A to B to C to A,
@@ -1924,10 +1924,10 @@ and 0 counter-clockwise), after WARM symbols in state A. It prints the figures b
 | drv_delay_min_ps, drv_delay_max_ps | input edge (mid-rail) to the new high wire's pad current crossing +0.5 mA | ps |
 | p_tx_uw, e_tx_pj_bit | mean transmitter supply power (drv, bias_tx and its 25 µA bench current) over whole UIs, and its energy a bit | µW, pJ |
 
-#### 15.3.10 o4_tdd.sp and o4_check.py
+#### 15.3.10 tdd_cw_ccw.sp and tdd_cw_ccw_check.py
 
-`python3 bench/o4_check.py` runs bench/o4_tdd.sp at tt through toril.spicerun (design review O4), in the copy of
-the project that holds the script (paths relative to it), in build/run/o4_check-tt/ of that copy. The stimulus is
+`python3 bench/tdd_cw_ccw_check.py` runs bench/tdd_cw_ccw.sp at tt through toril.spicerun (design review O4), in the copy of
+the project that holds the script (paths relative to it), in build/run/tdd_cw_ccw-tt/ of that copy. The stimulus is
 one-hot winners wa, wb and wc (CMOS, 10 ps ramps, the old winner falling 3 ps before the new one rises, as the
 wta's short gap), at a UI of 78.125 ps, starting at A, in the two phases below. Bias is an ideal 20 µA into
 bias_rx's input diode (an 8-stack of nmos_lvt 16 fins), and rdat is loaded by a 2-fin lvt inverter and rck by
@@ -1942,22 +1942,22 @@ The deck prints the figures below.
 
 | figure | meaning | expected |
 |---|---|---|
-| o4_cw_pulses | cw pulses in the cw phase | 6 |
-| o4_ccw_pulses | ccw pulses in the ccw phase | 6 |
-| o4_cw_in_ccw_phase, o4_ccw_in_cw_phase | pulses on the wrong output | 0 |
-| o4_rck_pulses | rck pulses | 12 |
-| o4_rdat_errors | rdat at the end of each UI against the direction of its transition | 0 |
-| o4_errors | the sum of every wrong or missing count and rdat error | 0 |
+| cw_pulses | cw pulses in the cw phase | 6 |
+| ccw_pulses | ccw pulses in the ccw phase | 6 |
+| cw_in_ccw_phase, ccw_in_cw_phase | pulses on the wrong output | 0 |
+| rck_pulses | rck pulses | 12 |
+| rdat_errors | rdat at the end of each UI against the direction of its transition | 0 |
+| cw_ccw_errors | the sum of every wrong or missing count and rdat error | 0 |
 
-The script prints `o4 ok` and exits 0 when o4_errors is 0 and the counts are as expected. It prints `cw and ccw
+The script prints `tdd_cw_ccw ok` and exits 0 when cw_ccw_errors is 0 and the counts are as expected. It prints `cw and ccw
 swapped` and exits 1 when the pulses of each phase came on the other output, and otherwise prints what it saw and
 exits 1. A run that fails, or a missing figure, is a failure too (exit 1). The sign-off's fault swap_cw_ccw runs it.
 
-#### 15.3.11 o5_ser_enc.sp and o5_ser_enc.py
+#### 15.3.11 enc_window.sp and enc_window.py
 
-`python3 bench/o5_ser_enc.py [--corner tt] [--wscale 2]` runs bench/o5_ser_enc.sp through toril.spicerun.run_deck
-(run folder build/run/o5_ser_enc-CORNER, tagged -wscaleW when `--wscale` multiplies the wire loads of every local
-net by W, by hand). The deck alone (`python3 -m toril.spicerun bench/o5_ser_enc.sp`) writes the waveforms only. de
+`python3 bench/enc_window.py [--corner tt] [--wscale 2]` runs bench/enc_window.sp through toril.spicerun.run_deck
+(run folder build/run/enc_window-CORNER, tagged -wscaleW when `--wscale` multiplies the wire loads of every local
+net by W, by hand). The deck alone (`python3 -m toril.spicerun bench/enc_window.sp`) writes the waveforms only. de
 and do must be stable around the ck6g4 falls that close enc's bit flop, as seen at enc's inputs with txck's clocks,
 over the PRBS7 run (design review O5). The deck also saves ser's 8:4 outputs and 4:2 clocks for the inner latch
 windows, and enc's flopped bits (de1, do1), next-state inputs (nx*), storage nodes (x*) and state bits (q*) for the
@@ -2080,7 +2080,7 @@ below.
 | power_mw | txck, ser and enc from vdd, mean over 12 ck1g6 periods after reset | mW |
 
 The fixture (bench/tx_digital_fixture.sp) holds the transmitter's digital cells with the lane bench's sources and a
-stand-in of drv's inputs, and is included by bench/tx_digital.sp and bench/o5_ser_enc.sp after header.spice. The
+stand-in of drv's inputs, and is included by bench/tx_digital.sp and bench/enc_window.sp after header.spice. The
 source phases are those of section 3.2. ck6g4i ramps from t0 + k × 156.25 ps (the reference), ck3g2i from t0 + ph3
 + m × 312.5 ps and ck1g6i from t0 + ph1 + n × 625 ps. Data words change 100 ps after each ck1g6i ramp start, with
 15 ps edges through 2 kΩ.

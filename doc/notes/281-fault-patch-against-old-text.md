@@ -13,3 +13,7 @@ fuzz 1 at an offset of -15 lines, for the same reason. Nothing ran the patches b
 the same opening lines. tests/test_faults.py applies every patch of tests/faults/ to the project with
 `patch -p1 --dry-run --fuzz=0` in `make pytest`, which CI runs before the sign-off, so a patch whose context has
 moved fails in the first minutes of CI.
+
+**Later.** tests/test_faults.py was removed again: signoff's fault item itself fails on a patch that does not
+apply (as it did here), so the test repeated a check the sign-off makes. A moved patch now shows in the fault
+item's error, as it first did.
