@@ -47,19 +47,29 @@ set on_clk   [at_mean_arrival clk]
 set on_ck1g6 [at_mean_arrival ck1g6]
 
 # ---- received bytes from des -------------------------------------------------------------------------
-# q changes after the falling edge of its lane's rck1g6 and is taken at the next rising edge. Delay after the
-# fall (ps; schematic, `signoff run signoff/toril.toml`, bench lane, on 813870c):
-#   corner     min    max
-#   tt         26.3   44.2
-#   ss_hot     37.1   63.9
-#   ss_cold    34.8   58.0
-#   ff_hot     21.3   36.6
-#   ff_cold    19.6   32.8
+# q changes after the falling edge of its lane's rck1g6 and is taken at the next rising edge. The lane bench's
+# q_delay_min_ps and q_delay_max_ps, every q transition after the fall (ps; schematic):
+#   corner     wscale 1       wscale 2
+#   tt         25.7   47.1    32.8   53.2
+#   ss_hot     36.2   67.5    45.20  83.35
+#   ss_cold    33.8   61.7    44.2   71.5
+#   ff_hot     21.3   39.0    25.9   43.0
+#   ff_cold    19.5   35.3    23.9   38.6
+# wscale 1: the release sign-off of a41e470, bench lane (`python3 bench/lane.py --corner C`, datasheet section
+# 4). wscale 2, doubled wire loads: ss_hot is `python3 bench/lane.py --corner ss_hot --wscale 2` on the cells of
+# 9fbb92b, 45.20 to 83.35 ps (45.2 to 83.3 on des of doc/notes/242, datasheet sections 3.13 and 12); the other
+# corners are `make doubled` on the cells before the one-shot of doc/notes/220-224 (datasheet section 12).
+# The latest q is taken as the max and the earliest as the min, each moved out by 20 % of itself (doc/notes/300).
+# Both count from the mean rck1g6 arrival at the registers, while q and rck1g6 leave des together, so the tree's
+# latency is added to q: later for setup, and earlier for hold, which has half a period.
+set q_max 100.0 ;# 83.35 ps + 20 %: one seeded die (des's own mismatch added 4.1 ps), cells that move (+3.6 ps at
+                 # ss_hot between two sign-offs), and des-to-logic wire outside the lane deck
+set q_min 15.6  ;# 19.5 ps - 20 %: the same, and wires shorter than the deck's doubled or single loads
 for {set lane 0} {$lane < $lanes} {incr lane} {
   set bits [get_ports [lmap bit {0 1 2 3 4 5 6 7} { format "q\[%d\]" [expr {8 * $lane + $bit}] }]]
   set on_rck [at_mean_arrival rck1g6_$lane]
-  set_input_delay {*}$on_rck -clock_fall -max 63.9 $bits
-  set_input_delay {*}$on_rck -clock_fall -min 19.6 $bits
+  set_input_delay {*}$on_rck -clock_fall -max $q_max $bits
+  set_input_delay {*}$on_rck -clock_fall -min $q_min $bits
 }
 
 # ---- transmitted bytes to ser ------------------------------------------------------------------------

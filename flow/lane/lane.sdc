@@ -31,9 +31,10 @@ set on_clk    [at_mean_arrival clk]
 set on_ck1g6  [at_mean_arrival ck1g6]
 set on_rck    [at_mean_arrival rck1g6]
 
-# received bytes from des, on the fall of rck1g6 (flow/toril.sdc)
-set_input_delay {*}$on_rck -clock_fall -max 63.9 [get_ports {q[*]}]
-set_input_delay {*}$on_rck -clock_fall -min 19.6 [get_ports {q[*]}]
+# received bytes from des, on the fall of rck1g6: the lane's latest and earliest q with 20 % room, as in
+# flow/toril.sdc, which holds the figures and the reasons
+set_input_delay {*}$on_rck -clock_fall -max 100.0 [get_ports {q[*]}] ;# 83.35 ps, ss_hot with doubled wires, + 20 %
+set_input_delay {*}$on_rck -clock_fall -min 15.6  [get_ports {q[*]}] ;# 19.5 ps, ff_cold, - 20 %
 
 # transmitted bytes to ser: d0,d1 by the ck1g6 fall, d2..d7 by the rise (flow/toril.sdc)
 set_output_delay {*}$on_ck1g6 -clock_fall -max 60  [get_ports {d[0] d[1]}]
