@@ -1074,9 +1074,9 @@ the 13 µm channel between them (flow/macros.tcl), under a sparse top grid (flow
 libraries with a 5 % derate on cell and net delays.
 
 The SDC (flow/toril.sdc) declares clk (1250 ps) and ck1g6 (625 ps) as one related pair and each lane's rck1g6
-(625 ps) as its own asynchronous group. The q inputs are timed on rck1g6's fall at the q delays of an earlier lane
-run, 19.6 to 63.9 ps over the five corners, while the sign-off run's lane gives 19.5 to 67.5 ps (section 4). The d
-outputs to ser have a stated 60 ps setup and 20 ps hold budget, and the comparator outputs, the sideband and the
+(625 ps) as its own asynchronous group. The q inputs are timed on rck1g6's fall from 15.6 to 100.0 ps: the lane's
+earliest q (19.5 ps, ff_cold, section 4) and its latest with doubled wire loads (83.35 ps, ss_hot, section 12), each
+moved out by 20 % of itself (doc/notes/300; 19.6 to 63.9 ps, an earlier lane's, before). The d outputs to ser have a stated 60 ps setup and 20 ps hold budget, and the comparator outputs, the sideband and the
 reset are asynchronous. The register bus's budgets count from the clock pin of regs' flop of addr[0], and every
 other port's from the mean clock arrival over the registers, read again after the tree (flow/post_cts.tcl).
 
@@ -1101,6 +1101,11 @@ five lanes).
 | wall time of the lane's steps and the top's (the flow's step logs) | 10.8 and 14.2 min (the flow 26.1 min) | — |
 | CPU time of the lane's steps and the top's | 26.8 and 42.3 min (the bench 71.0 CPU min in 27.1 min) | — |
 
+With the q delays of doc/notes/300 (15.6 to 100.0 ps) the flow bench by hand (`NUM_CORES=3 python3 bench/flow.py
+--cores 3`, 17.9 minutes of wall and 33.7 CPU minutes) gives the same cells, router iterations, slow-corner setup
+slack and hold slacks, and +153.23 ps of setup at the fast corner, where q's own path is now the worst; q keeps
++89.50 ps of setup at the slow corner.
+
 The worst setup path lies inside rx_gear on lane 7's rck1g6 at the slow corner. The same path keeps 60.91 ps in
 lanes 0 to 6, which differ from lane 7 only in the top's wiring. The worst hold path is the sideband's synchroniser
 flop pair in lane 0 at the fast corner. No pin breaks the library's slew or capacitance limits (report_check_types
@@ -1120,7 +1125,9 @@ Before placement the flow's synthesis bench (`python3 bench/flow_synth.py`, sign
 the whole logic flat with the flow's own synthesis (flow/synth/config.mk). It times the netlist against
 flow/toril.sdc with ideal clocks and the derate (flow/synth_timing.tcl), with recovery left out because the reset
 nets are buffered only at placement. In the sign-off run it gives +23.75 ps at the slow corner and +190.91 ps at the
-fast one, for 30,456 cells and 5,133 flops, in 1.8 CPU minutes (own row flow_synth_setup, at least 0 ps). The
+fast one, for 30,456 cells and 5,133 flops, in 1.8 CPU minutes (own row flow_synth_setup, at least 0 ps). With
+the q delays of doc/notes/300 it gives +23.75 and +187.25 ps by hand (1.2 CPU minutes), the fast corner's worst
+path now q's own; q's worst setup slack is +167.38 ps at the slow corner. The
 flow's planted SDC fault, ck1g6's period typed in ns (tests/faults/flow_ck1g6_ns.patch), is aimed at this bench
 (doc/notes/210) and gives −298.45 ps there.
 
