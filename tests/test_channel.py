@@ -80,3 +80,43 @@ def test_ladder_pulse_matches_fft_of_s21(tmp_path):
         assert rms <= 0.015 * peak, f"far end {x}: rms error {rms / peak:.2%} of the peak"
     dt = _half_height_time(t, v_lad[0]) - _half_height_time(t, v_mod[0])
     assert abs(dt) <= 1e-12, f"rising edge off by {dt * 1e12:.2f} ps"
+
+
+# ---- the bundle: three lanes, the victim in the middle ---------------------------------------------------
+
+@pytest.fixture(scope="module", params=["shielded", "dense"])
+def bundle(request):
+    return request.param, ch.bundle_network(layout=request.param)
+
+
+def test_bundle_network_ports_and_passivity(bundle):
+    layout, ntw = bundle
+    assert ntw.s.shape == (len(ch.frequencies()), 18, 18)
+    assert np.allclose(ntw.z0, ch.Z_PORT)
+    assert np.allclose(ntw.s, ntw.s.transpose(0, 2, 1), atol=1e-9)
+    assert np.linalg.svd(ntw.s, compute_uv=False).max() <= 1 + 1e-9
+    y = ch.bundle_y_matrix(ntw.f[:3], layout)
+    assert y.shape == (3, 18, 18)
+
+
+def test_bundle_loss_each_line_at_6g4(bundle):
+    layout, ntw = bundle
+    for x, v in ch.bundle_loss_db(ntw).items():
+        assert abs(v - ch.LOSS_TARGET) <= 0.1, f"{layout} line {x}: {v:.3f} dB at 6.4 GHz, want 2.5 +- 0.1"
+
+
+def test_bundle_port_order(bundle):
+    """Ports 6*lane + 3*end + wire. Shielded is mirror-symmetric: victim a from neighbour 1's c equals victim c
+    from neighbour 2's a. Dense puts neighbour 1's c beside the victim's a with no ground between, so that term
+    is far larger than victim c from neighbour 2's a (across a ground line)."""
+    layout, ntw = bundle
+    i = int(np.argmin(np.abs(ntw.f - ch.F_EVAL)))
+    near_a_from_1c = abs(ntw.s[i, ch.port(0, 0, 0), ch.port(1, 0, 2)])
+    near_c_from_2a = abs(ntw.s[i, ch.port(0, 0, 2), ch.port(2, 0, 0)])
+    if layout == "shielded":
+        assert near_a_from_1c == pytest.approx(near_c_from_2a, rel=1e-3)
+    else:
+        assert near_a_from_1c > 5 * near_c_from_2a
+    # the victim's own through term and the lone lane's agree within the neighbours' small loading
+    lone = ch.network([ch.F_EVAL])
+    assert abs(ntw.s[i, 4, 1]) == pytest.approx(abs(lone.s[0, 4, 1]), rel=0.02)

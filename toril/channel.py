@@ -90,10 +90,13 @@ def _log_integral(p, a, b):
     return prim(length[None, :] - x0) - prim(-x0)
 
 
-def capacitance_vacuum(w=W):
-    """4x4 Maxwell capacitance matrix C0 (F/m) of [G A B C] over the plane, in vacuum (method of moments)."""
+def capacitance_vacuum(w=W, rects=None):
+    """Maxwell capacitance matrix C0 (F/m) over the plane, in vacuum (method of moments): of [G A B C] by default,
+    or of the rectangles (x_left, width) given, in that order."""
+    rects = conductors(w) if rects is None else rects
+    n = len(rects)
     starts, ends, owner = [], [], []
-    for k, (x0, width) in enumerate(conductors(w)):
+    for k, (x0, width) in enumerate(rects):
         s, e = _panels(x0, width)
         starts.append(s), ends.append(e), owner.append(np.full(len(s), k))
     a, b, owner = np.vstack(starts), np.vstack(ends), np.concatenate(owner)
@@ -101,9 +104,9 @@ def capacitance_vacuum(w=W):
     mirror = np.array([1.0, -1.0])
     # potential at panel i of a unit surface charge on panel j and its image: (ln r_image - ln r) / (2 pi eps0)
     p = (_log_integral(mid, a * mirror, b * mirror) - _log_integral(mid, a, b)) / (2 * np.pi * EPS0)
-    v = (owner[:, None] == np.arange(4)[None, :]).astype(float)
+    v = (owner[:, None] == np.arange(n)[None, :]).astype(float)
     q = np.linalg.solve(p, v) * np.hypot(*(b - a).T)[:, None]
-    return np.array([[q[owner == m, k].sum() for k in range(4)] for m in range(4)])
+    return np.array([[q[owner == m, k].sum() for k in range(n)] for m in range(n)])
 
 
 def matrices(w=W):
@@ -134,19 +137,19 @@ def frequencies():
     return np.arange(0.0, F_MAX + DF / 2, DF)
 
 
-def y_matrix(f, w=W):
-    """6x6 admittance matrix of the 2 mm line (ports near a b c, far a b c) at each frequency (nf x 6 x 6)."""
-    _, _, c3, l3 = matrices(w)
-    rdc, rs = r_dc(w), r_skin(w)
-    out = np.empty((len(f), 6, 6), complex)
+def _y_lines(f, c, l, rdc, rs):
+    """(nf, 2n, 2n) admittance of n coupled lines of LENGTH (ports near 0..n-1, far 0..n-1), each line with series
+    R_dc + (1+j) R_s sqrt(f) and the per-metre L and C given: the multiconductor telegrapher solution."""
+    n = len(c)
+    out = np.empty((len(f), 2 * n, 2 * n), complex)
     for i, fi in enumerate(f):
-        if fi == 0:  # the DC limit: three series resistors
-            y11 = np.eye(3) / (rdc * LENGTH)
+        if fi == 0:  # the DC limit: n series resistors
+            y11 = np.eye(n) / (rdc * LENGTH)
             y12 = -y11
         else:
             om = 2 * np.pi * fi
-            z = (rdc + (1 + 1j) * rs * np.sqrt(fi)) * np.eye(3) + 1j * om * l3
-            y = om * TAN_D * c3 + 1j * om * c3
+            z = (rdc + (1 + 1j) * rs * np.sqrt(fi)) * np.eye(n) + 1j * om * l
+            y = om * TAN_D * c + 1j * om * c
             lam, tm = np.linalg.eig(z @ y)
             gam = np.sqrt(lam)
             gam = np.where(gam.real < 0, -gam, gam)
@@ -156,6 +159,12 @@ def y_matrix(f, w=W):
             y12 = -zi_t @ np.diag(gam / np.sinh(gl)) @ t_inv
         out[i] = np.block([[y11, y12], [y12, y11]])
     return out
+
+
+def y_matrix(f, w=W):
+    """6x6 admittance matrix of the 2 mm line (ports near a b c, far a b c) at each frequency (nf x 6 x 6)."""
+    _, _, c3, l3 = matrices(w)
+    return _y_lines(f, c3, l3, r_dc(w), r_skin(w))
 
 
 def network(f=None, w=W, pads=False):
@@ -183,6 +192,93 @@ def tune():
     def err(w):
         return np.mean(list(loss_db(network(f, w)).values())) - LOSS_TARGET
     return scipy.optimize.brentq(err, 1.0e-6, 6.0e-6, xtol=1e-9)
+
+
+# ---- the bundle: three lanes side by side, the victim in the middle -----------------------------------
+# Cross-sections, left to right (TORIL lane architecture, "Beyond the specification", Bundle floorplan and channel):
+#   shielded (plan of record), 13 conductors:  G [A B C]1 G [A B C]v G [A B C]2 G
+#   dense, 11 conductors:                      G [A B C]1 [A B C]v G [A B C]2
+# 1 is neighbour 1 (left), v the victim, 2 neighbour 2 (right). Every ground line is 4 um wide and stitched to the
+# plane (V_G = 0), so the nine signal lines reduce as the lone lane's three: C over the signal lines (the
+# sub-block) and L = mu0 eps0 C0_ss^-1 (the Schur complement over the grounds).
+#
+# Lines and ports. The nine signal lines are taken lane by lane, victim first: line 3*lane + wire, lane 0 the
+# victim, 1 neighbour 1 (left), 2 neighbour 2 (right), wire 0 1 2 = a b c, left to right in every lane. The
+# 18 ports are lane by lane, near end then far end: port 6*lane + 3*end + wire (end 0 near, at the TX die;
+# end 1 far, at the RX die). Ports 0-5 are the lone lane's six ports of network().
+
+LAYOUTS = {"shielded": "G1G0G2G", "dense": "G10G2"}    # G a ground line, a digit a lane's three wires A B C
+LANES = ("victim", "neighbour 1", "neighbour 2")
+BUNDLE_LINES = ("a", "b", "c", "1a", "1b", "1c", "2a", "2b", "2c")   # SPICE names of the nine lines, in line order
+
+
+def bundle_conductors(layout="shielded", w=W):
+    """Rectangles (x_left, width) of the layout's conductors, left to right, and for each its signal line index
+    (3*lane + wire) or None for a ground line."""
+    x, rects, line = 0.0, [], []
+    for item in LAYOUTS[layout]:
+        widths = [(W_G, None)] if item == "G" else [(w, 3 * int(item) + k) for k in range(3)]
+        for width, idx in widths:
+            rects.append((x, width))
+            line.append(idx)
+            x += width + S
+    return rects, line
+
+
+def port(lane, end, wire):
+    """Index of a bundle port: lane 0 victim, 1 neighbour 1 (left), 2 neighbour 2 (right); end 0 near (TX die),
+    1 far (RX die); wire 0 1 2 = a b c."""
+    return 6 * lane + 3 * end + wire
+
+
+_BUNDLE_MATRICES = {}
+
+
+def bundle_matrices(layout="shielded", w=W):
+    """Per-metre C9 and L9 (F/m, H/m) of the nine signal lines in line order (victim a b c, neighbour 1 a b c,
+    neighbour 2 a b c), with the ground lines at V_G = 0; and Cn, the full Maxwell matrix (F/m) over the
+    conductors left to right."""
+    key = (layout, w)
+    if key not in _BUNDLE_MATRICES:
+        rects, line = bundle_conductors(layout, w)
+        c0 = capacitance_vacuum(w, rects)
+        sig = [line.index(k) for k in range(9)]           # conductor of each line, in line order
+        c0_ss = c0[np.ix_(sig, sig)]
+        _BUNDLE_MATRICES[key] = (EPS_R * c0_ss, MU0 * EPS0 * np.linalg.inv(c0_ss), EPS_R * c0)
+    c9, l9, cn = _BUNDLE_MATRICES[key]
+    return c9.copy(), l9.copy(), cn.copy()
+
+
+def bundle_y_matrix(f, layout="shielded", w=W):
+    """(nf, 18, 18) complex admittance of the bundle's 2 mm lines, pads excluded. Port 6*lane + 3*end + wire:
+    0-2 victim near (TX-die end) a b c, 3-5 victim far (RX-die end) a b c, 6-8 neighbour 1 (left) near a b c,
+    9-11 neighbour 1 far, 12-14 neighbour 2 (right) near, 15-17 neighbour 2 far; a b c left to right."""
+    f = np.atleast_1d(np.asarray(f, float))
+    c9, l9, _ = bundle_matrices(layout, w)
+    y = _y_lines(f, c9, l9, r_dc(w), r_skin(w))           # ports: near lines 0-8, then far lines 0-8
+    order = [end * 9 + 3 * lane + wire for lane in range(3) for end in range(2) for wire in range(3)]
+    return y[:, order][:, :, order]
+
+
+def bundle_network(f=None, layout="shielded", pads=False, w=W):
+    """scikit-rf 18-port of the bundle's 2 mm lines, z0 = 50 ohm; pads adds C_PAD at every port as network() does.
+    Port 6*lane + 3*end + wire: 0-2 victim near (TX-die end) a b c, 3-5 victim far (RX-die end) a b c (network()'s
+    six ports), 6-8 neighbour 1 (left) near a b c, 9-11 neighbour 1 far, 12-14 neighbour 2 (right) near,
+    15-17 neighbour 2 far; every lane's wires a b c left to right."""
+    import skrf
+    f = frequencies() if f is None else np.atleast_1d(np.asarray(f, float))
+    y = bundle_y_matrix(f, layout, w)
+    if pads:
+        y = y + (2j * np.pi * f * C_PAD)[:, None, None] * np.eye(18)[None]
+    return skrf.Network(frequency=skrf.Frequency.from_f(f, unit="Hz"), s=skrf.network.y2s(y, Z_PORT), z0=Z_PORT,
+                        name=f"toril_bundle_{layout}" + ("_pads" if pads else ""))
+
+
+def bundle_loss_db(ntw, f=F_EVAL):
+    """Insertion loss (dB) of the nine lines at f, every other line terminated: {line name: dB}."""
+    i = int(np.argmin(np.abs(ntw.f - f)))
+    return {name: float(-20 * np.log10(abs(ntw.s[i, port(k // 3, 1, k % 3), port(k // 3, 0, k % 3)])))
+            for k, name in enumerate(BUNDLE_LINES)}
 
 
 # ---- ladder fits ------------------------------------------------------------------------------------
