@@ -260,6 +260,16 @@ def bundle_y_matrix(f, layout="shielded", w=W):
     return y[:, order][:, :, order]
 
 
+def _bundle_s(f, c9, l9, pads, w=W):
+    """(nf, 18, 18) S at Z_PORT of nine lines with per-metre C9, L9, in the bundle's port order."""
+    import skrf
+    order = [end * 9 + 3 * lane + wire for lane in range(3) for end in range(2) for wire in range(3)]
+    y = _y_lines(f, c9, l9, r_dc(w), r_skin(w))[:, order][:, :, order]
+    if pads:
+        y = y + (2j * np.pi * f * C_PAD)[:, None, None] * np.eye(18)[None]
+    return skrf.network.y2s(y, Z_PORT)
+
+
 def bundle_network(f=None, layout="shielded", pads=False, w=W):
     """scikit-rf 18-port of the bundle's 2 mm lines, z0 = 50 ohm; pads adds C_PAD at every port as network() does.
     Port 6*lane + 3*end + wire: 0-2 victim near (TX-die end) a b c, 3-5 victim far (RX-die end) a b c (network()'s
@@ -267,11 +277,9 @@ def bundle_network(f=None, layout="shielded", pads=False, w=W):
     15-17 neighbour 2 far; every lane's wires a b c left to right."""
     import skrf
     f = frequencies() if f is None else np.atleast_1d(np.asarray(f, float))
-    y = bundle_y_matrix(f, layout, w)
-    if pads:
-        y = y + (2j * np.pi * f * C_PAD)[:, None, None] * np.eye(18)[None]
-    return skrf.Network(frequency=skrf.Frequency.from_f(f, unit="Hz"), s=skrf.network.y2s(y, Z_PORT), z0=Z_PORT,
-                        name=f"toril_bundle_{layout}" + ("_pads" if pads else ""))
+    c9, l9, _ = bundle_matrices(layout, w)
+    return skrf.Network(frequency=skrf.Frequency.from_f(f, unit="Hz"), s=_bundle_s(f, c9, l9, pads, w),
+                        z0=Z_PORT, name=f"toril_bundle_{layout}" + ("_pads" if pads else ""))
 
 
 def bundle_loss_db(ntw, f=F_EVAL):
@@ -314,16 +322,66 @@ def diel_branches():
     return c[0], c[1:], tau
 
 
-def ladder_text(w=W):
-    """The SPICE RLGC ladder: subckts chan_nopad (lines only) and chan (lines + 120 fF*cfac pads)."""
-    _, _, c3, l3 = matrices(w)
+def _ladder_body(c, l, names, k_pairs, c_pairs, w=W, sep=""):
+    """SPICE lines of an n-line RLGC ladder of N_SECTIONS pi-sections between pins p<x> and r<x> (x in names):
+    series R_dc + L + N_SKIN skin rungs a line, a K for each pair of k_pairs (line indices), a line-to-line
+    capacitor for each pair of c_pairs and a capacitor to ground of the rest of each line's Maxwell row, every
+    capacitor with N_DIEL dielectric branches. sep goes between the parts of the internal names."""
     dz = LENGTH / N_SECTIONS
     rr, tr = skin_rungs(w)
     c_main, c_br, t_br = diel_branches()
-    g_caps = c3.sum(axis=1)                     # line to ground (plane and G)
+    dropped_c = [(i, j) for i in range(len(c)) for j in range(len(c)) if i != j
+                 and (min(i, j), max(i, j)) not in set(c_pairs)]
+    g_caps = c.sum(axis=1)                      # line to ground (plane and G)
+    for i, j in dropped_c:                      # a dropped line-to-line capacitor goes to ground: C_ii is kept
+        g_caps[i] -= c[i, j]
+    m_caps = {p: -c[p] for p in c_pairs}        # line to line
+    k = {p: l[p] / np.sqrt(l[p[0], p[0]] * l[p[1], p[1]]) for p in k_pairs}
+    out = []
+
+    def node(x, n):
+        return f"p{x}" if n == 0 else f"r{x}" if n == N_SECTIONS else f"{x}{sep}{n}"
+
+    def shunt(name, a, b, cval):
+        """A capacitor cval (F) with its dielectric-loss R-C branches, between nodes a and b."""
+        lines = [f"C{name} {a} {b} {c_main * cval:.6g}"]
+        for i, (ci, ti) in enumerate(zip(c_br, t_br)):
+            if ci <= 0:
+                continue
+            lines.append(f"R{name}_d{i} {a} {name}_d{i} {ti / (ci * cval):.6g}")
+            lines.append(f"C{name}_d{i} {name}_d{i} {b} {ci * cval:.6g}")
+        return lines
+
+    for n in range(N_SECTIONS + 1):
+        share = 0.5 if n in (0, N_SECTIONS) else 1.0
+        out.append(f"* node {n}: shunt, {share:g} of a section")
+        for j, x in enumerate(names):
+            out += shunt(f"g{x}{sep}{n}", node(x, n), "0", g_caps[j] * dz * share)
+        for p in c_pairs:
+            x, y = names[p[0]], names[p[1]]
+            out += shunt(f"m{x}{sep}{y}{sep}{n}", node(x, n), node(y, n), m_caps[p] * dz * share)
+        if n == N_SECTIONS:
+            break
+        out.append(f"* section {n + 1}: series")
+        for j, x in enumerate(names):
+            a, b, i_ = node(x, n), node(x, n + 1), f"{x}{sep}{n}"
+            out.append(f"R{i_} {a} {i_}_r {r_dc(w) * dz:.6g}")
+            out.append(f"L{i_} {i_}_r {i_}_s0 {l[j, j] * dz:.6g}")
+            live = [(ri, ti) for ri, ti in zip(rr, tr) if ri > 0]
+            for i, (ri, ti) in enumerate(live):
+                end = b if i == len(live) - 1 else f"{i_}_s{i + 1}"
+                out.append(f"Rs{i_}_{i} {i_}_s{i} {end} {ri * dz:.6g}")
+                out.append(f"Ls{i_}_{i} {i_}_s{i} {end} {ri * ti * dz:.6g}")
+        for p in k_pairs:
+            x, y = names[p[0]], names[p[1]]
+            out.append(f"K{x}{sep}{y}{sep}{n} L{x}{sep}{n} L{y}{sep}{n} {k[p]:.6f}")
+    return out
+
+
+def ladder_text(w=W):
+    """The SPICE RLGC ladder: subckts chan_nopad (lines only) and chan (lines + 120 fF*cfac pads)."""
+    _, _, c3, l3 = matrices(w)
     pairs = [(0, 1), (1, 2), (0, 2)]
-    m_caps = {p: -c3[p] for p in pairs}         # line to line
-    k = {p: l3[p] / np.sqrt(l3[p[0], p[0]] * l3[p[1], p[1]]) for p in pairs}
     f6 = f"{F_EVAL / 1e9:g}"
     out = [
         "* Generated by toril/channel.py (python3 -m toril.channel --write); do not edit",
@@ -343,51 +401,112 @@ def ladder_text(w=W):
         out.append(f"Cpad_p{x} p{x} 0 {{{C_PAD * 1e15:g}f*cfac}}")
         out.append(f"Cpad_r{x} r{x} 0 {{{C_PAD * 1e15:g}f*cfac}}")
     out += ["Xline pa pb pc ra rb rc chan_nopad", ".ends chan", "", ".subckt chan_nopad pa pb pc ra rb rc"]
-
-    def node(x, n):
-        return f"p{x}" if n == 0 else f"r{x}" if n == N_SECTIONS else f"{x}{n}"
-
-    def shunt(name, a, b, cval):
-        """A capacitor cval (F) with its dielectric-loss R-C branches, between nodes a and b."""
-        lines = [f"C{name} {a} {b} {c_main * cval:.6g}"]
-        for i, (ci, ti) in enumerate(zip(c_br, t_br)):
-            if ci <= 0:
-                continue
-            lines.append(f"R{name}_d{i} {a} {name}_d{i} {ti / (ci * cval):.6g}")
-            lines.append(f"C{name}_d{i} {name}_d{i} {b} {ci * cval:.6g}")
-        return lines
-
-    for n in range(N_SECTIONS + 1):
-        share = 0.5 if n in (0, N_SECTIONS) else 1.0
-        out.append(f"* node {n}: shunt, {share:g} of a section")
-        for j, x in enumerate(LINES):
-            out += shunt(f"g{x}{n}", node(x, n), "0", g_caps[j] * dz * share)
-        for p in pairs:
-            x, y = LINES[p[0]], LINES[p[1]]
-            out += shunt(f"m{x}{y}{n}", node(x, n), node(y, n), m_caps[p] * dz * share)
-        if n == N_SECTIONS:
-            break
-        out.append(f"* section {n + 1}: series")
-        for j, x in enumerate(LINES):
-            a, b = node(x, n), node(x, n + 1)
-            out.append(f"R{x}{n} {a} {x}{n}_r {r_dc(w) * dz:.6g}")
-            out.append(f"L{x}{n} {x}{n}_r {x}{n}_s0 {l3[j, j] * dz:.6g}")
-            live = [(ri, ti) for ri, ti in zip(rr, tr) if ri > 0]
-            for i, (ri, ti) in enumerate(live):
-                end = b if i == len(live) - 1 else f"{x}{n}_s{i + 1}"
-                out.append(f"Rs{x}{n}_{i} {x}{n}_s{i} {end} {ri * dz:.6g}")
-                out.append(f"Ls{x}{n}_{i} {x}{n}_s{i} {end} {ri * ti * dz:.6g}")
-        for p in pairs:
-            x, y = LINES[p[0]], LINES[p[1]]
-            out.append(f"K{x}{y}{n} L{x}{n} L{y}{n} {k[p]:.6f}")
+    out += _ladder_body(c3, l3, LINES, pairs, pairs, w)
     out += [".ends chan_nopad", ""]
     return "\n".join(out)
+
+
+# ---- the bundle's ladder ----------------------------------------------------------------------------
+
+BUNDLE_LADDER = {layout: ROOT / "model" / f"channel_bundle_{layout}.sp" for layout in LAYOUTS}
+
+
+# Line pairs left out of the ladder (a K and a line-to-line capacitor each). A pair may be dropped only where the
+# network with it zeroed keeps every victim-from-aggressor pulse (each of the six aggressor wires and their sum,
+# NEXT and FEXT) within DROP_BUDGET of that term's peak, leaving the rest of 5 % to the ladder's own fit; the
+# pulse test (tests/test_channel.py) then holds the ladder within 5 %. The sets are what choose_drops() finds,
+# weakest coupling first (python3 -m toril.channel --drops): only pairs between the two neighbours qualify, all
+# nine where a ground line shields each side of the victim, three (neighbour 1's a) in the dense layout, where
+# neighbour 2 reaches the victim through neighbour 1 as strongly as across the ground line.
+DROP_BUDGET = 0.025
+DROPPED = {"shielded": [("1a", "2a"), ("1a", "2b"), ("1a", "2c"), ("1b", "2a"), ("1b", "2b"), ("1b", "2c"),
+                        ("1c", "2a"), ("1c", "2b"), ("1c", "2c")],
+           "dense": [("1a", "2a"), ("1a", "2b"), ("1a", "2c")]}
+
+
+def bundle_pairs(layout="shielded", dropped=None):
+    """Line pairs (i < j) of the bundle ladder: kept (a K and a line-to-line capacitor each) and dropped (DROPPED,
+    by line names, unless given). A dropped pair's capacitance goes to ground, so each line keeps its C_ii."""
+    names = DROPPED[layout] if dropped is None else dropped
+    drop = sorted(tuple(sorted((BUNDLE_LINES.index(x), BUNDLE_LINES.index(y)))) for x, y in names)
+    pairs = [(i, j) for i in range(9) for j in range(i + 1, 9)]
+    return [p for p in pairs if p not in drop], drop
+
+
+def dropped_matrices(layout="shielded", w=W, dropped=None):
+    """C9 and L9 with the dropped pairs' mutual terms zeroed (the matrices the ladder carries) and the eigenvalues
+    of L9; fails if the section's inductance matrix is not positive definite after the drop (the ladder would not
+    be passive and its transient could diverge)."""
+    c9, l9, _ = bundle_matrices(layout, w)
+    for i, j in bundle_pairs(layout, dropped)[1]:
+        c9[i, j] = c9[j, i] = 0.0
+        l9[i, j] = l9[j, i] = 0.0
+    eig = np.linalg.eigvalsh(l9)
+    if eig.min() <= 0:
+        raise ValueError(f"{layout}: the ladder's inductance matrix is not positive definite after the drop "
+                         f"(smallest eigenvalue {eig.min():.4g} H/m)")
+    return c9, l9, eig
+
+
+def bundle_ladder_text(layout="shielded", w=W):
+    """The bundle's SPICE RLGC ladder: subckts chan_bundle_nopad (lines only) and chan_bundle (lines + 120 fF*cfac
+    pads at every end). Pins in the port order of bundle_network(): victim near a b c, victim far a b c,
+    neighbour 1 (left) near, far, neighbour 2 (right) near, far."""
+    c_full, l_full, _ = bundle_matrices(layout, w)
+    _, l_drop, eig = dropped_matrices(layout, w)
+    kept, dropped = bundle_pairs(layout)
+    pins = " ".join(f"{end}{lane}{x}" for lane in ("", "1", "2") for end in "pr" for x in LINES)
+    rows = [f"*   {name:>2} " + " ".join(f"{v:9.4g}" for v in row)
+            for name, row in zip(BUNDLE_LINES, np.hstack([c_full * 1e12, l_full * 1e9]))]
+    sections = LAYOUTS[layout].replace("G", "G ").replace("1", "[A B C]1 ").replace("0", "[A B C]v ") \
+        .replace("2", "[A B C]2 ").strip()
+    out = [
+        "* Generated by toril/channel.py (python3 -m toril.channel --write); do not edit",
+        f"* TORIL bundle channel, {layout}: {LENGTH * 1e3:g} mm of {sections} (left to right; v the victim, "
+        "1 neighbour 1, 2 neighbour 2)",
+        f"* W={w * 1e6:.2f} um, W_G={W_G * 1e6:g} um, S={S * 1e6:g} um, T={T * 1e6:g} um, H={H * 1e6:g} um, "
+        f"eps_r={EPS_R}, tan_d={TAN_D}, rho={RHO:g} ohm*m; ground lines stitched to the plane (node 0)",
+        f"* {N_SECTIONS} pi-sections; series R_dc + L (K mutual) + {N_SKIN} R||L skin rungs; shunt C matrix with "
+        f"{N_DIEL} R-C dielectric branches per capacitor, as model/channel.sp.",
+        f"* {len(kept)} of 36 line pairs coupled (K and C); the {len(dropped)} pairs between the two neighbours "
+        "are dropped, their C to ground;",
+        f"* smallest eigenvalue of the section's L after the drop: {eig.min() * 1e9:.4g} nH/m (positive definite).",
+        "* per metre, lines a b c 1a 1b 1c 2a 2b 2c: C9 (pF/m) | L9 (nH/m), before the drop",
+        *rows,
+        "* losses, crosstalk and the pulse test: python3 -m toril.channel --report, tests/test_channel.py",
+        "* The line elements are fixed (a bench fixture); only the pads scale with cfac.",
+        "",
+        f".subckt chan_bundle {pins}",
+    ]
+    for x in BUNDLE_LINES:
+        out.append(f"Cpad_p{x} p{x} 0 {{{C_PAD * 1e15:g}f*cfac}}")
+        out.append(f"Cpad_r{x} r{x} 0 {{{C_PAD * 1e15:g}f*cfac}}")
+    out += [f"Xline {pins} chan_bundle_nopad", ".ends chan_bundle", "", f".subckt chan_bundle_nopad {pins}"]
+    out += _ladder_body(c_full, l_drop, BUNDLE_LINES, kept, kept, w, sep="_")
+    out += [".ends chan_bundle_nopad", ""]
+    return "\n".join(out)
+
+
+def ladder_size(text, subckt):
+    """Elements of a subckt of a ladder text by kind, e.g. {'R': .., 'L': .., 'C': .., 'K': ..}."""
+    body = text.split(f".subckt {subckt} ", 1)[1].split(f".ends {subckt}", 1)[0]
+    kinds = {}
+    for line in body.splitlines()[1:]:
+        if line and line[0] not in "*.":
+            kinds[line[0].upper()] = kinds.get(line[0].upper(), 0) + 1
+    return kinds
 
 
 def write_ladder(path=LADDER):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(ladder_text())
     return path
+
+
+def write_bundle_ladders():
+    for layout, path in BUNDLE_LADDER.items():
+        path.write_text(bundle_ladder_text(layout))
+    return list(BUNDLE_LADDER.values())
 
 
 # ---- ngspice runs of the ladder ---------------------------------------------------------------------
@@ -421,6 +540,8 @@ PULSE_EDGE = 20e-12
 PULSE_WIDTH = 78.125e-12   # at half height
 PULSE_DELAY = 50e-12
 PULSE_STOP = 2e-9
+PULSE_STOP_BUNDLE = 1e-9   # the bundle's pulses are over by 0.4 ns; half the lone run's span halves its cost
+F_PULSE = 100e9     # Hz, top of the network for the bundle's pulse FFT (the pulse's envelope is < 1 % of DC there)
 
 
 def ladder_pulse(folder, subckt="chan", step=0.5e-12):
@@ -441,26 +562,106 @@ def ladder_pulse(folder, subckt="chan", step=0.5e-12):
     return data[:, 0], data[:, [1, 3, 5]].T
 
 
-def model_pulse(t, pads=True, w=W):
-    """Far-end voltages at times t of the scikit-rf model for the same pulse and terminations, by FFT of S.
-    A current I into a port with Z_PORT to ground is a source Z_PORT*I behind Z_PORT, so
-    V(far x) = Z_PORT*I(f)/2 * S(far x, near a); the S grid of frequencies() is zero-padded to 1 THz (0.5 ps)."""
-    ntw = network(w=w, pads=pads)
-    f = ntw.f
+def pulse_from_s(t, f, s_col):
+    """Voltages at times t at ports j of a network (50 ohm everywhere) whose port d takes the test pulse, by FFT:
+    a current I into a port with Z_PORT to ground is a source Z_PORT*I behind Z_PORT, so for j != d
+    V(j) = Z_PORT*I(f)/2 * S(j, d). s_col: (nf, m) of S(j, d) on the grid frequencies(), zero-padded to 1 THz."""
     # spectrum of the trapezoid: rect(width) convolved with rect(edge), delayed to its centre
     centre = PULSE_DELAY + PULSE_EDGE / 2 + PULSE_WIDTH / 2
     spec = PULSE_I * PULSE_WIDTH * np.sinc(f * PULSE_WIDTH) * np.sinc(f * PULSE_EDGE) \
         * np.exp(-2j * np.pi * f * centre)
     n_half = int(round(1e12 / DF))          # up to 1 THz: dt = 0.5 ps
+    m = 2 * n_half
+    tt = np.arange(m) / (m * DF)
     out = []
-    for k in range(3):
+    for k in range(s_col.shape[1]):
         spec_v = np.zeros(n_half + 1, complex)
-        spec_v[:len(f)] = Z_PORT / 2 * spec * ntw.s[:, 3 + k, 0]
-        m = 2 * n_half
+        spec_v[:len(f)] = Z_PORT / 2 * spec * s_col[:, k]
         v = np.fft.irfft(spec_v, m) * m * DF
-        tt = np.arange(m) / (m * DF)
         out.append(np.interp(t, tt, v))
     return np.array(out)
+
+
+def bundle_ladder_pulse(folder, layout="shielded", drives=((1, 2),), subckt="chan_bundle", step=0.5e-12,
+                        stop=PULSE_STOP_BUNDLE):
+    """ngspice transient of the bundle ladder: one instance of `subckt` for each (lane, wire) of drives, PULSE_I
+    into that wire's near end, 50 ohm at all 18 ends. Returns t and v (len(drives), 6, nt): the victim's near
+    a b c and far a b c (ports 0-5) of each instance."""
+    from toril.spicerun import run_deck
+    pins = [f"{end}{lane}{x}" for lane in ("", "1", "2") for end in "pr" for x in LINES]
+    flat = PULSE_WIDTH - PULSE_EDGE
+    deck = [f"TORIL bundle channel ladder ({layout}): victim-from-aggressor pulses", ".include header.spice",
+            f".include model/{BUNDLE_LADDER[layout].name}"]
+    probes = []
+    for k, (lane, wire) in enumerate(drives):
+        nodes = [f"x{k}_{p}" for p in pins]
+        deck.append(f"X{k} {' '.join(nodes)} {subckt}")
+        deck.append(f"I{k} 0 {nodes[port(lane, 0, wire)]} PULSE(0 {PULSE_I:g} {PULSE_DELAY:g} {PULSE_EDGE:g} "
+                    f"{PULSE_EDGE:g} {flat:g} 1)")
+        deck += [f"Rt{k}_{p} {n} 0 {Z_PORT:g}" for p, n in zip(pins, nodes)]
+        probes += [f"v({n})" for n in nodes[:6]]
+    deck += [".options method=trap", ".control", f"tran {step:g} {stop:g} 0 {step:g}",
+             "linearize " + " ".join(probes), "wrdata tran.txt " + " ".join(probes), ".endc", ".end", ""]
+    log = run_deck("\n".join(deck), folder)
+    data = np.loadtxt(Path(folder) / "tran.txt", ndmin=2)
+    if data.shape[1] != 2 * len(probes) or abs(data[-1, 0] - stop) > 2 * step:
+        raise RuntimeError(f"bundle ladder transient stopped early or wrote {data.shape}: {log[-300:]}")
+    return data[:, 0], data[:, 1::2].T.reshape(len(drives), 6, -1)
+
+
+AGGRESSORS = [(lane, wire) for lane in (1, 2) for wire in range(3)]   # the six aggressor wires
+
+
+def bundle_model_pulse(t, layout="shielded", drives=((1, 2),), pads=True, dropped=False):
+    """The same pulses from the network by FFT: (len(drives), 6, nt) at the victim's ports 0-5, the network taken
+    to F_PULSE (the crosstalk grows with f: cut at F_MAX, the FEXT peak moves by 5 %). dropped: False for the full
+    network, True for the ladder's matrices (DROPPED zeroed), or a list of pairs by name to zero."""
+    f = np.arange(0.0, F_PULSE + DF / 2, DF)
+    if dropped is False:
+        c9, l9, _ = bundle_matrices(layout)
+    else:
+        c9, l9, _ = dropped_matrices(layout, dropped=None if dropped is True else dropped)
+    s = _bundle_s(f, c9, l9, pads)
+    return np.array([pulse_from_s(t, f, s[:, :6, port(lane, 0, wire)]) for lane, wire in drives])
+
+
+def pulse_errors(v, ref):
+    """Largest error of pulses v against ref (both (n_aggr, 6, nt)), as a fraction of each term's peak: NEXT
+    (victim near a b c) and FEXT (victim far a b c), over each aggressor and over their sum."""
+    out = {}
+    for kind, grp in (("next", slice(0, 3)), ("fext", slice(3, 6))):
+        terms = [np.abs(v[k, grp] - ref[k, grp]).max() / np.abs(ref[k, grp]).max() for k in range(len(ref))]
+        total = np.abs(v[:, grp].sum(0) - ref[:, grp].sum(0)).max() / np.abs(ref[:, grp].sum(0)).max()
+        out[kind] = max(max(terms), total)
+    return out
+
+
+def drop_errors(layout="shielded", dropped=None, t=None):
+    """What a drop costs on the network: pulse_errors of the six aggressors' pulses with the pairs zeroed."""
+    t = np.arange(0, PULSE_STOP_BUNDLE, 0.5e-12) if t is None else t
+    ref = bundle_model_pulse(t, layout, AGGRESSORS)
+    v = bundle_model_pulse(t, layout, AGGRESSORS, dropped=True if dropped is None else dropped)
+    return pulse_errors(v, ref)
+
+
+def choose_drops(layout="shielded", budget=DROP_BUDGET):
+    """Drops pairs between lanes, weakest inductive coupling first, while drop_errors stays within budget."""
+    _, l9, _ = bundle_matrices(layout)
+    k = l9 / np.sqrt(np.outer(np.diag(l9), np.diag(l9)))
+    cand = sorted((abs(k[i, j]), i, j) for i in range(9) for j in range(i + 1, 9) if i // 3 != j // 3)
+    t = np.arange(0, PULSE_STOP_BUNDLE, 0.5e-12)
+    chosen = []
+    for _, i, j in cand:
+        trial = chosen + [(BUNDLE_LINES[i], BUNDLE_LINES[j])]
+        if max(drop_errors(layout, trial, t).values()) <= budget:
+            chosen = trial
+    return chosen
+
+
+def model_pulse(t, pads=True, w=W):
+    """Far-end voltages (a b c) at times t of the scikit-rf model for the test pulse into near a, by FFT of S."""
+    ntw = network(w=w, pads=pads)
+    return pulse_from_s(t, ntw.f, ntw.s[:, 3:6, 0])
 
 
 def group_delay_ps(ntw, line=0, f=F_EVAL):
@@ -541,6 +742,8 @@ def main(argv=None):
     args = ap.parse_args(argv)
     if args.write:
         print(f"wrote {write_ladder().relative_to(ROOT)}")
+        for path in write_bundle_ladders():
+            print(f"wrote {path.relative_to(ROOT)}")
     elif args.tune:
         w = tune()
         print(f"w_tuned_um = {w * 1e6:.4f}")
