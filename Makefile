@@ -11,7 +11,7 @@ PY := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CORNER ?= tt
 
-.PHONY: all venv lane lane-supplies lane-tt-tx735-rx665 lane-tt-tx665-rx735 test pytest signoff channel tables
+.PHONY: all venv lane lane-supplies lane-tt-tx735-rx665 lane-tt-tx665-rx735 test pytest signoff channel channel-cost tables
 .PHONY: benches o2 o4 o5 crossings clean model logic lane-race flow
 
 all: lane
@@ -87,9 +87,14 @@ signoff: venv
 
 # ---- channel and tables -----------------------------------------------------------------------------
 
-# The channel model: writes model/channel.sp and doc/plots/channel_loss.png, prints loss_6g4_db.
+# The channel model: writes model/channel.sp, the bundle's ladders model/channel_bundle_{shielded,dense}.sp and
+# doc/plots/channel_loss.png, prints the losses and the bundle's crosstalk (about 1.5 CPU min).
 channel: venv
 	$(PY) -m toril.channel --report
+
+# CPU of a 20 ns transient of the bundle's ladder against the lone ladder, two runs side by side (about 40 CPU s).
+channel-cost: venv
+	$(PY) -m toril.channel --cost
 
 # gm/ID and delay tables of the kit (doc/tables/).
 tables: venv

@@ -4,7 +4,9 @@
 """TORIL's channel: 2 mm of three coupled interposer lines beside a ground line, [G A B C].
 
 One model gives both the scikit-rf 6-port and the generated SPICE ladder model/channel.sp, so the
-statistical model and the transistor lane see the same wires.
+statistical model and the transistor lane see the same wires. The same model gives the bundle's channel, three
+lanes side by side with the victim in the middle (shielded and dense): the 18-port bundle_network() and the
+ladders model/channel_bundle_shielded.sp and model/channel_bundle_dense.sp.
 """
 import argparse
 import sys
@@ -671,13 +673,156 @@ def group_delay_ps(ntw, line=0, f=F_EVAL):
     return float(-(ph[i + 1] - ph[i - 1]) / (2 * np.pi * (ntw.f[i + 1] - ntw.f[i - 1])) * 1e12)
 
 
+# ---- cost of the ladders ----------------------------------------------------------------------------
+
+COST_STOP = 20e-9       # s, one transient of the cost comparison
+COST_TMAX = 2.25e-12    # s, the lane deck's largest step (bench/lane.py TMAX)
+COST_UI = 78.125e-12    # s, one bit at 12.8 Gb/s
+
+
+def _prbs7(n, seed):
+    state, out = seed & 0x7F or 1, []
+    for _ in range(n):
+        bit = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | bit) & 0x7F
+        out.append(bit)
+    return out
+
+
+def cost_deck(ladder, subckt, n_lines):
+    """A transient of COST_STOP of one ladder: every line's near end driven by a +-PULSE_I current of its own
+    PRBS7 phase (20 ps edges), 50 ohm at every end, the lane deck's step settings."""
+    pins = [f"{end}{lane}{x}" for lane in ("", "1", "2")[:n_lines // 3] for end in "pr" for x in LINES]
+    deck = [f"TORIL channel ladder cost: {subckt}, {COST_STOP * 1e9:g} ns", ".include header.spice",
+            f".include model/{ladder}", f"X1 {' '.join(pins)} {subckt}"]
+    n_bits = int(round(COST_STOP / COST_UI))
+    for k in range(n_lines):
+        bits = _prbs7(n_bits, 1 + 17 * k)
+        level = PULSE_I if bits[0] else -PULSE_I
+        pwl = [f"0 {level:g}"]
+        for i, bit in enumerate(bits):
+            new = PULSE_I if bit else -PULSE_I
+            if new != level:
+                t0 = i * COST_UI
+                pwl += [f"{t0:.6g} {level:g}", f"{t0 + PULSE_EDGE:.6g} {new:g}"]
+                level = new
+        near = pins[(k // 3) * 6 + k % 3]
+        deck.append(f"I{k} 0 {near} PWL({' '.join(pwl)})")
+    deck += [f"Rt_{p} {p} 0 {Z_PORT:g}" for p in pins]
+    deck += [".control", f"tran 0.5p {COST_STOP * 1e12:g}p 0 {COST_TMAX * 1e12:g}p",
+             "wrdata tran.txt v(ra)", ".endc", ".end", ""]
+    return "\n".join(deck)
+
+
+def _run_timed(deck, folder, extra_files=None):
+    """ngspice -b on deck in folder (one thread, its own folder); returns its CPU seconds (user + system) and the
+    last time point. Fails if the run did not reach COST_STOP."""
+    import os
+    import subprocess
+    from toril import spicerun
+    folder = Path(folder)
+    if folder.exists():
+        import shutil
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(spicerun.spiceinit())
+    (folder / "header.spice").write_text(spicerun.header("tt"))
+    for name, body in (extra_files or {}).items():
+        (folder / name).write_text(body)
+    (folder / "deck.sp").write_text(deck)
+    with open(folder / "run.log", "wb") as log:
+        proc = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
+        _, status, usage = os.wait4(proc.pid, 0)
+    text = (folder / "run.log").read_text(errors="replace")
+    data = np.loadtxt(folder / "tran.txt", ndmin=2) if (folder / "tran.txt").exists() else np.zeros((0, 2))
+    if os.waitstatus_to_exitcode(status) != 0 or spicerun.ERROR.search(text) or len(data) == 0 \
+            or abs(data[-1, 0] - COST_STOP) > 1e-12:
+        raise RuntimeError(f"cost run in {folder} failed or stopped early: {text[-300:]}")
+    return usage.ru_utime + usage.ru_stime
+
+
+def cost(folder=ROOT / "build" / "run" / "channel-cost"):
+    """CPU seconds of one COST_STOP transient of each ladder, two runs side by side (one thread each) so that they
+    share the machine's state: the shielded bundle ladder against the lone ladder, then the shielded bundle ladder
+    with every coupling (nothing dropped) against the one as written. Returns {name: CPU s}."""
+    import threading
+    from toril import progress
+    full = "channel_bundle_shielded_full.sp"
+    pairs = [(("lone", "channel.sp", "chan", 3), ("bundle_shielded", BUNDLE_LADDER["shielded"].name,
+                                                  "chan_bundle", 9)),
+             (("bundle_shielded_full", full, "chan_bundle", 9), ("bundle_shielded_2", BUNDLE_LADDER["shielded"].name,
+                                                                  "chan_bundle", 9))]
+    saved = DROPPED["shielded"]
+    DROPPED["shielded"] = []
+    try:
+        full_text = bundle_ladder_text("shielded")
+    finally:
+        DROPPED["shielded"] = saved
+    out = {}
+    for pair in pairs:
+        progress.current() and progress.current().say("cost: " + " and ".join(p[0] for p in pair) + " side by side")
+        threads, errors = [], []
+
+        def one(name, ladder, subckt, n):
+            try:
+                deck = cost_deck(ladder, subckt, n)
+                extra = {}
+                if ladder == full:     # the full ladder is not committed: it lives in the run folder
+                    extra = {full: full_text}
+                    deck = deck.replace(f".include model/{full}", f".include {full}")
+                out[name] = _run_timed(deck, Path(folder) / name, extra)
+            except Exception as exc:   # a run that fails is reported, never a figure
+                errors.append(exc)
+        for p in pair:
+            threads.append(threading.Thread(target=one, args=p))
+            threads[-1].start()
+        for th in threads:
+            th.join()
+        if errors:
+            raise errors[0]
+    return out, ladder_size(full_text, "chan_bundle_nopad")
+
+
 # ---- report -----------------------------------------------------------------------------------------
 
-def plot(ntw, f_lad, s21_lad, path=PLOT):
+def bundle_xtalk(layout, pads=False, f=None):
+    """Victim-from-aggressor terms of the bundle over f: NEXT (victim near a b c from the aggressors' near ends)
+    and FEXT (victim far a b c from the aggressors' near ends), |S| for the nearest aggressor wire (neighbour 1's
+    c into the victim's a, no ground between them in the dense layout) and for the sum (all six aggressor wires
+    driven alike, the victim's wire where it is largest). Returns f and {name: |S| (nf)}."""
+    ntw = bundle_network(f, layout, pads)
+    s = ntw.s
+    near, far = [port(0, 0, k) for k in range(3)], [port(0, 1, k) for k in range(3)]
+    aggr = [port(lane, 0, wire) for lane, wire in AGGRESSORS]
+    out = {"next_nearest": np.abs(s[:, port(0, 0, 0), port(1, 0, 2)]),
+           "fext_nearest": np.abs(s[:, port(0, 1, 0), port(1, 0, 2)]),
+           "next_sum": np.abs(s[:, near][:, :, aggr].sum(axis=2)).max(axis=1),
+           "fext_sum": np.abs(s[:, far][:, :, aggr].sum(axis=2)).max(axis=1)}
+    return ntw.f, out
+
+
+def worst_term(layout, f=F_EVAL):
+    """The largest |S| at f from any aggressor port (near or far end of a neighbour's wire) into any victim port,
+    pads excluded: (|S|, victim port, aggressor port)."""
+    s = bundle_network([f], layout).s[0]
+    sub = np.abs(s[:6, 6:])
+    i, j = np.unravel_index(int(np.argmax(sub)), sub.shape)
+    return float(sub[i, j]), int(i), int(j + 6)
+
+
+def port_name(p):
+    lane, end, wire = p // 6, (p // 3) % 2, p % 3
+    return f"{('victim', 'n1', 'n2')[lane]}_{('near', 'far')[end]}_{LINES[wire]}"
+
+
+def plot(ntw, f_lad, s21_lad, path=PLOT, xtalk=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    fig, ax = plt.subplots(figsize=(6, 3.6), dpi=100)
+    rows = 2 if xtalk else 1
+    fig, axes = plt.subplots(rows, 1, figsize=(6, 3.6 * rows), dpi=90, squeeze=False)
+    ax = axes[0, 0]
     colours = ("C0", "C1", "C2")
     for k, x in enumerate(LINES):
         ax.plot(ntw.f[1:] / 1e9, 20 * np.log10(np.abs(ntw.s[1:, 3 + k, k])), colours[k],
@@ -695,21 +840,49 @@ def plot(ntw, f_lad, s21_lad, path=PLOT):
     ax.set_xlim(0, F_MAX / 1e9)
     ax.grid(alpha=0.3)
     ax.legend(fontsize=7, ncol=2)
+    if xtalk:
+        ax = axes[1, 0]
+        for layout, colour in (("shielded", "C0"), ("dense", "C3")):
+            f, terms = xtalk[layout]
+            for name, ls, lw in (("next_nearest", "-", 1.6), ("fext_nearest", "--", 1.6),
+                                 ("next_sum", "-", 0.7), ("fext_sum", "--", 0.7)):
+                kind, which = name.split("_")
+                ax.plot(f[1:] / 1e9, 20 * np.log10(np.maximum(terms[name][1:], 1e-12)), colour, ls=ls, lw=lw,
+                        label=f"{layout} {kind.upper()} {'nearest wire' if which == 'nearest' else 'sum of six'}")
+        ax.axvline(F_EVAL / 1e9, color="k", lw=0.8, ls=":")
+        ax.set_xlabel("frequency (GHz)")
+        ax.set_ylabel("|S| victim from aggressor (dB)")
+        ax.set_title("bundle, victim between two neighbours, pads excluded, 50 ohm (python3 -m toril.channel "
+                     "--report)", fontsize=8)
+        ax.set_xlim(0, F_MAX / 1e9)
+        ax.set_ylim(-90, -10)
+        ax.grid(alpha=0.3)
+        ax.legend(fontsize=6.5, ncol=2)
     fig.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(path)
+    import io
+    from PIL import Image
+    buf = io.BytesIO()
+    fig.savefig(buf, format="png")
     plt.close(fig)
+    Image.open(buf).convert("RGB").quantize(colors=64).save(path, optimize=True)   # a small PNG
     return path
 
 
 def report():
+    from toril import progress
+    say = progress.start("channel").say
     c4, l4, c3, l3 = matrices()
     ntw = network()
     loss = loss_db(ntw)
     write_ladder()
+    write_bundle_ladders()
+    say("lone ladder: .ac in ngspice")
     f_lad, s21_lad = ladder_ac(ROOT / "build" / "run" / "channel-ac")
     i6 = int(np.argmin(np.abs(f_lad - F_EVAL)))
-    plot(ntw, f_lad, s21_lad)
+    say("bundle: networks and crosstalk terms")
+    xtalk = {layout: bundle_xtalk(layout) for layout in LAYOUTS}
+    plot(ntw, f_lad, s21_lad, xtalk=xtalk)
     print(f"geometry: W = {W * 1e6:.2f} um, W_G = {W_G * 1e6:g} um, S = {S * 1e6:g} um, T = {T * 1e6:g} um, "
           f"H = {H * 1e6:g} um, eps_r = {EPS_R}, tan_d = {TAN_D}, rho = {RHO:g} ohm*m, length = {LENGTH * 1e3:g} mm")
     np.set_printoptions(precision=4, suppress=False, linewidth=120)
@@ -730,7 +903,61 @@ def report():
     print(f"loss_6g4_db = {max(loss.values()):.3f}")
     for k, x in enumerate(LINES):
         print(f"loss_6g4_ladder_{x}_db = {-20 * np.log10(abs(s21_lad[k, i6])):.3f}")
-    print(f"wrote {LADDER.relative_to(ROOT)} and {PLOT.relative_to(ROOT)}")
+    # the bundle: three lanes, the victim in the middle
+    t = np.arange(0, PULSE_STOP_BUNDLE, 0.5e-12)
+    lone_size = sum(ladder_size(ladder_text(), "chan_nopad").values())
+    print(f"ladder_lone_elements = {lone_size}")
+    for layout in LAYOUTS:
+        tag = f"bundle_{layout}"
+        for x, v in bundle_loss_db(bundle_network([F_EVAL], layout)).items():
+            print(f"{tag}_loss_6g4_{x}_db = {v:.3f}")
+        say(f"bundle {layout}: pulses by FFT (2 mA, pads on)")
+        near = bundle_model_pulse(t, layout, ((1, 2),))[0]
+        every = bundle_model_pulse(t, layout, AGGRESSORS).sum(axis=0)
+        print(f"{tag}_next_peak_nearest_mv = {np.abs(near[:3]).max() * 1e3:.4f}")
+        print(f"{tag}_fext_peak_nearest_mv = {np.abs(near[3:]).max() * 1e3:.4f}")
+        print(f"{tag}_next_peak_sum_mv = {np.abs(every[:3]).max() * 1e3:.4f}")
+        print(f"{tag}_fext_peak_sum_mv = {np.abs(every[3:]).max() * 1e3:.4f}")
+        mag, vp, ap = worst_term(layout)
+        print(f"{tag}_worst_xtalk_6g4_db = {20 * np.log10(mag):.2f}   # {port_name(vp)} from {port_name(ap)}")
+        i = int(np.argmin(np.abs(xtalk[layout][0] - F_EVAL)))
+        for name, v in xtalk[layout][1].items():
+            print(f"{tag}_{name}_6g4_db = {20 * np.log10(v[i]):.2f}")
+        errs = drop_errors(layout, t=t)
+        kept, dropped = bundle_pairs(layout)
+        size = ladder_size(bundle_ladder_text(layout), "chan_bundle_nopad")
+        print(f"{tag}_pairs_kept = {len(kept)}")
+        print(f"{tag}_drop_error_next_pct = {errs['next'] * 100:.2f}")
+        print(f"{tag}_drop_error_fext_pct = {errs['fext'] * 100:.2f}")
+        print(f"{tag}_ladder_elements = {sum(size.values())}")
+        for kind in "RLCK":
+            print(f"{tag}_ladder_{kind}_elements = {size.get(kind, 0)}")
+        print(f"{tag}_ladder_min_eig_l_nh_per_m = {dropped_matrices(layout)[2].min() * 1e9:.2f}")
+        say(f"bundle {layout}: ladder pulses in ngspice (neighbour 1's c, neighbour 2's a, the victim's a)")
+        drives = ((1, 2), (2, 0), (0, 0))
+        t_l, v_l = bundle_ladder_pulse(ROOT / "build" / "run" / f"channel-bundle-{layout}", layout, drives)
+        v_m = bundle_model_pulse(t_l, layout, drives)
+        for k, who in enumerate(("n1c", "n2a")):
+            for kind, grp in (("next", slice(0, 3)), ("fext", slice(3, 6))):
+                err = np.abs(v_l[k, grp] - v_m[k, grp]).max() / np.abs(v_m[k, grp]).max()
+                print(f"{tag}_ladder_{kind}_from_{who}_error_pct = {err * 100:.2f}")
+        print(f"{tag}_ladder_through_peak_ratio = {v_l[2, 3].max() / v_m[2, 3].max():.4f}")
+    print(f"wrote {LADDER.relative_to(ROOT)}, " + ", ".join(str(p.relative_to(ROOT)) for p in BUNDLE_LADDER.values())
+          + f" and {PLOT.relative_to(ROOT)}")
+
+
+def report_cost():
+    from toril import progress
+    progress.start("channel")
+    cpu, full = cost()
+    lone, bundle = cpu["lone"], cpu["bundle_shielded"]
+    print(f"cost_lone_cpu_s = {lone:.1f}")
+    print(f"cost_bundle_shielded_cpu_s = {bundle:.1f}")
+    print(f"cost_ratio_bundle_to_lone = {bundle / lone:.2f}")
+    print(f"cost_bundle_shielded_full_cpu_s = {cpu['bundle_shielded_full']:.1f}")
+    print(f"cost_bundle_shielded_again_cpu_s = {cpu['bundle_shielded_2']:.1f}")
+    print(f"cost_ratio_full_to_dropped = {cpu['bundle_shielded_full'] / cpu['bundle_shielded_2']:.3f}")
+    print(f"bundle_shielded_full_ladder_elements = {sum(full.values())}")
 
 
 def main(argv=None):
@@ -739,6 +966,8 @@ def main(argv=None):
     g.add_argument("--report", action="store_true")
     g.add_argument("--write", action="store_true")
     g.add_argument("--tune", action="store_true")
+    g.add_argument("--drops", action="store_true", help="the couplings the bundle ladder may drop (a minute)")
+    g.add_argument("--cost", action="store_true", help="CPU of 20 ns of the bundle ladder against the lone one")
     args = ap.parse_args(argv)
     if args.write:
         print(f"wrote {write_ladder().relative_to(ROOT)}")
@@ -748,6 +977,12 @@ def main(argv=None):
         w = tune()
         print(f"w_tuned_um = {w * 1e6:.4f}")
         print(" ".join(f"loss_6g4_{x}_db = {v:.3f}" for x, v in loss_db(network([F_EVAL], w)).items()))
+    elif args.drops:
+        for layout in LAYOUTS:
+            chosen = choose_drops(layout)
+            print(f"drops_{layout}_pairs = {len(chosen)}   # " + " ".join(f"{x}-{y}" for x, y in chosen))
+    elif args.cost:
+        report_cost()
     else:
         report()
     return 0
