@@ -158,7 +158,7 @@ def test_bundle_drop_within_budget(layout):
 def test_bundle_ladder_pulse_matches_fft(layout, tmp_path):
     """The 2 mA, 78 ps current pulse into the near end of each neighbour's wire next to the victim (neighbour 1's c,
     neighbour 2's a) and into the victim's a, pads on, 50 ohm at all 18 ends; one ngspice run of three ladders,
-    1 ns. Against the FFT of the network's terms (pads added, to 100 GHz): NEXT (victim near a b c) and FEXT
+    0.6 ns. Against the FFT of the network's terms (pads added, to 100 GHz): NEXT (victim near a b c) and FEXT
     (victim far a b c) within 5 % of each term's peak at every time point, the drop included; the victim's
     through pulse as the lone lane's test (peak 3 %, rms 1.5 % of the peak over 600 ps, edge 1 ps)."""
     drives = ((1, 2), (2, 0), (0, 0))

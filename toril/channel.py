@@ -542,7 +542,7 @@ PULSE_EDGE = 20e-12
 PULSE_WIDTH = 78.125e-12   # at half height
 PULSE_DELAY = 50e-12
 PULSE_STOP = 2e-9
-PULSE_STOP_BUNDLE = 1e-9   # the bundle's pulses are over by 0.4 ns; half the lone run's span halves its cost
+PULSE_STOP_BUNDLE = 0.6e-9  # the bundle's pulses are over by 0.4 ns; the through test's window is 600 ps
 F_PULSE = 100e9     # Hz, top of the network for the bundle's pulse FFT (the pulse's envelope is < 1 % of DC there)
 
 
@@ -919,7 +919,10 @@ def report():
         print(f"{tag}_next_peak_sum_mv = {np.abs(every[:3]).max() * 1e3:.4f}")
         print(f"{tag}_fext_peak_sum_mv = {np.abs(every[3:]).max() * 1e3:.4f}")
         mag, vp, ap = worst_term(layout)
-        print(f"{tag}_worst_xtalk_6g4_db = {20 * np.log10(mag):.2f}   # {port_name(vp)} from {port_name(ap)}")
+        say(f"bundle {layout}: the worst term at 6.4 GHz is {port_name(vp)} from {port_name(ap)}")
+        print(f"{tag}_worst_xtalk_6g4_db = {20 * np.log10(mag):.2f}")
+        print(f"{tag}_worst_xtalk_victim_port = {vp}")
+        print(f"{tag}_worst_xtalk_aggressor_port = {ap}")
         i = int(np.argmin(np.abs(xtalk[layout][0] - F_EVAL)))
         for name, v in xtalk[layout][1].items():
             print(f"{tag}_{name}_6g4_db = {20 * np.log10(v[i]):.2f}")
@@ -980,7 +983,8 @@ def main(argv=None):
     elif args.drops:
         for layout in LAYOUTS:
             chosen = choose_drops(layout)
-            print(f"drops_{layout}_pairs = {len(chosen)}   # " + " ".join(f"{x}-{y}" for x, y in chosen))
+            print(f"drops_{layout}_pairs = {len(chosen)}")
+            print(f"{layout}: " + " ".join(f"{x}-{y}" for x, y in chosen), file=sys.stderr)
     elif args.cost:
         report_cost()
     else:

@@ -884,8 +884,8 @@ commands are these.
 
 | command | does |
 |---|---|
-| `python3 -m toril.channel --report` | writes model/channel.sp and doc/plots/channel_loss.png, runs ngspice and prints the figures |
-| `python3 -m toril.channel --write` | writes model/channel.sp only |
+| `python3 -m toril.channel --report` | writes model/channel.sp, the bundle's ladders (section 16.1) and doc/plots/channel_loss.png, runs ngspice and prints the figures |
+| `python3 -m toril.channel --write` | writes model/channel.sp and the bundle's ladders only |
 | `python3 -m toril.channel --tune` | solves the signal width W for 2.5 dB at 6.4 GHz, the mean of A, B and C |
 
 ## 10. Logic
@@ -2263,6 +2263,136 @@ Two arrangements of the neighbours: FEXT, all three lanes send from the same die
 the victim's receive die.
 
 ### 16.1 The bundle's channel
+
+Every figure of this subsection is from the channel model (toril/channel.py: the scikit-rf network and the SPICE
+ladder it generates, run in ngspice 45), not from transistors. `make channel` (`python3 -m toril.channel --report`)
+prints them and draws the crosstalk into doc/plots/channel_loss.png (section 9, lower panel); `make channel-cost`
+(`python3 -m toril.channel --cost`) gives the ladder's cost; `make pytest` runs the pulse test.
+
+**Floorplan and cross-sections.** Three lanes side by side, the victim in the middle, over the same plane and with
+the line geometry of section 9 (W 1.78 µm, S 2 µm, ground lines 4 µm, T 1 µm, H 1.5 µm, oxide, copper). Every
+ground line is stitched to the plane along the run (V_G = 0).
+
+```
+shielded, 13 conductors, 56.0 um:   G  A1 B1 C1  G  Av Bv Cv  G  A2 B2 C2  G
+dense, 11 conductors, 48.0 um:      G  A1 B1 C1  Av Bv Cv  G  A2 B2 C2
+                                    (1 neighbour 1, v the victim, 2 neighbour 2; each gap S = 2 um)
+```
+
+In the dense layout the victim's A lies against neighbour 1's C with no ground between, and its C is shielded.
+The 2-D method-of-moments solve of section 9 takes all 13 or 11 conductors. The nine signal lines reduce as the
+lone lane's three do, C9 the signal sub-block and L9 = mu0·eps0·C0_ss^-1 (the Schur complement over the
+grounds). Per metre, in brief:
+
+| term | shielded | dense |
+|---|---|---|
+| self C, self L (every line) | 158.3 pF/m, 288–301 nH/m | 148.0–158.3 pF/m, 288–310 nH/m |
+| adjacent lines of one lane: C, L, k_L | −33.0 pF/m, 64.0 nH/m, 0.22 | −33.0 to −34.0 pF/m, 64.8–71.2 nH/m, 0.22–0.23 |
+| victim A from neighbour 1's C: C, L, k_L | −1.64 pF/m, 4.05 nH/m, 0.014 (across G) | −33.0 pF/m, 69.9 nH/m, 0.23 (side by side) |
+| victim C from neighbour 2's A: C, L, k_L | −1.64 pF/m, 4.05 nH/m, 0.014 | −1.65 pF/m, 4.17 nH/m, 0.014 |
+| neighbour 1 from neighbour 2, largest k_L | 0.002 | 0.005 |
+
+**Network.** `bundle_network(f, layout, pads)` is the 18-port (50 Ω; pads add 120 fF at every port as the lone
+lane's network does), `bundle_y_matrix(f, layout)` its admittance, pads excluded. Port 6·lane + 3·end + wire:
+
+| ports | lane | end |
+|---|---|---|
+| 0–2, 3–5 | victim | near (TX die) a b c, far (RX die) a b c: the lone lane's six ports |
+| 6–8, 9–11 | neighbour 1 (left) | near a b c, far a b c |
+| 12–14, 15–17 | neighbour 2 (right) | near a b c, far a b c |
+
+Every lane's wires a b c run left to right. The lone lane's network() and model/channel.sp are unchanged; the
+lane alone uses them.
+
+**Losses.** Each line at 6.4 GHz, 50 Ω, every other line terminated, pads excluded (model):
+
+| layout | victim a b c (dB) | neighbour 1 a b c (dB) | neighbour 2 a b c (dB) |
+|---|---|---|---|
+| shielded | 2.489 2.538 2.489 | 2.489 2.538 2.489 | 2.489 2.538 2.489 |
+| dense | 2.544 2.541 2.490 | 2.490 2.541 2.544 | 2.490 2.543 2.473 |
+| lone lane (section 9) | 2.490 2.543 2.473 | | |
+
+All eighteen are within 2.5 ± 0.1 dB, so W stays 1.78 µm. The victim's loss moves by at most 0.054 dB from the
+lone lane's (dense, A: neighbour 1's C takes the place of the ground line beside it).
+
+**Crosstalk.** A 2 mA current pulse (78 ps at half height, 20 ps edges, the lone lane's test pulse) into an
+aggressor's near end, 50 Ω and 120 fF at every end; the peak on the worst of the victim's three wires, at the
+victim's near end (NEXT) and far end (FEXT), by FFT of the network's terms taken to 100 GHz (model). The nearest
+wire is neighbour 1's C (the victim's A is next to it); the sum drives all six aggressor wires with the same
+pulse. |S| at 6.4 GHz is pads excluded.
+
+| figure (model) | shielded | dense |
+|---|---|---|
+| NEXT peak, nearest aggressor wire | 0.198 mV | 3.63 mV |
+| FEXT peak, nearest aggressor wire | 0.034 mV | 0.835 mV |
+| NEXT peak, six aggressor wires | 0.570 mV | 4.90 mV |
+| FEXT peak, six aggressor wires | 0.069 mV | 0.700 mV |
+| worst victim-from-aggressor term at 6.4 GHz | −46.3 dB (victim near A from neighbour 1's near C; its mirror, C from 2's A) | −20.8 dB (victim near A from neighbour 1's near C) |
+| FEXT, nearest wire, at 6.4 GHz | −57.5 dB | −30.2 dB |
+| NEXT, FEXT of the six wires summed, at 6.4 GHz | −37.4 dB, −52.8 dB | −18.5 dB, −31.6 dB |
+| victim's own pulse at its far end, for scale | 39.5 mV | 39.5 mV |
+
+The lines sit in one dielectric, so the far-end crosstalk is only what the loss and the pads leave: FEXT is 6 to
+8 times smaller than NEXT in the shielded layout and 4 to 7 times in the dense one. The shielded layout takes 19
+to 27 dB less crosstalk than the dense one at 6.4 GHz. Its NEXT from the nearest wire is 0.5 % of the victim's own
+pulse; the dense layout's is 9 %. What these terms do to the comparators' inputs, with the lanes' own symbols and
+at the worst phase, is section 16.3's.
+
+![channel loss and the bundle's crosstalk, channel model](plots/channel_loss.png)
+
+**Ladders.** model/channel_bundle_shielded.sp and model/channel_bundle_dense.sp, written by
+`python3 -m toril.channel --write` (and by `--report`), each hold `.subckt chan_bundle pa pb pc ra rb rc p1a p1b
+p1c r1a r1b r1c p2a p2b p2c r2a r2b r2c` (pins in the network's port order, 120 fF·cfac of pad at every end, as
+chan) and `chan_bundle_nopad`. They are built as model/channel.sp: 20 pi-sections, 3 skin R‖L rungs per line per
+section, and 3 dielectric R-C branches on every capacitor. A line pair is dropped (its K and its line-to-line
+capacitor, the capacitance moved to ground so C_ii stays) only where the network with that pair zeroed keeps
+every victim-from-aggressor pulse within 2.5 % of that term's own peak. This is checked for each of the six
+aggressor wires and their sum, NEXT and FEXT, and leaves the rest of the 5 % for the ladder's fit
+(`python3 -m toril.channel --drops` picks the pairs, weakest coupling first; doc/notes/311). The generator fails
+if the section's L is not positive definite after the drop.
+
+| ladder (`--report`) | line pairs coupled | K a section | elements (R, L, C, K) | drop's cost, NEXT / FEXT | smallest eigenvalue of L |
+|---|---|---|---|---|---|
+| lone, model/channel.sp | 3 of 3 | 3 | 1,422 | none | |
+| shielded | 27 of 36 (the nine between the two neighbours dropped) | 27 | 7,272 (2,988, 720, 3,024, 540) | 0.08 % / 1.95 % | 213 nH/m |
+| dense | 33 of 36 (neighbour 1's A with neighbour 2 dropped) | 33 | 8,274 (3,366, 720, 3,528, 660) | 0.12 % / 1.44 % | 202 nH/m |
+| shielded with all 36 pairs (`--cost`, not written) | 36 of 36 | 36 | 8,775 | | |
+
+**Pulse test** (tests/test_channel.py, in `make pytest`). One ngspice run per layout, three ladders (chan_bundle)
+side by side in one deck, 0.6 ns at 0.5 ps. The test pulse goes into neighbour 1's C, into neighbour 2's A, and
+into the victim's A. The ladder's pulses are compared with the FFT of the full network's terms, pads on both. The
+test holds NEXT (victim's near a b c) and FEXT (victim's far a b c) within 5 % of each term's peak at every time
+point, the drop included, and the victim's through pulse as the lone lane's test does (peak 3 %, rms 1.5 % of the
+peak over 600 ps, 50 % point 1 ps). It passes. Worst errors (`--report`, ladder against network):
+
+| layout | NEXT from 1's C | FEXT from 1's C | NEXT from 2's A | FEXT from 2's A | through peak, ladder / network |
+|---|---|---|---|---|---|
+| shielded | 0.61 % | 2.83 % | 0.61 % | 2.83 % | 0.9996 |
+| dense | 0.60 % | 1.88 % | 0.61 % | 2.91 % | 0.9996 |
+
+The FEXT errors are mostly the skin rungs' fit (3.1 % in the shielded case with the rungs put into the network,
+python) and need the reference taken beyond the lone grid's 40 GHz (doc/notes/310). The two bundle pulse runs
+took 8.2 and 9.2 CPU s (shielded, dense; a loaded machine, load 11 on 8 cores); the whole of tests/test_channel.py
+took 40 s wall and 51 CPU s, against about 2 s before the bundle.
+
+**Cost** (`make channel-cost`). Two ngspice runs side by side in one run, one thread each, tt header. Each is a
+20 ns transient of the ladder alone: every line's near end driven by a ±2 mA current with its own PRBS7 phase,
+50 Ω at every end, the lane deck's step (0.5 ps output, 2.25 ps largest). Then, in a second pair, the shielded
+ladder with every coupling against the one as written.
+
+| pair (one `make channel-cost` run, 22:48 UTC, load 10 on 8 cores) | CPU s | ratio |
+|---|---|---|
+| lone ladder (chan) / shielded bundle ladder (chan_bundle) | 2.1 / 14.1 | bundle 6.8 × lone |
+| shielded bundle ladder with all 36 pairs / as written (27 pairs) | 16.9 / 14.9 | all pairs 1.13 × |
+
+An earlier run of the same command gave 2.0 / 13.5 (6.7 ×) and 16.5 / 15.0 (1.10 ×).
+
+A lane deck with two neighbours carries the shielded ladder (chan_bundle) in place of chan: about five times the
+channel's elements and about seven times its CPU. The ladder alone stays small beside the transistor lane (the lone
+lane deck took 459–552 CPU s on a later machine, kit notes "CI and run time"), so the neighbours' transmitters,
+not the ladder, set that deck's cost. That deck's cost is not measured here. Dropping the nine couplings between
+the neighbours saves 1,503 elements (17 %) in the shielded ladder; the dense ladder may drop only three pairs
+(501 elements, 6 %).
 
 ### 16.2 Supplies
 
