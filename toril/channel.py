@@ -470,8 +470,8 @@ def bundle_ladder_text(layout="shielded", w=W):
         f"eps_r={EPS_R}, tan_d={TAN_D}, rho={RHO:g} ohm*m; ground lines stitched to the plane (node 0)",
         f"* {N_SECTIONS} pi-sections; series R_dc + L (K mutual) + {N_SKIN} R||L skin rungs; shunt C matrix with "
         f"{N_DIEL} R-C dielectric branches per capacitor, as model/channel.sp.",
-        f"* {len(kept)} of 36 line pairs coupled (K and C); the {len(dropped)} pairs between the two neighbours "
-        "are dropped, their C to ground;",
+        f"* {len(kept)} of 36 line pairs coupled (K and C); dropped (within DROP_BUDGET, their C to ground): "
+        + " ".join(f"{BUNDLE_LINES[i]}-{BUNDLE_LINES[j]}" for i, j in dropped) + ";",
         f"* smallest eigenvalue of the section's L after the drop: {eig.min() * 1e9:.4g} nH/m (positive definite).",
         "* per metre, lines a b c 1a 1b 1c 2a 2b 2c: C9 (pF/m) | L9 (nH/m), before the drop",
         *rows,
