@@ -2319,7 +2319,9 @@ lone lane's (dense, A: neighbour 1's C takes the place of the ground line beside
 aggressor's near end, 50 Ω and 120 fF at every end; the peak on the worst of the victim's three wires, at the
 victim's near end (NEXT) and far end (FEXT), by FFT of the network's terms taken to 100 GHz (model). The nearest
 wire is neighbour 1's C (the victim's A is next to it); the sum drives all six aggressor wires with the same
-pulse. |S| at 6.4 GHz is pads excluded.
+pulse. |S| at 6.4 GHz is pads excluded. The lines are the same seen from either end, so the NEXT of the
+architecture's second arrangement (the neighbours sending from the victim's receive die, crosstalk at the victim's
+far end) is the same term: S(victim far, aggressor far) = S(victim near, aggressor near) to 1e-16 (model).
 
 | figure (model) | shielded | dense |
 |---|---|---|
