@@ -56,16 +56,9 @@ def inputs(args):
 
 # ---- figures -----------------------------------------------------------------------------------------
 
-def model_for_lane(blocks, states, symbol_times, t, trips):
-    """The model on the lane's own symbols (states 0/1/2 from symbol_times on, the state before the first held):
-    (ra, rb, rc at t, decision time of each symbol, nan for the first and where its window leaves t)."""
-    resp = model.responses(model.check(blocks))
-    lat, onset = model.latency(blocks, resp), model.latency(blocks, resp, level=0.02)
-    ra, rb, rc = model.waves(blocks, states, symbol_times, t, resp=resp)
-    dec = model.decisions(blocks, ra, rb, rc, t, states, symbol_times, trips, lat=lat, onset=onset, skip=True)
-    out = np.full(len(states), np.nan)
-    out[dec["k"].astype(int)] = dec["decision"]
-    return ra, rb, rc, out
+def model_for_lane(blocks, states, symbol_times, t, trips, aggressors=None, arrangement="fext", layout="shielded"):
+    """toril.model.model_for_lane: the model on the lane's own symbols (and its neighbours', where given)."""
+    return model.model_for_lane(blocks, states, symbol_times, t, trips, aggressors, arrangement, layout)
 
 
 def figures(r):
@@ -81,7 +74,7 @@ def figures(r):
         ("race_skew_ps", r["race_skew"] * 1e12), ("race_switched", r["race_switched"]),
         ("eye_closed", int(r["eye_closed"])),
         ("race_at_limit_ps", r["race_limit"] * 1e12), ("race_limit_offset_mv", r["race_limit_r"] * 1e3),
-        ("timing_margin_ps", r["timing_margin"] * 1e12), ("timing_margin_ui", r["timing_margin"] / ui),
+        ("timing_margin_alone_ps", r["timing_margin"] * 1e12), ("timing_margin_alone_ui", r["timing_margin"] / ui),
         ("shortest_decision_ps", r["t_det_min"] * 1e12), ("shortest_interval_ps", r["t_short"] * 1e12),
         ("raw_offset_sigma_mv", r["raw_offset_sigma"] * 1e3),
         ("residual_offset_max_mv", r["residual_offset_max"] * 1e3),
@@ -96,7 +89,51 @@ def figures(r):
         ("cal_time_us", r["cal_time"] * 1e6), ("cal_cycles", r["cal_cycles"]), ("cal_flagged", r["cal_flagged"]),
         ("isi_span_ui", r["isi_span"]), ("latency_ps", r["latency"] * 1e12),
         ("q_used", model.Q_BER), ("rj_ps", model.RJ * 1e12), ("samples", r["samples"]),
+        *bundle_figures(r["bundle"]),
     ]
+
+
+CASES = (("fext", "xtalk_fext"), ("fext_dense", "xtalk_fext_dense"), ("next", "xtalk_next"))
+
+
+def bundle_figures(b):
+    """The victim between two neighbours (toril.model.with_neighbours): crosstalk on each comparator's
+    difference, both neighbours summed at the worst phase and bits; the eye and the timing margin at 1e-12 with
+    the crosstalk as a bound at every crossing; the false-winner race with 8 mV and the crosstalk; the code
+    against three NRZ lines. timing_margin_ui is the specification's timing row among FEXT neighbours. No
+    supply path is modelled (supply_path_modelled = 0)."""
+    if not b:
+        return []
+    ui = model.UI
+    out = [("supply_path_modelled", 0)]
+    for key, name in CASES:
+        x = b[key]
+        out += [(f"{name}_{c}_mv", v * 1e3) for c, v in zip(model.COMPARATORS, x["xtalk"])]
+        out += [(f"{name}_mv", x["xtalk_peak"] * 1e3), (f"{name}_delta_ps", x["delta"] * 1e12)]
+    fext, dense, near = b["fext"], b["fext_dense"], b["next"]
+    out += [
+        ("eye_height_fext_mv", fext["eye_height"] * 1e3), ("eye_height_fext_own_mv", fext["eye_own"] * 1e3),
+        ("eye_height_fext_dense_mv", dense["eye_height"] * 1e3), ("eye_height_next_mv", near["eye_height"] * 1e3),
+        ("setup_fext_ps", fext["setup"] * 1e12), ("divider_fext_ps", fext["divider"] * 1e12),
+        ("hold_race_fext_ps", fext["hold_race"] * 1e12), ("shortest_interval_fext_ps", fext["t_short"] * 1e12),
+        ("eye_closed_fext", int(fext["eye_closed"])),
+        ("timing_margin_ps", fext["timing_margin"] * 1e12), ("timing_margin_ui", fext["timing_margin"] / ui),
+        ("setup_next_ps", near["setup"] * 1e12), ("shortest_interval_next_ps", near["t_short"] * 1e12),
+        ("eye_closed_next", int(near["eye_closed"])),
+        ("timing_margin_next_ps", near["timing_margin"] * 1e12), ("timing_margin_next_ui", near["timing_margin"] / ui),
+        ("timing_margin_fext_dense_ps", dense["timing_margin"] * 1e12),
+        ("timing_margin_fext_dense_ui", dense["timing_margin"] / ui),
+    ]
+    if "race" in fext:
+        out += [("false_winner_race_ps", fext["race"] * 1e12), ("false_winner_switched", fext["race_switched"]),
+                ("false_winner_margin_ps", fext["false_winner_margin"] * 1e12)]
+    for layout in model.LAYOUTS:
+        n = b["nrz"][layout]
+        out += [(f"xtalk_code_{layout}_mv", float(max(n["code"])) * 1e3),
+                (f"xtalk_nrz_{layout}_mv", float(max(n["nrz"])) * 1e3),
+                (f"xtalk_code_{layout}_pad_mv", n["code_pad"] * 1e3),
+                (f"xtalk_nrz_{layout}_pad_mv", n["nrz_pad"] * 1e3)]
+    return out
 
 
 # ---- the run -----------------------------------------------------------------------------------------
@@ -137,6 +174,9 @@ def main(argv=None):
         print(f"model: {type(err).__name__}: {err}", file=sys.stderr)
         return 1
     t2 = time.process_time()
+    if r["bundle"]:
+        print("model: the figures with neighbours take crosstalk through the channel only; the model carries no "
+              "supply path", file=sys.stderr)
     if r["eye_closed"]:
         print("model: a transition never decides at the run's residual offsets (the eye is closed): the shortest "
               "decision interval is taken as zero and no race term is given", file=sys.stderr)

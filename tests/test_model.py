@@ -516,3 +516,135 @@ def test_other_errors_still_raise(monkeypatch):
     walk = dict(ra=None, rb=None, rc=None, t=None, states=None, times=None)
     with pytest.raises(ValueError, match="outside the waves"):
         model.shortest_decision_or_closed({}, [walk], 0.1, 0.0, 0.0)
+
+
+# ---- neighbours -------------------------------------------------------------------------------------
+
+def scaled(resp, k):
+    t, h, s = resp
+    return t, k * h, k * s
+
+
+def rc_resp(tau=30e-12, k=1.0, derivative=False):
+    """k r P / (1 + jw tau), or its high-pass part k r P jw tau / (1 + jw tau)^2 (a coupling with no DC), as
+    responses() gives them."""
+    f = np.arange(0, model.F_NET + model.channel.DF / 2, model.channel.DF)
+    jwt = 2j * np.pi * f * tau
+    hf = (jwt / (1 + jwt) ** 2 if derivative else 1 / (1 + jwt))[:, None, None] * (k * R * model.projector())[None]
+    return model.impulse_step(f, hf)
+
+
+def test_superposition_of_two_aggressors(monkeypatch):
+    """No delay and no bandwidth: the victim's pads carry r P (i_victim + 0.1 i_1 + 0.05 i_2)."""
+    b = blocks()
+    own = ideal_resp()
+    monkeypatch.setattr(model, "bundle_responses", lambda *a, **k: {
+        "own": own, "cross": [scaled(own, 0.1), scaled(own, 0.05)]})
+    monkeypatch.setattr(model, "responses", lambda *a, **k: own)
+    times = np.arange(4) * model.UI
+    t = np.arange(-50e-12, 400e-12, 0.5e-12)
+    victim, n1, n2 = [0, 1, 2, 0], [1, 2, 0, 1], [2, 0, 1, 2]
+    ra, rb, rc, _ = model.model_for_lane(b, victim, times, t, [0.0] * 3, aggressors=[(times, n1), (times, n2)])
+    at = np.searchsorted(t, 3 * model.UI + 40e-12)        # the last symbol settled (edges end at 30 ps)
+    current = lambda q: np.where(np.arange(3) == q, 2e-3, -1e-3)          # noqa: E731
+    want = RS + R * model.projector() @ (current(0) + 0.1 * current(1) + 0.05 * current(2))
+    assert [ra[at], rb[at], rc[at]] == pytest.approx(list(want), abs=1e-6)
+    alone = model.model_for_lane(b, victim, times, t, [0.0] * 3)
+    assert alone[0][at] == pytest.approx(RS + R * (model.projector() @ current(0))[0], abs=1e-6)
+    with pytest.raises(ValueError):
+        model.model_for_lane(b, victim, times, t, [0.0] * 3, aggressors=[(times, n1)])
+
+
+def no_dc(resp, k, lag=200e-12):
+    """k (resp - resp delayed by lag): a coupling with no DC, as between lines of stitched grounds."""
+    t, h, s = resp
+    n = int(round(lag / model.DT))
+    late = lambda x: np.concatenate([np.zeros((n,) + x.shape[1:]), x[:-n]])    # noqa: E731
+    tt = np.arange(len(t) + n) * model.DT
+    pad = lambda x: np.concatenate([x, np.repeat(x[-1:], n, axis=0)])         # noqa: E731
+    return tt, k * (pad(h) - late(pad(h))), k * (pad(s) - late(pad(s)))
+
+
+def test_peak_crosstalk_known_answer():
+    """A coupling k r P with no bandwidth for 200 ps and none at DC: at any instant the difference carries
+    k r di times the move of P i over the last 200 ps, at most 2 k r di (high wire from j+1 to j); three
+    single-ended lines coupled k r I do the same on differences; a pad moves k r di in both."""
+    b = blocks()
+    di = 3e-3
+    k = 0.02
+    own = ideal_resp()
+    tau, e = model.edge_table(b, no_dc(own, k))
+    p = model.peak_table(tau, e, 0.0)
+    assert np.max(p[0], axis=1) == pytest.approx([2 * k * R * di] * 3, rel=1e-3)
+    assert np.max(p[1], axis=1) == pytest.approx([2 * k * R * di] * 3, rel=1e-3)
+    t, h, s = own
+    single = (t, 1.5 * np.eye(3)[None] * h[:, :1, :1], 1.5 * np.eye(3)[None] * s[:, :1, :1])      # r I
+    tau, e = model.edge_table(b, no_dc(single, k), single_ended=True)
+    assert np.max(model.peak_table(tau, e, 0.0)) == pytest.approx(2 * k * R * di, rel=1e-3)
+    tau, e = model.edge_table(b, no_dc(single, k), single_ended=True, pads=True)
+    assert np.max(model.peak_table(tau, e, 0.0)) == pytest.approx(k * R * di, rel=1e-3)
+    tau, e = model.edge_table(b, no_dc(own, k), pads=True)
+    assert np.max(model.peak_table(tau, e, 0.0)) == pytest.approx(k * R * di, rel=1e-3)
+
+
+@pytest.mark.parametrize("k1, k2", [(0.02, 0.01), (0.01, 0.02)])
+def test_both_neighbours_summed_in_either_order(k1, k2):
+    b = blocks()
+    own = ideal_resp()
+    xt = model.crosstalk(b, {"cross": [no_dc(own, k1), no_dc(own, k2)]}, 50e-12)
+    assert xt["per_cmp"] == pytest.approx([2 * (k1 + k2) * R * 3e-3] * 3, rel=1e-3)
+    assert 0.0 <= xt["delta"] < model.UI
+
+
+def test_spread_moves_each_crossing_by_spread_over_slope():
+    """cbc's input rises at 5 V/ns through its trip: 5 mV of spread moves it 1 ps later or earlier."""
+    b = blocks()
+    t = np.arange(0, 400e-12, 0.25e-12)
+    ra, rb, rc = ramps(t, 100e-12, 120e-12)
+    args = (b, ra, rb, rc, t, [0, 1], [0.0, 100e-12], [0.0, 60e-3, 0.0])
+    base = model.decisions(*args, lat=20e-12, onset=0.0)
+    spread = np.full(3, 5e-3)
+    late = model.decisions(*args, lat=20e-12, onset=0.0, spread=spread, late=1)
+    early = model.decisions(*args, lat=20e-12, onset=0.0, spread=spread, late=-1)
+    assert late["half"][0] - base["half"][0] == pytest.approx(1e-12, abs=0.05e-12)
+    assert base["half"][0] - early["half"][0] == pytest.approx(1e-12, abs=0.05e-12)
+    assert late["decision"][0] >= base["decision"][0] >= early["decision"][0]
+
+
+def test_worst_stimulus_closes_the_eye_at_least_as_much_as_random(monkeypatch):
+    """A victim with ISI (30 ps RC) and neighbours coupled through a high-pass term: the stimulus's eye is at or
+    below the eye with random neighbours at the same phase, and below the victim's own."""
+    b = blocks()
+    own = rc_resp()
+    monkeypatch.setattr(model, "bundle_responses", lambda *a, **k: {
+        "own": own, "cross": [rc_resp(20e-12, 0.03, True), rc_resp(20e-12, 0.02, True)]})
+    rng = np.random.default_rng(7)
+    bits = [int(x) for x in rng.integers(0, 2, 120)]
+    st = model.aggressor_stimulus(b, bits)
+    assert len(st["bits"]) == 2 and all(len(x) == len(bits) for x in st["bits"])
+    assert 0.0 <= st["delta_s"] < model.UI
+    assert st["eye_mv"] < st["eye_alone_mv"] and st["xtalk_mv"] > 0
+    states = np.array(model.walk(bits, 0))
+    times = model.symbol_times(len(states), 0.0)
+    t = np.arange(times[0] - 2 * model.UI, times[-1] + 5 * model.UI, model.DT)
+    v = np.stack(model.waves(b, states, times, t, initial=0, resp=own))
+    for seed in range(3):
+        other = [[int(x) for x in rng.integers(0, 2, len(bits))] for _ in range(2)]
+        x = sum(model.crosstalk_waves(b, model.walk(nb, 0), times + st["delta_s"], t, c, initial=0)
+                for nb, c in zip(other, model.bundle_responses()["cross"]))
+        eye = model.measure.eye_height(t, *(v + x), times, states, model.UI, latency_span=(0.0, 3 * model.UI))
+        assert st["eye_mv"] <= eye["eye"] * 1e3 + 1e-6
+    with pytest.raises(ValueError):
+        model.aggressor_stimulus(b, [0, 1, 2])
+
+
+def test_bundle_network_refuses_a_wrong_shape_or_layout(monkeypatch):
+    b = blocks()
+    f = np.array([1e9, 2e9])
+    with pytest.raises(ValueError):
+        model.bundle_admittance(b, f, layout="open")
+    with pytest.raises(ValueError):
+        model.bundle_admittance(b, f, arrangement="sideways")
+    monkeypatch.setattr(model.channel, "bundle_y_matrix", lambda f, layout: np.zeros((len(f), 6, 6)), raising=False)
+    with pytest.raises(ValueError):
+        model.bundle_admittance(b, f)

@@ -228,10 +228,12 @@ def highness(blocks, states, symbol_times, grid, initial=None, rise_lag=0.0):
     return g
 
 
-def waves(blocks, states, symbol_times, t, initial=None, rise_lag=0.0, resp=None):
-    """ra, rb, rc (V) at times t for a state sequence (module docstring), rs's DC level added."""
+def superpose(blocks, states, symbol_times, t, resp, initial=None, rise_lag=0.0):
+    """The three RX pad voltages (V, 3 x len(t)) that a driver's state sequence makes through the response resp
+    (t, h, s; rx x tx): the driver's high current share (highness) through h, the held first state through the
+    step's end."""
     t = np.asarray(t, float)
-    tr, h, s = responses(blocks) if resp is None else resp
+    tr, h, s = resp
     start = min(t[0], float(np.min(symbol_times)) + blocks["drv"]["t"][0]) - tr[-1]
     grid = start + DT * np.arange(int(np.ceil((t[-1] - start) / DT)) + 2)
     g = highness(blocks, states, symbol_times, grid, initial, rise_lag)
@@ -239,13 +241,20 @@ def waves(blocks, states, symbol_times, t, initial=None, rise_lag=0.0, resp=None
     g0 = np.zeros(3)
     g0[prev] = 1.0
     di = blocks["drv"]["i_high"] - blocks["drv"]["i_low"]
-    v = np.empty((3, len(grid)))
+    v = np.empty((3, len(t)))
     for r in range(3):
         acc = np.full(len(grid), s[-1][r] @ g0)
         for x in range(3):
             acc += scipy.signal.fftconvolve(g[x] - g0[x], h[:, r, x])[:len(grid)] * DT
-        v[r] = rs_level(blocks) + di * acc
-    return tuple(np.interp(t, grid, v[r]) for r in range(3))
+        v[r] = np.interp(t, grid, di * acc)
+    return v
+
+
+def waves(blocks, states, symbol_times, t, initial=None, rise_lag=0.0, resp=None):
+    """ra, rb, rc (V) at times t for a state sequence (module docstring), rs's DC level added."""
+    resp = responses(blocks) if resp is None else resp
+    v = rs_level(blocks) + superpose(blocks, states, symbol_times, t, resp, initial, rise_lag)
+    return tuple(v)
 
 
 # ---- comparators and decisions ----------------------------------------------------------------------
@@ -337,13 +346,16 @@ class EyeClosed(ValueError):
 
 
 def decisions(blocks, ra, rb, rc, t, states, symbol_times, trips, initial=None, lat=None, skip=False,
-              onset=None):
+              onset=None, spread=None, late=0):
     """Per transition k (from states[k-1], or `initial`, to states[k]): the deciding comparators' output times
     (s): full, half (-inf where the half comparator already sat on its final side), the decision (the later),
     which comparator decided, and the away comparator's output time (nan where it did not switch; its search
     runs until the next transition reaches the RX, `onset` after its symbol time; away_end that time).
     Windows: from half a symbol before to half a symbol after each symbol time plus the latency; a window
-    outside the waves raises, or with skip the transition is left out."""
+    outside the waves raises, or with skip the transition is left out. With spread (V, one a comparator) and
+    late +1 or -1, each deciding comparator's trip moves by spread toward its later (+1) or earlier (-1)
+    crossing in every transition: the crosstalk as amplitude noise, its crossing time moved by spread over the
+    input's slope there and its delay taken at that slope."""
     t = np.asarray(t, float)
     v = np.stack([np.asarray(x, float) for x in (ra, rb, rc)])
     diff = v - v[[1, 2, 0]]
@@ -366,8 +378,9 @@ def decisions(blocks, ra, rb, rc, t, states, symbol_times, trips, initial=None, 
             raise ValueError(f"transition {k}: window {w0:.4g}..{w1:.4g} s outside the waves")
         times = {}
         for role, (j, sense) in zip(("full", "half"), roles(p, q)[:2]):
-            tc, dirn, slope = _crossings(t, diff[j], trips[j], w0, w1)
-            end_ok = (np.interp(w1, t, diff[j]) - trips[j]) * sense > 0
+            trip = trips[j] + (late * sense * spread[j] if spread is not None else 0.0)
+            tc, dirn, slope = _crossings(t, diff[j], trip, w0, w1)
+            end_ok = (np.interp(w1, t, diff[j]) - trip) * sense > 0
             if not end_ok:
                 raise EyeClosed(f"transition {k} ({'ABC'[p]}->{'ABC'[q]}): {COMPARATORS[j]} does not end on "
                                 f"its new side: the eye is closed")
@@ -569,7 +582,7 @@ def residuals(trips, codes):
 # ---- timing margin ----------------------------------------------------------------------------------
 
 def trip_sets(r):
-    """The eight sign patterns of a residual r on the three comparators."""
+    """The eight sign patterns of a residual r (or one a comparator) on the three comparators."""
     return [np.array([sa, sb, sc]) * r for sa in (-1, 1) for sb in (-1, 1) for sc in (-1, 1)]
 
 
@@ -648,25 +661,32 @@ def eye(walks):
                for w in walks)
 
 
-def shortest_decision(blocks, walks, r, lat, onset):
+def shortest_decision(blocks, walks, r, lat, onset, spread=None):
     """Decision-to-decision intervals of every judged history at each sign pattern of trip points +-r:
-    (deterministic shortest, every interval)."""
+    (deterministic shortest, every interval). With spread (crosstalk, V a comparator) each interval runs from
+    its first decision at its latest to the next at its earliest (decisions' spread)."""
     ivs = []
     for w in walks:
         for trips in trip_sets(r):
-            dec = decisions(blocks, w["ra"], w["rb"], w["rc"], w["t"], w["states"], w["times"], trips,
-                            lat=lat, onset=onset)
-            ivs.append(intervals(dec, w["times"], w["first"], w["last"])[0])
+            args = (blocks, w["ra"], w["rb"], w["rc"], w["t"], w["states"], w["times"], trips)
+            if spread is None:
+                dec = decisions(*args, lat=lat, onset=onset)
+                ivs.append(intervals(dec, w["times"], w["first"], w["last"])[0])
+                continue
+            early = decisions(*args, lat=lat, onset=onset, spread=spread, late=-1)
+            later = decisions(*args, lat=lat, onset=onset, spread=spread, late=1)
+            sel = (later["k"] >= w["first"]) & (later["k"] < w["last"])
+            ivs.append(early["decision"][sel][1:] - later["decision"][sel][:-1])
     ivs = np.concatenate(ivs)
     return float(np.min(ivs)), ivs
 
 
-def shortest_decision_or_closed(blocks, walks, r, lat, onset):
+def shortest_decision_or_closed(blocks, walks, r, lat, onset, spread=None):
     """shortest_decision, and whether the eye is closed: where a transition never decides at trips +-r, no
     interval carries its bit, so the shortest decision interval is taken as zero (the margin then comes out
     negative and the row fails)."""
     try:
-        t_det, ivs = shortest_decision(blocks, walks, r, lat, onset)
+        t_det, ivs = shortest_decision(blocks, walks, r, lat, onset, spread)
         return t_det, ivs, False
     except EyeClosed:
         return 0.0, np.zeros(1), True
@@ -697,8 +717,414 @@ def race_term(blocks, walks, r, skew, resp, lat, onset):
     return (race if switched else bound), switched
 
 
-def run(blocks, cmp_body, rtlcal, seeds=range(1, 241), folder=None, wire_skew=WIRE_SKEW):
-    """The model at the blocks' corner; returns the figures (SI units) and what the plots need."""
+# ---- neighbours -------------------------------------------------------------------------------------
+# The bundle's 18-port network (toril/channel.py): lane n's near a b c at ports 6n..6n+2, its far a b c at
+# 6n+3..6n+5; lane 0 is the victim, lanes 1 and 2 its neighbours. FEXT: every lane sends from the near die. NEXT:
+# the neighbours send from the far die, the victim's receive die. The victim's pad voltages are its own response
+# plus, for each aggressor wire, the aggressor's driver current through the victim-from-aggressor term.
+ARRANGEMENTS = ("fext", "next")
+LAYOUTS = ("shielded", "dense")
+NEIGHBOURS = (1, 2)
+EYE_WEIGHT = 2e-3           # V: a victim symbol's weight in the worst stimulus falls e-fold a 2 mV of eye
+DELTA_STEP = 1e-12          # the stimulus' scan of the neighbours' phase
+STIMULUS_ROUNDS = 3         # the stimulus' weights again from the eye with the last round's crosstalk
+CROSS_DC_TOL = 1e-3         # a crosstalk step may end at most 0.1 % of the victim's DC transimpedance
+
+
+def lane_ports(n, end):
+    """Ports of lane n's wires a b c at its near or far end."""
+    if end not in ("near", "far"):
+        raise ValueError(f"end must be near or far, not {end}")
+    return np.arange(3) + 6 * n + (3 if end == "far" else 0)
+
+
+def driver_end(arrangement):
+    """The end of the line where a neighbour's driver sits."""
+    if arrangement not in ARRANGEMENTS:
+        raise ValueError(f"arrangement must be one of {ARRANGEMENTS}, not {arrangement}")
+    return "near" if arrangement == "fext" else "far"
+
+
+def bundle_admittance(blocks, f, arrangement="fext", layout="shielded", single_ended=False):
+    """18x18 nodal admittance of the three lanes with their loads: pads (scaled by cfac) at every port, the
+    victim's driver c_out, star, and comparator inputs as in admittance(); each neighbour's driver end its c_out,
+    its other end its star, or with single_ended r from each line to ground (three single-ended lines)."""
+    if layout not in LAYOUTS:
+        raise ValueError(f"layout must be one of {LAYOUTS}, not {layout}")
+    drive = driver_end(arrangement)
+    f = np.asarray(f, float)
+    jw = 2j * np.pi * f
+    y = np.array(channel.bundle_y_matrix(f, layout), complex)
+    if y.shape != (len(f), 18, 18):
+        raise ValueError(f"the bundle's admittance has shape {y.shape}, not ({len(f)}, 18, 18)")
+    y += (jw * blocks["cfac"] * channel.C_PAD)[:, None, None] * np.eye(18)[None]
+    cap = (jw * blocks["drv"]["c_out"])[:, None, None] * np.eye(3)[None]
+
+    def add(ports, block):
+        y[:, ports[:, None], ports[None, :]] += block
+    add(lane_ports(0, "near"), cap)
+    add(lane_ports(0, "far"), termination(blocks, f) + (jw * 2 * blocks["cmp"]["c_in"])[:, None, None]
+        * np.eye(3)[None])
+    load = "far" if drive == "near" else "near"
+    for n in NEIGHBOURS:
+        add(lane_ports(n, drive), cap)
+        add(lane_ports(n, load), np.eye(3)[None] / blocks["term"]["r"] if single_ended else termination(blocks, f))
+    return y
+
+
+def bundle_transimpedance(blocks, arrangement="fext", layout="shielded", single_ended=False, f=None):
+    """(f, own, cross): the victim's H as transimpedance() gives it, and each neighbour's victim-from-aggressor
+    term (nf x 3 x 3, the victim's RX pads per the neighbour's driver currents), the currents' differential part
+    as the victim's, or whole with single_ended. At f = 0 the victim's DC solution and no coupling (each line
+    its own resistor between stitched grounds)."""
+    f = frequencies() if f is None else np.asarray(f, float)
+    ac = f > 0
+    z = np.linalg.inv(bundle_admittance(blocks, f[ac], arrangement, layout, single_ended))
+    rx = lane_ports(0, "far")
+    z_rx = z[:, rx, :]
+    own = np.empty((len(f), 3, 3), complex)
+    own[ac] = z_rx[:, :, lane_ports(0, "near")] @ projector()
+    own[~ac] = dc_solution(blocks)
+    cross = []
+    for n in NEIGHBOURS:
+        c = np.zeros((len(f), 3, 3), complex)
+        c[ac] = z_rx[:, :, lane_ports(n, driver_end(arrangement))] @ (np.eye(3) if single_ended else projector())
+        cross.append(c)
+    return f, own, cross
+
+
+_BUNDLE = {}
+
+
+def bundle_responses(blocks, arrangement="fext", layout="shielded", single_ended=False):
+    """{"own": (t, h, s), "cross": [(t, h, s) a neighbour]} on the DT grid (as responses()), kept for the
+    blocks' network values. The victim's step must end at its DC solution, a crosstalk step near zero."""
+    key = (blocks["cfac"], blocks["drv"]["c_out"], blocks["cmp"]["c_in"],
+           *(blocks["term"][k] for k in ("r", "rt", "ct")), arrangement, layout, single_ended)
+    if key in _BUNDLE:
+        return _BUNDLE[key]
+    if len(_BUNDLE) > 8:
+        _BUNDLE.clear()
+    f, own, cross = bundle_transimpedance(blocks, arrangement, layout, single_ended)
+    dc = dc_solution(blocks)
+    t, h, s = impulse_step(f, own)
+    if np.max(np.abs(s[-1] - dc)) > 0.01 * np.max(np.abs(dc)):
+        raise ValueError(f"the victim's step in the bundle ends at {s[-1].ravel()} ohm, its DC solution is "
+                         f"{dc.ravel()} ohm")
+    out = {"own": (t, h, s), "cross": []}
+    for n, c in zip(NEIGHBOURS, cross):
+        tc, hc, sc = impulse_step(f, c)
+        if np.max(np.abs(sc[-1])) > CROSS_DC_TOL * np.max(np.abs(dc)):
+            raise ValueError(f"the crosstalk step from neighbour {n} ends at {sc[-1].ravel()} ohm, not near zero")
+        out["cross"].append((tc, hc, sc))
+    _BUNDLE[key] = out
+    return out
+
+
+def differences(x):
+    """Comparator differences d_j = v_j - v_(j+1) of pad values along axis 0 (cab, cbc, cca)."""
+    x = np.asarray(x)
+    return x - x[[1, 2, 0]]
+
+
+def crosstalk_waves(blocks, states, symbol_times, t, resp, initial=None):
+    """An aggressor's contribution (V, 3 x len(t)) to the victim's RX pads: its state sequence through its
+    victim-from-aggressor response."""
+    return superpose(blocks, states, symbol_times, t, resp, initial)
+
+
+def edge_table(blocks, resp, single_ended=False, pads=False):
+    """(tau, E): one aggressor edge on the victim's comparator differences (V) at tau after its symbol time (the
+    driver's shape time), tau from the shape's start to where every entry has settled. Three-phase code:
+    E[j, p, q] for the high wire moving from p to q (p = q zero). single_ended (three NRZ lines): E[j, w, b0, b1]
+    for wire w going from bit b0 to b1 (a rise 0 -> 1, a fall 1 -> 0). pads: the victim's pads instead (j a pad)."""
+    st, rise, fall = shapes(blocks["drv"])
+    tr, h, _ = resp
+    hd = np.moveaxis(h, 0, -1)                                 # (victim pad, aggressor wire, time)
+    hd = hd if pads else differences(hd)
+    di = blocks["drv"]["i_high"] - blocks["drv"]["i_low"]
+    tau = st[0] + DT * np.arange(len(tr) + int(math.ceil((st[-1] - st[0]) / DT)))
+    up_shape = np.interp(tau, st, rise, left=0.0, right=1.0)
+    down_shape = np.interp(tau, st, fall, left=1.0, right=0.0) - 1.0
+    up = np.array([[scipy.signal.fftconvolve(up_shape, hd[j, w])[:len(tau)] for w in range(3)]
+                   for j in range(3)]) * DT * di
+    down = np.array([[scipy.signal.fftconvolve(down_shape, hd[j, w])[:len(tau)] for w in range(3)]
+                     for j in range(3)]) * DT * di
+    if single_ended:
+        e = np.zeros((3, 3, 2, 2, len(tau)))
+        e[:, :, 0, 1], e[:, :, 1, 0] = up, down
+    else:
+        e = up[:, None, :, :] + down[:, :, None, :]
+        for p in range(3):
+            e[:, p, p] = 0.0
+    flat = e.reshape(-1, len(tau))
+    off = np.max(np.abs(flat - flat[:, -1:]), axis=0) > SETTLE_TOL * np.max(np.abs(flat))
+    cut = int(np.nonzero(off)[0][-1]) + 2 if np.any(off) else 2
+    return tau[:cut], e[..., :cut]
+
+
+def _window(tau, duty_error):
+    """Symbol times (s) of an aggressor's window about its symbol 0, for symbol 0 at either parity: (times of
+    shape (2, m), index of symbol 0), every symbol whose edge can reach an instant in [0, UI) after symbol 0."""
+    before = int(math.ceil((tau[-1] - tau[0]) / (UI - abs(duty_error)))) + 1
+    after = int(math.ceil((UI - tau[0]) / (UI - abs(duty_error)))) + 1
+    times = symbol_times(before + after + 2, duty_error)
+    return np.stack([times[p:p + before + after + 1] - times[p + before] for p in (0, 1)]), before
+
+
+def peak_table(tau, e, duty_error):
+    """P (2 x 3 x instants): the largest crosstalk of one aggressor on each comparator difference, P[0] upward
+    and P[1] downward (as a positive value), at each instant u = DT i in [0, UI) after one of its symbols, over
+    every history of its symbols and every wire assignment: a dynamic programme over its states, each symbol
+    one edge (the code: the high wire rotates; NRZ (e of edge_table's single_ended): each wire's bits, the
+    wires independent)."""
+    u = DT * np.arange(int(round(UI / DT)))
+    windows, _ = _window(tau, duty_error)
+    code = e.ndim == 4
+    best = np.full((2, 3, len(u)), -np.inf)
+    for times in windows:
+        idx = np.rint((u[None, :] - times[:, None] - tau[0]) / DT).astype(int)     # (symbols, instants)
+        valid = (idx >= 0) & (idx < len(tau))
+        idx = np.clip(idx, 0, len(tau) - 1)
+        for sign_i, sign in enumerate((1.0, -1.0)):
+            if code:
+                value = np.zeros((3, len(u), 3))                   # (j, instant, state)
+                for m in range(len(times)):
+                    c = sign * np.where(valid[m][None, None, None, :], e[:, :, :, idx[m]], 0.0)  # j p q u
+                    c = np.moveaxis(c, 3, 1)                       # j u p q
+                    step = value[:, :, :, None] + np.where(np.eye(3, dtype=bool), -np.inf, c)
+                    value = np.max(step, axis=2)
+                total = np.max(value, axis=2)
+            else:
+                total = np.zeros((3, len(u)))
+                for w in range(3):
+                    value = np.zeros((3, len(u), 2))
+                    ew = e[:, w]
+                    for m in range(len(times)):
+                        c = sign * np.where(valid[m][None, None, None, :], ew[..., idx[m]], 0.0)
+                        step = value[:, :, :, None] + np.moveaxis(c, 3, 1)
+                        value = np.max(step, axis=2)
+                    total += np.max(value, axis=2)
+            best[sign_i] = np.maximum(best[sign_i], total)
+    return best
+
+
+def crosstalk(blocks, bresp, phase, single_ended=False):
+    """The neighbours' crosstalk on the victim's comparator differences, both neighbours summed at one phase
+    and one sign, each at its worst history (peak distortion): {"per_cmp": V a comparator at the worst phase,
+    "peak": the largest, "cmp": its index, "delta": the neighbours' lag behind the victim (s, [0, UI)) that puts
+    it at the victim's sampling phase `phase` (s after its symbol), "upward": whether it pushes its difference
+    up, "table": the summed P of peak_table}."""
+    total = None
+    for resp in bresp["cross"]:
+        tau, e = edge_table(blocks, resp, single_ended)
+        p = peak_table(tau, e, blocks["tx"]["duty_error"])
+        total = p if total is None else total + p
+    per_cmp = np.max(total, axis=(0, 2))
+    sign, j, i = np.unravel_index(int(np.argmax(total)), total.shape)
+    delta = (phase - DT * i) % UI
+    return {"per_cmp": per_cmp, "peak": float(per_cmp[j]), "cmp": int(j), "delta": float(delta),
+            "upward": sign == 0, "table": total}
+
+
+def eye_spread(walks, spread):
+    """Eye height (as eye()) less each comparator difference's crosstalk bound spread (V a comparator): at each
+    symbol min over the low wires Y of V_s - V_Y - spread of the pair (s, Y), one phase a walk scanned over
+    0..3 UI, the largest smallest value, the smallest over the walks."""
+    spread = np.asarray(spread, float)
+    pair = np.array([[0.0 if s == y else spread[comparator(s, y)] for y in range(3)] for s in range(3)])
+    out = np.inf
+    for w in walks:
+        st = w["times"][w["first"]:w["last"]]
+        ss = np.asarray(w["states"][w["first"]:w["last"]], int)
+        wires = np.stack([w["ra"], w["rb"], w["rc"]])
+        low1, low2 = (ss + 1) % 3, (ss + 2) % 3
+        cols = np.arange(ss.size)
+        best = -np.inf
+        for phi in np.arange(0.0, 3 * UI + DT / 2, DT):
+            v = np.stack([np.interp(st + phi, w["t"], x) for x in wires])
+            vh = v[ss, cols]
+            fig = np.minimum(vh - v[low1, cols] - pair[ss, low1], vh - v[low2, cols] - pair[ss, low2])
+            best = max(best, float(np.min(fig)))
+        out = min(out, best)
+    return out
+
+
+def false_winner_margin(race):
+    """The false-winner race at 1e-12: the race term less Q times the rms of its two crossings' jitter."""
+    return race - Q_BER * math.sqrt(2) * RJ
+
+
+def with_neighbours(blocks, r_max, arrangement="fext", layout="shielded", wire_skew=WIRE_SKEW, race=False):
+    """The model of the victim among two neighbours: the crosstalk figure, the eye height and the timing margin
+    with the crosstalk as a bound on every comparator difference at every crossing (its worst history is far
+    likelier than 1e-12, so its distribution at 1e-12 is its bound), and with race the false-winner race with
+    RACE_LIMIT_R and the crosstalk together on every comparator. No supply path: crosstalk through the channel
+    only."""
+    rx, tx = blocks["rx"], blocks["tx"]
+    bresp = bundle_responses(blocks, arrangement, layout)
+    resp = bresp["own"]
+    t_settle, span = isi_span(resp[0], resp[2])
+    lat, onset = latency(blocks, resp), latency(blocks, resp, level=0.02)
+    walks = enumerate_walks(blocks, span, resp, lat)
+    phases = [measure.eye_height(w["t"], w["ra"], w["rb"], w["rc"], w["times"][w["first"]:w["last"]],
+                                 w["states"][w["first"]:w["last"]], UI, latency_span=(0.0, 3 * UI))
+              for w in walks]
+    phase = min(phases, key=lambda e: e["eye"])["phase"]
+    xt = crosstalk(blocks, bresp, phase)
+    spread = xt["per_cmp"]
+    t_det, _, closed = shortest_decision_or_closed(blocks, walks, r_max, lat, onset, spread=spread)
+    t_short = shortest(t_det, tx["symbol_jitter_pp"])
+    rck_low_short = t_short + rx["rck_delay_min"] - rx["rck_delay_max"] - rx["rck_width_max"]
+    hold, setup, divider = margin_terms(rx, t_short, rck_low_short)
+    win = hold_race(rx, t_short)
+    out = dict(xtalk=spread, xtalk_peak=xt["peak"], xtalk_cmp=xt["cmp"], delta=xt["delta"],
+               eye_own=eye(walks), eye_height=eye_spread(walks, spread), hold=hold, setup=setup, divider=divider,
+               hold_race=win, timing_margin=min(hold, setup, divider, win), t_det_min=t_det, t_short=t_short,
+               eye_closed=closed, isi_span=span, phase=phase)
+    if race and not closed:
+        r = RACE_LIMIT_R + spread
+        out["race"], out["race_switched"] = race_term(blocks, walks, r, wire_skew, resp, lat, onset)
+        out["false_winner_margin"] = false_winner_margin(out["race"])
+    return out
+
+
+def code_against_nrz(blocks, arrangement="fext", layout="shielded"):
+    """The reference design's claim: the crosstalk of an aggressor sending the three-phase code against the same
+    three wires as three single-ended NRZ lines of the same current swing (each line i_low or i_high, its own
+    r to ground at the far end), each at its worst phase and history: (code, nrz), V a comparator difference,
+    and the largest single-ended crosstalk on a victim pad of each (as one neighbour alone, neighbour 1)."""
+    out = {}
+    for name, single in (("code", False), ("nrz", True)):
+        bresp = bundle_responses(blocks, arrangement, layout, single_ended=single)
+        one = {"cross": bresp["cross"][:1]}
+        out[name] = crosstalk(blocks, one, 0.0, single_ended=single)["per_cmp"]
+        tau, e = edge_table(blocks, bresp["cross"][0], single, pads=True)
+        out[name + "_pad"] = float(np.max(peak_table(tau, e, blocks["tx"]["duty_error"])))
+    return out
+
+
+def _closing(blocks, states, times, t, v, phase):
+    """Per victim symbol at the sampling phase: (eye of the symbol, its deciding difference j (the high wire
+    against its lower low wire), the sign s with which crosstalk s * d_j closes it)."""
+    vs = np.stack([np.interp(times + phase, t, x) for x in v])
+    cols = np.arange(len(states))
+    low1, low2 = (states + 1) % 3, (states + 2) % 3
+    e1, e2 = vs[states, cols] - vs[low1, cols], vs[states, cols] - vs[low2, cols]
+    low = np.where(e1 <= e2, low1, low2)
+    j = np.array([comparator(s, y) for s, y in zip(states, low)], int)
+    sign = np.where(j == states, -1.0, 1.0)          # d_j = v_j - v_(j+1): the high wire first pushes it down
+    return np.minimum(e1, e2), j, sign
+
+
+def _worst_bits(tau, e, aggressor_times, instants, j, weight, start):
+    """One neighbour's bits maximising sum_k weight_k * (its crosstalk on difference j_k at instants_k), from
+    state `start`, by dynamic programming over its states (each bit one rotation): (the sum, bits)."""
+    idx = np.rint((instants[None, :] - aggressor_times[:, None] - tau[0]) / DT).astype(int)
+    valid = (idx >= 0) & (idx < len(tau))
+    g = e[j[None, :], :, :, np.clip(idx, 0, len(tau) - 1)]                 # (symbols, instants, p, q)
+    c = np.einsum("mkpq,mk->mpq", g, valid * weight[None, :])
+    value = np.full(3, -np.inf)
+    value[start] = 0.0
+    back = np.zeros((len(aggressor_times), 3), int)
+    for m in range(len(aggressor_times)):
+        step = value[:, None] + np.where(np.eye(3, dtype=bool), -np.inf, c[m])
+        back[m] = np.argmax(step, axis=0)
+        value = np.max(step, axis=0)
+    state = int(np.argmax(value))
+    states = [state]
+    for m in range(len(aggressor_times) - 1, 0, -1):
+        state = int(back[m, state])
+        states.append(state)
+    states = [start] + states[::-1]
+    bits = [int(q == (p + 1) % 3) for p, q in zip(states[:-1], states[1:])]
+    return float(np.max(value)), bits
+
+
+def aggressor_stimulus(blocks, victim_bits, arrangement="fext", layout="shielded", start=0):
+    """The two neighbours' bits that close the victim's eye most at its worst histories in this run of its bits,
+    and their phase. The neighbours are the victim's transmitter again, out of reset with it: state `start`
+    before bit 0, and their symbol k a delta after the victim's symbol k. Each victim symbol k weighs
+    exp(-(its eye - the least) / EYE_WEIGHT) (its eye at the eye's sampling phase, on the network of the
+    bundle); each neighbour's bits maximise the weighted sum of its crosstalk closing each symbol (on the
+    difference of the high wire and its lower low wire), by dynamic programming over its states; delta is
+    scanned over [0, UI) in DELTA_STEP. The weights are taken again from the eye with the crosstalk found, for
+    STIMULUS_ROUNDS rounds, and the bits that close the eye most are kept. Returns {"bits": [neighbour 1, neighbour 2], each a 0/1 list as long as
+    victim_bits; "delta_s"; "xtalk_mv": both neighbours' crosstalk closing the victim's worst symbols, the
+    largest over the symbols within EYE_WEIGHT of the least eye; "eye_alone_mv", "eye_mv": the victim's eye
+    without and with the neighbours; "phase_s": the sampling phase after the victim's symbol}."""
+    check(blocks)
+    bits = [int(b) for b in victim_bits]
+    if not bits or any(b not in (0, 1) for b in victim_bits):
+        raise ValueError("victim_bits must be a non-empty list of 0 and 1")
+    if start not in (0, 1, 2):
+        raise ValueError(f"start must be a state 0, 1 or 2, not {start}")
+    bresp = bundle_responses(blocks, arrangement, layout)
+    states = np.asarray(walk(bits, start), int)
+    times = symbol_times(len(states), blocks["tx"]["duty_error"])
+    t = np.arange(times[0] - 2 * UI, times[-1] + 5 * UI, DT)
+    v = np.stack(waves(blocks, states, times, t, initial=start, resp=bresp["own"]))
+    alone = measure.eye_height(t, *v, times, states, UI, latency_span=(0.0, 3 * UI))
+    phase = alone["phase"]
+    tables = [edge_table(blocks, c) for c in bresp["cross"]]
+    x, delta, chosen, best = np.zeros_like(v), None, None, None
+    for _ in range(STIMULUS_ROUNDS):
+        eye_k, j, sign = _closing(blocks, states, times, t, v + x, phase)
+        weight = sign * np.exp(-(eye_k - np.min(eye_k)) / EYE_WEIGHT)
+        found = None
+        for d in (np.arange(0.0, UI, DELTA_STEP) if delta is None else [delta]):
+            pick = [_worst_bits(tau, e, times + d, times + phase, j, weight, start) for tau, e in tables]
+            total = sum(p[0] for p in pick)
+            if found is None or total > found[0]:
+                found = (total, float(d), [p[1] for p in pick])
+        _, delta, bits_n = found
+        x = np.zeros_like(v)
+        for nb, resp in zip(bits_n, bresp["cross"]):
+            x += crosstalk_waves(blocks, walk(nb, start), times + delta, t, resp, initial=start)
+        eye_n = measure.eye_height(t, *(v + x), times, states, UI, latency_span=(0.0, 3 * UI))["eye"]
+        if best is None or eye_n < best[0]:
+            best = (eye_n, bits_n, x)
+    _, chosen, x = best
+    eye_k, j, sign = _closing(blocks, states, times, t, v, phase)
+    d = differences(x)
+    at = np.stack([np.interp(times + phase, t, row) for row in d])
+    close = sign * at[j, np.arange(len(states))]
+    worst = eye_k <= np.min(eye_k) + EYE_WEIGHT
+    both = measure.eye_height(t, *(v + x), times, states, UI, latency_span=(0.0, 3 * UI))
+    return {"bits": chosen, "delta_s": delta, "xtalk_mv": float(np.max(close[worst])) * 1e3,
+            "eye_alone_mv": alone["eye"] * 1e3, "eye_mv": both["eye"] * 1e3, "phase_s": float(phase)}
+
+
+def model_for_lane(blocks, states, symbol_times, t, trips, aggressors=None, arrangement="fext",
+                   layout="shielded"):
+    """The model on the lane's own symbols (states 0/1/2 from symbol_times on, the state before the first held):
+    (ra, rb, rc at t, decision time of each symbol, nan for the first and where its window leaves t). With
+    aggressors, a (symbol times, states) pair a neighbour as measure.symbol_states gives them, the network is
+    the bundle's and each neighbour's symbols add their crosstalk."""
+    check(blocks)
+    if aggressors is None:
+        resp, cross = responses(blocks), []
+    else:
+        bresp = bundle_responses(blocks, arrangement, layout)
+        resp, cross = bresp["own"], bresp["cross"]
+        if len(aggressors) != len(cross):
+            raise ValueError(f"aggressors: {len(aggressors)} given, the bundle has {len(cross)} neighbours")
+    lat, onset = latency(blocks, resp), latency(blocks, resp, level=0.02)
+    v = np.stack(waves(blocks, states, symbol_times, t, resp=resp))
+    for (sym_t, sym_s), c in zip(aggressors or (), cross):
+        v += crosstalk_waves(blocks, sym_s, sym_t, t, c)
+    dec = decisions(blocks, v[0], v[1], v[2], t, states, symbol_times, trips, lat=lat, onset=onset, skip=True)
+    out = np.full(len(states), np.nan)
+    out[dec["k"].astype(int)] = dec["decision"]
+    return v[0], v[1], v[2], out
+
+
+# ---- the model at one corner ------------------------------------------------------------------------
+
+def run(blocks, cmp_body, rtlcal, seeds=range(1, 241), folder=None, wire_skew=WIRE_SKEW, neighbours=True):
+    """The model at the blocks' corner; returns the figures (SI units) and what the plots need. neighbours adds
+    the victim among two neighbours (with_neighbours: FEXT shielded with the race, FEXT dense, NEXT shielded)
+    and the code against three NRZ lines (code_against_nrz, FEXT shielded and dense)."""
     check(blocks)
     rx, tx = blocks["rx"], blocks["tx"]
     resp = responses(blocks)
@@ -730,8 +1156,14 @@ def run(blocks, cmp_body, rtlcal, seeds=range(1, 241), folder=None, wire_skew=WI
                                      - rx["rck_width_max"]), hold_race(rx, t_short_limit))
     slack = ivs - tx["symbol_jitter_pp"] + rx["rck_delay_min"] - rx["rck_delay_max"] \
         + rx.get("rdat_settle_min", rx["rdat_settle"]) - rx["des_hold"]
+    bundle = {}
+    if neighbours:
+        bundle["fext"] = with_neighbours(blocks, r_max, "fext", "shielded", wire_skew, race=True)
+        bundle["fext_dense"] = with_neighbours(blocks, r_max, "fext", "dense", wire_skew)
+        bundle["next"] = with_neighbours(blocks, r_max, "next", "shielded", wire_skew)
+        bundle["nrz"] = {layout: code_against_nrz(blocks, "fext", layout) for layout in LAYOUTS}
     return dict(
-        eye_height=eye(walks), hold=hold, setup=setup, divider=divider, hold_race=win, race=race,
+        bundle=bundle, eye_height=eye(walks), hold=hold, setup=setup, divider=divider, hold_race=win, race=race,
         race_skew=wire_skew, race_switched=race_switched, race_limit=race_limit, race_limit_r=RACE_LIMIT_R,
         timing_margin=min(hold, setup, divider, win), t_det_min=t_det, t_short=t_short, eye_closed=closed,
         raw_offset_sigma=float(np.std(trips["raw"])), raw_offset_mean=float(np.mean(trips["raw"])),
