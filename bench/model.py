@@ -130,9 +130,7 @@ def bundle_figures(b):
     for layout in model.LAYOUTS:
         n = b["nrz"][layout]
         out += [(f"xtalk_code_{layout}_mv", float(max(n["code"])) * 1e3),
-                (f"xtalk_nrz_{layout}_mv", float(max(n["nrz"])) * 1e3),
-                (f"xtalk_code_{layout}_pad_mv", n["code_pad"] * 1e3),
-                (f"xtalk_nrz_{layout}_pad_mv", n["nrz_pad"] * 1e3)]
+                (f"xtalk_nrz_{layout}_mv", float(max(n["nrz"])) * 1e3)]
     return out
 
 

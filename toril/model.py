@@ -798,7 +798,9 @@ _BUNDLE = {}
 
 def bundle_responses(blocks, arrangement="fext", layout="shielded", single_ended=False):
     """{"own": (t, h, s), "cross": [(t, h, s) a neighbour]} on the DT grid (as responses()), kept for the
-    blocks' network values. The victim's step must end at its DC solution, a crosstalk step near zero."""
+    blocks' network values. The victim's step must end at its DC solution, a crosstalk step near zero on the
+    comparator differences. (On the pads a crosstalk step may keep a common-mode part: the victim's common mode
+    has no DC path in the network, the TX loop that holds it being far slower than a symbol.)"""
     key = (blocks["cfac"], blocks["drv"]["c_out"], blocks["cmp"]["c_in"],
            *(blocks["term"][k] for k in ("r", "rt", "ct")), arrangement, layout, single_ended)
     if key in _BUNDLE:
@@ -814,8 +816,9 @@ def bundle_responses(blocks, arrangement="fext", layout="shielded", single_ended
     out = {"own": (t, h, s), "cross": []}
     for n, c in zip(NEIGHBOURS, cross):
         tc, hc, sc = impulse_step(f, c)
-        if np.max(np.abs(sc[-1])) > CROSS_DC_TOL * np.max(np.abs(dc)):
-            raise ValueError(f"the crosstalk step from neighbour {n} ends at {sc[-1].ravel()} ohm, not near zero")
+        if np.max(np.abs(differences(sc[-1]))) > CROSS_DC_TOL * np.max(np.abs(dc)):
+            raise ValueError(f"the crosstalk step from neighbour {n} ends at {differences(sc[-1]).ravel()} ohm on "
+                             f"the comparator differences, not near zero")
         out["cross"].append((tc, hc, sc))
     _BUNDLE[key] = out
     return out
@@ -992,15 +995,12 @@ def with_neighbours(blocks, r_max, arrangement="fext", layout="shielded", wire_s
 def code_against_nrz(blocks, arrangement="fext", layout="shielded"):
     """The reference design's claim: the crosstalk of an aggressor sending the three-phase code against the same
     three wires as three single-ended NRZ lines of the same current swing (each line i_low or i_high, its own
-    r to ground at the far end), each at its worst phase and history: (code, nrz), V a comparator difference,
-    and the largest single-ended crosstalk on a victim pad of each (as one neighbour alone, neighbour 1)."""
+    r to ground at the far end), each at its worst phase and history, neighbour 1 alone: {"code", "nrz"}, V a
+    comparator difference."""
     out = {}
     for name, single in (("code", False), ("nrz", True)):
         bresp = bundle_responses(blocks, arrangement, layout, single_ended=single)
-        one = {"cross": bresp["cross"][:1]}
-        out[name] = crosstalk(blocks, one, 0.0, single_ended=single)["per_cmp"]
-        tau, e = edge_table(blocks, bresp["cross"][0], single, pads=True)
-        out[name + "_pad"] = float(np.max(peak_table(tau, e, blocks["tx"]["duty_error"])))
+        out[name] = crosstalk(blocks, {"cross": bresp["cross"][:1]}, 0.0, single_ended=single)["per_cmp"]
     return out
 
 
