@@ -145,6 +145,7 @@ def main(argv=None):
     ap.add_argument("--blocks", help="by hand, development only: a blocks.json instead of the measurement")
     ap.add_argument("--plots", action="store_true", help="by hand: write doc/plots/model_eye_CORNER.png and "
                                                          "bathtub_CORNER.png")
+    ap.add_argument("--xtalk-plot", action="store_true", help="by hand: write doc/plots/xtalk_code_vs_nrz.png")
     args = ap.parse_args(argv)
     if args.blocks and os.environ.get("SIGNOFF_DIR"):
         print("model: --blocks is for development only, never under signoff", file=sys.stderr)
@@ -168,6 +169,9 @@ def main(argv=None):
             run = "run: python3 bench/model.py " + " ".join(argv if argv is not None else sys.argv[1:])
             model.plot_eye(r, PLOTS / f"model_eye_{corner['name']}.png", corner["name"], run)
             model.plot_bathtub(r, PLOTS / f"bathtub_{corner['name']}.png", corner["name"], run)
+        if args.xtalk_plot:
+            run = "run: python3 bench/model.py " + " ".join(argv if argv is not None else sys.argv[1:])
+            model.plot_code_vs_nrz(r["bundle"]["nrz"], PLOTS / "xtalk_code_vs_nrz.png", corner["name"], run)
     except (RuntimeError, ValueError, KeyError, OSError) as err:
         print(f"model: {type(err).__name__}: {err}", file=sys.stderr)
         return 1

@@ -612,8 +612,9 @@ def test_spread_moves_each_crossing_by_spread_over_slope():
 
 
 def test_worst_stimulus_closes_the_eye_at_least_as_much_as_random(monkeypatch):
-    """A victim with ISI (30 ps RC) and neighbours coupled through a high-pass term: the stimulus's eye is at or
-    below the eye with random neighbours at the same phase, and below the victim's own."""
+    """A victim with ISI (30 ps RC) and neighbours coupled through a high-pass term (3 % and 2 % of r): the
+    stimulus's eye is at or below the eye with each of ten random neighbour patterns at the same phase, and below
+    the victim's own."""
     b = blocks()
     own = rc_resp()
     monkeypatch.setattr(model, "bundle_responses", lambda *a, **k: {
@@ -628,7 +629,7 @@ def test_worst_stimulus_closes_the_eye_at_least_as_much_as_random(monkeypatch):
     times = model.symbol_times(len(states), 0.0)
     t = np.arange(times[0] - 2 * model.UI, times[-1] + 5 * model.UI, model.DT)
     v = np.stack(model.waves(b, states, times, t, initial=0, resp=own))
-    for seed in range(3):
+    for seed in range(10):
         other = [[int(x) for x in rng.integers(0, 2, len(bits))] for _ in range(2)]
         x = sum(model.crosstalk_waves(b, model.walk(nb, 0), times + st["delta_s"], t, c, initial=0)
                 for nb, c in zip(other, model.bundle_responses()["cross"]))

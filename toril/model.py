@@ -725,9 +725,9 @@ def race_term(blocks, walks, r, skew, resp, lat, onset):
 ARRANGEMENTS = ("fext", "next")
 LAYOUTS = ("shielded", "dense")
 NEIGHBOURS = (1, 2)
-EYE_WEIGHT = 2e-3           # V: a victim symbol's weight in the worst stimulus falls e-fold a 2 mV of eye
 DELTA_STEP = 1e-12          # the stimulus' scan of the neighbours' phase
-STIMULUS_ROUNDS = 3         # the stimulus' weights again from the eye with the last round's crosstalk
+STIMULUS_CANDIDATES = 16    # the stimulus' worst symbols whose reach is taken again from the neighbours' start
+WORST_FIRST = 1e3           # the worst symbol's weight against the others' in the stimulus
 CROSS_DC_TOL = 1e-3         # a crosstalk step may end at most 0.1 % of the victim's DC transimpedance
 
 
@@ -1044,15 +1044,18 @@ def _worst_bits(tau, e, aggressor_times, instants, j, weight, start):
 def aggressor_stimulus(blocks, victim_bits, arrangement="fext", layout="shielded", start=0):
     """The two neighbours' bits that close the victim's eye most at its worst histories in this run of its bits,
     and their phase. The neighbours are the victim's transmitter again, out of reset with it: state `start`
-    before bit 0, and their symbol k a delta after the victim's symbol k. Each victim symbol k weighs
-    exp(-(its eye - the least) / EYE_WEIGHT) (its eye at the eye's sampling phase, on the network of the
-    bundle); each neighbour's bits maximise the weighted sum of its crosstalk closing each symbol (on the
-    difference of the high wire and its lower low wire), by dynamic programming over its states; delta is
-    scanned over [0, UI) in DELTA_STEP. The weights are taken again from the eye with the crosstalk found, for
-    STIMULUS_ROUNDS rounds, and the bits that close the eye most are kept. Returns {"bits": [neighbour 1, neighbour 2], each a 0/1 list as long as
-    victim_bits; "delta_s"; "xtalk_mv": both neighbours' crosstalk closing the victim's worst symbols, the
-    largest over the symbols within EYE_WEIGHT of the least eye; "eye_alone_mv", "eye_mv": the victim's eye
-    without and with the neighbours; "phase_s": the sampling phase after the victim's symbol}."""
+    before bit 0, and their symbol k a delta after the victim's symbol k. Each victim symbol k has its eye at the
+    eye's sampling phase (on the bundle's network), the difference that sets it (the high wire against its lower
+    low wire) and the most crosstalk that both neighbours can put on that difference there (peak_table), so the
+    least eye that each symbol can be pushed to. delta is the one that pushes the least of these lowest. The
+    STIMULUS_CANDIDATES lowest are reached again from the neighbours' start (a symbol near the start cannot take
+    every history), and the lowest of them is the worst symbol. It and then the others in order, each whose
+    neighbours' window of symbols is still free, are taken, and the neighbours' bits maximise the crosstalk
+    closing the symbols taken, the worst first (WORST_FIRST), by dynamic programming over their states (the
+    windows repeat where the victim's history repeats). Returns {"bits": [neighbour 1, neighbour 2], each a
+    0/1 list as long as victim_bits; "delta_s"; "xtalk_mv": both neighbours' crosstalk closing the symbol that
+    sets the eye with them; "eye_alone_mv", "eye_mv": the victim's eye without and with them (the eye's phase
+    scanned again); "phase_s": the sampling phase after the victim's symbol; "symbols": the symbols taken}."""
     check(blocks)
     bits = [int(b) for b in victim_bits]
     if not bits or any(b not in (0, 1) for b in victim_bits):
@@ -1066,33 +1069,48 @@ def aggressor_stimulus(blocks, victim_bits, arrangement="fext", layout="shielded
     v = np.stack(waves(blocks, states, times, t, initial=start, resp=bresp["own"]))
     alone = measure.eye_height(t, *v, times, states, UI, latency_span=(0.0, 3 * UI))
     phase = alone["phase"]
-    tables = [edge_table(blocks, c) for c in bresp["cross"]]
-    x, delta, chosen, best = np.zeros_like(v), None, None, None
-    for _ in range(STIMULUS_ROUNDS):
-        eye_k, j, sign = _closing(blocks, states, times, t, v + x, phase)
-        weight = sign * np.exp(-(eye_k - np.min(eye_k)) / EYE_WEIGHT)
-        found = None
-        for d in (np.arange(0.0, UI, DELTA_STEP) if delta is None else [delta]):
-            pick = [_worst_bits(tau, e, times + d, times + phase, j, weight, start) for tau, e in tables]
-            total = sum(p[0] for p in pick)
-            if found is None or total > found[0]:
-                found = (total, float(d), [p[1] for p in pick])
-        _, delta, bits_n = found
-        x = np.zeros_like(v)
-        for nb, resp in zip(bits_n, bresp["cross"]):
-            x += crosstalk_waves(blocks, walk(nb, start), times + delta, t, resp, initial=start)
-        eye_n = measure.eye_height(t, *(v + x), times, states, UI, latency_span=(0.0, 3 * UI))["eye"]
-        if best is None or eye_n < best[0]:
-            best = (eye_n, bits_n, x)
-    _, chosen, x = best
     eye_k, j, sign = _closing(blocks, states, times, t, v, phase)
-    d = differences(x)
-    at = np.stack([np.interp(times + phase, t, row) for row in d])
-    close = sign * at[j, np.arange(len(states))]
-    worst = eye_k <= np.min(eye_k) + EYE_WEIGHT
+    side = np.where(sign > 0, 0, 1)
+
+    # the least eye each symbol can reach, and the phase that reaches the least
+    tables = [edge_table(blocks, c) for c in bresp["cross"]]
+    peak = sum(peak_table(tau, e, blocks["tx"]["duty_error"]) for tau, e in tables)
+    n_u = peak.shape[2]
+    deltas = np.arange(0.0, UI, DELTA_STEP)
+    reach = [eye_k - peak[side, j, int(round(((phase - d) % UI) / DT)) % n_u] for d in deltas]
+    delta = float(deltas[int(np.argmin([np.min(r) for r in reach]))])
+    reach = reach[int(np.argmin([np.min(r) for r in reach]))]
+
+    # the worst symbol as the neighbours can reach it from their start, then the others whose windows are free
+    order = np.argsort(reach, kind="stable")
+    reached = []
+    for k in order[:STIMULUS_CANDIDATES]:
+        weight = np.zeros(len(states))
+        weight[k] = sign[k]
+        close = sum(_worst_bits(tau, e, times + delta, times + phase, j, weight, start)[0] for tau, e in tables)
+        reached.append(eye_k[k] - close)
+    worst = int(order[int(np.argmin(reached))])
+    tau_first = min(tau[0] for tau, _ in tables)
+    tau_last = max(tau[-1] for tau, _ in tables)
+    taken, free = [], np.ones(len(states), bool)
+    for k in [worst] + [int(k) for k in order if k != worst]:
+        lo = int(np.searchsorted(times, times[k] + phase - delta - tau_last))
+        hi = int(np.searchsorted(times, times[k] + phase - delta - tau_first, side="right"))
+        if free[lo:hi].all():
+            taken.append(k)
+            free[lo:hi] = False
+    weight = np.zeros(len(states))
+    weight[taken] = sign[taken]
+    weight[worst] *= WORST_FIRST
+    chosen = [_worst_bits(tau, e, times + delta, times + phase, j, weight, start)[1] for tau, e in tables]
+    x = np.zeros_like(v)
+    for nb, resp in zip(chosen, bresp["cross"]):
+        x += crosstalk_waves(blocks, walk(nb, start), times + delta, t, resp, initial=start)
     both = measure.eye_height(t, *(v + x), times, states, UI, latency_span=(0.0, 3 * UI))
-    return {"bits": chosen, "delta_s": delta, "xtalk_mv": float(np.max(close[worst])) * 1e3,
-            "eye_alone_mv": alone["eye"] * 1e3, "eye_mv": both["eye"] * 1e3, "phase_s": float(phase)}
+    k = both["worst"]
+    close = sign[k] * np.interp(times[k] + phase, t, differences(x)[j[k]])
+    return {"bits": chosen, "delta_s": delta, "xtalk_mv": float(close) * 1e3, "eye_alone_mv": alone["eye"] * 1e3,
+            "eye_mv": both["eye"] * 1e3, "phase_s": float(phase), "symbols": taken}
 
 
 def model_for_lane(blocks, states, symbol_times, t, trips, aggressors=None, arrangement="fext",
@@ -1231,6 +1249,30 @@ def plot_bathtub(result, path, corner, run=None):
     ax.set_title(f"TORIL model bathtub at {corner}: timing margin {result['timing_margin'] * 1e12:.1f} ps "
                  f"({result['timing_margin'] / UI:.3f} UI)", fontsize=8)
     ax.legend(fontsize=7, loc="lower left")
+    fig.tight_layout()
+    if run:
+        fig.text(0.005, 0.005, run, fontsize=5, color="0.4")
+    fig.savefig(path)
+    plt.close(fig)
+
+
+def plot_code_vs_nrz(nrz, path, corner, run=None):
+    """Bars of the crosstalk on each comparator difference from one neighbour sending the three-phase code and
+    the same wires as three NRZ lines (code_against_nrz), one panel a layout."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, axes = plt.subplots(1, len(nrz), figsize=(5.6, 2.8), dpi=100)
+    x = np.arange(3)
+    for ax, (layout, values) in zip(np.atleast_1d(axes), nrz.items()):
+        ax.bar(x - 0.2, np.asarray(values["code"]) * 1e3, 0.4, label="three-phase code", color="C0")
+        ax.bar(x + 0.2, np.asarray(values["nrz"]) * 1e3, 0.4, label="three NRZ lines", color="C1")
+        ax.set_xticks(x, ["A-B", "B-C", "C-A"])
+        ax.set_title(f"FEXT, {layout}", fontsize=8)
+        ax.set_ylabel("crosstalk, worst bits (mV)", fontsize=8)
+        ax.tick_params(labelsize=7)
+    np.atleast_1d(axes)[0].legend(fontsize=7)
+    fig.suptitle(f"TORIL model at {corner}: one neighbour's crosstalk on the victim's comparator inputs", fontsize=8)
     fig.tight_layout()
     if run:
         fig.text(0.005, 0.005, run, fontsize=5, color="0.4")

@@ -1609,7 +1609,7 @@ prints are these.
 | setup_ps, setup_ui | the next rdat change less the sampling edge at the shortest interval at 1e-12, less the latch's hold | ps, UI |
 | divider_ps, divider_ui | the rck low time at the shortest interval less the divider's low-time need | ps, UI |
 | hold_race_ps, hold_race_ui, win_need_ps | the old winner's hold race (design review R14), the shortest interval at 1e-12 less win_need_ps, the shortest win at which tdd's hold still works (section 11.2) | ps, UI |
-| timing_margin_ps, timing_margin_ui | the least of hold, setup, divider and hold race | ps, UI |
+| timing_margin_alone_ps, timing_margin_alone_ui | the least of hold, setup, divider and hold race, the lane alone | ps, UI |
 | shortest_decision_ps, shortest_interval_ps | the deterministic shortest decision interval, and the shortest interval at 1e-12 (less the transmitter's peak-to-peak symbol jitter and Q times the rms of two crossings) | ps |
 | race_ps, race_ui, race_skew_ps, race_switched | the false winner (the second review's case 4), the away comparator's output time less the half comparator's with rising edges race_skew_ps late and the trips at the largest residual. race_switched = 0 means the away comparator never switched and the figure is a bound. It is reported and not in the margin. | ps, UI, ps, — |
 | race_at_limit_ps, race_limit_offset_mv | the same at the residual offset's limit | ps, mV |
@@ -1623,8 +1623,19 @@ prints are these.
 | cal_time_us, cal_cycles, cal_flagged | offset_cal on 24 comparators at once, the slowest group | µs, cycles, count |
 | isi_span_ui, latency_ps, q_used, rj_ps, samples | the model's settings, its latency from symbol to receiver, and the comparators of its mismatch run | UI, ps, —, ps, count |
 | blocks_source, blocks_spice_cpu_s, model_cpu_s, python_cpu_s | 1 when the blocks were measured in this run, the blocks' ngspice CPU time, the model's and the Python process's | —, s |
+| supply_path_modelled | 0: the figures with neighbours take crosstalk through the channel only (section 16.3) | — |
+| xtalk_fext_cab_mv, xtalk_fext_cbc_mv, xtalk_fext_cca_mv, xtalk_fext_mv, xtalk_fext_delta_ps | crosstalk on each comparator's difference input and the largest, both neighbours summed at the worst phase and bits, FEXT, shielded layout, and the neighbours' lag that puts it at the victim's sampling phase (section 16.3) | mV, ps |
+| xtalk_fext_dense_*, xtalk_next_* | the same, FEXT in the dense layout and NEXT in the shielded layout | mV, ps |
+| eye_height_fext_mv, eye_height_fext_own_mv, eye_height_fext_dense_mv, eye_height_next_mv | the eye height with the neighbours' crosstalk bound on every difference, and the victim's own eye on the bundle's network | mV |
+| timing_margin_ps, timing_margin_ui | the least of hold, setup, divider and hold race with FEXT neighbours in the shielded layout (the specification's timing row among lanes) | ps, UI |
+| setup_fext_ps, divider_fext_ps, hold_race_fext_ps, shortest_interval_fext_ps, eye_closed_fext | its sides and shortest interval at 1e-12 | ps, — |
+| timing_margin_next_ps, timing_margin_next_ui, setup_next_ps, shortest_interval_next_ps, eye_closed_next | the same with NEXT neighbours | ps, UI, — |
+| timing_margin_fext_dense_ps, timing_margin_fext_dense_ui | the same with FEXT neighbours in the dense layout | ps, UI |
+| false_winner_race_ps, false_winner_switched, false_winner_margin_ps | the false-winner race with 8 mV and the FEXT crosstalk on every comparator, rising wires 8 ps late; the transitions where the away comparator switched; the race less Q times the rms of two crossings (at least 0: no false winner at 1e-12) | ps, count, ps |
+| xtalk_code_shielded_mv, xtalk_nrz_shielded_mv, xtalk_code_dense_mv, xtalk_nrz_dense_mv | one neighbour's crosstalk on the worst difference, sending the code and as three single-ended NRZ lines of the same current swing (section 16.6) | mV |
 
-By hand, `python3 bench/model.py --corner tt [--out DIR] [--plots] [--blocks blocks.json]` runs the same.
+By hand, `python3 bench/model.py --corner tt [--out DIR] [--plots] [--xtalk-plot] [--blocks blocks.json]` runs the
+same.
 `--blocks` reads blocks measured before, for development only and never under the sign-off.
 
 #### 15.2.3 offset
