@@ -1192,7 +1192,7 @@ hand `make model CORNER=C`). Every figure is the model's estimate on the transis
 | setup side | 24.90 | 18.59 | 21.12 | 27.87 | 29.42 | — |
 | divider side | 31.22 | 22.99 | 26.74 | 32.64 | 35.09 | — |
 | hold race | 36.06 | 24.85 | 27.81 | 39.92 | 41.93 | — |
-| timing margin (UI) | 0.272 | 0.238 | 0.270 | 0.251 | 0.252 | ≥ 0.2 |
+| timing margin, the lane alone (UI) | 0.272 | 0.238 | 0.270 | 0.251 | 0.252 | — |
 | side that sets it | hold | setup | setup | hold | hold | — |
 | timing margin, every trip at 8 mV (UI) | 0.272 | 0.204 | 0.232 | 0.251 | 0.252 | — |
 | shortest decision interval at 1e-12 | 58.36 | 56.38 | 57.85 | 57.87 | 58.67 | — |
@@ -1201,7 +1201,14 @@ hand `make model CORNER=C`). Every figure is the model's estimate on the transis
 | largest residual offset, the model's (mV) | 1.85 | 2.82 | 1.68 | 2.52 | 1.37 | — |
 | calibration of 24 comparators, µs (cycles) | 0.168 (134) | 0.168 (134) | 0.183 (146) | 0.188 (150) | 0.218 (174) | ≤ 5 µs |
 
-The timing margin holds 0.2 UI at all five corners. The least is 0.238 UI at ss_hot, where the setup side sets it,
+The specification's timing row is now taken among lanes. The model bench's timing_margin_ui, which the rows
+timing_margin and timing_margin_doubled_wires read, is the margin with two FEXT neighbours in the shielded layout
+(section 16.3), and the lane alone's margin is printed as timing_margin_alone_ui. The table above gives the lane
+alone. With FEXT neighbours the model bench runs of section 16.3 (`python3 bench/model.py --corner C` on the
+bundle's network) give 0.272, 0.237, 0.269, 0.251 and 0.252 UI at tt, ss_hot, ss_cold, ff_hot and ff_cold, at most
+0.001 UI below the lane alone, and 0.173 UI at ss_hot with doubled wire loads (`--wscale 2`, stretch row 0.15 UI).
+
+The lane alone's timing margin holds 0.2 UI at all five corners. The least is 0.238 UI at ss_hot, where the setup side sets it,
 as at ss_cold, and the hold side sets it at tt, ff_hot and ff_cold. With every trip at 8 mV the margin is 0.204 UI at
 ss_hot. The model's largest residual lies within 14 % of the offset bench's of section 7 (1.97, 3.26, 1.79, 2.58
 and 1.29 mV), ss_hot the farthest (2.82 against 3.26 mV). The race term is positive everywhere. With every rising
@@ -1251,6 +1258,9 @@ decides carries no bit at any sampling position, so the model takes the shortest
 and prints eye_closed = 1 (toril/model.py, shortest_decision_or_closed). In the sign-off run's faults check the
 patched copy gave a timing margin of −0.607 UI at tt, −0.690 at ss_hot, −0.665 at ss_cold, −0.553 at ff_hot and
 −0.161 UI at ff_cold, with the eye closed at every corner but ff_cold, so the row fails and the fault is caught.
+With the row taken among FEXT neighbours, the model bench on a patched copy by hand gave −0.607 UI at tt (eye
+closed) and −0.164 UI at ff_cold (`python3 bench/model.py --corner C` in a copy with the patch applied; the other
+corners were not run by hand).
 How the model handled a closed eye before is in doc/notes/280.
 
 ### 11.1 The false winner on transistors
@@ -2279,8 +2289,134 @@ the victim's receive die.
 
 ### 16.3 The model with neighbours
 
+The model takes the victim between two neighbours by superposition on the bundle's linear network. The victim's
+receiver pad voltages are its own response plus, for each aggressor wire, that aggressor's driver current through
+the network's victim-from-aggressor term. The aggressor currents are the driver's measured current edges of the
+model bench's blocks at the corner (section 11), each neighbour with its own symbols, independent of the victim's,
+lagging the victim's by a phase δ in [0, UI) because the bench clocks are shared with an offset. The network is
+the bundle's 18-port of section 16.1 (toril/channel.py, bundle_y_matrix), with the pads scaled by cfac at every
+port. The victim keeps the loads of section 11. A neighbour's driver end carries the driver's c_out and its other
+end the star termination. In FEXT the neighbours' drivers sit at the near end (the victim's transmit die), and in
+NEXT at the far end (the victim's receive die). The model carries no supply path, so every figure below is
+crosstalk through the channel only, and the transistor lane is the evidence for supply coupling (section 16.2).
+The bench says so on stderr and prints supply_path_modelled = 0.
+
+The crosstalk figure is a peak distortion. Each neighbour's edge (its high wire moving from one wire to another)
+gives a response on each comparator difference (A−B, B−C, C−A). The largest sum of these over the neighbour's
+history, at each instant of a UI after its symbol, is found by dynamic programming over its three states, each
+symbol a rotation, over the span in which its edge response has not settled (every wire assignment and every
+history, of either parity of the duty-cycle error). Both neighbours are summed at one instant and one sign, and
+the largest over the instant is the figure at the worst δ. The bench prints that δ as the lag that puts it at the
+victim's eye sampling phase.
+
+The crosstalk enters the eye and the timing margin as a worst case, not as a distribution. A neighbour's edge acts
+on the victim for 3.7 to 4.9 UI (the edge response's span at tt and ss_hot), so the worst history of both
+neighbours is one state and six rotations of each, which comes about once in (3·2^6)^2, or 4·10^4, symbols. That
+is far more often than 1e-12, so the bounded distribution at 1e-12 is its bound. The eye
+with neighbours is the eye of every history (section 11) less the bound of the difference that each symbol's high
+and low wires make. In the timing margin each deciding comparator's trip moves by the bound of its difference,
+toward the later crossing for the first decision of an interval and toward the earlier for the next. A crossing
+therefore moves by the bound over the input's slope there, and the comparator's measured delay is taken at that
+slope. The bound is taken at both ends of every interval, which the crosstalk of one history cannot always do, so
+the margin is pessimistic. The hold side is one crossing and does not move. The false-winner race takes 8 mV of
+residual offset and the FEXT crosstalk bound together on every comparator in every sign pattern, with every
+rising wire 8 ps late (section 11). Its margin at 1e-12 is the race less Q·√2 times 1 ps, and at least 0 means
+no false winner. Where the away comparator never switches (false_winner_switched = 0), the race is a bound.
+
+The table gives the model bench at the five corners, and at ss_hot with doubled wire loads, with the bundle's
+network (`python3 bench/model.py --corner C`, and `--wscale 2`). Every figure is the model's, on the transistor
+blocks that the same run measured, in mV or UI as marked. The shielded layout is the plan of record, and the
+dense layout is given for the datasheet only.
+
+| figure (model) | tt | ss_hot | ss_cold | ff_hot | ff_cold | ss_hot, wscale 2 | limit |
+|---|---|---|---|---|---|---|---|
+| crosstalk, FEXT shielded, A−B / B−C / C−A (mV) | 0.23 / 0.23 / 0.44 | 0.16 / 0.16 / 0.31 | 0.17 / 0.17 / 0.34 | 0.28 / 0.28 / 0.53 | 0.29 / 0.29 / 0.55 | 0.16 / 0.16 / 0.30 | ≤ 6 (own row) |
+| crosstalk, FEXT dense, A−B / B−C / C−A (mV) | 7.53 / 1.34 / 8.77 | 5.27 / 0.92 / 6.09 | 5.74 / 1.01 / 6.65 | 9.27 / 1.70 / 10.84 | 9.57 / 1.78 / 11.22 | 5.17 / 0.89 / 5.96 | — |
+| crosstalk, NEXT shielded, A−B / B−C / C−A (mV) | 0.22 / 0.22 / 0.43 | 0.17 / 0.17 / 0.32 | 0.18 / 0.18 / 0.35 | 0.26 / 0.26 / 0.49 | 0.27 / 0.27 / 0.51 | 0.16 / 0.16 / 0.31 | — |
+| worst δ for FEXT shielded (ps) | 31.4 | 27.9 | 28.4 | 33.9 | 33.9 | 26.4 | — |
+| eye height, the lane alone (mV) | 116.5 | 88.4 | 95.4 | 135.2 | 139.1 | 87.4 | — |
+| eye height, FEXT shielded (mV) | 116.3 | 88.2 | 95.2 | 134.8 | 138.7 | 87.2 | — |
+| eye height, FEXT dense (mV) | 109.1 | 83.3 | 89.8 | 126.0 | 129.6 | 82.3 | — |
+| eye height, NEXT shielded (mV) | 116.3 | 88.2 | 95.2 | 134.9 | 138.7 | 87.2 | — |
+| timing margin, the lane alone (UI) | 0.272 | 0.238 | 0.270 | 0.251 | 0.252 | 0.174 | — |
+| timing margin, FEXT shielded (UI), the specification's row | 0.272 | 0.237 | 0.269 | 0.251 | 0.252 | 0.173 | ≥ 0.2 (wscale 2: ≥ 0.15, stretch) |
+| timing margin, NEXT shielded (UI) | 0.272 | 0.237 | 0.269 | 0.251 | 0.252 | 0.173 | ≥ 0.2 (own row) |
+| timing margin, FEXT dense (UI) | 0.272 | 0.204 | 0.235 | 0.251 | 0.252 | 0.139 | — |
+| side that sets the margin with FEXT | hold | setup | setup | hold | hold | divider | — |
+| false-winner race, 8 mV and FEXT crosstalk (ps) | 128.6 | 90.6 | 86.6 | 96.9 (bound) | 93.4 (bound) | 101.9 | — |
+| false-winner margin at 1e-12 (ps) | 118.7 | 80.6 | 76.7 | 87.0 | 83.5 | 91.9 | ≥ 0 (own row) |
+
+In the shielded layout the crosstalk on a comparator's difference is at most 0.55 mV (ff_cold, C−A), so the row's
+6 mV holds with more than ten times room at every corner, FEXT and NEXT alike. The ground line that every lane has
+on each side, stitched to the plane, leaves little coupling. C−A carries twice A−B's crosstalk because the
+neighbours' outer wires lie beside the victim's A and C, and C−A takes both. The fast corners, with the sharpest
+edges, couple most. With FEXT neighbours the timing margin moves by at most 0.001 UI (0.237 UI at ss_hot, where
+the setup side sets it). NEXT gives the same figures to within 0.0001 UI. The false-winner margin is 76.7 ps or more,
+so no false winner is expected at 1e-12.
+
+The dense layout puts neighbour 1's C 2 µm from the victim's A with no ground line between. Its crosstalk reaches
+6.1 to 11.2 mV on C−A and 5.3 to 9.6 mV on A−B, over the 6 mV budget at every corner, and closes the eye by 5 to
+10 mV. Its margin falls to 0.204 UI at ss_hot, and to 0.139 UI with doubled wire loads, below the stretch row's
+0.15. The dense layout is therefore not used.
+
+The figures with neighbours cost the model bench 31 to 44 CPU s of model_cpu_s in the six runs above (two at a
+time on a shared machine), against 19.3 s at tt and 20.6 s at ss_hot for the lane alone before. By hand at tt, on
+the run's blocks beside two other runs, the three arrangements and the code against NRZ took 25.0 to 25.5 CPU s
+(FEXT shielded with the race 11 s, the dense layout 9 to 10 s, NEXT 3 s, the code against NRZ 2 s; each layout's
+cross-section is solved once). The lane bench runs the same model, so it takes the same time more.
+
+The transistor lane with two neighbours takes their bits from the model (toril/model.py, aggressor_stimulus), so
+that it runs the case the model finds worst rather than a random pattern that meets it only by chance. For a run
+of the victim's bits, each victim symbol's eye (on the bundle's network, at the eye's sampling phase) and the most
+crosstalk that both neighbours can put on its deciding difference there give the least eye that the symbol can be
+pushed to. δ is chosen to push the least of these lowest. The 16 lowest are reached again from the neighbours'
+start, because the neighbours come out of reset with the victim and cannot take every history before the first
+symbols, and the lowest is the worst symbol. The neighbours' bits then maximise the crosstalk closing the worst
+symbol first and, after it, every other symbol whose window of neighbour symbols is still free, by dynamic
+programming over their states, so the worst bits repeat where the victim's history repeats (doc/notes/331). On the
+blocks at tt and PRBS7 over 381 bits from state A, the FEXT stimulus gives δ = 33 ps and a model eye of 116.27 mV
+in the shielded layout (116.31 to 116.41 mV with three random patterns at that δ), and 109.12 mV in the dense
+layout (109.50 to 110.11 mV random). The lane's agreement with the model with neighbours uses
+toril/model.py model_for_lane with the neighbours' own symbols as the transistor lane sends them.
+
 ### 16.4 The lane between two neighbours (FEXT)
 
 ### 16.5 The lane with neighbours sending from the receive die (NEXT)
 
 ### 16.6 The three-phase code against three single-ended lines
+
+The reference design ("Experimental Evaluation of Electromagnetic Interference in a Three-Wire Self-Synchronous
+Transmission Scheme", University of Tokyo, 2007) rests on two wires switching in opposite directions at every
+symbol, so that the return currents cancel. The model puts a number on that claim for crosstalk into a
+neighbouring lane. One neighbour (neighbour 1) sends the three-phase code as in section 16.3, and the same three
+wires are then driven as three independent single-ended NRZ lines with the same current swing. Each line switches
+between i_low and i_high with the driver's measured edges, and each is terminated by r to ground at its far end
+instead of the star. The code's common-mode current is the same in every state, so only its differential part
+enters. The NRZ lines' common mode moves with their bits, and all of it enters. Each figure is the crosstalk on the
+victim's worst comparator difference (FEXT, the victim as in section 16.3), at the worst phase and bits: the
+code's over every history of its states, the NRZ lines' over every bit pattern of each line, the lines
+independent (peak distortion, toril/model.py code_against_nrz).
+
+The table gives the model bench's figures (`python3 bench/model.py --corner C`, and `--wscale 2`; model, on the
+transistor blocks of the run, mV).
+
+| one neighbour, FEXT (model, mV) | tt | ss_hot | ss_cold | ff_hot | ff_cold | ss_hot, wscale 2 |
+|---|---|---|---|---|---|---|
+| shielded, three-phase code | 0.231 | 0.162 | 0.177 | 0.283 | 0.292 | 0.159 |
+| shielded, three NRZ lines | 0.630 | 0.427 | 0.472 | 0.780 | 0.814 | 0.414 |
+| shielded, NRZ over code | 2.73 | 2.63 | 2.67 | 2.76 | 2.79 | 2.61 |
+| dense, three-phase code | 8.59 | 5.96 | 6.50 | 10.62 | 10.99 | 5.83 |
+| dense, three NRZ lines | 11.64 | 7.96 | 8.78 | 14.41 | 15.03 | 7.72 |
+| dense, NRZ over code | 1.36 | 1.34 | 1.35 | 1.36 | 1.37 | 1.32 |
+
+In the shielded layout the code couples 2.6 to 2.8 times less than three NRZ lines at every corner, and in the
+dense layout 1.32 to 1.37 times less. At 6.4 GHz the transimpedance from neighbour 1's A, B and C onto the
+victim's C−A is 0.04, 0.08 and 0.15 Ω shielded, but 0.24, 0.75 and 3.95 Ω dense, where the victim's A lies next
+to the neighbour's C (model, toril/model.py bundle_transimpedance with single-ended neighbours, blocks at tt).
+Behind a ground line the three aggressor wires couple with comparable weights, so the code's two opposite-going
+edges and constant current sum cancel much of their sum. Beside an unshielded neighbour one wire pair dominates,
+and that wire swings the same 3 mA in both schemes. The plot below gives the three differences at tt, drawn from the blocks of the run at
+tt (`python3 bench/model.py --corner tt --blocks build/run/model-tt/blocks.json --out build/run/model-tt/replot
+--xtalk-plot`, which gives every figure of that run again).
+
+![crosstalk of the code and of three NRZ lines at tt, model](plots/xtalk_code_vs_nrz.png)
