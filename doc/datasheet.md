@@ -2296,7 +2296,7 @@ model bench's blocks at the corner (section 11), each neighbour with its own sym
 lagging the victim's by a phase δ in [0, UI) because the bench clocks are shared with an offset. The network is
 the bundle's 18-port of section 16.1 (toril/channel.py, bundle_y_matrix), with the pads scaled by cfac at every
 port. The victim keeps the loads of section 11. A neighbour's driver end carries the driver's c_out and its other
-end the star termination. In FEXT the neighbours' drivers sit at the near end (the victim's transmit die), and in
+end the star termination, without comparator inputs (a few fF), as in the transistor lane's neighbours. In FEXT the neighbours' drivers sit at the near end (the victim's transmit die), and in
 NEXT at the far end (the victim's receive die). The model carries no supply path, so every figure below is
 crosstalk through the channel only, and the transistor lane is the evidence for supply coupling (section 16.2).
 The bench says so on stderr and prints supply_path_modelled = 0.
