@@ -649,3 +649,24 @@ def test_bundle_network_refuses_a_wrong_shape_or_layout(monkeypatch):
     monkeypatch.setattr(model.channel, "bundle_y_matrix", lambda f, layout: np.zeros((len(f), 6, 6)), raising=False)
     with pytest.raises(ValueError):
         model.bundle_admittance(b, f)
+
+
+def test_peak_table_equals_every_history_walked():
+    """The dynamic programme's peak equals the largest crosstalk of a de Bruijn walk through every history of
+    the edge's span, on all three wire assignments, up and down."""
+    b = blocks()
+    cross = rc_resp(20e-12, 0.03, True)
+    tau, e = model.edge_table(b, cross)
+    p = model.peak_table(tau, e, 0.0)
+    order = int(math.ceil((tau[-1] - tau[0]) / model.UI)) + 2
+    seq = model.de_bruijn(order)
+    bits = seq[-order:] + seq + seq[:order]
+    up, down = np.zeros(3), np.zeros(3)
+    for start in range(3):
+        states = model.walk(bits, start)
+        times = model.symbol_times(len(states), 0.0)
+        t = np.arange(times[order], times[order + len(seq)], model.DT)
+        d = model.differences(model.crosstalk_waves(b, states, times, t, cross, initial=start))
+        up, down = np.maximum(up, d.max(axis=1)), np.maximum(down, -d.min(axis=1))
+    assert np.max(p[0], axis=1) == pytest.approx(up, rel=0.01)
+    assert np.max(p[1], axis=1) == pytest.approx(down, rel=0.01)
