@@ -2308,7 +2308,7 @@ symbol a rotation, over the span in which its edge response has not settled (eve
 history, of either parity of the duty-cycle error). Both neighbours are summed at one instant and one sign, and
 the largest over the instant is the figure at the worst δ. The bench prints that δ as the lag that puts it at the
 victim's eye sampling phase. On the blocks at tt, one neighbour's peaks agree within 0.5 % with the largest
-crosstalk of a de Bruijn walk through every 7-bit history on all three wire assignments (the walk a little
+crosstalk of a de Bruijn walk through every 6-bit history on all three wire assignments (the walk a little
 higher, because the programme reads its table at the nearest 0.5 ps), shielded and dense alike.
 
 The crosstalk enters the eye and the timing margin as a worst case, not as a distribution. A neighbour's edge acts
