@@ -2296,8 +2296,9 @@ model bench's blocks at the corner (section 11), each neighbour with its own sym
 lagging the victim's by a phase δ in [0, UI) because the bench clocks are shared with an offset. The network is
 the bundle's 18-port of section 16.1 (toril/channel.py, bundle_y_matrix), with the pads scaled by cfac at every
 port. The victim keeps the loads of section 11. A neighbour's driver end carries the driver's c_out and its other
-end the star termination, without comparator inputs (a few fF), as in the transistor lane's neighbours. In FEXT the neighbours' drivers sit at the near end (the victim's transmit die), and in
-NEXT at the far end (the victim's receive die). The model carries no supply path, so every figure below is
+end the star termination, without comparator inputs (a few fF), as in the transistor lane's neighbours. In FEXT
+the neighbours' drivers sit at the near end (the victim's transmit die), and in NEXT at the far end (the victim's
+receive die). The model carries no supply path, so every figure below is
 crosstalk through the channel only, and the transistor lane is the evidence for supply coupling (section 16.2).
 The bench says so on stderr and prints supply_path_modelled = 0.
 
@@ -2314,9 +2315,8 @@ higher, because the programme reads its table at the nearest 0.5 ps), shielded a
 The crosstalk enters the eye and the timing margin as a worst case, not as a distribution. A neighbour's edge acts
 on the victim for 3.7 to 4.9 UI (the edge response's span at tt and ss_hot), so the worst history of both
 neighbours is one state and six rotations of each, which comes about once in (3·2^6)^2, or 4·10^4, symbols. That
-is far more often than 1e-12, so the bounded distribution at 1e-12 is its bound. The eye
-with neighbours is the eye of every history (section 11) less the bound of the difference that each symbol's high
-and low wires make. In the timing margin each deciding comparator's trip moves by the bound of its difference,
+is far more often than 1e-12, so the bounded distribution at 1e-12 is its bound. The eye with neighbours is the
+eye of every history (section 11) less the bound of the difference that each symbol's high and low wires make. In the timing margin each deciding comparator's trip moves by the bound of its difference,
 toward the later crossing for the first decision of an interval and toward the earlier for the next. A crossing
 therefore moves by the bound over the input's slope there, and the comparator's measured delay is taken at that
 slope. The bound is taken at both ends of every interval, which the crosstalk of one history cannot always do, so
@@ -2353,12 +2353,12 @@ In the shielded layout the crosstalk on a comparator's difference is at most 0.5
 on each side, stitched to the plane, leaves little coupling. C−A carries twice A−B's crosstalk because the
 neighbours' outer wires lie beside the victim's A and C, and C−A takes both. The fast corners, with the sharpest
 edges, couple most. With FEXT neighbours the timing margin moves by at most 0.001 UI (0.237 UI at ss_hot, where
-the setup side sets it). NEXT gives the same figures to within 0.0001 UI. The false-winner margin is 76.7 ps or more,
-so no false winner is expected at 1e-12.
+the setup side sets it). NEXT gives the same figures to within 0.0001 UI. The false-winner margin is 76.7 ps or
+more, so no false winner is expected at 1e-12.
 
 The dense layout puts neighbour 1's C 2 µm from the victim's A with no ground line between. Its crosstalk reaches
-6.1 to 11.2 mV on C−A and 5.3 to 9.6 mV on A−B, over the 6 mV budget at every corner, and closes the eye by 5 to
-10 mV. Its margin falls to 0.204 UI at ss_hot, and to 0.139 UI with doubled wire loads, below the stretch row's
+6.1 to 11.2 mV on C−A and 5.3 to 9.6 mV on A−B at the five corners, over the 6 mV budget at every one of them
+(5.96 mV at ss_hot with doubled wire loads, whose slower edges couple less), and closes the eye by 5 to 10 mV. Its margin falls to 0.204 UI at ss_hot, and to 0.139 UI with doubled wire loads, below the stretch row's
 0.15. The dense layout is therefore not used.
 
 The figures with neighbours cost the model bench 31 to 44 CPU s of model_cpu_s in the six runs above (two at a

@@ -2,8 +2,8 @@
 
 **Failure.** In the dense layout (a ground line every two lanes) the model's FEXT crosstalk on a comparator's
 difference, both neighbours summed at the worst phase and bits, is 8.77 mV at tt, 6.09 at ss_hot, 6.65 at
-ss_cold, 10.84 at ff_hot and 11.22 mV at ff_cold, and 5.96 mV at ss_hot with doubled wire loads, against the
-6 mV budget of TORIL lane architecture (Model with neighbours) (`python3 bench/model.py --corner C`, model on the
+ss_cold, 10.84 at ff_hot and 11.22 mV at ff_cold against the 6 mV budget of TORIL lane architecture (Model with
+neighbours), and 5.96 mV at ss_hot with doubled wire loads (`python3 bench/model.py --corner C`, model on the
 blocks of each run, figure xtalk_fext_dense_mv). With it the timing margin falls to 0.204 UI at ss_hot and to
 0.139 UI with doubled wire loads there, below the stretch row's 0.15 UI.
 
