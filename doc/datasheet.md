@@ -2312,18 +2312,19 @@ victim's eye sampling phase. On the blocks at tt, one neighbour's peaks agree wi
 crosstalk of a de Bruijn walk through every 6-bit history on all three wire assignments (the walk a little
 higher, because the programme reads its table at the nearest 0.5 ps), shielded and dense alike.
 
-The crosstalk enters the eye and the timing margin as a worst case, not as a distribution. A neighbour's edge acts
-on the victim for 3.7 to 4.9 UI (the edge response's span at tt and ss_hot), so the worst history of both
-neighbours is one state and six rotations of each, which comes about once in (3·2^6)^2, or 4·10^4, symbols. That
-is far more often than 1e-12, so the bounded distribution at 1e-12 is its bound. The eye with neighbours is the
-eye of every history (section 11) less the bound of the difference that each symbol's high and low wires make. In the timing margin each deciding comparator's trip moves by the bound of its difference,
-toward the later crossing for the first decision of an interval and toward the earlier for the next. A crossing
-therefore moves by the bound over the input's slope there, and the comparator's measured delay is taken at that
-slope. The bound is taken at both ends of every interval, which the crosstalk of one history cannot always do, so
-the margin is pessimistic. The hold side is one crossing and does not move. The false-winner race takes 8 mV of
-residual offset and the FEXT crosstalk bound together on every comparator in every sign pattern, with every
-rising wire 8 ps late (section 11). Its margin at 1e-12 is the race less Q·√2 times 1 ps, and at least 0 means
-no false winner. Where the away comparator never switches (false_winner_switched = 0), the race is a bound.
+The crosstalk enters the eye and the timing margin as a worst case, not as a distribution. A neighbour's edge acts on
+the victim for 3.7 to 4.9 UI (the edge response's span at tt and ss_hot), so the worst history of both neighbours is
+one state and six rotations of each, which comes about once in (3·2^6)^2, or 4·10^4, symbols. That is far more often
+than 1e-12, so the bounded distribution at 1e-12 is its bound. The eye with neighbours is the eye of every history
+(section 11) less the bound of the difference that each symbol's high and low wires make. In the timing margin each
+deciding comparator's trip moves by the bound of its difference, toward the later crossing for the first decision of
+an interval and toward the earlier for the next. A crossing therefore moves by the bound over the input's slope there,
+and the comparator's measured delay is taken at that slope. The bound is taken at both ends of every interval, which
+the crosstalk of one history cannot always do, so the margin is pessimistic. The hold side is one crossing and does
+not move. The false-winner race takes 8 mV of residual offset and the FEXT crosstalk bound together on every
+comparator in every sign pattern, with every rising wire 8 ps late (section 11). Its margin at 1e-12 is the race less
+Q·√2 times 1 ps, and at least 0 means no false winner. Where the away comparator never switches (false_winner_switched
+= 0), the race is a bound.
 
 The table gives the model bench at the five corners, and at ss_hot with doubled wire loads, with the bundle's
 network (`python3 bench/model.py --corner C`, and `--wscale 2`). Every figure is the model's, on the transistor
@@ -2356,10 +2357,11 @@ edges, couple most. With FEXT neighbours the timing margin moves by at most 0.00
 the setup side sets it). NEXT gives the same figures to within 0.0001 UI. The false-winner margin is 76.7 ps or
 more, so no false winner is expected at 1e-12.
 
-The dense layout puts neighbour 1's C 2 µm from the victim's A with no ground line between. Its crosstalk reaches
-6.1 to 11.2 mV on C−A and 5.3 to 9.6 mV on A−B at the five corners, over the 6 mV budget at every one of them
-(5.96 mV at ss_hot with doubled wire loads, whose slower edges couple less), and closes the eye by 5 to 10 mV. Its margin falls to 0.204 UI at ss_hot, and to 0.139 UI with doubled wire loads, below the stretch row's
-0.15. The dense layout is therefore not used.
+The dense layout puts neighbour 1's C 2 µm from the victim's A with no ground line between. Its crosstalk reaches 6.1
+to 11.2 mV on C−A and 5.3 to 9.6 mV on A−B at the five corners, over the 6 mV budget at every one of them (5.96 mV at
+ss_hot with doubled wire loads, whose slower edges couple less), and closes the eye by 5 to 10 mV. Its margin falls to
+0.204 UI at ss_hot, and to 0.139 UI with doubled wire loads, below the stretch row's 0.15. The dense layout is
+therefore not used.
 
 The figures with neighbours cost the model bench 31 to 44 CPU s of model_cpu_s in the six runs above (two at a
 time on a shared machine), against 19.3 s at tt and 20.6 s at ss_hot for the lane alone before. By hand at tt, on
@@ -2411,14 +2413,14 @@ transistor blocks of the run, mV).
 | dense, three NRZ lines | 11.64 | 7.96 | 8.78 | 14.41 | 15.03 | 7.72 |
 | dense, NRZ over code | 1.36 | 1.34 | 1.35 | 1.36 | 1.37 | 1.32 |
 
-In the shielded layout the code couples 2.6 to 2.8 times less than three NRZ lines at every corner, and in the
-dense layout 1.32 to 1.37 times less. At 6.4 GHz the transimpedance from neighbour 1's A, B and C onto the
-victim's C−A is 0.04, 0.08 and 0.15 Ω shielded, but 0.24, 0.75 and 3.95 Ω dense, where the victim's A lies next
-to the neighbour's C (model, toril/model.py bundle_transimpedance with single-ended neighbours, blocks at tt).
-Behind a ground line the three aggressor wires couple with comparable weights, so the code's two opposite-going
-edges and constant current sum cancel much of their sum. Beside an unshielded neighbour one wire pair dominates,
-and that wire swings the same 3 mA in both schemes. The plot below gives the three differences at tt, drawn from the blocks of the run at
-tt (`python3 bench/model.py --corner tt --blocks build/run/model-tt/blocks.json --out build/run/model-tt/replot
---xtalk-plot`, which gives every figure of that run again).
+In the shielded layout the code couples 2.6 to 2.8 times less than three NRZ lines at every corner, and in the dense
+layout 1.32 to 1.37 times less. At 6.4 GHz the transimpedance from neighbour 1's A, B and C onto the victim's C−A is
+0.04, 0.08 and 0.15 Ω shielded, but 0.24, 0.75 and 3.95 Ω dense, where the victim's A lies next to the neighbour's C
+(model, toril/model.py bundle_transimpedance with single-ended neighbours, blocks at tt). Behind a ground line the
+three aggressor wires couple with comparable weights, so the code's two opposite-going edges and constant current sum
+cancel much of their sum. Beside an unshielded neighbour one wire pair dominates, and that wire swings the same 3 mA
+in both schemes. The plot below gives the three differences at tt, drawn from the blocks of the run at tt (`python3
+bench/model.py --corner tt --blocks build/run/model-tt/blocks.json --out build/run/model-tt/replot --xtalk-plot`,
+which gives every figure of that run again).
 
 ![crosstalk of the code and of three NRZ lines at tt, model](plots/xtalk_code_vs_nrz.png)
