@@ -2363,11 +2363,13 @@ ss_hot with doubled wire loads, whose slower edges couple less), and closes the 
 0.204 UI at ss_hot, and to 0.139 UI with doubled wire loads, below the stretch row's 0.15. The dense layout is
 therefore not used.
 
-The figures with neighbours cost the model bench 31 to 44 CPU s of model_cpu_s in the six runs above (two at a
-time on a shared machine), against 19.3 s at tt and 20.6 s at ss_hot for the lane alone before. By hand at tt, on
-the run's blocks beside two other runs, the three arrangements and the code against NRZ took 25.0 to 25.5 CPU s
-(FEXT shielded with the race 11 s, the dense layout 9 to 10 s, NEXT 3 s, the code against NRZ 2 s; each layout's
-cross-section is solved once). The lane bench runs the same model, so it takes the same time more.
+The figures with neighbours cost the model bench 31 to 44 CPU s of model_cpu_s in the six runs above (two at a time on
+a shared machine), against 19.3 s at tt and 20.6 s at ss_hot for the lane alone before. By hand at tt, on the run's
+blocks beside two other runs, the three arrangements and the code against NRZ took 25.0 to 25.5 CPU s (FEXT shielded
+with the race 11 s, the dense layout 9 to 10 s, NEXT 3 s, the code against NRZ 2 s; each layout's cross-section is
+solved once). The lane bench runs the same model, so it takes the same time more. The sign-off runs the model 20 times
+(ten model benches, five lane benches and the five runs of the planted fault dac_sign_swap), so the neighbours add
+about 4 to 8 CPU minutes to it, not yet measured in a whole sign-off.
 
 The transistor lane with two neighbours takes their bits from the model (toril/model.py, aggressor_stimulus), so
 that it runs the case the model finds worst rather than a random pattern that meets it only by chance. For a run
