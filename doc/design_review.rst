@@ -37,8 +37,8 @@ O: ordinary operation, M: limits, errors and mode changes, B: against the budget
        every edge and a common-mode dip rang at the open star.
      - high
      - drv is current-mode on all three wires (+2/-1/-1 mA) with a common-mode loop; term's series R-C at rs.
-     - bench/o2_driver.sp (``make o2``)
-     - ss_cold and ss_hot, ``python3 -m toril.spicerun bench/o2_driver.sp --corner C``: smallest difference between the high and a low wire 98.2 and 91.7 mV, sum of the pad currents through an edge 723 and 358 µA, drive delay 50.6-57.5 ps (over its 20 ps budget, a latency; doc/notes/025).
+     - bench/drv_channel.sp (``make drv-channel``; named o2_driver.sp before)
+     - ss_cold and ss_hot, ``python3 -m toril.spicerun bench/drv_channel.sp --corner C``: smallest difference between the high and a low wire 98.2 and 91.7 mV, sum of the pad currents through an edge 723 and 358 µA, drive delay 50.6-57.5 ps (over its 20 ps budget, a latency; doc/notes/025).
    * - O3
      - The model's superposition assumed one fixed network while the termination switched every symbol.
      - medium
@@ -49,15 +49,15 @@ O: ordinary operation, M: limits, errors and mode changes, B: against the budget
      - The tdd equations, written as a sum of W_next times WW_prev, read as counter-clockwise: every bit inverted.
      - high
      - The six terms written out in tdd.
-     - bench/o4_tdd.sp through bench/o4_check.py (``make o4``, tests/test_o4.py); signoff's fault swap_cw_ccw
-     - tt, ``python3 bench/o4_check.py``: o4 ok (6 cw pulses on cw, 6 ccw on ccw, none on the wrong output). The planted swap is signoff's fault item.
+     - bench/tdd_cw_ccw.sp through bench/tdd_cw_ccw_check.py (``make tdd-cw-ccw``, tests/test_tdd_cw_ccw.py; named o4_tdd.sp and o4_check.py before); signoff's fault swap_cw_ccw
+     - tt, ``python3 bench/tdd_cw_ccw_check.py``: tdd_cw_ccw ok (6 cw pulses on cw, 6 ccw on ccw, none on the wrong output). The planted swap is signoff's fault item.
    * - O5
      - de and do cannot both be stable 100 ps around the encoder's edges; at most 39 ps each side.
      - high
      - Setup and hold per signal at its closing edge, 30 ps each side. With the junction areas that window was too
        small (doc/notes/016): do is retimed in enc at the ck6g4 fall, together with de (D-row review, enc).
-     - bench/o5_ser_enc.py at each corner (``make o5``)
-     - ``python3 bench/o5_ser_enc.py --corner C`` at the five corners, on the cells of doc/notes/167 (do retimed with de at the fall): 0 of 121 bits wrong, smallest window 53.3 ps (do hold at the fall, ff_cold), datasheet section 6.
+     - bench/enc_window.py at each corner (``make enc-window``; named o5_ser_enc.py before)
+     - ``python3 bench/enc_window.py --corner C`` at the five corners, on the cells of doc/notes/167 (do retimed with de at the fall): 0 of 121 bits wrong, smallest window 53.3 ps (do hold at the fall, ff_cold), datasheet section 6.
    * - M1
      - During calibration the comparators chatter at their trip points, tdd fires runt pulses and the recovered
        domain takes false edges.
@@ -222,7 +222,7 @@ O: ordinary operation, M: limits, errors and mode changes, B: against the budget
      - low
      - The test was removed; signoff run makes the check.
      - signoff run's fault item swap_cw_ccw
-     - tests/test_o4.py keeps only the bench passing on the project.
+     - tests/test_tdd_cw_ccw.py keeps only the bench passing on the project.
 
 4. Review of the blocks changed for the corners
 -----------------------------------------------
@@ -352,7 +352,7 @@ estimates at 1e-12 with 1 ps rms on each crossing; the others are the schematic'
        is released with the bits; ser's 4:2 stage is 2 fins (doc/notes/167). With the transmitter mended, the
        receiver's back end at ss_hot lost a one-UI winner's hold in tdd; its hold pull-ups are 2 fins
        (doc/notes/168).
-     - ``python3 bench/o5_ser_enc.py --corner C --wscale 2``; ``python3 bench/model.py --corner ss_hot --wscale
+     - ``python3 bench/enc_window.py --corner C --wscale 2``; ``python3 bench/model.py --corner ss_hot --wscale
        2``; ``make doubled`` (the lane, the offset bench and the model at wscale 2 at five corners)
      - o5 at wscale 2: 0 of 121 bits wrong at all five corners, state loop slack 41.8 ps at ss_hot (it did not
        close before), de/do windows 54 ps or more. The model at ss_hot, wscale 2: 0.152 UI (no figure before).
@@ -367,7 +367,7 @@ estimates at 1e-12 with 1 ps rms on each crossing; the others are the schematic'
        (enc_out_skew_ps 3.80 ps, doc/notes/093); the notes reworded, every figure kept. bias_tx and bias_rx carry
        a wire load on iin; bench/des_latch.sp gave the same setup and hold with Sparse as with KLU at tt and
        ss_hot; bench/cmp_delay.sp starts every case from the comparator's own trip.
-     - reading; ``python3 bench/crossings.py --blocks o5_ser_enc --corners ss_hot_rc``
+     - reading; ``python3 bench/crossings.py --blocks enc_window --corners ss_hot_rc``
      - done.
 
 6. Review of the comparator's new input stage and trim
