@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "bench"))
 from toril import cost, junction, measure as wm, offset, progress, spicerun  # noqa: E402
 import blocks  # noqa: E402
+from blocks_common import COMPARATORS  # noqa: E402
 
 # ---- bench constants ---------------------------------------------------------------------------------
 
@@ -24,13 +25,18 @@ SEED_BASE = 5000
 CELLS = ("bias_rx", "wta", "tdd", "sdly", "div")
 UI = blocks.UI
 MOVES = blocks.RX_MOVES
-T0, EDGE, SKEW = blocks.RX_T0, blocks.RX_EDGE, blocks.RX_SKEW
+T0, SKEW = blocks.RX_T0, blocks.RX_SKEW
+# Each copy's wta is driven by a stand-in of cmp's output stage, its lvt 4-fin inverter and the out net's wire,
+# so the wta sees the comparator's own source impedance and edges. Its gate is x, cmp's decision node, as a
+# full-swing ramp: in one comparator into a wta at 20 mV overdrive x took 32.8 ps (tt) from 0.46 to 0.2 V, and
+# out's 20-80 % edge was 14-17 ps at tt, 28 ps at ss_hot and 11-14 ps at ff_cold.
+EDGE = 30e-12
 TMAX = 1e-12                    # as the blocks' rx_back deck (0.5 ps: within 0.15 ps there)
 OPTIONS = "klu method=gear maxord=2 rshunt=1e10 reltol=3e-2 abstol=1e-6 vntol=1e-3"    # the lane's
 OP_OPTIONS = "rshunt=1e10"      # the operating points: default tolerances, Sparse (KLU failed the nominal copy at tt)
 RST_END = blocks.RX_RST_END
 WIRE = blocks.WIRE
-VECS = ("rck", "wa", "wb", "wc", "rdat", "q", *blocks.HOLD_VECS)    # HOLD_VECS: tdd's own nets
+VECS = ("rck", "wa", "wb", "wc", "rdat", "q", "rckd", *COMPARATORS, *blocks.HOLD_VECS)    # HOLD_VECS: tdd's own nets
 
 
 # ---- the deck ----------------------------------------------------------------------------------------
@@ -60,8 +66,12 @@ def copy_lines(k, nominal=False, bias_only=False):
             f"xbias{s} vdd 0 {n['iin']} {n['cbias']} {n['dbias']} {n['vcal']} bias_rx{m}"]
     if bias_only:
         return bias
-    return bias + [
-        f"xwta{s} vdd 0 cab cbc cca hold {n['wa']} {n['wb']} {n['wc']} wta{m}",
+    drive = []
+    for c in COMPARATORS:
+        drive += [f"N{c}p{s} {c}{s} x{c} vdd vdd pmos_lvt nfin=4", f"N{c}n{s} {c}{s} x{c} 0 0 nmos_lvt nfin=4",
+                  f"Cw{c}{s} {c}{s} 0 {WIRE}"]
+    return bias + drive + [
+        f"xwta{s} vdd 0 cab{s} cbc{s} cca{s} hold {n['wa']} {n['wb']} {n['wc']} wta{m}",
         f"xtdd{s} vdd 0 {n['wa']} {n['wb']} {n['wc']} {n['dbias']} {n['cw']} {n['ccw']} {n['rck']} {n['rdat']} tdd{m}",
         f"xsdly{s} vdd 0 {n['rck']} {n['dbias']} {n['rckd']} sdly{m}",
         f"xdiv{s} vdd 0 {n['rckd']} rst {n['q']} {n['qb']} div{m}",
@@ -92,8 +102,8 @@ def deck(samples, points, stop, ic=None, nodeset=None, nominal=False, bias_only=
     body = ["vdd vdd 0 {vdd}", "vhold hold 0 0", f"Cwhold hold 0 {WIRE}",
             f"vrst rst 0 pwl(0 {{vdd}} {RST_END*1e12:.3f}p {{vdd}} {RST_END*1e12+5:.3f}p 0)", f"Cwrst rst 0 {WIRE}"]
     for c, pts in points.items():
-        body.append(f"v{c} {c} 0 pwl(" + " ".join(f"{t*1e12:.4f}p {{{v}*vdd}}" for t, v in pts) + ")")
-        body.append(f"Cw{c} {c} 0 {WIRE}")
+        # x is the inverse of the comparator's output
+        body.append(f"vx{c} x{c} 0 pwl(" + " ".join(f"{t*1e12:.4f}p {{{1 - v}*vdd}}" for t, v in pts) + ")")
     for k in (range(samples) if copies is None else copies):
         body += copy_lines(k, nominal, bias_only)
     vecs = probes(samples)
@@ -112,7 +122,7 @@ def deck(samples, points, stop, ic=None, nodeset=None, nominal=False, bias_only=
                       f"echo \"{blocks.DONE}\"", "quit", ".endc", ".end"]) + "\n"
 
 
-SOURCES = {"vdd", "hold", "rst", "cab", "cbc", "cca"}      # nets a voltage source drives: no .ic
+SOURCES = {"vdd", "hold", "rst", "xcab", "xcbc", "xcca"}      # nets a voltage source drives: no .ic
 
 
 def every_copy(values, copies):
@@ -142,6 +152,20 @@ def node_values(log, copies):
 
 # ---- one copy's figures ------------------------------------------------------------------------------
 
+def decisions(t, w, half, decide):
+    """One copy's decision times: for each transition, the later of its comparator outputs (the stand-ins' out
+    nets) through half swing, searched from the skew and half a ramp before the stimulus's own decision decide[k]
+    to half a UI after it. Raises where a transition has no output edge."""
+    edges = np.sort(np.concatenate([wm.crossings(t, w[c], half, "both") for c in COMPARATORS]))
+    out = []
+    for k, d in enumerate(decide):
+        e = edges[(edges > d - SKEW - EDGE / 2) & (edges < d + UI / 2)]
+        if not len(e):
+            raise RuntimeError(f"transition {k}: no comparator output edge")
+        out.append(e.max())
+    return np.array(out)
+
+
 def copy_figures(t, w, half, decide, states):
     """Pulses, errors, holds, the hold race's needs (bench/blocks_rx_back.py hold_needs) and sampling edges of
     one copy (w: its VECS by name)."""
@@ -150,7 +174,8 @@ def copy_figures(t, w, half, decide, states):
     fall = {n: wm.crossings(t, w[n], half, "fall") for n in winners + ("wwa", "wwb", "wwc")}
     r_up, r_dn = wm.crossings(t, w["rck"], half, "rise"), wm.crossings(t, w["rck"], half, "fall")
     q_x = wm.crossings(t, w["q"], half, "both")
-    out = {"width": [], "peak": [], "hold": [], "cover": [], "rck_errors": 0, "rdat_errors": 0, "div_errors": 0}
+    out = {"width": [], "peak": [], "hold": [], "cover": [], "latency": [], "rck_errors": 0, "rdat_errors": 0,
+           "div_errors": 0}
     try:
         out["needs"] = blocks.hold_needs(t, w, 2 * half, decide, states, UI)
     except RuntimeError:
@@ -180,12 +205,23 @@ def copy_figures(t, w, half, decide, states):
             if len(ww):
                 out["hold"].append(ww[0] - xf[0])
                 out["cover"].append(ww[0] - yr[0])
-    # the divider: one toggle between a rise and the next (the last: within a UI)
-    for k, r0 in enumerate(rises):
+    # the divider: one toggle for each pulse, between the rise of its clock (rckd, after the pulse's fall) and
+    # the next. It follows rck's rise by the pulse, sdly and its clock to q, 70-72 ps at ss_hot with doubled
+    # wires, which is longer than the shortest interval between two rck rises (doc/notes/290).
+    d_up = wm.crossings(t, w["rckd"], half, "rise")
+    clocks = []
+    for r0 in rises:
         if r0 is None:
             continue
-        nxt = next((r for r in rises[k + 1:] if r is not None), r0 + UI)
-        if np.count_nonzero((q_x > r0) & (q_x <= nxt)) != 1:
+        d = d_up[(d_up > r0) & (d_up < r0 + UI)]
+        if len(d) != 1:
+            out["div_errors"] += 1
+            continue
+        clocks.append(d[0])
+        out["latency"].append(q_x[q_x > d[0]][0] - r0 if (q_x > d[0]).any() else np.inf)
+    for k, d0 in enumerate(clocks):
+        nxt = clocks[k + 1] if k + 1 < len(clocks) else d0 + UI
+        if np.count_nonzero((q_x > d0) & (q_x <= nxt)) != 1:
             out["div_errors"] += 1
     m = t > decide[0] - UI / 4
     try:
@@ -216,6 +252,7 @@ def figures(per_copy, vdd):
             "rck_width_lo4_ps": (mean - 4 * sigma) * 1e12, "rck_width_hi4_ps": (mean + 4 * sigma) * 1e12,
             "rck_peak_min_frac": peaks.min() / vdd,
             "hold_min_ps": holds.min() * 1e12, "hold_cover_min_ps": covers.min() * 1e12,
+            "div_latency_max_ps": every("latency").max() * 1e12,
             "hold_errors": len(per_copy) - len(needs),
             "sample_after_rdat_min_ps": min(s[0] for s in samples) * 1e12,
             "sample_after_rdat_max_ps": max(s[1] for s in samples) * 1e12,
@@ -274,7 +311,11 @@ def run(folder, header, cells, vdd, samples=SAMPLES):
     t, w = blocks.read_waves(Path(folder) / "waves.txt", names)
     blocks.ran_to(t, stop, "rx_timing")
     half = vdd / 2
-    return [copy_figures(t, {v: w[f"{v}_{k}"] for v in VECS}, half, decide, states) for k in range(samples)]
+    out = []
+    for k in range(samples):
+        copy = {v: w[f"{v}_{k}"] for v in VECS}
+        out.append(copy_figures(t, copy, half, decisions(t, copy, half, decide), states))
+    return out
 
 
 def main(argv=None):

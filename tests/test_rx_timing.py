@@ -22,10 +22,13 @@ def pulse(t, up, down, edge=2e-12, level=VDD):
     return level * (np.clip((t - up + edge / 2) / edge, 0, 1) - np.clip((t - down + edge / 2) / edge, 0, 1))
 
 
-def waves(width=18e-12, hold=45e-12, drop=None, wrong=None, double=None, peak=VDD, delay=40e-12):
-    """One copy's waves on the stimulus of the run: winners, holds, rck, rdat and q by construction."""
+def waves(width=18e-12, hold=45e-12, drop=None, wrong=None, double=None, peak=VDD, delay=40e-12, q_after=30e-12,
+          no_toggle=None):
+    """One copy's waves on the stimulus of the run: winners, holds, rck, rckd (low from 3 ps after rck's rise to
+    5 ps after its fall), rdat and q (toggling q_after rck's rise) by construction."""
     _, decide, states = blocks.rx_stimulus(rx_timing.MOVES, rx_timing.T0, UI, rx_timing.EDGE, rx_timing.SKEW)
     w = {v: np.zeros_like(T) for v in rx_timing.VECS}
+    w["rckd"] += VDD
     names = ("wa", "wb", "wc")
     start = [0.0] + [d + 5e-12 for d in decide]
     owners = [0] + list(states)
@@ -39,9 +42,11 @@ def waves(width=18e-12, hold=45e-12, drop=None, wrong=None, double=None, peak=VD
         r = d + delay
         if k != drop:
             w["rck"] += pulse(T, r, r + width, level=peak)
-            q_t.append(r + 30e-12)
+            w["rckd"] -= pulse(T, r + 3e-12, r + width + 5e-12)
+            if k != no_toggle:
+                q_t.append(r + q_after)
             if k == double:
-                q_t.append(r + 40e-12)
+                q_t.append(r + q_after + 10e-12)
         new = 1 if rx_timing.MOVES[k] > 0 else 0
         if k == wrong:
             new = 1 - new
@@ -85,6 +90,24 @@ def test_missing_pulse_wrong_rdat_and_double_toggle_are_counted():
     assert rx_timing.copy_figures(T, w, HALF, decide, states)["div_errors"] == 1
 
 
+def test_a_toggle_after_the_next_rck_rise_is_its_own_pulse_and_a_missing_one_counts():
+    decide, states, w = waves(q_after=85e-12)
+    c = rx_timing.copy_figures(T, w, HALF, decide, states)
+    assert c["div_errors"] == 0
+    assert max(c["latency"]) == pytest.approx(85e-12, abs=0.3e-12)
+    decide, states, w = waves(no_toggle=6)
+    assert rx_timing.copy_figures(T, w, HALF, decide, states)["div_errors"] >= 1
+
+
+def test_decisions_are_the_later_comparator_output_of_each_copy():
+    points, decide, _ = blocks.rx_stimulus(rx_timing.MOVES, rx_timing.T0, UI, rx_timing.EDGE, rx_timing.SKEW)
+    for lag in (3e-12, 12e-12):
+        w = {c: VDD * np.interp(T - lag, [p[0] for p in pts], [p[1] for p in pts]) for c, pts in points.items()}
+        assert np.allclose(rx_timing.decisions(T, w, HALF, decide), decide + lag, atol=0.3e-12)
+    with pytest.raises(RuntimeError):
+        rx_timing.decisions(T, {c: np.zeros_like(T) for c in points}, HALF, decide)
+
+
 def test_low_peak_and_short_hold_show():
     decide, states, w = waves(peak=0.6, hold=12e-12)
     c = rx_timing.copy_figures(T, w, HALF, decide, states)
@@ -94,7 +117,8 @@ def test_low_peak_and_short_hold_show():
 
 
 def _copy(widths, peak=0.7, errors=(0, 0, 0), needs=None):
-    return {"width": list(widths), "peak": [peak], "hold": [40e-12], "cover": [35e-12], "needs": needs,
+    return {"width": list(widths), "peak": [peak], "hold": [40e-12], "cover": [35e-12], "latency": [70e-12],
+            "needs": needs,
             "sample": (20e-12, 30e-12), "rck_errors": errors[0], "rdat_errors": errors[1], "div_errors": errors[2]}
 
 
@@ -138,7 +162,7 @@ def test_copies_carry_seeds_of_their_own():
 
 
 def test_operating_point_values_skip_sources_and_need_every_copy():
-    log = "cab = 7.000000e-01\nblocks_deck_done = 1\nrck_0 = 1.2e-05\nxtdd_0.m = 6.9e-01\nrck_1 = 2e-05\nvdd#branch = -1e-3\n"
+    log = "xcab = 7.000000e-01\nblocks_deck_done = 1\nrck_0 = 1.2e-05\nxtdd_0.m = 6.9e-01\nrck_1 = 2e-05\nvdd#branch = -1e-3\n"
     values = rx_timing.node_values(log, [0, 1])
     assert values == {"rck_0": 1.2e-05, "xtdd_0.m": 0.69, "rck_1": 2e-05}
     with pytest.raises(RuntimeError):
