@@ -118,46 +118,54 @@ Cw_gc gc 0 {0.15f*wscale*cfac}
 Cw_wwc wwc 0 {0.15f*wscale*cfac}
 
 * --- start pulses --------------------------------------------------------------------------------------
-* sbX = NAND2(wXi, wXi delayed through a 1-fin inverter into 0.4 fF) is low for one slow gate as X wins and
-* drives one 14-fin slvt set device on rck. It must end before rst rises, so that the reset device never
-* fights a set device (notes 162, 164). At 0.3 fF, one mismatched 1-fin inverter cut a pulse short and rck
-* peaked at 0.896 of vdd at ss_cold (note 225).
+* sbX = NAND2(wXi, wXi delayed through an inverter into 0.4 fF) is low for one slow gate as X wins and drives
+* one 18-fin slvt set device on rck. It must end before rst rises, so that the reset device never fights a set
+* device (notes 162, 164), and after rck is near the rail. The delay's pull-down is a 2-stack of 2 fins: one
+* 1-fin device under mismatch let the pulse end 18.6-25.8 ps after rck's rise at ss_hot with doubled wires,
+* past rst (note 291). At 0.3 fF one mismatched inverter cut a pulse short and rck peaked at 0.896 of vdd at
+* ss_cold (note 225), at 0.35 fF 0.904. 18 set fins lift rck's peak against the 24-fin reset device.
 * start pulse of A
 Nda1p    da1    wai    vdd    vdd  pmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
-Nda1n    da1    wai    vss    vss  nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Nda1n    da1    wai    dan1   vss  nmos_lvt nfin=2 asej=2.21e-16 adej=4.42e-16 psej=6.8e-08 pdej=1.49e-07
+Nda2n    dan1   wai    vss    vss  nmos_lvt nfin=2 asej=4.42e-16 adej=2.21e-16 psej=1.49e-07 pdej=6.8e-08
+Cw_dan1 dan1 0 {0.15f*wscale*cfac}
 Cw_da1 da1 0 {0.15f*wscale*cfac}
 Cda da1 0 {0.4f*cfac}
 Nsap1    sba    wai    vdd    vdd  pmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nsap2    sba    da1    vdd    vdd  pmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nsan1    sba    wai    sa     vss  nmos_slvt nfin=4 asej=4.42e-16 adej=8.84e-16 psej=1.36e-07 pdej=2.98e-07
 Nsan2    sa     da1    vss    vss  nmos_slvt nfin=4 asej=8.84e-16 adej=4.42e-16 psej=2.98e-07 pdej=1.36e-07
-Nseta    rck    sba    vdd    vdd  pmos_slvt nfin=14 asej=3.094e-15 adej=3.094e-15 psej=1.043e-06 pdej=1.043e-06
+Nseta    rck    sba    vdd    vdd  pmos_slvt nfin=18 asej=3.978e-15 adej=3.978e-15 psej=1.341e-06 pdej=1.341e-06
 Cw_sba sba 0 {0.15f*wscale*cfac}
 Cw_sa sa 0 {0.15f*wscale*cfac}
 
 * start pulse of B
 Ndb1p    db1    wbi    vdd    vdd  pmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
-Ndb1n    db1    wbi    vss    vss  nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Ndb1n    db1    wbi    dbn1   vss  nmos_lvt nfin=2 asej=2.21e-16 adej=4.42e-16 psej=6.8e-08 pdej=1.49e-07
+Ndb2n    dbn1   wbi    vss    vss  nmos_lvt nfin=2 asej=4.42e-16 adej=2.21e-16 psej=1.49e-07 pdej=6.8e-08
+Cw_dbn1 dbn1 0 {0.15f*wscale*cfac}
 Cw_db1 db1 0 {0.15f*wscale*cfac}
 Cdb db1 0 {0.4f*cfac}
 Nsbp1    sbb    wbi    vdd    vdd  pmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nsbp2    sbb    db1    vdd    vdd  pmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nsbn1    sbb    wbi    sb     vss  nmos_slvt nfin=4 asej=4.42e-16 adej=8.84e-16 psej=1.36e-07 pdej=2.98e-07
 Nsbn2    sb     db1    vss    vss  nmos_slvt nfin=4 asej=8.84e-16 adej=4.42e-16 psej=2.98e-07 pdej=1.36e-07
-Nsetb    rck    sbb    vdd    vdd  pmos_slvt nfin=14 asej=3.094e-15 adej=3.094e-15 psej=1.043e-06 pdej=1.043e-06
+Nsetb    rck    sbb    vdd    vdd  pmos_slvt nfin=18 asej=3.978e-15 adej=3.978e-15 psej=1.341e-06 pdej=1.341e-06
 Cw_sbb sbb 0 {0.15f*wscale*cfac}
 Cw_sb sb 0 {0.15f*wscale*cfac}
 
 * start pulse of C
 Ndc1p    dc1    wci    vdd    vdd  pmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
-Ndc1n    dc1    wci    vss    vss  nmos_lvt nfin=1 asej=2.21e-16 adej=2.21e-16 psej=7.45e-08 pdej=7.45e-08
+Ndc1n    dc1    wci    dcn1   vss  nmos_lvt nfin=2 asej=2.21e-16 adej=4.42e-16 psej=6.8e-08 pdej=1.49e-07
+Ndc2n    dcn1   wci    vss    vss  nmos_lvt nfin=2 asej=4.42e-16 adej=2.21e-16 psej=1.49e-07 pdej=6.8e-08
+Cw_dcn1 dcn1 0 {0.15f*wscale*cfac}
 Cw_dc1 dc1 0 {0.15f*wscale*cfac}
 Cdc dc1 0 {0.4f*cfac}
 Nscp1    sbc    wci    vdd    vdd  pmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nscp2    sbc    dc1    vdd    vdd  pmos_slvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
 Nscn1    sbc    wci    sc     vss  nmos_slvt nfin=4 asej=4.42e-16 adej=8.84e-16 psej=1.36e-07 pdej=2.98e-07
 Nscn2    sc     dc1    vss    vss  nmos_slvt nfin=4 asej=8.84e-16 adej=4.42e-16 psej=2.98e-07 pdej=1.36e-07
-Nsetc    rck    sbc    vdd    vdd  pmos_slvt nfin=14 asej=3.094e-15 adej=3.094e-15 psej=1.043e-06 pdej=1.043e-06
+Nsetc    rck    sbc    vdd    vdd  pmos_slvt nfin=18 asej=3.978e-15 adej=3.978e-15 psej=1.341e-06 pdej=1.341e-06
 Cw_sbc sbc 0 {0.15f*wscale*cfac}
 Cw_sc sc 0 {0.15f*wscale*cfac}
 
@@ -193,11 +201,13 @@ Cw_mc6 mc6 0 {0.15f*wscale*cfac}
 Cw_mc7 mc7 0 {0.15f*wscale*cfac}
 
 * --- end of the pulse ----------------------------------------------------------------------------------
-* rst = not m, skewed 16p slvt / 2n lvt to trip at or above vdd/2 while the mirror keeps its headroom
-* (4/4 tripped near 0.26 V, on m's slow tail). The reset device is 16 fins, alone on rck after the start pulse.
-Nxp      rst    m      vdd    vdd  pmos_slvt nfin=16 asej=3.536e-15 adej=3.536e-15 psej=1.192e-06 pdej=1.192e-06
+* rst = not m, skewed 24p slvt / 2n lvt to trip at or above vdd/2 while the mirror keeps its headroom
+* (4/4 tripped near 0.26 V, on m's slow tail). The reset device is 24 fins, alone on rck after the start pulse.
+* 24 against 16 fins took 0.9 ps from the pulse at ss_hot with doubled wires and 0.1 ps at ff_cold; 32 left
+* rck at 0.75 of vdd at ss_hot (note 291).
+Nxp      rst    m      vdd    vdd  pmos_slvt nfin=24 asej=5.304e-15 adej=5.304e-15 psej=1.788e-06 pdej=1.788e-06
 Nxn      rst    m      vss    vss  nmos_lvt nfin=2 asej=4.42e-16 adej=4.42e-16 psej=1.49e-07 pdej=1.49e-07
-Nrst     rck    rst    vss    vss  nmos_slvt nfin=16 asej=3.536e-15 adej=3.536e-15 psej=1.192e-06 pdej=1.192e-06
+Nrst     rck    rst    vss    vss  nmos_slvt nfin=24 asej=5.304e-15 adej=5.304e-15 psej=1.788e-06 pdej=1.788e-06
 Cw_rst rst 0 {0.15f*wscale*cfac}
 
 * --- rck keeper ----------------------------------------------------------------------------------------
