@@ -29,7 +29,8 @@ T0, SKEW = blocks.RX_T0, blocks.RX_SKEW
 # Each copy's wta is driven by a stand-in of cmp's output stage, its lvt 4-fin inverter and the out net's wire,
 # so the wta sees the comparator's own source impedance and edges. Its gate is x, cmp's decision node, as a
 # full-swing ramp: in one comparator into a wta at 20 mV overdrive x took 32.8 ps (tt) from 0.46 to 0.2 V, and
-# out's 20-80 % edge was 14-17 ps at tt, 28 ps at ss_hot and 11-14 ps at ff_cold.
+# out's 20-80 % edge was 14-17 ps at tt, 28 ps at ss_hot and 11-14 ps at ff_cold (doc/notes/292). The stand-ins
+# carry no mismatch: the comparators' own is the offset bench's and the lane's.
 EDGE = 30e-12
 TMAX = 1e-12                    # as the blocks' rx_back deck (0.5 ps: within 0.15 ps there)
 OPTIONS = "klu method=gear maxord=2 rshunt=1e10 reltol=3e-2 abstol=1e-6 vntol=1e-3"    # the lane's

@@ -52,7 +52,7 @@ only wire these cells together (section 3.14).
 | term | three 50 Ω to a star, with a series R-C to ground for the common-mode wave |
 | cmp | continuous-time comparator with a 40-fin PMOS slvt pair in weak inversion on a tail of 112 trim base cells, cal switches, and a 6-bit and sign current trim whose LSB follows only the pair's gm/ID (doc/notes/140-143) |
 | wta | static winner-take-all latch with hold, break before make, no reset stack's mid node on the rising winner, and the set timed alike whichever comparator decides last (doc/notes/160, 165) |
-| tdd | direction terms, the rdat latch and the recovered clock rck, a one-shot set by start pulses on 14-fin set devices and timed by an rvt gate of 20 fins that a steered 160 µA mirror (an 8-stack of 128 fins on dbias) discharges, with the keeper's pull-up released by rst (doc/notes/220-225) |
+| tdd | direction terms, the rdat latch and the recovered clock rck, a one-shot set by start pulses on 18-fin set devices and timed by an rvt gate of 20 fins that a steered 160 µA mirror (an 8-stack of 128 fins on dbias) discharges, reset by 24 fins, with the keeper's pull-up released by rst (doc/notes/220-225, 291) |
 | sdly | three inverters, so that rckd rises at rck's fall and the first divider's edge follows tdd's timed pulse |
 | div | TSPC ÷2 with reset (three in series), whose q pull-up is rvt to balance its rise and fall at ff_cold (doc/notes/161) |
 | des | 1:2, 2:4 and 4:8 latch stages, with q changing on rck1g6's falling edge |
@@ -369,11 +369,13 @@ terms are cw = wb·WWa + wc·WWb + wa·WWc and ccw = wa·WWb + wb·WWc + wc·WWa
 falls (design review O4, `python3 bench/o4_check.py`). Each winner's hold node is charged by a 4-fin pull-up and, once
 the winner loses, discharged into 1.0 fF by a 40 µA mirror (doc/notes/232-235). cw sets and ccw resets the rdat latch,
 and ccw passes two inverters first so that a set and a reset reach rdat at the same time. The same term sets the rck
-latch through a short start pulse on a 14-fin set device, which must end before the reset rises (doc/notes/162, 164,
-225). rck starts the delay element D, in which a 160 µA mirror (an 8-stack of 128 fins on dbias), steered by rck,
-discharges m, an rvt gate of 20 fins. The end of D resets rck, so rck is a one-shot of D plus the reset inverter and
-rck's fall. The keeper's pull-up is released by rst before the reset device pulls (doc/notes/220-224). tdd's ports are
-listed below.
+latch through a short start pulse on an 18-fin set device. The start pulse is the winner NANDed with itself delayed
+through an inverter into 0.4 fF, whose pull-down is a 2-stack of 2 fins so that mismatch moves the pulse's end
+little. The pulse must end after rck is near the rail and before the reset rises (doc/notes/162, 164, 225, 291).
+rck starts the delay element D, in which a 160 µA mirror (an 8-stack of 128 fins on dbias), steered by rck,
+discharges m, an rvt gate of 20 fins. The end of D resets rck through an inverter of 24 slvt fins (pmos) and a
+24-fin reset device, so rck is a one-shot of D plus the reset inverter and rck's fall. The keeper's pull-up is
+released by rst before the reset device pulls (doc/notes/220-224). tdd's ports are listed below.
 
 | port | direction | function | level |
 |---|---|---|---|
@@ -381,14 +383,14 @@ listed below.
 | wa, wb, wc | input | one-hot winner from the wta, with a short gap and no winner between winners, never two | CMOS, 4 gate fins each |
 | bias | input | dbias, the gate of bias_rx's input diode (an 8-stack of nmos_lvt 16 fins carrying 20 µA). Every mirror here is the same 8-stack with fins in proportion to current (hold 32 fins and 40 µA, D 128 fins and 160 µA). | analog |
 | cw, ccw | output | clockwise (a 1) and counter-clockwise (a 0) direction pulses | CMOS |
-| rck | output | recovered clock, a one-shot of about 16 to 21 ps on every transition | CMOS, to sdly |
+| rck | output | recovered clock, a one-shot of 16 to 21 ps on every transition (up to 21.5 ps at ss_hot with doubled wires) | CMOS, to sdly |
 | rdat | output | recovered data, an SR latch set by cw and reset by ccw | CMOS, to des's first latches |
 
 The figures of the recovered-clock path on the current tdd come from the mismatch run of section 6.1, which is the
 sign-off's bench rx_timing. The cell's own bench bench/tdd_pulse.sp was run at every corner on the one-shot in
-doc/notes/224 (section 2 of that note). Those runs were made before tdd's hold of doc/notes/232-234 and the start
-pulse of doc/notes/225, so they are not repeated here. The bench's earlier figures in sections 3.11 and 6 are
-older than the one-shot.
+doc/notes/224 (section 2 of that note). Those runs were made before tdd's hold of doc/notes/232-234, the start pulse
+of doc/notes/225 and the reset of doc/notes/291, so they are not repeated here. The bench's earlier figures in
+sections 3.11 and 6 are older than the one-shot.
 
 ### 3.11 sdly
 
@@ -459,6 +461,14 @@ With the rvt pull-up, the blocks bench's rx_back deck (`python3 bench/model.py -
 rise to q rise and fall of 14.7 to 16.1 ps and 14.5 to 15.1 ps at ff_cold, and 24.5 to 26.2 ps and 23.9 to 24.5 ps
 at ss_hot. The first divider's low-time need there (rx.div_low_need) is 7.25 ps at tt, 10.23 ps at ss_hot, 4.92
 ps at ff_cold and 6.07 ps at ff_hot.
+
+In the mismatch run of section 6.1 with doubled wire loads (schematic) the first divider toggles once on every rckd
+rise, 25.4 ps (q falling) or 28.2 ps (q rising) after it at ss_hot. Its toggle then follows rck's rise by up to 70.0
+ps (the pulse, sdly and the clock to q), which is longer than the shortest interval between two rck rises of the data
+(51.5 ps in the model at ss_hot with doubled wires), so the toggle of one pulse can come after the next pulse has
+started. This is normal operation. The sampling edge's place after rdat is held by the project's own rows (section 4),
+and the receive timing bench counts the divider on rckd (section 6.1, doc/notes/290). The divider's low-time need,
+10.23 ps at ss_hot, lies far under the 19-22 ps that rckd is low, so the cell is unchanged.
 
 ### 3.13 des
 
@@ -600,6 +610,21 @@ The recovered-clock pulse keeps 1.72 ps or more inside 15-22 ps at every corner,
 is the narrower test. The sampling edge keeps 2.98 ps over its own row's 17.9 ps at ff_cold and 2.94 ps under its 37
 ps at ss_hot. D's mirror in tdd draws 160 µA all the time, which raised the energy at tt by 0.007 pJ/bit over the
 earlier one-shot (doc/notes/280).
+
+On the cells of doc/notes/291 (tdd's start delay, set and reset devices) the lane bench was run again by hand at tt,
+ss_hot and ff_cold (`python3 bench/lane.py --corner C`, schematic), with the figures below. The other two corners
+were not run on these cells. The rows that the cell change can move are listed, and the eye, codes and residual
+offsets are those of the table above.
+
+| figure | tt | ss_hot | ff_cold | limit |
+|---|---|---|---|---|
+| bits wrong of 381 | 0 | 0 | 0 | 0 |
+| recovered-clock pulse, min / max (ps) | 17.28 / 17.51 | 18.82 / 19.63 | 16.71 / 16.94 | 15 to 50 (own ≤ 22) |
+| sampling edge after rdat settles, min / max (ps) | 22.97 / 28.82 | 25.54 / 33.37 | 21.71 / 26.71 | own ≥ 17.9 / ≤ 37 |
+| q0..q7 after rck1g6's fall, min / max (ps) | 25.8 / 47.0 | 36.2 / 67.5 | 19.5 / 35.2 | own ≤ 250 |
+| energy (pJ/bit) | 0.217 | 0.186 | 0.249 | ≤ 0.7 at tt |
+| model's timing margin on the lane's blocks (UI) | 0.276 | 0.239 | 0.257 | ≥ 0.2 (model) |
+| simulator CPU time of the lane deck, shared machine (s) | 538 | 482 | 573 | — |
 
 The eye at tt below is drawn from the waves of the lane at tt in `.ci/run` on a clean clone of 31ef32e, whose figures
 are those of the release sign-off of a41e470, read again from a copy of that run's folder (`python3 bench/lane.py
@@ -747,32 +772,44 @@ is an 8-stack of 16 fins whose gate is dbias, and every mirror on dbias in tdd i
 mirror pair lies between the bench current and D. D's mirror is 128 fins (160 µA), steered between the timing node
 m and vdd by rck, and the hold mirrors are 32 fins (40 µA). m's capacitance is an rvt gate of 20 fins and the gates
 on it. The keeper's pull-up, released by rst, takes rck to the rail. tdd's hold of the old winner is 4-fin
-pull-ups into 1.0 fF (doc/notes/232-235).
+pull-ups into 1.0 fF (doc/notes/232-235). The start pulse's delay is pulled down by a 2-stack of 2 fins, and the
+reset is 24 fins, so the start pulse ends before the reset rises at ss with doubled wires (doc/notes/291).
 
 The sign-off's bench rx_timing (`python3 bench/rx_timing.py --corner C`) puts 30 copies of bias_rx, wta, tdd, sdly and
 the first divider in one deck. Each copy carries the specification's mismatch on every transistor (delvtrand, 12 mV
-times sqrt(2/fins), seeds 5000 and up, a seed a cell and copy), on the same comparator-like edges (14 transitions,
-each of the six kinds with either deciding comparator late). Its rows ask for every pulse 15-22 ps wide, rck at 90 %
-of vdd, and no rck, rdat or divider error. The table gives the figures of the release sign-off of a41e470 (schematic,
-in ps unless marked): the narrowest and widest pulse over every pulse of every copy, the mean and sigma over the
-copies' means, the mean ± 4 sigma, and the bench's CPU time.
+times sqrt(2/fins), seeds 5000 and up, a seed a cell and copy). Each copy's wta is driven by three stand-ins of
+cmp's output stage of its own, the cell's 4-fin lvt output inverter with its out net's wire load, whose gates take
+30 ps full-swing ramps for cmp's decision node (doc/notes/292). The edges are comparator-like (14 transitions, each
+of the six kinds with either deciding comparator late), and each transition's decision is the later of its two
+comparator outputs through vdd/2 in that copy. Its rows ask for every pulse 15-22 ps wide, rck at 90 % of vdd, and
+no rck, rdat or divider error, the divider counted on its own clock, one toggle between each pulse's rckd rise and
+the next (doc/notes/290). The table gives the figures of the cells of doc/notes/291 (schematic, in ps unless marked,
+`--wscale 2` where marked): the narrowest and widest pulse over every pulse of every copy, the mean and sigma over
+the copies' means, the mean ± 4 sigma, the sampling edge after rdat, the latency from rck's rise to the divider's
+toggle, and the bench's CPU time on a machine that other runs shared.
 
-| corner | min | max | mean | sigma | mean − 4σ | mean + 4σ | rck peak / vdd | old winner's hold, min | term overlap, min | errors (rck / rdat / div) | CPU s |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 17.10 | 18.72 | 17.73 | 0.33 | 16.43 | 19.04 | 0.957 | 38.8 | 31.8 | 0 / 0 / 0 | 354 |
-| ss_hot | 19.28 | 21.40 | 20.06 | 0.32 | 18.77 | 21.36 | 0.934 | 54.3 | 45.3 | 0 / 0 / 0 | 330 |
-| ss_cold | 18.30 | 20.15 | 18.98 | 0.34 | 17.62 | 20.35 | 0.950 | 50.0 | 42.1 | 0 / 0 / 0 | 349 |
-| ff_hot | 16.73 | 18.27 | 17.35 | 0.31 | 16.10 | 18.59 | 0.961 | 32.5 | 26.2 | 0 / 0 / 0 | 369 |
-| ff_cold | 16.38 | 18.14 | 17.10 | 0.36 | 15.67 | 18.54 | 0.968 | 29.6 | 23.8 | 0 / 0 / 0 | 367 |
+| corner | min | max | mean | sigma | mean − 4σ | mean + 4σ | rck peak / vdd | old winner's hold, min | term overlap, min | sampling edge after rdat | q after rck, max | errors (rck / rdat / div / hold) | CPU s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 16.77 | 18.15 | 17.61 | 0.29 | 16.46 | 18.76 | 0.942 | 38.7 | 30.3 | 23.1-30.5 | 49.7 | 0 / 0 / 0 / 0 | 200 |
+| ss_hot | 18.32 | 20.30 | 19.44 | 0.29 | 18.27 | 20.62 | 0.920 | 54.3 | 43.0 | 24.5-35.0 | 62.5 | 0 / 0 / 0 / 0 | 180 |
+| ss_cold | 17.81 | 19.34 | 18.74 | 0.30 | 17.53 | 19.94 | 0.932 | 50.0 | 40.1 | 23.5-33.4 | 57.6 | 0 / 0 / 0 / 0 | 187 |
+| ff_hot | 16.34 | 17.51 | 17.07 | 0.27 | 16.00 | 18.15 | 0.959 | 32.4 | 24.9 | 22.9-28.7 | 45.7 | 0 / 0 / 0 / 0 | 204 |
+| ff_cold | 16.13 | 17.63 | 17.06 | 0.31 | 15.82 | 18.30 | 0.957 | 29.6 | 22.8 | 22.4-28.0 | 43.3 | 0 / 0 / 0 / 0 | 199 |
+| ss_hot, wscale 2 | 19.08 | 21.54 | 20.39 | 0.31 | 19.14 | 21.63 | 0.911 | 64.3 | 50.6 | 20.7-35.4 | 70.0 | 0 / 0 / 0 / 0 | 172 |
+| ss_cold, wscale 2 | 18.52 | 20.41 | 19.67 | 0.31 | 18.42 | 20.92 | 0.951 | 59.3 | 47.1 | 19.5-33.2 | 64.8 | 0 / 0 / 0 / 0 | 180 |
 
-Every pulse lies 1 ps inside 15-22 ps except at ss_hot (21.40 ps, 0.60 ps under 22, signoff/pending: rck_width_room).
-rck peaks at 0.934 of vdd or more, so the sign-off's row rx_timing_rck_peak is met (0.896 at ss_cold before tdd's
-start pulse took 0.4 fF, doc/notes/225). The CPU times are from a machine that other runs shared. The one-shot before
-this design gave 11.69-29.71 ps over the corners with a sigma of 2.20-3.47 ps (doc/notes/224). With doubled wire loads
-(`--wscale 2`, by hand, doc/notes/235) the run at ss_hot gave pulses up to 22.79 ps and 4 divider errors on the cells
-of 1cc755c, and with the 0.4 fF start pulse 20.48-23.02 ps, a lowest peak of 0.945 of vdd and 8 divider errors in
-copies 3, 4 and 29 (`python3 bench/rx_timing.py --corner ss_hot --wscale 2`, 30 seeded copies, schematic), over the
-project's 22 ps (signoff/pending: doubled_wires_rck_width_ss_cold).
+Every pulse lies 1 ps inside 15-22 ps at every corner at wscale 1 and at ss_cold with doubled wires. At ss_hot with
+doubled wires the widest pulse is 21.54 ps, inside the project's 22 ps by 0.46 ps but not by the 1 ps aimed at
+(signoff/pending: doubled_wires_rck_width_ss_cold). The widest pulses there are the first after the idle start, 0.72
+ps wider on average than the others, which reach 21.11 ps (doc/notes/291). rck peaks at 0.920 of vdd or more at wscale
+1 and 0.911 at ss_hot with doubled wires, so the sign-off's row rx_timing_rck_peak is met.
+
+The cells before (those of the release sign-off of a41e470, 1-fin start delay, 14-fin set devices, 16-fin reset) gave
+16.38-21.40 ps at wscale 1 with the widest at ss_hot and peaks of 0.934 of vdd or more, on ideal sources with 10 ps
+ramps and the divider counted between rck rises. With doubled wires they gave 20.48-23.02 ps at ss_hot and 8
+divider errors, each a toggle counted in the next pulse's window (doc/notes/290), and on the drive of doc/notes/292
+20.41-23.00 ps at ss_hot and 19.45-21.65 ps at ss_cold with no error. The one-shot before R13 gave 11.69-29.71 ps
+over the corners with a sigma of 2.20-3.47 ps (doc/notes/224).
 
 The lane deck carries seeded mismatch on every receiver block too (bench/lane.py RX_MISMATCH: bias_rx, wta, tdd,
 sdly, the three dividers and des, des's 35 latches each a copy of its own, seeds 1011-1018), beside the three
@@ -1324,10 +1361,29 @@ Doubled wires cost the model's margin 0.024 to 0.064 UI, most at ss_hot, where i
 by 0.024 UI. With every trip at 8 mV the margin at wscale 2 is 0.138 UI at ss_hot, 0.198 UI at ss_cold and the
 margin itself at the other three corners. The eye height of the model falls by 0.7 to 1.1 mV.
 
-The lane at wscale 2 was run by hand on the cells of 1cc755c at ss_hot and ss_cold (`python3 bench/lane.py --corner C
---wscale 2`, schematic, PRBS7, 424 bits, 381 checked). The lane at wscale 2 runs its own calibration on the model at
-wscale 2. The table sets its figures beside the lane at wscale 1 of the sign-off of 1cc755c, on the same cells. It was
-not run again since tdd's start pulse took 0.4 fF (the lane at wscale 1 of a41e470 is in section 4).
+The lane at wscale 2 was run by hand on the cells of doc/notes/291 at ss_hot and ss_cold (`python3 bench/lane.py
+--corner C --wscale 2`, schematic, PRBS7, 424 bits, 381 checked), beside the lane at wscale 1 at ss_hot on the same
+cells (`python3 bench/lane.py --corner ss_hot`). The lane at wscale 2 runs its own calibration on the model at
+wscale 2 and found the codes of wscale 1 (−1, 5, −11 at ss_hot, 0, 7, −14 at ss_cold). The model's margins in the table are those of the lane runs on the same blocks.
+
+| figure | ss_hot, wscale 1 | ss_hot, wscale 2 | ss_cold, wscale 2 | limit |
+|---|---|---|---|---|
+| bits wrong of 381 | 0 | 0 | 0 | 0 |
+| eye height (mV) | 88.7 | 85.8 | 93.0 | ≥ 75 |
+| recovered-clock pulse, min / max (ps) | 18.82 / 19.63 | 19.32 / 20.77 | 19.01 / 19.80 | 15 to 50 (own ≤ 22) |
+| sampling edge after rdat settles, min / max (ps) | 25.54 / 33.37 | 23.05 / 33.33 | 21.96 / 30.63 | own ≥ 17.9 / ≤ 37 |
+| q0..q7 after rck1g6's fall, min / max (ps) | 36.2 / 67.5 | 45.2 / 83.4 | 42.4 / 76.1 | own ≤ 250 |
+| energy (pJ/bit) | 0.186 | 0.193 | 0.193 | ≤ 0.7 at tt |
+| model's timing margin (UI), the side that sets it | 0.239, setup | 0.187, hold race (14.58 ps; divider 14.60 ps) | 0.236, hold (18.40 ps) | ≥ 0.2 (stretch ≥ 0.15 at wscale 2) |
+
+The model alone on these cells (`python3 bench/model.py --corner ss_hot` and `--wscale 2`, model on transistor
+blocks) gives the same margins, 0.239 and 0.187 UI, against 0.238 and 0.174 UI in the sign-off run of the table
+above, whose divider side moved from 13.59 to 14.60 ps with the shorter pulse. The mismatch run with doubled wires
+gives 19.08-21.54 ps at ss_hot and 18.52-20.41 ps at ss_cold with no rck, rdat or divider error (section 6.1,
+signoff/pending: doubled_wires_rck_width_ss_cold). tt, ff_hot and ff_cold were not run at wscale 2 on these cells.
+
+Before, the lane at wscale 2 was run by hand on the cells of 1cc755c at ss_hot and ss_cold, with the figures below
+beside the lane at wscale 1 of the sign-off of 1cc755c on the same cells.
 
 | figure | ss_hot, wscale 1 | ss_hot, wscale 2 | ss_cold, wscale 1 | ss_cold, wscale 2 | limit |
 |---|---|---|---|---|---|
@@ -1335,10 +1391,6 @@ not run again since tdd's start pulse took 0.4 fF (the lane at wscale 1 of a41e4
 | eye height (mV) | 88.7 | 85.8 | 95.1 | 93.0 | ≥ 75 |
 | recovered-clock pulse, min / max (ps) | 19.58 / 20.00 | 20.34 / 21.46 | 18.61 / 18.90 | 19.82 / 20.23 | 15 to 50 (own ≤ 22) |
 | sampling edge after rdat settles, min / max (ps) | 25.04 / 33.78 | 22.50 / 34.04 | 23.87 / 31.55 | 21.75 / 31.39 | own ≥ 17.9 / ≤ 37 |
-
-The other three corners were not run at wscale 2 on these cells. The mismatch run with doubled wires on the 0.4 fF
-start pulse reaches 23.02 ps at ss_hot with 8 divider errors (section 6.1, signoff/pending:
-doubled_wires_rck_width_ss_cold). tdd's capacitor and mirror are not scaled for doubled wires.
 
 The lane at wscale 2 at every corner is older. It was run by `make doubled` on the cells before the one-shot of
 doc/notes/220-224 (schematic), and its figures are these.
@@ -1650,8 +1702,8 @@ for each of 100 samples (section 7). The figures it prints are these.
 
 #### 15.2.4 rx_timing
 
-The receive timing bench holds 30 copies of bias_rx, wta, tdd, sdly and the first divider in one deck (section
-6.1). Over every pulse of every copy it prints the figures below. It exits 1 when ngspice fails or a wave is
+The receive timing bench holds 30 copies of bias_rx, wta, tdd, sdly and the first divider in one deck, each wta
+driven by stand-ins of cmp's output stage (section 6.1). Over every pulse of every copy it prints the figures below. It exits 1 when ngspice fails or a wave is
 missing, and an error in the circuit is counted, never raised.
 
 | figure | meaning | unit |
@@ -1667,7 +1719,8 @@ missing, and an error in the circuit is counted, never raised.
 | sample_after_rdat_min_ps, sample_after_rdat_max_ps | the divider's q edge after rdat's change of the same transition | ps |
 | rck_errors | transitions without exactly one rck pulse, or with a pulse longer than a UI | count |
 | rdat_errors | rdat against the transition's direction 0.9 UI after the rck rise | count |
-| div_errors | q not toggling exactly once between one rck rise and the next | count |
+| div_errors | q not toggling exactly once between one pulse's rckd rise and the next, or a pulse without its rckd rise | count |
+| div_latency_max_ps | rck's rise to the divider's toggle on that pulse's rckd rise, the longest | ps |
 | samples, transitions | copies and transitions in the deck | count |
 
 #### 15.2.5 logic
