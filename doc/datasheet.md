@@ -1363,8 +1363,9 @@ margin itself at the other three corners. The eye height of the model falls by 0
 
 The lane at wscale 2 was run by hand on the cells of doc/notes/291 at ss_hot and ss_cold (`python3 bench/lane.py
 --corner C --wscale 2`, schematic, PRBS7, 424 bits, 381 checked), beside the lane at wscale 1 at ss_hot on the same
-cells (`python3 bench/lane.py --corner ss_hot`). The lane at wscale 2 runs its own calibration on the model at
-wscale 2 and found the codes of wscale 1 (−1, 5, −11 at ss_hot, 0, 7, −14 at ss_cold). The model's margins in the table are those of the lane runs on the same blocks.
+cells (`python3 bench/lane.py --corner ss_hot`). The lane at wscale 2 runs its own calibration on the model at wscale
+2 and found the codes of wscale 1 (−1, 5, −11 at ss_hot, 0, 7, −14 at ss_cold). The model's margins in the table are
+those of the lane runs on the same blocks.
 
 | figure | ss_hot, wscale 1 | ss_hot, wscale 2 | ss_cold, wscale 2 | limit |
 |---|---|---|---|---|
@@ -1702,9 +1703,9 @@ for each of 100 samples (section 7). The figures it prints are these.
 
 #### 15.2.4 rx_timing
 
-The receive timing bench holds 30 copies of bias_rx, wta, tdd, sdly and the first divider in one deck, each wta
-driven by stand-ins of cmp's output stage (section 6.1). Over every pulse of every copy it prints the figures below. It exits 1 when ngspice fails or a wave is
-missing, and an error in the circuit is counted, never raised.
+The receive timing bench holds 30 copies of bias_rx, wta, tdd, sdly and the first divider in one deck, each wta driven
+by stand-ins of cmp's output stage (section 6.1). Over every pulse of every copy it prints the figures below. It exits
+1 when ngspice fails or a wave is missing, and an error in the circuit is counted, never raised.
 
 | figure | meaning | unit |
 |---|---|---|

@@ -1,13 +1,14 @@
 # 291 rck with doubled wires: the start pulse outlasted the reset, and the tail after D
 
 **Failure.** The receive timing mismatch run with doubled wire loads (`python3 bench/rx_timing.py --corner ss_hot
---wscale 2`, 30 seeded copies, schematic, the drive of note 292) gave rck 20.41-23.00 ps on the cells of
-9fbb92b, and 19.45-21.65 ps at ss_cold, against the 16-21 ps aimed at (1 ps inside the specification's 15 ps and
-the project's own 22 ps). At wscale 1 the widest pulse was 21.40 ps at ss_hot (the row rck_width_room of signoff/pending, removed with this
-fix).
+--wscale 2`, 30 seeded copies, schematic, the drive of note 292) gave rck 20.41-23.00 ps on the cells of 9fbb92b, and
+19.45-21.65 ps at ss_cold, against the 16-21 ps aimed at (1 ps inside the specification's 15 ps and the project's own
+22 ps). At wscale 1 the widest pulse was 21.40 ps at ss_hot (the row rck_width_room of signoff/pending, removed with
+this fix).
 
-**Cause.** tdd's nets written out for 8 copies (a scratch wrapper of the bench; ps after rck's rise through
-vdd/2, copy 0):
+**Cause.** tdd's nets written out for 8 copies (a scratch wrapper of the bench, the cells of 9fbb92b; ps after rck's
+rise through vdd/2; copies 0 and 2, on the ideal ramps of before at ff_cold and at ss_hot with doubled wires, on the
+drive of note 292 at ss_hot):
 
 | | ff_cold | ss_hot | ss_hot, wscale 2 |
 |---|---|---|---|
@@ -16,13 +17,13 @@ vdd/2, copy 0):
 | rck's fall after rst | 2.80-2.91 | 4.71-5.32 | 5.23-5.97 |
 | start pulse's end (sbX through vdd/2) | 7.1-9.2 | 14.3-20.8 | 18.6-25.8 |
 
-D moves little over the corners (the rvt gate on m, note 222), but the tail after it (rst and rck's fall) is
-4.6 ps at ff_cold and 8.4-9.1 ps at ss_hot with doubled wires. At ss the start pulse ended after rst had risen,
-so the set device held rck against the reset device: rck fell 5.25 ps after rst where the pulse had ended
-before it and 5.9-6.0 ps where it ended 10 ps after. The pulse's end spread 7 ps over the three wires of one copy:
-one 1-fin lvt nmos (17 mV sigma) sets it, at the slow end of a ramp into 0.4 fF. Over every copy the first pulse
-after the idle start is the widest (21.05 ps mean against 20.33 for the others at ss_hot with doubled wires on
-the kept cell, whose other pulses reach 21.11 ps): m starts it from vdd, and the later pulses start 5-10 mV under vdd after Nmp's recharge.
+D moves little over the corners (the rvt gate on m, note 222), but the tail after it (rst and rck's fall) is 4.6 ps at
+ff_cold and 8.4-9.1 ps at ss_hot with doubled wires. At ss the start pulse ended after rst had risen, so the set
+device held rck against the reset device: rck fell 5.25 ps after rst where the pulse had ended before it and 5.9-6.0
+ps where it ended 10 ps after. The pulse's end spread 7 ps over the three wires of one copy: one 1-fin lvt nmos (17 mV
+sigma) sets it, at the slow end of a ramp into 0.4 fF. Over every copy the first pulse after the idle start is the
+widest (21.05 ps mean against 20.33 for the others at ss_hot with doubled wires on the kept cell, whose other pulses
+reach 21.11 ps): m starts it from vdd, and the later pulses start 5-10 mV under vdd after Nmp's recharge.
 
 **Tried** (scratch copies of spice/tdd.sp in the same bench, 8 copies; ps; the copies' seeds differ from the
 first try's where the number of devices changed):
