@@ -7,8 +7,8 @@
 this fix).
 
 **Cause.** tdd's nets written out for 8 copies (a scratch wrapper of the bench, the cells of 9fbb92b; ps after rck's
-rise through vdd/2; copies 0 and 2, on the ideal ramps of before at ff_cold and at ss_hot with doubled wires, on the
-drive of note 292 at ss_hot):
+rise through vdd/2; copy 0, and copy 2 for the pulse's end with doubled wires; on the ideal ramps of before at
+ff_cold and at ss_hot with doubled wires, on the drive of note 292 at ss_hot):
 
 | | ff_cold | ss_hot | ss_hot, wscale 2 |
 |---|---|---|---|
