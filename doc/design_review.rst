@@ -480,3 +480,66 @@ cost) are below; what is still unmet of them stands in signoff/pending.
      - 46 minutes and 276.5 CPU minutes on 1cc755c with the rx_timing bench added (51 and 298.8 on d0a0b5f, 82.2 and about 450 before), SIGNOFF OPEN on the row rx_timing_rck_peak; the release sign-off of a41e470 53.3 minutes and 288.6 CPU minutes on a machine that other runs shared, SIGNOFF PASS; the 45 minutes and
        250 CPU minutes are missed (signoff/pending: ci_wall_time, blocks_measurement_cpu, flow_cpu,
        lane_deck_time). The flow's detailed router was not made cheaper.
+
+8. Review of the one-shot under mismatch, the cheaper sign-off and the release
+-------------------------------------------------------------------------------
+
+The sign-off of 339ecd5 was run on a clean clone (SIGNOFF PASS, 28 of 28, faults 4 of 4) and cases the project
+had never run were added (unseen seeds on every receiver block, doubled wire loads). Findings R16 (the one-shot
+and the divider with doubled wires), R17 (the flow's promise on q) and R18 (bench names and an ideal drive) are
+below; what is still unmet of them stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 7 22 18 22
+
+   * - ID
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+     - result
+   * - R16
+     - With doubled wire loads the one-shot had no room: the receive timing mismatch run at ss_hot with doubled
+       wires gave rck 20.48-23.02 ps and 8 divider errors, and the lane at ss_hot with doubled wires on unseen
+       seeds rck up to 21.74 ps, 0.26 ps inside the project's 22 ps.
+     - medium
+     - The divider errors were the bench's count, not the divider: q toggles about 71.5 ps after rck rises (the
+       pulse, sdly, then clock-to-q), and in three copies the next rck rise came 67.6-71.1 ps later, so the
+       toggle fell into the next rck window (one window 0, the next 2). The count now takes one q toggle between
+       each rising edge of the divider's own clock (rckd) and the next, which still counts a missed or double
+       toggle, and prints the divider's latency (doc/notes/290). The width: at ss with doubled wires the start
+       pulse outlasted the reset, and one mismatched 1-fin device spread its end over 18.6-25.8 ps; tdd's
+       start-delay pull-down became a 2-stack of 2 fins, its set devices 18 fins, its rst inverter and reset
+       device 24 fins (doc/notes/291, 293).
+     - ``python3 bench/rx_timing.py --corner C`` and ``--wscale 2`` at ss_hot and ss_cold (30 seeded copies);
+       ``python3 bench/lane.py --corner C`` and ``--wscale 2``
+     - rx_timing with doubled wires: 19.08-21.54 ps at ss_hot (0.46 ps inside 22, not the 1 ps aimed at) and
+       18.52-20.41 ps at ss_cold, no rck, rdat or divider error; at wscale 1 16.13-20.30 ps over the five
+       corners, lowest peak 0.920 of vdd (ss_hot), no error. The lane with doubled wires at ss_hot 0 of 381
+       wrong, rck 19.32-20.77 ps. Three attempts on the width at ss_hot with doubled wires are recorded
+       (signoff/pending: doubled_wires_rck_width_ss_cold).
+   * - R17
+     - flow/toril.sdc promised des's q at most 63.9 ps after rck1g6's fall, but the lane gives 67.5 ps at ss_hot
+       and 83.3 ps with doubled wires, so the routed logic's setup slack was taken against a promise the analog
+       side did not keep.
+     - medium
+     - q's input delays from the lane's own extremes with doubled wires and 20 % room: 15.6 ps (19.5 ps at
+       ff_cold) and 100.0 ps (83.35 ps at ss_hot with doubled wires), the reasons beside each number; the hardened
+       lane's SDC (flow/lane/lane.sdc) the same (doc/notes/300).
+     - flow bench; flow_synth bench
+     - ``python3 bench/flow_synth.py``: +23.75 ps; ``python3 bench/flow.py --cores 3``: setup +19.24 / +153.23 ps
+       (slow / fast), hold +43.23 / +14.73 ps, 0 detailed-route violations; q's own paths +89.50 ps of setup at
+       the slow corner. The planted ck1g6 period in ns still gives -298.45 ps.
+   * - R18
+     - Benches carried the first review's case names (o2_driver, o4_tdd, o5_ser_enc); the receive timing mismatch
+       run drove wta from ideal sources; tests/test_faults.py repeated signoff's own check that each planted patch
+       applies.
+     - low
+     - The benches named for what they measure: drv_channel, tdd_cw_ccw (with tdd_cw_ccw_check.py, the fault
+       swap_cw_ccw's command) and enc_window, with make targets of the same names; each copy's wta in the
+       mismatch run driven by three stand-ins of cmp's output stage (its 4-fin lvt inverter and the out net's
+       wire load) on 30 ps ramps (doc/notes/292); tests/test_faults.py removed.
+     - ``python3 bench/tdd_cw_ccw_check.py`` on the project and on a copy with swap_cw_ccw.patch;
+       ``python3 bench/enc_window.py --corner tt``; ``make pytest``
+     - tdd_cw_ccw ok on the project, "cw and ccw swapped" with the patch; enc_window 0 of 121 bits wrong at tt.
