@@ -307,7 +307,7 @@ estimates at 1e-12 with 1 ps rms on each crossing; the others are the schematic'
        rvt (161); tdd's start pulse ends before the reset, so rck's fall no longer fights it (164); the
        comparator's input stage with headroom (140).
      - model bench at five corners; lane rows rclk_width_min/max, rclk_width_divider, sample_after_rdat_min/max
-     - In the release sign-off of a41e470 (``signoff run signoff/toril.toml --release``, empty HOME, clean clone), benches model, lane and rx_timing: timing_margin 0.272 (tt), 0.238 (ss_hot), 0.270 (ss_cold), 0.251 (ff_hot), 0.252 UI (ff_cold), model; 0.204 UI or more with every trip at 8 mV. Lane: 0 of 381 bits wrong at every corner, rck 16.72 (ff_cold) to 20.21 ps (ss_hot), sampling edge 20.88 to 34.06 ps after rdat. Under mismatch rck keeps the 1 ps aimed at inside 15-22 ps except at ss_hot (21.40 ps, signoff/pending: rck_width_room), and its lowest peak is 0.934 of vdd at ss_hot, which meets the row rx_timing_rck_peak.
+     - In the release sign-off of a41e470 (``signoff run signoff/toril.toml --release``, empty HOME, clean clone), benches model, lane and rx_timing: timing_margin 0.272 (tt), 0.238 (ss_hot), 0.270 (ss_cold), 0.251 (ff_hot), 0.252 UI (ff_cold), model; 0.204 UI or more with every trip at 8 mV. Lane: 0 of 381 bits wrong at every corner, rck 16.72 (ff_cold) to 20.21 ps (ss_hot), sampling edge 20.88 to 34.06 ps after rdat. Under mismatch rck keeps the 1 ps aimed at inside 15-22 ps except at ss_hot (21.40 ps, signoff/pending then: rck_width_room, closed by R16 in section 8), and its lowest peak is 0.934 of vdd at ss_hot, which meets the row rx_timing_rck_peak.
    * - R7
      - The model's residual offsets (0.8-1.8 mV) were a third to a half of the offset bench's (2.6-7.0 mV): its
        mismatch run had no DAC step mismatch and no change of offset between vcal and the crossings.
@@ -454,7 +454,7 @@ cost) are below; what is still unmet of them stands in signoff/pending.
        16.38-21.40 ps over the five corners under mismatch (sigma 0.31-0.36 ps; datasheet section 6.1), no rck,
        rdat or divider error; the lanes with every receiver block seeded 0 of 381 wrong, rck 16.72-20.21 ps. rck's
        lowest peak is 0.934 of vdd at ss_hot, over the 90 % asked, and ss_hot keeps 0.60 ps, not 1 ps, under
-       22 ps (signoff/pending: rck_width_room).
+       22 ps (signoff/pending then: rck_width_room, closed by R16 in section 8).
    * - R14
      - With doubled wire loads at ss_hot the lane got 6 of 381 bits wrong while the model's stretch row read
        0.152 UI, met: the model had no term for the hold of the old winner. At ss_cold with doubled wires rck
