@@ -3,6 +3,7 @@
 # ======================================================================================================
 """TORIL lane bench: the model part, then the transistor lane through the channel and its figures."""
 import argparse
+import inspect
 import json
 import os
 import re
@@ -119,11 +120,19 @@ def model_part(folder, header, cells, corner):
     return blocks, figures, lane_cal
 
 
-def agreement_figures(blocks, t, w, vdd_tx, vdd_rx, trips):
+def agreement_figures(blocks, t, w, vdd_tx, vdd_rx, trips, arrangement="alone"):
     """The model on the lane's own symbols against the transistors: eye height error (%) and the rms error of
-    the decision times (ps), each transition's window placed by the model's own decision."""
+    the decision times (ps), each transition's window placed by the model's own decision. With neighbours the
+    model takes their symbols too (their encoders' outputs), so both sides see the same aggressors."""
     sym_t, sym_s = _states_after(t, w, vdd_tx)
-    ra, rb, rc, decided = model_bench.model_for_lane(blocks, sym_s, sym_t, t, trips)
+    if arrangement == "alone":
+        ra, rb, rc, decided = model_bench.model_for_lane(blocks, sym_s, sym_t, t, trips)
+    else:
+        if "aggressors" not in inspect.signature(model_bench.model_for_lane).parameters:
+            raise ValueError("the model takes no aggressors: the agreement with neighbours can't be compared")
+        aggressors = [_states_after(t, w, vdd_tx, prefix=f"{n}_") for n in NEIGHBOURS]
+        ra, rb, rc, decided = model_bench.model_for_lane(blocks, sym_s, sym_t, t, trips, aggressors=aggressors,
+                                                         arrangement=arrangement, layout="shielded")
     eye_model = measure.eye_height(t, ra, rb, rc, sym_t, sym_s, UI)["eye"]
     eye_lane = measure.eye_height(t, w["ra"], w["rb"], w["rc"], sym_t, sym_s, UI)["eye"]
     lead = float(np.nanmedian(decided - sym_t)) - UI / 2
@@ -169,22 +178,158 @@ def trim_nets():
                     for n in MISMATCH_SEEDS)
 
 
-def supplies(vdd_tx=None, vdd_rx=None):
-    """The two dies' supplies: the corner's vdd unless given."""
-    return [f".param vdd_tx={vdd_tx if vdd_tx is not None else '{vdd}'}",
-            f".param vdd_rx={vdd_rx if vdd_rx is not None else '{vdd}'}",
-            "Vdd_tx vdd_tx 0 {vdd_tx}",
-            "Vdd_rx vdd_rx 0 {vdd_rx}"]
+SUPPLY = "model/supply.sp"   # each die's bumps, decoupling and a lane's own grid (a bench fixture)
 
 
-def prerun_deck(bits, codes, source=ROOT, channel="model/channel.sp", vdd_tx=None, vdd_rx=None, mismatch=True):
+def supplies(vdd_tx=None, vdd_rx=None, dies=("tx", "rx"), branches=None):
+    """Each die's supply (the corner's vdd unless given) through the network of model/supply.sp: the source at
+    vsrc_D, the bundle's bumps and decap to the die node vdie_D, then the victim's own grid branch to vdd_D. Vi_D
+    in that branch measures the victim's own current, never a neighbour's; branches {die: [name, ...]} attaches
+    further lanes to the same die node, each through its own grid branch to vdd_D_NAME."""
+    given = {"tx": vdd_tx, "rx": vdd_rx}
+    lines = []
+    for die in dies:
+        v = given[die]
+        lines += [f".param vdd_{die}={v if v is not None else '{vdd}'}",
+                  f"Vdd_{die} vsrc_{die} 0 {{vdd_{die}}}",
+                  f"Xsup_{die} vsrc_{die} vdie_{die} die_supply",
+                  f"Vi_{die} vbr_{die} vdie_{die} 0",
+                  f"Xgrid_{die} vbr_{die} vdd_{die} lane_grid"]
+        for name in (branches or {}).get(die, ()):
+            lines.append(f"Xgrid_{die}_{name} vdie_{die} vdd_{die}_{name} lane_grid")
+    return lines
+
+
+# ---- the neighbours -----------------------------------------------------------------------------------
+# The victim is the middle lane of three (TORIL lane architecture, "Beyond the specification"): two neighbours,
+# each a whole transmitter (tx: txck, ser, enc, drv, bias_tx) with its own bits, clocks, reset and bias, on the
+# bundle's ladder. FEXT: the neighbours send from the victim's transmit die (their supply branches on vdie_tx)
+# and their far ends are terminated by term cells on the receive die. NEXT: they send from the receive die
+# (branches on vdie_rx) into the bundle's far ends, terminated at the near ends on the transmit die. term draws
+# no supply current (its star returns through its own R and C to vss), so its vdd is the die node itself.
+
+BUNDLE_CHANNEL = "model/channel_bundle_shielded.sp"
+NEIGHBOURS = ("n1", "n2")
+ARRANGEMENTS = ("alone", "fext", "next")
+# the arrangement of the sign-off's lane bench and of a run by hand without --arrangement (under signoff no
+# stand-in is ever taken): alone until the bundle's channel and the model's aggressor stimulus are in the tree
+SIGNOFF_ARRANGEMENT = "alone"
+
+
+def stand_in_stimulus(bits):
+    """A STAND-IN for the model's aggressor stimulus (toril.model.aggressor_stimulus), for building the deck
+    before the model's function exists: each neighbour sends PRBS7 from its own seed, half a UI after the
+    victim. It is not the worst case and never gives a signed figure."""
+    n = len(bits)
+    return {"bits": [prbs.prbs7(n, seed=0x35), prbs.prbs7(n, seed=0x4B)], "delta_s": 0.5 * UI,
+            "xtalk_mv": float("nan"), "stand_in": True}
+
+
+def aggressor_stimulus(blocks, bits, arrangement):
+    """The bits and phase that the model finds worst for the victim's bits, or the stand-in where the model has
+    no such function or no blocks were measured (--no-model)."""
+    find = getattr(model, "aggressor_stimulus", None)
+    if find is None or blocks is None:
+        return stand_in_stimulus(bits)
+    found = find(blocks, np.asarray(bits), arrangement=arrangement, layout="shielded")
+    out = {"bits": [np.asarray(b, dtype=int)[:len(bits)] for b in found["bits"]],
+           "delta_s": float(found["delta_s"]), "xtalk_mv": float(found.get("xtalk_mv", float("nan"))),
+           "stand_in": False}
+    if len(out["bits"]) != 2 or any(len(b) != len(bits) for b in out["bits"]):
+        raise ValueError("the model's aggressor stimulus does not give two streams as long as the victim's")
+    return out
+
+
+def stand_in_bundle(path, lone="model/channel.sp", source=ROOT):
+    """A STAND-IN for the bundle's ladder: three lone channels with no coupling between lanes, so only the
+    supplies couple. It builds and times the deck before the bundle's channel exists; never signed."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join([
+        "* STAND-IN bundle channel (written by bench/lane.py): three uncoupled lone channels, no crosstalk",
+        f".include {Path(source) / lone}",
+        ".subckt chan_bundle pa pb pc ra rb rc p1a p1b p1c r1a r1b r1c p2a p2b p2c r2a r2b r2c",
+        "xv pa pb pc ra rb rc chan",
+        "x1 p1a p1b p1c r1a r1b r1c chan",
+        "x2 p2a p2b p2c r2a r2b r2c chan",
+        ".ends chan_bundle"]) + "\n")
+    return path
+
+
+def bundle_of(arrangement):
+    """Supply branches, the die whose node feeds the terminations, the transmitters' supply parameter and the
+    bundle's instances (channel, neighbours' tx and term) inside the lane's subcircuit."""
+    tx_die, term_die = ("tx", "rx") if arrangement == "fext" else ("rx", "tx")
+    lines = ["xch pa pb pc ra rb rc p1a p1b p1c r1a r1b r1c p2a p2b p2c r2a r2b r2c chan_bundle"]
+    for k, n in enumerate(NEIGHBOURS, 1):
+        d = " ".join(f"{n}_d{i}" for i in range(8))
+        near, far = f"p{k}a p{k}b p{k}c", f"r{k}a r{k}b r{k}c"
+        send, end = (near, far) if arrangement == "fext" else (far, near)
+        lines += [f"x{n} vdd_{n} vss {d} {n}_ck1g6i {n}_ck3g2i {n}_ck6g4i {n}_tx_rst {n}_iin {send} tx",
+                  f"xt{k} vterm vss {end} rs{k} term"]
+    ports = " ".join(f"vdd_{n} {' '.join(f'{n}_d{i}' for i in range(8))} {n}_ck1g6i {n}_ck3g2i {n}_ck6g4i "
+                     f"{n}_tx_rst {n}_iin" for n in NEIGHBOURS) + " vterm"
+    nets = " ".join(f"vdd_{tx_die}_{n} {' '.join(f'{n}_d{i}' for i in range(8))} {n}_ck1g6i {n}_ck3g2i "
+                    f"{n}_ck6g4i {n}_tx_rst {n}_iin" for n in NEIGHBOURS) + f" vdie_{term_die}"
+    return {"branches": {tx_die: list(NEIGHBOURS)}, "supply": f"vdd_{tx_die}", "lines": lines, "ports": ports,
+            "nets": nets}
+
+
+def _tagged(lines, tag):
+    """The bench's source lines for a neighbour: every element and node name tagged (ck1g6i -> n1_ck1g6i)."""
+    out = []
+    for line in lines:
+        tok = line.split(" ")
+        tok[0] = f"{tok[0][0]}{tag}_{tok[0][1:]}"
+        tok[1:3] = [x if x == "0" else f"{tag}_{x}" for x in tok[1:3]]
+        out.append(" ".join(tok))
+    return out
+
+
+def neighbour_sources(nb, dc=False):
+    """Each neighbour's bench clocks, data, reset and bias current: the victim's sources delta later (the same
+    bench clocks, one bundle), its own bits; dc: clocks low, the first word and reset held (the pre-run)."""
+    supply, delta = bundle_of(nb["arrangement"])["supply"], nb["delta_s"]
+    lines = []
+    for n, bits in zip(NEIGHBOURS, nb["bits"]):
+        if dc:
+            lines += _tagged(txbench.data_sources(bits, supply, dc=True), n)
+            lines += [f"R{n}_s{c} {n}_{c} 0 50" for c in ("ck1g6i", "ck3g2i", "ck6g4i")]
+            lines.append(f"V{n}_txrst {n}_tx_rst 0 {{{supply}}}")
+        else:
+            lines += _tagged(txbench.clock_sources(supply, t0=T0 + delta), n)
+            lines += _tagged(txbench.data_sources(bits, supply, t0=T0 + delta), n)
+            rel = (TX_RST_END + delta) * 1e12
+            lines.append(f"V{n}_txrst {n}_tx_rst 0 pwl(0 {{{supply}}} {rel:.1f}p {{{supply}}} {rel+10:.1f}p 0)")
+        lines.append(f"I{n}_iin {supply}_{n} {n}_iin {I_BIAS_TX}")
+    return lines
+
+
+def bundle_subckt(arrangement, source=ROOT):
+    """The victim lane as spice/lane.sp wires it (the same instance names), on the bundle's channel, with the
+    two neighbours and their terminations: subckt lane_bundle, the lane's ports and the neighbours'."""
+    text = re.sub(r"\n\+", " ", (Path(source) / "spice" / "lane.sp").read_text())
+    head = re.search(r"(?im)^\.subckt\s+lane\s+(.*)$", text)
+    body = re.search(r"(?ims)^\.subckt\s+lane\b.*?\n(.*?)^\.ends", text).group(1)
+    lines = [line.strip() for line in body.splitlines() if line.strip() and not line.lstrip().startswith("*")]
+    keep = [line for line in lines if line.split()[0].lower() != "xch"]
+    if head is None or len(keep) != len(lines) - 1:
+        raise RuntimeError("lane.sp: no single channel instance xch in subckt lane")
+    b = bundle_of(arrangement)
+    return [f".subckt lane_bundle {head.group(1).strip()} {b['ports']}", *keep, *b["lines"], ".ends lane_bundle"]
+
+
+def prerun_deck(bits, codes, source=ROOT, channel="model/channel.sp", vdd_tx=None, vdd_rx=None, mismatch=True,
+                nb=None):
     """The DC operating point of the lane with the transmitter held in reset, with the same instance names as
     the lane: the whole tx (clocks low, d0..d7 at the first word, tx_rst high: the encoder in state A), the
     channel, term, the three comparators (cal 0, trim code 0) and bias_rx. Its node voltages become the lane
     run's initial conditions, so the TX common-mode loop starts settled (from all nodes at 0 it takes ~30 ns,
-    doc/notes/070) and no start-up glitch of the encoder moves it."""
+    doc/notes/070) and no start-up glitch of the encoder moves it. nb: the neighbours too, each transmitter
+    in reset on its first word, on the bundle's channel with their terminations."""
     d = " ".join(f"d{i}" for i in range(8))
     trim = trim_nets()
+    b = bundle_of(nb["arrangement"]) if nb else {"branches": None, "lines": ["xch pa pb pc ra rb rc chan"],
+                                                "ports": "", "nets": ""}
 
     def trim_of(name):
         prefix, sign = TRIM_PREFIX[name]
@@ -199,6 +344,7 @@ def prerun_deck(bits, codes, source=ROOT, channel="model/channel.sp", vdd_tx=Non
         ".include cells.spice",
         f".include {source}/spice/tx.sp",
         f".include {Path(source) / channel}",
+        f".include {Path(source) / SUPPLY}",
         ".options rshunt=1e9",
         f".subckt rx_dc vdd vss ra rb rc iin {trim}",
         "xterm vdd vss ra rb rc rs term",
@@ -206,19 +352,20 @@ def prerun_deck(bits, codes, source=ROOT, channel="model/channel.sp", vdd_tx=Non
           for name, a, b in (("cab", "ra", "rb"), ("cbc", "rb", "rc"), ("cca", "rc", "ra"))],
         "xbias vdd vss iin cbias dbias vcal bias_rx",
         ".ends rx_dc",
-        f".subckt lane_dc vdd_tx vdd_rx vss {d} ck1g6i ck3g2i ck6g4i tx_rst iin_tx iin_rx {trim}",
+        f".subckt lane_dc vdd_tx vdd_rx vss {d} ck1g6i ck3g2i ck6g4i tx_rst iin_tx iin_rx {trim} {b['ports']}",
         f"xtx vdd_tx vss {d} ck1g6i ck3g2i ck6g4i tx_rst iin_tx pa pb pc tx",
-        "xch pa pb pc ra rb rc chan",
+        *b["lines"],
         f"xrx vdd_rx vss ra rb rc iin_rx {trim} rx_dc",
         ".ends lane_dc",
-        *supplies(vdd_tx, vdd_rx),
+        *supplies(vdd_tx, vdd_rx, branches=b["branches"]),
+        *(neighbour_sources(nb, dc=True) if nb else []),
         *trim_sources(codes),
         *txbench.data_sources(bits, "vdd_tx", dc=True),
         *[f"Rs{n} {n} 0 50" for n in ("ck1g6i", "ck3g2i", "ck6g4i")],
         "Vtxrst tx_rst 0 {vdd_tx}",
         f"Iitx vdd_tx iin_tx {I_BIAS_TX}",
         f"Iirx vdd_rx iin_rx {I_BIAS_RX}",
-        f"xlane vdd_tx vdd_rx 0 {d} ck1g6i ck3g2i ck6g4i tx_rst iin_tx iin_rx {trim} lane_dc",
+        f"xlane vdd_tx vdd_rx 0 {d} ck1g6i ck3g2i ck6g4i tx_rst iin_tx iin_rx {trim} {b['nets']} lane_dc",
         *OP_CONTROL,
     ]) + "\n"
 
@@ -253,6 +400,7 @@ def prerun_logic_deck(op, source=ROOT, vdd_rx=None):
         "* TORIL lane bench, operating point of the receiver's logic (written by bench/lane.py)",
         ".include header.spice",
         ".include cells.spice",
+        f".include {Path(source) / SUPPLY}",
         ".options rshunt=1e9",
         f".subckt rx_logic vdd vss hold rst {q} rck1g6",
         *held,
@@ -261,7 +409,7 @@ def prerun_logic_deck(op, source=ROOT, vdd_rx=None):
         f".subckt lane_logic vdd_rx vss rx_hold rx_rst {q} rck1g6",
         f"xrx vdd_rx vss rx_hold rx_rst {q} rck1g6 rx_logic",
         ".ends lane_logic",
-        *supplies(None, vdd_rx)[1::2],
+        *supplies(None, vdd_rx, dies=("rx",)),
         "Vrxrst rx_rst 0 {vdd_rx}",
         "Vhold rx_hold 0 0",
         f"xlane vdd_rx 0 rx_hold rx_rst {q} rck1g6 lane_logic",
@@ -287,9 +435,12 @@ def initial_conditions(values):
 
 
 def deck(bits, tstop, codes, source=ROOT, channel="model/channel.sp", ic=(), vdd_tx=None, vdd_rx=None,
-         stand_ins=False, mismatch=True, probes=()):
+         stand_ins=False, mismatch=True, probes=(), nb=None):
+    """The lane's transient: alone (subckt lane of spice/lane.sp on the lone channel) or, with nb, the middle
+    lane of three (lane_bundle: the same instances on the bundle's channel, with the two neighbours)."""
     q = " ".join(f"q{i}" for i in range(8))
     d = " ".join(f"d{i}" for i in range(8))
+    b = bundle_of(nb["arrangement"]) if nb else {"branches": None, "nets": ""}
     lines = [
         "* TORIL lane bench (written by bench/lane.py)",
         ".include header.spice",
@@ -297,10 +448,12 @@ def deck(bits, tstop, codes, source=ROOT, channel="model/channel.sp", ic=(), vdd
         # with the seeded comparators, rx comes with the cells (mismatched_cells)
         *[f".include {Path(source) / f}" for f in ("spice/tx.sp", *(() if mismatch else ("spice/rx.sp",)),
                                              "spice/lane.sp", channel)],
+        f".include {Path(source) / SUPPLY}",
         f".options {OPTIONS_STAND_INS if stand_ins else OPTIONS}",
         # the run starts from the lane's operating point: every node held by .ic at the pre-runs' values (tx in
         # reset, the channel, term, cmp, bias_rx; then the receiver's logic), the internal nodes solved around them
-        *supplies(vdd_tx, vdd_rx),
+        *supplies(vdd_tx, vdd_rx, branches=b["branches"]),
+        *(bundle_subckt(nb["arrangement"], source) if nb else []),
     ]
     lines += txbench.clock_sources("vdd_tx")
     lines += txbench.data_sources(bits, "vdd_tx")
@@ -312,16 +465,17 @@ def deck(bits, tstop, codes, source=ROOT, channel="model/channel.sp", ic=(), vdd
         f"Iitx vdd_tx iin_tx {I_BIAS_TX}",
         f"Iirx vdd_rx iin_rx {I_BIAS_RX}",
         *trim_sources(codes),
+        *(neighbour_sources(nb) if nb else []),
         *ic,
         f"xlane vdd_tx vdd_rx 0 {d} ck1g6i ck3g2i ck6g4i tx_rst iin_tx rx_hold rx_rst cal iin_rx {trim_nets()} {q} "
-        "rck1g6 lane",
+        f"rck1g6 {b['nets']} {'lane_bundle' if nb else 'lane'}",
         ".control",
         "set num_threads=1",
         # keep only the vectors that the bench measures (all nodes of the lane would take gigabytes)
-        "save " + " ".join(PROBES + list(probes)),
+        "save " + " ".join(probes_of(nb) + list(probes)),
         f"tran {TSTEP*1e12:.2f}p {tstop*1e12:.1f}p 0 {(TMAX_STAND_INS if stand_ins else TMAX)*1e12:.2f}p",
         "linearize",
-        "wrdata lane_waves.txt " + " ".join(PROBES),
+        "wrdata lane_waves.txt " + " ".join(probes_of(nb)),
         *([f"wrdata lane_probes.txt {' '.join(probes)}"] if probes else []),
         "echo lane_run_done = 1",
         "quit 0",
@@ -333,16 +487,29 @@ def deck(bits, tstop, codes, source=ROOT, channel="model/channel.sp", ic=(), vdd
 
 PROBES = (["v(xlane.xtx.sa)", "v(xlane.xtx.sb)", "v(xlane.xtx.sc)", "v(xlane.ra)", "v(xlane.rb)", "v(xlane.rc)",
            "v(xlane.xrx.rck)", "v(xlane.xrx.rdat)", "v(xlane.xrx.ck6g4r)", "v(rck1g6)"]
-          + [f"v(q{i})" for i in range(8)] + ["i(vdd_tx)", "v(vdd_tx)", "i(vdd_rx)", "v(vdd_rx)"]
+          + [f"v(q{i})" for i in range(8)] + ["i(vi_tx)", "v(vdd_tx)", "i(vi_rx)", "v(vdd_rx)"]
           + ["v(xlane.xrx.cab)", "v(xlane.xrx.cbc)", "v(xlane.xrx.cca)"])
 COLS = (["sa", "sb", "sc", "ra", "rb", "rc", "rck", "rdat", "ck6g4r", "rck1g6"] + [f"q{i}" for i in range(8)]
         + ["ivdd_tx", "vdd_tx", "ivdd_rx", "vdd_rx", "cab", "cbc", "cca"])
 
 
+# with neighbours: their encoders' outputs (the model's aggressor symbols) and their supply nodes
+NEIGHBOUR_PROBES = [f"v(xlane.x{n}.s{w})" for n in NEIGHBOURS for w in "abc"]
+NEIGHBOUR_COLS = [f"{n}_s{w}" for n in NEIGHBOURS for w in "abc"]
+
+
+def probes_of(nb):
+    return PROBES + (NEIGHBOUR_PROBES if nb else [])
+
+
 def read_waves(path):
+    """The waves of a run, alone or with neighbours (told by the number of columns)."""
     data = np.loadtxt(path)
     t = data[:, 0]
-    waves = {name: data[:, 2 * k + 1] for k, name in enumerate(COLS)}
+    cols = COLS + (NEIGHBOUR_COLS if data.shape[1] == 2 * (len(COLS) + len(NEIGHBOUR_COLS)) else [])
+    if data.shape[1] != 2 * len(cols):
+        raise RuntimeError(f"{path}: {data.shape[1]} columns, not the bench's {2 * len(cols)}")
+    waves = {name: data[:, 2 * k + 1] for k, name in enumerate(cols)}
     return t, waves
 
 
@@ -380,7 +547,9 @@ def _pulses(t, w, half):
 
 
 def _energy(t, w, tstop):
-    """Energy over whole 1.6 GHz cycles after start-up, over the bits sent in them."""
+    """Energy over whole 1.6 GHz cycles after start-up, over the bits sent in them: the lane's own, each die's
+    grid branch current (Vi_tx, Vi_rx) times the lane's own vdd node, so a neighbour's current on the same die
+    node is never counted and the bench clocks and data sources are outside."""
     ncyc = int((tstop - ENERGY_START) / T1G6)
     if ncyc < 8:
         raise ValueError("too few 1.6 GHz cycles after start-up for the energy")
@@ -413,13 +582,28 @@ def _q_delay(t, w, half):
     return {"q_delay_min_ps": min(qd) * 1e12, "q_delay_max_ps": max(qd) * 1e12}
 
 
-def analyse(t, w, bits, vdd_tx, vdd_rx, tstop):
+def _neighbours(t, w, vdd):
+    """Each neighbour's symbols after start-up against the victim's: a neighbour that did not send as many
+    symbols as the victim (within 2 %) makes the run no test of the bundle."""
+    own = len(_states_after(t, w, vdd)[0])
+    try:
+        counts = [len(_states_after(t, w, vdd, prefix=f"{n}_")[0]) for n in NEIGHBOURS]
+    except ValueError as err:
+        raise RuntimeError(f"a neighbour sent no symbol: {err}") from err
+    if min(counts) < 0.98 * own:
+        raise RuntimeError(f"the neighbours sent {counts} symbols after start-up against the victim's {own}")
+    return {"neighbour_symbols_min": min(counts), "victim_symbols": own}
+
+
+def analyse(t, w, bits, vdd_tx, vdd_rx, tstop, vdd_nb=None):
     """Every figure of the run. A figure that can't be decided is left out (its row then fails as unmeasured)
     and named in the returned list of problems; the run itself must have reached its stop time."""
     if t[-1] < tstop * 0.999:
         raise RuntimeError(f"the run stopped at {t[-1]*1e9:.3f} ns of {tstop*1e9:.3f} ns")
     half = vdd_rx / 2
     out, problems = {}, []
+    if "n1_sa" in w:
+        out.update(_neighbours(t, w, vdd_nb or vdd_tx))
     for name, part in (("bit errors", lambda: _bits(t, w, bits, half)), ("eye height", lambda: _eye(t, w, vdd_tx)),
                        ("pulse widths", lambda: _pulses(t, w, half)), ("energy", lambda: _energy(t, w, tstop)),
                        ("sampling edge", lambda: _sampling(t, w, half)), ("q delay", lambda: _q_delay(t, w, half))):
@@ -454,9 +638,10 @@ def plot_eye(t, w, vdd, path, run=None):
     fig.savefig(path)
 
 
-def _states_after(t, w, vdd):
+def _states_after(t, w, vdd, prefix=""):
     s = t > TX_RST_END / 2
-    sym_t, sym_s = measure.symbol_states(t[s], w["sa"][s], w["sb"][s], w["sc"][s], vdd / 2)
+    sym_t, sym_s = measure.symbol_states(t[s], w[f"{prefix}sa"][s], w[f"{prefix}sb"][s], w[f"{prefix}sc"][s],
+                                         vdd / 2)
     keep = sym_t > MEAS_START
     return sym_t[keep], sym_s[keep]
 
@@ -507,7 +692,22 @@ def main(argv=None):
                          "lane alone, with no agreement figures")
     ap.add_argument("--source", type=Path, default=ROOT,
                     help="by hand: read spice/ and the channel from this copy of the project (default its root)")
+    ap.add_argument("--arrangement", choices=ARRANGEMENTS, default=SIGNOFF_ARRANGEMENT,
+                    help="by hand: alone, or the middle lane of three with the neighbours sending from the same "
+                         "die (fext) or from the receive die (next); default the sign-off's, "
+                         f"{SIGNOFF_ARRANGEMENT}")
+    ap.add_argument("--alone", action="store_true",
+                    help="by hand: the lane alone on the lone channel (the same supply network), no neighbours")
+    ap.add_argument("--next", action="store_true", help="by hand: --arrangement next")
+    ap.add_argument("--delta-ps", type=float,
+                    help="by hand: the neighbours' phase after the victim instead of the model's worst")
     args = ap.parse_args(argv)
+    arrangement = "alone" if args.alone else "next" if args.next else args.arrangement
+    if os.environ.get("SIGNOFF_DIR"):
+        if args.alone or args.next or args.delta_ps is not None or args.arrangement != SIGNOFF_ARRANGEMENT:
+            ap.error("--arrangement, --alone, --next and --delta-ps are for runs by hand")
+    if args.alone and args.next:
+        ap.error("--alone or --next, not both")
     behavioural = CELLS if args.behavioural == "all" else [b for b in args.behavioural.split(",") if b]
     unknown = set(behavioural) - set(CELLS)
     if unknown:
@@ -516,6 +716,8 @@ def main(argv=None):
         ap.error("the stand-ins run on the header's one vdd: no --vdd-tx, --vdd-rx with --behavioural")
     if args.no_model and not args.codes:
         ap.error("--no-model needs --codes")
+    if arrangement != "alone" and (behavioural or args.skew_ps or args.channel != "model/channel.sp"):
+        ap.error("--behavioural, --skew-ps and --channel are for the lane alone (--alone)")
 
     # run folder, header and supply
     if os.environ.get("SIGNOFF_DIR"):
@@ -527,10 +729,12 @@ def main(argv=None):
         vdd = float(os.environ["SIGNOFF_VDD"])
     else:
         tag = f"-wscale{args.wscale:g}" if args.wscale else ""
+        tag += "" if arrangement == "alone" else f"-{arrangement}"
         folder = Path(args.out) if args.out else ROOT / "build" / "run" / f"lane-{args.corner}{tag}"
         header = spicerun.header(args.corner, {"wscale": args.wscale} if args.wscale else None)
         vdd = float(spicerun.corners()[args.corner]["vdd"])
-    progress.start("lane", progress.corner_tag(args.corner, args.wscale, args.vdd_tx, args.vdd_rx))
+    progress.start("lane", progress.corner_tag(args.corner, args.wscale, args.vdd_tx, args.vdd_rx)
+                   + ("" if arrangement == "alone" else f" {arrangement}"))
 
     # stimulus, cells and channel
     bits = prbs.prbs7(8 * args.words)
@@ -542,6 +746,14 @@ def main(argv=None):
         channel = folder.parent / (folder.name + "_channel.sp")
         channel.parent.mkdir(parents=True, exist_ok=True)
         channel.write_text(skewed_channel((source / args.channel).read_text(), args.skew_ps * 1e-12))
+    stand_in_channel = False
+    if arrangement != "alone":
+        channel = BUNDLE_CHANNEL
+        if not (source / BUNDLE_CHANNEL).exists():
+            stand_in_channel = True
+            channel = stand_in_bundle(folder.parent / (folder.name + "_bundle_stand_in.sp"), source=source)
+    bundle_file = folder.parent / (folder.name + "_bundle.json")
+    nb = None
     mismatch = not behavioural
     run_cells = mismatched_cells(cells, source) if mismatch else cells
     vdd_tx = args.vdd_tx if args.vdd_tx is not None else vdd
@@ -563,10 +775,25 @@ def main(argv=None):
             codes = {name: lane_cal[name][0] if lane_cal else 0 for name in MISMATCH_SEEDS}
             if args.codes:
                 codes = dict(zip(MISMATCH_SEEDS, (int(c) for c in args.codes.split(","))))
+            if arrangement != "alone":
+                nb = dict(aggressor_stimulus(blocks, bits, arrangement), arrangement=arrangement,
+                          stand_in_channel=stand_in_channel)
+                if args.delta_ps is not None:
+                    nb["delta_s"], nb["delta_by_hand"] = args.delta_ps * 1e-12, True
+                if os.environ.get("SIGNOFF_DIR") and (nb["stand_in"] or stand_in_channel):
+                    raise RuntimeError("the bundle's channel or the model's aggressor stimulus is missing: "
+                                       "the sign-off takes no stand-in")
+                for name, what in (("stand_in", "the stand-in aggressor stimulus"),
+                                   ("stand_in_channel", "the stand-in bundle channel, no crosstalk")):
+                    if nb[name]:
+                        print(f"lane: NOT A SIGNED RUN: {what} (bench/lane.py)", file=sys.stderr)
+                bundle_file.parent.mkdir(parents=True, exist_ok=True)
+                bundle_file.write_text(json.dumps({k: ([[int(x) for x in b] for b in v] if k == "bits" else v)
+                                                   for k, v in nb.items()}))
             t0 = os.times()                    # the lane decks' own time from here
             progress.phase("operating point, transmitter in reset")
             op = node_values(spicerun.run_deck(prerun_deck(bits, codes, source, channel, args.vdd_tx,
-                                                           args.vdd_rx, mismatch),
+                                                           args.vdd_rx, mismatch, nb),
                                                folder.parent / (folder.name + "_op"), header_text=header,
                                                extra_files={"cells.spice": run_cells}))
             progress.phase("operating point, receiver logic")
@@ -574,7 +801,7 @@ def main(argv=None):
                                                     folder.parent / (folder.name + "_oplogic"), header_text=header,
                                                     extra_files={"cells.spice": cells})))
             text = deck(bits, tstop + TAIL, codes, source, channel, initial_conditions(op), args.vdd_tx,
-                        args.vdd_rx, stand_ins=bool(behavioural), mismatch=mismatch, probes=args.probe)
+                        args.vdd_rx, stand_ins=bool(behavioural), mismatch=mismatch, probes=args.probe, nb=nb)
             progress.phase(f"transient of {len(bits)} bits, {(tstop + TAIL) * 1e9:.1f} ns")
             log = run_lane(text, folder, header, run_cells, tstop)
         except (RuntimeError, ValueError, KeyError, OSError) as err:
@@ -584,6 +811,8 @@ def main(argv=None):
         log = (folder / "run.log").read_text()
         if mismatch and (model_folder / "blocks.json").exists():
             blocks = json.loads((model_folder / "blocks.json").read_text())
+        if arrangement != "alone":
+            nb = json.loads(bundle_file.read_text())
     t1 = os.times()
     cpu = (t1.children_user + t1.children_system) - (t0.children_user + t0.children_system)
     if "lane_run_done = 1" not in log:
@@ -594,7 +823,7 @@ def main(argv=None):
     progress.phase("figures")
     t, w = read_waves(folder / "lane_waves.txt")
     try:
-        res, problems = analyse(t, w, bits, vdd_tx, vdd_rx, tstop)
+        res, problems = analyse(t, w, bits, vdd_tx, vdd_rx, tstop, vdd_rx if arrangement == "next" else vdd_tx)
     except RuntimeError as err:
         print(f"lane: {err}", file=sys.stderr)
         return 1
@@ -607,7 +836,7 @@ def main(argv=None):
                   file=sys.stderr)
             trips = [0.0, 0.0, 0.0]
         try:
-            res.update(agreement_figures(blocks, t, w, vdd_tx, vdd_rx, trips))
+            res.update(agreement_figures(blocks, t, w, vdd_tx, vdd_rx, trips, arrangement))
         except ValueError as err:
             problems.append(f"model agreement: {err}")
     for problem in problems:
@@ -625,6 +854,16 @@ def main(argv=None):
         res[f"code_{name}"] = code
         res[f"flag_{name}"] = int(flag)
         res[f"residual_{name}_mv"] = residual * 1e3
+    if nb is not None:
+        res["neighbours"] = len(NEIGHBOURS)
+        res["neighbours_next"] = int(arrangement == "next")
+        res["delta_ps"] = nb["delta_s"] * 1e12
+        if nb["xtalk_mv"] == nb["xtalk_mv"]:
+            res["model_xtalk_mv"] = nb["xtalk_mv"]
+        res["stand_in_stimulus"] = int(nb["stand_in"])
+        res["stand_in_channel"] = int(nb["stand_in_channel"])
+        if nb.get("delta_by_hand"):
+            res["delta_by_hand"] = 1
     res["sim_cpu_s"] = cpu
     res["bits_simulated"] = len(bits)
     if behavioural:

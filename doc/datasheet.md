@@ -1570,10 +1570,10 @@ bench's first lines (section 14).
 The lane bench first measures the blocks at the corner (section 15.2.8), runs the model on them and calibrates the
 three comparators' seeded mismatch (MISMATCH_SEEDS) by offset_cal on the model of those comparators. It then runs
 spice/tx.sp, rx.sp (its comparators the seeded copies, and every other receiver block a seeded copy of its own,
-RX_MISMATCH), lane.sp, the channel model/channel.sp and the bench sources with the trim codes found, in ngspice
-with one thread (two operating-point pre-runs, then the lane), and checks that the run reached its stop time.
-Last, it sets the model on the lane's own symbols against the transistors. Under the sign-off both dies take the
-corner's vdd. The figures it prints are these.
+RX_MISMATCH), lane.sp, the channel model/channel.sp, each die's supply network model/supply.sp (section 16.2) and
+the bench sources with the trim codes found, in ngspice with one thread (two operating-point pre-runs, then the
+lane), and checks that the run reached its stop time. Last, it sets the model on the lane's own symbols against the
+transistors. Under the sign-off both dies' sources take the corner's vdd. The figures it prints are these.
 
 | figure | meaning | unit |
 |---|---|---|
@@ -1581,7 +1581,7 @@ corner's vdd. The figures it prints are these.
 | bits_compared, bits_missing, bit_lag | bits compared and missing in that window, and the alignment found | bits |
 | eye_height_mv, eye_phase_ps | the eye height of "TORIL lane architecture" at the comparator inputs (ra, rb, rc), and its phase | mV, ps |
 | rclk_width_min_ps, rclk_width_max_ps, rclk_pulses | narrowest and widest rck pulse of the run, and the pulses counted | ps, count |
-| energy_pj_per_bit, power_mw | both supplies' energy (vdd_tx, vdd_rx) over whole 1.6 GHz cycles after start-up over the bits sent, and the same as power | pJ/bit, mW |
+| energy_pj_per_bit, power_mw | the lane's own energy on both dies, each die's current in the lane's own grid branch (Vi_tx, Vi_rx) times its own vdd node, over whole 1.6 GHz cycles after start-up over the bits sent, and the same as power | pJ/bit, mW |
 | sample_delay_min_ps, sample_delay_max_ps | the sampling edge (each edge of ck6g4r) after rdat settles (design review O1) | ps |
 | q_delay_min_ps, q_delay_max_ps | q0..q7 changes after the falling edge of rck1g6 (they are taken at its rising edge) | ps |
 | seed_X, code_X, flag_X, residual_X_mv | comparator X's seed, the code found at vcal, its flag and its residual offset (the model's, the worse of the two crossings at that code) | —, code, —, mV |
@@ -2265,6 +2265,60 @@ the victim's receive die.
 ### 16.1 The bundle's channel
 
 ### 16.2 Supplies
+
+Each die's supply reaches the lane's cells through a stated network, a bench fixture in model/supply.sp, in every lane
+deck, the lane alone included: the ideal source at the interposer's supply plane, the bundle's bumps (R and L) to the
+die node with the bundle's on-die decoupling (C and its series R), then each lane's own grid branch (R, and its local
+decoupling with its series R) to that lane's vdd. The lane bench's two operating-point pre-runs see the same network at
+DC. The die node serves the bundle of nine lanes, and each simulated lane hangs on it through its own branch: the
+victim alone, or the victim and its two neighbours (sections 16.4, 16.5).
+
+| element | value | reason |
+|---|---|---|
+| bump R (each die, the bundle) | 12.5 mΩ | 4 vdd and 4 vss micro-bumps for nine lanes, 25 mΩ a bump with its via and landing, four pairs in parallel |
+| bump L (each die, the bundle) | 25 pH | a vdd-vss pair's loop of 100 pH (bumps, interposer vias, the plane's spreading to the pair), four in parallel |
+| on-die decoupling (the bundle) | 200 pF × cfac | about 20,000 µm² of MOS decap at 10 fF/µm², 156 µm (nine lanes) by 130 µm beside the lanes |
+| its series R | 50 mΩ × rfac | the gates' channels and the grid across the decap field, τ 10 ps; with the bump L it resonates at 2.25 GHz (Q 5.7) |
+| a lane's grid R | 1 Ω × rfac | M1-M4 stripes and vias from the bundle's rails to one lane, 3 mV at a transmitter's 3 mA |
+| a lane's local decoupling | 10 pF × cfac | about 1,000 µm² of MOS decap in the lane's own whitespace |
+| its series R | 0.5 Ω × rfac | τ 5 ps |
+
+vss is ideal, because node 0 is also the channel's return, so a bump pair's loop R and L sit in the vdd branch. The
+bump R and L are the interposer's and stay fixed over corners, as the channel's lines do. The lanes not simulated
+draw nothing from the die node; their DC current (about 3 mA a lane) would lower it by 0.3 mV at most, and their
+ripple is not modelled. The energy row stays the victim's own: the lane bench measures each die's current in the
+victim's own grid branch (a 0 V source between the die node and its grid R) and multiplies it by the victim's own vdd
+node, so a neighbour's current is never counted, and the bench clocks and data sources stay outside as before.
+`--vdd-tx` and `--vdd-rx` set the sources' voltages. The model carries no supply path; the transistor lane is the
+evidence for supply coupling.
+
+The lane alone on this network at tt (`python3 bench/lane.py --corner tt`, schematic, run folder
+build/run/lane-tt-a, 424 bits) gave these figures beside those of the release sign-off of a41e470 on ideal sources
+(section 4).
+
+| figure | ideal sources (a41e470) | stated network | moved |
+|---|---|---|---|
+| bits wrong of 381 | 0 | 0 | — |
+| eye height at the comparator inputs (mV) | 118.8 | 118.4 | −0.4 |
+| recovered-clock pulse, min / max (ps) | 17.48 / 17.65 | 17.47 / 17.63 | −0.01 / −0.02 |
+| energy (pJ/bit) | 0.216 | 0.215 | −0.001 |
+| lane power (mW) | 2.77 | 2.75 | −0.02 |
+| sampling edge after rdat settles, min / max (ps) | 22.29 / 28.81 | 22.30 / 28.83 | +0.01 / +0.02 |
+| q0..q7 after rck1g6's fall, min / max (ps) | 25.7 / 47.1 | 25.9 / 47.2 | +0.2 / +0.1 |
+| model against transistors, eye height error (%) | 3.8 | 3.45 | −0.35 |
+| model against transistors, decision times, rms error (ps) | 1.91 | 1.74 | −0.17 |
+| trim codes A−B, B−C, C−A | −4, 4, −19 | −4, 4, −19 | — |
+| victim's vdd_tx, mean and ripple peak to peak after start-up (mV) | 700, 0 | 697.4, 0.96 | −2.6 |
+| victim's vdd_rx, mean and ripple peak to peak after start-up (mV) | 700, 0 | 698.6, 0.47 | −1.4 |
+
+The lane's own current through its grid R lowers its vdd by 2.6 mV on the transmit die (2.53 mA on average, 2.17 to
+2.97 mA) and by 1.4 mV on the receive die (1.41 mA). The transmitter's ripple is under 1 mV peak to peak because its
+local decap and the bundle's decap carry the switching charge. The eye lost 0.4 mV with the transmitter's lower vdd,
+and the energy, counted on the lane's own lower vdd, fell by 0.5 %. Every timing figure moved by 0.2 ps or less. The
+model's blocks are still measured on ideal sources (bench/blocks.py, unchanged), so the agreement rows now set a
+model with no supply path against transistors on the network; both stay well inside their rows. The run's simulator CPU time was 465 s (sim_cpu_s) on a machine that ran no
+other sign-off, so it cannot be set against section 4's 932 s from another machine; section 14 compares decks side by
+side in one run.
 
 ### 16.3 The model with neighbours
 
