@@ -216,6 +216,11 @@ ARRANGEMENTS = ("alone", "fext", "next")
 SIGNOFF_ARRANGEMENT = "alone"
 
 
+# The encoder leaves reset in state A and its first symbol is bit 2 of the stream (bits 0 and 1 pass while tx_rst
+# is high): found on the lane's waves at tt, and checked on every run with neighbours (_neighbours).
+ENC_SKIP = 2
+
+
 def stand_in_stimulus(bits):
     """A STAND-IN for the model's aggressor stimulus (toril.model.aggressor_stimulus), for building the deck
     before the model's function exists: each neighbour sends PRBS7 from its own seed, half a UI after the
@@ -231,8 +236,10 @@ def aggressor_stimulus(blocks, bits, arrangement):
     find = getattr(model, "aggressor_stimulus", None)
     if find is None or blocks is None:
         return stand_in_stimulus(bits)
-    found = find(blocks, np.asarray(bits), arrangement=arrangement, layout="shielded")
-    out = {"bits": [np.asarray(b, dtype=int)[:len(bits)] for b in found["bits"]],
+    # the model walks the symbols the encoder sends, from state A (0); each neighbour's first ENC_SKIP bits pass
+    # in reset as the victim's do
+    found = find(blocks, [int(b) for b in bits[ENC_SKIP:]], arrangement=arrangement, layout="shielded", start=0)
+    out = {"bits": [np.concatenate([np.zeros(ENC_SKIP, int), np.asarray(b, dtype=int)]) for b in found["bits"]],
            "delta_s": float(found["delta_s"]), "xtalk_mv": float(found.get("xtalk_mv", float("nan"))),
            "stand_in": False}
     if len(out["bits"]) != 2 or any(len(b) != len(bits) for b in out["bits"]):
@@ -582,28 +589,40 @@ def _q_delay(t, w, half):
     return {"q_delay_min_ps": min(qd) * 1e12, "q_delay_max_ps": max(qd) * 1e12}
 
 
-def _neighbours(t, w, vdd):
-    """Each neighbour's symbols after start-up against the victim's: a neighbour that did not send as many
-    symbols as the victim (within 2 %) makes the run no test of the bundle."""
-    own = len(_states_after(t, w, vdd)[0])
+def sent_errors(t, w, vdd, bits, prefix=""):
+    """Symbols of a lane's encoder that differ from its bits walked from state A (bit ENC_SKIP the first), over
+    the bits sent: (errors, symbols compared)."""
+    s = t > TX_RST_END / 2
+    _, states = measure.symbol_states(t[s], w[f"{prefix}sa"][s], w[f"{prefix}sb"][s], w[f"{prefix}sc"][s], vdd / 2)
+    want = np.asarray(model.walk([int(b) for b in bits[ENC_SKIP:]], 0))
+    n = min(len(want), len(states))
+    return int(np.count_nonzero(states[:n] != want[:n])) + (len(want) - n), n
+
+
+def _neighbours(t, w, vdd, nb, bits):
+    """Each neighbour sent the bits it was given (its encoder's states, as the victim's): a neighbour that sent
+    other symbols, or fewer, makes the run no test of the bundle."""
+    out = {}
     try:
-        counts = [len(_states_after(t, w, vdd, prefix=f"{n}_")[0]) for n in NEIGHBOURS]
+        for name, prefix, b in (("victim", "", bits), *((n, f"{n}_", nb) for n, nb in zip(NEIGHBOURS, nb["bits"]))):
+            out[f"{name}_symbol_errors"], out[f"{name}_symbols"] = sent_errors(t, w, vdd, b, prefix)
     except ValueError as err:
-        raise RuntimeError(f"a neighbour sent no symbol: {err}") from err
-    if min(counts) < 0.98 * own:
-        raise RuntimeError(f"the neighbours sent {counts} symbols after start-up against the victim's {own}")
-    return {"neighbour_symbols_min": min(counts), "victim_symbols": own}
+        raise RuntimeError(f"a lane sent no symbol: {err}") from err
+    wrong = {k: v for k, v in out.items() if k.endswith("_errors") and v}
+    if wrong:
+        raise RuntimeError(f"the lanes' encoders did not send their bits: {wrong}")
+    return out
 
 
-def analyse(t, w, bits, vdd_tx, vdd_rx, tstop, vdd_nb=None):
+def analyse(t, w, bits, vdd_tx, vdd_rx, tstop, vdd_nb=None, nb=None):
     """Every figure of the run. A figure that can't be decided is left out (its row then fails as unmeasured)
     and named in the returned list of problems; the run itself must have reached its stop time."""
     if t[-1] < tstop * 0.999:
         raise RuntimeError(f"the run stopped at {t[-1]*1e9:.3f} ns of {tstop*1e9:.3f} ns")
     half = vdd_rx / 2
     out, problems = {}, []
-    if "n1_sa" in w:
-        out.update(_neighbours(t, w, vdd_nb or vdd_tx))
+    if nb is not None:
+        out.update(_neighbours(t, w, vdd_nb or vdd_tx, nb, bits))
     for name, part in (("bit errors", lambda: _bits(t, w, bits, half)), ("eye height", lambda: _eye(t, w, vdd_tx)),
                        ("pulse widths", lambda: _pulses(t, w, half)), ("energy", lambda: _energy(t, w, tstop)),
                        ("sampling edge", lambda: _sampling(t, w, half)), ("q delay", lambda: _q_delay(t, w, half))):
@@ -823,7 +842,7 @@ def main(argv=None):
     progress.phase("figures")
     t, w = read_waves(folder / "lane_waves.txt")
     try:
-        res, problems = analyse(t, w, bits, vdd_tx, vdd_rx, tstop, vdd_rx if arrangement == "next" else vdd_tx)
+        res, problems = analyse(t, w, bits, vdd_tx, vdd_rx, tstop, vdd_rx if arrangement == "next" else vdd_tx, nb)
     except RuntimeError as err:
         print(f"lane: {err}", file=sys.stderr)
         return 1

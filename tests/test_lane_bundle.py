@@ -105,15 +105,28 @@ def test_stand_in_is_named():
     assert not np.array_equal(s["bits"][0], BITS)
 
 
-def test_neighbours_that_did_not_send_fail():
-    t = np.arange(0, 6e-9, 1e-12)
-    vdd = 0.7
-    sa = vdd * (np.floor(t / lane.UI) % 3 == 0)
-    sb = vdd * (np.floor(t / lane.UI) % 3 == 1)
-    sc = vdd * (np.floor(t / lane.UI) % 3 == 2)
-    w = {"sa": sa, "sb": sb, "sc": sc, "n1_sa": sa, "n1_sb": sb, "n1_sc": sc,
-         "n2_sa": np.full_like(t, vdd), "n2_sb": 0 * t, "n2_sc": 0 * t}
-    with pytest.raises(RuntimeError):
-        lane._neighbours(t, w, vdd)
-    w.update(n2_sa=sa, n2_sb=sb, n2_sc=sc)
-    assert lane._neighbours(t, w, vdd)["neighbour_symbols_min"] == lane._neighbours(t, w, vdd)["victim_symbols"]
+def encoder_waves(t, bits, vdd, t0=0.8e-9, prefix=""):
+    """One-hot encoder outputs for bits walked from state A, symbol k (bit ENC_SKIP + k) from t0 + k UI."""
+    states = np.asarray(lane.model.walk([int(b) for b in bits[lane.ENC_SKIP:]], 0))
+    k = np.clip(np.floor((t - t0) / lane.UI).astype(int), -1, len(states) - 1)
+    now = np.where(k < 0, 0, states[np.maximum(k, 0)])
+    return {f"{prefix}s{w}": vdd * (now == j) for j, w in enumerate("abc")}
+
+
+def test_neighbours_send_their_bits():
+    t = np.arange(0, 0.8e-9 + 34 * lane.UI, 1e-12)
+    bits = lane.prbs.prbs7(36)
+    mine = dict(lane.stand_in_stimulus(bits), arrangement="fext")
+    w = {**encoder_waves(t, bits, 0.7), **encoder_waves(t, mine["bits"][0], 0.7, 0.84e-9, "n1_"),
+         **encoder_waves(t, mine["bits"][1], 0.7, 0.84e-9, "n2_")}
+    out = lane._neighbours(t, w, 0.7, mine, bits)
+    assert out["n1_symbol_errors"] == out["n2_symbol_errors"] == out["victim_symbol_errors"] == 0
+    assert out["n2_symbols"] == 34
+    # a neighbour that sent the victim's bits instead of its own
+    w.update(encoder_waves(t, bits, 0.7, 0.84e-9, "n2_"))
+    with pytest.raises(RuntimeError, match="did not send"):
+        lane._neighbours(t, w, 0.7, mine, bits)
+    # a neighbour stuck in state A
+    w.update({"n2_sa": np.full_like(t, 0.7), "n2_sb": 0 * t, "n2_sc": 0 * t})
+    with pytest.raises(RuntimeError, match="no symbol"):
+        lane._neighbours(t, w, 0.7, mine, bits)
