@@ -46,6 +46,37 @@ lane-tt-tx665-rx735: venv
 	$(PY) bench/lane.py --corner tt --vdd-tx 0.665 --vdd-rx 0.735 --out build/run/$@ > build/run/$@.txt; \
 		s=$$?; echo "== $@"; cat build/run/$@.txt; exit $$s
 
+# ---- the lane among its neighbours ------------------------------------------------------------------
+
+# The lane between two neighbours (datasheet section 16), by hand: each run's figures in build/run/ARRANGEMENT/
+# CORNER.txt. lane-fext and lane-alone: the victim between two FEXT neighbours and the lane alone on the same supply
+# network at $(BUNDLE_CORNERS) (about 10-25 CPU minutes a run; make -j2). lane-next: the neighbours sending from the
+# receive die (NEXT) at ss_hot and ff_hot. lane-cost: FEXT and alone at $(CORNER) started together (make -j2
+# lane-cost), then the ratio of their simulator CPU seconds.
+BUNDLE_CORNERS ?= tt ss_hot ss_cold ff_hot ff_cold
+LANE_FEXT := $(addprefix lane-fext-,$(BUNDLE_CORNERS))
+LANE_ALONE := $(addprefix lane-alone-,$(BUNDLE_CORNERS))
+LANE_NEXT := lane-next-ss_hot lane-next-ff_hot
+.PHONY: lane-fext lane-alone lane-next lane-cost lane-cost-fext lane-cost-alone $(LANE_FEXT) $(LANE_ALONE) $(LANE_NEXT)
+lane-fext: $(LANE_FEXT)
+lane-alone: $(LANE_ALONE)
+lane-next: $(LANE_NEXT)
+$(LANE_FEXT) $(LANE_ALONE) $(LANE_NEXT): venv
+	@a=$$(echo $@ | cut -d- -f2); c=$$(echo $@ | cut -d- -f3-); mkdir -p build/run/$$a; \
+	echo "lane: $$a at $$c (build/run/$$a/$$c)" >&2; \
+	$(PY) bench/lane.py --corner $$c --arrangement $$a --out build/run/$$a/$$c > build/run/$$a/$$c.txt; \
+	s=$$?; echo "== $@ (exit $$s)"; cat build/run/$$a/$$c.txt; exit $$s
+lane-cost: lane-cost-fext lane-cost-alone
+	@f=$$(sed -n 's/^sim_cpu_s = //p' build/run/cost/fext-$(CORNER).txt); \
+	a=$$(sed -n 's/^sim_cpu_s = //p' build/run/cost/alone-$(CORNER).txt); \
+	test -n "$$f" -a -n "$$a" || { echo "lane-cost: a run gave no sim_cpu_s" >&2; exit 1; }; \
+	echo "sim_cpu_s_fext = $$f"; echo "sim_cpu_s_alone = $$a"; \
+	echo "cpu_ratio = $$(python3 -c "print(round($$f / $$a, 3))")"
+lane-cost-fext lane-cost-alone: venv
+	@a=$$(echo $@ | cut -d- -f3); mkdir -p build/run/cost; \
+	$(PY) bench/lane.py --corner $(CORNER) --arrangement $$a --out build/run/cost/$$a-$(CORNER) \
+		> build/run/cost/$$a-$(CORNER).txt
+
 # ---- model, logic and flow --------------------------------------------------------------------------
 
 # The statistical model at one corner: the blocks measured on transistors, then the model's figures.

@@ -130,3 +130,18 @@ def test_neighbours_send_their_bits():
     w.update({"n2_sa": np.full_like(t, 0.7), "n2_sb": 0 * t, "n2_sc": 0 * t})
     with pytest.raises(RuntimeError, match="no symbol"):
         lane._neighbours(t, w, 0.7, mine, bits)
+
+
+def test_xtalk_compare():
+    import lane_xtalk
+    t = np.arange(0, 0.8e-9 + 60 * lane.UI, 0.5e-12)
+    w = encoder_waves(t, lane.prbs.prbs7(62), 0.7)
+    w.update({r: 0.15 + 0.1 * w[s] / 0.7 for r, s in (("ra", "sa"), ("rb", "sb"), ("rc", "sc"))})
+    w.update(vdd_tx=np.full_like(t, 0.697), vdd_rx=np.full_like(t, 0.698))
+    among = dict(w, ra=w["ra"] + 1e-3, vdd_tx=w["vdd_tx"] - 2e-4)
+    out = lane_xtalk.compare((t, w), (t, among), 0.7)
+    assert out["xtalk_ab_anywhere_mv"] == pytest.approx(1.0) and out["xtalk_ca_sampling_mv"] == pytest.approx(1.0)
+    assert out["xtalk_bc_anywhere_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert out["vdd_tx_change_mv"] == pytest.approx(0.2) and out["vdd_rx_change_mv"] == 0
+    with pytest.raises(ValueError):
+        lane_xtalk.compare((t, w), (t + 1e-12, among), 0.7)

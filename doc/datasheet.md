@@ -1566,6 +1566,7 @@ The sign-off's benches come first, then the blocks' benches run by hand.
 | rx_back | bench/rx_back_check.py, bench/rx_back.sp | the three dividers and des on an ideal recovered clock and PRBS7 | `python3 bench/rx_back_check.py --corner C` |
 | des_keep | bench/des_keep.py | des's slow latches under mismatch | `python3 bench/des_keep.py --corner C` |
 | crossings | bench/crossings.py | each block's shortest bench at the crossed corners | `python3 bench/crossings.py` |
+| lane_xtalk | bench/lane_xtalk.py | the victim's comparator differences among its neighbours less the same alone, from two lane runs at one corner (section 16.4) | `python3 bench/lane_xtalk.py build/run/alone/C build/run/fext/C` |
 | cost_table | bench/cost_table.py | the cost tables of section 14 from a sign-off run's folder | `python3 bench/cost_table.py build/signoff/toril` |
 
 ### 15.2 Figures of the sign-off's benches
@@ -1599,12 +1600,25 @@ transistors. Under the sign-off both dies' sources take the corner's vdd. The fi
 | crossing_model_error_ps, crossing_model_mean_ps, crossings_compared | rms and mean of model less transistor decision times (the later deciding comparator's output), and the decisions compared | ps, count |
 | model_* | the model's hold, setup, divider, hold race, race, timing margin, largest residual and calibration time at the corner (section 15.2.2) | as there |
 | sim_cpu_s, bits_simulated | ngspice's CPU time of the lane decks, and the bits simulated | s, bits |
+| neighbours, neighbours_next | with neighbours: their number (2), and 1 where they send from the receive die (NEXT) | count, — |
+| delta_ps, model_xtalk_mv | the neighbours' lag after the victim and the model's crosstalk on the victim's worst symbols for the bits they send (toril.model.aggressor_stimulus) | ps, mV |
+| victim_symbol_errors, n1_symbol_errors, n2_symbol_errors, and _symbols | each lane's encoder states that differ from its bits walked from state A, and the symbols compared; any error fails the run | symbols |
+| stand_in_stimulus, stand_in_channel, delta_by_hand | 1 where a run by hand took the bench's stand-in stimulus or channel, or a δ given by hand: never a signed figure | — |
 
 By hand, `python3 bench/lane.py --corner tt [--vdd-tx V --vdd-rx V] [--behavioural all|enc,drv,...] [--out DIR]`
 runs the lane outside the sign-off. `--behavioural` replaces the named cells by the stand-ins of model/behavioural/,
 which served the loop's first closure only and never give a signed figure. `--probe v(NODE)` (repeatable) writes
 further vectors to lane_probes.txt in the run folder as time and value pairs, for example des's latch nodes
 v(xlane.xrx.xdes.xbb1x).
+
+`--arrangement alone|fext|next` (or `--alone`, `--next`) chooses the lane alone on model/channel.sp or the middle lane
+of three on the bundle's model/channel_bundle_shielded.sp (section 16.4). With neighbours, each neighbour is a whole
+transmitter (spice/tx.sp) with its own bench clocks, data, reset and bias current, the victim's sources δ later,
+sending the bits that toril.model.aggressor_stimulus finds worst for the victim's bits on the blocks the run
+measured; its far end is terminated by a term cell. Its encoder outputs are saved, checked against its bits and
+handed to the model for the agreement rows. `--delta-ps` sets δ by hand. Where the model gives no stimulus (with
+`--no-model`) or the bundle's channel is missing, the bench takes a named stand-in, says NOT A SIGNED RUN on
+stderr and prints stand_in_stimulus or stand_in_channel = 1; under the sign-off it refuses both and fails.
 
 #### 15.2.2 model
 
