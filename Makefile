@@ -28,7 +28,8 @@ venv: $(VENV)/.done
 
 # ---- lane -------------------------------------------------------------------------------------------
 
-# The lane at one corner (the typical by default), transistors, PRBS7 through the channel; prints its figures.
+# The lane at one corner (the typical by default), transistors, PRBS7 through the bundle's channel between two
+# neighbours sending from the same die (FEXT, datasheet section 16.4); prints its figures.
 # This is signoff's lane bench run by hand (run folder build/run/lane-$(CORNER)); `signoff sim signoff/toril.toml
 # lane --corner tt` runs the same bench and judges its rows. It says on stderr which phase it is in.
 lane: venv

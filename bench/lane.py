@@ -1,7 +1,9 @@
 # ======================================================================================================
 # lane.py: the whole transistor lane on PRBS7 at one corner
 # ======================================================================================================
-"""TORIL lane bench: the model part, then the transistor lane through the channel and its figures."""
+"""TORIL lane bench: the model part, then the transistor lane through the channel and its figures. The lane is
+the middle lane of three on the bundle's channel, its two neighbours whole transmitters sending the bits that the
+model finds worst (--alone: the lane alone on the lone channel), each die's supply through model/supply.sp."""
 import argparse
 import inspect
 import json
@@ -211,9 +213,9 @@ def supplies(vdd_tx=None, vdd_rx=None, dies=("tx", "rx"), branches=None):
 BUNDLE_CHANNEL = "model/channel_bundle_shielded.sp"
 NEIGHBOURS = ("n1", "n2")
 ARRANGEMENTS = ("alone", "fext", "next")
-# the arrangement of the sign-off's lane bench and of a run by hand without --arrangement (under signoff no
-# stand-in is ever taken): alone until the bundle's channel and the model's aggressor stimulus are in the tree
-SIGNOFF_ARRANGEMENT = "alone"
+# the arrangement of the sign-off's lane bench and of a run by hand without --arrangement: the middle lane of
+# three, its neighbours sending from the same die (under signoff no stand-in is ever taken)
+SIGNOFF_ARRANGEMENT = "fext"
 
 
 # The encoder leaves reset in state A and its first symbol is bit 2 of the stream (bits 0 and 1 pass while tx_rst

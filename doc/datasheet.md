@@ -1584,7 +1584,9 @@ spice/tx.sp, rx.sp (its comparators the seeded copies, and every other receiver 
 RX_MISMATCH), lane.sp, the channel model/channel.sp, each die's supply network model/supply.sp (section 16.2) and
 the bench sources with the trim codes found, in ngspice with one thread (two operating-point pre-runs, then the
 lane), and checks that the run reached its stop time. Last, it sets the model on the lane's own symbols against the
-transistors. Under the sign-off both dies' sources take the corner's vdd. The figures it prints are these.
+transistors. Under the sign-off the lane is the middle lane of three, its neighbours sending from the same die
+(FEXT, section 16.4) on the bundle's channel model/channel_bundle_shielded.sp in place of model/channel.sp, and both
+dies' sources take the corner's vdd. The figures it prints are these.
 
 | figure | meaning | unit |
 |---|---|---|
