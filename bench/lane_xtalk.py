@@ -11,8 +11,13 @@ start-up (MEAS_START) and up to 1 ns before the end. It prints, for A-B, B-C and
 eye's sampling phase of the run alone (each symbol's time plus eye_phase) and the largest anywhere, and the largest
 change of the victim's own vdd_tx and vdd_rx. It holds the channel's crosstalk and the supply's together, and a
 shift of an edge in time shows as a change on the edge, so "anywhere" is an upper bound of the crosstalk.
+
+--model sets the model's superposition beside it: toril/model.py model_for_lane on the victim's symbols of the run
+among neighbours, with and without the neighbours' symbols, on the blocks that run measured (its _model folder),
+the same figures of the model's waves (model_xtalk_*; no supply path, trip points 0).
 """
 import argparse
+import json
 import sys
 from pathlib import Path
 
@@ -20,6 +25,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import lane  # noqa: E402
+import model as model_bench  # noqa: E402
 
 DIFFS = (("ab", "ra", "rb"), ("bc", "rb", "rc"), ("ca", "rc", "ra"))
 
@@ -47,10 +53,28 @@ def compare(alone, among, vdd):
     return out
 
 
+def model_compare(among, folder, vdd):
+    """The model's waves on the run's victim symbols with the neighbours' symbols less without them: the
+    figures of compare(), named model_xtalk_*."""
+    t, w = among
+    blocks = json.loads((folder.parent / (folder.name + "_model") / "blocks.json").read_text())
+    nb = json.loads((folder.parent / (folder.name + "_bundle.json")).read_text())
+    sym_t, sym_s = lane._states_after(t, w, vdd)
+    aggressors = [lane._states_after(t, w, vdd, prefix=f"{n}_") for n in lane.NEIGHBOURS]
+    alone = model_bench.model_for_lane(blocks, sym_s, sym_t, t, [0.0] * 3)
+    mixed = model_bench.model_for_lane(blocks, sym_s, sym_t, t, [0.0] * 3, aggressors=aggressors,
+                                       arrangement=nb["arrangement"], layout="shielded")
+    base = dict(w)
+    waves = [dict(base, ra=r[0], rb=r[1], rc=r[2]) for r in (alone, mixed)]
+    out = compare((t, waves[0]), (t, waves[1]), vdd)
+    return {f"model_{k}": v for k, v in out.items() if k.startswith("xtalk_")}
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("alone", type=Path, help="run folder of the lane alone (holds lane_waves.txt)")
     ap.add_argument("among", type=Path, help="run folder of the lane among its neighbours")
+    ap.add_argument("--model", action="store_true", help="the model's superposition beside it")
     ap.add_argument("--vdd", type=float, default=None, help="the transmit die's vdd (default the corner's, from "
                                                               "the run alone's header)")
     args = ap.parse_args(argv)
@@ -58,7 +82,10 @@ def main(argv=None):
     if vdd is None:
         header = (args.alone / "header.spice").read_text()
         vdd = float(header.split(".param vdd=")[1].split()[0])
-    out = compare(lane.read_waves(args.alone / "lane_waves.txt"), lane.read_waves(args.among / "lane_waves.txt"), vdd)
+    among = lane.read_waves(args.among / "lane_waves.txt")
+    out = compare(lane.read_waves(args.alone / "lane_waves.txt"), among, vdd)
+    if args.model:
+        out.update(model_compare(among, args.among, vdd))
     for k, v in out.items():
         print(f"{k} = {v:.6g}")
     return 0

@@ -580,7 +580,10 @@ The lane bench sends PRBS7 through the channel model, 424 bits, and checks a 381
 comparators carry the seeded mismatch and codes of section 2, and every other receiver block carries a seeded mismatch
 of its own (section 6.1). The deck has the Newton tolerances and largest step of doc/notes/076. The table gives the
 lane bench of the release sign-off of a41e470 (`python3 bench/lane.py --corner C`, schematic) at each corner. The
-model's rows on the same bits are in section 11, and the lane with doubled wire loads is in section 12.
+model's rows on the same bits are in section 11, and the lane with doubled wire loads is in section 12. Those runs
+had ideal supplies and no neighbours. The sign-off's lane bench now runs each die's supply through the network of
+section 16.2 and puts the lane between two neighbours (section 16.4), where its figures at each corner are given
+beside the lane alone on the same network.
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | limit |
 |---|---|---|---|---|---|---|
@@ -1524,6 +1527,28 @@ project. The flow bench's own Python took 129 CPU s beside its steps, against 11
 machine ran slower in that run, and the progress reports cost no CPU that can be told from it. The tables above
 stay those of the run of 1cc755c, whose machine ran nothing else.
 
+### 14.1 The lane among its neighbours
+
+The lane deck with two FEXT neighbours (section 16.4) and the lane alone, both on the supply network of section
+16.2, were timed side by side in one run: `make -j2 lane-cost CORNER=tt` started both benches together (schematic,
+424 bits each, one ngspice thread each, on a machine that other runs shared). The deck with neighbours took 958.4
+CPU s of ngspice (sim_cpu_s: the two pre-runs and the transient) and the lane alone 490.0 s, 1.96 times as much
+(2.26 against 1.16 CPU s a simulated bit). The rest of each bench (the blocks, the model, the calibration and,
+with neighbours, the model's search for the worst aggressor bits) took 124.6 and 123.6 CPU s, so the search costs
+about a second. The runs at the other corners were not started together, and their ratios (section 16.4) are
+given for reference only.
+
+The sign-off's lane bench runs at five corners, so with neighbours it adds about 0.96 times its five lane decks'
+CPU. This was not measured as a whole CI; these are estimates from the ratio. On the decks of the release sign-off
+of a41e470 (897 to 1024 CPU s a corner, 4748 s in all, section 4) that is about 76 CPU minutes, and each lane
+bench, on one core, runs about 15 minutes longer, past the flow's 27 to 35 minutes, so the spec check would
+lengthen by about as much. On the later machine of the CI run of 339ecd5 (143 CPU minutes, 24.6 minutes, lane
+decks 459 to 552 CPU s) it is about 40 CPU minutes, to about 183, with each lane bench about 8 minutes longer. The
+45 minutes on 8 cores and about 200 CPU minutes can therefore hold on the later machine and cannot on the earlier
+one (signoff/pending: ci_wall_time, lane_neighbours_cpu). The architecture's cap on the deck with two neighbours
+is set from this measurement at 2.2 times the lane alone, measured side by side in one run (1.96 measured, and
+about 10 % room).
+
 ## 15. Benches
 
 The benches are plain ngspice decks and Python scripts in bench/. The sign-off runs the command benches of
@@ -1566,7 +1591,7 @@ The sign-off's benches come first, then the blocks' benches run by hand.
 | rx_back | bench/rx_back_check.py, bench/rx_back.sp | the three dividers and des on an ideal recovered clock and PRBS7 | `python3 bench/rx_back_check.py --corner C` |
 | des_keep | bench/des_keep.py | des's slow latches under mismatch | `python3 bench/des_keep.py --corner C` |
 | crossings | bench/crossings.py | each block's shortest bench at the crossed corners | `python3 bench/crossings.py` |
-| lane_xtalk | bench/lane_xtalk.py | the victim's comparator differences among its neighbours less the same alone, from two lane runs at one corner (section 16.4) | `python3 bench/lane_xtalk.py build/run/alone/C build/run/fext/C` |
+| lane_xtalk | bench/lane_xtalk.py | the victim's comparator differences among its neighbours less the same alone, from two lane runs at one corner, and with --model the model's superposition on the same symbols (section 16.4) | `python3 bench/lane_xtalk.py --model build/run/alone/C build/run/fext/C` |
 | cost_table | bench/cost_table.py | the cost tables of section 14 from a sign-off run's folder | `python3 bench/cost_table.py build/signoff/toril` |
 
 ### 15.2 Figures of the sign-off's benches
@@ -2352,10 +2377,10 @@ The lane's own current through its grid R lowers its vdd by 2.6 mV on the transm
 2.97 mA) and by 1.4 mV on the receive die (1.41 mA). The transmitter's ripple is under 1 mV peak to peak because its
 local decap and the bundle's decap carry the switching charge. The eye lost 0.4 mV with the transmitter's lower vdd,
 and the energy, counted on the lane's own lower vdd, fell by 0.5 %. Every timing figure moved by 0.2 ps or less. The
-model's blocks are still measured on ideal sources (bench/blocks.py, unchanged), so the agreement rows now set a
-model with no supply path against transistors on the network; both stay well inside their rows. The run's simulator CPU time was 465 s (sim_cpu_s) on a machine that ran no
-other sign-off, so it cannot be set against section 4's 932 s from another machine; section 14 compares decks side by
-side in one run.
+model's blocks are still measured on ideal sources (bench/blocks.py, unchanged), so the agreement rows now set a model
+with no supply path against transistors on the network; both stay well inside their rows. The run's simulator CPU time
+was 465 s (sim_cpu_s) on a machine that ran no other sign-off, so it cannot be set against section 4's 932 s from
+another machine; section 14 compares decks side by side in one run.
 
 ### 16.3 The model with neighbours
 
