@@ -2476,7 +2476,124 @@ toril/model.py model_for_lane with the neighbours' own symbols as the transistor
 
 ### 16.4 The lane between two neighbours (FEXT)
 
+The sign-off's lane bench is the middle lane of three (`python3 bench/lane.py --corner C`, the default arrangement
+fext). The victim is the lane of section 4: its transmitter, the victim's three lines of the bundle's channel
+(model/channel_bundle_shielded.sp, section 16.1, pads inside) and its receiver, with its seeded mismatch, seeds and
+trim codes as before. Each neighbour is a whole transmitter (spice/tx.sp: txck, ser, enc, drv, bias_tx) on its own
+grid branch from the transmit die's node (section 16.2), with its own copy of the bench clocks, data sources, reset
+and 25 µA bias current, each the victim's source δ later, so one bundle shares one clock. The neighbours send the bits
+that toril.model.aggressor_stimulus finds worst for the victim's bits at the worst δ, on the blocks that the same run
+measured (section 16.3). The encoder's first symbol is bit 2 of the stream, in state A, so the model walks the bits
+from there, and every run checks each lane's encoder states against its bits (victim_symbol_errors, n1_symbol_errors,
+n2_symbol_errors; 0 of 422 in every run below). The neighbours' far ends are terminated by term cells on the receive
+die's node. term draws no supply current (its star returns through its own R and C to vss), so it sits on the die node
+itself. The neighbours' receivers are not simulated, so the receive die carries the victim's current only. The two
+operating-point pre-runs hold the neighbours in reset as they hold the victim. The agreement rows take the neighbours'
+encoder outputs as the model's aggressor symbols (model_for_lane with aggressors). `python3 bench/lane.py --alone
+--corner C` runs the lane alone on the lone channel model/channel.sp on the same supply network, so the neighbours'
+cost is plain.
+
+The table gives both at each corner (`make lane-alone` and `make lane-fext`, that is `python3 bench/lane.py --corner C
+--arrangement alone|fext --out build/run/ARRANGEMENT/C`, and at tt the two runs of `make -j2 lane-cost CORNER=tt`;
+schematic, 424 bits, 381 compared), with the difference between the two runs' victim waves (`python3
+bench/lane_xtalk.py --model build/run/alone/C build/run/fext/C`, schematic, and the model's superposition on the same
+symbols, model; at tt the folders are build/run/cost/alone-tt and fext-tt). The runs were made two at a time on a
+machine that other runs shared.
+
+| figure (schematic) | tt | ss_hot | ss_cold | ff_hot | ff_cold | limit |
+|---|---|---|---|---|---|---|
+| bits wrong of 381, alone / FEXT | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 |
+| eye height at the comparator inputs (mV), alone / FEXT | 118.4 / 118.3 | 88.5 / 88.1 | 94.9 / 94.6 | 141.9 / 141.5 | 143.8 / 143.7 | ≥ 75 |
+| recovered-clock pulse, min (ps), alone / FEXT | 17.47 / 17.48 | 19.80 / 19.80 | 18.80 / 18.82 | 17.10 / 17.11 | 16.69 / 16.70 | ≥ 15 |
+| recovered-clock pulse, max (ps), alone / FEXT | 17.63 / 17.64 | 20.19 / 20.19 | 19.04 / 19.04 | 17.25 / 17.26 | 16.86 / 16.87 | ≤ 50 (own ≤ 22) |
+| energy, the victim's own (pJ/bit), alone / FEXT | 0.215 / 0.215 | 0.184 / 0.184 | 0.185 / 0.185 | 0.251 / 0.252 | 0.246 / 0.246 | ≤ 0.7 at tt |
+| sampling edge after rdat settles, min (ps), alone / FEXT | 22.30 / 22.31 | 25.33 / 25.32 | 23.94 / 23.94 | 21.74 / 21.71 | 20.91 / 20.94 | own ≥ 17.9 |
+| sampling edge after rdat settles, max (ps), alone / FEXT | 28.83 / 28.83 | 34.10 / 34.10 | 31.74 / 31.74 | 27.69 / 27.70 | 26.61 / 26.61 | own ≤ 37 |
+| q0..q7 after rck1g6's fall, max (ps), alone / FEXT | 47.2 / 47.2 | 67.7 / 67.7 | 61.9 / 61.9 | 39.1 / 39.1 | 35.4 / 35.4 | own ≤ 250 |
+| model against transistors, eye height error (%), alone / FEXT | 3.45 / 4.18 | 3.22 / 3.11 | 1.94 / 2.03 | 6.53 / 7.24 | 4.74 / 5.57 | ≤ 20 |
+| model against transistors, decision times, rms (ps), alone / FEXT | 1.74 / 1.74 | 1.12 / 1.12 | 1.19 / 1.20 | 2.40 / 2.39 | 2.23 / 2.22 | ≤ 3 |
+| simulator CPU time of the lane decks (s), alone / FEXT | 490 / 958 | 457 / 970 | 520 / 1123 | 517 / 1074 | 610 / 1215 | — |
+| neighbours' cost: eye (mV) | −0.18 | −0.43 | −0.22 | −0.33 | −0.19 | — |
+| neighbours' cost: sampling edge min / max (ps) | +0.02 / +0.00 | −0.01 / −0.00 | +0.00 / +0.00 | −0.03 / +0.00 | +0.03 / −0.00 | — |
+| neighbours' cost: sampling edge min, UI | +0.0002 | −0.0001 | +0.0000 | −0.0004 | +0.0004 | — |
+| neighbours' cost: rck pulse min / max (ps) | +0.00 / +0.00 | +0.00 / +0.00 | +0.02 / −0.00 | +0.01 / +0.01 | +0.02 / +0.01 | — |
+| neighbours' cost: q max (ps) | −0.01 | +0.00 | −0.00 | +0.01 | −0.02 | — |
+| δ, the model's (ps) | 33.0 | 30.0 | 30.0 | 36.0 | 36.0 | — |
+| the model's crosstalk on the worst symbols (mV) | 0.226 | 0.159 | 0.173 | 0.275 | 0.284 | — |
+| difference change at the sampling phase, A−B / B−C / C−A (mV) | 0.27 / 1.42 / 1.68 | 0.21 / 0.94 / 1.13 | 0.23 / 1.04 / 1.25 | 0.32 / 1.79 / 2.10 | 0.40 / 2.05 / 2.36 | — |
+| difference change anywhere, A−B / B−C / C−A (mV) | 0.38 / 2.31 / 2.65 | 0.28 / 1.57 / 1.81 | 0.51 / 1.77 / 2.04 | 0.49 / 2.79 / 3.25 | 0.81 / 3.01 / 3.54 | — |
+| the model's superposition on the run's symbols, at the sampling phase (mV, model) | 0.35 / 1.55 / 1.89 | 0.29 / 1.14 / 1.41 | 0.31 / 1.15 / 1.42 | 0.40 / 1.99 / 2.38 | 0.40 / 2.01 / 2.41 | — |
+| the same anywhere (mV, model) | 0.48 / 2.35 / 2.79 | 0.34 / 1.64 / 1.94 | 0.37 / 1.79 / 2.11 | 0.62 / 2.87 / 3.47 | 0.65 / 2.96 / 3.59 | — |
+| victim's vdd_tx / vdd_rx change (mV) | 0.24 / 0.02 | 0.19 / 0.01 | 0.19 / 0.01 | 0.29 / 0.02 | 0.28 / 0.03 | — |
+| CPU ratio of the decks (started together at tt only) | 1.96 | 2.12 | 2.16 | 2.08 | 1.99 | — |
+
+Every lane row holds at every corner with the neighbours, with the margins it has alone to within the runs'
+resolution. The neighbours take 0.18 to 0.43 mV from the eye (88.1 mV at ss_hot, 13.1 mV over 75), and move every
+timing figure by 0.03 ps or less (0.0004 UI). The victim's energy, counted in its own branch, moves by 0.001 pJ/bit at
+most, so no neighbour's current enters it. The victim's vdd_tx moves by at most 0.29 mV with the neighbours' current
+on the same die node: the bundle's decap and each lane's own grid and decap keep the supply coupling far below the
+channel's.
+
+The victim's comparator differences change with the neighbours by up to 2.36 mV at the eye's sampling phase (C−A at
+ff_cold) and 3.54 mV anywhere, the channel's crosstalk and the supply's together, so the 6 mV budget holds on
+transistors at every corner. B−C and C−A change four to six times as much as A−B. These changes are above the model's
+FEXT crosstalk of section 16.3 (0.44 mV on C−A at tt, 0.55 at ff_cold), which that section takes as the bound over
+every history. The model's own superposition on the same run's symbols (`python3 bench/lane_xtalk.py --model
+build/run/alone/C build/run/fext/C`, model) gives 1.41 to 2.41 mV at the sampling phase on C−A, within 0.3 mV of the
+transistors and above them, so the superposition holds on transistors and the peak-distortion figure is short of it
+(signoff/pending: xtalk_bound_vs_lane). The eye moves by less than the differences: the model puts 0.16 to 0.28 mV of
+these bits' crosstalk on the eye's worst symbols (model_xtalk_mv), and the larger changes fall on symbols that do not
+set the eye. The model's eye-height error grows with the neighbours by up to 0.8 points (7.24 % at ff_hot against 20),
+and the decision times' rms error stays within 0.01 ps of the lane alone's.
+
+The deck with neighbours took 1.96 to 2.16 times the CPU of the lane alone. Only the tt pair was started together
+(section 14.1); the other pairs ran beside other runs.
+
 ### 16.5 The lane with neighbours sending from the receive die (NEXT)
+
+The same deck with the neighbours sending from the victim's receive die (`make lane-next`, that is `python3
+bench/lane.py --corner C --arrangement next --out build/run/next/C`, at ss_hot and ff_hot, and the same command at tt
+by hand; schematic). Each neighbour's transmitter is on its own grid branch from the receive die's node and drives the
+bundle's far ends; the near ends are terminated by term cells on the transmit die's node. δ and the bits are the
+model's for NEXT (toril.model.aggressor_stimulus with arrangement "next"). Beside each run is the lane alone at the
+same corner from section 16.4 (not started together), and the difference of the victim's waves with the model's
+superposition beside it (`python3 bench/lane_xtalk.py --model build/run/alone/C build/run/next/C`; at tt the lane
+alone is build/run/cost/alone-tt). NEXT was not run at ss_cold and ff_cold.
+
+| figure (schematic) | tt | ss_hot | ff_hot | limit |
+|---|---|---|---|---|
+| bits wrong of 381, alone / NEXT | 0 / 0 | 0 / 0 | 0 / 0 | 0 |
+| eye height at the comparator inputs (mV), alone / NEXT | 118.4 / 118.2 | 88.5 / 88.0 | 141.9 / 141.5 | ≥ 75 |
+| recovered-clock pulse, min (ps), alone / NEXT | 17.47 / 17.49 | 19.80 / 19.80 | 17.10 / 17.11 | ≥ 15 |
+| recovered-clock pulse, max (ps), alone / NEXT | 17.63 / 17.64 | 20.19 / 20.19 | 17.25 / 17.25 | ≤ 50 (own ≤ 22) |
+| energy, the victim's own (pJ/bit), alone / NEXT | 0.215 / 0.215 | 0.184 / 0.184 | 0.251 / 0.252 | ≤ 0.7 at tt |
+| sampling edge after rdat settles, min (ps), alone / NEXT | 22.30 / 22.33 | 25.33 / 25.32 | 21.74 / 21.71 | own ≥ 17.9 |
+| sampling edge after rdat settles, max (ps), alone / NEXT | 28.83 / 28.84 | 34.10 / 34.10 | 27.69 / 27.71 | own ≤ 37 |
+| q0..q7 after rck1g6's fall, max (ps), alone / NEXT | 47.2 / 47.2 | 67.7 / 67.7 | 39.1 / 39.1 | own ≤ 250 |
+| model against transistors, eye height error (%), alone / NEXT | 3.45 / 4.18 | 3.22 / 3.07 | 6.53 / 7.21 | ≤ 20 |
+| model against transistors, decision times, rms (ps), alone / NEXT | 1.74 / 1.75 | 1.12 / 1.13 | 2.40 / 2.40 | ≤ 3 |
+| simulator CPU time of the lane decks (s), alone / NEXT | 490 / 984 | 457 / 962 | 517 / 1053 | — |
+| neighbours' cost: eye (mV) | −0.19 | −0.48 | −0.35 | — |
+| neighbours' cost: sampling edge min / max (ps) | +0.03 / +0.01 | −0.01 / −0.00 | −0.03 / +0.02 | — |
+| neighbours' cost: sampling edge min, UI | +0.0004 | −0.0001 | −0.0004 | — |
+| neighbours' cost: rck pulse min / max (ps) | +0.01 / +0.00 | −0.00 / +0.00 | +0.01 / −0.00 | — |
+| neighbours' cost: q max (ps) | −0.00 | +0.01 | +0.02 | — |
+| δ, the model's (ps) | 60.0 | 55.0 | 61.0 | — |
+| the model's crosstalk on the worst symbols (mV) | 0.224 | 0.166 | 0.258 | — |
+| difference change at the sampling phase, A−B / B−C / C−A (mV) | 0.30 / 1.43 / 1.71 | 0.25 / 0.97 / 1.21 | 0.35 / 1.77 / 2.10 | — |
+| difference change anywhere, A−B / B−C / C−A (mV) | 0.40 / 2.30 / 2.69 | 0.29 / 1.54 / 1.74 | 0.54 / 2.79 / 3.30 | — |
+| the model's superposition on the run's symbols, at the sampling phase (mV, model) | 0.34 / 1.54 / 1.88 | 0.30 / 1.15 / 1.45 | 0.38 / 1.96 / 2.34 | — |
+| the same anywhere (mV, model) | 0.51 / 2.38 / 2.88 | 0.34 / 1.65 / 1.91 | 0.66 / 2.88 / 3.53 | — |
+| victim's vdd_tx / vdd_rx change (mV) | 0.01 / 0.21 | 0.01 / 0.22 | 0.02 / 0.34 | — |
+| CPU ratio of the decks (not started together) | 2.01 | 2.11 | 2.03 | — |
+
+Every lane row holds at tt, ss_hot and ff_hot with the NEXT neighbours. The eye loses 0.19 to 0.48 mV (88.0 mV at
+ss_hot), and every timing figure moves by 0.03 ps or less. The neighbours now draw from the receive die: the victim's
+vdd_rx moves by 0.21 to 0.34 mV and its vdd_tx by 0.02 mV or less. The differences change about as much as with FEXT
+(C−A 1.21 to 2.10 mV at the sampling phase, 3.30 mV anywhere at ff_hot), and the model's superposition on the same
+symbols gives 1.45 to 2.34 mV on C−A at the sampling phase, above its NEXT figure of section 16.3, as with FEXT
+(signoff/pending: xtalk_bound_vs_lane). The NEXT deck took 2.01 to 2.11 times the CPU of the lane alone (not started
+together).
 
 ### 16.6 The three-phase code against three single-ended lines
 
