@@ -2374,13 +2374,15 @@ build/run/lane-tt-a, 424 bits) gave these figures beside those of the release si
 | victim's vdd_rx, mean and ripple peak to peak after start-up (mV) | 700, 0 | 698.6, 0.47 | −1.4 |
 
 The lane's own current through its grid R lowers its vdd by 2.6 mV on the transmit die (2.53 mA on average, 2.17 to
-2.97 mA) and by 1.4 mV on the receive die (1.41 mA). The transmitter's ripple is under 1 mV peak to peak because its
-local decap and the bundle's decap carry the switching charge. The eye lost 0.4 mV with the transmitter's lower vdd,
-and the energy, counted on the lane's own lower vdd, fell by 0.5 %. Every timing figure moved by 0.2 ps or less. The
-model's blocks are still measured on ideal sources (bench/blocks.py, unchanged), so the agreement rows now set a model
-with no supply path against transistors on the network; both stay well inside their rows. The run's simulator CPU time
-was 465 s (sim_cpu_s) on a machine that ran no other sign-off, so it cannot be set against section 4's 932 s from
-another machine; section 14 compares decks side by side in one run.
+2.97 mA) and by 1.4 mV on the receive die (1.41 mA). The transmitter's ripple stays under 1 mV peak to peak. The eye
+lost 0.4 mV, and the energy, counted on the lane's own lower vdd, fell by 0.5 %. Every timing figure moved by 0.2 ps
+or less. The model's blocks are still measured on ideal sources (bench/blocks.py, unchanged), so the agreement rows
+now set a model with no supply path against transistors on the network; both stay well inside their rows. The run's
+simulator CPU time was 465 s (sim_cpu_s) on a machine shared with other runs, so it cannot be set against section 4's
+932 s from another machine; section 14.1 compares decks side by side in one run. The lane alone on the network at the
+other four corners (`make lane-alone`, schematic, section 16.4) moved against section 4 as at tt: the eye by 0.2 to
+0.4 mV (88.5 mV at ss_hot against 88.7), the energy by 0.001 to 0.002 pJ/bit, and every timing figure by 0.2 ps or
+less, with no bit wrong.
 
 ### 16.3 The model with neighbours
 
