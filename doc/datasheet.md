@@ -2393,8 +2393,9 @@ model bench's blocks at the corner (section 11), each neighbour with its own sym
 lagging the victim's by a phase δ in [0, UI) because the bench clocks are shared with an offset. The network is
 the bundle's 18-port of section 16.1 (toril/channel.py, bundle_y_matrix), with the pads scaled by cfac at every
 port. The victim keeps the loads of section 11. A neighbour's driver end carries the driver's c_out and its other
-end the star termination. In FEXT the neighbours' drivers sit at the near end (the victim's transmit die), and in
-NEXT at the far end (the victim's receive die). The model carries no supply path, so every figure below is
+end the star termination, without comparator inputs (a few fF), as in the transistor lane's neighbours. In FEXT
+the neighbours' drivers sit at the near end (the victim's transmit die), and in NEXT at the far end (the victim's
+receive die). The model carries no supply path, so every figure below is
 crosstalk through the channel only, and the transistor lane is the evidence for supply coupling (section 16.2).
 The bench says so on stderr and prints supply_path_modelled = 0.
 
@@ -2404,21 +2405,23 @@ history, at each instant of a UI after its symbol, is found by dynamic programmi
 symbol a rotation, over the span in which its edge response has not settled (every wire assignment and every
 history, of either parity of the duty-cycle error). Both neighbours are summed at one instant and one sign, and
 the largest over the instant is the figure at the worst δ. The bench prints that δ as the lag that puts it at the
-victim's eye sampling phase.
+victim's eye sampling phase. On the blocks at tt, one neighbour's peaks agree within 0.5 % with the largest
+crosstalk of a de Bruijn walk through every 6-bit history on all three wire assignments (the walk a little
+higher, because the programme reads its table at the nearest 0.5 ps), shielded and dense alike.
 
-The crosstalk enters the eye and the timing margin as a worst case, not as a distribution. A neighbour's edge acts
-on the victim for 3.7 to 4.9 UI (the edge response's span at tt and ss_hot), so the worst history of both
-neighbours is one state and six rotations of each, which comes about once in (3·2^6)^2, or 4·10^4, symbols. That
-is far more often than 1e-12, so the bounded distribution at 1e-12 is its bound. The eye
-with neighbours is the eye of every history (section 11) less the bound of the difference that each symbol's high
-and low wires make. In the timing margin each deciding comparator's trip moves by the bound of its difference,
-toward the later crossing for the first decision of an interval and toward the earlier for the next. A crossing
-therefore moves by the bound over the input's slope there, and the comparator's measured delay is taken at that
-slope. The bound is taken at both ends of every interval, which the crosstalk of one history cannot always do, so
-the margin is pessimistic. The hold side is one crossing and does not move. The false-winner race takes 8 mV of
-residual offset and the FEXT crosstalk bound together on every comparator in every sign pattern, with every
-rising wire 8 ps late (section 11). Its margin at 1e-12 is the race less Q·√2 times 1 ps, and at least 0 means
-no false winner. Where the away comparator never switches (false_winner_switched = 0), the race is a bound.
+The crosstalk enters the eye and the timing margin as a worst case, not as a distribution. A neighbour's edge acts on
+the victim for 3.7 to 4.9 UI (the edge response's span at tt and ss_hot), so the worst history of both neighbours is
+one state and six rotations of each, which comes about once in (3·2^6)^2, or 4·10^4, symbols. That is far more often
+than 1e-12, so the bounded distribution at 1e-12 is its bound. The eye with neighbours is the eye of every history
+(section 11) less the bound of the difference that each symbol's high and low wires make. In the timing margin each
+deciding comparator's trip moves by the bound of its difference, toward the later crossing for the first decision of
+an interval and toward the earlier for the next. A crossing therefore moves by the bound over the input's slope there,
+and the comparator's measured delay is taken at that slope. The bound is taken at both ends of every interval, which
+the crosstalk of one history cannot always do, so the margin is pessimistic. The hold side is one crossing and does
+not move. The false-winner race takes 8 mV of residual offset and the FEXT crosstalk bound together on every
+comparator in every sign pattern, with every rising wire 8 ps late (section 11). Its margin at 1e-12 is the race less
+Q·√2 times 1 ps, and at least 0 means no false winner. Where the away comparator never switches (false_winner_switched
+= 0), the race is a bound.
 
 The table gives the model bench at the five corners, and at ss_hot with doubled wire loads, with the bundle's
 network (`python3 bench/model.py --corner C`, and `--wscale 2`). Every figure is the model's, on the transistor
@@ -2448,19 +2451,22 @@ In the shielded layout the crosstalk on a comparator's difference is at most 0.5
 on each side, stitched to the plane, leaves little coupling. C−A carries twice A−B's crosstalk because the
 neighbours' outer wires lie beside the victim's A and C, and C−A takes both. The fast corners, with the sharpest
 edges, couple most. With FEXT neighbours the timing margin moves by at most 0.001 UI (0.237 UI at ss_hot, where
-the setup side sets it). NEXT gives the same figures to within 0.0001 UI. The false-winner margin is 76.7 ps or more,
-so no false winner is expected at 1e-12.
+the setup side sets it). NEXT gives the same figures to within 0.0001 UI. The false-winner margin is 76.7 ps or
+more, so no false winner is expected at 1e-12.
 
-The dense layout puts neighbour 1's C 2 µm from the victim's A with no ground line between. Its crosstalk reaches
-6.1 to 11.2 mV on C−A and 5.3 to 9.6 mV on A−B, over the 6 mV budget at every corner, and closes the eye by 5 to
-10 mV. Its margin falls to 0.204 UI at ss_hot, and to 0.139 UI with doubled wire loads, below the stretch row's
-0.15. The dense layout is therefore not used.
+The dense layout puts neighbour 1's C 2 µm from the victim's A with no ground line between. Its crosstalk reaches 6.1
+to 11.2 mV on C−A and 5.3 to 9.6 mV on A−B at the five corners, over the 6 mV budget at every one of them (5.96 mV at
+ss_hot with doubled wire loads, whose slower edges couple less), and closes the eye by 5 to 10 mV. Its margin falls to
+0.204 UI at ss_hot, and to 0.139 UI with doubled wire loads, below the stretch row's 0.15. The dense layout is
+therefore not used.
 
-The figures with neighbours cost the model bench 31 to 44 CPU s of model_cpu_s in the six runs above (two at a
-time on a shared machine), against 19.3 s at tt and 20.6 s at ss_hot for the lane alone before. By hand at tt, on
-the run's blocks beside two other runs, the three arrangements and the code against NRZ took 25.0 to 25.5 CPU s
-(FEXT shielded with the race 11 s, the dense layout 9 to 10 s, NEXT 3 s, the code against NRZ 2 s; each layout's
-cross-section is solved once). The lane bench runs the same model, so it takes the same time more.
+The figures with neighbours cost the model bench 31 to 44 CPU s of model_cpu_s in the six runs above (two at a time on
+a shared machine), against 19.3 s at tt and 20.6 s at ss_hot for the lane alone before. By hand at tt, on the run's
+blocks beside two other runs, the three arrangements and the code against NRZ took 25.0 to 25.5 CPU s (FEXT shielded
+with the race 11 s, the dense layout 9 to 10 s, NEXT 3 s, the code against NRZ 2 s; each layout's cross-section is
+solved once). The lane bench runs the same model, so it takes the same time more. The sign-off runs the model 20 times
+(ten model benches, five lane benches and the five runs of the planted fault dac_sign_swap), so the neighbours add
+about 4 to 8 CPU minutes to it, not yet measured in a whole sign-off.
 
 The transistor lane with two neighbours takes their bits from the model (toril/model.py, aggressor_stimulus), so
 that it runs the case the model finds worst rather than a random pattern that meets it only by chance. For a run
@@ -2623,14 +2629,14 @@ transistor blocks of the run, mV).
 | dense, three NRZ lines | 11.64 | 7.96 | 8.78 | 14.41 | 15.03 | 7.72 |
 | dense, NRZ over code | 1.36 | 1.34 | 1.35 | 1.36 | 1.37 | 1.32 |
 
-In the shielded layout the code couples 2.6 to 2.8 times less than three NRZ lines at every corner, and in the
-dense layout 1.32 to 1.37 times less. At 6.4 GHz the transimpedance from neighbour 1's A, B and C onto the
-victim's C−A is 0.04, 0.08 and 0.15 Ω shielded, but 0.24, 0.75 and 3.95 Ω dense, where the victim's A lies next
-to the neighbour's C (model, toril/model.py bundle_transimpedance with single-ended neighbours, blocks at tt).
-Behind a ground line the three aggressor wires couple with comparable weights, so the code's two opposite-going
-edges and constant current sum cancel much of their sum. Beside an unshielded neighbour one wire pair dominates,
-and that wire swings the same 3 mA in both schemes. The plot below gives the three differences at tt, drawn from the blocks of the run at
-tt (`python3 bench/model.py --corner tt --blocks build/run/model-tt/blocks.json --out build/run/model-tt/replot
---xtalk-plot`, which gives every figure of that run again).
+In the shielded layout the code couples 2.6 to 2.8 times less than three NRZ lines at every corner, and in the dense
+layout 1.32 to 1.37 times less. At 6.4 GHz the transimpedance from neighbour 1's A, B and C onto the victim's C−A is
+0.04, 0.08 and 0.15 Ω shielded, but 0.24, 0.75 and 3.95 Ω dense, where the victim's A lies next to the neighbour's C
+(model, toril/model.py bundle_transimpedance with single-ended neighbours, blocks at tt). Behind a ground line the
+three aggressor wires couple with comparable weights, so the code's two opposite-going edges and constant current sum
+cancel much of their sum. Beside an unshielded neighbour one wire pair dominates, and that wire swings the same 3 mA
+in both schemes. The plot below gives the three differences at tt, drawn from the blocks of the run at tt (`python3
+bench/model.py --corner tt --blocks build/run/model-tt/blocks.json --out build/run/model-tt/replot --xtalk-plot`,
+which gives every figure of that run again).
 
 ![crosstalk of the code and of three NRZ lines at tt, model](plots/xtalk_code_vs_nrz.png)
