@@ -1529,14 +1529,15 @@ stay those of the run of 1cc755c, whose machine ran nothing else.
 
 ### 14.1 The lane among its neighbours
 
-The lane deck with two FEXT neighbours (section 16.4) and the lane alone, both on the supply network of section
-16.2, were timed side by side in one run: `make -j2 lane-cost CORNER=tt` started both benches together (schematic,
-424 bits each, one ngspice thread each, on a machine that other runs shared). The deck with neighbours took 958.4
-CPU s of ngspice (sim_cpu_s: the two pre-runs and the transient) and the lane alone 490.0 s, 1.96 times as much
-(2.26 against 1.16 CPU s a simulated bit). The rest of each bench (the blocks, the model, the calibration and,
-with neighbours, the model's search for the worst aggressor bits) took 124.6 and 123.6 CPU s, so the search costs
-about a second. The runs at the other corners were not started together, and their ratios (section 16.4) are
-given for reference only.
+The lane deck with two FEXT neighbours (section 16.4) and the lane alone, both on the supply network of section 16.2,
+were timed side by side in one run: `make -j2 lane-cost CORNER=tt` started both benches together (schematic, 424 bits
+each, one ngspice thread each, on a machine that other runs shared). The deck with neighbours took 958.4 CPU s of
+ngspice (sim_cpu_s: the two pre-runs and the transient) and the lane alone 490.0 s, 1.96 times as much (2.26 against
+1.16 CPU s a simulated bit). The rest of each bench (the blocks, the model, the calibration and, with neighbours, the
+model's search for the worst aggressor bits) took 124.6 and 123.6 CPU s, so the search costs about a second. The runs
+at the other corners were not started together, and their ratios (section 16.4) are given for reference only. The
+bundle's ladder alone costs 14.1 CPU s for 20 ns against the lone ladder's 2.1 s (section 16.1, `make channel-cost`),
+about 20 s more over the lane's 34 ns, so the two transmitters make most of the 468 s that the deck grew by.
 
 The sign-off's lane bench runs at five corners, so with neighbours it adds about 0.96 times its five lane decks'
 CPU. This was not measured as a whole CI; these are estimates from the ratio. On the decks of the release sign-off
