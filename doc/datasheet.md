@@ -590,7 +590,10 @@ The lane bench sends PRBS7 through the channel model, 424 bits, and checks a 381
 comparators carry the seeded mismatch and codes of section 2, and every other receiver block carries a seeded mismatch
 of its own (section 6.1). The deck has the Newton tolerances and largest step of doc/notes/076. The table gives the
 lane bench of the release sign-off of a41e470 (`python3 bench/lane.py --corner C`, schematic) at each corner. The
-model's rows on the same bits are in section 11, and the lane with doubled wire loads is in section 12.
+model's rows on the same bits are in section 11, and the lane with doubled wire loads is in section 12. Those runs
+had ideal supplies and no neighbours. The sign-off's lane bench now runs each die's supply through the network of
+section 16.2 and puts the lane between two neighbours (section 16.4), where its figures at each corner are given
+beside the lane alone on the same network.
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | limit |
 |---|---|---|---|---|---|---|
@@ -1584,6 +1587,29 @@ project. The flow bench's own Python took 129 CPU s beside its steps, against 11
 machine ran slower in that run, and the progress reports cost no CPU that can be told from it. The tables above
 stay those of the run of 1cc755c, whose machine ran nothing else.
 
+### 14.1 The lane among its neighbours
+
+The lane deck with two FEXT neighbours (section 16.4) and the lane alone, both on the supply network of section 16.2,
+were timed side by side in one run: `make -j2 lane-cost CORNER=tt` started both benches together (schematic, 424 bits
+each, one ngspice thread each, on a machine that other runs shared). The deck with neighbours took 958.4 CPU s of
+ngspice (sim_cpu_s: the two pre-runs and the transient) and the lane alone 490.0 s, 1.96 times as much (2.26 against
+1.16 CPU s a simulated bit). The rest of each bench (the blocks, the model, the calibration and, with neighbours, the
+model's search for the worst aggressor bits) took 124.6 and 123.6 CPU s, so the search costs about a second. The runs
+at the other corners were not started together, and their ratios (section 16.4) are given for reference only. The
+bundle's ladder alone costs 14.1 CPU s for 20 ns against the lone ladder's 2.1 s (section 16.1, `make channel-cost`),
+about 20 s more over the lane's 34 ns, so the two transmitters make most of the 468 s that the deck grew by.
+
+The sign-off's lane bench runs at five corners, so with neighbours it adds about 0.96 times its five lane decks'
+CPU. This was not measured as a whole CI; these are estimates from the ratio. On the decks of the release sign-off
+of a41e470 (897 to 1024 CPU s a corner, 4748 s in all, section 4) that is about 76 CPU minutes, and each lane
+bench, on one core, runs about 15 minutes longer, past the flow's 27 to 35 minutes, so the spec check would
+lengthen by about as much. On the later machine of the CI run of 339ecd5 (143 CPU minutes, 24.6 minutes, lane
+decks 459 to 552 CPU s) it is about 40 CPU minutes, to about 183, with each lane bench about 8 minutes longer. The
+45 minutes on 8 cores and about 200 CPU minutes can therefore hold on the later machine and cannot on the earlier
+one (signoff/pending: ci_wall_time, lane_neighbours_cpu). The architecture's cap on the deck with two neighbours
+is set from this measurement at 2.2 times the lane alone, measured side by side in one run (1.96 measured, and
+about 10 % room).
+
 ## 15. Benches
 
 The benches are plain ngspice decks and Python scripts in bench/. The sign-off runs the command benches of
@@ -1626,6 +1652,7 @@ The sign-off's benches come first, then the blocks' benches run by hand.
 | rx_back | bench/rx_back_check.py, bench/rx_back.sp | the three dividers and des on an ideal recovered clock and PRBS7 | `python3 bench/rx_back_check.py --corner C` |
 | des_keep | bench/des_keep.py | des's slow latches under mismatch | `python3 bench/des_keep.py --corner C` |
 | crossings | bench/crossings.py | each block's shortest bench at the crossed corners | `python3 bench/crossings.py` |
+| lane_xtalk | bench/lane_xtalk.py | the victim's comparator differences among its neighbours less the same alone, from two lane runs at one corner, and with --model the model's superposition on the same symbols (section 16.4) | `python3 bench/lane_xtalk.py --model build/run/alone/C build/run/fext/C` |
 | cost_table | bench/cost_table.py | the cost tables of section 14 from a sign-off run's folder | `python3 bench/cost_table.py build/signoff/toril` |
 
 ### 15.2 Figures of the sign-off's benches
@@ -1640,10 +1667,12 @@ bench's first lines (section 14).
 The lane bench first measures the blocks at the corner (section 15.2.8), runs the model on them and calibrates the
 three comparators' seeded mismatch (MISMATCH_SEEDS) by offset_cal on the model of those comparators. It then runs
 spice/tx.sp, rx.sp (its comparators the seeded copies, and every other receiver block a seeded copy of its own,
-RX_MISMATCH), lane.sp, the channel model/channel.sp and the bench sources with the trim codes found, in ngspice
-with one thread (two operating-point pre-runs, then the lane), and checks that the run reached its stop time.
-Last, it sets the model on the lane's own symbols against the transistors. Under the sign-off both dies take the
-corner's vdd. The figures it prints are these.
+RX_MISMATCH), lane.sp, the channel model/channel.sp, each die's supply network model/supply.sp (section 16.2) and
+the bench sources with the trim codes found, in ngspice with one thread (two operating-point pre-runs, then the
+lane), and checks that the run reached its stop time. Last, it sets the model on the lane's own symbols against the
+transistors. Under the sign-off the lane is the middle lane of three, its neighbours sending from the same die
+(FEXT, section 16.4) on the bundle's channel model/channel_bundle_shielded.sp in place of model/channel.sp, and both
+dies' sources take the corner's vdd. The figures it prints are these.
 
 | figure | meaning | unit |
 |---|---|---|
@@ -1651,7 +1680,7 @@ corner's vdd. The figures it prints are these.
 | bits_compared, bits_missing, bit_lag | bits compared and missing in that window, and the alignment found | bits |
 | eye_height_mv, eye_phase_ps | the eye height of "TORIL lane architecture" at the comparator inputs (ra, rb, rc), and its phase | mV, ps |
 | rclk_width_min_ps, rclk_width_max_ps, rclk_pulses | narrowest and widest rck pulse of the run, and the pulses counted | ps, count |
-| energy_pj_per_bit, power_mw | both supplies' energy (vdd_tx, vdd_rx) over whole 1.6 GHz cycles after start-up over the bits sent, and the same as power | pJ/bit, mW |
+| energy_pj_per_bit, power_mw | the lane's own energy on both dies, each die's current in the lane's own grid branch (Vi_tx, Vi_rx) times its own vdd node, over whole 1.6 GHz cycles after start-up over the bits sent, and the same as power | pJ/bit, mW |
 | sample_delay_min_ps, sample_delay_max_ps | the sampling edge (each edge of ck6g4r) after rdat settles (design review O1) | ps |
 | q_delay_min_ps, q_delay_max_ps | q0..q7 changes after the falling edge of rck1g6 (they are taken at its rising edge) | ps |
 | seed_X, code_X, flag_X, residual_X_mv | comparator X's seed, the code found at vcal, its flag and its residual offset (the model's, the worse of the two crossings at that code) | —, code, —, mV |
@@ -1659,12 +1688,25 @@ corner's vdd. The figures it prints are these.
 | crossing_model_error_ps, crossing_model_mean_ps, crossings_compared | rms and mean of model less transistor decision times (the later deciding comparator's output), and the decisions compared | ps, count |
 | model_* | the model's hold, setup, divider, hold race, race, timing margin, largest residual and calibration time at the corner (section 15.2.2) | as there |
 | sim_cpu_s, bits_simulated | ngspice's CPU time of the lane decks, and the bits simulated | s, bits |
+| neighbours, neighbours_next | with neighbours: their number (2), and 1 where they send from the receive die (NEXT) | count, — |
+| delta_ps, model_xtalk_mv | the neighbours' lag after the victim and the model's crosstalk on the victim's worst symbols for the bits they send (toril.model.aggressor_stimulus) | ps, mV |
+| victim_symbol_errors, n1_symbol_errors, n2_symbol_errors, and _symbols | each lane's encoder states that differ from its bits walked from state A, and the symbols compared; any error fails the run | symbols |
+| stand_in_stimulus, stand_in_channel, delta_by_hand | 1 where a run by hand took the bench's stand-in stimulus or channel, or a δ given by hand: never a signed figure | — |
 
 By hand, `python3 bench/lane.py --corner tt [--vdd-tx V --vdd-rx V] [--behavioural all|enc,drv,...] [--out DIR]`
 runs the lane outside the sign-off. `--behavioural` replaces the named cells by the stand-ins of model/behavioural/,
 which served the loop's first closure only and never give a signed figure. `--probe v(NODE)` (repeatable) writes
 further vectors to lane_probes.txt in the run folder as time and value pairs, for example des's latch nodes
 v(xlane.xrx.xdes.xbb1x).
+
+`--arrangement alone|fext|next` (or `--alone`, `--next`) chooses the lane alone on model/channel.sp or the middle lane
+of three on the bundle's model/channel_bundle_shielded.sp (section 16.4). With neighbours, each neighbour is a whole
+transmitter (spice/tx.sp) with its own bench clocks, data, reset and bias current, the victim's sources δ later,
+sending the bits that toril.model.aggressor_stimulus finds worst for the victim's bits on the blocks the run
+measured; its far end is terminated by a term cell. Its encoder outputs are saved, checked against its bits and
+handed to the model for the agreement rows. `--delta-ps` sets δ by hand. Where the model gives no stimulus (with
+`--no-model`) or the bundle's channel is missing, the bench takes a named stand-in, says NOT A SIGNED RUN on
+stderr and prints stand_in_stimulus or stand_in_channel = 1; under the sign-off it refuses both and fails.
 
 #### 15.2.2 model
 
@@ -2480,6 +2522,62 @@ the neighbours saves 1,503 elements (17 %) in the shielded ladder; the dense lad
 
 ### 16.2 Supplies
 
+Each die's supply reaches the lane's cells through a stated network, a bench fixture in model/supply.sp, in every lane
+deck, the lane alone included: the ideal source at the interposer's supply plane, the bundle's bumps (R and L) to the
+die node with the bundle's on-die decoupling (C and its series R), then each lane's own grid branch (R, and its local
+decoupling with its series R) to that lane's vdd. The lane bench's two operating-point pre-runs see the same network at
+DC. The die node serves the bundle of nine lanes, and each simulated lane hangs on it through its own branch: the
+victim alone, or the victim and its two neighbours (sections 16.4, 16.5).
+
+| element | value | reason |
+|---|---|---|
+| bump R (each die, the bundle) | 12.5 mΩ | 4 vdd and 4 vss micro-bumps for nine lanes, 25 mΩ a bump with its via and landing, four pairs in parallel |
+| bump L (each die, the bundle) | 25 pH | a vdd-vss pair's loop of 100 pH (bumps, interposer vias, the plane's spreading to the pair), four in parallel |
+| on-die decoupling (the bundle) | 200 pF × cfac | about 20,000 µm² of MOS decap at 10 fF/µm², 156 µm (nine lanes) by 130 µm beside the lanes |
+| its series R | 50 mΩ × rfac | the gates' channels and the grid across the decap field, τ 10 ps; with the bump L it resonates at 2.25 GHz (Q 5.7) |
+| a lane's grid R | 1 Ω × rfac | M1-M4 stripes and vias from the bundle's rails to one lane, 3 mV at a transmitter's 3 mA |
+| a lane's local decoupling | 10 pF × cfac | about 1,000 µm² of MOS decap in the lane's own whitespace |
+| its series R | 0.5 Ω × rfac | τ 5 ps |
+
+vss is ideal, because node 0 is also the channel's return, so a bump pair's loop R and L sit in the vdd branch. The
+bump R and L are the interposer's and stay fixed over corners, as the channel's lines do. The lanes not simulated
+draw nothing from the die node; their DC current (about 3 mA a lane) would lower it by 0.3 mV at most, and their
+ripple is not modelled. The energy row stays the victim's own: the lane bench measures each die's current in the
+victim's own grid branch (a 0 V source between the die node and its grid R) and multiplies it by the victim's own vdd
+node, so a neighbour's current is never counted, and the bench clocks and data sources stay outside as before.
+`--vdd-tx` and `--vdd-rx` set the sources' voltages. The model carries no supply path; the transistor lane is the
+evidence for supply coupling.
+
+The lane alone on this network at tt (`python3 bench/lane.py --corner tt`, schematic, run folder
+build/run/lane-tt-a, 424 bits) gave these figures beside those of the release sign-off of a41e470 on ideal sources
+(section 4).
+
+| figure | ideal sources (a41e470) | stated network | moved |
+|---|---|---|---|
+| bits wrong of 381 | 0 | 0 | — |
+| eye height at the comparator inputs (mV) | 118.8 | 118.4 | −0.4 |
+| recovered-clock pulse, min / max (ps) | 17.48 / 17.65 | 17.47 / 17.63 | −0.01 / −0.02 |
+| energy (pJ/bit) | 0.216 | 0.215 | −0.001 |
+| lane power (mW) | 2.77 | 2.75 | −0.02 |
+| sampling edge after rdat settles, min / max (ps) | 22.29 / 28.81 | 22.30 / 28.83 | +0.01 / +0.02 |
+| q0..q7 after rck1g6's fall, min / max (ps) | 25.7 / 47.1 | 25.9 / 47.2 | +0.2 / +0.1 |
+| model against transistors, eye height error (%) | 3.8 | 3.45 | −0.35 |
+| model against transistors, decision times, rms error (ps) | 1.91 | 1.74 | −0.17 |
+| trim codes A−B, B−C, C−A | −4, 4, −19 | −4, 4, −19 | — |
+| victim's vdd_tx, mean and ripple peak to peak after start-up (mV) | 700, 0 | 697.4, 0.96 | −2.6 |
+| victim's vdd_rx, mean and ripple peak to peak after start-up (mV) | 700, 0 | 698.6, 0.47 | −1.4 |
+
+The lane's own current through its grid R lowers its vdd by 2.6 mV on the transmit die (2.53 mA on average, 2.17 to
+2.97 mA) and by 1.4 mV on the receive die (1.41 mA). The transmitter's ripple stays under 1 mV peak to peak. The eye
+lost 0.4 mV, and the energy, counted on the lane's own lower vdd, fell by 0.5 %. Every timing figure moved by 0.2 ps
+or less. The model's blocks are still measured on ideal sources (bench/blocks.py, unchanged), so the agreement rows
+now set a model with no supply path against transistors on the network; both stay well inside their rows. The run's
+simulator CPU time was 465 s (sim_cpu_s) on a machine shared with other runs, so it cannot be set against section 4's
+932 s from another machine; section 14.1 compares decks side by side in one run. The lane alone on the network at the
+other four corners (`make lane-alone`, schematic, section 16.4) moved against section 4 as at tt: the eye by 0.2 to
+0.4 mV (88.5 mV at ss_hot against 88.7), the energy by 0.001 to 0.002 pJ/bit, and every timing figure by 0.2 ps or
+less, with no bit wrong.
+
 ### 16.3 The model with neighbours
 
 The model takes the victim between two neighbours by superposition on the bundle's linear network. The victim's
@@ -2580,7 +2678,124 @@ toril/model.py model_for_lane with the neighbours' own symbols as the transistor
 
 ### 16.4 The lane between two neighbours (FEXT)
 
+The sign-off's lane bench is the middle lane of three (`python3 bench/lane.py --corner C`, the default arrangement
+fext). The victim is the lane of section 4: its transmitter, the victim's three lines of the bundle's channel
+(model/channel_bundle_shielded.sp, section 16.1, pads inside) and its receiver, with its seeded mismatch, seeds and
+trim codes as before. Each neighbour is a whole transmitter (spice/tx.sp: txck, ser, enc, drv, bias_tx) on its own
+grid branch from the transmit die's node (section 16.2), with its own copy of the bench clocks, data sources, reset
+and 25 µA bias current, each the victim's source δ later, so one bundle shares one clock. The neighbours send the bits
+that toril.model.aggressor_stimulus finds worst for the victim's bits at the worst δ, on the blocks that the same run
+measured (section 16.3). The encoder's first symbol is bit 2 of the stream, in state A, so the model walks the bits
+from there, and every run checks each lane's encoder states against its bits (victim_symbol_errors, n1_symbol_errors,
+n2_symbol_errors; 0 of 422 in every run below). The neighbours' far ends are terminated by term cells on the receive
+die's node. term draws no supply current (its star returns through its own R and C to vss), so it sits on the die node
+itself. The neighbours' receivers are not simulated, so the receive die carries the victim's current only. The two
+operating-point pre-runs hold the neighbours in reset as they hold the victim. The agreement rows take the neighbours'
+encoder outputs as the model's aggressor symbols (model_for_lane with aggressors). `python3 bench/lane.py --alone
+--corner C` runs the lane alone on the lone channel model/channel.sp on the same supply network, so the neighbours'
+cost is plain.
+
+The table gives both at each corner (`make lane-alone` and `make lane-fext`, that is `python3 bench/lane.py --corner C
+--arrangement alone|fext --out build/run/ARRANGEMENT/C`, and at tt the two runs of `make -j2 lane-cost CORNER=tt`;
+schematic, 424 bits, 381 compared), with the difference between the two runs' victim waves (`python3
+bench/lane_xtalk.py --model build/run/alone/C build/run/fext/C`, schematic, and the model's superposition on the same
+symbols, model; at tt the folders are build/run/cost/alone-tt and fext-tt). The runs were made two at a time on a
+machine that other runs shared.
+
+| figure (schematic) | tt | ss_hot | ss_cold | ff_hot | ff_cold | limit |
+|---|---|---|---|---|---|---|
+| bits wrong of 381, alone / FEXT | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 |
+| eye height at the comparator inputs (mV), alone / FEXT | 118.4 / 118.3 | 88.5 / 88.1 | 94.9 / 94.6 | 141.9 / 141.5 | 143.8 / 143.7 | ≥ 75 |
+| recovered-clock pulse, min (ps), alone / FEXT | 17.47 / 17.48 | 19.80 / 19.80 | 18.80 / 18.82 | 17.10 / 17.11 | 16.69 / 16.70 | ≥ 15 |
+| recovered-clock pulse, max (ps), alone / FEXT | 17.63 / 17.64 | 20.19 / 20.19 | 19.04 / 19.04 | 17.25 / 17.26 | 16.86 / 16.87 | ≤ 50 (own ≤ 22) |
+| energy, the victim's own (pJ/bit), alone / FEXT | 0.215 / 0.215 | 0.184 / 0.184 | 0.185 / 0.185 | 0.251 / 0.252 | 0.246 / 0.246 | ≤ 0.7 at tt |
+| sampling edge after rdat settles, min (ps), alone / FEXT | 22.30 / 22.31 | 25.33 / 25.32 | 23.94 / 23.94 | 21.74 / 21.71 | 20.91 / 20.94 | own ≥ 17.9 |
+| sampling edge after rdat settles, max (ps), alone / FEXT | 28.83 / 28.83 | 34.10 / 34.10 | 31.74 / 31.74 | 27.69 / 27.70 | 26.61 / 26.61 | own ≤ 37 |
+| q0..q7 after rck1g6's fall, max (ps), alone / FEXT | 47.2 / 47.2 | 67.7 / 67.7 | 61.9 / 61.9 | 39.1 / 39.1 | 35.4 / 35.4 | own ≤ 250 |
+| model against transistors, eye height error (%), alone / FEXT | 3.45 / 4.18 | 3.22 / 3.11 | 1.94 / 2.03 | 6.53 / 7.24 | 4.74 / 5.57 | ≤ 20 |
+| model against transistors, decision times, rms (ps), alone / FEXT | 1.74 / 1.74 | 1.12 / 1.12 | 1.19 / 1.20 | 2.40 / 2.39 | 2.23 / 2.22 | ≤ 3 |
+| simulator CPU time of the lane decks (s), alone / FEXT | 490 / 958 | 457 / 970 | 520 / 1123 | 517 / 1074 | 610 / 1215 | — |
+| neighbours' cost: eye (mV) | −0.18 | −0.43 | −0.22 | −0.33 | −0.19 | — |
+| neighbours' cost: sampling edge min / max (ps) | +0.02 / +0.00 | −0.01 / −0.00 | +0.00 / +0.00 | −0.03 / +0.00 | +0.03 / −0.00 | — |
+| neighbours' cost: sampling edge min, UI | +0.0002 | −0.0001 | +0.0000 | −0.0004 | +0.0004 | — |
+| neighbours' cost: rck pulse min / max (ps) | +0.00 / +0.00 | +0.00 / +0.00 | +0.02 / −0.00 | +0.01 / +0.01 | +0.02 / +0.01 | — |
+| neighbours' cost: q max (ps) | −0.01 | +0.00 | −0.00 | +0.01 | −0.02 | — |
+| δ, the model's (ps) | 33.0 | 30.0 | 30.0 | 36.0 | 36.0 | — |
+| the model's crosstalk on the worst symbols (mV) | 0.226 | 0.159 | 0.173 | 0.275 | 0.284 | — |
+| difference change at the sampling phase, A−B / B−C / C−A (mV) | 0.27 / 1.42 / 1.68 | 0.21 / 0.94 / 1.13 | 0.23 / 1.04 / 1.25 | 0.32 / 1.79 / 2.10 | 0.40 / 2.05 / 2.36 | — |
+| difference change anywhere, A−B / B−C / C−A (mV) | 0.38 / 2.31 / 2.65 | 0.28 / 1.57 / 1.81 | 0.51 / 1.77 / 2.04 | 0.49 / 2.79 / 3.25 | 0.81 / 3.01 / 3.54 | — |
+| the model's superposition on the run's symbols, at the sampling phase (mV, model) | 0.35 / 1.55 / 1.89 | 0.29 / 1.14 / 1.41 | 0.31 / 1.15 / 1.42 | 0.40 / 1.99 / 2.38 | 0.40 / 2.01 / 2.41 | — |
+| the same anywhere (mV, model) | 0.48 / 2.35 / 2.79 | 0.34 / 1.64 / 1.94 | 0.37 / 1.79 / 2.11 | 0.62 / 2.87 / 3.47 | 0.65 / 2.96 / 3.59 | — |
+| victim's vdd_tx / vdd_rx change (mV) | 0.24 / 0.02 | 0.19 / 0.01 | 0.19 / 0.01 | 0.29 / 0.02 | 0.28 / 0.03 | — |
+| CPU ratio of the decks (started together at tt only) | 1.96 | 2.12 | 2.16 | 2.08 | 1.99 | — |
+
+Every lane row holds at every corner with the neighbours, with the margins it has alone to within the runs'
+resolution. The neighbours take 0.18 to 0.43 mV from the eye (88.1 mV at ss_hot, 13.1 mV over 75), and move every
+timing figure by 0.03 ps or less (0.0004 UI). The victim's energy, counted in its own branch, moves by 0.001 pJ/bit at
+most, so no neighbour's current enters it. The victim's vdd_tx moves by at most 0.29 mV with the neighbours' current
+on the same die node: the bundle's decap and each lane's own grid and decap keep the supply coupling far below the
+channel's.
+
+The victim's comparator differences change with the neighbours by up to 2.36 mV at the eye's sampling phase (C−A at
+ff_cold) and 3.54 mV anywhere, the channel's crosstalk and the supply's together, so the 6 mV budget holds on
+transistors at every corner. B−C and C−A change four to six times as much as A−B. These changes are above the model's
+FEXT crosstalk of section 16.3 (0.44 mV on C−A at tt, 0.55 at ff_cold), which that section takes as the bound over
+every history. The model's own superposition on the same run's symbols (`python3 bench/lane_xtalk.py --model
+build/run/alone/C build/run/fext/C`, model) gives 1.41 to 2.41 mV at the sampling phase on C−A, within 0.3 mV of the
+transistors and above them, so the superposition holds on transistors and the peak-distortion figure is short of it
+(signoff/pending: xtalk_bound_vs_lane). The eye moves by less than the differences: the model puts 0.16 to 0.28 mV of
+these bits' crosstalk on the eye's worst symbols (model_xtalk_mv), and the larger changes fall on symbols that do not
+set the eye. The model's eye-height error grows with the neighbours by up to 0.8 points (7.24 % at ff_hot against 20),
+and the decision times' rms error stays within 0.01 ps of the lane alone's.
+
+The deck with neighbours took 1.96 to 2.16 times the CPU of the lane alone. Only the tt pair was started together
+(section 14.1); the other pairs ran beside other runs.
+
 ### 16.5 The lane with neighbours sending from the receive die (NEXT)
+
+The same deck with the neighbours sending from the victim's receive die (`make lane-next`, that is `python3
+bench/lane.py --corner C --arrangement next --out build/run/next/C`, at ss_hot and ff_hot, and the same command at tt
+by hand; schematic). Each neighbour's transmitter is on its own grid branch from the receive die's node and drives the
+bundle's far ends; the near ends are terminated by term cells on the transmit die's node. δ and the bits are the
+model's for NEXT (toril.model.aggressor_stimulus with arrangement "next"). Beside each run is the lane alone at the
+same corner from section 16.4 (not started together), and the difference of the victim's waves with the model's
+superposition beside it (`python3 bench/lane_xtalk.py --model build/run/alone/C build/run/next/C`; at tt the lane
+alone is build/run/cost/alone-tt). NEXT was not run at ss_cold and ff_cold.
+
+| figure (schematic) | tt | ss_hot | ff_hot | limit |
+|---|---|---|---|---|
+| bits wrong of 381, alone / NEXT | 0 / 0 | 0 / 0 | 0 / 0 | 0 |
+| eye height at the comparator inputs (mV), alone / NEXT | 118.4 / 118.2 | 88.5 / 88.0 | 141.9 / 141.5 | ≥ 75 |
+| recovered-clock pulse, min (ps), alone / NEXT | 17.47 / 17.49 | 19.80 / 19.80 | 17.10 / 17.11 | ≥ 15 |
+| recovered-clock pulse, max (ps), alone / NEXT | 17.63 / 17.64 | 20.19 / 20.19 | 17.25 / 17.25 | ≤ 50 (own ≤ 22) |
+| energy, the victim's own (pJ/bit), alone / NEXT | 0.215 / 0.215 | 0.184 / 0.184 | 0.251 / 0.252 | ≤ 0.7 at tt |
+| sampling edge after rdat settles, min (ps), alone / NEXT | 22.30 / 22.33 | 25.33 / 25.32 | 21.74 / 21.71 | own ≥ 17.9 |
+| sampling edge after rdat settles, max (ps), alone / NEXT | 28.83 / 28.84 | 34.10 / 34.10 | 27.69 / 27.71 | own ≤ 37 |
+| q0..q7 after rck1g6's fall, max (ps), alone / NEXT | 47.2 / 47.2 | 67.7 / 67.7 | 39.1 / 39.1 | own ≤ 250 |
+| model against transistors, eye height error (%), alone / NEXT | 3.45 / 4.18 | 3.22 / 3.07 | 6.53 / 7.21 | ≤ 20 |
+| model against transistors, decision times, rms (ps), alone / NEXT | 1.74 / 1.75 | 1.12 / 1.13 | 2.40 / 2.40 | ≤ 3 |
+| simulator CPU time of the lane decks (s), alone / NEXT | 490 / 984 | 457 / 962 | 517 / 1053 | — |
+| neighbours' cost: eye (mV) | −0.19 | −0.48 | −0.35 | — |
+| neighbours' cost: sampling edge min / max (ps) | +0.03 / +0.01 | −0.01 / −0.00 | −0.03 / +0.02 | — |
+| neighbours' cost: sampling edge min, UI | +0.0004 | −0.0001 | −0.0004 | — |
+| neighbours' cost: rck pulse min / max (ps) | +0.01 / +0.00 | −0.00 / +0.00 | +0.01 / −0.00 | — |
+| neighbours' cost: q max (ps) | −0.00 | +0.01 | +0.02 | — |
+| δ, the model's (ps) | 60.0 | 55.0 | 61.0 | — |
+| the model's crosstalk on the worst symbols (mV) | 0.224 | 0.166 | 0.258 | — |
+| difference change at the sampling phase, A−B / B−C / C−A (mV) | 0.30 / 1.43 / 1.71 | 0.25 / 0.97 / 1.21 | 0.35 / 1.77 / 2.10 | — |
+| difference change anywhere, A−B / B−C / C−A (mV) | 0.40 / 2.30 / 2.69 | 0.29 / 1.54 / 1.74 | 0.54 / 2.79 / 3.30 | — |
+| the model's superposition on the run's symbols, at the sampling phase (mV, model) | 0.34 / 1.54 / 1.88 | 0.30 / 1.15 / 1.45 | 0.38 / 1.96 / 2.34 | — |
+| the same anywhere (mV, model) | 0.51 / 2.38 / 2.88 | 0.34 / 1.65 / 1.91 | 0.66 / 2.88 / 3.53 | — |
+| victim's vdd_tx / vdd_rx change (mV) | 0.01 / 0.21 | 0.01 / 0.22 | 0.02 / 0.34 | — |
+| CPU ratio of the decks (not started together) | 2.01 | 2.11 | 2.03 | — |
+
+Every lane row holds at tt, ss_hot and ff_hot with the NEXT neighbours. The eye loses 0.19 to 0.48 mV (88.0 mV at
+ss_hot), and every timing figure moves by 0.03 ps or less. The neighbours now draw from the receive die: the victim's
+vdd_rx moves by 0.21 to 0.34 mV and its vdd_tx by 0.02 mV or less. The differences change about as much as with FEXT
+(C−A 1.21 to 2.10 mV at the sampling phase, 3.30 mV anywhere at ff_hot), and the model's superposition on the same
+symbols gives 1.45 to 2.34 mV on C−A at the sampling phase, above its NEXT figure of section 16.3, as with FEXT
+(signoff/pending: xtalk_bound_vs_lane). The NEXT deck took 2.01 to 2.11 times the CPU of the lane alone (not started
+together).
 
 ### 16.6 The three-phase code against three single-ended lines
 
