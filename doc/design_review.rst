@@ -543,3 +543,75 @@ below; what is still unmet of them stands in signoff/pending.
      - ``python3 bench/tdd_cw_ccw_check.py`` on the project and on a copy with swap_cw_ccw.patch;
        ``python3 bench/enc_window.py --corner tt``; ``make pytest``
      - tdd_cw_ccw ok on the project, "cw and ccw swapped" with the patch; enc_window 0 of 121 bits wrong at tt.
+
+9. Review of the bundle plan: crosstalk, repair and rate modes
+---------------------------------------------------------------
+
+The plan's section "Beyond the specification" (TORIL lane architecture) was read once by one reviewer hunting
+faults of all three kinds, and revised (N1-N5). The bundle's crosstalk is built (datasheet section 16); lane
+repair (N4) and the rate modes (N3) come after it, in the plan's order, and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 7 22 18 22
+
+   * - ID
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+     - result
+   * - N1
+     - The first crosstalk budget (10 mV at each comparator input) could take 20 mV from a comparator's
+       difference with both neighbours acting on it, against an eye that keeps 13.7 mV over 75 at ss_hot; the
+       same crosstalk on the two low wires adds to the 8 mV residual in the false-winner race, which no row
+       gated; a random aggressor pattern meets the worst alignment only by chance.
+     - high
+     - The model superposes each neighbour's measured driver current through the bundle's victim-from-aggressor
+       terms (toril/channel.py bundle network, toril/model.py), finds the worst history of each neighbour by a
+       dynamic programme over its states and the worst phase; own rows xtalk_fext (<= 6 mV on a comparator's
+       difference, shielded, FEXT), timing_margin_next (>= 0.2 UI) and false_winner (margin at 1e-12 >= 0); the
+       specification's timing row reads the margin with FEXT neighbours. The transistor lane's neighbours send
+       the bits and phase that toril.model.aggressor_stimulus finds worst.
+     - model bench at five corners; lane bench (the middle lane of three) at five corners
+     - Model (``python3 bench/model.py --corner C``): crosstalk 0.31-0.55 mV shielded FEXT (NEXT 0.32-0.51),
+       6.1-11.2 mV in the dense layout (not used); timing margin with FEXT 0.237 UI at ss_hot (0.238 alone),
+       with NEXT 0.237; false-winner margin 76.7 ps or more. Lane with neighbours (``make lane-fext``,
+       schematic): 0 of 381 wrong at every corner, eye 88.1 mV at ss_hot (88.5 alone on the lone channel).
+   * - N2
+     - The lane deck's supplies were ideal sources, so no aggressor's ripple could reach the victim; a
+       driver-only aggressor leaves out the clock buffers, serialiser and encoder that make ripple.
+     - medium
+     - Each die's supply through a stated network in every lane deck, the lane alone too (model/supply.sp:
+       bumps 12.5 mOhm and 25 pH, the bundle's 200 pF decap with 50 mOhm, each lane's own 1 Ohm grid with 10 pF
+       and 0.5 Ohm); the neighbours are whole transmitters on their own grid branches of the same die node; the
+       energy row is the victim's own branch. The model says it carries no supply path
+       (supply_path_modelled = 0).
+     - lane bench alone and among neighbours (FEXT and NEXT) on the same network
+     - The victim's vdd_tx moves by at most 0.29 mV with FEXT neighbours and its vdd_rx by 0.34 mV with NEXT
+       ones (ff_hot); the victim's energy by 0.001 pJ/bit at most (datasheet 16.2, 16.4, 16.5).
+   * - N3
+     - In a slower mode the sampling edge stays a fixed 20-23 ps after rdat, so a 0.2 UI row fails at every
+       corner; changing the receiver's bias with the mode would move the trims and the one-shot.
+     - medium
+     - The plan's fix (slower modes' timing rows in ps, the receiver's bias the same in every mode) is kept;
+       the rate modes are not built yet.
+     - —
+     - not built.
+   * - N4
+     - A dead receiver never reaches ALIGN, so the lane that needs repair is never marked; a map inverted before
+       word alignment would cross recovered clocks; time-outs in cycles stretch in slower modes.
+     - high
+     - The plan's fix (mark on a missing recovered clock, the map inverted after the FIFOs, time-outs in time)
+       is kept; lane repair is not built yet.
+     - —
+     - not built.
+   * - N5
+     - The CI budget could not hold the new rows: the slower modes' lanes at every corner add 250-760 CPU
+       minutes, and the neighbours' cost was a guessed 1.6 times.
+     - medium
+     - The deck with neighbours timed first against the lane alone, side by side at tt: 958.4 against 490.0
+       CPU s, 1.96 times (datasheet 14.1); the bundle's ladder keeps 27 of 36 line pairs, the nine between the
+       two neighbours dropped within the pulse test's 5 % (doc/notes/311).
+     - ``make -j2 lane-cost CORNER=tt``; ``.ci/run`` on a clean clone (datasheet section 14)
+     - See section 14 for the whole CI with the neighbours.
