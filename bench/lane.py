@@ -3,7 +3,8 @@
 # ======================================================================================================
 """TORIL lane bench: the model part, then the transistor lane through the channel and its figures. The lane is
 the middle lane of three on the bundle's channel, its two neighbours whole transmitters sending the bits that the
-model finds worst (--alone: the lane alone on the lone channel), each die's supply through model/supply.sp."""
+model finds worst (--alone: the lane alone on the lone channel; --quiet: the FEXT deck with the neighbours held in
+reset), each die's supply through model/supply.sp."""
 import argparse
 import inspect
 import json
@@ -125,16 +126,18 @@ def model_part(folder, header, cells, corner):
 def agreement_figures(blocks, t, w, vdd_tx, vdd_rx, trips, arrangement="alone"):
     """The model on the lane's own symbols against the transistors: eye height error (%) and the rms error of
     the decision times (ps), each transition's window placed by the model's own decision. With neighbours the
-    model takes their symbols too (their encoders' outputs), so both sides see the same aggressors."""
+    model takes their symbols too (their encoders' outputs), so both sides see the same aggressors; quiet's
+    neighbours hold state A (held_neighbours)."""
     sym_t, sym_s = _states_after(t, w, vdd_tx)
     if arrangement == "alone":
         ra, rb, rc, decided = model_bench.model_for_lane(blocks, sym_s, sym_t, t, trips)
     else:
         if "aggressors" not in inspect.signature(model_bench.model_for_lane).parameters:
             raise ValueError("the model takes no aggressors: the agreement with neighbours can't be compared")
-        aggressors = [_states_after(t, w, vdd_tx, prefix=f"{n}_") for n in NEIGHBOURS]
+        aggressors = (held_neighbours(sym_t) if arrangement == "quiet" else
+                      [_states_after(t, w, vdd_tx, prefix=f"{n}_") for n in NEIGHBOURS])
         ra, rb, rc, decided = model_bench.model_for_lane(blocks, sym_s, sym_t, t, trips, aggressors=aggressors,
-                                                         arrangement=arrangement, layout="shielded")
+                                                         arrangement=wiring(arrangement), layout="shielded")
     eye_model = measure.eye_height(t, ra, rb, rc, sym_t, sym_s, UI)["eye"]
     eye_lane = measure.eye_height(t, w["ra"], w["rb"], w["rc"], sym_t, sym_s, UI)["eye"]
     lead = float(np.nanmedian(decided - sym_t)) - UI / 2
@@ -209,10 +212,13 @@ def supplies(vdd_tx=None, vdd_rx=None, dies=("tx", "rx"), branches=None):
 # and their far ends are terminated by term cells on the receive die. NEXT: they send from the receive die
 # (branches on vdie_rx) into the bundle's far ends, terminated at the near ends on the transmit die. term draws
 # no supply current (its star returns through its own R and C to vss), so its vdd is the die node itself.
+# QUIET, by hand: the FEXT deck exactly, the neighbours held for the whole run as in the pre-run (reset high,
+# clocks low, the first word: their encoders in state A, their drivers steering a constant current), so that
+# against FEXT only the neighbours' switching differs and against the lane alone only the victim's own channel.
 
 BUNDLE_CHANNEL = "model/channel_bundle_shielded.sp"
 NEIGHBOURS = ("n1", "n2")
-ARRANGEMENTS = ("alone", "fext", "next")
+ARRANGEMENTS = ("alone", "fext", "next", "quiet")
 # the arrangement of the sign-off's lane bench and of a run by hand without --arrangement: the middle lane of
 # three, its neighbours sending from the same die (under signoff no stand-in is ever taken)
 SIGNOFF_ARRANGEMENT = "fext"
@@ -240,7 +246,9 @@ def aggressor_stimulus(blocks, bits, arrangement):
         return stand_in_stimulus(bits)
     # the model walks the symbols the encoder sends, from state A (0); each neighbour's first ENC_SKIP bits pass
     # in reset as the victim's do
-    found = find(blocks, [int(b) for b in bits[ENC_SKIP:]], arrangement=arrangement, layout="shielded", start=0)
+    # quiet holds FEXT's first word, so its pre-run is FEXT's own
+    found = find(blocks, [int(b) for b in bits[ENC_SKIP:]], arrangement=wiring(arrangement), layout="shielded",
+                 start=0)
     out = {"bits": [np.concatenate([np.zeros(ENC_SKIP, int), np.asarray(b, dtype=int)]) for b in found["bits"]],
            "delta_s": float(found["delta_s"]), "xtalk_mv": float(found.get("xtalk_mv", float("nan"))),
            "stand_in": False}
@@ -264,9 +272,15 @@ def stand_in_bundle(path, lone="model/channel.sp", source=ROOT):
     return path
 
 
+def wiring(arrangement):
+    """The bundle's wiring of an arrangement with neighbours: quiet is wired as fext."""
+    return "fext" if arrangement == "quiet" else arrangement
+
+
 def bundle_of(arrangement):
     """Supply branches, the die whose node feeds the terminations, the transmitters' supply parameter and the
     bundle's instances (channel, neighbours' tx and term) inside the lane's subcircuit."""
+    arrangement = wiring(arrangement)
     tx_die, term_die = ("tx", "rx") if arrangement == "fext" else ("rx", "tx")
     lines = ["xch pa pb pc ra rb rc p1a p1b p1c r1a r1b r1c p2a p2b p2c r2a r2b r2c chan_bundle"]
     for k, n in enumerate(NEIGHBOURS, 1):
@@ -296,8 +310,10 @@ def _tagged(lines, tag):
 
 def neighbour_sources(nb, dc=False):
     """Each neighbour's bench clocks, data, reset and bias current: the victim's sources delta later (the same
-    bench clocks, one bundle), its own bits; dc: clocks low, the first word and reset held (the pre-run)."""
+    bench clocks, one bundle), its own bits; dc: clocks low, the first word and reset held (the pre-run, and the
+    whole run of quiet)."""
     supply, delta = bundle_of(nb["arrangement"])["supply"], nb["delta_s"]
+    dc = dc or nb["arrangement"] == "quiet"
     lines = []
     for n, bits in zip(NEIGHBOURS, nb["bits"]):
         if dc:
@@ -601,16 +617,34 @@ def sent_errors(t, w, vdd, bits, prefix=""):
     return int(np.count_nonzero(states[:n] != want[:n])) + (len(want) - n), n
 
 
+def held_neighbours(sym_t):
+    """The neighbours of quiet as the model takes them: each holding state A from the victim's first symbol on."""
+    return [(sym_t[:1], np.zeros(1, dtype=int)) for _ in NEIGHBOURS]
+
+
+def held_errors(t, w, vdd, prefix):
+    """Samples, over the whole run, where a held lane's encoder is not in state A (sa high, sb and sc low)."""
+    a, b, c = (w[f"{prefix}s{x}"] > vdd / 2 for x in "abc")
+    return int(np.count_nonzero(~a | b | c))
+
+
 def _neighbours(t, w, vdd, nb, bits):
-    """Each neighbour sent the bits it was given (its encoder's states, as the victim's): a neighbour that sent
-    other symbols, or fewer, makes the run no test of the bundle."""
+    """Each neighbour sent the bits it was given (its encoder's states, as the victim's), or with quiet held state
+    A for the whole run: a neighbour that sent other symbols, or fewer, makes the run no test of the bundle."""
     out = {}
     try:
-        for name, prefix, b in (("victim", "", bits), *((n, f"{n}_", nb) for n, nb in zip(NEIGHBOURS, nb["bits"]))):
+        held = NEIGHBOURS if nb["arrangement"] == "quiet" else ()
+        for n in held:
+            out[f"{n}_held_errors"] = held_errors(t, w, vdd, f"{n}_")
+        for name, prefix, b in (("victim", "", bits), *((n, f"{n}_", nb) for n, nb in zip(NEIGHBOURS, nb["bits"])
+                                                        if n not in held)):
             out[f"{name}_symbol_errors"], out[f"{name}_symbols"] = sent_errors(t, w, vdd, b, prefix)
     except ValueError as err:
         raise RuntimeError(f"a lane sent no symbol: {err}") from err
-    wrong = {k: v for k, v in out.items() if k.endswith("_errors") and v}
+    wrong = {k: v for k, v in out.items() if k.endswith("_symbol_errors") and v}
+    moved = {k: v for k, v in out.items() if k.endswith("_held_errors") and v}
+    if moved:
+        raise RuntimeError(f"a quiet neighbour's encoder left state A: {moved} samples")
     if wrong:
         raise RuntimeError(f"the lanes' encoders did not send their bits: {wrong}")
     return out
@@ -720,15 +754,18 @@ def main(argv=None):
     ap.add_argument("--alone", action="store_true",
                     help="by hand: the lane alone on the lone channel (the same supply network), no neighbours")
     ap.add_argument("--next", action="store_true", help="by hand: --arrangement next")
+    ap.add_argument("--quiet", action="store_true",
+                    help="by hand: --arrangement quiet, the FEXT deck with the neighbours held in reset")
     ap.add_argument("--delta-ps", type=float,
                     help="by hand: the neighbours' phase after the victim instead of the model's worst")
     args = ap.parse_args(argv)
-    arrangement = "alone" if args.alone else "next" if args.next else args.arrangement
+    arrangement = "alone" if args.alone else "next" if args.next else "quiet" if args.quiet else args.arrangement
     if os.environ.get("SIGNOFF_DIR"):
-        if args.alone or args.next or args.delta_ps is not None or args.arrangement != SIGNOFF_ARRANGEMENT:
-            ap.error("--arrangement, --alone, --next and --delta-ps are for runs by hand")
-    if args.alone and args.next:
-        ap.error("--alone or --next, not both")
+        if (args.alone or args.next or args.quiet or args.delta_ps is not None
+                or args.arrangement != SIGNOFF_ARRANGEMENT):
+            ap.error("--arrangement, --alone, --next, --quiet and --delta-ps are for runs by hand")
+    if args.alone + args.next + args.quiet > 1:
+        ap.error("one of --alone, --next and --quiet")
     behavioural = CELLS if args.behavioural == "all" else [b for b in args.behavioural.split(",") if b]
     unknown = set(behavioural) - set(CELLS)
     if unknown:
@@ -878,6 +915,7 @@ def main(argv=None):
     if nb is not None:
         res["neighbours"] = len(NEIGHBOURS)
         res["neighbours_next"] = int(arrangement == "next")
+        res["neighbours_quiet"] = int(arrangement == "quiet")
         res["delta_ps"] = nb["delta_s"] * 1e12
         if nb["xtalk_mv"] == nb["xtalk_mv"]:
             res["model_xtalk_mv"] = nb["xtalk_mv"]

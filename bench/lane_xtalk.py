@@ -1,23 +1,33 @@
 # ======================================================================================================
-# lane_xtalk.py: the neighbours' effect on the victim's waves, transistors, from two lane runs
+# lane_xtalk.py: the neighbours' crosstalk and the victim's own channel change, transistors, from lane runs
 # ======================================================================================================
-"""The victim's comparator differences among its neighbours less the same differences alone, from two runs of
-bench/lane.py at one corner (the same bits, codes and supply network; one --alone, one with neighbours):
+"""The victim's comparator differences in three runs of bench/lane.py at one corner (the same bits, seeds, codes
+and supply network), taken apart:
 
-    python3 bench/lane_xtalk.py build/run/alone/tt build/run/fext/tt
+    python3 bench/lane_xtalk.py build/run/alone/tt build/run/quiet/tt build/run/fext/tt
 
-Both runs write their waves on the same 0.5 ps grid, so the difference is taken point by point after the
-start-up (MEAS_START) and up to 1 ns before the end. It prints, for A-B, B-C and C-A, the largest change at the
-eye's sampling phase of the run alone (each symbol's time plus eye_phase) and the largest anywhere, and the largest
-change of the victim's own vdd_tx and vdd_rx. It holds the channel's crosstalk and the supply's together, and a
-shift of an edge in time shows as a change on the edge, so "anywhere" is an upper bound of the crosstalk.
+    xtalk_*    among less quiet: the neighbours' switching, their crosstalk through the bundle and their supply
+               ripple together. Quiet is the FEXT deck with the neighbours held in reset (--quiet), so the
+               victim's own channel and loads are the same on both sides.
+    channel_*  quiet less alone: the victim's own channel change, the bundle's ladder (wire C beside a ground
+               line) against the lone channel (wire C at the open edge), with no neighbour switching.
+    total_*    among less alone: the two together (what an among-less-alone comparison reads).
 
---model sets the model's superposition beside it: toril/model.py model_for_lane on the victim's symbols of the run
-among neighbours, with and without the neighbours' symbols, on the blocks that run measured (its _model folder),
-the same figures of the model's waves (model_xtalk_*; no supply path, trip points 0).
+Each is taken point by point on the runs' common 0.5 ps grid after the start-up (MEAS_START) and up to 1 ns before
+the end. For A-B, B-C and C-A it gives the largest change at the eye's sampling phase of the subtracted run (each
+symbol's time plus its eye phase) and the largest anywhere, and the largest change of the victim's own vdd_tx and
+vdd_rx. A shift of an edge in time shows as a change on the edge, so "anywhere" is an upper bound.
+
+--model sets the model's superposition beside it (toril/model.py model_for_lane on the victim's symbols of the
+run among neighbours, the blocks that run measured, trip points 0, no supply path): model_xtalk_* the bundle's own
+response with the neighbours' symbols less the same with the neighbours holding state A; model_channel_* the
+bundle's own response with the neighbours holding state A less the lone channel's response.
+
+The runs must be of one victim: their cells (the seeded mismatch) and the victim's data and trim sources the same.
 """
 import argparse
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -28,12 +38,14 @@ import lane  # noqa: E402
 import model as model_bench  # noqa: E402
 
 DIFFS = (("ab", "ra", "rb"), ("bc", "rb", "rc"), ("ca", "rc", "ra"))
+# the victim's own sources in a lane deck: its data (Bd0..Bd7) and its trim codes
+VICTIM = re.compile(r"(?m)^(?:Bd[0-7]|V[ts](?:ab|bc|ca)[0-5]?) .*$")
 
 
-def compare(alone, among, vdd):
-    """Figures (mV) of the waves among neighbours less the waves alone: {name: value}."""
-    ta, wa = alone
-    tb, wb = among
+def compare(base, other, vdd):
+    """Figures (mV) of the waves of other less the waves of base, at base's sampling phase: {name: value}."""
+    ta, wa = base
+    tb, wb = other
     n = min(len(ta), len(tb))
     if n < 100 or not np.allclose(ta[:n], tb[:n], rtol=0, atol=1e-15):
         raise ValueError("the two runs are not on the same time grid")
@@ -46,35 +58,47 @@ def compare(alone, among, vdd):
     out = {}
     for name, x, y in DIFFS:
         d = (wb[x][:n] - wb[y][:n]) - (wa[x][:n] - wa[y][:n])
-        out[f"xtalk_{name}_sampling_mv"] = float(np.max(np.abs(np.interp(at, t, d)))) * 1e3
-        out[f"xtalk_{name}_anywhere_mv"] = float(np.max(np.abs(d[keep]))) * 1e3
+        out[f"{name}_sampling_mv"] = float(np.max(np.abs(np.interp(at, t, d)))) * 1e3
+        out[f"{name}_anywhere_mv"] = float(np.max(np.abs(d[keep]))) * 1e3
     for die in ("tx", "rx"):
         out[f"vdd_{die}_change_mv"] = float(np.max(np.abs((wb[f"vdd_{die}"][:n] - wa[f"vdd_{die}"][:n])[keep]))) * 1e3
     return out
 
 
+def same_victim(folders):
+    """Raise ValueError unless every run has the same cells and the same victim data and trim sources."""
+    first = folders[0]
+    for folder in folders[1:]:
+        if (folder / "cells.spice").read_text() != (first / "cells.spice").read_text():
+            raise ValueError(f"{folder} and {first}: not the same cells (seeded mismatch)")
+        if VICTIM.findall((folder / "deck.sp").read_text()) != VICTIM.findall((first / "deck.sp").read_text()):
+            raise ValueError(f"{folder} and {first}: not the same victim bits or trim codes")
+
+
 def model_compare(among, folder, vdd):
-    """The model's waves on the run's victim symbols with the neighbours' symbols less without them: the
-    figures of compare(), named model_xtalk_*."""
+    """The model's two parts on the run's victim symbols (module docstring): {model_xtalk_*, model_channel_*}."""
     t, w = among
     blocks = json.loads((folder.parent / (folder.name + "_model") / "blocks.json").read_text())
     nb = json.loads((folder.parent / (folder.name + "_bundle.json")).read_text())
     sym_t, sym_s = lane._states_after(t, w, vdd)
-    aggressors = [lane._states_after(t, w, vdd, prefix=f"{n}_") for n in lane.NEIGHBOURS]
+    sending = [lane._states_after(t, w, vdd, prefix=f"{n}_") for n in lane.NEIGHBOURS]
+    kw = dict(arrangement=lane.wiring(nb["arrangement"]), layout="shielded")
     alone = model_bench.model_for_lane(blocks, sym_s, sym_t, t, [0.0] * 3)
-    mixed = model_bench.model_for_lane(blocks, sym_s, sym_t, t, [0.0] * 3, aggressors=aggressors,
-                                       arrangement=nb["arrangement"], layout="shielded")
-    base = dict(w)
-    waves = [dict(base, ra=r[0], rb=r[1], rc=r[2]) for r in (alone, mixed)]
-    out = compare((t, waves[0]), (t, waves[1]), vdd)
-    return {f"model_{k}": v for k, v in out.items() if k.startswith("xtalk_")}
+    quiet = model_bench.model_for_lane(blocks, sym_s, sym_t, t, [0.0] * 3, aggressors=lane.held_neighbours(sym_t),
+                                       **kw)
+    mixed = model_bench.model_for_lane(blocks, sym_s, sym_t, t, [0.0] * 3, aggressors=sending, **kw)
+    alone, quiet, mixed = ((t, dict(w, ra=r[0], rb=r[1], rc=r[2])) for r in (alone, quiet, mixed))
+    out = {f"model_xtalk_{k}": v for k, v in compare(quiet, mixed, vdd).items() if not k.startswith("vdd_")}
+    out.update({f"model_channel_{k}": v for k, v in compare(alone, quiet, vdd).items() if not k.startswith("vdd_")})
+    return out
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("alone", type=Path, help="run folder of the lane alone (holds lane_waves.txt)")
-    ap.add_argument("among", type=Path, help="run folder of the lane among its neighbours")
-    ap.add_argument("--model", action="store_true", help="the model's superposition beside it")
+    ap.add_argument("quiet", type=Path, help="run folder of the lane among quiet neighbours (--quiet)")
+    ap.add_argument("among", type=Path, help="run folder of the lane among its sending neighbours")
+    ap.add_argument("--model", action="store_true", help="the model's two parts beside it")
     ap.add_argument("--vdd", type=float, default=None, help="the transmit die's vdd (default the corner's, from "
                                                               "the run alone's header)")
     args = ap.parse_args(argv)
@@ -82,10 +106,17 @@ def main(argv=None):
     if vdd is None:
         header = (args.alone / "header.spice").read_text()
         vdd = float(header.split(".param vdd=")[1].split()[0])
-    among = lane.read_waves(args.among / "lane_waves.txt")
-    out = compare(lane.read_waves(args.alone / "lane_waves.txt"), among, vdd)
-    if args.model:
-        out.update(model_compare(among, args.among, vdd))
+    try:
+        same_victim([args.alone, args.quiet, args.among])
+        alone, quiet, among = (lane.read_waves(f / "lane_waves.txt") for f in (args.alone, args.quiet, args.among))
+        out = {}
+        for part, base, other in (("xtalk", quiet, among), ("channel", alone, quiet), ("total", alone, among)):
+            out.update({f"{part}_{k}": v for k, v in compare(base, other, vdd).items()})
+        if args.model:
+            out.update(model_compare(among, args.among, vdd))
+    except (OSError, ValueError, RuntimeError) as err:
+        print(f"lane_xtalk: {type(err).__name__}: {err}", file=sys.stderr)
+        return 1
     for k, v in out.items():
         print(f"{k} = {v:.6g}")
     return 0

@@ -93,6 +93,34 @@ def test_deck_with_neighbours():
     assert re.search(r"(?m)^xlane .* lane$", alone) and "xn1" not in alone
 
 
+def test_quiet_is_the_fext_deck_with_the_neighbours_held_in_reset():
+    fext, quiet = lane.deck(BITS, 5e-9, CODES, nb=nb("fext")), lane.deck(BITS, 5e-9, CODES, nb=nb("quiet"))
+    e = elements(quiet)
+    for n in lane.NEIGHBOURS:
+        # reset high for the whole run, clocks low through their 50 ohm, the data on the first word: no source moves
+        assert e[f"V{n}_txrst"] == [f"{n}_tx_rst", "0", "{vdd_tx}"]
+        assert all(e[f"R{n}_s{c}"][:2] == [f"{n}_{c}", "0"] for c in ("ck1g6i", "ck3g2i", "ck6g4i"))
+        assert not any(k.startswith(f"B{n}_") for k in e)
+    assert not any(re.match(r"[VBRI]n[12]_", line) and re.search(r"time|pwl", line) for line in quiet.splitlines())
+    # everything else is the FEXT deck's: the bundle, the neighbours' supply branches, the victim's sources
+    rest = [line for line in quiet.splitlines() if not re.match(r"[VBR]n[12]_", line)]
+    assert rest == [line for line in fext.splitlines() if not re.match(r"[VBR]n[12]_", line)]
+    assert lane.prerun_deck(BITS, CODES, nb=nb("quiet")) == lane.prerun_deck(BITS, CODES, nb=nb("fext"))
+
+
+def test_quiet_neighbours_must_hold_state_a():
+    t = np.arange(0, 0.8e-9 + 34 * lane.UI, 1e-12)
+    bits = lane.prbs.prbs7(36)
+    held = {f"{n}_s{w}": np.full_like(t, 0.7 if w == "a" else 0.0) for n in lane.NEIGHBOURS for w in "abc"}
+    w = {**encoder_waves(t, bits, 0.7), **held}
+    out = lane._neighbours(t, w, 0.7, dict(nb("quiet"), bits=[bits, bits]), bits)
+    assert out["n1_held_errors"] == out["n2_held_errors"] == out["victim_symbol_errors"] == 0
+    assert "n1_symbols" not in out
+    w.update(encoder_waves(t, bits, 0.7, 0.84e-9, "n2_"))
+    with pytest.raises(RuntimeError, match="left state A"):
+        lane._neighbours(t, w, 0.7, dict(nb("quiet"), bits=[bits, bits]), bits)
+
+
 def test_prerun_with_neighbours_names_them_as_the_lane():
     text = lane.prerun_deck(BITS, CODES, nb=nb("next"))
     assert re.search(r"(?m)^xn1 vdd_n1 .* r1a r1b r1c tx$", text)
@@ -140,8 +168,8 @@ def test_xtalk_compare():
     w.update(vdd_tx=np.full_like(t, 0.697), vdd_rx=np.full_like(t, 0.698))
     among = dict(w, ra=w["ra"] + 1e-3, vdd_tx=w["vdd_tx"] - 2e-4)
     out = lane_xtalk.compare((t, w), (t, among), 0.7)
-    assert out["xtalk_ab_anywhere_mv"] == pytest.approx(1.0) and out["xtalk_ca_sampling_mv"] == pytest.approx(1.0)
-    assert out["xtalk_bc_anywhere_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert out["ab_anywhere_mv"] == pytest.approx(1.0) and out["ca_sampling_mv"] == pytest.approx(1.0)
+    assert out["bc_anywhere_mv"] == pytest.approx(0.0, abs=1e-9)
     assert out["vdd_tx_change_mv"] == pytest.approx(0.2) and out["vdd_rx_change_mv"] == 0
     with pytest.raises(ValueError):
         lane_xtalk.compare((t, w), (t + 1e-12, among), 0.7)
