@@ -21,7 +21,9 @@ vdd_rx. A shift of an edge in time shows as a change on the edge, so "anywhere" 
 --model sets the model's superposition beside it (toril/model.py model_for_lane on the victim's symbols of the
 run among neighbours, the blocks that run measured, trip points 0, no supply path): model_xtalk_* the bundle's own
 response with the neighbours' symbols less the same with the neighbours holding state A; model_channel_* the
-bundle's own response with the neighbours holding state A less the lone channel's response.
+bundle's own response with the neighbours holding state A less the lone channel's response. --model-only takes
+the run among neighbours alone and gives the model's two parts only (NEXT, which has no quiet run: quiet is the
+FEXT deck, and NEXT's would hold the neighbours on the receive die).
 
 The runs must be of one victim: their cells (the seeded mismatch) and the victim's data and trim sources the same.
 """
@@ -95,25 +97,31 @@ def model_compare(among, folder, vdd):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("alone", type=Path, help="run folder of the lane alone (holds lane_waves.txt)")
-    ap.add_argument("quiet", type=Path, help="run folder of the lane among quiet neighbours (--quiet)")
-    ap.add_argument("among", type=Path, help="run folder of the lane among its sending neighbours")
+    ap.add_argument("runs", type=Path, nargs="+",
+                    help="run folders (each holds lane_waves.txt) of the lane alone, among quiet neighbours "
+                         "(--quiet) and among its sending neighbours; with --model-only that last one alone")
     ap.add_argument("--model", action="store_true", help="the model's two parts beside it")
+    ap.add_argument("--model-only", action="store_true", help="the model's two parts only, from one run")
     ap.add_argument("--vdd", type=float, default=None, help="the transmit die's vdd (default the corner's, from "
-                                                              "the run alone's header)")
+                                                              "the first run's header)")
     args = ap.parse_args(argv)
+    if len(args.runs) != (1 if args.model_only else 3):
+        ap.error("three run folders (alone, quiet, among), or one with --model-only")
     vdd = args.vdd
     if vdd is None:
-        header = (args.alone / "header.spice").read_text()
+        header = (args.runs[0] / "header.spice").read_text()
         vdd = float(header.split(".param vdd=")[1].split()[0])
     try:
-        same_victim([args.alone, args.quiet, args.among])
-        alone, quiet, among = (lane.read_waves(f / "lane_waves.txt") for f in (args.alone, args.quiet, args.among))
         out = {}
-        for part, base, other in (("xtalk", quiet, among), ("channel", alone, quiet), ("total", alone, among)):
-            out.update({f"{part}_{k}": v for k, v in compare(base, other, vdd).items()})
-        if args.model:
-            out.update(model_compare(among, args.among, vdd))
+        if not args.model_only:
+            same_victim(args.runs)
+            alone, quiet, among = (lane.read_waves(f / "lane_waves.txt") for f in args.runs)
+            for part, base, other in (("xtalk", quiet, among), ("channel", alone, quiet), ("total", alone, among)):
+                out.update({f"{part}_{k}": v for k, v in compare(base, other, vdd).items()})
+        else:
+            among = lane.read_waves(args.runs[0] / "lane_waves.txt")
+        if args.model or args.model_only:
+            out.update(model_compare(among, args.runs[-1], vdd))
     except (OSError, ValueError, RuntimeError) as err:
         print(f"lane_xtalk: {type(err).__name__}: {err}", file=sys.stderr)
         return 1
