@@ -21,7 +21,9 @@ vdd_rx. A shift of an edge in time shows as a change on the edge, so "anywhere" 
 --model sets the model's superposition beside it (toril/model.py model_for_lane on the victim's symbols of the
 run among neighbours, the blocks that run measured, trip points 0, no supply path): model_xtalk_* the bundle's own
 response with the neighbours' symbols less the same with the neighbours holding state A; model_channel_* the
-bundle's own response with the neighbours holding state A less the lone channel's response. --model-only takes
+bundle's own response with the neighbours holding state A less the lone channel's response. With three runs it
+also gives excess_*: among less quiet on the transistors less the model's crosstalk on the same symbols, what the
+transistors show beyond the model's channel (the supply ripple, the simulator's resolution). --model-only takes
 the run among neighbours alone and gives the model's two parts only (NEXT, which has no quiet run: quiet is the
 FEXT deck, and NEXT's would hold the neighbours on the receive die).
 
@@ -77,8 +79,9 @@ def same_victim(folders):
             raise ValueError(f"{folder} and {first}: not the same victim bits or trim codes")
 
 
-def model_compare(among, folder, vdd):
-    """The model's two parts on the run's victim symbols (module docstring): {model_xtalk_*, model_channel_*}."""
+def model_compare(among, folder, vdd, quiet_run=None):
+    """The model's two parts on the run's victim symbols (module docstring): {model_xtalk_*, model_channel_*},
+    and with the transistor run among quiet neighbours excess_*."""
     t, w = among
     blocks = json.loads((folder.parent / (folder.name + "_model") / "blocks.json").read_text())
     nb = json.loads((folder.parent / (folder.name + "_bundle.json")).read_text())
@@ -92,6 +95,10 @@ def model_compare(among, folder, vdd):
     alone, quiet, mixed = ((t, dict(w, ra=r[0], rb=r[1], rc=r[2])) for r in (alone, quiet, mixed))
     out = {f"model_xtalk_{k}": v for k, v in compare(quiet, mixed, vdd).items() if not k.startswith("vdd_")}
     out.update({f"model_channel_{k}": v for k, v in compare(alone, quiet, vdd).items() if not k.startswith("vdd_")})
+    if quiet_run is not None:
+        beyond = dict(w, **{r: w[r] - (mixed[1][r] - quiet[1][r]) for r in ("ra", "rb", "rc")})
+        out.update({f"excess_{k}": v for k, v in compare(quiet_run, (t, beyond), vdd).items()
+                    if not k.startswith("vdd_")})
     return out
 
 
@@ -121,7 +128,7 @@ def main(argv=None):
         else:
             among = lane.read_waves(args.runs[0] / "lane_waves.txt")
         if args.model or args.model_only:
-            out.update(model_compare(among, args.runs[-1], vdd))
+            out.update(model_compare(among, args.runs[-1], vdd, None if args.model_only else quiet))
     except (OSError, ValueError, RuntimeError) as err:
         print(f"lane_xtalk: {type(err).__name__}: {err}", file=sys.stderr)
         return 1
