@@ -1652,7 +1652,7 @@ The sign-off's benches come first, then the blocks' benches run by hand.
 | rx_back | bench/rx_back_check.py, bench/rx_back.sp | the three dividers and des on an ideal recovered clock and PRBS7 | `python3 bench/rx_back_check.py --corner C` |
 | des_keep | bench/des_keep.py | des's slow latches under mismatch | `python3 bench/des_keep.py --corner C` |
 | crossings | bench/crossings.py | each block's shortest bench at the crossed corners | `python3 bench/crossings.py` |
-| lane_xtalk | bench/lane_xtalk.py | the victim's comparator differences among its neighbours less the same alone, from two lane runs at one corner, and with --model the model's superposition on the same symbols (section 16.4) | `python3 bench/lane_xtalk.py --model build/run/alone/C build/run/fext/C` |
+| lane_xtalk | bench/lane_xtalk.py | the victim's comparator differences from three lane runs at one corner: among less quiet (the neighbours' crosstalk and supply ripple), quiet less alone (the victim's own channel change), and with --model the model's two parts on the same symbols (section 16.4) | `python3 bench/lane_xtalk.py --model build/run/alone/C build/run/quiet/C build/run/fext/C` |
 | cost_table | bench/cost_table.py | the cost tables of section 14 from a sign-off run's folder | `python3 bench/cost_table.py build/signoff/toril` |
 
 ### 15.2 Figures of the sign-off's benches
@@ -2692,15 +2692,28 @@ die's node. term draws no supply current (its star returns through its own R and
 itself. The neighbours' receivers are not simulated, so the receive die carries the victim's current only. The two
 operating-point pre-runs hold the neighbours in reset as they hold the victim. The agreement rows take the neighbours'
 encoder outputs as the model's aggressor symbols (model_for_lane with aggressors). `python3 bench/lane.py --alone
---corner C` runs the lane alone on the lone channel model/channel.sp on the same supply network, so the neighbours'
-cost is plain.
+--corner C` runs the lane alone on the lone channel model/channel.sp on the same supply network. Against FEXT the
+victim's own channel changes too: on the lone channel its wire C lies at the open edge ([G A B C]), in the bundle
+beside a ground line (section 16.1). The lane alone against FEXT therefore shows that channel change and the
+neighbours together. `python3 bench/lane.py --quiet --corner C` runs the FEXT deck exactly with the neighbours held in
+reset for the whole run, as the pre-runs hold them (reset high, clocks low, the first word: their encoders in state A,
+their drivers steering a constant current). Against FEXT only the neighbours' switching differs (their crosstalk and
+their supply ripple), and against the lane alone only the victim's own channel (doc/notes/345).
 
 The table gives both at each corner (`make lane-alone` and `make lane-fext`, that is `python3 bench/lane.py --corner C
 --arrangement alone|fext --out build/run/ARRANGEMENT/C`, and at tt the two runs of `make -j2 lane-cost CORNER=tt`;
-schematic, 424 bits, 381 compared), with the difference between the two runs' victim waves (`python3
-bench/lane_xtalk.py --model build/run/alone/C build/run/fext/C`, schematic, and the model's superposition on the same
-symbols, model; at tt the folders are build/run/cost/alone-tt and fext-tt). The runs were made two at a time on a
-machine that other runs shared.
+schematic, 424 bits, 381 compared), and the lane among quiet neighbours at ss_hot and ff_cold (`python3
+bench/lane.py --corner C --quiet --source S --out build/run/quiet/C`, schematic, the two run together). S is a
+checkout of 498afc3, the cells of the alone and FEXT runs of this table (tdd before doc/notes/291). The quiet runs'
+cells.spice, pre-run decks and initial conditions are the FEXT runs' byte for byte, and their transient decks differ
+from FEXT's in the neighbours' 54 source lines only. The logic found the same trim codes (−1, 5, −11 at ss_hot;
+−6, 3, −26 at ff_cold). The differences of the victim's waves are from `python3 bench/lane_xtalk.py --model
+build/run/alone/C build/run/quiet/C build/run/fext/C` (schematic, and the model's superposition on the same symbols,
+model), which checks that the three runs have the same cells, victim bits and trim codes. At the corners without a
+quiet run, the rows "among less alone" are that command's total_* (the earlier two-run comparison, the same figures
+at ss_hot and ff_cold) and the model's rows are from `python3 bench/lane_xtalk.py --model-only build/run/fext/C`
+(model). At tt the folders are build/run/cost/alone-tt and fext-tt. The runs were made two at a time on a machine
+that other runs shared.
 
 | figure (schematic) | tt | ss_hot | ss_cold | ff_hot | ff_cold | limit |
 |---|---|---|---|---|---|---|
@@ -2715,41 +2728,72 @@ machine that other runs shared.
 | model against transistors, eye height error (%), alone / FEXT | 3.45 / 4.18 | 3.22 / 3.11 | 1.94 / 2.03 | 6.53 / 7.24 | 4.74 / 5.57 | ≤ 20 |
 | model against transistors, decision times, rms (ps), alone / FEXT | 1.74 / 1.74 | 1.12 / 1.12 | 1.19 / 1.20 | 2.40 / 2.39 | 2.23 / 2.22 | ≤ 3 |
 | simulator CPU time of the lane decks (s), alone / FEXT | 490 / 958 | 457 / 970 | 520 / 1123 | 517 / 1074 | 610 / 1215 | — |
-| neighbours' cost: eye (mV) | −0.18 | −0.43 | −0.22 | −0.33 | −0.19 | — |
-| neighbours' cost: sampling edge min / max (ps) | +0.02 / +0.00 | −0.01 / −0.00 | +0.00 / +0.00 | −0.03 / +0.00 | +0.03 / −0.00 | — |
-| neighbours' cost: sampling edge min, UI | +0.0002 | −0.0001 | +0.0000 | −0.0004 | +0.0004 | — |
-| neighbours' cost: rck pulse min / max (ps) | +0.00 / +0.00 | +0.00 / +0.00 | +0.02 / −0.00 | +0.01 / +0.01 | +0.02 / +0.01 | — |
-| neighbours' cost: q max (ps) | −0.01 | +0.00 | −0.00 | +0.01 | −0.02 | — |
+| among less alone (channel change and neighbours): eye (mV) | −0.18 | −0.43 | −0.22 | −0.33 | −0.19 | — |
+| among less alone: sampling edge min / max (ps) | +0.02 / +0.00 | −0.01 / −0.00 | +0.00 / +0.00 | −0.03 / +0.00 | +0.03 / −0.00 | — |
+| among less alone: sampling edge min, UI | +0.0002 | −0.0001 | +0.0000 | −0.0004 | +0.0004 | — |
+| among less alone: rck pulse min / max (ps) | +0.00 / +0.00 | +0.00 / +0.00 | +0.02 / −0.00 | +0.01 / +0.01 | +0.02 / +0.01 | — |
+| among less alone: q max (ps) | −0.01 | +0.00 | −0.00 | +0.01 | −0.02 | — |
+| eye height among quiet neighbours (mV) | not run | 88.17 | not run | not run | 143.80 | — |
+| eye, among less quiet (the neighbours' switching) / quiet less alone (the channel change) (mV) | not run | −0.10 / −0.33 | not run | not run | −0.15 / −0.04 | — |
 | δ, the model's (ps) | 33.0 | 30.0 | 30.0 | 36.0 | 36.0 | — |
 | the model's crosstalk on the worst symbols (mV) | 0.226 | 0.159 | 0.173 | 0.275 | 0.284 | — |
-| difference change at the sampling phase, A−B / B−C / C−A (mV) | 0.27 / 1.42 / 1.68 | 0.21 / 0.94 / 1.13 | 0.23 / 1.04 / 1.25 | 0.32 / 1.79 / 2.10 | 0.40 / 2.05 / 2.36 | — |
-| difference change anywhere, A−B / B−C / C−A (mV) | 0.38 / 2.31 / 2.65 | 0.28 / 1.57 / 1.81 | 0.51 / 1.77 / 2.04 | 0.49 / 2.79 / 3.25 | 0.81 / 3.01 / 3.54 | — |
-| the model's superposition on the run's symbols, at the sampling phase (mV, model) | 0.35 / 1.55 / 1.89 | 0.29 / 1.14 / 1.41 | 0.31 / 1.15 / 1.42 | 0.40 / 1.99 / 2.38 | 0.40 / 2.01 / 2.41 | — |
+| among less alone (channel change and neighbours), difference change at the sampling phase, A−B / B−C / C−A (mV) | 0.27 / 1.42 / 1.68 | 0.21 / 0.94 / 1.13 | 0.23 / 1.04 / 1.25 | 0.32 / 1.79 / 2.10 | 0.40 / 2.05 / 2.36 | — |
+| among less alone, difference change anywhere (mV) | 0.38 / 2.31 / 2.65 | 0.28 / 1.57 / 1.81 | 0.51 / 1.77 / 2.04 | 0.49 / 2.79 / 3.25 | 0.81 / 3.01 / 3.54 | — |
+| among less quiet (the neighbours' crosstalk and supply ripple), at the sampling phase (mV) | not run | 0.15 / 0.15 / 0.28 | not run | not run | 0.35 / 0.37 / 0.58 | — |
+| among less quiet, anywhere (mV) | not run | 0.25 / 0.18 / 0.31 | not run | not run | 0.56 / 0.49 / 0.63 | — |
+| quiet less alone (the victim's own channel change), at the sampling phase (mV) | not run | 0.07 / 0.83 / 0.90 | not run | not run | 0.14 / 1.71 / 1.79 | — |
+| quiet less alone, anywhere (mV) | not run | 0.21 / 1.52 / 1.70 | not run | not run | 0.51 / 2.87 / 3.30 | — |
+| the model's peak bound, FEXT shielded (section 16.3, mV, model) | 0.23 / 0.23 / 0.44 | 0.16 / 0.16 / 0.31 | 0.17 / 0.17 / 0.34 | 0.28 / 0.28 / 0.53 | 0.29 / 0.29 / 0.55 | ≤ 6 (own row) |
+| the model, the bundle with the neighbours' symbols less with them holding state A, at the sampling phase (mV, model) | 0.22 / 0.22 / 0.44 | 0.15 / 0.16 / 0.31 | 0.17 / 0.17 / 0.34 | 0.27 / 0.27 / 0.53 | 0.28 / 0.28 / 0.55 | — |
+| the same anywhere (mV, model) | 0.23 / 0.23 / 0.44 | 0.16 / 0.16 / 0.31 | 0.17 / 0.17 / 0.34 | 0.28 / 0.27 / 0.53 | 0.28 / 0.29 / 0.55 | — |
+| the model, the bundle with the neighbours holding state A less the lone channel, at the sampling phase (mV, model) | 0.15 / 1.35 / 1.47 | 0.15 / 1.01 / 1.15 | 0.15 / 1.03 / 1.16 | 0.15 / 1.73 / 1.86 | 0.14 / 1.75 / 1.86 | — |
+| the same anywhere (mV, model) | 0.41 / 2.33 / 2.71 | 0.27 / 1.62 / 1.87 | 0.30 / 1.76 / 2.04 | 0.52 / 2.87 / 3.35 | 0.55 / 2.96 / 3.47 | — |
+| the model, the bundle with the neighbours' symbols less the lone channel (both parts), at the sampling phase (mV, model) | 0.35 / 1.55 / 1.89 | 0.29 / 1.14 / 1.41 | 0.31 / 1.15 / 1.42 | 0.40 / 1.99 / 2.38 | 0.40 / 2.01 / 2.41 | — |
 | the same anywhere (mV, model) | 0.48 / 2.35 / 2.79 | 0.34 / 1.64 / 1.94 | 0.37 / 1.79 / 2.11 | 0.62 / 2.87 / 3.47 | 0.65 / 2.96 / 3.59 | — |
-| victim's vdd_tx / vdd_rx change (mV) | 0.24 / 0.02 | 0.19 / 0.01 | 0.19 / 0.01 | 0.29 / 0.02 | 0.28 / 0.03 | — |
+| victim's vdd_tx / vdd_rx change, among less alone (mV) | 0.24 / 0.02 | 0.19 / 0.01 | 0.19 / 0.01 | 0.29 / 0.02 | 0.28 / 0.03 | — |
+| victim's vdd_tx / vdd_rx change, among less quiet; quiet less alone (mV) | not run | 0.15 / 0.00; 0.08 / 0.01 | not run | not run | 0.20 / 0.01; 0.11 / 0.02 | — |
+| simulator CPU time of the lane decks among quiet neighbours (s) | not run | 860 | not run | not run | 1170 | — |
 | CPU ratio of the decks (started together at tt only) | 1.96 | 2.12 | 2.16 | 2.08 | 1.99 | — |
 
 Every lane row holds at every corner with the neighbours, with the margins it has alone to within the runs'
-resolution. The neighbours take 0.18 to 0.43 mV from the eye (88.1 mV at ss_hot, 13.1 mV over 75), and move every
-timing figure by 0.03 ps or less (0.0004 UI). The victim's energy, counted in its own branch, moves by 0.001 pJ/bit at
-most, so no neighbour's current enters it. The victim's vdd_tx moves by at most 0.29 mV with the neighbours' current
-on the same die node: the bundle's decap and each lane's own grid and decap keep the supply coupling far below the
-channel's.
+resolution. The bundle takes 0.18 to 0.43 mV from the eye against the lane alone (88.1 mV at ss_hot, 13.1 mV over 75):
+of it the neighbours' switching 0.10 mV at ss_hot and 0.15 mV at ff_cold, the victim's own channel change the rest
+(0.33 and 0.04 mV). Every timing figure moves by 0.03 ps or less (0.0004 UI). The victim's energy, counted in its own
+branch, moves by 0.001 pJ/bit at most, so no neighbour's current enters it. The victim's vdd_tx moves by at most 0.29
+mV with the neighbours' current on the same die node: the bundle's decap and each lane's own grid and decap keep the
+supply coupling far below the channel's.
 
-The victim's comparator differences change with the neighbours by up to 2.36 mV at the eye's sampling phase (C−A at
-ff_cold) and 3.54 mV anywhere, the channel's crosstalk and the supply's together, so the 6 mV budget holds on
-transistors at every corner. B−C and C−A change four to six times as much as A−B. These changes are above the model's
-FEXT crosstalk of section 16.3 (0.44 mV on C−A at tt, 0.55 at ff_cold), which that section takes as the bound over
-every history. The model's own superposition on the same run's symbols (`python3 bench/lane_xtalk.py --model
-build/run/alone/C build/run/fext/C`, model) gives 1.41 to 2.41 mV at the sampling phase on C−A, within 0.3 mV of the
-transistors and above them, so the superposition holds on transistors and the peak-distortion figure is short of it
-(signoff/pending: xtalk_bound_vs_lane). The eye moves by less than the differences: the model puts 0.16 to 0.28 mV of
-these bits' crosstalk on the eye's worst symbols (model_xtalk_mv), and the larger changes fall on symbols that do not
-set the eye. The model's eye-height error grows with the neighbours by up to 0.8 points (7.24 % at ff_hot against 20),
-and the decision times' rms error stays within 0.01 ps of the lane alone's.
+The lane alone against FEXT changes the victim's comparator differences by up to 2.36 mV at the eye's sampling phase
+(C−A at ff_cold) and 3.54 mV anywhere. Most of that is the victim's own channel, not the neighbours: quiet less
+alone gives 0.90 / 1.79 mV on C−A at the sampling phase at ss_hot / ff_cold, B−C nearly as much and A−B a tenth of
+it, as moving wire C from the open edge to a ground line's side would (doc/notes/345). The model's channel change
+(the bundle's own response against the lone one) is 1.15 / 1.86 mV there, within 0.25 mV of the transistors and
+above them. The neighbours' switching, among less quiet, is 0.15 / 0.15 / 0.28 mV on A−B / B−C / C−A at the sampling
+phase at ss_hot and 0.35 / 0.37 / 0.58 mV at ff_cold (`python3 bench/lane_xtalk.py --model build/run/alone/C
+build/run/quiet/C build/run/fext/C`, schematic), the channel's crosstalk and the supply's together (the victim's
+vdd_tx moves by 0.15 and 0.20 mV). So the 6 mV row holds on transistors with ten times room at both corners.
+
+The model's peak-distortion bound of section 16.3 (row xtalk_fext) holds on the model's own superposition: on each
+run's symbols, the bundle with the neighbours' bits less with them holding state A reaches the bound on A−B and B−C
+to within 0.8 % under it and C−A to within 0.6 % over it at every corner (0.554 against 0.551 mV at ff_cold, 0.440
+against 0.438 mV at tt; `python3 bench/lane_xtalk.py --model-only build/run/fext/C`, model). The model's worst bits
+are the bound's history, and each edge's tail past the edge table's 0.5 % settling cut is left out of the bound, so
+that is its resolution. Against the transistors the bound holds at ss_hot at the sampling phase (0.15 / 0.15 / 0.28
+against 0.16 / 0.16 / 0.31 mV), not at ff_cold, where the transistors show 0.06 / 0.08 / 0.03 mV more than it (0.35 /
+0.37 / 0.58 against 0.29 / 0.29 / 0.55 mV). What the transistors show beyond the model's crosstalk on the same symbols
+(excess_*) is 0.05 mV at ss_hot and up to 0.18 mV at ff_cold at the sampling phase, and up to 0.66 mV anywhere, where
+edges that move in time count. The model has no supply path, and the deck's Newton tolerances (reltol 3e-2, vntol
+1 mV) moved the lane's figures by up to 0.3 mV against tighter ones (doc/notes/076), so this excess is not
+separated here into supply ripple and the simulator's resolution (signoff/pending: xtalk_bound_vs_lane). The eye
+moves by less than the differences: the model puts 0.16 to 0.28 mV of these bits' crosstalk on the eye's worst
+symbols (model_xtalk_mv), and the larger changes fall on symbols that do not set the eye. The model's eye-height error
+grows with the neighbours by up to 0.8 points (7.24 % at ff_hot against 20), and the decision times' rms error stays
+within 0.01 ps of the lane alone's.
 
 The deck with neighbours took 1.96 to 2.16 times the CPU of the lane alone. Only the tt pair was started together
-(section 14.1); the other pairs ran beside other runs.
+(section 14.1); the other pairs ran beside other runs. The quiet deck took 860 and 1170 CPU s (ss_hot, ff_cold), 89
+and 96 % of FEXT's: the neighbours' transistors are evaluated at every step whether they switch or not. Quiet is a
+run by hand; the sign-off runs FEXT only and refuses --quiet.
 
 ### 16.5 The lane with neighbours sending from the receive die (NEXT)
 
@@ -2758,9 +2802,12 @@ bench/lane.py --corner C --arrangement next --out build/run/next/C`, at ss_hot a
 by hand; schematic). Each neighbour's transmitter is on its own grid branch from the receive die's node and drives the
 bundle's far ends; the near ends are terminated by term cells on the transmit die's node. δ and the bits are the
 model's for NEXT (toril.model.aggressor_stimulus with arrangement "next"). Beside each run is the lane alone at the
-same corner from section 16.4 (not started together), and the difference of the victim's waves with the model's
-superposition beside it (`python3 bench/lane_xtalk.py --model build/run/alone/C build/run/next/C`; at tt the lane
-alone is build/run/cost/alone-tt). NEXT was not run at ss_cold and ff_cold.
+same corner from section 16.4 (not started together), and the difference of the victim's waves among less alone (the
+earlier two-run comparison of the lane alone against NEXT; at tt the lane alone is build/run/cost/alone-tt), which
+holds the victim's own channel change of section 16.4 with the neighbours. The quiet deck of section 16.4 is FEXT's:
+NEXT's would hold the neighbours' transmitters on the receive die's node and their terminations on the transmit
+die's, so NEXT was not compared with it, and the transistors' split is not given for NEXT. The model's two parts are
+(`python3 bench/lane_xtalk.py --model-only build/run/next/C`, model). NEXT was not run at ss_cold and ff_cold.
 
 | figure (schematic) | tt | ss_hot | ff_hot | limit |
 |---|---|---|---|---|
@@ -2775,27 +2822,35 @@ alone is build/run/cost/alone-tt). NEXT was not run at ss_cold and ff_cold.
 | model against transistors, eye height error (%), alone / NEXT | 3.45 / 4.18 | 3.22 / 3.07 | 6.53 / 7.21 | ≤ 20 |
 | model against transistors, decision times, rms (ps), alone / NEXT | 1.74 / 1.75 | 1.12 / 1.13 | 2.40 / 2.40 | ≤ 3 |
 | simulator CPU time of the lane decks (s), alone / NEXT | 490 / 984 | 457 / 962 | 517 / 1053 | — |
-| neighbours' cost: eye (mV) | −0.19 | −0.48 | −0.35 | — |
-| neighbours' cost: sampling edge min / max (ps) | +0.03 / +0.01 | −0.01 / −0.00 | −0.03 / +0.02 | — |
-| neighbours' cost: sampling edge min, UI | +0.0004 | −0.0001 | −0.0004 | — |
-| neighbours' cost: rck pulse min / max (ps) | +0.01 / +0.00 | −0.00 / +0.00 | +0.01 / −0.00 | — |
-| neighbours' cost: q max (ps) | −0.00 | +0.01 | +0.02 | — |
+| among less alone (channel change and neighbours): eye (mV) | −0.19 | −0.48 | −0.35 | — |
+| among less alone: sampling edge min / max (ps) | +0.03 / +0.01 | −0.01 / −0.00 | −0.03 / +0.02 | — |
+| among less alone: sampling edge min, UI | +0.0004 | −0.0001 | −0.0004 | — |
+| among less alone: rck pulse min / max (ps) | +0.01 / +0.00 | −0.00 / +0.00 | +0.01 / −0.00 | — |
+| among less alone: q max (ps) | −0.00 | +0.01 | +0.02 | — |
 | δ, the model's (ps) | 60.0 | 55.0 | 61.0 | — |
 | the model's crosstalk on the worst symbols (mV) | 0.224 | 0.166 | 0.258 | — |
-| difference change at the sampling phase, A−B / B−C / C−A (mV) | 0.30 / 1.43 / 1.71 | 0.25 / 0.97 / 1.21 | 0.35 / 1.77 / 2.10 | — |
-| difference change anywhere, A−B / B−C / C−A (mV) | 0.40 / 2.30 / 2.69 | 0.29 / 1.54 / 1.74 | 0.54 / 2.79 / 3.30 | — |
-| the model's superposition on the run's symbols, at the sampling phase (mV, model) | 0.34 / 1.54 / 1.88 | 0.30 / 1.15 / 1.45 | 0.38 / 1.96 / 2.34 | — |
+| among less alone (channel change and neighbours), difference change at the sampling phase, A−B / B−C / C−A (mV) | 0.30 / 1.43 / 1.71 | 0.25 / 0.97 / 1.21 | 0.35 / 1.77 / 2.10 | — |
+| among less alone, difference change anywhere (mV) | 0.40 / 2.30 / 2.69 | 0.29 / 1.54 / 1.74 | 0.54 / 2.79 / 3.30 | — |
+| the model's peak bound, NEXT shielded (section 16.3, mV, model) | 0.22 / 0.22 / 0.43 | 0.17 / 0.17 / 0.32 | 0.26 / 0.26 / 0.49 | — |
+| the model, the bundle with the neighbours' symbols less with them holding state A, at the sampling phase (mV, model) | 0.22 / 0.22 / 0.42 | 0.17 / 0.17 / 0.32 | 0.25 / 0.26 / 0.49 | — |
+| the same anywhere (mV, model) | 0.22 / 0.22 / 0.43 | 0.17 / 0.17 / 0.32 | 0.26 / 0.26 / 0.49 | — |
+| the model, the bundle with the neighbours holding state A less the lone channel, at the sampling phase (mV, model) | 0.15 / 1.35 / 1.47 | 0.15 / 1.01 / 1.15 | 0.15 / 1.73 / 1.86 | — |
+| the same anywhere (mV, model) | 0.41 / 2.33 / 2.71 | 0.27 / 1.62 / 1.87 | 0.52 / 2.87 / 3.35 | — |
+| the model, the bundle with the neighbours' symbols less the lone channel (both parts), at the sampling phase (mV, model) | 0.34 / 1.54 / 1.88 | 0.30 / 1.15 / 1.45 | 0.38 / 1.96 / 2.34 | — |
 | the same anywhere (mV, model) | 0.51 / 2.38 / 2.88 | 0.34 / 1.65 / 1.91 | 0.66 / 2.88 / 3.53 | — |
-| victim's vdd_tx / vdd_rx change (mV) | 0.01 / 0.21 | 0.01 / 0.22 | 0.02 / 0.34 | — |
+| victim's vdd_tx / vdd_rx change, among less alone (mV) | 0.01 / 0.21 | 0.01 / 0.22 | 0.02 / 0.34 | — |
 | CPU ratio of the decks (not started together) | 2.01 | 2.11 | 2.03 | — |
 
-Every lane row holds at tt, ss_hot and ff_hot with the NEXT neighbours. The eye loses 0.19 to 0.48 mV (88.0 mV at
-ss_hot), and every timing figure moves by 0.03 ps or less. The neighbours now draw from the receive die: the victim's
-vdd_rx moves by 0.21 to 0.34 mV and its vdd_tx by 0.02 mV or less. The differences change about as much as with FEXT
-(C−A 1.21 to 2.10 mV at the sampling phase, 3.30 mV anywhere at ff_hot), and the model's superposition on the same
-symbols gives 1.45 to 2.34 mV on C−A at the sampling phase, above its NEXT figure of section 16.3, as with FEXT
-(signoff/pending: xtalk_bound_vs_lane). The NEXT deck took 2.01 to 2.11 times the CPU of the lane alone (not started
-together).
+Every lane row holds at tt, ss_hot and ff_hot with the NEXT neighbours. The eye loses 0.19 to 0.48 mV against the lane
+alone (88.0 mV at ss_hot), and every timing figure moves by 0.03 ps or less. The neighbours now draw from the receive
+die: the victim's vdd_rx moves by 0.21 to 0.34 mV and its vdd_tx by 0.02 mV or less. The differences against the lane
+alone change about as much as with FEXT (C−A 1.21 to 2.10 mV at the sampling phase, 3.30 mV anywhere at ff_hot), and
+as with FEXT most of that is the victim's own channel change: the model gives 1.15 to 1.86 mV of it on C−A at the
+sampling phase, the same as for FEXT, and 0.32 to 0.49 mV of NEXT crosstalk there. The model's superposition of the
+NEXT crosstalk on the runs' symbols reaches its peak bound of section 16.3 to within 0.8 % over it (C−A 0.324 against
+0.322 mV at ss_hot, 0.495 against 0.492 mV at ff_hot), the bound's resolution as in section 16.4. Whether the
+transistors' NEXT crosstalk stays within the bound was not measured: it needs a NEXT quiet deck, not built. The NEXT
+deck took 2.01 to 2.11 times the CPU of the lane alone (not started together).
 
 ### 16.6 The three-phase code against three single-ended lines
 
