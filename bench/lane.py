@@ -749,7 +749,8 @@ def main(argv=None):
                     help="by hand: read spice/ and the channel from this copy of the project (default its root)")
     ap.add_argument("--arrangement", choices=ARRANGEMENTS, default=SIGNOFF_ARRANGEMENT,
                     help="by hand: alone, or the middle lane of three with the neighbours sending from the same "
-                         "die (fext) or from the receive die (next); default the sign-off's, "
+                         "die (fext) or from the receive die (next), or fext's deck with them held in reset (quiet); "
+                         "default the sign-off's, "
                          f"{SIGNOFF_ARRANGEMENT}")
     ap.add_argument("--alone", action="store_true",
                     help="by hand: the lane alone on the lone channel (the same supply network), no neighbours")
@@ -915,7 +916,8 @@ def main(argv=None):
     if nb is not None:
         res["neighbours"] = len(NEIGHBOURS)
         res["neighbours_next"] = int(arrangement == "next")
-        res["neighbours_quiet"] = int(arrangement == "quiet")
+        if arrangement == "quiet":             # by hand only: the sign-off's figures stay as they were
+            res["neighbours_quiet"] = 1
         res["delta_ps"] = nb["delta_s"] * 1e12
         if nb["xtalk_mv"] == nb["xtalk_mv"]:
             res["model_xtalk_mv"] = nb["xtalk_mv"]

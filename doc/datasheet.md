@@ -1688,7 +1688,8 @@ dies' sources take the corner's vdd. The figures it prints are these.
 | crossing_model_error_ps, crossing_model_mean_ps, crossings_compared | rms and mean of model less transistor decision times (the later deciding comparator's output), and the decisions compared | ps, count |
 | model_* | the model's hold, setup, divider, hold race, race, timing margin, largest residual and calibration time at the corner (section 15.2.2) | as there |
 | sim_cpu_s, bits_simulated | ngspice's CPU time of the lane decks, and the bits simulated | s, bits |
-| neighbours, neighbours_next | with neighbours: their number (2), and 1 where they send from the receive die (NEXT) | count, — |
+| neighbours, neighbours_next, neighbours_quiet | with neighbours: their number (2), 1 where they send from the receive die (NEXT), and neighbours_quiet = 1 where they are held in reset (quiet, by hand; printed only there) | count, — |
+| n1_held_errors, n2_held_errors | quiet only: the samples of the run where a neighbour's encoder is not in state A; any fails the run | samples |
 | delta_ps, model_xtalk_mv | the neighbours' lag after the victim and the model's crosstalk on the victim's worst symbols for the bits they send (toril.model.aggressor_stimulus) | ps, mV |
 | victim_symbol_errors, n1_symbol_errors, n2_symbol_errors, and _symbols | each lane's encoder states that differ from its bits walked from state A, and the symbols compared; any error fails the run | symbols |
 | stand_in_stimulus, stand_in_channel, delta_by_hand | 1 where a run by hand took the bench's stand-in stimulus or channel, or a δ given by hand: never a signed figure | — |
