@@ -10,7 +10,9 @@ The transmitter steers +2/−1/−1 mA into the three wires of a 2 mm interposer
 in a 50 Ω star, decides with three continuous-time comparators and a winner-take-all latch, and recovers clock and
 data from the direction of each rotation. The logic (gearboxes, FIFO, PRBS, offset calibration, training and
 registers) is SystemVerilog for eight lanes, and a statistical model built on the transistor blocks' responses
-gives the timing margin at 1e-12. The design follows the plan of record, "TORIL lane architecture", and the
+gives the timing margin at 1e-12. The lane is signed as the middle lane of three on the bundle's shielded
+interposer channel, between two transistor transmitters that send the bits the model finds worst for it, with each
+die's supply through a stated bump, grid and decoupling network (datasheet section 16). The design follows the plan of record, "TORIL lane architecture", and the
 master's thesis "Experimental Evaluation of Electromagnetic Interference in a Three-Wire Self-Synchronous
 Transmission Scheme" (University of Tokyo, 2007). It is a pre-layout design on predictive models, and the full
 description is the datasheet (doc/datasheet.md).
@@ -36,41 +38,47 @@ its outputs directly.
 
 ## Results
 
-The figures below come from one `signoff run signoff/toril.toml --release` with an empty HOME on a clean clone of the
-commit a41e470 (2026-12-22), whose cells are those of this tree before the house-style pass over their comments.
-`.ci/run` on a clean clone of 31ef32e, after that pass, gave every figure of the sign-off's table again, identical,
-and so did `signoff run signoff/toril.toml --release` on a clean clone of 60be074 (SIGNOFF PASS, 53.7 minutes and
-330.3 CPU minutes). Each row names the bench that made it, and each bench runs by hand at one corner as `python3
+The figures below come from `.ci/run` (that is `make test`: pytest, then `signoff run signoff/toril.toml`) with an
+empty HOME on a clean clone of the commit 7bff180 (2026-12-23). Its sign-off ran the lane as the middle lane of
+three: the victim between two whole transistor transmitters that send, from the same die, the bits and phase that
+the model finds worst for it, over the bundle's shielded channel, with each die's supply through a stated network
+(datasheet section 16). Each row names the bench that made it, and each bench runs by hand at one corner as `python3
 bench/BENCH.py --corner C`. Schematic figures are the transistor cells on the ASAP7 models with junction areas and
 wire loads, before layout. Model figures are estimates of the statistical model (1 ps rms of random jitter on each
-crossing) built on the transistor blocks measured at the same corner. Limits are the specification's, and those marked
-"own" are the project's own rows in signoff/toril.toml.
+crossing) built on the transistor blocks measured at the same corner, and the model carries no supply path. Limits
+are the specification's, and those marked "own" are the project's own rows in signoff/toril.toml.
 
 | figure | bench, source | tt | ss_hot | ss_cold | ff_hot | ff_cold | limit |
 |---|---|---|---|---|---|---|---|
-| bits wrong of 381 (PRBS7, 424 sent, after word alignment) | lane bench, schematic | 0 | 0 | 0 | 0 | 0 | 0 |
-| eye height at the comparator inputs (mV) | lane bench, schematic | 118.8 | 88.7 | 95.1 | 142.3 | 144.2 | ≥ 75 |
-| recovered-clock pulse, min / max (ps) | lane bench, schematic | 17.48 / 17.65 | 19.81 / 20.21 | 18.80 / 19.07 | 17.13 / 17.27 | 16.72 / 16.89 | 15 to 50 (own ≤ 22) |
-| energy (pJ/bit, bench clocks excluded) | lane bench, schematic | 0.216 | 0.185 | 0.186 | 0.253 | 0.248 | ≤ 0.7 at tt (stretch ≤ 0.45) |
-| sampling edge after rdat settles, min / max (ps) | lane bench, schematic | 22.29 / 28.81 | 25.28 / 34.06 | 23.96 / 31.68 | 21.66 / 27.63 | 20.88 / 26.47 | own ≥ 17.9 / ≤ 37 |
-| q0..q7 after rck1g6's fall, max (ps) | lane bench, schematic | 47.1 | 67.5 | 61.7 | 39.0 | 35.3 | own ≤ 250 |
-| model against transistors, eye height error (%) | lane bench, model against schematic | 3.8 | 3.5 | 2.2 | 6.8 | 5.1 | ≤ 20 |
-| model against transistors, decision times, rms error (ps) | lane bench, model against schematic | 1.91 | 1.32 | 1.40 | 2.55 | 2.36 | ≤ 3 |
-| simulator CPU time of the lane decks, 424 bits, on a shared machine (s) | lane bench, schematic | 932 | 897 | 927 | 968 | 1024 | — |
-| rck pulse under mismatch, 30 copies, min / max (ps) | rx_timing bench, schematic | 17.10 / 18.72 | 19.28 / 21.40 | 18.30 / 20.15 | 16.73 / 18.27 | 16.38 / 18.14 | own ≥ 15 / ≤ 22 |
-| the same, sigma of the copies' means (ps) | rx_timing bench, schematic | 0.33 | 0.32 | 0.34 | 0.31 | 0.36 | — |
-| rck's peak under mismatch, lowest (of vdd) | rx_timing bench, schematic | 0.957 | 0.934 | 0.950 | 0.961 | 0.968 | own ≥ 0.9 |
+| bits wrong of 381 (PRBS7, 424 sent, after word alignment), among neighbours | lane bench, schematic | 0 | 0 | 0 | 0 | 0 | 0 |
+| eye height at the comparator inputs (mV), among neighbours | lane bench, schematic | 118.2 | 88.1 | 94.6 | 141.5 | 143.7 | ≥ 75 |
+| recovered-clock pulse, min / max (ps) | lane bench, schematic | 17.28 / 17.50 | 18.79 / 19.61 | 18.29 / 18.75 | 16.86 / 17.04 | 16.69 / 16.93 | 15 to 50 (own ≤ 22) |
+| energy, the victim's own supply branches (pJ/bit, bench clocks excluded) | lane bench, schematic | 0.216 | 0.185 | 0.186 | 0.253 | 0.247 | ≤ 0.7 at tt (stretch ≤ 0.45) |
+| sampling edge after rdat settles, min / max (ps) | lane bench, schematic | 22.96 / 28.91 | 25.57 / 33.44 | 24.53 / 31.48 | 22.28 / 27.65 | 21.73 / 26.82 | own ≥ 17.9 / ≤ 37 |
+| q0..q7 after rck1g6's fall, max (ps) | lane bench, schematic | 47.2 | 67.7 | 61.9 | 39.2 | 35.4 | own ≤ 250 |
+| model against transistors, eye height error (%) | lane bench, model against schematic | 4.2 | 3.1 | 2.0 | 7.2 | 5.6 | ≤ 20 |
+| model against transistors, decision times, rms error (ps) | lane bench, model against schematic | 1.74 | 1.12 | 1.19 | 2.40 | 2.21 | ≤ 3 |
+| neighbours' phase behind the victim, the model's worst (ps) | lane bench, model | 33 | 30 | 30 | 36 | 36 | — |
+| simulator CPU time of the lane deck with neighbours, 424 bits (s) | lane bench, schematic | 975 | 888 | 957 | 993 | 1212 | — |
+| rck pulse under mismatch, 30 copies, min / max (ps) | rx_timing bench, schematic | 16.77 / 18.15 | 18.32 / 20.30 | 17.81 / 19.34 | 16.34 / 17.51 | 16.13 / 17.63 | own ≥ 15 / ≤ 22 |
+| rck's peak under mismatch, lowest (of vdd) | rx_timing bench, schematic | 0.942 | 0.920 | 0.932 | 0.959 | 0.957 | own ≥ 0.9 |
 | rck, rdat or divider errors under mismatch | rx_timing bench, schematic | 0 | 0 | 0 | 0 | 0 | own 0 |
-| timing margin at 1e-12 (UI) | model bench, model | 0.272 | 0.238 | 0.270 | 0.251 | 0.252 | ≥ 0.2 |
-| timing margin with every residual offset at 8 mV (UI) | model bench, model | 0.272 | 0.204 | 0.232 | 0.251 | 0.252 | — |
-| timing margin with doubled wire loads (UI) | model bench, model | 0.244 | 0.174 | 0.240 | 0.226 | 0.229 | stretch ≥ 0.15 |
+| crosstalk on a comparator's difference, both neighbours, worst phase and bits, FEXT, shielded (mV) | model bench, model | 0.44 | 0.31 | 0.34 | 0.53 | 0.55 | own ≤ 6 |
+| the same with NEXT neighbours (mV) | model bench, model | 0.43 | 0.32 | 0.35 | 0.49 | 0.51 | — |
+| timing margin at 1e-12 among FEXT neighbours (UI) | model bench, model | 0.276 | 0.238 | 0.265 | 0.252 | 0.257 | ≥ 0.2 |
+| timing margin at 1e-12, the lane alone (UI) | model bench, model | 0.276 | 0.239 | 0.266 | 0.252 | 0.257 | — |
+| timing margin at 1e-12 among NEXT neighbours (UI) | model bench, model | 0.276 | 0.238 | 0.265 | 0.252 | 0.257 | own ≥ 0.2 |
+| false-winner margin at 1e-12, 8 mV residual and the FEXT crosstalk (ps) | model bench, model | 118.7 | 80.6 | 76.7 | 87.0 | 83.5 | own ≥ 0 |
+| timing margin with doubled wire loads, among FEXT neighbours (UI) | model bench, model | 0.243 | 0.186 | 0.236 | 0.225 | 0.231 | stretch ≥ 0.15 |
 | calibration of 24 comparators by offset_cal (µs) | model bench, model | 0.168 | 0.168 | 0.183 | 0.188 | 0.218 | ≤ 5 |
 | residual comparator offset, worst of 100 (mV) | offset bench, schematic | 1.97 | 3.26 | 1.79 | 2.58 | 1.29 | ≤ 8 |
 | raw comparator offset, worst of 100 / sigma (mV) | offset bench, schematic | 26.5 / 9.30 | 34.6 / 10.08 | 28.7 / 9.10 | 33.7 / 9.82 | 27.5 / 9.29 | reported |
 | trim range, smaller signed end, worst of 100 (mV) | offset bench, schematic | 53.5 | 53.8 | 46.9 | 63.5 | 48.1 | ≥ 40 |
 | residual with the code used at the other end of 0-105 °C (mV) | offset bench, schematic | 6.24 | 4.56 | 5.00 | 6.89 | 10.25 | stretch ≤ 8, missed at ff_cold |
 
-The logic and its layout have no process corner of their own, and their figures from the same run are these.
+The logic and its layout have no process corner of their own, and their figures from the same run are these. The
+flow takes des's q at 15.6 to 100.0 ps after rck1g6's fall, the lane's own extremes with doubled wires (19.5 and
+83.35 ps) with 20 % room (flow/toril.sdc, design review R17).
 
 | figure | bench, source | value | limit |
 |---|---|---|---|
@@ -80,28 +88,37 @@ The logic and its layout have no process corner of their own, and their figures 
 | routed logic, detailed router's violations | flow bench, routed layout | 0 | 0 |
 | synthesised logic, worst setup slack with ideal clocks (ps) | flow_synth bench, netlist | +23.75 | own ≥ 0 |
 
-The run ended SIGNOFF PASS, with 28 of 28 spec items and 4 of 4 faults passed. rck's lowest peak under mismatch, 0.934
-of vdd at ss_hot, now meets the project's own row rx_timing_rck_peak (0.896 at ss_cold on the cells of 1cc755c, before
-tdd's start pulse took 0.4 fF, doc/notes/225). The faults pass because each planted slip fails its row: the swapped
-rotation in the receiver, the stale first read in offset_cal, the swapped DAC sign (timing margin −0.161 to −0.690 UI)
-and ck1g6's period typed in ns in the flow's SDC (−298.45 ps). The whole run took 53.3 minutes and 288.6 CPU minutes
-on 8 cores (spec 2518 s, faults 680 s), on a machine that other runs shared.
+The run ended SIGNOFF PASS, with 31 of 31 spec items and 4 of 4 faults passed, in 37 minutes and 185.2 CPU minutes
+on 8 cores (spec 1746 s, faults 425 s), on a machine that two other runs of the project shared for part of it. The
+faults pass because each planted slip fails its row: the swapped rotation in the receiver, the stale first read in
+offset_cal, the swapped DAC sign and ck1g6's period typed in ns in the flow's SDC.
+
+Among its neighbours the lane keeps what it has alone. Run by hand alone on the lone channel with the same supply
+network (`make lane-alone`, schematic, on the cells before tdd's last change of doc/notes/291), the eye was 0.1 to
+0.4 mV higher (88.5 mV at ss_hot), and every timing figure moved by 0.03 ps or less. With the neighbours held in
+reset on the same bundle (`python3 bench/lane.py --corner C --quiet`), the neighbours' switching changes the
+victim's comparator differences by 0.15 / 0.15 / 0.28 mV (A−B / B−C / C−A) at the sampling phase at ss_hot and
+0.35 / 0.37 / 0.58 mV at ff_cold, where the model's bound is 0.29 / 0.29 / 0.55 mV (signoff/pending:
+xtalk_bound_vs_lane). The neighbours sending from the receive die (`make lane-next`, schematic) leave 0 of 381 bits
+wrong at tt, ss_hot and ff_hot, eye 88.0 mV at ss_hot. In the dense layout, which the model gives for the datasheet
+only, the crosstalk reaches 6.1 to 11.2 mV and the margin with doubled wires 0.139 UI at ss_hot, so the shielded
+layout stays the plan of record. The model finds the three-phase code coupling 2.6 to 2.8 times less than the same
+three wires as single-ended NRZ lines in the shielded layout (datasheet 16.6). The datasheet, section 16, gives
+every corner's figures.
 
 Other figures were run by hand and are not part of the sign-off. The transmitter's digital cells alone (`python3
-bench/enc_window.py --corner C`, schematic) send 121 bits of PRBS7 with no error at every corner, with 53.3 ps or more
-in each de and do window against the 30 ps of design review O5. The channel model loses 2.47 to 2.54 dB per line at
-6.4 GHz (`make channel`, against the specification's 2.5 dB). The lane with doubled wire loads on the cells of 1cc755c
-gets 0 of 381 bits wrong at ss_hot and ss_cold (`python3 bench/lane.py --corner C --wscale 2`). It was not run at the
-other three corners on these cells, and not run again since tdd's start pulse took 0.4 fF. The mismatch run with
-doubled wires on the cells with the 0.4 fF start pulse (`python3 bench/rx_timing.py --corner ss_hot --wscale 2`,
-schematic, 30 seeded copies) gives rck 20.48-23.02 ps, a lowest peak of 0.945 of vdd, and 8 divider errors in copies
-3, 4 and 29 (signoff/pending: doubled_wires_rck_width_ss_cold). The datasheet gives every corner's figures and these
-runs in full.
+bench/enc_window.py --corner C`, schematic) send 121 bits of PRBS7 with no error at every corner. The channel model
+loses 2.47 to 2.54 dB per line at 6.4 GHz, and each of the bundle's nine lines 2.47 to 2.54 dB (`make channel`,
+against the specification's 2.5 dB). With doubled wire loads the receive timing mismatch run (`python3
+bench/rx_timing.py --corner C --wscale 2`, 30 copies, schematic) gives rck 19.08-21.54 ps at ss_hot and 18.52-20.41
+ps at ss_cold, with no rck, rdat or divider error; at ss_hot that is 0.46 ps inside 22 ps, not the 1 ps aimed at
+(signoff/pending: doubled_wires_rck_width_ss_cold). The lane alone with doubled wires (`python3 bench/lane.py --corner
+C --wscale 2 --alone`) gets 0 of 381 bits wrong at ss_hot and ss_cold (rck up to 20.77 ps).
 
-The eye at tt is drawn from the waves of the lane at tt in `.ci/run` on a clean clone of 31ef32e, whose figures are
-those of the release sign-off of a41e470 (`python3 bench/lane.py --corner tt --analyse-only --out
-build/run/signoff-31ef32e/lane-tt/lane_run --plot doc/plots/eye_tt.png`, on a copy of that run's folder). It gives the
-run's eye height again, 118.835 mV.
+The eye at tt is drawn from the waves of the lane alone at tt in `.ci/run` on a clean clone of 31ef32e (`python3
+bench/lane.py --corner tt --analyse-only --out build/run/signoff-31ef32e/lane-tt/lane_run --plot
+doc/plots/eye_tt.png`, on a copy of that run's folder), before the supplies and the neighbours; it gives that run's
+eye height again, 118.835 mV.
 
 ![eye at tt](doc/plots/eye_tt.png)
 
@@ -114,9 +131,9 @@ lane at tt, the second runs the tests and then the whole sign-off.
     make test    # pytest, then signoff run signoff/toril.toml (every bench at every corner, and the planted faults)
 
 Every long bench says on stderr what it is doing (datasheet section 15.5), and its stdout carries only its figures.
-The sign-off in the run above took 53.3 minutes and 288.6 CPU minutes on 8 cores, on a machine that other runs
-shared, and `make test` by `.ci/run` on 1cc755c took 46 minutes and 276.5 CPU minutes on an idle one. Most of it is
-the five transistor lanes and the flow side by side. With fewer cores it takes longer in proportion to the CPU time.
+`make test` by `.ci/run` in the run above took 37 minutes and 185.2 CPU minutes on 8 cores. Most of it is the five
+transistor lanes among their neighbours (17 to 22 CPU minutes each, the blocks' measurement and the model included), the offset, model and receive timing
+runs, and the flow, side by side. With fewer cores it takes longer in proportion to the CPU time.
 CI is `.ci/run`, which installs what it can and calls `make test`.
 
 The project needs the tools below on PATH. The sign-off command `signoff` is one of them, and the project does not
