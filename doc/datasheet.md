@@ -1610,6 +1610,36 @@ one (signoff/pending: ci_wall_time, lane_neighbours_cpu). The architecture's cap
 is set from this measurement at 2.2 times the lane alone, measured side by side in one run (1.96 measured, and
 about 10 % room).
 
+### 14.2 The sign-off with the lane among its neighbours
+
+`.ci/run` on a clean clone of 7bff180 (empty HOME, 8 cores; two other runs of the project shared the machine for
+part of it) ran the sign-off with the lane bench as the middle lane of three (section 16.4), the model's rows with
+neighbours (section 16.3) and the receive timing run of design review R16: SIGNOFF PASS, spec 31 of 31 in 1746 s,
+faults 4 of 4 in 425 s, 37 minutes of wall and 185.2 CPU minutes (181.1 user and 4.1 system, the shell's `times`).
+The table is `python3 bench/cost_table.py build/signoff/toril` on that run's folder. The five lanes are now the
+long pole (23.4 to 29.1 minutes of wall each, 16.7 to 22.3 CPU minutes, started together at the run's start); the
+flow took 13.7 minutes beside them. Against the CI run of 339ecd5 on a machine of the same speed (24.6 minutes,
+143 CPU minutes, lane decks 459-552 CPU s) the lane decks took 888-1212 CPU s, about twice, as section 14.1's
+side-by-side ratio of 1.96 says.
+
+| phase | bench | runs | CPU (min) | longest run (min) | span (min) |
+|---|---|---|---|---|---|
+| spec | flow | 1 | 30.4 | 13.7 | 13.7 |
+| spec | logic | 1 | 1.1 | 1.1 | 1.1 |
+| spec | offset | 5 | 7.4 | 2.3 | 5.7 |
+| spec | lane | 5 | 93.8 | 29.1 | 29.1 |
+| spec | model | 10 | 19.1 | 4.5 | 13.9 |
+| spec | rx_timing | 5 | 16.3 | 4.4 | 9.1 |
+| spec | flow_synth | 1 | 1.0 | 1.1 | 1.1 |
+| faults, clean run | command | 1 | 0.2 | 0.2 | 0.2 |
+| fault cal_first_read | logic | 1 | 1.3 | 1.3 | 1.3 |
+| fault flow_ck1g6_ns | flow_synth | 1 | 1.2 | 1.2 | 1.2 |
+| fault dac_sign_swap | model | 5 | 11.4 | 3.0 | 7.0 |
+| fault swap_cw_ccw | command | 1 | 0.2 | 0.2 | 0.2 |
+| spec check | | 28 | 169.0 | | 29.1 |
+| faults | | 9 | 14.3 | | 7.0 |
+| all | | 37 | 183.3 | | 36.2 |
+
 ## 15. Benches
 
 The benches are plain ngspice decks and Python scripts in bench/. The sign-off runs the command benches of
