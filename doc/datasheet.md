@@ -629,6 +629,23 @@ offsets are those of the table above.
 | model's timing margin on the lane's blocks (UI) | 0.276 | 0.239 | 0.257 | ≥ 0.2 (model) |
 | simulator CPU time of the lane deck, shared machine (s) | 538 | 482 | 573 | — |
 
+The sign-off's own lane bench, the middle lane of three among FEXT neighbours on the supply network of section
+16.2, on the cells of doc/notes/291, in `.ci/run` on a clean clone of 7bff180 (`signoff run signoff/toril.toml`,
+bench lane, schematic; section 14.2) gave the figures below at every corner; section 16.4 sets the lane alone beside
+them.
+
+| figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | limit |
+|---|---|---|---|---|---|---|
+| bits wrong of 381 | 0 | 0 | 0 | 0 | 0 | 0 |
+| eye height at the comparator inputs (mV) | 118.2 | 88.1 | 94.6 | 141.5 | 143.7 | ≥ 75 |
+| recovered-clock pulse, min / max (ps) | 17.28 / 17.50 | 18.79 / 19.61 | 18.29 / 18.75 | 16.86 / 17.04 | 16.69 / 16.93 | 15 to 50 (own ≤ 22) |
+| energy, the victim's own branches (pJ/bit) | 0.216 | 0.185 | 0.186 | 0.253 | 0.247 | ≤ 0.7 at tt |
+| lane power (mW) | 2.77 | 2.37 | 2.38 | 3.24 | 3.17 | — |
+| sampling edge after rdat settles, min / max (ps) | 22.96 / 28.91 | 25.57 / 33.44 | 24.53 / 31.48 | 22.28 / 27.65 | 21.73 / 26.82 | own ≥ 17.9 / ≤ 37 |
+| q0..q7 after rck1g6's fall, min / max (ps) | 25.9 / 47.2 | 36.3 / 67.7 | 33.9 / 61.9 | 21.3 / 39.2 | 19.5 / 35.4 | own ≤ 250 |
+| trim codes A−B, B−C, C−A | −4, 4, −19 | −1, 5, −11 | 0, 7, −14 | −8, 0, −22 | −6, 3, −26 | — |
+| simulator CPU time of the lane deck with neighbours (s) | 975 | 888 | 957 | 993 | 1212 | — |
+
 The eye at tt below is drawn from the waves of the lane at tt in `.ci/run` on a clean clone of 31ef32e, whose figures
 are those of the release sign-off of a41e470, read again from a copy of that run's folder (`python3 bench/lane.py
 --corner tt --analyse-only --out build/run/signoff-31ef32e/lane-tt/lane_run --plot doc/plots/eye_tt.png`). It gives
