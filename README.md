@@ -89,7 +89,9 @@ flow takes des's q at 15.6 to 100.0 ps after rck1g6's fall, the lane's own extre
 | synthesised logic, worst setup slack with ideal clocks (ps) | flow_synth bench, netlist | +23.75 | own ≥ 0 |
 
 The run ended SIGNOFF PASS, with 31 of 31 spec items and 4 of 4 faults passed, in 37 minutes and 185.2 CPU minutes
-on 8 cores (spec 1746 s, faults 425 s), on a machine that two other runs of the project shared for part of it. The
+on 8 cores (spec 1746 s, faults 425 s), on a machine that two other runs of the project shared for part of it. `.ci/run` on
+a clean clone of 2f9373a, which adds only by-hand options and documents, gave every figure of the sign-off's table
+again, identical, SIGNOFF PASS in 31 minutes and 179.2 CPU minutes on the machine alone. The
 faults pass because each planted slip fails its row: the swapped rotation in the receiver, the stale first read in
 offset_cal, the swapped DAC sign and ck1g6's period typed in ns in the flow's SDC.
 
