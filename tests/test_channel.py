@@ -73,20 +73,27 @@ def _half_height_time(t, v):
     return t[i - 1] + (h - v[i - 1]) / (v[i] - v[i - 1]) * (t[i] - t[i - 1])
 
 
+def _through_pulse_matches(t, v_lad, v_mod, label):
+    """The far-end pulse of a 2 mA pulse into wire a: the ladder's (v_lad, 3 x len(t): far a b c) against the
+    model's FFT (v_mod), peak within 3 %, each far end's rms error within 1.5 % of the peak over the first 600 ps,
+    and the rising edge within 1 ps."""
+    peak = v_mod[0].max()
+    assert 0.02 < peak < 0.06, f"{label}: model peak {peak} V is not a pulse of 2 mA into 25 ohm"
+    assert abs(v_lad[0].max() / peak - 1) <= 0.03
+    win = t <= 600e-12
+    for k, x in enumerate(ch.LINES):
+        rms = np.sqrt(np.mean((v_lad[k][win] - v_mod[k][win]) ** 2))
+        assert rms <= 0.015 * peak, f"{label} far end {x}: rms error {rms / peak:.2%} of the peak"
+    dt = _half_height_time(t, v_lad[0]) - _half_height_time(t, v_mod[0])
+    assert abs(dt) <= 1e-12, f"{label}: rising edge off by {dt * 1e12:.2f} ps"
+
+
 def test_ladder_pulse_matches_fft_of_s21(tmp_path):
     """2 mA, 78 ps current pulse into pa; 50 ohm at all six ends; pads included on both sides (subckt chan, and
     C_PAD added to the scikit-rf network's ports)."""
     t, v_lad = ch.ladder_pulse(tmp_path / "pulse", subckt="chan")
     v_mod = ch.model_pulse(t, pads=True)
-    peak = v_mod[0].max()
-    assert 0.02 < peak < 0.06, f"model peak {peak} V is not a pulse of 2 mA into 25 ohm"
-    assert abs(v_lad[0].max() / peak - 1) <= 0.03
-    win = t <= 600e-12
-    for k, x in enumerate(ch.LINES):
-        rms = np.sqrt(np.mean((v_lad[k][win] - v_mod[k][win]) ** 2))
-        assert rms <= 0.015 * peak, f"far end {x}: rms error {rms / peak:.2%} of the peak"
-    dt = _half_height_time(t, v_lad[0]) - _half_height_time(t, v_mod[0])
-    assert abs(dt) <= 1e-12, f"rising edge off by {dt * 1e12:.2f} ps"
+    _through_pulse_matches(t, v_lad, v_mod, "lone lane")
 
 
 # ---- the bundle: three lanes, the victim in the middle ---------------------------------------------------
@@ -170,13 +177,4 @@ def test_bundle_ladder_pulse_matches_fft(layout, tmp_path):
             assert peak > 5e-6, f"{layout} {kind} from lane {lane} wire {wire}: no crosstalk in the model"
             err = np.abs(v_lad[k, grp] - v_mod[k, grp]).max()
             assert err <= 0.05 * peak, f"{layout} {kind} from lane {lane} wire {wire}: {err / peak:.2%} of the peak"
-    through, model = v_lad[2, 3:6], v_mod[2, 3:6]
-    peak = model[0].max()
-    assert 0.02 < peak < 0.06
-    assert abs(through[0].max() / peak - 1) <= 0.03
-    win = t <= 600e-12
-    for k, x in enumerate(ch.LINES):
-        rms = np.sqrt(np.mean((through[k][win] - model[k][win]) ** 2))
-        assert rms <= 0.015 * peak, f"{layout} far end {x}: rms error {rms / peak:.2%} of the peak"
-    dt = _half_height_time(t, through[0]) - _half_height_time(t, model[0])
-    assert abs(dt) <= 1e-12, f"{layout}: rising edge off by {dt * 1e12:.2f} ps"
+    _through_pulse_matches(t, v_lad[2, 3:6], v_mod[2, 3:6], layout)
