@@ -1473,7 +1473,7 @@ Tokyo). TORIL keeps its code and departs from it in the parts below.
 The sign-off run (`.ci/run` on a clean clone of 1cc755c, empty HOME, 8 cores) took 46 minutes of wall and 276.5 CPU
 minutes (271.2 user and 5.2 system, the shell's `times`). Its spec check took 2025 s, its faults 662 s and pytest
 28 s, and it ended SIGNOFF OPEN on the row rx_timing_rck_peak (section 6.1). The 45 minutes and 250 CPU minutes
-aimed at are missed (signoff/pending: ci_wall_time). The tables below were made from that run's folder
+aimed at were missed then (met since by the runs of section 14.2). The tables below were made from that run's folder
 by `python3 bench/cost_table.py build/signoff/toril`, with wall from the times signoff wrote each run's command line
 and last output and CPU from each bench's own bench_cpu_s (toril/cost.py). The first sums each bench and fault over
 its runs.
@@ -1623,7 +1623,7 @@ bench, on one core, runs about 15 minutes longer, past the flow's 27 to 35 minut
 lengthen by about as much. On the later machine of the CI run of 339ecd5 (143 CPU minutes, 24.6 minutes, lane
 decks 459 to 552 CPU s) it is about 40 CPU minutes, to about 183, with each lane bench about 8 minutes longer. The
 45 minutes on 8 cores and about 200 CPU minutes can therefore hold on the later machine and cannot on the earlier
-one (signoff/pending: ci_wall_time, lane_neighbours_cpu). The architecture's cap on the deck with two neighbours
+one; the whole CI was then run with the neighbours (section 14.2). The architecture's cap on the deck with two neighbours
 is set from this measurement at 2.2 times the lane alone, measured side by side in one run (1.96 measured, and
 about 10 % room).
 
@@ -1637,7 +1637,11 @@ The table is `python3 bench/cost_table.py build/signoff/toril` on that run's fol
 long pole (23.4 to 29.1 minutes of wall each, 16.7 to 22.3 CPU minutes, started together at the run's start); the
 flow took 13.7 minutes beside them. Against the CI run of 339ecd5 on a machine of the same speed (24.6 minutes,
 143 CPU minutes, lane decks 459-552 CPU s) the lane decks took 888-1212 CPU s, about twice, as section 14.1's
-side-by-side ratio of 1.96 says.
+side-by-side ratio of 1.96 says. `.ci/run` on a clean clone of 2f9373a, the machine otherwise idle, gave the same
+spec/values.csv in 31 minutes and 179.2 CPU minutes (spec 1470 s, faults 337 s), within the 45 minutes on 8 cores
+and 200 CPU minutes aimed at. On the slower machine of the release run of 60be074 (330.3 CPU minutes where the CI
+run of 339ecd5 took 143 on the same tree, 2.3 times) it would take about 410 CPU minutes, an estimate from the
+ratio, not a run.
 
 | phase | bench | runs | CPU (min) | longest run (min) | span (min) |
 |---|---|---|---|---|---|
